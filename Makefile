@@ -1,0 +1,43 @@
+# hilpll build and verification
+
+PYTHON ?= python3
+CORNER ?= tt
+CORNERS ?= tt ss_hot ff_cold
+CROSSINGS ?= ss_cold ff_hot_low ff_passives_high ss_passives_low
+JOBS ?= $(shell nproc)
+SETUP := build/.setup
+
+.PHONY: setup lock test bringup blocks crossings plots signoff clean
+
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	mkdir -p build && touch $@
+
+setup: $(SETUP)
+
+# closed transistor loop at one corner
+lock: $(SETUP)
+	signoff sim signoff/hilpll.toml loop --corner $(CORNER)
+
+test: $(SETUP)
+	$(PYTHON) -m pytest -q tests
+
+# behavioural loop, then cells swapped in one at a time
+bringup: $(SETUP)
+	$(PYTHON) -m hilpll.bringup --corner $(CORNER)
+
+blocks: $(SETUP)
+	for deck in benches/blocks/*.spice; do $(PYTHON) -m hilpll.blockbench $$deck $(CORNERS) || exit 1; done
+
+crossings: $(SETUP)
+	for deck in benches/blocks/*.spice; do $(PYTHON) -m hilpll.blockbench $$deck $(CROSSINGS) || exit 1; done
+
+plots: $(SETUP)
+	$(PYTHON) -m hilpll.plots
+
+signoff: $(SETUP)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config -j $(JOBS) || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+* filter cell
+xfilter 0 vcp vctrl loop_filter

@@ -1,0 +1,72 @@
+"""Run ngspice decks and read what they write."""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck_text, folder, name="deck", timeout=3600):
+    """Write DECK_TEXT into FOLDER and run ngspice in batch mode; return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.spice"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=folder,
+            stdout=out,
+            stderr=subprocess.STDOUT,
+            timeout=timeout,
+        )
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {deck}:\n{text[-3000:]}")
+    for marker in ("Error:", "error:", "Timestep too small", "singular matrix"):
+        if marker in text:
+            raise SimulationError(f"ngspice reported '{marker}' on {deck}:\n{text[-3000:]}")
+    return text
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of COLUMNS vectors into (time, {name: values})."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing simulation output {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(
+            f"{path} has {data.shape[1]} columns, expected {2 * len(columns)} for {columns}"
+        )
+    if data.shape[0] < 2:
+        raise SimulationError(f"{path} holds fewer than two points")
+    time = data[:, 0]
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise SimulationError(f"{path} holds more than one sweep")
+
+    # drop repeated time points that event-driven models leave, keeping the later value
+    keep = np.append(step > 0, True)
+    return time[keep], {name: data[keep, 2 * k + 1] for k, name in enumerate(columns)}
+
+
+def measures(log_text, names):
+    """Values of ngspice .meas results NAMES printed in LOG_TEXT; a missing or failed one raises."""
+    values = {}
+    for line in log_text.splitlines():
+        parts = line.split()
+        if len(parts) >= 3 and parts[1] == "=" and parts[0].lower() in names:
+            try:
+                values[parts[0].lower()] = float(parts[2])
+            except ValueError:
+                pass
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise SimulationError(f"measures did not run: {', '.join(missing)}")
+    return values
