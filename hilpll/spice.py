@@ -1,9 +1,16 @@
 """Run ngspice decks and read what they write."""
 
+import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
+
+
+# The kit's varactor evaluates cosh of a large argument while gmin stepping searches the operating
+# point; ngspice prints this as an error, clips the value and goes on, so it alone is let through.
+BENIGN = re.compile(r"^Error: \S+ out of range for cosh$")
+FATAL = ("Error", "error:", "Timestep too small", "singular matrix", "aborted", "interrupted")
 
 
 class SimulationError(RuntimeError):
@@ -28,9 +35,12 @@ def run(deck_text, folder, name="deck", timeout=3600):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}:\n{text[-3000:]}")
-    for marker in ("Error:", "error:", "Timestep too small", "singular matrix"):
-        if marker in text:
-            raise SimulationError(f"ngspice reported '{marker}' on {deck}:\n{text[-3000:]}")
+    for line in text.splitlines():
+        if BENIGN.search(line):
+            continue
+        for marker in FATAL:
+            if marker in line:
+                raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}:\n{text[-3000:]}")
     return text
 
 

@@ -1,29 +1,32 @@
 * hilpll bench body
 .include driver.spice
+
 * supply through package impedance
 vsupply vdd_pin 0 {vdd}
 rsupply vdd_pin vdd 0.5
 vground vss 0 0
 
-* reference and controls through bench drivers
+* reference, release and pump enable through bench drivers
 xref_drv vdd vss ref_src ref_clk bench_driver
 xrst_drv vdd vss rst_src div_rst_n bench_driver
 xcp_drv vdd vss cp_src cp_en bench_driver
+
+* static controls through about 2 kOhm each
 vcode_hi code_hi 0 {vdd}
 vcode_lo code_lo 0 0
-xvco_en vdd vss code_hi vco_en bench_driver
-xdiv_en vdd vss code_hi div_en bench_driver
-xpreset vdd vss code_lo vctrl_preset bench_driver
-xbias_lp vdd vss code_lo bias_lp bench_driver
-xband4 vdd vss band4_src band4 bench_driver
-xband3 vdd vss band3_src band3 bench_driver
-xband2 vdd vss band2_src band2 bench_driver
-xband1 vdd vss band1_src band1 bench_driver
-xband0 vdd vss band0_src band0 bench_driver
-xtrim3 vdd vss code_hi trim3 bench_driver
-xtrim2 vdd vss code_lo trim2 bench_driver
-xtrim1 vdd vss code_lo trim1 bench_driver
-xtrim0 vdd vss code_lo trim0 bench_driver
+xvco_en code_hi vco_en vss sky130_fd_pr__res_high_po_0p35 l=2
+xdiv_en code_hi div_en vss sky130_fd_pr__res_high_po_0p35 l=2
+xpreset code_lo vctrl_preset vss sky130_fd_pr__res_high_po_0p35 l=2
+xbias_lp code_lo bias_lp vss sky130_fd_pr__res_high_po_0p35 l=2
+xband4 band4_src band4 vss sky130_fd_pr__res_high_po_0p35 l=2
+xband3 band3_src band3 vss sky130_fd_pr__res_high_po_0p35 l=2
+xband2 band2_src band2 vss sky130_fd_pr__res_high_po_0p35 l=2
+xband1 band1_src band1 vss sky130_fd_pr__res_high_po_0p35 l=2
+xband0 band0_src band0 vss sky130_fd_pr__res_high_po_0p35 l=2
+xtrim3 code_hi trim3 vss sky130_fd_pr__res_high_po_0p35 l=2
+xtrim2 code_lo trim2 vss sky130_fd_pr__res_high_po_0p35 l=2
+xtrim1 code_lo trim1 vss sky130_fd_pr__res_high_po_0p35 l=2
+xtrim0 code_lo trim0 vss sky130_fd_pr__res_high_po_0p35 l=2
 
 * IP with its output loads
 xtop vdd vss ref_clk clk_out clk_logic fb_count vctrl_low vctrl_high
@@ -34,4 +37,3 @@ xlogic_clk clk_logic vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xlogic_count fb_count vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xlogic_low vctrl_low vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xlogic_high vctrl_high vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-

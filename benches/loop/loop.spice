@@ -4,13 +4,14 @@ hilpll closed loop at one corner
 .include settings.spice
 .include body.spice
 
-.options method=trap
-.save v(xtop.ref_pfd) v(xtop.fb_125m) v(xtop.vctrl) i(vsupply)
+.options method=trap bypass=1
+.save v(xtop.ref_pfd) v(xtop.fb_125m) v(xtop.vctrl) i(vsupply) v(xtop.tank_p) v(xtop.tank_n)
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
 set num_threads=1
 run
-wrdata loop.txt v(xtop.ref_pfd) v(xtop.fb_125m) v(xtop.vctrl) i(vsupply)
+let tank = v(xtop.tank_p) - v(xtop.tank_n)
+wrdata loop.txt v(xtop.ref_pfd) v(xtop.fb_125m) v(xtop.vctrl) i(vsupply) tank
 .endc
 .end

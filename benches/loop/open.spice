@@ -4,7 +4,7 @@ hilpll open loop with the pump held off
 .include settings.spice
 .include body.spice
 
-.options method=trap
+.options method=trap bypass=1
 .save v(xtop.ref_pfd) v(xtop.fb_125m) v(xtop.tank_p) v(xtop.tank_n) v(xtop.vctrl)
 .tran {tstep} {tstop} 0 {tstep}
 

@@ -1,11 +1,12 @@
-"""Closed-loop transistor bench."""
+"""Closed-loop bench."""
 
+import argparse
 import shutil
 import sys
 
 import numpy as np
 
-from hilpll import measure, spice
+from hilpll import kit, measure, spice
 from hilpll.bench import context, vco
 
 F_REF = 125e6
@@ -13,46 +14,43 @@ DIVIDE = 32
 F_TARGET = F_REF * DIVIDE
 T_REF = 1 / F_REF
 TIME_STEP = 5e-12
+SETTLE_STEP = 100e-12
 FIRST_EDGE = 2e-9
-RELEASE_EDGE = 5
-OPEN_STOP = 90e-9
-CLOSED_TIME = 3e-6
+RELEASE_EDGE = 3
 PHASE_STEP = 100e-12
 EDGE_TIME = 100e-12
-PRESET_TOLERANCE_HZ = 20e3
-PRESET_RUNS = 3
+FB_EDGE_TIME = 40e-12
+KICK_V = 0.01
+SETTLE_TIME = 3e-6
+FULL_TIME = 3e-6
+CHECK_CYCLES = 10
 LAST_CYCLES = 10
+MIM_F_PER_UM2 = 2e-15
 
-DECKS = ("body.spice", "open.spice", "loop.spice")
+DECKS = ("body.spice", "open.spice", "loop.spice", "settle.spice")
 
 
 def pwl(points):
-    """PWL source text from (time, level) pairs."""
     return " ".join(f"{time:.6e} {level:g}" for time, level in points)
 
 
 def clock_points(edges, vdd, stop):
-    """Square wave of 50 % duty rising at EDGES and held until STOP."""
+    """Square wave of 50 % duty rising at EDGES."""
     points = [(0.0, 0.0)]
     for rise in edges:
-        points += [(rise, 0.0), (rise + EDGE_TIME, vdd)]
         fall = rise + T_REF / 2
-        points += [(fall, vdd), (fall + EDGE_TIME, 0.0)]
+        points += [(rise, 0.0), (rise + EDGE_TIME, vdd), (fall, vdd), (fall + EDGE_TIME, 0.0)]
     points.append((stop, 0.0))
     return points
 
 
-def step_points(time, vdd, stop, rising=True):
-    low, high = (0.0, vdd) if rising else (vdd, 0.0)
-    return [(0.0, low), (time, low), (time + EDGE_TIME, high), (stop, high)]
+def step_points(time, vdd, stop):
+    return [(0.0, 0.0), (time, 0.0), (time + EDGE_TIME, vdd), (stop, vdd)]
 
 
-def settings(corner, band, vctrl, ref_edges, release, pump_on, stop):
-    """Parameters, stimuli and initial conditions of one run."""
-    vdd = corner.vdd
-    # bench drivers invert twice, so sources carry the wanted level
+def stimulus(vdd, ref_edges, release, pump_on, stop):
+    """Reference, release and pump enable sources; the bench drivers invert twice."""
     lines = [
-        "* run settings",
         f".param vdd={vdd}",
         f".param tstep={TIME_STEP:.3e} tstop={stop:.6e}",
         f"vref_src ref_src 0 pwl({pwl(clock_points(ref_edges, vdd, stop))})",
@@ -62,114 +60,224 @@ def settings(corner, band, vctrl, ref_edges, release, pump_on, stop):
         lines.append("vcp_src cp_src 0 0")
     else:
         lines.append(f"vcp_src cp_src 0 pwl({pwl(step_points(pump_on, vdd, stop))})")
+    return lines
+
+
+def transistor_settings(corner, band, vctrl, tank_dc, ref_edges, release, pump_on, stop):
+    lines = ["* run settings"] + stimulus(corner.vdd, ref_edges, release, pump_on, stop)
     for bit in range(5):
-        level = vdd if (band >> bit) & 1 else 0.0
+        level = corner.vdd if (band >> bit) & 1 else 0.0
         lines.append(f"vband{bit}_src band{bit}_src 0 {level:g}")
 
-    # filter preset and a tank kick to start the oscillator
     # C1 follows vcp through R1 in the operating point, so two nodes set the whole filter
     lines.append(f".ic v(xtop.vcp)={vctrl:.6f} v(xtop.vctrl)={vctrl:.6f}")
-    lines.append(".ic v(xtop.tank_p)=0.65 v(xtop.tank_n)=0.35")
+    lines.append(f".ic v(xtop.tank_p)={tank_dc + KICK_V:.4f} v(xtop.tank_n)={tank_dc - KICK_V:.4f}")
+    return "\n".join(lines) + "\n"
+
+
+def settle_settings(corner, vctrl, curve, port_f, ref_edges, release, pump_on, stop):
+    """Settings of the behavioural-oscillator run: the tuning curve divided down to the PFD."""
+    lines = ["* run settings"] + stimulus(corner.vdd, ref_edges, release, pump_on, stop)
+    lines[2] = f".param tstep={SETTLE_STEP:.3e} tstop={stop:.6e}"
+    control, frequency = curve
+    side = (port_f / MIM_F_PER_UM2) ** 0.5
+    lines.append(f".param varactor_side={side:.3f}")
+    controls = " ".join(f"{v:.4f}" for v in control)
+    divided = " ".join(f"{f / DIVIDE:.6e}" for f in frequency)
+    lines.append(f".model vco_divided d_osc(cntl_array=[{controls}] freq_array=[{divided}]")
+    lines.append("+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)")
+    lines.append(
+        f".model fb_edge dac_bridge(out_low=0 out_high={corner.vdd} "
+        f"t_rise={FB_EDGE_TIME:.3e} t_fall={FB_EDGE_TIME:.3e})"
+    )
+    lines.append(f".ic v(vcp)={vctrl:.6f} v(vctrl)={vctrl:.6f}")
     return "\n".join(lines) + "\n"
 
 
 def prepare(folder, ctx):
     folder.mkdir(parents=True, exist_ok=True)
     for name in DECKS:
-        shutil.copy(context.kit.ROOT / "benches" / "loop" / name, folder / name)
-    shutil.copy(context.kit.ROOT / "benches" / "common" / "driver.spice", folder / "driver.spice")
+        shutil.copy(kit.ROOT / "benches" / "loop" / name, folder / name)
+    shutil.copy(kit.ROOT / "benches" / "common" / "driver.spice", folder / "driver.spice")
     shutil.copy(ctx.header, folder / "header.spice")
     (folder / "cells.spice").write_text(ctx.cell_lines())
 
 
-def run_open(ctx, folder, band, vctrl, ref_edges, release):
-    """Pump held off: tank frequency and the edges at the PFD inputs."""
-    (folder / "settings.spice").write_text(
-        settings(ctx.corner, band, vctrl, ref_edges, release, None, OPEN_STOP)
+def run_deck(folder, deck, settings_text, columns, timeout=3 * 3600):
+    (folder / "settings.spice").write_text(settings_text)
+    stem = deck.split(".")[0]
+    spice.run((folder / deck).read_text(), folder, f"{stem}_run", timeout=timeout)
+    return spice.read_wrdata(folder / f"{stem}.txt", columns)
+
+
+def edges(time, values, vdd):
+    return measure.crossings(time, values, vdd / 2)
+
+
+def shifted_reference(ref_edges, fb_edges, pump_on, ref_delay, fb_period, stop, error):
+    """Reference edges that keep their phase up to PUMP_ON, then lead feedback by ERROR."""
+    following = fb_edges[fb_edges > pump_on]
+    if following.size == 0:
+        raise SystemExit("no feedback edge after the pump turns on")
+    first = following[0] - error - ref_delay
+    shifted = first + fb_period * np.arange(int((stop - first) / T_REF) + 1)
+    return np.concatenate([ref_edges[ref_edges < pump_on], shifted])
+
+
+def paired(ref, fb):
+    """Reference edges that have a feedback edge within half a period, with the errors."""
+    errors = measure.phase_errors(ref, fb)
+    keep = np.array([np.min(np.abs(fb - r)) < T_REF / 2 for r in ref])
+    return ref[keep][: errors.size], errors
+
+
+def timing(stop_cycles):
+    ref_edges = FIRST_EDGE + T_REF * np.arange(stop_cycles)
+    release_edge = ref_edges[RELEASE_EDGE]
+    return ref_edges, release_edge - T_REF / 2, release_edge, release_edge + 1.5 * T_REF
+
+
+def transistor_check(ctx, band, vctrl, tank_dc):
+    """Ten reference cycles of the whole transistor loop started in lock, in both error signs."""
+    vdd = ctx.corner.vdd
+    folder = ctx.folder / "transistor"
+    prepare(folder, ctx)
+    ref_edges, release, release_edge, pump_on = timing(RELEASE_EDGE + 4)
+    open_stop = pump_on + T_REF
+    print(f"transistor loop, pump off, to {open_stop * 1e9:.0f} ns", flush=True)
+    time, data = run_deck(
+        folder,
+        "open.spice",
+        transistor_settings(ctx.corner, band, vctrl, tank_dc, ref_edges, release, None, open_stop),
+        ["ref", "fb", "tank", "vctrl"],
     )
-    spice.run((folder / "open.spice").read_text(), folder, "open_run")
-    time, data = spice.read_wrdata(folder / "open.txt", ["ref", "fb", "tank", "vctrl"])
-    settle = OPEN_STOP - 40e-9
-    f_tank = measure.frequency(time, data["tank"], 0.0, start=settle)
-    half = ctx.corner.vdd / 2
+    f_tank = measure.frequency(time, data["tank"], 0.0, start=release_edge)
+    ref = edges(time, data["ref"], vdd)
+    fb = edges(time, data["fb"], vdd)
+    ref_delay = ref[ref > release_edge - T_REF / 2][0] - release_edge
+    fb_period = DIVIDE / f_tank
+    print(f"in-situ tank {f_tank / 1e9:.6f} GHz, REF delay {ref_delay * 1e12:.0f} ps", flush=True)
+
+    # lead by the step for half the cycles, then lag by it
+    stop = pump_on + (CHECK_CYCLES + 0.5) * T_REF
+    ref_all = FIRST_EDGE + T_REF * np.arange(int(stop / T_REF) + 2)
+    lead = shifted_reference(ref_all, fb, pump_on, ref_delay, fb_period, stop, PHASE_STEP)
+    turn = pump_on + (CHECK_CYCLES // 2) * T_REF
+    reference = np.where(lead > turn, lead + 2 * PHASE_STEP, lead)
+    print(f"transistor loop, {CHECK_CYCLES} reference cycles from lock", flush=True)
+    time, data = run_deck(
+        folder,
+        "loop.spice",
+        transistor_settings(ctx.corner, band, vctrl, tank_dc, reference, release, pump_on, stop),
+        ["ref", "fb", "vctrl", "supply", "tank"],
+    )
+    ref = edges(time, data["ref"], vdd)
+    fb = edges(time, data["fb"], vdd)
+    times, errors = paired(ref[ref > pump_on], fb)
+    tank = measure.crossings(time, data["tank"], 0.0)
+    counts = [np.count_nonzero((tank > a) & (tank <= b)) for a, b in zip(fb[:-1], fb[1:]) if a > release_edge]
+    if not counts:
+        raise SystemExit("no whole feedback period in the transistor run")
+    vctrl_at = lambda t: float(np.interp(t, time, data["vctrl"]))
     return {
         "f_tank": f_tank,
-        "ref": measure.crossings(time, data["ref"], half),
-        "fb": measure.crossings(time, data["fb"], half),
+        "ref_delay": ref_delay,
+        "counts": counts,
+        "first_error": errors[0],
+        "vctrl_rise": vctrl_at(turn) - vctrl_at(pump_on),
+        "vctrl_fall": vctrl_at(stop) - vctrl_at(turn + 0.5 * T_REF),
+        "errors": errors,
     }
 
 
-def main(argv=None):
-    ctx = context.make("loop", argv)
-    print(f"loop bench at {ctx.corner.name}", flush=True)
-
-    # lock point from the loaded VCO at the loop's step
-    print("finding the band and VCTRL from the VCO bench", flush=True)
-    lock = vco.lock_point(ctx.header, ctx.netlist, ctx.folder / "vco")
-    band = int(lock["band"])
-    vctrl = float(lock["vctrl"])
-    kvco = float(lock["kvco_hz_per_v"])
-    print(f"band {band}, VCTRL {vctrl:.4f} V, KVCO {kvco / 1e6:.1f} MHz/V", flush=True)
-
-    # refine VCTRL in the whole IP with the pump off
-    ref_edges = FIRST_EDGE + T_REF * np.arange(int(OPEN_STOP / T_REF) + 1)
-    release = ref_edges[RELEASE_EDGE] - T_REF / 2
-    folder = ctx.folder / "open"
+def settling_run(ctx, vctrl, curve, port_f):
+    """Phase-step settling with the oscillator and divider behavioural, the rest transistors."""
+    vdd = ctx.corner.vdd
+    folder = ctx.folder / "settle"
     prepare(folder, ctx)
-    for run in range(PRESET_RUNS):
-        opened = run_open(ctx, folder, band, vctrl, ref_edges, release)
-        error = opened["f_tank"] - F_TARGET
-        print(f"open loop run {run + 1}: {opened['f_tank'] / 1e9:.6f} GHz at VCTRL {vctrl:.5f} V", flush=True)
-        if abs(error) < PRESET_TOLERANCE_HZ:
-            break
-        vctrl -= error / kvco
-        if not 0.3 < vctrl < 1.5:
-            raise SystemExit(f"VCTRL preset {vctrl:.3f} V is outside the pump's range")
-    else:
-        opened = run_open(ctx, folder, band, vctrl, ref_edges, release)
-
-    # shift later REF edges so the first pumped edge leads feedback by the step
-    release_edge = ref_edges[RELEASE_EDGE]
-    pump_on = release_edge + 1.5 * T_REF
-    fb_after = opened["fb"][opened["fb"] > pump_on]
-    ref_seen = opened["ref"][opened["ref"] > release_edge - T_REF / 2]
-    if len(fb_after) < 2 or len(ref_seen) < 1:
-        raise SystemExit("the open-loop run shows no feedback edges after release")
-    ref_delay = ref_seen[0] - release_edge
-    fb_period = DIVIDE / opened["f_tank"]
-    stop = pump_on + CLOSED_TIME
-    first = fb_after[0] - PHASE_STEP - ref_delay
-    shifted = first + fb_period * np.arange(int((stop - first) / T_REF) + 1)
-    kept = ref_edges[ref_edges < pump_on]
-    edges = np.concatenate([kept, shifted])
-
-    # closed loop
-    folder = ctx.folder / "closed"
-    prepare(folder, ctx)
-    (folder / "settings.spice").write_text(
-        settings(ctx.corner, band, vctrl, edges, release, pump_on, stop)
+    ref_edges, release, release_edge, pump_on = timing(RELEASE_EDGE + 4)
+    open_stop = pump_on + 2 * T_REF
+    time, data = run_deck(
+        folder,
+        "settle.spice",
+        settle_settings(ctx.corner, vctrl, curve, port_f, ref_edges, release, None, open_stop),
+        ["ref", "fb", "vctrl", "supply"],
     )
-    print(f"closed loop run to {stop * 1e6:.2f} us", flush=True)
-    spice.run((folder / "loop.spice").read_text(), folder, "loop_run", timeout=3 * 3600)
-    time, data = spice.read_wrdata(folder / "loop.txt", ["ref", "fb", "vctrl", "supply"])
-    half = ctx.corner.vdd / 2
-    ref = measure.crossings(time, data["ref"], half)
-    fb = measure.crossings(time, data["fb"], half)
-    ref = ref[ref > pump_on]
-    errors = measure.phase_errors(ref, fb)
-    paired_ref = np.array([r for r in ref if np.min(np.abs(fb - r)) < T_REF / 2])
+    ref = edges(time, data["ref"], vdd)
+    fb = edges(time, data["fb"], vdd)
+    ref_delay = ref[ref > release_edge - T_REF / 2][0] - release_edge
+    fb_period = float(np.median(np.diff(fb)))
 
-    # lock transient for the datasheet plot
+    stop = pump_on + SETTLE_TIME
+    ref_all = FIRST_EDGE + T_REF * np.arange(int(stop / T_REF) + 2)
+    reference = shifted_reference(ref_all, fb, pump_on, ref_delay, fb_period, stop, PHASE_STEP)
+    print(f"settling run to {stop * 1e6:.2f} us", flush=True)
+    time, data = run_deck(
+        folder,
+        "settle.spice",
+        settle_settings(ctx.corner, vctrl, curve, port_f, reference, release, pump_on, stop),
+        ["ref", "fb", "vctrl", "supply"],
+    )
+    ref = edges(time, data["ref"], vdd)
+    fb = edges(time, data["fb"], vdd)
+    times, errors = paired(ref[ref > pump_on], fb)
     np.savetxt(
         ctx.folder / "lock_transient.csv",
-        np.column_stack([paired_ref[: len(errors)], errors]),
+        np.column_stack([times, errors]),
         delimiter=",",
         header="time_s,phase_error_s",
         comments="",
     )
-    vctrl_trace = np.column_stack([time[::200], data["vctrl"][::200]])
-    np.savetxt(ctx.folder / "vctrl_transient.csv", vctrl_trace, delimiter=",", header="time_s,vctrl_v", comments="")
+    stride = max(1, time.size // 4000)
+    np.savetxt(
+        ctx.folder / "vctrl_transient.csv",
+        np.column_stack([time[::stride], data["vctrl"][::stride]]),
+        delimiter=",",
+        header="time_s,vctrl_v",
+        comments="",
+    )
+    return times, errors, fb, time, data
 
+
+def settle_time(times, errors, start, band=5e-12):
+    """First time after which the error stays within BAND of its final mean."""
+    final = np.mean(errors[-LAST_CYCLES:])
+    outside = np.flatnonzero(np.abs(errors - final) > band / 2)
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] + 1 >= times.size:
+        return float("inf")
+    return times[outside[-1] + 1] - start
+
+
+def fitted_curve(lock, f_tank):
+    """The VCO bench's curve of the locked band, moved by the in-situ offset at the preset."""
+    control = np.asarray(lock["curve_vctrl"], dtype=float)
+    frequency = np.asarray(lock["curve_hz"], dtype=float)
+    offset = f_tank - float(np.interp(lock["vctrl"], control, frequency))
+    return control, frequency + offset
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Closed-loop bench at one corner.")
+    parser.add_argument("--full", action="store_true", help="run the whole transistor loop for 3 us")
+    known, rest = parser.parse_known_args(argv)
+    ctx = context.make("loop" if not known.full else "loop_full", rest)
+    print(f"loop bench at {ctx.corner.name}", flush=True)
+
+    print("finding the band and VCTRL on the VCO bench", flush=True)
+    lock = vco.lock_point(ctx.header, ctx.netlist, ctx.folder / "vco")
+    band, vctrl, kvco = int(lock["band"]), float(lock["vctrl"]), float(lock["kvco_hz_per_v"])
+    tank_dc = float(lock["tank_dc_v"])
+    print(f"band {band}, VCTRL {vctrl:.4f} V, KVCO {kvco / 1e6:.1f} MHz/V", flush=True)
+    if known.full:
+        return full_loop(ctx, band, vctrl, tank_dc)
+
+    check = transistor_check(ctx, band, vctrl, tank_dc)
+    curve = fitted_curve(lock, check["f_tank"])
+    times, errors, fb, time, data = settling_run(ctx, vctrl, curve, float(lock["vctrl_port_f"]))
+
+    start = times[0]
     last = time >= fb[-LAST_CYCLES - 1]
     supply_ma = -np.trapezoid(data["supply"][last], time[last]) / (time[last][-1] - time[last][0]) * 1e3
     figures = {
@@ -178,12 +286,65 @@ def main(argv=None):
         "freq_error_signed_ppm": measure.frequency_error_signed_ppm(fb, F_REF, LAST_CYCLES),
         "initial_phase_error_ps": errors[0] * 1e12,
         "final_phase_error_ps": float(np.mean(errors[-LAST_CYCLES:])) * 1e12,
+        "settle_5ps_us": settle_time(times, errors, start) * 1e6,
+        "vctrl_final_v": float(np.mean(data["vctrl"][last])),
+        "settle_supply_ma": supply_ma,
         "locked_band": band,
         "vctrl_preset_v": vctrl,
-        "vctrl_final_v": float(np.mean(data["vctrl"][last])),
-        "open_loop_ghz": opened["f_tank"] / 1e9,
-        "supply_current_ma": supply_ma,
-        "closed_loop_us": CLOSED_TIME * 1e6,
+        "kvco_mhz_per_v": kvco / 1e6,
+        "transistor_tank_ghz": check["f_tank"] / 1e9,
+        "transistor_count_min": min(check["counts"]),
+        "transistor_count_max": max(check["counts"]),
+        "transistor_first_error_ps": check["first_error"] * 1e12,
+        "transistor_vctrl_lead_mv": check["vctrl_rise"] * 1e3,
+        "transistor_vctrl_lag_mv": check["vctrl_fall"] * 1e3,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def full_loop(ctx, band, vctrl, tank_dc):
+    """The whole transistor loop from a phase step, for the length of the settling run."""
+    vdd = ctx.corner.vdd
+    folder = ctx.folder / "full"
+    prepare(folder, ctx)
+    ref_edges, release, release_edge, pump_on = timing(RELEASE_EDGE + 4)
+    open_stop = pump_on + T_REF
+    time, data = run_deck(
+        folder,
+        "open.spice",
+        transistor_settings(ctx.corner, band, vctrl, tank_dc, ref_edges, release, None, open_stop),
+        ["ref", "fb", "tank", "vctrl"],
+    )
+    f_tank = measure.frequency(time, data["tank"], 0.0, start=release_edge)
+    ref = edges(time, data["ref"], vdd)
+    fb = edges(time, data["fb"], vdd)
+    ref_delay = ref[ref > release_edge - T_REF / 2][0] - release_edge
+    print(f"in-situ tank {f_tank / 1e9:.6f} GHz", flush=True)
+
+    stop = pump_on + FULL_TIME
+    ref_all = FIRST_EDGE + T_REF * np.arange(int(stop / T_REF) + 2)
+    reference = shifted_reference(ref_all, fb, pump_on, ref_delay, DIVIDE / f_tank, stop, PHASE_STEP)
+    print(f"whole transistor loop to {stop * 1e6:.2f} us", flush=True)
+    time, data = run_deck(
+        folder,
+        "loop.spice",
+        transistor_settings(ctx.corner, band, vctrl, tank_dc, reference, release, pump_on, stop),
+        ["ref", "fb", "vctrl", "supply", "tank"],
+        timeout=10 * 3600,
+    )
+    ref = edges(time, data["ref"], vdd)
+    fb = edges(time, data["fb"], vdd)
+    times, errors = paired(ref[ref > pump_on], fb)
+    np.savetxt(folder / "lock_transient.csv", np.column_stack([times, errors]), delimiter=",",
+               header="time_s,phase_error_s", comments="")
+    figures = {
+        "full_phase_wander_ps": measure.phase_wander_pp(errors, LAST_CYCLES) * 1e12,
+        "full_freq_error_ppm": measure.frequency_error_ppm(fb, F_REF, LAST_CYCLES),
+        "full_initial_phase_error_ps": errors[0] * 1e12,
+        "full_final_phase_error_ps": float(np.mean(errors[-LAST_CYCLES:])) * 1e12,
+        "full_settle_5ps_us": settle_time(times, errors, times[0]) * 1e6,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

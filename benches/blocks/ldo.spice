@@ -1,0 +1,81 @@
+VCO rail regulator bench
+.include header.spice
+.include cells.spice
+
+* supply with ripple for PSRR
+vsupply vdd 0 dc {vdd} ac 1
+vground vss 0 0
+vmeter vdd ldo_supply 0
+
+* standby pulse
+vstandby standby_drive 0 pwl(0 0 60u 0 60.00005u {vdd} 80u {vdd} 80.00005u 0)
+Xstandby_source standby_drive lp vss sky130_fd_pr__res_high_po_1p41 l=7.5
+
+xbias vdd vss lp vref nbias icp_ref bias_gen
+xldo ldo_supply vss vref nbias lp vout ldo
+
+* pump reference diode on icp_ref
+Xpump_switch pump_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+Xpump_diode icp_ref icp_ref pump_source vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* 2.5 mA sink, on at 20 us and off at 40 us, on for the AC point
+vload_supply load_supply 0 {vdd}
+iload_reference load_supply load_gate 21.7u
+Xload_diode load_gate load_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vload_meter load_drain load_sink 0
+Xload load_sink load_gate vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=31.9 as=31.9 pd=219 ps=219
+vstep step_drive 0 dc {vdd} pwl(0 0 20u 0 20.00005u {vdd} 40u {vdd} 40.00005u 0)
+Xstep_source step_drive step vss sky130_fd_pr__res_high_po_1p41 l=7.5
+Xswitch vout step load_drain vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6.5 as=6.5 pd=50 ps=50
+Xrail_wire vout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+.control
+set num_threads=1
+option method=trap
+echo "ldo: supply rejection at 2.5 mA"
+ac dec 20 1k 100meg
+meas ac rail_gain_db find vdb(vout) at=1meg
+let psrr_1mhz_db = -rail_gain_db
+echo "psrr_1mhz_db = $&psrr_1mhz_db"
+
+echo "ldo: load step, standby and wake"
+tran 5n 90u 0 5n
+meas tran vout_0ma_v find v(vout) at=19.5u
+meas tran vout_2p5ma_v find v(vout) at=39.5u
+meas tran load_a find i(vload_meter) at=39.5u
+meas tran low_v min v(vout) from=20u to=25u
+meas tran high_v max v(vout) from=40u to=45u
+meas tran supply_a avg i(vmeter) from=18u to=19.5u
+meas tran lp_supply_a avg i(vmeter) from=75u to=80u
+meas tran vout_lp_v find v(vout) at=79.9u
+let step_error = abs(v(vout)/vout_2p5ma_v - 1)
+meas tran step_settle when step_error=0.01 cross=last from=20u to=39u
+let release_error = abs(v(vout)/vout_0ma_v - 1)
+meas tran release_settle when release_error=0.01 cross=last from=40u to=59u
+let wake_error = abs(v(vout)/vout_0ma_v - 1)
+meas tran wake_settle when wake_error=0.01 cross=last from=80u to=90u
+
+* convert to bench units
+let undershoot_mv = 1e3*(vout_0ma_v - low_v)
+let overshoot_mv = 1e3*(high_v - vout_2p5ma_v)
+let step_settle_us = 1e6*(step_settle - 20u)
+let release_settle_us = 1e6*(release_settle - 40u)
+let wake_us = 1e6*(wake_settle - 80u)
+let supply_ua = 1e6*supply_a
+let load_ma = 1e3*load_a
+let lp_supply_ua = 1e6*lp_supply_a
+
+* print figures
+echo "vout_0ma_v = $&vout_0ma_v"
+echo "vout_2p5ma_v = $&vout_2p5ma_v"
+echo "load_ma = $&load_ma"
+echo "undershoot_mv = $&undershoot_mv"
+echo "overshoot_mv = $&overshoot_mv"
+echo "step_settle_us = $&step_settle_us"
+echo "release_settle_us = $&release_settle_us"
+echo "supply_ua = $&supply_ua"
+echo "lp_supply_ua = $&lp_supply_ua"
+echo "vout_lp_v = $&vout_lp_v"
+echo "wake_us = $&wake_us"
+.endc
+.end

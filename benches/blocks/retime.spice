@@ -1,0 +1,73 @@
+Divider release on the reference edge
+.include header.spice
+.include cells.spice
+.option method=trap
+.param delay=0
+
+* supplies
+vsupply vdd 0 {vdd}
+vretime vdd vdd_retime 0
+vchain vdd vdd_chain 0
+
+* stand in for bias_gen, five unit mirrors
+ibias vdd nbias 100u
+xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.19 as=3.19 pd=25.74 ps=25.74
+
+* controls with real edges and source impedance
+ven en_source 0 pwl 0 0 1n 0 1.05n {vdd}
+xren en_source en 0 sky130_fd_pr__res_high_po_0p35 l=1
+vrequest request_source 0 pwl 0 0 28n 0 28.05n {vdd}
+xrrequest request_source rst_req_n 0 sky130_fd_pr__res_high_po_0p35 l=1
+vref ref_source 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
+xrref ref_source ref 0 sky130_fd_pr__res_high_po_0p35 l=1
+
+* tank stand in, started late by the swept delay
+vtank_p tank_p 0 sin(0.5 0.35 4e9 {delay})
+vtank_n tank_n 0 sin(0.5 -0.35 4e9 {delay})
+xrtank_p tank_p p 0 sky130_fd_pr__res_high_po_2p85 l=1.5
+xrtank_n tank_n n 0 sky130_fd_pr__res_high_po_2p85 l=1.5
+
+* retimer with its loads
+xretime vdd_retime 0 ref rst_req_n ref_out rst_out_n ref_retime
+xpfd_ref ref_out 0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
+xpfd_reset rst_out_n 0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
+
+* feedback chain released by the retimer
+xdiv vdd_chain 0 nbias en p n half_p half_n cml_div2
+xfeed vdd_chain 0 nbias en half_p half_n half cml2cmos
+xstage1 vdd_chain 0 half rst_out_n q1 tspc_div2
+xstage2 vdd_chain 0 q1 rst_out_n q2 tspc_div2
+xstage3 vdd_chain 0 q2 rst_out_n q3 tspc_div2
+xstage4 vdd_chain 0 q3 rst_out_n fb tspc_div2
+xstage5 vdd_chain 0 fb rst_out_n fb_count tspc_div2
+xwire_half half 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xwire_fb fb 0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
+xlogic fb_count 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+
+.control
+set num_threads=1
+
+* sweep the tank phase against the reference over one divided cycle
+foreach shift 0 125p 250p 375p
+  alterparam delay=$shift
+  reset
+  tran 2p 36n 0 5p
+  meas tran supply avg v(vdd) from=20n to=28n
+  let half_supply = supply/2
+  meas tran ref_edge when v(ref)=$&half_supply rise=1 td=28n
+  meas tran ref_out_edge when v(ref_out)=$&half_supply rise=1 td=28n
+  meas tran release_edge when v(rst_out_n)=$&half_supply rise=1 td=28n
+  meas tran fb_edge when v(fb)=$&half_supply rise=1 td=28n
+  let skew = release_edge - ref_out_edge
+  let first_edge = fb_edge - ref_out_edge
+  echo "release_skew_$shift = $&skew"
+  echo "first_fb_after_ref_$shift = $&first_edge"
+end
+
+* retimer delays and supply current from the last run
+let ref_delay = ref_out_edge - ref_edge
+echo "ref_out_delay = $&ref_delay"
+meas tran i_ref_retime avg i(vretime) from=20n to=36n
+echo "supply_ref_retime = $&i_ref_retime"
+.endc
+.end

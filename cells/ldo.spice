@@ -1,0 +1,76 @@
+* VCO rail regulator
+
+.subckt ldo vdd vss vref nbias lp vout
+
+* standby inverse
+Xlp_p lp_n lp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
+Xlp_n lp_n lp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum size
+
+* pass device
+* The low-threshold pass leaks 19 uA at ff and 105 C with its gate at vdd, so a regular-threshold
+* switch cuts its source in standby.
+Xcut pass_source lp vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.3 nf=60 ad=89.4 as=89.4 pd=637 ps=637 $ 40 mV at 3 mA, ss
+Xpass vout gate pass_source pass_source sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=18.12 as=18.12 pd=132.2 ps=132.2 $ 3 mA at 1.1 V gate drive, ss cold
+Xgate_diode gate gate pass_source pass_source sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1/150 of the pass, holds the gate pole at full load
+Xgate_res pass_source gate_foot vss sky130_fd_pr__res_high_po_1p41 l=172.5 $ 40 kOhm, gate impedance at light load
+Xgate_open gate_foot lp gate pass_source sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
+Xgate_off gate lp_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+
+* filter vref
+* The bandgap passes 1 MHz supply ripple at -22 dB, and the rail follows vref.
+Xvref_res vref vref_quiet vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6 $ 1 MOhm
+Xvref_cap vref_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, 1 us, -16 dB at 1 MHz
+
+* fast amplifier
+Xfast_fb fast_mirror vout fast_fb_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ 50 uA, low threshold for 1.0 V input
+Xfast_fb_res fast_fb_source fast_source vss sky130_fd_pr__res_high_po_1p41 l=3.1 $ 1 kOhm, linear over the load step
+Xfast_ref gate vref_quiet fast_ref_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ 50 uA, low threshold for 1.0 V input
+Xfast_ref_res fast_ref_source fast_source vss sky130_fd_pr__res_high_po_1p41 l=3.1 $ 1 kOhm, linear over the load step
+Xfast_load_fb fast_mirror fast_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=6 ad=4.06 as=4.06 pd=30.03 ps=30.03 $ wide, lets the gate reach 0.15 V from vdd
+Xfast_load_ref gate fast_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=6 ad=4.06 as=4.06 pd=30.03 ps=30.03 $ wide, lets the gate reach 0.15 V from vdd
+Xfast_enable fast_source lp_n fast_tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
+Xfast_tail fast_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ five units, covers the gate current of a full load step
+
+* integrator for the DC error
+Xslow_ref slow_mirror vref_quiet slow_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, gain sets the DC error
+Xslow_fb integral vout slow_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, gain sets the DC error
+Xslow_load_ref slow_mirror slow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, gain sets the DC error
+Xslow_load_fb integral slow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, gain sets the DC error
+Xslow_tail slow_source nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit, 5 uA
+Xintegral_cap integral vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, crossover near 1 MHz
+
+* integrator drive on the gate
+Xinject gate integral inject_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off at the integrator floor
+Xinject_res inject_source inject_foot vss sky130_fd_pr__res_high_po_1p41 l=24.9 $ 6 kOhm, sets 0.15 mS
+Xinject_open inject_foot lp_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, holds the integral through standby
+
+* minimum load
+Xbleed bleed nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45 $ four units, above the pass leakage at 105 C
+Xbleed_enable vout lp_n bleed vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+
+* standby drain
+* The rail is let down in standby because the pass recharges it within 1 us at wake, while
+* leakage that lifted it would take several microseconds to bleed off.
+Xdrain drain vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA from vref
+Xdrain_enable vout lp drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+
+* rail decoupling
+* MIM above the MOS capacitor
+Xdecouple1 vout vss sky130_fd_pr__cap_mim_m3_1 w=112 l=112 $ four of 25 pF
+Xdecouple2 vout vss sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+Xdecouple3 vout vss sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+Xdecouple4 vout vss sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+Xdecouple_mos1 vss vout vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=20 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74 $ twelve of 15 pF, inverted at 1.0 V
+Xdecouple_mos2 vss vout vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=20 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
+Xdecouple_mos3 vss vout vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=20 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
+Xdecouple_mos4 vss vout vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=20 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
+Xdecouple_mos5 vss vout vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=20 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
+Xdecouple_mos6 vss vout vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=20 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
+Xdecouple_mos7 vss vout vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=20 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
+Xdecouple_mos8 vss vout vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=20 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
+Xdecouple_mos9 vss vout vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=20 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
+Xdecouple_mos10 vss vout vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=20 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
+Xdecouple_mos11 vss vout vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=20 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
+Xdecouple_mos12 vss vout vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=20 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
+
+.ends ldo

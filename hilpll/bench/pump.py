@@ -1,0 +1,287 @@
+"""PFD and charge pump bench."""
+
+import math
+import re
+import sys
+
+import numpy as np
+
+from hilpll import measure, spice
+from hilpll.bench import context, vco
+
+F_REF = 125e6
+T_REF = 1 / F_REF
+FIRST_EDGE = 2e-9
+EDGE_TIME = 100e-12
+MAX_STEP = 50e-12
+OFFSETS_PS = (-40.0, -15.0, 15.0, 40.0)
+LEAD_CYCLES = 4
+SETTLE_CYCLES = 3
+SEGMENT_CYCLES = 6
+LOCK_CYCLES = 12
+TONE_CYCLES = 6
+SAMPLE_PHASE = 0.5 * T_REF
+SWEEP_LOW, SWEEP_HIGH, SWEEP_STEP = 0.3, 1.5, 0.05
+ICP_LEVEL = 0.9
+
+# filter capacitors with the varactor load, weights of the charge sum
+C1, C2, C3 = 33e-12, 1.6e-12, 0.5e-12
+VARACTOR_PORT = 0.25e-12
+WIRE = 10e-15
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+
+
+def clock_points(edges, vdd, stop):
+    """Square wave of 50 % duty rising at EDGES."""
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        fall = rise + T_REF / 2
+        points += [(rise, 0.0), (rise + EDGE_TIME, vdd), (fall, vdd), (fall + EDGE_TIME, 0.0)]
+    points.append((stop, 0.0))
+    return points
+
+
+def mim_side(capacitance):
+    """Side in um of a square MIM of CAPACITANCE (2 fF/um2 and 0.15 fF/um of edge)."""
+    area, edge = 2.0e-15, 0.15e-15
+    return (-4 * edge + math.sqrt(16 * edge**2 + 4 * area * capacitance)) / (2 * area)
+
+
+def includes(ctx):
+    return f'.include "{ctx.header}"\n.include "{ctx.netlist}"\n'
+
+
+def reference_lines(name, node):
+    """The pump's 20 uA reference from bias_gen."""
+    return f"x{name} vdd 0 lp {name}_vref {name}_nbias {node} bias_gen\n"
+
+
+def static_drive(vdd):
+    """Held levels through kit resistors."""
+    return (
+        f"vhigh high_src 0 {vdd}\n"
+        "vlow low_src 0 0\n"
+        "xhigh high_src high 0 sky130_fd_pr__res_high_po_0p35 l=1\n"
+        "xlow low_src low 0 sky130_fd_pr__res_high_po_0p35 l=1\n"
+        "xlp_drive low_src lp 0 sky130_fd_pr__res_high_po_0p35 l=1\n"
+    )
+
+
+def dc_deck(ctx, vdd):
+    """Up and down currents of one pump over the output range, and the R1 resistor."""
+    return (
+        "* pump currents\n"
+        + includes(ctx)
+        + f"vdd vdd 0 {vdd}\n"
+        + static_drive(vdd)
+        + reference_lines("bias", "icp_ref")
+        + f"vup_src up_src 0 {vdd}\n"
+        + "vdn_src dn_src 0 0\n"
+        + "vupb_src upb_src 0 0\n"
+        + f"vdnb_src dnb_src 0 {vdd}\n"
+        + "xup_drive up_src up 0 sky130_fd_pr__res_high_po_0p35 l=1\n"
+        + "xupb_drive upb_src upb 0 sky130_fd_pr__res_high_po_0p35 l=1\n"
+        + "xdn_drive dn_src dn 0 sky130_fd_pr__res_high_po_0p35 l=1\n"
+        + "xdnb_drive dnb_src dnb 0 sky130_fd_pr__res_high_po_0p35 l=1\n"
+        + "xpump vdd 0 icp_ref high low up upb dn dnb pump_out charge_pump\n"
+        + f"vout out 0 {ICP_LEVEL}\n"
+        + "vmeter pump_out out 0\n"
+        + "* R1 alone, with C1 shorted by a probe on its node\n"
+        + "xr1_filter 0 r1_drive r1_vctrl loop_filter\n"
+        + "vr1_drive r1_drive 0 1\n"
+        + "vr1_probe xr1_filter.zero 0 0\n"
+        + ".control\n"
+        + "set num_threads=1\n"
+        + "op\n"
+        + "print i(vr1_drive)\n"
+        + "* up alone, then down alone in the same pump\n"
+        + f"dc vout {SWEEP_LOW} {SWEEP_HIGH + SWEEP_STEP / 2} {SWEEP_STEP}\n"
+        + "wrdata pump_up.txt i(vmeter)\n"
+        + "alter vup_src dc=0\n"
+        + f"alter vupb_src dc={vdd}\n"
+        + f"alter vdn_src dc={vdd}\n"
+        + "alter vdnb_src dc=0\n"
+        + f"dc vout {SWEEP_LOW} {SWEEP_HIGH + SWEEP_STEP / 2} {SWEEP_STEP}\n"
+        + "wrdata pump_dn.txt i(vmeter)\n"
+        + ".endc\n"
+        + ".end\n"
+    )
+
+
+def transient_deck(ctx, vdd, fb_offsets, vctrl, name):
+    """PFD, pump and filter with REF and FB edges, FB later by FB_OFFSETS seconds cycle by cycle."""
+    cycles = len(fb_offsets)
+    stop = FIRST_EDGE + cycles * T_REF
+    ref_edges = FIRST_EDGE + T_REF * np.arange(cycles)
+    fb_edges = ref_edges + np.asarray(fb_offsets)
+    c3_side = mim_side(VARACTOR_PORT + WIRE)
+    return (
+        f"* pump {name}\n"
+        + includes(ctx)
+        + f"vdd vdd 0 {vdd}\n"
+        + static_drive(vdd)
+        + reference_lines("bias", "icp_ref")
+        + f"vref_src ref_src 0 pwl({pwl(clock_points(ref_edges, vdd, stop))})\n"
+        + f"vfb_src fb_src 0 pwl({pwl(clock_points(fb_edges, vdd, stop))})\n"
+        + "xref_drive ref_src ref 0 sky130_fd_pr__res_high_po_0p35 l=1\n"
+        + "xfb_drive fb_src fb 0 sky130_fd_pr__res_high_po_0p35 l=1\n"
+        + "xpfd vdd 0 ref fb high up upb dn dnb pfd\n"
+        + "xpump vdd 0 icp_ref high low up upb dn dnb vcp charge_pump\n"
+        + "xfilter 0 vcp vctrl loop_filter\n"
+        + "* VCO varactor port and wire\n"
+        + f"xvaractor vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={c3_side:.3f} l={c3_side:.3f}\n"
+        + f".ic v(vcp)={vctrl} v(xfilter.zero)={vctrl} v(vctrl)={vctrl}\n"
+        + ".control\n"
+        + "set num_threads=1\n"
+        + "option method=trap reltol=1e-4\n"
+        + f"tran 10p {stop:.6e} 0 {MAX_STEP:.3e}\n"
+        + f"wrdata {name}.txt v(vcp) v(xfilter.zero) v(vctrl) v(up) v(dn)\n"
+        + ".endc\n"
+        + ".end\n"
+    )
+
+
+def run_dc(ctx):
+    log = spice.run(dc_deck(ctx, ctx.corner.vdd), ctx.folder, "pump_dc")
+    match = re.search(r"i\(vr1_drive\)\s*=\s*(\S+)", log)
+    if not match:
+        raise spice.SimulationError("the R1 measurement did not run")
+    r1 = -1.0 / float(match.group(1))
+    level, up = spice.read_wrdata(ctx.folder / "pump_up.txt", ["current"])
+    level_dn, dn = spice.read_wrdata(ctx.folder / "pump_dn.txt", ["current"])
+    up, dn = up["current"], -dn["current"]
+    if level.size != level_dn.size or np.any(level != level_dn):
+        raise spice.SimulationError("the up and down sweeps cover different levels")
+    if level.size < round((SWEEP_HIGH - SWEEP_LOW) / SWEEP_STEP) + 1:
+        raise spice.SimulationError(f"the output sweep stopped after {level.size} points")
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise spice.SimulationError("a pump current has the wrong sign")
+    mismatch = 200 * (up - dn) / (up + dn)
+    worst = int(np.argmax(np.abs(mismatch)))
+    return {
+        "r1_ohm": r1,
+        "icp_up_ua": float(np.interp(ICP_LEVEL, level, up)) * 1e6,
+        "icp_dn_ua": float(np.interp(ICP_LEVEL, level, dn)) * 1e6,
+        "mismatch_pct": float(mismatch[worst]),
+        "mismatch_at_v": float(level[worst]),
+    }
+
+
+def run_transient(ctx, fb_offsets, vctrl, name):
+    deck = transient_deck(ctx, ctx.corner.vdd, fb_offsets, vctrl, name)
+    spice.run(deck, ctx.folder, name)
+    time, columns = spice.read_wrdata(ctx.folder / f"{name}.txt", ["vcp", "zero", "vctrl", "up", "dn"])
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    time = time[keep]
+    columns = {key: values[keep] for key, values in columns.items()}
+    if time[-1] < FIRST_EDGE + (len(fb_offsets) - 0.01) * T_REF:
+        raise spice.SimulationError(f"{name} stopped at {time[-1]:.3e} s")
+    return time, columns
+
+
+def filter_level(columns):
+    """Charge on the filter over its capacitance, which drifts like VCTRL without the ripple of C1 charging."""
+    varactor = VARACTOR_PORT + WIRE
+    total = C1 + C2 + C3 + varactor
+    return (C1 * columns["zero"] + C2 * columns["vcp"] + (C3 + varactor) * columns["vctrl"]) / total
+
+
+def drift_per_cycle(time, level, first_cycle, cycles):
+    """Slope in V per reference cycle of LEVEL sampled mid-cycle over CYCLES cycles from FIRST_CYCLE."""
+    samples = FIRST_EDGE + (first_cycle + np.arange(cycles + 1)) * T_REF + SAMPLE_PHASE
+    values = np.interp(samples, time, level)
+    return float(np.polyfit(np.arange(cycles + 1), values, 1)[0])
+
+
+def pulse_widths(time, values, vdd, start):
+    rises = measure.crossings(time, values, vdd / 2, "rise")
+    falls = measure.crossings(time, values, vdd / 2, "fall")
+    widths = []
+    for rise in rises[rises > start]:
+        later = falls[falls > rise]
+        if later.size and later[0] - rise < T_REF / 2:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise spice.SimulationError("no pump pulse in the lock window")
+    return np.array(widths)
+
+
+def static_phase_error(ctx, vctrl):
+    """Offset of zero net charge, from the drift at each offset."""
+    # The first cycles after the start carry the flops' arbitrary initial state, so they are left out.
+    offsets = [0.0] * LEAD_CYCLES
+    for offset in OFFSETS_PS:
+        offsets += [offset * 1e-12] * (SETTLE_CYCLES + SEGMENT_CYCLES)
+    time, columns = run_transient(ctx, offsets, vctrl, "pump_offsets")
+    level = filter_level(columns)
+    drifts = []
+    for k, offset in enumerate(OFFSETS_PS):
+        first = LEAD_CYCLES + k * (SETTLE_CYCLES + SEGMENT_CYCLES) + SETTLE_CYCLES
+        drift = drift_per_cycle(time, level, first, SEGMENT_CYCLES - 1)
+        drifts.append(drift)
+        print(f"offset {offset:+.0f} ps: drift {drift * 1e6:+.2f} uV a cycle", flush=True)
+    drifts = np.array(drifts)
+    offsets = np.array(OFFSETS_PS)
+    if np.all(drifts > 0) or np.all(drifts < 0):
+        # outside the swept offsets, extend the straight line
+        slope, intercept = np.polyfit(offsets, drifts, 1)
+        print("zero drift lies outside the swept offsets, extrapolated", file=sys.stderr, flush=True)
+        return -intercept / slope
+    return measure.zero_crossing(offsets, drifts)
+
+
+def lock_ripple(ctx, vctrl, error_ps, vdd):
+    """VCTRL ripple at 125 MHz and the reset pulse with FB at the static phase error."""
+    offsets = [error_ps * 1e-12] * LOCK_CYCLES
+    time, columns = run_transient(ctx, offsets, vctrl, "pump_lock")
+    stop = min(FIRST_EDGE + LOCK_CYCLES * T_REF, time[-1])
+    start = stop - TONE_CYCLES * T_REF
+    amplitude = measure.tone_amplitude(time, columns["vctrl"], F_REF, start, stop)
+    up = pulse_widths(time, columns["up"], vdd, start)
+    dn = pulse_widths(time, columns["dn"], vdd, start)
+    return amplitude, min(up.mean(), dn.mean())
+
+
+def main(argv=None):
+    ctx = context.make("pump", argv)
+    print(f"pump bench at {ctx.corner.name}", flush=True)
+
+    # lock point of the VCO
+    print("finding VCTRL and KVCO from the VCO bench", flush=True)
+    lock = vco.lock_point(ctx.header, ctx.netlist, ctx.folder / "vco")
+    vctrl = float(lock["vctrl"])
+    print(f"VCTRL {vctrl:.4f} V, KVCO {float(lock['kvco_hz_per_v']) / 1e6:.1f} MHz/V", flush=True)
+
+    # currents and R1
+    print("sweeping the pump output", flush=True)
+    currents = run_dc(ctx)
+    icp = 0.5 * (currents["icp_up_ua"] + currents["icp_dn_ua"]) * 1e-6
+    print(
+        f"R1 {currents['r1_ohm']:.0f} ohm, worst mismatch at {currents['mismatch_at_v']:.2f} V",
+        flush=True,
+    )
+
+    # static phase error
+    print("driving REF and FB at four offsets", flush=True)
+    error_ps = static_phase_error(ctx, vctrl)
+
+    # ripple in lock
+    print(f"running in lock at {error_ps:+.2f} ps", flush=True)
+    amplitude, reset_pulse = lock_ripple(ctx, vctrl, error_ps, ctx.corner.vdd)
+
+    print(f"static_phase_error_ps = {error_ps:.4g}")
+    print(f"icp_up_ua = {currents['icp_up_ua']:.5g}")
+    print(f"icp_dn_ua = {currents['icp_dn_ua']:.5g}")
+    print(f"mismatch_pct = {currents['mismatch_pct']:.4g}")
+    print(f"icp_r1_v = {icp * currents['r1_ohm']:.5g}")
+    print(f"reset_pulse_ps = {reset_pulse * 1e12:.4g}")
+    print(f"vctrl_ripple_uv = {amplitude * 1e6:.4g}", flush=True)
+    print(f"spur_dbc = {measure.spur_dbc(amplitude, float(lock['kvco_hz_per_v']), F_REF):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+# Design notes
+
+Each entry is a design failure met while building the blocks, with its cause and the fix. Figures name
+the bench that showed them.
+
+## Plan
+
+**The whole transistor loop is forty times slower than planned.** The plan took one ngspice step of a
+200-transistor deck as 0.5 ms and the 3 us loop as 10 minutes a corner. The full deck has about 400
+kit MOS devices, and each costs about 9 us per Newton iteration in the kit's models, so one 5 ps step
+took 17 to 20 ms (3.7 iterations a step, KLU, device bypass on). The 3 us loop would take 2.5 to 3
+hours a corner. Fix: the sign-off loop bench uses the two runs that the specification allows in its
+place. The settling run keeps the PFD, pump, filter, bias and VCTRL monitor as transistors, with the
+oscillator and divider behavioural and fitted at the corner. Ten reference cycles of the whole
+transistor loop, started in lock, show the divide ratio and the sign of the correction. The whole
+transistor loop remains a make target (`make lock-full`).
+
+## Bias and LDO
+
+- **Bandgap amplifier latched at full current.** Its tail was copied from the core and its loads were
+  regular PMOS, so the input pair sat in triode with the sense nodes at 1.5 V. Fix: a tail of its own
+  from a long PMOS, and low-threshold loads.
+- **Model error at ss and 105 C.** A `pfet_01v8` of W 0.42 um and L 20 um fails the BSIM parameter
+  check there (negative Pclm). Fix: L 16 um.
+- **VREF spread from amplifier offset.** A 3 mV systematic offset from unequal drain voltages moved the
+  PTAT voltage by about 5 %. Fix: loads sized so the drains sit at the diode voltage.
+- **Start-up took 4.4 us.** A 2 pF compensation capacitor on a 0.7 uA tail. Fix: capacitor removed,
+  tail doubled, start-up kicker weakened. Start-up is now 1.1 to 1.9 us over corners and crossings.
+- **Standby current 10.1 uA at ff, 105 C, 1.71 V.** Fix: core branch current cut from 1.2 to 1 uA.
+- **30 mV offset in the pump reference amplifier.** A regular-threshold forcing device needed its gate
+  at 0.4 V and pushed the amplifier into triode. Fix: low-threshold forcing and copy devices.
+- **LDO undershoot of 0.45 V on a load step.** The fast amplifier's tail could not carry the pass gate's
+  current at full load. Fix: a 100 uA degenerated tail, a diode-and-resistor gate load and an
+  integrator for the DC error.
+- **LDO PSRR stuck at 22 dB.** Ripple on VREF from the bandgap passed straight to the rail. Fix: a
+  1 MOhm and 1 pF filter on VREF inside the LDO.
+- **Rail climbing in standby.** The low-threshold pass device leaks 19 uA at ff and 105 C. Fix: a
+  regular-threshold cut switch in series and a small standby drain.
+- **VCTRL monitor oscillated.** Its threshold forcing loop had no compensation, and a threshold node
+  floated while the switches changed over. Fix: 1 pF of compensation and 50 fF hold capacitors.
+
+## Dividers and buffers
+
+- **cml2cmos toggled at 1 GHz.** Cross-coupled keepers between the two self-biased inverters formed a
+  latch with hysteresis. Fix: keepers removed.
+- **Inverter chain too weak for 60 fF at 4 GHz.** Fix: a four-stage taper with a fanout near 2.
+- **Duty cycle of 42 to 46 %.** The slicer's trip point sat away from the next stage's. Fix: the slicer
+  is biased from the inverting driver through 150 kOhm, a duty loop that gives 46.5 to 50 %.
+- **Model error at ff.** An `nfet_01v8` of W 6 um, nf 2 and L 0.15 um falls in a bin with negative
+  Pclm. Fix: W 5 um; every size was then run at all five corners.
+- **Feedback path stopped at ss, -40 C and 4.5 GHz.** The 0.44 V CML swing was too small for the
+  slicer. Fix: CML loads raised to 1 kOhm (divider) and 1.25 kOhm (buffer), slicer widened. The
+  CLK_OUT converter still fails at that crossing and is listed as pending.
+
+## PFD and charge pump
+
+- **Current per finger depends on nf.** An `nfet_01v8` of 6 by 1 um gave 2.2 % more current with nf 2
+  or more than with nf 1, which showed as a fixed up/down mismatch. Fix: replica and main devices use
+  nf 2 against nf 20, with finger widths checked to scale exactly (PMOS 8 um, NMOS 6 um).
+- **Series isolation switch dropped 0.55 V.** A transmission gate in series with the output is weak near
+  mid-rail. Fix: removed, with larger steering switches.
+- **Reset pulse of 670 ps.** Two long-channel delay inverters in the reset path. Fix: removed, and the
+  gates on the path upsized. The pulse is now 176 to 279 ps over corners.
+- **Dump-node offset under mismatch.** The idle current difference flows into the dump node, so its
+  holding amplifier needs an input offset to sink it, and the source drains jump by that offset when
+  they switch to the output. Four amplifiers in parallel bring the offset to about 10 mV. The static
+  phase error still spreads by about 19 ps over three seeds, and a dump amplifier that holds the node
+  within 1 mV is the planned fix.
+
+## Benches
+
+- **Shared source resistor gave a false PFD skew of 34 ps.** One resistor drove three PFD inputs. Fix:
+  one driver for each input.
+- **Two pump instances under mismatch compared different random draws.** Fix: up and down are measured
+  in one pump, with the drive levels switched between the sweeps.
+- **Event-driven models repeat time points.** ngspice writes the same time twice at XSPICE events, which
+  the crossing measurement refuses. Fix: the reader keeps the later of the repeated points.
+- **Measured ripple amplitude 0.3 % off with a second harmonic present.** A straight-line drift fit
+  absorbed part of the harmonic. Fix: the drift slope is taken from the means of whole periods.
