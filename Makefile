@@ -7,7 +7,7 @@ CROSSINGS ?= ss_cold ff_hot_low ff_passives_high ss_passives_low
 JOBS ?= $(shell nproc)
 SETUP := build/.setup
 
-.PHONY: setup lock test bringup blocks crossings plots signoff clean
+.PHONY: setup lock lock-full test bringup blocks crossings plots signoff clean
 
 $(SETUP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -18,6 +18,10 @@ setup: $(SETUP)
 # closed transistor loop at one corner
 lock: $(SETUP)
 	signoff sim signoff/hilpll.toml loop --corner $(CORNER)
+
+# whole transistor loop for 3 us, hours a corner
+lock-full: $(SETUP)
+	$(PYTHON) -m hilpll.bench.loop --full --corner $(CORNER)
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
@@ -32,8 +36,11 @@ blocks: $(SETUP)
 crossings: $(SETUP)
 	for deck in benches/blocks/*.spice; do $(PYTHON) -m hilpll.blockbench $$deck $(CROSSINGS) || exit 1; done
 
+# plots from the runs of make lock and signoff sim ... vco
+SIM := build/signoff
 plots: $(SETUP)
-	$(PYTHON) -m hilpll.plots
+	$(PYTHON) -m hilpll.plots --tuning $(SIM)/hilpll.sim.vco/spec/vco/$(CORNER)/tuning.csv \
+	  --lock $(SIM)/hilpll.sim.loop/spec/loop/$(CORNER) --run "signoff sim, $(CORNER)"
 
 signoff: $(SETUP)
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

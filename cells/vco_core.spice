@@ -4,7 +4,7 @@
 
 * current-reuse pair
 Xpmos p n vdd_vco vdd_vco sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8 $ |Vgs| 0.53 V, leaves 0.47 V for MN
-Xnmos n gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ mirrors the trim diode 32 to 1
+Xnmos n gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ mirrors the trim diode 8 to 1
 
 * couple MN gate to p, bias it from vtrim
 Xcouple p gate sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, 10x Cgs of MN

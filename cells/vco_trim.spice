@@ -18,25 +18,26 @@ Xinverter0_p trim0_n trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 Xinverter0_n trim0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * switch the rail to the branches
-Xheader rail enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 mV drop at 60 uA
+Xheader rail enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 10 mV drop at 240 uA
 
 * Switches sit on the rail side because at ss and -40 C an NMOS switch beside the 0.86 V diode node
 * has too little gate drive to turn on.
-Xswitch3 branch3 trim3_n rail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the MSB current
-Xswitch2 branch2 trim2_n rail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xswitch1 branch1 trim1_n rail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xswitch3 branch3 trim3_n rail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the MSB current
+Xswitch2 branch2 trim2_n rail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xswitch1 branch1 trim1_n rail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xswitch0 branch0 trim0_n rail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* branch currents, code 0 at 0.64 and code 15 at 1.29 of code 8
-Xbase rail vtrim vss sky130_fd_pr__res_xhigh_po_0p35 l=4.7 $ 28 uA
-Xbranch3 branch3 vtrim vss sky130_fd_pr__res_xhigh_po_0p35 l=7 $ 16 uA
-Xbranch2 branch2 vtrim vss sky130_fd_pr__res_xhigh_po_0p35 l=14 $ 8 uA
-Xbranch1 branch1 vtrim vss sky130_fd_pr__res_xhigh_po_0p35 l=28 $ 4 uA
-Xbranch0 branch0 vtrim vss sky130_fd_pr__res_xhigh_po_0p35 l=56 $ 2 uA
+* Branch currents, code 0 at 0.64 and code 15 at 1.29 of code 8. The DAC runs at an eighth of
+* the core current so that on wake it can recharge the 1.6 pF coupling cap through Rbias.
+Xbase rail vtrim vss sky130_fd_pr__res_xhigh_po_1p41 l=5.64 $ 115 uA
+Xbranch3 branch3 vtrim vss sky130_fd_pr__res_xhigh_po_1p41 l=8.4 $ 66 uA
+Xbranch2 branch2 vtrim vss sky130_fd_pr__res_xhigh_po_1p41 l=16.8 $ 33 uA
+Xbranch1 branch1 vtrim vss sky130_fd_pr__res_xhigh_po_1p41 l=33.6 $ 16 uA
+Xbranch0 branch0 vtrim vss sky130_fd_pr__res_xhigh_po_1p41 l=67.2 $ 8 uA
 
 * replica of MN and its output
-Xdiode vtrim vtrim vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1/32 of MN
-Xoff vtrim enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds MN off in standby
-Xfilter vtrim vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, 2 ns with the diode
+Xdiode vtrim vtrim vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1/8 of MN
+Xoff vtrim enable_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds MN off in standby
+Xfilter vtrim vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, under 1 ns with the diode
 
 .ends vco_trim

@@ -80,3 +80,33 @@ def measures(log_text, names):
     if missing:
         raise SimulationError(f"measures did not run: {', '.join(missing)}")
     return values
+
+
+def read_final_state(path):
+    """Node voltages at the last point of an ASCII raw file, by node name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing simulation output {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise SimulationError(f"{path} is not an ASCII raw file") from error
+    names = []
+    for line in lines[start : start + count]:
+        fields = line.split()
+        if len(fields) != 3:
+            raise SimulationError(f"{path}: unparsed variable line {line!r}")
+        names.append(fields[1])
+    numbers = " ".join(lines[values_at:]).split()
+    if len(numbers) != points * (count + 1) or points < 1:
+        raise SimulationError(f"{path} holds {len(numbers)} numbers, expected {points * (count + 1)}")
+    last = numbers[-count:]
+    state = {}
+    for name, value in zip(names, last):
+        if name.startswith("v(") and name.endswith(")"):
+            state[name[2:-1]] = float(value)
+    return state

@@ -83,13 +83,13 @@ destroy all
 alterparam enable_start=0
 reset
 echo "start-up at trim code 8"
-tran 5p 200n 0 5p
+tran 5p 400n 0 5p
 let tank = v(p) - v(n)
 meas tran code8_start when tank=0.2 rise=1
-meas tran code8_first when tank=0.1 rise=1 td=180n
-meas tran code8_last when tank=0.1 rise=41 td=180n
-meas tran code8_swing pp tank from=190n to=200n
-meas tran code8_current avg i(vsense) from=180n to=200n
+meas tran code8_first when tank=0.1 rise=1 td=380n
+meas tran code8_last when tank=0.1 rise=41 td=380n
+meas tran code8_swing pp tank from=390n to=400n
+meas tran code8_current avg i(vsense) from=380n to=400n
 let start8_frequency_ghz = 40 / (code8_last - code8_first) / 1e9
 let start8_swing_v = code8_swing
 let start8_current_ma = code8_current * 1e3
@@ -103,13 +103,13 @@ destroy all
 * repeat at code 0
 alter vtrim3 dc=0
 echo "start-up at trim code 0"
-tran 5p 200n 0 5p
+tran 5p 400n 0 5p
 let tank = v(p) - v(n)
 meas tran code0_start when tank=0.2 rise=1
-meas tran code0_first when tank=0.1 rise=1 td=180n
-meas tran code0_last when tank=0.1 rise=41 td=180n
-meas tran code0_swing pp tank from=190n to=200n
-meas tran code0_current avg i(vsense) from=180n to=200n
+meas tran code0_first when tank=0.1 rise=1 td=380n
+meas tran code0_last when tank=0.1 rise=41 td=380n
+meas tran code0_swing pp tank from=390n to=400n
+meas tran code0_current avg i(vsense) from=380n to=400n
 let start0_frequency_ghz = 40 / (code0_last - code0_first) / 1e9
 let start0_swing_v = code0_swing
 let start0_current_ma = code0_current * 1e3

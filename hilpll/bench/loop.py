@@ -21,13 +21,15 @@ PHASE_STEP = 100e-12
 EDGE_TIME = 100e-12
 FB_EDGE_TIME = 40e-12
 KICK_V = 0.01
+WARM_EDGE = 30
+WARM_WINDOW = 60e-9
 SETTLE_TIME = 3e-6
 FULL_TIME = 3e-6
 CHECK_CYCLES = 10
 LAST_CYCLES = 10
 MIM_F_PER_UM2 = 2e-15
 
-DECKS = ("body.spice", "open.spice", "loop.spice", "settle.spice")
+DECKS = ("body.spice", "op.spice", "open.spice", "loop.spice", "settle.spice", "bias_op.spice")
 
 
 def pwl(points):
@@ -40,7 +42,10 @@ def clock_points(edges, vdd, stop):
     for rise in edges:
         fall = rise + T_REF / 2
         points += [(rise, 0.0), (rise + EDGE_TIME, vdd), (fall, vdd), (fall + EDGE_TIME, 0.0)]
-    points.append((stop, 0.0))
+    points = [point for point in points if point[0] < stop]
+    points.append((stop, points[-1][1]))
+    if any(later[0] <= earlier[0] for earlier, later in zip(points[1:], points[2:])):
+        raise ValueError("reference edges closer than a pulse")
     return points
 
 
@@ -63,21 +68,57 @@ def stimulus(vdd, ref_edges, release, pump_on, stop):
     return lines
 
 
-def transistor_settings(corner, band, vctrl, tank_dc, ref_edges, release, pump_on, stop):
+def bias_state(ctx):
+    """Bias and rail nodes after a power-up of those two blocks alone."""
+    folder = ctx.folder / "bias"
+    prepare(folder, ctx)
+    (folder / "settings.spice").write_text(f".param vdd={ctx.corner.vdd}\n")
+    spice.run((folder / "bias_op.spice").read_text(), folder, "bias_op_run")
+    state = spice.read_final_state(folder / "bias_op.raw")
+    kept = {}
+    for node, level in state.items():
+        block, _, name = node.partition(".")
+        if block in ("xbias", "xldo") and name and "." not in name and "#" not in name:
+            kept[node] = level
+    if not any(node.startswith("xbias.") for node in kept):
+        raise SystemExit("the bias start-up run wrote no bias nodes")
+    print(f"bias start-up: VREF {state['vref']:.4f} V, rail {state['vdd_vco']:.4f} V", flush=True)
+    return kept
+
+
+def state_lines(state, prefix):
+    """Hold the bias nodes at their powered-up levels through the operating point, and seed the LDO.
+
+    The whole IP's operating point otherwise falls into a state with the bandgap amplifier at the
+    supply, which the start-up circuit leaves only after a slow transient.
+    """
+    held = " ".join(f"v({prefix}{node})={level:.6f}" for node, level in state.items() if node.startswith("xbias."))
+    seeded = " ".join(f"v({prefix}{node})={level:.6f}" for node, level in state.items() if node.startswith("xldo."))
+    lines = [f".ic {held}"]
+    if seeded:
+        lines.append(f".nodeset {seeded}")
+    return lines
+
+
+def transistor_settings(corner, band, vctrl, tank, state, ref_edges, release, pump_on, stop):
     lines = ["* run settings"] + stimulus(corner.vdd, ref_edges, release, pump_on, stop)
+    lines += state_lines(state, "xtop.")
     for bit in range(5):
         level = corner.vdd if (band >> bit) & 1 else 0.0
         lines.append(f"vband{bit}_src band{bit}_src 0 {level:g}")
 
     # C1 follows vcp through R1 in the operating point, so two nodes set the whole filter
     lines.append(f".ic v(xtop.vcp)={vctrl:.6f} v(xtop.vctrl)={vctrl:.6f}")
-    lines.append(f".ic v(xtop.tank_p)={tank_dc + KICK_V:.4f} v(xtop.tank_n)={tank_dc - KICK_V:.4f}")
+    if tank is not None:
+        lines.append(f".ic v(xtop.tank_p)={tank[0] + KICK_V:.5f} v(xtop.tank_n)={tank[1] - KICK_V:.5f}")
     return "\n".join(lines) + "\n"
 
 
-def settle_settings(corner, vctrl, curve, port_f, ref_edges, release, pump_on, stop):
+def settle_settings(corner, vctrl, curve, port_f, state, ref_edges, release, pump_on, stop):
     """Settings of the behavioural-oscillator run: the tuning curve divided down to the PFD."""
     lines = ["* run settings"] + stimulus(corner.vdd, ref_edges, release, pump_on, stop)
+    bias_only = {node: level for node, level in state.items() if node.startswith("xbias.")}
+    lines += state_lines(bias_only, "")
     lines[2] = f".param tstep={SETTLE_STEP:.3e} tstop={stop:.6e}"
     control, frequency = curve
     side = (port_f / MIM_F_PER_UM2) ** 0.5
@@ -137,60 +178,71 @@ def timing(stop_cycles):
     return ref_edges, release_edge - T_REF / 2, release_edge, release_edge + 1.5 * T_REF
 
 
-def transistor_check(ctx, band, vctrl, tank_dc):
-    """Ten reference cycles of the whole transistor loop started in lock, in both error signs."""
-    vdd = ctx.corner.vdd
-    folder = ctx.folder / "transistor"
-    prepare(folder, ctx)
-    ref_edges, release, release_edge, pump_on = timing(RELEASE_EDGE + 4)
-    open_stop = pump_on + T_REF
-    print(f"transistor loop, pump off, to {open_stop * 1e9:.0f} ns", flush=True)
-    time, data = run_deck(
-        folder,
-        "open.spice",
-        transistor_settings(ctx.corner, band, vctrl, tank_dc, ref_edges, release, None, open_stop),
-        ["ref", "fb", "tank", "vctrl"],
-    )
-    f_tank = measure.frequency(time, data["tank"], 0.0, start=release_edge)
-    ref = edges(time, data["ref"], vdd)
-    fb = edges(time, data["fb"], vdd)
-    ref_delay = ref[ref > release_edge - T_REF / 2][0] - release_edge
-    fb_period = DIVIDE / f_tank
-    print(f"in-situ tank {f_tank / 1e9:.6f} GHz, REF delay {ref_delay * 1e12:.0f} ps", flush=True)
+def tank_levels(ctx, folder, band, vctrl, state, ref_edges, release, stop):
+    """DC levels of p and n in the whole IP, so the start-up kick is centred on them.
 
-    # lead by the step for half the cycles, then lag by it
-    stop = pump_on + (CHECK_CYCLES + 0.5) * T_REF
-    ref_all = FIRST_EDGE + T_REF * np.arange(int(stop / T_REF) + 2)
-    lead = shifted_reference(ref_all, fb, pump_on, ref_delay, fb_period, stop, PHASE_STEP)
-    turn = pump_on + (CHECK_CYCLES // 2) * T_REF
-    reference = np.where(lead > turn, lead + 2 * PHASE_STEP, lead)
-    print(f"transistor loop, {CHECK_CYCLES} reference cycles from lock", flush=True)
+    A kick off the operating point moves the charge on Cc, and the frequency then drifts by several
+    MHz while Rbias restores it.
+    """
+    (folder / "settings.spice").write_text(
+        transistor_settings(ctx.corner, band, vctrl, None, state, ref_edges, release, None, stop)
+    )
+    log = spice.run((folder / "op.spice").read_text(), folder, "op_run")
+    found = spice.measures(log, ["v(xtop.tank_p)", "v(xtop.tank_n)", "v(xtop.vdd_vco)", "v(xtop.vref)"])
+    print(f"operating point: rail {found['v(xtop.vdd_vco)']:.4f} V, VREF {found['v(xtop.vref)']:.4f} V", flush=True)
+    return found["v(xtop.tank_p)"], found["v(xtop.tank_n)"]
+
+
+def transistor_check(ctx, band, vctrl, state, cycles=CHECK_CYCLES, name="transistor"):
+    """Ten reference cycles of the whole transistor loop, released in lock after the tank has grown.
+
+    The core's small-signal excess gain is low, so a 10 mV kick takes about 200 ns to grow to the
+    full swing. The dividers are released on a REF edge after that, and the pump 1.5 cycles later.
+    """
+    vdd = ctx.corner.vdd
+    folder = ctx.folder / name
+    prepare(folder, ctx)
+    ref_edges = FIRST_EDGE + T_REF * np.arange(WARM_EDGE + cycles + 4)
+    release_edge = ref_edges[WARM_EDGE]
+    release = release_edge - T_REF / 2
+    pump_on = release_edge + 1.5 * T_REF
+    stop = pump_on + (cycles + 0.5) * T_REF
+    tank = tank_levels(ctx, folder, band, vctrl, state, ref_edges, release, stop)
+    print(f"whole transistor loop to {stop * 1e9:.0f} ns, released at {release_edge * 1e9:.0f} ns", flush=True)
     time, data = run_deck(
         folder,
         "loop.spice",
-        transistor_settings(ctx.corner, band, vctrl, tank_dc, reference, release, pump_on, stop),
+        transistor_settings(ctx.corner, band, vctrl, tank, state, ref_edges, release, pump_on, stop),
         ["ref", "fb", "vctrl", "supply", "tank"],
+        timeout=12 * 3600,
     )
+    f_tank = measure.frequency(time, data["tank"], 0.0, start=release - WARM_WINDOW, stop=release)
     ref = edges(time, data["ref"], vdd)
     fb = edges(time, data["fb"], vdd)
     times, errors = paired(ref[ref > pump_on], fb)
-    tank = measure.crossings(time, data["tank"], 0.0)
-    counts = [np.count_nonzero((tank > a) & (tank <= b)) for a, b in zip(fb[:-1], fb[1:]) if a > release_edge]
+    tank_edges = measure.crossings(time, data["tank"], 0.0)
+    counts = [
+        np.count_nonzero((tank_edges > a) & (tank_edges <= b)) for a, b in zip(fb[:-1], fb[1:]) if a > release_edge
+    ]
     if not counts:
         raise SystemExit("no whole feedback period in the transistor run")
-    vctrl_at = lambda t: float(np.interp(t, time, data["vctrl"]))
+    swing = float(np.ptp(data["tank"][(time > release - WARM_WINDOW) & (time < release)]))
+    step = float(np.interp(stop, time, data["vctrl"]) - np.interp(pump_on, time, data["vctrl"]))
+    print(f"in-situ tank {f_tank / 1e9:.6f} GHz with {swing:.2f} V peak to peak", flush=True)
     return {
         "f_tank": f_tank,
-        "ref_delay": ref_delay,
+        "swing": swing,
         "counts": counts,
         "first_error": errors[0],
-        "vctrl_rise": vctrl_at(turn) - vctrl_at(pump_on),
-        "vctrl_fall": vctrl_at(stop) - vctrl_at(turn + 0.5 * T_REF),
+        "last_error": errors[-1],
+        "vctrl_step": step,
+        "times": times,
         "errors": errors,
+        "fb": fb,
     }
 
 
-def settling_run(ctx, vctrl, curve, port_f):
+def settling_run(ctx, vctrl, curve, port_f, state):
     """Phase-step settling with the oscillator and divider behavioural, the rest transistors."""
     vdd = ctx.corner.vdd
     folder = ctx.folder / "settle"
@@ -200,7 +252,7 @@ def settling_run(ctx, vctrl, curve, port_f):
     time, data = run_deck(
         folder,
         "settle.spice",
-        settle_settings(ctx.corner, vctrl, curve, port_f, ref_edges, release, None, open_stop),
+        settle_settings(ctx.corner, vctrl, curve, port_f, state, ref_edges, release, None, open_stop),
         ["ref", "fb", "vctrl", "supply"],
     )
     ref = edges(time, data["ref"], vdd)
@@ -215,7 +267,7 @@ def settling_run(ctx, vctrl, curve, port_f):
     time, data = run_deck(
         folder,
         "settle.spice",
-        settle_settings(ctx.corner, vctrl, curve, port_f, reference, release, pump_on, stop),
+        settle_settings(ctx.corner, vctrl, curve, port_f, state, reference, release, pump_on, stop),
         ["ref", "fb", "vctrl", "supply"],
     )
     ref = edges(time, data["ref"], vdd)
@@ -250,11 +302,11 @@ def settle_time(times, errors, start, band=5e-12):
     return times[outside[-1] + 1] - start
 
 
-def fitted_curve(lock, f_tank):
-    """The VCO bench's curve of the locked band, moved by the in-situ offset at the preset."""
+def fitted_curve(lock, vctrl, f_tank):
+    """The VCO bench's curve of the locked band, moved to the in-situ frequency F_TANK at VCTRL."""
     control = np.asarray(lock["curve_vctrl"], dtype=float)
     frequency = np.asarray(lock["curve_hz"], dtype=float)
-    offset = f_tank - float(np.interp(lock["vctrl"], control, frequency))
+    offset = f_tank - float(np.interp(vctrl, control, frequency))
     return control, frequency + offset
 
 
@@ -268,14 +320,15 @@ def main(argv=None):
     print("finding the band and VCTRL on the VCO bench", flush=True)
     lock = vco.lock_point(ctx.header, ctx.netlist, ctx.folder / "vco")
     band, vctrl, kvco = int(lock["band"]), float(lock["vctrl"]), float(lock["kvco_hz_per_v"])
-    tank_dc = float(lock["tank_dc_v"])
+    state = bias_state(ctx)
     print(f"band {band}, VCTRL {vctrl:.4f} V, KVCO {kvco / 1e6:.1f} MHz/V", flush=True)
     if known.full:
-        return full_loop(ctx, band, vctrl, tank_dc)
+        return full_loop(ctx, band, vctrl, state)
 
-    check = transistor_check(ctx, band, vctrl, tank_dc)
-    curve = fitted_curve(lock, check["f_tank"])
-    times, errors, fb, time, data = settling_run(ctx, vctrl, curve, float(lock["vctrl_port_f"]))
+    check = transistor_check(ctx, band, vctrl, state)
+    curve = fitted_curve(lock, vctrl, check["f_tank"])
+    vctrl = float(np.interp(F_TARGET, curve[1], curve[0]))
+    times, errors, fb, time, data = settling_run(ctx, vctrl, curve, float(lock["vctrl_port_f"]), state)
 
     start = times[0]
     last = time >= fb[-LAST_CYCLES - 1]
@@ -291,60 +344,40 @@ def main(argv=None):
         "settle_supply_ma": supply_ma,
         "locked_band": band,
         "vctrl_preset_v": vctrl,
+        "vctrl_bench_v": float(lock["vctrl"]),
         "kvco_mhz_per_v": kvco / 1e6,
         "transistor_tank_ghz": check["f_tank"] / 1e9,
+        "transistor_swing_v": check["swing"],
         "transistor_count_min": min(check["counts"]),
         "transistor_count_max": max(check["counts"]),
         "transistor_first_error_ps": check["first_error"] * 1e12,
-        "transistor_vctrl_lead_mv": check["vctrl_rise"] * 1e3,
-        "transistor_vctrl_lag_mv": check["vctrl_fall"] * 1e3,
+        "transistor_last_error_ps": check["last_error"] * 1e12,
+        "transistor_vctrl_step_mv": check["vctrl_step"] * 1e3,
+        "transistor_correction_sign": float(np.sign(check["vctrl_step"]) * np.sign(check["first_error"])),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 
 
-def full_loop(ctx, band, vctrl, tank_dc):
-    """The whole transistor loop from a phase step, for the length of the settling run."""
-    vdd = ctx.corner.vdd
-    folder = ctx.folder / "full"
-    prepare(folder, ctx)
-    ref_edges, release, release_edge, pump_on = timing(RELEASE_EDGE + 4)
-    open_stop = pump_on + T_REF
-    time, data = run_deck(
-        folder,
-        "open.spice",
-        transistor_settings(ctx.corner, band, vctrl, tank_dc, ref_edges, release, None, open_stop),
-        ["ref", "fb", "tank", "vctrl"],
+def full_loop(ctx, band, vctrl, state):
+    """The whole transistor loop released after the tank has grown, for 3 us."""
+    check = transistor_check(ctx, band, vctrl, state, int(FULL_TIME / T_REF), "full")
+    times, errors, fb = check["times"], check["errors"], check["fb"]
+    np.savetxt(
+        ctx.folder / "full_transient.csv",
+        np.column_stack([times, errors]),
+        delimiter=",",
+        header="time_s,phase_error_s",
+        comments="",
     )
-    f_tank = measure.frequency(time, data["tank"], 0.0, start=release_edge)
-    ref = edges(time, data["ref"], vdd)
-    fb = edges(time, data["fb"], vdd)
-    ref_delay = ref[ref > release_edge - T_REF / 2][0] - release_edge
-    print(f"in-situ tank {f_tank / 1e9:.6f} GHz", flush=True)
-
-    stop = pump_on + FULL_TIME
-    ref_all = FIRST_EDGE + T_REF * np.arange(int(stop / T_REF) + 2)
-    reference = shifted_reference(ref_all, fb, pump_on, ref_delay, DIVIDE / f_tank, stop, PHASE_STEP)
-    print(f"whole transistor loop to {stop * 1e6:.2f} us", flush=True)
-    time, data = run_deck(
-        folder,
-        "loop.spice",
-        transistor_settings(ctx.corner, band, vctrl, tank_dc, reference, release, pump_on, stop),
-        ["ref", "fb", "vctrl", "supply", "tank"],
-        timeout=10 * 3600,
-    )
-    ref = edges(time, data["ref"], vdd)
-    fb = edges(time, data["fb"], vdd)
-    times, errors = paired(ref[ref > pump_on], fb)
-    np.savetxt(folder / "lock_transient.csv", np.column_stack([times, errors]), delimiter=",",
-               header="time_s,phase_error_s", comments="")
     figures = {
         "full_phase_wander_ps": measure.phase_wander_pp(errors, LAST_CYCLES) * 1e12,
         "full_freq_error_ppm": measure.frequency_error_ppm(fb, F_REF, LAST_CYCLES),
         "full_initial_phase_error_ps": errors[0] * 1e12,
         "full_final_phase_error_ps": float(np.mean(errors[-LAST_CYCLES:])) * 1e12,
         "full_settle_5ps_us": settle_time(times, errors, times[0]) * 1e6,
+        "full_tank_ghz": check["f_tank"] / 1e9,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -201,8 +201,9 @@ def read_run(folder, name, index, start, stop):
 def run_points(header, netlist, folder, point, runs, stop=RUN_TIME, start=WINDOW_START, name="tuning", bias_cell=False):
     """Frequencies of RUNS, split over PARALLEL ngspice processes.
 
-    Short runs bias the loads from a unit diode and take vref from a source, because bias_gen would
-    nearly double their cost. The operating point and the confirming runs use bias_gen.
+    Transient runs bias the loads from a unit diode and take vref from a source, because bias_gen
+    nearly doubles their cost and its start-up makes the operating point fall back on gmin stepping,
+    where the varactor model can overflow. The operating point deck uses bias_gen.
     """
     groups = [runs[k::PARALLEL] for k in range(PARALLEL)]
     groups = [group for group in groups if group]
@@ -228,7 +229,7 @@ def supply_level(header):
 
 def lock_point(header, netlist, folder):
     """Band and VCTRL that give 4.000 GHz on the loaded VCO at this corner, and KVCO there."""
-    folder = Path(folder)
+    header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     point = operating_point(header, netlist, folder)
 
@@ -247,7 +248,7 @@ def lock_point(header, netlist, folder):
     # confirm with a longer run
     print(f"lock point: confirming VCTRL {target_vctrl:.4f} V", flush=True)
     confirm = run_points(
-        header, netlist, folder, point, [(band, round(target_vctrl, 5))], CONFIRM_TIME, CONFIRM_START, "confirm", True
+        header, netlist, folder, point, [(band, round(target_vctrl, 5))], CONFIRM_TIME, CONFIRM_START, "confirm"
     )
     result = next(iter(confirm.values()))
     return dict(
@@ -300,7 +301,7 @@ def main(argv=None):
     print(f"locked point: band {cover['locked_band']}, VCTRL {cover['locked_vctrl']:.4f} V", flush=True)
     confirm = run_points(
         ctx.header, ctx.netlist, folder, point,
-        [(cover["locked_band"], round(cover["locked_vctrl"], 5))], CONFIRM_TIME, CONFIRM_START, "confirm", True,
+        [(cover["locked_band"], round(cover["locked_vctrl"], 5))], CONFIRM_TIME, CONFIRM_START, "confirm",
     )
     locked = next(iter(confirm.values()))
 

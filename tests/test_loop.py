@@ -1,0 +1,59 @@
+"""Tests of the loop bench's own measurements."""
+
+import math
+
+import numpy as np
+import pytest
+
+from hilpll.bench import loop
+
+
+def decaying(tau=0.4e-6, final=4e-12, step=100e-12, cycles=400):
+    times = 1e-6 + loop.T_REF * np.arange(cycles)
+    return times, final + step * np.exp(-(times - times[0]) / tau)
+
+
+def test_settle_time_known_answer():
+    print("settling of an exponential into a 5 ps band")
+    times, errors = decaying()
+    expected = 0.4e-6 * math.log(100 / 2.5)
+    found = loop.settle_time(times, errors, times[0])
+    assert found == pytest.approx(expected, abs=loop.T_REF)
+
+
+def test_settle_time_never_settles():
+    times, errors = decaying()
+    errors[-3] += 20e-12
+    assert loop.settle_time(times, errors, times[0]) == pytest.approx(times[-2] - times[0])
+    errors[-1] += 40e-12
+    assert math.isinf(loop.settle_time(times, errors, times[0]))
+
+
+def test_paired_sign_and_times():
+    ref = 1e-6 + loop.T_REF * np.arange(5)
+    fb = ref + 30e-12
+    times, errors = loop.paired(ref, fb)
+    assert np.allclose(errors, 30e-12)
+    assert np.allclose(times, ref)
+    times, errors = loop.paired(ref, ref - 30e-12)
+    assert np.allclose(errors, -30e-12)
+
+
+def test_paired_refuses_empty():
+    with pytest.raises(ValueError):
+        loop.paired(np.array([]), np.array([1e-6]))
+
+
+def test_reference_shift_leads_feedback_by_the_step():
+    fb = 10e-9 + loop.T_REF * np.arange(6)
+    ref = 2e-9 + loop.T_REF * np.arange(8)
+    pump_on = 12e-9
+    edges = loop.shifted_reference(ref, fb, pump_on, 0.2e-9, loop.T_REF, 50e-9, loop.PHASE_STEP)
+    after = edges[edges > pump_on]
+    assert after[0] == pytest.approx(fb[1] - loop.PHASE_STEP - 0.2e-9)
+    assert np.all(np.diff(edges) > 0)
+
+
+def test_clock_points_refuse_crowded_edges():
+    with pytest.raises(ValueError):
+        loop.clock_points([1e-9, 1.05e-9], 1.8, 20e-9)

@@ -17,6 +17,14 @@ transistor loop remains a make target (`make lock-full`).
 
 ## Bias and LDO
 
+- **Whole-IP operating point fell into a latched bandgap.** ngspice's operating point of the whole
+  IP put VREF at 1.72 V and the rail at 0.37 V, with the bench drivers near mid-rail, after gmin
+  stepping; source stepping failed. The start-up circuit leaves that state only after a slow
+  transient. Fix in the benches: the bias and LDO are powered up alone at the corner, and their
+  nodes hold those levels through the whole IP's operating point (initial conditions on the bias,
+  node sets on the LDO). Whether the latched state can hold in silicon is open (`bias-latch` in the
+  pending list).
+
 - **Bandgap amplifier latched at full current.** Its tail was copied from the core and its loads were
   regular PMOS, so the input pair sat in triode with the sense nodes at 1.5 V. Fix: a tail of its own
   from a long PMOS, and low-threshold loads.
@@ -38,6 +46,34 @@ transistor loop remains a make target (`make lock-full`).
   regular-threshold cut switch in series and a small standby drain.
 - **VCTRL monitor oscillated.** Its threshold forcing loop had no compensation, and a threshold node
   floated while the switches changed over. Fix: 1 pF of compensation and 50 fF hold capacitors.
+
+## VCO
+
+- **MP too weak.** A `pfet_01v8_lvt` at L 0.35 um carries about 6 uA/um at |Vgs| 0.6 V, so a 60 um MP
+  drew 0.12 mA and did not oscillate. Fix: MP 400 um, which also lifts the tank DC level to 0.47 V.
+- **Kick too large.** An initial condition of 0.2 V across the coil put 44 mA in it, and the
+  varactor model's cosh went out of range. Fix: the operating point first, then a kick of 10 mV each
+  side around it.
+- **Off-centre kick.** A kick away from the DC level moves the charge on Cc, and the frequency drifted
+  9 MHz over 40 ns while Rbias restored it. Fix: the kick is centred on the operating point of the deck
+  itself. The loop bench computes the whole IP's operating point before each open-loop run for this.
+- **Bank not binary.** Pull-up and pull-down devices of one size on every bit made the LSB step 30 %
+  smaller than the MSB step. Fix: they scale with the bit.
+- **Model bins.** `pfet_01v8_lvt` with 0.42 um fingers gave a negative u0, and `nfet_01v8` with 2.7 um
+  fingers at L 0.15 um failed its parameter check at -40 C. Fix: 5 um switch fingers and single-finger
+  pull devices.
+- **Trim switches dead at ss and -40 C.** NMOS switches next to the 0.86 V diode node did not turn on.
+  Fix: PMOS switches on the rail side.
+- **KVCO peaked at 121 MHz/V** with the varactor straight on the tank, and followed the tank DC level.
+  Fix: ac-coupled varactor wells biased at spread levels.
+- **Band overlap of 0.19 steps at ss_hot** with three varactor slices at 0.2, 0.5 and 0.8 of the rail.
+  Fix: four slices at 0, 1/3, 2/3 and 1, which gives 0.61.
+- **VCO bench too slow with the real converters.** `cml2cmos` and `tspc_div2` behind the CML stages
+  tripled the cost of each tuning run. Fix: a 25 fF MIM for the converter input in the tuning runs;
+  the loop bench keeps the real chain.
+- **Slow start from enable (open).** In standby p and n float up to the rail while MN's gate is held low,
+  so on wake Cc must swing about 1.4 V through Rbias. Start takes 137 ns at tt and fails within 400 ns
+  at ss_hot with trim code 0. A bleed from p to ground or a smaller Rbias are the candidate fixes.
 
 ## Dividers and buffers
 
