@@ -92,15 +92,18 @@ that waits for it is named.
      - high
      - Release the PFD reset and pump on the falling REF edge before the rising edge that releases
        the divider.
-     - Wake sequence not built yet (``review-wake-release``); a short transistor run at every corner
-       is planned with it.
+     - The ``retime`` block bench shows the case at five corners: the release reaches the PFD 47 to
+       77 ps after the REF edge it was retimed on. The wake sequence is not built yet
+       (``review-wake-release``).
    * - S3
      - The wake budget counts bias and LDO as on, but standby puts both in low-power modes, and the
        rail sags when the VCO load returns.
      - high
      - Simulate bias, LDO and VCO through wake at each corner and feed the measured recovery into the
        relock model, with a budget of its own.
-     - Not built yet (``review-wake-recovery``).
+     - The block benches show the case: the LDO takes 0.9 to 1.1 us and the bias 0.12 to 0.26 us to
+       recover from low-power mode, against a 0.2 us VCO wait. Not built yet
+       (``review-wake-recovery``, ``ldo-standby``).
    * - S4
      - The wake transient can take VCTRL out of the window and trip loss of lock, which with
        ``auto_recal`` starts a 20 us band search.

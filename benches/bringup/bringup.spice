@@ -23,7 +23,7 @@ aref_in [ref_a] [dref] ref_adc
 
 .ic v(vcp)={vstart} v(vctrl)={vstart}
 .options method=trap
-.tran 5p 3u 0 5p
+.tran 10p 3u 0 50p
 .control
 set num_threads=1
 run
