@@ -57,3 +57,18 @@ def test_reference_shift_leads_feedback_by_the_step():
 def test_clock_points_refuse_crowded_edges():
     with pytest.raises(ValueError):
         loop.clock_points([1e-9, 1.05e-9], 1.8, 20e-9)
+
+
+def test_fitted_curve_moves_to_the_band_nearest_the_target():
+    print("fitting the behavioural oscillator to a swing ratio")
+    lock = {
+        "curve_vctrl": [0.4, 0.65, 0.9, 1.15, 1.4],
+        "curve_hz": [3.96e9, 3.98e9, 4.0e9, 4.02e9, 4.04e9],
+        "centre_hz": [4.0e9 + 25e6 * (15 - band) for band in range(32)],
+    }
+    band, ratio, (control, frequency) = loop.fitted_curve(lock, 0.9, 3.86e9)
+    assert ratio == pytest.approx(0.965)
+    assert band == 9
+    assert np.interp(0.9, control, frequency) == pytest.approx(0.965 * (4.0e9 + 6 * 25e6))
+    band, ratio, _ = loop.fitted_curve(lock, 0.9, 4.0e9)
+    assert (band, ratio) == (15, 1.0)

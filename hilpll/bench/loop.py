@@ -23,6 +23,7 @@ FB_EDGE_TIME = 40e-12
 KICK_V = 0.01
 WARM_EDGE = 30
 WARM_WINDOW = 60e-9
+MID_VCTRL = 0.9
 SETTLE_TIME = 3e-6
 FULL_TIME = 3e-6
 CHECK_CYCLES = 10
@@ -303,11 +304,20 @@ def settle_time(times, errors, start, band=5e-12):
 
 
 def fitted_curve(lock, vctrl, f_tank):
-    """The VCO bench's curve of the locked band, moved to the in-situ frequency F_TANK at VCTRL."""
+    """Tuning curve of the band nearest 4.0 GHz at the whole IP's own swing.
+
+    The VCO bench times the tank over its first nanoseconds after a small kick, where the swing is
+    small. The whole IP, once grown, runs lower by the ratio R of its frequency to the bench's at the
+    same band and VCTRL. Every band's mid-VCTRL frequency is scaled by R, the nearest to 4.0 GHz is
+    taken, and the locked band's curve shape is moved onto it.
+    """
     control = np.asarray(lock["curve_vctrl"], dtype=float)
-    frequency = np.asarray(lock["curve_hz"], dtype=float)
-    offset = f_tank - float(np.interp(vctrl, control, frequency))
-    return control, frequency + offset
+    shape = np.asarray(lock["curve_hz"], dtype=float)
+    ratio = f_tank / float(np.interp(vctrl, control, shape))
+    centre = ratio * np.asarray(lock["centre_hz"], dtype=float)
+    band = int(np.argmin(np.abs(centre - F_TARGET)))
+    frequency = centre[band] + ratio * (shape - float(np.interp(MID_VCTRL, control, shape)))
+    return band, ratio, (control, frequency)
 
 
 def main(argv=None):
@@ -326,8 +336,11 @@ def main(argv=None):
         return full_loop(ctx, band, vctrl, state)
 
     check = transistor_check(ctx, band, vctrl, state)
-    curve = fitted_curve(lock, vctrl, check["f_tank"])
+    settle_band, ratio, curve = fitted_curve(lock, vctrl, check["f_tank"])
+    if not curve[1].min() <= F_TARGET <= curve[1].max():
+        raise SystemExit(f"no fitted band reaches {F_TARGET / 1e9} GHz")
     vctrl = float(np.interp(F_TARGET, curve[1], curve[0]))
+    print(f"settling band {settle_band}, swing ratio {ratio:.4f}, VCTRL {vctrl:.4f} V", flush=True)
     times, errors, fb, time, data = settling_run(ctx, vctrl, curve, float(lock["vctrl_port_f"]), state)
 
     start = times[0]
@@ -345,6 +358,8 @@ def main(argv=None):
         "locked_band": band,
         "vctrl_preset_v": vctrl,
         "vctrl_bench_v": float(lock["vctrl"]),
+        "settle_band": settle_band,
+        "swing_ratio": ratio,
         "kvco_mhz_per_v": kvco / 1e6,
         "transistor_tank_ghz": check["f_tank"] / 1e9,
         "transistor_swing_v": check["swing"],

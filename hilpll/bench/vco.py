@@ -259,6 +259,7 @@ def lock_point(header, netlist, folder):
         curve_vctrl=vctrl.tolist(),
         curve_hz=freq.tolist(),
         tank_dc_v=float(point["tank_dc_v"]),
+        centre_hz=[float(centre[(b, VCTRL_MID)]["frequency"]) for b in BANDS],
         vctrl_port_f=float(point["vctrl_port_ff"]) * 1e-15,
     )
 

@@ -71,6 +71,12 @@ transistor loop remains a make target (`make lock-full`).
 - **VCO bench too slow with the real converters.** `cml2cmos` and `tspc_div2` behind the CML stages
   tripled the cost of each tuning run. Fix: a 25 fF MIM for the converter input in the tuning runs;
   the loop bench keeps the real chain.
+- **Tuning measured at small swing.** The VCO bench times the tank 2.5 to 24 ns after a 10 mV kick,
+  before the swing has grown. In the whole IP the tank grows to 2.7 V peak to peak in about 200 ns
+  and then runs 3.6 % lower (3.856 GHz against 3.998 GHz at tt, band 15, VCTRL 0.931 V, loop bench).
+  Fix so far: the loop bench scales the bench's tuning by the ratio it measures in the whole IP
+  before it picks the settling band. The tuning table itself must be measured at full swing
+  (`vco-bench-swing` in the pending list).
 - **Slow start from enable (open).** In standby p and n float up to the rail while MN's gate is held low,
   so on wake Cc must swing about 1.4 V through Rbias. Start takes 137 ns at tt and fails within 400 ns
   at ss_hot with trim code 0. A bleed from p to ground or a smaller Rbias are the candidate fixes.
