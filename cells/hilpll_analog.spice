@@ -29,8 +29,10 @@ xdiv5 vdd vss fb_125m div_rst_q fb_count tspc_div2
 xrefdiv vdd vss ref_clk vdd clk_logic tspc_div2
 
 * phase detector, pump and filter
+* The varactor lowers the frequency as VCTRL rises, so a late feedback edge must pull VCTRL down and
+* the PFD's up output drives the pump's down input.
 xpfd vdd vss ref_pfd fb_125m div_rst_q up upb dn dnb pfd
-xpump vdd vss icp_ref cp_en vctrl_preset up upb dn dnb vcp charge_pump
+xpump vdd vss icp_ref cp_en vctrl_preset dn dnb up upb vcp charge_pump
 xfilter vss vcp vctrl loop_filter
 xmonitor vdd vss vref nbias vco_en vctrl vctrl_low vctrl_high vctrl_mon
 .ends hilpll_analog

@@ -23,7 +23,8 @@ xmonitor_en code_hi monitor_en vss sky130_fd_pr__res_high_po_0p35 l=2
 xbias vdd vss bias_lp vref nbias icp_ref bias_gen
 xretime vdd vss ref_clk div_rst_n ref_pfd div_rst_q ref_retime
 xpfd vdd vss ref_pfd fb_125m div_rst_q up upb dn dnb pfd
-xpump vdd vss icp_ref cp_en vctrl_preset up upb dn dnb vcp charge_pump
+* PFD up drives pump down, as in the analog top, for the falling tuning curve
+xpump vdd vss icp_ref cp_en vctrl_preset dn dnb up upb vcp charge_pump
 xfilter vss vcp vctrl loop_filter
 xmonitor vdd vss vref nbias monitor_en vctrl vctrl_low vctrl_high vctrl_mon
 xvaractor_port vctrl vss sky130_fd_pr__cap_mim_m3_1 w={varactor_side} l={varactor_side}

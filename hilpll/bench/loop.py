@@ -332,6 +332,10 @@ def main(argv=None):
     band, vctrl, kvco = int(lock["band"]), float(lock["vctrl"]), float(lock["kvco_hz_per_v"])
     state = bias_state(ctx)
     print(f"band {band}, VCTRL {vctrl:.4f} V, KVCO {kvco / 1e6:.1f} MHz/V", flush=True)
+
+    # the frequency falls as VCTRL rises on this varactor, so the right correction lowers VCTRL
+    # when feedback lags
+    slope = float(np.sign(lock["curve_hz"][-1] - lock["curve_hz"][0]))
     if known.full:
         return full_loop(ctx, band, vctrl, state)
 
@@ -368,7 +372,7 @@ def main(argv=None):
         "transistor_first_error_ps": check["first_error"] * 1e12,
         "transistor_last_error_ps": check["last_error"] * 1e12,
         "transistor_vctrl_step_mv": check["vctrl_step"] * 1e3,
-        "transistor_correction_sign": float(np.sign(check["vctrl_step"]) * np.sign(check["first_error"])),
+        "transistor_correction_sign": float(np.sign(check["vctrl_step"] * slope) * np.sign(check["first_error"])),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -15,7 +15,22 @@ oscillator and divider behavioural and fitted at the corner. Ten reference cycle
 transistor loop, started in lock, show the divide ratio and the sign of the correction. The whole
 transistor loop remains a make target (`make lock-full`).
 
+## Loop
+
+- **Loop polarity.** The NMOS varactor has its gate on VCTRL, so the frequency falls as VCTRL rises
+  (the tuning curves slope down). With the PFD's up output on the pump's up input the loop feedback
+  was positive. Fix: the analog top drives the pump's down input from the PFD's up output, and the
+  settling run's deck does the same. The loop bench reports the correction sign with the measured
+  slope of the tuning curve.
+
 ## Bias and LDO
+
+- **Whole-IP operating point fails at ff_cold (open).** With the bias held at its powered-up levels,
+  the operating point of the whole IP still fails at ff and -40 C: gmin stepping, source stepping and
+  the transient operating point all fail, with the VCTRL monitor's inner nodes driven far outside the
+  rails and the varactor's cosh out of range. The loop bench stops there, so the lock rows have no
+  figure at ff_cold (`hilpll:spec:lock` in the pending list). Node sets on the monitor's threshold and
+  comparator nodes, taken from a powered-up run like the bias, are the next step.
 
 - **Whole-IP operating point fell into a latched bandgap.** ngspice's operating point of the whole
   IP put VREF at 1.72 V and the rail at 0.37 V, with the bench drivers near mid-rail, after gmin
