@@ -72,3 +72,10 @@ def test_fitted_curve_moves_to_the_band_nearest_the_target():
     assert np.interp(0.9, control, frequency) == pytest.approx(0.965 * (4.0e9 + 6 * 25e6))
     band, ratio, _ = loop.fitted_curve(lock, 0.9, 4.0e9)
     assert (band, ratio) == (15, 1.0)
+
+
+def test_preset_for_a_falling_curve():
+    control = np.array([0.4, 0.9, 1.4])
+    falling = np.array([4.05e9, 4.0e9, 3.95e9])
+    assert loop.preset_for((control, falling), 4.02e9) == pytest.approx(0.7)
+    assert loop.preset_for((control, falling[::-1]), 4.02e9) == pytest.approx(1.1)

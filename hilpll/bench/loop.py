@@ -320,6 +320,13 @@ def fitted_curve(lock, vctrl, f_tank):
     return band, ratio, (control, frequency)
 
 
+def preset_for(curve, target):
+    """VCTRL at which the fitted curve gives TARGET; the curve may rise or fall."""
+    control, frequency = curve
+    order = np.argsort(frequency)
+    return float(np.interp(target, frequency[order], control[order]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closed-loop bench at one corner.")
     parser.add_argument("--full", action="store_true", help="run the whole transistor loop for 3 us")
@@ -343,7 +350,7 @@ def main(argv=None):
     settle_band, ratio, curve = fitted_curve(lock, vctrl, check["f_tank"])
     if not curve[1].min() <= F_TARGET <= curve[1].max():
         raise SystemExit(f"no fitted band reaches {F_TARGET / 1e9} GHz")
-    vctrl = float(np.interp(F_TARGET, curve[1], curve[0]))
+    vctrl = preset_for(curve, F_TARGET)
     print(f"settling band {settle_band}, swing ratio {ratio:.4f}, VCTRL {vctrl:.4f} V", flush=True)
     times, errors, fb, time, data = settling_run(ctx, vctrl, curve, float(lock["vctrl_port_f"]), state)
 

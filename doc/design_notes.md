@@ -22,6 +22,10 @@ transistor loop remains a make target (`make lock-full`).
   was positive. Fix: the analog top drives the pump's down input from the PFD's up output, and the
   settling run's deck does the same. The loop bench reports the correction sign with the measured
   slope of the tuning curve.
+- **Settling preset clamped at 1.4 V.** The loop bench looked up the preset VCTRL on the falling tuning
+  curve with an interpolation that needs rising values, which clamped it at the end of the curve.
+  Fix: the curve is sorted by frequency first. The loop runs quoted in the README at ss_hot and tt
+  were made before this fix, so they start from VCTRL 1.4 V, away from 4.0 GHz.
 
 ## Bias and LDO
 
