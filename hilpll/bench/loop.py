@@ -259,11 +259,11 @@ def settling_run(ctx, vctrl, curve, port_f, state):
     ref = edges(time, data["ref"], vdd)
     fb = edges(time, data["fb"], vdd)
     ref_delay = ref[ref > release_edge - T_REF / 2][0] - release_edge
-    fb_period = float(np.median(np.diff(fb)))
 
     stop = pump_on + SETTLE_TIME
     ref_all = FIRST_EDGE + T_REF * np.arange(int(stop / T_REF) + 2)
-    reference = shifted_reference(ref_all, fb, pump_on, ref_delay, fb_period, stop, PHASE_STEP)
+    # the reference keeps its own 8 ns period whatever the preset frequency
+    reference = shifted_reference(ref_all, fb, pump_on, ref_delay, T_REF, stop, PHASE_STEP)
     print(f"settling run to {stop * 1e6:.2f} us", flush=True)
     time, data = run_deck(
         folder,

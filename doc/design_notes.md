@@ -26,6 +26,9 @@ transistor loop remains a make target (`make lock-full`).
   curve with an interpolation that needs rising values, which clamped it at the end of the curve.
   Fix: the curve is sorted by frequency first. The loop runs quoted in the README at ss_hot and tt
   were made before this fix, so they start from VCTRL 1.4 V, away from 4.0 GHz.
+- **Reference followed the oscillator.** The settling run spaced its reference edges by the feedback
+  period of its open-loop run, so with the clamped preset the loop locked to 124.1 MHz (0.97 ps of
+  wander, 7641 ppm off at tt). Fix: the reference keeps 8 ns. Not run again this session.
 
 ## Bias and LDO
 
