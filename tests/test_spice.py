@@ -10,12 +10,12 @@ CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
 def test_final_state_takes_the_last_point():
     print("reading the last point of an ASCII raw file")
-    state = spice.read_final_state(CASES / "final_state.raw")
+    state = spice.read_final_state(CASES / "final_state_ascii.txt")
     assert state == {"vref": pytest.approx(1.005), "xbias.nbias": pytest.approx(0.76)}
 
 
 def test_final_state_refuses_a_cut_file(tmp_path):
-    text = (CASES / "final_state.raw").read_text().splitlines()
+    text = (CASES / "final_state_ascii.txt").read_text().splitlines()
     cut = tmp_path / "cut.raw"
     cut.write_text("\n".join(text[:-2]) + "\n")
     with pytest.raises(spice.SimulationError):
