@@ -65,7 +65,7 @@ that waits for it is named.
      - C1 raised to 33 pF, VCO wait 0.2 us, REF through a replica of the release retimer
        (``ref_retime``).
      - ``relock`` row of the model (``hilpll:spec:relock``); the transistor wake bench is not built
-       (``wake-bench``).
+       (``standby`` in the pending list).
    * - R8
      - The band step grows as f cubed, so a fixed 30 MHz step does not fit the span, and the varactor
        range shrinks at cap high.
@@ -77,8 +77,9 @@ that waits for it is named.
      - A VCTRL preset found with one time step and used with another starts the loop 5 MHz off.
      - low
      - One maximum step (5 ps) for the VCO bench and the loop.
-     - The ``loop`` bench takes its band from the VCO bench at 5 ps and trims VCTRL in open-loop runs
-       of the whole IP at the same step.
+     - The ``loop`` bench takes its band and VCTRL from the VCO bench at 5 ps, times the whole IP's
+       tank at that preset in its transistor run at the same step, and starts the settling run from
+       the tuning curve scaled to that frequency.
    * - S1
      - Standby entered by a CTRL write gates ``clk_logic``, so the write that should leave standby is
        never captured and only ``rst_n`` wakes the PLL, with a cold start.

@@ -141,6 +141,20 @@ def tone_amplitude(time, values, frequency, start, stop):
     return float(math.hypot(cosine, sine))
 
 
+def window_mean(time, values, start, stop):
+    """Time average of VALUES over [START, STOP], trapezoidal, with the ends interpolated."""
+    time, values = _pair(time, values)
+    start, stop = float(start), float(stop)
+    if not start < stop:
+        raise ValueError(f"window [{start}, {stop}] is empty")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window [{start}, {stop}] is not inside the record [{time[0]}, {time[-1]}]")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
 def spur_dbc(amplitude_v, kvco_hz_per_v, f_ref_hz):
     """Narrow-band FM sideband of a control ripple of peak AMPLITUDE_V at F_REF_HZ, in dBc."""
     amplitude = _positive(amplitude_v, "amplitude_v")

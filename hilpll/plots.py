@@ -72,7 +72,7 @@ def main(argv=None):
         lock_transient(
             args.lock / "lock_transient.csv",
             args.lock / "vctrl_transient.csv",
-            f"closed transistor loop, 100 ps phase step, schematic ({args.run})",
+            f"settling run, 100 ps phase step, VCO and divider fitted\n({args.run})",
             out,
         )
         print(f"wrote {out}")

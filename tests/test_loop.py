@@ -79,3 +79,25 @@ def test_preset_for_a_falling_curve():
     falling = np.array([4.05e9, 4.0e9, 3.95e9])
     assert loop.preset_for((control, falling), 4.02e9) == pytest.approx(0.7)
     assert loop.preset_for((control, falling[::-1]), 4.02e9) == pytest.approx(1.1)
+
+
+def test_correction_step_stops_at_a_quarter_period():
+    # VCTRL falls 10 mV a cycle; the error passes a quarter period (2 ns) in the fourth cycle, where
+    # VCTRL is made to jump up as it would after a cycle slip, so the first and third cycles count
+    period = loop.T_REF
+    time = np.linspace(0, 12 * period, 12001)
+    vctrl = 0.9 - 0.01 * time / period
+    vctrl[time > 3 * period] += 0.5
+    errors = np.array([1.0, 1.4, 1.8, 2.2, 2.6, 3.0]) * 1e-9
+    step = loop.correction_step(time, vctrl, 0.0, errors)
+    assert step == pytest.approx(-0.02, abs=1e-6)
+    # an error that shrinks keeps every cycle
+    shrinking = np.array([1.9, 1.5, 1.1, 0.7, 0.3, -0.1]) * 1e-9
+    step = loop.correction_step(time, 0.9 + 0.01 * time / period, 0.0, shrinking)
+    assert step == pytest.approx(0.05, abs=1e-6)
+
+
+def test_correction_step_refuses_a_slip_in_the_first_cycle():
+    time = np.linspace(0, 4 * loop.T_REF, 401)
+    with pytest.raises(SystemExit):
+        loop.correction_step(time, np.ones(time.size), 0.0, np.array([1e-9, 2.5e-9]))

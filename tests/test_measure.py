@@ -349,3 +349,23 @@ def test_table_rejects_case_files(tmp_path):
         measure.read_table_csv(CASES / "tuning_table_garbled.csv")
     with pytest.raises(FileNotFoundError):
         measure.read_table_csv(tmp_path / "absent.csv")
+
+
+def test_window_mean_known_answer():
+    # a ramp from 0 to 1 V over 1 us: its mean over [0.2, 0.6] us is 0.4 V
+    time = np.linspace(0, 1e-6, 11)
+    assert measure.window_mean(time, time * 1e6, 0.2e-6, 0.6e-6) == pytest.approx(0.4, rel=1e-9)
+    # a whole period of a sine about 0.8 V averages to 0.8 V, with ends between samples
+    time = np.linspace(0, 3e-8, 3001)
+    values = 0.8 + 0.5 * np.sin(2 * np.pi * 125e6 * time)
+    assert measure.window_mean(time, values, 1.03e-8, 1.83e-8) == pytest.approx(0.8, abs=1e-5)
+
+
+def test_window_mean_refuses_bad_windows():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError):
+        measure.window_mean(time, time, 0.6e-6, 0.2e-6)
+    with pytest.raises(ValueError):
+        measure.window_mean(time, time, 0.5e-6, 1.5e-6)
+    with pytest.raises(ValueError):
+        measure.window_mean(time, time[:5], 0.1e-6, 0.2e-6)

@@ -1,6 +1,7 @@
 """Closed-loop bench."""
 
 import argparse
+import re
 import shutil
 import sys
 
@@ -8,6 +9,7 @@ import numpy as np
 
 from hilpll import kit, measure, spice
 from hilpll.bench import context, vco
+from hilpll.bench.stimulus import clock_points, pwl, step_points
 
 F_REF = 125e6
 DIVIDE = 32
@@ -18,7 +20,6 @@ SETTLE_STEP = 100e-12
 FIRST_EDGE = 2e-9
 RELEASE_EDGE = 3
 PHASE_STEP = 100e-12
-EDGE_TIME = 100e-12
 FB_EDGE_TIME = 40e-12
 KICK_V = 0.01
 WARM_EDGE = 30
@@ -30,28 +31,17 @@ CHECK_CYCLES = 10
 LAST_CYCLES = 10
 MIM_F_PER_UM2 = 2e-15
 
-DECKS = ("body.spice", "op.spice", "open.spice", "loop.spice", "settle.spice", "bias_op.spice")
-
-
-def pwl(points):
-    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
-
-
-def clock_points(edges, vdd, stop):
-    """Square wave of 50 % duty rising at EDGES."""
-    points = [(0.0, 0.0)]
-    for rise in edges:
-        fall = rise + T_REF / 2
-        points += [(rise, 0.0), (rise + EDGE_TIME, vdd), (fall, vdd), (fall + EDGE_TIME, 0.0)]
-    points = [point for point in points if point[0] < stop]
-    points.append((stop, points[-1][1]))
-    if any(later[0] <= earlier[0] for earlier, later in zip(points[1:], points[2:])):
-        raise ValueError("reference edges closer than a pulse")
-    return points
-
-
-def step_points(time, vdd, stop):
-    return [(0.0, 0.0), (time, 0.0), (time + EDGE_TIME, vdd), (stop, vdd)]
+DECKS = (
+    "body.spice",
+    "op.spice",
+    "open.spice",
+    "loop.spice",
+    "settle.spice",
+    "settle_body.spice",
+    "bias_op.spice",
+)
+# what ngspice prints when neither gmin nor source stepping nor the transient operating point converges
+NO_OPERATING_POINT = re.compile(r"DC solution failed|Transient op failed|simulation\(s\) aborted")
 
 
 def stimulus(vdd, ref_edges, release, pump_on, stop):
@@ -145,10 +135,60 @@ def prepare(folder, ctx):
     (folder / "cells.spice").write_text(ctx.cell_lines())
 
 
-def run_deck(folder, deck, settings_text, columns, timeout=3 * 3600):
+def warm_guess(folder, body, settings_text):
+    """Node levels of BODY at 27 C, as .nodeset lines for a corner whose own operating point fails.
+
+    At ff_cold the whole IP's Newton iteration finds no operating point from zero (gmin and source
+    stepping and the transient operating point all fail), while from the 27 C levels of the same
+    models it converges. A node that an .ic line also names keeps that level in a transient, where
+    .ic rules over .nodeset.
+    """
+    header = (folder / "header.spice").read_text()
+    warm, count = re.subn(r"(?mi)^\.temp\s+\S+[ \t]*$", ".temp 27", header)
+    if count != 1:
+        raise SystemExit(f"the corner header holds {count} .temp lines, expected one")
+    (folder / "header_warm.spice").write_text(warm)
+    (folder / "settings.spice").write_text(settings_text)
+    deck = (
+        "hilpll operating point at 27 C, a starting guess for the corner's own\n"
+        ".include header_warm.spice\n.include cells.spice\n.include settings.spice\n"
+        f".include {body}\n.options method=trap\n"
+        ".control\nset num_threads=1\nop\nset filetype=ascii\nwrite warm_guess.raw\n.endc\n.end\n"
+    )
+    spice.run(deck, folder, "warm_guess")
+    state = spice.read_final_state(folder / "warm_guess.raw")
+    lines = [
+        f".nodeset v({node})={level:.6f}"
+        for node, level in state.items()
+        if "#" not in node
+    ]
+    if not lines:
+        raise SystemExit("the 27 C operating point wrote no node levels")
+    return "\n".join(["* starting guess from the 27 C operating point"] + lines) + "\n"
+
+
+def run_converging(folder, deck, settings_text, body, temp, timeout=3 * 3600):
+    """Run DECK; where its operating point fails at a corner off 27 C, rerun once from the 27 C guess.
+
+    Returns the log and the settings the run used.
+    """
     (folder / "settings.spice").write_text(settings_text)
     stem = deck.split(".")[0]
-    spice.run((folder / deck).read_text(), folder, f"{stem}_run", timeout=timeout)
+    try:
+        return spice.run((folder / deck).read_text(), folder, f"{stem}_run", timeout=timeout), settings_text
+    except spice.SimulationError:
+        log = (folder / f"{stem}_run.log").read_text(errors="replace")
+        if temp == 27 or not NO_OPERATING_POINT.search(log):
+            raise
+    print(f"{deck}: no operating point at {temp:g} C; starting again from the 27 C one", flush=True)
+    settings_text += warm_guess(folder, body, settings_text)
+    (folder / "settings.spice").write_text(settings_text)
+    return spice.run((folder / deck).read_text(), folder, f"{stem}_run", timeout=timeout), settings_text
+
+
+def run_deck(folder, deck, settings_text, columns, body, temp, timeout=3 * 3600):
+    run_converging(folder, deck, settings_text, body, temp, timeout)
+    stem = deck.split(".")[0]
     return spice.read_wrdata(folder / f"{stem}.txt", columns)
 
 
@@ -185,13 +225,29 @@ def tank_levels(ctx, folder, band, vctrl, state, ref_edges, release, stop):
     A kick off the operating point moves the charge on Cc, and the frequency then drifts by several
     MHz while Rbias restores it.
     """
-    (folder / "settings.spice").write_text(
-        transistor_settings(ctx.corner, band, vctrl, None, state, ref_edges, release, None, stop)
-    )
-    log = spice.run((folder / "op.spice").read_text(), folder, "op_run")
+    settings = transistor_settings(ctx.corner, band, vctrl, None, state, ref_edges, release, None, stop)
+    log, used = run_converging(folder, "op.spice", settings, "body.spice", ctx.corner.temp)
     found = spice.measures(log, ["v(xtop.tank_p)", "v(xtop.tank_n)", "v(xtop.vdd_vco)", "v(xtop.vref)"])
     print(f"operating point: rail {found['v(xtop.vdd_vco)']:.4f} V, VREF {found['v(xtop.vref)']:.4f} V", flush=True)
-    return found["v(xtop.tank_p)"], found["v(xtop.tank_n)"]
+    guess = used[len(settings) :]
+    return (found["v(xtop.tank_p)"], found["v(xtop.tank_n)"]), guess
+
+
+def correction_step(time, vctrl, start, errors):
+    """Change of VCTRL, averaged over whole reference cycles, while the phase error keeps its sign.
+
+    The first cycle after START is compared with the last cycle whose error stays within a quarter
+    period. A sample at one instant would take in the drop of a pump pulse across R1, and a later cycle
+    may follow a cycle slip, after which the pump corrects the other way.
+    """
+    errors = np.asarray(errors, dtype=float)
+    outside = np.flatnonzero(np.abs(errors) >= T_REF / 4)
+    last = (outside[0] if outside.size else errors.size) - 1
+    if last < 1:
+        raise SystemExit("the phase error leaves a quarter period within one cycle; no correction to read")
+    first_mean = measure.window_mean(time, vctrl, start, start + T_REF)
+    last_mean = measure.window_mean(time, vctrl, start + last * T_REF, start + (last + 1) * T_REF)
+    return last_mean - first_mean
 
 
 def transistor_check(ctx, band, vctrl, state, cycles=CHECK_CYCLES, name="transistor"):
@@ -208,13 +264,15 @@ def transistor_check(ctx, band, vctrl, state, cycles=CHECK_CYCLES, name="transis
     release = release_edge - T_REF / 2
     pump_on = release_edge + 1.5 * T_REF
     stop = pump_on + (cycles + 0.5) * T_REF
-    tank = tank_levels(ctx, folder, band, vctrl, state, ref_edges, release, stop)
+    tank, guess = tank_levels(ctx, folder, band, vctrl, state, ref_edges, release, stop)
     print(f"whole transistor loop to {stop * 1e9:.0f} ns, released at {release_edge * 1e9:.0f} ns", flush=True)
     time, data = run_deck(
         folder,
         "loop.spice",
-        transistor_settings(ctx.corner, band, vctrl, tank, state, ref_edges, release, pump_on, stop),
+        transistor_settings(ctx.corner, band, vctrl, tank, state, ref_edges, release, pump_on, stop) + guess,
         ["ref", "fb", "vctrl", "supply", "tank"],
+        "body.spice",
+        ctx.corner.temp,
         timeout=12 * 3600,
     )
     f_tank = measure.frequency(time, data["tank"], 0.0, start=release - WARM_WINDOW, stop=release)
@@ -228,7 +286,7 @@ def transistor_check(ctx, band, vctrl, state, cycles=CHECK_CYCLES, name="transis
     if not counts:
         raise SystemExit("no whole feedback period in the transistor run")
     swing = float(np.ptp(data["tank"][(time > release - WARM_WINDOW) & (time < release)]))
-    step = float(np.interp(stop, time, data["vctrl"]) - np.interp(pump_on, time, data["vctrl"]))
+    step = correction_step(time, data["vctrl"], pump_on, errors)
     print(f"in-situ tank {f_tank / 1e9:.6f} GHz with {swing:.2f} V peak to peak", flush=True)
     return {
         "f_tank": f_tank,
@@ -255,6 +313,8 @@ def settling_run(ctx, vctrl, curve, port_f, state):
         "settle.spice",
         settle_settings(ctx.corner, vctrl, curve, port_f, state, ref_edges, release, None, open_stop),
         ["ref", "fb", "vctrl", "supply"],
+        "settle_body.spice",
+        ctx.corner.temp,
     )
     ref = edges(time, data["ref"], vdd)
     fb = edges(time, data["fb"], vdd)
@@ -270,6 +330,8 @@ def settling_run(ctx, vctrl, curve, port_f, state):
         "settle.spice",
         settle_settings(ctx.corner, vctrl, curve, port_f, state, reference, release, pump_on, stop),
         ["ref", "fb", "vctrl", "supply"],
+        "settle_body.spice",
+        ctx.corner.temp,
     )
     ref = edges(time, data["ref"], vdd)
     fb = edges(time, data["fb"], vdd)

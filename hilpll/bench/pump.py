@@ -8,11 +8,11 @@ import numpy as np
 
 from hilpll import measure, spice
 from hilpll.bench import context, vco
+from hilpll.bench.stimulus import clock_points, pwl
 
 F_REF = 125e6
 T_REF = 1 / F_REF
 FIRST_EDGE = 2e-9
-EDGE_TIME = 100e-12
 MAX_STEP = 50e-12
 OFFSETS_PS = (-40.0, -15.0, 15.0, 40.0)
 LEAD_CYCLES = 4
@@ -22,26 +22,16 @@ LOCK_CYCLES = 12
 TONE_CYCLES = 6
 SAMPLE_PHASE = 0.5 * T_REF
 SWEEP_LOW, SWEEP_HIGH, SWEEP_STEP = 0.3, 1.5, 0.05
+# The output is swept by a slow ramp in a transient rather than by a DC sweep: a DC sweep solves the
+# bandgap again at every point and, under some mismatch seeds, fails there. Over 100 us the output
+# node's capacitance (under 1 pF) carries under 12 nA, 0.006 % of the pump current.
+SWEEP_HOLD, SWEEP_RAMP = 1e-6, 100e-6
 ICP_LEVEL = 0.9
 
 # filter capacitors with the varactor load, weights of the charge sum
 C1, C2, C3 = 33e-12, 1.6e-12, 0.5e-12
 VARACTOR_PORT = 0.25e-12
 WIRE = 10e-15
-
-
-def pwl(points):
-    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
-
-
-def clock_points(edges, vdd, stop):
-    """Square wave of 50 % duty rising at EDGES."""
-    points = [(0.0, 0.0)]
-    for rise in edges:
-        fall = rise + T_REF / 2
-        points += [(rise, 0.0), (rise + EDGE_TIME, vdd), (fall, vdd), (fall + EDGE_TIME, 0.0)]
-    points.append((stop, 0.0))
-    return points
 
 
 def mim_side(capacitance):
@@ -87,7 +77,7 @@ def dc_deck(ctx, vdd):
         + "xdn_drive dn_src dn 0 sky130_fd_pr__res_high_po_0p35 l=1\n"
         + "xdnb_drive dnb_src dnb 0 sky130_fd_pr__res_high_po_0p35 l=1\n"
         + "xpump vdd 0 icp_ref high low up upb dn dnb pump_out charge_pump\n"
-        + f"vout out 0 {ICP_LEVEL}\n"
+        + f"vout out 0 pwl(0 {SWEEP_LOW} {SWEEP_HOLD:.3e} {SWEEP_LOW} {SWEEP_HOLD + SWEEP_RAMP:.3e} {SWEEP_HIGH})\n"
         + "vmeter pump_out out 0\n"
         + "* R1 alone, with C1 shorted by a probe on its node\n"
         + "xr1_filter 0 r1_drive r1_vctrl loop_filter\n"
@@ -98,14 +88,14 @@ def dc_deck(ctx, vdd):
         + "op\n"
         + "print i(vr1_drive)\n"
         + "* up alone, then down alone in the same pump\n"
-        + f"dc vout {SWEEP_LOW} {SWEEP_HIGH + SWEEP_STEP / 2} {SWEEP_STEP}\n"
-        + "wrdata pump_up.txt i(vmeter)\n"
+        + f"tran {SWEEP_RAMP / 1000:.3e} {SWEEP_HOLD + SWEEP_RAMP:.3e} 0 {SWEEP_RAMP / 500:.3e}\n"
+        + "wrdata pump_up.txt v(out) i(vmeter)\n"
         + "alter vup_src dc=0\n"
         + f"alter vupb_src dc={vdd}\n"
         + f"alter vdn_src dc={vdd}\n"
         + "alter vdnb_src dc=0\n"
-        + f"dc vout {SWEEP_LOW} {SWEEP_HIGH + SWEEP_STEP / 2} {SWEEP_STEP}\n"
-        + "wrdata pump_dn.txt i(vmeter)\n"
+        + f"tran {SWEEP_RAMP / 1000:.3e} {SWEEP_HOLD + SWEEP_RAMP:.3e} 0 {SWEEP_RAMP / 500:.3e}\n"
+        + "wrdata pump_dn.txt v(out) i(vmeter)\n"
         + ".endc\n"
         + ".end\n"
     )
@@ -129,7 +119,8 @@ def transient_deck(ctx, vdd, fb_offsets, vctrl, name):
         + "xref_drive ref_src ref 0 sky130_fd_pr__res_high_po_0p35 l=1\n"
         + "xfb_drive fb_src fb 0 sky130_fd_pr__res_high_po_0p35 l=1\n"
         + "xpfd vdd 0 ref fb high up upb dn dnb pfd\n"
-        + "xpump vdd 0 icp_ref high low up upb dn dnb vcp charge_pump\n"
+        + "* PFD up drives pump down, as in the analog top: the frequency falls as VCTRL rises\n"
+        + "xpump vdd 0 icp_ref high low dn dnb up upb vcp charge_pump\n"
         + "xfilter 0 vcp vctrl loop_filter\n"
         + "* VCO varactor port and wire\n"
         + f"xvaractor vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={c3_side:.3f} l={c3_side:.3f}\n"
@@ -144,19 +135,27 @@ def transient_deck(ctx, vdd, fb_offsets, vctrl, name):
     )
 
 
+def swept_current(path, level):
+    """Meter current at the output levels LEVEL, from a ramp run that must cover them all."""
+    time, columns = spice.read_wrdata(path, ["out", "current"])
+    ramp = time >= SWEEP_HOLD
+    out, current = columns["out"][ramp], columns["current"][ramp]
+    if out.size < 2 or np.any(np.diff(out) < 0):
+        raise spice.SimulationError(f"{path} does not hold a rising output ramp")
+    if out[0] > level[0] + 1e-6 or out[-1] < level[-1] - 1e-6:
+        raise spice.SimulationError(f"{path} covers {out[0]:.3f} to {out[-1]:.3f} V, short of the sweep")
+    return np.interp(level, out, current)
+
+
 def run_dc(ctx):
     log = spice.run(dc_deck(ctx, ctx.corner.vdd), ctx.folder, "pump_dc")
     match = re.search(r"i\(vr1_drive\)\s*=\s*(\S+)", log)
     if not match:
         raise spice.SimulationError("the R1 measurement did not run")
     r1 = -1.0 / float(match.group(1))
-    level, up = spice.read_wrdata(ctx.folder / "pump_up.txt", ["current"])
-    level_dn, dn = spice.read_wrdata(ctx.folder / "pump_dn.txt", ["current"])
-    up, dn = up["current"], -dn["current"]
-    if level.size != level_dn.size or np.any(level != level_dn):
-        raise spice.SimulationError("the up and down sweeps cover different levels")
-    if level.size < round((SWEEP_HIGH - SWEEP_LOW) / SWEEP_STEP) + 1:
-        raise spice.SimulationError(f"the output sweep stopped after {level.size} points")
+    level = np.arange(SWEEP_LOW, SWEEP_HIGH + SWEEP_STEP / 2, SWEEP_STEP)
+    up = swept_current(ctx.folder / "pump_up.txt", level)
+    dn = -swept_current(ctx.folder / "pump_dn.txt", level)
     if np.any(up <= 0) or np.any(dn <= 0):
         raise spice.SimulationError("a pump current has the wrong sign")
     mismatch = 200 * (up - dn) / (up + dn)

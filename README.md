@@ -25,34 +25,48 @@ yet, so their rows are open in `signoff/pending`.
 
 The runs are these, all on the schematic with junction areas:
 
-- B: `signoff run signoff/hilpll.toml -j 6` on the cells of this commit, vco and pump benches (the
-  run was stopped before its loop benches finished).
-- P: `python3 -m hilpll.bench.pump --corner tt`.
-- L: `python3 -m hilpll.bench.loop --corner tt` and `--corner ss_hot`, after the loop polarity fix
-  and before the preset fix, so the settling run starts from VCTRL 1.4 V rather than the 4.0 GHz point
-  and pulls in from a frequency offset as well as the 100 ps step.
+- B: `signoff run signoff/hilpll.toml -j 6` (2026-12-21), vco bench; the VCO cells have not changed
+  since.
+- F: `signoff sim signoff/hilpll.toml pump --corner tt` (2026-12-22), after the pump bench was wired
+  as the analog top: tt and 18 of the 20 mismatch seeds (the DC sweep of seeds 13 and 15 stopped on a
+  kit resistor's message, since mended).
+- G: the same command after that mend: seeds 13 and 15. The twelve other seeds it finished gave the
+  same figures as F to the digit; six timed out on a machine loaded with other runs.
+- H: `python3 -m hilpll.bench.pump --corner ss_hot` and `--corner ff_cold` (2026-12-22).
+- M: `signoff sim signoff/hilpll.toml loop --corner tt` (2026-12-22), the lock bench at tt.
+- N: `signoff sim signoff/hilpll.toml loop --corner ss_hot` and `--corner ff_cold` (2026-12-22). Both
+  ran to the settling run and timed out in it on the loaded machine; that deck, as the bench wrote it,
+  was then run to the end by ngspice alone. Its output, and the output of the bench's transistor run,
+  were measured with the bench's own functions (`hilpll.measure`, `hilpll.bench.loop`).
 - C, D, E: `python3 -m hilpll.blockbench benches/blocks/NAME.spice CORNER` for bias_gen, ldo and
-  divider.
+  divider (2026-12-21).
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Lowest covered frequency (GHz) | at most 3.92 | 3.630 | 3.497 | 3.750 | B, vco bench |
 | Highest covered frequency (GHz) | at least 4.08 | 4.445 | 4.355 | 4.516 | B, vco bench |
 | Adjacent band overlap (steps) | at least 0.333 | 1.92 | 0.64 | 3.11 | B, vco bench |
-| Reference spur (dBc) | at most -42 | -89.0 | -102.3 | -88.7 | P, B, pump bench |
-| Static phase error (ps) | within +-40 | 3.3 | 6.6 | 11.7 | P, B, pump bench |
-| Static phase error, mismatch seeds (ps) | within +-40 | -20.1 to 45.7 over seeds 1 to 10 | | | B, pump bench, unmet |
-| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.97, against a wrong reference | 1.13, same | no figure | L, settling run |
-| Lock, frequency error (ppm) | at most 100 | 7640.7, unmet | 7127.1, unmet | no figure | L, settling run |
+| Reference spur (dBc) | at most -42 | -81.2 | -100.1 | -87.6 | F, H, pump bench |
+| Static phase error (ps) | within +-40 | -18.2 | 10.4 | 11.5 | F, H, pump bench |
+| Static phase error, 20 mismatch seeds (ps) | within +-40 | -37.5 (seed 1) to 19.4 (seed 2) | | | F, G, pump bench |
+| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.82 | 0.90 | 0.78 | M, N, settling run |
+| Lock, frequency error (ppm) | at most 100 | 0.40 | 0.03 | 0.66 | M, N, settling run |
 | Phase noise, jitter, bandwidth, phase margin, relock, cold start | | not built | | | pending |
 | Power in lock and in standby | | not built | | | pending |
 
-The range rows are met on tuning measured at small swing. The grown tank in the whole IP runs 3.6 %
-lower (loop bench at tt), and the table is still to be measured at full swing. At ff_cold the whole
-IP's operating point does not converge, so the loop bench gives no figure there. In runs L the
-settling bench spaced the reference edges by the oscillator's preset period instead of 8 ns, so the
-loop locked to a 124.1 MHz reference; the committed bench keeps the reference at 125 MHz and has
-not been run since, so lock at tt is not shown yet.
+The whole transistor loop at tt does not yet correct the right way. It starts in the VCO bench's
+band 15, where the grown tank runs at 3.856 GHz, 3.6 % low and out of VCTRL's reach, so feedback lags
+1.0 ns when the pump turns on and 0.3 to 0.4 ns more each cycle. VCTRL, averaged over whole reference
+cycles, then rises from 0.84 V to 1.69 V in four cycles, which lowers the frequency further; at
+ss_hot and ff_cold it falls as it should (by 294 and 155 mV before the error reaches a quarter period).
+The cause is not found yet (`loop-transistor-tt` in the pending list); the settling run, with the
+same PFD, pump and filter cells, locks at all three corners.
+
+The range rows are met on tuning measured at small swing. The grown tank in the whole IP runs 0.3
+to 3.6 % lower (loop bench), and the table is still to be measured at full swing (`vco-bench-swing`
+in the pending list); the loop bench scales the curve by the measured ratio. The worst mismatch
+seed leaves 2.5 ps of the static phase error's 40 ps; the dump amplifier's offset is the planned fix
+(design notes, PFD and charge pump).
 
 Other bench figures:
 
@@ -66,11 +80,11 @@ Other bench figures:
 | Tank DC level (V) | 0.487 | 0.528 | 0.457 | B, vco bench |
 | VREF (V) | 1.005 | 1.006 | 0.999 | B, vco bench |
 | VCO rail from the LDO (V) | 0.981 | 0.987 | 0.986 | B, vco bench |
-| Icp times R1 (V) | 2.963 | 2.990 | 2.923 | P, B, pump bench |
-| PFD reset pulse (ps) | 223 | 288 | 170 | P, B, pump bench |
-| Whole IP tank frequency at the preset (GHz) | 3.9835 | 3.9759 | no figure | L, transistor run |
-| Tank cycles in each feedback period | 32 | 32 | no figure | L, transistor run |
-| Correction sign (+1 is right) | +1 | +1 | no figure | L, transistor run |
+| Icp times R1 (V) | 2.959 | 2.992 | 2.927 | F, H, pump bench |
+| PFD reset pulse (ps) | 222 | 283 | 175 | F, H, pump bench |
+| Whole IP tank frequency at the bench's preset (GHz) | 3.8560 | 3.9745 | 3.9875 | M, N, transistor run |
+| Tank cycles in each feedback period | 32 | 32 | 32 | M, N, transistor run |
+| Correction sign (+1 is right) | -1, wrong (see below) | +1 | +1 | M, N, transistor run |
 
 | Block bench | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
@@ -80,6 +94,13 @@ Other bench figures:
 | CLK_OUT duty cycle (%) | 49.8 | 48.2 | 49.7 | E, divider |
 
 ![VCO tuning at tt](doc/plots/tuning_curves.png)
+
+![Settling run at tt](doc/plots/lock_transient.png)
+
+The settling run at tt (run M, drawn by `python3 -m hilpll.plots --lock`) pulls the 100 ps step in
+within 1.2 us to 5 ps. In its first cycle after the pump turns on, VCTRL jumps up by 70 mV and the
+error grows to 127 ps before the loop corrects; that kick goes the same wrong way as the whole
+transistor run at tt and is part of `loop-transistor-tt`.
 
 The bring-up loop (`make bringup`, behavioural VCO and divider) locked with every block behavioural
 (0.02 ps of wander, 0.25 ppm) and with the filter cell in place (0.13 ps, 0.14 ppm). The stages with
@@ -92,7 +113,7 @@ Two commands do all the set-up on a fresh machine (they install the Python packa
 
 | Command | What it does | Time on one core |
 |---|---|---|
-| `make lock` | the closed loop at the typical corner (`signoff sim signoff/hilpll.toml loop --corner tt`) | about 30 min |
+| `make lock` | the closed loop at the typical corner (`signoff sim signoff/hilpll.toml loop --corner tt`) | about 40 min |
 | `make test` | the tests of the measurements, readers and bench helpers | under a minute |
 
 `signoff run signoff/hilpll.toml` is the sign-off. It runs the `vco`, `pump` and `loop` benches at
@@ -125,10 +146,15 @@ as the specification allows:
   the locked band at that corner and moved to the frequency the whole IP gives at the preset. It starts
   with a 100 ps phase error and runs for 3 us. `phase_wander_ps` and `freq_error_ppm` over its last 10
   reference cycles are the figures of the lock rows.
-- Ten reference cycles of the whole transistor loop, started in lock, show the divide ratio (tank
-  cycles in each feedback period, `transistor_count_min` and `_max`) and the sign of the correction:
-  VCTRL rises while feedback lags by 100 ps (`transistor_vctrl_lead_mv`) and falls once it leads by
-  100 ps (`transistor_vctrl_lag_mv`).
+- Ten reference cycles of the whole transistor loop, started near lock after the tank has grown for
+  30 reference cycles, show the divide ratio (tank cycles in each feedback period,
+  `transistor_count_min` and `_max`) and the sign of the correction: with feedback lagging, VCTRL must
+  move the way that raises the frequency on the measured tuning curve (`transistor_vctrl_step_mv`,
+  `transistor_correction_sign`, +1 when right). The same run times the whole IP's tank at the preset
+  (`transistor_tank_ghz`), and the settling run's curve is scaled to it.
+
+Where a deck's operating point fails at a corner off 27 C (the whole IP at ff_cold), the bench solves
+it at 27 C first and starts the corner's own operating point from those node levels.
 
 ## Repository
 

@@ -30,14 +30,28 @@ transistor loop remains a make target (`make lock-full`).
   period of its open-loop run, so with the clamped preset the loop locked to 124.1 MHz (0.97 ps of
   wander, 7641 ppm off at tt). Fix: the reference keeps 8 ns. Not run again this session.
 
+- **Whole transistor loop at tt pumps the wrong way (open).** The loop bench's whole transistor run
+  at tt starts in band 15, where the grown tank runs 3.6 % below 4.0 GHz, beyond VCTRL's reach. With
+  feedback lagging 1.0 ns at pump on, VCTRL averaged over reference cycles rose from 0.84 V to 1.69 V
+  in four cycles (`signoff sim signoff/hilpll.toml loop --corner tt`, 2026-12-22), while ss_hot and
+  ff_cold corrected the right way. A PFD that misses the REF edge which releases it (second review
+  case S2) would pair each feedback edge with the next REF edge and pump up for 7 ns a cycle; this
+  is suspected and not yet shown. The bench also read the correction from VCTRL at two instants,
+  which can fall inside a pump pulse across R1. Fix so far: the correction is read from VCTRL
+  averaged over whole reference cycles, before the error passes a quarter period. The settling run
+  at tt shows a 70 mV upward kick of VCTRL in the first cycle after the pump turns on, the same way.
+  A rerun with the PFD outputs saved is the next step.
+
 ## Bias and LDO
 
-- **Whole-IP operating point fails at ff_cold (open).** With the bias held at its powered-up levels,
-  the operating point of the whole IP still fails at ff and -40 C: gmin stepping, source stepping and
-  the transient operating point all fail, with the VCTRL monitor's inner nodes driven far outside the
-  rails and the varactor's cosh out of range. The loop bench stops there, so the lock rows have no
-  figure at ff_cold (`hilpll:spec:lock` in the pending list). Node sets on the monitor's threshold and
-  comparator nodes, taken from a powered-up run like the bias, are the next step.
+- **Whole-IP operating point failed at ff_cold.** With the bias held at its powered-up levels, the
+  operating point of the whole IP failed at ff and -40 C: gmin stepping, source stepping and the
+  transient operating point all failed, with the VCTRL monitor's inner nodes driven far outside the
+  rails and the varactor's cosh out of range, so the loop bench stopped with no figure. The same
+  deck with the same models converges at 27 C. Fix in the loop bench: where a deck's operating point
+  fails at a corner off 27 C, the bench solves it at 27 C and starts the corner's own solution from
+  those node levels (.nodeset); the levels that the corner then settles to are its own. Run at
+  ff_cold in `signoff sim signoff/hilpll.toml loop --corner ff_cold` (2026-12-22).
 
 - **Whole-IP operating point fell into a latched bandgap.** ngspice's operating point of the whole
   IP put VREF at 1.72 V and the rail at 0.37 V, with the bench drivers near mid-rail, after gmin
@@ -118,6 +132,15 @@ transistor loop remains a make target (`make lock-full`).
 
 ## PFD and charge pump
 
+- **Pump bench with the mirrored wiring.** After the loop polarity fix the analog top drives the pump's
+  down input from the PFD's up output, but the pump bench still wired up to up, so its static phase
+  error and spur belonged to a pump the top does not build. Fix: the bench wires the pump as the top.
+- **Pump bench stopped at tt under signoff.** The DC sweep of the pump currents printed "out of range
+  for ^" from the kit's poly resistor body in bias_gen while gmin stepping searched one sweep point;
+  ngspice clipped the trial value and converged, but the runner took every error as fatal, so the
+  spur and static phase error rows had no value at tt in the CI run. Fix: the runner lets this message
+  through as it does the varactor's cosh, with a test; any other error still stops the run.
+
 - **Current per finger depends on nf.** An `nfet_01v8` of 6 by 1 um gave 2.2 % more current with nf 2
   or more than with nf 1, which showed as a fixed up/down mismatch. Fix: replica and main devices use
   nf 2 against nf 20, with finger widths checked to scale exactly (PMOS 8 um, NMOS 6 um).
@@ -132,6 +155,12 @@ transistor loop remains a make target (`make lock-full`).
   within 1 mV is the planned fix.
 
 ## Benches
+
+- **Pump current sweep failed under two mismatch seeds.** A DC sweep of the pump output solves the
+  whole bench again at each point, and at seeds 13 and 15 the bandgap in it fell back on gmin
+  stepping with a singular matrix at its PNP emitters. Fix: the output is swept by a 100 us ramp in a
+  transient, which solves the operating point once; at tt the currents agree with the DC sweep within
+  0.13 %, and the output capacitance carries under 0.01 % of the pump current.
 
 - **Shared source resistor gave a false PFD skew of 34 ps.** One resistor drove three PFD inputs. Fix:
   one driver for each input.
