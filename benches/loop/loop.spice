@@ -5,13 +5,13 @@ hilpll closed loop at one corner
 .include body.spice
 
 .options method=trap bypass=1
-.save v(xtop.ref_pfd) v(xtop.fb_125m) v(xtop.vctrl) i(vsupply) v(xtop.tank_p) v(xtop.tank_n)
+.save v(xtop.ref_pfd) v(xtop.fb_125m) v(xtop.vctrl) i(vsupply) v(xtop.tank_p) v(xtop.tank_n) v(xtop.vref)
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
 set num_threads=1
 run
 let tank = v(xtop.tank_p) - v(xtop.tank_n)
-wrdata loop.txt v(xtop.ref_pfd) v(xtop.fb_125m) v(xtop.vctrl) i(vsupply) tank
+wrdata loop.txt v(xtop.ref_pfd) v(xtop.fb_125m) v(xtop.vctrl) i(vsupply) tank v(xtop.vref)
 .endc
 .end

@@ -30,6 +30,9 @@ FULL_TIME = 3e-6
 CHECK_CYCLES = 10
 LAST_CYCLES = 10
 MIM_F_PER_UM2 = 2e-15
+# VREF powered up alone and inside the whole IP differ by up to 20 mV; the latched bandgap sits 0.7 V
+# higher
+VREF_TOLERANCE = 0.1
 
 DECKS = (
     "body.spice",
@@ -74,6 +77,7 @@ def bias_state(ctx):
     if not any(node.startswith("xbias.") for node in kept):
         raise SystemExit("the bias start-up run wrote no bias nodes")
     print(f"bias start-up: VREF {state['vref']:.4f} V, rail {state['vdd_vco']:.4f} V", flush=True)
+    kept["vref"] = state["vref"]
     return kept
 
 
@@ -156,15 +160,15 @@ def warm_guess(folder, body, settings_text):
         ".control\nset num_threads=1\nop\nset filetype=ascii\nwrite warm_guess.raw\n.endc\n.end\n"
     )
     spice.run(deck, folder, "warm_guess")
-    state = spice.read_final_state(folder / "warm_guess.raw")
-    lines = [
-        f".nodeset v({node})={level:.6f}"
-        for node, level in state.items()
-        if "#" not in node
-    ]
+    return nodeset_lines(spice.read_final_state(folder / "warm_guess.raw"), "the 27 C operating point")
+
+
+def nodeset_lines(state, source):
+    """.nodeset lines for every node of STATE, with a comment naming its SOURCE."""
+    lines = [f".nodeset v({node})={level:.6f}" for node, level in state.items() if "#" not in node]
     if not lines:
-        raise SystemExit("the 27 C operating point wrote no node levels")
-    return "\n".join(["* starting guess from the 27 C operating point"] + lines) + "\n"
+        raise SystemExit(f"{source} wrote no node levels")
+    return "\n".join([f"* starting guess from {source}"] + lines) + "\n"
 
 
 def run_converging(folder, deck, settings_text, body, temp, timeout=3 * 3600):
@@ -226,11 +230,24 @@ def tank_levels(ctx, folder, band, vctrl, state, ref_edges, release, stop):
     MHz while Rbias restores it.
     """
     settings = transistor_settings(ctx.corner, band, vctrl, None, state, ref_edges, release, None, stop)
-    log, used = run_converging(folder, "op.spice", settings, "body.spice", ctx.corner.temp)
+    log, _ = run_converging(folder, "op.spice", settings, "body.spice", ctx.corner.temp)
     found = spice.measures(log, ["v(xtop.tank_p)", "v(xtop.tank_n)", "v(xtop.vdd_vco)", "v(xtop.vref)"])
     print(f"operating point: rail {found['v(xtop.vdd_vco)']:.4f} V, VREF {found['v(xtop.vref)']:.4f} V", flush=True)
-    guess = used[len(settings) :]
+    check_vref(found["v(xtop.vref)"], state, "the whole IP's operating point")
+    # The transient's own operating point, with ngspice in HSPICE compatibility as signoff runs it,
+    # fell back on gmin stepping and found the latched bandgap (VREF 1.78 V, rail 0.37 V) at tt in
+    # spite of the .ic lines. Starting it from this operating point keeps the powered-up state.
+    guess = nodeset_lines(spice.read_final_state(folder / "op_state.raw"), "the whole IP's operating point")
     return (found["v(xtop.tank_p)"], found["v(xtop.tank_n)"]), guess
+
+
+def check_vref(vref, state, where):
+    """Stop when VREF at WHERE is not the level the bias reached when powered up alone."""
+    if abs(vref - state["vref"]) > VREF_TOLERANCE:
+        raise SystemExit(
+            f"VREF {vref:.4f} V in {where} against {state['vref']:.4f} V from the bias powered up "
+            "alone: the bias has left its powered-up state"
+        )
 
 
 def correction_step(time, vctrl, start, errors):
@@ -270,11 +287,13 @@ def transistor_check(ctx, band, vctrl, state, cycles=CHECK_CYCLES, name="transis
         folder,
         "loop.spice",
         transistor_settings(ctx.corner, band, vctrl, tank, state, ref_edges, release, pump_on, stop) + guess,
-        ["ref", "fb", "vctrl", "supply", "tank"],
+        ["ref", "fb", "vctrl", "supply", "tank", "vref"],
         "body.spice",
         ctx.corner.temp,
         timeout=12 * 3600,
     )
+    worst = int(np.argmax(np.abs(data["vref"] - state["vref"])))
+    check_vref(float(data["vref"][worst]), state, f"the whole transistor run at {time[worst] * 1e9:.1f} ns")
     f_tank = measure.frequency(time, data["tank"], 0.0, start=release - WARM_WINDOW, stop=release)
     ref = edges(time, data["ref"], vdd)
     fb = edges(time, data["fb"], vdd)

@@ -54,17 +54,19 @@ The runs are these, all on the schematic with junction areas:
 | Phase noise, jitter, bandwidth, phase margin, relock, cold start | | not built | | | pending |
 | Power in lock and in standby | | not built | | | pending |
 
-The whole transistor loop at tt does not yet correct the right way. It starts in the VCO bench's
-band 15, where the grown tank runs at 3.856 GHz, 3.6 % low and out of VCTRL's reach, so feedback lags
-1.0 ns when the pump turns on and 0.3 to 0.4 ns more each cycle. VCTRL, averaged over whole reference
-cycles, then rises from 0.84 V to 1.69 V in four cycles, which lowers the frequency further; at
-ss_hot and ff_cold it falls as it should (by 294 and 155 mV before the error reaches a quarter period).
-The cause is not found yet (`loop-transistor-tt` in the pending list); the settling run, with the
-same PFD, pump and filter cells, locks at all three corners.
+In run M the whole transistor run at tt did not correct the right way: under signoff's ngspice
+mode its transient started from the latched bandgap (VREF 1.78 V), the tank grew to 2.66 V peak to
+peak at 3.856 GHz, 3.6 % low and out of VCTRL's reach, and VCTRL rose from 0.84 V to 1.69 V in four
+cycles. The bench now starts that run from the whole IP's own operating point and stops if VREF
+leaves its powered-up level; a 40 ns run at tt then held VREF at 0.998 V with the tank at 3.99 GHz.
+The figures of the fixed bench at every corner come from the CI run (`loop-transistor-tt` in the
+pending list until then). Runs H and N used ngspice's default mode, signoff's runs its HSPICE
+compatibility (`own-runs-mode`).
 
-The range rows are met on tuning measured at small swing. The grown tank in the whole IP runs 0.3
-to 3.6 % lower (loop bench), and the table is still to be measured at full swing (`vco-bench-swing`
-in the pending list); the loop bench scales the curve by the measured ratio. The worst mismatch
+The range rows are met on the VCO bench's tuning, timed 2.5 to 24 ns after its start, where the tank
+already swings about 1.6 V peak to peak. The whole IP ran 0.3 to 3.6 % lower in runs M and N, the
+3.6 % from the latched start above; the loop bench scales the curve by the measured ratio
+(`vco-bench-swing` in the pending list). The worst mismatch
 seed leaves 2.5 ps of the static phase error's 40 ps; the dump amplifier's offset is the planned fix
 (design notes, PFD and charge pump).
 

@@ -30,17 +30,23 @@ transistor loop remains a make target (`make lock-full`).
   period of its open-loop run, so with the clamped preset the loop locked to 124.1 MHz (0.97 ps of
   wander, 7641 ppm off at tt). Fix: the reference keeps 8 ns. Not run again this session.
 
-- **Whole transistor loop at tt pumps the wrong way (open).** The loop bench's whole transistor run
-  at tt starts in band 15, where the grown tank runs 3.6 % below 4.0 GHz, beyond VCTRL's reach. With
-  feedback lagging 1.0 ns at pump on, VCTRL averaged over reference cycles rose from 0.84 V to 1.69 V
-  in four cycles (`signoff sim signoff/hilpll.toml loop --corner tt`, 2026-12-22), while ss_hot and
-  ff_cold corrected the right way. A PFD that misses the REF edge which releases it (second review
-  case S2) would pair each feedback edge with the next REF edge and pump up for 7 ns a cycle; this
-  is suspected and not yet shown. The bench also read the correction from VCTRL at two instants,
-  which can fall inside a pump pulse across R1. Fix so far: the correction is read from VCTRL
-  averaged over whole reference cycles, before the error passes a quarter period. The settling run
-  at tt shows a 70 mV upward kick of VCTRL in the first cycle after the pump turns on, the same way.
-  A rerun with the PFD outputs saved is the next step.
+- **Whole transistor loop at tt pumped the wrong way.** The loop bench's whole transistor run at tt
+  (`signoff sim signoff/hilpll.toml loop --corner tt`, 2026-12-22) started in band 15 with the tank at
+  3.856 GHz and 2.66 V peak to peak, 3.6 % low and out of VCTRL's reach; with feedback lagging 1.0 ns
+  at pump on, VCTRL averaged over reference cycles rose from 0.84 V to 1.69 V in four cycles. Cause:
+  signoff runs ngspice in HSPICE compatibility (`ngbehavior=hsa`), and there the transient's own
+  operating point fell back on gmin stepping and found the latched bandgap (VREF 1.78 V, rail 0.37 V)
+  in spite of the .ic lines on the bias; the VCO started from that state and grew to a larger swing
+  and a lower frequency while the bias recovered. The same deck in ngspice's default mode, and the
+  op analysis in either mode, keep VREF at 1.005 V; run in default mode, the whole loop started 354 ps
+  from lock at 3.993 GHz and VCTRL fell 137 mV, the right way. Fix: the transient starts from the
+  whole IP's own operating point (.nodeset of every node), and the bench stops when VREF in the
+  operating point or anywhere in the run is more than 0.1 V from the bias powered up alone. A 40 ns
+  run at tt in HSPICE compatibility then kept VREF at 0.998 V with the tank at 1.6 V peak to peak and
+  3.99 GHz. The bench had also read the correction from VCTRL at two instants, which can fall inside
+  a pump pulse across R1; it now reads VCTRL averaged over whole reference cycles, before the error
+  passes a quarter period. The settling run at tt shows a 70 mV upward kick of VCTRL in the first
+  cycle after the pump turns on, which is left to the pump enable's own bench.
 
 ## Bias and LDO
 
@@ -155,6 +161,12 @@ transistor loop remains a make target (`make lock-full`).
   within 1 mV is the planned fix.
 
 ## Benches
+
+- **Own runs and signoff's in different ngspice modes.** signoff gives ngspice a start-up file with
+  `ngbehavior=hsa`; `python3 -m hilpll.bench.NAME --corner C` and the block benches run ngspice with
+  no such file, in its default mode. The figures of the two can differ (see the whole transistor loop
+  at tt above). Open: the own runs are to use the same start-up settings (`own-runs-mode` in the
+  pending list).
 
 - **Pump current sweep failed under two mismatch seeds.** A DC sweep of the pump output solves the
   whole bench again at each point, and at seeds 13 and 15 the bandgap in it fell back on gmin
