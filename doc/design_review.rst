@@ -94,7 +94,11 @@ that waits for it is named.
      - Release the PFD reset and pump on the falling REF edge before the rising edge that releases
        the divider.
      - The ``retime`` block bench shows the case at five corners: the release reaches the PFD 47 to
-       77 ps after the REF edge it was retimed on. The wake sequence is not built yet
+       77 ps after the REF edge it was retimed on. The whole transistor IP shows it too (the loop
+       bench's tt deck of 2026-12-22, run in ngspice's default mode with the PFD outputs saved): the
+       release reached the PFD 26 ps after the REF edge, the PFD took no up pulse from that edge, and
+       down stayed high for 7.8 ns until the next one. The loop bench turns the pump on 1.5 cycles
+       later, so its figures do not carry it. The wake sequence is not built yet
        (``review-wake-release``).
    * - S3
      - The wake budget counts bias and LDO as on, but standby puts both in low-power modes, and the

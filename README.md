@@ -25,68 +25,66 @@ yet, so their rows are open in `signoff/pending`.
 
 The runs are these, all on the schematic with junction areas:
 
-- B: `signoff run signoff/hilpll.toml -j 6` (2026-12-21), vco bench; the VCO cells have not changed
-  since.
-- F: `signoff sim signoff/hilpll.toml pump --corner tt` (2026-12-22), after the pump bench was wired
-  as the analog top: tt and 18 of the 20 mismatch seeds (the DC sweep of seeds 13 and 15 stopped on a
-  kit resistor's message, since mended).
-- G: the same command after that mend: seeds 13 and 15. The twelve other seeds it finished gave the
-  same figures as F to the digit; six timed out on a machine loaded with other runs.
-- H: `python3 -m hilpll.bench.pump --corner ss_hot` and `--corner ff_cold` (2026-12-22).
-- M: `signoff sim signoff/hilpll.toml loop --corner tt` (2026-12-22), the lock bench at tt.
-- N: `signoff sim signoff/hilpll.toml loop --corner ss_hot` and `--corner ff_cold` (2026-12-22). Both
-  ran to the settling run and timed out in it on the loaded machine; that deck, as the bench wrote it,
-  was then run to the end by ngspice alone. Its output, and the output of the bench's transistor run,
-  were measured with the bench's own functions (`hilpll.measure`, `hilpll.bench.loop`).
+- CI: `.ci/run` on a clean clone of commit 0d50451 (2026-12-22), so `signoff run
+  signoff/hilpll.toml -j 8` with the vco, pump and loop benches at the three corners and the pump
+  bench over 20 mismatch seeds. Its verdict was SIGNOFF FAIL on one row alone: signoff took the
+  0.071 ppm frequency error at tt for a figure printed in the wrong unit. The loop bench now names
+  that figure as printed in ppm (`as_printed`); the CI run of the commit after it was not made in
+  this session.
+- M: `signoff sim signoff/hilpll.toml loop --corner tt` (2026-12-22), before the whole transistor run
+  was started from the whole IP's operating point.
 - C, D, E: `python3 -m hilpll.blockbench benches/blocks/NAME.spice CORNER` for bias_gen, ldo and
   divider (2026-12-21).
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest covered frequency (GHz) | at most 3.92 | 3.630 | 3.497 | 3.750 | B, vco bench |
-| Highest covered frequency (GHz) | at least 4.08 | 4.445 | 4.355 | 4.516 | B, vco bench |
-| Adjacent band overlap (steps) | at least 0.333 | 1.92 | 0.64 | 3.11 | B, vco bench |
-| Reference spur (dBc) | at most -42 | -81.2 | -100.1 | -87.6 | F, H, pump bench |
-| Static phase error (ps) | within +-40 | -18.2 | 10.4 | 11.5 | F, H, pump bench |
-| Static phase error, 20 mismatch seeds (ps) | within +-40 | -37.5 (seed 1) to 19.4 (seed 2) | | | F, G, pump bench |
-| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.82 | 0.90 | 0.78 | M, N, settling run |
-| Lock, frequency error (ppm) | at most 100 | 0.40 | 0.03 | 0.66 | M, N, settling run |
+| Lowest covered frequency (GHz) | at most 3.92 | 3.630 | 3.497 | 3.750 | CI, vco bench |
+| Highest covered frequency (GHz) | at least 4.08 | 4.445 | 4.355 | 4.516 | CI, vco bench |
+| Adjacent band overlap (steps) | at least 0.333 | 1.92 | 0.64 | 3.11 | CI, vco bench |
+| Reference spur (dBc) | at most -42 | -81.2 | -100.2 | -89.6 | CI, pump bench |
+| Static phase error (ps) | within +-40 | -18.2 | -9.5 | -11.1 | CI, pump bench |
+| Static phase error, 20 mismatch seeds (ps) | within +-40 | -37.5 (seed 1) to 19.4 (seed 2) | | | CI, pump bench |
+| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.015 | 1.05 | 0.025 | CI, settling run |
+| Lock, frequency error (ppm) | at most 100 | 0.071 | 0.60 | 0.010 | CI, settling run |
 | Phase noise, jitter, bandwidth, phase margin, relock, cold start | | not built | | | pending |
 | Power in lock and in standby | | not built | | | pending |
-
-In run M the whole transistor run at tt did not correct the right way: under signoff's ngspice
-mode its transient started from the latched bandgap (VREF 1.78 V), the tank grew to 2.66 V peak to
-peak at 3.856 GHz, 3.6 % low and out of VCTRL's reach, and VCTRL rose from 0.84 V to 1.69 V in four
-cycles. The bench now starts that run from the whole IP's own operating point and stops if VREF
-leaves its powered-up level; a 40 ns run at tt then held VREF at 0.998 V with the tank at 3.99 GHz.
-The figures of the fixed bench at every corner come from the CI run (`loop-transistor-tt` in the
-pending list until then). Runs H and N used ngspice's default mode, signoff's runs its HSPICE
-compatibility (`own-runs-mode`).
-
-The range rows are met on the VCO bench's tuning, timed 2.5 to 24 ns after its start, where the tank
-already swings about 1.6 V peak to peak. The whole IP ran 0.3 to 3.6 % lower in runs M and N, the
-3.6 % from the latched start above; the loop bench scales the curve by the measured ratio
-(`vco-bench-swing` in the pending list). The worst mismatch
-seed leaves 2.5 ps of the static phase error's 40 ps; the dump amplifier's offset is the planned fix
-(design notes, PFD and charge pump).
 
 Other bench figures:
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| KVCO magnitude at the locked point (MHz/V), frequency falls as VCTRL rises | 82.6 | 60.1 | 94.9 | B, vco bench |
-| Band step at the locked point (MHz) | 24.6 | 28.0 | 20.0 | B, vco bench |
-| Varactor range (band steps) | 3.15 | 2.17 | 4.63 | B, vco bench |
-| VCO core current (mA) | 1.94 | 1.50 | 2.32 | B, vco bench |
-| Headroom, abs(Vgs,p) + Vdsat,n (V) | 0.681 | 0.668 | 0.679 | B, vco bench |
-| Tank DC level (V) | 0.487 | 0.528 | 0.457 | B, vco bench |
-| VREF (V) | 1.005 | 1.006 | 0.999 | B, vco bench |
-| VCO rail from the LDO (V) | 0.981 | 0.987 | 0.986 | B, vco bench |
-| Icp times R1 (V) | 2.959 | 2.992 | 2.927 | F, H, pump bench |
-| PFD reset pulse (ps) | 222 | 283 | 175 | F, H, pump bench |
-| Whole IP tank frequency at the bench's preset (GHz) | 3.8560 | 3.9745 | 3.9875 | M, N, transistor run |
-| Tank cycles in each feedback period | 32 | 32 | 32 | M, N, transistor run |
-| Correction sign (+1 is right) | -1, wrong (see below) | +1 | +1 | M, N, transistor run |
+| KVCO magnitude at the locked point (MHz/V), frequency falls as VCTRL rises | 82.6 | 60.1 | 94.9 | CI, vco bench |
+| Band step at the locked point (MHz) | 24.6 | 28.0 | 20.0 | CI, vco bench |
+| Varactor range (band steps) | 3.15 | 2.17 | 4.63 | CI, vco bench |
+| VCO core current (mA) | 1.94 | 1.50 | 2.32 | CI, vco bench |
+| Headroom, abs(Vgs,p) + Vdsat,n (V) | 0.681 | 0.668 | 0.679 | CI, vco bench |
+| Tank DC level (V) | 0.487 | 0.528 | 0.457 | CI, vco bench |
+| VREF (V) | 1.005 | 1.006 | 0.999 | CI, vco bench |
+| VCO rail from the LDO (V) | 0.981 | 0.987 | 0.986 | CI, vco bench |
+| Icp times R1 (V) | 2.959 | 2.990 | 2.923 | CI, pump bench |
+| PFD reset pulse (ps) | 222 | 289 | 170 | CI, pump bench |
+| Settling to within 5 ps of the final error (us) | 1.26 | 1.71 | 0.94 | CI, settling run |
+| Whole IP tank at the VCO bench's preset (GHz) | 3.9831 | 3.9745 | 3.9887 | CI, transistor run |
+| Whole IP tank swing, peak to peak (V) | 1.63 | 1.25 | 1.93 | CI, transistor run |
+| Tank cycles in each feedback period | 31 in the first, then 32 | 32 | 32 | CI, transistor run |
+| VCTRL change while feedback lags, averaged over cycles (mV) | -150 | -296 | -135 | CI, transistor run |
+| Correction sign (+1 is right) | +1 | +1 | +1 | CI, transistor run |
+
+In the whole transistor runs, VCTRL falls while feedback lags, which raises the frequency on the
+falling tuning curve: the correction has the right sign at all three corners. At tt the first
+feedback period after the dividers' release holds 31 tank cycles and every later one 32: the
+prescaler (`cml_div2`) has no reset and runs through the release, so the release does not set where
+the first feedback edge falls within a tank cycle (`loop-first-count` in the pending list).
+
+In run M the whole transistor run at tt started from the latched bandgap (VREF 1.78 V) under
+signoff's ngspice mode, ran at 3.856 GHz with 2.66 V peak to peak and corrected the wrong way; the
+bench now starts that run from the whole IP's operating point and stops if VREF leaves its
+powered-up level, and run CI is the first run of that bench. The range rows are met on the VCO
+bench's tuning, timed 2.5 to 24 ns after its start, where the tank already swings about 1.6 V peak
+to peak; the whole IP runs 0.3 to 0.6 % lower once grown (swing ratio, run CI), and the loop bench
+scales the curve by the measured ratio (`vco-bench-swing`). The worst mismatch seed leaves 2.5 ps of
+the static phase error's 40 ps; the dump amplifier's offset is the planned fix (design notes, PFD
+and charge pump).
 
 | Block bench | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
@@ -99,10 +97,10 @@ Other bench figures:
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
-The settling run at tt (run M, drawn by `python3 -m hilpll.plots --lock`) pulls the 100 ps step in
-within 1.2 us to 5 ps. In its first cycle after the pump turns on, VCTRL jumps up by 70 mV and the
-error grows to 127 ps before the loop corrects; that kick goes the same wrong way as the whole
-transistor run at tt and is part of `loop-transistor-tt`.
+The settling run at tt (run CI, drawn by `python3 -m hilpll.plots --lock`) pulls the 100 ps step in
+to within 5 ps of its final error in 1.26 us. In its first cycle after the pump turns on, VCTRL jumps
+up by about 70 mV and the error grows to 130 ps before the loop corrects; the pump enable's own
+transient is the suspect and is listed (`pump-enable-kick`).
 
 The bring-up loop (`make bringup`, behavioural VCO and divider) locked with every block behavioural
 (0.02 ps of wander, 0.25 ppm) and with the filter cell in place (0.13 ps, 0.14 ppm). The stages with

@@ -46,7 +46,10 @@ transistor loop remains a make target (`make lock-full`).
   3.99 GHz. The bench had also read the correction from VCTRL at two instants, which can fall inside
   a pump pulse across R1; it now reads VCTRL averaged over whole reference cycles, before the error
   passes a quarter period. The settling run at tt shows a 70 mV upward kick of VCTRL in the first
-  cycle after the pump turns on, which is left to the pump enable's own bench.
+  cycle after the pump turns on, which is left to the pump enable's own bench (`pump-enable-kick`).
+  In the CI run of the fixed bench (commit 0d50451) the whole transistor run at tt started 277 ps
+  from lock at 3.983 GHz with 1.63 V peak to peak, and VCTRL fell 150 mV, the right way; ss_hot and
+  ff_cold did the same.
 
 ## Bias and LDO
 
