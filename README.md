@@ -29,8 +29,9 @@ The runs are these, all on the schematic with junction areas:
   signoff/hilpll.toml -j 8` with the vco, pump and loop benches at the three corners and the pump
   bench over 20 mismatch seeds. Its verdict was SIGNOFF FAIL on one row alone: signoff took the
   0.071 ppm frequency error at tt for a figure printed in the wrong unit. The loop bench now names
-  that figure as printed in ppm (`as_printed`); the CI run of the commit after it was not made in
-  this session.
+  that figure as printed in ppm (`as_printed`); with it, `signoff sim signoff/hilpll.toml loop
+  --corner tt` (2026-12-22) gave the same figures and judged lock_typical_frequency met. `.ci/run`
+  on the commit with that change was not run in this session.
 - M: `signoff sim signoff/hilpll.toml loop --corner tt` (2026-12-22), before the whole transistor run
   was started from the whole IP's operating point.
 - C, D, E: `python3 -m hilpll.blockbench benches/blocks/NAME.spice CORNER` for bias_gen, ldo and

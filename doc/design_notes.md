@@ -59,8 +59,9 @@ transistor loop remains a make target (`make lock-full`).
   rails and the varactor's cosh out of range, so the loop bench stopped with no figure. The same
   deck with the same models converges at 27 C. Fix in the loop bench: where a deck's operating point
   fails at a corner off 27 C, the bench solves it at 27 C and starts the corner's own solution from
-  those node levels (.nodeset); the levels that the corner then settles to are its own. Run at
-  ff_cold in `signoff sim signoff/hilpll.toml loop --corner ff_cold` (2026-12-22).
+  those node levels (.nodeset); the levels that the corner then settles to are its own. In the CI
+  run of commit 0d50451 the loop bench at ff_cold found its operating point this way and locked
+  (0.025 ps of wander, 0.010 ppm).
 
 - **Whole-IP operating point fell into a latched bandgap.** ngspice's operating point of the whole
   IP put VREF at 1.72 V and the rail at 0.37 V, with the bench drivers near mid-rail, after gmin
