@@ -7,11 +7,9 @@ from pathlib import Path
 import numpy as np
 
 
-# While gmin stepping searches an operating point, the kit's varactor evaluates cosh of a large
-# argument and the kit's poly resistor body raises a large trial voltage to a power. ngspice prints
-# each as an error, clips the value of that trial iterate and goes on to a converged point, so these
-# two messages alone are let through; any other error, or a run that then fails, still stops.
-BENIGN = re.compile(r"^Error: \S+ out of range for cosh$|^Error: \S+, \S+ out of range for \^$")
+# The kit's varactor evaluates cosh of a large argument while gmin stepping searches the operating
+# point; ngspice prints this as an error, clips the value and goes on, so it alone is let through.
+BENIGN = re.compile(r"^Error: \S+ out of range for cosh$")
 FATAL = ("Error", "error:", "Timestep too small", "singular matrix", "aborted", "interrupted")
 
 

@@ -57,12 +57,10 @@ def test_run_lets_the_varactor_cosh_message_through(tmp_path):
     assert not spice.BENIGN.search("Error: unknown subckt: x1 a 0 nothere")
 
 
-def test_run_lets_the_resistor_power_message_through():
-    # printed by the kit's high-resistance poly body in a pump DC sweep (tt, signoff run)
-    assert spice.BENIGN.search("Error: 1.72449e+280, 2 out of range for ^")
-    assert not spice.BENIGN.search("Error: 1.72449e+280, 2 out of range for ^ in a garbled line")
-    assert not spice.BENIGN.search("Error: out of range for ^")
 
+def test_run_stops_on_the_resistor_power_message():
+    # printed by the kit's poly resistor body in the pump's old DC sweep; it is not let through
+    assert not spice.BENIGN.search("Error: 1.72449e+280, 2 out of range for ^")
 
 def test_run_returns_the_log(tmp_path):
     deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"

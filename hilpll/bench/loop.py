@@ -9,12 +9,10 @@ import numpy as np
 
 from hilpll import kit, measure, spice
 from hilpll.bench import context, vco
-from hilpll.bench.stimulus import clock_points, pwl, step_points
+from hilpll.bench.stimulus import F_REF, T_REF, clock_points, pwl, step_points
 
-F_REF = 125e6
 DIVIDE = 32
 F_TARGET = F_REF * DIVIDE
-T_REF = 1 / F_REF
 TIME_STEP = 5e-12
 SETTLE_STEP = 100e-12
 FIRST_EDGE = 2e-9

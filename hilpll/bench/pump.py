@@ -8,10 +8,8 @@ import numpy as np
 
 from hilpll import measure, spice
 from hilpll.bench import context, vco
-from hilpll.bench.stimulus import clock_points, pwl
+from hilpll.bench.stimulus import F_REF, T_REF, clock_points, pwl
 
-F_REF = 125e6
-T_REF = 1 / F_REF
 FIRST_EDGE = 2e-9
 MAX_STEP = 50e-12
 OFFSETS_PS = (-40.0, -15.0, 15.0, 40.0)

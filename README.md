@@ -73,9 +73,9 @@ Other bench figures:
 
 In the whole transistor runs, VCTRL falls while feedback lags, which raises the frequency on the
 falling tuning curve: the correction has the right sign at all three corners. At tt the first
-feedback period after the dividers' release holds 31 tank cycles and every later one 32: the
-prescaler (`cml_div2`) has no reset and runs through the release, so the release does not set where
-the first feedback edge falls within a tank cycle (`loop-first-count` in the pending list).
+feedback period after the dividers' release lasts 7.85 ns and holds 31 tank cycles, and every later
+one 32. The cause is not found; the prescaler (`cml_div2`), which has no reset and runs through the
+release, is the first suspect (`loop-first-count` in the pending list).
 
 In run M the whole transistor run at tt started from the latched bandgap (VREF 1.78 V) under
 signoff's ngspice mode, ran at 3.856 GHz with 2.66 V peak to peak and corrected the wrong way; the

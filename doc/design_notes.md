@@ -51,6 +51,16 @@ transistor loop remains a make target (`make lock-full`).
   from lock at 3.983 GHz with 1.63 V peak to peak, and VCTRL fell 150 mV, the right way; ss_hot and
   ff_cold did the same.
 
+- **First feedback period short at tt (open).** In the whole transistor run at tt the first feedback
+  period after the dividers' release lasts 7.85 ns, 31 tank cycles, and every later one 32 (CI run of
+  commit 0d50451); at ss_hot and ff_cold the first one holds 32 too. The cause is not found; the
+  prescaler, which has no reset and runs through the release, is the first suspect
+  (`loop-first-count`).
+- **VCTRL kicks up when the pump turns on (open).** In the first one or two reference cycles after
+  the pump is enabled VCTRL rises although feedback lags: 70 mV at its peak in the settling run at
+  tt, 8 to 25 mV averaged over a cycle in the whole transistor runs (CI run of commit 0d50451). The
+  pump enable's transient is the suspect, to be run on the pump's own bench (`pump-enable-kick`).
+
 ## Bias and LDO
 
 - **Whole-IP operating point failed at ff_cold.** With the bias held at its powered-up levels, the
@@ -146,10 +156,11 @@ transistor loop remains a make target (`make lock-full`).
   down input from the PFD's up output, but the pump bench still wired up to up, so its static phase
   error and spur belonged to a pump the top does not build. Fix: the bench wires the pump as the top.
 - **Pump bench stopped at tt under signoff.** The DC sweep of the pump currents printed "out of range
-  for ^" from the kit's poly resistor body in bias_gen while gmin stepping searched one sweep point;
-  ngspice clipped the trial value and converged, but the runner took every error as fatal, so the
-  spur and static phase error rows had no value at tt in the CI run. Fix: the runner lets this message
-  through as it does the varactor's cosh, with a test; any other error still stops the run.
+  for ^" from the kit's poly resistor body in bias_gen while gmin stepping searched one sweep point,
+  and the runner, which stops on every ngspice error, stopped, so the spur and static phase error
+  rows had no value at tt in the CI run. Fix: the sweep is a slow ramp in a transient (Benches,
+  below), which solves the operating point once; no run of the CI of commit 0d50451 printed the
+  message. The runner still stops on it.
 
 - **Current per finger depends on nf.** An `nfet_01v8` of 6 by 1 um gave 2.2 % more current with nf 2
   or more than with nf 1, which showed as a fixed up/down mismatch. Fix: replica and main devices use
@@ -165,6 +176,12 @@ transistor loop remains a make target (`make lock-full`).
   within 1 mV is the planned fix.
 
 ## Benches
+
+- **A locked loop's ppm figure taken for a wrong unit.** signoff refused the 0.071 ppm frequency error
+  at tt, a thousandth of the 100 ppm limit, as a figure that seems to lack its unit's prefix (CI run
+  of commit 0d50451). The measure is in ppm (tested against a known answer), so the loop bench names
+  `freq_error_ppm` under `as_printed`; `signoff sim signoff/hilpll.toml loop --corner tt` then judged
+  the row met.
 
 - **Own runs and signoff's in different ngspice modes.** signoff gives ngspice a start-up file with
   `ngbehavior=hsa`; `python3 -m hilpll.bench.NAME --corner C` and the block benches run ngspice with
