@@ -25,13 +25,12 @@ yet, so their rows are open in `signoff/pending`.
 
 The runs are these, all on the schematic with junction areas:
 
-- CI: `.ci/run` on a clean clone of commit 0d50451 (2026-12-22), so `signoff run
+- CI: `.ci/run` on a clean clone of commit 8c7c8d0 (2026-12-22, 8 cores), so `signoff run
   signoff/hilpll.toml -j 8` with the vco, pump and loop benches at the three corners and the pump
-  bench over 20 mismatch seeds. Its verdict was SIGNOFF FAIL on one row alone: signoff took the
-  0.071 ppm frequency error at tt for a figure printed in the wrong unit. The loop bench now names
-  that figure as printed in ppm (`as_printed`); with it, `signoff sim signoff/hilpll.toml loop
-  --corner tt` (2026-12-22) gave the same figures and judged lock_typical_frequency met. `.ci/run`
-  on the commit with that change was not run in this session.
+  bench over 20 mismatch seeds. It exited 0 with SIGNOFF OPEN: every built row was met, and every
+  row that failed stands in `signoff/pending`. It took 55.1 min of wall time and 268.8 min of CPU
+  time. Every figure below equals the one of the earlier clean-clone run of commit 0d50451, whose
+  one failure (the frequency error at tt read in the wrong unit) is mended by `as_printed`.
 - M: `signoff sim signoff/hilpll.toml loop --corner tt` (2026-12-22), before the whole transistor run
   was started from the whole IP's operating point.
 - C, D, E: `python3 -m hilpll.blockbench benches/blocks/NAME.spice CORNER` for bias_gen, ldo and
@@ -80,7 +79,7 @@ release, is the first suspect (`loop-first-count` in the pending list).
 In run M the whole transistor run at tt started from the latched bandgap (VREF 1.78 V) under
 signoff's ngspice mode, ran at 3.856 GHz with 2.66 V peak to peak and corrected the wrong way; the
 bench now starts that run from the whole IP's operating point and stops if VREF leaves its
-powered-up level, and run CI is the first run of that bench. The range rows are met on the VCO
+powered-up level, and run CI is a run of that bench. The range rows are met on the VCO
 bench's tuning, timed 2.5 to 24 ns after its start, where the tank already swings about 1.6 V peak
 to peak; the whole IP runs 0.3 to 0.6 % lower once grown (swing ratio, run CI), and the loop bench
 scales the curve by the measured ratio (`vco-bench-swing`). The worst mismatch seed leaves 2.5 ps of

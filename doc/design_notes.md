@@ -189,6 +189,15 @@ transistor loop remains a make target (`make lock-full`).
   at tt above). Open: the own runs are to use the same start-up settings (`own-runs-mode` in the
   pending list).
 
+- **CI too long for a 2-core machine.** The clean-clone run of commit 8c7c8d0 took 268.8 min of
+  CPU time (55.1 min of wall time on 8 cores), so with 2 cores it would take about 134 min, past CI's
+  120. The cause is the pump bench, which finds the VCO's lock point by timing all 32 bands at mid
+  VCTRL in each of its 23 runs (corners and mismatch seeds). At tt that search took 4.5 of the
+  bench's 7 min, in two ngspice processes. The planned fix is a bisection over the band code, since
+  the mid-VCTRL frequency falls with the code at every corner of that run (17 to 34 MHz a band),
+  with the ends timed first so that a rising or short table stops the bench. Open
+  (`ci-cpu-time` in the pending list); not built or run yet.
+
 - **Pump current sweep failed under two mismatch seeds.** A DC sweep of the pump output solves the
   whole bench again at each point, and at seeds 13 and 15 the bandgap in it fell back on gmin
   stepping with a singular matrix at its PNP emitters. Fix: the output is swept by a 100 us ramp in a
