@@ -191,7 +191,7 @@ transistor loop remains a make target (`make lock-full`).
 
 - **CI too long for a 2-core machine.** The clean-clone run of commit 8c7c8d0 took 268.8 min of
   CPU time (55.1 min of wall time on 8 cores), so with 2 cores it would take about 134 min, past CI's
-  120. The cause is the pump bench, which finds the VCO's lock point by timing all 32 bands at mid
+  120. The next clean-clone run, of commit 5896992, took 352.3 min of CPU time and 73.6 min of wall time. The cause is the pump bench, which finds the VCO's lock point by timing all 32 bands at mid
   VCTRL in each of its 23 runs (corners and mismatch seeds). At tt that search took 4.5 of the
   bench's 7 min, in two ngspice processes. The planned fix is a bisection over the band code, since
   the mid-VCTRL frequency falls with the code at every corner of that run (17 to 34 MHz a band),
