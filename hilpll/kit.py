@@ -1,6 +1,7 @@
 """SKY130 corners and the model header for decks run outside signoff."""
 
 import os
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -83,10 +84,31 @@ def header(corner, seed=None):
         if not path.is_file():
             raise RuntimeError(f"missing model file {path}")
         lines.append(f".include {path}")
-    lines.append(f".option seed={seed if seed is not None else 1}")
+    lines.append(f".option seed={seed if seed is not None else 1} {spice_options()}")
     lines.append(f".temp {corner.temp}")
     lines.append(f".param vdd={corner.vdd}")
     return "\n".join(lines) + "\n"
+
+
+def spice_options():
+    """The [spice] options of the sign-off configuration, which every run of the project shares."""
+    config = ROOT / "signoff" / "hilpll.toml"
+    with open(config, "rb") as stream:
+        options = tomllib.load(stream).get("spice", {}).get("options")
+    if not options:
+        raise RuntimeError(f"{config} names no [spice] options")
+    return options
+
+
+# ngspice start-up settings of a sign-off run on this kit
+SPICEINIT = (
+    "set num_threads=1",
+    "set ng_nomodcheck",
+    "set norefvalue",
+    "set numdgt=10",
+    "set ngbehavior=hsa",
+    f"setcs sourcepath = ( $sourcepath '{ROOT}' )",
+)
 
 
 _LEVELS = {"typ": "typical", "typical": "typical", "high": "high", "low": "low"}

@@ -1,10 +1,13 @@
 """Run ngspice decks and read what they write."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
+
+from hilpll import kit
 
 
 # The kit's varactor evaluates cosh of a large argument while gmin stepping searches the operating
@@ -24,10 +27,17 @@ def run(deck_text, folder, name="deck", timeout=3600):
     deck = folder / f"{name}.spice"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
+
+    # Outside signoff, give ngspice the start-up file that signoff gives it, so figures match.
+    env = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in env:
+        (folder / ".spiceinit").write_text("\n".join(kit.SPICEINIT) + "\n")
+        env["SPICE_USERINIT_DIR"] = str(folder)
     with open(log, "w") as out:
         result = subprocess.run(
             ["ngspice", "-b", deck.name],
             cwd=folder,
+            env=env,
             stdout=out,
             stderr=subprocess.STDOUT,
             timeout=timeout,
