@@ -7,7 +7,7 @@ CROSSINGS ?= ss_cold ff_hot_low ff_passives_high ss_passives_low
 JOBS ?= $(shell nproc)
 SETUP := build/.setup
 
-.PHONY: setup lock lock-full test bringup blocks crossings plots signoff clean
+.PHONY: setup lock lock-full test logic bringup blocks crossings plots signoff clean
 
 $(SETUP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -25,6 +25,10 @@ lock-full: $(SETUP)
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
+
+# logic reset test and cocotb cases
+logic: $(SETUP)
+	$(PYTHON) -m hilpll.bench.logic
 
 # behavioural loop, then cells swapped in one at a time
 bringup: $(SETUP)

@@ -15,8 +15,9 @@ Xmirror_out2 vref gap_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 a
 * bandgap branches
 Xlift_a sense_a emitter_a vss sky130_fd_pr__res_xhigh_po_0p69 l=75.6 $ lifts amplifier input to 0.9 V
 Xq_a vss vss emitter_a sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one unit
-Xlift_b sense_b ptat_top vss sky130_fd_pr__res_xhigh_po_0p69 l=75.6 $ lifts amplifier input to 0.9 V
-Xptat ptat_top emitter_b vss sky130_fd_pr__res_xhigh_po_0p69 l=17 $ VT ln 8 over 1 uA
+* The lift and PTAT resistors of branch b are one strip. Two strips in series left a node that
+* stopped the operating point on a singular matrix at ss and 1.70 V.
+Xlift_b sense_b emitter_b vss sky130_fd_pr__res_xhigh_po_0p69 l=92.6 $ lift plus VT ln 8 over 1 uA
 Xq_b1 vss vss emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40 $ eight units, ratio 8
 Xq_b2 vss vss emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40
 Xq_b3 vss vss emitter_b sky130_fd_pr__pnp_05v5_W3p40L3p40

@@ -18,7 +18,7 @@ xclkout vdd vss nbias div_en buf_p buf_n clk_out cml2cmos
 * feedback divider, 32 to the PFD and 64 to the counter
 xprescale vdd vss nbias div_en tank_p tank_n pre_p pre_n cml_div2
 xfbconv vdd vss nbias div_en pre_p pre_n fb_2g cml2cmos
-xretime vdd vss ref_clk div_rst_n ref_pfd div_rst_q ref_retime
+xretime vdd vss ref_clk div_rst_n ref_pfd div_rst_q pfd_rst_q ref_retime
 xdiv1 vdd vss fb_2g div_rst_q fb_1g tspc_div2
 xdiv2 vdd vss fb_1g div_rst_q fb_500m tspc_div2
 xdiv3 vdd vss fb_500m div_rst_q fb_250m tspc_div2
@@ -31,8 +31,35 @@ xrefdiv vdd vss ref_clk vdd clk_logic tspc_div2
 * phase detector, pump and filter
 * The varactor lowers the frequency as VCTRL rises, so a late feedback edge must pull VCTRL down and
 * the PFD's up output drives the pump's down input.
-xpfd vdd vss ref_pfd fb_125m div_rst_q up upb dn dnb pfd
+xpfd vdd vss ref_pfd fb_125m pfd_rst_q up upb dn dnb pfd
 xpump vdd vss icp_ref cp_en vctrl_preset dn dnb up upb vcp charge_pump
 xfilter vss vcp vctrl loop_filter
 xmonitor vdd vss vref nbias vco_en vctrl vctrl_low vctrl_high vctrl_mon
+
+* Estimated wire loads, kit MIM to ground. Length and capacitance per length beside each;
+* 0.12 fF/um for a minimum-width met2 or met3 route.
+Xwire_tank_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=1.90 l=1.90 $ 60 um x 0.12 fF/um = 7.2 fF, core to buffer and prescaler, as in the vco bench
+Xwire_tank_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=1.90 l=1.90 $ 60 um x 0.12 fF/um = 7.2 fF, core to buffer and prescaler, as in the vco bench
+Xwire_buf_p buf_p vss sky130_fd_pr__cap_mim_m3_1 w=1.10 l=1.10 $ 20 um x 0.12 fF/um = 2.4 fF, buffer to CLK_OUT converter
+Xwire_buf_n buf_n vss sky130_fd_pr__cap_mim_m3_1 w=1.10 l=1.10 $ 20 um x 0.12 fF/um = 2.4 fF, buffer to CLK_OUT converter
+Xwire_pre_p pre_p vss sky130_fd_pr__cap_mim_m3_1 w=1.10 l=1.10 $ 20 um x 0.12 fF/um = 2.4 fF, prescaler to feedback converter
+Xwire_pre_n pre_n vss sky130_fd_pr__cap_mim_m3_1 w=1.10 l=1.10 $ 20 um x 0.12 fF/um = 2.4 fF, prescaler to feedback converter
+Xwire_fb_2g fb_2g vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 15 um x 0.12 fF/um = 1.8 fF, converter to first TSPC stage
+Xwire_fb_1g fb_1g vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage
+Xwire_fb_500m fb_500m vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage
+Xwire_fb_250m fb_250m vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage
+Xwire_fb_125m fb_125m vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 50 um x 0.12 fF/um = 6.0 fF, divider to PFD and counter stage
+Xwire_ref_pfd ref_pfd vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 50 um x 0.12 fF/um = 6.0 fF, retimer to PFD
+Xwire_div_rst_q div_rst_q vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 100 um x 0.12 fF/um = 12.0 fF, retimer to five TSPC stages
+Xwire_pfd_rst_q pfd_rst_q vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 50 um x 0.12 fF/um = 6.0 fF, retimer to PFD
+Xwire_up up vss sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
+Xwire_upb upb vss sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
+Xwire_dn dn vss sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
+Xwire_dnb dnb vss sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
+Xwire_vcp vcp vss sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ 30 um x 0.12 fF/um = 3.6 fF, pump to filter
+Xwire_vctrl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=3.00 l=3.00 $ 150 um x 0.12 fF/um = 18.0 fF, filter to varactors and monitor
+Xwire_vtrim vtrim vss sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ 40 um x 0.12 fF/um = 4.8 fF, trim DAC to core
+Xwire_vref vref vss sky130_fd_pr__cap_mim_m3_1 w=3.00 l=3.00 $ 150 um x 0.12 fF/um = 18.0 fF, bandgap to LDO, trim DAC and monitor
+Xwire_nbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46 $ 200 um x 0.12 fF/um = 24.0 fF, bias to LDO, CML blocks and monitor
+Xwire_icp_ref icp_ref vss sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19 $ 80 um x 0.12 fF/um = 9.6 fF, bias to pump
 .ends hilpll_analog

@@ -1,11 +1,31 @@
 * Reference release retimer
 
-.subckt ref_retime vdd vss ref rst_req_n ref_out rst_out_n
+.subckt ref_retime vdd vss ref rst_req_n ref_out rst_out_n pfd_rst_n
 
-* sample the request
-Xfirst_up_d first_mid rst_req_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
+* The PFD is released on the falling reference edge and the dividers on the next rising edge, so the
+* PFD's reference flop is out of reset half a period before the edge it must catch.
+
+* inverted reference for the falling-edge stage
+Xinvert_up refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives three clock gates
+Xinvert_down refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ drives three clock gates
+
+* sample the request on the falling reference edge
+Xearly_first_up_d early_first_mid rst_req_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as first
+Xearly_first_up_clk early_first refb early_first_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as first
+Xearly_first_down early_first rst_req_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as first
+Xearly_second_up early_second refb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as second
+Xearly_second_down_first early_second early_first early_second_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as second
+Xearly_second_down_clk early_second_mid refb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as second
+Xearly_third_up early_held early_second vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as third
+Xearly_third_down_clk early_held refb early_third_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as third
+Xearly_third_down_second early_third_mid early_second vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as third
+Xearly_out_up pfd_rst_n early_held vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ PFD reset gates and the next stage
+Xearly_out_down pfd_rst_n early_held vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ PFD reset gates and the next stage
+
+* sample the released PFD reset on the rising edge
+Xfirst_up_d first_mid pfd_rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
 Xfirst_up_clk first ref first_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
-Xfirst_down first rst_req_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum
+Xfirst_down first pfd_rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum
 
 * evaluate on rising reference
 Xsecond_up second ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ precharge in half a cycle

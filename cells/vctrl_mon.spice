@@ -15,16 +15,18 @@ Xforce_tail vforce_source nbias force_foot vss sky130_fd_pr__nfet_01v8 w=1 l=4 a
 Xforce_enable force_foot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 Xforce_off force_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 Xforce_comp force_gate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF dominant pole
-Xforce sense force_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, long for matching
+Xforce force_drain force_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA, long for matching
+Xreference_head force_drain sense vss sky130_fd_pr__res_xhigh_po_0p69 l=126.8 $ 400 kOhm
 Xreference sense vss vss sky130_fd_pr__res_xhigh_po_0p69 l=317 $ 1 MOhm, 1 uA
 
 * threshold ladder, taps at 0.40 0.44 1.36 1.40 times vref
-* The ladder is 2.5 % long to make up for the copy at 1.4 V carrying less than the reference.
+* The reference branch carries a 400 kOhm head, so that its drain sits at the ladder's 1.4 V top and the
+* copy carries the reference current even where the source device is near triode at 1.71 V.
 Xladder_source tap_140 force_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the reference current
-Xladder_top tap_140 tap_136 vss sky130_fd_pr__res_xhigh_po_0p69 l=13 $ 41 kOhm
-Xladder_middle tap_136 tap_044 vss sky130_fd_pr__res_xhigh_po_0p69 l=298.9 $ 943 kOhm
-Xladder_step tap_044 tap_040 vss sky130_fd_pr__res_xhigh_po_0p69 l=13 $ 41 kOhm
-Xladder_bottom tap_040 vss vss sky130_fd_pr__res_xhigh_po_0p69 l=130 $ 410 kOhm
+Xladder_top tap_140 tap_136 vss sky130_fd_pr__res_xhigh_po_0p69 l=12.68 $ 40 kOhm
+Xladder_middle tap_136 tap_044 vss sky130_fd_pr__res_xhigh_po_0p69 l=291.6 $ 920 kOhm
+Xladder_step tap_044 tap_040 vss sky130_fd_pr__res_xhigh_po_0p69 l=12.68 $ 40 kOhm
+Xladder_bottom tap_040 vss vss sky130_fd_pr__res_xhigh_po_0p69 l=126.8 $ 400 kOhm
 
 * select thresholds for hysteresis
 Xpick_040 tap_040 low_n low_threshold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
@@ -51,17 +53,25 @@ Xlow_load_v low_compare low_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.
 Xlow_tail low_source force_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the reference current
 Xlow_rest low_compare en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 
+* second stages
+* A first stage's output rests near an inverter's trip point at 105 C, because its input pair sits at
+* the threshold's common mode. A gain stage matched to the mirror load switches at the balance instead.
+Xhigh_gain_a high_n_raw high_compare vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the load
+Xhigh_gain_b high_n_raw high_compare vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the load
+Xhigh_sink high_n_raw nbias high_sink_foot vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to the tail
+Xhigh_sink_enable high_sink_foot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+Xlow_gain_a low_n_raw low_compare vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the load
+Xlow_gain_b low_n_raw low_compare vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the load
+Xlow_source low_n_raw force_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ equal to the tail
+Xlow_park low_n_raw en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the NOR input in standby
+
 * square up and gate with en
-Xhigh_inv_p high_n_raw high_compare vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar current on a slow input
-Xhigh_inv_n high_n_raw high_compare vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar current on a slow input
 Xhigh_nor_p1 high_nor high_n_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xhigh_nor_p2 high en_n high_nor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xhigh_nor_n1 high high_n_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhigh_nor_n2 high en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhigh_out_p high_n high vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xhigh_out_n high_n high vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xlow_inv_p low_n_raw low_compare vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar current on a slow input
-Xlow_inv_n low_n_raw low_compare vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar current on a slow input
 Xlow_nor_p1 low_nor low_n_raw vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlow_nor_p2 low en_n low_nor vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlow_nor_n1 low low_n_raw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -123,3 +123,91 @@ that waits for it is named.
      - On wake, resume only with ``cal_done`` or ``manual_band`` set, else restart the search; clear
        ``cal_done`` when a search starts; test standby in each sequencer state.
      - Logic not built yet (``review-standby-search``).
+   * - L1
+     - The ten whole transistor cycles beside the settling run gated nothing, did not start in lock
+       (the whole IP ran 0.42 % slow at the VCO bench's preset), and their sign figure read the
+       wrong way when the error changed sign early.
+     - high
+     - The VCO bench's lock point is taken at the grown swing. The sign is read cycle by cycle
+       against that cycle's error (``measure.correction_signs``, with known-answer tests for lagging
+       and leading feedback, both tuning slopes and a reversed pump). Rows of the project's own
+       configuration: ``transistor_count_min``, ``transistor_count_max``,
+       ``transistor_correction_sign`` and ``transistor_start_offset``.
+     - ``loop`` bench at every corner; the first run of the new sign measure found the PFD missing
+       its release edge (S2 below), now mended in ``ref_retime``. Figures in the README.
+   * - L2
+     - KVCO along VCTRL spreads by a ratio of 3 over the corners, against the bandwidth window's 2.2.
+     - high
+     - Not built yet: flatter varactor gain over 0.4 to 1.4 V.
+     - ``model`` bench prints the worst bandwidth and phase margin over the locked band's curve at
+       every corner; the bandwidth row is unmet (``hilpll:spec:bandwidth``). The neighbouring bands
+       and tie directions are not covered yet (``model``).
+   * - L3
+     - The wake path misses 3 us (LDO cut off, pump bias lost, enable kick, slow VCO start, 31-cycle
+       first period, PFD released on the edge it must catch).
+     - high
+     - The PFD is released on the falling reference edge before the dividers (``ref_retime``). The
+       other repairs are not built.
+     - ``retime`` block bench prints the PFD's release lead (3.89 to 3.92 ns at three corners).
+       Open: ``ldo-standby``, ``pump-enable-kick``, ``vco-wake``, ``loop-first-count``,
+       ``review-wake-recovery``.
+   * - L4
+     - Nothing showed that the bandgap leaves its latched state from a real power-up, and the
+       operating point at ss_hot and 1.70 V was singular.
+     - high
+     - Power-up bench of the whole IP from 0 V (10 us and 1 ms ramps, and a kick to the latched
+       level), no initial conditions. Branch b's two resistor strips merged into one.
+     - ``powerup`` bench at every corner with the rows ``powerup_vref`` and ``powerup_rail``; the
+       VCO bench's operating point solves at ss_hot from 1.60 to 1.75 V.
+   * - L5
+     - The VCO bench's tuning runs replaced ``bias_gen`` with an ideal VREF and bias current.
+     - medium
+     - ``bias_gen`` in every tuning run.
+     - ``vco`` bench deck.
+   * - L6
+     - No deck held an estimated wire load.
+     - medium
+     - Wire estimates (length and fF/um beside each) on every inter-block net of the analog top,
+       of the settling run's body and of the VCO bench.
+     - ``loop``, ``vco``, ``powerup`` benches. The pump bench's decks carry none yet
+       (``pump-wire-loads``).
+   * - L7
+     - The 20 seeds ran only at VCTRL 0.82 V, where the dump amplifiers have twice the Gm.
+     - medium
+     - The pump bench runs five VCTRL levels from 0.5 to 1.3 V and prints the worst. The
+       constant-Gm dump amplifier is not built.
+     - ``pump`` bench; seed 15 misses at the window's ends
+       (``hilpll:spec:static_phase_error_mismatch``).
+   * - L8
+     - MN's gate tunes the VCO about 15 times harder than VCTRL, and its bias is neither filtered
+       nor supply rejected.
+     - high
+     - Not built yet.
+     - ``pn`` bench names every source at ss_hot; the rail noise from ``bias_gen`` and the trim
+       diode lead (``hilpll:spec:phase_noise``).
+   * - L9
+     - The CMOS divider's delay from the raw supply sits inside the loop.
+     - medium
+     - Not built yet.
+     - ``stretch-rows`` in the pending list.
+   * - L10
+     - Own runs and signoff's ran ngspice in different modes (20 ps apart at ss_hot).
+     - medium
+     - Own runs get signoff's start-up file and spice options through ``hilpll.spice.run``. Most of
+       the 20 ps came from the VCO's lock point moving 0.13 V between the modes (design notes).
+     - ``pump`` bench at ss_hot, own run and ``signoff sim``, printed equal figures.
+   * - L11
+     - The settling run's divider had no fitted latency and no transistor stage at the PFD.
+     - low
+     - The behavioural divider runs at the 250 MHz stage, delayed by the latency traced in the
+       whole transistor run at the same corner, and a ``tspc_div2`` stage drives the PFD and the
+       counter stage. This found the counter stage's state-dependent load (design notes), now
+       buffered in ``tspc_div2``.
+     - ``loop`` bench settling run deck.
+   * - L12
+     - CLK_OUT toggled on some cycles at ss and -40 C; the VCTRL monitor's high threshold was
+       1.348 V at ss_hot; the tuning table was taken before the swing had grown.
+     - low
+     - Low-threshold slicer in ``cml2cmos``; a gain stage and a matched reference head in
+       ``vctrl_mon``; the lock point timed at the grown swing.
+     - ``divider`` and ``vctrl_mon`` block benches at every corner and crossing; ``vco`` bench.

@@ -350,3 +350,62 @@ def read_table_csv(path):
         band: (np.array([v for v, _ in values]), np.array([f for _, f in values]))
         for band, values in sorted(rows.items())
     }
+
+
+def correction_signs(ref_edges, vctrl_levels, errors, slope_sign, threshold):
+    """Sign of each reference cycle's correction against that cycle's phase error.
+
+    VCTRL_LEVELS[k] is VCTRL just before reference edge k, so its change up to edge k + 1 holds the
+    pump's charge from cycle k. ERRORS[k] is feedback minus reference at edge k (positive when
+    feedback lags). A lagging feedback must raise the frequency, so a cycle is right (+1) when the
+    change times SLOPE_SIGN (the sign of the tuning curve's slope) has the error's sign. Cycles whose
+    error is under THRESHOLD are left out. Returns the signs of the cycles kept.
+    """
+    ref_edges = _increasing(ref_edges, "reference edges")
+    levels = _vector(vctrl_levels, "VCTRL levels")
+    errors = _vector(errors, "phase errors")
+    if not ref_edges.size == levels.size == errors.size:
+        raise ValueError(
+            f"{ref_edges.size} edges, {levels.size} VCTRL levels and {errors.size} errors do not match"
+        )
+    if slope_sign not in (-1, 1):
+        raise ValueError(f"tuning slope sign must be -1 or +1, got {slope_sign}")
+    _positive(threshold, "error threshold")
+    change = np.diff(levels)
+    kept = np.abs(errors[:-1]) >= threshold
+    return np.sign(change[kept] * slope_sign) * np.sign(errors[:-1][kept])
+
+
+def correction_sign(signs, least=3):
+    """+1 when every kept cycle corrects the right way, -1 when every one is wrong, else 0."""
+    signs = np.asarray(signs, dtype=float)
+    if signs.size < least:
+        raise ValueError(f"only {signs.size} cycles with a phase error to correct, need {least}")
+    if np.all(signs > 0):
+        return 1
+    if np.all(signs < 0):
+        return -1
+    return 0
+
+
+def trace_latency(stages, start_index=0):
+    """Delay from a source edge to an output edge, traced back stage by stage.
+
+    STAGES lists (edges, window) from the output back to the source: each stage's edge is the first
+    of its edges after the later stage's edge less WINDOW. The chain starts at output edge
+    START_INDEX. Returns the output edge time minus the source edge time.
+    """
+    if len(stages) < 2:
+        raise ValueError("a latency needs an output and at least one earlier stage")
+    output = _increasing(stages[0][0], "output edges")
+    if not 0 <= start_index < output.size:
+        raise ValueError(f"output edge {start_index} does not exist ({output.size} edges)")
+    moment = output[start_index]
+    for number, (edges, window) in enumerate(stages[1:], start=1):
+        edges = _increasing(edges, f"stage {number} edges")
+        _positive(window, f"stage {number} window")
+        after = edges[(edges > moment - window) & (edges <= moment)]
+        if after.size == 0:
+            raise ValueError(f"stage {number} has no edge within {window:.3g} s before {moment:.6g} s")
+        moment = after[0]
+    return float(output[start_index] - moment)

@@ -56,10 +56,36 @@ def lock_transient(phase_csv, vctrl_csv, title, out):
     plt.close(figure)
 
 
+def phase_noise_sources(sources_csv, title, out, limit_dbc=-102.0):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from hilpll.bench import pn
+
+    rows = pn.read_sources_csv(sources_csv)
+    names = list(rows)[::-1]
+    total = pn.add_dbc([rows[name][0] for name in names])
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    floor = min(-160.0, min(rows[name][0] for name in names) - 5)
+    axes.barh(names, [rows[name][0] - floor for name in names], left=floor, color="tab:blue", height=0.6)
+    axes.axvline(limit_dbc, color="tab:red", linewidth=1, label=f"limit {limit_dbc:g} dBc/Hz")
+    axes.axvline(total, color="0.3", linestyle="--", linewidth=1, label=f"sum {total:.1f} dBc/Hz")
+    axes.set_xlabel("phase noise at 1 MHz offset (dBc/Hz)")
+    axes.set_title(title, fontsize=9)
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=2, fontsize=8)
+    axes.grid(axis="x", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from bench results.")
     parser.add_argument("--tuning", type=Path, help="tuning table CSV of the vco bench")
     parser.add_argument("--lock", type=Path, help="folder of a loop bench run")
+    parser.add_argument("--pn", type=Path, help="sources CSV of a pn bench run")
     parser.add_argument("--run", default="", help="name of the run, printed on each plot")
     args = parser.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
@@ -76,8 +102,12 @@ def main(argv=None):
             out,
         )
         print(f"wrote {out}")
-    if not (args.tuning or args.lock):
-        parser.error("name --tuning, --lock or both")
+    if args.pn:
+        out = OUT / "phase_noise_sources.png"
+        phase_noise_sources(args.pn, f"VCO phase noise by source, estimate from ISF and .noise\n({args.run})", out)
+        print(f"wrote {out}")
+    if not (args.tuning or args.lock or args.pn):
+        parser.error("name --tuning, --lock, --pn or a mix")
     return 0
 
 

@@ -64,7 +64,7 @@ def test_fitted_curve_moves_to_the_band_nearest_the_target():
     lock = {
         "curve_vctrl": [0.4, 0.65, 0.9, 1.15, 1.4],
         "curve_hz": [3.96e9, 3.98e9, 4.0e9, 4.02e9, 4.04e9],
-        "centre_hz": [4.0e9 + 25e6 * (15 - band) for band in range(32)],
+        "centre_hz": {band: 4.0e9 + 25e6 * (15 - band) for band in range(32)},
     }
     band, ratio, (control, frequency) = loop.fitted_curve(lock, 0.9, 3.86e9)
     assert ratio == pytest.approx(0.965)
@@ -101,3 +101,26 @@ def test_correction_step_refuses_a_slip_in_the_first_cycle():
     time = np.linspace(0, 4 * loop.T_REF, 401)
     with pytest.raises(SystemExit):
         loop.correction_step(time, np.ones(time.size), 0.0, np.array([1e-9, 2.5e-9]))
+
+
+def test_fitted_curve_refuses_a_band_at_the_edge_of_the_measured_set():
+    lock = {
+        "curve_vctrl": [0.4, 0.9, 1.4],
+        "curve_hz": [4.02e9, 4.0e9, 3.98e9],
+        "centre_hz": {band: 4.0e9 + 25e6 * (15 - band) for band in range(13, 18)},
+    }
+    assert loop.fitted_curve(lock, 0.9, 4.0e9)[0] == 15
+    assert loop.fitted_curve(lock, 0.9, 4.0e9 * 1.005)[0] == 16
+    with pytest.raises(SystemExit):
+        loop.fitted_curve(lock, 0.9, 4.0e9 * 1.03)
+    with pytest.raises(SystemExit):
+        loop.fitted_curve({**lock, "centre_hz": {}}, 0.9, 4.0e9)
+
+
+def test_start_lines_skip_the_nodes_the_run_sets():
+    state = {"xtop.vref": 1.0, "xtop.tank_p": 0.5, "xtop.x1#dbody": 0.2}
+    text = loop.start_lines(state, "a test", loop.SET_BY_RUN)
+    assert ".ic v(xtop.vref)=1.000000" in text
+    assert "tank_p" not in text and "#" not in text
+    with pytest.raises(SystemExit):
+        loop.start_lines({"xtop.tank_p": 0.5}, "a test", loop.SET_BY_RUN)

@@ -369,3 +369,75 @@ def test_window_mean_refuses_bad_windows():
         measure.window_mean(time, time, 0.5e-6, 1.5e-6)
     with pytest.raises(ValueError):
         measure.window_mean(time, time[:5], 0.1e-6, 0.2e-6)
+
+
+def correction_case(errors, tuning_sign, pump_sign, step=5e-3):
+    """VCTRL before each edge of a pump that moves VCTRL by STEP per second of error, times the signs."""
+    ref = 1e-6 + 8e-9 * np.arange(len(errors))
+    levels = 0.9 + np.concatenate([[0.0], np.cumsum(np.asarray(errors[:-1]) * 1e9 * step)]) * tuning_sign * pump_sign
+    return ref, levels
+
+
+def test_correction_sign_lagging_and_leading():
+    print("correction sign, lagging then leading feedback, both tuning slopes")
+    errors = [40e-12, 30e-12, 15e-12, -10e-12, -20e-12, -25e-12]
+    for tuning in (-1, 1):
+        ref, levels = correction_case(errors, tuning, 1)
+        signs = measure.correction_signs(ref, levels, errors, tuning, 5e-12)
+        assert signs.tolist() == [1.0] * 5
+        assert measure.correction_sign(signs) == 1
+
+
+def test_correction_sign_reversed_pump():
+    errors = [40e-12, 30e-12, 15e-12, -10e-12, -20e-12, -25e-12]
+    for tuning in (-1, 1):
+        ref, levels = correction_case(errors, tuning, -1)
+        signs = measure.correction_signs(ref, levels, errors, tuning, 5e-12)
+        assert measure.correction_sign(signs) == -1
+        assert measure.correction_sign(measure.correction_signs(ref, levels, errors, -tuning, 5e-12)) == 1
+
+
+def test_correction_sign_threshold_and_mixed():
+    errors = [40e-12, 2e-12, 30e-12, 20e-12]
+    ref, levels = correction_case(errors, -1, 1)
+    signs = measure.correction_signs(ref, levels, errors, -1, 5e-12)
+    assert signs.size == 2
+    levels[2] = levels[1] + 1e-3
+    mixed = measure.correction_signs(ref, levels, errors, -1, 1e-12)
+    assert measure.correction_sign(mixed) == 0
+    assert measure.correction_sign([1, 1, -1]) == 0
+    assert measure.correction_sign([-1, 1, 1]) == 0
+
+
+def test_correction_sign_refuses_bad_input():
+    errors = [40e-12, 30e-12, 15e-12]
+    ref, levels = correction_case(errors, 1, 1)
+    with pytest.raises(ValueError):
+        measure.correction_signs(ref, levels[:-1], errors, 1, 5e-12)
+    with pytest.raises(ValueError):
+        measure.correction_signs(ref, levels, errors, 0, 5e-12)
+    with pytest.raises(ValueError):
+        measure.correction_signs(ref, [0.9, float("nan"), 0.9], errors, 1, 5e-12)
+    with pytest.raises(ValueError):
+        measure.correction_sign([1, 1])
+
+
+def test_trace_latency_known_chain():
+    print("latency traced through three stages")
+    source = 0.25e-9 * np.arange(40)
+    middle = source[::2] + 0.1e-9
+    output = middle[::2] + 0.3e-9
+    stages = [(output, None), (middle, 0.5e-9), (source, 0.25e-9)]
+    assert measure.trace_latency(stages, 2) == pytest.approx(0.4e-9)
+    shifted = [(output, None), (middle, 0.5e-9), (source + 0.05e-9, 0.25e-9)]
+    assert measure.trace_latency(shifted, 2) == pytest.approx(0.35e-9)
+
+
+def test_trace_latency_refuses_missing_edges():
+    output = np.array([1e-9, 2e-9])
+    with pytest.raises(ValueError):
+        measure.trace_latency([(output, None), (np.array([0.2e-9]), 0.5e-9)], 1)
+    with pytest.raises(ValueError):
+        measure.trace_latency([(output, None)], 0)
+    with pytest.raises(ValueError):
+        measure.trace_latency([(output, None), (np.array([0.9e-9]), 0.5e-9)], 5)

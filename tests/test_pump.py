@@ -41,3 +41,54 @@ def test_swept_current_refuses_a_falling_ramp(tmp_path):
 def test_swept_current_refuses_a_missing_file(tmp_path):
     with pytest.raises(spice.SimulationError):
         pump.swept_current(tmp_path / "absent.txt", np.array([0.5]))
+
+
+def test_zero_drift_offset_known_answer():
+    # 7 uV a cycle for each ps that FB lags, balanced at FB 8 ps early
+    offsets = np.array(pump.OFFSETS_PS)
+    drifts = -7e-6 * (offsets + 8.0)
+    assert pump.zero_drift_offset(offsets, drifts) == pytest.approx(-8.0, abs=1e-9)
+
+
+def test_zero_drift_offset_follows_the_sign_of_the_drift():
+    offsets = np.array(pump.OFFSETS_PS)
+    assert pump.zero_drift_offset(offsets, 7e-6 * (offsets - 12.0)) == pytest.approx(12.0, abs=1e-9)
+
+
+def test_zero_drift_offset_extends_the_line_past_the_sweep():
+    offsets = np.array(pump.OFFSETS_PS)
+    assert pump.zero_drift_offset(offsets, -7e-6 * (offsets - 60.0)) == pytest.approx(60.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("drifts", [[1e-6, np.nan, -1e-6, -2e-6], [1e-6, -1e-6]])
+def test_zero_drift_offset_refuses_garbled_drifts(drifts):
+    with pytest.raises(ValueError):
+        pump.zero_drift_offset(pump.OFFSETS_PS, drifts)
+
+
+def test_worst_error_keeps_the_sign_in_either_order():
+    print("largest magnitude wins, listed first and last")
+    assert pump.worst_error({0.5: -31.0, 0.9: 12.0, 1.3: 25.0}) == (0.5, -31.0)
+    assert pump.worst_error({1.3: 25.0, 0.9: 12.0, 0.5: -31.0}) == (0.5, -31.0)
+    assert pump.worst_error({0.5: 9.0, 0.9: -4.0, 1.3: 33.0}) == (1.3, 33.0)
+    assert pump.worst_error({1.3: 33.0, 0.9: -4.0, 0.5: 9.0}) == (1.3, 33.0)
+
+
+@pytest.mark.parametrize("errors", [{}, {0.5: -3.0, 0.9: float("nan"), 1.3: 2.0}])
+def test_worst_error_refuses_a_missing_figure(errors):
+    with pytest.raises(ValueError):
+        pump.worst_error(errors)
+
+
+def test_level_names():
+    assert [pump.level_name(level) for level in (0.5, 0.9, 1.3, 1.25, 1.0)] == ["0v5", "0v9", "1v3", "1v25", "1v0"]
+
+
+def test_mismatch_on_reads_the_header():
+    assert pump.mismatch_on("* tt sample 3\n.param MC_MM_SWITCH=1\n.temp 27\n")
+    assert not pump.mismatch_on("* tt\n.param mc_mm_switch = 0\n.temp 27\n")
+
+
+def test_mismatch_on_refuses_a_header_without_the_switch():
+    with pytest.raises(ValueError):
+        pump.mismatch_on("* tt\n.temp 27\n")

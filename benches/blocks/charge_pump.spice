@@ -24,6 +24,16 @@ xoff vdd 0 icp_off low low low high low high off_out charge_pump
 * tri-stated in standby, where bias_gen stops icp_ref
 xunbiased vdd 0 icp_standby low low low high low high unbiased_out charge_pump
 
+* enable step with both PFD outputs idle, into the loop filter and varactor port
+xbias_kick vdd 0 low vref_kick nbias_kick icp_kick bias_gen
+vkick_en_src kick_en_src 0 pwl(0 0 5n 0 5.1n {vdd})
+xkick_en_drive kick_en_src kick_en 0 sky130_fd_pr__res_high_po_0p35 l=1
+xkick vdd 0 icp_kick kick_en low low high low high kick_out charge_pump
+vkick_meter kick_out kick_vcp 0
+xkick_filter 0 kick_vcp kick_vctrl loop_filter
+xkick_varactor kick_vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+.ic v(kick_vcp)=0.9 v(xkick_filter.zero)=0.9 v(kick_vctrl)=0.9 v(kick_out)=0.9
+
 * output held at the sweep level
 vout out 0 0.9
 vup_meter up_out out 0
@@ -54,5 +64,23 @@ let unbiased_worst = 1e9 * vecmax(abs(i(vunbiased_meter)))
 echo "mismatch_pct = $&worst"
 echo "standby_leak_worst_na = $&leak_worst"
 echo "standby_unbiased_leak_worst_na = $&unbiased_worst"
+
+* enable step
+option method=trap
+tran 10p 45n 0 10p
+meas tran kick_peak max v(kick_vcp) from=5n to=25n
+meas tran kick_low min v(kick_vcp) from=5n to=25n
+meas tran kick_before avg v(kick_vcp) from=2n to=5n
+meas tran kick_after avg v(kick_vcp) from=35n to=45n
+meas tran kick_charge integ i(vkick_meter) from=5n to=45n
+let enable_kick_up_mv = 1e3 * (kick_peak - kick_before)
+let enable_kick_down_mv = 1e3 * (kick_low - kick_before)
+let enable_step_mv = 1e3 * (kick_after - kick_before)
+let enable_charge_fc = 1e15 * kick_charge
+echo "enable_kick_up_mv = $&enable_kick_up_mv"
+echo "enable_kick_down_mv = $&enable_kick_down_mv"
+echo "enable_step_mv = $&enable_step_mv"
+echo "enable_charge_fc = $&enable_charge_fc"
+wrdata kick.txt v(kick_vcp) i(vkick_meter) v(kick_en) v(xkick.en_b) v(xkick.up_d) v(xkick.dn_d) v(xkick.dump) v(xkick.sense) v(icp_kick) v(xkick.up_s) v(xkick.dn_s) v(xkick.replica)
 .endc
 .end

@@ -12,9 +12,10 @@ vout vdd vdd_out 0
 vfeed vdd vdd_feed 0
 vtspc vdd vdd_tspc 0
 
-* stand in for bias_gen, five unit mirrors
-ibias vdd nbias 100u
-xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.19 as=3.19 pd=25.74 ps=25.74
+* bias, with the pump reference diode on icp_ref
+xbias vdd 0 0 vref nbias icp_ref bias_gen
+xpump_switch pump_source 0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpump_diode icp_ref icp_ref pump_source vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * controls with real edges and source impedance
 ven en_source 0 pwl 0 0 1n 0 1.05n {vdd}
@@ -98,6 +99,8 @@ end
 * report the nominal run in full
 setplot tran1
 let half_supply = supply/2
+meas tran vref_v avg v(vref) from=32n to=48n
+echo "vref_v = $&vref_v"
 
 * duty cycles at half the supply
 meas tran out_rise when v(clk_out)=$&half_supply rise=1 td=44n

@@ -28,7 +28,8 @@ xrtank_p tank_p p 0 sky130_fd_pr__res_high_po_2p85 l=1.5
 xrtank_n tank_n n 0 sky130_fd_pr__res_high_po_2p85 l=1.5
 
 * retimer with its loads
-xretime vdd_retime 0 ref rst_req_n ref_out rst_out_n ref_retime
+xretime vdd_retime 0 ref rst_req_n ref_out rst_out_n pfd_rst_n ref_retime
+xpfd_early_reset pfd_rst_n 0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xpfd_ref ref_out 0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 xpfd_reset rst_out_n 0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 
@@ -58,7 +59,10 @@ foreach shift 0 125p 250p 375p
   meas tran ref_out_edge when v(ref_out)=$&half_supply rise=1 td=28n
   meas tran release_edge when v(rst_out_n)=$&half_supply rise=1 td=28n
   meas tran fb_edge when v(fb)=$&half_supply rise=1 td=28n
+  meas tran pfd_release when v(pfd_rst_n)=$&half_supply rise=1 td=28n
   let skew = release_edge - ref_out_edge
+  let pfd_lead = ref_out_edge - pfd_release
+  echo "pfd_release_lead_$shift = $&pfd_lead"
   let first_edge = fb_edge - ref_out_edge
   echo "release_skew_$shift = $&skew"
   echo "first_fb_after_ref_$shift = $&first_edge"

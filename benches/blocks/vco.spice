@@ -65,6 +65,27 @@ Xbuffer_n_load buffer_n 0 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 Xprescale_p_load prescale_p 0 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 Xprescale_n_load prescale_n 0 sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 
+* estimated wires between the blocks, length and capacitance per um beside each
+Xwire_p p 0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ 60 um at 0.12 fF/um, tank to buffer and prescaler
+Xwire_n n 0 sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ 60 um at 0.12 fF/um
+Xwire_vctrl vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01 $ 250 um at 0.08 fF/um
+Xwire_vtrim vtrim 0 sky130_fd_pr__cap_mim_m3_1 w=1.64 l=1.64 $ 80 um at 0.08 fF/um
+Xwire_vdd_vco vdd_vco 0 sky130_fd_pr__cap_mim_m3_1 w=4.09 l=4.09 $ 120 um at 0.3 fF/um, wide strap
+Xwire_nbias nbias 0 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85 $ 400 um at 0.08 fF/um
+Xwire_vref vref 0 sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31 $ 300 um at 0.08 fF/um
+Xwire_icp_ref icp_ref 0 sky130_fd_pr__cap_mim_m3_1 w=2.68 l=2.68 $ 200 um at 0.08 fF/um
+Xwire_lp lp 0 sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 150 um at 0.08 fF/um
+Xwire_en en 0 sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 150 um at 0.08 fF/um
+Xwire_trim3 trim3 0 sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 150 um at 0.08 fF/um
+Xwire_trim2 trim2 0 sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 150 um at 0.08 fF/um
+Xwire_trim1 trim1 0 sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 150 um at 0.08 fF/um
+Xwire_trim0 trim0 0 sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 150 um at 0.08 fF/um
+Xwire_band4 band4 0 sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 150 um at 0.08 fF/um
+Xwire_band3 band3 0 sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 150 um at 0.08 fF/um
+Xwire_band2 band2 0 sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 150 um at 0.08 fF/um
+Xwire_band1 band1 0 sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 150 um at 0.08 fF/um
+Xwire_band0 band0 0 sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 150 um at 0.08 fF/um
+
 .control
 set num_threads=1
 

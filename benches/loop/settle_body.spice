@@ -18,8 +18,8 @@ xmonitor_en code_hi monitor_en vss sky130_fd_pr__res_high_po_0p35 l=2
 
 * transistor blocks of the loop
 xbias vdd vss bias_lp vref nbias icp_ref bias_gen
-xretime vdd vss ref_clk div_rst_n ref_pfd div_rst_q ref_retime
-xpfd vdd vss ref_pfd fb_125m div_rst_q up upb dn dnb pfd
+xretime vdd vss ref_clk div_rst_n ref_pfd div_rst_q pfd_rst_q ref_retime
+xpfd vdd vss ref_pfd fb_125m pfd_rst_q up upb dn dnb pfd
 * PFD up drives pump down, as in the analog top, for the falling tuning curve
 xpump vdd vss icp_ref cp_en vctrl_preset dn dnb up upb vcp charge_pump
 xfilter vss vcp vctrl loop_filter
@@ -30,6 +30,27 @@ xvaractor_port vctrl vss sky130_fd_pr__cap_mim_m3_1 w={varactor_side} l={varacto
 * the divided rate, so only feedback edges become events; its control input draws no current, and the
 * varactor port is the capacitor above.
 * Its models vco_divided and fb_edge are written with the run settings.
+* It runs at the 250 MHz stage, delayed by the latency traced in the whole transistor run at this
+* corner, and the last divide-by-2 is the transistor stage that drives the PFD and the counter stage.
 avco vctrl fb_event vco_divided
-afb [fb_event] [fb_125m] fb_edge
+adelay fb_event fb_late divider_latency
+afb [fb_late] [fb_250m] fb_edge
+xdiv4 vdd vss fb_250m div_rst_q fb_125m tspc_div2
+xdiv5 vdd vss fb_125m div_rst_q fb_count tspc_div2
+xlogic_count fb_count vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
+* wire loads estimated as in the analog top
+Xwire_fb_250m fb_250m vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage
+Xwire_fb_125m fb_125m vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 50 um x 0.12 fF/um = 6.0 fF, divider to PFD and counter stage
+Xwire_ref_pfd ref_pfd vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 50 um x 0.12 fF/um = 6.0 fF, retimer to PFD
+Xwire_div_rst_q div_rst_q vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 100 um x 0.12 fF/um = 12.0 fF, retimer to five TSPC stages
+Xwire_pfd_rst_q pfd_rst_q vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 50 um x 0.12 fF/um = 6.0 fF, retimer to PFD
+Xwire_up up vss sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
+Xwire_upb upb vss sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
+Xwire_dn dn vss sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
+Xwire_dnb dnb vss sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
+Xwire_vcp vcp vss sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ 30 um x 0.12 fF/um = 3.6 fF, pump to filter
+Xwire_vctrl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=3.00 l=3.00 $ 150 um x 0.12 fF/um = 18.0 fF, filter to varactors and monitor
+Xwire_vref vref vss sky130_fd_pr__cap_mim_m3_1 w=3.00 l=3.00 $ 150 um x 0.12 fF/um = 18.0 fF, bandgap to LDO, trim DAC and monitor
+Xwire_nbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46 $ 200 um x 0.12 fF/um = 24.0 fF, bias to LDO, CML blocks and monitor
+Xwire_icp_ref icp_ref vss sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19 $ 80 um x 0.12 fF/um = 9.6 fF, bias to pump

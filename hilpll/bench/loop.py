@@ -7,8 +7,10 @@ import sys
 
 import numpy as np
 
+import model
 from hilpll import kit, measure, spice
-from hilpll.bench import context, vco
+from hilpll.bench import context, pump, vco
+from hilpll.bench import model as model_bench
 from hilpll.bench.stimulus import F_REF, T_REF, clock_points, pwl, step_points
 
 DIVIDE = 32
@@ -31,6 +33,15 @@ MIM_F_PER_UM2 = 2e-15
 # VREF powered up alone and inside the whole IP differ by up to 20 mV; the latched bandgap sits 0.7 V
 # higher
 VREF_TOLERANCE = 0.1
+# VCTRL is read in the nanosecond that ends half a nanosecond before each reference edge, clear of the
+# pump's pulses; cycles with less error than SIGN_THRESHOLD carry too little charge to judge
+QUIET_START, QUIET_STOP = 1.5e-9, 0.5e-9
+# nodes whose start the run sets itself
+SET_BY_RUN = ("xtop.tank_p", "xtop.tank_n", "xtop.vcp", "xtop.vctrl")
+# The release request rises 2 ns before the falling reference edge that releases the PFD, and the
+# dividers follow on the next rising edge.
+REQUEST_LEAD = 0.75 * T_REF
+SIGN_THRESHOLD = 3e-12
 
 DECKS = (
     "body.spice",
@@ -93,9 +104,10 @@ def state_lines(state, prefix):
     return lines
 
 
-def transistor_settings(corner, band, vctrl, tank, state, ref_edges, release, pump_on, stop):
+def transistor_settings(corner, band, vctrl, tank, state, ref_edges, release, pump_on, stop, hold=True):
     lines = ["* run settings"] + stimulus(corner.vdd, ref_edges, release, pump_on, stop)
-    lines += state_lines(state, "xtop.")
+    if hold:
+        lines += state_lines(state, "xtop.")
     for bit in range(5):
         level = corner.vdd if (band >> bit) & 1 else 0.0
         lines.append(f"vband{bit}_src band{bit}_src 0 {level:g}")
@@ -107,7 +119,7 @@ def transistor_settings(corner, band, vctrl, tank, state, ref_edges, release, pu
     return "\n".join(lines) + "\n"
 
 
-def settle_settings(corner, vctrl, curve, port_f, state, ref_edges, release, pump_on, stop):
+def settle_settings(corner, vctrl, curve, port_f, state, ref_edges, release, pump_on, stop, latency):
     """Settings of the behavioural-oscillator run: the tuning curve divided down to the PFD."""
     lines = ["* run settings"] + stimulus(corner.vdd, ref_edges, release, pump_on, stop)
     bias_only = {node: level for node, level in state.items() if node.startswith("xbias.")}
@@ -117,13 +129,14 @@ def settle_settings(corner, vctrl, curve, port_f, state, ref_edges, release, pum
     side = (port_f / MIM_F_PER_UM2) ** 0.5
     lines.append(f".param varactor_side={side:.3f}")
     controls = " ".join(f"{v:.4f}" for v in control)
-    divided = " ".join(f"{f / DIVIDE:.6e}" for f in frequency)
+    divided = " ".join(f"{2 * f / DIVIDE:.6e}" for f in frequency)
     lines.append(f".model vco_divided d_osc(cntl_array=[{controls}] freq_array=[{divided}]")
     lines.append("+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)")
     lines.append(
         f".model fb_edge dac_bridge(out_low=0 out_high={corner.vdd} "
         f"t_rise={FB_EDGE_TIME:.3e} t_fall={FB_EDGE_TIME:.3e})"
     )
+    lines.append(f".model divider_latency d_buffer(rise_delay={latency:.4e} fall_delay={latency:.4e})")
     lines.append(f".ic v(vcp)={vctrl:.6f} v(vctrl)={vctrl:.6f}")
     return "\n".join(lines) + "\n"
 
@@ -218,7 +231,7 @@ def paired(ref, fb):
 def timing(stop_cycles):
     ref_edges = FIRST_EDGE + T_REF * np.arange(stop_cycles)
     release_edge = ref_edges[RELEASE_EDGE]
-    return ref_edges, release_edge - T_REF / 2, release_edge, release_edge + 1.5 * T_REF
+    return ref_edges, release_edge - REQUEST_LEAD, release_edge, release_edge + 1.5 * T_REF
 
 
 def tank_levels(ctx, folder, band, vctrl, state, ref_edges, release, stop):
@@ -235,8 +248,21 @@ def tank_levels(ctx, folder, band, vctrl, state, ref_edges, release, stop):
     # The transient's own operating point, with ngspice in HSPICE compatibility as signoff runs it,
     # fell back on gmin stepping and found the latched bandgap (VREF 1.78 V, rail 0.37 V) at tt in
     # spite of the .ic lines. Starting it from this operating point keeps the powered-up state.
-    guess = nodeset_lines(spice.read_final_state(folder / "op_state.raw"), "the whole IP's operating point")
-    return (found["v(xtop.tank_p)"], found["v(xtop.tank_n)"]), guess
+    start = start_lines(spice.read_final_state(folder / "op_state.raw"), "the whole IP's operating point", SET_BY_RUN)
+    return (found["v(xtop.tank_p)"], found["v(xtop.tank_n)"]), start
+
+
+def start_lines(state, source, skipped):
+    """.ic lines that start a transient at every node of STATE but SKIPPED.
+
+    Under HSPICE compatibility the transient's own operating point fell back on gmin stepping and
+    found the latched bandgap at tt and ss_hot, even with the bias held and every node seeded, so the
+    run starts from the whole IP's operating point itself.
+    """
+    lines = [f".ic v({node})={level:.6f}" for node, level in state.items() if "#" not in node and node not in skipped]
+    if not lines:
+        raise SystemExit(f"{source} wrote no node levels")
+    return "\n".join([f"* start from {source}"] + lines) + "\n"
 
 
 def check_vref(vref, state, where):
@@ -265,7 +291,7 @@ def correction_step(time, vctrl, start, errors):
     return last_mean - first_mean
 
 
-def transistor_check(ctx, band, vctrl, state, cycles=CHECK_CYCLES, name="transistor"):
+def transistor_check(ctx, band, vctrl, state, slope_sign, cycles=CHECK_CYCLES, name="transistor"):
     """Ten reference cycles of the whole transistor loop, released in lock after the tank has grown.
 
     The core's small-signal excess gain is low, so a 10 mV kick takes about 200 ns to grow to the
@@ -276,7 +302,7 @@ def transistor_check(ctx, band, vctrl, state, cycles=CHECK_CYCLES, name="transis
     prepare(folder, ctx)
     ref_edges = FIRST_EDGE + T_REF * np.arange(WARM_EDGE + cycles + 4)
     release_edge = ref_edges[WARM_EDGE]
-    release = release_edge - T_REF / 2
+    release = release_edge - REQUEST_LEAD
     pump_on = release_edge + 1.5 * T_REF
     stop = pump_on + (cycles + 0.5) * T_REF
     tank, guess = tank_levels(ctx, folder, band, vctrl, state, ref_edges, release, stop)
@@ -284,8 +310,8 @@ def transistor_check(ctx, band, vctrl, state, cycles=CHECK_CYCLES, name="transis
     time, data = run_deck(
         folder,
         "loop.spice",
-        transistor_settings(ctx.corner, band, vctrl, tank, state, ref_edges, release, pump_on, stop) + guess,
-        ["ref", "fb", "vctrl", "supply", "tank", "vref"],
+        transistor_settings(ctx.corner, band, vctrl, tank, state, ref_edges, release, pump_on, stop, hold=False) + guess,
+        ["ref", "fb", "vctrl", "supply", "tank", "vref", "prescaled", "fb_2g", "fb_1g", "fb_500m", "fb_250m"],
         "body.spice",
         ctx.corner.temp,
         timeout=12 * 3600,
@@ -305,6 +331,13 @@ def transistor_check(ctx, band, vctrl, state, cycles=CHECK_CYCLES, name="transis
     swing = float(np.ptp(data["tank"][(time > release - WARM_WINDOW) & (time < release)]))
     step = correction_step(time, data["vctrl"], pump_on, errors)
     print(f"in-situ tank {f_tank / 1e9:.6f} GHz with {swing:.2f} V peak to peak", flush=True)
+
+    # correction of each cycle, from VCTRL in the quiet nanosecond before each reference edge
+    levels = [measure.window_mean(time, data["vctrl"], r - QUIET_START, r - QUIET_STOP) for r in times]
+    signs = measure.correction_signs(times, levels, errors, slope_sign, SIGN_THRESHOLD)
+    print(f"correction signs by cycle: {' '.join(f'{int(x):+d}' for x in signs)}", flush=True)
+    latency = divider_latency(time, data, vdd, release_edge)
+    print(f"divider latency, tank to the 250 MHz stage: {latency * 1e12:.0f} ps", flush=True)
     return {
         "f_tank": f_tank,
         "swing": swing,
@@ -315,10 +348,26 @@ def transistor_check(ctx, band, vctrl, state, cycles=CHECK_CYCLES, name="transis
         "times": times,
         "errors": errors,
         "fb": fb,
+        "signs": signs,
+        "latency": latency,
     }
 
 
-def settling_run(ctx, vctrl, curve, port_f, state):
+def divider_latency(time, data, vdd, release_edge):
+    """Tank edge to the 250 MHz divider edge, traced back as the divider bench traces it."""
+    tank_falls = measure.crossings(time, data["tank"], 0.0, "fall")
+    prescaled = measure.crossings(time, data["prescaled"], 0.0)
+    chain = [measure.crossings(time, data[node], vdd / 2) for node in ("fb_250m", "fb_500m", "fb_1g", "fb_2g")]
+    output = chain[0]
+    later = np.flatnonzero(output > release_edge + 2 * T_REF)
+    if later.size == 0:
+        raise SystemExit("no 250 MHz divider edge two cycles after the release")
+    stages = [(output, None), (chain[1], 1e-9), (chain[2], 0.5e-9), (chain[3], 0.25e-9), (prescaled, 0.5e-9),
+              (tank_falls, 0.25e-9)]
+    return measure.trace_latency(stages, int(later[0]))
+
+
+def settling_run(ctx, vctrl, curve, port_f, state, latency):
     """Phase-step settling with the oscillator and divider behavioural, the rest transistors."""
     vdd = ctx.corner.vdd
     folder = ctx.folder / "settle"
@@ -328,7 +377,7 @@ def settling_run(ctx, vctrl, curve, port_f, state):
     time, data = run_deck(
         folder,
         "settle.spice",
-        settle_settings(ctx.corner, vctrl, curve, port_f, state, ref_edges, release, None, open_stop),
+        settle_settings(ctx.corner, vctrl, curve, port_f, state, ref_edges, release, None, open_stop, latency),
         ["ref", "fb", "vctrl", "supply"],
         "settle_body.spice",
         ctx.corner.temp,
@@ -345,7 +394,7 @@ def settling_run(ctx, vctrl, curve, port_f, state):
     time, data = run_deck(
         folder,
         "settle.spice",
-        settle_settings(ctx.corner, vctrl, curve, port_f, state, reference, release, pump_on, stop),
+        settle_settings(ctx.corner, vctrl, curve, port_f, state, reference, release, pump_on, stop, latency),
         ["ref", "fb", "vctrl", "supply"],
         "settle_body.spice",
         ctx.corner.temp,
@@ -382,20 +431,45 @@ def settle_time(times, errors, start, band=5e-12):
     return times[outside[-1] + 1] - start
 
 
+def model_agreement(ctx, lock, curve, times, errors):
+    """Largest difference of the model's phase-step response from the settling run's, in % of the step.
+
+    The model takes the filter from its AC run, the pump from its DC sweep and the oscillator from
+    the same fitted curve as the settling run, and starts from the settling run's first error.
+    """
+    folder = ctx.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    print("model: filter AC run and pump DC sweep at this corner", flush=True)
+    log = spice.run(model_bench.filter_deck(ctx), folder, "filter_ac")
+    fitted = model_bench.filter_values(model_bench.read_admittances(log))
+    currents = pump.run_dc(ctx)
+    params = model.parameters_from_benches(currents, lock, {**fitted, "r1": currents["r1_ohm"]})
+    table = model.TuningTable(*curve)
+    step = float(errors[0])
+    response = model.phase_step_response(params, table, step, len(errors) + 1)
+    return model.model_error_pct(times, errors, response.phase_error, step)
+
+
 def fitted_curve(lock, vctrl, f_tank):
     """Tuning curve of the band nearest 4.0 GHz at the whole IP's own swing.
 
-    The VCO bench times the tank over its first nanoseconds after a small kick, where the swing is
-    small. The whole IP, once grown, runs lower by the ratio R of its frequency to the bench's at the
-    same band and VCTRL. Every band's mid-VCTRL frequency is scaled by R, the nearest to 4.0 GHz is
-    taken, and the locked band's curve shape is moved onto it.
+    The whole IP can run off the VCO bench by the ratio R of its frequency to the bench's at the same
+    band and VCTRL. The mid-VCTRL frequency of each band the bench measured is scaled by R, the
+    nearest to 4.0 GHz is taken, and the locked band's curve shape is moved onto it. A pick at the
+    edge of the measured bands, short of band 0 or 31, could hide a nearer band, so it stops the
+    bench.
     """
     control = np.asarray(lock["curve_vctrl"], dtype=float)
     shape = np.asarray(lock["curve_hz"], dtype=float)
     ratio = f_tank / float(np.interp(vctrl, control, shape))
-    centre = ratio * np.asarray(lock["centre_hz"], dtype=float)
-    band = int(np.argmin(np.abs(centre - F_TARGET)))
-    frequency = centre[band] + ratio * (shape - float(np.interp(MID_VCTRL, control, shape)))
+    measured = {int(band): float(hz) for band, hz in dict(lock["centre_hz"]).items()}
+    if not measured:
+        raise SystemExit("the lock point holds no band frequencies")
+    bands = sorted(measured)
+    band = min(bands, key=lambda b: (abs(ratio * measured[b] - F_TARGET), b))
+    if (band == bands[0] and band > 0) or (band == bands[-1] and band < 31):
+        raise SystemExit(f"band {band} nearest 4.0 GHz lies at the edge of the measured bands {bands}")
+    frequency = ratio * measured[band] + ratio * (shape - float(np.interp(MID_VCTRL, control, shape)))
     return band, ratio, (control, frequency)
 
 
@@ -421,23 +495,25 @@ def main(argv=None):
 
     # the frequency falls as VCTRL rises on this varactor, so the right correction lowers VCTRL
     # when feedback lags
-    slope = float(np.sign(lock["curve_hz"][-1] - lock["curve_hz"][0]))
+    slope = int(np.sign(lock["curve_hz"][-1] - lock["curve_hz"][0]))
     if known.full:
-        return full_loop(ctx, band, vctrl, state)
+        return full_loop(ctx, band, vctrl, state, slope)
 
-    check = transistor_check(ctx, band, vctrl, state)
+    check = transistor_check(ctx, band, vctrl, state, slope)
     settle_band, ratio, curve = fitted_curve(lock, vctrl, check["f_tank"])
     if not curve[1].min() <= F_TARGET <= curve[1].max():
         raise SystemExit(f"no fitted band reaches {F_TARGET / 1e9} GHz")
     vctrl = preset_for(curve, F_TARGET)
     print(f"settling band {settle_band}, swing ratio {ratio:.4f}, VCTRL {vctrl:.4f} V", flush=True)
-    times, errors, fb, time, data = settling_run(ctx, vctrl, curve, float(lock["vctrl_port_f"]), state)
+    times, errors, fb, time, data = settling_run(ctx, vctrl, curve, float(lock["vctrl_port_f"]), state, check["latency"])
 
+    agreement = model_agreement(ctx, lock, curve, times, errors)
     start = times[0]
     last = time >= fb[-LAST_CYCLES - 1]
     supply_ma = -np.trapezoid(data["supply"][last], time[last]) / (time[last][-1] - time[last][0]) * 1e3
     figures = {
         "phase_wander_ps": measure.phase_wander_pp(errors, LAST_CYCLES) * 1e12,
+        "model_error_pct": agreement,
         "freq_error_ppm": measure.frequency_error_ppm(fb, F_REF, LAST_CYCLES),
         "freq_error_signed_ppm": measure.frequency_error_signed_ppm(fb, F_REF, LAST_CYCLES),
         "initial_phase_error_ps": errors[0] * 1e12,
@@ -458,16 +534,21 @@ def main(argv=None):
         "transistor_first_error_ps": check["first_error"] * 1e12,
         "transistor_last_error_ps": check["last_error"] * 1e12,
         "transistor_vctrl_step_mv": check["vctrl_step"] * 1e3,
-        "transistor_correction_sign": float(np.sign(check["vctrl_step"] * slope) * np.sign(check["first_error"])),
+        "transistor_start_offset_pct": (check["f_tank"] / F_TARGET - 1) * 100,
+        "transistor_correction_sign": measure.correction_sign(check["signs"]),
+        "transistor_cycles_judged": check["signs"].size,
+        "divider_latency_ps": check["latency"] * 1e12,
     }
+    print("lock figures (phase_wander_ps, freq_error_ppm) come from the settling run; transistor_* figures "
+          "come from the whole transistor run", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 
 
-def full_loop(ctx, band, vctrl, state):
+def full_loop(ctx, band, vctrl, state, slope):
     """The whole transistor loop released after the tank has grown, for 3 us."""
-    check = transistor_check(ctx, band, vctrl, state, int(FULL_TIME / T_REF), "full")
+    check = transistor_check(ctx, band, vctrl, state, slope, int(FULL_TIME / T_REF), "full")
     times, errors, fb = check["times"], check["errors"], check["fb"]
     np.savetxt(
         ctx.folder / "full_transient.csv",

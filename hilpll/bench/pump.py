@@ -2,6 +2,7 @@
 
 import math
 import re
+import resource
 import sys
 
 import numpy as np
@@ -12,10 +13,19 @@ from hilpll.bench.stimulus import F_REF, T_REF, clock_points, pwl
 
 FIRST_EDGE = 2e-9
 MAX_STEP = 50e-12
-OFFSETS_PS = (-40.0, -15.0, 15.0, 40.0)
+# Between pulses the offset runs take 200 ps steps, which moved the error by under 0.1 ps against
+# 50 ps steps (seed 15 at 1.3 V) at 60 % of the cost.
+OFFSET_STEP = 200e-12
+OFFSETS_PS = (-45.0, -15.0, 15.0, 45.0)
 LEAD_CYCLES = 4
-SETTLE_CYCLES = 3
-SEGMENT_CYCLES = 6
+# The dump node takes several cycles to settle after each change of offset, most at the ends of
+# the window where one input pair is off. One cycle of settling read 4 ps low there (seed 15).
+SETTLE_CYCLES = 4
+SEGMENT_CYCLES = 3
+# The lock window runs from 0.4 to 1.4 V (VCTRL monitor). The error dips near 0.8 to 0.9 V and peaks
+# near 1.1 V, where one input pair of the dump amplifiers hands over to the other, and is flat
+# outside 0.7 to 1.2 V.
+VCTRL_LEVELS = (0.5, 0.8, 0.9, 1.1, 1.3)
 LOCK_CYCLES = 12
 TONE_CYCLES = 6
 SAMPLE_PHASE = 0.5 * T_REF
@@ -99,7 +109,7 @@ def dc_deck(ctx, vdd):
     )
 
 
-def transient_deck(ctx, vdd, fb_offsets, vctrl, name):
+def transient_deck(ctx, vdd, fb_offsets, vctrl, name, max_step=MAX_STEP):
     """PFD, pump and filter with REF and FB edges, FB later by FB_OFFSETS seconds cycle by cycle."""
     cycles = len(fb_offsets)
     stop = FIRST_EDGE + cycles * T_REF
@@ -126,7 +136,7 @@ def transient_deck(ctx, vdd, fb_offsets, vctrl, name):
         + ".control\n"
         + "set num_threads=1\n"
         + "option method=trap reltol=1e-4\n"
-        + f"tran 10p {stop:.6e} 0 {MAX_STEP:.3e}\n"
+        + f"tran 10p {stop:.6e} 0 {max_step:.3e}\n"
         + f"wrdata {name}.txt v(vcp) v(xfilter.zero) v(vctrl) v(up) v(dn)\n"
         + ".endc\n"
         + ".end\n"
@@ -167,8 +177,8 @@ def run_dc(ctx):
     }
 
 
-def run_transient(ctx, fb_offsets, vctrl, name):
-    deck = transient_deck(ctx, ctx.corner.vdd, fb_offsets, vctrl, name)
+def run_transient(ctx, fb_offsets, vctrl, name, max_step=MAX_STEP):
+    deck = transient_deck(ctx, ctx.corner.vdd, fb_offsets, vctrl, name, max_step)
     spice.run(deck, ctx.folder, name)
     time, columns = spice.read_wrdata(ctx.folder / f"{name}.txt", ["vcp", "zero", "vctrl", "up", "dn"])
     keep = np.concatenate([[True], np.diff(time) > 0])
@@ -206,28 +216,76 @@ def pulse_widths(time, values, vdd, start):
     return np.array(widths)
 
 
+def zero_drift_offset(offsets, drifts):
+    """FB offset at which the filter charge stops drifting, from the drift at each offset."""
+    offsets = np.asarray(offsets, dtype=float)
+    drifts = np.asarray(drifts, dtype=float)
+    if offsets.size < 2 or offsets.shape != drifts.shape:
+        raise ValueError(f"{offsets.size} offsets against {drifts.size} drifts")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(drifts))):
+        raise ValueError("an offset or a drift is not a number")
+    if np.all(drifts > 0) or np.all(drifts < 0):
+        # outside the swept offsets, extend the straight line
+        slope, intercept = np.polyfit(offsets, drifts, 1)
+        print("zero drift lies outside the swept offsets, extrapolated", file=sys.stderr, flush=True)
+        return float(-intercept / slope)
+    return measure.zero_crossing(offsets, drifts)
+
+
+def level_name(vctrl):
+    """Figure suffix of a VCTRL level, 0.5 V giving 0v5 and 1.25 V giving 1v25."""
+    text = f"{vctrl:.2f}"
+    if text.endswith("0"):
+        text = text[:-1]
+    return text.replace(".", "v")
+
+
 def static_phase_error(ctx, vctrl):
-    """Offset of zero net charge, from the drift at each offset."""
+    """Static phase error in ps with the filter held near VCTRL."""
     # The first cycles after the start carry the flops' arbitrary initial state, so they are left out.
     offsets = [0.0] * LEAD_CYCLES
     for offset in OFFSETS_PS:
         offsets += [offset * 1e-12] * (SETTLE_CYCLES + SEGMENT_CYCLES)
-    time, columns = run_transient(ctx, offsets, vctrl, "pump_offsets")
+    time, columns = run_transient(ctx, offsets, vctrl, f"pump_offsets_{level_name(vctrl)}", OFFSET_STEP)
     level = filter_level(columns)
+
+    # drift of each offset
     drifts = []
     for k, offset in enumerate(OFFSETS_PS):
         first = LEAD_CYCLES + k * (SETTLE_CYCLES + SEGMENT_CYCLES) + SETTLE_CYCLES
         drift = drift_per_cycle(time, level, first, SEGMENT_CYCLES - 1)
         drifts.append(drift)
         print(f"offset {offset:+.0f} ps: drift {drift * 1e6:+.2f} uV a cycle", flush=True)
-    drifts = np.array(drifts)
-    offsets = np.array(OFFSETS_PS)
-    if np.all(drifts > 0) or np.all(drifts < 0):
-        # outside the swept offsets, extend the straight line
-        slope, intercept = np.polyfit(offsets, drifts, 1)
-        print("zero drift lies outside the swept offsets, extrapolated", file=sys.stderr, flush=True)
-        return -intercept / slope
-    return measure.zero_crossing(offsets, drifts)
+    return zero_drift_offset(OFFSETS_PS, drifts)
+
+
+def worst_error(errors):
+    """Key and value of the largest error by magnitude, sign kept; the first listed wins a tie."""
+    if not errors:
+        raise ValueError("no static phase error to judge")
+    worst = None
+    for key, value in errors.items():
+        value = float(value)
+        if not math.isfinite(value):
+            raise ValueError(f"static phase error at {key} is {value}")
+        if worst is None or abs(value) > abs(worst[1]):
+            worst = (key, value)
+    return worst
+
+
+def mismatch_on(header):
+    """True when the model header switches device mismatch on, as in a sample run."""
+    match = re.search(r"^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)", header, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise ValueError("the model header does not set MC_MM_SWITCH")
+    return float(match.group(1)) != 0
+
+
+def cpu_minutes():
+    """CPU time of this process and of the simulators it ran, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def lock_ripple(ctx, vctrl, error_ps, vdd):
@@ -244,13 +302,8 @@ def lock_ripple(ctx, vctrl, error_ps, vdd):
 
 def main(argv=None):
     ctx = context.make("pump", argv)
-    print(f"pump bench at {ctx.corner.name}", flush=True)
-
-    # lock point of the VCO
-    print("finding VCTRL and KVCO from the VCO bench", flush=True)
-    lock = vco.lock_point(ctx.header, ctx.netlist, ctx.folder / "vco")
-    vctrl = float(lock["vctrl"])
-    print(f"VCTRL {vctrl:.4f} V, KVCO {float(lock['kvco_hz_per_v']) / 1e6:.1f} MHz/V", flush=True)
+    sample = mismatch_on(ctx.header.read_text())
+    print(f"pump bench at {ctx.corner.name}{' with mismatch' if sample else ''}", flush=True)
 
     # currents and R1
     print("sweeping the pump output", flush=True)
@@ -261,22 +314,47 @@ def main(argv=None):
         flush=True,
     )
 
-    # static phase error
-    print("driving REF and FB at four offsets", flush=True)
-    error_ps = static_phase_error(ctx, vctrl)
+    # static phase error over the lock window
+    errors = {}
+    for vctrl in VCTRL_LEVELS:
+        print(f"driving REF and FB at {len(OFFSETS_PS)} offsets, filter at {vctrl:.2f} V", flush=True)
+        errors[vctrl] = static_phase_error(ctx, vctrl)
+        print(f"static phase error {errors[vctrl]:+.2f} ps at {vctrl:.2f} V", flush=True)
+    worst_level, worst = worst_error(errors)
 
-    # ripple in lock
-    print(f"running in lock at {error_ps:+.2f} ps", flush=True)
-    amplitude, reset_pulse = lock_ripple(ctx, vctrl, error_ps, ctx.corner.vdd)
-
-    print(f"static_phase_error_ps = {error_ps:.4g}")
     print(f"icp_up_ua = {currents['icp_up_ua']:.5g}")
     print(f"icp_dn_ua = {currents['icp_dn_ua']:.5g}")
     print(f"mismatch_pct = {currents['mismatch_pct']:.4g}")
     print(f"icp_r1_v = {icp * currents['r1_ohm']:.5g}")
+    for vctrl, error in errors.items():
+        print(f"static_phase_error_{level_name(vctrl)}_ps = {error:.4g}")
+    print(f"static_phase_error_worst_vctrl_v = {worst_level:.3g}")
+    print(f"static_phase_error_ps = {worst:.4g}", flush=True)
+
+    # Mismatch samples judge the static phase error alone, and the spur row has no samples, so a
+    # sample run skips the VCO search and the ripple run that only the spur needs.
+    if sample:
+        print(f"cpu_minutes = {cpu_minutes():.3g}")
+        return 0
+
+    # lock point of the VCO
+    print("finding VCTRL and KVCO from the VCO bench", flush=True)
+    lock = vco.lock_point(ctx.header, ctx.netlist, ctx.folder / "vco")
+    vctrl = float(lock["vctrl"])
+    kvco = float(lock["kvco_hz_per_v"])
+    print(f"VCTRL {vctrl:.4f} V, KVCO {kvco / 1e6:.1f} MHz/V", flush=True)
+
+    # ripple in lock, FB at the error interpolated between the levels
+    levels = np.array(VCTRL_LEVELS)
+    lock_error = float(np.interp(vctrl, levels, [errors[level] for level in VCTRL_LEVELS]))
+    print(f"running in lock at {lock_error:+.2f} ps", flush=True)
+    amplitude, reset_pulse = lock_ripple(ctx, vctrl, lock_error, ctx.corner.vdd)
+
+    print(f"static_phase_error_lock_ps = {lock_error:.4g}")
     print(f"reset_pulse_ps = {reset_pulse * 1e12:.4g}")
-    print(f"vctrl_ripple_uv = {amplitude * 1e6:.4g}", flush=True)
-    print(f"spur_dbc = {measure.spur_dbc(amplitude, float(lock['kvco_hz_per_v']), F_REF):.4g}")
+    print(f"vctrl_ripple_uv = {amplitude * 1e6:.4g}")
+    print(f"spur_dbc = {measure.spur_dbc(amplitude, kvco, F_REF):.4g}")
+    print(f"cpu_minutes = {cpu_minutes():.3g}", flush=True)
     return 0
 
 

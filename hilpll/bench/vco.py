@@ -1,11 +1,12 @@
 """VCO bench."""
 
 import math
+import os
 import re
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -13,17 +14,35 @@ from hilpll import kit, measure, spice
 from hilpll.bench import context
 
 STEP = 5e-12
-RUN_TIME = 5e-9
-WINDOW_START = 2.5e-9
-CONFIRM_TIME = 24e-9
-CONFIRM_START = 12e-9
+RUN_TIME = 3.0e-9
+WINDOW_START = 1.0e-9
+# The long runs take a 10 ps step and are read against their own first nanoseconds, which cancels the
+# step's frequency error to 0.005 % (240 ns runs at 5 and 10 ps at tt).
+GROWN_STEP = 10e-12
+GROWN_TIME = 120e-9
+GROWN_START = 100e-9
+SENSITIVITY_TIME = 30e-9
+SENSITIVITY_START = 20e-9
+# The grown-to-early ratio falls with VCTRL where the swing is still growing (0.3 % a volt at ss_hot), so
+# a long run counts only within RATIO_SPAN of the VCTRL it finds. The first one is placed by a typical
+# ratio (0.9949 tt, 0.9932 ss_hot, 0.9971 ff_cold) to avoid a second.
+TYPICAL_RATIO = 0.995
+RATIO_SPAN = 0.03
+LONG_RUNS = 2
+CONFIRM_RUNS = 3
+TOLERANCE = 5e-4
 VCTRL_POINTS = (0.4, 0.65, 0.9, 1.15, 1.4)
 VCTRL_MID = 0.9
 TARGET_HZ = 4.0e9
 BANDS = tuple(range(32))
+NEIGHBOURS = 2
 TRIM_RESET = 8
+TRIM_SWEEP = (7, 9)
+SUPPLY_STEP_V = 0.01
 KICK_V = 0.01
 PARALLEL = 2
+# VREF powered up alone and under a running tank differ by a few mV; a latched bandgap sits 0.7 V higher
+VREF_TOLERANCE = 0.1
 
 # bench loads where a cell is missing
 RAIL_V = 1.0
@@ -31,8 +50,39 @@ VREF_V = 1.0
 UNIT_BIAS_A = 20e-6
 CONVERTER_INPUT = 25e-15
 
+# Estimated wires between the blocks, as length in um and fF per um. The tank runs on wide top metal
+# to the buffer and prescaler, the rail on a wide strap, the rest on minimum-width met3 or met4.
+WIRES = {
+    "p": (60, 0.12),
+    "n": (60, 0.12),
+    "vctrl": (250, 0.08),
+    "vtrim": (80, 0.08),
+    "vdd_vco": (120, 0.3),
+    "nbias": (400, 0.08),
+    "vref": (300, 0.08),
+    "icp_ref": (200, 0.08),
+    "lp": (150, 0.08),
+    "en": (150, 0.08),
+    "trim3": (150, 0.08),
+    "trim2": (150, 0.08),
+    "trim1": (150, 0.08),
+    "trim0": (150, 0.08),
+    "band4": (150, 0.08),
+    "band3": (150, 0.08),
+    "band2": (150, 0.08),
+    "band1": (150, 0.08),
+    "band0": (150, 0.08),
+}
+
 NMOS = "m.xvco.xcore.xnmos.msky130_fd_pr__nfet_01v8"
 WELL_LEVELS = (0.0, 0.333, 0.667, 1.0)
+COLUMNS = ("p", "n", "current", "rail", "vref", "vtrim")
+
+
+class Run(NamedTuple):
+    band: int
+    vctrl: float
+    trim: int = TRIM_RESET
 
 
 def mim_side(capacitance):
@@ -69,21 +119,50 @@ def driven(name, node, level, ac=False):
     )
 
 
-def bench_netlist(header, netlist, band, vctrl, trim=TRIM_RESET, ac_control=False, bias_cell=True):
-    """The loaded VCO between its bias, its rail and its real loads."""
+def wire_lines():
+    """Kit MIM capacitors to ground standing for the estimated wires of WIRES."""
+    lines = []
+    for node, (length, per_um) in WIRES.items():
+        side = mim_side(length * per_um * 1e-15)
+        lines.append(
+            f"Xwire_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f} "
+            f"$ {length} um at {per_um} fF/um"
+        )
+    return lines
+
+
+def kept_state(state):
+    """Node levels of an operating point that the band code and VCTRL leave unchanged."""
+    skipped = ("plate", "band", "vctrl", "control", "#")
+    return {node: level for node, level in state.items() if not any(word in node for word in skipped)}
+
+
+def bench_netlist(header, netlist, band, vctrl, trim=TRIM_RESET, ac_control=False, supply="{vdd}", state=None):
+    """The loaded VCO between its bias, its rail and its real loads, with estimated wires between them.
+
+    STATE, an operating point of the same bench, seeds every node and holds the bias through the
+    operating point of a transient.
+    """
     cells = {name: defines(netlist, name) for name in ("bias_gen", "ldo", "cml_buf", "cml_div2")}
-    cells["bias_gen"] = cells["bias_gen"] and bias_cell
-    lines = [f'.include "{header}"', cell_lines(netlist), ".options method=trap", "vsupply vdd 0 {vdd}"]
+    lines = [f'.include "{header}"', cell_lines(netlist), ".options method=trap", f"vsupply vdd 0 {supply}"]
 
     # Seed the operating point, because a wild Newton step drives the varactor model's cosh out of
     # range and ngspice reports an error before gmin stepping recovers. The wells and the model's
     # inner node start at their tap levels.
-    seeds = ["v(p)=0.47", "v(n)=0.47", "v(vdd_vco)=1", "v(vtrim)=0.85"]
+    seeds = {"p": 0.47, "n": 0.47, "vdd_vco": 1, "vtrim": 0.85}
     for side in ("p", "n"):
         for slice_index, level in enumerate(WELL_LEVELS, start=1):
-            seeds.append(f"v(xvco.xcore.well_{side}{slice_index})={level}")
-            seeds.append(f"v(xvco.xcore.xvaractor_{side}{slice_index}.p2)={level}")
-    lines.append(".nodeset " + " ".join(seeds))
+            seeds[f"xvco.xcore.well_{side}{slice_index}"] = level
+            seeds[f"xvco.xcore.xvaractor_{side}{slice_index}.p2"] = level
+    if state:
+        seeds.update(kept_state(state))
+    lines.append(".nodeset " + " ".join(f"v({node})={level:.6g}" for node, level in seeds.items()))
+
+    # Hold the bias at its own operating point, because the transient's operating point otherwise
+    # falls back on gmin stepping, where the bandgap can latch.
+    if state and cells["bias_gen"]:
+        held = {node: level for node, level in kept_state(state).items() if node.startswith("xbias.")}
+        lines.append(".ic " + " ".join(f"v({node})={level:.6f}" for node, level in held.items()))
 
     # bias
     lines.append(driven("standby", "lp", 0))
@@ -107,11 +186,11 @@ def bench_netlist(header, netlist, band, vctrl, trim=TRIM_RESET, ac_control=Fals
     lines.append("vsense rail vdd_vco 0")
 
     # controls
-    lines.append(driven("enable", "en", "{vdd}"))
+    lines.append(driven("enable", "en", supply))
     for k in range(4):
-        lines.append(driven(f"trim{k}", f"trim{k}", "{vdd}" if trim >> k & 1 else 0))
+        lines.append(driven(f"trim{k}", f"trim{k}", supply if trim >> k & 1 else 0))
     for k in range(5):
-        lines.append(driven(f"band{k}", f"band{k}", "{vdd}" if band >> k & 1 else 0))
+        lines.append(driven(f"band{k}", f"band{k}", supply if band >> k & 1 else 0))
     lines.append(driven("control", "vctrl", vctrl, ac_control))
 
     # oscillator
@@ -127,29 +206,33 @@ def bench_netlist(header, netlist, band, vctrl, trim=TRIM_RESET, ac_control=Fals
         for node in ("buffer_p", "buffer_n", "prescale_p", "prescale_n"):
             lines.append(f"X{node}_load {node} 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}")
     else:
-        # two 20 fF inputs and 5 fF of wire on each tank node
+        # two 20 fF inputs on each tank node
         for node in ("p", "n"):
             for k in (1, 2):
                 lines.append(f"X{node}_input{k} {node} 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3")
-            lines.append(f"X{node}_wire {node} 0 sky130_fd_pr__cap_mim_m3_1 w=1.43 l=1.43")
+
+    # wires
+    lines += wire_lines()
     return "\n".join(lines) + "\n", cells
 
 
-def operating_point(header, netlist, folder):
-    """DC levels of the tank and bias, and the small-signal capacitance of the VCTRL port."""
-    body, _ = bench_netlist(header, netlist, 16, VCTRL_MID, ac_control=True)
+def operating_point(header, netlist, folder, supply="{vdd}", name="operating_point"):
+    """DC levels of the tank and bias, the small-signal capacitance of the VCTRL port, and every node."""
+    folder = Path(folder)
+    body, _ = bench_netlist(header, netlist, 16, VCTRL_MID, ac_control=True, supply=supply)
     deck = (
         "VCO operating point\n" + body +
         ".control\nset num_threads=1\nop\n"
-        f"let vgs_p = v(vdd_vco) - v(n)\n"
+        "let vgs_p = v(vdd_vco) - v(n)\n"
         f"let vdsat_n = @{NMOS}[vdsat]\n"
         "echo OP $&v(p) $&v(n) $&vgs_p $&vdsat_n $&v(vref) $&v(vdd_vco) $&i(vsense)\n"
+        f"set filetype=ascii\nwrite {name}.raw\n"
         "ac lin 1 1e6 1e6\n"
         "let port = imag(i(vcontrol)) / (2 * pi * 1e6)\n"
         "echo PORT $&port\n"
         ".endc\n.end\n"
     )
-    log = spice.run(deck, folder, "operating_point")
+    log = spice.run(deck, folder, name)
     found = {}
     for line in log.splitlines():
         parts = line.split()
@@ -158,6 +241,7 @@ def operating_point(header, netlist, folder):
     if "OP" not in found or "PORT" not in found or len(found["OP"]) != 7:
         raise spice.SimulationError(f"operating point did not print its values, see {folder}")
     vp, vn, vgs_p, vdsat_n, vref, rail, current = found["OP"]
+    check_reference(vref)
     return {
         "vp": vp,
         "vn": vn,
@@ -166,53 +250,97 @@ def operating_point(header, netlist, folder):
         "vref_v": vref,
         "rail_dc_v": rail,
         "vctrl_port_ff": abs(found["PORT"][0]) * 1e15,
+        "state": spice.read_final_state(folder / f"{name}.raw"),
+        "supply": supply,
     }
 
 
-def tuning_deck(header, netlist, runs, point, stop, name, bias_cell):
-    """One deck that runs every (band, vctrl) of RUNS from a kicked tank and writes its waveforms."""
-    body, _ = bench_netlist(header, netlist, runs[0][0], runs[0][1], bias_cell=bias_cell)
-    vdd = supply_level(header)
-    lines = [f"VCO tuning {name}", body, f".ic v(p)={point['vp'] + KICK_V:.5f} v(n)={point['vn'] - KICK_V:.5f}", ".control", "set num_threads=1"]
-    for index, (band, vctrl) in enumerate(runs):
+def check_reference(vref):
+    """Stop when VREF is not near its design level, as when the bandgap has latched."""
+    if abs(vref - VREF_V) > VREF_TOLERANCE:
+        raise spice.SimulationError(
+            f"VREF {vref:.4f} V at the operating point against {VREF_V:.2f} V: the bandgap has not powered up"
+        )
+
+
+def tuning_deck(header, netlist, runs, point, stop, name, kick=KICK_V, step=STEP):
+    """One deck that runs every Run of RUNS from a kicked tank and writes its waveforms."""
+    supply = point["supply"]
+    first = runs[0]
+    body, _ = bench_netlist(header, netlist, first.band, first.vctrl, first.trim, supply=supply, state=point["state"])
+    level = supply_level(header) if supply == "{vdd}" else float(supply)
+    lines = [
+        f"VCO tuning {name}",
+        body,
+        f".ic v(p)={point['vp'] + kick:.5f} v(n)={point['vn'] - kick:.5f}",
+        ".control",
+        "set num_threads=1",
+    ]
+    for index, run in enumerate(runs):
         for k in range(5):
-            lines.append(f"alter vband{k} dc={vdd if band >> k & 1 else 0}")
-        lines.append(f"alter vcontrol dc={vctrl}")
-        lines.append(f"echo run {index + 1} of {len(runs)}, band {band}, vctrl {vctrl}")
-        lines.append(f"tran {STEP:g} {stop:g} 0 {STEP:g}")
-        lines.append(f"wrdata {name}_{index}.txt v(p) v(n) i(vsense) v(vdd_vco)")
+            lines.append(f"alter vband{k} dc={level if run.band >> k & 1 else 0}")
+        for k in range(4):
+            lines.append(f"alter vtrim{k} dc={level if run.trim >> k & 1 else 0}")
+        lines.append(f"alter vcontrol dc={run.vctrl}")
+        lines.append(f"echo run {index + 1} of {len(runs)}, band {run.band}, vctrl {run.vctrl}, trim {run.trim}")
+        lines.append(f"tran {step:g} {stop:g} 0 {step:g}")
+        lines.append(f"wrdata {name}_{index}.txt v(p) v(n) i(vsense) v(vdd_vco) v(vref) v(vtrim)")
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_run(folder, name, index, start, stop):
-    """Frequency, rail current and rail level of one run over [START, STOP]."""
-    time_axis, columns = spice.read_wrdata(Path(folder) / f"{name}_{index}.txt", ["p", "n", "current", "rail"])
-    window = time_axis >= start
-    frequency = measure.frequency(time_axis, columns["p"] - columns["n"], 0.0, start, stop)
-    return {
+def read_run(folder, name, index, start, stop, vref=None):
+    """Frequency, swing, rail current and levels of one run over [START, STOP].
+
+    A run whose VREF leaves VREF (the operating point's) by more than VREF_TOLERANCE fails, because
+    its bias has left the powered-up state.
+    """
+    time_axis, columns = spice.read_wrdata(Path(folder) / f"{name}_{index}.txt", list(COLUMNS))
+    window = (time_axis >= start) & (time_axis <= stop)
+    tank = columns["p"] - columns["n"]
+    try:
+        frequency = measure.frequency(time_axis, tank, 0.0, start, stop)
+    except ValueError as error:
+        raise spice.SimulationError(f"{name} run {index}: {error}") from error
+    found = {
         "frequency": frequency,
+        "swing": float(np.ptp(tank[window])),
         "current": float(np.mean(columns["current"][window])),
         "rail": float(np.mean(columns["rail"][window])),
+        "vref": float(np.mean(columns["vref"][window])),
+        "vtrim": float(np.mean(columns["vtrim"][window])),
     }
+    if vref is not None and abs(found["vref"] - vref) > VREF_TOLERANCE:
+        raise spice.SimulationError(
+            f"{name} run {index}: VREF {found['vref']:.4f} V against {vref:.4f} V at the operating point, "
+            "so the bias has left its powered-up state"
+        )
+    return found
 
 
-def run_points(header, netlist, folder, point, runs, stop=RUN_TIME, start=WINDOW_START, name="tuning", bias_cell=False):
-    """Frequencies of RUNS, split over PARALLEL ngspice processes.
+def run_points(header, netlist, folder, point, runs, stop=RUN_TIME, start=WINDOW_START, name="tuning", kick=KICK_V,
+               step=STEP):
+    """Measured Runs of RUNS, split over PARALLEL ngspice processes.
 
-    Transient runs bias the loads from a unit diode and take vref from a source, because bias_gen
-    nearly doubles their cost and its start-up makes the operating point fall back on gmin stepping,
-    where the varactor model can overflow. The operating point deck uses bias_gen.
+    Every run takes its bias from bias_gen, held at the operating point of POINT until the transient
+    starts. A long run is also read over its first nanoseconds, as "early".
     """
+    runs = [run if isinstance(run, Run) else Run(*run) for run in runs]
     groups = [runs[k::PARALLEL] for k in range(PARALLEL)]
     groups = [group for group in groups if group]
 
     def one(indexed):
         k, group = indexed
         tag = f"{name}{k}"
-        spice.run(tuning_deck(header, netlist, group, point, stop, tag, bias_cell), folder, tag)
-        return [(run, read_run(folder, tag, i, start, stop)) for i, run in enumerate(group)]
+        spice.run(tuning_deck(header, netlist, group, point, stop, tag, kick, step), folder, tag)
+        results = []
+        for i, run in enumerate(group):
+            result = read_run(folder, tag, i, start, stop, point["vref_v"])
+            if start > RUN_TIME:
+                result["early"] = read_run(folder, tag, i, WINDOW_START, RUN_TIME)
+            results.append((run, result))
+        return results
 
     with ThreadPoolExecutor(len(groups)) as pool:
         results = [item for part in pool.map(one, enumerate(groups)) for item in part]
@@ -227,41 +355,200 @@ def supply_level(header):
     return float(match.group(1))
 
 
+def check_falling(centre):
+    """Stop unless the mid-VCTRL frequencies of CENTRE {band: Hz} fall as the band code rises."""
+    codes = sorted(centre)
+    for lower, higher in zip(codes, codes[1:]):
+        if not centre[higher] < centre[lower]:
+            raise spice.SimulationError(
+                f"the mid-VCTRL frequency does not fall from band {lower} ({centre[lower] / 1e9:.4f} GHz) "
+                f"to band {higher} ({centre[higher] / 1e9:.4f} GHz)"
+            )
+
+
+def search_band(measure_bands, bands, target):
+    """Band whose mid-VCTRL frequency is nearest TARGET, found by bisection; ties go to the lower code.
+
+    MEASURE_BANDS takes a list of band codes and returns {band: Hz}. The frequency must fall as the
+    code rises. Returns the band and every frequency measured on the way.
+    """
+    centre = {}
+
+    def take(codes):
+        found = measure_bands(list(codes))
+        for code in codes:
+            value = found.get(code) if found else None
+            if value is None or not np.isfinite(value):
+                raise spice.SimulationError(f"no mid-VCTRL frequency for band {code}")
+            centre[code] = float(value)
+        check_falling(centre)
+
+    # measure the end bands
+    low, high = min(bands), max(bands)
+    take([low, high])
+    if not centre[high] <= target <= centre[low]:
+        raise spice.SimulationError(
+            f"{target / 1e9:.4f} GHz lies outside the bands' span at mid VCTRL, "
+            f"{centre[high] / 1e9:.4f} to {centre[low] / 1e9:.4f} GHz"
+        )
+
+    # halve the bracket
+    while high - low > 1:
+        middle = (low + high) // 2
+        take([middle])
+        if centre[middle] >= target:
+            low = middle
+        else:
+            high = middle
+
+    # take the nearer end
+    band = low if abs(centre[low] - target) <= abs(centre[high] - target) else high
+    return band, centre
+
+
 def lock_point(header, netlist, folder):
-    """Band and VCTRL that give 4.000 GHz on the loaded VCO at this corner, and KVCO there."""
+    """Band and VCTRL that give 4.000 GHz on the loaded VCO at its grown swing at this corner, and KVCO there."""
     header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    started = os.times()
     point = operating_point(header, netlist, folder)
 
-    # pick the band nearest the target at mid VCTRL
-    print("lock point: 32 bands at mid VCTRL", flush=True)
-    centre = run_points(header, netlist, folder, point, [(band, VCTRL_MID) for band in BANDS], name="centre")
-    band = min(BANDS, key=lambda b: (abs(centre[(b, VCTRL_MID)]["frequency"] - TARGET_HZ), b))
+    # bisect over the bands at mid VCTRL
+    steps = iter(range(len(BANDS)))
 
-    # interpolate along that band
-    print(f"lock point: band {band} over VCTRL", flush=True)
-    curve = run_points(header, netlist, folder, point, [(band, v) for v in VCTRL_POINTS], name="curve")
+    def centre_of(bands):
+        name = f"search{next(steps)}"
+        print(f"lock point: bands {', '.join(map(str, bands))} at mid VCTRL", flush=True)
+        found = run_points(header, netlist, folder, point, [Run(band, VCTRL_MID) for band in bands], name=name)
+        return {run.band: result["frequency"] for run, result in found.items()}
+
+    band, centre = search_band(centre_of, BANDS, TARGET_HZ)
+    print(f"lock point: band {band} at {centre[band] / 1e9:.4f} GHz after {len(centre)} runs", flush=True)
+
+    # measure the neighbours and the band's curve
+    near = [b for b in range(band - NEIGHBOURS, band + NEIGHBOURS + 1) if b in BANDS and b not in centre]
+    runs = [Run(b, VCTRL_MID) for b in near] + [Run(band, v) for v in VCTRL_POINTS if v != VCTRL_MID]
+    print(f"lock point: neighbours {near} and band {band} over VCTRL", flush=True)
+    found = run_points(header, netlist, folder, point, runs, name="curve")
+    centre.update({run.band: result["frequency"] for run, result in found.items() if run.vctrl == VCTRL_MID})
+    check_falling(centre)
     vctrl = np.array(VCTRL_POINTS)
-    freq = np.array([curve[(band, v)]["frequency"] for v in VCTRL_POINTS])
-    target_vctrl, kvco = interpolate(vctrl, freq, TARGET_HZ)
+    short = np.array([centre[band] if v == VCTRL_MID else found[Run(band, v)]["frequency"] for v in VCTRL_POINTS])
 
-    # confirm with a longer run
-    print(f"lock point: confirming VCTRL {target_vctrl:.4f} V", flush=True)
-    confirm = run_points(
-        header, netlist, folder, point, [(band, round(target_vctrl, 5))], CONFIRM_TIME, CONFIRM_START, "confirm"
-    )
-    result = next(iter(confirm.values()))
+    grown = grown_point(header, netlist, folder, point, band, vctrl, short)
+    finished = os.times()
+    cpu = (finished.children_user + finished.children_system - started.children_user - started.children_system) / 60
+    print(f"lock point: {cpu:.2f} CPU min in ngspice", flush=True)
+    ratio = grown["swing_ratio"]
     return dict(
         band=int(band),
-        vctrl=float(target_vctrl),
-        kvco_hz_per_v=float(kvco),
-        f_hz=float(result["frequency"]),
+        vctrl=grown["vctrl"],
+        kvco_hz_per_v=grown["kvco_hz_per_v"],
+        f_hz=grown["f_hz"],
         curve_vctrl=vctrl.tolist(),
-        curve_hz=freq.tolist(),
+        curve_hz=(ratio * short).tolist(),
         tank_dc_v=float(point["tank_dc_v"]),
-        centre_hz=[float(centre[(b, VCTRL_MID)]["frequency"]) for b in BANDS],
+        centre_hz={int(b): ratio * f for b, f in sorted(centre.items()) if abs(b - band) <= NEIGHBOURS},
         vctrl_port_f=float(point["vctrl_port_ff"]) * 1e-15,
+        swing_ratio=ratio,
     )
+
+
+def scaled_point(vctrl, short, ratio, target=TARGET_HZ):
+    """VCTRL and KVCO at which the short-run curve SHORT, scaled by RATIO, reaches TARGET."""
+    return interpolate(np.asarray(vctrl, dtype=float), ratio * np.asarray(short, dtype=float), target)
+
+
+def grown_point(header, netlist, folder, point, band, vctrl, short):
+    """VCTRL at which BAND runs at TARGET_HZ once the swing has grown, from its short-run curve SHORT.
+
+    A long run yields the ratio of the grown frequency to the early one of the same run, and the curve
+    is scaled by it. A second long run is made where the scaled curve lands more than RATIO_SPAN away.
+    Short runs at the scaled curve's VCTRL, scaled alike, confirm it; a miss adds that point to the
+    curve.
+    """
+    vctrl, short = np.asarray(vctrl, dtype=float), np.asarray(short, dtype=float)
+    at, _ = scaled_point(vctrl, short, TYPICAL_RATIO)
+    for attempt in range(LONG_RUNS):
+        start = Run(band, round(at, 5))
+        print(f"grown swing: band {band}, VCTRL {start.vctrl:.4f} V, {GROWN_TIME * 1e9:.0f} ns", flush=True)
+        long = grown_runs(header, netlist, folder, point, [start], f"grown{attempt}")[start]
+        ratio = long["ratio"]
+        print(
+            f"grown swing: {long['frequency'] / 1e9:.6f} GHz at {GROWN_START * 1e9:.0f}-{GROWN_TIME * 1e9:.0f} ns "
+            f"against {long['early']['frequency'] / 1e9:.6f} GHz early, ratio {ratio:.5f}; swing "
+            f"{long['swing']:.3f} against {long['early']['swing']:.3f} V, rail {long['rail']:.4f} against "
+            f"{long['early']['rail']:.4f} V, core {long['current'] * 1e3:.3f} against "
+            f"{long['early']['current'] * 1e3:.3f} mA",
+            flush=True,
+        )
+        at, _ = scaled_point(vctrl, short, ratio)
+        if abs(at - start.vctrl) <= RATIO_SPAN:
+            break
+
+    # confirm at the scaled curve's VCTRL
+    points = dict(zip(vctrl, short))
+    for attempt in range(CONFIRM_RUNS):
+        order = np.array(sorted(points))
+        found_vctrl, kvco = interpolate(order, ratio * np.array([points[v] for v in order]), TARGET_HZ)
+        run = Run(band, round(found_vctrl, 5))
+        confirm = run_points(header, netlist, folder, point, [run], name=f"confirm{attempt}")[run]
+        f_hz = ratio * confirm["frequency"]
+        print(f"grown swing: VCTRL {run.vctrl:.5f} V gives {f_hz / 1e9:.6f} GHz", flush=True)
+        if abs(f_hz / TARGET_HZ - 1) <= TOLERANCE:
+            break
+        points[run.vctrl] = confirm["frequency"]
+    else:
+        raise spice.SimulationError(
+            f"band {band} does not come within {TOLERANCE:.2%} of {TARGET_HZ / 1e9:.3f} GHz at the grown swing "
+            f"after {CONFIRM_RUNS} runs"
+        )
+    return {
+        "vctrl": float(run.vctrl),
+        "f_hz": float(f_hz),
+        "kvco_hz_per_v": float(kvco),
+        "swing_ratio": float(ratio),
+        "long": long,
+        "long_vctrl": float(start.vctrl),
+    }
+
+
+def grown_runs(header, netlist, folder, point, runs, name, stop=GROWN_TIME, start=GROWN_START):
+    """Long runs of RUNS with the ratio of the frequency over [START, STOP] to the early one."""
+    found = run_points(header, netlist, folder, point, runs, stop, start, name, step=GROWN_STEP)
+    for result in found.values():
+        result["ratio"] = result["frequency"] / result["early"]["frequency"]
+    return found
+
+
+def sensitivities(header, netlist, folder, point, band, vctrl):
+    """Frequency's pull by the supply and by MN's gate at BAND and VCTRL, once the swing has grown.
+
+    The supply is lowered by SUPPLY_STEP_V with its own operating point. MN's gate is moved by the
+    trim codes of TRIM_SWEEP, and the change of vtrim is measured.
+    """
+    level = supply_level(header)
+    low = operating_point(header, netlist, folder, supply=f"{level - SUPPLY_STEP_V:.4f}", name="operating_point_low")
+    nominal = [Run(band, round(vctrl, 5), code) for code in (TRIM_RESET,) + TRIM_SWEEP]
+    low_run = Run(band, round(vctrl, 5))
+    print(f"sensitivity: supply {level:.3f} and {level - SUPPLY_STEP_V:.3f} V, trim codes {TRIM_SWEEP}", flush=True)
+    found = grown_runs(header, netlist, folder, point, nominal, "trim", SENSITIVITY_TIME, SENSITIVITY_START)
+    lowered = grown_runs(header, netlist, folder, low, [low_run], "supply", SENSITIVITY_TIME, SENSITIVITY_START)[low_run]
+    reset = found[nominal[0]]
+    below, above = found[nominal[1]], found[nominal[2]]
+    return supply_and_gate(reset, lowered, below, above)
+
+
+def supply_and_gate(nominal, lowered, below, above):
+    """MHz per 10 mV of supply and MHz per mV of MN's gate from four runs' frequencies and vtrim."""
+    gate_step = above["vtrim"] - below["vtrim"]
+    if abs(gate_step) < 1e-4:
+        raise spice.SimulationError(f"trim codes moved vtrim by only {gate_step * 1e3:.3f} mV")
+    return {
+        "supply_mhz_per_10mv": (nominal["frequency"] - lowered["frequency"]) / 1e6 * (0.01 / SUPPLY_STEP_V),
+        "gate_mhz_per_mv": (above["frequency"] - below["frequency"]) / 1e6 / (gate_step * 1e3),
+        "trim_step_mv": gate_step * 1e3,
+    }
 
 
 def interpolate(vctrl, freq, target):
@@ -277,7 +564,7 @@ def interpolate(vctrl, freq, target):
 
 
 def main(argv=None):
-    started = time.time()
+    started = os.times()
     ctx = context.make("vco", argv)
     folder = Path(ctx.folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -287,44 +574,54 @@ def main(argv=None):
     point = operating_point(ctx.header, ctx.netlist, folder)
     print(f"operating point: tank {point['tank_dc_v']:.3f} V, headroom {point['headroom_v']:.3f} V", flush=True)
 
-    # tuning table
-    runs = [(band, v) for band in BANDS for v in VCTRL_POINTS]
+    # short-run tuning table
+    runs = [Run(band, v) for band in BANDS for v in VCTRL_POINTS]
     print(f"tuning table: {len(runs)} runs", flush=True)
     points = run_points(ctx.header, ctx.netlist, folder, point, runs)
-    table = {
-        band: (np.array(VCTRL_POINTS), np.array([points[(band, v)]["frequency"] for v in VCTRL_POINTS]))
-        for band in BANDS
-    }
+    vctrl = np.array(VCTRL_POINTS)
+    short = {band: (vctrl, np.array([points[Run(band, v)]["frequency"] for v in VCTRL_POINTS])) for band in BANDS}
+    measure.write_table_csv(folder / "tuning_short.csv", short)
+    band = measure.coverage(short, TARGET_HZ)["locked_band"]
+
+    # scale the table to the grown swing
+    grown = grown_point(ctx.header, ctx.netlist, folder, point, band, vctrl, short[band][1])
+    ratio = grown["swing_ratio"]
+    table = {b: (v, ratio * f) for b, (v, f) in short.items()}
     measure.write_table_csv(folder / "tuning.csv", table)
     cover = measure.coverage(table, TARGET_HZ)
 
-    # confirm the locked point and take its current
-    print(f"locked point: band {cover['locked_band']}, VCTRL {cover['locked_vctrl']:.4f} V", flush=True)
-    confirm = run_points(
-        ctx.header, ctx.netlist, folder, point,
-        [(cover["locked_band"], round(cover["locked_vctrl"], 5))], CONFIRM_TIME, CONFIRM_START, "confirm",
-    )
-    locked = next(iter(confirm.values()))
+    # pull by the supply and MN's gate
+    pulls = sensitivities(ctx.header, ctx.netlist, folder, point, band, grown["vctrl"])
 
+    finished = os.times()
+    cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
+    long = grown["long"]
     figures = {
         "cover_low_ghz": cover["cover_low_hz"] / 1e9,
         "cover_high_ghz": cover["cover_high_hz"] / 1e9,
         "overlap_min_steps": cover["overlap_min_steps"],
         "band_step_mhz": cover["band_step_hz"] / 1e6,
-        "kvco_mhz_per_v": cover["kvco_hz_per_v"] / 1e6,
-        "locked_band": cover["locked_band"],
-        "locked_vctrl_v": cover["locked_vctrl"],
-        "locked_frequency_ghz": locked["frequency"] / 1e9,
+        "kvco_mhz_per_v": grown["kvco_hz_per_v"] / 1e6,
+        "locked_band": band,
+        "locked_vctrl_v": grown["vctrl"],
+        "locked_frequency_ghz": grown["f_hz"] / 1e9,
+        "long_run_vctrl_v": grown["long_vctrl"],
+        "swing_ratio": ratio,
+        "grown_swing_v": long["swing"],
+        "early_swing_v": long["early"]["swing"],
         "varactor_range_steps": cover["varactor_range_steps"],
         "span_low_ghz": min(low for low, _ in cover["ranges_hz"].values()) / 1e9,
         "span_high_ghz": max(high for _, high in cover["ranges_hz"].values()) / 1e9,
-        "core_current_ma": locked["current"] * 1e3,
+        "core_current_ma": long["current"] * 1e3,
         "headroom_v": point["headroom_v"],
         "tank_dc_v": point["tank_dc_v"],
         "vref_v": point["vref_v"],
-        "rail_v": locked["rail"],
+        "rail_v": long["rail"],
         "vctrl_port_ff": point["vctrl_port_ff"],
-        "run_time_s": time.time() - started,
+        "supply_pull_mhz_per_10mv": pulls["supply_mhz_per_10mv"],
+        "gate_pull_mhz_per_mv": pulls["gate_mhz_per_mv"],
+        "trim_step_mv": pulls["trim_step_mv"],
+        "cpu_min": cpu / 60,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,182 @@
+"""Power-up bench of the whole IP."""
+
+import shutil
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from hilpll import kit, spice
+from hilpll.bench import context
+
+VREF_NOMINAL = 1.0
+RAIL_NOMINAL = 1.0
+SETTLE_BAND = 0.01
+COLUMNS = ["vdd", "vref", "rail"]
+
+
+@dataclass(frozen=True)
+class Ramp:
+    name: str
+    rise: float
+    stop: float
+    max_step: float
+    kick: tuple = None
+
+
+# Each run goes on well past its ramp, so a level still moving at the end fails the bench rather
+# than passing on a level taken too early.
+RAMPS = (
+    Ramp("10us", 10e-6, 40e-6, 50e-9),
+    Ramp("1ms", 1e-3, 1.04e-3, 2e-6),
+    Ramp("kick", 10e-6, 50e-6, 50e-9, (20e-6, 22e-6)),
+)
+QUIET_TIME = 10e-6
+
+# The kick must lift VREF this far, or it has not reached the latched state.
+KICKED_VREF = 1.4
+
+
+def settling(time, values, band=SETTLE_BAND):
+    """Final level and the time after which VALUES stays within BAND of it, as a share of the level."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size < 2 or time.size != values.size:
+        raise spice.SimulationError("a settling trace needs two or more points of time and value")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise spice.SimulationError("a settling trace holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise spice.SimulationError("a settling trace's time does not rise")
+    final = values[-1]
+    if final <= 0:
+        raise spice.SimulationError(f"the trace ends at {final:.4g} V, with nothing to settle to")
+
+    # find the last point outside the band and interpolate its exit
+    limit = band * final
+    outside = np.flatnonzero(np.abs(values - final) > limit)
+    if outside.size == 0:
+        return final, float(time[0])
+    last = outside[-1]
+    error_out = abs(values[last] - final)
+    error_in = abs(values[last + 1] - final)
+    share = (error_out - limit) / (error_out - error_in)
+    return final, float(time[last] + share * (time[last + 1] - time[last]))
+
+
+def worst_error_pct(levels, nominal):
+    """Largest deviation of LEVELS from NOMINAL, in percent of NOMINAL."""
+    levels = np.asarray(list(levels), dtype=float)
+    if levels.size == 0 or not np.all(np.isfinite(levels)):
+        raise spice.SimulationError("no finite level to judge")
+    return float(np.max(np.abs(levels - nominal)) / nominal * 100)
+
+
+def read_run(path, ramp):
+    """Time, VREF and rail of one power-up run, which must reach its stop time."""
+    try:
+        time, columns = spice.read_wrdata(path, COLUMNS)
+    except ValueError as error:
+        raise spice.SimulationError(f"{path} is not a wrdata table: {error}") from error
+    if time[-1] < ramp.stop * (1 - 1e-6):
+        raise spice.SimulationError(f"{path} stops at {time[-1]:.4g} s, short of {ramp.stop:.4g} s")
+    return time, columns
+
+
+def settled_levels(time, columns, ramp):
+    """Final VREF and rail with their settling times; a level that moved late in the run fails."""
+    found = {}
+    for name in ("vref", "rail"):
+        final, settle = settling(time, columns[name])
+        if settle > ramp.stop - QUIET_TIME:
+            raise spice.SimulationError(
+                f"{name} still moves at {settle * 1e6:.1f} us in the {ramp.name} ramp, "
+                f"less than {QUIET_TIME * 1e6:.0f} us before the end"
+            )
+        found[name] = (final, settle)
+    return found
+
+
+def kick_lines(ramp):
+    """A kit switch that pulls the bandgap's mirror gates to ground through the kick, then lets go."""
+    start, end = ramp.kick
+    return (
+        "* full-current kick\n"
+        f"vkick kick_drive 0 pwl(0 0 {start:.6e} 0 {start + 10e-9:.6e} {{vdd}} "
+        f"{end:.6e} {{vdd}} {end + 10e-9:.6e} 0)\n"
+        "xkick_source kick_drive kick vss sky130_fd_pr__res_high_po_1p41 l=7.5\n"
+        "xkick xtop.xbias.gap_gate kick vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 "
+        "ad=1.16 as=1.16 pd=8.58 ps=8.58\n"
+    )
+
+
+def kicked_level(time, columns, ramp):
+    """VREF at the end of the kick, which must show the latched state."""
+    level = float(np.interp(ramp.kick[1], time, columns["vref"]))
+    if level < KICKED_VREF:
+        raise spice.SimulationError(f"the kick lifted VREF to {level:.3f} V only, short of the latched state")
+    return level
+
+
+def run_ramp(ctx, ramp):
+    folder = ctx.folder / f"ramp_{ramp.name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ctx.header, folder / "header.spice")
+    (folder / "cells.spice").write_text(ctx.cell_lines())
+    settings = (
+        f".param vdd={ctx.corner.vdd} ramp={ramp.rise:.6e}\n"
+        f".param tstep={ramp.max_step / 10:.3e} tstop={ramp.stop:.6e} tmax={ramp.max_step:.3e}\n"
+    )
+    if ramp.kick:
+        settings += kick_lines(ramp)
+    (folder / "settings.spice").write_text(settings)
+    deck = (kit.ROOT / "benches" / "powerup" / "powerup.spice").read_text()
+    spice.run(deck, folder, "powerup")
+    time, columns = read_run(folder / "powerup.txt", ramp)
+    levels = settled_levels(time, columns, ramp)
+    if ramp.kick:
+        levels["kicked"] = kicked_level(time, columns, ramp)
+    return levels
+
+
+def main(argv=None):
+    ctx = context.make("powerup", argv)
+    print(f"powerup bench at {ctx.corner.name}", flush=True)
+
+    # one run for each ramp
+    results = {}
+    for ramp in RAMPS:
+        if ramp.kick:
+            print(f"pulling the bandgap to full current after a {ramp.rise * 1e6:.0f} us ramp", flush=True)
+        else:
+            print(f"ramping the supply to {ctx.corner.vdd} V in {ramp.name}", flush=True)
+        results[ramp.name] = run_ramp(ctx, ramp)
+        vref, rail = results[ramp.name]["vref"], results[ramp.name]["rail"]
+        print(
+            f"{ramp.name}: VREF {vref[0]:.4f} V at {vref[1] * 1e6:.2f} us, "
+            f"rail {rail[0]:.4f} V at {rail[1] * 1e6:.2f} us",
+            flush=True,
+        )
+
+    # print figures
+    for ramp in RAMPS:
+        levels = results[ramp.name]
+        if ramp.kick:
+            print(f"vref_in_kick_v = {levels['kicked']:.4g}")
+            print(f"vref_after_kick_v = {levels['vref'][0]:.5g}")
+            print(f"rail_after_kick_v = {levels['rail'][0]:.5g}")
+            print(f"vref_kick_recover_us = {(levels['vref'][1] - ramp.kick[1]) * 1e6:.4g}")
+            print(f"rail_kick_recover_us = {(levels['rail'][1] - ramp.kick[1]) * 1e6:.4g}")
+        else:
+            print(f"vref_{ramp.name}_v = {levels['vref'][0]:.5g}")
+            print(f"rail_{ramp.name}_v = {levels['rail'][0]:.5g}")
+            print(f"vref_{ramp.name}_settle_us = {levels['vref'][1] * 1e6:.4g}")
+            print(f"rail_{ramp.name}_settle_us = {levels['rail'][1] * 1e6:.4g}")
+    vref_error = worst_error_pct((levels["vref"][0] for levels in results.values()), VREF_NOMINAL)
+    rail_error = worst_error_pct((levels["rail"][0] for levels in results.values()), RAIL_NOMINAL)
+    print(f"powerup_vref_error_pct = {vref_error:.4g}")
+    print(f"powerup_rail_error_pct = {rail_error:.4g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

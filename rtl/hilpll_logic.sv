@@ -1,0 +1,170 @@
+// hilpll logic top
+
+module hilpll_logic (
+    input  logic       ref_clk,
+    input  logic       clk_logic,
+    input  logic       rst_n,
+
+    // registers
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_wr,
+    output logic [7:0] reg_rdata,
+
+    // analog inputs
+    input  logic       standby,
+    input  logic       vctrl_low,
+    input  logic       vctrl_high,
+    input  logic       fb_count,
+
+    // status and codes
+    output logic       locked,
+    output logic       lock_lost,
+    output logic       cal_fail,
+    output logic [4:0] band,
+    output logic [3:0] trim,
+
+    // analog enables
+    output logic       vco_en,
+    output logic       div_en,
+    output logic       div_rst_n,
+    output logic       cp_en,
+    output logic       vctrl_preset,
+    output logic       bias_lp
+);
+
+    localparam int WIDTH = 12;
+
+    logic             ref_rst_n;
+    logic             logic_rst_n;
+    logic             fb_rst_n;
+
+    logic             ctrl_enable;
+    logic             ctrl_standby;
+    logic             ctrl_auto_recal;
+    logic             ctrl_manual_band;
+    logic [4:0]       ctrl_manual_code;
+    logic             manual_toggle;
+    logic             standby_pin;
+
+    logic             hold;
+    logic             wake_toggle;
+    logic             blocks_on;
+    logic             low_power;
+    logic             dividers_run;
+    logic             pump_run;
+
+    logic             enable_sync;
+    logic             auto_recal_sync;
+    logic             manual_band_sync;
+    logic [4:0]       manual_code_sync;
+    logic             freeze;
+    logic             wake_sync;
+    logic             wake_last;
+    logic             wake;
+    logic             vctrl_low_sync;
+    logic             vctrl_high_sync;
+
+    logic             count_enable;
+    logic             counter_running;
+    logic [WIDTH-1:0] counter_gray;
+    logic             window_start;
+    logic             window_abort;
+    logic             window_idle;
+    logic             window_done;
+    logic [WIDTH-1:0] count;
+
+    logic             cal_done;
+    logic [1:0]       fail_reason;
+    logic             lost_toggle;
+    logic             seq_vco_en;
+    logic             seq_div_en;
+    logic             seq_div_rst_n;
+    logic             seq_cp_en;
+    logic             seq_vctrl_preset;
+
+    // reset release in each clock domain
+    reset_sync ref_reset   (.clk(ref_clk),   .rst_n(rst_n), .rst_sync_n(ref_rst_n));
+    reset_sync logic_reset (.clk(clk_logic), .rst_n(rst_n), .rst_sync_n(logic_rst_n));
+    reset_sync fb_reset    (.clk(fb_count),  .rst_n(rst_n), .rst_sync_n(fb_rst_n));
+
+    // registers and standby on the ungated reference clock
+    registers #(.WIDTH(WIDTH)) register_file (
+        .clk(ref_clk), .rst_n(ref_rst_n),
+        .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_wr(reg_wr), .reg_rdata(reg_rdata),
+        .locked(locked), .cal_done(cal_done), .cal_fail(cal_fail), .fail_reason(fail_reason),
+        .band(band), .count(count), .lost_toggle(lost_toggle),
+        .enable(ctrl_enable), .standby(ctrl_standby), .auto_recal(ctrl_auto_recal),
+        .manual_band(ctrl_manual_band), .manual_code(ctrl_manual_code),
+        .manual_toggle(manual_toggle), .trim(trim), .lock_lost(lock_lost)
+    );
+
+    bit_sync standby_stage (.clk(ref_clk), .rst_n(ref_rst_n), .in(standby), .out(standby_pin));
+
+    standby_ctrl standby_controller (
+        .clk(ref_clk), .rst_n(ref_rst_n), .request(standby_pin || ctrl_standby),
+        .hold(hold), .wake_toggle(wake_toggle), .blocks_on(blocks_on), .low_power(low_power),
+        .dividers_run(dividers_run), .pump_run(pump_run)
+    );
+
+    // cross controls into the logic clock
+    bit_sync #(.RESET_VALUE(1'b1)) enable_stage (
+        .clk(clk_logic), .rst_n(logic_rst_n), .in(ctrl_enable), .out(enable_sync)
+    );
+    bit_sync auto_recal_stage (
+        .clk(clk_logic), .rst_n(logic_rst_n), .in(ctrl_auto_recal), .out(auto_recal_sync)
+    );
+    bit_sync manual_band_stage (
+        .clk(clk_logic), .rst_n(logic_rst_n), .in(ctrl_manual_band), .out(manual_band_sync)
+    );
+    word_sync #(.WIDTH(5), .RESET_VALUE(5'd16)) manual_code_stage (
+        .clk(clk_logic), .rst_n(logic_rst_n), .toggle(manual_toggle), .word(ctrl_manual_code),
+        .out(manual_code_sync)
+    );
+    bit_sync hold_stage (.clk(clk_logic), .rst_n(logic_rst_n), .in(hold), .out(freeze));
+    bit_sync wake_stage (.clk(clk_logic), .rst_n(logic_rst_n), .in(wake_toggle), .out(wake_sync));
+    bit_sync low_stage  (.clk(clk_logic), .rst_n(logic_rst_n), .in(vctrl_low), .out(vctrl_low_sync));
+    bit_sync high_stage (.clk(clk_logic), .rst_n(logic_rst_n), .in(vctrl_high), .out(vctrl_high_sync));
+
+    // detect a finished wake
+    always_ff @(posedge clk_logic or negedge logic_rst_n) begin
+        if (!logic_rst_n) wake_last <= 1'b0;
+        else              wake_last <= wake_sync;
+    end
+    assign wake = wake_sync != wake_last;
+
+    // count feedback edges
+    fb_counter #(.WIDTH(WIDTH)) counter (
+        .fb_count(fb_count), .rst_n(fb_rst_n), .enable(count_enable),
+        .running(counter_running), .gray(counter_gray)
+    );
+
+    count_window #(.WIDTH(WIDTH)) window (
+        .clk(clk_logic), .rst_n(logic_rst_n), .freeze(freeze && !wake),
+        .start(window_start), .abort(window_abort),
+        .counter_running(counter_running), .counter_gray(counter_gray),
+        .count_enable(count_enable), .idle(window_idle), .done(window_done), .count(count)
+    );
+
+    sequencer #(.WIDTH(WIDTH)) sequence_control (
+        .clk(clk_logic), .rst_n(logic_rst_n),
+        .enable(enable_sync), .auto_recal(auto_recal_sync), .manual_band(manual_band_sync),
+        .manual_code(manual_code_sync), .freeze(freeze), .wake(wake),
+        .vctrl_low(vctrl_low_sync), .vctrl_high(vctrl_high_sync),
+        .window_idle(window_idle), .window_done(window_done), .count(count),
+        .window_start(window_start), .window_abort(window_abort),
+        .band(band), .locked(locked), .cal_done(cal_done), .cal_fail(cal_fail),
+        .fail_reason(fail_reason), .lost_toggle(lost_toggle),
+        .vco_en(seq_vco_en), .div_en(seq_div_en), .div_rst_n(seq_div_rst_n), .cp_en(seq_cp_en),
+        .vctrl_preset(seq_vctrl_preset)
+    );
+
+    // gate the sequencer's enables in standby
+    assign vco_en       = seq_vco_en && blocks_on;
+    assign div_en       = seq_div_en && blocks_on;
+    assign div_rst_n    = seq_div_rst_n && dividers_run;
+    assign cp_en        = seq_cp_en && blocks_on && pump_run;
+    assign vctrl_preset = seq_vctrl_preset && blocks_on;
+    assign bias_lp      = low_power;
+
+endmodule

@@ -1,0 +1,75 @@
+// Standby controller
+
+module standby_ctrl #(
+    parameter int ENTER_CYCLES = 8,
+    parameter int WAKE_CYCLES  = 25
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic request,
+    output logic hold,
+    output logic wake_toggle,
+    output logic blocks_on,
+    output logic low_power,
+    output logic dividers_run,
+    output logic pump_run
+);
+
+    typedef enum logic [2:0] {ACTIVE, ENTERING, ASLEEP, WAKING, RELEASING} state_t;
+
+    state_t     state;
+    logic [4:0] timer;
+
+    // The sequencer is frozen for a few cycles before the blocks turn off, so that a window
+    // that ends in that time never reads a stopped counter.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= ACTIVE;
+            timer        <= '0;
+            hold         <= 1'b0;
+            wake_toggle  <= 1'b0;
+            blocks_on    <= 1'b1;
+            low_power    <= 1'b0;
+            dividers_run <= 1'b1;
+        end else begin
+            case (state)
+                ACTIVE: if (request) begin
+                    state <= ENTERING;
+                    hold  <= 1'b1;
+                    timer <= 5'(ENTER_CYCLES - 1);
+                end
+                ENTERING: if (timer == 0) begin
+                    state        <= ASLEEP;
+                    blocks_on    <= 1'b0;
+                    low_power    <= 1'b1;
+                    dividers_run <= 1'b0;
+                end else begin
+                    timer <= timer - 1'b1;
+                end
+                ASLEEP: if (!request) begin
+                    state     <= WAKING;
+                    blocks_on <= 1'b1;
+                    low_power <= 1'b0;
+                    timer     <= 5'(WAKE_CYCLES - 1);
+                end
+                WAKING: if (timer == 0) state <= RELEASING;
+                    else timer <= timer - 1'b1;
+                RELEASING: begin
+                    state        <= ACTIVE;
+                    dividers_run <= 1'b1;
+                    hold         <= 1'b0;
+                    wake_toggle  <= !wake_toggle;
+                end
+                default: state <= ACTIVE;
+            endcase
+        end
+    end
+
+    // Release the pump on the falling edge before the rising edge that releases the dividers,
+    // half a reference period ahead of them.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) pump_run <= 1'b1;
+        else        pump_run <= state == ACTIVE || state == ENTERING || state == RELEASING;
+    end
+
+endmodule

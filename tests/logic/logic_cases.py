@@ -1,0 +1,608 @@
+"""Self-checking cases of the logic around the plant."""
+
+import functools
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+import plant as plant_model
+
+CASE_NAMES = []
+
+# register map
+CTRL, BAND, TRIM, STATUS, COUNT_LOW, COUNT_HIGH = range(6)
+ENABLE, STANDBY, AUTO_RECAL, MANUAL_BAND = 1, 2, 4, 8
+NO_BAND, NO_LOCK = 1, 2
+
+# sequencer states
+STATES = ("OFF", "BIAS_WAIT", "VCO_START", "SEARCH", "END_CHECK", "ACQUIRE", "RESTART", "LOCKED", "FAILED")
+
+COLD_START_US = 60
+WINDOW_US = 256 * 16e-3
+STANDBY_US = 5
+
+
+def case(function):
+    """Register a case and report it as one pass or fail line."""
+    name = function.__name__
+    CASE_NAMES.append(name)
+
+    @functools.wraps(function)
+    async def run(dut):
+        bench = Bench(dut)
+        try:
+            await function(bench)
+        except Exception as error:
+            bench.fail(f"{type(error).__name__}: {error}")
+        if bench.misses:
+            print(f"case {name}: fail: {'; '.join(bench.misses)}", flush=True)
+            raise AssertionError("; ".join(bench.misses))
+        print(f"case {name}: pass", flush=True)
+
+    return cocotb.test()(run)
+
+
+def now_us():
+    return get_sim_time("fs") * 1e-9
+
+
+class Bench:
+    def __init__(self, dut):
+        self.dut = dut
+        self.misses = []
+        self.plant = None
+        self.clock = None
+        self.reference_running = True
+        self.feedback = None
+
+    # checks
+
+    def fail(self, text):
+        self.misses.append(text)
+
+    def expect(self, condition, text):
+        if not condition:
+            self.fail(text)
+        return condition
+
+    def level(self, name):
+        """Value of an output, or None while any bit is x or z."""
+        value = getattr(self.dut, name).value
+        return int(value) if value.is_resolvable else None
+
+    def state(self):
+        value = self.dut.dut.sequence_control.state.value
+        return STATES[int(value)] if value.is_resolvable else "unknown"
+
+    # set-up
+
+    async def start(self, table="tt", ppm=0.0, jitter=0.0, seed=1, reset_us=0.2):
+        """Reset the logic and run the reference and the plant."""
+        if isinstance(table, str):
+            table = plant_model.corner_table(table)
+        self.plant = plant_model.Plant(table, ppm=ppm, jitter=jitter, seed=seed)
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.standby.value = 0
+        dut.reg_wr.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.fb_count.value = 0
+        dut.vctrl_low.value = 0
+        dut.vctrl_high.value = 0
+        dut.logic_clock_run.value = 1
+        self.start_reference()
+        self.plant.time = now_us() * 1e-6
+        self.feedback = cocotb.start_soon(self.run_plant())
+        await Timer(reset_us, "us")
+        await FallingEdge(dut.ref_clk)
+        dut.rst_n.value = 1
+
+        # writes are taken only after the register file's reset release
+        for _ in range(3):
+            await FallingEdge(dut.ref_clk)
+
+    def start_reference(self):
+        # Clock needs an even period
+        period_fs = 2 * round(0.5e15 / self.plant.reference_hz)
+        self.plant.reference_hz = 1e15 / period_fs
+        self.clock = Clock(self.dut.ref_clk, period_fs, unit="fs")
+        self.clock.start()
+        self.reference_running = True
+
+    def stop_reference(self):
+        self.clock.stop()
+        self.reference_running = False
+
+    def controls(self):
+        # an unknown enable counts as off
+        high = {name: self.level(name) == 1
+                for name in ("vco_en", "div_en", "div_rst_n", "cp_en", "vctrl_preset", "bias_lp")}
+        return plant_model.Controls(**high, reference_running=self.reference_running)
+
+    async def run_plant(self):
+        """Move the plant along and drive fb_count, vctrl_low, vctrl_high and the logic clock."""
+        dut, plant = self.dut, self.plant
+        level = 0
+        ideal = None
+        flags = (False, False)
+        clock_run = True
+        while True:
+            time = get_sim_time("fs") * 1e-15
+            controls = self.controls()
+            band_value = dut.band.value
+            band = int(band_value) if band_value.is_resolvable else 16
+            plant.advance(time, band, controls)
+
+            # drive the monitor and stop the logic clock in standby
+            new_flags = plant.flags(controls)
+            if new_flags != flags:
+                dut.vctrl_low.value, dut.vctrl_high.value = int(new_flags[0]), int(new_flags[1])
+                flags = new_flags
+            if clock_run == controls.bias_lp:
+                clock_run = not controls.bias_lp
+                dut.logic_clock_run.value = int(clock_run)
+
+            # step to the next feedback edge, or poll while the divider is held
+            if plant.feedback_running(controls):
+                half = plant.half_period(band)
+                ideal = (time if ideal is None else ideal) + half
+                edge = max(ideal + plant.edge_offset(half), time + 1e-12)
+                await Timer(round((edge - time) * 1e15), "fs")
+                level ^= 1
+                dut.fb_count.value = level
+            else:
+                ideal = None
+                if level:
+                    level = 0
+                    dut.fb_count.value = 0
+                await Timer(32, "ns")
+
+    # register bus on the reference clock
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_wr.value = 1
+        await FallingEdge(dut.ref_clk)
+        dut.reg_wr.value = 0
+
+    async def read(self, address):
+        self.dut.reg_addr.value = address
+        await Timer(1, "ns")
+        value = self.dut.reg_rdata.value
+        return int(value) if value.is_resolvable else None
+
+    async def status(self):
+        value = await self.read(STATUS)
+        if value is None:
+            return None
+        return {
+            "locked": value & 1, "lock_lost": value >> 1 & 1, "cal_done": value >> 2 & 1,
+            "cal_fail": value >> 3 & 1, "reason": value >> 4 & 3,
+        }
+
+    async def count(self):
+        low, high = await self.read(COUNT_LOW), await self.read(COUNT_HIGH)
+        return None if low is None or high is None else high << 8 | low
+
+    # waits
+
+    async def wait_until(self, predicate, limit_us, step_ns=100):
+        """Poll PREDICATE until it holds; return the time it took in us, or None."""
+        started = now_us()
+        while now_us() - started <= limit_us:
+            if predicate():
+                return now_us() - started
+            await Timer(step_ns, "ns")
+        return None
+
+    async def wait_state(self, name, limit_us):
+        return await self.wait_until(lambda: self.state() == name, limit_us, step_ns=20)
+
+    async def lock(self, limit_us=COLD_START_US, what="cold start"):
+        taken = await self.wait_until(lambda: self.level("locked") == 1, limit_us)
+        self.expect(taken is not None, f"no lock within {limit_us} us of {what}")
+        return taken
+
+    async def hold_lock(self, windows, what):
+        """Lock must hold without lock_lost for WINDOWS count windows."""
+        lost = await self.wait_until(
+            lambda: self.level("locked") != 1 or self.level("lock_lost") != 0, windows * WINDOW_US
+        )
+        if lost is not None:
+            self.fail(f"lock dropped {lost:.2f} us into {what}")
+
+    async def standby_pin(self, level):
+        await FallingEdge(self.dut.ref_clk)
+        self.dut.standby.value = level
+
+    def check_asleep(self, band, trim):
+        expected = {"vco_en": 0, "div_en": 0, "div_rst_n": 0, "cp_en": 0, "vctrl_preset": 0, "bias_lp": 1}
+        for name, value in expected.items():
+            self.expect(self.level(name) == value, f"{name} = {self.level(name)} in standby")
+        self.expect(self.level("band") == band, f"band moved to {self.level('band')} in standby")
+        self.expect(self.level("trim") == trim, f"trim moved to {self.level('trim')} in standby")
+
+
+# lock at each corner and over the reference range
+
+async def cold_start_lock(bench, table, ppm=0.0, jitter=0.0):
+    await bench.start(table, ppm=ppm, jitter=jitter)
+    taken = await bench.lock()
+    if taken is not None:
+        best = bench.plant.best_band()
+        band = bench.level("band")
+        print(f"  locked in {taken:.1f} us on band {band}, nearest band {best}, "
+              f"VCTRL {bench.plant.vctrl:.3f} V", flush=True)
+        bench.expect(abs(band - best) <= 1, f"band {band} is more than one from {best}")
+        bench.expect(bench.level("cal_fail") == 0, "cal_fail with lock")
+        await bench.hold_lock(3, "lock")
+        count = await bench.count()
+        bench.expect(count is not None and abs(count - 256) <= 1, f"COUNT reads {count} in lock")
+
+
+@case
+async def lock_tt(bench):
+    await cold_start_lock(bench, "tt")
+
+
+@case
+async def lock_ss_hot(bench):
+    await cold_start_lock(bench, "ss_hot")
+
+
+@case
+async def lock_ff_cold(bench):
+    await cold_start_lock(bench, "ff_cold")
+
+
+@case
+async def lock_3g92_ss_hot(bench):
+    await cold_start_lock(bench, "ss_hot", ppm=-20000)
+
+
+@case
+async def lock_4g08_ff_cold(bench):
+    await cold_start_lock(bench, "ff_cold", ppm=20000)
+
+
+@case
+async def lock_first_table(bench):
+    """The three measured bands of the first tuning table, padded with their neighbours' steps."""
+    first = plant_model.measure.read_table_csv(plant_model.CASES / "tuning_table.csv")
+    table = {}
+    step = first[1][1][1] - first[2][1][1]
+    for band in range(32):
+        base = min(band, 2)
+        vctrl, frequency = first[base]
+        table[band] = (vctrl, frequency - (band - base) * step)
+    await cold_start_lock(bench, table)
+
+
+# ties at the first trial band, one count either side of the target
+
+@case
+async def tie_fast(bench):
+    await cold_start_lock(bench, "tt", ppm=-1500)
+
+
+@case
+async def tie_slow(bench):
+    await cold_start_lock(bench, "tt", ppm=1500)
+
+
+@case
+async def synchroniser_error(bench):
+    """fb_count edges moved by up to 45 % of a half period read one count either way."""
+    await bench.start("tt", jitter=0.45, seed=7)
+    if await bench.lock() is None:
+        return
+    counts = set()
+    for _ in range(6):
+        await Timer(WINDOW_US, "us")
+        counts.add(await bench.count())
+        bench.expect(bench.level("lock_lost") == 0 and bench.level("locked") == 1,
+                     "lock lost under synchroniser error")
+    print(f"  counts in lock: {sorted(counts)}", flush=True)
+    bench.expect(len(counts) >= 2, f"the jitter never moved the count ({sorted(counts)})")
+    bench.expect(all(c is not None and abs(c - 256) <= 1 for c in counts), f"counts {sorted(counts)}")
+
+
+# calibration failures
+
+def shifted(corner, offset_hz):
+    return {band: (vctrl, frequency + offset_hz) for band, (vctrl, frequency) in
+            plant_model.corner_table(corner).items()}
+
+
+async def expect_failure(bench, reason, limit_us=COLD_START_US + 40):
+    taken = await bench.wait_until(lambda: bench.level("cal_fail") == 1, limit_us)
+    if not bench.expect(taken is not None, f"no cal_fail within {limit_us} us"):
+        return
+    status = await bench.status()
+    print(f"  cal_fail after {taken:.1f} us, band {bench.level('band')}, STATUS {status}", flush=True)
+    bench.expect(status["reason"] == reason, f"reason {status['reason']}, {reason} expected")
+    bench.expect(bench.level("locked") == 0, "locked with cal_fail")
+
+
+@case
+async def no_band_above_band_0(bench):
+    await bench.start(shifted("tt", -700e6))
+    await expect_failure(bench, NO_BAND)
+    bench.expect(bench.level("band") == 0, f"band {bench.level('band')} at no band")
+
+
+@case
+async def no_band_below_band_31(bench):
+    await bench.start(shifted("tt", 700e6))
+    await expect_failure(bench, NO_BAND)
+    bench.expect(bench.level("band") == 31, f"band {bench.level('band')} at no band")
+
+
+@case
+async def no_lock_railed(bench):
+    """VCTRL held at the top with the count on target: no lock, two steps, then no lock."""
+    await bench.start("tt")
+    if await bench.wait_state("ACQUIRE", COLD_START_US) is None:
+        bench.fail("never reached ACQUIRE")
+        return
+    bench.plant.railed_high = True
+    first = bench.level("band")
+    bands = [first]
+
+    def track():
+        band = bench.level("band")
+        if band != bands[-1]:
+            bands.append(band)
+        return bench.level("cal_fail") == 1 or bench.level("locked") == 1
+
+    await bench.wait_until(track, 20, step_ns=50)
+    print(f"  bands in acquire: {bands}", flush=True)
+    bench.expect(bench.level("locked") == 0, "locked with VCTRL railed")
+    bench.expect(bands == [first, first - 1, first - 2], f"band steps {bands}, two steps down expected")
+    await expect_failure(bench, NO_LOCK, limit_us=1)
+
+
+# standby in every sequencer state
+
+async def standby_in(bench, state):
+    table = "tt"
+    if state in ("END_CHECK", "FAILED"):
+        table = shifted("tt", 700e6)
+    await bench.start(table)
+    if state == "RESTART":
+        if await bench.wait_state("ACQUIRE", COLD_START_US) is None:
+            bench.fail("never reached ACQUIRE")
+            return
+        bench.plant.railed_high = True
+    if state == "OFF":
+        await bench.write(CTRL, 0)
+    reached = await bench.wait_state(state, COLD_START_US + 20)
+    if not bench.expect(reached is not None, f"never reached {state}"):
+        return
+    if state == "SEARCH":
+        # move on to the third trial band
+        await Timer(2.2 * WINDOW_US, "us")
+    bench.plant.railed_high = False
+    status = await bench.status()
+    band, trim = bench.level("band"), bench.level("trim")
+
+    # enter standby by the pin and hold it
+    await bench.standby_pin(1)
+    await Timer(0.5, "us")
+    bench.check_asleep(band, trim)
+    frozen = bench.state()
+    await Timer(STANDBY_US, "us")
+    bench.expect(bench.state() == frozen, f"sequencer moved from {frozen} to {bench.state()} in standby")
+    await bench.standby_pin(0)
+    await Timer(1, "us")
+    after = await bench.status()
+    print(f"  {state}: band {band}, STATUS {status} before, {after} 1 us after wake, in {bench.state()}",
+          flush=True)
+
+    if state in ("VCO_START", "SEARCH", "END_CHECK"):
+        bench.expect(after["cal_done"] == 0 and bench.state() in ("VCO_START", "SEARCH"),
+                     f"search not restarted ({bench.state()})")
+    if state in ("ACQUIRE", "RESTART", "LOCKED"):
+        bench.expect(bench.state() in ("ACQUIRE", "RESTART", "LOCKED"),
+                     f"calibrated loop searched again ({bench.state()})")
+    if state in ("OFF", "FAILED"):
+        bench.expect(bench.state() == state, f"left {state} on wake")
+        return
+    if state in ("END_CHECK",):
+        await expect_failure(bench, NO_BAND)
+        return
+    await bench.lock(COLD_START_US, "wake")
+
+
+def standby_case(state):
+    async def run(bench):
+        await standby_in(bench, state)
+    run.__name__ = run.__qualname__ = f"standby_in_{state.lower()}"
+    return case(run)
+
+
+standby_in_off = standby_case("OFF")
+standby_in_bias_wait = standby_case("BIAS_WAIT")
+standby_in_vco_start = standby_case("VCO_START")
+standby_in_search = standby_case("SEARCH")
+standby_in_end_check = standby_case("END_CHECK")
+standby_in_acquire = standby_case("ACQUIRE")
+standby_in_restart = standby_case("RESTART")
+standby_in_locked = standby_case("LOCKED")
+standby_in_failed = standby_case("FAILED")
+
+
+@case
+async def standby_by_register(bench):
+    """Standby entered and left by CTRL writes while clk_logic is stopped; wake order."""
+    await bench.start("tt")
+    if await bench.lock() is None:
+        return
+    dut = bench.dut
+    band = bench.level("band")
+    await bench.write(CTRL, ENABLE | STANDBY)
+    await Timer(0.5, "us")
+    bench.check_asleep(band, 8)
+    bench.expect(int(dut.logic_clock_run.value) == 0, "clk_logic still running in standby")
+    edges = []
+
+    async def mark(signal, name):
+        await RisingEdge(signal)
+        edges.append((name, get_sim_time("fs")))
+
+    cocotb.start_soon(mark(dut.cp_en, "cp_en"))
+    cocotb.start_soon(mark(dut.div_rst_n, "div_rst_n"))
+    await Timer(STANDBY_US, "us")
+    await bench.write(CTRL, ENABLE)
+    await Timer(1, "us")
+    times = dict(edges)
+    if bench.expect(len(times) == 2, f"wake released only {sorted(times)}"):
+        lead = (times["div_rst_n"] - times["cp_en"]) * 1e-6
+        print(f"  cp_en rose {lead:.2f} ns before div_rst_n", flush=True)
+        half = 0.5e9 / bench.plant.reference_hz
+        bench.expect(abs(lead - half) < 0.01, f"cp_en led div_rst_n by {lead:.2f} ns, {half:.2f} expected")
+    await bench.hold_lock(3, "wake by register")
+    bench.expect(bench.level("band") == band, "band moved through standby")
+
+
+# wake transients near the window edge
+
+async def wake_transient(bench, flag_us, loss_expected):
+    await bench.start("tt")
+    if await bench.lock() is None:
+        return
+    await bench.standby_pin(1)
+    await Timer(STANDBY_US, "us")
+    await bench.standby_pin(0)
+    await RisingEdge(bench.dut.div_rst_n)
+    bench.plant.flag_forced_until = get_sim_time("fs") * 1e-15 + flag_us * 1e-6
+    lost = await bench.wait_until(lambda: bench.level("lock_lost") == 1, flag_us + 3 * WINDOW_US)
+    if loss_expected:
+        bench.expect(lost is not None, f"no lock_lost with the flag held {flag_us} us after wake")
+        if lost is not None:
+            print(f"  lock_lost {lost:.2f} us after wake", flush=True)
+            bench.expect(lost > 5.0, f"lock_lost {lost:.2f} us after wake, inside blanking and hold")
+    else:
+        bench.expect(lost is None, f"lock_lost {lost} us after wake with the flag held {flag_us} us")
+        bench.expect(bench.level("locked") == 1, "lock not kept through the wake transient")
+
+
+@case
+async def wake_transient_in_blanking(bench):
+    await wake_transient(bench, 2.9, loss_expected=False)
+
+
+@case
+async def wake_transient_in_hold(bench):
+    await wake_transient(bench, 4.9, loss_expected=False)
+
+
+@case
+async def wake_transient_past_hold(bench):
+    await wake_transient(bench, 6.5, loss_expected=True)
+
+
+# loss of lock
+
+@case
+async def drift_recalibrates(bench):
+    await bench.start("tt")
+    if await bench.lock() is None:
+        return
+    await bench.write(CTRL, ENABLE | AUTO_RECAL)
+    band = bench.level("band")
+    start = get_sim_time("fs") * 1e-15
+    bench.plant.drift(-5e12, start + 20e-6)
+    lost = await bench.wait_until(lambda: bench.level("lock_lost") == 1, 40)
+    if not bench.expect(lost is not None, "no lock_lost under a 100 MHz drift"):
+        return
+    print(f"  lock_lost {lost:.1f} us into the drift, VCTRL {bench.plant.vctrl:.3f} V", flush=True)
+    await bench.wait_until(lambda: bench.level("locked") == 0, 1)
+    if await bench.lock(COLD_START_US, "recalibration") is None:
+        return
+    new_band = bench.level("band")
+    print(f"  relocked on band {new_band} from {band}, nearest {bench.plant.best_band()}", flush=True)
+    bench.expect(new_band < band, f"band {new_band} after a drift down from {band}")
+    bench.expect(abs(new_band - bench.plant.best_band()) <= 1, "recalibrated band not the nearest")
+    await bench.write(STATUS, 2)
+    bench.expect(bench.level("lock_lost") == 0, "lock_lost not cleared by writing 1")
+
+
+@case
+async def manual_band(bench):
+    await bench.start("tt")
+    await bench.write(BAND, 15)
+    await bench.write(CTRL, ENABLE | MANUAL_BAND)
+    seen = set()
+
+    def track():
+        if bench.state() not in ("OFF", "BIAS_WAIT"):
+            seen.add(bench.level("band"))
+        return bench.level("locked") == 1
+
+    taken = await bench.wait_until(track, COLD_START_US, step_ns=50)
+    seen.discard(None)
+    print(f"  bands seen {sorted(seen)}, locked after {taken} us", flush=True)
+    bench.expect(taken is not None, "no lock on a manual band")
+    bench.expect(seen == {15}, f"bands {sorted(seen)} with manual band 15")
+    status = await bench.status()
+    bench.expect(status["cal_done"] == 0, "cal_done with a manual band")
+    bench.expect(await bench.read(BAND) == 15, "BAND does not read the manual band")
+
+
+@case
+async def manual_band_out_of_reach(bench):
+    await bench.start("tt")
+    await bench.write(BAND, 26)
+    await bench.write(CTRL, ENABLE | MANUAL_BAND)
+    changed = await bench.wait_until(
+        lambda: bench.level("band") != 26 and bench.state() not in ("OFF", "BIAS_WAIT")
+        or bench.level("locked") == 1 or bench.level("cal_fail") == 1, COLD_START_US, step_ns=50
+    )
+    bench.expect(changed is None, f"band {bench.level('band')}, locked {bench.level('locked')}, "
+                                  f"cal_fail {bench.level('cal_fail')} on an unreachable manual band")
+
+
+@case
+async def reset_in_lock(bench):
+    await bench.start("tt")
+    if await bench.lock() is None:
+        return
+    await bench.write(TRIM, 3)
+    bench.dut.rst_n.value = 0
+    await Timer(20, "ns")
+    expected = {"locked": 0, "lock_lost": 0, "cal_fail": 0, "band": 16, "trim": 8, "vco_en": 0,
+                "div_en": 0, "div_rst_n": 0, "cp_en": 0, "bias_lp": 0}
+    for name, value in expected.items():
+        bench.expect(bench.level(name) == value, f"{name} = {bench.level(name)} in reset")
+    await Timer(1, "us")
+    await FallingEdge(bench.dut.ref_clk)
+    bench.dut.rst_n.value = 1
+    await bench.lock(COLD_START_US, "reset")
+
+
+@case
+async def reference_stopped(bench):
+    await bench.start("tt")
+    if await bench.lock() is None:
+        return
+    # stop it in the middle of a window
+    await Timer(0.5 * WINDOW_US, "us")
+    bench.stop_reference()
+    await Timer(10, "us")
+    outputs = ("locked", "lock_lost", "cal_fail", "band", "trim", "vco_en", "div_en", "div_rst_n",
+               "cp_en", "vctrl_preset", "bias_lp", "reg_rdata")
+    unknown = [name for name in outputs if bench.level(name) is None]
+    bench.expect(not unknown, f"unknown outputs with the reference stopped: {unknown}")
+    print(f"  VCTRL {bench.plant.vctrl:.3f} V after 10 us without reference", flush=True)
+    bench.start_reference()
+    lost = await bench.wait_until(lambda: bench.level("lock_lost") == 1, 10)
+    bench.expect(lost is not None, "no lock_lost after the reference stopped")
+    await bench.lock(COLD_START_US, "the reference's return")
+    bench.expect(bench.level("cal_fail") == 0, "cal_fail after the reference's return")

@@ -1,0 +1,414 @@
+"""Tests of the loop model and the model bench's own measurements"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import model
+from hilpll import spice
+from hilpll.bench import model as bench
+
+CASES = Path(__file__).parent / "cases"
+T_REF = 1 / 125e6
+
+
+def plan_loop(**changes):
+    values = dict(
+        icp_up=200e-6, icp_down=200e-6, r1=15e3, c1=33e-12, c2=1.6e-12, r3=8e3,
+        c3=0.25e-12, varactor_port=0.25e-12, kvco_hz_per_v=75e6,
+    )
+    values.update(changes)
+    return model.LoopParameters(**values)
+
+
+def second_order(**changes):
+    return plan_loop(c2=0.0, c3=0.0, varactor_port=0.0, sampling_delay=False, **changes)
+
+
+def linear_table(kvco=-75e6):
+    vctrl = np.array([0.4, 0.65, 0.9, 1.15, 1.4])
+    return model.TuningTable(vctrl, 4.0e9 + kvco * (vctrl - 0.9))
+
+
+# linear part against closed forms
+
+def test_second_order_bandwidth_and_margin_match_the_textbook():
+    print("second-order loop against its closed forms")
+    params = second_order()
+    wn = math.sqrt(params.icp * params.kvco_hz_per_v / (params.divide * params.c1))
+    tau = params.r1 * params.c1
+    zeta = tau * wn / 2
+    a = 1 + 2 * zeta**2
+    bandwidth = wn * math.sqrt(a + math.sqrt(a**2 + 1)) / (2 * math.pi)
+    crossover = math.sqrt((wn**4 * tau**2 + math.sqrt(wn**8 * tau**4 + 4 * wn**4)) / 2)
+    assert model.bandwidth_hz(params) == pytest.approx(bandwidth, rel=0.01)
+    assert model.crossover_hz(params) == pytest.approx(crossover / (2 * math.pi), rel=0.01)
+    assert model.phase_margin_deg(params) == pytest.approx(math.degrees(math.atan(crossover * tau)), abs=0.5)
+
+
+def test_half_period_delay_lowers_the_margin_by_its_phase():
+    print("sampling delay against the same loop without it")
+    plain = plan_loop(sampling_delay=False)
+    delayed = plan_loop()
+    crossover = model.crossover_hz(plain)
+    assert model.crossover_hz(delayed) == pytest.approx(crossover, rel=1e-6)
+    lost = 360 * crossover * T_REF / 2
+    assert model.phase_margin_deg(plain) - model.phase_margin_deg(delayed) == pytest.approx(lost, abs=0.01)
+
+
+def test_plan_loop_figures():
+    # the plan's linear model: fc 1.08 MHz, bandwidth 1.71 MHz, 59 degrees with the delay
+    print("third-order loop at the plan's values")
+    params = plan_loop()
+    assert model.crossover_hz(params) / 1e6 == pytest.approx(1.08, rel=0.02)
+    assert model.bandwidth_hz(params) / 1e6 == pytest.approx(1.71, rel=0.02)
+    assert model.phase_margin_deg(params) == pytest.approx(59, abs=1)
+
+
+def test_larger_c3_loads_c2_and_costs_margin():
+    print("C3 beyond C2/3")
+    assert model.phase_margin_deg(plan_loop(c3=1.5e-12)) < model.phase_margin_deg(plan_loop()) - 3
+
+
+# integrated jitter
+
+def test_jitter_of_a_flat_spectrum_with_no_loop():
+    # -120 dBc/Hz flat over 10 kHz to 62.5 MHz at 4 GHz is 0.4448 ps
+    print("flat oscillator spectrum, loop gain negligible")
+    params = plan_loop(kvco_hz_per_v=1e-6)
+    spectrum = ([1e3, 1e9], [-120.0, -120.0])
+    jitter = model.integrated_jitter_s(params, spectrum)
+    assert jitter == pytest.approx(math.sqrt(2e-12 * (62.5e6 - 10e3)) / (2 * math.pi * 4e9), rel=1e-3)
+    assert jitter * 1e12 == pytest.approx(0.4448, rel=1e-3)
+
+
+def test_jitter_of_an_input_spectrum_is_low_passed_and_multiplied_by_n_squared():
+    print("flat input spectrum through the closed loop")
+    params = plan_loop()
+    quiet = ([1e3, 1e9], [-250.0, -250.0])
+    flat = ([1e3, 1e9], [-150.0, -150.0])
+    jitter = model.integrated_jitter_s(params, quiet, [flat])
+
+    # closed loop written out again from the element values
+    frequency = np.logspace(4, math.log10(62.5e6), 20000)
+    s = 2j * math.pi * frequency
+    c3 = params.c3_total
+    shunt = s * params.c2 + s * params.c1 / (1 + s * params.r1 * params.c1) + s * c3 / (1 + s * params.r3 * c3)
+    gain = params.icp * params.kvco_hz_per_v / (32 * s * shunt * (1 + s * params.r3 * c3)) * np.exp(-s * T_REF / 2)
+    density = 32**2 * 2e-15 * np.abs(gain / (1 + gain)) ** 2
+    expected = math.sqrt(np.trapezoid(density, frequency)) / (2 * math.pi * 4e9)
+    assert jitter == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize(
+    "spectrum",
+    [
+        ([1e5, 1e9], [-120.0, -120.0]),
+        ([1e3, 1e7], [-120.0, -120.0]),
+        ([1e3, 1e9], [-120.0, float("nan")]),
+        ([1e9, 1e3], [-120.0, -120.0]),
+        ([1e3], [-120.0]),
+    ],
+    ids=["starts-late", "ends-early", "nan", "falling-offsets", "one-point"],
+)
+def test_jitter_refuses_a_bad_spectrum(spectrum):
+    print("bad spectrum")
+    with pytest.raises(ValueError):
+        model.integrated_jitter_s(plan_loop(), spectrum)
+
+
+# edge-by-edge part
+
+def test_small_phase_step_settles_as_the_linear_model():
+    print("edge-by-edge model against the sampled linear model, 10 ps step")
+    params = plan_loop()
+    response = model.phase_step_response(params, linear_table(), 10e-12, 300)
+    linear = model.step_error(params, 10e-12, 300)
+    assert response.phase_error[0] == pytest.approx(10e-12, rel=1e-3)
+    assert np.max(np.abs(response.phase_error - linear)) < 0.01 * 10e-12
+    settled = model.settle_time(response.time, response.phase_error, 1e-12)
+    assert settled == pytest.approx(model.settle_time(response.time, linear, 1e-12), abs=2 * T_REF)
+    assert 0.3e-6 < settled < 2e-6
+
+
+def test_frequency_step_moves_vctrl_to_the_new_frequency():
+    print("2 MHz frequency step on a falling tuning curve")
+    table = linear_table()
+    response = model.frequency_step_response(plan_loop(), table, 2e6, 500)
+    assert response.vctrl[-1] == pytest.approx(table.control_for(4.002e9), abs=1e-3)
+    assert table.control_for(4.002e9) < table.control_for(4.0e9)
+    assert abs(response.phase_error[-1]) < 1e-12
+    assert response.frequency[-1] == pytest.approx(4.002e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("up, down", [(210e-6, 190e-6), (190e-6, 210e-6)])
+def test_unequal_pump_currents_give_the_static_error_of_zero_charge(up, down):
+    # zero net charge: the leading side's pulse carries (up - down) times the reset pulse
+    print(f"static error with {up * 1e6:.0f} uA up and {down * 1e6:.0f} uA down")
+    reset = 200e-12
+    params = plan_loop(icp_up=up, icp_down=down, reset_pulse=reset)
+    response = model.simulate(params, linear_table(), 500)
+    expected = (up - down) * reset / (down if up > down else up)
+    assert np.mean(response.phase_error[-20:]) == pytest.approx(expected, abs=0.3e-12)
+
+
+def test_rising_curve_with_a_direct_pump_settles():
+    print("rising tuning curve, leading reference sources current")
+    response = model.phase_step_response(plan_loop(), linear_table(kvco=75e6), 10e-12, 300)
+    assert response.phase_error[-1] == pytest.approx(0, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("kvco, inverted", [(-75e6, False), (75e6, True)])
+def test_reversed_pump_diverges(kvco, inverted):
+    print("pump wired against the tuning curve")
+    response = model.phase_step_response(plan_loop(), linear_table(kvco), 10e-12, 200, pump_inverted=inverted)
+    assert np.max(np.abs(response.phase_error)) > 100 * 10e-12
+
+
+def test_step_response_starts_at_the_step():
+    print("first stepped edge carries the whole step")
+    response = model.phase_step_response(plan_loop(), linear_table(), -50e-12, 5)
+    assert response.phase_error[0] == pytest.approx(-50e-12, rel=1e-3)
+    assert response.time[1] - response.time[0] == pytest.approx(T_REF, rel=1e-9)
+
+
+# bad inputs
+
+@pytest.mark.parametrize("name", ["icp_up", "icp_down"])
+@pytest.mark.parametrize("value", [0.0, -200e-6, float("nan")])
+def test_pump_current_must_be_above_zero(name, value):
+    print(f"{name} = {value}")
+    with pytest.raises(ValueError):
+        plan_loop(**{name: value})
+
+
+@pytest.mark.parametrize(
+    "vctrl, frequency",
+    [
+        (None, None),
+        ([0.9], [4.0e9]),
+        ([0.4, 0.9, 0.9], [4.04e9, 4.0e9, 3.97e9]),
+        ([0.4, 1.4, 0.9], [4.04e9, 3.97e9, 4.0e9]),
+        ([0.4, 0.9, 1.4], [4.04e9, 4.05e9, 3.97e9]),
+        ([0.4, 0.9, 1.4], [4.04e9, float("nan"), 3.97e9]),
+        ([0.4, 0.9], [4.04e9, 4.0e9, 3.97e9]),
+    ],
+    ids=["missing", "one-point", "repeated-level", "unordered-levels", "bent", "nan", "uneven"],
+)
+def test_tuning_table_refuses_bad_input(vctrl, frequency):
+    print("bad tuning table")
+    with pytest.raises(ValueError):
+        model.TuningTable(vctrl, frequency)
+
+
+@pytest.mark.parametrize("name", ["model_tuning_short.csv", "model_tuning_bent.csv", "model_tuning_garbled.csv", "absent.csv"])
+def test_tuning_table_files_that_must_fail(name):
+    print(f"tuning table {name}")
+    with pytest.raises(ValueError):
+        model.TuningTable.from_csv(CASES / name)
+
+
+def test_tuning_table_file_reads():
+    print("tuning table from its file")
+    table = model.TuningTable.from_csv(CASES / "model_tuning_falling.csv")
+    assert table.falling
+    assert table.control_for(4.0e9) == pytest.approx(0.9)
+    assert table.slopes()[0] == pytest.approx(-84e6)
+    assert table.gain(1.3) == pytest.approx(-64e6)
+
+
+def test_simulation_refuses_a_missing_table():
+    print("no tuning table")
+    with pytest.raises(ValueError):
+        model.phase_step_response(plan_loop(), None, 10e-12, 10)
+
+
+def bench_values():
+    pump = {"icp_up_ua": 201.0, "icp_dn_ua": 199.0}
+    lock = {"kvco_hz_per_v": -75e6, "vctrl_port_f": 0.25e-12}
+    filter_values = {"r1": 15e3, "c1": 33e-12, "c2": 1.6e-12, "r3": 8e3, "c3": 0.25e-12}
+    return pump, lock, filter_values
+
+
+def test_parameters_from_benches():
+    print("parameters from bench figures")
+    params = model.parameters_from_benches(*bench_values())
+    assert params.icp_up == pytest.approx(201e-6)
+    assert params.icp_down == pytest.approx(199e-6)
+    assert params.kvco_hz_per_v == pytest.approx(75e6)
+    assert params.c3_total == pytest.approx(0.5e-12)
+
+
+@pytest.mark.parametrize("part, key", [(0, "icp_up_ua"), (0, "icp_dn_ua"), (1, "kvco_hz_per_v"), (1, "vctrl_port_f"), (2, "c2"), (2, "r3")])
+@pytest.mark.parametrize("value", [float("nan"), None])
+def test_parameters_refuse_a_nan_or_missing_fit(part, key, value):
+    print(f"{key} = {value}")
+    values = bench_values()
+    if value is None:
+        del values[part][key]
+    else:
+        values[part][key] = value
+    with pytest.raises(ValueError):
+        model.parameters_from_benches(*values)
+
+
+# agreement with the transistors
+
+def test_model_error_known_answer_in_both_signs():
+    print("model error: 10 ps apart at one cycle of a 100 ps step")
+    step = 100e-12
+    model_errors = step * np.exp(-np.arange(300) / 60)
+    times = 5e-9 + T_REF * np.arange(300)
+    for bump in (10e-12, -10e-12):
+        transistor = model_errors.copy()
+        transistor[40] += bump
+        transistor[41] += bump / 2
+        assert model.model_error_pct(times, transistor, model_errors, step) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_model_error_aligns_by_reference_cycle():
+    # the transistor run lost cycles 3 and 4, and its edges jitter by a few ps
+    print("model error with missing transistor cycles")
+    step = 100e-12
+    model_errors = step * (1 - np.arange(50) / 100)
+    cycles = np.delete(np.arange(50), [3, 4])
+    times = 2e-9 + T_REF * cycles + 3e-12 * np.sin(cycles)
+    transistor = model_errors[cycles].copy()
+    transistor[-1] += 5e-12
+    assert model.model_error_pct(times, transistor, model_errors, step) == pytest.approx(5.0, rel=1e-9)
+    shifted = model.model_error_pct(times, transistor, np.append(model_errors[1:], 0.5 * step), step)
+    assert shifted > 0.9
+
+
+@pytest.mark.parametrize(
+    "case",
+    ["short-model", "off-grid", "nan", "zero-step", "uneven", "falling-times", "missing"],
+)
+def test_model_error_refuses_bad_input(case):
+    print(f"model error, {case}")
+    step = 100e-12
+    times = T_REF * np.arange(20)
+    transistor = np.full(20, 50e-12)
+    model_errors = np.full(20, 50e-12)
+    if case == "short-model":
+        model_errors = model_errors[:10]
+    elif case == "off-grid":
+        times = times.copy()
+        times[5] += 0.4 * T_REF
+    elif case == "nan":
+        transistor = transistor.copy()
+        transistor[3] = float("nan")
+    elif case == "zero-step":
+        step = 0.0
+    elif case == "uneven":
+        transistor = transistor[:15]
+    elif case == "falling-times":
+        times = times[::-1]
+    elif case == "missing":
+        model_errors = None
+    with pytest.raises(ValueError):
+        model.model_error_pct(times, transistor, model_errors, step)
+
+
+# worst cases
+
+@pytest.mark.parametrize("values, worst", [([1.1e6, 2.1e6], 2.1e6), ([2.1e6, 1.1e6], 2.1e6), ([1.02e6, 2.0e6], 1.02e6), ([2.0e6, 1.02e6], 1.02e6), ([2.0e6, 0.9e6], 0.9e6)])
+def test_worst_bandwidth_has_the_least_room(values, worst):
+    print(f"worst of {values}")
+    assert model.worst_in_window(values, 1.0e6, 2.2e6) == worst
+
+
+@pytest.mark.parametrize("values", [[58.0, 52.0, 61.0], [61.0, 52.0, 58.0]])
+def test_worst_margin_is_the_lowest(values):
+    print(f"worst of {values}")
+    assert model.worst_low(values) == 52.0
+
+
+def test_worst_refuses_nan():
+    print("worst of a NaN")
+    with pytest.raises(ValueError):
+        model.worst_low([55.0, float("nan")])
+    with pytest.raises(ValueError):
+        model.worst_in_window([1.5e6, float("nan")], 1.0e6, 2.2e6)
+
+
+def test_settle_time_refuses_an_unsettled_response():
+    print("settle time of a response still outside its band")
+    with pytest.raises(ValueError):
+        model.settle_time(np.arange(5.0), [5, 4, 3, 2, 1], 0.5)
+
+
+# model bench measurements
+
+def admittances(r1, c1, c2, r3, c3, low=bench.LOW_HZ, mid=bench.MID_HZ):
+    values = {}
+    for tag, frequency in (("low", low), ("mid", mid)):
+        s = 2j * math.pi * frequency
+        shunt = s * c2 + s * c1 / (1 + s * r1 * c1)
+        values[f"{tag}11"] = shunt + 1 / r3
+        values[f"{tag}21"] = -1 / r3 + 0j
+        values[f"{tag}22"] = 1 / r3 + s * c3
+    del values["low22"]
+    return values
+
+
+@pytest.mark.parametrize("r1, c1, c2", [(15e3, 33e-12, 1.6e-12), (12e3, 3.0e-12, 30e-12)])
+def test_filter_fit_recovers_the_elements(r1, c1, c2):
+    print(f"filter fit, C1 {c1 * 1e12:g} pF and C2 {c2 * 1e12:g} pF")
+    fitted = bench.filter_values(admittances(r1, c1, c2, 8e3, 0.26e-12))
+    expected = {"r1": r1, "c1": c1, "c2": c2, "r3": 8e3, "c3": 0.26e-12}
+    for name, value in expected.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-4), name
+
+
+def test_filter_fit_of_a_run_log():
+    # one tt run of the filter cell (R1 15 kOhm, C1 33 pF, C2 1.6 pF, R3 8 kOhm, 0.25 pF and a 10 fF wire)
+    print("filter fit from a logged AC run")
+    fitted = bench.filter_values(bench.read_admittances((CASES / "model_filter_ac.txt").read_text()))
+    assert fitted["r1"] == pytest.approx(15e3, rel=0.01)
+    assert fitted["c1"] == pytest.approx(33e-12, rel=0.01)
+    assert fitted["c2"] == pytest.approx(1.6e-12, rel=0.02)
+    assert fitted["r3"] == pytest.approx(8e3, rel=0.01)
+    assert fitted["c3"] == pytest.approx(0.26e-12, rel=0.03)
+
+
+@pytest.mark.parametrize("name", ["model_filter_ac_short.txt", "model_filter_ac_garbled.txt"])
+def test_filter_logs_that_must_fail(name):
+    print(f"filter log {name}")
+    with pytest.raises(spice.SimulationError):
+        bench.read_admittances((CASES / name).read_text())
+
+
+def test_filter_fit_refuses_a_missing_r3():
+    print("filter fit with no transfer conductance")
+    values = admittances(15e3, 33e-12, 1.6e-12, 8e3, 0.26e-12)
+    values["mid21"] = 0j
+    with pytest.raises(ValueError):
+        bench.filter_values(values)
+
+
+def test_bandwidth_window_from_the_limits():
+    print("bandwidth window")
+    assert bench.bandwidth_window(CASES / "model_limits.toml") == (1.0e6, 2.2e6)
+    with pytest.raises(ValueError):
+        bench.bandwidth_window(CASES / "model_limits_no_bandwidth.toml")
+    with pytest.raises(OSError):
+        bench.bandwidth_window(CASES / "absent.toml")
+
+
+def test_lock_points_cover_every_segment():
+    print("lock points of a bent curve")
+    lock = {"curve_vctrl": [0.4, 0.65, 0.9, 1.15, 1.4], "curve_hz": [4.040e9, 4.019e9, 4.000e9, 3.982e9, 3.966e9]}
+    points = bench.lock_points(lock)
+    assert [v for v, _ in points] == pytest.approx([0.525, 0.775, 1.025, 1.275])
+    assert [k for _, k in points] == pytest.approx([84e6, 76e6, 72e6, 64e6])
+
+
+def test_sweep_takes_each_lock_points_gain():
+    print("bandwidth rises with KVCO")
+    rows = bench.sweep(plan_loop(), [(0.5, 36e6), (1.2, 107e6)])
+    assert rows[0]["bandwidth"] < rows[1]["bandwidth"]
+    assert rows[1]["bandwidth"] / 1e6 > 2.0
+    assert rows[0]["kvco"] == 36e6

@@ -1,0 +1,217 @@
+"""Tests of the VCO bench's own measurements."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hilpll import spice
+from hilpll.bench import vco
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def ladder(first=4.4e9, step=25e6, count=32):
+    return {band: first - step * band for band in range(count)}
+
+
+class Counter:
+    """Answers band lists from a table and counts the bands asked for."""
+
+    def __init__(self, table):
+        self.table = table
+        self.asked = []
+
+    def __call__(self, bands):
+        self.asked += bands
+        return {band: self.table[band] for band in bands if band in self.table}
+
+
+def test_search_finds_the_exact_band_in_seven_runs():
+    print("bisecting a 25 MHz ladder")
+    measure = Counter(ladder())
+    band, centre = vco.search_band(measure, vco.BANDS, 4.0e9)
+    assert band == 16
+    assert centre[16] == 4.0e9
+    assert measure.asked[:2] == [0, 31]
+    assert len(measure.asked) <= 7
+    assert len(set(measure.asked)) == len(measure.asked)
+
+
+@pytest.mark.parametrize("offset, expected", [(5e6, 10), (20e6, 11)])
+def test_search_takes_the_nearer_of_unequal_neighbours(offset, expected):
+    print(f"target {offset / 1e6:.0f} MHz under band 10")
+    table = ladder()
+    band, _ = vco.search_band(Counter(table), vco.BANDS, table[10] - offset)
+    assert band == expected
+
+
+def test_search_takes_the_nearer_band_on_an_uneven_ladder():
+    print("steps of 16 to 34 MHz")
+    steps = np.linspace(34e6, 16e6, 31)
+    table = {0: 4.6e9}
+    for band, step in enumerate(steps, start=1):
+        table[band] = table[band - 1] - step
+    frequency = np.array([table[b] for b in vco.BANDS])
+    expected = int(np.argmin(np.abs(frequency - 4.0e9)))
+    band, centre = vco.search_band(Counter(table), vco.BANDS, 4.0e9)
+    assert band == expected
+    assert abs(centre[band] - 4.0e9) < 17e6
+
+
+def test_search_ties_go_to_the_lower_band():
+    print("target halfway between bands 20 and 21")
+    table = ladder()
+    band, _ = vco.search_band(Counter(table), vco.BANDS, 0.5 * (table[20] + table[21]))
+    assert band == 20
+
+
+@pytest.mark.parametrize("target", [4.5e9, 3.5e9])
+def test_search_refuses_a_target_outside_the_span(target):
+    print(f"target {target / 1e9} GHz")
+    with pytest.raises(spice.SimulationError, match="outside"):
+        vco.search_band(Counter(ladder()), vco.BANDS, target)
+
+
+def test_search_refuses_a_rising_ladder():
+    print("rising frequencies")
+    table = {band: 3.6e9 + 25e6 * band for band in vco.BANDS}
+    with pytest.raises(spice.SimulationError, match="does not fall"):
+        vco.search_band(Counter(table), vco.BANDS, 4.0e9)
+
+
+def test_search_refuses_a_bump_on_its_path():
+    print("band 15 above band 0")
+    table = ladder()
+    table[15] = 4.5e9
+    with pytest.raises(spice.SimulationError, match="does not fall"):
+        vco.search_band(Counter(table), vco.BANDS, 4.0e9)
+
+
+def test_search_refuses_a_missing_band():
+    print("band 15 gives no frequency")
+    table = ladder()
+    del table[15]
+    with pytest.raises(spice.SimulationError, match="band 15"):
+        vco.search_band(Counter(table), vco.BANDS, 4.0e9)
+
+
+def test_search_refuses_a_nan():
+    print("band 23 gives NaN")
+    table = ladder()
+    table[23] = math.nan
+    with pytest.raises(spice.SimulationError, match="band 23"):
+        vco.search_band(Counter(table), vco.BANDS, 4.0e9)
+
+
+def test_falling_check_names_the_pair():
+    print("equal neighbours")
+    with pytest.raises(spice.SimulationError, match="band 3"):
+        vco.check_falling({2: 4.1e9, 3: 4.1e9, 4: 4.0e9})
+    vco.check_falling({2: 4.1e9, 4: 4.0e9, 3: 4.05e9})
+
+
+def run_file(path, frequency=4.0e9, vref=1.0, stop=6e-9, points=6000):
+    """A wrdata file of one tuning run, time before every column as ngspice writes it."""
+    time = np.linspace(0, stop, points)
+    tank = 0.4 * np.sin(2 * math.pi * frequency * time)
+    columns = [0.45 + tank, 0.45 - tank, np.full(points, 2e-3), np.full(points, 1.0), np.full(points, vref),
+               np.full(points, 0.84)]
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+
+
+def test_read_run_known_answer(tmp_path):
+    print("a 4.1 GHz tank over the run window")
+    run_file(tmp_path / "tuning0_0.txt", 4.1e9)
+    found = vco.read_run(tmp_path, "tuning0", 0, vco.WINDOW_START, vco.RUN_TIME, vref=1.0)
+    assert found["frequency"] == pytest.approx(4.1e9, rel=1e-5)
+    assert found["swing"] == pytest.approx(1.6, rel=1e-3)
+    assert found["vtrim"] == pytest.approx(0.84)
+
+
+def test_read_run_refuses_a_latched_bias(tmp_path):
+    print("VREF 0.7 V above the operating point")
+    run_file(tmp_path / "tuning0_0.txt", vref=1.7)
+    with pytest.raises(spice.SimulationError, match="powered-up"):
+        vco.read_run(tmp_path, "tuning0", 0, vco.WINDOW_START, vco.RUN_TIME, vref=1.0)
+
+
+def test_read_run_refuses_a_missing_or_garbled_file(tmp_path):
+    print("no file, then a short row")
+    with pytest.raises(spice.SimulationError):
+        vco.read_run(tmp_path, "tuning0", 0, vco.WINDOW_START, vco.RUN_TIME)
+    with pytest.raises((spice.SimulationError, ValueError)):
+        vco.read_run(CASES, "vco_run", "garbled", vco.WINDOW_START, vco.RUN_TIME)
+
+
+def test_interpolate_on_a_falling_curve():
+    print("80 MHz/V falling through 4.0 GHz at 0.75 V")
+    vctrl = np.array(vco.VCTRL_POINTS)
+    frequency = 4.0e9 - 80e6 * (vctrl - 0.75)
+    found, kvco = vco.interpolate(vctrl, frequency, 4.0e9)
+    assert found == pytest.approx(0.75)
+    assert kvco == pytest.approx(80e6)
+    with pytest.raises(spice.SimulationError):
+        vco.interpolate(vctrl, frequency, 4.2e9)
+
+
+def test_scaled_point_moves_down_the_curve():
+    print("a 0.4 % slower grown swing on a 100 MHz/V curve")
+    vctrl = np.array(vco.VCTRL_POINTS)
+    short = 4.0e9 - 100e6 * (vctrl - 0.9)
+    found, kvco = vco.scaled_point(vctrl, short, 0.996)
+    assert found == pytest.approx(0.9 - 0.004 * 4.0e9 / (0.996 * 100e6), rel=1e-6)
+    assert found < 0.9
+    assert kvco == pytest.approx(99.6e6)
+
+
+def test_supply_and_gate_known_answer():
+    print("1.2 MHz per 10 mV of supply, -1 MHz per mV on the gate")
+    nominal = {"frequency": 4.0e9}
+    lowered = {"frequency": 4.0e9 - 1.2e6 * vco.SUPPLY_STEP_V / 0.01}
+    below = {"frequency": 4.011e9, "vtrim": 0.830}
+    above = {"frequency": 3.989e9, "vtrim": 0.852}
+    found = vco.supply_and_gate(nominal, lowered, below, above)
+    assert found["supply_mhz_per_10mv"] == pytest.approx(1.2)
+    assert found["gate_mhz_per_mv"] == pytest.approx(-1.0)
+    assert found["trim_step_mv"] == pytest.approx(22.0)
+    swapped = vco.supply_and_gate(lowered, nominal, above, below)
+    assert swapped["supply_mhz_per_10mv"] == pytest.approx(-1.2)
+    assert swapped["gate_mhz_per_mv"] == pytest.approx(-1.0)
+
+
+def test_supply_and_gate_refuses_a_stuck_trim():
+    print("trim codes that leave vtrim where it was")
+    stuck = {"frequency": 4.0e9, "vtrim": 0.84}
+    with pytest.raises(spice.SimulationError, match="vtrim"):
+        vco.supply_and_gate(stuck, stuck, stuck, dict(stuck))
+
+
+def test_wire_loads_match_their_estimates():
+    print("every wire as length times capacitance per um")
+    lines = vco.wire_lines()
+    assert len(lines) == len(vco.WIRES)
+    for line, (node, (length, per_um)) in zip(lines, vco.WIRES.items()):
+        fields = line.split()
+        assert fields[1] == node
+        side = float(fields[4].removeprefix("w="))
+        assert 2e-15 * (side + 0.15) ** 2 == pytest.approx(length * per_um * 1e-15, rel=0.01)
+        assert f"{length} um at {per_um} fF/um" in line
+
+
+def test_block_deck_carries_the_same_wires():
+    print("wire loads of the start-up deck")
+    deck = (Path(__file__).resolve().parent.parent / "benches" / "blocks" / "vco.spice").read_text()
+    found = {line.split()[1]: line.split()[:6] for line in deck.splitlines() if line.startswith("Xwire_")}
+    for line in vco.wire_lines():
+        fields = line.split()
+        assert found[fields[1]] == fields[:6]
+
+
+@pytest.mark.parametrize("vref", [1.75, 0.85])
+def test_reference_check_refuses_a_latched_or_sagging_bandgap(vref):
+    print(f"VREF {vref} V")
+    with pytest.raises(spice.SimulationError, match="bandgap"):
+        vco.check_reference(vref)
+    vco.check_reference(1.005)

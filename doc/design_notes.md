@@ -56,10 +56,58 @@ transistor loop remains a make target (`make lock-full`).
   commit 0d50451); at ss_hot and ff_cold the first one holds 32 too. The cause is not found; the
   prescaler, which has no reset and runs through the release, is the first suspect
   (`loop-first-count`).
-- **VCTRL kicks up when the pump turns on (open).** In the first one or two reference cycles after
-  the pump is enabled VCTRL rises although feedback lags: 70 mV at its peak in the settling run at
-  tt, 8 to 25 mV averaged over a cycle in the whole transistor runs (CI run of commit 0d50451). The
-  pump enable's transient is the suspect, to be run on the pump's own bench (`pump-enable-kick`).
+- **VCTRL kicks up when the pump turns on.** On the pump's block bench at tt the pump was enabled
+  with both PFD outputs idle into the loop filter and varactor port (new enable step in
+  `benches/blocks/charge_pump.spice`, 100 ps edge through a kit resistor). VCTRL moved +3.7 mV at its
+  peak and -1.9 mV after 40 ns (-2.0 fC), far below the 70 mV of the settling run
+  (`python3 -m hilpll.blockbench benches/blocks/charge_pump.spice tt`: enable_kick_up_mv 3.745,
+  enable_kick_down_mv -0.644, enable_step_mv -1.900, enable_charge_fc -2.043, 3.0 CPU min; the inner
+  nodes below were read from its `kick.txt`). The enable itself
+  upsets the pump's inner loops, though. The down sink starts about 1.5 ns before the up source
+  (`dn_s` reaches ground at 0.5 ns, `up_s` rises at 2 ns, because en_b comes through the minimum
+  inverter that drives the 160 um enable PMOS). Rising `up_s` kicks `icp_ref` up by 160 mV, and `sense`
+  falls from 0.69 to 0.51 V. The dump node, which only four amplifiers of a few uA each hold, goes
+  from 0.90 to 1.30 V after 14 ns and to 0.72 V after 39 ns, and has not settled 40 ns after the
+  enable. Any PFD pulse in that time connects drains that sit up to 0.4 V above VCTRL to the output.
+  With about 0.4 pF of drain capacitance, that is of the order of 100 fC on C2 (1.6 pF), about
+  60 mV, which matches the kick. Fix, not built or run: turn the pump's sources on some 100 ns
+  before the PFD and divider release (for example with the VCO at wake), and keep the PFD reset as
+  the tri-state. Alternatively drive en_b through a buffer sized for the enable PMOS, and hold the
+  dump node harder. The settling run was not repeated.
+
+- **The PFD missed the reference edge that released it, and the loop ran away.** With the wire
+  loads added to the analog top, the whole transistor run at tt released the PFD just after the
+  reference edge it had to catch (second review case S2). The first feedback edge then set the
+  PFD's down output, and every later cycle the PFD read feedback 7.4 ns early, while the true error
+  was feedback 0.6 ns late. VCTRL rose from 0.82 V to the 1.72 V rail in six cycles and the error
+  grew to 2 ns; the cycle-by-cycle correction sign read -1 for eight cycles (`signoff sim
+  signoff/hilpll.toml loop --corner tt`, 2026-12-22). The earlier runs caught the edge by tens of
+  picoseconds. Fix: `ref_retime` releases the PFD on the falling reference edge and the dividers on
+  the next rising edge, through a second flop clocked by the inverted reference. The retime block
+  bench shows the PFD out of reset 3.89 to 3.92 ns before the reference edge at tt, ss_hot and
+  ff_cold, with the dividers' release skew unchanged (46 to 66 ps). The loop bench's release
+  request now rises 2 ns before that falling edge.
+
+## Loop model
+
+The model is in `model/` and uses NumPy only. Its linear part takes the pump current into the whole
+third-order network (R1 with C1 in parallel with C2, then R3 into C3 and the varactor port), KVCO,
+N = 32 and a sampling delay of half a reference period. The edge-by-edge part follows every
+reference and divider edge through a tri-state PFD with its reset pulse, advances the three
+capacitor voltages exactly between pump events, and integrates the VCO phase on the tuning table.
+For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every cycle (tests).
+
+- **Bandwidth out of its window at ss_hot and ff_cold.** The model bench gives a worst bandwidth of
+  0.996 MHz at ss_hot and 2.348 MHz at ff_cold over the locked band's curve from 0.4 to 1.4 V
+  (`python3 -m hilpll.bench.model --corner C`, 2026-12-22). The cause is the oscillator's gain
+  along VCTRL and over the corners: its segment slopes run from 43.8 to 78.1 MHz/V at ss_hot and
+  from 69.3 to 103.6 MHz/V at ff_cold, a ratio of 2.37 across the corners against the window's 2.2.
+  At ff_cold the loop locks at 0.773 V, where the gain is highest. Icp times R1 holds 2.92 to
+  2.99 V, so the pump and filter are not the cause, and the phase margin stays at 55.8 degrees or
+  more. Narrowing the lock window alone mends only ss_hot. With each corner's pump and filter, a
+  KVCO of 45 to 95 MHz/V gives 1.02 to 2.17 MHz and at least 51 degrees, so the varactor's gain is
+  to be flattened over 0.4 to 1.4 V and across the corners (review case L2). Open
+  (`hilpll:spec:bandwidth`).
 
 ## Bias and LDO
 
@@ -103,6 +151,29 @@ transistor loop remains a make target (`make lock-full`).
 - **VCTRL monitor oscillated.** Its threshold forcing loop had no compensation, and a threshold node
   floated while the switches changed over. Fix: 1 pF of compensation and 50 fF hold capacitors.
 
+- **Latched bandgap is not a stable state.** The whole IP's operating point had been seen with VREF at
+  1.72 to 1.78 V and the rail at 0.37 V, so the loop bench held the bias at a state powered up
+  alone. The power-up bench ramps the whole IP from 0 V in 10 us and in 1 ms with the logic in
+  reset and no initial conditions. At tt, ss_hot and ff_cold, and at the ss_cold and ff_hot_low
+  crossings, VREF settles to 0.9955 to 1.0055 V every time. A third run pulls the bandgap's mirror
+  gates to ground for 2 us, which puts VREF at 1.63 to 1.84 V, and VREF returns within 1 % in 2.5 to
+  4.2 us (powerup bench, `python3 -m hilpll.bench.powerup --corner C`, 2026-12-22). The latched
+  level is a solution that gmin stepping can reach, but the circuit does not hold it, so the
+  start-up circuit was left as it is.
+- **Operating point stopped at ss and 1.70 V.** The VCO bench's operating point at ss_hot with the
+  supply at 1.70 V stopped on "singular matrix: check node xbias.ptat_top", although gmin stepping
+  then solved it with VREF at 1.0055 V. The node only joined the 75.6 um lift strip and the 17 um
+  PTAT strip of branch b, and the kit's xhigh_po model scales its voltage coefficient with
+  1/length, so the short strip is the likely cause (not isolated). Fix: the two strips are one strip
+  of 92.6 um. VREF moves by -0.1 to -0.4 mV, the operating point solves from 1.60 to 1.75 V at
+  ss_hot, and the bias_gen block bench keeps VREF within 1 % down to 1.45 V.
+- **Rail 7 % high at ff and 105 C with the VCO off (open).** At the ff_hot_low crossing the rail
+  settles at 1.0727 V after power-up while VREF is 1.0024 V (powerup bench). In its operating point
+  the pass gate sits 0.15 V below its source and the integrator is at its floor, so the DC loop,
+  which can only pull the gate down, has no effect. The idle rail then follows the fast amplifier's
+  residual gate current. This was read from one operating point and is listed
+  (`crossing-ldo-idle-rail`).
+
 ## VCO
 
 - **MP too weak.** A `pfet_01v8_lvt` at L 0.35 um carries about 6 uA/um at |Vgs| 0.6 V, so a 60 um MP
@@ -127,15 +198,61 @@ transistor loop remains a make target (`make lock-full`).
 - **VCO bench too slow with the real converters.** `cml2cmos` and `tspc_div2` behind the CML stages
   tripled the cost of each tuning run. Fix: a 25 fF MIM for the converter input in the tuning runs;
   the loop bench keeps the real chain.
-- **Tuning measured at small swing.** The VCO bench times the tank 2.5 to 24 ns after a 10 mV kick,
-  before the swing has grown. In the whole IP the tank grows to 2.7 V peak to peak in about 200 ns
-  and then runs 3.6 % lower (3.856 GHz against 3.998 GHz at tt, band 15, VCTRL 0.931 V, loop bench).
-  Fix so far: the loop bench scales the bench's tuning by the ratio it measures in the whole IP
-  before it picks the settling band. The tuning table itself must be measured at full swing
-  (`vco-bench-swing` in the pending list).
+- **Tuning measured before the tank settles.** The VCO bench timed the tank 2.5 to 5 ns after a
+  10 mV kick. The kick also sets 4.4 mA in the coil (20 mV across its 4.57 Ohm), so the tank swings
+  1.59 V peak to peak within a few nanoseconds, and the frequency then falls by about 0.4 % over the
+  next 100 ns. A 400 ns run at tt (band 15, VCTRL 0.9 V, bias_gen, no wire loads, 5 ps step) gave:
+
+  | window | frequency | swing p-p | tank mean (p) | MN gate | rail | core current |
+  |---|---|---|---|---|---|---|
+  | 0 to 10 ns | 3.99376 GHz | 1.587 V | 0.459 V | 0.813 V | 0.998 V | 1.92 mA |
+  | 60 to 70 ns | 3.97953 GHz | 1.621 V | 0.432 V | 0.841 V | 0.985 V | 2.07 mA |
+  | 380 to 390 ns | 3.97531 GHz | 1.651 V | 0.434 V | 0.843 V | 0.993 V | 2.09 mA |
+
+  Cause: at full swing the tank's mean level drops about 55 mV below its operating point (0.490 V).
+  Through Cc (1.6 pF) this first pulls MN's gate 30 mV below vtrim (0.844 V), and Rbias (8 kOhm)
+  recharges it over about 60 ns. As the gate comes back, the core current rises 8 %, the swing grows
+  and the frequency falls 0.36 %. The larger current pulls the rail 12 mV down. The LDO's integrator
+  (3 pF) then raises it again slowly, by 8 mV from 60 to 390 ns, and the frequency falls a further
+  0.1 % (about 0.5 MHz per mV of rail). VREF (1.005 V) and nbias (within 2.4 mV) do not move, so the
+  bias is not a cause. Fix: every tuning figure is scaled to the grown swing by a ratio measured in a
+  long run at the locked band (grown frequency over 100 to 120 ns against the same run's first
+  nanoseconds). The scaled VCTRL is confirmed by a short run, and where the ratio changes with VCTRL
+  (0.3 % a volt at ss_hot) a second long run is made at the new VCTRL. Grown-to-early ratios from
+  this session's runs: 0.9949 (tt), 0.9930 (ss_hot), 0.9971 (ff_cold). The rail is still rising at
+  240 ns (0.3 mV per 10 ns at tt). From 100-120 ns to 180-240 ns the ratio falls a further 0.029 % at
+  tt, 0.050 % at ss_hot and 0.032 % at ff_cold (240 ns runs at 10 ps: tt at band 15 and VCTRL 0.9 V, ss_hot at band 10
+  and 0.742 V, ff_cold at band 19 and 0.774 V). A
+  settled value over microseconds has not been run.
+- **Lock point search.** Reading all 32 bands at mid VCTRL cost 4.5 CPU min at tt and was repeated by
+  every pump run. Fix: a bisection over the band code (7 runs), since the mid-VCTRL frequency falls
+  with the code at every corner. The search stops if the frequencies do not fall or 4.0 GHz lies
+  outside the end bands.
+- **Bias in the tuning runs.** The tuning runs took an ideal VREF and an ideal 20 uA into nbias,
+  because bias_gen's start-up made the transient's operating point fall back on gmin stepping. Fix:
+  every run is seeded with the bench's own operating point and holds the bias nodes there until the
+  transient starts. No run needs gmin stepping, and bias_gen adds about 25 % to a run.
 - **Slow start from enable (open).** In standby p and n float up to the rail while MN's gate is held low,
   so on wake Cc must swing about 1.4 V through Rbias. Start takes 137 ns at tt and fails within 400 ns
   at ss_hot with trim code 0. A bleed from p to ground or a smaller Rbias are the candidate fixes.
+- **VCO rail noise from the reference.** The pn bench at ss_hot gives -86.5 dBc/Hz at 1 MHz from
+  the LDO alone (`python3 -m hilpll.bench.pn --corner ss_hot`, 2026-12-22), against the -102 of the
+  specification. Of the 134 nV/rtHz on the rail at 1 MHz, 131 comes from bias_gen's VREF (its mirror
+  pair and amplifier input pair). The LDO's VREF filter (1 MOhm, 1 pF, 160 kHz) takes off only
+  16 dB, and the oscillator moves 500 MHz per volt of rail. Planned fix, not tried yet: put the VREF
+  filter's corner far below 1 MHz (the LDO is to stay on through standby, so its start-up is out of
+  the wake budget), make the bias_gen mirrors larger and longer, and cut the rail pushing at its
+  cause, the core current's effect on the bias- and swing-dependent capacitance of MP and the bank
+  switches. Open (`hilpll:spec:phase_noise`).
+- **Trim diode and Rbias at MN's gate.** The trim diode's noise gives -98.9 dBc/Hz and Rbias
+  -102.3 dBc/Hz at ss_hot (pn bench). MN's gate tunes the oscillator at -751 MHz/V there, and vtrim
+  is not filtered below 1 MHz. The ISF alone predicts -338 MHz/V, so more than half of the gate's
+  sensitivity is parametric. Planned fix: the repair of review case L8 (vtrim filtered by a
+  low-noise RC that is shorted during wake, lower gate sensitivity). Open.
+- **Kick placement and breakpoints in the pn bench.** A comb of kicks planned from the locked
+  frequency bunched near one phase, and a reference run without the kicks' breakpoints moved by
+  0.8 mrad rms against 3.3 mrad per kick. Fix: kicks are placed on a probe run's crossings, and the
+  reference carries the same pulses at zero amplitude.
 
 ## Dividers and buffers
 
@@ -148,7 +265,40 @@ transistor loop remains a make target (`make lock-full`).
   Pclm. Fix: W 5 um; every size was then run at all five corners.
 - **Feedback path stopped at ss, -40 C and 4.5 GHz.** The 0.44 V CML swing was too small for the
   slicer. Fix: CML loads raised to 1 kOhm (divider) and 1.25 kOhm (buffer), slicer widened. The
-  CLK_OUT converter still fails at that crossing and is listed as pending.
+  CLK_OUT converter still failed at that crossing (next entry).
+- **CLK_OUT toggled on one cycle in six at ss and -40 C.** The regular slicer devices' thresholds
+  add up to 1.71 V there (0.81 and 0.90 V), the whole supply, and the slicer is biased at its own
+  trip point, so it had no overdrive and its output swung 0.16 to 1.30 V with a wandering level. The
+  input swing (0.53 V at the slicer's gate) was not the limit. Fix: low-threshold slicer devices
+  (0.68 and 0.55 V there). The feedback converter shares the cell and is 2 to 51 ps faster.
+- **Output stage outside the duty loop.** With the new slicer, the regular output PMOS is slow at ss
+  and -40 C and took 5 % off the duty after the driver, where the loop took its average (45.9 %
+  with bias_gen in the divider bench). Averaging only the output through a small inverter pushed the
+  middle stage off centre and dropped cycles at ss, 105 C with low resistors. Fix: the slicer's bias
+  averages the driver and the inverted output through 300 kOhm each, which gives 49.2 to 52.6 % at
+  every corner and crossing.
+- **Divider bench bias.** The bench fed the tails from an ideal 100 uA source, 20 uA a unit at every
+  corner, so it hid the beta multiplier's spread (15.7 uA a unit at ss, -40 C with high resistors,
+  30 uA at ss, 105 C with low ones). With that source the CML divide-by-2 stopped dividing at ss,
+  105 C with low resistors. Fix: the bench runs bias_gen, and ss and -40 C is now the worst case for
+  CML swing.
+- **VCTRL monitor's high threshold 1.35 V at ss and 105 C.** The ladder's PMOS copy had 0.31 V of
+  Vsd at the 1.4 V tap against 0.71 V on the reference device, and carried about 1 % less at 105 C
+  than the ladder's padding allowed for. Each comparator's first stage also rested near the next
+  inverter's trip point at 105 C, so the inverter flipped before the inputs balanced (49 mV early at
+  ss, 105 C with exact taps). Fix: a 400 kOhm head on the reference branch puts its drain at 1.4 V
+  too, and a gain stage matched to each mirror load replaces the inverter. Closing the forcing loop
+  on a ladder tap instead made the operating-point search print the kit resistor's "out of range"
+  message at two corners, so that form was dropped. The thresholds are now 1.398 to 1.413 V and
+  0.393 to 0.398 V at every corner and crossing (vctrl_mon block bench, 2026-12-22).
+- **Every other feedback edge 5 ps late.** The settling run with the last TSPC stage on transistors
+  (and the counter stage on its output) settled to an error that alternated by 4.8 ps peak to peak
+  from cycle to cycle, so the phase wander at tt read 5.9 ps against the 5 ps of the lock row
+  (`signoff sim signoff/hilpll.toml loop --corner tt`, 2026-12-22). The counter stage toggles on
+  every feedback edge, and a TSPC stage's clock load changes with its state, so the stage that
+  drives the PFD saw a different load on alternate edges. The same deck with the counter stage
+  replaced by a capacitor alternated by under 0.7 ps. Fix: each TSPC stage takes its clock through
+  two small inverters, whose input load is the same on every edge.
 
 ## PFD and charge pump
 
@@ -174,6 +324,34 @@ transistor loop remains a make target (`make lock-full`).
   they switch to the output. Four amplifiers in parallel bring the offset to about 10 mV. The static
   phase error still spreads by about 19 ps over three seeds, and a dump amplifier that holds the node
   within 1 mV is the planned fix.
+- **Static phase error follows the dump amplifiers' input pairs.** The error depends on VCTRL. At tt it is
+  +12 to +14 ps below 0.7 V, falls to -15 ps at 0.8 to 0.85 V, rises to +23 ps at 1.1 V and
+  settles near +15 ps at 1.3 V (table above). Between 0.7 and 1.0 V both input pairs of the dump
+  amplifiers conduct. The idle up/down difference flows into the dump node, so the amplifiers hold it
+  at an offset of that current over their Gm, plus their own offset. When a source switches to the
+  output, its drain capacitance carries that offset onto VCTRL. The error is about 1 to 2 ps for each mV of
+  dump offset (ss_hot, 0.9 V: the dump node's ring of -14 to +18 mV after the start moved the charge
+  by -3.0 to +7.6 fC a cycle). Seed 15 (up/down mismatch +2.7 %) reaches +43.6, +44.9 and +46.5 ps
+  at 0.5, 1.1 and 1.3 V, past the 40 ps limit, and +1.0 to +7.2 ps at 0.8 to 0.9 V. Fix, not built: a dump amplifier whose Gm does not
+  fall outside 0.7 to 1.0 V (constant-Gm input stage, or more tail current), and no systematic
+  offset in its output mirrors. More Gm alone is not enough. A trial copy of the cell with 16 dump
+  amplifiers in place of 4 (four times the Gm, not kept) brought seed 15 from +46.5 to +32.3 ps at
+  1.3 V and from +44.9 to +36.0 ps at 1.1 V. So about two thirds of the error at the ends comes
+  from something other than the dump Gm. The up/down mismatch over the reset pulse is one candidate
+  (2.7 % of 200 uA over 224 ps is 1.2 fC, about 6 ps). Not yet separated.
+
+## Logic
+
+- **Band search ended on the fast side.** The search kept a trial bit only on a count above 256, so
+  a target exactly on a band ended one band faster. The tt lock then sat at 0.53 V, and ss_hot at
+  3.92 GHz at 0.41 V, 10 mV inside vctrl_mon's low threshold (logic bench). Fix: a count of 256
+  keeps the bit, which puts the lock at 0.90 V and 0.80 V.
+- **Power-on reset in Icarus.** An `rst_n` that is 0 from time zero gives the flops no negative edge,
+  so Icarus never resets them. The reset test and the cocotb harness drive `rst_n` from unknown or 1
+  to 0.
+- **cocotb runner.** `cocotb_tools.runner` passes the parent's `sys.path` to the simulator and calls
+  `sys.exit` on a failed case under pytest and on a simulator crash. The bench imports the case
+  module first and reads the results file after catching the exit.
 
 ## Benches
 
@@ -183,11 +361,21 @@ transistor loop remains a make target (`make lock-full`).
   `freq_error_ppm` under `as_printed`; `signoff sim signoff/hilpll.toml loop --corner tt` then judged
   the row met.
 
-- **Own runs and signoff's in different ngspice modes.** signoff gives ngspice a start-up file with
-  `ngbehavior=hsa`; `python3 -m hilpll.bench.NAME --corner C` and the block benches run ngspice with
-  no such file, in its default mode. The figures of the two can differ (see the whole transistor loop
-  at tt above). Open: the own runs are to use the same start-up settings (`own-runs-mode` in the
-  pending list).
+- **Own runs and signoff's in different ngspice modes.** signoff starts ngspice with
+  `ngbehavior=hsa`, and the own runs used to start in the default mode. At ss_hot the static phase
+  error came out +10.4 ps in an own run and -9.5 ps under signoff. Most of the 20 ps comes from
+  the VCO and not from the pump. In the default mode the VCO bench's band 11 runs 0.22 % faster
+  (4.0044 against 3.9956 GHz at VCTRL 0.9 V), so the lock point moves from 0.826 to 0.961 V. The
+  pump's static phase error climbs 23 ps over that span, from -10.4 to +12.8 ps (hsa), because the
+  dump amplifiers hand over from one input pair to the other there. At one VCTRL the two modes
+  differ by 0.1 ps at 0.826 V, 3.5 ps at 0.9 V and 4.9 ps at 0.961 V. At 0.9 V this is 0.7 fC a cycle
+  more charge during the pulses in hsa mode. DC up/down currents agree within 0.2 uA (168.5/169.2 uA in the
+  default mode, 168.4/169.0 uA in hsa), the dump offset within 0.3 mV, pulse edges within 2.5 ps and the reset pulse
+  within 2.2 ps (290.3 ps default, 288.1 ps hsa). Which model parameter hsa reads differently was not found.
+  Fix: own runs take signoff's start-up file through `hilpll.spice.run`. The pump bench then gives
+  the same ss_hot figure either way (see above). Runs: ss_hot, HEAD's `lock_point` and the pump's
+  offset run in both modes, with the default mode set by `SPICE_USERINIT_DIR` pointing at a
+  `.spiceinit` without `ngbehavior`.
 
 - **CI too long for a 2-core machine.** The clean-clone run of commit 8c7c8d0 took 268.8 min of
   CPU time (55.1 min of wall time on 8 cores), so with 2 cores it would take about 134 min, past CI's

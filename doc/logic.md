@@ -1,13 +1,14 @@
 # Logic
 
-The logic is not built yet. This page describes what it must do, so that the analog blocks and their
-benches are designed to it. It runs from `clk_logic` (REF_CLK divided by two, 62.5 MHz) on
+The logic is in `rtl/` (top `hilpll_logic`). It runs from `clk_logic` (REF_CLK divided by two, 62.5 MHz) on
 sky130_fd_sc_hd cells.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
+| `ref_clk` | in | REF_CLK, the clock of the registers and the standby controller, never gated |
+| `clk_logic` | in | REF_CLK divided by two, 62.5 MHz, the clock of the sequencer; may stop in standby |
 | `rst_n` | in | Asynchronous reset, synchronous release |
 | `reg_addr[3:0]`, `reg_wdata[7:0]`, `reg_wr` | in | Register write |
 | `reg_rdata[7:0]` | out | Register read |
@@ -27,6 +28,12 @@ sky130_fd_sc_hd cells.
 | 2 | TRIM | NMOS gate bias trim, reset 8 |
 | 3 | STATUS | locked, lock_lost (sticky, write 1 to clear), cal_done, cal_fail, fail reason |
 | 4, 5 | COUNT | last count, 12 bits |
+
+Writes are sampled on the rising edge of `ref_clk`, and writes in the first two `ref_clk` cycles
+after reset release are lost. CTRL holds enable (bit 0, reset 1), standby (bit 1), auto_recal
+(bit 2) and manual_band (bit 3). STATUS holds locked (bit 0), lock_lost (bit 1), cal_done (bit 2),
+cal_fail (bit 3) and the fail reason (bits 5:4, 1 for no band, 2 for no lock). COUNT_LOW and
+COUNT_HIGH hold count bits 7:0 and 11:8.
 
 Register writes are captured by the standby controller's clock, which is never gated. A write of
 CTRL.standby = 0 must therefore wake the PLL while every other clock is stopped.
@@ -56,3 +63,21 @@ are ignored. After that, loss of lock needs the window flag to hold for 2 us.
 
 The wake budget holds the recovery of bias and LDO from their low-power modes as a separate item,
 taken from transistor runs of bias, LDO and VCO through wake at each corner.
+
+## Verification
+
+You can run the reset test and the cocotb cases with `python3 -m hilpll.bench.logic` (or
+`make logic`), which prints `unknown_outputs` and `failures`. The cases close the logic around a
+plant in `tests/logic/plant.py` (a tuning table per corner, divide by 64, VCTRL settling or railing,
+the vctrl_mon flags), and each prints one pass or fail line. The plant's loop is first order with a
+1 us time constant, so the lock times it gives are the sequence's, not the loop's cold start.
+
+| Step (clk_logic, 16 ns) | Cycles | Time |
+|---|---|---|
+| Bias and LDO wait | 375 | 6.0 us |
+| VCO start at band 16 with preset | 13 | 0.21 us |
+| Search step: settle, window, drain | 8 + 256 + 8 | 4.35 us |
+| Band search, five steps | 1360 | 21.8 us |
+| Flag hold before a band step or a loss | 125 | 2.0 us |
+| Lock: two good windows | 2 x 264 | 8.4 us |
+| Blanking after wake | 188 | 3.0 us |
