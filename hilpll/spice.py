@@ -92,8 +92,8 @@ def measures(log_text, names):
     return values
 
 
-def read_final_state(path):
-    """Node voltages at the last point of an ASCII raw file, by node name."""
+def read_last_point(path):
+    """Every real vector of the last point of an ASCII raw file, by name."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"missing simulation output {path}")
@@ -108,15 +108,20 @@ def read_final_state(path):
     names = []
     for line in lines[start : start + count]:
         fields = line.split()
-        if len(fields) != 3:
+        if len(fields) < 3:
             raise SimulationError(f"{path}: unparsed variable line {line!r}")
         names.append(fields[1])
     numbers = " ".join(lines[values_at:]).split()
-    if len(numbers) != points * (count + 1) or points < 1:
+    if points < 1 or len(numbers) != points * (count + 1):
         raise SimulationError(f"{path} holds {len(numbers)} numbers, expected {points * (count + 1)}")
-    last = numbers[-count:]
-    state = {}
-    for name, value in zip(names, last):
-        if name.startswith("v(") and name.endswith(")"):
-            state[name[2:-1]] = float(value)
-    return state
+    try:
+        last = [float(value.split(",")[0]) for value in numbers[-count:]]
+    except ValueError as error:
+        raise SimulationError(f"{path}: unparsed value") from error
+    return dict(zip(names, last))
+
+
+def read_final_state(path):
+    """Node voltages at the last point of an ASCII raw file, by node name."""
+    vectors = read_last_point(path)
+    return {name[2:-1]: value for name, value in vectors.items() if name.startswith("v(") and name.endswith(")")}

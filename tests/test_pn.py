@@ -174,7 +174,7 @@ def test_dominant_in_both_orders(figures):
 
 def test_group_densities_of_a_noise_print():
     print("noise print of the tank with one generator of each source")
-    vectors = pn.read_raw(CASES / "pn_noise_tank.txt")
+    vectors = spice.read_last_point(CASES / "pn_noise_tank.txt")
     groups = pn.group_densities(pn.generator_densities(vectors))
     assert groups["rbias"] == pytest.approx(2e-16)
     assert groups["trim_diode"] == pytest.approx(3e-16)
@@ -187,12 +187,12 @@ def test_group_densities_of_a_noise_print():
 
 def test_read_raw_refuses_a_garbled_file():
     with pytest.raises(spice.SimulationError):
-        pn.read_raw(CASES / "pn_noise_garbled.txt")
+        spice.read_last_point(CASES / "pn_noise_garbled.txt")
 
 
 def test_read_raw_refuses_a_missing_file(tmp_path):
     with pytest.raises(spice.SimulationError):
-        pn.read_raw(tmp_path / "absent.raw")
+        spice.read_last_point(tmp_path / "absent.raw")
 
 
 def test_generator_densities_refuse_a_nan():

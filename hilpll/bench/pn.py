@@ -195,35 +195,6 @@ def dominant(figures):
 
 # ngspice output
 
-def read_raw(path):
-    """Every real vector of the last point of an ASCII raw file, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimulationError(f"missing simulation output {path}")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError) as error:
-        raise spice.SimulationError(f"{path} is not an ASCII raw file") from error
-    names = []
-    for line in lines[start : start + count]:
-        fields = line.split()
-        if len(fields) < 3:
-            raise spice.SimulationError(f"{path}: unparsed variable line {line!r}")
-        names.append(fields[1])
-    numbers = " ".join(lines[values_at:]).split()
-    if points < 1 or len(numbers) != points * (count + 1):
-        raise spice.SimulationError(f"{path} holds {len(numbers)} numbers, expected {points * (count + 1)}")
-    try:
-        last = [float(value.split(",")[0]) for value in numbers[-count:]]
-    except ValueError as error:
-        raise spice.SimulationError(f"{path}: unparsed value") from error
-    return dict(zip(names, last))
-
-
 def generator_densities(vectors):
     """Output density (V^2/Hz) of each device of a noise1 plot, by device name.
 
@@ -598,14 +569,14 @@ def estimate(header, netlist, folder, lock):
     rail_hz_per_v, rail_shift = push("rail_push", "rail")
 
     # white noise near the carrier as a differential tank current
-    tank_vectors = read_raw(folder / "noise_tank.raw")
+    tank_vectors = spice.read_last_point(folder / "noise_tank.raw")
     gain = tank_vectors["onoise_spectrum"] / tank_vectors["inoise_spectrum"]
     harmonic = {name: density / gain**2 for name, density in group_densities(generator_densities(tank_vectors)).items()}
     offset_densities = {}
-    rail_generators = generator_densities(read_raw(folder / "noise_rail.raw"))
+    rail_generators = generator_densities(spice.read_last_point(folder / "noise_rail.raw"))
     reference_density = sum(value for name, value in rail_generators.items() if re.sub(r"^[a-z]\.", "", name).startswith("xbias."))
     for label in ["gate", "rail"] + [f"well{k}" for k in range(len(WELLS))]:
-        offset_densities[label] = group_densities(generator_densities(read_raw(folder / f"noise_{label}.raw")))
+        offset_densities[label] = group_densities(generator_densities(spice.read_last_point(folder / f"noise_{label}.raw")))
 
     contributions = {}
     harmonic_weight = (np.mean(sensitivity_pn**2) - np.mean(sensitivity_pn) ** 2) / (2 * (2 * math.pi * OFFSET_HZ) ** 2)
