@@ -38,6 +38,8 @@ VREF_TOLERANCE = 0.1
 QUIET_START, QUIET_STOP = 1.5e-9, 0.5e-9
 # nodes whose start the run sets itself
 SET_BY_RUN = ("xtop.tank_p", "xtop.tank_n", "xtop.vcp", "xtop.vctrl")
+# nodes held at the whole IP's operating point when a transistor run starts
+HELD = ("xtop.xbias.", "xtop.xldo.", "xtop.vref", "xtop.nbias", "xtop.icp_ref", "xtop.vdd_vco")
 # The release request rises 2 ns before the falling reference edge that releases the PFD, and the
 # dividers follow on the next rising edge.
 REQUEST_LEAD = 0.75 * T_REF
@@ -253,16 +255,20 @@ def tank_levels(ctx, folder, band, vctrl, state, ref_edges, release, stop):
 
 
 def start_lines(state, source, skipped):
-    """.ic lines that start a transient at every node of STATE but SKIPPED.
+    """Start lines for a transient from STATE: bias and rail held by .ic, every other node but SKIPPED seeded.
 
     Under HSPICE compatibility the transient's own operating point fell back on gmin stepping and
-    found the latched bandgap at tt and ss_hot, even with the bias held and every node seeded, so the
-    run starts from the whole IP's operating point itself.
+    found the latched bandgap at tt and ss_hot when the bias was held at its levels powered up alone,
+    every node held by .ic gave no first time point at ss_hot, and the bias alone held left the rail
+    at 0.30 V there after gmin stepping. Bias, LDO and their output nets are held at the whole IP's
+    own operating point, and the rest is seeded from it.
     """
-    lines = [f".ic v({node})={level:.6f}" for node, level in state.items() if "#" not in node and node not in skipped]
-    if not lines:
-        raise SystemExit(f"{source} wrote no node levels")
-    return "\n".join([f"* start from {source}"] + lines) + "\n"
+    nodes = {node: level for node, level in state.items() if "#" not in node and node not in skipped}
+    held = [f".ic v({node})={level:.6f}" for node, level in nodes.items() if node.startswith(HELD)]
+    seeded = [f".nodeset v({node})={level:.6f}" for node, level in nodes.items() if not node.startswith(HELD)]
+    if not held or not seeded:
+        raise SystemExit(f"{source} wrote no bias or no other node levels")
+    return "\n".join([f"* start from {source}"] + held + seeded) + "\n"
 
 
 def check_vref(vref, state, where):

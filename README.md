@@ -114,11 +114,11 @@ Two commands do all the set-up on a fresh machine (they install the Python packa
 | Command | What it does | Time on one core |
 |---|---|---|
 | `make lock` | the closed loop at the typical corner (`signoff sim signoff/hilpll.toml loop --corner tt`) | about 40 min |
-| `make test` | the tests of the measurements, readers and bench helpers | under a minute |
+| `make test` | the tests of the measurements, readers, bench helpers, model and logic | about a minute |
 
-`signoff run signoff/hilpll.toml` is the sign-off. It runs the `vco`, `pump` and `loop` benches at
-every corner and the pump bench over 20 mismatch seeds, and holds each figure to the
-specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`signoff run signoff/hilpll.toml` is the sign-off. It runs the `vco`, `pump`, `pn`, `model`,
+`powerup` and `loop` benches at every corner, the pump bench over 20 mismatch seeds, and the `logic`
+bench once, and holds each figure to the specification's limits and to the project's own rows. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in
 `signoff/` and prints `signoff/pending`.
@@ -127,6 +127,7 @@ Other targets:
 
 | Target | What it runs |
 |---|---|
+| `make logic` | the logic's Icarus reset test and its cocotb cases around a plant of the loop |
 | `make bringup` | the loop closed on behavioural blocks, then the filter, pump and PFD cells swapped in one at a time |
 | `make blocks` | every block bench in `benches/blocks/` at tt, ss_hot and ff_cold |
 | `make crossings` | the block benches at the crossings (ss at -40 C, ff at 105 C and 1.71 V, passives against transistors) |
@@ -142,16 +143,23 @@ Newton iteration), so 3 us would take 2.5 to 3 hours a corner. Two runs therefor
 as the specification allows:
 
 - The settling run keeps the PFD, release retimer, charge pump, loop filter, bias and VCTRL monitor as
-  transistors. The oscillator and the divide-by-32 are behavioural, fitted to the VCO bench's curve of
-  the locked band at that corner and moved to the frequency the whole IP gives at the preset. It starts
+  transistors. The oscillator and the dividers up to the 250 MHz stage are behavioural, fitted to the
+  VCO bench's curve of the locked band at that corner, moved to the frequency the whole IP gives at
+  the preset and delayed by the divider's traced latency; the last divide-by-2 is a transistor stage
+  that drives the PFD and the counter stage. It starts
   with a 100 ps phase error and runs for 3 us. `phase_wander_ps` and `freq_error_ppm` over its last 10
   reference cycles are the figures of the lock rows.
-- Ten reference cycles of the whole transistor loop, started near lock after the tank has grown for
-  30 reference cycles, show the divide ratio (tank cycles in each feedback period,
-  `transistor_count_min` and `_max`) and the sign of the correction: with feedback lagging, VCTRL must
-  move the way that raises the frequency on the measured tuning curve (`transistor_vctrl_step_mv`,
-  `transistor_correction_sign`, +1 when right). The same run times the whole IP's tank at the preset
-  (`transistor_tank_ghz`), and the settling run's curve is scaled to it.
+- Ten reference cycles of the whole transistor loop, started at the VCO bench's lock point for the
+  grown swing after the tank has grown for 30 reference cycles, show the divide ratio (tank cycles in
+  each feedback period, `transistor_count_min` and `_max`) and the sign of the correction. VCTRL is
+  read just before each reference edge, and each cycle whose error is 3 ps or more must move it the
+  way that cuts that error on the measured tuning curve (`transistor_correction_sign`, +1 when every
+  cycle does). The same run times the whole IP's tank before release (`transistor_start_offset_pct`
+  against 4.0 GHz) and traces the divider's latency from a tank edge to the 250 MHz stage, and the
+  settling run's curve and divider take both. Count, sign and start offset are rows of the project's
+  own configuration.
+- The settling run's response is compared with the loop model's response to the same step
+  (`model_error_pct`, the model agreement row).
 
 Where a deck's operating point fails at a corner off 27 C (the whole IP at ff_cold), the bench solves
 it at 27 C first and starts the corner's own operating point from those node levels.
@@ -164,12 +172,14 @@ it at 27 C first and starts the corner's own operating point from those node lev
 | `benches/blocks/` | block benches, plain ngspice decks |
 | `benches/loop/`, `benches/bringup/` | decks of the loop bench and the behavioural bring-up |
 | `hilpll/` | measurements (`measure.py`), ngspice runner, corners, and the sign-off benches in `hilpll/bench/` |
+| `model/` | the loop model: its linear part and the edge-by-edge loop |
+| `rtl/` | the logic in SystemVerilog (top `hilpll_logic`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, the logic description and plots |
-| `tests/` | pytest tests; `tests/cases/` holds inputs written by the project |
+| `tests/` | pytest tests; `tests/logic/` holds the logic's benches, `tests/cases/` inputs written by the project and `tests/faults/` the planted faults |
 
 ## Documents
 
 - `doc/design_review.rst`: the review findings, their fixes and the run that covers each.
 - `doc/design_notes.md`: every design failure met so far, with its cause and fix.
-- `doc/logic.md`: what the logic must do, including the fixes of the second review.
+- `doc/logic.md`: the logic, its registers and sequence, and how it is verified.
