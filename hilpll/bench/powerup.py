@@ -28,7 +28,9 @@ class Ramp:
 # than passing on a level taken too early.
 RAMPS = (
     Ramp("10us", 10e-6, 40e-6, 50e-9),
-    Ramp("1ms", 1e-3, 1.04e-3, 2e-6),
+    # At ss_hot a 2 us step gave no next time point 444 us into the ramp, with the cells of the
+    # buffered dividers and the early PFD release.
+    Ramp("1ms", 1e-3, 1.04e-3, 0.5e-6),
     Ramp("kick", 10e-6, 50e-6, 50e-9, (20e-6, 22e-6)),
 )
 QUIET_TIME = 10e-6

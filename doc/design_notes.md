@@ -87,6 +87,18 @@ transistor loop remains a make target (`make lock-full`).
   bench shows the PFD out of reset 3.89 to 3.92 ns before the reference edge at tt, ss_hot and
   ff_cold, with the dividers' release skew unchanged (46 to 66 ps). The loop bench's release
   request now rises 2 ns before that falling edge.
+- **The cycle-by-cycle sign is masked by the filter's charge sharing (open).** The loop bench reads
+  VCTRL in the nanosecond before each reference edge and judges each cycle's change against that
+  cycle's error. In the whole transistor runs at tt and ff_cold, started with feedback 300 ps late,
+  the signs came out -1 -1 +1 +1 +1 +1 -1 -1 -1 (tt) and -1 -1 +1 +1 -1 +1 +1 -1 +1 (ff_cold), so
+  the sign figure reads 0 (`signoff sim signoff/hilpll.toml loop --corner tt` and
+  `python3 -m hilpll.bench.loop --corner ff_cold`, 2026-12-22). The first two cycles go the wrong way
+  with the pump's enable (`pump-enable-kick`). After the large corrections of cycles 3 and 4, C2
+  shares its charge with C1 through R1 (24 ns), which lifts VCTRL by more than the next small pulse
+  lowers it, while the error holds near 360 ps. The planned fix reads each cycle's net pump charge from
+  the filter's three capacitor voltages instead of VCTRL alone. The whole IP also ran 0.14 % (tt) and
+  0.19 % (ff_cold) below 4.0 GHz at the VCO bench's grown-swing lock point, against the 0.05 % that
+  the start-offset row asks; the cause is not found.
 
 ## Loop model
 
