@@ -18,89 +18,97 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `cells/`
 
 ## Results
 
-Schematic figures, with junction areas, at the corners of the specification: tt (1.8 V, 27 C),
-ss_hot (1.71 V, 105 C, resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). Each figure
-names the run that made it. The model, the logic, layout, power and the standby path are not built
-yet, so their rows are open in `signoff/pending`.
+Schematic figures, with junction areas and estimated wire loads, at the corners of the
+specification: tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and ff_cold
+(1.89 V, -40 C, low). Each figure names the run that made it. Relock, cold start, jitter, power, the
+layout and the OpenROAD flow are not built yet, and every row that is not met stands in
+`signoff/pending` with its figure.
 
-The runs are these, all on the schematic with junction areas:
+The runs are these:
 
-- CI: `.ci/run` on a clean clone of commit 8c7c8d0 (2026-12-22, 8 cores), so `signoff run
-  signoff/hilpll.toml -j 8` with the vco, pump and loop benches at the three corners and the pump
-  bench over 20 mismatch seeds. It exited 0 with SIGNOFF OPEN: every built row was met, and every
-  row that failed stands in `signoff/pending`. It took 55.1 min of wall time and 268.8 min of CPU
-  time. Every figure below equals the one of the earlier clean-clone run of commit 0d50451, whose
-  one failure (the frequency error at tt read in the wrong unit) is mended by `as_printed`.
-- M: `signoff sim signoff/hilpll.toml loop --corner tt` (2026-12-22), before the whole transistor run
-  was started from the whole IP's operating point.
-- C, D, E: `python3 -m hilpll.blockbench benches/blocks/NAME.spice CORNER` for bias_gen, ldo and
-  divider (2026-12-21).
+- CI: `.ci/run` on a clean clone of commit d0c089d (2026-12-22, 8 cores), so `signoff run
+  signoff/hilpll.toml -j 8` with every bench at the three corners, the pump bench over 20 mismatch
+  seeds and the logic bench once. It exited 0 with SIGNOFF FAIL, on the power-up bench at ss_hot (mended in 6047cfc, run P) and on the two transistor rows of correction sign and start offset, which are now listed in `signoff/pending`; every other failing row stood in that list. It took 73.7 min of wall time and 311.1 min of CPU time.
+- P: `python3 -m hilpll.bench.powerup --corner C` on commit 6047cfc, which gives the 1 ms ramp a
+  0.5 us step; in run CI the 1 ms ramp at ss_hot stopped on "timestep too small" at 444 us.
+- N: `python3 -m hilpll.bench.pn --corner C` (2026-12-22); run CI repeats it at ss_hot.
+- B: `python3 -m hilpll.blockbench benches/blocks/NAME.spice CORNER` (2026-12-22).
+- F: `make lock-full` at tt on commit 838df2d, before the wire loads, the early PFD release and the
+  buffered dividers.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest covered frequency (GHz) | at most 3.92 | 3.630 | 3.497 | 3.750 | CI, vco bench |
-| Highest covered frequency (GHz) | at least 4.08 | 4.445 | 4.355 | 4.516 | CI, vco bench |
-| Adjacent band overlap (steps) | at least 0.333 | 1.92 | 0.64 | 3.11 | CI, vco bench |
-| Reference spur (dBc) | at most -42 | -81.2 | -100.2 | -89.6 | CI, pump bench |
-| Static phase error (ps) | within +-40 | -18.2 | -9.5 | -11.1 | CI, pump bench |
-| Static phase error, 20 mismatch seeds (ps) | within +-40 | -37.5 (seed 1) to 19.4 (seed 2) | | | CI, pump bench |
-| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.015 | 1.05 | 0.025 | CI, settling run |
-| Lock, frequency error (ppm) | at most 100 | 0.071 | 0.60 | 0.010 | CI, settling run |
-| Phase noise, jitter, bandwidth, phase margin, relock, cold start | | not built | | | pending |
-| Power in lock and in standby | | not built | | | pending |
+| Lowest covered frequency (GHz) | at most 3.92 | 3.607 | 3.464 | 3.736 | CI, vco bench |
+| Highest covered frequency (GHz) | at least 4.08 | 4.410 | 4.320 | 4.492 | CI, vco bench |
+| Adjacent band overlap (steps) | at least 0.333 | 1.89 | 0.89 | 3.11 | CI, vco bench |
+| VCO phase noise at 1 MHz (dBc/Hz), estimate | at most -102 at ss_hot | -85.6 | -86.0 | -85.2 | CI (ss_hot), N, pn bench |
+| Reference spur (dBc) | at most -42 | -90.5 | -95.7 | -85.9 | CI, pump bench |
+| Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +23.4 | +18.5 | -18.4 | CI, pump bench |
+| Static phase error, 20 mismatch seeds (ps) | within +-40 | -43.7 (seed 10) to +46.5 (seed 15) | | | CI, pump bench |
+| Bandwidth, worst over the locked band (MHz) | 1.0 to 2.2 | 1.946 | 1.052 | 2.343 | CI, model |
+| Phase margin, worst over the locked band (degrees) | at least 50 | 58.4 | 58.8 | 55.9 | CI, model |
+| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.0016 | 0.55 | 2.08 | CI, settling run |
+| Lock, frequency error (ppm) | at most 100 | 0.014 | 1.31 | 2.57 | CI, settling run |
+| Model against the settling run (% of the step) | at most 20 | 21.3 | 28.5 | 40.3 | CI, loop bench |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI, logic bench |
+| Jitter, relock, cold start, power, flow | | not built | | | pending |
+
+Rows of the project's own configuration:
+
+| Row | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| VREF error after power-up from 0 V (%) | at most 3 | 0.50 | 0.55 | 0.15 | P, powerup bench |
+| Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 | P, powerup bench |
+| Tank cycles in a feedback period, fewest and most | 32, 32 | 32, 32 | 32, 32 | 32, 32 | CI, transistor run |
+| Correction sign, every cycle (+1 is right) | at least 1 | 0 | 0 | 0 | CI, transistor run |
+| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | -0.111 | -0.123 | -0.163 | CI, transistor run |
 
 Other bench figures:
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| KVCO magnitude at the locked point (MHz/V), frequency falls as VCTRL rises | 82.6 | 60.1 | 94.9 | CI, vco bench |
-| Band step at the locked point (MHz) | 24.6 | 28.0 | 20.0 | CI, vco bench |
-| Varactor range (band steps) | 3.15 | 2.17 | 4.63 | CI, vco bench |
-| VCO core current (mA) | 1.94 | 1.50 | 2.32 | CI, vco bench |
-| Headroom, abs(Vgs,p) + Vdsat,n (V) | 0.681 | 0.668 | 0.679 | CI, vco bench |
-| Tank DC level (V) | 0.487 | 0.528 | 0.457 | CI, vco bench |
-| VREF (V) | 1.005 | 1.006 | 0.999 | CI, vco bench |
-| VCO rail from the LDO (V) | 0.981 | 0.987 | 0.986 | CI, vco bench |
-| Icp times R1 (V) | 2.959 | 2.990 | 2.923 | CI, pump bench |
-| PFD reset pulse (ps) | 222 | 289 | 170 | CI, pump bench |
-| Settling to within 5 ps of the final error (us) | 1.26 | 1.71 | 0.94 | CI, settling run |
-| Whole IP tank at the VCO bench's preset (GHz) | 3.9831 | 3.9745 | 3.9887 | CI, transistor run |
-| Whole IP tank swing, peak to peak (V) | 1.63 | 1.25 | 1.93 | CI, transistor run |
-| Tank cycles in each feedback period | 31 in the first, then 32 | 32 | 32 | CI, transistor run |
-| VCTRL change while feedback lags, averaged over cycles (mV) | -150 | -296 | -135 | CI, transistor run |
-| Correction sign (+1 is right) | +1 | +1 | +1 | CI, transistor run |
+| Locked band and VCTRL at the grown swing (V) | 14, 0.788 | 10, 0.669 | 19, 0.774 | CI, vco bench |
+| KVCO magnitude at the locked point (MHz/V), frequency falls as VCTRL rises | 82.6 | 67.4 | 103.4 | CI, vco bench |
+| Varactor range (band steps) | 3.33 | 2.36 | 4.67 | CI, vco bench |
+| VCO core current (mA) | 2.06 | 1.70 | 2.35 | CI, vco bench |
+| Icp times R1 (V) | 2.958 | 2.989 | 2.922 | CI, pump bench |
+| PFD reset pulse (ps) | 224 | 298 | 176 | CI, pump bench |
+| Divider latency, tank to the 250 MHz stage (ps) | 627 | 858 | 472 | CI, transistor run |
+| PFD released ahead of the reference edge (ns) | 3.91 | 3.89 | 3.92 | B, retime |
+| VCTRL monitor thresholds, rising and falling (V) | 1.398 to 1.413, 0.393 to 0.398 at every corner and crossing | | | B, vctrl_mon |
+| CLK_OUT at 4.0 GHz in, duty (%) | 49.2 to 52.6 at every corner and crossing | | | B, divider |
 
-In the whole transistor runs, VCTRL falls while feedback lags, which raises the frequency on the
-falling tuning curve: the correction has the right sign at all three corners. At tt the first
-feedback period after the dividers' release lasts 7.85 ns and holds 31 tank cycles, and every later
-one 32. The cause is not found; the prescaler (`cml_div2`), which has no reset and runs through the
-release, is the first suspect (`loop-first-count` in the pending list).
+The phase noise misses its limit by 16 dB. The pn bench names the LDO's output noise on the VCO
+rail as 92 % of it at ss_hot (bias_gen's VREF noise through a 160 kHz filter, at 500 MHz/V of rail
+pushing), then the trim diode and Rbias at MN's gate (design notes, VCO). The bandwidth leaves its
+window at ff_cold because KVCO reaches 103 MHz/V there, and two mismatch seeds pass 40 ps at the ends
+of the lock window.
 
-In run M the whole transistor run at tt started from the latched bandgap (VREF 1.78 V) under
-signoff's ngspice mode, ran at 3.856 GHz with 2.66 V peak to peak and corrected the wrong way; the
-bench now starts that run from the whole IP's operating point and stops if VREF leaves its
-powered-up level, and run CI is a run of that bench. The range rows are met on the VCO
-bench's tuning, timed 2.5 to 24 ns after its start, where the tank already swings about 1.6 V peak
-to peak; the whole IP runs 0.3 to 0.6 % lower once grown (swing ratio, run CI), and the loop bench
-scales the curve by the measured ratio (`vco-bench-swing`). The worst mismatch seed leaves 2.5 ps of
-the static phase error's 40 ps; the dump amplifier's offset is the planned fix (design notes, PFD
-and charge pump).
+The settling run pulls its 100 ps step to within 5 ps in 1.12 us (tt), 1.38 us (ss_hot) and
+1.09 us (ff_cold), and every feedback period of the whole transistor runs holds 32 tank cycles, the
+first one too since the PFD is released half a period before the dividers (run CI). The
+cycle-by-cycle correction sign reads 0 at every corner: the first one or two cycles move VCTRL the
+wrong way as the pump turns on, and the filter's charge sharing masks the small cycles after a large
+correction (design notes, Loop). The whole IP runs 0.11 to 0.16 % below 4.0 GHz at the VCO bench's
+grown-swing lock point, and the model differs from the settling run by 21 to 40 % of the step. These
+three rows are listed in `signoff/pending`.
 
-| Block bench | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|
-| VREF (V), 0.996 to 1.006 at the crossings too | 1.005 | 1.006 | 0.999 | C, bias_gen |
-| LDO PSRR at 1 MHz (dB) | 37.0 | 32.8 | 35.4 | D, ldo |
-| Feedback at 4.0 GHz in (MHz) | 124.99 | 124.95 | 125.00 | E, divider |
-| CLK_OUT duty cycle (%) | 49.8 | 48.2 | 49.7 | E, divider |
+The whole transistor loop of `make lock-full` at tt (run F, 3.26 us, started at the VCO bench's
+lock point of the time, 0.4 % off the whole IP) did not settle within 5 ps in 3 us: the error fell
+from 622 ps at 0.46 us to 28 ps at 1.68 us, rose to 74 ps at 2.46 us, and was -14.5 ps at 3.18 us,
+with 9.7 ps of wander over the last ten cycles and +135 ppm. The run was ended at 3.18 us, when
+the shell that had started it closed, so it printed no figures. The figures above were read from the
+process's vectors at 3.18 us with the bench's own edge and pairing functions. The model was not
+compared with it.
+
+![Phase noise by source at ss_hot](doc/plots/phase_noise_sources.png)
 
 ![VCO tuning at tt](doc/plots/tuning_curves.png)
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
-The settling run at tt (run CI, drawn by `python3 -m hilpll.plots --lock`) pulls the 100 ps step in
-to within 5 ps of its final error in 1.26 us. In its first cycle after the pump turns on, VCTRL jumps
-up by about 70 mV and the error grows to 130 ps before the loop corrects; the pump enable's own
-transient is the suspect and is listed (`pump-enable-kick`).
+The tuning and settling plots come from the clean-clone CI run of commit 8c7c8d0, before the
+grown-swing lock point and the wire loads, and were not drawn again.
 
 The bring-up loop (`make bringup`, behavioural VCO and divider) locked with every block behavioural
 (0.02 ps of wander, 0.25 ppm) and with the filter cell in place (0.13 ps, 0.14 ppm). The stages with
