@@ -28,7 +28,7 @@ The runs are these:
 
 - CI: `.ci/run` on a clean clone of commit d0c089d (2026-12-22, 8 cores), so `signoff run
   signoff/hilpll.toml -j 8` with every bench at the three corners, the pump bench over 20 mismatch
-  seeds and the logic bench once. It exited 0 with SIGNOFF FAIL, on the power-up bench at ss_hot (mended in 6047cfc, run P) and on the two transistor rows of correction sign and start offset, which are now listed in `signoff/pending`; every other failing row stood in that list. It took 73.7 min of wall time and 311.1 min of CPU time.
+  seeds and the logic bench once. It ended with SIGNOFF FAIL (exit 1), on the power-up bench at ss_hot (mended in 6047cfc, run P) and on the two transistor rows of correction sign and start offset, which are now listed in `signoff/pending`; every other failing row stood in that list. It took 73.7 min of wall time and 311.1 min of CPU time.
 - P: `python3 -m hilpll.bench.powerup --corner C` on commit 6047cfc, which gives the 1 ms ramp a
   0.5 us step; in run CI the 1 ms ramp at ss_hot stopped on "timestep too small" at 444 us.
 - N: `python3 -m hilpll.bench.pn --corner C` (2026-12-22); run CI repeats it at ss_hot.
