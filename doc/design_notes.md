@@ -265,6 +265,11 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   frequency bunched near one phase, and a reference run without the kicks' breakpoints moved by
   0.8 mrad rms against 3.3 mrad per kick. Fix: kicks are placed on a probe run's crossings, and the
   reference carries the same pulses at zero amplitude.
+- **Probe sources in the pn bench.** The impulse sensitivity is read from 4 fC current pulses into
+  the tank nodes, and the gate and rail sensitivities from 0.5 uA into MN's gate and 5 nA into the
+  LDO's filtered reference. These are ideal current sources used as measurement probes only, sized
+  well inside the linear range (8 fC and -4 fC kicks agree with the 4 fC run within 3.1 % rms at
+  ss_hot); no ideal element stands between blocks in any run whose figures are judged as the IP's.
 
 ## Dividers and buffers
 
