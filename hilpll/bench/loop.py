@@ -437,11 +437,12 @@ def settle_time(times, errors, start, band=5e-12):
     return times[outside[-1] + 1] - start
 
 
-def model_agreement(ctx, lock, curve, times, errors):
-    """Largest difference of the model's phase-step response from the settling run's, in % of the step.
+def model_agreement(ctx, lock, curve, times, errors, vctrl_start=None):
+    """Largest difference of the model's phase-step response from a transistor run's, in % of the step.
 
     The model takes the filter from its AC run, the pump from its DC sweep and the oscillator from
-    the same fitted curve as the settling run, and starts from the settling run's first error.
+    the same curve as the run, and starts from the run's first error. VCTRL_START, when given, is the
+    run's preset, so a run that starts off 4.0 GHz is modelled from the same frequency.
     """
     folder = ctx.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
@@ -452,7 +453,7 @@ def model_agreement(ctx, lock, curve, times, errors):
     params = model.parameters_from_benches(currents, lock, {**fitted, "r1": currents["r1_ohm"]})
     table = model.TuningTable(*curve)
     step = float(errors[0])
-    response = model.phase_step_response(params, table, step, len(errors) + 1)
+    response = model.phase_step_response(params, table, step, len(errors) + 1, vctrl_start=vctrl_start)
     return model.model_error_pct(times, errors, response.phase_error, step)
 
 
@@ -503,7 +504,7 @@ def main(argv=None):
     # when feedback lags
     slope = int(np.sign(lock["curve_hz"][-1] - lock["curve_hz"][0]))
     if known.full:
-        return full_loop(ctx, band, vctrl, state, slope)
+        return full_loop(ctx, lock, vctrl, state, slope)
 
     check = transistor_check(ctx, band, vctrl, state, slope)
     settle_band, ratio, curve = fitted_curve(lock, vctrl, check["f_tank"])
@@ -552,8 +553,9 @@ def main(argv=None):
     return 0
 
 
-def full_loop(ctx, band, vctrl, state, slope):
-    """The whole transistor loop released after the tank has grown, for 3 us."""
+def full_loop(ctx, lock, vctrl, state, slope):
+    """The whole transistor loop released after the tank has grown, for 3 us, against the model."""
+    band = int(lock["band"])
     check = transistor_check(ctx, band, vctrl, state, slope, int(FULL_TIME / T_REF), "full")
     times, errors, fb = check["times"], check["errors"], check["fb"]
     np.savetxt(
@@ -571,6 +573,12 @@ def full_loop(ctx, band, vctrl, state, slope):
         "full_settle_5ps_us": settle_time(times, errors, times[0]) * 1e6,
         "full_tank_ghz": check["f_tank"] / 1e9,
     }
+
+    # model from the same preset, on the locked band's curve scaled to the in-situ tank
+    control = np.asarray(lock["curve_vctrl"], dtype=float)
+    shape = np.asarray(lock["curve_hz"], dtype=float)
+    ratio = check["f_tank"] / float(np.interp(vctrl, control, shape))
+    figures["full_model_error_pct"] = model_agreement(ctx, lock, (control, ratio * shape), times, errors, vctrl)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
