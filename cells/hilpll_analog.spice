@@ -37,29 +37,30 @@ xfilter vss vcp vctrl loop_filter
 xmonitor vdd vss vref nbias vco_en vctrl vctrl_low vctrl_high vctrl_mon
 
 * Estimated wire loads, kit MIM to ground. Length and capacitance per length beside each;
-* 0.12 fF/um for a minimum-width met2 or met3 route.
-Xwire_tank_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=1.90 l=1.90 $ 60 um x 0.12 fF/um = 7.2 fF, core to buffer and prescaler, as in the vco bench
-Xwire_tank_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=1.90 l=1.90 $ 60 um x 0.12 fF/um = 7.2 fF, core to buffer and prescaler, as in the vco bench
-Xwire_buf_p buf_p vss sky130_fd_pr__cap_mim_m3_1 w=1.10 l=1.10 $ 20 um x 0.12 fF/um = 2.4 fF, buffer to CLK_OUT converter
-Xwire_buf_n buf_n vss sky130_fd_pr__cap_mim_m3_1 w=1.10 l=1.10 $ 20 um x 0.12 fF/um = 2.4 fF, buffer to CLK_OUT converter
-Xwire_pre_p pre_p vss sky130_fd_pr__cap_mim_m3_1 w=1.10 l=1.10 $ 20 um x 0.12 fF/um = 2.4 fF, prescaler to feedback converter
-Xwire_pre_n pre_n vss sky130_fd_pr__cap_mim_m3_1 w=1.10 l=1.10 $ 20 um x 0.12 fF/um = 2.4 fF, prescaler to feedback converter
-Xwire_fb_2g fb_2g vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 15 um x 0.12 fF/um = 1.8 fF, converter to first TSPC stage
-Xwire_fb_1g fb_1g vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage
-Xwire_fb_500m fb_500m vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage
-Xwire_fb_250m fb_250m vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage
-Xwire_fb_125m fb_125m vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 50 um x 0.12 fF/um = 6.0 fF, divider to PFD and counter stage
-Xwire_ref_pfd ref_pfd vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 50 um x 0.12 fF/um = 6.0 fF, retimer to PFD
-Xwire_div_rst_q div_rst_q vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 100 um x 0.12 fF/um = 12.0 fF, retimer to five TSPC stages
-Xwire_pfd_rst_q pfd_rst_q vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 50 um x 0.12 fF/um = 6.0 fF, retimer to PFD
-Xwire_up up vss sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
-Xwire_upb upb vss sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
-Xwire_dn dn vss sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
-Xwire_dnb dnb vss sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
-Xwire_vcp vcp vss sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ 30 um x 0.12 fF/um = 3.6 fF, pump to filter
-Xwire_vctrl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=3.00 l=3.00 $ 150 um x 0.12 fF/um = 18.0 fF, filter to varactors and monitor
-Xwire_vtrim vtrim vss sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55 $ 40 um x 0.12 fF/um = 4.8 fF, trim DAC to core
-Xwire_vref vref vss sky130_fd_pr__cap_mim_m3_1 w=3.00 l=3.00 $ 150 um x 0.12 fF/um = 18.0 fF, bandgap to LDO, trim DAC and monitor
-Xwire_nbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=3.46 l=3.46 $ 200 um x 0.12 fF/um = 24.0 fF, bias to LDO, CML blocks and monitor
-Xwire_icp_ref icp_ref vss sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19 $ 80 um x 0.12 fF/um = 9.6 fF, bias to pump
+* 0.12 fF/um for a minimum-width met2 or met3 route. The MIM's side is sized for 2 fF/um2 with its
+* 0.15 um edge growth, as in the VCO bench.
+Xwire_tank_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ 60 um x 0.12 fF/um = 7.2 fF, core to buffer and prescaler, as in the VCO bench
+Xwire_tank_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75 $ 60 um x 0.12 fF/um = 7.2 fF, core to buffer and prescaler, as in the VCO bench
+Xwire_buf_p buf_p vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 20 um x 0.12 fF/um = 2.4 fF, buffer to CLK_OUT converter
+Xwire_buf_n buf_n vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 20 um x 0.12 fF/um = 2.4 fF, buffer to CLK_OUT converter
+Xwire_pre_p pre_p vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 20 um x 0.12 fF/um = 2.4 fF, prescaler to feedback converter
+Xwire_pre_n pre_n vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 20 um x 0.12 fF/um = 2.4 fF, prescaler to feedback converter
+Xwire_fb_2g fb_2g vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80 $ 15 um x 0.12 fF/um = 1.8 fF, converter to first TSPC stage
+Xwire_fb_1g fb_1g vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage
+Xwire_fb_500m fb_500m vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage
+Xwire_fb_250m fb_250m vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage
+Xwire_fb_125m fb_125m vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 50 um x 0.12 fF/um = 6.0 fF, divider to PFD and counter stage
+Xwire_ref_pfd ref_pfd vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 50 um x 0.12 fF/um = 6.0 fF, retimer to PFD
+Xwire_div_rst_q div_rst_q vss sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 100 um x 0.12 fF/um = 12.0 fF, retimer to five TSPC stages
+Xwire_pfd_rst_q pfd_rst_q vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 50 um x 0.12 fF/um = 6.0 fF, retimer to PFD
+Xwire_up up vss sky130_fd_pr__cap_mim_m3_1 w=1.19 l=1.19 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
+Xwire_upb upb vss sky130_fd_pr__cap_mim_m3_1 w=1.19 l=1.19 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
+Xwire_dn dn vss sky130_fd_pr__cap_mim_m3_1 w=1.19 l=1.19 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
+Xwire_dnb dnb vss sky130_fd_pr__cap_mim_m3_1 w=1.19 l=1.19 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
+Xwire_vcp vcp vss sky130_fd_pr__cap_mim_m3_1 w=1.19 l=1.19 $ 30 um x 0.12 fF/um = 3.6 fF, pump to filter
+Xwire_vctrl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ 150 um x 0.12 fF/um = 18.0 fF, filter to varactors and monitor
+Xwire_vtrim vtrim vss sky130_fd_pr__cap_mim_m3_1 w=1.40 l=1.40 $ 40 um x 0.12 fF/um = 4.8 fF, trim DAC to core
+Xwire_vref vref vss sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ 150 um x 0.12 fF/um = 18.0 fF, bandgap to LDO, trim DAC and monitor
+Xwire_nbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=3.31 l=3.31 $ 200 um x 0.12 fF/um = 24.0 fF, bias to LDO, CML blocks and monitor
+Xwire_icp_ref icp_ref vss sky130_fd_pr__cap_mim_m3_1 w=2.04 l=2.04 $ 80 um x 0.12 fF/um = 9.6 fF, bias to pump
 .ends hilpll_analog

@@ -355,8 +355,8 @@ def read_table_csv(path):
 def correction_signs(ref_edges, vctrl_levels, errors, slope_sign, threshold):
     """Sign of each reference cycle's correction against that cycle's phase error.
 
-    VCTRL_LEVELS[k] is VCTRL just before reference edge k, so its change up to edge k + 1 holds the
-    pump's charge from cycle k. ERRORS[k] is feedback minus reference at edge k (positive when
+    VCTRL_LEVELS[k] is VCTRL, or the filter's charge, just before reference edge k, so its change up
+    to edge k + 1 holds the pump's charge from cycle k. ERRORS[k] is feedback minus reference at edge k (positive when
     feedback lags). A lagging feedback must raise the frequency, so a cycle is right (+1) when the
     change times SLOPE_SIGN (the sign of the tuning curve's slope) has the error's sign. Cycles whose
     error is under THRESHOLD are left out. Returns the signs of the cycles kept.
@@ -374,6 +374,25 @@ def correction_signs(ref_edges, vctrl_levels, errors, slope_sign, threshold):
     change = np.diff(levels)
     kept = np.abs(errors[:-1]) >= threshold
     return np.sign(change[kept] * slope_sign) * np.sign(errors[:-1][kept])
+
+
+def filter_charge(voltages, capacitances):
+    """Charge held by the filter's capacitors, the sum of each capacitance times its voltage.
+
+    VOLTAGES and CAPACITANCES run in the same order, one voltage vector or level per capacitor. The
+    sum changes only by the pump's charge, whereas one node's voltage also moves as R1 shares a
+    pulse between C2 and C1.
+    """
+    if len(voltages) != len(capacitances) or not voltages:
+        raise ValueError(f"{len(voltages)} voltages for {len(capacitances)} capacitors")
+    total = None
+    for index, (level, capacitance) in enumerate(zip(voltages, capacitances)):
+        _positive(capacitance, f"capacitance {index}")
+        level = _vector(np.atleast_1d(level), f"voltage {index}")
+        if total is not None and level.size != total.size:
+            raise ValueError(f"voltage {index} holds {level.size} values, the first {total.size}")
+        total = capacitance * level if total is None else total + capacitance * level
+    return total
 
 
 def correction_sign(signs, least=3):

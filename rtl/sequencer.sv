@@ -6,6 +6,7 @@ module sequencer #(
     parameter int BIAS_CYCLES    = 375,
     parameter int VCO_CYCLES     = 13,
     parameter int SETTLE_CYCLES  = 8,
+    parameter int ARM_CYCLES     = 8,
     parameter int PRESET_CYCLES  = 13,
     parameter int HOLD_CYCLES    = 125,
     parameter int BLANK_CYCLES   = 188,
@@ -53,7 +54,7 @@ module sequencer #(
     localparam logic [4:0] START_BAND = 5'd16;
 
     typedef enum logic [3:0] {
-        OFF, BIAS_WAIT, VCO_START, SEARCH, END_CHECK, ACQUIRE, RESTART, LOCKED, FAILED
+        OFF, BIAS_WAIT, VCO_START, SEARCH, END_CHECK, ARM, ACQUIRE, RESTART, LOCKED, FAILED
     } state_t;
 
     state_t     state;
@@ -97,7 +98,8 @@ module sequencer #(
     assign window_start   = counts_windows && window_idle && !window_done && timer == 0 && !blanking
                             && !freeze && enable && !wake;
 
-    assign resumes = (cal_done || manual_band) && (state == ACQUIRE || state == RESTART || state == LOCKED);
+    assign resumes = (cal_done || manual_band)
+                     && (state == ARM || state == ACQUIRE || state == RESTART || state == LOCKED);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -167,7 +169,8 @@ module sequencer #(
                         if (!manual_band) band <= START_BAND;
                         if (timer == 0) begin
                             if (manual_band) begin
-                                state       <= ACQUIRE;
+                                state       <= ARM;
+                                timer       <= 9'(ARM_CYCLES - 1);
                                 steps       <= '0;
                                 good_window <= 1'b0;
                             end else begin
@@ -182,7 +185,8 @@ module sequencer #(
                     end
 
                     SEARCH: if (manual_band) begin
-                        state        <= ACQUIRE;
+                        state        <= ARM;
+                        timer        <= 9'(ARM_CYCLES - 1);
                         steps        <= '0;
                         good_window  <= 1'b0;
                         window_abort <= 1'b1;
@@ -193,7 +197,8 @@ module sequencer #(
                             if (kept_code == 5'd0 || kept_code == 5'd31) begin
                                 state <= END_CHECK;
                             end else begin
-                                state       <= ACQUIRE;
+                                state       <= ARM;
+                                timer       <= 9'(ARM_CYCLES - 1);
                                 cal_done    <= 1'b1;
                                 steps       <= '0;
                                 good_window <= 1'b0;
@@ -211,10 +216,22 @@ module sequencer #(
                             cal_fail    <= 1'b1;
                             fail_reason <= NO_BAND;
                         end else begin
-                            state       <= ACQUIRE;
+                            state       <= ARM;
+                            timer       <= 9'(ARM_CYCLES - 1);
                             steps       <= '0;
                             good_window <= 1'b0;
                         end
+                    end
+
+                    // Arm the pump with the PFD and dividers in reset, so that its dump node settles
+                    // while VCTRL is isolated. Start the count only once div_rst_n is low, because
+                    // the analog part asserts the PFD reset on the next falling REF edge.
+                    ARM: if (div_rst_n) begin
+                        timer <= 9'(ARM_CYCLES - 1);
+                    end else if (timer == 0) begin
+                        state       <= ACQUIRE;
+                        timer       <= 9'(SETTLE_CYCLES - 1);
+                        good_window <= 1'b0;
                     end
 
                     ACQUIRE: begin
@@ -250,7 +267,8 @@ module sequencer #(
                     end
 
                     RESTART: if (timer == 0) begin
-                        state       <= ACQUIRE;
+                        state       <= ARM;
+                        timer       <= 9'(ARM_CYCLES - 1);
                         good_window <= 1'b0;
                     end
 
@@ -288,8 +306,8 @@ module sequencer #(
         end else begin
             vco_en       <= state != OFF && state != BIAS_WAIT;
             div_en       <= state != OFF && state != BIAS_WAIT;
-            div_rst_n    <= state != OFF && state != BIAS_WAIT && state != VCO_START;
-            cp_en        <= state == ACQUIRE || state == LOCKED;
+            div_rst_n    <= state != OFF && state != BIAS_WAIT && state != VCO_START && state != ARM;
+            cp_en        <= (state == ARM && !div_rst_n) || state == ACQUIRE || state == LOCKED;
             vctrl_preset <= !(state == ACQUIRE || state == LOCKED);
         end
     end

@@ -2,7 +2,8 @@
 
 module standby_ctrl #(
     parameter int ENTER_CYCLES = 8,
-    parameter int WAKE_CYCLES  = 25
+    parameter int WAKE_CYCLES  = 25,
+    parameter int PUMP_CYCLES  = 16
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -31,6 +32,7 @@ module standby_ctrl #(
             blocks_on    <= 1'b1;
             low_power    <= 1'b0;
             dividers_run <= 1'b1;
+            pump_run     <= 1'b1;
         end else begin
             case (state)
                 ACTIVE: if (request) begin
@@ -43,6 +45,7 @@ module standby_ctrl #(
                     blocks_on    <= 1'b0;
                     low_power    <= 1'b1;
                     dividers_run <= 1'b0;
+                    pump_run     <= 1'b0;
                 end else begin
                     timer <= timer - 1'b1;
                 end
@@ -52,8 +55,14 @@ module standby_ctrl #(
                     low_power <= 1'b0;
                     timer     <= 5'(WAKE_CYCLES - 1);
                 end
-                WAKING: if (timer == 0) state <= RELEASING;
+                WAKING: begin
+                    if (timer == 0) state <= RELEASING;
                     else timer <= timer - 1'b1;
+
+                    // Turn the pump on PUMP_CYCLES reference cycles (128 ns) before the dividers
+                    // and the PFD leave reset, so that its dump node settles first.
+                    if (timer < 5'(PUMP_CYCLES)) pump_run <= 1'b1;
+                end
                 RELEASING: begin
                     state        <= ACTIVE;
                     dividers_run <= 1'b1;
@@ -63,13 +72,6 @@ module standby_ctrl #(
                 default: state <= ACTIVE;
             endcase
         end
-    end
-
-    // Release the pump on the falling edge before the rising edge that releases the dividers,
-    // half a reference period ahead of them.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) pump_run <= 1'b1;
-        else        pump_run <= state == ACTIVE || state == ENTERING || state == RELEASING;
     end
 
 endmodule

@@ -441,3 +441,38 @@ def test_trace_latency_refuses_missing_edges():
         measure.trace_latency([(output, None)], 0)
     with pytest.raises(ValueError):
         measure.trace_latency([(output, None), (np.array([0.9e-9]), 0.5e-9)], 5)
+
+
+def test_filter_charge_known_answer():
+    print("filter charge, 33, 1.6 and 0.5 pF at 1, 2 and 3 V")
+    charge = measure.filter_charge([np.array([1.0, 0.0]), np.array([2.0, 0.0]), np.array([3.0, 1.0])],
+                                   [33e-12, 1.6e-12, 0.5e-12])
+    assert charge == pytest.approx([37.7e-12, 0.5e-12], rel=1e-9)
+
+
+def test_filter_charge_keeps_a_shared_pulse():
+    print("a pulse shared from C2 into C1 leaves the charge, and not the pump node, unchanged")
+    c1, c2 = 33e-12, 1.6e-12
+    pulse = 40e-15
+    shared = pulse / (c1 + c2)
+    pump_node = np.array([0.9 + pulse / c2, 0.9 + shared])
+    zero = np.array([0.9, 0.9 + shared])
+    charge = measure.filter_charge([zero, pump_node], [c1, c2])
+    assert charge[1] - charge[0] == pytest.approx(0.0, abs=1e-20)
+    assert pump_node[1] - pump_node[0] < -20e-3
+    # weights swapped no longer conserve it
+    swapped = measure.filter_charge([zero, pump_node], [c2, c1])
+    assert abs(swapped[1] - swapped[0]) > 1e-14
+
+
+def test_filter_charge_refuses_bad_input():
+    with pytest.raises(ValueError):
+        measure.filter_charge([np.ones(3)], [1e-12, 2e-12])
+    with pytest.raises(ValueError):
+        measure.filter_charge([np.ones(3), np.ones(2)], [1e-12, 2e-12])
+    with pytest.raises(ValueError):
+        measure.filter_charge([np.ones(3), np.array([1.0, np.nan, 1.0])], [1e-12, 2e-12])
+    with pytest.raises(ValueError):
+        measure.filter_charge([np.ones(3), np.ones(3)], [1e-12, -2e-12])
+    with pytest.raises(ValueError):
+        measure.filter_charge([], [])

@@ -18,12 +18,11 @@ F_TARGET = F_REF * DIVIDE
 TIME_STEP = 5e-12
 SETTLE_STEP = 100e-12
 FIRST_EDGE = 2e-9
-RELEASE_EDGE = 3
+RELEASE_EDGE = 20
 PHASE_STEP = 100e-12
 FB_EDGE_TIME = 40e-12
 KICK_V = 0.01
-WARM_EDGE = 30
-WARM_WINDOW = 60e-9
+WARM_EDGE = 16
 MID_VCTRL = 0.9
 SETTLE_TIME = 3e-6
 FULL_TIME = 3e-6
@@ -41,8 +40,10 @@ SET_BY_RUN = ("xtop.tank_p", "xtop.tank_n", "xtop.vcp", "xtop.vctrl")
 # nodes held at the whole IP's operating point when a transistor run starts
 HELD = ("xtop.xbias.", "xtop.xldo.", "xtop.vref", "xtop.nbias", "xtop.icp_ref", "xtop.vdd_vco")
 # The release request rises 2 ns before the falling reference edge that releases the PFD, and the
-# dividers follow on the next rising edge.
+# dividers follow on the next rising edge. The pump is enabled with the PFD still in reset, 120 ns
+# before the request, which is less than the sequencer's 128 ns.
 REQUEST_LEAD = 0.75 * T_REF
+PUMP_LEAD = 15 * T_REF
 SIGN_THRESHOLD = 3e-12
 
 DECKS = (
@@ -213,14 +214,14 @@ def edges(time, values, vdd):
     return measure.crossings(time, values, vdd / 2)
 
 
-def shifted_reference(ref_edges, fb_edges, pump_on, ref_delay, fb_period, stop, error):
-    """Reference edges that keep their phase up to PUMP_ON, then lead feedback by ERROR."""
-    following = fb_edges[fb_edges > pump_on]
+def shifted_reference(ref_edges, fb_edges, start, ref_delay, fb_period, stop, error):
+    """Reference edges that keep their phase up to START, then lead feedback by ERROR."""
+    following = fb_edges[fb_edges > start]
     if following.size == 0:
-        raise SystemExit("no feedback edge after the pump turns on")
+        raise SystemExit("no feedback edge after the step's start")
     first = following[0] - error - ref_delay
     shifted = first + fb_period * np.arange(int((stop - first) / T_REF) + 1)
-    return np.concatenate([ref_edges[ref_edges < pump_on], shifted])
+    return np.concatenate([ref_edges[ref_edges < start], shifted])
 
 
 def paired(ref, fb):
@@ -231,6 +232,7 @@ def paired(ref, fb):
 
 
 def timing(stop_cycles):
+    """Reference edges, release request, releasing edge and the first edge judged, 1.5 cycles later."""
     ref_edges = FIRST_EDGE + T_REF * np.arange(stop_cycles)
     release_edge = ref_edges[RELEASE_EDGE]
     return ref_edges, release_edge - REQUEST_LEAD, release_edge, release_edge + 1.5 * T_REF
@@ -297,11 +299,13 @@ def correction_step(time, vctrl, start, errors):
     return last_mean - first_mean
 
 
-def transistor_check(ctx, band, vctrl, state, slope_sign, cycles=CHECK_CYCLES, name="transistor"):
+def transistor_check(ctx, band, vctrl, state, slope_sign, capacitors, cycles=CHECK_CYCLES, name="transistor"):
     """Ten reference cycles of the whole transistor loop, released in lock after the tank has grown.
 
-    The core's small-signal excess gain is low, so a 10 mV kick takes about 200 ns to grow to the
-    full swing. The dividers are released on a REF edge after that, and the pump 1.5 cycles later.
+    The tank is timed in the window where the VCO bench reads its grown swing, from the same kick,
+    so the two see the same LDO and swing. The pump is enabled with the PFD still in reset, and PFD
+    and dividers are released on a REF edge after that window. CAPACITORS holds C1, C2 and C3 with
+    the VCTRL port, in farads.
     """
     vdd = ctx.corner.vdd
     folder = ctx.folder / name
@@ -309,38 +313,47 @@ def transistor_check(ctx, band, vctrl, state, slope_sign, cycles=CHECK_CYCLES, n
     ref_edges = FIRST_EDGE + T_REF * np.arange(WARM_EDGE + cycles + 4)
     release_edge = ref_edges[WARM_EDGE]
     release = release_edge - REQUEST_LEAD
-    pump_on = release_edge + 1.5 * T_REF
-    stop = pump_on + (cycles + 0.5) * T_REF
+    pump_on = release - PUMP_LEAD
+    judged = release_edge + 1.5 * T_REF
+    stop = judged + (cycles + 0.5) * T_REF
+    if release < vco.GROWN_TIME or pump_on <= 0:
+        raise SystemExit("the release must follow the VCO bench's grown-swing window, with room for the pump")
     tank, guess = tank_levels(ctx, folder, band, vctrl, state, ref_edges, release, stop)
     print(f"whole transistor loop to {stop * 1e9:.0f} ns, released at {release_edge * 1e9:.0f} ns", flush=True)
     time, data = run_deck(
         folder,
         "loop.spice",
         transistor_settings(ctx.corner, band, vctrl, tank, state, ref_edges, release, pump_on, stop, hold=False) + guess,
-        ["ref", "fb", "vctrl", "supply", "tank", "vref", "prescaled", "fb_2g", "fb_1g", "fb_500m", "fb_250m"],
+        ["ref", "fb", "vctrl", "supply", "tank", "vref", "prescaled", "fb_2g", "fb_1g", "fb_500m", "fb_250m",
+         "vcp", "zero", "rail"],
         "body.spice",
         ctx.corner.temp,
         timeout=12 * 3600,
     )
     worst = int(np.argmax(np.abs(data["vref"] - state["vref"])))
     check_vref(float(data["vref"][worst]), state, f"the whole transistor run at {time[worst] * 1e9:.1f} ns")
-    f_tank = measure.frequency(time, data["tank"], 0.0, start=release - WARM_WINDOW, stop=release)
+    f_tank = measure.frequency(time, data["tank"], 0.0, start=vco.GROWN_START, stop=vco.GROWN_TIME)
     ref = edges(time, data["ref"], vdd)
     fb = edges(time, data["fb"], vdd)
-    times, errors = paired(ref[ref > pump_on], fb)
+    times, errors = paired(ref[ref > judged], fb)
     tank_edges = measure.crossings(time, data["tank"], 0.0)
     counts = [
         np.count_nonzero((tank_edges > a) & (tank_edges <= b)) for a, b in zip(fb[:-1], fb[1:]) if a > release_edge
     ]
     if not counts:
         raise SystemExit("no whole feedback period in the transistor run")
-    swing = float(np.ptp(data["tank"][(time > release - WARM_WINDOW) & (time < release)]))
-    step = correction_step(time, data["vctrl"], pump_on, errors)
-    print(f"in-situ tank {f_tank / 1e9:.6f} GHz with {swing:.2f} V peak to peak", flush=True)
+    swing = float(np.ptp(data["tank"][(time > vco.GROWN_START) & (time < vco.GROWN_TIME)]))
+    step = correction_step(time, data["vctrl"], judged, errors)
+    rail = measure.window_mean(time, data["rail"], vco.GROWN_START, vco.GROWN_TIME)
+    print(f"in-situ tank {f_tank / 1e9:.6f} GHz with {swing:.2f} V peak to peak, rail {rail:.4f} V", flush=True)
 
-    # correction of each cycle, from VCTRL in the quiet nanosecond before each reference edge
-    levels = [measure.window_mean(time, data["vctrl"], r - QUIET_START, r - QUIET_STOP) for r in times]
+    # correction of each cycle, from the filter's charge in the quiet nanosecond before each reference edge
+    charge = measure.filter_charge(
+        [data["zero"], data["vcp"], data["vctrl"]], [capacitors["c1"], capacitors["c2"], capacitors["c3"]]
+    )
+    levels = [measure.window_mean(time, charge, r - QUIET_START, r - QUIET_STOP) for r in times]
     signs = measure.correction_signs(times, levels, errors, slope_sign, SIGN_THRESHOLD)
+    kick = measure.window_mean(time, data["vctrl"], release - 2 * T_REF, release) - vctrl
     print(f"correction signs by cycle: {' '.join(f'{int(x):+d}' for x in signs)}", flush=True)
     latency = divider_latency(time, data, vdd, release_edge)
     print(f"divider latency, tank to the 250 MHz stage: {latency * 1e12:.0f} ps", flush=True)
@@ -356,6 +369,8 @@ def transistor_check(ctx, band, vctrl, state, slope_sign, cycles=CHECK_CYCLES, n
         "fb": fb,
         "signs": signs,
         "latency": latency,
+        "rail": rail,
+        "enable_kick": kick,
     }
 
 
@@ -378,8 +393,9 @@ def settling_run(ctx, vctrl, curve, port_f, state, latency):
     vdd = ctx.corner.vdd
     folder = ctx.folder / "settle"
     prepare(folder, ctx)
-    ref_edges, release, release_edge, pump_on = timing(RELEASE_EDGE + 4)
-    open_stop = pump_on + 2 * T_REF
+    ref_edges, release, release_edge, judged = timing(RELEASE_EDGE + 4)
+    pump_on = release - PUMP_LEAD
+    open_stop = judged + 2 * T_REF
     time, data = run_deck(
         folder,
         "settle.spice",
@@ -392,10 +408,10 @@ def settling_run(ctx, vctrl, curve, port_f, state, latency):
     fb = edges(time, data["fb"], vdd)
     ref_delay = ref[ref > release_edge - T_REF / 2][0] - release_edge
 
-    stop = pump_on + SETTLE_TIME
+    stop = judged + SETTLE_TIME
     ref_all = FIRST_EDGE + T_REF * np.arange(int(stop / T_REF) + 2)
     # the reference keeps its own 8 ns period whatever the preset frequency
-    reference = shifted_reference(ref_all, fb, pump_on, ref_delay, T_REF, stop, PHASE_STEP)
+    reference = shifted_reference(ref_all, fb, judged, ref_delay, T_REF, stop, PHASE_STEP)
     print(f"settling run to {stop * 1e6:.2f} us", flush=True)
     time, data = run_deck(
         folder,
@@ -407,7 +423,7 @@ def settling_run(ctx, vctrl, curve, port_f, state, latency):
     )
     ref = edges(time, data["ref"], vdd)
     fb = edges(time, data["fb"], vdd)
-    times, errors = paired(ref[ref > pump_on], fb)
+    times, errors = paired(ref[ref > judged], fb)
     np.savetxt(
         ctx.folder / "lock_transient.csv",
         np.column_stack([times, errors]),
@@ -437,18 +453,28 @@ def settle_time(times, errors, start, band=5e-12):
     return times[outside[-1] + 1] - start
 
 
-def model_agreement(ctx, lock, curve, times, errors, vctrl_start=None):
+def filter_fit(ctx):
+    """R1, C1, C2, R3 and C3 of the filter cell at this corner, from its AC run."""
+    folder = ctx.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    print("filter AC run at this corner", flush=True)
+    log = spice.run(model_bench.filter_deck(ctx), folder, "filter_ac")
+    return model_bench.filter_values(model_bench.read_admittances(log))
+
+
+def charge_capacitors(fitted, lock):
+    """The filter's capacitors, with the varactor port on C3, for the filter's charge."""
+    return {"c1": fitted["c1"], "c2": fitted["c2"], "c3": fitted["c3"] + float(lock["vctrl_port_f"])}
+
+
+def model_agreement(ctx, lock, fitted, curve, times, errors, vctrl_start=None):
     """Largest difference of the model's phase-step response from a transistor run's, in % of the step.
 
     The model takes the filter from its AC run, the pump from its DC sweep and the oscillator from
     the same curve as the run, and starts from the run's first error. VCTRL_START, when given, is the
     run's preset, so a run that starts off 4.0 GHz is modelled from the same frequency.
     """
-    folder = ctx.folder / "model"
-    folder.mkdir(parents=True, exist_ok=True)
-    print("model: filter AC run and pump DC sweep at this corner", flush=True)
-    log = spice.run(model_bench.filter_deck(ctx), folder, "filter_ac")
-    fitted = model_bench.filter_values(model_bench.read_admittances(log))
+    print("model: pump DC sweep at this corner", flush=True)
     currents = pump.run_dc(ctx)
     params = model.parameters_from_benches(currents, lock, {**fitted, "r1": currents["r1_ohm"]})
     table = model.TuningTable(*curve)
@@ -503,10 +529,12 @@ def main(argv=None):
     # the frequency falls as VCTRL rises on this varactor, so the right correction lowers VCTRL
     # when feedback lags
     slope = int(np.sign(lock["curve_hz"][-1] - lock["curve_hz"][0]))
+    fitted = filter_fit(ctx)
+    capacitors = charge_capacitors(fitted, lock)
     if known.full:
-        return full_loop(ctx, lock, vctrl, state, slope)
+        return full_loop(ctx, lock, vctrl, state, slope, fitted, capacitors)
 
-    check = transistor_check(ctx, band, vctrl, state, slope)
+    check = transistor_check(ctx, band, vctrl, state, slope, capacitors)
     settle_band, ratio, curve = fitted_curve(lock, vctrl, check["f_tank"])
     if not curve[1].min() <= F_TARGET <= curve[1].max():
         raise SystemExit(f"no fitted band reaches {F_TARGET / 1e9} GHz")
@@ -514,13 +542,24 @@ def main(argv=None):
     print(f"settling band {settle_band}, swing ratio {ratio:.4f}, VCTRL {vctrl:.4f} V", flush=True)
     times, errors, fb, time, data = settling_run(ctx, vctrl, curve, float(lock["vctrl_port_f"]), state, check["latency"])
 
-    agreement = model_agreement(ctx, lock, curve, times, errors)
+    settle_agreement = model_agreement(ctx, lock, fitted, curve, times, errors)
+
+    # the ten whole transistor cycles, modelled from the same preset on the locked band's curve
+    control = np.asarray(lock["curve_vctrl"], dtype=float)
+    shape = np.asarray(lock["curve_hz"], dtype=float)
+    scaled = (control, check["f_tank"] / float(np.interp(lock["vctrl"], control, shape)) * shape)
+    cycles_agreement = model_agreement(
+        ctx, lock, fitted, scaled, check["times"], check["errors"], float(lock["vctrl"])
+    )
+    agreement = max(settle_agreement, cycles_agreement)
     start = times[0]
     last = time >= fb[-LAST_CYCLES - 1]
     supply_ma = -np.trapezoid(data["supply"][last], time[last]) / (time[last][-1] - time[last][0]) * 1e3
     figures = {
         "phase_wander_ps": measure.phase_wander_pp(errors, LAST_CYCLES) * 1e12,
         "model_error_pct": agreement,
+        "settle_model_error_pct": settle_agreement,
+        "transistor_model_error_pct": cycles_agreement,
         "freq_error_ppm": measure.frequency_error_ppm(fb, F_REF, LAST_CYCLES),
         "freq_error_signed_ppm": measure.frequency_error_signed_ppm(fb, F_REF, LAST_CYCLES),
         "initial_phase_error_ps": errors[0] * 1e12,
@@ -541,6 +580,8 @@ def main(argv=None):
         "transistor_first_error_ps": check["first_error"] * 1e12,
         "transistor_last_error_ps": check["last_error"] * 1e12,
         "transistor_vctrl_step_mv": check["vctrl_step"] * 1e3,
+        "transistor_release_kick_mv": check["enable_kick"] * 1e3,
+        "transistor_rail_v": check["rail"],
         "transistor_start_offset_pct": (check["f_tank"] / F_TARGET - 1) * 100,
         "transistor_correction_sign": measure.correction_sign(check["signs"]),
         "transistor_cycles_judged": check["signs"].size,
@@ -553,10 +594,10 @@ def main(argv=None):
     return 0
 
 
-def full_loop(ctx, lock, vctrl, state, slope):
+def full_loop(ctx, lock, vctrl, state, slope, fitted, capacitors):
     """The whole transistor loop released after the tank has grown, for 3 us, against the model."""
     band = int(lock["band"])
-    check = transistor_check(ctx, band, vctrl, state, slope, int(FULL_TIME / T_REF), "full")
+    check = transistor_check(ctx, band, vctrl, state, slope, capacitors, int(FULL_TIME / T_REF), "full")
     times, errors, fb = check["times"], check["errors"], check["fb"]
     np.savetxt(
         ctx.folder / "full_transient.csv",
@@ -578,7 +619,7 @@ def full_loop(ctx, lock, vctrl, state, slope):
     control = np.asarray(lock["curve_vctrl"], dtype=float)
     shape = np.asarray(lock["curve_hz"], dtype=float)
     ratio = check["f_tank"] / float(np.interp(vctrl, control, shape))
-    figures["full_model_error_pct"] = model_agreement(ctx, lock, (control, ratio * shape), times, errors, vctrl)
+    figures["full_model_error_pct"] = model_agreement(ctx, lock, fitted, (control, ratio * shape), times, errors, vctrl)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

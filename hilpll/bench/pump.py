@@ -48,6 +48,27 @@ def mim_side(capacitance):
     return (-4 * edge + math.sqrt(16 * edge**2 + 4 * area * capacitance)) / (2 * area)
 
 
+# Estimated wires of the analog top between PFD, pump and filter: node, length in um, MIM side in um
+# for 0.12 fF/um
+WIRES = (
+    ("ref", 50, 1.58),
+    ("fb", 50, 1.58),
+    ("up", 30, 1.19),
+    ("upb", 30, 1.19),
+    ("dn", 30, 1.19),
+    ("dnb", 30, 1.19),
+    ("vcp", 30, 1.19),
+    ("icp_ref", 80, 2.04),
+)
+
+
+def wire_lines():
+    lines = "* estimated wires, as in the analog top\n"
+    for node, length, side in WIRES:
+        lines += f"xwire_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} $ {length} um\n"
+    return lines
+
+
 def includes(ctx):
     return f'.include "{ctx.header}"\n.include "{ctx.netlist}"\n'
 
@@ -130,6 +151,7 @@ def transient_deck(ctx, vdd, fb_offsets, vctrl, name, max_step=MAX_STEP):
         + "* PFD up drives pump down, as in the analog top: the frequency falls as VCTRL rises\n"
         + "xpump vdd 0 icp_ref high low dn dnb up upb vcp charge_pump\n"
         + "xfilter 0 vcp vctrl loop_filter\n"
+        + wire_lines()
         + "* VCO varactor port and wire\n"
         + f"xvaractor vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={c3_side:.3f} l={c3_side:.3f}\n"
         + f".ic v(vcp)={vctrl} v(xfilter.zero)={vctrl} v(vctrl)={vctrl}\n"

@@ -1,12 +1,14 @@
 """Self-checking cases of the logic around the plant."""
 
 import functools
+import math
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+import arming
 import plant as plant_model
 
 CASE_NAMES = []
@@ -17,7 +19,8 @@ ENABLE, STANDBY, AUTO_RECAL, MANUAL_BAND = 1, 2, 4, 8
 NO_BAND, NO_LOCK = 1, 2
 
 # sequencer states
-STATES = ("OFF", "BIAS_WAIT", "VCO_START", "SEARCH", "END_CHECK", "ACQUIRE", "RESTART", "LOCKED", "FAILED")
+STATES = ("OFF", "BIAS_WAIT", "VCO_START", "SEARCH", "END_CHECK", "ARM", "ACQUIRE", "RESTART", "LOCKED",
+          "FAILED")
 
 COLD_START_US = 60
 WINDOW_US = 256 * 16e-3
@@ -34,6 +37,7 @@ def case(function):
         bench = Bench(dut)
         try:
             await function(bench)
+            bench.check_armings()
         except Exception as error:
             bench.fail(f"{type(error).__name__}: {error}")
         if bench.misses:
@@ -56,6 +60,9 @@ class Bench:
         self.clock = None
         self.reference_running = True
         self.feedback = None
+        self.edges = []
+        self.arming_most_ns = arming.ARM_NS + arming.LOGIC_CYCLE_NS
+        self.feedback_anchor = None
 
     # checks
 
@@ -76,6 +83,32 @@ class Bench:
         value = self.dut.dut.sequence_control.state.value
         return STATES[int(value)] if value.is_resolvable else "unknown"
 
+    def armings(self):
+        return arming.armings(self.edges)
+
+    def check_armings(self):
+        """Every rise of cp_en must come with the PFD and dividers held in reset."""
+        if not self.edges:
+            return
+        found = self.armings()
+        for text in arming.faults(found, most_ns=self.arming_most_ns):
+            self.fail(text)
+
+    def expect_armings(self, count, what):
+        """Print the armings and expect COUNT of them."""
+        found = self.armings()
+        for each in found:
+            if each.lead_ns is not None:
+                after = f"div_rst_n released {each.lead_ns:.1f} ns later"
+            elif each.off_ns is not None:
+                after = f"pump off {each.off_ns:.1f} ns later with div_rst_n still low"
+            else:
+                after = "div_rst_n never released"
+            print(f"  cp_en rose at {each.time_ns * 1e-3:.3f} us with div_rst_n low {each.reset_low_ns:.1f} ns, "
+                  f"{after}", flush=True)
+        self.expect(len(found) == count, f"{len(found)} pump armings in {what}, {count} expected")
+        return found
+
     # set-up
 
     async def start(self, table="tt", ppm=0.0, jitter=0.0, seed=1, reset_us=0.2):
@@ -94,9 +127,11 @@ class Bench:
         dut.vctrl_high.value = 0
         dut.logic_clock_run.value = 1
         self.start_reference()
-        self.plant.time = now_us() * 1e-6
+        self.plant.time = get_sim_time("fs") * 1e-15
         self.feedback = cocotb.start_soon(self.run_plant())
         await Timer(reset_us, "us")
+        for name in arming.SIGNALS:
+            cocotb.start_soon(self.record_edges(name))
         await FallingEdge(dut.ref_clk)
         dut.rst_n.value = 1
 
@@ -121,6 +156,13 @@ class Bench:
         high = {name: self.level(name) == 1
                 for name in ("vco_en", "div_en", "div_rst_n", "cp_en", "vctrl_preset", "bias_lp")}
         return plant_model.Controls(**high, reference_running=self.reference_running)
+
+    async def record_edges(self, name):
+        """Log the level of NAME now and at every change, in ns."""
+        signal = getattr(self.dut, name)
+        while True:
+            self.edges.append((get_sim_time("fs") * 1e-6, name, self.level(name)))
+            await signal.value_change
 
     async def run_plant(self):
         """Move the plant along and drive fb_count, vctrl_low, vctrl_high and the logic clock."""
@@ -149,6 +191,9 @@ class Bench:
             if plant.feedback_running(controls):
                 half = plant.half_period(band)
                 ideal = (time if ideal is None else ideal) + half
+                if self.feedback_anchor is not None and self.counter_idle():
+                    ideal = self.anchored_edge(time, half, rising=not level)
+                    self.feedback_anchor = None
                 edge = max(ideal + plant.edge_offset(half), time + 1e-12)
                 await Timer(round((edge - time) * 1e15), "fs")
                 level ^= 1
@@ -159,6 +204,24 @@ class Bench:
                     level = 0
                     dut.fb_count.value = 0
                 await Timer(32, "ns")
+
+    def counter_idle(self):
+        top = self.dut.dut
+        return int(top.count_enable.value) == 0 and int(top.counter_running.value) == 0
+
+    def anchored_edge(self, time, half, rising):
+        """First feedback edge after TIME on the anchor's grid, rising edges on the anchor."""
+        steps = math.floor((time - self.feedback_anchor) / half) + 1
+        if steps % 2 != (0 if rising else 1):
+            steps += 1
+        return self.feedback_anchor + steps * half
+
+    async def align_feedback(self, limit_us=10):
+        """Move the feedback's rising edges onto clk_logic's between two count windows."""
+        await RisingEdge(self.dut.clk_logic)
+        self.feedback_anchor = get_sim_time("fs") * 1e-15
+        taken = await self.wait_until(lambda: self.feedback_anchor is None, limit_us, step_ns=20)
+        return self.expect(taken is not None, f"feedback not aligned within {limit_us} us")
 
     # register bus on the reference clock
 
@@ -201,8 +264,8 @@ class Bench:
             await Timer(step_ns, "ns")
         return None
 
-    async def wait_state(self, name, limit_us):
-        return await self.wait_until(lambda: self.state() == name, limit_us, step_ns=20)
+    async def wait_state(self, name, limit_us, step_ns=20):
+        return await self.wait_until(lambda: self.state() == name, limit_us, step_ns=step_ns)
 
     async def lock(self, limit_us=COLD_START_US, what="cold start"):
         taken = await self.wait_until(lambda: self.level("locked") == 1, limit_us)
@@ -241,6 +304,7 @@ async def cold_start_lock(bench, table, ppm=0.0, jitter=0.0):
               f"VCTRL {bench.plant.vctrl:.3f} V", flush=True)
         bench.expect(abs(band - best) <= 1, f"band {band} is more than one from {best}")
         bench.expect(bench.level("cal_fail") == 0, "cal_fail with lock")
+        bench.expect_armings(1, "a cold start")
         await bench.hold_lock(3, "lock")
         count = await bench.count()
         bench.expect(count is not None and abs(count - 256) <= 1, f"COUNT reads {count} in lock")
@@ -302,8 +366,15 @@ async def synchroniser_error(bench):
     await bench.start("tt", jitter=0.45, seed=7)
     if await bench.lock() is None:
         return
+
+    # A locked loop holds the feedback edges on the reference edges, but the plant's lock phase
+    # follows from its settling, so the case puts the edges where the synchronisers sample.
+    if not await bench.align_feedback():
+        return
+
+    # each window moves the count with odds of one half, so read a dozen
     counts = set()
-    for _ in range(6):
+    for _ in range(12):
         await Timer(WINDOW_US, "us")
         counts.add(await bench.count())
         bench.expect(bench.level("lock_lost") == 0 and bench.level("locked") == 1,
@@ -366,6 +437,43 @@ async def no_lock_railed(bench):
     bench.expect(bench.level("locked") == 0, "locked with VCTRL railed")
     bench.expect(bands == [first, first - 1, first - 2], f"band steps {bands}, two steps down expected")
     await expect_failure(bench, NO_LOCK, limit_us=1)
+    bench.expect_armings(3, "a cold start and two restarts")
+
+
+@case
+async def restart_arms_pump(bench):
+    """VCTRL railed in acquire: the restart goes through ARM with the preset held, then locks."""
+    await bench.start("tt")
+    if await bench.wait_state("ACQUIRE", COLD_START_US) is None:
+        bench.fail("never reached ACQUIRE")
+        return
+    bench.plant.railed_high = True
+    if await bench.wait_state("RESTART", 5, step_ns=4) is None:
+        bench.fail("no restart with VCTRL railed")
+        return
+    bench.plant.railed_high = False
+
+    # follow the states to acquire and sample the preset in the arming
+    states = ["RESTART"]
+    presets = set()
+
+    def track():
+        state = bench.state()
+        if state != states[-1]:
+            states.append(state)
+        if state == "ARM":
+            presets.add(bench.level("vctrl_preset"))
+        return state == "ACQUIRE"
+
+    await bench.wait_until(track, 1, step_ns=4)
+    print(f"  states after the band step: {' '.join(states)}", flush=True)
+    bench.expect(states == ["RESTART", "ARM", "ACQUIRE"], f"states {states} after the band step")
+    bench.expect(presets == {1}, f"vctrl_preset {sorted(presets, key=str)} in the arming, 1 expected")
+    await bench.lock(COLD_START_US, "the restart")
+    found = bench.expect_armings(2, "a cold start and a restart")
+    if found:
+        bench.expect(round(found[-1].reset_low_ns) >= arming.LOGIC_CYCLE_NS,
+                     "the restart's arming did not reset the dividers a clk_logic cycle ahead")
 
 
 # standby in every sequencer state
@@ -382,7 +490,13 @@ async def standby_in(bench, state):
         bench.plant.railed_high = True
     if state == "OFF":
         await bench.write(CTRL, 0)
-    reached = await bench.wait_state(state, COLD_START_US + 20)
+
+    # Poll the nine-cycle arming finely. After a wake in it the pump leads the release by more than
+    # 128 ns, because the sequencer finishes its count only once the dividers may run.
+    if state == "ARM":
+        bench.arming_most_ns = math.inf
+    step_ns = 4 if state == "ARM" else 20
+    reached = await bench.wait_state(state, COLD_START_US + 20, step_ns=step_ns)
     if not bench.expect(reached is not None, f"never reached {state}"):
         return
     if state == "SEARCH":
@@ -397,6 +511,7 @@ async def standby_in(bench, state):
     await Timer(0.5, "us")
     bench.check_asleep(band, trim)
     frozen = bench.state()
+    bench.expect(frozen == state, f"standby froze the sequencer in {frozen}, not {state}")
     await Timer(STANDBY_US, "us")
     bench.expect(bench.state() == frozen, f"sequencer moved from {frozen} to {bench.state()} in standby")
     await bench.standby_pin(0)
@@ -408,8 +523,8 @@ async def standby_in(bench, state):
     if state in ("VCO_START", "SEARCH", "END_CHECK"):
         bench.expect(after["cal_done"] == 0 and bench.state() in ("VCO_START", "SEARCH"),
                      f"search not restarted ({bench.state()})")
-    if state in ("ACQUIRE", "RESTART", "LOCKED"):
-        bench.expect(bench.state() in ("ACQUIRE", "RESTART", "LOCKED"),
+    if state in ("ARM", "ACQUIRE", "RESTART", "LOCKED"):
+        bench.expect(bench.state() in ("ARM", "ACQUIRE", "RESTART", "LOCKED"),
                      f"calibrated loop searched again ({bench.state()})")
     if state in ("OFF", "FAILED"):
         bench.expect(bench.state() == state, f"left {state} on wake")
@@ -418,6 +533,10 @@ async def standby_in(bench, state):
         await expect_failure(bench, NO_BAND)
         return
     await bench.lock(COLD_START_US, "wake")
+    if state == "ARM":
+        found = bench.expect_armings(2, "an arming cut by standby and its wake")
+        if len(found) == 2:
+            bench.expect(found[0].off_ns is not None, "the pump stayed on in standby")
 
 
 def standby_case(state):
@@ -432,6 +551,7 @@ standby_in_bias_wait = standby_case("BIAS_WAIT")
 standby_in_vco_start = standby_case("VCO_START")
 standby_in_search = standby_case("SEARCH")
 standby_in_end_check = standby_case("END_CHECK")
+standby_in_arm = standby_case("ARM")
 standby_in_acquire = standby_case("ACQUIRE")
 standby_in_restart = standby_case("RESTART")
 standby_in_locked = standby_case("LOCKED")
@@ -465,8 +585,9 @@ async def standby_by_register(bench):
     if bench.expect(len(times) == 2, f"wake released only {sorted(times)}"):
         lead = (times["div_rst_n"] - times["cp_en"]) * 1e-6
         print(f"  cp_en rose {lead:.2f} ns before div_rst_n", flush=True)
-        half = 0.5e9 / bench.plant.reference_hz
-        bench.expect(abs(lead - half) < 0.01, f"cp_en led div_rst_n by {lead:.2f} ns, {half:.2f} expected")
+        bench.expect(abs(lead - arming.ARM_NS) < arming.LOGIC_CYCLE_NS,
+                     f"cp_en led div_rst_n by {lead:.2f} ns on wake, {arming.ARM_NS:.0f} expected")
+    bench.expect_armings(2, "a cold start and a wake")
     await bench.hold_lock(3, "wake by register")
     bench.expect(bench.level("band") == band, "band moved through standby")
 
@@ -551,6 +672,7 @@ async def manual_band(bench):
     print(f"  bands seen {sorted(seen)}, locked after {taken} us", flush=True)
     bench.expect(taken is not None, "no lock on a manual band")
     bench.expect(seen == {15}, f"bands {sorted(seen)} with manual band 15")
+    bench.expect_armings(1, "a manual-band start")
     status = await bench.status()
     bench.expect(status["cal_done"] == 0, "cal_done with a manual band")
     bench.expect(await bench.read(BAND) == 15, "BAND does not read the manual band")

@@ -41,12 +41,22 @@ CTRL.standby = 0 must therefore wake the PLL while every other clock is stopped.
 ## Sequencer
 
 After reset the sequencer waits for bias and LDO, turns the VCO on at band 16 with VCTRL preset to
-VCM, searches the band, acquires and declares lock. The band search is a 5-step successive
-approximation with a 256-cycle window at every step. `cal_done` is cleared when a search starts and
-set when it ends. A target beyond band 0 or band 31 sets `cal_fail` with reason "no band". In acquire,
-if `vctrl_low` or `vctrl_high` holds for 2 us, the band steps by one toward the target and acquire
-restarts, twice at most, and then `cal_fail` is set with reason "no lock". Lock is declared after two
-256-cycle windows within one count with VCTRL inside the window.
+VCM, searches the band, arms the pump, acquires and declares lock. The band search is a 5-step
+successive approximation with a 256-cycle window at every step. `cal_done` is cleared when a search
+starts and set when it ends. A target beyond band 0 or band 31 sets `cal_fail` with reason "no
+band". In acquire, if `vctrl_low` or `vctrl_high` holds for 2 us, the band steps by one toward the
+target and acquire restarts, twice at most, and then `cal_fail` is set with reason "no lock". Lock
+is declared after two 256-cycle windows within one count with VCTRL inside the window.
+
+The pump is armed (state ARM) every time acquire is entered with the pump off: after the search or
+the end-band check, at a manual-band start and after each band step in acquire. The pump's enable
+pushes its dump node about 0.4 V away from VCTRL for more than 40 ns, and a PFD pulse in that time
+would carry the charge of the source drains onto VCTRL. In ARM, `cp_en` is high while `div_rst_n`
+holds the PFD and the dividers in reset, so both pump outputs are off and the preset keeps holding
+VCTRL. The dividers and the PFD are released 8 cycles (128 ns) later, and the first acquire window
+starts after the usual 8 settle cycles. When the dividers were running, `div_rst_n` falls one cycle
+before `cp_en` rises, because the analog top asserts the PFD reset only on a falling REF edge. A
+loss of lock without `auto_recal` returns to acquire with the pump still on and is not armed again.
 
 ## Standby and wake
 
@@ -56,10 +66,11 @@ their low-power modes. The codes are held.
 
 On wake the VCO is turned on and the bias and LDO return to full power. The loop resumes only when
 `cal_done` or `manual_band` is set; otherwise the band search starts again, so that a standby taken
-during a search never leaves the loop on a trial code. The PFD reset and the pump are released on the
-falling REF edge before the rising edge that releases the dividers, so the PFD's REF flop has half a
-reference period of recovery time. For the first 3 us after wake the VCTRL window and count checks
-are ignored. After that, loss of lock needs the window flag to hold for 2 us.
+during a search never leaves the loop on a trial code. A standby taken in ARM resumes like one taken
+in acquire. The standby controller turns the pump on 16 REF cycles (128 ns) before it releases the
+dividers, while `div_rst_n` still holds the PFD in reset. The analog top then releases the PFD on a
+falling REF edge and the dividers on the next rising edge. For the first 3 us after wake the VCTRL
+window and count checks are ignored. After that, loss of lock needs the window flag to hold for 2 us.
 
 The wake budget holds the recovery of bias and LDO from their low-power modes as a separate item,
 taken from transistor runs of bias, LDO and VCO through wake at each corner.
@@ -72,12 +83,18 @@ plant in `tests/logic/plant.py` (a tuning table per corner, divide by 64, VCTRL 
 the vctrl_mon flags), and each prints one pass or fail line. The plant's loop is first order with a
 1 us time constant, so the lock times it gives are the sequence's, not the loop's cold start.
 
+Every case also checks each rise of `cp_en`. `div_rst_n` must have been low for at least one
+reference period before it and must rise 128 ns after it, within one `clk_logic` cycle. A wake
+taken in ARM is the exception, because the pump then leads the release by more than 128 ns.
+
 | Step (clk_logic, 16 ns) | Cycles | Time |
 |---|---|---|
 | Bias and LDO wait | 375 | 6.0 us |
 | VCO start at band 16 with preset | 13 | 0.21 us |
 | Search step: settle, window, drain | 8 + 256 + 8 | 4.35 us |
 | Band search, five steps | 1360 | 21.8 us |
+| Pump armed, PFD and dividers in reset | 8 | 0.13 us |
 | Flag hold before a band step or a loss | 125 | 2.0 us |
 | Lock: two good windows | 2 x 264 | 8.4 us |
 | Blanking after wake | 188 | 3.0 us |
+| Pump on before the dividers' release at wake | 8 | 0.13 us |
