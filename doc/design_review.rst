@@ -134,7 +134,12 @@ that waits for it is named.
        configuration: ``transistor_count_min``, ``transistor_count_max``,
        ``transistor_correction_sign`` and ``transistor_start_offset``.
      - ``loop`` bench at every corner; the first run of the new sign measure found the PFD missing
-       its release edge (S2 below), now mended in ``ref_retime``. Figures in the README.
+       its release edge (S2 below), now mended in ``ref_retime``. The sign read 0 at every corner
+       until the pump was armed before the release and each cycle was judged by the filter's charge,
+       and the start offset missed until the analog top's tank wires matched the VCO bench's, the
+       tank was timed in the same window and the VCO bench drove VCTRL through the filter (design
+       notes). The first feedback period at tt still holds 31 tank cycles
+       (``hilpll:spec:transistor_count_min``). Figures in the README.
    * - L2
      - KVCO along VCTRL spreads by a ratio of 3 over the corners, against the bandwidth window's 2.2.
      - high
@@ -147,10 +152,13 @@ that waits for it is named.
        first period, PFD released on the edge it must catch).
      - high
      - The PFD is released on the falling reference edge before the dividers (``ref_retime``). The
-       other repairs are not built.
-     - ``retime`` block bench prints the PFD's release lead (3.89 to 3.92 ns at three corners).
-       Open: ``ldo-standby``, ``pump-enable-kick``, ``vco-wake``, ``loop-first-count``,
-       ``review-wake-recovery``.
+       pump is armed 128 ns before that release, with the PFD and dividers in reset, so its enable
+       puts no charge on VCTRL through the PFD's pulses (cases A1 to A10 below). The other repairs
+       are not built.
+     - ``retime`` block bench prints the PFD's release lead (3.89 to 3.92 ns at three corners). The
+       ``logic`` bench checks every arming (128 ns at cold start, at each band step and at wake), and
+       the ``loop`` bench's transistor run prints the VCTRL move while armed. Open: ``ldo-standby``,
+       ``vco-wake``, ``review-wake-recovery``, ``review-arm-settle``, ``review-arm-wake-vctrl``.
    * - L4
      - Nothing showed that the bandgap leaves its latched state from a real power-up, and the
        operating point at ss_hot and 1.70 V was singular.
@@ -168,9 +176,10 @@ that waits for it is named.
      - No deck held an estimated wire load.
      - medium
      - Wire estimates (length and fF/um beside each) on every inter-block net of the analog top,
-       of the settling run's body and of the VCO bench.
-     - ``loop``, ``vco``, ``powerup`` benches. The pump bench's decks carry none yet
-       (``pump-wire-loads``).
+       of the settling run's body, of the VCO bench and of the pump bench's PFD, pump and filter.
+       Every MIM is sized with its edge growth, so the analog top's tank carries what the VCO bench's
+       does.
+     - ``loop``, ``vco``, ``powerup`` and ``pump`` benches.
    * - L7
      - The 20 seeds ran only at VCTRL 0.82 V, where the dump amplifiers have twice the Gm.
      - medium
@@ -211,3 +220,83 @@ that waits for it is named.
      - Low-threshold slicer in ``cml2cmos``; a gain stage and a matched reference head in
        ``vctrl_mon``; the lock point timed at the grown swing.
      - ``divider`` and ``vctrl_mon`` block benches at every corner and crossing; ``vco`` bench.
+
+Review of the armed pump
+------------------------
+
+Arming the pump before the release changes the wake order, so the changed plan was read once more by
+a reader with no part in it, who got only the specification and the plan. The cases A1 to A10 below
+are that reading's, each with what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 6 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - Nothing showed that 128 ns settles the dump node, at the slow and cold corners, far from VCM
+       or under mismatch.
+     - high
+     - The whole transistor run enables the pump 120 ns before the release request, less than the
+       sequencer's 128 ns, and prints the VCTRL move (``transistor_release_kick_mv``).
+     - ``loop`` bench at tt, ss_hot and ff_cold. Crossings, mismatch seeds and VCTRL away from the
+       lock point are not run (``review-arm-settle``).
+   * - A2
+     - At wake nothing holds VCTRL while the armed pump's drains swing, through the off switches'
+       capacitance and, at 105 C, their leakage.
+     - high
+     - None beyond the arming.
+     - Not built: the transistor wake bench (``review-arm-wake-vctrl``).
+   * - A3
+     - The wrong-sign first cycles must be shown gone on transistors.
+     - high
+     - The correction of each cycle is read from the filter's charge.
+     - ``loop`` bench, row ``transistor_correction_sign`` at every corner; the runs before the
+       arming are in the design notes.
+   * - A4
+     - The first PFD comparison follows the dividers' latency after reset, which the plan does not
+       give.
+     - medium
+     - None.
+     - ``loop`` bench prints ``transistor_first_error_ps`` and ``divider_latency_ps``; the relock
+       row that takes them is not built (``hilpll:spec:relock``).
+   * - A5
+     - The preset's drop and the PFD's release are not ordered.
+     - medium
+     - The preset drops with ``div_rst_n``'s release, and the PFD leaves reset on the next falling
+       REF edge, about 4 ns later.
+     - ``logic`` bench records every arming. The charge the preset injects is not measured
+       (``review-arm-settle``).
+   * - A6
+     - Entering standby disturbs the pump as enabling it does, and the order is not given.
+     - medium
+     - None. The standby controller drops the pump's enable and ``div_rst_n`` in the same cycle, and
+       the PFD enters reset on the next falling REF edge, up to 4 ns after the pump.
+     - Not built: the transistor standby-entry bench (``review-arm-wake-vctrl``).
+   * - A7
+     - Standby during ARM or the wake window can leave the preset on or a code unchecked.
+     - medium
+     - ARM resumes like acquire on wake; the logic re-arms.
+     - ``logic`` bench cases ``standby_in_arm`` and ``restart_arms_pump``, and the arming check in
+       every case.
+   * - A8
+     - Bias and LDO have not been shown settled when the pump is armed at wake.
+     - medium
+     - None.
+     - Not built (``review-wake-recovery``).
+   * - A9
+     - Every ARM resets the dividers, so the first window after it and the cold-start figure must
+       include it.
+     - medium
+     - ACQUIRE waits its settle cycles before its first window.
+     - ``logic`` bench lock cases (36.9 us at tt, around the plant); the cold-start row waits for
+       the model (``hilpll:spec:cold_start``).
+   * - A10
+     - Reset or a stopped reference while armed.
+     - low
+     - Reset clears ``cp_en`` and sets the preset.
+     - ``logic`` bench reset test (``unknown_outputs``) and its reference-stopped case.

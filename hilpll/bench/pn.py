@@ -498,7 +498,7 @@ def estimate(header, netlist, folder, lock):
     f_hz = lock["f_hz"]
     period = 1 / f_hz
     point = vco.operating_point(header, netlist, folder, name="pn_operating_point")
-    body, _ = vco.bench_netlist(header, netlist, lock["band"], lock["vctrl"], state=point["state"])
+    body, _ = vco.bench_netlist(header, netlist, lock["band"], lock["vctrl"], state=point["state"], through_filter=False)
 
     # Probe the unkicked tank first and place the kicks on its crossings carried forward, because
     # the tank at the kicks runs up to 1 % off the locked frequency and a planned comb of phases

@@ -137,13 +137,15 @@ def kept_state(state):
     return {node: level for node, level in state.items() if not any(word in node for word in skipped)}
 
 
-def bench_netlist(header, netlist, band, vctrl, trim=TRIM_RESET, ac_control=False, supply="{vdd}", state=None):
+def bench_netlist(header, netlist, band, vctrl, trim=TRIM_RESET, ac_control=False, supply="{vdd}", state=None,
+                  through_filter=True):
     """The loaded VCO between its bias, its rail and its real loads, with estimated wires between them.
 
     STATE, an operating point of the same bench, seeds every node and holds the bias through the
-    operating point of a transient.
+    operating point of a transient. THROUGH_FILTER drives VCTRL through the loop filter cell, as the
+    analog top does, except where the VCTRL port's own admittance is measured (AC_CONTROL).
     """
-    cells = {name: defines(netlist, name) for name in ("bias_gen", "ldo", "cml_buf", "cml_div2")}
+    cells = {name: defines(netlist, name) for name in ("bias_gen", "ldo", "cml_buf", "cml_div2", "loop_filter")}
     lines = [f'.include "{header}"', cell_lines(netlist), ".options method=trap", f"vsupply vdd 0 {supply}"]
 
     # Seed the operating point, because a wild Newton step drives the varactor model's cosh out of
@@ -191,7 +193,13 @@ def bench_netlist(header, netlist, band, vctrl, trim=TRIM_RESET, ac_control=Fals
         lines.append(driven(f"trim{k}", f"trim{k}", supply if trim >> k & 1 else 0))
     for k in range(5):
         lines.append(driven(f"band{k}", f"band{k}", supply if band >> k & 1 else 0))
-    lines.append(driven("control", "vctrl", vctrl, ac_control))
+    # The filter's C3 holds the varactors' control node at the tank's second harmonic; through a bare
+    # resistor the node follows it, and the tank ran 0.04 to 0.08 % faster than in the analog top.
+    if through_filter and not ac_control and cells["loop_filter"]:
+        lines.append(driven("control", "filter_in", vctrl))
+        lines.append("xfilter 0 filter_in vctrl loop_filter")
+    else:
+        lines.append(driven("control", "vctrl", vctrl, ac_control))
 
     # oscillator
     lines.append("xtrim vdd 0 vref en trim3 trim2 trim1 trim0 vtrim vco_trim")

@@ -52,10 +52,12 @@ transistor loop remains a make target (`make lock-full`).
   ff_cold did the same.
 
 - **First feedback period short at tt (open).** In the whole transistor run at tt the first feedback
-  period after the dividers' release lasts 7.85 ns, 31 tank cycles, and every later one 32 (CI run of
-  commit 0d50451); at ss_hot and ff_cold the first one holds 32 too. The cause is not found; the
-  prescaler, which has no reset and runs through the release, is the first suspect
-  (`loop-first-count`).
+  period after the dividers' release lasts 7.877 ns, 31 tank cycles, and every later one 7.99 ns and
+  32 (scratch run of `transistor_check` with the filter-driven VCO bench, 2026-12-23); ss_hot and
+  ff_cold hold 32 throughout. The first stage's first period is 878 ps against 1000 ps: its first
+  edge comes 122 ps late, because its reset is released close to a 2 GHz edge, and the prescaler
+  runs through the release. An earlier run (CI of commit 0d50451) showed the same at tt. A release
+  timed to the prescaler, or a prescaler reset (review case L3), is not built.
 - **VCTRL kicks up when the pump turns on.** On the pump's block bench at tt the pump was enabled
   with both PFD outputs idle into the loop filter and varactor port (new enable step in
   `benches/blocks/charge_pump.spice`, 100 ps edge through a kit resistor). VCTRL moved +3.7 mV at its
@@ -70,10 +72,8 @@ transistor loop remains a make target (`make lock-full`).
   from 0.90 to 1.30 V after 14 ns and to 0.72 V after 39 ns, and has not settled 40 ns after the
   enable. Any PFD pulse in that time connects drains that sit up to 0.4 V above VCTRL to the output.
   With about 0.4 pF of drain capacitance, that is of the order of 100 fC on C2 (1.6 pF), about
-  60 mV, which matches the kick. Fix, not built or run: turn the pump's sources on some 100 ns
-  before the PFD and divider release (for example with the VCO at wake), and keep the PFD reset as
-  the tri-state. Alternatively drive en_b through a buffer sized for the enable PMOS, and hold the
-  dump node harder. The settling run was not repeated.
+  60 mV, which matches the kick. The fix, arming the pump before the release, is in the note on
+  the pump's enable below.
 
 - **The PFD missed the reference edge that released it, and the loop ran away.** With the wire
   loads added to the analog top, the whole transistor run at tt released the PFD just after the
@@ -87,18 +87,51 @@ transistor loop remains a make target (`make lock-full`).
   bench shows the PFD out of reset 3.89 to 3.92 ns before the reference edge at tt, ss_hot and
   ff_cold, with the dividers' release skew unchanged (46 to 66 ps). The loop bench's release
   request now rises 2 ns before that falling edge.
-- **The cycle-by-cycle sign is masked by the filter's charge sharing (open).** The loop bench reads
-  VCTRL in the nanosecond before each reference edge and judges each cycle's change against that
+- **The cycle-by-cycle sign was masked by the filter's charge sharing.** The loop bench read
+  VCTRL in the nanosecond before each reference edge and judged each cycle's change against that
   cycle's error. In the whole transistor runs at tt and ff_cold, started with feedback 300 ps late,
   the signs came out -1 -1 +1 +1 +1 +1 -1 -1 -1 (tt) and -1 -1 +1 +1 -1 +1 +1 -1 +1 (ff_cold), so
-  the sign figure reads 0 (`signoff sim signoff/hilpll.toml loop --corner tt` and
-  `python3 -m hilpll.bench.loop --corner ff_cold`, 2026-12-22). The first two cycles go the wrong way
-  with the pump's enable (`pump-enable-kick`). After the large corrections of cycles 3 and 4, C2
-  shares its charge with C1 through R1 (24 ns), which lifts VCTRL by more than the next small pulse
-  lowers it, while the error holds near 360 ps. The planned fix reads each cycle's net pump charge from
-  the filter's three capacitor voltages instead of VCTRL alone. The whole IP also ran 0.14 % (tt) and
-  0.19 % (ff_cold) below 4.0 GHz at the VCO bench's grown-swing lock point, against the 0.05 % that
-  the start-offset row asks; the cause is not found.
+  the sign figure read 0 (`signoff sim signoff/hilpll.toml loop --corner tt` and
+  `python3 -m hilpll.bench.loop --corner ff_cold`, 2026-12-22). The first two cycles went the wrong
+  way with the pump's enable (next note). After the large corrections of cycles 3 and 4, C2 shares
+  its charge with C1 through R1 (24 ns), which lifts VCTRL by more than the next small pulse lowers
+  it. Fix: each cycle's correction is read from the filter's charge, C1, C2 and C3 (with the varactor
+  port) times their voltages, which only the pump changes (`measure.filter_charge`); the
+  capacitances come from the filter's AC run at the corner.
+- **The pump was enabled with the PFD running.** Enabling the pump pushes its dump node about 0.4 V
+  away from VCTRL for more than 40 ns, and any PFD pulse in that time carries the source drains'
+  charge onto VCTRL. The logic turned the pump on at acquire with the PFD and dividers running since
+  the search, and at wake only half a reference period before their release; the loop bench did the
+  same 1.5 cycles after the release. Fix: the sequencer arms the pump in a new state ARM, with
+  `div_rst_n` holding the PFD and dividers in reset and the preset holding VCTRL, and releases them
+  8 logic cycles (128 ns) later; at wake the standby controller turns the pump on 16 reference
+  cycles before it releases the dividers. Because the analog top asserts the PFD reset only on a
+  falling REF edge, `div_rst_n` falls one logic cycle before `cp_en` rises when the dividers were
+  running. The loop bench's transistor runs enable the pump 120 ns before the release request.
+  With both fixes the whole transistor run at tt (old release timing, 242 ns) moved VCTRL 3.3 mV
+  while armed and read +1 in all nine cycles, the error falling from 754 to 582 ps (scratch run of
+  `hilpll.bench.loop.transistor_check` at tt, 2026-12-23).
+- **The whole IP ran below the VCO bench's lock point.** The whole IP ran 0.11 to 0.16 % below
+  4.0 GHz at the preset. Two causes were found by rerunning the VCO bench's grown-swing run at tt
+  (band 14, VCTRL 0.788 V, 250 ns at 10 ps): the analog top's tank wires were sized for 7.2 fF
+  without the MIM's edge growth (8.4 fF each), which moved the tank 0.038 %, and the whole IP was
+  timed 182 to 242 ns after the kick while the VCO bench reads 100 to 120 ns, where the LDO has not
+  finished raising the rail, 0.031 % apart. The real CLK_OUT and feedback converters in place of
+  the VCO bench's 25 fF loads moved it only 0.003 %. Fix: every wire MIM of the analog top is sized
+  with the edge growth, as in the VCO bench, and the whole IP's tank is timed in the VCO bench's
+  window, from the same kick, with the release just after it. The start offset came to -0.037 %
+  at tt and -0.017 % at ss_hot, but -0.089 % at ff_cold, where rail, swing and core current match
+  the VCO bench's (scratch runs of `transistor_check`, 2026-12-23). A 120 ns VCO bench run at
+  ff_cold with VCTRL driven through the loop filter cell, instead of through 1 kOhm, ran 0.067 %
+  slower, within 0.015 % of the whole IP, and 0.058 % slower at tt: the filter's C3 holds the
+  varactors' control node at the tank's second harmonic, which the bare resistor did not. Fix: the
+  VCO bench drives VCTRL through the filter cell in every tuning run (the VCTRL port's admittance
+  is still read through the resistor). The start offset then came to +0.014 % (tt), +0.016 %
+  (ss_hot) and +0.021 % (ff_cold), and the sign read +1 in every cycle at every corner (scratch
+  runs, 2026-12-23). Note that ngspice's
+  trapezoidal rule lowers a 4 GHz tank's frequency by about (w h)^2/12, 0.13 % at a 5 ps step and
+  0.5 % at 10 ps, so the VCO bench's short runs, the whole IP and the settling run's curve all take
+  their frequencies at the same 5 ps step.
 
 ## Loop model
 
@@ -372,6 +405,13 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 ## Benches
 
+- **A logic case depended on the plant's lock phase.** After the arming moved the phase at which the
+  cocotb plant settles, the feedback edges of `synchroniser_error` fell mid-way between the
+  synchroniser's samples, so the case's jitter never moved the count and the case failed. The case
+  now places the feedback's rising edges on clk_logic's rising edges between two windows, where a
+  locked loop holds them, and reads 12 windows. A rounding difference between two clocks of the
+  bench also let the plant's time run back by one ulp; both now take the simulator's time in
+  femtoseconds.
 - **A locked loop's ppm figure taken for a wrong unit.** signoff refused the 0.071 ppm frequency error
   at tt, a thousandth of the 100 ppm limit, as a figure that seems to lack its unit's prefix (CI run
   of commit 0d50451). The measure is in ppm (tested against a known answer), so the loop bench names
