@@ -55,8 +55,10 @@ DECKS = (
     "settle_body.spice",
     "bias_op.spice",
 )
-# what ngspice prints when neither gmin nor source stepping nor the transient operating point converges
-NO_OPERATING_POINT = re.compile(r"DC solution failed|Transient op failed|simulation\(s\) aborted")
+# What ngspice prints when neither gmin nor source stepping nor the transient operating point
+# converges, or when its first Newton iteration met a singular matrix (the settling run at ff_cold,
+# node xmonitor.sense, before gmin stepping recovered)
+NO_OPERATING_POINT = re.compile(r"DC solution failed|Transient op failed|simulation\(s\) aborted|singular matrix")
 
 
 def stimulus(vdd, ref_edges, release, pump_on, stop):

@@ -26,12 +26,14 @@ class Ramp:
 
 # Each run goes on well past its ramp, so a level still moving at the end fails the bench rather
 # than passing on a level taken too early.
+# At ff_cold a 50 ns step let a Newton step drive the varactor model's cosh out of range 6.9 us into
+# the 10 us ramp, after the analog top's wire loads were resized; 20 ns runs through.
 RAMPS = (
-    Ramp("10us", 10e-6, 40e-6, 50e-9),
+    Ramp("10us", 10e-6, 40e-6, 20e-9),
     # At ss_hot a 2 us step gave no next time point 444 us into the ramp, with the cells of the
     # buffered dividers and the early PFD release.
     Ramp("1ms", 1e-3, 1.04e-3, 0.5e-6),
-    Ramp("kick", 10e-6, 50e-6, 50e-9, (20e-6, 22e-6)),
+    Ramp("kick", 10e-6, 50e-6, 20e-9, (20e-6, 22e-6)),
 )
 QUIET_TIME = 10e-6
 

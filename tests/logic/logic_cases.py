@@ -415,14 +415,21 @@ async def no_band_below_band_31(bench):
     bench.expect(bench.level("band") == 31, f"band {bench.level('band')} at no band")
 
 
-@case
-async def no_lock_railed(bench):
-    """VCTRL held at the top with the count on target: no lock, two steps, then no lock."""
+async def railed_in_acquire(bench):
+    """Cold start at tt, then VCTRL held at the top from acquire on; False if acquire never comes."""
     await bench.start("tt")
     if await bench.wait_state("ACQUIRE", COLD_START_US) is None:
         bench.fail("never reached ACQUIRE")
-        return
+        return False
     bench.plant.railed_high = True
+    return True
+
+
+@case
+async def no_lock_railed(bench):
+    """VCTRL held at the top with the count on target: no lock, two steps, then no lock."""
+    if not await railed_in_acquire(bench):
+        return
     first = bench.level("band")
     bands = [first]
 
@@ -443,11 +450,8 @@ async def no_lock_railed(bench):
 @case
 async def restart_arms_pump(bench):
     """VCTRL railed in acquire: the restart goes through ARM with the preset held, then locks."""
-    await bench.start("tt")
-    if await bench.wait_state("ACQUIRE", COLD_START_US) is None:
-        bench.fail("never reached ACQUIRE")
+    if not await railed_in_acquire(bench):
         return
-    bench.plant.railed_high = True
     if await bench.wait_state("RESTART", 5, step_ns=4) is None:
         bench.fail("no restart with VCTRL railed")
         return

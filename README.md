@@ -26,30 +26,39 @@ layout and the OpenROAD flow are not built yet, and every row that is not met st
 
 The runs are these:
 
-- CI: `.ci/run` on a clean clone of commit d0c089d (2026-12-22, 8 cores), so `signoff run
+- CI: `.ci/run` on a clean clone of commit 01a45fa (2026-12-23, 8 cores), so `signoff run
   signoff/hilpll.toml -j 8` with every bench at the three corners, the pump bench over 20 mismatch
-  seeds and the logic bench once. It ended with SIGNOFF FAIL (exit 1), on the power-up bench at ss_hot (mended in 6047cfc, run P) and on the two transistor rows of correction sign and start offset, which are now listed in `signoff/pending`; every other failing row stood in that list. It took 73.7 min of wall time and 311.1 min of CPU time.
+  seeds and the logic bench once. It took 62.2 min of wall time and 275.6 min of CPU time and ended
+  with SIGNOFF FAIL (exit 1) on two runs at ff_cold outside `signoff/pending`: the loop bench stopped
+  on ngspice's singular-matrix warning in its settling run's operating point, and the power-up
+  bench's 10 us ramp stopped on the varactor model's cosh. Both are mended in the next commit
+  (the settling run's operating point starts again from 27 C, the ramp takes a 20 ns step), and the
+  runs that mended them are in the design notes. The ff_cold figures of those two benches below are
+  from the earlier runs named.
+- CI-1: the same on commit d0c089d (2026-12-22), 73.7 min and 311.1 CPU min.
 - P: `python3 -m hilpll.bench.powerup --corner C` on commit 6047cfc, which gives the 1 ms ramp a
   0.5 us step; in run CI the 1 ms ramp at ss_hot stopped on "timestep too small" at 444 us.
 - N: `python3 -m hilpll.bench.pn --corner C` (2026-12-22); run CI repeats it at ss_hot.
 - B: `python3 -m hilpll.blockbench benches/blocks/NAME.spice CORNER` (2026-12-22).
+- S: scratch runs of the loop bench's transistor run and of the power-up bench at ff_cold on the code of
+  01a45fa and its mends (2026-12-23, design notes).
 - F: `make lock-full` at tt on commit 838df2d, before the wire loads, the early PFD release and the
   buffered dividers.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest covered frequency (GHz) | at most 3.92 | 3.607 | 3.464 | 3.736 | CI, vco bench |
-| Highest covered frequency (GHz) | at least 4.08 | 4.410 | 4.320 | 4.492 | CI, vco bench |
-| Adjacent band overlap (steps) | at least 0.333 | 1.89 | 0.89 | 3.11 | CI, vco bench |
+| Lowest covered frequency (GHz) | at most 3.92 | 3.606 | 3.463 | 3.735 | CI, vco bench |
+| Highest covered frequency (GHz) | at least 4.08 | 4.408 | 4.318 | 4.487 | CI, vco bench |
+| Adjacent band overlap (steps) | at least 0.333 | 1.97 | 0.96 | 3.07 | CI, vco bench |
 | VCO phase noise at 1 MHz (dBc/Hz), estimate | at most -102 at ss_hot | -85.6 | -86.0 | -85.2 | CI (ss_hot), N, pn bench |
-| Reference spur (dBc) | at most -42 | -90.5 | -95.7 | -85.9 | CI, pump bench |
-| Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +23.4 | +18.5 | -18.4 | CI, pump bench |
-| Static phase error, 20 mismatch seeds (ps) | within +-40 | -43.7 (seed 10) to +46.5 (seed 15) | | | CI, pump bench |
-| Bandwidth, worst over the locked band (MHz) | 1.0 to 2.2 | 1.946 | 1.052 | 2.343 | CI, model |
-| Phase margin, worst over the locked band (degrees) | at least 50 | 58.4 | 58.8 | 55.9 | CI, model |
-| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.0016 | 0.55 | 2.08 | CI, settling run |
-| Lock, frequency error (ppm) | at most 100 | 0.014 | 1.31 | 2.57 | CI, settling run |
-| Model against the settling run (% of the step) | at most 20 | 21.3 | 28.5 | 40.3 | CI, loop bench |
+| Reference spur (dBc) | at most -42 | -88.3 | -97.3 | -82.0 | CI, pump bench |
+| Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +26.3 | +19.9 | -21.4 | CI, pump bench |
+| Static phase error, 20 mismatch seeds (ps) | within +-40 | -51.0 (seed 10) to +46.1 | | | CI, pump bench |
+| Bandwidth, worst over the locked band (MHz) | 1.0 to 2.2 | 1.923 | 1.111 | 2.307 | CI, model |
+| Phase margin, worst over the locked band (degrees) | at least 50 | 58.6 | 59.1 | 55.8 | CI, model |
+| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.135 | 1.45 | 2.08 | CI (ff_cold CI-1), settling run |
+| Lock, frequency error (ppm) | at most 100 | 0.027 | 2.69 | 2.57 | CI (ff_cold CI-1), settling run |
+| Model against the settling run and the ten transistor cycles (% of the step) | at most 20 | 68.2 (2.8 on the cycles) | 72.5 (3.6) | 40.3 (CI-1, settling run only) | CI, loop bench |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI, logic bench |
 | Jitter, relock, cold start, power, flow | | not built | | | pending |
 
@@ -57,11 +66,11 @@ Rows of the project's own configuration:
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| VREF error after power-up from 0 V (%) | at most 3 | 0.50 | 0.55 | 0.15 | P, powerup bench |
-| Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 | P, powerup bench |
-| Tank cycles in a feedback period, fewest and most | 32, 32 | 32, 32 | 32, 32 | 32, 32 | CI, transistor run |
-| Correction sign, every cycle (+1 is right) | at least 1 | 0 | 0 | 0 | CI, transistor run |
-| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | -0.111 | -0.123 | -0.163 | CI, transistor run |
+| VREF error after power-up from 0 V (%) | at most 3 | 0.50 | 0.55 | 0.15 (S) | CI, powerup bench |
+| Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 (S) | CI, powerup bench |
+| Tank cycles in a feedback period, fewest and most | 32, 32 | 31, 32 | 32, 32 | 32, 32 (S) | CI, transistor run |
+| Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 (S) | CI, transistor run |
+| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | +0.014 | +0.016 | +0.021 (S) | CI, transistor run |
 
 Other bench figures:
 
@@ -84,14 +93,14 @@ pushing), then the trim diode and Rbias at MN's gate (design notes, VCO). The ba
 window at ff_cold because KVCO reaches 103 MHz/V there, and two mismatch seeds pass 40 ps at the ends
 of the lock window.
 
-The settling run pulls its 100 ps step to within 5 ps in 1.12 us (tt), 1.38 us (ss_hot) and
-1.09 us (ff_cold), and every feedback period of the whole transistor runs holds 32 tank cycles, the
-first one too since the PFD is released half a period before the dividers (run CI). The
-cycle-by-cycle correction sign reads 0 at every corner: the first one or two cycles move VCTRL the
-wrong way as the pump turns on, and the filter's charge sharing masks the small cycles after a large
-correction (design notes, Loop). The whole IP runs 0.11 to 0.16 % below 4.0 GHz at the VCO bench's
-grown-swing lock point, and the model differs from the settling run by 21 to 40 % of the step. These
-three rows are listed in `signoff/pending`.
+The settling run pulls its 100 ps step to within 5 ps in 1.22 us (tt) and 1.41 us (ss_hot) (run
+CI). The whole transistor runs start within 0.021 % of 4.0 GHz at every corner and correct the right
+way in every cycle, now that the pump is armed with the PFD in reset before the release, each cycle
+is judged by the filter's charge, and the VCO bench drives VCTRL through the loop filter (design
+notes, Loop). At tt the first feedback period after the release holds 31 tank cycles, because the
+first divider stage's first edge comes 122 ps late, and the model differs from the settling run by
+68 to 73 % of the step, mostly the settling run's static phase error of -30 ps at tt, while it
+follows the ten whole transistor cycles within 3.6 %. These rows are listed in `signoff/pending`.
 
 The whole transistor loop of `make lock-full` at tt (run F, 3.26 us, started at the VCO bench's
 lock point of the time, 0.4 % off the whole IP) did not settle within 5 ps in 3 us: the error fell
@@ -145,7 +154,7 @@ Other targets:
 ## How the loop is verified
 
 The `loop` bench first asks the VCO bench for the band and VCTRL that give 4.0 GHz at the loop's
-5 ps step, then trims VCTRL in short runs of the whole IP with the pump held off. The whole
+5 ps step, with VCTRL driven through the loop filter cell as in the analog top. The whole
 transistor loop costs 17 to 20 ms of CPU a 5 ps step (about 400 kit MOS devices at about 9 us a
 Newton iteration), so 3 us would take 2.5 to 3 hours a corner. Two runs therefore stand in its place,
 as the specification allows:
@@ -158,16 +167,19 @@ as the specification allows:
   with a 100 ps phase error and runs for 3 us. `phase_wander_ps` and `freq_error_ppm` over its last 10
   reference cycles are the figures of the lock rows.
 - Ten reference cycles of the whole transistor loop, started at the VCO bench's lock point for the
-  grown swing after the tank has grown for 30 reference cycles, show the divide ratio (tank cycles in
-  each feedback period, `transistor_count_min` and `_max`) and the sign of the correction. VCTRL is
-  read just before each reference edge, and each cycle whose error is 3 ps or more must move it the
-  way that cuts that error on the measured tuning curve (`transistor_correction_sign`, +1 when every
-  cycle does). The same run times the whole IP's tank before release (`transistor_start_offset_pct`
-  against 4.0 GHz) and traces the divider's latency from a tank edge to the 250 MHz stage, and the
-  settling run's curve and divider take both. Count, sign and start offset are rows of the project's
-  own configuration.
-- The settling run's response is compared with the loop model's response to the same step
-  (`model_error_pct`, the model agreement row).
+  grown swing, show the divide ratio (tank cycles in each feedback period, `transistor_count_min` and
+  `_max`) and the sign of the correction. The tank is timed 100 to 120 ns after its kick, the window
+  in which the VCO bench reads its grown swing, and the PFD and dividers are released just after it.
+  The pump is enabled 120 ns before that release with the PFD in reset, as the sequencer arms it.
+  Each cycle's correction is read from the filter's charge (C1, C2 and C3 with the varactor port,
+  times their voltages) just before each reference edge, and each cycle whose error is 3 ps or more
+  must move it the way that cuts that error on the measured tuning curve
+  (`transistor_correction_sign`, +1 when every cycle does). The same run gives the whole IP's tank
+  frequency against 4.0 GHz (`transistor_start_offset_pct`) and traces the divider's latency from a
+  tank edge to the 250 MHz stage, and the settling run's curve and divider take both. Count, sign and
+  start offset are rows of the project's own configuration.
+- The settling run's response, and the ten whole transistor cycles from the same preset, are
+  compared with the loop model's (`model_error_pct`, the model agreement row, takes the larger).
 
 Where a deck's operating point fails at a corner off 27 C (the whole IP at ff_cold), the bench solves
 it at 27 C first and starts the corner's own operating point from those node levels.
