@@ -42,8 +42,7 @@ The runs are these:
 - B: `python3 -m hilpll.blockbench benches/blocks/NAME.spice CORNER` (2026-12-22).
 - S: scratch runs of the loop bench's transistor run and of the power-up bench at ff_cold on the code of
   01a45fa and its mends (2026-12-23, design notes).
-- F: `make lock-full` at tt on commit 838df2d, before the wire loads, the early PFD release and the
-  buffered dividers.
+- F2: `CORNER=tt make lock-full` on commit 45569ff (2026-12-22 23:02 to 2026-12-23 03:09).
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -102,13 +101,14 @@ first divider stage's first edge comes 122 ps late, and the model differs from t
 68 to 73 % of the step, mostly the settling run's static phase error of -30 ps at tt, while it
 follows the ten whole transistor cycles within 3.6 %. These rows are listed in `signoff/pending`.
 
-The whole transistor loop of `make lock-full` at tt (run F, 3.26 us, started at the VCO bench's
-lock point of the time, 0.4 % off the whole IP) did not settle within 5 ps in 3 us: the error fell
-from 622 ps at 0.46 us to 28 ps at 1.68 us, rose to 74 ps at 2.46 us, and was -14.5 ps at 3.18 us,
-with 9.7 ps of wander over the last ten cycles and +135 ppm. The run was ended at 3.18 us, when
-the shell that had started it closed, so it printed no figures. The figures above were read from the
-process's vectors at 3.18 us with the bench's own edge and pairing functions. The model was not
-compared with it.
+`make lock-full` at tt (run F2, commit 45569ff, before the pump was armed and before the start
+offset was mended, so it starts 0.11 % slow with 759 ps of error) ran the whole transistor loop to
+3.26 us in 4 h 7 min of wall time and 247 CPU min. The error fell to 70.6 ps at 0.66 us, 19.4 ps at
+1.06 us and 6.3 ps at 1.46 us, then held between -14.4 and -2.8 ps. Over the last ten cycles it gave
+0.63 ps of wander, 1.79 ppm and a mean of -11.9 ps, and it stayed within 5 ps of that mean from
+2.6 us on. The model, started from the same preset and error on the locked band's curve, differs
+from it by at most 16.0 % of the first error. Its cycle-by-cycle sign, read from VCTRL alone as the
+bench did then, is mixed.
 
 ![Phase noise by source at ss_hot](doc/plots/phase_noise_sources.png)
 
@@ -148,7 +148,7 @@ Other targets:
 | `make bringup` | the loop closed on behavioural blocks, then the filter, pump and PFD cells swapped in one at a time |
 | `make blocks` | every block bench in `benches/blocks/` at tt, ss_hot and ff_cold |
 | `make crossings` | the block benches at the crossings (ss at -40 C, ff at 105 C and 1.71 V, passives against transistors) |
-| `make lock-full` | the whole transistor loop for 3 us at one corner (about 3 hours) |
+| `make lock-full` | the whole transistor loop for 3 us at one corner (about 4 hours) |
 | `make plots` | the datasheet plots from a VCO and a loop run |
 
 ## How the loop is verified
