@@ -125,3 +125,14 @@ def test_start_lines_skip_the_nodes_the_run_sets():
     assert "tank_p" not in text and "#" not in text
     with pytest.raises(SystemExit):
         loop.start_lines({"xtop.tank_p": 0.5, "xtop.vref": 1.0}, "a test", loop.SET_BY_RUN)
+
+
+def test_locked_curve_scales_to_the_in_situ_tank():
+    print("locked band's curve scaled so the preset gives the whole IP's tank frequency")
+    lock = {"curve_vctrl": [0.4, 0.9, 1.4], "curve_hz": [4.04e9, 4.00e9, 3.96e9]}
+    control, frequency = loop.locked_curve(lock, 0.9, 3.996e9)
+    assert np.interp(0.9, control, frequency) == pytest.approx(3.996e9, rel=1e-12)
+    assert frequency[0] > frequency[-1]
+    assert frequency[0] == pytest.approx(4.04e9 * 0.999, rel=1e-12)
+    control, frequency = loop.locked_curve(lock, 0.4, 4.08e9)
+    assert frequency[1] == pytest.approx(4.00e9 * 4.08 / 4.04, rel=1e-12)

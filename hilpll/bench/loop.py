@@ -469,16 +469,27 @@ def charge_capacitors(fitted, lock):
     return {"c1": fitted["c1"], "c2": fitted["c2"], "c3": fitted["c3"] + float(lock["vctrl_port_f"])}
 
 
-def model_agreement(ctx, lock, fitted, curve, times, errors, vctrl_start=None):
-    """Largest difference of the model's phase-step response from a transistor run's, in % of the step.
-
-    The model takes the filter from its AC run, the pump from its DC sweep and the oscillator from
-    the same curve as the run, and starts from the run's first error. VCTRL_START, when given, is the
-    run's preset, so a run that starts off 4.0 GHz is modelled from the same frequency.
-    """
+def model_parameters(ctx, lock, fitted):
+    """Loop model parameters from the filter's AC fit and the pump's DC sweep at this corner."""
     print("model: pump DC sweep at this corner", flush=True)
     currents = pump.run_dc(ctx)
-    params = model.parameters_from_benches(currents, lock, {**fitted, "r1": currents["r1_ohm"]})
+    return model.parameters_from_benches(currents, lock, {**fitted, "r1": currents["r1_ohm"]})
+
+
+def locked_curve(lock, vctrl, f_tank):
+    """The locked band's curve from the VCO bench, scaled so that VCTRL gives the in-situ F_TANK."""
+    control = np.asarray(lock["curve_vctrl"], dtype=float)
+    shape = np.asarray(lock["curve_hz"], dtype=float)
+    return control, f_tank / float(np.interp(vctrl, control, shape)) * shape
+
+
+def model_agreement(params, curve, times, errors, vctrl_start=None):
+    """Largest difference of the model's phase-step response from a transistor run's, in % of the step.
+
+    PARAMS take the filter from its AC run and the pump from its DC sweep, the oscillator follows the
+    same CURVE as the run, and the model starts from the run's first error. VCTRL_START, when given,
+    is the run's preset, so a run that starts off 4.0 GHz is modelled from the same frequency.
+    """
     table = model.TuningTable(*curve)
     step = float(errors[0])
     response = model.phase_step_response(params, table, step, len(errors) + 1, vctrl_start=vctrl_start)
@@ -544,15 +555,13 @@ def main(argv=None):
     print(f"settling band {settle_band}, swing ratio {ratio:.4f}, VCTRL {vctrl:.4f} V", flush=True)
     times, errors, fb, time, data = settling_run(ctx, vctrl, curve, float(lock["vctrl_port_f"]), state, check["latency"])
 
-    settle_agreement = model_agreement(ctx, lock, fitted, curve, times, errors)
+    params = model_parameters(ctx, lock, fitted)
+    settle_agreement = model_agreement(params, curve, times, errors)
 
     # the ten whole transistor cycles, modelled from the same preset on the locked band's curve
-    control = np.asarray(lock["curve_vctrl"], dtype=float)
-    shape = np.asarray(lock["curve_hz"], dtype=float)
-    scaled = (control, check["f_tank"] / float(np.interp(lock["vctrl"], control, shape)) * shape)
-    cycles_agreement = model_agreement(
-        ctx, lock, fitted, scaled, check["times"], check["errors"], float(lock["vctrl"])
-    )
+    preset = float(lock["vctrl"])
+    scaled = locked_curve(lock, preset, check["f_tank"])
+    cycles_agreement = model_agreement(params, scaled, check["times"], check["errors"], preset)
     agreement = max(settle_agreement, cycles_agreement)
     start = times[0]
     last = time >= fb[-LAST_CYCLES - 1]
@@ -618,10 +627,9 @@ def full_loop(ctx, lock, vctrl, state, slope, fitted, capacitors):
     }
 
     # model from the same preset, on the locked band's curve scaled to the in-situ tank
-    control = np.asarray(lock["curve_vctrl"], dtype=float)
-    shape = np.asarray(lock["curve_hz"], dtype=float)
-    ratio = check["f_tank"] / float(np.interp(vctrl, control, shape))
-    figures["full_model_error_pct"] = model_agreement(ctx, lock, fitted, (control, ratio * shape), times, errors, vctrl)
+    params = model_parameters(ctx, lock, fitted)
+    curve = locked_curve(lock, vctrl, check["f_tank"])
+    figures["full_model_error_pct"] = model_agreement(params, curve, times, errors, vctrl)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

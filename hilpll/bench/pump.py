@@ -48,24 +48,17 @@ def mim_side(capacitance):
     return (-4 * edge + math.sqrt(16 * edge**2 + 4 * area * capacitance)) / (2 * area)
 
 
-# Estimated wires of the analog top between PFD, pump and filter: node, length in um, MIM side in um
-# for 0.12 fF/um
-WIRES = (
-    ("ref", 50, 1.58),
-    ("fb", 50, 1.58),
-    ("up", 30, 1.19),
-    ("upb", 30, 1.19),
-    ("dn", 30, 1.19),
-    ("dnb", 30, 1.19),
-    ("vcp", 30, 1.19),
-    ("icp_ref", 80, 2.04),
-)
+# Estimated wires of the analog top between PFD, pump and filter, length in um at 0.12 fF/um
+WIRES = {"ref": 50, "fb": 50, "up": 30, "upb": 30, "dn": 30, "dnb": 30, "vcp": 30, "icp_ref": 80}
+WIRE_F_PER_UM = 0.12e-15
 
 
 def wire_lines():
+    """Kit MIMs for WIRES, sized as the analog top's and the VCO bench's."""
     lines = "* estimated wires, as in the analog top\n"
-    for node, length, side in WIRES:
-        lines += f"xwire_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 w={side} l={side} $ {length} um\n"
+    for node, length in WIRES.items():
+        side = vco.mim_side(length * WIRE_F_PER_UM)
+        lines += f"xwire_{node} {node} 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f} $ {length} um\n"
     return lines
 
 
@@ -213,9 +206,9 @@ def run_transient(ctx, fb_offsets, vctrl, name, max_step=MAX_STEP):
 
 def filter_level(columns):
     """Charge on the filter over its capacitance, which drifts like VCTRL without the ripple of C1 charging."""
-    varactor = VARACTOR_PORT + WIRE
-    total = C1 + C2 + C3 + varactor
-    return (C1 * columns["zero"] + C2 * columns["vcp"] + (C3 + varactor) * columns["vctrl"]) / total
+    capacitances = [C1, C2, C3 + VARACTOR_PORT + WIRE]
+    charge = measure.filter_charge([columns["zero"], columns["vcp"], columns["vctrl"]], capacitances)
+    return charge / sum(capacitances)
 
 
 def drift_per_cycle(time, level, first_cycle, cycles):
