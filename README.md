@@ -49,7 +49,7 @@ The runs are these:
 | Lowest covered frequency (GHz) | at most 3.92 | 3.606 | 3.463 | 3.735 | CI, vco bench |
 | Highest covered frequency (GHz) | at least 4.08 | 4.408 | 4.318 | 4.487 | CI, vco bench |
 | Adjacent band overlap (steps) | at least 0.333 | 1.97 | 0.96 | 3.07 | CI, vco bench |
-| VCO phase noise at 1 MHz (dBc/Hz), estimate | at most -102 at ss_hot | -85.6 | -86.0 | -85.2 | CI (ss_hot), N, pn bench |
+| VCO phase noise at 1 MHz (dBc/Hz), estimate | at most -102 at ss_hot | -85.6 | -85.9 | -85.2 | CI (ss_hot), N (tt, ff_cold), pn bench |
 | Reference spur (dBc) | at most -42 | -88.3 | -97.3 | -82.0 | CI, pump bench |
 | Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +26.3 | +19.9 | -21.4 | CI, pump bench |
 | Static phase error, 20 mismatch seeds (ps) | within +-40 | -51.0 (seed 10) to +46.1 | | | CI, pump bench |
@@ -75,13 +75,13 @@ Other bench figures:
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Locked band and VCTRL at the grown swing (V) | 14, 0.788 | 10, 0.669 | 19, 0.774 | CI, vco bench |
-| KVCO magnitude at the locked point (MHz/V), frequency falls as VCTRL rises | 82.6 | 67.4 | 103.4 | CI, vco bench |
-| Varactor range (band steps) | 3.33 | 2.36 | 4.67 | CI, vco bench |
-| VCO core current (mA) | 2.06 | 1.70 | 2.35 | CI, vco bench |
+| Locked band and VCTRL at the grown swing (V) | 14, 0.760 | 10, 0.633 | 19, 0.748 | CI, vco bench |
+| KVCO magnitude at the locked point (MHz/V), frequency falls as VCTRL rises | 83.2 | 49.2 | 101.9 | CI, vco bench |
+| Varactor range (band steps) | 3.36 | 2.41 | 4.65 | CI, vco bench |
+| VCO core current (mA) | 2.04 | 1.69 | 2.33 | CI, vco bench |
 | Icp times R1 (V) | 2.958 | 2.989 | 2.922 | CI, pump bench |
-| PFD reset pulse (ps) | 224 | 298 | 176 | CI, pump bench |
-| Divider latency, tank to the 250 MHz stage (ps) | 627 | 858 | 472 | CI, transistor run |
+| PFD reset pulse (ps) | 222 | 296 | 174 | CI, pump bench |
+| Divider latency, tank to the 250 MHz stage (ps) | 615 | 839 | 463 | CI, transistor run |
 | PFD released ahead of the reference edge (ns) | 3.91 | 3.89 | 3.92 | B, retime |
 | VCTRL monitor thresholds, rising and falling (V) | 1.398 to 1.413, 0.393 to 0.398 at every corner and crossing | | | B, vctrl_mon |
 | CLK_OUT at 4.0 GHz in, duty (%) | 49.2 to 52.6 at every corner and crossing | | | B, divider |
@@ -89,7 +89,7 @@ Other bench figures:
 The phase noise misses its limit by 16 dB. The pn bench names the LDO's output noise on the VCO
 rail as 92 % of it at ss_hot (bias_gen's VREF noise through a 160 kHz filter, at 500 MHz/V of rail
 pushing), then the trim diode and Rbias at MN's gate (design notes, VCO). The bandwidth leaves its
-window at ff_cold because KVCO reaches 103 MHz/V there, and two mismatch seeds pass 40 ps at the ends
+window at ff_cold because KVCO reaches 102 MHz/V there, and three mismatch seeds pass 40 ps at the ends
 of the lock window.
 
 The settling run pulls its 100 ps step to within 5 ps in 1.22 us (tt) and 1.41 us (ss_hot) (run

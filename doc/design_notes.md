@@ -416,6 +416,10 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 ## Benches
 
+- **The VCO bench ran past its time-out on a loaded machine.** In the clean-clone CI run of commit
+  39a352c the vco bench at ff_cold, which takes about 24 CPU min, was stopped at its 30-minute limit
+  while other runs shared the eight cores. Fix: the bench's limit is 60 minutes, so a slower or
+  busier machine still finishes it.
 - **A logic case depended on the plant's lock phase.** After the arming moved the phase at which the
   cocotb plant settles, the feedback edges of `synchroniser_error` fell mid-way between the
   synchroniser's samples, so the case's jitter never moved the count and the case failed. The case
