@@ -31,17 +31,15 @@ The runs are these:
   seeds and the logic bench once. It took 62.2 min of wall time and 275.6 min of CPU time and ended
   with SIGNOFF FAIL (exit 1) on two runs at ff_cold outside `signoff/pending`: the loop bench stopped
   on ngspice's singular-matrix warning in its settling run's operating point, and the power-up
-  bench's 10 us ramp stopped on the varactor model's cosh. Both are mended in the next commit
-  (the settling run's operating point starts again from 27 C, the ramp takes a 20 ns step), and the
-  runs that mended them are in the design notes. The ff_cold figures of those two benches below are
-  from the earlier runs named.
+  bench's 10 us ramp stopped on the varactor model's cosh (design notes, Loop).
+- CI2: the same on commit f67aeaa, which mends both (2026-12-23). SIGNOFF OPEN (exit 0) in 82.0 min
+  of wall time and 304.1 min of CPU time, the last 10 minutes beside another run. Its figures at tt
+  and ss_hot equal run CI's; the ff_cold figures of the loop and power-up benches below are its own.
 - CI-1: the same on commit d0c089d (2026-12-22), 73.7 min and 311.1 CPU min.
 - P: `python3 -m hilpll.bench.powerup --corner C` on commit 6047cfc, which gives the 1 ms ramp a
   0.5 us step; in run CI the 1 ms ramp at ss_hot stopped on "timestep too small" at 444 us.
 - N: `python3 -m hilpll.bench.pn --corner C` (2026-12-22); run CI repeats it at ss_hot.
 - B: `python3 -m hilpll.blockbench benches/blocks/NAME.spice CORNER` (2026-12-22).
-- S: scratch runs of the loop bench's transistor run and of the power-up bench at ff_cold on the code of
-  01a45fa and its mends (2026-12-23, design notes).
 - F2: `CORNER=tt make lock-full` on commit 45569ff (2026-12-22 23:02 to 2026-12-23 03:09).
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run |
@@ -55,9 +53,9 @@ The runs are these:
 | Static phase error, 20 mismatch seeds (ps) | within +-40 | -51.0 (seed 10) to +46.1 | | | CI, pump bench |
 | Bandwidth, worst over the locked band (MHz) | 1.0 to 2.2 | 1.923 | 1.111 | 2.307 | CI, model |
 | Phase margin, worst over the locked band (degrees) | at least 50 | 58.6 | 59.1 | 55.8 | CI, model |
-| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.135 | 1.45 | 2.08 | CI (ff_cold CI-1), settling run |
-| Lock, frequency error (ppm) | at most 100 | 0.027 | 2.69 | 2.57 | CI (ff_cold CI-1), settling run |
-| Model against the settling run and the ten transistor cycles (% of the step) | at most 20 | 68.2 (2.8 on the cycles) | 72.5 (3.6) | 40.3 (CI-1, settling run only) | CI, loop bench |
+| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.135 | 1.45 | 1.03 | CI (ff_cold CI2), settling run |
+| Lock, frequency error (ppm) | at most 100 | 0.027 | 2.69 | 0.57 | CI (ff_cold CI2), settling run |
+| Model against the settling run and the ten transistor cycles (% of the step) | at most 20 | 68.2 (2.8 on the cycles) | 72.5 (3.6) | 72.6 (3.7) | CI (ff_cold CI2), loop bench |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI, logic bench |
 | Jitter, relock, cold start, power, flow | | not built | | | pending |
 
@@ -65,11 +63,11 @@ Rows of the project's own configuration:
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| VREF error after power-up from 0 V (%) | at most 3 | 0.50 | 0.55 | 0.15 (S) | CI, powerup bench |
-| Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 (S) | CI, powerup bench |
-| Tank cycles in a feedback period, fewest and most | 32, 32 | 31, 32 | 32, 32 | 32, 32 (S) | CI, transistor run |
-| Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 (S) | CI, transistor run |
-| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | +0.014 | +0.016 | +0.021 (S) | CI, transistor run |
+| VREF error after power-up from 0 V (%) | at most 3 | 0.50 | 0.55 | 0.15 | CI (ff_cold CI2), powerup bench |
+| Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 | CI (ff_cold CI2), powerup bench |
+| Tank cycles in a feedback period, fewest and most | 32, 32 | 31, 32 | 32, 32 | 32, 32 | CI (ff_cold CI2), transistor run |
+| Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 | CI (ff_cold CI2), transistor run |
+| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | +0.014 | +0.016 | +0.021 | CI (ff_cold CI2), transistor run |
 
 Other bench figures:
 
@@ -92,13 +90,13 @@ pushing), then the trim diode and Rbias at MN's gate (design notes, VCO). The ba
 window at ff_cold because KVCO reaches 102 MHz/V there, and three mismatch seeds pass 40 ps at the ends
 of the lock window.
 
-The settling run pulls its 100 ps step to within 5 ps in 1.22 us (tt) and 1.41 us (ss_hot) (run
-CI). The whole transistor runs start within 0.021 % of 4.0 GHz at every corner and correct the right
+The settling run pulls its 100 ps step to within 5 ps in 1.22 us (tt), 1.41 us (ss_hot) and
+0.88 us (ff_cold) (runs CI and CI2). The whole transistor runs start within 0.021 % of 4.0 GHz at every corner and correct the right
 way in every cycle, now that the pump is armed with the PFD in reset before the release, each cycle
 is judged by the filter's charge, and the VCO bench drives VCTRL through the loop filter (design
 notes, Loop). At tt the first feedback period after the release holds 31 tank cycles, because the
 first divider stage's first edge comes 122 ps late, and the model differs from the settling run by
-68 to 73 % of the step, mostly the settling run's static phase error of -30 ps at tt, while it
+68 to 73 % of the step at every corner, mostly the settling run's static phase error of -30 ps at tt, while it
 follows the ten whole transistor cycles within 3.6 %. These rows are listed in `signoff/pending`.
 
 `make lock-full` at tt (run F2, commit 45569ff, before the pump was armed and before the start

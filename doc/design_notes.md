@@ -133,7 +133,7 @@ transistor loop remains a make target (`make lock-full`).
   0.5 % at 10 ps, so the VCO bench's short runs, the whole IP and the settling run's curve all take
   their frequencies at the same 5 ps step.
 
-- **Two runs at ff_cold stopped on numerics (mended, not rerun whole).** In the clean-clone CI run
+- **Two runs at ff_cold stopped on numerics.** In the clean-clone CI run
   of commit 01a45fa the loop bench at ff_cold stopped on ngspice's "singular matrix" warning at node
   xmonitor.sense in the first Newton iteration of the settling run's operating point, which gmin
   stepping then recovered; the bench takes that warning as a failure. Fix: such a warning at a corner
@@ -142,7 +142,8 @@ transistor loop remains a make target (`make lock-full`).
   ff_cold stopped 6.9 us in, with the varactor model's cosh out of range, after the analog top's
   wire MIMs were resized. Fix: the 10 us and kick ramps take a 20 ns step instead of 50 ns; the bench
   at ff_cold then gave 0.15 % of VREF error and 0.06 % of rail error (scratch run, 2026-12-23, the
-  same with 10 ns).
+  same with 10 ns). The clean-clone CI run of f67aeaa then ran both at ff_cold through (SIGNOFF
+  OPEN), the settling run's operating point starting again from 27 C in both of its runs.
 
 ## Loop model
 
