@@ -215,3 +215,22 @@ def test_reference_check_refuses_a_latched_or_sagging_bandgap(vref):
     with pytest.raises(spice.SimulationError, match="bandgap"):
         vco.check_reference(vref)
     vco.check_reference(1.005)
+
+
+def test_bench_drives_vctrl_through_the_filter(tmp_path):
+    print("VCO bench: VCTRL through the loop filter cell, the bare port only for its admittance")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt loop_filter vss vcp vctrl\n.ends loop_filter\n.subckt vco a b\n.ends vco\n")
+    body, _ = vco.bench_netlist("header.spice", cells, 14, 0.8)
+    assert "xfilter 0 filter_in vctrl loop_filter" in body
+    assert "Xcontrol_drive control_source filter_in" in body
+    port, _ = vco.bench_netlist("header.spice", cells, 14, 0.8, ac_control=True)
+    assert "xfilter" not in port
+    assert "Xcontrol_drive control_source vctrl" in port
+
+
+def test_bench_refuses_a_netlist_without_the_filter(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt vco a b\n.ends vco\n")
+    with pytest.raises(spice.SimulationError):
+        vco.bench_netlist("header.spice", cells, 14, 0.8)

@@ -195,7 +195,9 @@ def bench_netlist(header, netlist, band, vctrl, trim=TRIM_RESET, ac_control=Fals
         lines.append(driven(f"band{k}", f"band{k}", supply if band >> k & 1 else 0))
     # The filter's C3 holds the varactors' control node at the tank's second harmonic; through a bare
     # resistor the node follows it, and the tank ran 0.04 to 0.08 % faster than in the analog top.
-    if through_filter and not ac_control and cells["loop_filter"]:
+    if through_filter and not ac_control:
+        if not cells["loop_filter"]:
+            raise spice.SimulationError(f"{netlist} defines no loop_filter to drive VCTRL through")
         lines.append(driven("control", "filter_in", vctrl))
         lines.append("xfilter 0 filter_in vctrl loop_filter")
     else:
