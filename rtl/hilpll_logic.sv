@@ -35,6 +35,12 @@ module hilpll_logic (
 
     localparam int WIDTH = 12;
 
+    logic             ref_gated;
+    logic             logic_gated;
+    logic             request;
+    logic             clocks_on;
+    logic             ref_clock_on;
+    logic             logic_clock_on;
     logic             ref_rst_n;
     logic             logic_rst_n;
     logic             fb_rst_n;
@@ -83,14 +89,33 @@ module hilpll_logic (
     logic             seq_cp_en;
     logic             seq_vctrl_preset;
 
-    // reset release in each clock domain
-    reset_sync ref_reset   (.clk(ref_clk),   .rst_n(rst_n), .rst_sync_n(ref_rst_n));
-    reset_sync logic_reset (.clk(clk_logic), .rst_n(rst_n), .rst_sync_n(logic_rst_n));
-    reset_sync fb_reset    (.clk(fb_count),  .rst_n(rst_n), .rst_sync_n(fb_rst_n));
+    // standby pin, sampled on the free-running reference
+    bit_sync standby_stage (.clk(ref_clk), .rst_n(ref_rst_n), .in(standby), .out(standby_pin));
 
-    // registers and standby on the ungated reference clock
+    // Gate the register file and the standby controller while asleep. The gate opens for a
+    // register write, so that a write of CTRL.standby = 0 can wake the PLL, and for a wake
+    // request, so that the controller sees it.
+    assign request      = standby_pin || ctrl_standby;
+    assign ref_clock_on = clocks_on || reg_wr || !request;
+
+    clock_gate ref_gate (.clk(ref_clk), .enable(ref_clock_on), .gated(ref_gated));
+
+    // Gate the logic clock from a synchroniser on the free-running clk_logic. The raw reset is
+    // safe here because the synchroniser's input is high whenever reset is released.
+    bit_sync #(.RESET_VALUE(1'b1)) logic_clock_stage (
+        .clk(clk_logic), .rst_n(rst_n), .in(clocks_on), .out(logic_clock_on)
+    );
+
+    clock_gate logic_gate (.clk(clk_logic), .enable(logic_clock_on), .gated(logic_gated));
+
+    // reset release in each clock domain
+    reset_sync ref_reset   (.clk(ref_gated),   .rst_n(rst_n), .rst_sync_n(ref_rst_n));
+    reset_sync logic_reset (.clk(logic_gated), .rst_n(rst_n), .rst_sync_n(logic_rst_n));
+    reset_sync fb_reset    (.clk(fb_count),    .rst_n(rst_n), .rst_sync_n(fb_rst_n));
+
+    // registers and standby on the gated reference clock
     registers #(.WIDTH(WIDTH)) register_file (
-        .clk(ref_clk), .rst_n(ref_rst_n),
+        .clk(ref_gated), .rst_n(ref_rst_n),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_wr(reg_wr), .reg_rdata(reg_rdata),
         .locked(locked), .cal_done(cal_done), .cal_fail(cal_fail), .fail_reason(fail_reason),
         .band(band), .count(count), .lost_toggle(lost_toggle),
@@ -99,35 +124,33 @@ module hilpll_logic (
         .manual_toggle(manual_toggle), .trim(trim), .lock_lost(lock_lost)
     );
 
-    bit_sync standby_stage (.clk(ref_clk), .rst_n(ref_rst_n), .in(standby), .out(standby_pin));
-
     standby_ctrl standby_controller (
-        .clk(ref_clk), .rst_n(ref_rst_n), .request(standby_pin || ctrl_standby),
+        .clk(ref_gated), .rst_n(ref_rst_n), .request(request),
         .hold(hold), .wake_toggle(wake_toggle), .blocks_on(blocks_on), .low_power(low_power),
-        .dividers_run(dividers_run), .pump_run(pump_run)
+        .dividers_run(dividers_run), .pump_run(pump_run), .clocks_on(clocks_on)
     );
 
     // cross controls into the logic clock
     bit_sync #(.RESET_VALUE(1'b1)) enable_stage (
-        .clk(clk_logic), .rst_n(logic_rst_n), .in(ctrl_enable), .out(enable_sync)
+        .clk(logic_gated), .rst_n(logic_rst_n), .in(ctrl_enable), .out(enable_sync)
     );
     bit_sync auto_recal_stage (
-        .clk(clk_logic), .rst_n(logic_rst_n), .in(ctrl_auto_recal), .out(auto_recal_sync)
+        .clk(logic_gated), .rst_n(logic_rst_n), .in(ctrl_auto_recal), .out(auto_recal_sync)
     );
     bit_sync manual_band_stage (
-        .clk(clk_logic), .rst_n(logic_rst_n), .in(ctrl_manual_band), .out(manual_band_sync)
+        .clk(logic_gated), .rst_n(logic_rst_n), .in(ctrl_manual_band), .out(manual_band_sync)
     );
     word_sync #(.WIDTH(5), .RESET_VALUE(5'd16)) manual_code_stage (
-        .clk(clk_logic), .rst_n(logic_rst_n), .toggle(manual_toggle), .word(ctrl_manual_code),
+        .clk(logic_gated), .rst_n(logic_rst_n), .toggle(manual_toggle), .word(ctrl_manual_code),
         .out(manual_code_sync)
     );
-    bit_sync hold_stage (.clk(clk_logic), .rst_n(logic_rst_n), .in(hold), .out(freeze));
-    bit_sync wake_stage (.clk(clk_logic), .rst_n(logic_rst_n), .in(wake_toggle), .out(wake_sync));
-    bit_sync low_stage  (.clk(clk_logic), .rst_n(logic_rst_n), .in(vctrl_low), .out(vctrl_low_sync));
-    bit_sync high_stage (.clk(clk_logic), .rst_n(logic_rst_n), .in(vctrl_high), .out(vctrl_high_sync));
+    bit_sync hold_stage (.clk(logic_gated), .rst_n(logic_rst_n), .in(hold), .out(freeze));
+    bit_sync wake_stage (.clk(logic_gated), .rst_n(logic_rst_n), .in(wake_toggle), .out(wake_sync));
+    bit_sync low_stage  (.clk(logic_gated), .rst_n(logic_rst_n), .in(vctrl_low), .out(vctrl_low_sync));
+    bit_sync high_stage (.clk(logic_gated), .rst_n(logic_rst_n), .in(vctrl_high), .out(vctrl_high_sync));
 
     // detect a finished wake
-    always_ff @(posedge clk_logic or negedge logic_rst_n) begin
+    always_ff @(posedge logic_gated or negedge logic_rst_n) begin
         if (!logic_rst_n) wake_last <= 1'b0;
         else              wake_last <= wake_sync;
     end
@@ -140,14 +163,14 @@ module hilpll_logic (
     );
 
     count_window #(.WIDTH(WIDTH)) window (
-        .clk(clk_logic), .rst_n(logic_rst_n), .freeze(freeze && !wake),
+        .clk(logic_gated), .rst_n(logic_rst_n), .freeze(freeze && !wake),
         .start(window_start), .abort(window_abort),
         .counter_running(counter_running), .counter_gray(counter_gray),
         .count_enable(count_enable), .idle(window_idle), .done(window_done), .count(count)
     );
 
     sequencer #(.WIDTH(WIDTH)) sequence_control (
-        .clk(clk_logic), .rst_n(logic_rst_n),
+        .clk(logic_gated), .rst_n(logic_rst_n),
         .enable(enable_sync), .auto_recal(auto_recal_sync), .manual_band(manual_band_sync),
         .manual_code(manual_code_sync), .freeze(freeze), .wake(wake),
         .vctrl_low(vctrl_low_sync), .vctrl_high(vctrl_high_sync),

@@ -242,16 +242,17 @@ module sequencer #(
                                 state       <= FAILED;
                                 cal_fail    <= 1'b1;
                                 fail_reason <= NO_LOCK;
-                            end else if ((vctrl_high && band == 5'd0) || (!vctrl_high && band == 5'd31)) begin
+                            end else if ((vctrl_high && band == 5'd31) || (!vctrl_high && band == 5'd0)) begin
                                 state       <= FAILED;
                                 cal_fail    <= 1'b1;
                                 fail_reason <= NO_BAND;
                             end else begin
-                                // VCTRL at the top asks for more frequency, so a lower code
+                                // The frequency falls as VCTRL rises, so VCTRL at the top means
+                                // the VCO is fast and needs a higher code.
                                 state <= RESTART;
                                 timer <= 9'(PRESET_CYCLES - 1);
                                 steps <= steps + 1'b1;
-                                band  <= vctrl_high ? band - 1'b1 : band + 1'b1;
+                                band  <= vctrl_high ? band + 1'b1 : band - 1'b1;
                             end
                         end else if (window_done) begin
                             if (clean && count_near) begin

@@ -13,7 +13,8 @@ module standby_ctrl #(
     output logic blocks_on,
     output logic low_power,
     output logic dividers_run,
-    output logic pump_run
+    output logic pump_run,
+    output logic clocks_on
 );
 
     typedef enum logic [2:0] {ACTIVE, ENTERING, ASLEEP, WAKING, RELEASING} state_t;
@@ -33,6 +34,7 @@ module standby_ctrl #(
             low_power    <= 1'b0;
             dividers_run <= 1'b1;
             pump_run     <= 1'b1;
+            clocks_on    <= 1'b1;
         end else begin
             case (state)
                 ACTIVE: if (request) begin
@@ -46,6 +48,7 @@ module standby_ctrl #(
                     low_power    <= 1'b1;
                     dividers_run <= 1'b0;
                     pump_run     <= 1'b0;
+                    clocks_on    <= 1'b0;
                 end else begin
                     timer <= timer - 1'b1;
                 end
@@ -53,6 +56,7 @@ module standby_ctrl #(
                     state     <= WAKING;
                     blocks_on <= 1'b1;
                     low_power <= 1'b0;
+                    clocks_on <= 1'b1;
                     timer     <= 5'(WAKE_CYCLES - 1);
                 end
                 WAKING: begin

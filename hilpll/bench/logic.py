@@ -10,6 +10,7 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 from hilpll import kit
+from hilpll.bench import standby
 
 TOP = "hilpll_logic"
 HARNESS = "logic_harness"
@@ -160,6 +161,15 @@ def main(argv=None):
             complete = False
     except Exception as error:
         print(f"cocotb cases could not run: {type(error).__name__}: {error}", flush=True)
+        complete = False
+
+    # clocks that stay on in standby, from a synthesis of the RTL
+    print("standby clocking", flush=True)
+    try:
+        for name, value in standby.report(sources(root), TOP, folder / "standby").items():
+            print(f"{name} = {value}", flush=True)
+    except (standby.StandbyError, OSError) as error:
+        print(f"standby clocking could not run: {error}", flush=True)
         complete = False
 
     return 0 if complete else 1

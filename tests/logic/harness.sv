@@ -6,7 +6,6 @@ module logic_harness;
 
     logic       ref_clk = 1'b0;
     logic       clk_logic = 1'b0;
-    logic       logic_clock_run = 1'b1;
     logic       rst_n = 1'b1;
     logic [3:0] reg_addr = 4'd0;
     logic [7:0] reg_wdata = 8'd0;
@@ -22,8 +21,8 @@ module logic_harness;
     wire  [3:0] trim;
     wire        vco_en, div_en, div_rst_n, cp_en, vctrl_preset, bias_lp;
 
-    // REF_CLK divided by two in a TSPC stage, stopped in standby
-    always @(posedge ref_clk) if (logic_clock_run) clk_logic <= #150 !clk_logic;
+    // REF_CLK divided by two in a TSPC stage, which runs in standby too
+    always @(posedge ref_clk) clk_logic <= #150 !clk_logic;
 
     hilpll_logic dut (
         .ref_clk(ref_clk), .clk_logic(clk_logic), .rst_n(rst_n),

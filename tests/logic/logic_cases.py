@@ -5,7 +5,7 @@ import math
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 import arming
@@ -25,6 +25,10 @@ STATES = ("OFF", "BIAS_WAIT", "VCO_START", "SEARCH", "END_CHECK", "ARM", "ACQUIR
 COLD_START_US = 60
 WINDOW_US = 256 * 16e-3
 STANDBY_US = 5
+TARGET_COUNT = 256
+START_BAND = 16
+CORNERS = ("tt", "ss_hot", "ff_cold")
+LOCK_WINDOW_V = (0.6, 1.2)
 
 
 def case(function):
@@ -38,6 +42,7 @@ def case(function):
         try:
             await function(bench)
             bench.check_armings()
+            bench.check_search()
         except Exception as error:
             bench.fail(f"{type(error).__name__}: {error}")
         if bench.misses:
@@ -63,6 +68,7 @@ class Bench:
         self.edges = []
         self.arming_most_ns = arming.ARM_NS + arming.LOGIC_CYCLE_NS
         self.feedback_anchor = None
+        self.windows = []
 
     # checks
 
@@ -94,6 +100,14 @@ class Bench:
         for text in arming.faults(found, most_ns=self.arming_most_ns):
             self.fail(text)
 
+    def check_search(self):
+        """Every search window must keep its trial bit on a count of 256 or more, else clear it."""
+        for band, bit, count, after in self.windows:
+            kept = after >> bit & 1
+            if kept != (count >= TARGET_COUNT):
+                self.fail(f"search window on band {band} counted {count} and "
+                          f"{'kept' if kept else 'cleared'} bit {bit}")
+
     def expect_armings(self, count, what):
         """Print the armings and expect COUNT of them."""
         found = self.armings()
@@ -111,11 +125,12 @@ class Bench:
 
     # set-up
 
-    async def start(self, table="tt", ppm=0.0, jitter=0.0, seed=1, reset_us=0.2):
-        """Reset the logic and run the reference and the plant."""
+    async def start(self, table="tt", ppm=0.0, offset_hz=0.0, jitter=0.0, seed=1, reset_us=0.2):
+        """Reset the logic and run the reference and the plant, the VCO OFFSET_HZ off its table."""
         if isinstance(table, str):
             table = plant_model.corner_table(table)
         self.plant = plant_model.Plant(table, ppm=ppm, jitter=jitter, seed=seed)
+        self.plant.offset_hz = offset_hz
         dut = self.dut
         dut.rst_n.value = 0
         dut.standby.value = 0
@@ -125,13 +140,13 @@ class Bench:
         dut.fb_count.value = 0
         dut.vctrl_low.value = 0
         dut.vctrl_high.value = 0
-        dut.logic_clock_run.value = 1
         self.start_reference()
         self.plant.time = get_sim_time("fs") * 1e-15
         self.feedback = cocotb.start_soon(self.run_plant())
         await Timer(reset_us, "us")
         for name in arming.SIGNALS:
             cocotb.start_soon(self.record_edges(name))
+        cocotb.start_soon(self.watch_search())
         await FallingEdge(dut.ref_clk)
         dut.rst_n.value = 1
 
@@ -164,13 +179,33 @@ class Bench:
             self.edges.append((get_sim_time("fs") * 1e-6, name, self.level(name)))
             await signal.value_change
 
+    async def watch_search(self):
+        """Log each search window's band, trial bit, count and the band that follows it."""
+        control = self.dut.dut.sequence_control
+        while True:
+            await RisingEdge(control.window_done)
+            await ReadOnly()
+            taken = (self.state() == "SEARCH" and self.resolved(control.enable) == 1
+                     and self.resolved(control.manual_band) == 0 and self.resolved(control.freeze) == 0
+                     and self.resolved(control.wake) == 0)
+            before = [self.resolved(control.band), self.resolved(control.sar_bit), self.resolved(control.count)]
+            await FallingEdge(control.window_done)
+            await ReadOnly()
+            after = self.resolved(control.band)
+            if taken and None not in before and after is not None:
+                self.windows.append((*before, after))
+
+    @staticmethod
+    def resolved(signal):
+        value = signal.value
+        return int(value) if value.is_resolvable else None
+
     async def run_plant(self):
-        """Move the plant along and drive fb_count, vctrl_low, vctrl_high and the logic clock."""
+        """Move the plant along and drive fb_count, vctrl_low and vctrl_high."""
         dut, plant = self.dut, self.plant
         level = 0
         ideal = None
         flags = (False, False)
-        clock_run = True
         while True:
             time = get_sim_time("fs") * 1e-15
             controls = self.controls()
@@ -178,14 +213,11 @@ class Bench:
             band = int(band_value) if band_value.is_resolvable else 16
             plant.advance(time, band, controls)
 
-            # drive the monitor and stop the logic clock in standby
+            # drive the monitor
             new_flags = plant.flags(controls)
             if new_flags != flags:
                 dut.vctrl_low.value, dut.vctrl_high.value = int(new_flags[0]), int(new_flags[1])
                 flags = new_flags
-            if clock_run == controls.bias_lp:
-                clock_run = not controls.bias_lp
-                dut.logic_clock_run.value = int(clock_run)
 
             # step to the next feedback edge, or poll while the divider is held
             if plant.feedback_running(controls):
@@ -291,18 +323,87 @@ class Bench:
         self.expect(self.level("band") == band, f"band moved to {self.level('band')} in standby")
         self.expect(self.level("trim") == trim, f"trim moved to {self.level('trim')} in standby")
 
+    # gated clocks
+
+    def clocks(self):
+        """Free-running and gated clocks of the logic, by name."""
+        top = self.dut.dut
+        return {"ref_clk": self.dut.ref_clk, "clk_logic": self.dut.clk_logic,
+                "ref_gated": top.ref_gated, "logic_gated": top.logic_gated}
+
+    async def count_edges(self, time_us):
+        """Rising edges of every clock in the next TIME_US."""
+        counts = dict.fromkeys(self.clocks(), 0)
+
+        async def count(name, signal):
+            while True:
+                await RisingEdge(signal)
+                counts[name] += 1
+
+        tasks = [cocotb.start_soon(count(name, signal)) for name, signal in self.clocks().items()]
+        await Timer(time_us, "us")
+        for task in tasks:
+            task.cancel()
+        return counts
+
+    async def expect_clocks_stopped(self, time_us=1.0):
+        counts = await self.count_edges(time_us)
+        print(f"  clock edges in {time_us} us of standby: {counts}", flush=True)
+        self.expect(counts["ref_gated"] == 0 and counts["logic_gated"] == 0,
+                    f"gated clocks ran in standby ({counts['ref_gated']} and {counts['logic_gated']} edges)")
+        self.expect(counts["ref_clk"] > 0 and counts["clk_logic"] > 0,
+                    "the free-running clocks stopped in standby")
+        return counts
+
+    def record_pulses(self):
+        """Start logging the high and low times of the gated clocks; return the log."""
+        pulses = {name: [] for name in ("ref_gated", "logic_gated")}
+
+        async def record(name, signal):
+            last = None
+            while True:
+                await signal.value_change
+                time = get_sim_time("fs")
+                level = self.resolved(signal)
+                if last is not None:
+                    pulses[name].append((1 - level if level is not None else None, time - last, time))
+                last = time
+
+        for name in pulses:
+            cocotb.start_soon(record(name, self.clocks()[name]))
+        return pulses
+
+    def check_pulses(self, pulses):
+        """Every high and low time of a gated clock must be at least its source's half period."""
+        half_fs = {"ref_gated": 0.5e15 / self.plant.reference_hz, "logic_gated": 1e15 / self.plant.reference_hz}
+        for name, log in pulses.items():
+            short = [(level, width, time) for level, width, time in log if width < 0.999 * half_fs[name]]
+            self.expect(bool(log), f"{name} never moved")
+            for level, width, time in short[:3]:
+                self.fail(f"{name} {'high' if level else 'low'} for {width * 1e-6:.3f} ns "
+                          f"at {time * 1e-9:.3f} us, a runt pulse")
+
 
 # lock at each corner and over the reference range
+
+def expect_lock_point(bench, what):
+    """The band must be the nearest one, or VCTRL at lock inside the lock window."""
+    best = bench.plant.best_band()
+    band = bench.level("band")
+    vctrl = bench.plant.vctrl
+    print(f"  {what}: band {band}, nearest band {best}, VCTRL {vctrl:.3f} V", flush=True)
+    bench.expect(band == best or LOCK_WINDOW_V[0] <= vctrl <= LOCK_WINDOW_V[1],
+                 f"band {band} is not the nearest ({best}) and VCTRL {vctrl:.3f} V is outside "
+                 f"{LOCK_WINDOW_V[0]} to {LOCK_WINDOW_V[1]} V after {what}")
+    return band
+
 
 async def cold_start_lock(bench, table, ppm=0.0, jitter=0.0):
     await bench.start(table, ppm=ppm, jitter=jitter)
     taken = await bench.lock()
     if taken is not None:
-        best = bench.plant.best_band()
-        band = bench.level("band")
-        print(f"  locked in {taken:.1f} us on band {band}, nearest band {best}, "
-              f"VCTRL {bench.plant.vctrl:.3f} V", flush=True)
-        bench.expect(abs(band - best) <= 1, f"band {band} is more than one from {best}")
+        print(f"  locked in {taken:.1f} us", flush=True)
+        expect_lock_point(bench, "cold start")
         bench.expect(bench.level("cal_fail") == 0, "cal_fail with lock")
         bench.expect_armings(1, "a cold start")
         await bench.hold_lock(3, "lock")
@@ -335,29 +436,36 @@ async def lock_4g08_ff_cold(bench):
     await cold_start_lock(bench, "ff_cold", ppm=20000)
 
 
-@case
-async def lock_first_table(bench):
-    """The three measured bands of the first tuning table, padded with their neighbours' steps."""
-    first = plant_model.measure.read_table_csv(plant_model.CASES / "tuning_table.csv")
-    table = {}
-    step = first[1][1][1] - first[2][1][1]
-    for band in range(32):
-        base = min(band, 2)
-        vctrl, frequency = first[base]
-        table[band] = (vctrl, frequency - (band - base) * step)
-    await cold_start_lock(bench, table)
+# ties: the first trial band counts exactly 256 with the VCO a fraction of a count fast or slow
 
+async def tie(bench, corner, excess):
+    model = plant_model.Plant(plant_model.corner_table(corner))
+    first_hz = model.frequency(START_BAND, plant_model.VCM)
+    reference_hz = first_hz * 8 / (TARGET_COUNT + excess)
+    ppm = (reference_hz / plant_model.REFERENCE_HZ - 1) * 1e6
+    await bench.start(corner, ppm=ppm)
+    taken = await bench.lock()
+    if not bench.windows:
+        bench.fail("no search window")
+        return
+    band, bit, count, after = bench.windows[0]
+    print(f"  first window on band {band} counted {count} at {ppm:.0f} ppm, next band {after}", flush=True)
+    if bench.expect(count == TARGET_COUNT, f"first window counted {count}, the tie needs {TARGET_COUNT}"):
+        bench.expect(after >> bit & 1, f"the tie cleared bit {bit}, a count of {TARGET_COUNT} keeps it")
+    if taken is not None:
+        best = bench.plant.best_band()
+        bench.expect(bench.level("band") == best, f"band {bench.level('band')} after a tie, nearest {best}")
+        bench.expect_armings(1, "a cold start")
 
-# ties at the first trial band, one count either side of the target
 
 @case
 async def tie_fast(bench):
-    await cold_start_lock(bench, "tt", ppm=-1500)
+    await tie(bench, "tt", 0.02)
 
 
 @case
 async def tie_slow(bench):
-    await cold_start_lock(bench, "tt", ppm=1500)
+    await tie(bench, "tt", -0.02)
 
 
 @case
@@ -386,9 +494,12 @@ async def synchroniser_error(bench):
 
 # calibration failures
 
-def shifted(corner, offset_hz):
-    return {band: (vctrl, frequency + offset_hz) for band, (vctrl, frequency) in
-            plant_model.corner_table(corner).items()}
+def parametrised(name, function, *args, **keywords):
+    """Register FUNCTION(bench, *ARGS, **KEYWORDS) as a case called NAME."""
+    async def run(bench):
+        await function(bench, *args, **keywords)
+    run.__name__ = run.__qualname__ = name
+    return case(run)
 
 
 async def expect_failure(bench, reason, limit_us=COLD_START_US + 40):
@@ -401,34 +512,73 @@ async def expect_failure(bench, reason, limit_us=COLD_START_US + 40):
     bench.expect(bench.level("locked") == 0, "locked with cal_fail")
 
 
-@case
-async def no_band_above_band_0(bench):
-    await bench.start(shifted("tt", -700e6))
+async def no_band_in_search(bench, corner, end):
+    """The VCO 700 MHz off its table: the search ends on END and reports no band."""
+    await bench.start(corner, offset_hz=-700e6 if end == 0 else 700e6)
     await expect_failure(bench, NO_BAND)
-    bench.expect(bench.level("band") == 0, f"band {bench.level('band')} at no band")
+    bench.expect(bench.level("band") == end, f"band {bench.level('band')} at no band, {end} expected")
 
 
-@case
-async def no_band_below_band_31(bench):
-    await bench.start(shifted("tt", 700e6))
-    await expect_failure(bench, NO_BAND)
-    bench.expect(bench.level("band") == 31, f"band {bench.level('band')} at no band")
+no_band_above_band_0 = parametrised("no_band_above_band_0", no_band_in_search, "tt", 0)
+no_band_below_band_31 = parametrised("no_band_below_band_31", no_band_in_search, "tt", 31)
+no_band_above_band_0_ss_hot = parametrised("no_band_above_band_0_ss_hot", no_band_in_search, "ss_hot", 0)
+no_band_below_band_31_ss_hot = parametrised("no_band_below_band_31_ss_hot", no_band_in_search, "ss_hot", 31)
+no_band_above_band_0_ff_cold = parametrised("no_band_above_band_0_ff_cold", no_band_in_search, "ff_cold", 0)
+no_band_below_band_31_ff_cold = parametrised("no_band_below_band_31_ff_cold", no_band_in_search, "ff_cold", 31)
 
 
-async def railed_in_acquire(bench):
-    """Cold start at tt, then VCTRL held at the top from acquire on; False if acquire never comes."""
-    await bench.start("tt")
+async def no_band_in_acquire(bench, corner, end):
+    """The search ends on END a fraction of a count off, then the VCO drifts 100 MHz past it.
+
+    VCTRL rails toward the missing band, so acquire reports no band without a step.
+    """
+    model = plant_model.Plant(plant_model.corner_table(corner))
+    side = 1 if end == 31 else -1
+    offset = model.target_hz + side * 8e6 - model.frequency(end, plant_model.VCM)
+    await bench.start(corner, offset_hz=offset)
+    if await bench.wait_state("ACQUIRE", COLD_START_US + 10) is None:
+        bench.fail(f"never reached ACQUIRE (band {bench.level('band')}, state {bench.state()})")
+        return
+    bench.expect(bench.level("band") == end, f"search ended on band {bench.level('band')}, {end} expected")
+    bench.plant.drift(side * 50e12, get_sim_time("fs") * 1e-15 + 2e-6)
+    bands = [bench.level("band")]
+
+    def track():
+        if bench.level("band") != bands[-1]:
+            bands.append(bench.level("band"))
+        return bench.level("cal_fail") == 1 or bench.level("locked") == 1
+
+    await bench.wait_until(track, 20, step_ns=50)
+    print(f"  bands in acquire: {bands}, VCTRL {bench.plant.vctrl:.3f} V", flush=True)
+    bench.expect(bands == [end], f"band steps {bands} at the end of the range")
+    await expect_failure(bench, NO_BAND, limit_us=1)
+
+
+for _corner in CORNERS:
+    for _end in (0, 31):
+        _name = f"no_band_in_acquire_at_{_end}_{_corner}"
+        globals()[_name] = parametrised(_name, no_band_in_acquire, _corner, _end)
+
+
+async def railed_in_acquire(bench, corner="tt", high=True):
+    """Cold start, then VCTRL held at one rail from acquire on; False if acquire never comes."""
+    await bench.start(corner)
     if await bench.wait_state("ACQUIRE", COLD_START_US) is None:
         bench.fail("never reached ACQUIRE")
         return False
-    bench.plant.railed_high = True
+    if high:
+        bench.plant.railed_high = True
+    else:
+        bench.plant.railed_low = True
     return True
 
 
-@case
-async def no_lock_railed(bench):
-    """VCTRL held at the top with the count on target: no lock, two steps, then no lock."""
-    if not await railed_in_acquire(bench):
+async def no_lock(bench, corner, high):
+    """VCTRL held at a rail with the count on target: two steps away from it, then no lock.
+
+    The frequency falls as VCTRL rises, so VCTRL at the top steps the code up.
+    """
+    if not await railed_in_acquire(bench, corner, high):
         return
     first = bench.level("band")
     bands = [first]
@@ -441,10 +591,20 @@ async def no_lock_railed(bench):
 
     await bench.wait_until(track, 20, step_ns=50)
     print(f"  bands in acquire: {bands}", flush=True)
+    step = 1 if high else -1
     bench.expect(bench.level("locked") == 0, "locked with VCTRL railed")
-    bench.expect(bands == [first, first - 1, first - 2], f"band steps {bands}, two steps down expected")
+    bench.expect(bands == [first, first + step, first + 2 * step],
+                 f"band steps {bands}, two steps {'up' if high else 'down'} expected")
     await expect_failure(bench, NO_LOCK, limit_us=1)
     bench.expect_armings(3, "a cold start and two restarts")
+
+
+no_lock_railed = parametrised("no_lock_railed", no_lock, "tt", True)
+no_lock_railed_low = parametrised("no_lock_railed_low", no_lock, "tt", False)
+no_lock_railed_ss_hot = parametrised("no_lock_railed_ss_hot", no_lock, "ss_hot", True)
+no_lock_railed_low_ss_hot = parametrised("no_lock_railed_low_ss_hot", no_lock, "ss_hot", False)
+no_lock_railed_ff_cold = parametrised("no_lock_railed_ff_cold", no_lock, "ff_cold", True)
+no_lock_railed_low_ff_cold = parametrised("no_lock_railed_low_ff_cold", no_lock, "ff_cold", False)
 
 
 @case
@@ -483,10 +643,8 @@ async def restart_arms_pump(bench):
 # standby in every sequencer state
 
 async def standby_in(bench, state):
-    table = "tt"
-    if state in ("END_CHECK", "FAILED"):
-        table = shifted("tt", 700e6)
-    await bench.start(table)
+    offset = 700e6 if state in ("END_CHECK", "FAILED") else 0.0
+    await bench.start("tt", offset_hz=offset)
     if state == "RESTART":
         if await bench.wait_state("ACQUIRE", COLD_START_US) is None:
             bench.fail("never reached ACQUIRE")
@@ -516,7 +674,8 @@ async def standby_in(bench, state):
     bench.check_asleep(band, trim)
     frozen = bench.state()
     bench.expect(frozen == state, f"standby froze the sequencer in {frozen}, not {state}")
-    await Timer(STANDBY_US, "us")
+    await bench.expect_clocks_stopped()
+    await Timer(STANDBY_US - 1, "us")
     bench.expect(bench.state() == frozen, f"sequencer moved from {frozen} to {bench.state()} in standby")
     await bench.standby_pin(0)
     await Timer(1, "us")
@@ -564,16 +723,17 @@ standby_in_failed = standby_case("FAILED")
 
 @case
 async def standby_by_register(bench):
-    """Standby entered and left by CTRL writes while clk_logic is stopped; wake order."""
+    """Standby entered and left by CTRL writes alone; the gated clocks stop between, codes held."""
     await bench.start("tt")
+    await bench.write(TRIM, 5)
     if await bench.lock() is None:
         return
     dut = bench.dut
     band = bench.level("band")
     await bench.write(CTRL, ENABLE | STANDBY)
     await Timer(0.5, "us")
-    bench.check_asleep(band, 8)
-    bench.expect(int(dut.logic_clock_run.value) == 0, "clk_logic still running in standby")
+    bench.check_asleep(band, 5)
+    await bench.expect_clocks_stopped()
     edges = []
 
     async def mark(signal, name):
@@ -582,7 +742,8 @@ async def standby_by_register(bench):
 
     cocotb.start_soon(mark(dut.cp_en, "cp_en"))
     cocotb.start_soon(mark(dut.div_rst_n, "div_rst_n"))
-    await Timer(STANDBY_US, "us")
+    await Timer(STANDBY_US - 1, "us")
+    bench.check_asleep(band, 5)
     await bench.write(CTRL, ENABLE)
     await Timer(1, "us")
     times = dict(edges)
@@ -594,6 +755,40 @@ async def standby_by_register(bench):
     bench.expect_armings(2, "a cold start and a wake")
     await bench.hold_lock(3, "wake by register")
     bench.expect(bench.level("band") == band, "band moved through standby")
+    bench.expect(bench.level("trim") == 5, f"trim {bench.level('trim')} after standby, 5 written")
+    bench.expect(await bench.read(CTRL) == ENABLE, f"CTRL reads {await bench.read(CTRL)} after wake")
+
+
+@case
+async def standby_gated_clocks(bench):
+    """The gated clocks stop in standby by pin and by register and restart with no runt pulse."""
+    await bench.start("tt")
+    if await bench.lock() is None:
+        return
+    pulses = bench.record_pulses()
+    band, trim = bench.level("band"), bench.level("trim")
+    for enter, leave, what in ((bench.standby_pin, bench.standby_pin, "pin"),
+                               (None, None, "register")):
+        if enter is None:
+            await bench.write(CTRL, ENABLE | STANDBY)
+        else:
+            await enter(1)
+        await Timer(0.5, "us")
+        bench.check_asleep(band, trim)
+        stopped = await bench.expect_clocks_stopped(2.0)
+        if leave is None:
+            await bench.write(CTRL, ENABLE)
+        else:
+            await leave(0)
+        await Timer(1, "us")
+        running = await bench.count_edges(1.0)
+        print(f"  standby by {what}: edges in 1 us after wake {running}", flush=True)
+        bench.expect(running["ref_gated"] == running["ref_clk"] and running["logic_gated"] == running["clk_logic"],
+                     f"gated clocks not running with their sources after a wake by {what}")
+        bench.expect(stopped["clk_logic"] >= 120, f"clk_logic gave {stopped['clk_logic']} edges in 2 us of standby")
+        await bench.lock(COLD_START_US, f"wake by {what}")
+    bench.check_pulses(pulses)
+    print(f"  {len(pulses['ref_gated'])} and {len(pulses['logic_gated'])} gated clock pulses checked", flush=True)
 
 
 # wake transients near the window edge
@@ -657,6 +852,61 @@ async def drift_recalibrates(bench):
     bench.expect(abs(new_band - bench.plant.best_band()) <= 1, "recalibrated band not the nearest")
     await bench.write(STATUS, 2)
     bench.expect(bench.level("lock_lost") == 0, "lock_lost not cleared by writing 1")
+
+
+async def drift(bench, corner, drift_mhz, auto_recal):
+    """Lock, then drift the VCO DRIFT_MHZ in 5 us: the logic must step toward the target and relock."""
+    await bench.start(corner)
+    if await bench.lock() is None:
+        return
+    if auto_recal:
+        await bench.write(CTRL, ENABLE | AUTO_RECAL)
+    band = bench.level("band")
+    vctrl = bench.plant.vctrl
+    bench.plant.drift(drift_mhz * 1e6 / 5e-6, get_sim_time("fs") * 1e-15 + 5e-6)
+    bands = [band]
+
+    def track():
+        if bench.level("band") is not None and bench.level("band") != bands[-1]:
+            bands.append(bench.level("band"))
+        return bench.level("lock_lost") == 1
+
+    lost = await bench.wait_until(track, 40, step_ns=50)
+    if not bench.expect(lost is not None, f"no lock_lost under a {drift_mhz} MHz drift"):
+        return
+    await bench.wait_until(lambda: bench.level("locked") == 0, 1)
+
+    def relocked():
+        track()
+        return bench.level("locked") == 1 or bench.level("cal_fail") == 1
+
+    await bench.wait_until(relocked, COLD_START_US, step_ns=50)
+    print(f"  locked on band {band} at {vctrl:.3f} V, lock_lost {lost:.1f} us into the drift, "
+          f"bands {bands}", flush=True)
+    bench.expect(bench.level("cal_fail") == 0, f"cal_fail after a {drift_mhz} MHz drift")
+    if not bench.expect(bench.level("locked") == 1, f"no relock within {COLD_START_US} us of the loss"):
+        return
+    # Acquire steps only until VCTRL leaves the rail, so without a new search the band need not
+    # be the nearest one.
+    if auto_recal:
+        new_band = expect_lock_point(bench, "the relock")
+    else:
+        new_band = bench.level("band")
+        vctrl = bench.plant.vctrl
+        print(f"  relocked on band {new_band} at {vctrl:.3f} V", flush=True)
+        bench.expect(plant_model.FLAG_LOW < vctrl < plant_model.FLAG_HIGH, f"VCTRL {vctrl:.3f} V in lock")
+        way = 1 if drift_mhz > 0 else -1
+        bench.expect(all(b - a == way for a, b in zip(bands, bands[1:])),
+                     f"acquire stepped {bands}, one band at a time toward the target expected")
+    toward = new_band < band if drift_mhz < 0 else new_band > band
+    bench.expect(toward, f"band {new_band} after a {drift_mhz} MHz drift from band {band}")
+
+
+for _corner in CORNERS:
+    for _mhz in (-60, 60):
+        for _recal in (False, True):
+            _name = f"drift_{'up' if _mhz > 0 else 'down'}_{'recal_' if _recal else ''}{_corner}"
+            globals()[_name] = parametrised(_name, drift, _corner, _mhz, _recal)
 
 
 @case

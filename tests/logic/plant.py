@@ -2,18 +2,12 @@
 
 import math
 import random
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-from hilpll import measure  # noqa: E402
-
 CASES = ROOT / "tests" / "cases"
 REFERENCE_HZ = 125e6
 DIVIDE = 64
@@ -22,10 +16,74 @@ VCM = 0.9
 RAIL_LOW, RAIL_HIGH = 0.3, 1.5
 FLAG_LOW, FLAG_HIGH = 0.4, 1.4
 BANDS = 32
+TABLE_COLUMNS = ("band", "vctrl_v", "frequency_hz")
 
 
 def corner_table(corner):
-    return measure.read_table_csv(CASES / f"logic_tuning_{corner}.csv")
+    return read_tuning(CASES / f"logic_tuning_{corner}.csv")
+
+
+def read_tuning(path):
+    """Band table {band: (vctrl, frequency)} from a tuning CSV as the VCO bench writes it.
+
+    Lines that begin with '#' are notes. Every band from 0 to 31 must be present with at least
+    two VCTRL points, and the frequency must fall as VCTRL rises and as the code rises.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"missing tuning table {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise ValueError(f"{path} holds no table")
+    header = [name.strip() for name in lines[0].split(",")]
+    missing = [name for name in TABLE_COLUMNS if name not in header]
+    if missing:
+        raise ValueError(f"{path} lacks column {', '.join(missing)}")
+    position = [header.index(name) for name in TABLE_COLUMNS]
+    rows = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = [field.strip() for field in line.split(",")]
+        try:
+            if len(fields) != len(header):
+                raise ValueError(f"{len(fields)} fields, {len(header)} expected")
+            band, vctrl, frequency = (fields[k] for k in position)
+            point = (float(vctrl), float(frequency))
+            if not all(math.isfinite(x) for x in point):
+                raise ValueError("value is not finite")
+            rows.setdefault(int(band), []).append(point)
+        except ValueError as error:
+            raise ValueError(f"{path} table line {number}: {error}") from None
+    table = {band: (np.array([v for v, _ in points]), np.array([f for _, f in points]))
+             for band, points in sorted(rows.items())}
+    try:
+        check_table(table)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    return table
+
+
+def check_table(table):
+    """Raise ValueError unless TABLE holds 32 bands that fall with VCTRL and with the code."""
+    if sorted(table) != list(range(BANDS)):
+        raise ValueError(f"tuning table holds bands {sorted(table)}, not 0 to {BANDS - 1}")
+    for band, (vctrl, frequency) in table.items():
+        if len(vctrl) < 2 or len(vctrl) != len(frequency):
+            raise ValueError(f"band {band} has {len(vctrl)} VCTRL points, at least two expected")
+        order = np.argsort(vctrl)
+        if np.any(np.diff(vctrl[order]) <= 0):
+            raise ValueError(f"band {band} repeats a VCTRL point")
+        if np.any(np.diff(frequency[order]) >= 0):
+            raise ValueError(f"band {band} does not fall with VCTRL")
+    for band in range(BANDS - 1):
+        vctrl, frequency = table[band]
+        above_vctrl, above_frequency = table[band + 1]
+        order = np.argsort(above_vctrl)
+        inside = (vctrl >= above_vctrl.min()) & (vctrl <= above_vctrl.max())
+        if not np.any(inside):
+            raise ValueError(f"bands {band} and {band + 1} share no VCTRL range")
+        above = np.interp(vctrl[inside], above_vctrl[order], above_frequency[order])
+        if np.any(above >= frequency[inside]):
+            raise ValueError(f"band {band + 1} is not below band {band} at every VCTRL point")
 
 
 @dataclass
@@ -44,19 +102,19 @@ class Plant:
 
     VCTRL moves exponentially toward a goal: VCM while preset, the level that puts the VCO on
     32 times the reference while the pump runs, a rail when the pump sees one input only, and it
-    holds otherwise. Frequencies come from the table by linear interpolation along VCTRL.
+    holds otherwise. Frequencies come from the table by linear interpolation along VCTRL and
+    hold their end values outside it. The frequency falls as VCTRL rises, so a reference with no
+    feedback pulls VCTRL to the low rail.
     """
 
     def __init__(self, table, ppm=0.0, loop_tau=1.0e-6, preset_tau=50e-9, jitter=0.0, seed=1):
-        if sorted(table) != list(range(BANDS)):
-            raise ValueError(f"tuning table holds bands {sorted(table)}, not 0 to {BANDS - 1}")
+        table = {band: (np.asarray(vctrl, float), np.asarray(frequency, float))
+                 for band, (vctrl, frequency) in table.items()}
+        check_table(table)
         self.table = {}
         for band, (vctrl, frequency) in table.items():
             order = np.argsort(vctrl)
-            vctrl, frequency = np.asarray(vctrl)[order], np.asarray(frequency)[order]
-            if vctrl.size < 2 or np.any(np.diff(frequency) <= 0):
-                raise ValueError(f"band {band} does not rise with VCTRL")
-            self.table[band] = (vctrl, frequency)
+            self.table[band] = (vctrl[order], frequency[order])
         self.reference_hz = REFERENCE_HZ * (1 + ppm * 1e-6)
         self.loop_tau = loop_tau
         self.preset_tau = preset_tau
@@ -69,6 +127,7 @@ class Plant:
         self.drift_stop = 0.0
         self.flag_forced_until = -1.0
         self.railed_high = False
+        self.railed_low = False
 
     @property
     def target_hz(self):
@@ -83,11 +142,11 @@ class Plant:
         """VCTRL that puts BAND on the target, or the rail it runs to."""
         points, frequency = self.table[int(band)]
         wanted = self.target_hz - self.offset_hz
-        if wanted <= frequency[0]:
+        if wanted >= frequency[0]:
             return RAIL_LOW
-        if wanted >= frequency[-1]:
+        if wanted <= frequency[-1]:
             return RAIL_HIGH
-        return float(np.interp(wanted, frequency, points))
+        return float(np.interp(wanted, frequency[::-1], points[::-1]))
 
     def best_band(self):
         """Band nearest the target at VCM."""
@@ -107,9 +166,9 @@ class Plant:
         if controls.reference_running and feedback:
             return self.lock_point(band)
         if controls.reference_running:
-            return RAIL_HIGH
-        if feedback:
             return RAIL_LOW
+        if feedback:
+            return RAIL_HIGH
         return None
 
     def advance(self, time, band, controls):
@@ -132,6 +191,8 @@ class Plant:
             return False, False
         if self.time < self.flag_forced_until or self.railed_high:
             return False, True
+        if self.railed_low:
+            return True, False
         return self.vctrl < FLAG_LOW, self.vctrl > FLAG_HIGH
 
     def half_period(self, band):

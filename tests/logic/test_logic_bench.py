@@ -72,3 +72,9 @@ def test_case_runner_passes_and_fails(tmp_path):
 def test_case_runner_unknown_case(tmp_path):
     with pytest.raises(logic.BenchError, match="no case named"):
         logic.run_cases(kit.ROOT, tmp_path, ["no_such_case"])
+
+
+def test_case_runner_catches_reversed_tie(tmp_path):
+    print("the tie case on the copy whose tie decision is reversed")
+    copy = patched_copy(tmp_path / "copy", kit.ROOT / "tests" / "faults" / "logic_tie_reversed.patch")
+    assert logic.run_cases(copy, tmp_path / "fault", ["tie_fast"]) == (["tie_fast"], [])

@@ -1,0 +1,82 @@
+"""Tests of the standby clocking count and power estimate."""
+
+import pytest
+
+from hilpll import kit
+from hilpll.bench import logic, standby
+
+CASES = kit.ROOT / "tests" / "cases"
+CELLS = (CASES / "standby_cells.lib").read_text()
+
+
+def test_clock_energy_known_answer():
+    print("clock pin energy of two made-up cells at 0.1 ns")
+    # rise 0.02 and fall 0.02 pJ, plus 2 fF at 1.8 V
+    assert standby.clock_energy_pj(CELLS, "kit_flop") == pytest.approx(0.04648, abs=1e-9)
+    # rise 0.005 and fall 0.02 pJ, plus 1 fF at 1.8 V
+    assert standby.clock_energy_pj(CELLS, "kit_gate") == pytest.approx(0.02824, abs=1e-9)
+    assert standby.clock_energy_pj(CELLS, "kit_flop", slew_ns=0.2) == pytest.approx(0.05648, abs=1e-9)
+
+
+def test_standby_power_known_answer():
+    print("two flops and a gate on the reference, three flops on the logic clock")
+    clocking = standby.Clocking(
+        ungated={"ref_clk": 2, "clk_logic": 3}, gated={"ref_clk": 0, "clk_logic": 0},
+        gates={"ref_clk": 1, "clk_logic": 0},
+        cells={"ref_clk": {"ungated": {"kit_flop": 2}}, "clk_logic": {"ungated": {"kit_flop": 3}}},
+    )
+    power = standby.standby_power_uw(clocking, CELLS, gate_cell="kit_gate")
+    assert power == pytest.approx(2 * 0.04648 * 125 + 0.02824 * 125 + 3 * 0.04648 * 62.5, rel=1e-9)
+    swapped = standby.standby_power_uw(clocking, CELLS, clock_mhz={"ref_clk": 62.5, "clk_logic": 125.0},
+                                       gate_cell="kit_gate")
+    assert swapped != pytest.approx(power, rel=0.01)
+
+
+def test_garbled_liberty_fails():
+    garbled = (CASES / "standby_cells_garbled.lib").read_text()
+    with pytest.raises(standby.StandbyError, match="unreadable"):
+        standby.clock_energy_pj(garbled, "kit_flop")
+    with pytest.raises(standby.StandbyError, match="rise_power"):
+        standby.clock_energy_pj(garbled, "kit_gate")
+    with pytest.raises(standby.StandbyError, match="no cell"):
+        standby.clock_energy_pj(CELLS, "nokit_flop")
+    with pytest.raises(standby.StandbyError, match="unit"):
+        standby.clock_energy_pj(CELLS.replace('"1V"', '"1mV"'), "kit_flop")
+
+
+def netlist(flop_clocks):
+    """A made-up netlist: ports a, b and fb, a gate on a, and one flop on each of FLOP_CLOCKS."""
+    bits = {"a": 2, "b": 3, "fb": 4, "latch": 10, "gated": 11, "other": 12}
+    cells = {
+        "latch": {"type": "sky130_fd_sc_hd__dlxtn_1", "connections": {"D": [20], "GATE_N": [2], "Q": [10]}},
+        "and": {"type": "$_AND_", "connections": {"A": [2], "B": [10], "Y": [11]}},
+        "other": {"type": "$_OR_", "connections": {"A": [2], "B": [3], "Y": [12]}},
+    }
+    for number, clock in enumerate(flop_clocks):
+        cells[f"flop{number}"] = {"type": "sky130_fd_sc_hd__dfrtp_1",
+                                  "connections": {"CLK": [bits[clock]], "D": [30], "Q": [40 + number]}}
+    ports = {name: {"direction": "input", "bits": [bits[name]]} for name in ("a", "b", "fb")}
+    return {"modules": {"top": {"ports": ports, "cells": cells}}}
+
+
+def test_classify_known_netlist():
+    print("flops direct on a and b, and behind the gate on a")
+    clocking = standby.classify(netlist(["a", "gated", "gated", "b", "b", "b", "fb"]), "top",
+                                clocks=("a", "b", "fb"))
+    assert clocking.ungated == {"a": 1, "b": 3, "fb": 1}
+    assert clocking.gated == {"a": 2, "b": 0, "fb": 0}
+    assert clocking.gates == {"a": 1, "b": 0, "fb": 0}
+    with pytest.raises(standby.StandbyError, match="neither"):
+        standby.classify(netlist(["other"]), "top", clocks=("a", "b", "fb"))
+    with pytest.raises(standby.StandbyError, match="no clock port"):
+        standby.classify(netlist(["a"]), "top", clocks=("a", "nokit_clock"))
+
+
+def test_design_keeps_only_synchronisers_clocked(tmp_path):
+    print("synthesis of the RTL: flops and gates on each clock")
+    design = standby.synthesise(logic.sources(kit.ROOT), logic.TOP, tmp_path, standby.liberty_path())
+    clocking = standby.classify(design, logic.TOP)
+    print(f"  direct {clocking.ungated}, gated {clocking.gated}, gates {clocking.gates}")
+    assert clocking.ungated["ref_clk"] == 2 and clocking.ungated["clk_logic"] == 2
+    assert clocking.gates == {"ref_clk": 1, "clk_logic": 1, "fb_count": 0}
+    assert clocking.gated["ref_clk"] >= 30 and clocking.gated["clk_logic"] >= 100
