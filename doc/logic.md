@@ -7,8 +7,8 @@ sky130_fd_sc_hd cells.
 
 | Port | Direction | Function |
 |---|---|---|
-| `ref_clk` | in | REF_CLK, the clock of the registers and the standby controller, never gated |
-| `clk_logic` | in | REF_CLK divided by two, 62.5 MHz, the clock of the sequencer; may stop in standby |
+| `ref_clk` | in | REF_CLK, the clock of the registers and the standby controller through a clock gate |
+| `clk_logic` | in | REF_CLK divided by two, 62.5 MHz, the clock of the sequencer through a clock gate; runs in standby |
 | `rst_n` | in | Asynchronous reset, synchronous release |
 | `reg_addr[3:0]`, `reg_wdata[7:0]`, `reg_wr` | in | Register write |
 | `reg_rdata[7:0]` | out | Register read |
@@ -35,18 +35,26 @@ after reset release are lost. CTRL holds enable (bit 0, reset 1), standby (bit 1
 cal_fail (bit 3) and the fail reason (bits 5:4, 1 for no band, 2 for no lock). COUNT_LOW and
 COUNT_HIGH hold count bits 7:0 and 11:8.
 
-Register writes are captured by the standby controller's clock, which is never gated. A write of
-CTRL.standby = 0 must therefore wake the PLL while every other clock is stopped.
+The register file shares its gated clock with the standby controller. The gate opens for every
+register write, also in standby, so a write of CTRL.standby = 0 wakes the PLL while the other
+clocks are stopped. A register written in standby takes the new value at once.
 
 ## Sequencer
 
 After reset the sequencer waits for bias and LDO, turns the VCO on at band 16 with VCTRL preset to
 VCM, searches the band, arms the pump, acquires and declares lock. The band search is a 5-step
-successive approximation with a 256-cycle window at every step. `cal_done` is cleared when a search
-starts and set when it ends. A target beyond band 0 or band 31 sets `cal_fail` with reason "no
-band". In acquire, if `vctrl_low` or `vctrl_high` holds for 2 us, the band steps by one toward the
-target and acquire restarts, twice at most, and then `cal_fail` is set with reason "no lock". Lock
-is declared after two 256-cycle windows within one count with VCTRL inside the window.
+successive approximation with a 256-cycle window at every step. The VCO's frequency falls as the
+code rises and as VCTRL rises. A window that counts 256 or more keeps the trial bit, because the VCO
+is then fast and needs the higher code, and a count of exactly 256 keeps it too. `cal_done` is
+cleared when a search starts and set when it ends. A target beyond band 0 or band 31 sets
+`cal_fail` with reason "no band".
+
+In acquire, if `vctrl_low` or `vctrl_high` holds for 2 us, the band steps by one toward the target
+and acquire restarts, twice at most, and then `cal_fail` is set with reason "no lock". VCTRL held
+high means the VCO is fast even at the top of its range, so the code goes up by one, and VCTRL
+held low takes it down by one. A step that would leave the range (band 31 with `vctrl_high`, band 0
+with `vctrl_low`) sets `cal_fail` with reason "no band" instead. Lock is declared after two
+256-cycle windows within one count with VCTRL inside the window.
 
 The pump is armed (state ARM) every time acquire is entered with the pump off: after the search or
 the end-band check, at a manual-band start and after each band step in acquire. The pump's enable
@@ -61,8 +69,25 @@ loss of lock without `auto_recal` returns to acquire with the pump still on and 
 ## Standby and wake
 
 Standby tri-states the pump, holds the PFD and the dividers in reset, turns off the VCO, dividers,
-buffers and `vctrl_mon`, gates every clock but the standby controller's, and puts bias and LDO into
-their low-power modes. The codes are held.
+buffers and `vctrl_mon`, and puts bias and LDO into their low-power modes. The codes are held.
+
+Both clocks keep running into the logic in standby (`clk_logic` comes from a TSPC stage on REF_CLK
+that is never reset), so the logic gates them itself. Each clock gate is a latch open while its
+clock is low followed by an AND gate, and maps to sky130_fd_sc_hd__dlclkp.
+
+| Clock | Runs in standby | Stopped in standby |
+|---|---|---|
+| `ref_clk` | standby pin synchroniser (2 flops), register clock gate | register file and standby controller (36 flops) |
+| `clk_logic` | clock gate enable synchroniser (2 flops), logic clock gate | sequencer, count window and their synchronisers (130 flops) |
+| `fb_count` | nothing | counter (28 flops), because the dividers are held in reset |
+
+The standby controller closes the register clock gate when it enters ASLEEP. The gate opens again
+for a register write and as soon as the standby request falls, so that the controller sees the wake.
+The logic clock gate follows the controller through a two-flop synchroniser on the free-running
+`clk_logic`, so it closes two or three `clk_logic` cycles after the register gate and opens within
+the wake's 200 ns, well before the sequencer is released. That synchroniser is reset to open by
+`rst_n` directly, so a reset in standby restarts both clocks and the reset synchronisers release as
+usual.
 
 On wake the VCO is turned on and the bias and LDO return to full power. The loop resumes only when
 `cal_done` or `manual_band` is set; otherwise the band search starts again, so that a standby taken
@@ -81,7 +106,29 @@ You can run the reset test and the cocotb cases with `python3 -m hilpll.bench.lo
 `make logic`), which prints `unknown_outputs` and `failures`. The cases close the logic around a
 plant in `tests/logic/plant.py` (a tuning table per corner, divide by 64, VCTRL settling or railing,
 the vctrl_mon flags), and each prints one pass or fail line. The plant's loop is first order with a
-1 us time constant, so the lock times it gives are the sequence's, not the loop's cold start.
+1 us time constant, so the lock times it gives are the sequence's, not the loop's cold start. The
+harness runs `clk_logic` all the time, as the analog part does.
+
+The plant reads `tests/cases/logic_tuning_<corner>.csv`, which `tests/logic/make_tables.py` writes
+from the VCO bench's grown-swing `tuning.csv` at that corner; each file names the run that made it.
+The plant stops with a message on a table that is missing, garbled, short of a band or of two VCTRL
+points, or whose frequency does not fall with VCTRL and with the code. To refresh the tables after
+new VCO runs, pass each corner's table:
+
+```
+python3 tests/logic/make_tables.py tt=PATH/tuning.csv ss_hot=PATH/tuning.csv ff_cold=PATH/tuning.csv
+```
+
+Every case also checks each search window: a count of 256 or more must keep the trial bit and a
+lower count must clear it. The tie cases set the reference so that band 16 counts exactly 256 and
+expect the bit kept and the final band equal to the nearest one.
+
+The bench then synthesises the RTL with Yosys (`read_slang`), maps its flops to the kit and counts
+the flops and clock gates that stay clocked in standby. It prints `standby_flops`,
+`standby_gates`, the flops and rate on each free-running clock and `standby_logic_uw`, the power
+of those cells from the clock-pin internal energy of the kit's typical Liberty at a 0.1 ns clock
+edge plus the pin capacitance charged to 1.8 V. Leakage and the analog TSPC stage that makes
+`clk_logic` are not in that figure.
 
 Every case also checks each rise of `cp_en`. `div_rst_n` must have been low for at least one
 reference period before it and must rise 128 ns after it, within one `clk_logic` cycle. A wake
