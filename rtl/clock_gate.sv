@@ -1,7 +1,6 @@
 // Integrated clock gate
 
-// Maps to sky130_fd_sc_hd__dlclkp: a latch open while the clock is low and an AND gate.
-(* keep_hierarchy *)
+// Behaves as sky130_fd_sc_hd__dlclkp: a latch open while the clock is low, then an AND gate.
 module clock_gate (
     input  logic clk,
     input  logic enable,

@@ -11,7 +11,7 @@ import numpy as np
 
 LIBERTY = Path("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 CLOCK_MHZ = {"ref_clk": 125.0, "clk_logic": 62.5}
-STOPPED_CLOCKS = {"fb_count": "the feedback dividers are held in reset in standby"}
+STOPPED_CLOCKS = {"fb_count": "the feedback dividers are held in reset"}
 GATE_CELL = "sky130_fd_sc_hd__dlclkp_1"
 CLOCK_PIN = "CLK"
 CLOCK_SLEW_NS = 0.1

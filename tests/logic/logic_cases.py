@@ -964,6 +964,29 @@ async def reset_in_lock(bench):
 
 
 @case
+async def reset_in_standby(bench):
+    """Reset while asleep restarts the gated clocks and gives a cold start."""
+    await bench.start("tt")
+    await bench.write(TRIM, 3)
+    if await bench.lock() is None:
+        return
+    await bench.write(CTRL, ENABLE | STANDBY)
+    await Timer(0.5, "us")
+    await bench.expect_clocks_stopped()
+    bench.dut.rst_n.value = 0
+    await Timer(1, "us")
+    counts = await bench.count_edges(0.5)
+    print(f"  clock edges in 0.5 us of reset: {counts}", flush=True)
+    bench.expect(counts["ref_gated"] > 0 and counts["logic_gated"] > 0, "gated clocks stopped in reset")
+    await FallingEdge(bench.dut.ref_clk)
+    bench.dut.rst_n.value = 1
+    await Timer(0.1, "us")
+    bench.expect(bench.level("trim") == 8 and bench.level("bias_lp") == 0,
+                 f"trim {bench.level('trim')}, bias_lp {bench.level('bias_lp')} after reset")
+    await bench.lock(COLD_START_US, "reset in standby")
+
+
+@case
 async def reference_stopped(bench):
     await bench.start("tt")
     if await bench.lock() is None:
