@@ -92,3 +92,19 @@ def test_mismatch_on_reads_the_header():
 def test_mismatch_on_refuses_a_header_without_the_switch():
     with pytest.raises(ValueError):
         pump.mismatch_on("* tt\n.temp 27\n")
+
+
+def test_sample_levels_are_three_of_the_corner_levels():
+    assert len(pump.SAMPLE_LEVELS) == 3
+    assert set(pump.SAMPLE_LEVELS) <= set(pump.VCTRL_LEVELS)
+
+
+def test_print_cpu_splits_the_running_totals(capsys, monkeypatch):
+    monkeypatch.setattr(pump, "cpu_minutes", lambda: 3.5)
+    pump.print_cpu({"sweep": 0.25, "offsets": 1.5, "lock_point": 3.0})
+    assert capsys.readouterr().out.splitlines() == [
+        "sweep: 0.25 CPU min",
+        "offsets: 1.25 CPU min",
+        "lock_point: 1.50 CPU min",
+        "cpu_minutes = 3.5",
+    ]

@@ -1,5 +1,6 @@
 """Power-up bench of the whole IP."""
 
+import resource
 import shutil
 import sys
 from dataclasses import dataclass
@@ -121,6 +122,13 @@ def kicked_level(time, columns, ramp):
     return level
 
 
+def cpu_minutes():
+    """CPU time of this process and of the simulators it ran, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def run_ramp(ctx, ramp):
     folder = ctx.folder / f"ramp_{ramp.name}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -148,6 +156,7 @@ def main(argv=None):
 
     # one run for each ramp
     results = {}
+    spent = 0.0
     for ramp in RAMPS:
         if ramp.kick:
             print(f"pulling the bandgap to full current after a {ramp.rise * 1e6:.0f} us ramp", flush=True)
@@ -157,9 +166,10 @@ def main(argv=None):
         vref, rail = results[ramp.name]["vref"], results[ramp.name]["rail"]
         print(
             f"{ramp.name}: VREF {vref[0]:.4f} V at {vref[1] * 1e6:.2f} us, "
-            f"rail {rail[0]:.4f} V at {rail[1] * 1e6:.2f} us",
+            f"rail {rail[0]:.4f} V at {rail[1] * 1e6:.2f} us, {cpu_minutes() - spent:.2f} CPU min",
             flush=True,
         )
+        spent = cpu_minutes()
 
     # print figures
     for ramp in RAMPS:
@@ -178,7 +188,8 @@ def main(argv=None):
     vref_error = worst_error_pct((levels["vref"][0] for levels in results.values()), VREF_NOMINAL)
     rail_error = worst_error_pct((levels["rail"][0] for levels in results.values()), RAIL_NOMINAL)
     print(f"powerup_vref_error_pct = {vref_error:.4g}")
-    print(f"powerup_rail_error_pct = {rail_error:.4g}", flush=True)
+    print(f"powerup_rail_error_pct = {rail_error:.4g}")
+    print(f"cpu_minutes = {cpu_minutes():.3g}", flush=True)
     return 0
 
 

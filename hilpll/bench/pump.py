@@ -26,6 +26,11 @@ SEGMENT_CYCLES = 3
 # near 1.1 V, where one input pair of the dump amplifiers hands over to the other, and is flat
 # outside 0.7 to 1.2 V.
 VCTRL_LEVELS = (0.5, 0.8, 0.9, 1.1, 1.3)
+# Mismatch samples run at tt only, where the dip and the peak stay at 0.8 and 1.1 V, so they take
+# three levels. Over 20 seeds at all five levels the worst fell on 0.8 or 1.1 V every time, 1.3 V
+# came within 1.1 ps of it and 0.5 V no nearer than 4.2 ps. The corners move the dip (0.9 V at
+# ff_cold), so a corner run keeps all five.
+SAMPLE_LEVELS = (0.8, 1.1, 1.3)
 LOCK_CYCLES = 12
 TONE_CYCLES = 6
 SAMPLE_PHASE = 0.5 * T_REF
@@ -303,6 +308,15 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
+def print_cpu(spent):
+    """CPU minutes of each part from SPENT (part to running total), then the total as a figure."""
+    before = 0.0
+    for part, total in spent.items():
+        print(f"{part}: {total - before:.2f} CPU min", flush=True)
+        before = total
+    print(f"cpu_minutes = {cpu_minutes():.3g}", flush=True)
+
+
 def lock_ripple(ctx, vctrl, error_ps, vdd):
     """VCTRL ripple at 125 MHz and the reset pulse with FB at the static phase error."""
     offsets = [error_ps * 1e-12] * LOCK_CYCLES
@@ -319,6 +333,7 @@ def main(argv=None):
     ctx = context.make("pump", argv)
     sample = mismatch_on(ctx.header.read_text())
     print(f"pump bench at {ctx.corner.name}{' with mismatch' if sample else ''}", flush=True)
+    spent = {}
 
     # currents and R1
     print("sweeping the pump output", flush=True)
@@ -328,14 +343,16 @@ def main(argv=None):
         f"R1 {currents['r1_ohm']:.0f} ohm, worst mismatch at {currents['mismatch_at_v']:.2f} V",
         flush=True,
     )
+    spent["sweep"] = cpu_minutes()
 
     # static phase error over the lock window
     errors = {}
-    for vctrl in VCTRL_LEVELS:
+    for vctrl in SAMPLE_LEVELS if sample else VCTRL_LEVELS:
         print(f"driving REF and FB at {len(OFFSETS_PS)} offsets, filter at {vctrl:.2f} V", flush=True)
         errors[vctrl] = static_phase_error(ctx, vctrl)
         print(f"static phase error {errors[vctrl]:+.2f} ps at {vctrl:.2f} V", flush=True)
     worst_level, worst = worst_error(errors)
+    spent["offsets"] = cpu_minutes()
 
     print(f"icp_up_ua = {currents['icp_up_ua']:.5g}")
     print(f"icp_dn_ua = {currents['icp_dn_ua']:.5g}")
@@ -349,7 +366,7 @@ def main(argv=None):
     # Mismatch samples judge the static phase error alone, and the spur row has no samples, so a
     # sample run skips the VCO search and the ripple run that only the spur needs.
     if sample:
-        print(f"cpu_minutes = {cpu_minutes():.3g}")
+        print_cpu(spent)
         return 0
 
     # lock point of the VCO
@@ -358,18 +375,20 @@ def main(argv=None):
     vctrl = float(lock["vctrl"])
     kvco = float(lock["kvco_hz_per_v"])
     print(f"VCTRL {vctrl:.4f} V, KVCO {kvco / 1e6:.1f} MHz/V", flush=True)
+    spent["lock_point"] = cpu_minutes()
 
     # ripple in lock, FB at the error interpolated between the levels
     levels = np.array(VCTRL_LEVELS)
     lock_error = float(np.interp(vctrl, levels, [errors[level] for level in VCTRL_LEVELS]))
     print(f"running in lock at {lock_error:+.2f} ps", flush=True)
     amplitude, reset_pulse = lock_ripple(ctx, vctrl, lock_error, ctx.corner.vdd)
+    spent["ripple"] = cpu_minutes()
 
     print(f"static_phase_error_lock_ps = {lock_error:.4g}")
     print(f"reset_pulse_ps = {reset_pulse * 1e12:.4g}")
     print(f"vctrl_ripple_uv = {amplitude * 1e6:.4g}")
     print(f"spur_dbc = {measure.spur_dbc(amplitude, kvco, F_REF):.4g}")
-    print(f"cpu_minutes = {cpu_minutes():.3g}", flush=True)
+    print_cpu(spent)
     return 0
 
 
