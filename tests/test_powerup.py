@@ -9,7 +9,7 @@ from hilpll import spice
 from hilpll.bench import powerup
 
 CASES = Path(__file__).parent / "cases"
-SHORT_RAMP = powerup.RAMPS[0]
+SHORT_RAMP = powerup.Ramp("10us", 10e-6, 40e-6, 20e-9)
 
 
 def exponential(level, start, step, tau, stop=40e-6, points=40001):
@@ -123,7 +123,7 @@ def test_read_run_refuses_a_run_that_stopped_early():
         powerup.read_run(CASES / "powerup_short.txt", SHORT_RAMP)
 
 
-KICK_RUN = powerup.RAMPS[2]
+KICK_RUN = next(ramp for ramp in powerup.RAMPS if ramp.kick)
 
 
 def kick_trace(kicked):
@@ -148,3 +148,20 @@ def test_kick_refuses_a_kick_that_missed_the_latched_state():
     time, columns = kick_trace(1.2)
     with pytest.raises(spice.SimulationError):
         powerup.kicked_level(time, columns, KICK_RUN)
+
+
+def test_kick_run_reads_the_ramp_before_the_kick():
+    time, columns = kick_trace(1.74)
+    settle = 0.7 * KICK_RUN.kick[0] - 10e-6
+    columns["rail"] = np.where(time < settle, 0.5, 1.007)
+    found = powerup.settled_levels(time, columns, KICK_RUN, KICK_RUN.kick[0])
+    assert found["vref"][0] == pytest.approx(1.005)
+    assert found["rail"][0] == pytest.approx(1.007)
+    assert found["rail"][1] == pytest.approx(settle, abs=2 * (time[1] - time[0]))
+
+
+def test_kick_run_refuses_a_ramp_still_moving_at_the_kick():
+    time, columns = kick_trace(1.74)
+    columns["rail"] = np.where(time < KICK_RUN.kick[0] - 5e-6, 0.5, 1.007)
+    with pytest.raises(spice.SimulationError):
+        powerup.settled_levels(time, columns, KICK_RUN, KICK_RUN.kick[0])

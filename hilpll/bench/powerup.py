@@ -29,12 +29,13 @@ class Ramp:
 # than passing on a level taken too early.
 # At ff_cold a 50 ns step let a Newton step drive the varactor model's cosh out of range 6.9 us into
 # the 10 us ramp, after the analog top's wire loads were resized; 20 ns runs through.
+# The kick comes once the 10 us ramp has settled, and the run is read up to the kick and again at
+# its end. At tt its levels at 40 us lie 1.5 uV from those of a run without the kick switch.
 RAMPS = (
-    Ramp("10us", 10e-6, 40e-6, 20e-9),
+    Ramp("10us", 10e-6, 70e-6, 20e-9, (40e-6, 42e-6)),
     # At ss_hot a 2 us step gave no next time point 444 us into the ramp, with the cells of the
     # buffered dividers and the early PFD release.
     Ramp("1ms", 1e-3, 1.04e-3, 0.5e-6),
-    Ramp("kick", 10e-6, 50e-6, 20e-9, (20e-6, 22e-6)),
 )
 QUIET_TIME = 10e-6
 
@@ -87,15 +88,20 @@ def read_run(path, ramp):
     return time, columns
 
 
-def settled_levels(time, columns, ramp):
-    """Final VREF and rail with their settling times; a level that moved late in the run fails."""
+def settled_levels(time, columns, ramp, stop=None):
+    """Final VREF and rail up to STOP (the run's end by default) with their settling times.
+
+    A level that moved within QUIET_TIME of STOP fails.
+    """
+    stop = ramp.stop if stop is None else stop
+    inside = np.asarray(time) <= stop * (1 + 1e-9)
     found = {}
     for name in ("vref", "rail"):
-        final, settle = settling(time, columns[name])
-        if settle > ramp.stop - QUIET_TIME:
+        final, settle = settling(time[inside], columns[name][inside])
+        if settle > stop - QUIET_TIME:
             raise spice.SimulationError(
                 f"{name} still moves at {settle * 1e6:.1f} us in the {ramp.name} ramp, "
-                f"less than {QUIET_TIME * 1e6:.0f} us before the end"
+                f"less than {QUIET_TIME * 1e6:.0f} us before {stop * 1e6:.0f} us"
             )
         found[name] = (final, settle)
     return found
@@ -144,10 +150,11 @@ def run_ramp(ctx, ramp):
     deck = (kit.ROOT / "benches" / "powerup" / "powerup.spice").read_text()
     spice.run(deck, folder, "powerup")
     time, columns = read_run(folder / "powerup.txt", ramp)
-    levels = settled_levels(time, columns, ramp)
-    if ramp.kick:
-        levels["kicked"] = kicked_level(time, columns, ramp)
-    return levels
+    if not ramp.kick:
+        return {ramp.name: settled_levels(time, columns, ramp)}
+    kick = settled_levels(time, columns, ramp)
+    kick["kicked"] = kicked_level(time, columns, ramp)
+    return {ramp.name: settled_levels(time, columns, ramp, ramp.kick[0]), "kick": kick}
 
 
 def main(argv=None):
@@ -158,33 +165,34 @@ def main(argv=None):
     results = {}
     spent = 0.0
     for ramp in RAMPS:
+        print(f"ramping the supply to {ctx.corner.vdd} V in {ramp.name}", flush=True)
         if ramp.kick:
-            print(f"pulling the bandgap to full current after a {ramp.rise * 1e6:.0f} us ramp", flush=True)
-        else:
-            print(f"ramping the supply to {ctx.corner.vdd} V in {ramp.name}", flush=True)
-        results[ramp.name] = run_ramp(ctx, ramp)
-        vref, rail = results[ramp.name]["vref"], results[ramp.name]["rail"]
-        print(
-            f"{ramp.name}: VREF {vref[0]:.4f} V at {vref[1] * 1e6:.2f} us, "
-            f"rail {rail[0]:.4f} V at {rail[1] * 1e6:.2f} us, {cpu_minutes() - spent:.2f} CPU min",
-            flush=True,
-        )
+            print(f"pulling the bandgap to full current at {ramp.kick[0] * 1e6:.0f} us", flush=True)
+        found = run_ramp(ctx, ramp)
+        for name, levels in found.items():
+            vref, rail = levels["vref"], levels["rail"]
+            print(
+                f"{name}: VREF {vref[0]:.4f} V at {vref[1] * 1e6:.2f} us, rail {rail[0]:.4f} V at {rail[1] * 1e6:.2f} us",
+                flush=True,
+            )
+        print(f"{cpu_minutes() - spent:.2f} CPU min", flush=True)
         spent = cpu_minutes()
+        results.update(found)
 
     # print figures
-    for ramp in RAMPS:
-        levels = results[ramp.name]
-        if ramp.kick:
+    release = next(ramp.kick[1] for ramp in RAMPS if ramp.kick)
+    for name, levels in results.items():
+        if name == "kick":
             print(f"vref_in_kick_v = {levels['kicked']:.4g}")
             print(f"vref_after_kick_v = {levels['vref'][0]:.5g}")
             print(f"rail_after_kick_v = {levels['rail'][0]:.5g}")
-            print(f"vref_kick_recover_us = {(levels['vref'][1] - ramp.kick[1]) * 1e6:.4g}")
-            print(f"rail_kick_recover_us = {(levels['rail'][1] - ramp.kick[1]) * 1e6:.4g}")
+            print(f"vref_kick_recover_us = {(levels['vref'][1] - release) * 1e6:.4g}")
+            print(f"rail_kick_recover_us = {(levels['rail'][1] - release) * 1e6:.4g}")
         else:
-            print(f"vref_{ramp.name}_v = {levels['vref'][0]:.5g}")
-            print(f"rail_{ramp.name}_v = {levels['rail'][0]:.5g}")
-            print(f"vref_{ramp.name}_settle_us = {levels['vref'][1] * 1e6:.4g}")
-            print(f"rail_{ramp.name}_settle_us = {levels['rail'][1] * 1e6:.4g}")
+            print(f"vref_{name}_v = {levels['vref'][0]:.5g}")
+            print(f"rail_{name}_v = {levels['rail'][0]:.5g}")
+            print(f"vref_{name}_settle_us = {levels['vref'][1] * 1e6:.4g}")
+            print(f"rail_{name}_settle_us = {levels['rail'][1] * 1e6:.4g}")
     vref_error = worst_error_pct((levels["vref"][0] for levels in results.values()), VREF_NOMINAL)
     rail_error = worst_error_pct((levels["rail"][0] for levels in results.values()), RAIL_NOMINAL)
     print(f"powerup_vref_error_pct = {vref_error:.4g}")
