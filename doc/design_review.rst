@@ -300,3 +300,68 @@ are that reading's, each with what covers it now.
      - low
      - Reset clears ``cp_en`` and sets the preset.
      - ``logic`` bench reset test (``unknown_outputs``) and its reference-stopped case.
+
+Review of the model and logic landing
+-------------------------------------
+
+The landing that brought the loop model, the logic, the power-up and pn benches and the wire loads
+was read by three readers with no part in it (circuits and noise, model and loop benches, logic),
+by an independent linear loop over every lock point of that landing's tuning tables and by a clean
+CI run. The readers' short runs are theirs and are not repeated here. The cases M13 to M16 come
+from one more reading of the repairs against the rest of the design. The rows below say what
+covers each case now. The noise, wake, pump and varactor repairs (M4 to M7, M13 to M16) come after
+the logic and model repairs, and their rows name the pending entries that wait for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 6 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - Acquire stepped the band away from the target. The VCO's frequency falls as VCTRL and the
+       code rise, but ``vctrl_high`` lowered the code, "no band" was flagged at the wrong end, and
+       the logic bench's plant ran on rising tables made up for it.
+     - high
+     - ``vctrl_high`` steps the code up and ``vctrl_low`` down. "No band" is flagged at band 31
+       with ``vctrl_high`` and at band 0 with ``vctrl_low``. The plant reads each corner's tuning
+       table as the VCO bench writes it (``tests/logic/make_tables.py``) and stops on a table
+       that is missing, garbled, short or not falling with VCTRL and with the code.
+     - ``logic`` bench cases on the tt, ss_hot and ff_cold tables: drift of 60 MHz down and up
+       with auto-recalibration off and on, "no band" at both ends in the search and in acquire,
+       and "no lock" with VCTRL railed high and low. ``tests/logic/test_plant.py`` holds the
+       table reader's known answers. With the old step direction, 8 of 9 of these cases fail on a
+       copy.
+   * - M2
+     - The tie cases could not fail on the tie direction, because they checked only that the band
+       lay within one of the nearest.
+     - medium
+     - Every case checks each search window's decision (a count of 256 or more keeps the trial
+       bit). ``tie_fast`` and ``tie_slow`` count exactly 256 on band 16 and assert the kept bit
+       and the nearest band. Lock cases need the nearest band or VCTRL at lock inside 0.6 to
+       1.2 V.
+     - Planted fault ``logic_tie_reversed`` (``fails = "spec:logic_bench"``), which gave 12
+       failures on a patched copy. ``tests/logic/test_logic_bench.py``.
+   * - M3
+     - The logic's 196 flops ran on ungated clocks in standby (about 0.6 mW), and the harness
+       stopped ``clk_logic`` itself.
+     - high
+     - Clock gates of the kit's ``dlclkp`` kind: on ``ref_clk`` for the register file and the
+       standby controller, on ``clk_logic`` for the sequencer side. Only two 2-flop synchronisers
+       and the two gates stay clocked. The harness keeps ``clk_logic`` running.
+     - ``logic`` bench cases ``standby_gated_clocks``, every ``standby_in_*`` case and
+       ``reset_in_standby``. The bench prints ``standby_flops`` (4), ``standby_gates`` (2) and
+       ``standby_logic_uw`` (24.6 uW from the kit Liberty's clock-pin energy), with
+       ``tests/logic/test_standby.py``. The standby power bench of the whole IP is not built
+       (``hilpll:spec:standby_power``).
+   * - M17
+     - With the register clock stopped, a write of CTRL.standby = 0 was lost, so standby entered
+       by register could be left only by reset.
+     - high
+     - The register clock gate opens for every register write and for a falling standby request.
+     - ``logic`` bench case ``standby_by_register``: standby entered and left by CTRL writes
+       alone, the gated clocks stopped between, band and trim held, then the wake order and the
+       relock.
