@@ -2,6 +2,7 @@
 
 from model.compare import model_error_pct, settle_time, worst_in_window, worst_low
 from model.edges import FilterNetwork, Response, frequency_step_response, phase_step_response, simulate
+from model.edges import EdgeLoop
 from model.linear import (
     bandwidth_hz,
     closed_loop,

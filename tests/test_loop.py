@@ -1,10 +1,13 @@
 """Tests of the loop bench's own measurements."""
 
+import dataclasses
 import math
 
 import numpy as np
 import pytest
 
+import model
+from hilpll import measure
 from hilpll.bench import loop
 
 
@@ -44,14 +47,70 @@ def test_paired_refuses_empty():
         loop.paired(np.array([]), np.array([1e-6]))
 
 
-def test_reference_shift_leads_feedback_by_the_step():
-    fb = 10e-9 + loop.T_REF * np.arange(6)
-    ref = 2e-9 + loop.T_REF * np.arange(8)
-    pump_on = 12e-9
-    edges = loop.shifted_reference(ref, fb, pump_on, 0.2e-9, loop.T_REF, 50e-9, loop.PHASE_STEP)
-    after = edges[edges > pump_on]
-    assert after[0] == pytest.approx(fb[1] - loop.PHASE_STEP - 0.2e-9)
+def test_locked_reference_follows_feedback_after_the_release():
+    print("reference on its grid to the releasing edge, then on the feedback edges, then stepped")
+    timing = loop.settle_timing(0.2e-6, 0.1e-6)
+    fb = timing.release_edge + 0.64e-9 + loop.T_REF * np.arange(50)
+    edges, stepped = loop.locked_reference(timing, fb, 0.2e-9, loop.PHASE_STEP)
+    assert np.array_equal(edges[edges <= timing.release_edge], timing.grid[timing.grid <= timing.release_edge])
+    after = edges[edges > timing.release_edge]
+    assert after[0] == pytest.approx(fb[1] - 0.2e-9, abs=1e-18)
+    assert stepped == pytest.approx(fb[25] - 0.2e-9 - loop.PHASE_STEP, abs=1e-18)
+    lead = fb[1 : after.size + 1] - 0.2e-9 - after
+    assert np.allclose(lead[after < stepped], 0.0, atol=1e-18)
+    assert np.allclose(lead[after >= stepped], loop.PHASE_STEP, atol=1e-18)
     assert np.all(np.diff(edges) > 0)
+    with pytest.raises(SystemExit):
+        loop.locked_reference(timing, fb + 5e-9, 0.2e-9, loop.PHASE_STEP)
+
+
+def test_locked_response_takes_the_error_before_the_step():
+    print("response from a locked error of -30 ps")
+    times = 1e-6 + loop.T_REF * np.arange(40)
+    errors = np.full(40, -30e-12)
+    errors[20:] += 100e-12 * 0.9 ** np.arange(20)
+    errors[:10] = 500e-12
+    after, response, locked = loop.locked_response(times, errors, times[20])
+    assert locked == pytest.approx(-30e-12)
+    assert after[0] == times[20]
+    assert response[0] == pytest.approx(100e-12)
+    assert response[5] == pytest.approx(100e-12 * 0.9**5)
+    with pytest.raises(SystemExit):
+        loop.locked_response(times, errors, times[5])
+
+
+def model_loop(kvco=-83e6):
+    control = np.array([0.4, 0.65, 0.9, 1.15, 1.4])
+    table = model.TuningTable(control, 4.0e9 + kvco * (control - 0.9))
+    params = model.LoopParameters(
+        icp_up=197e-6, icp_down=197e-6, r1=15e3, c1=33e-12, c2=1.6e-12, r3=8e3, c3=0.25e-12,
+        varactor_port=0.25e-12, kvco_hz_per_v=abs(kvco),
+    )
+    return params, table
+
+
+@pytest.mark.parametrize("kvco, first", [(-83e6, 640e-12), (-49e6, 640e-12), (-102e6, 250e-12)])
+def test_settling_sequence_on_the_model_agrees_with_the_model(kvco, first):
+    print(f"the settling run's sequence with the model in place of the transistors, {kvco / 1e6:.0f} MHz/V")
+    params, table = model_loop(kvco)
+    run = loop.model_runner(params, table, first)
+    times, errors, step_edge, fb, first_error, _ = loop.settling_sequence(run, loop.settle_timing())
+    assert first_error == pytest.approx(first, abs=1e-15)
+    agreement, locked = loop.model_agreement(params, table, times, errors, step_edge)
+    print(f"agreement {agreement:.3f} %, locked error {locked * 1e12:.3f} ps")
+    assert agreement < 2
+    assert abs(locked) < 2e-12
+    assert measure.phase_wander_pp(errors, loop.LAST_CYCLES) < 5e-12
+
+
+def test_settling_sequence_sees_a_wrong_pump_current():
+    print("the model in place of the transistors with 30 % more pump current than the model compared")
+    params, table = model_loop()
+    stronger = dataclasses.replace(params, icp_up=1.3 * params.icp_up, icp_down=1.3 * params.icp_down)
+    run = loop.model_runner(stronger, table, 640e-12)
+    times, errors, step_edge, *_ = loop.settling_sequence(run, loop.settle_timing())
+    agreement, _ = loop.model_agreement(params, table, times, errors, step_edge)
+    assert agreement > 5
 
 
 def test_clock_points_refuse_crowded_edges():

@@ -174,6 +174,162 @@ def test_step_response_starts_at_the_step():
     assert response.time[1] - response.time[0] == pytest.approx(T_REF, rel=1e-9)
 
 
+# edge-by-edge part: stepwise loop with offsets, leakage and enable timing
+
+def grid(cycles, first=0.0):
+    return first + T_REF * np.arange(cycles)
+
+
+def test_open_loop_frequency_offset_gives_a_phase_ramp():
+    print("loop open, 2 MHz offset: each feedback period short by N / f")
+    table = linear_table()
+    offset = 2e6
+    loop = model.EdgeLoop(plan_loop(), table, grid(60), pump_on=math.inf, frequency_offset=lambda time: offset)
+    loop.advance_cycles(60)
+    loop.advance_feedback(60)
+    response = loop.response(60)
+    cycles = np.arange(60)
+    expected = cycles * (32 / (4.0e9 + offset) - T_REF)
+    assert np.allclose(response.phase_error, expected, rtol=0, atol=1e-16)
+    assert response.phase_error[-1] == pytest.approx(-59 * T_REF * offset / (4.0e9 + offset), rel=1e-9)
+    assert loop.vctrl == pytest.approx(table.control_for(4.0e9), abs=1e-11)
+
+
+def test_open_loop_offset_table_ramps_the_frequency():
+    print("loop open, offset rising 10 MHz a microsecond from a table")
+    rate = 10e6 / 1e-6
+    table = linear_table()
+    loop = model.EdgeLoop(plan_loop(), table, grid(100), pump_on=math.inf, frequency_offset=([0.0, 2e-6], [0.0, 2e-6 * rate]))
+    loop.advance_cycles(100)
+    loop.advance_feedback(100)
+    # f0 t + rate t^2 / 2 = 32 k oscillator cycles
+    k = np.arange(100)
+    expected = (-4.0e9 + np.sqrt(4.0e9**2 + 2 * rate * 32 * k)) / rate
+    assert np.allclose(loop.feedback_times()[:100], expected, rtol=0, atol=1e-16)
+    same = model.EdgeLoop(plan_loop(), table, grid(100), pump_on=math.inf, frequency_offset=lambda t: rate * max(t, 0.0))
+    same.advance_cycles(100)
+    same.advance_feedback(100)
+    assert np.allclose(same.feedback_times()[:100], expected, rtol=0, atol=1e-16)
+
+
+def test_leakage_gives_the_vctrl_droop_of_the_filter_charge():
+    print("100 nA drawn from VCTRL for 20 us, pump off")
+    params = plan_loop()
+    leak = 100e-9
+    loop = model.EdgeLoop(params, linear_table(), grid(3000), pump_on=math.inf, leakage=leak)
+    start = loop.vctrl
+    loop.advance_to(20e-6)
+    elapsed = loop.time - loop.start
+    c1, c2, c3 = params.c1, params.c2, params.c3_total
+    total = c1 + c2 + c3
+    charge = c1 * loop.voltages[0] + c2 * loop.voltages[1] + c3 * loop.voltages[2]
+    assert charge == pytest.approx(total * start - leak * elapsed, rel=1e-12)
+
+    # in the steady ramp each resistor carries the current of the capacitors behind it
+    across_r3 = params.r3 * leak * (1 - c3 / total)
+    across_r1 = params.r1 * leak * c1 / total
+    expected = start - leak * elapsed / total - (c1 * (across_r1 + across_r3) + c2 * across_r3) / total
+    assert loop.vctrl == pytest.approx(expected, abs=1e-9)
+    assert start - loop.vctrl == pytest.approx(0.0591, abs=0.0005)
+
+
+def stepwise_case():
+    params = plan_loop(icp_up=205e-6, icp_down=195e-6, reset_pulse=250e-12)
+    references = grid(400, 20e-9) - np.where(grid(400) >= 1e-6, 100e-12, 0.0)
+    return model.EdgeLoop(
+        params,
+        linear_table(),
+        references,
+        start=0.0,
+        first_feedback=20.64e-9,
+        pfd_release=16e-9,
+        pump_on=5e-9,
+        frequency_offset=([0.0, 1e-6, 2e-6], [0.0, 1e6, -0.5e6]),
+        leakage=2e-9,
+    )
+
+
+def test_stepping_in_pieces_equals_one_long_run():
+    print("one run of 400 cycles against pieces of cycles and of time")
+    whole = stepwise_case()
+    whole.advance_cycles(400)
+    pieces = stepwise_case()
+    pieces.advance_cycles(1)
+    pieces.advance_to(0.1e-6)
+    pieces.advance_to(0.1e-6)
+    pieces.advance_cycles(37)
+    pieces.advance_to(1.0e-6 + 3.1e-9)
+    pieces.advance_cycles(400 - pieces.reference_index)
+    assert pieces.time == whole.time
+    assert np.array_equal(pieces.voltages, whole.voltages)
+    assert np.array_equal(pieces.feedback_times(), whole.feedback_times())
+    first, second = whole.response(), pieces.response()
+    assert np.array_equal(first.phase_error, second.phase_error)
+    assert np.array_equal(first.vctrl, second.vctrl)
+
+
+def test_pump_acts_from_its_enable_and_the_pfd_from_its_release():
+    print("reference leading by 200 ps; PFD released at 40 ns, pump at 80 ns")
+    table = linear_table()
+    params = plan_loop()
+    references = grid(40) - 200e-12
+    held = model.EdgeLoop(params, table, references, pfd_release=40e-9, pump_on=80e-9)
+    held.advance_to(79.9e-9)
+    assert held.vctrl == pytest.approx(table.control_for(4.0e9), abs=1e-11)
+    assert held.up and not held.down
+
+    # the first pulse after the enable moves VCTRL the way that speeds a falling-curve oscillator up
+    held.advance_to(82e-9)
+    assert held.vctrl < table.control_for(4.0e9)
+    free = model.EdgeLoop(params, table, references, pump_on=80e-9)
+    free.advance_to(82e-9)
+    assert free.vctrl == pytest.approx(held.vctrl, abs=1e-11)
+
+    # feedback edges come at the first edge's time and every 32 cycles after it
+    late = model.EdgeLoop(params, table, grid(10), first_feedback=3.3e-9, pump_on=math.inf)
+    late.advance_cycles(10)
+    assert late.feedback_times()[0] == 3.3e-9
+    assert np.allclose(np.diff(late.feedback_times()), T_REF, rtol=1e-9)
+
+
+@pytest.mark.parametrize(
+    "option, value",
+    [
+        ("leakage", -1e-9),
+        ("leakage", float("nan")),
+        ("frequency_offset", ([0.0], [1e6])),
+        ("frequency_offset", ([0.0, 2e-6, 1e-6], [0.0, 1e6, 2e6])),
+        ("frequency_offset", ([0.0, 1e-6], [0.0, float("nan")])),
+        ("frequency_offset", ([0.0, 1e-6], [0.0])),
+        ("frequency_offset", "fast"),
+        ("reference", [0.0, 8e-9, 8e-9]),
+        ("reference", []),
+        ("first_feedback", -1e-6),
+    ],
+    ids=["negative-leak", "nan-leak", "short-table", "unordered-table", "nan-table", "uneven-table",
+         "not-a-table", "repeated-edge", "no-edge", "feedback-before-start"],
+)
+def test_edge_loop_refuses_bad_input(option, value):
+    print(f"edge-by-edge model with {option} = {value!r}")
+    options = {"reference": grid(10)}
+    options[option] = value
+    reference = options.pop("reference")
+    with pytest.raises(ValueError):
+        model.EdgeLoop(plan_loop(), linear_table(), reference, **options)
+
+
+def test_edge_loop_refuses_a_nan_offset_and_a_pump_of_the_wrong_sign():
+    print("offset that turns NaN at 50 ns; a pump current below zero")
+    loop = model.EdgeLoop(plan_loop(), linear_table(), grid(20), frequency_offset=lambda t: math.nan if t > 50e-9 else 0.0)
+    with pytest.raises(ValueError, match="not a finite number"):
+        loop.advance_cycles(20)
+    with pytest.raises(ValueError, match="above zero"):
+        plan_loop(icp_down=-200e-6)
+    loop = model.EdgeLoop(plan_loop(), linear_table(), grid(20))
+    with pytest.raises(ValueError):
+        loop.advance_to(-1e-6)
+
+
 # bad inputs
 
 @pytest.mark.parametrize("name", ["icp_up", "icp_down"])

@@ -1,9 +1,15 @@
 """Closed-loop bench."""
 
 import argparse
+import math
+import multiprocessing
+import os
 import re
 import shutil
 import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -24,8 +30,10 @@ FB_EDGE_TIME = 40e-12
 KICK_V = 0.01
 WARM_EDGE = 16
 MID_VCTRL = 0.9
-SETTLE_TIME = 3e-6
-FULL_TIME = 3e-6
+# the settling run locks for LOCK_TIME after the release, then takes its phase step
+LOCK_TIME = 1.5e-6
+RESPONSE_TIME = 2.0e-6
+LOCKED_CYCLES = 10
 CHECK_CYCLES = 10
 LAST_CYCLES = 10
 MIM_F_PER_UM2 = 2e-15
@@ -216,16 +224,6 @@ def edges(time, values, vdd):
     return measure.crossings(time, values, vdd / 2)
 
 
-def shifted_reference(ref_edges, fb_edges, start, ref_delay, fb_period, stop, error):
-    """Reference edges that keep their phase up to START, then lead feedback by ERROR."""
-    following = fb_edges[fb_edges > start]
-    if following.size == 0:
-        raise SystemExit("no feedback edge after the step's start")
-    first = following[0] - error - ref_delay
-    shifted = first + fb_period * np.arange(int((stop - first) / T_REF) + 1)
-    return np.concatenate([ref_edges[ref_edges < start], shifted])
-
-
 def paired(ref, fb):
     """Reference edges that have a feedback edge within half a period, with the errors."""
     errors = measure.phase_errors(ref, fb)
@@ -233,11 +231,120 @@ def paired(ref, fb):
     return ref[keep][: errors.size], errors
 
 
-def timing(stop_cycles):
-    """Reference edges, release request, releasing edge and the first edge judged, 1.5 cycles later."""
-    ref_edges = FIRST_EDGE + T_REF * np.arange(stop_cycles)
-    release_edge = ref_edges[RELEASE_EDGE]
-    return ref_edges, release_edge - REQUEST_LEAD, release_edge, release_edge + 1.5 * T_REF
+@dataclass(frozen=True)
+class SettleTiming:
+    """Reference grid, release request, releasing edge, pump enable, phase step and stop of a settling run."""
+
+    grid: np.ndarray
+    release: float
+    release_edge: float
+    pump_on: float
+    step_at: float
+    stop: float
+
+
+def settle_timing(lock_time=LOCK_TIME, response_time=RESPONSE_TIME):
+    release_edge = FIRST_EDGE + RELEASE_EDGE * T_REF
+    release = release_edge - REQUEST_LEAD
+    step_at = release_edge + lock_time
+    stop = step_at + response_time
+    grid = FIRST_EDGE + T_REF * np.arange(int((stop - FIRST_EDGE) / T_REF) + 1)
+    return SettleTiming(grid, release, release_edge, release - PUMP_LEAD, step_at, stop)
+
+
+def locked_reference(timing, fb_edges, ref_delay, step):
+    """Reference edges on the grid up to the releasing edge, then on the open loop's feedback edges.
+
+    FB_EDGES come from the open loop (pump off). After the releasing edge each reference edge
+    reaches the PFD with its feedback edge, so the loop starts in lock but for the releasing edge's
+    own first-edge error, and the edges from STEP_AT on come STEP earlier. Returns the edges and the
+    first stepped one.
+    """
+    following = fb_edges[fb_edges > timing.release_edge]
+    if following.size == 0:
+        raise SystemExit("no feedback edge after the releasing edge")
+    first = following[0]
+    if first - timing.release_edge - ref_delay > T_REF / 2:
+        raise SystemExit(f"the first feedback edge comes {(first - timing.release_edge) * 1e9:.2f} ns after the releasing edge")
+    count = int((timing.stop - first) / T_REF)
+    shifted = first - ref_delay + T_REF * np.arange(1, count + 1)
+    stepped = shifted >= timing.step_at
+    if not stepped.any() or stepped.all():
+        raise SystemExit("the phase step falls outside the run")
+    shifted = shifted - np.where(stepped, step, 0.0)
+    edges = np.concatenate([timing.grid[timing.grid <= timing.release_edge], shifted])
+    return edges, float(shifted[stepped][0])
+
+
+def settling_sequence(run, timing, step=PHASE_STEP):
+    """The settling run's sequence on RUN, the transistor deck or the model in its place.
+
+    RUN(reference, release, pump_on, stop) gives the reference edges at the PFD and the feedback
+    edges; a pump_on of None keeps the pump off. An open run to just past the release finds the
+    feedback edges, and the closed run follows them from the release on, then steps. Returns the
+    paired times and errors, the first stepped edge at the PFD, the feedback edges, the first-edge
+    error at the release and what RUN gave besides.
+    """
+    open_stop = timing.release_edge + 3 * T_REF
+    ref, fb, *_ = run(timing.grid[timing.grid < open_stop - T_REF / 2], timing.release, None, open_stop)
+    releasing = ref[ref > timing.release_edge - T_REF / 2]
+    if releasing.size == 0:
+        raise SystemExit("no reference edge at the PFD after the release")
+    ref_delay = releasing[0] - timing.release_edge
+    reference, stepped = locked_reference(timing, fb, ref_delay, step)
+    ref, fb, *rest = run(reference, timing.release, timing.pump_on, timing.stop)
+    times, errors = paired(ref[ref > timing.release_edge - T_REF / 2], fb)
+    return times, errors, stepped + ref_delay, fb, float(errors[0]), rest
+
+
+def locked_response(times, errors, step_edge, count=LOCKED_CYCLES):
+    """Times and errors from STEP_EDGE on, less the mean error of the COUNT cycles before it."""
+    before = errors[times < step_edge - T_REF / 4]
+    after = times >= step_edge - T_REF / 4
+    if before.size < count or not after.any():
+        raise SystemExit(f"{before.size} paired cycles before the step and {np.count_nonzero(after)} after it")
+    locked = float(np.mean(before[-count:]))
+    return times[after], errors[after] - locked, locked
+
+
+def model_locked_response(params, table, step, cycles, lead):
+    """The model's response to STEP from its own locked error, after LEAD cycles in lock."""
+    response = model.simulate(params, table, lead + cycles, phase_step=step, step_cycle=lead)
+    errors = response.phase_error
+    return errors[lead:] - float(np.mean(errors[lead - LOCKED_CYCLES : lead]))
+
+
+def model_agreement(params, table, times, errors, step_edge, step=PHASE_STEP):
+    """Largest difference of the model's response from the run's, both from their locked errors, in % of STEP."""
+    times, response, locked = locked_response(times, errors, step_edge)
+    cycles = int(round((times[-1] - times[0]) * F_REF)) + 2
+    modelled = model_locked_response(params, table, step, cycles, int(LOCK_TIME * F_REF))
+    return model.model_error_pct(times, response, modelled, step), locked
+
+
+def model_runner(params, table, first_delay):
+    """The edge-by-edge model in place of the settling run's transistors.
+
+    The PFD is released on the falling reference edge before the releasing edge, and the divider
+    gives its first edge FIRST_DELAY after the releasing edge; the reference reaches the PFD at once.
+    """
+
+    def run(reference, release, pump_on, stop):
+        reference = np.asarray(reference, dtype=float)
+        releasing = reference[reference > release][0]
+        loop = model.EdgeLoop(
+            params,
+            table,
+            reference,
+            start=0.0,
+            first_feedback=releasing + first_delay,
+            pfd_release=releasing - T_REF / 2,
+            pump_on=math.inf if pump_on is None else pump_on,
+        )
+        loop.advance_to(stop)
+        return loop.reference_times(), loop.feedback_times()
+
+    return run
 
 
 def tank_levels(ctx, folder, band, vctrl, state, ref_edges, release, stop):
@@ -301,18 +408,21 @@ def correction_step(time, vctrl, start, errors):
     return last_mean - first_mean
 
 
-def transistor_check(ctx, band, vctrl, state, slope_sign, capacitors, cycles=CHECK_CYCLES, name="transistor"):
+def transistor_check(ctx, band, vctrl, state, slope_sign, capacitors, cycles=CHECK_CYCLES, name="transistor",
+                     step_at=None):
     """Ten reference cycles of the whole transistor loop, released in lock after the tank has grown.
 
     The tank is timed in the window where the VCO bench reads its grown swing, from the same kick,
     so the two see the same LDO and swing. The pump is enabled with the PFD still in reset, and PFD
     and dividers are released on a REF edge after that window. CAPACITORS holds C1, C2 and C3 with
-    the VCTRL port, in farads.
+    the VCTRL port, in farads. Reference edges from STEP_AT on, when given, come PHASE_STEP early.
     """
     vdd = ctx.corner.vdd
     folder = ctx.folder / name
     prepare(folder, ctx)
     ref_edges = FIRST_EDGE + T_REF * np.arange(WARM_EDGE + cycles + 4)
+    if step_at is not None:
+        ref_edges = ref_edges - np.where(ref_edges >= step_at, PHASE_STEP, 0.0)
     release_edge = ref_edges[WARM_EDGE]
     release = release_edge - REQUEST_LEAD
     pump_on = release - PUMP_LEAD
@@ -338,6 +448,7 @@ def transistor_check(ctx, band, vctrl, state, slope_sign, capacitors, cycles=CHE
     ref = edges(time, data["ref"], vdd)
     fb = edges(time, data["fb"], vdd)
     times, errors = paired(ref[ref > judged], fb)
+    ref_delay = float(ref[ref > release_edge - T_REF / 2][0] - release_edge)
     tank_edges = measure.crossings(time, data["tank"], 0.0)
     counts = [
         np.count_nonzero((tank_edges > a) & (tank_edges <= b)) for a, b in zip(fb[:-1], fb[1:]) if a > release_edge
@@ -369,6 +480,7 @@ def transistor_check(ctx, band, vctrl, state, slope_sign, capacitors, cycles=CHE
         "times": times,
         "errors": errors,
         "fb": fb,
+        "ref_delay": ref_delay,
         "signs": signs,
         "latency": latency,
         "rail": rail,
@@ -390,44 +502,33 @@ def divider_latency(time, data, vdd, release_edge):
     return measure.trace_latency(stages, int(later[0]))
 
 
-def settling_run(ctx, vctrl, curve, port_f, state, latency):
-    """Phase-step settling with the oscillator and divider behavioural, the rest transistors."""
+def settle_runner(ctx, vctrl, curve, port_f, state, latency):
+    """The settling deck as a RUN for settling_sequence, with the oscillator and divider behavioural.
+
+    Where the first run needs the 27 C starting guess, the later runs take the same guess.
+    """
     vdd = ctx.corner.vdd
     folder = ctx.folder / "settle"
     prepare(folder, ctx)
-    ref_edges, release, release_edge, judged = timing(RELEASE_EDGE + 4)
-    pump_on = release - PUMP_LEAD
-    open_stop = judged + 2 * T_REF
-    time, data = run_deck(
-        folder,
-        "settle.spice",
-        settle_settings(ctx.corner, vctrl, curve, port_f, state, ref_edges, release, None, open_stop, latency),
-        ["ref", "fb", "vctrl", "supply"],
-        "settle_body.spice",
-        ctx.corner.temp,
-    )
-    ref = edges(time, data["ref"], vdd)
-    fb = edges(time, data["fb"], vdd)
-    ref_delay = ref[ref > release_edge - T_REF / 2][0] - release_edge
+    guess = []
 
-    stop = judged + SETTLE_TIME
-    ref_all = FIRST_EDGE + T_REF * np.arange(int(stop / T_REF) + 2)
-    # the reference keeps its own 8 ns period whatever the preset frequency
-    reference = shifted_reference(ref_all, fb, judged, ref_delay, T_REF, stop, PHASE_STEP)
-    print(f"settling run to {stop * 1e6:.2f} us", flush=True)
-    time, data = run_deck(
-        folder,
-        "settle.spice",
-        settle_settings(ctx.corner, vctrl, curve, port_f, state, reference, release, pump_on, stop, latency),
-        ["ref", "fb", "vctrl", "supply"],
-        "settle_body.spice",
-        ctx.corner.temp,
-    )
-    ref = edges(time, data["ref"], vdd)
-    fb = edges(time, data["fb"], vdd)
-    times, errors = paired(ref[ref > judged], fb)
+    def run(reference, release, pump_on, stop):
+        settings = settle_settings(ctx.corner, vctrl, curve, port_f, state, reference, release, pump_on, stop, latency)
+        settings += "".join(guess)
+        what = "open loop" if pump_on is None else "closed loop"
+        print(f"settling run, {what}, to {stop * 1e6:.3f} us", flush=True)
+        _, used = run_converging(folder, "settle.spice", settings, "settle_body.spice", ctx.corner.temp)
+        if len(used) > len(settings):
+            guess.append(used[len(settings) :])
+        time, data = spice.read_wrdata(folder / "settle.txt", ["ref", "fb", "vctrl", "supply"])
+        return edges(time, data["ref"], vdd), edges(time, data["fb"], vdd), time, data
+
+    return run
+
+
+def save_settling(folder, times, errors, time, vctrl):
     np.savetxt(
-        ctx.folder / "lock_transient.csv",
+        folder / "lock_transient.csv",
         np.column_stack([times, errors]),
         delimiter=",",
         header="time_s,phase_error_s",
@@ -435,13 +536,12 @@ def settling_run(ctx, vctrl, curve, port_f, state, latency):
     )
     stride = max(1, time.size // 4000)
     np.savetxt(
-        ctx.folder / "vctrl_transient.csv",
-        np.column_stack([time[::stride], data["vctrl"][::stride]]),
+        folder / "vctrl_transient.csv",
+        np.column_stack([time[::stride], vctrl[::stride]]),
         delimiter=",",
         header="time_s,vctrl_v",
         comments="",
     )
-    return times, errors, fb, time, data
 
 
 def settle_time(times, errors, start, band=5e-12):
@@ -483,19 +583,6 @@ def locked_curve(lock, vctrl, f_tank):
     return control, f_tank / float(np.interp(vctrl, control, shape)) * shape
 
 
-def model_agreement(params, curve, times, errors, vctrl_start=None):
-    """Largest difference of the model's phase-step response from a transistor run's, in % of the step.
-
-    PARAMS take the filter from its AC run and the pump from its DC sweep, the oscillator follows the
-    same CURVE as the run, and the model starts from the run's first error. VCTRL_START, when given,
-    is the run's preset, so a run that starts off 4.0 GHz is modelled from the same frequency.
-    """
-    table = model.TuningTable(*curve)
-    step = float(errors[0])
-    response = model.phase_step_response(params, table, step, len(errors) + 1, vctrl_start=vctrl_start)
-    return model.model_error_pct(times, errors, response.phase_error, step)
-
-
 def fitted_curve(lock, vctrl, f_tank):
     """Tuning curve of the band nearest 4.0 GHz at the whole IP's own swing.
 
@@ -526,60 +613,92 @@ def preset_for(curve, target):
     return float(np.interp(target, frequency[order], control[order]))
 
 
+def cpu_minutes():
+    """CPU minutes of this process and of its reaped children."""
+    times = os.times()
+    return (times.user + times.system + times.children_user + times.children_system) / 60
+
+
+def timed(ledger, part, function, *args, **options):
+    """Call FUNCTION and add its CPU minutes (own and children's) to LEDGER under PART."""
+    before = cpu_minutes()
+    result = function(*args, **options)
+    ledger[part] = ledger.get(part, 0.0) + cpu_minutes() - before
+    return result
+
+
+def checked_in_worker(*args):
+    """The whole transistor run in a worker process, with the CPU minutes that it cost."""
+    ledger = {}
+    check = timed(ledger, "transistor run", transistor_check, *args)
+    return check, ledger
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closed-loop bench at one corner.")
     parser.add_argument("--full", action="store_true", help="run the whole transistor loop for 3 us")
     known, rest = parser.parse_known_args(argv)
     ctx = context.make("loop" if not known.full else "loop_full", rest)
+    started = time.monotonic()
+    ledger = {}
     print(f"loop bench at {ctx.corner.name}", flush=True)
 
     print("finding the band and VCTRL on the VCO bench", flush=True)
-    lock = vco.lock_point(ctx.header, ctx.netlist, ctx.folder / "vco")
+    lock = timed(ledger, "lock point", vco.lock_point, ctx.header, ctx.netlist, ctx.folder / "vco")
     band, vctrl, kvco = int(lock["band"]), float(lock["vctrl"]), float(lock["kvco_hz_per_v"])
-    state = bias_state(ctx)
+    state = timed(ledger, "bias and filter", bias_state, ctx)
     print(f"band {band}, VCTRL {vctrl:.4f} V, KVCO {kvco / 1e6:.1f} MHz/V", flush=True)
 
     # the frequency falls as VCTRL rises on this varactor, so the right correction lowers VCTRL
     # when feedback lags
     slope = int(np.sign(lock["curve_hz"][-1] - lock["curve_hz"][0]))
-    fitted = filter_fit(ctx)
+    fitted = timed(ledger, "bias and filter", filter_fit, ctx)
     capacitors = charge_capacitors(fitted, lock)
     if known.full:
         return full_loop(ctx, lock, vctrl, state, slope, fitted, capacitors)
 
-    check = transistor_check(ctx, band, vctrl, state, slope, capacitors)
+    # the whole transistor run in a worker, and the pump's DC sweep meanwhile
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
+        job = pool.submit(checked_in_worker, ctx, band, vctrl, state, slope, capacitors)
+        params = timed(ledger, "pump sweep", model_parameters, ctx, lock, fitted)
+        check, worker = job.result()
+    ledger.update(worker)
+
     settle_band, ratio, curve = fitted_curve(lock, vctrl, check["f_tank"])
     if not curve[1].min() <= F_TARGET <= curve[1].max():
         raise SystemExit(f"no fitted band reaches {F_TARGET / 1e9} GHz")
-    vctrl = preset_for(curve, F_TARGET)
-    print(f"settling band {settle_band}, swing ratio {ratio:.4f}, VCTRL {vctrl:.4f} V", flush=True)
-    times, errors, fb, time, data = settling_run(ctx, vctrl, curve, float(lock["vctrl_port_f"]), state, check["latency"])
+    preset = preset_for(curve, F_TARGET)
+    print(f"settling band {settle_band}, swing ratio {ratio:.4f}, VCTRL {preset:.4f} V", flush=True)
+    run = settle_runner(ctx, preset, curve, float(lock["vctrl_port_f"]), state, check["latency"])
+    timing = settle_timing()
+    times, errors, step_edge, fb, first_error, (time_axis, data) = timed(
+        ledger, "settling run", settling_sequence, run, timing
+    )
+    save_settling(ctx.folder, times, errors, time_axis, data["vctrl"])
 
-    params = model_parameters(ctx, lock, fitted)
-    settle_agreement = model_agreement(params, curve, times, errors)
+    # model against the settling run, and against the same sequence run on the model itself
+    table = model.TuningTable(*curve)
+    agreement, locked = timed(ledger, "model", model_agreement, params, table, times, errors, step_edge)
+    floor = timed(ledger, "model", sequence_floor, params, table, first_error)
 
-    # the ten whole transistor cycles, modelled from the same preset on the locked band's curve
-    preset = float(lock["vctrl"])
-    scaled = locked_curve(lock, preset, check["f_tank"])
-    cycles_agreement = model_agreement(params, scaled, check["times"], check["errors"], preset)
-    agreement = max(settle_agreement, cycles_agreement)
-    start = times[0]
-    last = time >= fb[-LAST_CYCLES - 1]
-    supply_ma = -np.trapezoid(data["supply"][last], time[last]) / (time[last][-1] - time[last][0]) * 1e3
+    step_times, response, _ = locked_response(times, errors, step_edge)
+    last = time_axis >= fb[-LAST_CYCLES - 1]
+    supply_ma = -np.trapezoid(data["supply"][last], time_axis[last]) / (time_axis[last][-1] - time_axis[last][0]) * 1e3
     figures = {
         "phase_wander_ps": measure.phase_wander_pp(errors, LAST_CYCLES) * 1e12,
-        "model_error_pct": agreement,
-        "settle_model_error_pct": settle_agreement,
-        "transistor_model_error_pct": cycles_agreement,
         "freq_error_ppm": measure.frequency_error_ppm(fb, F_REF, LAST_CYCLES),
         "freq_error_signed_ppm": measure.frequency_error_signed_ppm(fb, F_REF, LAST_CYCLES),
-        "initial_phase_error_ps": errors[0] * 1e12,
+        "model_error_pct": agreement,
+        "model_sequence_error_pct": floor,
+        "release_error_ps": first_error * 1e12,
+        "locked_error_ps": locked * 1e12,
+        "step_first_error_ps": response[0] * 1e12,
         "final_phase_error_ps": float(np.mean(errors[-LAST_CYCLES:])) * 1e12,
-        "settle_5ps_us": settle_time(times, errors, start) * 1e6,
+        "settle_5ps_us": settle_time(step_times, response + locked, step_times[0]) * 1e6,
         "vctrl_final_v": float(np.mean(data["vctrl"][last])),
         "settle_supply_ma": supply_ma,
         "locked_band": band,
-        "vctrl_preset_v": vctrl,
+        "vctrl_preset_v": preset,
         "vctrl_bench_v": float(lock["vctrl"]),
         "settle_band": settle_band,
         "swing_ratio": ratio,
@@ -598,17 +717,39 @@ def main(argv=None):
         "transistor_cycles_judged": check["signs"].size,
         "divider_latency_ps": check["latency"] * 1e12,
     }
-    print("lock figures (phase_wander_ps, freq_error_ppm) come from the settling run; transistor_* figures "
-          "come from the whole transistor run", flush=True)
+    print(
+        "lock figures (phase_wander_ps, freq_error_ppm) come from the last 10 cycles of the settling run; "
+        "model_error_pct compares the settling run's response to its 100 ps step, from its locked error, with "
+        "the model's; transistor_* figures come from the ten whole transistor cycles, a count and sign check",
+        flush=True,
+    )
+    ledger["bench"] = cpu_minutes() - sum(ledger.values())
+    print("CPU minutes by part: " + ", ".join(f"{part} {minutes:.2f}" for part, minutes in ledger.items()), flush=True)
+    figures["cpu_min"] = cpu_minutes()
+    figures["wall_min"] = (time.monotonic() - started) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 
 
+def sequence_floor(params, table, first_error):
+    """The model's agreement with itself when it runs the settling run's own sequence.
+
+    The divider's first edge follows the releasing edge by FIRST_ERROR, as in the run, so this
+    is the part of model_error_pct that the sequence and the metric make without any model error.
+    """
+    run = model_runner(params, table, first_error)
+    times, errors, step_edge, *_ = settling_sequence(run, settle_timing())
+    return model_agreement(params, table, times, errors, step_edge)[0]
+
+
 def full_loop(ctx, lock, vctrl, state, slope, fitted, capacitors):
-    """The whole transistor loop released after the tank has grown, for 3 us, against the model."""
+    """The whole transistor loop released after the tank has grown, locked, then stepped, against the model."""
     band = int(lock["band"])
-    check = transistor_check(ctx, band, vctrl, state, slope, capacitors, int(FULL_TIME / T_REF), "full")
+    release_edge = FIRST_EDGE + WARM_EDGE * T_REF
+    step_at = release_edge + LOCK_TIME
+    cycles = int((LOCK_TIME + RESPONSE_TIME) / T_REF)
+    check = transistor_check(ctx, band, vctrl, state, slope, capacitors, cycles, "full", step_at=step_at)
     times, errors, fb = check["times"], check["errors"], check["fb"]
     np.savetxt(
         ctx.folder / "full_transient.csv",
@@ -617,19 +758,27 @@ def full_loop(ctx, lock, vctrl, state, slope, fitted, capacitors):
         header="time_s,phase_error_s",
         comments="",
     )
+    grid = FIRST_EDGE + T_REF * np.arange(WARM_EDGE + cycles + 4)
+    step_edge = grid[grid >= step_at][0] - PHASE_STEP + check["ref_delay"]
+    step_times, response, locked = locked_response(times, errors, step_edge)
     figures = {
         "full_phase_wander_ps": measure.phase_wander_pp(errors, LAST_CYCLES) * 1e12,
         "full_freq_error_ppm": measure.frequency_error_ppm(fb, F_REF, LAST_CYCLES),
-        "full_initial_phase_error_ps": errors[0] * 1e12,
+        "full_release_error_ps": errors[0] * 1e12,
+        "full_locked_error_ps": locked * 1e12,
+        "full_step_first_error_ps": response[0] * 1e12,
         "full_final_phase_error_ps": float(np.mean(errors[-LAST_CYCLES:])) * 1e12,
-        "full_settle_5ps_us": settle_time(times, errors, times[0]) * 1e6,
+        "full_settle_5ps_us": settle_time(step_times, response + locked, step_times[0]) * 1e6,
         "full_tank_ghz": check["f_tank"] / 1e9,
     }
 
-    # model from the same preset, on the locked band's curve scaled to the in-situ tank
+    # model from lock on the locked band's curve scaled to the in-situ tank, against the response
+    # to the step from the run's locked error
     params = model_parameters(ctx, lock, fitted)
-    curve = locked_curve(lock, vctrl, check["f_tank"])
-    figures["full_model_error_pct"] = model_agreement(params, curve, times, errors, vctrl)
+    table = model.TuningTable(*locked_curve(lock, vctrl, check["f_tank"]))
+    figures["full_model_error_pct"] = model_agreement(params, table, times, errors, step_edge)[0]
+    print("full_model_error_pct compares the response to the 100 ps step, taken after 1.5 us of lock, from the "
+          "locked error", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
