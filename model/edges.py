@@ -314,6 +314,31 @@ class EdgeLoop:
         """Advance until the divider has given COUNT edges in all."""
         self._advance(lambda: len(self.feedback) >= count, max(count - len(self.feedback), 0) * self.params.t_ref)
 
+    # controls that logic driving the model can change between advances
+    def _later(self, time, name):
+        time = _time(self.time if time is None else time, name)
+        if time < self.time:
+            raise ValueError(f"{name} at {time:.6e} s lies before the model's time {self.time:.6e} s")
+        return time
+
+    def set_table(self, table):
+        """Tuning table from now on, as after a band change."""
+        if not isinstance(table, TuningTable):
+            raise ValueError("the tuning table is missing")
+        self.table = table
+
+    def enable_pump(self, time=None):
+        self.pump_on = self._later(time, "pump_on")
+
+    def release_pfd(self, time=None):
+        self.pfd_release = self._later(time, "pfd_release")
+
+    def start_divider(self, time=None):
+        """The divider's first edge at TIME (now by default), when it is not running yet."""
+        if self.divider_running:
+            raise ValueError("the divider is running already")
+        self.first_feedback = self._later(time, "first_feedback")
+
     # results
     @property
     def vctrl(self):

@@ -195,3 +195,13 @@ def test_locked_curve_scales_to_the_in_situ_tank():
     assert frequency[0] == pytest.approx(4.04e9 * 0.999, rel=1e-12)
     control, frequency = loop.locked_curve(lock, 0.4, 4.08e9)
     assert frequency[1] == pytest.approx(4.00e9 * 4.08 / 4.04, rel=1e-12)
+
+
+def test_cpu_ledger_adds_a_part_each_call():
+    print("CPU ledger of two calls of one part")
+    ledger = {}
+    assert loop.timed(ledger, "sum", sum, range(200000)) == sum(range(200000))
+    first = ledger["sum"]
+    loop.timed(ledger, "sum", sum, range(200000))
+    assert ledger["sum"] >= first >= 0
+    assert list(ledger) == ["sum"]

@@ -292,6 +292,31 @@ def test_pump_acts_from_its_enable_and_the_pfd_from_its_release():
     assert np.allclose(np.diff(late.feedback_times()), T_REF, rtol=1e-9)
 
 
+def test_controls_set_between_advances_equal_the_same_timing_given_at_the_start():
+    print("pump enable, PFD release and divider start set while stepping")
+    table = linear_table()
+    references = grid(60) - 150e-12
+    given = model.EdgeLoop(plan_loop(), table, references, first_feedback=40e-9, pfd_release=36e-9, pump_on=20e-9)
+    given.advance_cycles(60)
+    driven = model.EdgeLoop(plan_loop(), table, references, first_feedback=math.inf, pfd_release=math.inf, pump_on=math.inf)
+    driven.advance_to(19e-9)
+    driven.enable_pump(20e-9)
+    driven.release_pfd(36e-9)
+    driven.start_divider(40e-9)
+    driven.advance_cycles(60 - driven.reference_index)
+    assert np.array_equal(driven.feedback_times(), given.feedback_times())
+    assert np.array_equal(driven.voltages, given.voltages)
+    with pytest.raises(ValueError):
+        driven.start_divider(600e-9)
+    with pytest.raises(ValueError):
+        driven.enable_pump(1e-9)
+
+    # a band change moves the frequency at once
+    faster = model.TuningTable(table.vctrl, table.frequency + 25e6)
+    driven.set_table(faster)
+    assert driven.frequency(driven.time, driven.voltages) == pytest.approx(float(table(driven.vctrl)) + 25e6)
+
+
 @pytest.mark.parametrize(
     "option, value",
     [

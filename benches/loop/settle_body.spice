@@ -30,11 +30,10 @@ xvaractor_port vctrl vss sky130_fd_pr__cap_mim_m3_1 w={varactor_side} l={varacto
 * the divided rate, so only feedback edges become events; its control input draws no current, and the
 * varactor port is the capacitor above.
 * Its models vco_divided and fb_edge are written with the run settings.
-* It runs at the 250 MHz stage, delayed by the latency traced in the whole transistor run at this
-* corner, and the last divide-by-2 is the transistor stage that drives the PFD and the counter stage.
+* It runs at the 250 MHz stage, and the last divide-by-2 is the transistor stage that drives the PFD
+* and the counter stage.
 avco vctrl fb_event vco_divided
-adelay fb_event fb_late divider_latency
-afb [fb_late] [fb_250m] fb_edge
+afb [fb_event] [fb_250m] fb_edge
 xdiv4 vdd vss fb_250m div_rst_q fb_125m tspc_div2
 xdiv5 vdd vss fb_125m div_rst_q fb_count tspc_div2
 xlogic_count fb_count vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3

@@ -132,7 +132,7 @@ def transistor_settings(corner, band, vctrl, tank, state, ref_edges, release, pu
     return "\n".join(lines) + "\n"
 
 
-def settle_settings(corner, vctrl, curve, port_f, state, ref_edges, release, pump_on, stop, latency):
+def settle_settings(corner, vctrl, curve, port_f, state, ref_edges, release, pump_on, stop):
     """Settings of the behavioural-oscillator run: the tuning curve divided down to the PFD."""
     lines = ["* run settings"] + stimulus(corner.vdd, ref_edges, release, pump_on, stop)
     bias_only = {node: level for node, level in state.items() if node.startswith("xbias.")}
@@ -149,7 +149,6 @@ def settle_settings(corner, vctrl, curve, port_f, state, ref_edges, release, pum
         f".model fb_edge dac_bridge(out_low=0 out_high={corner.vdd} "
         f"t_rise={FB_EDGE_TIME:.3e} t_fall={FB_EDGE_TIME:.3e})"
     )
-    lines.append(f".model divider_latency d_buffer(rise_delay={latency:.4e} fall_delay={latency:.4e})")
     lines.append(f".ic v(vcp)={vctrl:.6f} v(vctrl)={vctrl:.6f}")
     return "\n".join(lines) + "\n"
 
@@ -502,7 +501,7 @@ def divider_latency(time, data, vdd, release_edge):
     return measure.trace_latency(stages, int(later[0]))
 
 
-def settle_runner(ctx, vctrl, curve, port_f, state, latency):
+def settle_runner(ctx, vctrl, curve, port_f, state):
     """The settling deck as a RUN for settling_sequence, with the oscillator and divider behavioural.
 
     Where the first run needs the 27 C starting guess, the later runs take the same guess.
@@ -513,7 +512,7 @@ def settle_runner(ctx, vctrl, curve, port_f, state, latency):
     guess = []
 
     def run(reference, release, pump_on, stop):
-        settings = settle_settings(ctx.corner, vctrl, curve, port_f, state, reference, release, pump_on, stop, latency)
+        settings = settle_settings(ctx.corner, vctrl, curve, port_f, state, reference, release, pump_on, stop)
         settings += "".join(guess)
         what = "open loop" if pump_on is None else "closed loop"
         print(f"settling run, {what}, to {stop * 1e6:.3f} us", flush=True)
@@ -657,24 +656,24 @@ def main(argv=None):
     if known.full:
         return full_loop(ctx, lock, vctrl, state, slope, fitted, capacitors)
 
-    # the whole transistor run in a worker, and the pump's DC sweep meanwhile
-    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
-        job = pool.submit(checked_in_worker, ctx, band, vctrl, state, slope, capacitors)
-        params = timed(ledger, "pump sweep", model_parameters, ctx, lock, fitted)
-        check, worker = job.result()
-    ledger.update(worker)
-
-    settle_band, ratio, curve = fitted_curve(lock, vctrl, check["f_tank"])
+    # The settling run takes the VCO bench's curve at the grown swing, which the whole IP's tank
+    # meets within the start-offset row, so it runs beside the whole transistor run.
+    settle_band, _, curve = fitted_curve(lock, vctrl, float(lock["f_hz"]))
     if not curve[1].min() <= F_TARGET <= curve[1].max():
         raise SystemExit(f"no fitted band reaches {F_TARGET / 1e9} GHz")
     preset = preset_for(curve, F_TARGET)
-    print(f"settling band {settle_band}, swing ratio {ratio:.4f}, VCTRL {preset:.4f} V", flush=True)
-    run = settle_runner(ctx, preset, curve, float(lock["vctrl_port_f"]), state, check["latency"])
-    timing = settle_timing()
-    times, errors, step_edge, fb, first_error, (time_axis, data) = timed(
-        ledger, "settling run", settling_sequence, run, timing
-    )
+    print(f"settling band {settle_band}, VCTRL {preset:.4f} V", flush=True)
+    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
+        job = pool.submit(checked_in_worker, ctx, band, vctrl, state, slope, capacitors)
+        params = timed(ledger, "pump sweep", model_parameters, ctx, lock, fitted)
+        run = settle_runner(ctx, preset, curve, float(lock["vctrl_port_f"]), state)
+        times, errors, step_edge, fb, first_error, (time_axis, data) = timed(
+            ledger, "settling run", settling_sequence, run, settle_timing()
+        )
+        check, worker = job.result()
+    ledger.update(worker)
     save_settling(ctx.folder, times, errors, time_axis, data["vctrl"])
+    ratio = check["f_tank"] / float(lock["f_hz"])
 
     # model against the settling run, and against the same sequence run on the model itself
     table = model.TuningTable(*curve)
