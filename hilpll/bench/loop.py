@@ -31,8 +31,8 @@ KICK_V = 0.01
 WARM_EDGE = 16
 MID_VCTRL = 0.9
 # the settling run locks for LOCK_TIME after the release, then takes its phase step
-LOCK_TIME = 1.5e-6
-RESPONSE_TIME = 2.0e-6
+LOCK_TIME = 1.0e-6
+RESPONSE_TIME = 1.5e-6
 LOCKED_CYCLES = 10
 CHECK_CYCLES = 10
 LAST_CYCLES = 10
@@ -635,7 +635,7 @@ def checked_in_worker(*args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closed-loop bench at one corner.")
-    parser.add_argument("--full", action="store_true", help="run the whole transistor loop for 3 us")
+    parser.add_argument("--full", action="store_true", help="run the whole transistor loop to lock, then step its phase")
     known, rest = parser.parse_known_args(argv)
     ctx = context.make("loop" if not known.full else "loop_full", rest)
     started = time.monotonic()
@@ -776,8 +776,8 @@ def full_loop(ctx, lock, vctrl, state, slope, fitted, capacitors):
     params = model_parameters(ctx, lock, fitted)
     table = model.TuningTable(*locked_curve(lock, vctrl, check["f_tank"]))
     figures["full_model_error_pct"] = model_agreement(params, table, times, errors, step_edge)[0]
-    print("full_model_error_pct compares the response to the 100 ps step, taken after 1.5 us of lock, from the "
-          "locked error", flush=True)
+    print(f"full_model_error_pct compares the response to the 100 ps step, taken {LOCK_TIME * 1e6:g} us after the "
+          "release, from the locked error", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
