@@ -408,20 +408,21 @@ def correction_step(time, vctrl, start, errors):
 
 
 def transistor_check(ctx, band, vctrl, state, slope_sign, capacitors, cycles=CHECK_CYCLES, name="transistor",
-                     step_at=None):
+                     reference=None):
     """Ten reference cycles of the whole transistor loop, released in lock after the tank has grown.
 
     The tank is timed in the window where the VCO bench reads its grown swing, from the same kick,
     so the two see the same LDO and swing. The pump is enabled with the PFD still in reset, and PFD
     and dividers are released on a REF edge after that window. CAPACITORS holds C1, C2 and C3 with
-    the VCTRL port, in farads. Reference edges from STEP_AT on, when given, come PHASE_STEP early.
+    the VCTRL port, in farads. REFERENCE, when given, replaces the grid of reference edges after the
+    releasing edge.
     """
     vdd = ctx.corner.vdd
     folder = ctx.folder / name
     prepare(folder, ctx)
     ref_edges = FIRST_EDGE + T_REF * np.arange(WARM_EDGE + cycles + 4)
-    if step_at is not None:
-        ref_edges = ref_edges - np.where(ref_edges >= step_at, PHASE_STEP, 0.0)
+    if reference is not None:
+        ref_edges = np.concatenate([ref_edges[: WARM_EDGE + 1], reference[reference > ref_edges[WARM_EDGE]]])
     release_edge = ref_edges[WARM_EDGE]
     release = release_edge - REQUEST_LEAD
     pump_on = release - PUMP_LEAD
@@ -743,13 +744,21 @@ def sequence_floor(params, table, first_error):
 
 
 def full_loop(ctx, lock, vctrl, state, slope, fitted, capacitors):
-    """The whole transistor loop released after the tank has grown, locked, then stepped, against the model."""
+    """The whole transistor loop through the settling run's sequence, against the model.
+
+    The ten-cycle run gives the first feedback edge after the release, the long run's reference
+    follows it from the releasing edge on, locks for LOCK_TIME and then steps.
+    """
     band = int(lock["band"])
+    check = transistor_check(ctx, band, vctrl, state, slope, capacitors)
     release_edge = FIRST_EDGE + WARM_EDGE * T_REF
-    step_at = release_edge + LOCK_TIME
     cycles = int((LOCK_TIME + RESPONSE_TIME) / T_REF)
-    check = transistor_check(ctx, band, vctrl, state, slope, capacitors, cycles, "full", step_at=step_at)
-    times, errors, fb = check["times"], check["errors"], check["fb"]
+    grid = FIRST_EDGE + T_REF * np.arange(WARM_EDGE + cycles + 4)
+    timing = SettleTiming(grid, release_edge - REQUEST_LEAD, release_edge, release_edge - REQUEST_LEAD - PUMP_LEAD,
+                          release_edge + LOCK_TIME, grid[-1])
+    reference, stepped = locked_reference(timing, check["fb"], check["ref_delay"], PHASE_STEP)
+    full = transistor_check(ctx, band, vctrl, state, slope, capacitors, cycles, "full", reference)
+    times, errors, fb = full["times"], full["errors"], full["fb"]
     np.savetxt(
         ctx.folder / "full_transient.csv",
         np.column_stack([times, errors]),
@@ -757,24 +766,23 @@ def full_loop(ctx, lock, vctrl, state, slope, fitted, capacitors):
         header="time_s,phase_error_s",
         comments="",
     )
-    grid = FIRST_EDGE + T_REF * np.arange(WARM_EDGE + cycles + 4)
-    step_edge = grid[grid >= step_at][0] - PHASE_STEP + check["ref_delay"]
+    step_edge = stepped + full["ref_delay"]
     step_times, response, locked = locked_response(times, errors, step_edge)
     figures = {
         "full_phase_wander_ps": measure.phase_wander_pp(errors, LAST_CYCLES) * 1e12,
         "full_freq_error_ppm": measure.frequency_error_ppm(fb, F_REF, LAST_CYCLES),
-        "full_release_error_ps": errors[0] * 1e12,
+        "full_release_error_ps": (check["fb"][check["fb"] > release_edge][0] - release_edge - check["ref_delay"]) * 1e12,
         "full_locked_error_ps": locked * 1e12,
         "full_step_first_error_ps": response[0] * 1e12,
         "full_final_phase_error_ps": float(np.mean(errors[-LAST_CYCLES:])) * 1e12,
         "full_settle_5ps_us": settle_time(step_times, response + locked, step_times[0]) * 1e6,
-        "full_tank_ghz": check["f_tank"] / 1e9,
+        "full_tank_ghz": full["f_tank"] / 1e9,
     }
 
     # model from lock on the locked band's curve scaled to the in-situ tank, against the response
     # to the step from the run's locked error
     params = model_parameters(ctx, lock, fitted)
-    table = model.TuningTable(*locked_curve(lock, vctrl, check["f_tank"]))
+    table = model.TuningTable(*locked_curve(lock, vctrl, full["f_tank"]))
     figures["full_model_error_pct"] = model_agreement(params, table, times, errors, step_edge)[0]
     print(f"full_model_error_pct compares the response to the 100 ps step, taken {LOCK_TIME * 1e6:g} us after the "
           "release, from the locked error", flush=True)
