@@ -205,3 +205,30 @@ def test_cpu_ledger_adds_a_part_each_call():
     loop.timed(ledger, "sum", sum, range(200000))
     assert ledger["sum"] >= first >= 0
     assert list(ledger) == ["sum"]
+
+
+def test_full_path_on_the_model_agrees_with_the_model(monkeypatch, tmp_path, capsys):
+    print("the full path's sequence with the model in place of the whole transistor runs")
+    params, table = model_loop()
+
+    def check(ctx, band, vctrl, state, slope, capacitors, cycles=loop.CHECK_CYCLES, name="transistor", reference=None):
+        grid = loop.FIRST_EDGE + loop.T_REF * np.arange(loop.WARM_EDGE + cycles + 4)
+        release_edge = grid[loop.WARM_EDGE]
+        if reference is not None:
+            grid = np.concatenate([grid[: loop.WARM_EDGE + 1], reference[reference > release_edge]])
+        run = model.EdgeLoop(params, table, grid, start=0.0, first_feedback=release_edge + 467e-12,
+                             pfd_release=release_edge - loop.T_REF / 2, pump_on=release_edge - 0.126e-6)
+        run.advance_to(grid[-2])
+        ref, fb = run.reference_times(), run.feedback_times()
+        times, errors = loop.paired(ref[ref > release_edge + 1.5 * loop.T_REF], fb)
+        return {"times": times, "errors": errors, "fb": fb, "ref_delay": 0.0, "f_tank": 4.0e9}
+
+    monkeypatch.setattr(loop, "transistor_check", check)
+    monkeypatch.setattr(loop, "model_parameters", lambda ctx, lock, fitted: params)
+    monkeypatch.setattr(loop, "locked_curve", lambda lock, vctrl, f_tank: (table.vctrl, table.frequency))
+    context = type("Context", (), {"folder": tmp_path})()
+    loop.full_loop(context, {"band": 14}, 0.9, {}, -1, {}, {})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["full_release_error_ps"]) == pytest.approx(467, abs=0.01)
+    assert float(printed["full_step_first_error_ps"]) == pytest.approx(100, abs=1)
+    assert float(printed["full_model_error_pct"]) < 2
