@@ -64,6 +64,21 @@ def test_locked_reference_follows_feedback_after_the_release():
         loop.locked_reference(timing, fb + 5e-9, 0.2e-9, loop.PHASE_STEP)
 
 
+def test_locked_reference_skips_a_late_first_feedback_edge():
+    print("first feedback edge 165 ps late, the rest on their grid")
+    timing = loop.settle_timing(0.2e-6, 0.1e-6)
+    fb = timing.release_edge + 0.5e-9 + loop.T_REF * np.arange(4)
+    fb[0] += 165e-12
+    for anchor in (-1, 1):
+        edges, _ = loop.locked_reference(timing, fb, 0.0, loop.PHASE_STEP, anchor)
+        after = edges[edges > timing.release_edge]
+        assert after[:2] == pytest.approx(fb[1:3], abs=1e-18)
+    edges, _ = loop.locked_reference(timing, fb, 0.0, loop.PHASE_STEP, anchor=0)
+    assert edges[edges > timing.release_edge][0] == pytest.approx(fb[1] + 165e-12, abs=1e-18)
+    with pytest.raises(SystemExit):
+        loop.locked_reference(timing, fb[:1], 0.0, loop.PHASE_STEP)
+
+
 def test_locked_response_takes_the_error_before_the_step():
     print("response from a locked error of -30 ps")
     times = 1e-6 + loop.T_REF * np.arange(40)

@@ -251,22 +251,24 @@ def settle_timing(lock_time=LOCK_TIME, response_time=RESPONSE_TIME):
     return SettleTiming(grid, release, release_edge, release - PUMP_LEAD, step_at, stop)
 
 
-def locked_reference(timing, fb_edges, ref_delay, step):
-    """Reference edges on the grid up to the releasing edge, then on the open loop's feedback edges.
+def locked_reference(timing, fb_edges, ref_delay, step, anchor=-1):
+    """Reference edges on the grid up to the releasing edge, then on the feedback edges' grid.
 
-    FB_EDGES come from the open loop (pump off). After the releasing edge each reference edge
-    reaches the PFD with its feedback edge, so the loop starts in lock but for the releasing edge's
-    own first-edge error, and the edges from STEP_AT on come STEP earlier. Returns the edges and the
-    first stepped one.
+    FB_EDGES follow the release, and the feedback edge ANCHOR after the releasing edge sets the grid
+    of the later reference edges: the divider's first edge after its release can come late (165 ps
+    at ss_hot in the settling run), so the open loop's last edge is taken. Each later reference edge
+    then reaches the PFD with its feedback edge, the releasing edge keeps its own first-edge error,
+    and the edges from STEP_AT on come STEP earlier. Returns the edges and the first stepped one.
     """
     following = fb_edges[fb_edges > timing.release_edge]
-    if following.size == 0:
-        raise SystemExit("no feedback edge after the releasing edge")
-    first = following[0]
-    if first - timing.release_edge - ref_delay > T_REF / 2:
-        raise SystemExit(f"the first feedback edge comes {(first - timing.release_edge) * 1e9:.2f} ns after the releasing edge")
-    count = int((timing.stop - first) / T_REF)
-    shifted = first - ref_delay + T_REF * np.arange(1, count + 1)
+    if following.size < 2:
+        raise SystemExit(f"{following.size} feedback edges after the releasing edge, at least 2 needed")
+    if following[0] - timing.release_edge - ref_delay > T_REF / 2:
+        raise SystemExit(f"the first feedback edge comes {(following[0] - timing.release_edge) * 1e9:.2f} ns after the releasing edge")
+    index = range(following.size)[anchor]
+    base = following[index] - ref_delay - index * T_REF
+    count = int((timing.stop - base) / T_REF)
+    shifted = base + T_REF * np.arange(1, count + 1)
     stepped = shifted >= timing.step_at
     if not stepped.any() or stepped.all():
         raise SystemExit("the phase step falls outside the run")
@@ -284,7 +286,7 @@ def settling_sequence(run, timing, step=PHASE_STEP):
     paired times and errors, the first stepped edge at the PFD, the feedback edges, the first-edge
     error at the release and what RUN gave besides.
     """
-    open_stop = timing.release_edge + 3 * T_REF
+    open_stop = timing.release_edge + 4 * T_REF
     ref, fb, *_ = run(timing.grid[timing.grid < open_stop - T_REF / 2], timing.release, None, open_stop)
     releasing = ref[ref > timing.release_edge - T_REF / 2]
     if releasing.size == 0:
@@ -318,7 +320,17 @@ def model_agreement(params, table, times, errors, step_edge, step=PHASE_STEP):
     times, response, locked = locked_response(times, errors, step_edge)
     cycles = int(round((times[-1] - times[0]) * F_REF)) + 2
     modelled = model_locked_response(params, table, step, cycles, int(LOCK_TIME * F_REF))
-    return model.model_error_pct(times, response, modelled, step), locked
+    agreement = model.model_error_pct(times, response, modelled, step)
+
+    # report where the two differ most
+    cycle = np.rint((times - times[0]) * F_REF).astype(int)
+    worst = int(np.argmax(np.abs(response - modelled[cycle])))
+    print(
+        f"model agreement {agreement:.2f} %: largest difference {(times[worst] - times[0]) * 1e6:.3f} us after "
+        f"the step, run {response[worst] * 1e12:.1f} ps against model {modelled[cycle[worst]] * 1e12:.1f} ps",
+        flush=True,
+    )
+    return agreement, locked
 
 
 def model_runner(params, table, first_delay):
@@ -756,7 +768,8 @@ def full_loop(ctx, lock, vctrl, state, slope, fitted, capacitors):
     grid = FIRST_EDGE + T_REF * np.arange(WARM_EDGE + cycles + 4)
     timing = SettleTiming(grid, release_edge - REQUEST_LEAD, release_edge, release_edge - REQUEST_LEAD - PUMP_LEAD,
                           release_edge + LOCK_TIME, grid[-1])
-    reference, stepped = locked_reference(timing, check["fb"], check["ref_delay"], PHASE_STEP)
+    # the ten-cycle run's pump moves its later edges, so its second edge sets the grid
+    reference, stepped = locked_reference(timing, check["fb"], check["ref_delay"], PHASE_STEP, anchor=1)
     full = transistor_check(ctx, band, vctrl, state, slope, capacitors, cycles, "full", reference)
     times, errors, fb = full["times"], full["errors"], full["fb"]
     np.savetxt(
