@@ -1,10 +1,13 @@
 """Tests of the loop bench's own measurements."""
 
+import dataclasses
 import math
 
 import numpy as np
 import pytest
 
+import model
+from hilpll import measure
 from hilpll.bench import loop
 
 
@@ -44,14 +47,85 @@ def test_paired_refuses_empty():
         loop.paired(np.array([]), np.array([1e-6]))
 
 
-def test_reference_shift_leads_feedback_by_the_step():
-    fb = 10e-9 + loop.T_REF * np.arange(6)
-    ref = 2e-9 + loop.T_REF * np.arange(8)
-    pump_on = 12e-9
-    edges = loop.shifted_reference(ref, fb, pump_on, 0.2e-9, loop.T_REF, 50e-9, loop.PHASE_STEP)
-    after = edges[edges > pump_on]
-    assert after[0] == pytest.approx(fb[1] - loop.PHASE_STEP - 0.2e-9)
+def test_locked_reference_follows_feedback_after_the_release():
+    print("reference on its grid to the releasing edge, then on the feedback edges, then stepped")
+    timing = loop.settle_timing(0.2e-6, 0.1e-6)
+    fb = timing.release_edge + 0.64e-9 + loop.T_REF * np.arange(50)
+    edges, stepped = loop.locked_reference(timing, fb, 0.2e-9, loop.PHASE_STEP)
+    assert np.array_equal(edges[edges <= timing.release_edge], timing.grid[timing.grid <= timing.release_edge])
+    after = edges[edges > timing.release_edge]
+    assert after[0] == pytest.approx(fb[1] - 0.2e-9, abs=1e-18)
+    assert stepped == pytest.approx(fb[25] - 0.2e-9 - loop.PHASE_STEP, abs=1e-18)
+    lead = fb[1 : after.size + 1] - 0.2e-9 - after
+    assert np.allclose(lead[after < stepped], 0.0, atol=1e-18)
+    assert np.allclose(lead[after >= stepped], loop.PHASE_STEP, atol=1e-18)
     assert np.all(np.diff(edges) > 0)
+    with pytest.raises(SystemExit):
+        loop.locked_reference(timing, fb + 5e-9, 0.2e-9, loop.PHASE_STEP)
+
+
+def test_locked_reference_skips_a_late_first_feedback_edge():
+    print("first feedback edge 165 ps late, the rest on their grid")
+    timing = loop.settle_timing(0.2e-6, 0.1e-6)
+    fb = timing.release_edge + 0.5e-9 + loop.T_REF * np.arange(4)
+    fb[0] += 165e-12
+    for anchor in (-1, 1):
+        edges, _ = loop.locked_reference(timing, fb, 0.0, loop.PHASE_STEP, anchor)
+        after = edges[edges > timing.release_edge]
+        assert after[:2] == pytest.approx(fb[1:3], abs=1e-18)
+    edges, _ = loop.locked_reference(timing, fb, 0.0, loop.PHASE_STEP, anchor=0)
+    assert edges[edges > timing.release_edge][0] == pytest.approx(fb[1] + 165e-12, abs=1e-18)
+    with pytest.raises(SystemExit):
+        loop.locked_reference(timing, fb[:1], 0.0, loop.PHASE_STEP)
+
+
+def test_locked_response_takes_the_error_before_the_step():
+    print("response from a locked error of -30 ps")
+    times = 1e-6 + loop.T_REF * np.arange(40)
+    errors = np.full(40, -30e-12)
+    errors[20:] += 100e-12 * 0.9 ** np.arange(20)
+    errors[:10] = 500e-12
+    after, response, locked = loop.locked_response(times, errors, times[20])
+    assert locked == pytest.approx(-30e-12)
+    assert after[0] == times[20]
+    assert response[0] == pytest.approx(100e-12)
+    assert response[5] == pytest.approx(100e-12 * 0.9**5)
+    with pytest.raises(SystemExit):
+        loop.locked_response(times, errors, times[5])
+
+
+def model_loop(kvco=-83e6):
+    control = np.array([0.4, 0.65, 0.9, 1.15, 1.4])
+    table = model.TuningTable(control, 4.0e9 + kvco * (control - 0.9))
+    params = model.LoopParameters(
+        icp_up=197e-6, icp_down=197e-6, r1=15e3, c1=33e-12, c2=1.6e-12, r3=8e3, c3=0.25e-12,
+        varactor_port=0.25e-12, kvco_hz_per_v=abs(kvco),
+    )
+    return params, table
+
+
+@pytest.mark.parametrize("kvco, first", [(-83e6, 640e-12), (-49e6, 640e-12), (-102e6, 250e-12)])
+def test_settling_sequence_on_the_model_agrees_with_the_model(kvco, first):
+    print(f"the settling run's sequence with the model in place of the transistors, {kvco / 1e6:.0f} MHz/V")
+    params, table = model_loop(kvco)
+    run = loop.model_runner(params, table, first)
+    times, errors, step_edge, fb, first_error, _ = loop.settling_sequence(run, loop.settle_timing())
+    assert first_error == pytest.approx(first, abs=1e-15)
+    agreement, locked = loop.model_agreement(params, table, times, errors, step_edge)
+    print(f"agreement {agreement:.3f} %, locked error {locked * 1e12:.3f} ps")
+    assert agreement < 2
+    assert abs(locked) < 2e-12
+    assert measure.phase_wander_pp(errors, loop.LAST_CYCLES) < 5e-12
+
+
+def test_settling_sequence_sees_a_wrong_pump_current():
+    print("the model in place of the transistors with 30 % more pump current than the model compared")
+    params, table = model_loop()
+    stronger = dataclasses.replace(params, icp_up=1.3 * params.icp_up, icp_down=1.3 * params.icp_down)
+    run = loop.model_runner(stronger, table, 640e-12)
+    times, errors, step_edge, *_ = loop.settling_sequence(run, loop.settle_timing())
+    agreement, _ = loop.model_agreement(params, table, times, errors, step_edge)
+    assert agreement > 5
 
 
 def test_clock_points_refuse_crowded_edges():
@@ -136,3 +210,40 @@ def test_locked_curve_scales_to_the_in_situ_tank():
     assert frequency[0] == pytest.approx(4.04e9 * 0.999, rel=1e-12)
     control, frequency = loop.locked_curve(lock, 0.4, 4.08e9)
     assert frequency[1] == pytest.approx(4.00e9 * 4.08 / 4.04, rel=1e-12)
+
+
+def test_cpu_ledger_adds_a_part_each_call():
+    print("CPU ledger of two calls of one part")
+    ledger = {}
+    assert loop.timed(ledger, "sum", sum, range(200000)) == sum(range(200000))
+    first = ledger["sum"]
+    loop.timed(ledger, "sum", sum, range(200000))
+    assert ledger["sum"] >= first >= 0
+    assert list(ledger) == ["sum"]
+
+
+def test_full_path_on_the_model_agrees_with_the_model(monkeypatch, tmp_path, capsys):
+    print("the full path's sequence with the model in place of the whole transistor runs")
+    params, table = model_loop()
+
+    def check(ctx, band, vctrl, state, slope, capacitors, cycles=loop.CHECK_CYCLES, name="transistor", reference=None):
+        grid = loop.FIRST_EDGE + loop.T_REF * np.arange(loop.WARM_EDGE + cycles + 4)
+        release_edge = grid[loop.WARM_EDGE]
+        if reference is not None:
+            grid = np.concatenate([grid[: loop.WARM_EDGE + 1], reference[reference > release_edge]])
+        run = model.EdgeLoop(params, table, grid, start=0.0, first_feedback=release_edge + 467e-12,
+                             pfd_release=release_edge - loop.T_REF / 2, pump_on=release_edge - 0.126e-6)
+        run.advance_to(grid[-2])
+        ref, fb = run.reference_times(), run.feedback_times()
+        times, errors = loop.paired(ref[ref > release_edge + 1.5 * loop.T_REF], fb)
+        return {"times": times, "errors": errors, "fb": fb, "ref_delay": 0.0, "f_tank": 4.0e9}
+
+    monkeypatch.setattr(loop, "transistor_check", check)
+    monkeypatch.setattr(loop, "model_parameters", lambda ctx, lock, fitted: params)
+    monkeypatch.setattr(loop, "locked_curve", lambda lock, vctrl, f_tank: (table.vctrl, table.frequency))
+    context = type("Context", (), {"folder": tmp_path})()
+    loop.full_loop(context, {"band": 14}, 0.9, {}, -1, {}, {})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["full_release_error_ps"]) == pytest.approx(467, abs=0.01)
+    assert float(printed["full_step_first_error_ps"]) == pytest.approx(100, abs=1)
+    assert float(printed["full_model_error_pct"]) < 2
