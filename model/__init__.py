@@ -13,3 +13,4 @@ from model.linear import (
     transimpedance,
 )
 from model.parameters import DIVIDE, F_REF, LoopParameters, TuningTable, parameters_from_benches
+from model.linear import reset_offset_s

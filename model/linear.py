@@ -115,6 +115,17 @@ def bandwidth_hz(params: LoopParameters):
     return _refine(lambda f: abs(closed_loop(params, f)) - HALF_POWER, grid[k], grid[k + 1])
 
 
+def reset_offset_s(params: LoopParameters):
+    """Static phase offset from the pump's mismatch over the PFD's reset pulse, in seconds.
+
+    Both currents flow for the reset pulse every cycle, so the loop settles where the error's charge
+    cancels (Icp up - Icp down) times the pulse; the sign is that of the up current's excess. The
+    overlap adds the same charge at every error, so it moves neither the loop gain nor bandwidth and
+    phase margin.
+    """
+    return params.reset_pulse * (params.icp_up - params.icp_down) / params.icp
+
+
 def _spectrum(offset_hz, dbc_hz, name, frequency):
     """Single-sideband dBc/Hz at FREQUENCY, log-linear between points, as rad^2/Hz."""
     offset = np.asarray(offset_hz, dtype=float).ravel()

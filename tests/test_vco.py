@@ -217,10 +217,16 @@ def test_reference_check_refuses_a_latched_or_sagging_bandgap(vref):
     vco.check_reference(1.005)
 
 
+def cell_file(folder, names):
+    """A netlist of empty subcircuits NAMES."""
+    path = folder / "cells.spice"
+    path.write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in names))
+    return path
+
+
 def test_bench_drives_vctrl_through_the_filter(tmp_path):
     print("VCO bench: VCTRL through the loop filter cell, the bare port only for its admittance")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt loop_filter vss vcp vctrl\n.ends loop_filter\n.subckt vco a b\n.ends vco\n")
+    cells = cell_file(tmp_path, vco.NEEDED_CELLS + ("loop_filter", "vco"))
     body, _ = vco.bench_netlist("header.spice", cells, 14, 0.8)
     assert "xfilter 0 filter_in vctrl loop_filter" in body
     assert "Xcontrol_drive control_source filter_in" in body
@@ -230,7 +236,40 @@ def test_bench_drives_vctrl_through_the_filter(tmp_path):
 
 
 def test_bench_refuses_a_netlist_without_the_filter(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt vco a b\n.ends vco\n")
-    with pytest.raises(spice.SimulationError):
+    print("VCO bench without the loop filter")
+    cells = cell_file(tmp_path, vco.NEEDED_CELLS + ("vco",))
+    with pytest.raises(spice.SimulationError, match="loop_filter"):
         vco.bench_netlist("header.spice", cells, 14, 0.8)
+
+
+@pytest.mark.parametrize("missing", vco.NEEDED_CELLS)
+def test_bench_refuses_a_netlist_without_a_cell(tmp_path, missing):
+    print(f"VCO bench without {missing}")
+    cells = cell_file(tmp_path, [name for name in vco.NEEDED_CELLS + ("loop_filter",) if name != missing])
+    for options in ({}, {"ac_control": True}):
+        with pytest.raises(spice.SimulationError, match=f"defines no {missing};"):
+            vco.bench_netlist("header.spice", cells, 14, 0.8, **options)
+
+
+def test_bench_holds_no_stand_in_for_a_cell(tmp_path):
+    print("VCO bench deck: bias, rail and loads from their cells")
+    cells = cell_file(tmp_path, vco.NEEDED_CELLS + ("loop_filter",))
+    body, _ = vco.bench_netlist("header.spice", cells, 14, 0.8)
+    for line in ("xbias vdd 0 lp vref nbias icp_ref bias_gen", "xldo vdd 0 vref nbias lp rail ldo",
+                 "xtrim vdd 0 vref en", "cml_buf", "cml_div2"):
+        assert line in body
+    sources = [line.split()[0].lower() for line in body.splitlines() if line[:1].lower() in ("v", "i")]
+    assert all(name.startswith("v") for name in sources)
+    assert "vrail" not in sources and "vreference" not in sources
+
+
+@pytest.mark.parametrize("fast, expected", [(True, 15), (False, 13)])
+def test_out_of_reach_steps_toward_the_target(fast, expected):
+    print(f"curve {'above' if fast else 'below'} the target")
+    levels = np.array(vco.VCTRL_POINTS)
+    offset = 70e6 if fast else -10e6
+    curve = 4.0e9 + offset - 60e6 * (levels - 0.4)
+    with pytest.raises(vco.OutOfReach) as caught:
+        vco.interpolate(levels, curve, 4.0e9)
+    assert caught.value.fast is fast
+    assert vco.next_band(14, caught.value.fast) == expected

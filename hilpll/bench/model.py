@@ -2,14 +2,18 @@
 
 import math
 import os
+import re
 import sys
 import tomllib
 from dataclasses import replace
+from typing import NamedTuple
 
+import numpy as np
 
 import model
 from hilpll import kit, spice
 from hilpll.bench import context, pump, vco
+from hilpll.bench.stimulus import T_REF
 
 STEP = 1e-9
 SETTLE_BAND = 5e-12
@@ -17,6 +21,20 @@ SETTLE_CYCLES = 1000
 LOW_HZ = 1e3
 MID_HZ = 1e6
 BIAS_V = 0.9
+
+# band search and acquire of the logic, and the VCTRL monitor's window
+TARGETS_HZ = (3.92e9, 4.00e9, 4.08e9)
+SEARCH_START = 16
+SEARCH_BITS = 5
+WINDOW_COUNT = 256
+SYNC_COUNTS = 1
+ACQUIRE_STEPS = 2
+WINDOW_LOW, WINDOW_HIGH = 0.4, 1.4
+SLOPE_HALF_SPAN = 0.05
+
+# PFD reset pulse at zero offset, read after the flops' start-up cycles
+RESET_CYCLES = 8
+RESET_LEAD = 4
 # VCTRL wire to the VCO and the monitor, about 100 um at 0.1 fF/um
 VCTRL_WIRE = 10e-15
 MIM_F_PER_UM2 = 2e-15
@@ -137,36 +155,292 @@ def lock_points(lock):
     return [(float(v), float(abs(k))) for v, k in zip(centres, table.slopes())]
 
 
+class LockPoint(NamedTuple):
+    band: int
+    target: float
+    vctrl: float
+    kvco: float
+
+
+def possible_counts(frequency, target):
+    """Counts that a search window can read for FREQUENCY against TARGET.
+
+    The window reads either side of its exact count, and the synchroniser adds one count either way.
+    """
+    exact = WINDOW_COUNT * float(frequency) / float(target)
+    if not math.isfinite(exact) or exact <= 0:
+        raise ValueError(f"no count for {frequency!r} Hz against a target of {target!r} Hz")
+    return range(math.floor(exact) - SYNC_COUNTS, math.ceil(exact) + SYNC_COUNTS + 1)
+
+
+def calls(frequency, target, tie_fast):
+    """Calls that a search step can make at FREQUENCY: True keeps the trial bit, for a fast VCO.
+
+    A count exactly on the target goes the way TIE_FAST says.
+    """
+    return {tie_fast if count == WINDOW_COUNT else count > WINDOW_COUNT for count in possible_counts(frequency, target)}
+
+
+def search_outcomes(measure_bands, targets=TARGETS_HZ):
+    """Bands that the search can end on, as {(target, tie_fast): [bands]}.
+
+    MEASURE_BANDS takes a list of band codes and returns {band: Hz at the preset}. Every call that a
+    count allows is followed, one search step at a time for every target and tie direction, so each
+    step measures its new trial bands in one batch.
+    """
+    branches = {(target, tie): {(SEARCH_START, SEARCH_BITS - 1)} for target in targets for tie in (True, False)}
+    for _ in range(SEARCH_BITS):
+        trials = sorted({band for states in branches.values() for band, _ in states})
+        centre = measure_bands(trials)
+        missing = [band for band in trials if band not in centre or not math.isfinite(centre[band])]
+        if missing:
+            raise ValueError(f"no frequency at the preset for band {', '.join(map(str, missing))}")
+        following = {}
+        for (target, tie), states in branches.items():
+            reached = set()
+            for band, bit in states:
+                for fast in calls(centre[band], target, tie):
+                    kept = band if fast else band & ~(1 << bit)
+                    reached.add((kept | 1 << (bit - 1), bit - 1) if bit else (kept, -1))
+            following[(target, tie)] = reached
+        branches = following
+    return {key: sorted(band for band, _ in states) for key, states in branches.items()}
+
+
+def window_lock(table, target, low=WINDOW_LOW, high=WINDOW_HIGH):
+    """Where a band locks on TARGET: (VCTRL, 0) inside the window, else (None, band step).
+
+    A curve above the target all along the window rails VCTRL high, which asks for a higher code
+    (slower); one below it rails VCTRL low and asks for a lower code.
+    """
+    if not table.falling:
+        raise ValueError("the band's curve rises with VCTRL; this VCO's curves fall")
+    at_low, at_high = float(table(low)), float(table(high))
+    if at_high > target:
+        return None, 1
+    if at_low < target:
+        return None, -1
+    inside = table.vctrl[(table.vctrl > low) & (table.vctrl < high)]
+    levels = np.concatenate([[low], inside, [high]])
+    return model.TuningTable(levels, table(levels)).control_for(target), 0
+
+
+def acquire(curve_of, outcomes, steps=ACQUIRE_STEPS, bands=vco.BANDS):
+    """Lock points {(band, target): VCTRL} that acquire reaches from the search's OUTCOMES, and the misses.
+
+    CURVE_OF takes a set of bands and returns {band: TuningTable}. Acquire steps the band toward
+    the target while VCTRL rails, STEPS times at most. A miss is (target, tie_fast, band, reason).
+    """
+    pending = {(target, tie, band, 0) for (target, tie), found in outcomes.items() for band in found}
+    locks, misses = {}, []
+    while pending:
+        curves = curve_of({band for _, _, band, _ in pending})
+        following = set()
+        for target, tie, band, taken in sorted(pending):
+            vctrl, step = window_lock(curves[band], target)
+            if step == 0:
+                locks[(band, target)] = vctrl
+            elif band + step not in bands:
+                misses.append((target, tie, band, "no band"))
+            elif taken == steps:
+                misses.append((target, tie, band, "no lock"))
+            else:
+                following.add((target, tie, band + step, taken + 1))
+        pending = following
+    return locks, misses
+
+
+def local_slope(low, high):
+    """KVCO magnitude from two runs (VCTRL, Hz) either side of a lock point."""
+    (v_low, f_low), (v_high, f_high) = low, high
+    if not v_high > v_low:
+        raise ValueError(f"slope runs at {v_low!r} and {v_high!r} V are not in rising order")
+    slope = (f_high - f_low) / (v_high - v_low)
+    if not math.isfinite(slope) or slope == 0:
+        raise ValueError(f"no slope between {f_low!r} and {f_high!r} Hz")
+    return abs(slope)
+
+
+def worst_point(rows, key, low=None, high=None):
+    """The row whose KEY is worst: least room to the window LOW to HIGH, or else the lowest."""
+    values = [row[key] for row in rows]
+    worst = model.worst_low(values) if low is None else model.worst_in_window(values, low, high)
+    return rows[values.index(worst)]
+
+
+def pump_currents(levels, up, down):
+    """Up and down current magnitudes at each level, refused when one has the wrong sign or is no number."""
+    for name, values in (("up", up), ("down", down)):
+        values = np.asarray(values, dtype=float)
+        if values.shape != np.shape(levels):
+            raise ValueError(f"{values.size} {name} currents for {np.size(levels)} levels")
+        for level, value in zip(np.ravel(levels), values.ravel()):
+            if not math.isfinite(value):
+                raise ValueError(f"the pump's {name} current at {level:.3f} V is {value!r}, not a number")
+            if value <= 0:
+                raise ValueError(f"the pump's {name} current at {level:.3f} V is {value:.4g} A, the wrong sign")
+    return [(float(u), float(d)) for u, d in zip(up, down)]
+
+
+def swept_currents(folder, levels):
+    """Pump currents at LEVELS from the files of the pump's DC sweep in FOLDER."""
+    order = np.argsort(levels)
+    ordered = np.asarray(levels, dtype=float)[order]
+    up = pump.swept_current(folder / "pump_up.txt", ordered)
+    down = -pump.swept_current(folder / "pump_dn.txt", ordered)
+    found = pump_currents(ordered, up, down)
+    result = [None] * len(found)
+    for place, pair in zip(order, found):
+        result[place] = pair
+    return result
+
+
+def preset_deck(ctx):
+    """The pump holding VCTRL at its preset through the filter, as through the band search."""
+    vdd = ctx.corner.vdd
+    return (
+        "* VCTRL preset\n"
+        + pump.includes(ctx)
+        + f"vdd vdd 0 {vdd}\n"
+        + pump.static_drive(vdd)
+        + pump.reference_lines("bias", "icp_ref")
+        + "* pump off with both switches open, preset on\n"
+        + "xpump vdd 0 icp_ref low high low high low high pump_out charge_pump\n"
+        + "xfilter 0 pump_out vctrl loop_filter\n"
+        + ".control\nset num_threads=1\nop\necho PRESET $&v(vctrl)\n.endc\n.end\n"
+    )
+
+
+def read_preset(log):
+    match = re.search(r"^PRESET\s+(\S+)", log, re.MULTILINE)
+    try:
+        level = float(match.group(1)) if match else float("nan")
+    except ValueError:
+        level = float("nan")
+    if not WINDOW_LOW < level < WINDOW_HIGH:
+        raise spice.SimulationError(f"the preset run gave no VCTRL inside the window ({level!r} V)")
+    return level
+
+
+def reset_pulse(ctx, vctrl):
+    """The PFD's reset pulse with REF and FB in step, driven through its source resistors into the pump."""
+    offsets = [0.0] * RESET_CYCLES
+    time, columns = pump.run_transient(ctx, offsets, vctrl, "pfd_reset")
+    start = pump.FIRST_EDGE + RESET_LEAD * T_REF
+    up = pump.pulse_widths(time, columns["up"], ctx.corner.vdd, start)
+    down = pump.pulse_widths(time, columns["dn"], ctx.corner.vdd, start)
+    return float(min(up.mean(), down.mean()))
+
+
+def survey(ctx, lock, preset):
+    """Every lock point that the search and acquire reach for TARGETS_HZ, with KVCO from local runs."""
+    header, netlist = ctx.header.resolve(), ctx.netlist.resolve()
+    folder = (ctx.folder / "vco").resolve()
+    point, ratio = lock["operating_point"], float(lock["swing_ratio"])
+    preset = round(preset, 3)
+    batches = iter(range(4 * SEARCH_BITS))
+
+    # trial bands at the preset
+    centre = {}
+
+    def at_preset(bands):
+        missing = [band for band in bands if band not in centre]
+        if missing:
+            print(f"survey: bands {', '.join(map(str, missing))} at the preset {preset:.3f} V", flush=True)
+            runs = [vco.Run(band, preset) for band in missing]
+            found = vco.run_points(header, netlist, folder, point, runs, name=f"preset{next(batches)}")
+            centre.update({run.band: ratio * result["frequency"] for run, result in found.items()})
+            vco.check_falling(centre)
+        return centre
+
+    outcomes = search_outcomes(at_preset)
+    for (target, tie), bands in outcomes.items():
+        print(f"survey: {target / 1e9:.2f} GHz, ties {'kept' if tie else 'cleared'}: search ends on {bands}", flush=True)
+
+    # Each band's ends, with its preset run, place the lock; the locked band has its whole curve.
+    curves = {int(lock["band"]): model.TuningTable(lock["curve_vctrl"], lock["curve_hz"])}
+
+    def curve_of(bands):
+        missing = sorted(set(bands) - curves.keys())
+        if missing:
+            print(f"survey: bands {', '.join(map(str, missing))} at the window's ends", flush=True)
+            runs = [vco.Run(band, level) for band in missing for level in (WINDOW_LOW, WINDOW_HIGH)]
+            found = vco.run_points(header, netlist, folder, point, runs, name=f"ends{next(batches)}")
+            for band in missing:
+                levels = {run.vctrl: ratio * result["frequency"] for run, result in found.items() if run.band == band}
+                if band in centre:
+                    levels[preset] = centre[band]
+                order = sorted(levels)
+                curves[band] = model.TuningTable(order, [levels[level] for level in order])
+        return curves
+
+    locks, misses = acquire(curve_of, outcomes)
+    for target, tie, band, reason in misses:
+        print(f"survey: {target / 1e9:.2f} GHz, ties {'kept' if tie else 'cleared'}: {reason} from band {band}",
+              file=sys.stderr, flush=True)
+    if not locks:
+        raise spice.SimulationError("no search outcome locks inside the VCTRL window")
+
+    # local slope at each lock point, which also places it between its two runs
+    pairs = {
+        key: (vco.Run(key[0], round(vctrl - SLOPE_HALF_SPAN, 4)), vco.Run(key[0], round(vctrl + SLOPE_HALF_SPAN, 4)))
+        for key, vctrl in locks.items()
+    }
+    runs = sorted({run for pair in pairs.values() for run in pair})
+    print(f"survey: {len(locks)} lock points, {len(runs)} slope runs", flush=True)
+    found = vco.run_points(header, netlist, folder, point, runs, name="slopes")
+    points = []
+    for (band, target), vctrl in sorted(locks.items()):
+        low, high = (run.vctrl for run in pairs[(band, target)])
+        pair = ((low, ratio * found[pairs[(band, target)][0]]["frequency"]),
+                (high, ratio * found[pairs[(band, target)][1]]["frequency"]))
+        points.append(LockPoint(band, target, refined(pair, target, vctrl), local_slope(*pair)))
+    return points, misses
+
+
+def refined(pair, target, estimate):
+    """VCTRL at TARGET between the two runs of PAIR when it lies between them, else ESTIMATE."""
+    (v_low, f_low), (v_high, f_high) = pair
+    if min(f_low, f_high) <= target <= max(f_low, f_high) and f_low != f_high:
+        return v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low)
+    return estimate
+
+
 def sweep(params, points):
-    """Bandwidth, crossover and phase margin at each lock point."""
+    """Bandwidth, crossover and phase margin at each lock point.
+
+    A point is (VCTRL, KVCO) or (VCTRL, KVCO, overrides), where the overrides are fields of
+    LoopParameters for that point alone, such as its pump currents.
+    """
     rows = []
-    for vctrl, kvco in points:
-        here = replace(params, kvco_hz_per_v=kvco)
+    for vctrl, kvco, *overrides in points:
+        here = replace(params, kvco_hz_per_v=kvco, **(overrides[0] if overrides else {}))
         rows.append(
             {
                 "vctrl": vctrl,
                 "kvco": kvco,
+                "params": here,
                 "bandwidth": model.bandwidth_hz(here),
                 "crossover": model.crossover_hz(here),
                 "margin": model.phase_margin_deg(here),
+                "reset_offset": model.reset_offset_s(here),
             }
         )
     return rows
 
 
-def settle_from_step(params, lock, points):
-    """Time for a 1 ns phase step to fall under 5 ps at each lock point, by the edge-by-edge model.
+def settle_from_step(rows, lock):
+    """Time for a 1 ns phase step to fall under 5 ps at each swept lock point, by the edge-by-edge model.
 
-    Each point runs on a straight curve of its own KVCO through 4.0 GHz at its VCTRL. The reset
-    pulse is left out, because this bench does not measure it and with the measured pump mismatch
-    it moves the settled error by well under a picosecond.
+    Each point runs with its own parameters on a straight curve of its own KVCO through 4.0 GHz at
+    its VCTRL.
     """
     table = model.TuningTable(lock["curve_vctrl"], lock["curve_hz"])
     sign = -1.0 if table.falling else 1.0
-    target = params.divide * params.f_ref
     times = []
-    for vctrl, kvco in points:
-        here = replace(params, kvco_hz_per_v=kvco)
+    for row in rows:
+        here, vctrl, kvco = row["params"], row["vctrl"], row["kvco"]
+        target = here.divide * here.f_ref
         line = model.TuningTable(table.vctrl, target + sign * kvco * (table.vctrl - vctrl))
         response = model.phase_step_response(here, line, STEP, SETTLE_CYCLES)
         try:
@@ -198,7 +472,10 @@ def measure_blocks(ctx):
     print("vco: lock point", flush=True)
     lock = vco.lock_point(ctx.header, ctx.netlist, ctx.folder / "vco")
 
-    params = model.parameters_from_benches(currents, lock, {**fitted, "r1": currents["r1_ohm"]})
+    # pump currents at the lock point
+    ((up, down),) = swept_currents(ctx.folder, [lock["vctrl"]])
+    pumped = {"icp_up_ua": up * 1e6, "icp_dn_ua": down * 1e6}
+    params = model.parameters_from_benches(pumped, lock, {**fitted, "r1": currents["r1_ohm"]})
     return params, lock, fitted
 
 
@@ -207,36 +484,74 @@ def main(argv=None):
     print(f"model bench at {ctx.corner.name} in {ctx.folder}", flush=True)
 
     params, lock, fitted = measure_blocks(ctx)
+    used = cpu_seconds()
 
-    # sweep the lock points
-    rows = sweep(params, lock_points(lock))
-    for row in rows:
+    # PFD reset pulse at the lock point
+    print("pfd: reset pulse with the pump as its load", flush=True)
+    params = replace(params, reset_pulse=reset_pulse(ctx, lock["vctrl"]))
+
+    # lock points that the search can reach
+    print("preset: VCTRL held by the pump for the band search", flush=True)
+    preset = read_preset(spice.run(preset_deck(ctx), ctx.folder, "preset_op"))
+    points, misses = survey(ctx, lock, preset)
+    added_cpu = cpu_seconds() - used
+
+    # sweep them with the pump's currents there
+    currents = swept_currents(ctx.folder, [point.vctrl for point in points])
+    overrides = [
+        {"icp_up": up, "icp_down": down, "f_ref": point.target / params.divide}
+        for point, (up, down) in zip(points, currents)
+    ]
+    rows = sweep(params, [(point.vctrl, point.kvco, extra) for point, extra in zip(points, overrides)])
+    for point, row in zip(points, rows):
+        row.update(band=point.band, target=point.target)
         print(
-            f"lock point {row['vctrl']:.3f} V: KVCO {row['kvco'] / 1e6:.1f} MHz/V, "
+            f"lock point: {point.target / 1e9:.2f} GHz on band {point.band} at {row['vctrl']:.3f} V, "
+            f"KVCO {row['kvco'] / 1e6:.1f} MHz/V, Icp {row['params'].icp * 1e6:.1f} uA, "
             f"bandwidth {row['bandwidth'] / 1e6:.3f} MHz, margin {row['margin']:.1f} deg",
             flush=True,
         )
-    settling = settle_from_step(params, lock, lock_points(lock))
+    settling = settle_from_step(rows, lock)
 
     # pick the worst and print
     low, high = bandwidth_window()
+    narrowest = worst_point(rows, "bandwidth", low, high)
+    least = worst_point(rows, "margin")
+    chords = lock_points(lock)
     bandwidths = [row["bandwidth"] for row in rows]
-    worst_margin = min(rows, key=lambda row: row["margin"])
+    offsets = [row["reset_offset"] for row in rows]
 
     figures = {
-        "bandwidth_mhz": model.worst_in_window(bandwidths, low, high) / 1e6,
-        "phase_margin_deg": model.worst_low([row["margin"] for row in rows]),
+        "bandwidth_mhz": narrowest["bandwidth"] / 1e6,
+        "bandwidth_worst_band": narrowest["band"],
+        "bandwidth_worst_target_ghz": narrowest["target"] / 1e9,
+        "bandwidth_worst_vctrl_v": narrowest["vctrl"],
+        "bandwidth_worst_kvco_mhz_per_v": narrowest["kvco"] / 1e6,
+        "phase_margin_deg": least["margin"],
+        "phase_margin_worst_band": least["band"],
+        "phase_margin_worst_target_ghz": least["target"] / 1e9,
+        "phase_margin_worst_vctrl_v": least["vctrl"],
+        "phase_margin_worst_kvco_mhz_per_v": least["kvco"] / 1e6,
         "bandwidth_low_mhz": min(bandwidths) / 1e6,
         "bandwidth_high_mhz": max(bandwidths) / 1e6,
-        "crossover_mhz_at_worst_margin": worst_margin["crossover"] / 1e6,
+        "crossover_mhz_at_worst_margin": least["crossover"] / 1e6,
+        "lock_points": len(rows),
+        "search_misses": len(misses),
         "kvco_low_mhz_per_v": min(row["kvco"] for row in rows) / 1e6,
         "kvco_high_mhz_per_v": max(row["kvco"] for row in rows) / 1e6,
+        "locked_band_chord_low_mhz_per_v": min(kvco for _, kvco in chords) / 1e6,
+        "locked_band_chord_high_mhz_per_v": max(kvco for _, kvco in chords) / 1e6,
         "locked_vctrl_v": lock["vctrl"],
         "locked_kvco_mhz_per_v": lock["kvco_hz_per_v"] / 1e6,
         "locked_bandwidth_mhz": model.bandwidth_hz(params) / 1e6,
         "locked_phase_margin_deg": model.phase_margin_deg(params),
+        "preset_v": preset,
         "icp_up_ua": params.icp_up * 1e6,
         "icp_dn_ua": params.icp_down * 1e6,
+        "icp_low_ua": min(row["params"].icp for row in rows) * 1e6,
+        "icp_high_ua": max(row["params"].icp for row in rows) * 1e6,
+        "reset_pulse_ps": params.reset_pulse * 1e12,
+        "reset_offset_worst_ps": max(offsets, key=abs) * 1e12,
         "r1_kohm": params.r1 / 1e3,
         "r1_ac_kohm": fitted["r1"] / 1e3,
         "c1_pf": params.c1 * 1e12,
@@ -245,6 +560,7 @@ def main(argv=None):
         "c3_pf": params.c3 * 1e12,
         "varactor_port_pf": params.varactor_port * 1e12,
         "settle_1ns_worst_us": max(settling) * 1e6,
+        "added_cpu_s": added_cpu,
         "cpu_s": cpu_seconds(),
     }
     for name, value in figures.items():

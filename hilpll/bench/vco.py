@@ -42,13 +42,11 @@ SUPPLY_STEP_V = 0.01
 KICK_V = 0.01
 PARALLEL = 2
 # VREF powered up alone and under a running tank differ by a few mV; a latched bandgap sits 0.7 V higher
-VREF_TOLERANCE = 0.1
-
-# bench loads where a cell is missing
-RAIL_V = 1.0
 VREF_V = 1.0
-UNIT_BIAS_A = 20e-6
+VREF_TOLERANCE = 0.1
 CONVERTER_INPUT = 25e-15
+# cells the loaded VCO runs between; the VCO level itself comes from cells/vco.spice when absent
+NEEDED_CELLS = ("bias_gen", "ldo", "vco_core", "vco_trim", "cml_buf", "cml_div2")
 
 # Estimated wires between the blocks, as length in um and fF per um. The tank runs on wide top metal
 # to the buffer and prescaler, the rail on a wide strap, the rest on minimum-width met3 or met4.
@@ -77,6 +75,14 @@ WIRES = {
 NMOS = "m.xvco.xcore.xnmos.msky130_fd_pr__nfet_01v8"
 WELL_LEVELS = (0.0, 0.333, 0.667, 1.0)
 COLUMNS = ("p", "n", "current", "rail", "vref", "vtrim")
+
+
+class OutOfReach(spice.SimulationError):
+    """A band's curve that misses the target; FAST when it runs above the target all along."""
+
+    def __init__(self, message, fast):
+        super().__init__(message)
+        self.fast = fast
 
 
 class Run(NamedTuple):
@@ -145,7 +151,16 @@ def bench_netlist(header, netlist, band, vctrl, trim=TRIM_RESET, ac_control=Fals
     operating point of a transient. THROUGH_FILTER drives VCTRL through the loop filter cell, as the
     analog top does, except where the VCTRL port's own admittance is measured (AC_CONTROL).
     """
-    cells = {name: defines(netlist, name) for name in ("bias_gen", "ldo", "cml_buf", "cml_div2", "loop_filter")}
+    cells = {name: defines(netlist, name) for name in NEEDED_CELLS + ("loop_filter",)}
+    filtered = through_filter and not ac_control
+    missing = [name for name in NEEDED_CELLS if not cells[name]]
+    if filtered and not cells["loop_filter"]:
+        missing.append("loop_filter")
+    if missing:
+        raise spice.SimulationError(
+            f"{netlist} defines no {', '.join(missing)}; the VCO bench runs only between its real bias, rail, "
+            "loads and filter"
+        )
     lines = [f'.include "{header}"', cell_lines(netlist), ".options method=trap", f"vsupply vdd 0 {supply}"]
 
     # Seed the operating point, because a wild Newton step drives the varactor model's cosh out of
@@ -162,29 +177,20 @@ def bench_netlist(header, netlist, band, vctrl, trim=TRIM_RESET, ac_control=Fals
 
     # Hold the bias at its own operating point, because the transient's operating point otherwise
     # falls back on gmin stepping, where the bandgap can latch.
-    if state and cells["bias_gen"]:
+    if state:
         held = {node: level for node, level in kept_state(state).items() if node.startswith("xbias.")}
         lines.append(".ic " + " ".join(f"v({node})={level:.6f}" for node, level in held.items()))
 
     # bias
     lines.append(driven("standby", "lp", 0))
-    if cells["bias_gen"]:
-        lines.append("xbias vdd 0 lp vref nbias icp_ref bias_gen")
-        lines.append(
-            "Xpump_diode icp_ref icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 "
-            "ad=2.32 as=4.64 pd=16.58 ps=33.16"
-        )
-    else:
-        lines.append(driven("reference", "vref", VREF_V))
-        lines.append(f"ibias vdd nbias {UNIT_BIAS_A}")
-        lines.append("Xunit nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58")
+    lines.append("xbias vdd 0 lp vref nbias icp_ref bias_gen")
+    lines.append(
+        "Xpump_diode icp_ref icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 "
+        "ad=2.32 as=4.64 pd=16.58 ps=33.16"
+    )
 
     # rail, sensed by a zero-volt source
-    if cells["ldo"]:
-        lines.append("xldo vdd 0 vref nbias lp rail ldo")
-    else:
-        lines.append(f"vrail rail_source 0 {RAIL_V}")
-        lines.append("rrail rail_source rail 1")
+    lines.append("xldo vdd 0 vref nbias lp rail ldo")
     lines.append("vsense rail vdd_vco 0")
 
     # controls
@@ -195,9 +201,7 @@ def bench_netlist(header, netlist, band, vctrl, trim=TRIM_RESET, ac_control=Fals
         lines.append(driven(f"band{k}", f"band{k}", supply if band >> k & 1 else 0))
     # The filter's C3 holds the varactors' control node at the tank's second harmonic; through a bare
     # resistor the node follows it, and the tank ran 0.04 to 0.08 % faster than in the analog top.
-    if through_filter and not ac_control:
-        if not cells["loop_filter"]:
-            raise spice.SimulationError(f"{netlist} defines no loop_filter to drive VCTRL through")
+    if filtered:
         lines.append(driven("control", "filter_in", vctrl))
         lines.append("xfilter 0 filter_in vctrl loop_filter")
     else:
@@ -209,17 +213,11 @@ def bench_netlist(header, netlist, band, vctrl, trim=TRIM_RESET, ac_control=Fals
 
     # Tank loads. The CML outputs see a MIM of the converter's input and wire, because the converters'
     # fast edges would triple the cost of every tuning run without touching the tank.
-    if cells["cml_buf"] and cells["cml_div2"]:
-        side = mim_side(CONVERTER_INPUT)
-        lines.append("xbuffer vdd 0 nbias en p n buffer_p buffer_n cml_buf")
-        lines.append("xprescaler vdd 0 nbias en p n prescale_p prescale_n cml_div2")
-        for node in ("buffer_p", "buffer_n", "prescale_p", "prescale_n"):
-            lines.append(f"X{node}_load {node} 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}")
-    else:
-        # two 20 fF inputs on each tank node
-        for node in ("p", "n"):
-            for k in (1, 2):
-                lines.append(f"X{node}_input{k} {node} 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3")
+    side = mim_side(CONVERTER_INPUT)
+    lines.append("xbuffer vdd 0 nbias en p n buffer_p buffer_n cml_buf")
+    lines.append("xprescaler vdd 0 nbias en p n prescale_p prescale_n cml_div2")
+    for node in ("buffer_p", "buffer_n", "prescale_p", "prescale_n"):
+        lines.append(f"X{node}_load {node} 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}")
 
     # wires
     lines += wire_lines()
@@ -445,7 +443,25 @@ def lock_point(header, netlist, folder):
     vctrl = np.array(VCTRL_POINTS)
     short = np.array([centre[band] if v == VCTRL_MID else found[Run(band, v)]["frequency"] for v in VCTRL_POINTS])
 
-    grown = grown_point(header, netlist, folder, point, band, vctrl, short)
+    # Step to the neighbour where the band nearest at mid VCTRL falls short over its whole curve, as
+    # at 105 C, where the varactor's range narrows.
+    ratio = TYPICAL_RATIO
+    for step in range(NEIGHBOURS + 1):
+        try:
+            grown = grown_point(header, netlist, folder, point, band, vctrl, short, ratio)
+            break
+        except OutOfReach as error:
+            following = next_band(band, error.fast)
+            if step == NEIGHBOURS or following not in BANDS:
+                raise
+            print(f"lock point: {error}; band {following} next", flush=True)
+            ratio = getattr(error, "ratio", ratio)
+            band = following
+            runs = [Run(band, v) for v in VCTRL_POINTS if v != VCTRL_MID or band not in centre]
+            found = run_points(header, netlist, folder, point, runs, name=f"step{step}")
+            centre.update({run.band: result["frequency"] for run, result in found.items() if run.vctrl == VCTRL_MID})
+            check_falling(centre)
+            short = np.array([centre[band] if v == VCTRL_MID else found[Run(band, v)]["frequency"] for v in VCTRL_POINTS])
     finished = os.times()
     cpu = (finished.children_user + finished.children_system - started.children_user - started.children_system) / 60
     print(f"lock point: {cpu:.2f} CPU min in ngspice", flush=True)
@@ -461,7 +477,13 @@ def lock_point(header, netlist, folder):
         centre_hz={int(b): ratio * f for b, f in sorted(centre.items()) if abs(b - band) <= NEIGHBOURS},
         vctrl_port_f=float(point["vctrl_port_ff"]) * 1e-15,
         swing_ratio=ratio,
+        operating_point=point,
     )
+
+
+def next_band(band, fast):
+    """The neighbouring band toward the target: a higher code slows the VCO."""
+    return band + 1 if fast else band - 1
 
 
 def scaled_point(vctrl, short, ratio, target=TARGET_HZ):
@@ -469,7 +491,7 @@ def scaled_point(vctrl, short, ratio, target=TARGET_HZ):
     return interpolate(np.asarray(vctrl, dtype=float), ratio * np.asarray(short, dtype=float), target)
 
 
-def grown_point(header, netlist, folder, point, band, vctrl, short):
+def grown_point(header, netlist, folder, point, band, vctrl, short, guess=TYPICAL_RATIO):
     """VCTRL at which BAND runs at TARGET_HZ once the swing has grown, from its short-run curve SHORT.
 
     A long run yields the ratio of the grown frequency to the early one of the same run, and the curve
@@ -478,7 +500,7 @@ def grown_point(header, netlist, folder, point, band, vctrl, short):
     curve.
     """
     vctrl, short = np.asarray(vctrl, dtype=float), np.asarray(short, dtype=float)
-    at, _ = scaled_point(vctrl, short, TYPICAL_RATIO)
+    at, _ = scaled_point(vctrl, short, guess)
     for attempt in range(LONG_RUNS):
         start = Run(band, round(at, 5))
         print(f"grown swing: band {band}, VCTRL {start.vctrl:.4f} V, {GROWN_TIME * 1e9:.0f} ns", flush=True)
@@ -492,7 +514,11 @@ def grown_point(header, netlist, folder, point, band, vctrl, short):
             f"{long['early']['current'] * 1e3:.3f} mA",
             flush=True,
         )
-        at, _ = scaled_point(vctrl, short, ratio)
+        try:
+            at, _ = scaled_point(vctrl, short, ratio)
+        except OutOfReach as error:
+            error.ratio = ratio
+            raise
         if abs(at - start.vctrl) <= RATIO_SPAN:
             break
 
@@ -568,8 +594,9 @@ def interpolate(vctrl, freq, target):
         if offset[j] == 0 or offset[j] * offset[j + 1] < 0:
             slope = (freq[j + 1] - freq[j]) / (vctrl[j + 1] - vctrl[j])
             return float(vctrl[j] - offset[j] / slope), float(abs(slope))
-    raise spice.SimulationError(
-        f"band does not reach {target / 1e9:.3f} GHz between {freq.min() / 1e9:.4f} and {freq.max() / 1e9:.4f} GHz"
+    raise OutOfReach(
+        f"band does not reach {target / 1e9:.3f} GHz between {freq.min() / 1e9:.4f} and {freq.max() / 1e9:.4f} GHz",
+        fast=bool(freq.min() > target),
     )
 
 

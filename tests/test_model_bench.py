@@ -1,0 +1,309 @@
+"""Tests of the model bench's lock survey and its inputs"""
+
+import math
+
+import numpy as np
+import pytest
+
+import model
+from hilpll import spice
+from hilpll.bench import model as bench
+from hilpll.bench import vco
+
+
+def plan_loop(**changes):
+    values = dict(
+        icp_up=200e-6, icp_down=200e-6, r1=15e3, c1=33e-12, c2=1.6e-12, r3=8e3,
+        c3=0.25e-12, varactor_port=0.25e-12, kvco_hz_per_v=75e6,
+    )
+    values.update(changes)
+    return model.LoopParameters(**values)
+
+
+def ladder(first=4.4e9, step=25e6):
+    """Frequency at the preset of each band, falling as the code rises."""
+    return {band: first - step * band for band in vco.BANDS}
+
+
+class Asked:
+    """Answers band lists from a table and records each batch."""
+
+    def __init__(self, table):
+        self.table = table
+        self.batches = []
+
+    def __call__(self, bands):
+        self.batches.append(list(bands))
+        return {band: self.table[band] for band in bands if band in self.table}
+
+
+def falling(top, kvco=80e6):
+    """A straight curve over the window from TOP Hz at 0.4 V."""
+    levels = np.array(vco.VCTRL_POINTS)
+    return model.TuningTable(levels, top - kvco * (levels - levels[0]))
+
+
+# counts and calls of one search step
+
+def test_counts_on_the_target_and_between_counts():
+    print("counts of a window on the target and half a count above it")
+    assert list(bench.possible_counts(4.0e9, 4.0e9)) == [255, 256, 257]
+    assert list(bench.possible_counts(4.0e9 * 256.5 / 256, 4.0e9)) == [255, 256, 257, 258]
+    # a factor of 2 in the frequency must show
+    assert min(bench.possible_counts(8.0e9, 4.0e9)) == 511
+
+
+@pytest.mark.parametrize(
+    "exact, kept, cleared",
+    [
+        (256.0, {False, True}, {False, True}),
+        (257.0, {True}, {False, True}),
+        (255.0, {False, True}, {False}),
+        (258.0, {True}, {True}),
+        (254.0, {False}, {False}),
+        (258.5, {True}, {True}),
+        (253.5, {False}, {False}),
+    ],
+)
+def test_calls_follow_the_tie_direction(exact, kept, cleared):
+    print(f"calls of a window at {exact} counts, both tie directions")
+    frequency = 4.0e9 * exact / 256
+    assert bench.calls(frequency, 4.0e9, True) == kept
+    assert bench.calls(frequency, 4.0e9, False) == cleared
+
+
+@pytest.mark.parametrize("frequency", [float("nan"), 0.0, -4.0e9])
+def test_counts_refuse_a_frequency_that_is_no_number(frequency):
+    print(f"count of {frequency}")
+    with pytest.raises(ValueError):
+        bench.possible_counts(frequency, 4.0e9)
+
+
+# band search
+
+# On a 25 MHz ladder a window of 256 counts reads 1.6 counts a band, so bands within about two
+# counts of the target can go either way.
+
+def test_search_mid_way_between_bands():
+    print("search with the target mid-way between bands 15 and 16")
+    table = ladder()
+    target = 0.5 * (table[15] + table[16])
+    asked = Asked(table)
+    found = bench.search_outcomes(asked, [target])
+    # bands 15 and 16 read 0.8 counts off and go either way, 14 reads fast and 17 slow
+    assert found[(target, True)] == [14, 15, 16]
+    assert found[(target, False)] == [14, 15, 16]
+    assert asked.batches == [[16], [8, 24], [12, 20], [14, 18], [15, 17]]
+
+
+def test_search_on_a_band_follows_the_tie():
+    print("search with the target on band 12's frequency")
+    table = ladder()
+    target = table[12]
+    # band 11 reads 257.6 and band 13 254.4 counts, so each can read 256, which the tie decides
+    found = bench.search_outcomes(Asked(table), [target])
+    assert found[(target, True)] == [11, 12, 13]
+    assert found[(target, False)] == [10, 11, 12]
+
+
+def test_search_between_counts_follows_the_tie():
+    print("search with band 12 at 257.2 counts")
+    table = ladder()
+    target = table[12] * 256 / 257.2
+    found = bench.search_outcomes(Asked(table), [target])
+    assert found[(target, True)] == [12, 13, 14]
+    assert found[(target, False)] == [11, 12, 13]
+
+
+def test_search_batches_every_target_together():
+    print("three targets share one batch a step")
+    table = ladder()
+    asked = Asked(table)
+    targets = [table[9], table[12], table[15] - 12e6]
+    found = bench.search_outcomes(asked, targets)
+    assert len(asked.batches) == bench.SEARCH_BITS
+    assert sorted(found) == sorted((target, tie) for target in targets for tie in (True, False))
+
+
+def test_search_refuses_a_missing_band():
+    print("search with band 8 not measured")
+    table = ladder()
+    del table[8]
+    with pytest.raises(ValueError, match="band 8"):
+        bench.search_outcomes(Asked(table), [table[5]])
+
+
+def test_search_refuses_a_nan():
+    print("search with a NaN at band 16")
+    table = ladder()
+    table[16] = float("nan")
+    with pytest.raises(ValueError):
+        bench.search_outcomes(Asked(table), [4.0e9])
+
+
+# acquire and the window
+
+def test_window_lock_inside_and_railed():
+    print("lock inside the window, and the band steps of railed VCTRL")
+    table = falling(4.04e9)
+    vctrl, step = bench.window_lock(table, 4.0e9)
+    assert step == 0
+    assert vctrl == pytest.approx(0.9)
+    assert bench.window_lock(table, 4.05e9) == (None, -1)
+    assert bench.window_lock(table, 3.95e9) == (None, 1)
+
+
+def test_window_lock_takes_the_window_not_the_table():
+    print("a table wider than the window")
+    levels = np.array([0.3, 0.4, 0.9, 1.4, 1.5])
+    table = model.TuningTable(levels, 4.05e9 - 80e6 * (levels - 0.3))
+    assert bench.window_lock(table, 4.045e9) == (None, -1)
+    vctrl, step = bench.window_lock(table, 4.0e9)
+    assert (step, vctrl) == (0, pytest.approx(0.925))
+
+
+def test_window_lock_refuses_a_rising_curve():
+    print("a rising curve")
+    levels = np.array(vco.VCTRL_POINTS)
+    with pytest.raises(ValueError):
+        bench.window_lock(model.TuningTable(levels, 4.0e9 + 80e6 * (levels - 0.9)), 4.0e9)
+
+
+def curves_from(tops):
+    def curve_of(bands):
+        return {band: falling(tops[band]) for band in bands}
+    return curve_of
+
+
+def test_acquire_steps_toward_the_target():
+    print("acquire from a band too slow and from one too fast")
+    tops = {band: 4.4e9 - 25e6 * band for band in vco.BANDS}
+    target = tops[10] - 40e6
+    # band 8 runs 4.12 to 4.20 GHz over the window and band 12 4.02 to 4.10 GHz
+    outcomes = {(target, True): [8], (target, False): [12]}
+    locks, misses = bench.acquire(curves_from(tops), outcomes)
+    assert misses == []
+    assert sorted(locks) == [(9, target), (11, target)]
+    assert locks[(9, target)] == pytest.approx(1.2125)
+    assert locks[(11, target)] == pytest.approx(0.5875)
+
+
+def test_acquire_gives_up_after_two_steps():
+    print("acquire three bands from the target")
+    tops = {band: 4.4e9 - 100e6 * band for band in range(4)}
+    target = tops[3] - 40e6
+    locks, misses = bench.acquire(curves_from(tops), {(target, True): [0]}, bands=range(4))
+    assert locks == {}
+    assert misses == [(target, True, 2, "no lock")]
+
+
+def test_acquire_stops_at_the_last_band():
+    print("acquire past band 31")
+    tops = {band: 4.4e9 - 25e6 * band for band in vco.BANDS}
+    target = tops[31] - 200e6
+    locks, misses = bench.acquire(curves_from(tops), {(target, False): [31]})
+    assert misses == [(target, False, 31, "no band")]
+
+
+# local slope, worst points and pump currents
+
+def test_local_slope_known_answer():
+    print("slope of two runs 0.1 V apart")
+    assert bench.local_slope((0.85, 4.004e9), (0.95, 3.996e9)) == pytest.approx(80e6)
+    with pytest.raises(ValueError):
+        bench.local_slope((0.95, 3.996e9), (0.85, 4.004e9))
+    with pytest.raises(ValueError):
+        bench.local_slope((0.85, 4.0e9), (0.95, float("nan")))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_point_in_both_orders(order):
+    print(f"worst of unequal rows, order {order}")
+    rows = [
+        {"band": 14, "bandwidth": 1.9e6, "margin": 58.0},
+        {"band": 15, "bandwidth": 2.3e6, "margin": 57.0},
+        {"band": 10, "bandwidth": 1.1e6, "margin": 59.0},
+    ][::order]
+    assert bench.worst_point(rows, "bandwidth", 1.0e6, 2.2e6)["band"] == 15
+    assert bench.worst_point(rows, "margin")["band"] == 15
+    assert bench.worst_point(rows, "bandwidth")["band"] == 10
+
+
+def test_pump_currents_refuse_a_wrong_sign_or_nan():
+    print("pump currents of the wrong sign, and a NaN")
+    levels = np.array([0.5, 1.0])
+    assert bench.pump_currents(levels, [200e-6, 198e-6], [199e-6, 201e-6]) == [(200e-6, 199e-6), (198e-6, 201e-6)]
+    with pytest.raises(ValueError, match="wrong sign"):
+        bench.pump_currents(levels, [200e-6, 198e-6], [199e-6, -201e-6])
+    with pytest.raises(ValueError, match="not a number"):
+        bench.pump_currents(levels, [float("nan"), 198e-6], [199e-6, 201e-6])
+    with pytest.raises(ValueError):
+        bench.pump_currents(levels, [200e-6], [199e-6, 201e-6])
+
+
+def test_swept_currents_read_at_each_level(tmp_path):
+    print("currents of a written sweep at unsorted levels")
+    out = np.linspace(0.3, 1.5, 25)
+    time = 1e-6 + np.arange(out.size) * 1e-6
+    np.savetxt(tmp_path / "pump_up.txt", np.column_stack([time, out, time, 200e-6 - 10e-6 * out]))
+    np.savetxt(tmp_path / "pump_dn.txt", np.column_stack([time, out, time, -(190e-6 + 10e-6 * out)]))
+    found = bench.swept_currents(tmp_path, [1.2, 0.5])
+    assert found[0] == pytest.approx((188e-6, 202e-6))
+    assert found[1] == pytest.approx((195e-6, 195e-6))
+
+
+def test_swept_currents_refuse_a_missing_sweep(tmp_path):
+    print("no sweep files")
+    with pytest.raises(spice.SimulationError):
+        bench.swept_currents(tmp_path, [0.9])
+
+
+def test_sweep_takes_each_points_currents():
+    print("sweep with the pump's currents at each point")
+    params = plan_loop()
+    rows = bench.sweep(params, [(0.5, 75e6, {"icp_up": 100e-6, "icp_down": 100e-6}), (1.0, 75e6)])
+    assert rows[0]["params"].icp == pytest.approx(100e-6)
+    assert rows[1]["params"].icp == pytest.approx(200e-6)
+    assert rows[0]["bandwidth"] < rows[1]["bandwidth"]
+
+
+def test_sweep_refuses_a_nan_current():
+    print("sweep with a NaN pump current")
+    with pytest.raises(ValueError):
+        bench.sweep(plan_loop(), [(0.5, 75e6, {"icp_up": float("nan"), "icp_down": 100e-6})])
+
+
+@pytest.mark.parametrize("up, down", [(202e-6, 198e-6), (198e-6, 202e-6)])
+def test_reset_offset_known_answer(up, down):
+    print(f"overlap offset, up {up * 1e6:.0f} uA, down {down * 1e6:.0f} uA")
+    params = plan_loop(icp_up=up, icp_down=down, reset_pulse=250e-12)
+    assert model.reset_offset_s(params) == pytest.approx(math.copysign(5e-12, up - down))
+    assert model.bandwidth_hz(params) == pytest.approx(model.bandwidth_hz(plan_loop(icp_up=up, icp_down=down)))
+
+
+@pytest.mark.parametrize("text", ["PRESET 0.912\n", "note\nPRESET   1.05\n"])
+def test_preset_read(text):
+    print("preset level from a log")
+    assert 0.9 < bench.read_preset(text) < 1.1
+
+
+@pytest.mark.parametrize("text", ["", "PRESET nan\n", "PRESET 1.8\n", "PRESET x\n"])
+def test_preset_read_refuses(text):
+    print(f"preset log {text!r}")
+    with pytest.raises(spice.SimulationError):
+        bench.read_preset(text)
+
+
+def test_parameters_refuse_a_pump_current_of_the_wrong_sign():
+    print("parameters from a pump bench with a negative down current")
+    lock = {"kvco_hz_per_v": -80e6, "vctrl_port_f": 0.25e-12}
+    fitted = {"r1": 15e3, "c1": 33e-12, "c2": 1.6e-12, "r3": 8e3, "c3": 0.26e-12}
+    with pytest.raises(ValueError, match="icp_down"):
+        model.parameters_from_benches({"icp_up_ua": 200.0, "icp_dn_ua": -200.0}, lock, fitted)
+
+
+def test_refined_lock_point_between_its_slope_runs():
+    print("lock point placed between its slope runs, or left where the curve put it")
+    pair = ((0.85, 4.004e9), (0.95, 3.996e9))
+    assert bench.refined(pair, 4.001e9, 0.9) == pytest.approx(0.8875)
+    assert bench.refined(pair, 4.01e9, 0.9) == 0.9
