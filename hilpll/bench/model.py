@@ -1,5 +1,6 @@
 """Loop model bench"""
 
+import itertools
 import math
 import os
 import re
@@ -338,7 +339,7 @@ def survey(ctx, lock, preset):
     folder = (ctx.folder / "vco").resolve()
     point, ratio = lock["operating_point"], float(lock["swing_ratio"])
     preset = round(preset, 3)
-    batches = iter(range(4 * SEARCH_BITS))
+    batches = itertools.count()
 
     # trial bands at the preset
     centre = {}
