@@ -302,8 +302,24 @@ def test_parameters_refuse_a_pump_current_of_the_wrong_sign():
         model.parameters_from_benches({"icp_up_ua": 200.0, "icp_dn_ua": -200.0}, lock, fitted)
 
 
-def test_refined_lock_point_between_its_slope_runs():
-    print("lock point placed between its slope runs, or left where the curve put it")
-    pair = ((0.85, 4.004e9), (0.95, 3.996e9))
-    assert bench.refined(pair, 4.001e9, 0.9) == pytest.approx(0.8875)
-    assert bench.refined(pair, 4.01e9, 0.9) == 0.9
+def test_slope_runs_place_the_lock_point_inside_the_window():
+    print("a bent curve's lock point placed by its slope runs")
+    # ends and preset put the crossing at 0.42 V, the slope runs at 0.37 and 0.47 V at 0.41 V
+    table = model.TuningTable([0.4, 0.9, 1.4], [4.0084e9, 3.9684e9, 3.9284e9])
+    assert bench.window_lock(table, 4.0068e9)[0] == pytest.approx(0.42)
+    pair = ((0.37, 4.0098e9), (0.47, 4.0058e9))
+    merged = bench.with_points(table, pair)
+    assert merged.vctrl.tolist() == [0.4, 0.47, 0.9, 1.4]
+    vctrl, step = bench.window_lock(merged, 4.0068e9)
+    assert step == 0
+    assert 0.4 <= vctrl == pytest.approx(0.4 + 0.07 * 1.6 / 2.6)
+
+
+def test_added_points_keep_the_tables_own_levels():
+    print("a slope run on a measured level")
+    table = model.TuningTable([0.4, 0.9, 1.4], [4.04e9, 4.0e9, 3.96e9])
+    merged = bench.with_points(table, ((0.9, 3.9e9), (1.0, 3.992e9)))
+    assert merged(0.9) == 4.0e9
+    assert merged.vctrl.tolist() == [0.4, 0.9, 1.0, 1.4]
+    with pytest.raises(ValueError):
+        bench.with_points(table, ((1.0, 4.1e9),))

@@ -392,19 +392,24 @@ def survey(ctx, lock, preset):
     found = vco.run_points(header, netlist, folder, point, runs, name="slopes")
     points = []
     for (band, target), vctrl in sorted(locks.items()):
-        low, high = (run.vctrl for run in pairs[(band, target)])
-        pair = ((low, ratio * found[pairs[(band, target)][0]]["frequency"]),
-                (high, ratio * found[pairs[(band, target)][1]]["frequency"]))
-        points.append(LockPoint(band, target, refined(pair, target, vctrl), local_slope(*pair)))
+        pair = tuple((run.vctrl, ratio * found[run]["frequency"]) for run in pairs[(band, target)])
+        placed, _ = window_lock(with_points(curves[band], pair), target)
+        points.append(LockPoint(band, target, placed, local_slope(*pair)))
     return points, misses
 
 
-def refined(pair, target, estimate):
-    """VCTRL at TARGET between the two runs of PAIR when it lies between them, else ESTIMATE."""
-    (v_low, f_low), (v_high, f_high) = pair
-    if min(f_low, f_high) <= target <= max(f_low, f_high) and f_low != f_high:
-        return v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low)
-    return estimate
+def with_points(table, points, low=WINDOW_LOW, high=WINDOW_HIGH):
+    """TABLE with the (VCTRL, Hz) POINTS inside the window added; its own levels are kept.
+
+    The window's ends are measured levels of every table, so added points move a lock point only
+    between them and never out of the window.
+    """
+    levels = dict(zip(table.vctrl.tolist(), table.frequency.tolist()))
+    for level, frequency in points:
+        if low <= level <= high and not any(math.isclose(level, known, abs_tol=1e-6) for known in levels):
+            levels[level] = frequency
+    order = sorted(levels)
+    return model.TuningTable(order, [levels[level] for level in order])
 
 
 def sweep(params, points):
