@@ -14,3 +14,4 @@ from model.linear import (
 )
 from model.parameters import DIVIDE, F_REF, LoopParameters, TuningTable, parameters_from_benches
 from model.linear import reset_offset_s
+from model.parameters import tuning_from_lock

@@ -142,6 +142,15 @@ class TuningTable:
         return float(np.interp(target, self.frequency[order], self.vctrl[order]))
 
 
+def tuning_from_lock(lock):
+    """The locked band's tuning table from a VCO lock point's curve_vctrl and curve_hz."""
+    try:
+        vctrl, frequency = lock["curve_vctrl"], lock["curve_hz"]
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"the lock point holds no tuning curve: {error!r} is missing") from error
+    return TuningTable(vctrl, frequency)
+
+
 def parameters_from_benches(pump, lock, filter_values, reset_pulse=0.0, divide=DIVIDE, f_ref=F_REF):
     """LoopParameters from the pump bench's DC figures, the VCO lock point and the filter fit.
 

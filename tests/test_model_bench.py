@@ -323,3 +323,67 @@ def test_added_points_keep_the_tables_own_levels():
     assert merged.vctrl.tolist() == [0.4, 0.9, 1.0, 1.4]
     with pytest.raises(ValueError):
         bench.with_points(table, ((1.0, 4.1e9),))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_offset_keeps_its_sign_in_both_orders(order):
+    print(f"largest of unequal offsets, order {order}")
+    assert bench.largest([0.5e-12, -1.1e-12, 0.7e-12][::order]) == -1.1e-12
+    with pytest.raises(ValueError):
+        bench.largest([])
+    with pytest.raises(ValueError):
+        bench.largest([0.5e-12, float("nan")])
+
+
+# tuning curve of the lock point
+
+def test_tuning_from_lock_known_answer():
+    print("locked band's table from a lock point")
+    table = model.tuning_from_lock({"curve_vctrl": [0.4, 0.9, 1.4], "curve_hz": [4.04e9, 4.0e9, 3.96e9]})
+    assert table.falling
+    assert table.slopes() == pytest.approx([-80e6, -80e6])
+
+
+@pytest.mark.parametrize(
+    "lock",
+    [
+        {},
+        None,
+        {"curve_vctrl": [0.4, 0.9, 1.4]},
+        {"curve_vctrl": None, "curve_hz": None},
+        {"curve_vctrl": [0.9], "curve_hz": [4.0e9]},
+        {"curve_vctrl": [0.4, 0.9, 1.4], "curve_hz": [4.04e9, 4.05e9, 3.96e9]},
+        {"curve_vctrl": [0.4, 1.4, 0.9], "curve_hz": [4.04e9, 3.96e9, 4.0e9]},
+        {"curve_vctrl": [0.4, 0.9, 1.4], "curve_hz": [4.04e9, float("nan"), 3.96e9]},
+        {"curve_vctrl": [0.4, 0.9, 1.4], "curve_hz": [4.04e9, 4.0e9]},
+    ],
+    ids=["empty", "none", "no-frequency", "nulls", "short", "bump", "unordered", "nan", "unequal"],
+)
+def test_tuning_from_lock_refuses_bad_input(lock):
+    print(f"lock point {lock!r}")
+    with pytest.raises(ValueError):
+        model.tuning_from_lock(lock)
+
+
+def test_lock_points_refuse_a_lock_without_a_curve():
+    print("chords of a lock point with no curve")
+    with pytest.raises(ValueError, match="no tuning curve"):
+        bench.lock_points({"band": 14, "vctrl": 0.76})
+
+
+def test_filter_fit_refuses_a_nan():
+    print("filter fit of a NaN admittance")
+    values = {"low11": 1e-7j, "low21": -1.25e-4 + 0j, "mid11": complex("nan"), "mid21": -1.25e-4 + 0j,
+              "mid22": 1.25e-4 + 1e-6j}
+    with pytest.raises(ValueError, match="finite"):
+        bench.filter_values(values)
+
+
+def test_settling_at_the_windows_end_matches_the_middle():
+    print("1 ns step at 0.9 V and at 1.4 V on the same straight curve")
+    lock = {"curve_vctrl": [0.4, 0.9, 1.4], "curve_hz": [4.04e9, 4.0e9, 3.96e9]}
+    params = plan_loop(kvco_hz_per_v=80e6)
+    rows = [{"params": params, "vctrl": 0.9, "kvco": 80e6}, {"params": params, "vctrl": 1.4, "kvco": 80e6}]
+    middle, end = bench.settle_from_step(rows, lock)
+    assert 0.5e-6 < middle < 4e-6
+    assert end == pytest.approx(middle, rel=0.02)

@@ -19,6 +19,7 @@ from hilpll.bench.stimulus import T_REF
 STEP = 1e-9
 SETTLE_BAND = 5e-12
 SETTLE_CYCLES = 1000
+LINE_HALF_SPAN = 0.5
 LOW_HZ = 1e3
 MID_HZ = 1e6
 BIAS_V = 0.9
@@ -151,7 +152,7 @@ def lock_points(lock):
     locked band's table (0.4 to 1.4 V in 0.25 V steps) is a lock point, at its centre and with its
     slope as KVCO.
     """
-    table = model.TuningTable(lock["curve_vctrl"], lock["curve_hz"])
+    table = model.tuning_from_lock(lock)
     centres = 0.5 * (table.vctrl[1:] + table.vctrl[:-1])
     return [(float(v), float(abs(k))) for v, k in zip(centres, table.slopes())]
 
@@ -269,6 +270,14 @@ def worst_point(rows, key, low=None, high=None):
     return rows[values.index(worst)]
 
 
+def largest(values):
+    """The value of largest magnitude, its sign kept."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError(f"no largest of {values!r}")
+    return max(values, key=abs)
+
+
 def pump_currents(levels, up, down):
     """Up and down current magnitudes at each level, refused when one has the wrong sign or is no number."""
     for name, values in (("up", up), ("down", down)):
@@ -359,7 +368,7 @@ def survey(ctx, lock, preset):
         print(f"survey: {target / 1e9:.2f} GHz, ties {'kept' if tie else 'cleared'}: search ends on {bands}", flush=True)
 
     # Each band's ends, with its preset run, place the lock; the locked band has its whole curve.
-    curves = {int(lock["band"]): model.TuningTable(lock["curve_vctrl"], lock["curve_hz"])}
+    curves = {int(lock["band"]): model.tuning_from_lock(lock)}
 
     def curve_of(bands):
         missing = sorted(set(bands) - curves.keys())
@@ -438,16 +447,18 @@ def sweep(params, points):
 def settle_from_step(rows, lock):
     """Time for a 1 ns phase step to fall under 5 ps at each swept lock point, by the edge-by-edge model.
 
-    Each point runs with its own parameters on a straight curve of its own KVCO through 4.0 GHz at
-    its VCTRL.
+    Each point runs with its own parameters on a straight curve of its own KVCO through its target
+    at its VCTRL. The line reaches LINE_HALF_SPAN either side, so that a point at the window's end
+    can still be corrected both ways.
     """
-    table = model.TuningTable(lock["curve_vctrl"], lock["curve_hz"])
+    table = model.tuning_from_lock(lock)
     sign = -1.0 if table.falling else 1.0
     times = []
     for row in rows:
         here, vctrl, kvco = row["params"], row["vctrl"], row["kvco"]
         target = here.divide * here.f_ref
-        line = model.TuningTable(table.vctrl, target + sign * kvco * (table.vctrl - vctrl))
+        levels = vctrl + np.array([-LINE_HALF_SPAN, LINE_HALF_SPAN])
+        line = model.TuningTable(levels, target + sign * kvco * (levels - vctrl))
         response = model.phase_step_response(here, line, STEP, SETTLE_CYCLES)
         try:
             times.append(model.settle_time(response.time, response.phase_error, SETTLE_BAND))
@@ -557,7 +568,7 @@ def main(argv=None):
         "icp_low_ua": min(row["params"].icp for row in rows) * 1e6,
         "icp_high_ua": max(row["params"].icp for row in rows) * 1e6,
         "reset_pulse_ps": params.reset_pulse * 1e12,
-        "reset_offset_worst_ps": max(offsets, key=abs) * 1e12,
+        "reset_offset_worst_ps": largest(offsets) * 1e12,
         "r1_kohm": params.r1 / 1e3,
         "r1_ac_kohm": fitted["r1"] / 1e3,
         "c1_pf": params.c1 * 1e12,
