@@ -39,8 +39,6 @@ RESET_CYCLES = 8
 RESET_LEAD = 4
 # VCTRL wire to the VCO and the monitor, about 100 um at 0.1 fF/um
 VCTRL_WIRE = 10e-15
-MIM_F_PER_UM2 = 2e-15
-MIM_EDGE_UM = 0.15
 
 
 def parts(name, *entries):
@@ -56,7 +54,7 @@ def parts(name, *entries):
 
 def filter_deck(ctx):
     """The filter cell driven at one port with the other held, to read its admittance matrix."""
-    side = math.sqrt(VCTRL_WIRE / MIM_F_PER_UM2) - MIM_EDGE_UM
+    side = vco.mim_side(VCTRL_WIRE)
     lines = [
         "* loop filter admittances",
         f'.include "{ctx.header}"',
