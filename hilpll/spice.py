@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -31,7 +32,7 @@ def run(deck_text, folder, name="deck", timeout=3600):
     # Outside signoff, give ngspice the start-up file that signoff gives it, so figures match.
     env = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in env:
-        (folder / ".spiceinit").write_text("\n".join(kit.SPICEINIT) + "\n")
+        write_startup(folder)
         env["SPICE_USERINIT_DIR"] = str(folder)
     with open(log, "w") as out:
         result = subprocess.run(
@@ -52,6 +53,22 @@ def run(deck_text, folder, name="deck", timeout=3600):
             if marker in line:
                 raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}:\n{text[-3000:]}")
     return text
+
+
+def write_startup(folder):
+    """Put signoff's ngspice start-up file in FOLDER.
+
+    Parallel runs share a folder, and a file rewritten in place can be read empty by another run's
+    ngspice, which then runs on its default settings (0.2 % higher tank frequency at ff_cold). So the
+    file is written once and replaced whole.
+    """
+    text = "\n".join(kit.SPICEINIT) + "\n"
+    path = Path(folder) / ".spiceinit"
+    if path.is_file() and path.read_text() == text:
+        return
+    fresh = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    fresh.write_text(text)
+    os.replace(fresh, path)
 
 
 def read_wrdata(path, columns):

@@ -69,3 +69,17 @@ def test_run_returns_the_log(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.measures(log, ["v(c)"])
     assert np.isfinite(spice.measures(log, ["v(b)"])["v(b)"])
+
+
+def test_startup_file_is_written_once_and_whole(tmp_path):
+    print("ngspice start-up file in a shared run folder")
+    spice.write_startup(tmp_path)
+    path = tmp_path / ".spiceinit"
+    first = path.stat()
+    assert "set ngbehavior=hsa" in path.read_text()
+    spice.write_startup(tmp_path)
+    assert path.stat().st_ino == first.st_ino
+    path.write_text("")
+    spice.write_startup(tmp_path)
+    assert "set ngbehavior=hsa" in path.read_text()
+    assert [entry.name for entry in tmp_path.iterdir()] == [".spiceinit"]

@@ -78,11 +78,15 @@ COLUMNS = ("p", "n", "current", "rail", "vref", "vtrim")
 
 
 class OutOfReach(spice.SimulationError):
-    """A band's curve that misses the target; FAST when it runs above the target all along."""
+    """A band's curve that misses the target; FAST when it runs above the target all along.
 
-    def __init__(self, message, fast):
+    RATIO is the swing ratio that scaled the curve, once a long run has measured it.
+    """
+
+    def __init__(self, message, fast, ratio=None):
         super().__init__(message)
         self.fast = fast
+        self.ratio = ratio
 
 
 class Run(NamedTuple):
@@ -455,7 +459,7 @@ def lock_point(header, netlist, folder):
             if step == NEIGHBOURS or following not in BANDS:
                 raise
             print(f"lock point: {error}; band {following} next", flush=True)
-            ratio = getattr(error, "ratio", ratio)
+            ratio = error.ratio or ratio
             band = following
             runs = [Run(band, v) for v in VCTRL_POINTS if v != VCTRL_MID or band not in centre]
             found = run_points(header, netlist, folder, point, runs, name=f"step{step}")
