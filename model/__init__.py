@@ -1,8 +1,7 @@
 """hilpll loop model"""
 
 from model.compare import model_error_pct, settle_time, worst_in_window, worst_low
-from model.edges import FilterNetwork, Response, frequency_step_response, phase_step_response, simulate
-from model.edges import EdgeLoop
+from model.edges import EdgeLoop, FilterNetwork, Response, frequency_step_response, phase_step_response, simulate
 from model.linear import (
     bandwidth_hz,
     closed_loop,
@@ -10,9 +9,8 @@ from model.linear import (
     integrated_jitter_s,
     open_loop,
     phase_margin_deg,
+    reset_offset_s,
     step_error,
     transimpedance,
 )
-from model.parameters import DIVIDE, F_REF, LoopParameters, TuningTable, parameters_from_benches
-from model.linear import reset_offset_s
-from model.parameters import tuning_from_lock
+from model.parameters import DIVIDE, F_REF, LoopParameters, TuningTable, parameters_from_benches, tuning_from_lock
