@@ -144,9 +144,10 @@ that waits for it is named.
      - KVCO along VCTRL spreads by a ratio of 3 over the corners, against the bandwidth window's 2.2.
      - high
      - Not built yet: flatter varactor gain over 0.4 to 1.4 V.
-     - ``model`` bench prints the worst bandwidth and phase margin over the locked band's curve at
-       every corner; the bandwidth row is unmet (``hilpll:spec:bandwidth``). The neighbouring bands
-       and tie directions are not covered yet (``model``).
+     - ``model`` bench prints the worst bandwidth and phase margin over every lock point that the
+       band search and acquire reach from 3.92 to 4.08 GHz in both tie directions, with its band,
+       VCTRL and local KVCO (case M10). The bandwidth row is unmet at ff_cold
+       (``hilpll:spec:bandwidth``), and ``relock`` over those points is not built.
    * - L3
      - The wake path misses 3 us (LDO cut off, pump bias lost, enable kick, slow VCO start, 31-cycle
        first period, PFD released on the edge it must catch).
@@ -208,10 +209,12 @@ that waits for it is named.
    * - L11
      - The settling run's divider had no fitted latency and no transistor stage at the PFD.
      - low
-     - The behavioural divider runs at the 250 MHz stage, delayed by the latency traced in the
-       whole transistor run at the same corner, and a ``tspc_div2`` stage drives the PFD and the
-       counter stage. This found the counter stage's state-dependent load (design notes), now
-       buffered in ``tspc_div2``.
+     - The behavioural divider runs at the 250 MHz stage and a ``tspc_div2`` stage drives the PFD
+       and the counter stage. This found the counter stage's state-dependent load (design notes),
+       now buffered in ``tspc_div2``. The latency traced in the whole transistor run is printed
+       (``divider_latency_ps``) but no longer delays the behavioural divider, because the
+       oscillator's phase at the release is its own and a 615 ps transport delay moves the step
+       response by 0.3 % of the step (design notes, Loop).
      - ``loop`` bench settling run deck.
    * - L12
      - CLK_OUT toggled on some cycles at ss and -40 C; the VCTRL monitor's high threshold was
@@ -357,6 +360,115 @@ the logic and model repairs, and their rows name the pending entries that wait f
        ``standby_logic_uw`` (24.6 uW from the kit Liberty's clock-pin energy), with
        ``tests/logic/test_standby.py``. The standby power bench of the whole IP is not built
        (``hilpll:spec:standby_power``).
+   * - M4
+     - Phase noise is -86.1 dBc/Hz at 1 MHz at ss_hot against -102, set by the rail's noise
+       through the core's amplitude-to-frequency pull, and the repair planned in the notes reaches
+       only about -96.
+     - high
+     - A budget for each source at ss_hot (rail and MN's gate at most -112, core and coil at most
+       -110). Not built yet.
+     - ``pn`` bench at ss_hot (``hilpll:spec:phase_noise``, ``review-noise-wake-pump``).
+   * - M5
+     - The rail collapses in standby and creeps for microseconds after wake, and the waking state
+       does not wait for the tank and the bias.
+     - high
+     - The rail regulated through standby, Rbias bypassed at wake, a waking state sized from the
+       slowest corner. Not built yet.
+     - The wake bench (``review-noise-wake-pump``, ``hilpll:spec:relock``).
+   * - M6
+     - Static phase error with mismatch runs -51.0 to +46.1 ps.
+     - high
+     - The pump's main sink servoed on the dump node by the replica amplifier. Not built yet.
+     - ``pump`` bench, 20 seeds at 0.8, 1.1 and 1.3 V, where each seed's worst of five levels lies
+       (``hilpll:spec:static_phase_error_mismatch``).
+   * - M7
+     - KVCO ripples along VCTRL and VREF spreads 13 % under mismatch, so the bandwidth cannot hold
+       its window on silicon.
+     - high
+     - More varactor slices at a finer pitch, VREF's spread under 1.5 % sigma. Not built yet.
+     - ``model`` bench over every lock point (M10), VREF over the seeds (``vref-mismatch``,
+       ``hilpll:spec:bandwidth``).
+   * - M8
+     - ``model_agreement`` (68 to 73 %) was made by the settling run's start. Two pulses of about
+       640 ps acted before the step, and the model restarted from lock at the first judged error.
+       The same sequence on the model alone read 59 %.
+     - high
+     - An open run finds the feedback edges, and the reference follows them from the releasing
+       edge on. The loop locks for 1 us, then the reference steps 100 ps. The response from the
+       locked error is compared with the model's from its own locked error over the 1.5 us that
+       follow, as a share of the step.
+     - ``tests/test_loop.py`` runs the bench's own sequence, timing, pairing and metric with the
+       edge model in place of the transistors and reads under 2 % at 49, 83 and 102 MHz/V, and over
+       5 % with 30 % more pump current. ``loop`` bench ``model_agreement`` at every corner, with
+       ``model_sequence_error_pct`` printed beside it.
+   * - M9
+     - The ten whole transistor cycles' 2.8 to 3.7 % was quoted as model agreement, though 80 ns of
+       a step tests only the proportional path.
+     - medium
+     - ``model_error_pct`` is the settling run's alone, and the ten cycles give count, sign and
+       start offset only. ``make lock-full`` runs the ten cycles, then the whole loop with the
+       reference on their feedback edges, locks for 1 us, steps 100 ps and compares from its locked
+       error.
+     - ``loop`` bench printout, which names the response each figure compares.
+       ``tests/test_loop.py`` runs the ``--full`` path with the edge model in place of both
+       transistor runs (under 2 %). The ``--full`` path has not been run since the change
+       (``lock-full-new-path``).
+   * - M10
+     - Bandwidth and phase margin were the worst over four chords of one band bisected at 4.000 GHz,
+       with the lower code on a tie. The 3.92 and 4.08 GHz targets, the neighbouring bands, the
+       other tie and the local slope at the window's ends were left out.
+     - medium
+     - The model bench follows the band search for 3.92, 4.00 and 4.08 GHz in both tie directions,
+       with the window's count error at the pump's preset, and steps railed bands as acquire does.
+       Each lock point takes its KVCO from two local runs at the grown swing, its Icp from the
+       pump's DC sweep at its VCTRL and its own reference frequency.
+     - ``model`` bench at every corner prints ``bandwidth_mhz`` and ``phase_margin_deg`` with the
+       band, target, VCTRL and KVCO of each worst point. ``tests/test_model_bench.py`` checks the
+       search's outcomes on known ladders in both tie directions, acquire's steps, the local slope
+       and the worst picks in both orders. The bandwidth is unmet at ff_cold
+       (``hilpll:spec:bandwidth``).
+   * - M11
+     - Jitter cannot be met as built, and the model has no noise inputs.
+     - high
+     - A spectrum from the pn bench, pump and divider noise, shaped by the linear loop. Not built
+       yet.
+     - Model ``jitter`` and ``jitter_stretch`` (``hilpll:spec:jitter``, ``stretch-rows``).
+   * - M12
+     - The edge model had no frequency offset against time, no leakage, no enable or first-edge
+       timing and no stepwise advance, and its rerun at 105 C stopped at tt and ff_cold because the
+       bisected band does not reach 4.0 GHz.
+     - high
+     - ``model.EdgeLoop`` takes a frequency offset (a function or a table), leakage from VCTRL, the
+       PFD's release, the pump's enable and the first edge's time, advances by cycles, to a time or
+       by divider edges, and takes the logic's controls between advances. The lock point steps to
+       the neighbouring band toward the target, twice at most.
+     - ``tests/test_model.py`` (open-loop phase ramp, droop against the filter's closed form, pieces
+       against one run, enable and release timing, bad inputs) and
+       ``tests/test_vco.py::test_out_of_reach_steps_toward_the_target``. The model bench's 105 C
+       reruns at tt and ff_cold run to the end. ``relock`` and ``cold_start`` will run on the edge
+       model (``hilpll:spec:relock``, ``hilpll:spec:cold_start``).
+   * - M13
+     - A large Rbias switched at wake breaks the bound on Rbias times Cc.
+     - high
+     - No large Rbias. MN's gate sensitivity is cut and vtrim filtered. Not built yet.
+     - ``pn`` bench gate sources and the wake bench (``review-noise-wake-pump``).
+   * - M14
+     - Shorting a 1 MOhm VREF filter at power-up leaves VREF unsettled at the end of the bias wait.
+     - high
+     - Precharge the filter from a buffered VREF. Not built yet.
+     - A power-up row of the rail within 1 % at the end of the bias wait
+       (``review-noise-wake-pump``).
+   * - M15
+     - A rail regulated in standby through the low-threshold pass cannot hold at ff and 105 C.
+     - high
+     - A small regular-threshold standby pass. Not built yet.
+     - The wake bench and the standby power bench (``review-noise-wake-pump``,
+       ``hilpll:spec:standby_power``).
+   * - M16
+     - A trim DAC fed from VREF carries VREF's noise to MN's gate.
+     - high
+     - The DAC takes the filtered reference. Not built yet.
+     - ``pn`` bench at ss_hot (``review-noise-wake-pump``).
    * - M17
      - With the register clock stopped, a write of CTRL.standby = 0 was lost, so standby entered
        by register could be left only by reset.
