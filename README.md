@@ -26,6 +26,12 @@ layout and the OpenROAD flow are not built yet, and every row that is not met st
 
 The runs are these:
 
+- CI3: `.ci/run` on a clean clone of commit 0c761d6 (2026-12-23, 8 cores, with a `make lock-full`
+  run beside it). It took 61.0 min of wall time and 355.3 min of CPU time and ended with SIGNOFF
+  FAIL (exit 1) on one fault of `signoff/pending` alone: the mismatch row's key ran into its reason
+  with no space between them, so signoff read it as a row of its own. Commit 0cbb922 mends the
+  row. Every other failure stood in the pending list. The figures of the loop, model and logic
+  benches below are this run's.
 - CI: `.ci/run` on a clean clone of commit 01a45fa (2026-12-23, 8 cores), so `signoff run
   signoff/hilpll.toml -j 8` with every bench at the three corners, the pump bench over 20 mismatch
   seeds and the logic bench once. It took 62.2 min of wall time and 275.6 min of CPU time and ended
@@ -51,12 +57,12 @@ The runs are these:
 | Reference spur (dBc) | at most -42 | -88.3 | -97.3 | -82.0 | CI, pump bench |
 | Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +26.3 | +19.9 | -21.4 | CI, pump bench |
 | Static phase error, 20 mismatch seeds (ps) | within +-40 | -51.0 (seed 10) to +46.1 | | | CI, pump bench |
-| Bandwidth, worst over the locked band (MHz) | 1.0 to 2.2 | 1.923 | 1.111 | 2.307 | CI, model |
-| Phase margin, worst over the locked band (degrees) | at least 50 | 58.6 | 59.1 | 55.8 | CI, model |
-| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.135 | 1.45 | 1.03 | CI (ff_cold CI2), settling run |
-| Lock, frequency error (ppm) | at most 100 | 0.027 | 2.69 | 0.57 | CI (ff_cold CI2), settling run |
-| Model against the settling run and the ten transistor cycles (% of the step) | at most 20 | 68.2 (2.8 on the cycles) | 72.5 (3.6) | 72.6 (3.7) | CI (ff_cold CI2), loop bench |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI, logic bench |
+| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | 2.032 | 1.891 | 2.457 | CI3, model |
+| Phase margin, same lock points (degrees) | at least 50 | 58.6 | 58.9 | 56.1 | CI3, model |
+| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.619 | 0.784 | 1.127 | CI3, settling run |
+| Lock, frequency error (ppm) | at most 100 | 1.90 | 1.86 | 4.20 | CI3, settling run |
+| Model against the settling run's 100 ps step, from the locked error (% of the step) | at most 20 | 7.87 | 4.07 | 17.26 | CI3, loop bench |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI3, logic bench |
 | Jitter, relock, cold start, power, flow | | not built | | | pending |
 
 Rows of the project's own configuration:
@@ -65,7 +71,7 @@ Rows of the project's own configuration:
 |---|---|---|---|---|---|
 | VREF error after power-up from 0 V (%) | at most 3 | 0.50 | 0.55 | 0.15 | CI (ff_cold CI2), powerup bench |
 | Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 | CI (ff_cold CI2), powerup bench |
-| Tank cycles in a feedback period, fewest and most | 32, 32 | 31, 32 | 32, 32 | 32, 32 | CI (ff_cold CI2), transistor run |
+| Tank cycles in a feedback period, fewest and most | 32, 32 | 31, 32 | 32, 32 | 32, 32 | CI3, transistor run |
 | Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 | CI (ff_cold CI2), transistor run |
 | Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | +0.014 | +0.016 | +0.021 | CI (ff_cold CI2), transistor run |
 
@@ -90,14 +96,22 @@ pushing), then the trim diode and Rbias at MN's gate (design notes, VCO). The ba
 window at ff_cold because KVCO reaches 102 MHz/V there, and three mismatch seeds pass 40 ps at the ends
 of the lock window.
 
-The settling run pulls its 100 ps step to within 5 ps in 1.22 us (tt), 1.41 us (ss_hot) and
-0.88 us (ff_cold) (runs CI and CI2). The whole transistor runs start within 0.021 % of 4.0 GHz at every corner and correct the right
-way in every cycle, now that the pump is armed with the PFD in reset before the release, each cycle
-is judged by the filter's charge, and the VCO bench drives VCTRL through the loop filter (design
-notes, Loop). At tt the first feedback period after the release holds 31 tank cycles, because the
-first divider stage's first edge comes 122 ps late, and the model differs from the settling run by
-68 to 73 % of the step at every corner, mostly the settling run's static phase error of -30 ps at tt, while it
-follows the ten whole transistor cycles within 3.6 %. These rows are listed in `signoff/pending`.
+The settling run now follows the open loop's feedback edges from the release on, locks for 1 us,
+and only then steps the reference 100 ps. It pulls the step to within 5 ps in 1.03 us (tt), 1.17 us
+(ss_hot) and 0.84 us (ff_cold), and the model differs from that response by 7.87, 4.07 and 17.26 %
+of the step (run CI3). The same sequence run on the model in place of the transistors reads under
+0.3 % (`model_sequence_error_pct`). The ten whole transistor cycles are a count and sign check only,
+and no agreement figure is taken from them. At tt the first feedback period after the release holds
+31 tank cycles, because the first divider stage's first edge comes 122 ps late. The bandwidth is the
+worst over every lock point that the band search and acquire reach for 3.92, 4.00 and 4.08 GHz in
+both tie directions, and at ff_cold it leaves the window on band 15 at 0.776 V, where KVCO is
+108 MHz/V.
+
+The logic steps the band toward the target on this falling VCO, its bench runs on each corner's
+tuning table as the VCO bench writes it (`tests/cases/logic_tuning_*.csv`, generated by
+`tests/logic/make_tables.py` from runs of the VCO bench on commit 8a1938e), and its clocks are gated
+in standby. Four flops and two clock gates stay clocked there, estimated at 24.6 uW from the kit
+Liberty (logic bench, run CI3).
 
 `make lock-full` at tt (run F2, commit 45569ff, before the pump was armed and before the start
 offset was mended, so it starts 0.11 % slow with 759 ps of error) ran the whole transistor loop to
@@ -128,8 +142,16 @@ Two commands do all the set-up on a fresh machine (they install the Python packa
 
 | Command | What it does | Time on one core |
 |---|---|---|
-| `make lock` | the closed loop at the typical corner (`signoff sim signoff/hilpll.toml loop --corner tt`) | about 40 min |
+| `make lock` | the closed loop at the typical corner (`signoff sim signoff/hilpll.toml loop --corner tt`) | about 30 min on two cores |
 | `make test` | the tests of the measurements, readers, bench helpers, model and logic | about a minute |
+
+`make lock` prints the loop bench's progress into
+`build/signoff/hilpll.sim.loop/spec/loop/tt/command.log` and, when the bench ends, a line of its
+figures, one line for each of its rows with the figure, the limit and whether it was met, and "Not a
+sign-off". The command exits 1 when any row of the bench misses at that corner, pending or not. At tt
+the row `transistor_count_min` misses (31 tank cycles in the first feedback period, listed in
+`signoff/pending`), so `make lock` ends in make's `Error 1` even when the loop locks. Read the rows
+rather than the exit status.
 
 `signoff run signoff/hilpll.toml` is the sign-off. It runs the `vco`, `pump`, `pn`, `model`,
 `powerup` and `loop` benches at every corner, the pump bench over 20 mismatch seeds, and the `logic`
@@ -146,7 +168,7 @@ Other targets:
 | `make bringup` | the loop closed on behavioural blocks, then the filter, pump and PFD cells swapped in one at a time |
 | `make blocks` | every block bench in `benches/blocks/` at tt, ss_hot and ff_cold |
 | `make crossings` | the block benches at the crossings (ss at -40 C, ff at 105 C and 1.71 V, passives against transistors) |
-| `make lock-full` | the whole transistor loop for 3 us at one corner (about 4 hours) |
+| `make lock-full` | the ten transistor cycles, then the whole transistor loop locked for 1 us, stepped 100 ps and compared with the model (about 4 hours) |
 | `make plots` | the datasheet plots from a VCO and a loop run |
 
 ## How the loop is verified

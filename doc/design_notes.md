@@ -473,3 +473,10 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   the crossing measurement refuses. Fix: the reader keeps the later of the repeated points.
 - **Measured ripple amplitude 0.3 % off with a second harmonic present.** A straight-line drift fit
   absorbed part of the harmonic. Fix: the drift slope is taken from the means of whole periods.
+
+## Model and logic repairs
+
+- **Acquire stepped the band away from the target.** The sequencer was written for a rising VCO, and its plant ran on rising tables made up for it. `vctrl_high` now steps the code up, and the plant reads each corner's measured table (logic bench, run CI3 in the README).
+- **Model agreement made by the settling run's start.** The reference stayed on its grid while the divider's edges did not, so two 640 ps pulses acted before the step. The reference now follows the open loop's feedback edges, the loop locks for 1 us, then steps (run CI3: 7.87, 4.07 and 17.26 %).
+- **Settling run's CPU time.** The pump and PFD edges set its time step, about 6 CPU min a simulated microsecond, so the loop bench took 43 to 50 CPU min a corner in run CI3 and the CI run 355 CPU min (`ci-cpu-time`).
+- **Pending key.** A key longer than its column ran into its reason, and signoff read the two as one unknown row (run CI3). Every key now has a space after it.
