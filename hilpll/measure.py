@@ -316,13 +316,14 @@ def write_table_csv(path, table):
 
 
 def read_table_csv(path):
-    """Read a band table written by write_table_csv."""
+    """Read a band table written by write_table_csv; lines that begin with '#' are notes."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"missing tuning table {path}")
     rows = {}
     with open(path, newline="") as handle:
-        reader = csv.reader(handle)
+        kept = [(number, line) for number, line in enumerate(handle, start=1) if not line.startswith("#")]
+        reader = csv.reader(line for _, line in kept)
         header = next(reader, None)
         if header is None:
             raise ValueError(f"{path} is empty")
@@ -343,7 +344,7 @@ def read_table_csv(path):
                     raise ValueError("value is not finite")
                 rows.setdefault(int(band), []).append(value)
             except ValueError as error:
-                raise ValueError(f"{path} line {reader.line_num}: {error}") from None
+                raise ValueError(f"{path} line {kept[reader.line_num - 1][0]}: {error}") from None
     if not rows:
         raise ValueError(f"{path} holds no rows")
     return {

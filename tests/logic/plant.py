@@ -2,10 +2,14 @@
 
 import math
 import random
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from hilpll import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -29,32 +33,7 @@ def read_tuning(path):
     Lines that begin with '#' are notes. Every band from 0 to 31 must be present with at least
     two VCTRL points, and the frequency must fall as VCTRL rises and as the code rises.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"missing tuning table {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if not lines:
-        raise ValueError(f"{path} holds no table")
-    header = [name.strip() for name in lines[0].split(",")]
-    missing = [name for name in TABLE_COLUMNS if name not in header]
-    if missing:
-        raise ValueError(f"{path} lacks column {', '.join(missing)}")
-    position = [header.index(name) for name in TABLE_COLUMNS]
-    rows = {}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = [field.strip() for field in line.split(",")]
-        try:
-            if len(fields) != len(header):
-                raise ValueError(f"{len(fields)} fields, {len(header)} expected")
-            band, vctrl, frequency = (fields[k] for k in position)
-            point = (float(vctrl), float(frequency))
-            if not all(math.isfinite(x) for x in point):
-                raise ValueError("value is not finite")
-            rows.setdefault(int(band), []).append(point)
-        except ValueError as error:
-            raise ValueError(f"{path} table line {number}: {error}") from None
-    table = {band: (np.array([v for v, _ in points]), np.array([f for _, f in points]))
-             for band, points in sorted(rows.items())}
+    table = measure.read_table_csv(path)
     try:
         check_table(table)
     except ValueError as error:

@@ -147,13 +147,14 @@ def test_table_reader_known_answers(tmp_path):
         plant.read_tuning(single)
     garbled = rewritten(tmp_path, lambda lines: [line.replace("0.9,", "0.9x,", 1) if line.startswith("3,0.9")
                                                  else line for line in lines])
-    with pytest.raises(ValueError, match="table line"):
+    number = next(k for k, line in enumerate(garbled.read_text().splitlines(), start=1) if "0.9x" in line)
+    with pytest.raises(ValueError, match=f"line {number}: could not convert"):
         plant.read_tuning(garbled)
     headless = rewritten(tmp_path, lambda lines: [line for line in lines if not line.startswith("band")])
     with pytest.raises(ValueError, match="lacks column"):
         plant.read_tuning(headless)
     empty = rewritten(tmp_path, lambda lines: [line for line in lines if line.startswith("#")])
-    with pytest.raises(ValueError, match="holds no table"):
+    with pytest.raises(ValueError, match="is empty"):
         plant.read_tuning(empty)
 
     def swap_codes(lines):
