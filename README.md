@@ -46,6 +46,8 @@ The runs are these:
   0.5 us step; in run CI the 1 ms ramp at ss_hot stopped on "timestep too small" at 444 us.
 - N: `python3 -m hilpll.bench.pn --corner C` (2026-12-22); run CI repeats it at ss_hot.
 - B: `python3 -m hilpll.blockbench benches/blocks/NAME.spice CORNER` (2026-12-22).
+- F3: `CORNER=tt make lock-full` on commit 8a1938e (2026-12-23 07:27 to 12:39), the path that compares
+  from the preset, before the lock-then-step path.
 - F2: `CORNER=tt make lock-full` on commit 45569ff (2026-12-22 23:02 to 2026-12-23 03:09).
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run |
@@ -112,6 +114,12 @@ tuning table as the VCO bench writes it (`tests/cases/logic_tuning_*.csv`, gener
 `tests/logic/make_tables.py` from runs of the VCO bench on commit 8a1938e), and its clocks are gated
 in standby. Four flops and two clock gates stay clocked there, estimated at 24.6 uW from the kit
 Liberty (logic bench, run CI3).
+
+Run F3 of `make lock-full` at tt started 467 ps off and, 3.1 us later, held 6.93 ps of wander and
+97.3 ppm over its last ten cycles around a mean of -22.0 ps, so the whole transistor loop did not
+settle within 5 ps there. The model differed from it by 17.1 % of its first error. This run used the
+earlier path. The lock-then-step path that `make lock-full` runs now has not been run, and the
+wander is listed in `signoff/pending`.
 
 `make lock-full` at tt (run F2, commit 45569ff, before the pump was armed and before the start
 offset was mended, so it starts 0.11 % slow with 759 ps of error) ran the whole transistor loop to

@@ -480,3 +480,10 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 - **Model agreement made by the settling run's start.** The reference stayed on its grid while the divider's edges did not, so two 640 ps pulses acted before the step. The reference now follows the open loop's feedback edges, the loop locks for 1 us, then steps (run CI3: 7.87, 4.07 and 17.26 %).
 - **Settling run's CPU time.** The pump and PFD edges set its time step, about 6 CPU min a simulated microsecond, so the loop bench took 43 to 50 CPU min a corner in run CI3 and the CI run 355 CPU min (`ci-cpu-time`).
 - **Pending key.** A key longer than its column ran into its reason, and signoff read the two as one unknown row (run CI3). Every key now has a space after it.
+- **Tie cases could not fail on the tie.** They checked only that the band lay within one of the nearest, so a reversed tie passed. Every case now checks each window's decision, and `tie_fast` and `tie_slow` count exactly 256 (planted fault `logic_tie_reversed`, 12 failures on a copy).
+- **A register write could not leave standby.** With the register clock stopped, a write of CTRL.standby = 0 was lost. The register clock gate now opens for every write and for a falling standby request (case `standby_by_register`).
+- **Chords in place of the local slope.** At ss_hot the 4.00 GHz lock point sits at 0.635 V, where the 0.4 to 0.65 V chord gives 49.2 MHz/V and the local slope 60.8. That chord made the old 1.111 MHz. Each lock point now takes KVCO from two runs 0.05 V either side of it at the grown swing.
+- **Hot lock point out of reach.** At 105 C the band nearest 4.0 GHz at mid VCTRL can fall short over its whole curve, and the model bench stopped. The lock point now steps to the neighbouring band toward the target, twice at most. At the three corners it finds the same point as before.
+- **VCO bench stand-ins.** The VCO bench fell back to an ideal VREF, bias and rail when a cell was missing. It now fails and names the cells.
+- **Settling run after the whole transistor run.** The settling run waited for the whole transistor run's tank frequency and divider latency, neither of which reaches a row once the loop locks before the step. It now runs beside that run on the VCO bench's curve, and the bench took 28 to 32 min of wall time a corner in run CI3, against 41 min at tt before.
+- **Whole transistor loop at tt does not settle within 5 ps.** `make lock-full` on 8a1938e (the path that compares from the preset, 07:27 to 12:39 on 2026-12-23) started 467 ps off and ended with 6.93 ps of wander and 97.3 ppm over its last ten cycles and a mean of -22.0 ps, and never stayed within 5 ps of its final mean. The model differed from it by 17.1 % of its first error. The run F2 on 45569ff had ended at 0.63 ps. Cause not found (`lock-full-wander`).
