@@ -26,6 +26,9 @@ layout and the OpenROAD flow are not built yet, and every row that is not met st
 
 The runs are these:
 
+- CI4: `.ci/run` on a clean clone of commit 5dff0c4 (2026-12-23, 8 cores, nothing beside it). SIGNOFF
+  OPEN (exit 0) in 39.4 min of wall time and 249.0 min of CPU time, 407 tests passed. Its loop,
+  model and logic figures equal run CI3's to the last digit.
 - CI3: `.ci/run` on a clean clone of commit 0c761d6 (2026-12-23, 8 cores, with a `make lock-full`
   run beside it). It took 61.0 min of wall time and 355.3 min of CPU time and ended with SIGNOFF
   FAIL (exit 1) on one fault of `signoff/pending` alone: the mismatch row's key ran into its reason
@@ -59,12 +62,12 @@ The runs are these:
 | Reference spur (dBc) | at most -42 | -88.3 | -97.3 | -82.0 | CI, pump bench |
 | Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +26.3 | +19.9 | -21.4 | CI, pump bench |
 | Static phase error, 20 mismatch seeds (ps) | within +-40 | -51.0 (seed 10) to +46.1 | | | CI, pump bench |
-| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | 2.032 | 1.891 | 2.457 | CI3, model |
-| Phase margin, same lock points (degrees) | at least 50 | 58.6 | 58.9 | 56.1 | CI3, model |
-| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.619 | 0.784 | 1.127 | CI3, settling run |
-| Lock, frequency error (ppm) | at most 100 | 1.90 | 1.86 | 4.20 | CI3, settling run |
-| Model against the settling run's 100 ps step, from the locked error (% of the step) | at most 20 | 7.87 | 4.07 | 17.26 | CI3, loop bench |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI3, logic bench |
+| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | 2.032 | 1.891 | 2.457 | CI3 and CI4, model |
+| Phase margin, same lock points (degrees) | at least 50 | 58.6 | 58.9 | 56.1 | CI3 and CI4, model |
+| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.619 | 0.784 | 1.127 | CI3 and CI4, settling run |
+| Lock, frequency error (ppm) | at most 100 | 1.90 | 1.86 | 4.20 | CI3 and CI4, settling run |
+| Model against the settling run's 100 ps step, from the locked error (% of the step) | at most 20 | 7.87 | 4.07 | 17.26 | CI3 and CI4, loop bench |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI3 and CI4, logic bench |
 | Jitter, relock, cold start, power, flow | | not built | | | pending |
 
 Rows of the project's own configuration:
@@ -73,7 +76,7 @@ Rows of the project's own configuration:
 |---|---|---|---|---|---|
 | VREF error after power-up from 0 V (%) | at most 3 | 0.50 | 0.55 | 0.15 | CI (ff_cold CI2), powerup bench |
 | Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 | CI (ff_cold CI2), powerup bench |
-| Tank cycles in a feedback period, fewest and most | 32, 32 | 31, 32 | 32, 32 | 32, 32 | CI3, transistor run |
+| Tank cycles in a feedback period, fewest and most | 32, 32 | 31, 32 | 32, 32 | 32, 32 | CI3 and CI4, transistor run |
 | Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 | CI (ff_cold CI2), transistor run |
 | Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | +0.014 | +0.016 | +0.021 | CI (ff_cold CI2), transistor run |
 
