@@ -379,7 +379,7 @@ the logic and model repairs, and their rows name the pending entries that wait f
      - Static phase error with mismatch runs -51.0 to +46.1 ps.
      - high
      - The pump's main sink servoed on the dump node by the replica amplifier. Not built yet.
-     - ``pump`` bench, 20 seeds at 0.8, 1.1 and 1.3 V, where each seed's worst of five levels lies
+     - ``pump`` bench, 20 seeds at 0.8 and 1.1 V, where each seed's worst of five levels lies
        (``hilpll:spec:static_phase_error_mismatch``).
    * - M7
      - KVCO ripples along VCTRL and VREF spreads 13 % under mismatch, so the bandwidth cannot hold

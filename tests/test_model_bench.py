@@ -1,12 +1,13 @@
 """Tests of the model bench's lock survey and its inputs"""
 
+import dataclasses
 import math
 
 import numpy as np
 import pytest
 
 import model
-from hilpll import spice
+from hilpll import kit, spice
 from hilpll.bench import model as bench
 from hilpll.bench import vco
 
@@ -387,3 +388,14 @@ def test_settling_at_the_windows_end_matches_the_middle():
     middle, end = bench.settle_from_step(rows, lock)
     assert 0.5e-6 < middle < 4e-6
     assert end == pytest.approx(middle, rel=0.02)
+
+
+def test_window_sweep_runs_at_each_corners_own_temperature():
+    assert bench.judges_window(kit.CORNERS["tt"])
+    assert bench.judges_window(kit.CORNERS["ff_cold"])
+    # the relock row's run at 105 C: ss_hot is at its own temperature, tt and ff_cold are not
+    assert bench.judges_window(dataclasses.replace(kit.CORNERS["ss_hot"], temp=105))
+    assert not bench.judges_window(dataclasses.replace(kit.CORNERS["tt"], temp=105))
+    assert not bench.judges_window(dataclasses.replace(kit.CORNERS["ff_cold"], temp=105))
+    # a corner that is not signed off, run by hand
+    assert bench.judges_window(kit.ALL["ss_cold"])

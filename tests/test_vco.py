@@ -1,12 +1,13 @@
 """Tests of the VCO bench's own measurements."""
 
+import dataclasses
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from hilpll import spice
+from hilpll import kit, spice
 from hilpll.bench import vco
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -273,3 +274,12 @@ def test_out_of_reach_steps_toward_the_target(fast, expected):
         vco.interpolate(levels, curve, 4.0e9)
     assert caught.value.fast is fast
     assert vco.next_band(14, caught.value.fast) == expected
+
+
+def test_ratio_guess_by_process_and_temperature():
+    assert vco.ratio_guess(kit.CORNERS["tt"]) == pytest.approx(0.9949)
+    assert vco.ratio_guess(kit.CORNERS["ss_hot"]) == pytest.approx(0.9930)
+    assert vco.ratio_guess(kit.CORNERS["ff_cold"]) == pytest.approx(0.9970)
+    # the relock row's 105 C run at tt, and a condition never measured
+    assert vco.ratio_guess(dataclasses.replace(kit.CORNERS["tt"], temp=105)) == pytest.approx(0.9867)
+    assert vco.ratio_guess(kit.ALL["ss_cold"]) == vco.TYPICAL_RATIO

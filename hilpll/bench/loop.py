@@ -22,7 +22,10 @@ from hilpll.bench.stimulus import F_REF, T_REF, clock_points, pwl, step_points
 DIVIDE = 32
 F_TARGET = F_REF * DIVIDE
 TIME_STEP = 5e-12
-SETTLE_STEP = 100e-12
+# The settling run's steps are set by the edges of the dividers, PFD and pump; between them 200 ps
+# moved no error by more than 1.1 ps against 100 ps, over the whole closed run at tt (313 cycles),
+# with 12 % fewer time points (the closed deck of the clean-clone CI run of 5dff0c4, run again)
+SETTLE_STEP = 200e-12
 FIRST_EDGE = 2e-9
 RELEASE_EDGE = 20
 PHASE_STEP = 100e-12
@@ -30,8 +33,11 @@ FB_EDGE_TIME = 40e-12
 KICK_V = 0.01
 WARM_EDGE = 16
 MID_VCTRL = 0.9
-# the settling run locks for LOCK_TIME after the release, then takes its phase step
-LOCK_TIME = 1.0e-6
+# The settling run locks for LOCK_TIME after the release, then takes its phase step. Its error
+# settled within 0.3 us of the release and then drifted by about 1 ps in 0.4 us at every corner
+# (clean-clone CI run of 5dff0c4). The sequence run on the model needs 0.8 us to come under 2 % at
+# 49 MHz/V with 640 ps at the first edge (2.27 % at 0.7 us).
+LOCK_TIME = 0.8e-6
 RESPONSE_TIME = 1.5e-6
 LOCKED_CYCLES = 10
 CHECK_CYCLES = 10
@@ -188,7 +194,7 @@ def warm_guess(folder, body, settings_text):
 
 def nodeset_lines(state, source):
     """.nodeset lines for every node of STATE, with a comment naming its SOURCE."""
-    lines = [f".nodeset v({node})={level:.6f}" for node, level in state.items() if "#" not in node]
+    lines = [f".nodeset v({node})={level:.6f}" for node, level in state.items() if "#" not in node and spice.settable(node)]
     if not lines:
         raise SystemExit(f"{source} wrote no node levels")
     return "\n".join([f"* starting guess from {source}"] + lines) + "\n"
@@ -385,7 +391,9 @@ def start_lines(state, source, skipped):
     at 0.30 V there after gmin stepping. Bias, LDO and their output nets are held at the whole IP's
     own operating point, and the rest is seeded from it.
     """
-    nodes = {node: level for node, level in state.items() if "#" not in node and node not in skipped}
+    nodes = {
+        node: level for node, level in state.items() if "#" not in node and node not in skipped and spice.settable(node)
+    }
     held = [f".ic v({node})={level:.6f}" for node, level in nodes.items() if node.startswith(HELD)]
     seeded = [f".nodeset v({node})={level:.6f}" for node, level in nodes.items() if not node.startswith(HELD)]
     if not held or not seeded:
@@ -656,7 +664,8 @@ def main(argv=None):
     print(f"loop bench at {ctx.corner.name}", flush=True)
 
     print("finding the band and VCTRL on the VCO bench", flush=True)
-    lock = timed(ledger, "lock point", vco.lock_point, ctx.header, ctx.netlist, ctx.folder / "vco")
+    lock = timed(ledger, "lock point", vco.lock_point, ctx.header, ctx.netlist, ctx.folder / "vco",
+                 vco.ratio_guess(ctx.corner))
     band, vctrl, kvco = int(lock["band"]), float(lock["vctrl"]), float(lock["kvco_hz_per_v"])
     state = timed(ledger, "bias and filter", bias_state, ctx)
     print(f"band {band}, VCTRL {vctrl:.4f} V, KVCO {kvco / 1e6:.1f} MHz/V", flush=True)

@@ -485,7 +485,7 @@ def measure_blocks(ctx):
 
     # oscillator lock point and tuning curve
     print("vco: lock point", flush=True)
-    lock = vco.lock_point(ctx.header, ctx.netlist, ctx.folder / "vco")
+    lock = vco.lock_point(ctx.header, ctx.netlist, ctx.folder / "vco", vco.ratio_guess(ctx.corner))
 
     # pump currents at the lock point
     ((up, down),) = swept_currents(ctx.folder, [lock["vctrl"]])
@@ -504,6 +504,15 @@ def main(argv=None):
     # PFD reset pulse at the lock point
     print("pfd: reset pulse with the pump as its load", flush=True)
     params = replace(params, reset_pulse=reset_pulse(ctx, lock["vctrl"]))
+
+    if not judges_window(ctx.corner):
+        print(
+            f"sweep: not run; at {ctx.corner.temp:g} C, off {ctx.corner.name}'s own temperature, no bandwidth or "
+            "phase margin row judges this bench, and the relock row that does is not built",
+            flush=True,
+        )
+        print_figures({**locked_figures(params, lock, fitted), "cpu_s": cpu_seconds()})
+        return 0
 
     # lock points that the search can reach
     print("preset: VCTRL held by the pump for the band search", flush=True)
@@ -556,17 +565,40 @@ def main(argv=None):
         "kvco_high_mhz_per_v": max(row["kvco"] for row in rows) / 1e6,
         "locked_band_chord_low_mhz_per_v": min(kvco for _, kvco in chords) / 1e6,
         "locked_band_chord_high_mhz_per_v": max(kvco for _, kvco in chords) / 1e6,
+        "preset_v": preset,
+        "icp_low_ua": min(row["params"].icp for row in rows) * 1e6,
+        "icp_high_ua": max(row["params"].icp for row in rows) * 1e6,
+        "reset_offset_worst_ps": largest(offsets) * 1e12,
+        "settle_1ns_worst_us": max(settling) * 1e6,
+        **locked_figures(params, lock, fitted),
+        "added_cpu_s": added_cpu,
+        "cpu_s": cpu_seconds(),
+    }
+    print_figures(figures)
+    return 0
+
+
+def judges_window(corner):
+    """True where the bandwidth and phase margin rows judge the run: at a signed-off corner's own temperature.
+
+    The relock row runs this bench again at 105 C at every corner. A corner not signed off, run by
+    hand, is swept too.
+    """
+    own = kit.CORNERS.get(corner.name)
+    return own is None or abs(corner.temp - own.temp) < 0.5
+
+
+def locked_figures(params, lock, fitted):
+    """Figures of the loop at the lock point of 4.00 GHz, with the block values the model takes."""
+    return {
+        "locked_band": lock["band"],
         "locked_vctrl_v": lock["vctrl"],
         "locked_kvco_mhz_per_v": lock["kvco_hz_per_v"] / 1e6,
         "locked_bandwidth_mhz": model.bandwidth_hz(params) / 1e6,
         "locked_phase_margin_deg": model.phase_margin_deg(params),
-        "preset_v": preset,
         "icp_up_ua": params.icp_up * 1e6,
         "icp_dn_ua": params.icp_down * 1e6,
-        "icp_low_ua": min(row["params"].icp for row in rows) * 1e6,
-        "icp_high_ua": max(row["params"].icp for row in rows) * 1e6,
         "reset_pulse_ps": params.reset_pulse * 1e12,
-        "reset_offset_worst_ps": largest(offsets) * 1e12,
         "r1_kohm": params.r1 / 1e3,
         "r1_ac_kohm": fitted["r1"] / 1e3,
         "c1_pf": params.c1 * 1e12,
@@ -574,13 +606,12 @@ def main(argv=None):
         "r3_kohm": params.r3 / 1e3,
         "c3_pf": params.c3 * 1e12,
         "varactor_port_pf": params.varactor_port * 1e12,
-        "settle_1ns_worst_us": max(settling) * 1e6,
-        "added_cpu_s": added_cpu,
-        "cpu_s": cpu_seconds(),
     }
+
+
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
-    return 0
 
 
 if __name__ == "__main__":

@@ -481,7 +481,7 @@ def main(argv=None):
     print(f"pn bench at {ctx.corner.name} in {folder}", flush=True)
 
     # locked point
-    lock = vco.lock_point(header, netlist, folder)
+    lock = vco.lock_point(header, netlist, folder, vco.ratio_guess(ctx.corner))
     print(f"locked point: band {lock['band']}, VCTRL {lock['vctrl']:.4f} V, {lock['f_hz'] / 1e9:.5f} GHz", flush=True)
 
     figures = estimate(header, netlist, folder, lock)

@@ -27,10 +27,12 @@ SEGMENT_CYCLES = 3
 # outside 0.7 to 1.2 V.
 VCTRL_LEVELS = (0.5, 0.8, 0.9, 1.1, 1.3)
 # Mismatch samples run at tt only, where the dip and the peak stay at 0.8 and 1.1 V, so they take
-# three levels. Over 20 seeds at all five levels the worst fell on 0.8 or 1.1 V every time, 1.3 V
-# came within 1.1 ps of it and 0.5 V no nearer than 4.2 ps. The corners move the dip (0.9 V at
+# those two levels. Over the 20 seeds that the row runs, each at all five levels (own runs on
+# 8a1938e), the worst fell on 0.8 V (9 seeds) or 1.1 V (11 seeds) every time; 1.3 V came within
+# 1.1 ps of it once (seed 5) and 0.5 V no nearer than 4.2 ps. A change to the pump or PFD moves the
+# dip and the peak, and the five-level runs are then made again. The corners move the dip (0.9 V at
 # ff_cold), so a corner run keeps all five.
-SAMPLE_LEVELS = (0.8, 1.1, 1.3)
+SAMPLE_LEVELS = (0.8, 1.1)
 LOCK_CYCLES = 12
 TONE_CYCLES = 6
 SAMPLE_PHASE = 0.5 * T_REF
@@ -371,7 +373,7 @@ def main(argv=None):
 
     # lock point of the VCO
     print("finding VCTRL and KVCO from the VCO bench", flush=True)
-    lock = vco.lock_point(ctx.header, ctx.netlist, ctx.folder / "vco")
+    lock = vco.lock_point(ctx.header, ctx.netlist, ctx.folder / "vco", vco.ratio_guess(ctx.corner))
     vctrl = float(lock["vctrl"])
     kvco = float(lock["kvco_hz_per_v"])
     print(f"VCTRL {vctrl:.4f} V, KVCO {kvco / 1e6:.1f} MHz/V", flush=True)

@@ -1,5 +1,6 @@
 """VCO bench."""
 
+import argparse
 import math
 import os
 import re
@@ -24,9 +25,19 @@ GROWN_START = 100e-9
 SENSITIVITY_TIME = 30e-9
 SENSITIVITY_START = 20e-9
 # The grown-to-early ratio falls with VCTRL where the swing is still growing (0.3 % a volt at ss_hot), so
-# a long run counts only within RATIO_SPAN of the VCTRL it finds. The first one is placed by a typical
-# ratio (0.9949 tt, 0.9932 ss_hot, 0.9971 ff_cold) to avoid a second.
+# a long run counts only within RATIO_SPAN of the VCTRL it finds. The first one is placed by the ratio
+# that the lock point found at the same process and temperature, so that one long run does: a guess
+# 0.2 % off moves the VCTRL of the first run by 0.08 V at ff_cold and 0.14 V at ss_hot, and a second
+# long run follows. Ratios from the lock points of the clean-clone CI run of 5dff0c4 (105 C on tt and
+# ff from the relock row's runs); other conditions start from TYPICAL_RATIO.
 TYPICAL_RATIO = 0.995
+RATIO_GUESS = {
+    ("tt", 27): 0.9949,
+    ("ss", 105): 0.9930,
+    ("ff", -40): 0.9970,
+    ("tt", 105): 0.9867,
+    ("ff", 105): 0.9826,
+}
 RATIO_SPAN = 0.03
 LONG_RUNS = 2
 CONFIRM_RUNS = 3
@@ -418,8 +429,16 @@ def search_band(measure_bands, bands, target):
     return band, centre
 
 
-def lock_point(header, netlist, folder):
-    """Band and VCTRL that give 4.000 GHz on the loaded VCO at its grown swing at this corner, and KVCO there."""
+def ratio_guess(corner):
+    """Grown-to-early ratio to place the first long run at CORNER's process and temperature."""
+    return RATIO_GUESS.get((corner.process, round(corner.temp)), TYPICAL_RATIO)
+
+
+def lock_point(header, netlist, folder, guess=TYPICAL_RATIO):
+    """Band and VCTRL that give 4.000 GHz on the loaded VCO at its grown swing at this corner, and KVCO there.
+
+    GUESS places the first long run; the ratio that scales the curve is always the one measured.
+    """
     header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started = os.times()
@@ -449,7 +468,7 @@ def lock_point(header, netlist, folder):
 
     # Step to the neighbour where the band nearest at mid VCTRL falls short over its whole curve, as
     # at 105 C, where the varactor's range narrows.
-    ratio = TYPICAL_RATIO
+    ratio = guess
     for step in range(NEIGHBOURS + 1):
         try:
             grown = grown_point(header, netlist, folder, point, band, vctrl, short, ratio)
@@ -606,7 +625,13 @@ def interpolate(vctrl, freq, target):
 
 def main(argv=None):
     started = os.times()
-    ctx = context.make("vco", argv)
+    parser = argparse.ArgumentParser(description="VCO bench at one corner.")
+    parser.add_argument(
+        "--sensitivities", action="store_true",
+        help="also measure the pull by the supply and MN's gate, and the trim step, which no row judges yet",
+    )
+    known, rest = parser.parse_known_args(argv)
+    ctx = context.make("vco", rest)
     folder = Path(ctx.folder)
     folder.mkdir(parents=True, exist_ok=True)
     print(f"vco bench at {ctx.corner.name} in {folder}", flush=True)
@@ -625,14 +650,19 @@ def main(argv=None):
     band = measure.coverage(short, TARGET_HZ)["locked_band"]
 
     # scale the table to the grown swing
-    grown = grown_point(ctx.header, ctx.netlist, folder, point, band, vctrl, short[band][1])
+    grown = grown_point(ctx.header, ctx.netlist, folder, point, band, vctrl, short[band][1], ratio_guess(ctx.corner))
     ratio = grown["swing_ratio"]
     table = {b: (v, ratio * f) for b, (v, f) in short.items()}
     measure.write_table_csv(folder / "tuning.csv", table)
     cover = measure.coverage(table, TARGET_HZ)
 
-    # pull by the supply and MN's gate
-    pulls = sensitivities(ctx.header, ctx.netlist, folder, point, band, grown["vctrl"])
+    # Pull by the supply and MN's gate, for the supply-jitter row, which is not built: no row judges
+    # them, so a sign-off run leaves them out.
+    if known.sensitivities:
+        pulls = sensitivities(ctx.header, ctx.netlist, folder, point, band, grown["vctrl"])
+    else:
+        pulls = {}
+        print("sensitivity: not run; no row judges the supply and gate pull or the trim step (--sensitivities)", flush=True)
 
     finished = os.times()
     cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
@@ -659,11 +689,12 @@ def main(argv=None):
         "vref_v": point["vref_v"],
         "rail_v": long["rail"],
         "vctrl_port_ff": point["vctrl_port_ff"],
-        "supply_pull_mhz_per_10mv": pulls["supply_mhz_per_10mv"],
-        "gate_pull_mhz_per_mv": pulls["gate_mhz_per_mv"],
-        "trim_step_mv": pulls["trim_step_mv"],
         "cpu_min": cpu / 60,
     }
+    if pulls:
+        figures["supply_pull_mhz_per_10mv"] = pulls["supply_mhz_per_10mv"]
+        figures["gate_pull_mhz_per_mv"] = pulls["gate_mhz_per_mv"]
+        figures["trim_step_mv"] = pulls["trim_step_mv"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
     return 0

@@ -487,3 +487,24 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 - **VCO bench stand-ins.** The VCO bench fell back to an ideal VREF, bias and rail when a cell was missing. It now fails and names the cells.
 - **Settling run after the whole transistor run.** The settling run waited for the whole transistor run's tank frequency and divider latency, neither of which reaches a row once the loop locks before the step. It now runs beside that run on the VCO bench's curve, and the bench took 28 to 32 min of wall time a corner in run CI3, against 41 min at tt before.
 - **Whole transistor loop at tt does not settle within 5 ps.** `make lock-full` on 8a1938e (the path that compares from the preset, 07:27 to 12:39 on 2026-12-23) started 467 ps off and ended with 6.93 ps of wander and 97.3 ppm over its last ten cycles and a mean of -22.0 ps, and never stayed within 5 ps of its final mean. The model differed from it by 17.1 % of its first error. The run F2 on 45569ff had ended at 0.63 ps. Cause not found (`lock-full-wander`).
+- **CI time, third set of cuts.** Run CI4 took 249.0 CPU min against the aim of 180. Under eight
+  jobs a VCO tuning run cost 5.8 CPU s against 2.7 s alone (three runs at ff_cold: 8.1 s alone,
+  12.4 s each beside five more copies and a loop bench), so on eight busy cores a run costs about
+  1.5 times its CPU time alone. Each bench now computes less that no row takes:
+  - the lock point places its first 120 ns run by the ratio that the same process and temperature
+    gave before, so ss_hot and ff_cold take one long run in place of two (loop bench's lock point at
+    ff_cold 2.57 against 3.58 CPU min);
+  - the model bench at 105 C, off a corner's own temperature, where only the relock row (not built)
+    reads it, measures the blocks and the lock point and leaves out the sweep of lock points
+    (167.8 against 524.6 CPU s at tt);
+  - the VCO bench leaves out the supply and gate pull and the trim step, which no row judges
+    (`--sensitivities` runs them);
+  - the mismatch seeds run at 0.8 and 1.1 V, where all 20 seeds had their worst of five levels;
+  - the settling run locks for 0.8 us in place of 1 us (the sequence run on the model needs 0.8 us
+    to come under 2 % at 49 MHz/V) and takes a 200 ps step between edges (errors within 1.1 ps of the
+    100 ps run at tt, 12 % fewer time points);
+  - the whole transistor run uses KLU (23 % less CPU over 20 ns at tt, the same time points).
+  Tried and not kept: the pump's offset runs at ngspice's default reltol moved seed 10's error at
+  0.8 V from -51.03 to -62.46 ps; KLU made the VCO's tuning decks 11 % slower (small matrices),
+  stopped the power-up bench's 10 us ramp on "timestep too small" at 3.9 us, and stopped the settling
+  run at tt on a singular-matrix warning in its operating point, so those decks keep Sparse.
