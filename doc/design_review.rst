@@ -394,7 +394,7 @@ the logic and model repairs, and their rows name the pending entries that wait f
        The same sequence on the model alone read 59 %.
      - high
      - An open run finds the feedback edges, and the reference follows them from the releasing
-       edge on. The loop locks for 1 us, then the reference steps 100 ps. The response from the
+       edge on. The loop locks for 0.8 us (1 us until run CI5), then the reference steps 100 ps. The response from the
        locked error is compared with the model's from its own locked error over the 1.5 us that
        follow, as a share of the step.
      - ``tests/test_loop.py`` runs the bench's own sequence, timing, pairing and metric with the
@@ -407,7 +407,7 @@ the logic and model repairs, and their rows name the pending entries that wait f
      - medium
      - ``model_error_pct`` is the settling run's alone, and the ten cycles give count, sign and
        start offset only. ``make lock-full`` runs the ten cycles, then the whole loop with the
-       reference on their feedback edges, locks for 1 us, steps 100 ps and compares from its locked
+       reference on their feedback edges, locks for 0.8 us, steps 100 ps and compares from its locked
        error.
      - ``loop`` bench printout, which names the response each figure compares.
        ``tests/test_loop.py`` runs the ``--full`` path with the edge model in place of both
@@ -445,8 +445,11 @@ the logic and model repairs, and their rows name the pending entries that wait f
      - ``tests/test_model.py`` (open-loop phase ramp, droop against the filter's closed form, pieces
        against one run, enable and release timing, bad inputs) and
        ``tests/test_vco.py::test_out_of_reach_steps_toward_the_target``. The model bench's 105 C
-       reruns at tt and ff_cold run to the end. ``relock`` and ``cold_start`` will run on the edge
-       model (``hilpll:spec:relock``, ``hilpll:spec:cold_start``).
+       reruns at tt and ff_cold find the stepped lock point and measure the blocks; they leave out
+       the sweep over the lock window, which no row reads at 105 C
+       (``tests/test_model_bench.py::test_window_sweep_runs_at_each_corners_own_temperature``).
+       ``relock`` and ``cold_start`` will run on the edge model (``hilpll:spec:relock``,
+       ``hilpll:spec:cold_start``).
    * - M13
      - A large Rbias switched at wake breaks the bound on Rbias times Cc.
      - high

@@ -26,6 +26,10 @@ layout and the OpenROAD flow are not built yet, and every row that is not met st
 
 The runs are these:
 
+- CI5: `.ci/run` on a clean clone of commit 6ac31af (2026-12-23, 8 cores, nothing beside it). SIGNOFF
+  OPEN (exit 0) in 33.7 min of wall time and 203.7 min of CPU time, 410 tests passed. It is the first
+  run with the CI-time cuts of the design notes (Model and logic repairs, CI time, third set of
+  cuts).
 - CI4: `.ci/run` on a clean clone of commit 5dff0c4 (2026-12-23, 8 cores, nothing beside it). SIGNOFF
   OPEN (exit 0) in 39.4 min of wall time and 249.0 min of CPU time, 407 tests passed. Its loop,
   model and logic figures equal run CI3's to the last digit.
@@ -59,32 +63,32 @@ The runs are these:
 | Highest covered frequency (GHz) | at least 4.08 | 4.408 | 4.318 | 4.487 | CI, vco bench |
 | Adjacent band overlap (steps) | at least 0.333 | 1.97 | 0.96 | 3.07 | CI, vco bench |
 | VCO phase noise at 1 MHz (dBc/Hz), estimate | at most -102 at ss_hot | -85.6 | -85.9 | -85.2 | CI (ss_hot), N (tt, ff_cold), pn bench |
-| Reference spur (dBc) | at most -42 | -88.3 | -97.3 | -82.0 | CI, pump bench |
-| Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +26.3 | +19.9 | -21.4 | CI, pump bench |
-| Static phase error, 20 mismatch seeds (ps) | within +-40 | -51.0 (seed 10) to +46.1 | | | CI, pump bench |
-| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | 2.032 | 1.891 | 2.457 | CI3 and CI4, model |
-| Phase margin, same lock points (degrees) | at least 50 | 58.6 | 58.9 | 56.1 | CI3 and CI4, model |
-| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.619 | 0.784 | 1.127 | CI3 and CI4, settling run |
-| Lock, frequency error (ppm) | at most 100 | 1.90 | 1.86 | 4.20 | CI3 and CI4, settling run |
-| Model against the settling run's 100 ps step, from the locked error (% of the step) | at most 20 | 7.87 | 4.07 | 17.26 | CI3 and CI4, loop bench |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI3 and CI4, logic bench |
+| Reference spur (dBc) | at most -42 | -88.4 | -96.9 | -85.8 | CI5, pump bench |
+| Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +26.3 | +19.9 | -21.4 | CI5, pump bench |
+| Static phase error, 20 mismatch seeds (ps) | within +-40 | -51.0 (seed 10) to +46.1 | | | CI5, pump bench |
+| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | 2.032 | 1.884 | 2.459 | CI5, model |
+| Phase margin, same lock points (degrees) | at least 50 | 58.6 | 58.9 | 56.1 | CI5, model |
+| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.181 | 0.827 | 0.558 | CI5, settling run |
+| Lock, frequency error (ppm) | at most 100 | 1.49 | 11.72 | 0.03 | CI5, settling run |
+| Model against the settling run's 100 ps step, from the locked error (% of the step) | at most 20 | 8.42 | 4.73 | 17.64 | CI5, loop bench |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI5, logic bench |
 | Jitter, relock, cold start, power, flow | | not built | | | pending |
 
 Rows of the project's own configuration:
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| VREF error after power-up from 0 V (%) | at most 3 | 0.50 | 0.55 | 0.15 | CI (ff_cold CI2), powerup bench |
-| Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 | CI (ff_cold CI2), powerup bench |
-| Tank cycles in a feedback period, fewest and most | 32, 32 | 31, 32 | 32, 32 | 32, 32 | CI3 and CI4, transistor run |
-| Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 | CI (ff_cold CI2), transistor run |
-| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | +0.014 | +0.016 | +0.021 | CI (ff_cold CI2), transistor run |
+| VREF error after power-up from 0 V (%) | at most 3 | 0.50 | 0.55 | 0.15 | CI5, powerup bench |
+| Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 | CI5, powerup bench |
+| Tank cycles in a feedback period, fewest and most | 32, 32 | 31, 32 | 32, 32 | 32, 32 | CI5, transistor run |
+| Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 | CI5, transistor run |
+| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | +0.027 | +0.040 | -0.015 | CI5, transistor run |
 
 Other bench figures:
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Locked band and VCTRL at the grown swing (V) | 14, 0.760 | 10, 0.633 | 19, 0.748 | CI, vco bench |
+| Locked band and VCTRL at the grown swing (V) | 14, 0.760 | 10, 0.628 | 19, 0.748 | CI5, vco bench |
 | KVCO magnitude at the locked point (MHz/V), frequency falls as VCTRL rises | 83.2 | 49.2 | 101.9 | CI, vco bench |
 | Varactor range (band steps) | 3.36 | 2.41 | 4.65 | CI, vco bench |
 | VCO core current (mA) | 2.04 | 1.69 | 2.33 | CI, vco bench |
@@ -101,11 +105,11 @@ pushing), then the trim diode and Rbias at MN's gate (design notes, VCO). The ba
 window at ff_cold because KVCO reaches 102 MHz/V there, and three mismatch seeds pass 40 ps at the ends
 of the lock window.
 
-The settling run now follows the open loop's feedback edges from the release on, locks for 1 us,
-and only then steps the reference 100 ps. It pulls the step to within 5 ps in 1.03 us (tt), 1.17 us
-(ss_hot) and 0.84 us (ff_cold), and the model differs from that response by 7.87, 4.07 and 17.26 %
-of the step (run CI3). The same sequence run on the model in place of the transistors reads under
-0.3 % (`model_sequence_error_pct`). The ten whole transistor cycles are a count and sign check only,
+The settling run now follows the open loop's feedback edges from the release on, locks for 0.8 us,
+and only then steps the reference 100 ps. It pulls the step to within 5 ps in 1.02 us (tt), 1.14 us
+(ss_hot) and 0.86 us (ff_cold), and the model differs from that response by 8.42, 4.73 and 17.64 %
+of the step (run CI5). The same sequence run on the model in place of the transistors reads under
+0.4 % (`model_sequence_error_pct`). The ten whole transistor cycles are a count and sign check only,
 and no agreement figure is taken from them. At tt the first feedback period after the release holds
 31 tank cycles, because the first divider stage's first edge comes 122 ps late. The bandwidth is the
 worst over every lock point that the band search and acquire reach for 3.92, 4.00 and 4.08 GHz in
@@ -153,7 +157,7 @@ Two commands do all the set-up on a fresh machine (they install the Python packa
 
 | Command | What it does | Time on one core |
 |---|---|---|
-| `make lock` | the closed loop at the typical corner (`signoff sim signoff/hilpll.toml loop --corner tt`) | about 30 min on two cores |
+| `make lock` | the closed loop at the typical corner (`signoff sim signoff/hilpll.toml loop --corner tt`) | about 13 min on two cores, 23 CPU min (`signoff sim` on 6ac31af's tree) |
 | `make test` | the tests of the measurements, readers, bench helpers, model and logic | about a minute |
 
 `make lock` prints the loop bench's progress into
@@ -169,7 +173,9 @@ rather than the exit status.
 bench once, and holds each figure to the specification's limits and to the project's own rows. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`.
+`signoff/` and prints `signoff/pending` and its own wall and CPU time: 33.7 min and 203.7 CPU min on
+8 cores (run CI5), against an aim of 180 CPU min that is not met yet (`ci-cpu-time` in the pending
+list).
 
 Other targets:
 
@@ -179,24 +185,26 @@ Other targets:
 | `make bringup` | the loop closed on behavioural blocks, then the filter, pump and PFD cells swapped in one at a time |
 | `make blocks` | every block bench in `benches/blocks/` at tt, ss_hot and ff_cold |
 | `make crossings` | the block benches at the crossings (ss at -40 C, ff at 105 C and 1.71 V, passives against transistors) |
-| `make lock-full` | the ten transistor cycles, then the whole transistor loop locked for 1 us, stepped 100 ps and compared with the model (about 4 hours) |
+| `make lock-full` | the ten transistor cycles, then the whole transistor loop locked for 0.8 us, stepped 100 ps and compared with the model (about 4 hours) |
 | `make plots` | the datasheet plots from a VCO and a loop run |
 
 ## How the loop is verified
 
 The `loop` bench first asks the VCO bench for the band and VCTRL that give 4.0 GHz at the loop's
 5 ps step, with VCTRL driven through the loop filter cell as in the analog top. The whole
-transistor loop costs 17 to 20 ms of CPU a 5 ps step (about 400 kit MOS devices at about 9 us a
-Newton iteration), so 3 us would take 2.5 to 3 hours a corner. Two runs therefore stand in its place,
+transistor loop costs 17 to 20 ms of CPU a 5 ps step with ngspice's Sparse solver (about 400 kit MOS
+devices at about 9 us a Newton iteration; KLU, which the run now uses, takes 23 % less), so 3 us
+would take 2 to 3 hours a corner. Two runs therefore stand in its place,
 as the specification allows:
 
 - The settling run keeps the PFD, release retimer, charge pump, loop filter, bias and VCTRL monitor as
   transistors. The oscillator and the dividers up to the 250 MHz stage are behavioural, fitted to the
   VCO bench's curve of the locked band at that corner, moved to the frequency the whole IP gives at
   the preset and delayed by the divider's traced latency; the last divide-by-2 is a transistor stage
-  that drives the PFD and the counter stage. It starts
-  with a 100 ps phase error and runs for 3 us. `phase_wander_ps` and `freq_error_ppm` over its last 10
-  reference cycles are the figures of the lock rows.
+  that drives the PFD and the counter stage. Its reference follows the open loop's feedback edges
+  from the release on; the loop locks for 0.8 us, then the reference steps 100 ps and the run goes
+  on for 1.5 us. `phase_wander_ps` and `freq_error_ppm` over its last 10 reference cycles are the
+  figures of the lock rows.
 - Ten reference cycles of the whole transistor loop, started at the VCO bench's lock point for the
   grown swing, show the divide ratio (tank cycles in each feedback period, `transistor_count_min` and
   `_max`) and the sign of the correction. The tank is timed 100 to 120 ns after its kick, the window
@@ -209,8 +217,9 @@ as the specification allows:
   frequency against 4.0 GHz (`transistor_start_offset_pct`) and traces the divider's latency from a
   tank edge to the 250 MHz stage, and the settling run's curve and divider take both. Count, sign and
   start offset are rows of the project's own configuration.
-- The settling run's response, and the ten whole transistor cycles from the same preset, are
-  compared with the loop model's (`model_error_pct`, the model agreement row, takes the larger).
+- The settling run's response to its step, from its locked error, is compared with the loop
+  model's (`model_error_pct`, the model agreement row). The ten whole transistor cycles give no
+  agreement figure.
 
 Where a deck's operating point fails at a corner off 27 C (the whole IP at ff_cold), the bench solves
 it at 27 C first and starts the corner's own operating point from those node levels.

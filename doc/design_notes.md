@@ -508,3 +508,5 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   0.8 V from -51.03 to -62.46 ps; KLU made the VCO's tuning decks 11 % slower (small matrices),
   stopped the power-up bench's 10 us ramp on "timestep too small" at 3.9 us, and stopped the settling
   run at tt on a singular-matrix warning in its operating point, so those decks keep Sparse.
+  Result: run CI5 (6ac31af) took 203.7 CPU min and 33.7 min of wall time, still over the aim of 180
+  CPU min (`ci-cpu-time`).
