@@ -29,7 +29,8 @@ The runs are these:
 - CI5: `.ci/run` on a clean clone of commit 6ac31af (2026-12-23, 8 cores, nothing beside it). SIGNOFF
   OPEN (exit 0) in 33.7 min of wall time and 203.7 min of CPU time, 410 tests passed. It is the first
   run with the CI-time cuts of the design notes (Model and logic repairs, CI time, third set of
-  cuts).
+  cuts). The same on commit 84cbf27, which changes only documents and the pending list, ended SIGNOFF
+  OPEN in 36.5 min and 228.4 CPU min.
 - CI4: `.ci/run` on a clean clone of commit 5dff0c4 (2026-12-23, 8 cores, nothing beside it). SIGNOFF
   OPEN (exit 0) in 39.4 min of wall time and 249.0 min of CPU time, 407 tests passed. Its loop,
   model and logic figures equal run CI3's to the last digit.
@@ -174,8 +175,8 @@ bench once, and holds each figure to the specification's limits and to the proje
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in
 `signoff/` and prints `signoff/pending` and its own wall and CPU time: 33.7 min and 203.7 CPU min on
-8 cores (run CI5), against an aim of 180 CPU min that is not met yet (`ci-cpu-time` in the pending
-list).
+8 cores (run CI5), and 36.5 min and 228.4 CPU min on the next, documents-only commit, against an aim
+of 180 CPU min that is not met yet (`ci-cpu-time` in the pending list).
 
 Other targets:
 
