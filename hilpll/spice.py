@@ -143,12 +143,3 @@ def read_final_state(path):
     vectors = read_last_point(path)
     return {name[2:-1]: value for name, value in vectors.items() if name.startswith("v(") and name.endswith(")")}
 
-
-def settable(node):
-    """False for a node that KLU cannot hold with .nodeset or .ic.
-
-    ngspice gives the kit varactor's charge-defined gate capacitor an internal node (cg_int1) with no
-    diagonal entry in the matrix. Sparse adds one when a .nodeset names it; KLU cannot, and the run
-    stops. The node carries no level of its own to set.
-    """
-    return not node.rsplit(".", 1)[-1].startswith("cg_int")

@@ -84,11 +84,3 @@ def test_startup_file_is_written_once_and_whole(tmp_path):
     assert "set ngbehavior=hsa" in path.read_text()
     assert [entry.name for entry in tmp_path.iterdir()] == [".spiceinit"]
 
-
-def test_settable_leaves_out_the_varactors_internal_gate_node():
-    assert not spice.settable("xtop.xvco.xcore.xvaractor_n1.cg_int1")
-    assert not spice.settable("cg_int1")
-    assert spice.settable("xtop.xvco.xcore.well_n1")
-    assert spice.settable("xtop.vctrl")
-    # a node whose name only holds the letters elsewhere
-    assert spice.settable("xtop.xcg_int.out")

@@ -4,9 +4,7 @@ hilpll closed loop at one corner
 .include settings.spice
 .include body.spice
 
-* KLU in place of Sparse: over 20 ns of the whole transistor run at tt, the same time points, the tank
-* within 1.3 mV and the 2 GHz divider output within 7.3 mV at its edges, for 23 % less CPU
-.options method=trap bypass=1 klu
+.options method=trap bypass=1
 .save v(xtop.ref_pfd) v(xtop.fb_125m) v(xtop.vctrl) i(vsupply) v(xtop.tank_p) v(xtop.tank_n) v(xtop.vref)
 .save v(xtop.pre_p) v(xtop.pre_n) v(xtop.fb_2g) v(xtop.fb_1g) v(xtop.fb_500m) v(xtop.fb_250m)
 .save v(xtop.vcp) v(xtop.xfilter.zero) v(xtop.vdd_vco)

@@ -194,7 +194,7 @@ def warm_guess(folder, body, settings_text):
 
 def nodeset_lines(state, source):
     """.nodeset lines for every node of STATE, with a comment naming its SOURCE."""
-    lines = [f".nodeset v({node})={level:.6f}" for node, level in state.items() if "#" not in node and spice.settable(node)]
+    lines = [f".nodeset v({node})={level:.6f}" for node, level in state.items() if "#" not in node]
     if not lines:
         raise SystemExit(f"{source} wrote no node levels")
     return "\n".join([f"* starting guess from {source}"] + lines) + "\n"
@@ -391,9 +391,7 @@ def start_lines(state, source, skipped):
     at 0.30 V there after gmin stepping. Bias, LDO and their output nets are held at the whole IP's
     own operating point, and the rest is seeded from it.
     """
-    nodes = {
-        node: level for node, level in state.items() if "#" not in node and node not in skipped and spice.settable(node)
-    }
+    nodes = {node: level for node, level in state.items() if "#" not in node and node not in skipped}
     held = [f".ic v({node})={level:.6f}" for node, level in nodes.items() if node.startswith(HELD)]
     seeded = [f".nodeset v({node})={level:.6f}" for node, level in nodes.items() if not node.startswith(HELD)]
     if not held or not seeded:

@@ -83,7 +83,7 @@ Rows of the project's own configuration:
 | Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 | CI5, powerup bench |
 | Tank cycles in a feedback period, fewest and most | 32, 32 | 31, 32 | 32, 32 | 32, 32 | CI5, transistor run |
 | Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 | CI5, transistor run |
-| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | +0.027 | +0.040 | -0.015 | CI5, transistor run |
+| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | +0.027 | +0.040 | -0.015 | CI5, transistor run with KLU; +0.014, +0.016, +0.021 in CI4 with Sparse, which the run uses again |
 
 Other bench figures:
 
@@ -194,8 +194,8 @@ Other targets:
 The `loop` bench first asks the VCO bench for the band and VCTRL that give 4.0 GHz at the loop's
 5 ps step, with VCTRL driven through the loop filter cell as in the analog top. The whole
 transistor loop costs 17 to 20 ms of CPU a 5 ps step with ngspice's Sparse solver (about 400 kit MOS
-devices at about 9 us a Newton iteration; KLU, which the run now uses, takes 23 % less), so 3 us
-would take 2 to 3 hours a corner. Two runs therefore stand in its place,
+devices at about 9 us a Newton iteration), so 3 us would take 2.5 to 3 hours a corner. Runs CI5 and
+CI6 used KLU in this run; it is back on Sparse (design notes, CI time). Two runs therefore stand in its place,
 as the specification allows:
 
 - The settling run keeps the PFD, release retimer, charge pump, loop filter, bias and VCTRL monitor as

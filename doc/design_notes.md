@@ -503,7 +503,11 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   - the settling run locks for 0.8 us in place of 1 us (the sequence run on the model needs 0.8 us
     to come under 2 % at 49 MHz/V) and takes a 200 ps step between edges (errors within 1.1 ps of the
     100 ps run at tt, 12 % fewer time points);
-  - the whole transistor run uses KLU (23 % less CPU over 20 ns at tt, the same time points).
+  - the whole transistor run used KLU (23 % less CPU over 20 ns at tt, the same time points), but
+    that moved the whole IP's start offset, a judged row, from +0.014 to +0.027 % at tt and from
+    +0.021 to -0.015 % at ff_cold on unchanged lock points (runs CI4 and CI5), against a window of
+    +-0.05 %. The solver should not move a judged figure by up to 70 % of its window, and the cause
+    was not found, so the run is back on Sparse (commit after f6c420a, not yet run in CI).
   Tried and not kept: the pump's offset runs at ngspice's default reltol moved seed 10's error at
   0.8 V from -51.03 to -62.46 ps; KLU made the VCO's tuning decks 11 % slower (small matrices),
   stopped the power-up bench's 10 us ramp on "timestep too small" at 3.9 us, and stopped the settling
