@@ -194,8 +194,8 @@ Other targets:
 The `loop` bench first asks the VCO bench for the band and VCTRL that give 4.0 GHz at the loop's
 5 ps step, with VCTRL driven through the loop filter cell as in the analog top. The whole
 transistor loop costs 17 to 20 ms of CPU a 5 ps step with ngspice's Sparse solver (about 400 kit MOS
-devices at about 9 us a Newton iteration), so 3 us would take 2.5 to 3 hours a corner. Runs CI5 and
-CI6 used KLU in this run; it is back on Sparse (design notes, CI time). Two runs therefore stand in its place,
+devices at about 9 us a Newton iteration), so 3 us would take 2.5 to 3 hours a corner. Run CI5 and
+the run of 84cbf27 used KLU in this run; it is back on Sparse (design notes, CI time). Two runs therefore stand in its place,
 as the specification allows:
 
 - The settling run keeps the PFD, release retimer, charge pump, loop filter, bias and VCTRL monitor as
