@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hilpll import kit, spice
+from hilpll import kit, measure, spice
 from hilpll.bench import vco
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -283,3 +283,27 @@ def test_ratio_guess_by_process_and_temperature():
     # the relock row's 105 C run at tt, and a condition never measured
     assert vco.ratio_guess(dataclasses.replace(kit.CORNERS["tt"], temp=105)) == pytest.approx(0.9867)
     assert vco.ratio_guess(kit.ALL["ss_cold"]) == vco.TYPICAL_RATIO
+
+
+def test_row_points_give_the_rows_of_the_full_table():
+    # bands falling 40 MHz a step, each bent along VCTRL
+    def frequency(band, level):
+        return 4.4e9 - 40e6 * band - 150e6 * level + 40e6 * (level - 0.9) ** 2
+
+    full = {band: (np.array(vco.VCTRL_POINTS), np.array([frequency(band, v) for v in vco.VCTRL_POINTS]))
+            for band in vco.BANDS}
+    rows = {band: (np.array(vco.ROW_POINTS), np.array([frequency(band, v) for v in vco.ROW_POINTS]))
+            for band in vco.BANDS}
+    whole, cut = measure.coverage(full), measure.coverage(rows)
+    for name in ("cover_low_hz", "cover_high_hz", "overlap_min_steps", "varactor_range_steps", "locked_band"):
+        assert cut[name] == pytest.approx(whole[name], rel=1e-12), name
+
+
+def test_table_of_known_answer_and_missing_run():
+    points = {vco.Run(band, v): {"frequency": 4e9 - band * 1e6 - v * 1e8} for band in (3, 4) for v in vco.ROW_POINTS}
+    table = vco.table_of(points, [4, 3], vco.ROW_POINTS)
+    assert list(table[4][0]) == list(vco.ROW_POINTS)
+    assert table[4][1][0] == pytest.approx(4e9 - 4e6 - 0.4e8)
+    assert table[3][1][2] == pytest.approx(4e9 - 3e6 - 1.4e8)
+    with pytest.raises(spice.SimulationError, match="band 4 at 0.65 V"):
+        vco.table_of(points, [4], vco.VCTRL_POINTS)

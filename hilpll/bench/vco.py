@@ -44,6 +44,9 @@ CONFIRM_RUNS = 3
 TOLERANCE = 5e-4
 VCTRL_POINTS = (0.4, 0.65, 0.9, 1.15, 1.4)
 VCTRL_MID = 0.9
+# The range and overlap rows read each band at the window's ends and its middle only, so a sign-off
+# run takes those three points on every band and all five on the locked band, which sets KVCO.
+ROW_POINTS = (0.4, 0.9, 1.4)
 TARGET_HZ = 4.0e9
 BANDS = tuple(range(32))
 NEIGHBOURS = 2
@@ -598,6 +601,15 @@ def sensitivities(header, netlist, folder, point, band, vctrl):
     return supply_and_gate(reset, lowered, below, above)
 
 
+def table_of(points, bands, levels):
+    """Band table {band: (vctrl, frequency)} of BANDS at LEVELS from POINTS {Run: result}."""
+    missing = [Run(band, v) for band in bands for v in levels if Run(band, v) not in points]
+    if missing:
+        raise spice.SimulationError(f"no tuning run for {', '.join(f'band {r.band} at {r.vctrl:g} V' for r in missing)}")
+    vctrl = np.array(levels, dtype=float)
+    return {band: (vctrl, np.array([points[Run(band, v)]["frequency"] for v in levels])) for band in bands}
+
+
 def supply_and_gate(nominal, lowered, below, above):
     """MHz per 10 mV of supply and MHz per mV of MN's gate from four runs' frequencies and vtrim."""
     gate_step = above["vtrim"] - below["vtrim"]
@@ -630,6 +642,10 @@ def main(argv=None):
         "--sensitivities", action="store_true",
         help="also measure the pull by the supply and MN's gate, and the trim step, which no row judges yet",
     )
+    parser.add_argument(
+        "--full-table", action="store_true",
+        help="take every band at all five VCTRL points, for the plots and the logic's tables",
+    )
     known, rest = parser.parse_known_args(argv)
     ctx = context.make("vco", rest)
     folder = Path(ctx.folder)
@@ -641,13 +657,21 @@ def main(argv=None):
     print(f"operating point: tank {point['tank_dc_v']:.3f} V, headroom {point['headroom_v']:.3f} V", flush=True)
 
     # short-run tuning table
-    runs = [Run(band, v) for band in BANDS for v in VCTRL_POINTS]
-    print(f"tuning table: {len(runs)} runs", flush=True)
+    levels = VCTRL_POINTS if known.full_table else ROW_POINTS
+    runs = [Run(band, v) for band in BANDS for v in levels]
+    print(f"tuning table: {len(runs)} runs at VCTRL {', '.join(f'{v:g}' for v in levels)} V", flush=True)
     points = run_points(ctx.header, ctx.netlist, folder, point, runs)
-    vctrl = np.array(VCTRL_POINTS)
-    short = {band: (vctrl, np.array([points[Run(band, v)]["frequency"] for v in VCTRL_POINTS])) for band in BANDS}
-    measure.write_table_csv(folder / "tuning_short.csv", short)
+    short = table_of(points, BANDS, levels)
     band = measure.coverage(short, TARGET_HZ)["locked_band"]
+
+    # locked band at every point
+    missing = [Run(band, v) for v in VCTRL_POINTS if v not in levels]
+    if missing:
+        print(f"tuning table: band {band} at VCTRL {', '.join(f'{run.vctrl:g}' for run in missing)} V", flush=True)
+        points.update(run_points(ctx.header, ctx.netlist, folder, point, missing, name="tuning_locked"))
+    short[band] = table_of(points, [band], VCTRL_POINTS)[band]
+    measure.write_table_csv(folder / "tuning_short.csv", short)
+    vctrl = np.array(VCTRL_POINTS)
 
     # scale the table to the grown swing
     grown = grown_point(ctx.header, ctx.netlist, folder, point, band, vctrl, short[band][1], ratio_guess(ctx.corner))
