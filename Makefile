@@ -40,11 +40,12 @@ blocks: $(SETUP)
 crossings: $(SETUP)
 	for deck in benches/blocks/*.spice; do $(PYTHON) -m hilpll.blockbench $$deck $(CROSSINGS) || exit 1; done
 
-# plots from the runs of make lock and signoff sim ... vco
+# plots from the run of make lock and a full-table VCO run
 SIM := build/signoff
 plots: $(SETUP)
-	$(PYTHON) -m hilpll.plots --tuning $(SIM)/hilpll.sim.vco/spec/vco/$(CORNER)/tuning.csv \
-	  --lock $(SIM)/hilpll.sim.loop/spec/loop/$(CORNER) --run "signoff sim, $(CORNER)"
+	$(PYTHON) -m hilpll.bench.vco --full-table --corner $(CORNER)
+	$(PYTHON) -m hilpll.plots --tuning build/work/vco/$(CORNER)/tuning.csv \
+	  --lock $(SIM)/hilpll.sim.loop/spec/loop/$(CORNER) --run "make plots, $(CORNER)"
 
 signoff: $(SETUP)
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

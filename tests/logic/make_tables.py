@@ -14,7 +14,7 @@ import plant  # noqa: E402
 from hilpll import measure  # noqa: E402
 
 GENERATOR = "tests/logic/make_tables.py"
-COMMAND = "signoff sim signoff/hilpll.toml vco --corner {corner}"
+COMMAND = "python3 -m hilpll.bench.vco --full-table --corner {corner}"
 
 
 def run_commit(path):
@@ -27,7 +27,7 @@ def run_commit(path):
 
 
 def convert(corner, source, target):
-    """Write SOURCE (the VCO bench's tuning.csv) to TARGET with a note on its run."""
+    """Write SOURCE (the tuning.csv of a --full-table VCO bench run) to TARGET with a note on its run."""
     source = Path(source)
     table = measure.read_table_csv(source)
     plant.check_table(table)
