@@ -7,7 +7,7 @@ CROSSINGS ?= ss_cold ff_hot_low ff_passives_high ss_passives_low
 JOBS ?= $(shell nproc)
 SETUP := build/.setup
 
-.PHONY: setup lock lock-full test logic bringup blocks crossings plots signoff clean
+.PHONY: setup lock lock-full bench-model test logic bringup blocks crossings plots signoff clean
 
 $(SETUP): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -22,6 +22,10 @@ lock: $(SETUP)
 # whole transistor loop for 3 us, hours a corner
 lock-full: $(SETUP)
 	$(PYTHON) -m hilpll.bench.loop --full --corner $(CORNER)
+
+# speed of the model and of the whole transistor loop at one corner, not a timed test
+bench-model: $(SETUP)
+	$(PYTHON) -m hilpll.bench.speed --corner $(CORNER)
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
