@@ -13,7 +13,7 @@ import numpy as np
 
 import model
 from hilpll import kit, spice
-from hilpll.bench import context, pump, vco
+from hilpll.bench import coldstart, context, pump, vco
 from hilpll.bench.stimulus import T_REF
 
 STEP = 1e-9
@@ -340,8 +340,12 @@ def reset_pulse(ctx, vctrl):
     return float(min(up.mean(), down.mean()))
 
 
-def survey(ctx, lock, preset):
-    """Every lock point that the search and acquire reach for TARGETS_HZ, with KVCO from local runs."""
+def survey(ctx, lock, preset, measured=None):
+    """Every lock point that the search and acquire reach for TARGETS_HZ, with KVCO from local runs.
+
+    MEASURED, when given, receives the preset, each band's frequency there and each band's curve
+    over the window with its slope runs.
+    """
     header, netlist = ctx.header.resolve(), ctx.netlist.resolve()
     folder = (ctx.folder / "vco").resolve()
     point, ratio = lock["operating_point"], float(lock["swing_ratio"])
@@ -397,11 +401,14 @@ def survey(ctx, lock, preset):
     runs = sorted({run for pair in pairs.values() for run in pair})
     print(f"survey: {len(locks)} lock points, {len(runs)} slope runs", flush=True)
     found = vco.run_points(header, netlist, folder, point, runs, name="slopes")
-    points = []
+    points, sloped = [], dict(curves)
     for (band, target), vctrl in sorted(locks.items()):
         pair = tuple((run.vctrl, ratio * found[run]["frequency"]) for run in pairs[(band, target)])
         placed, _ = window_lock(with_points(curves[band], pair), target)
         points.append(LockPoint(band, target, placed, local_slope(*pair)))
+        sloped[band] = with_points(sloped[band], pair)
+    if measured is not None:
+        measured.update(preset=preset, centre=dict(centre), curves=sloped)
     return points, misses
 
 
@@ -517,7 +524,8 @@ def main(argv=None):
     # lock points that the search can reach
     print("preset: VCTRL held by the pump for the band search", flush=True)
     preset = read_preset(spice.run(preset_deck(ctx), ctx.folder, "preset_op"))
-    points, misses = survey(ctx, lock, preset)
+    measured = {}
+    points, misses = survey(ctx, lock, preset, measured)
     added_cpu = cpu_seconds() - used
 
     # sweep them with the pump's currents there
@@ -536,6 +544,11 @@ def main(argv=None):
             flush=True,
         )
     settling = settle_from_step(rows, lock)
+
+    # cold start of the logic in Icarus around the edge-by-edge model
+    used = cpu_seconds()
+    cold = coldstart.measure(ctx.folder / "coldstart", params, measured, ctx.corner.name)
+    cold["cold_start_cpu_s"] = cpu_seconds() - used
 
     # pick the worst and print
     low, high = bandwidth_window()
@@ -571,6 +584,7 @@ def main(argv=None):
         "reset_offset_worst_ps": largest(offsets) * 1e12,
         "settle_1ns_worst_us": max(settling) * 1e6,
         **locked_figures(params, lock, fitted),
+        **cold,
         "added_cpu_s": added_cpu,
         "cpu_s": cpu_seconds(),
     }
