@@ -4,6 +4,7 @@ import json
 import math
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -22,9 +23,9 @@ PARAMETERS = ("icp_up", "icp_down", "r1", "c1", "c2", "r3", "c3", "varactor_port
 # the VCTRL monitor's window
 WINDOW_LOW, WINDOW_HIGH = 0.4, 1.4
 SETTLE_BAND = 5e-12
-# Run limits in reference cycles: reset to lock, then two count windows held in lock
+# Run limits in reference cycles: reset to lock, then a count window held in lock
 LIMIT_CYCLES = 12500
-HOLD_CYCLES = 1100
+HOLD_CYCLES = 600
 RESET_CYCLES = 25
 # The preset point of a band is read only at the preset level itself.
 PRESET_TOLERANCE = 1e-6
@@ -82,7 +83,11 @@ class BandCurves:
                 raise ValueError(f"band {band} is not a band code")
 
     def table(self, band, preset_on):
-        """The table the model takes for BAND: its preset point while the preset holds VCTRL, else its curve."""
+        """The table the model takes for BAND: its preset point while the preset holds VCTRL, else its curve.
+
+        A band with a curve but no preset point, such as one that acquire steps to, is read on its
+        curve while the preset holds VCTRL.
+        """
         band = int(band)
         if preset_on and band in self.at_preset:
             return self.at_preset[band]
@@ -311,8 +316,8 @@ def figures(outcome):
     to_lock, to_phase = cold_start_times(outcome["release"], outcome["lock"], last["origin"], outcome["period"],
                                          last["feedback"])
     return {
-        "cold_start_us": to_lock * 1e6,
-        "cold_start_phase_us": to_phase * 1e6,
+        "cold_start_us": float(to_lock) * 1e6,
+        "cold_start_phase_us": float(to_phase) * 1e6,
         "cold_start_band": outcome["band"],
         "cold_start_vctrl_v": outcome["vctrl"],
         "cold_start_armings": len(runs),
@@ -377,20 +382,35 @@ def run(folder, params, bands_or_inputs, root=kit.ROOT, corner=""):
     return json.loads(outcome_path.read_text())
 
 
-def measure(folder, params, measured, corner=""):
-    """Cold start at the corner from the band measurements that the survey made; prints and returns its figures."""
+def worst(results):
+    """The (target, figures) of RESULTS that locks last, and of those the one that settles last."""
+    if not results:
+        raise ColdStartError("no cold start ran")
+    return max(results, key=lambda item: (item[1]["cold_start_us"], item[1]["cold_start_phase_us"]))
+
+
+def measure(folder, params, measured, targets, corner=""):
+    """Cold starts for each of TARGETS (Hz) on the bands the survey measured; prints them and returns the worst."""
     for name in ("preset", "centre", "curves"):
         if name not in measured:
             raise ColdStartError(f"the survey recorded no {name}")
     print(f"cold start: logic in Icarus around the model, bands measured at the preset "
           f"{sorted(measured['centre'])}, over the window {sorted(measured['curves'])}", flush=True)
-    outcome = run(folder, params, (measured["preset"], measured["centre"], measured["curves"]), corner=corner)
-    print(f"cold start: bands visited {', '.join(map(str, outcome['bands']))}", flush=True)
-    found = figures(outcome)
-    print(
-        f"cold start: lock flag {found['cold_start_us']:.2f} us and phase error under 5 ps "
-        f"{found['cold_start_phase_us']:.2f} us after the reset release, band {found['cold_start_band']} at "
-        f"{found['cold_start_vctrl_v']:.3f} V; the row takes the lock flag",
-        flush=True,
-    )
-    return found
+    results = []
+    for target in targets:
+        here = replace(params, f_ref=target / params.divide)
+        bands = (measured["preset"], measured["centre"], measured["curves"])
+        outcome = run(Path(folder) / f"{target / 1e9:.2f}GHz", here, bands, corner=corner)
+        print(f"cold start: {target / 1e9:.2f} GHz, bands visited {', '.join(map(str, outcome['bands']))}", flush=True)
+        found = figures(outcome)
+        print(
+            f"cold start: {target / 1e9:.2f} GHz, lock flag {found['cold_start_us']:.3f} us and phase error under "
+            f"5 ps {found['cold_start_phase_us']:.3f} us after the reset release, band {found['cold_start_band']} "
+            f"at {found['cold_start_vctrl_v']:.3f} V, {found['cold_start_armings']} arming(s)",
+            flush=True,
+        )
+        results.append((target, found))
+    target, found = worst(results)
+    print(f"cold start: the row takes the lock flag, latest at {target / 1e9:.2f} GHz", flush=True)
+    return {**found, "cold_start_phase_us": max(item["cold_start_phase_us"] for _, item in results),
+            "cold_start_worst_target_ghz": target / 1e9}

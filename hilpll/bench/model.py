@@ -547,7 +547,7 @@ def main(argv=None):
 
     # cold start of the logic in Icarus around the edge-by-edge model
     used = cpu_seconds()
-    cold = coldstart.measure(ctx.folder / "coldstart", params, measured, ctx.corner.name)
+    cold = coldstart.measure(ctx.folder / "coldstart", params, measured, TARGETS_HZ, ctx.corner.name)
     cold["cold_start_cpu_s"] = cpu_seconds() - used
 
     # pick the worst and print

@@ -3,6 +3,7 @@
 import collections
 import json
 import os
+from dataclasses import replace
 
 import cocotb
 from cocotb.clock import Clock
@@ -11,7 +12,6 @@ from cocotb.utils import get_sim_time
 
 from hilpll.bench import coldstart
 
-PERIOD_FS = 8_000_000
 INPUTS = ("standby", "reg_wr", "reg_addr", "reg_wdata", "vctrl_low", "vctrl_high", "fb_count")
 OUTPUTS = ("vco_en", "div_en", "div_rst_n", "cp_en", "vctrl_preset", "bias_lp", "band", "locked", "lock_lost",
            "cal_fail")
@@ -65,13 +65,17 @@ def read_outputs(dut):
 
 
 async def cold_start_run(dut, params, bands, outcome):
-    drive = coldstart.ModelDrive(params, bands, PERIOD_FS * 1e-15)
+    # Clock needs an even period in fs, and the model takes the reference that it gives
+    period_fs = 2 * round(0.5e15 / params.f_ref)
+    params = replace(params, f_ref=1e15 / period_fs)
+    outcome["period"] = period_fs * 1e-15
+    drive = coldstart.ModelDrive(params, bands, outcome["period"])
 
     # reset with the reference running
     dut.rst_n.value = 0
     for name in INPUTS:
         getattr(dut, name).value = 0
-    Clock(dut.ref_clk, PERIOD_FS, unit="fs").start()
+    Clock(dut.ref_clk, period_fs, unit="fs").start()
     feedback = Feedback(dut.fb_count)
     cocotb.start_soon(feedback.run())
     for _ in range(coldstart.RESET_CYCLES):
@@ -115,7 +119,7 @@ async def cold_start_run(dut, params, bands, outcome):
 
 @cocotb.test()
 async def cold_start(dut):
-    outcome = {"period": PERIOD_FS * 1e-15, "release": None, "lock": None, "lost": None, "cal_fail": False,
+    outcome = {"period": None, "release": None, "lock": None, "lost": None, "cal_fail": False,
                "fail_reason": 0, "bands": [], "band": None, "vctrl": None, "cycles": 0, "runs": [], "error": None}
     try:
         params, bands = coldstart.read_inputs(os.environ[coldstart.INPUTS_ENV])

@@ -1,0 +1,284 @@
+"""Tests of the cold start around the edge-by-edge model"""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+import model  # noqa: E402
+from hilpll import kit  # noqa: E402
+from hilpll.bench import coldstart  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import plant  # noqa: E402
+
+CASES = kit.ROOT / "tests" / "cases"
+PERIOD = 8e-9
+PRESET = 0.9
+TARGET = 4.0e9
+
+
+def plan_loop():
+    return model.LoopParameters(
+        icp_up=200e-6, icp_down=200e-6, r1=15e3, c1=33e-12, c2=1.6e-12, r3=8e3, c3=0.25e-12,
+        varactor_port=0.25e-12, kvco_hz_per_v=75e6, reset_pulse=100e-12,
+    )
+
+
+def committed_bands(corner="tt", reversed_codes=False):
+    """Preset points and curves of every band from a corner's committed tuning table."""
+    table = plant.corner_table(corner)
+    curves = {}
+    for band, (vctrl, frequency) in table.items():
+        order = np.argsort(vctrl)
+        code = 31 - band if reversed_codes else band
+        curves[code] = model.TuningTable(vctrl[order], frequency[order])
+    centre = {band: float(curve(PRESET)) for band, curve in curves.items()}
+    return PRESET, centre, curves
+
+
+def search_band(centre):
+    """The last band of the search: the highest code that still counts 256 or more at the preset."""
+    band = 0
+    for bit in range(4, -1, -1):
+        trial = band | 1 << bit
+        if 256 * centre[trial] / TARGET >= 256:
+            band = trial
+    return band
+
+
+def outputs(**changes):
+    found = dict(vco_en=1, div_en=1, div_rst_n=0, cp_en=0, vctrl_preset=1, bias_lp=0, band=16)
+    found.update(changes)
+    return found
+
+
+def drive(centre=None, curves=None):
+    preset, at_preset, measured = committed_bands()
+    bands = coldstart.BandCurves(preset, at_preset if centre is None else centre,
+                                 measured if curves is None else curves)
+    return coldstart.ModelDrive(plan_loop(), bands, PERIOD)
+
+
+# the logic in Icarus around the model
+
+def test_cold_start_locks_on_the_search_band(tmp_path):
+    print("cold start in Icarus on the committed tt table")
+    preset, centre, curves = committed_bands()
+    outcome = coldstart.run(tmp_path, plan_loop(), (preset, centre, curves), corner="tt")
+    found = coldstart.figures(outcome)
+    print(f"  bands {outcome['bands']}, figures {found}")
+    band = search_band(centre)
+    assert outcome["bands"][0] == 16
+    assert found["cold_start_band"] == band
+    assert found["cold_start_vctrl_v"] == pytest.approx(curves[band].control_for(TARGET), abs=0.005)
+    assert found["cold_start_armings"] == 1
+    assert found["cold_start_phase_us"] < found["cold_start_us"] < 60
+
+
+def test_cold_start_with_the_band_codes_reversed_fails(tmp_path):
+    print("cold start in Icarus with the frequency rising along the band code")
+    with pytest.raises(coldstart.ColdStartError, match="cal_fail"):
+        coldstart.figures(coldstart.run(tmp_path, plan_loop(), committed_bands(reversed_codes=True)))
+
+
+def test_cold_start_with_every_band_fast_flags_no_band(tmp_path):
+    print("cold start in Icarus with every band 20 % above the target")
+    preset, centre, curves = committed_bands()
+    fast = {band: model.TuningTable(curve.vctrl, 1.2 * curve.frequency) for band, curve in curves.items()}
+    outcome = coldstart.run(tmp_path, plan_loop(), (preset, {band: 1.2 * hz for band, hz in centre.items()}, fast))
+    print(f"  bands {outcome['bands']}, fail reason {outcome['fail_reason']}")
+    assert outcome["cal_fail"] and outcome["fail_reason"] == 1
+    assert outcome["bands"][-1] == 31
+    with pytest.raises(coldstart.ColdStartError, match="reason 1"):
+        coldstart.figures(outcome)
+
+
+def test_garbled_inputs_fail_before_the_run(tmp_path):
+    print("garbled inputs file")
+    with pytest.raises(ValueError, match="not readable"):
+        coldstart.run(tmp_path, plan_loop(), CASES / "coldstart_inputs_garbled.json")
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data["params"].pop("c1"),
+    lambda data: data["params"].update(icp_up=-200e-6),
+    lambda data: data.update(preset_v=1.6),
+    lambda data: data["at_preset_hz"].update({"7": float("nan")}),
+    lambda data: data["curves"].update({"7": [[0.4, 3.9e9], [1.4, 4.1e9]]}),
+    lambda data: data["curves"].update({"40": [[0.4, 4.1e9], [1.4, 3.9e9]]}),
+])
+def test_inputs_refuse_a_bad_value(tmp_path, change):
+    path = coldstart.write_inputs(tmp_path / "inputs.json", plan_loop(), *committed_bands())
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        coldstart.read_inputs(path)
+
+
+def test_inputs_read_back_as_written(tmp_path):
+    preset, centre, curves = committed_bands()
+    params, bands = coldstart.read_inputs(coldstart.write_inputs(tmp_path / "inputs.json", plan_loop(), preset,
+                                                                 centre, curves))
+    assert params == plan_loop()
+    assert bands.table(13, True)(PRESET) == centre[13]
+    assert bands.table(13, False)(1.15) == pytest.approx(curves[13](1.15))
+
+
+# mapping of the logic's outputs
+
+def test_release_gives_the_first_edge_on_the_next_rising_reference_edge():
+    loop = drive()
+    assert loop.falling_edge(100e-9, outputs()) == ([], None)
+    edges, low = loop.falling_edge(108e-9, outputs(div_rst_n=1))
+    assert low is None
+    assert edges == [pytest.approx(112e-9, abs=1e-15)]
+    edges, _ = loop.falling_edge(116e-9, outputs(div_rst_n=1))
+    following = 112e-9 + 32 / loop.bands.at_preset[16](PRESET)
+    assert edges == [pytest.approx(following, abs=1e-15)]
+
+
+def test_band_change_moves_the_feedback_period():
+    loop = drive()
+    loop.falling_edge(108e-9, outputs(div_rst_n=1))
+    loop.falling_edge(116e-9, outputs(div_rst_n=1))
+    first, _ = loop.falling_edge(124e-9, outputs(div_rst_n=1, band=8))
+    second, _ = loop.falling_edge(132e-9, outputs(div_rst_n=1, band=8))
+    assert second[0] - first[0] == pytest.approx(32 / loop.bands.at_preset[8](PRESET), rel=1e-9)
+
+
+def test_divider_reset_stops_the_edges_on_the_rising_reference_edge():
+    loop = drive()
+    loop.falling_edge(108e-9, outputs(div_rst_n=1))
+    edges, low = loop.falling_edge(116e-9, outputs())
+    assert low == pytest.approx(120e-9)
+    assert all(edge < 120e-9 for edge in edges)
+    assert loop.falling_edge(124e-9, outputs()) == ([], None)
+    assert len(loop.finish()) == 1
+
+
+def test_pump_on_dividers_started_without_it_fails():
+    loop = drive()
+    loop.falling_edge(108e-9, outputs(div_rst_n=1))
+    with pytest.raises(coldstart.ColdStartError, match="pump was enabled"):
+        loop.falling_edge(116e-9, outputs(div_rst_n=1, cp_en=1))
+
+
+def test_band_not_measured_fails():
+    preset, centre, curves = committed_bands()
+    loop = drive(centre={band: hz for band, hz in centre.items() if band != 8},
+                 curves={band: curve for band, curve in curves.items() if band != 8})
+    loop.falling_edge(108e-9, outputs(div_rst_n=1))
+    with pytest.raises(coldstart.ColdStartError, match="band 8 was not measured at the preset"):
+        loop.falling_edge(116e-9, outputs(div_rst_n=1, band=8))
+    loop = drive(curves={})
+    loop.falling_edge(100e-9, outputs(cp_en=1))
+    with pytest.raises(coldstart.ColdStartError, match="band 16 was not measured over the VCTRL window"):
+        loop.falling_edge(108e-9, outputs(div_rst_n=1, cp_en=1, vctrl_preset=0))
+
+
+def test_preset_point_refuses_another_level():
+    point = coldstart.PresetPoint(3, PRESET, 4.0e9)
+    assert point(PRESET) == 4.0e9
+    with pytest.raises(coldstart.ColdStartError, match="only"):
+        point(PRESET + 0.01)
+
+
+@pytest.mark.parametrize("level, bias_lp, flags", [
+    (0.39, 0, (1, 0)), (0.41, 0, (0, 0)), (1.39, 0, (0, 0)), (1.41, 0, (0, 1)), (0.2, 1, (0, 0)),
+])
+def test_monitor_flags(level, bias_lp, flags):
+    loop = drive()
+    loop.voltages = np.full(3, level)
+    assert loop.flags(bias_lp) == flags
+
+
+def test_acquire_pulls_toward_the_target():
+    """With the pump on, a band fast at the preset pulls VCTRL up, as the falling curves ask."""
+    loop = drive()
+    loop.falling_edge(100e-9, outputs(cp_en=1))
+    time = 108e-9
+    for _ in range(400):
+        loop.falling_edge(time, outputs(div_rst_n=1, cp_en=1, vctrl_preset=0, band=13))
+        time += PERIOD
+    assert loop.vctrl() > PRESET + 0.05
+
+
+# the cold-start time measure
+
+def test_cold_start_times_known_answer():
+    origin = 30e-6
+    errors = 100e-12 * 0.5 ** np.arange(12)
+    errors[1] = -(PERIOD - 3e-12)
+    errors[2] = -60e-12
+    feedback = origin + PERIOD * np.arange(12) + errors
+    to_lock, to_phase = coldstart.cold_start_times(0.2e-6, 37.2e-6, origin, PERIOD, feedback)
+    assert to_lock == pytest.approx(37.0e-6)
+    # 100 ps halved reaches 3.1 ps at the sixth edge
+    assert to_phase == pytest.approx(origin + 5 * PERIOD + errors[5] - 0.2e-6)
+
+
+def test_phase_errors_wrap_to_the_nearest_reference_edge():
+    _, errors = coldstart.phase_errors(0.0, PERIOD, [PERIOD - 2e-12, 2 * PERIOD + 3e-12, 3.4 * PERIOD])
+    assert errors == pytest.approx([-2e-12, 3e-12, 0.4 * PERIOD])
+
+
+@pytest.mark.parametrize("release, lock, feedback", [
+    (0.2e-6, 0.1e-6, [1e-6, 1.008e-6]),
+    (0.2e-6, math.nan, [1e-6, 1.008e-6]),
+    (0.2e-6, 37e-6, [1e-6, math.nan]),
+    (0.2e-6, 37e-6, []),
+    (0.2e-6, 37e-6, [1e-6, 1.008e-6 + 20e-12]),
+    (2e-6, 37e-6, [1e-6, 1.008e-6]),
+])
+def test_cold_start_times_refuse(release, lock, feedback):
+    with pytest.raises(ValueError):
+        coldstart.cold_start_times(release, lock, 1e-6, PERIOD, feedback)
+
+
+def outcome(**changes):
+    found = {"period": PERIOD, "release": 0.2e-6, "lock": 37.2e-6, "lost": None, "cal_fail": False,
+             "fail_reason": 0, "bands": [16, 8, 12, 14, 13], "band": 13, "vctrl": 1.04, "cycles": 5800,
+             "error": None,
+             "runs": [{"origin": 6e-6, "feedback": [6e-6], "pump": False},
+                      {"origin": 30e-6, "feedback": list(30e-6 + PERIOD * np.arange(4)), "pump": True}]}
+    found.update(changes)
+    return found
+
+
+def test_figures_known_answer():
+    found = coldstart.figures(outcome())
+    assert found["cold_start_us"] == pytest.approx(37.0)
+    assert found["cold_start_phase_us"] == pytest.approx(29.8)
+    assert found["cold_start_band"] == 13
+    assert found["cold_start_armings"] == 1
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"cal_fail": True, "fail_reason": 1}, "cal_fail"),
+    ({"lock": None}, "no lock within 5800 reference cycles"),
+    ({"lost": 40e-6}, "lost"),
+    ({"error": "ColdStartError: band 8"}, "stopped"),
+    ({"runs": []}, "never ran"),
+])
+def test_figures_fail_loudly(changes, message):
+    with pytest.raises(coldstart.ColdStartError, match=message):
+        coldstart.figures(outcome(**changes))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_start_in_both_orders(order):
+    results = [
+        (3.92e9, {"cold_start_us": 36.864, "cold_start_phase_us": 30.1}),
+        (4.08e9, {"cold_start_us": 41.2, "cold_start_phase_us": 33.0}),
+        (4.00e9, {"cold_start_us": 36.864, "cold_start_phase_us": 31.5}),
+    ][::order]
+    assert coldstart.worst(results)[0] == 4.08e9
+    assert coldstart.worst([item for item in results if item[0] != 4.08e9])[0] == 4.00e9
+    with pytest.raises(coldstart.ColdStartError):
+        coldstart.worst([])
