@@ -145,3 +145,29 @@ taken in ARM is the exception, because the pump then leads the release by more t
 | Lock: two good windows | 2 x 264 | 8.4 us |
 | Blanking after wake | 188 | 3.0 us |
 | Pump on before the dividers' release at wake | 8 | 0.13 us |
+
+## Cold start around the loop model
+
+The model bench also runs the logic's cold start in Icarus around the edge-by-edge loop model, at
+the corner's own temperature and after it has measured the blocks and surveyed the bands there.
+It runs once for each of 3.92, 4.00 and 4.08 GHz (the reference at a 32nd of each). The cocotb
+harness (`tests/logic/model_harness.py`, with the mapping in `hilpll/bench/coldstart.py`) reads
+the logic's outputs at every falling REF edge and drives the model from them.
+
+| Logic output | In the model |
+|---|---|
+| `div_rst_n` | PFD reset or release at that falling edge, dividers at the next rising edge, where the divider's first edge comes with the reference edge |
+| `cp_en` | pump enable |
+| `vctrl_preset` | the filter's three nodes held at the preset VCTRL that the model bench measures |
+| `band` | the band's measured frequency at the preset while the preset holds VCTRL, else its measured curve over the window |
+| `vco_en`, `div_en`, `bias_lp` | the dividers run only while all three allow it |
+
+`fb_count` toggles at every feedback edge of the model, and `vctrl_low` and `vctrl_high` compare
+the model's VCTRL with 0.4 and 1.4 V. The run stops with an error on `cal_fail`, on a lost lock,
+on a band that the survey did not measure and when no lock comes within 12500 REF cycles. The
+bench prints `cold_start_us`, from the reset release to `locked`, which the row takes, and
+`cold_start_phase_us`, from the reset release to the feedback edge after which the phase error
+stays under 5 ps. Each is the latest of the three targets. Note that the lock flag follows the
+sequence alone as long as the first two acquire windows are good (36.864 us at 4.00 GHz).
+
+You can run the harness's own tests with `python3 -m pytest -q tests/logic/test_coldstart.py`.
