@@ -20,7 +20,7 @@ BANDS = range(32)
 PARAMETERS = ("icp_up", "icp_down", "r1", "c1", "c2", "r3", "c3", "varactor_port", "kvco_hz_per_v", "divide",
               "f_ref", "reset_pulse")
 
-# the VCTRL monitor's window
+# VCTRL monitor's window
 WINDOW_LOW, WINDOW_HIGH = 0.4, 1.4
 SETTLE_BAND = 5e-12
 # Run limits in reference cycles: reset to lock, then a count window held in lock
@@ -97,7 +97,7 @@ class BandCurves:
         raise ColdStartError(f"band {band} was not measured {held} at this corner")
 
 
-# inputs of the run
+# write and read the run's inputs
 
 def write_inputs(path, params, preset, at_preset, curves, source=""):
     """Loop parameters, preset and band measurements for the harness, as JSON."""
@@ -140,7 +140,7 @@ def read_inputs(path):
     return params, bands
 
 
-# the logic's outputs onto the model
+# map the logic's outputs onto the model
 
 class ModelDrive:
     """The edge-by-edge model stepped by the logic's outputs, read at every falling reference edge.
@@ -190,7 +190,7 @@ class ModelDrive:
         if self.preset_on:
             self.voltages = np.full(3, self.bands.preset)
 
-        # dividers held or stopped
+        # stop the dividers on their reset, start them on its release
         if self.loop is not None and not running:
             raise ColdStartError(f"the VCO or dividers were turned off at {time * 1e6:.3f} us with the loop running")
         if self.loop is not None and not outputs["div_rst_n"]:
@@ -205,7 +205,7 @@ class ModelDrive:
             self._start(time, band, bool(outputs["cp_en"]))
             return self._advance(time + self.period), None
 
-        # controls of a running loop
+        # apply the controls to the running loop
         if band != self.band or self.preset_on != was_preset:
             self.loop.set_table(self.bands.table(band, self.preset_on))
         if self.preset_on:
@@ -262,7 +262,7 @@ class ModelDrive:
         return self.runs
 
 
-# figures
+# measure the figures
 
 def phase_errors(origin, period, feedback):
     """Each feedback edge against the nearest reference edge of the grid from ORIGIN, in seconds."""
@@ -325,7 +325,7 @@ def figures(outcome):
     }
 
 
-# the Icarus run
+# run Icarus
 
 def run(folder, params, bands_or_inputs, root=kit.ROOT, corner=""):
     """Build the logic with its harness, run the cold start in Icarus and return the outcome.

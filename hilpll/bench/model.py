@@ -545,7 +545,7 @@ def main(argv=None):
         )
     settling = settle_from_step(rows, lock)
 
-    # cold start of the logic in Icarus around the edge-by-edge model
+    # run the logic's cold start in Icarus around the edge-by-edge model
     used = cpu_seconds()
     cold = coldstart.measure(ctx.folder / "coldstart", params, measured, TARGETS_HZ, ctx.corner.name)
     cold["cold_start_cpu_s"] = cpu_seconds() - used

@@ -71,7 +71,7 @@ async def cold_start_run(dut, params, bands, outcome):
     outcome["period"] = period_fs * 1e-15
     drive = coldstart.ModelDrive(params, bands, outcome["period"])
 
-    # reset with the reference running
+    # hold reset with the reference running
     dut.rst_n.value = 0
     for name in INPUTS:
         getattr(dut, name).value = 0
@@ -84,7 +84,7 @@ async def cold_start_run(dut, params, bands, outcome):
     release = outcome["release"] = seconds()
     print(f"cold start: reset released at {release * 1e6:.3f} us", flush=True)
 
-    # one step of the model at every falling reference edge
+    # step the model at every falling reference edge
     held = 0
     for cycle in range(coldstart.LIMIT_CYCLES + coldstart.HOLD_CYCLES):
         await FallingEdge(dut.ref_clk)

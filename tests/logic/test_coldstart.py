@@ -64,7 +64,7 @@ def drive(centre=None, curves=None):
     return coldstart.ModelDrive(plan_loop(), bands, PERIOD)
 
 
-# the logic in Icarus around the model
+# run the logic in Icarus around the model
 
 def test_cold_start_locks_on_the_search_band(tmp_path):
     print("cold start in Icarus on the committed tt table")
@@ -130,7 +130,7 @@ def test_inputs_read_back_as_written(tmp_path):
     assert bands.table(13, False)(1.15) == pytest.approx(curves[13](1.15))
 
 
-# mapping of the logic's outputs
+# check the mapping of the logic's outputs
 
 def test_release_gives_the_first_edge_on_the_next_rising_reference_edge():
     loop = drive()
@@ -209,7 +209,7 @@ def test_acquire_pulls_toward_the_target():
     assert loop.vctrl() > PRESET + 0.05
 
 
-# the cold-start time measure
+# check the cold-start time measure
 
 def test_cold_start_times_known_answer():
     origin = 30e-6
@@ -282,3 +282,35 @@ def test_worst_start_in_both_orders(order):
     assert coldstart.worst([item for item in results if item[0] != 4.08e9])[0] == 4.00e9
     with pytest.raises(coldstart.ColdStartError):
         coldstart.worst([])
+
+
+def test_survey_records_the_bands_it_measured(tmp_path, monkeypatch):
+    print("survey on a straight ladder of bands, with its measurements recorded")
+    from types import SimpleNamespace
+
+    from hilpll.bench import model as bench
+
+    def frequency(band, level):
+        return 4.4e9 - 25e6 * band - 80e6 * (level - 0.4)
+
+    def run_points(header, netlist, folder, point, runs, name=""):
+        return {run: {"frequency": frequency(run.band, run.vctrl)} for run in runs}
+
+    monkeypatch.setattr(bench.vco, "run_points", run_points)
+    levels = [0.4, 0.65, 0.9, 1.15, 1.4]
+    lock = {"operating_point": {}, "swing_ratio": 1.0, "band": 16, "curve_vctrl": levels,
+            "curve_hz": [frequency(16, level) for level in levels]}
+    context = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "netlist.spice", folder=tmp_path)
+    measured = {}
+    points, _ = bench.survey(context, lock, 0.8887, measured)
+    assert measured["preset"] == 0.889
+    assert measured["centre"][16] == pytest.approx(frequency(16, 0.889))
+    assert {point.band for point in points} <= set(measured["curves"])
+    for band, curve in measured["curves"].items():
+        assert curve.vctrl[0] == 0.4 and curve.vctrl[-1] == 1.4
+        assert curve.frequency == pytest.approx([frequency(band, level) for level in curve.vctrl])
+    for point in points:
+        sloped = measured["curves"][point.band].vctrl
+        for level in (point.vctrl - 0.05, point.vctrl + 0.05):
+            if 0.4 <= level <= 1.4:
+                assert any(math.isclose(level, known, abs_tol=1e-4) for known in sloped)
