@@ -109,8 +109,8 @@ def measures(log_text, names):
     return values
 
 
-def read_last_point(path):
-    """Every real vector of the last point of an ASCII raw file, by name."""
+def read_points(path):
+    """Every real vector of an ASCII raw file, by name, as an array over its points."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"missing simulation output {path}")
@@ -132,10 +132,15 @@ def read_last_point(path):
     if points < 1 or len(numbers) != points * (count + 1):
         raise SimulationError(f"{path} holds {len(numbers)} numbers, expected {points * (count + 1)}")
     try:
-        last = [float(value.split(",")[0]) for value in numbers[-count:]]
+        table = np.array([float(value.split(",")[0]) for value in numbers]).reshape(points, count + 1)
     except ValueError as error:
         raise SimulationError(f"{path}: unparsed value") from error
-    return dict(zip(names, last))
+    return {name: table[:, index + 1] for index, name in enumerate(names)}
+
+
+def read_last_point(path):
+    """Every real vector of the last point of an ASCII raw file, by name."""
+    return {name: float(values[-1]) for name, values in read_points(path).items()}
 
 
 def read_final_state(path):

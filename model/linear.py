@@ -147,12 +147,14 @@ def _spectrum(offset_hz, dbc_hz, name, frequency):
 def integrated_jitter_s(params: LoopParameters, vco, inputs=(), low=JITTER_LOW, high=JITTER_HIGH, points=4000):
     """RMS jitter of the output from LOW to HIGH Hz.
 
-    VCO is (offset_hz, dbc_hz) of the free-running oscillator at the output. INPUTS holds
-    (offset_hz, dbc_hz) spectra referred to the PFD input at the reference frequency (reference,
-    pump, divider); each is multiplied by N^2 and shaped by the closed loop.
+    VCO is (offset_hz, dbc_hz) of the free-running oscillator at the output, or None to leave it
+    out. INPUTS holds (offset_hz, dbc_hz) spectra referred to the PFD input at the reference
+    frequency (reference, pump, divider); each is multiplied by N^2 and shaped by the closed loop.
     """
     frequency = np.logspace(math.log10(low), math.log10(high), points)
-    total = _spectrum(*vco, "VCO", frequency) * np.abs(error_transfer(params, frequency)) ** 2
+    total = np.zeros(points)
+    if vco is not None:
+        total = _spectrum(*vco, "VCO", frequency) * np.abs(error_transfer(params, frequency)) ** 2
     in_band = np.abs(closed_loop(params, frequency)) ** 2 * params.divide**2
     for index, source in enumerate(inputs):
         total = total + _spectrum(*source, f"input {index}", frequency) * in_band

@@ -13,7 +13,7 @@ import numpy as np
 
 import model
 from hilpll import kit, spice
-from hilpll.bench import context, pump, vco
+from hilpll.bench import context, jitter, pump, vco
 from hilpll.bench.stimulus import T_REF
 
 STEP = 1e-9
@@ -511,6 +511,7 @@ def main(argv=None):
             "phase margin row judges this bench, and the relock row that does is not built",
             flush=True,
         )
+        print(f"jitter: not run; no jitter row judges this bench at {ctx.corner.temp:g} C", flush=True)
         print_figures({**locked_figures(params, lock, fitted), "cpu_s": cpu_seconds()})
         return 0
 
@@ -519,6 +520,11 @@ def main(argv=None):
     preset = read_preset(spice.run(preset_deck(ctx), ctx.folder, "preset_op"))
     points, misses = survey(ctx, lock, preset)
     added_cpu = cpu_seconds() - used
+
+    # random jitter at the lock point of 4.00 GHz
+    before = cpu_seconds()
+    noise_figures = jitter.run(ctx, params, lock)
+    noise_figures["jitter_cpu_s"] = cpu_seconds() - before
 
     # sweep them with the pump's currents there
     currents = swept_currents(ctx.folder, [point.vctrl for point in points])
@@ -571,6 +577,7 @@ def main(argv=None):
         "reset_offset_worst_ps": largest(offsets) * 1e12,
         "settle_1ns_worst_us": max(settling) * 1e6,
         **locked_figures(params, lock, fitted),
+        **noise_figures,
         "added_cpu_s": added_cpu,
         "cpu_s": cpu_seconds(),
     }

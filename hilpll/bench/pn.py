@@ -160,30 +160,70 @@ def cyclic_dbc(sensitivity, baseband, white, offset_hz=OFFSET_HZ):
 
 
 def modulation_dbc(hz_per_v, density_v2_per_hz, offset_hz=OFFSET_HZ):
-    """Phase noise in dBc/Hz of a voltage density that tunes the oscillator at HZ_PER_V."""
-    if density_v2_per_hz < 0:
-        raise ValueError("a noise density is negative")
-    return power_dbc(hz_per_v**2 * density_v2_per_hz / (2 * offset_hz**2))
+    """Phase noise in dBc/Hz of a voltage density that tunes the oscillator at HZ_PER_V.
+
+    The density and the offset may be arrays of one shape, a spectrum.
+    """
+    density_v2_per_hz = np.asarray(density_v2_per_hz, dtype=float)
+    if np.any(density_v2_per_hz < 0) or not np.all(np.isfinite(density_v2_per_hz)):
+        raise ValueError("a noise density is negative or not a number")
+    return power_dbc(hz_per_v**2 * density_v2_per_hz / (2 * np.asarray(offset_hz, dtype=float) ** 2))
 
 
-def well_bound_dbc(kvco_hz_per_v, well_densities):
+def well_bound_dbc(kvco_hz_per_v, well_densities, offset_hz=OFFSET_HZ):
     """Phase noise in dBc/Hz of the varactor wells' noise, bounded by the noisiest well.
 
     The slices' own sensitivities are not measured, so the worst well is taken as if its slice
     carried the whole KVCO.
     """
-    if not well_densities:
+    if not len(well_densities):
         raise ValueError("no well densities")
-    return modulation_dbc(kvco_hz_per_v, max(well_densities))
+    return modulation_dbc(kvco_hz_per_v, np.max(np.asarray(well_densities, dtype=float), axis=0), offset_hz)
 
 
 def power_dbc(linear):
-    return 10 * math.log10(max(linear, FLOOR))
+    """dB of LINEAR, a number or an array, floored at FLOOR."""
+    if np.ndim(linear) == 0:
+        return 10 * math.log10(max(float(linear), FLOOR))
+    return 10 * np.log10(np.maximum(np.asarray(linear, dtype=float), FLOOR))
 
 
 def add_dbc(values):
-    """Sum of phase noise figures in dBc/Hz."""
-    return power_dbc(sum(10 ** (value / 10) for value in values))
+    """Sum of phase noise figures in dBc/Hz, numbers or spectra of one shape."""
+    return power_dbc(sum(10 ** (np.asarray(value, dtype=float) / 10) for value in values))
+
+
+def flicker_density(low, white, offset_hz, at=OFFSET_HZ):
+    """Density at OFFSET_HZ of a source read as LOW at AT and WHITE near the carrier.
+
+    The excess over the white density is taken as flicker, falling as 1/f from AT.
+    """
+    low, white = np.asarray(low, dtype=float), np.asarray(white, dtype=float)
+    if np.any(low < 0) or np.any(white < 0):
+        raise ValueError("a noise density is negative")
+    if offset_hz <= 0:
+        raise ValueError(f"offset {offset_hz!r} Hz is not above zero")
+    return low + np.maximum(low - white, 0) * (at / offset_hz - 1)
+
+
+def cyclic_spectrum(sensitivity, low, white, offsets):
+    """Phase noise in dBc/Hz at each of OFFSETS of a cyclostationary source read by cyclic_dbc.
+
+    Its white part falls as 1/f^2 and its flicker, through the ISF's dc moment, as 1/f^3.
+    """
+    return np.array([cyclic_dbc(sensitivity, flicker_density(low, white, offset), white, offset)
+                     for offset in np.asarray(offsets, dtype=float)])
+
+
+def tank_white_dbc(sensitivity, density, offsets):
+    """Phase noise in dBc/Hz at OFFSETS of a white tank current DENSITY, differential across p and n.
+
+    Its DC-point density weighs the ISF's variance, so it falls as 1/f^2.
+    """
+    weight = (np.mean(sensitivity**2) - np.mean(sensitivity) ** 2) / (2 * (2 * math.pi * np.asarray(offsets, dtype=float)) ** 2)
+    if density < 0:
+        raise ValueError("a noise density is negative")
+    return power_dbc(density * weight)
 
 
 def dominant(figures):
@@ -211,7 +251,7 @@ def generator_densities(vectors):
     found = {}
     for name in devices:
         value = vectors[vector_of[name]]
-        if not math.isfinite(value):
+        if not np.all(np.isfinite(value)):
             raise spice.SimulationError(f"noise generator {name} is {value}")
         found[name] = value**2
     return found
@@ -278,8 +318,8 @@ def read_sources_csv(path):
 
 # decks
 
-def instance_line(netlist, subckt, instance):
-    """The line of INSTANCE inside SUBCKT, from NETLIST or a file it includes."""
+def subckt_lines(netlist, subckt):
+    """Lines of subcircuit SUBCKT, from NETLIST or a file it includes, its .subckt line first."""
     texts = [Path(netlist).read_text()]
     for included in re.findall(r'^\s*\.include\s+"?([^"\s]+)"?', texts[0], re.IGNORECASE | re.MULTILINE):
         if Path(included).is_file():
@@ -287,11 +327,20 @@ def instance_line(netlist, subckt, instance):
     texts.append((kit.ROOT / "cells" / "vco.spice").read_text())
     for text in texts:
         body = re.search(rf"^\s*\.subckt\s+{subckt}\s.*?^\s*\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-        if not body:
-            continue
-        for line in body.group(0).splitlines():
-            if line.split() and line.split()[0].lower() == instance.lower():
-                return line.split("$")[0].strip()
+        if body:
+            return body.group(0).strip().splitlines()
+    raise spice.SimulationError(f"no subcircuit {subckt} in {netlist}")
+
+
+def instance_line(netlist, subckt, instance):
+    """The line of INSTANCE inside SUBCKT, from NETLIST or a file it includes."""
+    try:
+        lines = subckt_lines(netlist, subckt)
+    except spice.SimulationError:
+        lines = []
+    for line in lines:
+        if line.split() and line.split()[0].lower() == instance.lower():
+            return line.split("$")[0].strip()
     raise spice.SimulationError(f"no {instance} in subcircuit {subckt}")
 
 
@@ -368,8 +417,15 @@ def transient_deck(body, point, stop, name, extra):
     ]) + "\n"
 
 
-def noise_deck(body, f_hz):
-    """Small-signal noise of the whole bench at its DC point: the tank and the tuning nodes."""
+def noise_deck(body, f_hz, sweep=None):
+    """Small-signal noise of the whole bench at its DC point: the tank and the tuning nodes.
+
+    The tuning nodes are read at OFFSET_HZ, or over SWEEP (points a decade, lowest and highest Hz).
+    """
+    if sweep is None:
+        offsets = f"lin 1 {OFFSET_HZ:.6e} {OFFSET_HZ:.6e} 1"
+    else:
+        offsets = f"dec {int(sweep[0])} {sweep[1]:.6e} {sweep[2]:.6e} 1"
     lines = [
         "VCO phase noise sources",
         body,
@@ -385,7 +441,7 @@ def noise_deck(body, f_hz):
     ]
     for label, node in [("gate", GATE), ("rail", "vdd_vco")] + [(f"well{k}", well) for k, well in enumerate(WELLS)]:
         lines += [
-            f"noise v({node}) itest lin 1 {OFFSET_HZ:.6e} {OFFSET_HZ:.6e} 1",
+            f"noise v({node}) itest {offsets}",
             "setplot noise1",
             f"write noise_{label}.raw",
             "destroy all",
@@ -394,10 +450,17 @@ def noise_deck(body, f_hz):
     return "\n".join(lines) + "\n"
 
 
-def device_deck(header, instance, bias_points, f_hz):
-    """Drain current noise of one device held at each of the cycle's bias points (drain, gate, source)."""
+def device_deck(header, instance, bias_points, f_hz, quantity="gm"):
+    """Drain current noise of one device held at each of the cycle's bias points (drain, gate, source).
+
+    A point of four levels holds the body at the fourth, else the body is tied to the source. Each
+    point echoes the densities at OFFSET_HZ and F_HZ and the device's QUANTITY there.
+    """
     fields = instance.split()
-    device = " ".join(["xdut", "drain", "gate", "source", "source"] + fields[5:])
+    with_body = any(len(point) == 4 for point in bias_points)
+    if any(len(point) != (4 if with_body else 3) for point in bias_points):
+        raise ValueError(f"bias points of {fields[0]} mix three and four levels")
+    device = " ".join(["xdut", "drain", "gate", "source", "body" if with_body else "source"] + fields[5:])
     lines = [
         f"VCO device noise {fields[0]}",
         f'.include "{header}"',
@@ -407,27 +470,35 @@ def device_deck(header, instance, bias_points, f_hz):
         "vgate gate 0 0",
         "vsource source 0 0",
         "hmeter meter 0 vsense 1",
+    ]
+    if with_body:
+        lines.append("vbody body 0 0")
+    lines += [
         ".control",
         "set num_threads=1",
     ]
-    for index, (drain, gate, source) in enumerate(bias_points):
+    for index, (drain, gate, source, *body) in enumerate(bias_points):
         lines += [
             f"alter vdrain dc={drain:.6f}",
             f"alter vgate dc={gate:.6f}",
             f"alter vsource dc={source:.6f}",
+        ]
+        if body:
+            lines.append(f"alter vbody dc={body[0]:.6f}")
+        lines += [
             f"noise v(meter) vdrain lin 2 {OFFSET_HZ:.6e} {f_hz:.6e}",
             "setplot noise1",
             "let low = onoise_spectrum[0]",
             "let high = onoise_spectrum[1]",
-            f"let gm = @m.xdut.m{fields[5]}[gm]",
-            f"echo DENSITY {index} $&low $&high $&gm",
+            f"let {quantity} = @m.xdut.m{fields[5]}[{quantity}]",
+            f"echo DENSITY {index} $&low $&high $&{quantity}",
             "destroy all",
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def noise_runs(header, netlist, folder, body, f_hz, reference):
+def noise_runs(header, netlist, folder, body, f_hz, reference, sweep=None):
     """Jobs for the bench's noise at its DC point and for MP and MN at the cycle's bias points.
 
     The bias points come from one cycle of the unkicked run in the middle of the kick train.
@@ -441,7 +512,7 @@ def noise_runs(header, netlist, folder, body, f_hz, reference):
         "mp": list(zip(level["p"], level["n"], level["rail"])),
         "mn": list(zip(level["n"], level["gate"], np.zeros(BIAS_POINTS))),
     }
-    jobs = [lambda: spice.run(noise_deck(body, f_hz), folder, "noise_sources")]
+    jobs = [lambda: spice.run(noise_deck(body, f_hz, sweep), folder, "noise_sources")]
     for name, (instance, _) in CYCLE_DEVICES.items():
         deck = device_deck(header, instance_line(netlist, "vco_core", instance), terminals[name], f_hz)
         jobs.append(lambda name=name, deck=deck: spice.run(deck, folder, f"noise_{name}"))
@@ -484,7 +555,7 @@ def main(argv=None):
     lock = vco.lock_point(header, netlist, folder, vco.ratio_guess(ctx.corner))
     print(f"locked point: band {lock['band']}, VCTRL {lock['vctrl']:.4f} V, {lock['f_hz'] / 1e9:.5f} GHz", flush=True)
 
-    figures = estimate(header, netlist, folder, lock)
+    figures, _ = estimate(header, netlist, folder, lock)
     cpu_after = os.times()
     figures["cpu_min"] = sum(after - before for after, before in zip(cpu_after[:4], cpu_before[:4])) / 60
     figures["run_time_s"] = time.time() - started
@@ -493,8 +564,13 @@ def main(argv=None):
     return 0
 
 
-def estimate(header, netlist, folder, lock):
-    """Phase noise figures at the locked band and VCTRL of LOCK; the sources table goes to FOLDER."""
+def estimate(header, netlist, folder, lock, sweep=None):
+    """Phase noise figures at the locked band and VCTRL of LOCK, and the spectra of its sources.
+
+    The figures are read at OFFSET_HZ and the sources table goes to FOLDER. The spectra are
+    {source: dBc/Hz} over the offsets that SWEEP (points a decade, lowest and highest Hz) gives,
+    with those offsets under "offset_hz"; without SWEEP they hold OFFSET_HZ alone.
+    """
     f_hz = lock["f_hz"]
     period = 1 / f_hz
     point = vco.operating_point(header, netlist, folder, name="pn_operating_point")
@@ -525,7 +601,7 @@ def estimate(header, netlist, folder, lock):
     reference = read_waves(folder, "reference")
 
     # rail push beside the noise decks
-    noise_jobs = noise_runs(header, netlist, folder, body, f_hz, reference)
+    noise_jobs = noise_runs(header, netlist, folder, body, f_hz, reference, sweep)
     _, logs = parallel([
         lambda: spice.run(decks["rail_push"], folder, "rail_push"),
         lambda: [job() for job in noise_jobs],
@@ -573,25 +649,30 @@ def estimate(header, netlist, folder, lock):
     gain = tank_vectors["onoise_spectrum"] / tank_vectors["inoise_spectrum"]
     harmonic = {name: density / gain**2 for name, density in group_densities(generator_densities(tank_vectors)).items()}
     offset_densities = {}
-    rail_generators = generator_densities(spice.read_last_point(folder / "noise_rail.raw"))
-    reference_density = sum(value for name, value in rail_generators.items() if re.sub(r"^[a-z]\.", "", name).startswith("xbias."))
+    rail_points = spice.read_points(folder / "noise_rail.raw")
+    offsets = rail_points["frequency"]
+    at = spot_index(offsets)
+    rail_generators = generator_densities(rail_points)
+    reference_density = sum(value[at] for name, value in rail_generators.items() if re.sub(r"^[a-z]\.", "", name).startswith("xbias."))
     for label in ["gate", "rail"] + [f"well{k}" for k in range(len(WELLS))]:
-        offset_densities[label] = group_densities(generator_densities(spice.read_last_point(folder / f"noise_{label}.raw")))
+        points = spice.read_points(folder / f"noise_{label}.raw")
+        if points["frequency"].shape != offsets.shape or not np.allclose(points["frequency"], offsets):
+            raise spice.SimulationError(f"the noise of {label} was read at other offsets than the rail's")
+        offset_densities[label] = group_densities(generator_densities(points))
 
-    contributions = {}
-    harmonic_weight = (np.mean(sensitivity_pn**2) - np.mean(sensitivity_pn) ** 2) / (2 * (2 * math.pi * OFFSET_HZ) ** 2)
+    spectra = {}
     for name in list(SOURCES) + ["other"]:
-        white = power_dbc(harmonic[name] * harmonic_weight)
+        white = tank_white_dbc(sensitivity_pn, harmonic[name], offsets)
         if name in ("rbias", "trim_diode", "trim_dac"):
-            baseband = modulation_dbc(gate_hz_per_v, offset_densities["gate"][name])
+            baseband = modulation_dbc(gate_hz_per_v, offset_densities["gate"][name], offsets)
         elif name == "ldo":
-            baseband = modulation_dbc(rail_hz_per_v, offset_densities["rail"]["ldo"])
+            baseband = modulation_dbc(rail_hz_per_v, offset_densities["rail"]["ldo"], offsets)
         elif name == "varactor":
             wells = [offset_densities[f"well{k}"]["varactor"] for k in range(len(WELLS))]
-            baseband = well_bound_dbc(lock["kvco_hz_per_v"], wells)
+            baseband = well_bound_dbc(lock["kvco_hz_per_v"], wells, offsets)
         else:
-            baseband = power_dbc(0)
-        contributions[name] = (add_dbc([baseband, white]), baseband, white)
+            baseband = power_dbc(np.zeros(offsets.size))
+        spectra[name] = (add_dbc([baseband, white]), baseband, white)
 
     transconductance = {}
     for (name, (_, node)), log in zip(CYCLE_DEVICES.items(), logs[1:]):
@@ -603,10 +684,11 @@ def estimate(header, netlist, folder, lock):
         node_sensitivity = sensitivity_p if node == "p" else sensitivity_n
         _, low_grid = on_grid(bias_phases, low)
         _, high_grid = on_grid(bias_phases, high)
-        total = cyclic_dbc(node_sensitivity, low_grid, high_grid)
-        baseband = cyclic_dbc(node_sensitivity, low_grid, np.zeros(GRID))
-        contributions[name] = (total, baseband, power_dbc(10 ** (total / 10) - 10 ** (baseband / 10)))
+        total = cyclic_spectrum(node_sensitivity, low_grid, high_grid, offsets)
+        baseband = cyclic_spectrum(node_sensitivity, low_grid, np.zeros(GRID), offsets)
+        spectra[name] = (total, baseband, power_dbc(10 ** (total / 10) - 10 ** (baseband / 10)))
         _, transconductance[name] = on_grid(bias_phases, np.array([row[3] for row in rows]))
+    contributions = {name: tuple(float(part[at]) for part in parts) for name, parts in spectra.items()}
 
     # figures
     total = add_dbc([values[0] for values in contributions.values()])
@@ -633,14 +715,23 @@ def estimate(header, netlist, folder, lock):
         "rail_mhz_per_v": rail_hz_per_v / 1e6,
         "rail_shift_mv": rail_shift * 1e3,
         "kvco_mhz_per_v": lock["kvco_hz_per_v"] / 1e6,
-        "gate_noise_nv": math.sqrt(sum(offset_densities["gate"].values())) * 1e9,
-        "rail_noise_nv": math.sqrt(sum(offset_densities["rail"].values())) * 1e9,
+        "gate_noise_nv": math.sqrt(sum(value[at] for value in offset_densities["gate"].values())) * 1e9,
+        "rail_noise_nv": math.sqrt(sum(value[at] for value in offset_densities["rail"].values())) * 1e9,
         "rail_noise_bias_gen_nv": math.sqrt(reference_density) * 1e9,
     }
     for name in ORDER:
         figures[f"l_1mhz_{name}_dbc"] = contributions[name][0]
         figures[f"share_{name}_pct"] = shares[name]
-    return figures
+    return figures, {"offset_hz": offsets, **{name: spectra[name][0] for name in ORDER}}
+
+
+def spot_index(offsets, spot=OFFSET_HZ):
+    """Index of SPOT among the noise offsets; a sweep that misses it raises."""
+    offsets = np.asarray(offsets, dtype=float)
+    found = np.flatnonzero(np.isclose(offsets, spot, rtol=1e-6))
+    if found.size != 1:
+        raise spice.SimulationError(f"the noise offsets {offsets} do not hold {spot:g} Hz once")
+    return int(found[0])
 
 
 if __name__ == "__main__":
