@@ -284,6 +284,9 @@ def run(ctx, params, lock):
         spectrum = None if oscillator is None else (offsets, oscillator)
         return model.integrated_jitter_s(params, spectrum, [(offsets, level) for level in inputs]) * 1e12
 
+    shares = {name: jitter_ps(spectra[name]) for name in pn.ORDER}
+    print("jitter: VCO sources alone, ps rms: " + ", ".join(f"{name} {value:.3g}" for name, value in shares.items()),
+          flush=True)
     print("jitter: an estimate from .noise and the ISF, because ngspice has no periodic noise analysis and its "
           "devices are silent in transient; the reference's own noise is not included", flush=True)
     at = pn.spot_index(offsets)
