@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from model.linear import shunt_admittance, third_pole
+from model.linear import closed_loop, error_transfer, shunt_admittance, third_pole
 from model.parameters import LoopParameters
 
 BOLTZMANN = 1.380649e-23
@@ -134,3 +134,22 @@ def filter_vctrl_density(params: LoopParameters, offsets, temperature_c):
     from_r3 = c3 / (pump_node + params.r3 + c3)
     return thermal * (params.r1 * np.abs(from_r1) ** 2 + params.r3 * np.abs(from_r3) ** 2)
 
+
+
+def supply_jitter_s(params: LoopParameters, vco_hz_per_v, divider_s_per_v, ripple_v, ripple_hz):
+    """RMS jitter of the output from a supply ripple: (oscillator part, feedback edge part, sum), seconds.
+
+    VCO_HZ_PER_V (complex) frequency-modulates the oscillator, whose phase the loop suppresses by its
+    error transfer; DIVIDER_S_PER_V moves the feedback edge, which the output follows through the
+    closed loop. The two parts are added as if in phase, the worst case.
+    """
+    for name, value in (("ripple", ripple_v), ("ripple frequency", ripple_hz)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"the {name} is {value!r}; it must be above zero")
+    if not (np.isfinite(vco_hz_per_v) and math.isfinite(divider_s_per_v)):
+        raise ValueError("a supply sensitivity is not a finite number")
+    f_out = params.divide * params.f_ref
+    phase = abs(vco_hz_per_v) * ripple_v / ripple_hz * abs(complex(error_transfer(params, ripple_hz)))
+    oscillator = phase / (2 * math.pi * f_out) / math.sqrt(2)
+    edge = abs(divider_s_per_v) * ripple_v * abs(complex(closed_loop(params, ripple_hz))) / math.sqrt(2)
+    return oscillator, edge, oscillator + edge

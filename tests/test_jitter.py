@@ -310,3 +310,45 @@ def test_integrated_jitter_adds_its_sources_in_power():
     both = model.integrated_jitter_s(params, vco, [pump])
     assert both**2 == pytest.approx(alone**2 + pumped**2, rel=1e-9)
     assert model.integrated_jitter_s(params, None) == 0.0
+
+
+# supply
+
+def test_supply_jitter_of_the_oscillator_above_the_loop():
+    print("1.5 MHz/V with a loop far below the ripple")
+    params = plan_loop(kvco_hz_per_v=1.0)
+    oscillator, edge, total = noise.supply_jitter_s(params, 1.5e6, 0.0, 10e-3, 1e6)
+    assert oscillator == pytest.approx(1.5e6 * 10e-3 / 1e6 / (2 * math.pi * 4e9) / math.sqrt(2), rel=1e-3)
+    assert edge == 0.0 and total == oscillator
+
+
+def test_supply_jitter_of_the_edge_inside_the_loop():
+    print("0.03 ps/mV on the feedback edge with a loop far above the ripple")
+    params = plan_loop(kvco_hz_per_v=75e9)
+    oscillator, edge, total = noise.supply_jitter_s(params, 0.0, 0.03e-12 / 1e-3, 10e-3, 1e6)
+    assert edge == pytest.approx(0.3e-12 / math.sqrt(2), rel=1e-3)
+    assert total == pytest.approx(edge)
+    assert noise.supply_jitter_s(params, 0.0, -0.03e-12 / 1e-3, 10e-3, 1e6)[1] == pytest.approx(edge)
+
+
+def test_supply_jitter_refuses_a_garbled_sensitivity():
+    with pytest.raises(ValueError):
+        noise.supply_jitter_s(plan_loop(), complex(float("nan"), 0), 0.0, 10e-3, 1e6)
+    with pytest.raises(ValueError):
+        noise.supply_jitter_s(plan_loop(), 1e6, 0.0, 0.0, 1e6)
+
+
+def test_supply_gain_adds_the_paths_with_their_phase():
+    transfer = {"rail": 0.03 + 0.01j, "gate": -0.1j, "wells": 0.02}
+    gain = jitter.supply_gain(transfer, -500e6, -750e6, -50e6)
+    assert gain == pytest.approx(-500e6 * (0.03 + 0.01j) + 75e6j + 50e6 * 0.02)
+
+
+def test_supply_transfer_reads_its_echo_and_refuses_a_short_one():
+    values = [0.1, 0.0, 0.0, -0.2] + [0.01, 0.0] * len(pn.WELLS)
+    found = jitter.supply_transfer("SUPPLY " + " ".join(f"{value:g}" for value in values) + "\n")
+    assert found == {"rail": pytest.approx(0.1), "gate": pytest.approx(-0.2j), "wells": pytest.approx(0.01)}
+    with pytest.raises(spice.SimulationError):
+        jitter.supply_transfer("SUPPLY 0.1 0.0\n")
+    with pytest.raises(spice.SimulationError):
+        jitter.supply_transfer("nothing printed\n")

@@ -35,6 +35,10 @@ STAGES = (
     ("xfbconv", "cml2cmos", (("out", "rise"), ("drive", "fall"), ("middle", "rise"), ("first_p", "fall"))),
     ("xprescale", "cml_div2", (("outn", "fall"),)),
 )
+# 10 mV of 1 MHz ripple on the supply; the feedback edge is pushed by a 20 mV step, since the
+# chain's delay moves by about a picosecond and the crossings are read to well under that
+RIPPLE_V, RIPPLE_HZ = 10e-3, 1e6
+EDGE_PUSH_V = 20e-3
 GROUPS = {"xdiv4": "tspc", "xdiv3": "tspc", "xdiv2": "tspc", "xdiv1": "tspc", "xfbconv": "converter",
           "xprescale": "prescaler"}
 
@@ -82,9 +86,9 @@ def pump_density(points):
 
 # divider
 
-def chain_deck(ctx, f_hz):
+def chain_deck(ctx, f_hz, vdd=None):
     """The feedback chain from a tank stand-in at F_HZ to the PFD's load, with the counter stage."""
-    vdd = ctx.corner.vdd
+    vdd = ctx.corner.vdd if vdd is None else vdd
     mim = "sky130_fd_pr__cap_mim_m3_1"
     lines = [
         "* feedback divider chain",
@@ -183,8 +187,22 @@ def trace_edges(time_axis, waves, nodes, vdd, last):
     return found
 
 
+def feedback_edge(ctx, folder, f_hz, vdd, name, saved=("fb_125m",)):
+    """Waves of one chain run and the time of its last feedback edge after the first cycles."""
+    deck = chain_deck(ctx, f_hz, vdd)
+    control = [".control", "set num_threads=1", f"tran 2p {CHAIN_TIME:.3e} 0 {CHAIN_STEP:.3e}",
+               f"wrdata {name}.txt " + " ".join(f"v({net})" for net in saved), ".endc", ".end"]
+    spice.run(deck + "\n".join(control) + "\n", folder, name)
+    time_axis, waves = spice.read_wrdata(folder / f"{name}.txt", list(saved))
+    rises = measure.crossings(time_axis, waves["fb_125m"], 0.5 * vdd, "rise")
+    rises = rises[(rises > EARLIEST_EDGE) & (rises < time_axis[-1] - 1e-9)]
+    if rises.size == 0:
+        raise spice.SimulationError(f"{name} gave no feedback edge after its first cycles")
+    return time_axis, waves, float(rises[-1])
+
+
 def divider_noise(ctx, folder, f_hz, offsets):
-    """Edge jitter of the feedback chain, by group: {group: (s^2 a edge, s^2/Hz at OFFSETS)}."""
+    """Edge jitter of the feedback chain, by group: {group: (s^2 a edge, s^2/Hz at OFFSETS)}, and its last edge."""
     netlist = ctx.netlist.resolve()
     deck = chain_deck(ctx, f_hz)
     connections = chain_instances(deck)
@@ -205,16 +223,9 @@ def divider_noise(ctx, folder, f_hz, offsets):
 
     # one run of the chain
     print(f"divider: chain from a {f_hz / 1e9:.3f} GHz tank stand-in, {CHAIN_TIME * 1e9:.0f} ns", flush=True)
-    control = [".control", "set num_threads=1", f"tran 2p {CHAIN_TIME:.3e} 0 {CHAIN_STEP:.3e}",
-               "wrdata chain.txt " + " ".join(f"v({name})" for name in saved), ".endc", ".end"]
-    spice.run(deck + "\n".join(control) + "\n", folder, "divider_chain")
-    time_axis, waves = spice.read_wrdata(folder / "chain.txt", saved)
+    time_axis, waves, last = feedback_edge(ctx, folder, f_hz, ctx.corner.vdd, "divider_chain", saved)
     waves["0"] = np.zeros(time_axis.size)
-    rises = measure.crossings(time_axis, waves["fb_125m"], 0.5 * ctx.corner.vdd, "rise")
-    rises = rises[(rises > EARLIEST_EDGE) & (rises < time_axis[-1] - 1e-9)]
-    if rises.size == 0:
-        raise spice.SimulationError("the chain gave no feedback edge after its first cycles")
-    edges = trace_edges(time_axis, waves, [(row[4], row[3]) for row in path], ctx.corner.vdd, rises[-1] + 1e-12)
+    edges = trace_edges(time_axis, waves, [(row[4], row[3]) for row in path], ctx.corner.vdd, last + 1e-12)
 
     # device noise at each node's crossing
     jobs = {}
@@ -248,7 +259,72 @@ def divider_noise(ctx, folder, f_hz, offsets):
         variance, slow = noise.edge_jitter(white, flicker, current, slew, swing, offsets, pn.OFFSET_HZ)
         total_variance, total_slow = groups.get(GROUPS[instance], (0.0, 0.0))
         groups[GROUPS[instance]] = (total_variance + variance, total_slow + slow)
-    return groups
+    return groups, last
+
+
+# supply
+
+def supply_deck(body):
+    """The VCO bench with its supply driven for AC; echoes the rail, MN's gate and the wells."""
+    lines = ["VCO supply transfer", body, ".control", "set num_threads=1", f"ac lin 1 {RIPPLE_HZ:.6e} {RIPPLE_HZ:.6e}"]
+    shown = []
+    for label, node in supply_nodes():
+        lines += [f"let {label}_re = real(v({node}))", f"let {label}_im = imag(v({node}))"]
+        shown += [f"$&{label}_re", f"$&{label}_im"]
+    lines += ["echo SUPPLY " + " ".join(shown), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def supply_nodes():
+    return [("rail", "vdd_vco"), ("gate", pn.GATE)] + [(f"well{k}", node) for k, node in enumerate(pn.WELLS)]
+
+
+def supply_transfer(log):
+    """Complex transfer from the supply to the rail, the gate and the wells' mean, from the echo line."""
+    rows = pn.printed_values(log, "SUPPLY", 2 * len(supply_nodes()))
+    if len(rows) != 1:
+        raise spice.SimulationError(f"the supply AC run printed {len(rows)} lines, not 1")
+    parts = [complex(real, imaginary) for real, imaginary in zip(rows[0][::2], rows[0][1::2])]
+    return {"rail": parts[0], "gate": parts[1], "wells": complex(np.mean(parts[2:]))}
+
+
+def supply_gain(transfer, rail_hz_per_v, gate_hz_per_v, kvco_hz_per_v):
+    """VCO frequency per volt of supply at the ripple frequency, complex.
+
+    The wells move together, so their slices add up to the whole KVCO, and a well that rises acts
+    as VCTRL falling.
+    """
+    return rail_hz_per_v * transfer["rail"] + gate_hz_per_v * transfer["gate"] + abs(kvco_hz_per_v) * transfer["wells"]
+
+
+def supply_figures(ctx, folder, params, lock, vco_figures, last_edge):
+    header, netlist = ctx.header.resolve(), ctx.netlist.resolve()
+    print(f"supply: VCO transfer at {RIPPLE_HZ / 1e6:g} MHz and a {EDGE_PUSH_V * 1e3:g} mV push of the chain", flush=True)
+    point = vco.operating_point(header, netlist, folder, name="supply_operating_point")
+    body, _ = vco.bench_netlist(header, netlist, lock["band"], lock["vctrl"], supply="{vdd} ac 1", state=point["state"],
+                                through_filter=False)
+    transfer = supply_transfer(spice.run(supply_deck(body), folder, "supply_ac"))
+    gain = supply_gain(transfer, vco_figures["rail_mhz_per_v"] * 1e6, vco_figures["gate_mhz_per_v"] * 1e6,
+                       lock["kvco_hz_per_v"])
+
+    # feedback edge against the supply, at the same edge of the chain
+    _, _, pushed = feedback_edge(ctx, folder, lock["f_hz"], ctx.corner.vdd + EDGE_PUSH_V, "divider_supply")
+    # A slip of the prescaler's start would move the edge by a whole tank cycle.
+    if abs(pushed - last_edge) > 0.25 / lock["f_hz"]:
+        raise spice.SimulationError(
+            f"the pushed chain's edge lies {(pushed - last_edge) * 1e12:.1f} ps off, over a quarter tank cycle")
+    edge_s_per_v = (pushed - last_edge) / EDGE_PUSH_V
+
+    oscillator, edge, total = noise.supply_jitter_s(params, gain, edge_s_per_v, RIPPLE_V, RIPPLE_HZ)
+    return {
+        "supply_jitter_ps": total * 1e12,
+        "supply_jitter_vco_ps": oscillator * 1e12,
+        "supply_jitter_divider_ps": edge * 1e12,
+        "supply_vco_mhz_per_v": abs(gain) / 1e6,
+        "supply_rail_db": 20 * math.log10(max(abs(transfer["rail"]), 1e-12)),
+        "supply_gate_db": 20 * math.log10(max(abs(transfer["gate"]), 1e-12)),
+        "supply_divider_ps_per_mv": edge_s_per_v * 1e12 / 1e3,
+    }
 
 
 # loop
@@ -262,7 +338,7 @@ def run(ctx, params, lock):
 
     # oscillator, as the pn bench reads it, over the offsets
     print("jitter: VCO noise from the ISF and .noise at the lock point", flush=True)
-    _, spectra = pn.estimate(header, netlist, folder / "vco", lock, VCO_SWEEP)
+    vco_figures, spectra = pn.estimate(header, netlist, folder / "vco", lock, VCO_SWEEP)
     offsets = spectra["offset_hz"]
     vco_dbc = pn.add_dbc([spectra[name] for name in pn.ORDER])
 
@@ -276,7 +352,7 @@ def run(ctx, params, lock):
     pump_dbc = noise.pump_input_dbc(frequency, density, params.reset_pulse, params.icp, f_ref, offsets)
 
     # divider edges
-    groups = divider_noise(ctx, folder, lock["f_hz"], offsets)
+    groups, last_edge = divider_noise(ctx, folder, lock["f_hz"], offsets)
     divider_dbc = {name: noise.edge_input_dbc(variance, slow, f_ref) for name, (variance, slow) in groups.items()}
     divider_all = pn.add_dbc(list(divider_dbc.values()))
 
@@ -292,6 +368,9 @@ def run(ctx, params, lock):
     at = pn.spot_index(offsets)
     spot = pn.spot_index(frequency)
     variance = sum(value for value, _ in groups.values())
+    supply = supply_figures(ctx, folder, params, lock, vco_figures, last_edge)
+    print("supply: the oscillator and feedback-edge parts are added as if in phase; the pump's and the PFD's own "
+          "supply paths are not included", flush=True)
     return {
         "jitter_ps": jitter_ps(pn.add_dbc([vco_dbc, filter_dbc]), [pump_dbc, divider_all]),
         "jitter_vco_ps": jitter_ps(vco_dbc),
@@ -307,4 +386,5 @@ def run(ctx, params, lock):
         "jitter_divider_edge_fs": math.sqrt(variance) * 1e15,
         **{f"jitter_divider_{name}_fs": math.sqrt(value) * 1e15 for name, (value, _) in groups.items()},
         "jitter_divider_1mhz_dbc": float(divider_all[at]),
+        **supply,
     }
