@@ -13,7 +13,7 @@ import numpy as np
 
 import model
 from hilpll import kit, spice
-from hilpll.bench import coldstart, context, pump, vco
+from hilpll.bench import coldstart, context, jitter, pump, vco
 from hilpll.bench.stimulus import T_REF
 
 STEP = 1e-9
@@ -518,6 +518,7 @@ def main(argv=None):
             "phase margin row judges this bench, and the relock row that does is not built",
             flush=True,
         )
+        print(f"jitter: not run; no jitter row judges this bench at {ctx.corner.temp:g} C", flush=True)
         print_figures({**locked_figures(params, lock, fitted), "cpu_s": cpu_seconds()})
         return 0
 
@@ -549,6 +550,11 @@ def main(argv=None):
     used = cpu_seconds()
     cold = coldstart.measure(ctx.folder / "coldstart", params, measured, TARGETS_HZ, ctx.corner.name)
     cold["cold_start_cpu_s"] = cpu_seconds() - used
+
+    # random jitter at the lock point of 4.00 GHz
+    before = cpu_seconds()
+    noise_figures = jitter.run(ctx, params, lock)
+    noise_figures["jitter_cpu_s"] = cpu_seconds() - before
 
     # pick the worst and print
     low, high = bandwidth_window()
@@ -585,6 +591,7 @@ def main(argv=None):
         "settle_1ns_worst_us": max(settling) * 1e6,
         **locked_figures(params, lock, fitted),
         **cold,
+        **noise_figures,
         "added_cpu_s": added_cpu,
         "cpu_s": cpu_seconds(),
     }
