@@ -50,8 +50,10 @@ that waits for it is named.
      - high
      - 256-cycle windows at every step; acquire steps the band on a railed VCTRL, twice at most, then
        flags "no lock".
-     - Logic bench and the model's cold start, both waiting (``hilpll:spec:logic_bench``,
-       ``hilpll:spec:cold_start``).
+     - ``logic`` bench, and the model bench's ``cold_start`` at every corner, which runs the logic
+       in Icarus around the edge model for 3.92, 4.00 and 4.08 GHz and locks on the band the search
+       rule gives with no acquire step (``tests/logic/test_coldstart.py``). The cold start over the
+       tank's capacitance at 0.93 and 1.07 times its value is not run (``cold-start-spread``).
    * - R6
      - A count-only lock detector calls a railed, slipping loop locked and never starts a
        recalibration.
@@ -430,9 +432,13 @@ the logic and model repairs, and their rows name the pending entries that wait f
    * - M11
      - Jitter cannot be met as built, and the model has no noise inputs.
      - high
-     - A spectrum from the pn bench, pump and divider noise, shaped by the linear loop. Not built
-       yet.
-     - Model ``jitter`` and ``jitter_stretch`` (``hilpll:spec:jitter``, ``stretch-rows``).
+     - A spectrum from the pn bench's ISF and ``.noise`` over 10 kHz to 100 MHz, the pump's
+       ``.noise`` averaged over its reset pulse, the divider chain's edge noise traced node by node,
+       and the filter resistors, each shaped by the linear loop at the 4.00 GHz lock point.
+     - ``model`` bench prints ``jitter_ps`` with each source's share and ``supply_jitter_ps`` at every
+       corner (``tests/test_jitter.py``). Unmet: 10.08 ps at ss_hot, the LDO's rail noise through
+       the rail pushing nearly all of it (``hilpll:spec:jitter``, ``stretch-rows``). The edge
+       model's seeded noise run is not built.
    * - M12
      - The edge model had no frequency offset against time, no leakage, no enable or first-edge
        timing and no stepwise advance, and its rerun at 105 C stopped at tt and ff_cold because the
@@ -448,8 +454,8 @@ the logic and model repairs, and their rows name the pending entries that wait f
        reruns at tt and ff_cold find the stepped lock point and measure the blocks; they leave out
        the sweep over the lock window, which no row reads at 105 C
        (``tests/test_model_bench.py::test_window_sweep_runs_at_each_corners_own_temperature``).
-       ``relock`` and ``cold_start`` will run on the edge model (``hilpll:spec:relock``,
-       ``hilpll:spec:cold_start``).
+       ``cold_start`` runs the logic in Icarus around the edge model at every corner (37.616 us,
+       met). ``relock`` is not built (``hilpll:spec:relock``).
    * - M13
      - A large Rbias switched at wake breaks the bound on Rbias times Cc.
      - high
