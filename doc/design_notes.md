@@ -165,6 +165,28 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   KVCO of 45 to 95 MHz/V gives 1.02 to 2.17 MHz and at least 51 degrees, so the varactor's gain is
   to be flattened over 0.4 to 1.4 V and across the corners (review case L2). Open
   (`hilpll:spec:bandwidth`).
+- **Cold start timed on a first-order plant.** The logic bench's lock times came from a plant with a
+  1 us time constant, so no figure said how long the loop takes from reset. The model bench now
+  runs the unchanged logic in Icarus around the edge model on the bands that its survey measured at
+  the corner (`hilpll/bench/coldstart.py`), for 3.92, 4.00 and 4.08 GHz. The lock flag follows the
+  sequence, 36.864 us at 4.00 GHz and 37.616 us at 3.92 GHz at every corner, and the phase error is
+  under 5 ps 6 to 8 us before it (model bench on ad6ce34 at tt and 4308b8a at ss_hot and ff_cold,
+  2026-12-23). A band that the search visits and the survey did not measure stops the run. The
+  cold start costs about 20 CPU s a corner.
+- **Jitter held up by the rail, not the core.** The model's jitter is an estimate from `.noise` and
+  the ISF, shaped by the linear loop, because ngspice's devices are silent in transient. It gives
+  10.08 ps at ss_hot, 5.34 at tt and 3.91 at ff_cold against 1.5 (model bench on d61ca55,
+  2026-12-23). The LDO's rail noise through the rail pushing gives 9.96 ps of the 10.08, and that
+  noise is mostly bias_gen's VREF (2.0 uV/rtHz at 10 kHz, 134 nV/rtHz at 1 MHz). The pump, divider
+  and filter resistors give 0.16 to 0.21, 0.09 to 0.11 and 0.07 to 0.08 ps. The repair is the VCO
+  noise work of review cases M4 and M13 to M16 (`hilpll:spec:jitter`).
+- **`.noise` wrote only totals.** ngspice's `noise` command writes each device's density only when
+  its points-per-summary argument is given, so a sweep without it lost every source. Each sweep
+  now ends in that argument.
+- **Divider delay follows the raw supply.** The feedback edge moves 0.48 to 1.15 ps per mV of the
+  1.8 V supply (model bench, supply part, same runs), against the architecture's 0.03 ps/mV, so the
+  divider alone puts the supply-jitter stretch row out of reach (review case L9). No fix has been
+  tried (`stretch-rows`).
 
 ## Bias and LDO
 
