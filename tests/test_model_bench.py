@@ -399,3 +399,17 @@ def test_window_sweep_runs_at_each_corners_own_temperature():
     assert not bench.judges_window(dataclasses.replace(kit.CORNERS["ff_cold"], temp=105))
     # a corner that is not signed off, run by hand
     assert bench.judges_window(kit.ALL["ss_cold"])
+
+
+def test_relock_run_at_ss_hot_is_known_by_its_header_title(tmp_path):
+    print("ss_hot at 105 C is its own corner, so only the header's title tells the relock row's run")
+    ss_hot = kit.CORNERS["ss_hot"]
+    assert bench.judges_window(ss_hot, "* ss_hot")
+    assert not bench.judges_window(ss_hot, "* ss_hot temp=105")
+    assert not bench.judges_window(kit.CORNERS["tt"], "* tt temp=105")
+    assert bench.judges_window(kit.CORNERS["tt"], "* tt, hand run with temperature notes")
+    header = tmp_path / "header.spice"
+    header.write_text("* ff_cold temp=105\n.lib x\n")
+    assert bench.header_title(header) == "* ff_cold temp=105"
+    with pytest.raises(FileNotFoundError):
+        bench.header_title(tmp_path / "absent.spice")

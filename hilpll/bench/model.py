@@ -512,13 +512,14 @@ def main(argv=None):
     print("pfd: reset pulse with the pump as its load", flush=True)
     params = replace(params, reset_pulse=reset_pulse(ctx, lock["vctrl"]))
 
-    if not judges_window(ctx.corner):
+    title = header_title(ctx.header)
+    if not judges_window(ctx.corner, title):
         print(
-            f"sweep: not run; at {ctx.corner.temp:g} C, off {ctx.corner.name}'s own temperature, no bandwidth or "
-            "phase margin row judges this bench, and the relock row that does is not built",
+            f"sweep, jitter and cold start: not run; this is the relock row's run at {ctx.corner.temp:g} C "
+            f"({title!r}), where no bandwidth, phase margin, jitter or cold-start row judges the bench, and "
+            "the relock row is not built",
             flush=True,
         )
-        print(f"jitter: not run; no jitter row judges this bench at {ctx.corner.temp:g} C", flush=True)
         print_figures({**locked_figures(params, lock, fitted), "cpu_s": cpu_seconds()})
         return 0
 
@@ -599,14 +600,24 @@ def main(argv=None):
     return 0
 
 
-def judges_window(corner):
-    """True where the bandwidth and phase margin rows judge the run: at a signed-off corner's own temperature.
+def judges_window(corner, header_title=""):
+    """True where the bandwidth, phase margin, jitter and cold-start rows judge the run.
 
-    The relock row runs this bench again at 105 C at every corner. A corner not signed off, run by
-    hand, is swept too.
+    They judge a signed-off corner at its own temperature. The relock row runs this bench again at
+    105 C at every corner, and signoff's header titles that run with its setting ("* ss_hot
+    temp=105"), which at ss_hot is the only sign of it. A corner not signed off, run by hand, is
+    swept too.
     """
+    if re.search(r"\btemp\s*=", header_title):
+        return False
     own = kit.CORNERS.get(corner.name)
     return own is None or abs(corner.temp - own.temp) < 0.5
+
+
+def header_title(path):
+    """First line of the header that signoff or the bench wrote."""
+    with open(path) as handle:
+        return handle.readline().strip()
 
 
 def locked_figures(params, lock, fitted):
