@@ -19,7 +19,8 @@ xclkout vdd vss nbias div_en buf_p buf_n clk_out cml2cmos
 xprescale vdd vss nbias div_en tank_p tank_n pre_p pre_n cml_div2
 xfbconv vdd vss nbias div_en pre_p pre_n fb_2g cml2cmos
 xretime vdd vss ref_clk div_rst_n ref_pfd div_rst_q pfd_rst_q ref_retime
-xdiv1 vdd vss fb_2g div_rst_q fb_1g tspc_div2
+xsync vdd vss fb_2g div_rst_q div1_rst_n release_sync
+xdiv1 vdd vss fb_2g div1_rst_n fb_1g tspc_div2
 xdiv2 vdd vss fb_1g div_rst_q fb_500m tspc_div2
 xdiv3 vdd vss fb_500m div_rst_q fb_250m tspc_div2
 xdiv4 vdd vss fb_250m div_rst_q fb_125m tspc_div2
@@ -51,7 +52,8 @@ Xwire_fb_500m fb_500m vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80 $ 15 um x 0.1
 Xwire_fb_250m fb_250m vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage
 Xwire_fb_125m fb_125m vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 50 um x 0.12 fF/um = 6.0 fF, divider to PFD and counter stage
 Xwire_ref_pfd ref_pfd vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 50 um x 0.12 fF/um = 6.0 fF, retimer to PFD
-Xwire_div_rst_q div_rst_q vss sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 100 um x 0.12 fF/um = 12.0 fF, retimer to five TSPC stages
+Xwire_div_rst_q div_rst_q vss sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 100 um x 0.12 fF/um = 12.0 fF, retimer to four TSPC stages and the synchroniser
+Xwire_div1_rst_n div1_rst_n vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80 $ 15 um x 0.12 fF/um = 1.8 fF, synchroniser to first TSPC stage
 Xwire_pfd_rst_q pfd_rst_q vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 50 um x 0.12 fF/um = 6.0 fF, retimer to PFD
 Xwire_up up vss sky130_fd_pr__cap_mim_m3_1 w=1.19 l=1.19 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump
 Xwire_upb upb vss sky130_fd_pr__cap_mim_m3_1 w=1.19 l=1.19 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump

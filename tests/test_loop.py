@@ -42,6 +42,20 @@ def test_paired_sign_and_times():
     assert np.allclose(errors, -30e-12)
 
 
+def test_release_error_takes_the_first_feedback_edge():
+    print("first feedback edge 0.9 ns after the releasing reference edge at the PFD")
+    release_edge = 130e-9
+    ref = release_edge + 85e-12 + loop.T_REF * np.arange(-3, 4)
+    fb = release_edge + 985e-12 + loop.T_REF * np.arange(4)
+    assert loop.release_error(ref, fb, release_edge) == pytest.approx(0.9e-9, abs=1e-18)
+    early = release_edge - 40e-12 + loop.T_REF * np.arange(-3, 4)
+    assert loop.release_error(early, fb, release_edge) == pytest.approx(1.025e-9, abs=1e-18)
+    with pytest.raises(SystemExit):
+        loop.release_error(ref, fb[fb < release_edge], release_edge)
+    with pytest.raises(SystemExit):
+        loop.release_error(ref[ref < release_edge - loop.T_REF], fb, release_edge)
+
+
 def test_paired_refuses_empty():
     with pytest.raises(ValueError):
         loop.paired(np.array([]), np.array([1e-6]))

@@ -50,7 +50,9 @@ xdiv vdd_div 0 nbias en div_p div_n half_p half_n cml_div2
 xfeed vdd_feed 0 nbias en half_p half_n half cml2cmos
 xwire_half_p half_p 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xwire_half_n half_n 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xstage1 vdd_tspc 0 half rst_n q1 tspc_div2
+xsync vdd_tspc 0 half rst_n first_rst_n release_sync
+xwire_first_rst first_rst_n 0 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8
+xstage1 vdd_tspc 0 half first_rst_n q1 tspc_div2
 xstage2 vdd_tspc 0 q1 rst_n q2 tspc_div2
 xstage3 vdd_tspc 0 q2 rst_n q3 tspc_div2
 xstage4 vdd_tspc 0 q3 rst_n fb tspc_div2

@@ -14,7 +14,9 @@ ibias vdd nbias 100u
 xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.19 as=3.19 pd=25.74 ps=25.74
 
 * controls with real edges and source impedance
-ven en_source 0 pwl 0 0 1n 0 1.05n {vdd}
+* The enable moves with the tank, because the prescaler takes its phase at the enable: a tank
+* moved by one whole cycle alone gives the same divided phase.
+ven en_source 0 pwl 0 0 {1n + delay} 0 {1.05n + delay} {vdd}
 xren en_source en 0 sky130_fd_pr__res_high_po_0p35 l=1
 vrequest request_source 0 pwl 0 0 28n 0 28.05n {vdd}
 xrrequest request_source rst_req_n 0 sky130_fd_pr__res_high_po_0p35 l=1
@@ -36,7 +38,9 @@ xpfd_reset rst_out_n 0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 * feedback chain released by the retimer
 xdiv vdd_chain 0 nbias en p n half_p half_n cml_div2
 xfeed vdd_chain 0 nbias en half_p half_n half cml2cmos
-xstage1 vdd_chain 0 half rst_out_n q1 tspc_div2
+xsync vdd_chain 0 half rst_out_n first_rst_n release_sync
+xwire_first_rst first_rst_n 0 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8
+xstage1 vdd_chain 0 half first_rst_n q1 tspc_div2
 xstage2 vdd_chain 0 q1 rst_out_n q2 tspc_div2
 xstage3 vdd_chain 0 q2 rst_out_n q3 tspc_div2
 xstage4 vdd_chain 0 q3 rst_out_n fb tspc_div2
@@ -48,11 +52,11 @@ xlogic fb_count 0 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 .control
 set num_threads=1
 
-* sweep the tank phase against the reference over one divided cycle
-foreach shift 0 125p 250p 375p
+* sweep the tank and prescaler phase against the reference over one divided cycle
+foreach shift 0 62p 125p 188p 250p 312p 375p 438p
   alterparam delay=$shift
   reset
-  tran 2p 36n 0 5p
+  tran 2p 38n 0 5p
   meas tran supply avg v(vdd) from=20n to=28n
   let half_supply = supply/2
   meas tran ref_edge when v(ref)=$&half_supply rise=1 td=28n
@@ -66,6 +70,18 @@ foreach shift 0 125p 250p 375p
   let first_edge = fb_edge - ref_out_edge
   echo "release_skew_$shift = $&skew"
   echo "first_fb_after_ref_$shift = $&first_edge"
+
+  * time from the first stage's release to its next rising clock
+  meas tran first_release when v(first_rst_n)=$&half_supply rise=1 td=28n
+  meas tran first_clock when v(half)=$&half_supply rise=1 td=$&first_release
+  let first_margin = first_clock - first_release
+  echo "first_stage_margin_$shift = $&first_margin"
+
+  * first period of the first stage, which a release inside its clock's high half would cut
+  meas tran q1_first when v(q1)=$&half_supply rise=1 td=28n
+  meas tran q1_second when v(q1)=$&half_supply rise=2 td=28n
+  let q1_period = q1_second - q1_first
+  echo "first_stage_first_period_$shift = $&q1_period"
 end
 
 * retimer delays and supply current from the last run

@@ -229,6 +229,15 @@ def edges(time, values, vdd):
     return measure.crossings(time, values, vdd / 2)
 
 
+def release_error(ref, fb, release_edge):
+    """First feedback edge after RELEASE_EDGE less the reference edge that released it, at the PFD."""
+    releasing = ref[ref > release_edge - T_REF / 2]
+    following = fb[fb > release_edge]
+    if releasing.size == 0 or following.size == 0:
+        raise SystemExit(f"{releasing.size} reference and {following.size} feedback edges after the release")
+    return float(following[0] - releasing[0])
+
+
 def paired(ref, fb):
     """Reference edges that have a feedback edge within half a period, with the errors."""
     errors = measure.phase_errors(ref, fb)
@@ -467,6 +476,7 @@ def transistor_check(ctx, band, vctrl, state, slope_sign, capacitors, cycles=CHE
     fb = edges(time, data["fb"], vdd)
     times, errors = paired(ref[ref > judged], fb)
     ref_delay = float(ref[ref > release_edge - T_REF / 2][0] - release_edge)
+    first_edge = release_error(ref, fb, release_edge)
     tank_edges = measure.crossings(time, data["tank"], 0.0)
     counts = [
         np.count_nonzero((tank_edges > a) & (tank_edges <= b)) for a, b in zip(fb[:-1], fb[1:]) if a > release_edge
@@ -499,6 +509,7 @@ def transistor_check(ctx, band, vctrl, state, slope_sign, capacitors, cycles=CHE
         "errors": errors,
         "fb": fb,
         "ref_delay": ref_delay,
+        "release_error": first_edge,
         "signs": signs,
         "latency": latency,
         "rail": rail,
@@ -726,6 +737,7 @@ def main(argv=None):
         "transistor_swing_v": check["swing"],
         "transistor_count_min": min(check["counts"]),
         "transistor_count_max": max(check["counts"]),
+        "transistor_release_error_ps": check["release_error"] * 1e12,
         "transistor_first_error_ps": check["first_error"] * 1e12,
         "transistor_last_error_ps": check["last_error"] * 1e12,
         "transistor_vctrl_step_mv": check["vctrl_step"] * 1e3,
