@@ -51,13 +51,20 @@ transistor loop remains a make target (`make lock-full`).
   from lock at 3.983 GHz with 1.63 V peak to peak, and VCTRL fell 150 mV, the right way; ss_hot and
   ff_cold did the same.
 
-- **First feedback period short at tt (open).** In the whole transistor run at tt the first feedback
-  period after the dividers' release lasts 7.877 ns, 31 tank cycles, and every later one 7.99 ns and
-  32 (scratch run of `transistor_check` with the filter-driven VCO bench, 2026-12-23); ss_hot and
-  ff_cold hold 32 throughout. The first stage's first period is 878 ps against 1000 ps: its first
-  edge comes 122 ps late, because its reset is released close to a 2 GHz edge, and the prescaler
-  runs through the release. An earlier run (CI of commit 0d50451) showed the same at tt. A release
-  timed to the prescaler, or a prescaler reset (review case L3), is not built.
+- **First feedback period short at tt (mended).** The first TSPC stage evaluates for as long as its
+  2 GHz clock is high. At tt the release reached it 196 ps into a high half, so it toggled on the
+  release: `fb_1g` rose 120 ps late, and the first feedback period lasted 7.878 ns, 31.5 tank cycles,
+  counted 31. The count was right, because the period itself was short (loop bench at tt on 3a00ffa,
+  2026-12-23). The retime block bench had missed this. It moved the tank alone, and the prescaler
+  takes its phase at its enable, so it ran only two phases. With the enable moved as well, 4 of 8
+  phases cut the first period at every corner (780 to 988 ps against 1000). Fix: `release_sync`
+  passes the release to the first stage on a falling prescaler edge. No phase cuts it now at tt,
+  ss_hot or ff_cold, and the release comes 82 to 163 ps ahead of the next rising clock. The count
+  reads 32 and 32 at all three corners (`signoff sim` of the loop bench on 797e0c7). The first
+  feedback edge now trails REF by 0.98, 1.38 and 0.86 ns in the whole transistor run (tt, ss_hot,
+  ff_cold), and by 0.80 to 1.62 ns over eight phases of the retime bench. The TSPC supply rises by
+  61 uA. A release within about 1 ps of a falling prescaler edge (ss_hot, 4.5 GHz, 0.5 ps sweep)
+  still resolves late and leaves that first period up to 23 ps off.
 - **VCTRL kicks up when the pump turns on.** On the pump's block bench at tt the pump was enabled
   with both PFD outputs idle into the loop filter and varactor port (new enable step in
   `benches/blocks/charge_pump.spice`, 100 ps edge through a kit resistor). VCTRL moved +3.7 mV at its
