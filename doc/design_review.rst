@@ -140,8 +140,8 @@ that waits for it is named.
        until the pump was armed before the release and each cycle was judged by the filter's charge,
        and the start offset missed until the analog top's tank wires matched the VCO bench's, the
        tank was timed in the same window and the VCO bench drove VCTRL through the filter (design
-       notes). The first feedback period at tt still holds 31 tank cycles
-       (``hilpll:spec:transistor_count_min``). Figures in the README.
+       notes). The first feedback period at tt held 31 tank cycles until ``release_sync`` (case L3);
+       every period now holds 32 at every corner. Figures in the README.
    * - L2
      - KVCO along VCTRL spreads by a ratio of 3 over the corners, against the bandwidth window's 2.2.
      - high
@@ -156,8 +156,9 @@ that waits for it is named.
      - high
      - The PFD is released on the falling reference edge before the dividers (``ref_retime``). The
        pump is armed 128 ns before that release, with the PFD and dividers in reset, so its enable
-       puts no charge on VCTRL through the PFD's pulses (cases A1 to A10 below). The other repairs
-       are not built.
+       puts no charge on VCTRL through the PFD's pulses (cases A1 to A10 below). In place of a
+       prescaler reset, ``release_sync`` releases the first TSPC stage on a falling prescaler edge,
+       so the first period holds 32 (cases D1 to D11 below). The other repairs are not built.
      - ``retime`` block bench prints the PFD's release lead (3.89 to 3.92 ns at three corners). The
        ``logic`` bench checks every arming (128 ns at cold start, at each band step and at wake), and
        the ``loop`` bench's transistor run prints the VCTRL move while armed. Open: ``ldo-standby``,
@@ -298,13 +299,113 @@ are that reading's, each with what covers it now.
        include it.
      - medium
      - ACQUIRE waits its settle cycles before its first window.
-     - ``logic`` bench lock cases (36.9 us at tt, around the plant); the cold-start row waits for
-       the model (``hilpll:spec:cold_start``).
+     - ``logic`` bench lock cases (36.9 us at tt, around the plant) and the model bench's
+       ``cold_start`` (37.616 us at every corner, the logic around the edge model).
    * - A10
      - Reset or a stopped reference while armed.
      - low
      - Reset clears ``cp_en`` and sets the preset.
      - ``logic`` bench reset test (``unknown_outputs``) and its reference-stopped case.
+
+Review of the divider release
+-----------------------------
+
+The first feedback period after the release held 31 tank cycles at tt, because the first TSPC stage
+was released in its clock's high half and toggled on the release. A new block, ``release_sync``,
+now passes the release to that stage on a falling prescaler edge, in place of the prescaler reset
+that case L3 asked for. That changes the wake order, so the changed plan was read by a reader with
+no part in it, who got the specification, the architecture and the plan. The cases D1 to D11 are
+that reading's, each with what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 6 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The relock budget still starts from 1 ns of first-edge error, and the first feedback edge now
+       trails REF by 0.80 to 1.62 ns (0.46 to 1.05 ns before), about 1.7 ns at worst with the
+       phases between those swept.
+     - high
+     - Not built: cut the error (preset one TSPC stage so the first period is short by whole
+       prescaler cycles), or restate the budget from the measured error, and start the model's
+       relock from it.
+     - Not run: relock from the worst first-edge error at every corner (``review-release-sync``,
+       ``hilpll:spec:relock``).
+   * - D2
+     - Every wake now starts with the feedback edge late, so VCTRL is first pulled down (235 mV in
+       ten cycles at ss_hot). From a low locked VCTRL that can leave the monitor's window, set
+       ``lock_lost`` and, with ``auto_recal``, restart the band search.
+     - high
+     - Not built: blank the monitor and the count check for a fixed interval after wake, and centre
+       the first error (D1).
+     - Not run: model relock from the window's ends and a cocotb wake case with ``auto_recal``
+       (``review-release-sync``).
+   * - D3
+     - The whole transistor run no longer starts near lock: its first judged error is 968, 1379 and
+       829 ps at tt, ss_hot and ff_cold (467 ps at tt before).
+     - medium
+     - Not built: place the run's reference by the corner's release latency, so its first error is
+       small.
+     - ``loop`` bench prints ``transistor_first_error_ps`` and ``transistor_release_error_ps``
+       (``review-release-sync``).
+   * - D4
+     - The PFD is released on the falling REF edge and the dividers on the next rising one, and the
+       plan does not show that the first pump pulse is the first-edge error rather than a whole
+       period; the first cycle after the release is not judged.
+     - medium
+     - ``ref_retime`` releases the PFD on the falling edge before the divider's release (case S2),
+       so the rising edge that releases the dividers is the first one the PFD sees. Not shown
+       pulse by pulse.
+     - Not run: the first two pulse widths at eight phases a corner (``review-release-sync``).
+   * - D5
+     - The architecture says the first feedback edge lands within 0.5 ns of the reference; the
+       measured offset is 0.80 to 1.62 ns, and the spread alone is under 0.5 ns.
+     - medium
+     - The measured range is in the design notes (Loop); the architecture's text is the lead's.
+     - ``retime`` block bench over eight prescaler phases.
+   * - D6
+     - Giving REF's replica the chain's latency would add about 1.2 ns of CMOS delay on the REF
+       path, about 17 times the supply-jitter budget of 0.03 ps/mV.
+     - medium
+     - Not taken. The model bench's supply part measures the feedback edge at 0.48 to 1.15 ps/mV
+       already (case L9).
+     - ``model`` bench ``supply_jitter_ps`` (``stretch-rows``).
+   * - D7
+     - ``release_sync`` is not shown at the crossings, at 4.5 GHz with the duty spread, or at all
+       eight phases in the loop bench.
+     - medium
+     - None beyond the block benches below.
+     - ``retime`` block bench at eight phases at tt, ss_hot and ff_cold, one sweep at ss_hot and
+       4.5 GHz, and the ``divider`` bench at the three corners. Crossings and the duty spread are
+       not run (``review-release-sync``).
+   * - D8
+     - A release within about 1 ps of a falling prescaler edge resolves late, and the tail past the
+       next rising edge is not bounded.
+     - low
+     - Not built: a bound from the flop's resolution time constant.
+     - Not run (``review-release-sync``).
+   * - D9
+     - The cell toggles at 2 GHz after the release, 61 uA, for a one-time event.
+     - low
+     - Not built: gate its clock with its own output.
+     - The power bench, not built (``hilpll:spec:power``).
+   * - D10
+     - The converter ahead of ``fb_2g`` is ac-coupled and starts at its trip point at every wake,
+       so ``fb_2g`` may chatter when ``release_sync`` samples it.
+     - low
+     - Not built: show ``fb_2g`` clean before the release at the ss and -40 C crossing.
+     - Not run (``review-release-sync``).
+   * - D11
+     - The plan's text named four stages on the old release where the netlist has three and the
+       counter stage, and the ``fb_2g`` wire estimate leaves out the branch to ``release_sync``.
+     - low
+     - The design notes name the stages as the netlist has them. The wire estimate is not changed.
+     - Not run (``review-release-sync``).
 
 Review of the model and logic landing
 -------------------------------------
