@@ -19,7 +19,7 @@ setup: $(SETUP)
 lock: $(SETUP)
 	signoff sim signoff/hilpll.toml loop --corner $(CORNER)
 
-# whole transistor loop for 3 us, hours a corner
+# whole transistor loop locked for 0.8 us, then stepped 100 ps; about 2.5 us and 1.5 hours a corner
 lock-full: $(SETUP)
 	$(PYTHON) -m hilpll.bench.loop --full --corner $(CORNER)
 
