@@ -14,6 +14,7 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `cells/`
    fb_count ◄─ tspc_div2 ◄────────────────┴─ tspc_div2 x4 ◄─ cml2cmos ◄─ cml_div2 ◄──┤ 4.0 GHz tank
                                                                                      └─► cml_buf ─► cml2cmos ─► CLK_OUT
    vctrl_low/high ◄─ vctrl_mon ◄─ VCTRL          bias_gen (beta multiplier, bandgap VREF, Icp = VREF/Rx) ─► every block
+   div_rst_q ─► release_sync (clocked by the prescaler) ─► first tspc_div2 of the x4
 ```
 
 ## Results
@@ -164,10 +165,8 @@ Two commands do all the set-up on a fresh machine (they install the Python packa
 `make lock` prints the loop bench's progress into
 `build/signoff/hilpll.sim.loop/spec/loop/tt/command.log` and, when the bench ends, a line of its
 figures, one line for each of its rows with the figure, the limit and whether it was met, and "Not a
-sign-off". The command exits 1 when any row of the bench misses at that corner, pending or not. At tt
-the row `transistor_count_min` misses (31 tank cycles in the first feedback period, listed in
-`signoff/pending`), so `make lock` ends in make's `Error 1` even when the loop locks. Read the rows
-rather than the exit status.
+sign-off". The command exits 1 when any row of the bench misses at that corner, pending or not, so
+read the rows as well as the exit status.
 
 `signoff run signoff/hilpll.toml` is the sign-off. It runs the `vco`, `pump`, `pn`, `model`,
 `powerup` and `loop` benches at every corner, the pump bench over 20 mismatch seeds, and the `logic`
@@ -186,8 +185,9 @@ Other targets:
 | `make bringup` | the loop closed on behavioural blocks, then the filter, pump and PFD cells swapped in one at a time |
 | `make blocks` | every block bench in `benches/blocks/` at tt, ss_hot and ff_cold |
 | `make crossings` | the block benches at the crossings (ss at -40 C, ff at 105 C and 1.71 V, passives against transistors) |
-| `make lock-full` | the ten transistor cycles, then the whole transistor loop locked for 0.8 us, stepped 100 ps and compared with the model (about 4 hours) |
-| `make plots` | the datasheet plots from a VCO and a loop run |
+| `make lock-full` | the ten transistor cycles, then the whole transistor loop locked for 0.8 us, stepped 100 ps and compared with the model (about 1.5 hours) |
+| `make bench-model` | simulated microseconds per CPU second of the loop model and of the whole transistor loop at one corner |
+| `make plots` | the datasheet plots from a full-table VCO run and a loop run |
 
 ## How the loop is verified
 

@@ -65,6 +65,19 @@ transistor loop remains a make target (`make lock-full`).
   ff_cold), and by 0.80 to 1.62 ns over eight phases of the retime bench. The TSPC supply rises by
   61 uA. A release within about 1 ps of a falling prescaler edge (ss_hot, 4.5 GHz, 0.5 ps sweep)
   still resolves late and leaves that first period up to 23 ps off.
+- **Whole loop not locked when its reference stepped (open).** `make lock-full` at tt on 3a00ffa
+  (run F4) released 598 ps off, and its error rose steadily from -25 ps at 0.2 us to +86 ps at
+  0.9 us, so the step came on a loop that was still tracking, and the response differed from the
+  model's by 79.87 % of the step. The VCO rail falls 20 mV when the core starts and the LDO's
+  integrator brings it back as 22 mV times exp(-t/0.52 us). At -373 to -422 MHz/V of rail pushing
+  the oscillator slows 5.9 MHz after the release, and the loop pulls VCTRL down 73 mV to follow.
+  A linear loop driven by the run's own rail gives +86 ps at 0.9 us against +85 observed, and with
+  the rail frozen -2 ps (analysis of run F4's waveforms, and a 2.5 us VCO-bench run at tt with VCTRL
+  held, 2026-12-23). The same recovery follows every wake, and the VCO bench reads its lock point at
+  100 to 120 ns, when the rail is still 16 mV low, so the settled oscillator runs about 6 MHz slow
+  there. Not mended: a stronger DC correction in the LDO or a constant LDO load across the VCO
+  enable, less rail pushing, and a bench that starts the whole loop with the LDO's integrator at its
+  oscillating level (`lock-full-new-path`, `vco-bench-swing`).
 - **VCTRL kicks up when the pump turns on.** On the pump's block bench at tt the pump was enabled
   with both PFD outputs idle into the loop filter and varactor port (new enable step in
   `benches/blocks/charge_pump.spice`, 100 ps edge through a kit resistor). VCTRL moved +3.7 mV at its
