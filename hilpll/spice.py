@@ -14,6 +14,7 @@ from hilpll import kit
 # The kit's varactor evaluates cosh of a large argument while gmin stepping searches the operating
 # point; ngspice prints this as an error, clips the value and goes on, so it alone is let through.
 BENIGN = re.compile(r"^Error: \S+ out of range for cosh$")
+STOP = re.compile(r"^\d+ : condition met: stop\s+when ")
 FATAL = ("Error", "error:", "Timestep too small", "singular matrix", "aborted", "interrupted")
 
 
@@ -21,8 +22,11 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck_text, folder, name="deck", timeout=3600):
-    """Write DECK_TEXT into FOLDER and run ngspice in batch mode; return its log."""
+def run(deck_text, folder, name="deck", timeout=3600, stops=False):
+    """Write DECK_TEXT into FOLDER and run ngspice in batch mode; return its log.
+
+    STOPS lets through the interruption of a transient that a stop condition of the deck ends.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.spice"
@@ -46,8 +50,9 @@ def run(deck_text, folder, name="deck", timeout=3600):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode} on {deck}:\n{text[-3000:]}")
+    stopped = stops and any(STOP.match(line) for line in text.splitlines())
     for line in text.splitlines():
-        if BENIGN.search(line):
+        if BENIGN.search(line) or (stopped and line.strip() == "tran simulation interrupted"):
             continue
         for marker in FATAL:
             if marker in line:

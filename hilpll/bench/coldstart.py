@@ -327,8 +327,8 @@ def figures(outcome):
 
 # run Icarus
 
-def run(folder, params, bands_or_inputs, root=kit.ROOT, corner=""):
-    """Build the logic with its harness, run the cold start in Icarus and return the outcome.
+def run(folder, params, bands_or_inputs, root=kit.ROOT, corner="", module=CASES_MODULE):
+    """Build the logic with its harness, run MODULE's test in Icarus and return the outcome.
 
     BANDS_OR_INPUTS is a (preset, at_preset, curves) triple or the path of an inputs file.
     """
@@ -365,7 +365,7 @@ def run(folder, params, bands_or_inputs, root=kit.ROOT, corner=""):
     )
     try:
         runner.test(
-            test_module=CASES_MODULE,
+            test_module=module,
             hdl_toplevel=HARNESS,
             build_dir=folder / "build",
             test_dir=folder,
@@ -376,7 +376,7 @@ def run(folder, params, bands_or_inputs, root=kit.ROOT, corner=""):
             log_file=folder / "run.log",
         )
     except SystemExit as stop:
-        print(f"cold start: cocotb runner exited with {stop.code}", flush=True)
+        print(f"{module}: cocotb runner exited with {stop.code}", flush=True)
     if not outcome_path.is_file():
         raise ColdStartError(f"the harness wrote no outcome; see {folder / 'run.log'}")
     return json.loads(outcome_path.read_text())

@@ -13,7 +13,7 @@ import numpy as np
 
 import model
 from hilpll import kit, spice
-from hilpll.bench import coldstart, context, pump, vco
+from hilpll.bench import coldstart, context, pump, relock, vco
 from hilpll.bench.stimulus import T_REF
 
 STEP = 1e-9
@@ -515,10 +515,14 @@ def main(argv=None):
     if not judges_window(ctx.corner):
         print(
             f"sweep: not run; at {ctx.corner.temp:g} C, off {ctx.corner.name}'s own temperature, no bandwidth or "
-            "phase margin row judges this bench, and the relock row that does is not built",
+            "phase margin row judges this bench",
             flush=True,
         )
-        print_figures({**locked_figures(params, lock, fitted), "cpu_s": cpu_seconds()})
+        woken = {}
+        if relock.judges(ctx.corner):
+            preset = read_preset(spice.run(preset_deck(ctx), ctx.folder, "preset_op"))
+            woken = relock.row(ctx, params, lock, preset)
+        print_figures({**locked_figures(params, lock, fitted), **woken, "cpu_s": cpu_seconds()})
         return 0
 
     # lock points that the search can reach
@@ -549,6 +553,9 @@ def main(argv=None):
     used = cpu_seconds()
     cold = coldstart.measure(ctx.folder / "coldstart", params, measured, TARGETS_HZ, ctx.corner.name)
     cold["cold_start_cpu_s"] = cpu_seconds() - used
+
+    # relock after standby at 105 C, where the corner's own temperature is the row's
+    woken = relock.row(ctx, params, lock, preset) if relock.judges(ctx.corner) else {}
 
     # pick the worst and print
     low, high = bandwidth_window()
@@ -585,6 +592,7 @@ def main(argv=None):
         "settle_1ns_worst_us": max(settling) * 1e6,
         **locked_figures(params, lock, fitted),
         **cold,
+        **woken,
         "added_cpu_s": added_cpu,
         "cpu_s": cpu_seconds(),
     }
