@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 import model
-from hilpll import kit, spice
+from hilpll import measure as measures
+from hilpll import spice
 from hilpll.bench import coldstart, vco
 
 # standby times of the row, in seconds
@@ -30,6 +31,12 @@ BIAS_STEP = 1e-9
 RECOVERY_BAND = 0.01
 # rail read after the wake: at the dividers' release, and 1 and 3 us on
 RAIL_READS = (0.2e-6, 1e-6, 3e-6)
+# Rail pushing, read as the pn bench reads it: a small current into the LDO's filtered reference,
+# and the tank's frequency against the unpushed run over the same window of a short kicked run.
+PUSH_NODE = "xldo.vref_quiet"
+PUSH_A = 5e-9
+PUSH_TIME = 18e-9
+PUSH_START, PUSH_STOP = 8e-9, 17.5e-9
 # The core draws about 2.5 mA from the rail once started, as in the LDO block bench's load step.
 CORE_LOAD_OHM = 400
 LEAK_LOW, LEAK_HIGH, LEAK_STEP = 0.3, 1.5, 0.05
@@ -142,6 +149,7 @@ def bias_wake_deck(ctx):
         *[f"meas tran rail_{index} find v(rail) at={WAKE_EDGE + at:g}\n" for index, at in enumerate(RAIL_READS)],
         "echo BIAS_WAKE $&rail_us $&icp_us $&rail_asleep $&rail_final $&icp_final "
         + " ".join(f"$&rail_{index}" for index in range(len(RAIL_READS))) + "\n",
+        "wrdata bias_wake.txt v(rail)\n",
         ".endc\n.end\n",
     ])
 
@@ -162,6 +170,55 @@ def read_bias_wake(log):
                     "rail_awake_v": awake, "icp_ref_a": abs(icp),
                     "rail_error_v": {at: level - awake for at, level in zip(RAIL_READS, reads)}}
     raise spice.SimulationError("the bias wake run did not print its recovery times")
+
+
+def push_deck(ctx, point, band, vctrl, name, extra):
+    """A short run of the awake VCO at the lock point from a kicked tank, with EXTRA added."""
+    body, _ = vco.bench_netlist(ctx.header, ctx.netlist, band, vctrl, state=point["state"])
+    return "\n".join([
+        f"VCO rail pushing {name}",
+        body,
+        extra,
+        f".ic v(p)={point['vp'] + vco.KICK_V:.5f} v(n)={point['vn'] - vco.KICK_V:.5f}",
+        ".control",
+        "set num_threads=1",
+        f"tran {vco.STEP:g} {PUSH_TIME:g} 0 {vco.STEP:g}",
+        f"wrdata {name}.txt v(p) v(n) v(vdd_vco)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_push(path):
+    """(frequency, rail) of a pushing run over PUSH_START to PUSH_STOP."""
+    time, columns = spice.read_wrdata(path, ("p", "n", "rail"))
+    try:
+        frequency = measures.frequency(time, columns["p"] - columns["n"], 0.0, PUSH_START, PUSH_STOP)
+        rail = measures.window_mean(time, columns["rail"], PUSH_START, PUSH_STOP)
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: {error}") from None
+    return frequency, rail
+
+
+def pushing(probe, pushed):
+    """Hz per volt of rail from the (frequency, rail) of an unpushed and a pushed run."""
+    (f_probe, rail_probe), (f_pushed, rail_pushed) = probe, pushed
+    moved = rail_pushed - rail_probe
+    if not (math.isfinite(moved) and abs(moved) > 1e-5):
+        raise spice.SimulationError(f"the push moved the rail by {moved!r} V")
+    slope = (f_pushed - f_probe) / moved
+    if not math.isfinite(slope):
+        raise spice.SimulationError("no rail pushing from the two runs")
+    return slope
+
+
+def rail_offset(time, rail, awake, slope, edge=WAKE_EDGE):
+    """(times after the wake, Hz) of the tank's offset while the rail recovers, at SLOPE Hz/V."""
+    time, rail = np.asarray(time, dtype=float), np.asarray(rail, dtype=float)
+    after = time >= edge
+    if after.sum() < 2 or not (np.all(np.isfinite(rail)) and math.isfinite(awake) and math.isfinite(slope)):
+        raise RelockError("the rail's recovery holds no run after the wake, or a value that is not a number")
+    return (time[after] - edge).tolist(), (slope * (rail[after] - awake)).tolist()
 
 
 def leak_deck(ctx):
@@ -222,6 +279,17 @@ def wake_figures(ctx, band, vctrl, folder):
     # bias and rail recovery
     print("relock: bias and rail wake from their standby operating point", flush=True)
     found["bias"] = read_bias_wake(spice.run(bias_wake_deck(ctx), folder, "bias_wake"))
+    time, columns = spice.read_wrdata(folder / "bias_wake.txt", ("rail",))
+
+    # rail pushing of the awake VCO at the lock point
+    print(f"relock: rail pushing of the VCO at band {band}, VCTRL {vctrl:.3f} V", flush=True)
+    point = vco.operating_point(ctx.header, ctx.netlist, folder, name="push_operating_point")
+    runs = {}
+    for name, extra in (("probe", ""), ("pushed", f"ipush 0 {PUSH_NODE} dc {PUSH_A:g}")):
+        spice.run(push_deck(ctx, point, band, vctrl, name, extra), folder, name)
+        runs[name] = read_push(folder / f"{name}.txt")
+    found["pushing_hz_per_v"] = pushing(runs["probe"], runs["pushed"])
+    found["rail_offset"] = rail_offset(time, columns["rail"], found["bias"]["rail_awake_v"], found["pushing_hz_per_v"])
 
     # VCO start at each trim code
     found["vco_start"] = {}
@@ -235,13 +303,17 @@ def wake_figures(ctx, band, vctrl, folder):
 # droop and the model's wake
 
 def droop(params, voltages, leakage, duration):
-    """The filter's three voltages after DURATION asleep with LEAKAGE (A) drawn from VCTRL."""
+    """The filter's three voltages after DURATION asleep with LEAKAGE (A) drawn from the pump's output.
+
+    The leakage run holds VCTRL and reads the pump's leak through R3, so the current is drawn where
+    the pump leaks; over microseconds only C2 and C3 carry it.
+    """
     duration, leakage = float(duration), float(leakage)
     if not (math.isfinite(duration) and duration >= 0):
         raise RelockError(f"a standby of {duration!r} s")
     if not math.isfinite(leakage):
         raise RelockError(f"the standby leakage is {leakage!r} A, not a number")
-    return model.FilterNetwork(params).advance(np.asarray(voltages, dtype=float), 0.0, duration, leakage)
+    return model.FilterNetwork(params).advance(np.asarray(voltages, dtype=float), -leakage, duration)
 
 
 class RelockDrive(coldstart.ModelDrive):
@@ -250,11 +322,13 @@ class RelockDrive(coldstart.ModelDrive):
     Standby stops the loop as a divider reset does. While asleep the filter droops by the leakage
     at the VCTRL it was left at, and at the next release the dividers start from the drooped
     filter. The tank starts START_DELAY after the VCO's enable, so a release before that moves the
-    divider's first edge to the tank's start.
+    divider's first edge to the tank's start. RAIL_OFFSET, (times after the enable, Hz), is the
+    tank's offset while the rail recovers from standby.
     """
 
-    def __init__(self, params, bands, period, leak_levels, leak_drawn, start_delay):
+    def __init__(self, params, bands, period, leak_levels, leak_drawn, start_delay, rail_offset=None):
         super().__init__(params, bands, period)
+        self.rail_offset = None if rail_offset is None else [np.asarray(column, dtype=float) for column in rail_offset]
         self.leak_levels = np.asarray(leak_levels, dtype=float)
         self.leak_drawn = np.asarray(leak_drawn, dtype=float)
         self.start_delay = float(start_delay)
@@ -303,6 +377,9 @@ class RelockDrive(coldstart.ModelDrive):
             self.loop.start_divider(self.origin + self.tank_late)
         if self.wakes and self.wakes[-1].get("tank_late") is None and self.wakes[-1]["until"] == time:
             self.wakes[-1].update(tank_late=self.tank_late, enabled=self.enabled_at, run=len(self.runs))
+            if self.rail_offset is not None:
+                times, offsets = self.rail_offset
+                self.loop.offset = model.edges.offset_function((self.enabled_at + times, offsets))
 
 
 # the relock figure
@@ -368,6 +445,8 @@ def read_settings(data):
         drawn = [float(value) for value in section["leak_drawn"]]
         delay = float(section["start_delay_s"])
         standby = [float(value) for value in section["standby_s"]]
+        offset = [[float(value) for value in column] for column in section["rail_offset"]]
+        model.edges.offset_function(offset)
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"the relock inputs are garbled: {type(error).__name__} {error}") from None
     if band not in coldstart.BANDS:
@@ -380,10 +459,11 @@ def read_settings(data):
         raise ValueError(f"a VCO start delay of {delay!r} s")
     if not standby or not all(math.isfinite(value) and value > 0 for value in standby):
         raise ValueError(f"standby times {standby!r}")
-    return {"band": band, "leak_levels": levels, "leak_drawn": drawn, "start_delay_s": delay, "standby_s": standby}
+    return {"band": band, "leak_levels": levels, "leak_drawn": drawn, "start_delay_s": delay, "standby_s": standby,
+            "rail_offset": offset}
 
 
-def write_inputs(path, params, preset, lock, leak, start_delay, standby=STANDBY_TIMES, source=""):
+def write_inputs(path, params, preset, lock, leak, start_delay, rail_offset, standby=STANDBY_TIMES, source=""):
     """The cold start's inputs for the lock point's band alone, with the relock's settings added.
 
     The logic is set to the band by hand, so the band's value at the preset, taken from its curve,
@@ -394,7 +474,8 @@ def write_inputs(path, params, preset, lock, leak, start_delay, standby=STANDBY_
     path = coldstart.write_inputs(path, params, preset, {band: float(curve(preset))}, {band: curve}, source)
     data = json.loads(Path(path).read_text())
     data["relock"] = {"band": band, "leak_levels": list(leak[0]), "leak_drawn": list(leak[1]),
-                      "start_delay_s": float(start_delay), "standby_s": list(standby)}
+                      "start_delay_s": float(start_delay), "standby_s": list(standby),
+                      "rail_offset": [list(column) for column in rail_offset]}
     read_settings(data)
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
     return path
@@ -431,8 +512,12 @@ def measure(folder, params, lock, wake, preset, corner=""):
           f"{bias['icp_s'] * 1e6:.3f} us", flush=True)
     errors = ", ".join(f"{error * 1e3:+.2f} mV at {at * 1e6:g} us" for at, error in bias["rail_error_v"].items())
     print(f"relock: rail against its awake level after the wake: {errors}", flush=True)
+    times, offsets = (np.asarray(column) for column in wake["rail_offset"])
+    shown = ", ".join(f"{np.interp(at, times, offsets) / 1e6:+.2f} MHz at {at * 1e6:g} us" for at in RAIL_READS)
+    print(f"relock: rail pushing {wake['pushing_hz_per_v'] / 1e6:.1f} MHz/V at the lock point, so the tank runs "
+          f"{shown} after the wake", flush=True)
 
-    found = {"relock_leak_pa": leak * 1e12, "relock_rail_recovery_us": bias["rail_s"] * 1e6,
+    found = {"relock_leak_pa": leak * 1e12, "relock_rail_pushing_mhz_per_v": wake["pushing_hz_per_v"] / 1e6, "relock_rail_recovery_us": bias["rail_s"] * 1e6,
              "relock_bias_recovery_us": bias["icp_s"] * 1e6,
              "relock_rail_error_at_release_mv": bias["rail_error_v"][RAIL_READS[0]] * 1e3,
              "relock_rail_error_3us_mv": bias["rail_error_v"][RAIL_READS[-1]] * 1e3}
@@ -451,7 +536,8 @@ def measure(folder, params, lock, wake, preset, corner=""):
         print(f"relock: run with the trim codes that started only, so relock_us is not printed", flush=True)
 
     # the logic around the model
-    inputs = write_inputs(folder / "inputs.json", params, preset, lock, (levels, drawn), delay, source=corner)
+    inputs = write_inputs(folder / "inputs.json", params, preset, lock, (levels, drawn), delay, wake["rail_offset"],
+                          source=corner)
     outcome = coldstart.run(folder, params, inputs, corner=corner, module=CASES_MODULE)
     try:
         results = figures(outcome)
@@ -468,11 +554,14 @@ def measure(folder, params, lock, wake, preset, corner=""):
         )
     latest = worst(results)
     print("relock: applied: standby droop from the pump's and filter's leakage at the lock point's VCTRL; the "
-          "VCO's latest start over trim codes 0, 8 and 15 as a later first divider edge", flush=True)
-    print("relock: not applied: rail and pump reference recovery (the model's pump current is constant and it has "
-          "no rail pushing of the VCO), the first edge's phase error from the release retimer, the tank's "
-          "frequency while its swing grows, VCTRL's kick at the pump's enable and at standby entry, the leakage "
-          "of the varactors and the VCTRL monitor, and every lock point but the 4.00 GHz one", flush=True)
+          "VCO's latest start over trim codes 0, 8 and 15 as a later first divider edge; the rail's recovery "
+          "from its standby level as a frequency offset, its error in the bias run times the rail pushing, for "
+          "every standby time alike", flush=True)
+    print("relock: not applied: the pump reference's recovery (the model's pump current is constant), the first "
+          "edge's phase error from the release retimer, the tank's frequency while its swing grows, VCTRL's kick "
+          "at the pump's enable and at standby entry, the leakage of the varactors and the VCTRL monitor, the "
+          "core's own current on the rail (a resistor stands for it), and every lock point but the 4.00 GHz one",
+          flush=True)
     name = "relock_started_codes_us" if partial else "relock_us"
     found.update({
         name: latest["relock_s"] * 1e6,

@@ -51,7 +51,7 @@ async def relock_run(dut, params, bands, settings, outcome):
     params = replace(params, f_ref=1e15 / period_fs)
     period = outcome["period"] = period_fs * 1e-15
     drive = relock.RelockDrive(params, bands, period, settings["leak_levels"], settings["leak_drawn"],
-                               settings["start_delay_s"])
+                               settings["start_delay_s"], settings["rail_offset"])
 
     # hold reset with the reference running
     dut.rst_n.value = 0
