@@ -545,8 +545,9 @@ def measure(folder, params, lock, wake, preset, corner=""):
         print(f"relock: not measured: {error}", file=sys.stderr, flush=True)
         return found
     for item in results:
+        dropped = "" if item.get("lost") is None else f", lock dropped by the logic {item['lost'] * 1e6:.3f} us in"
         print(
-            f"relock: {item['standby_s'] * 1e6:g} us of standby, VCTRL {item['vctrl_before']:.4f} to "
+            f"relock: {item['standby_s'] * 1e6:g} us of standby{dropped}, VCTRL {item['vctrl_before']:.4f} to "
             f"{item['vctrl_after']:.4f} V ({(item['vctrl_before'] - item['vctrl_after']) * 1e3:.4f} mV of droop), "
             f"tank {item['tank_late'] * 1e9:.1f} ns late at the release, peak error {item['peak_s'] * 1e12:.1f} ps, "
             f"under 5 ps {item['relock_s'] * 1e6:.3f} us after the wake request",
@@ -569,6 +570,7 @@ def measure(folder, params, lock, wake, preset, corner=""):
         "relock_droop_1ms_mv": (results[-1]["vctrl_before"] - results[-1]["vctrl_after"]) * 1e3,
         "relock_start_delay_ns": delay * 1e9,
         "relock_band": band,
+        "relock_lock_dropped": sum(item.get("lost") is not None for item in results),
     })
     return found
 

@@ -11,7 +11,8 @@ from cocotb.triggers import FallingEdge, Timer
 from hilpll.bench import coldstart, relock
 from model_harness import INPUTS, Feedback, read_outputs, seconds
 
-CTRL, BAND = 0, 1
+CTRL, BAND, STATUS = 0, 1, 3
+CLEAR_LOST = 0b10
 # CTRL: enable and manual band, with auto_recal and standby clear
 MANUAL = 0b1001
 
@@ -106,12 +107,26 @@ async def relock_run(dut, params, bands, settings, outcome):
             dut.standby.value = 0
             wake = seconds()
             print(f"relock: {standby * 1e6:g} us of standby, wake requested at {wake * 1e6:.3f} us", flush=True)
+            lost = None
             for _ in range(relock.WATCH_CYCLES):
-                await stepper.step()
+                outputs = await stepper.step()
+                if lost is None and (not outputs["locked"] or outputs["lock_lost"]):
+                    lost = seconds() - wake
             entry = drive.wakes[-1] if drive.wakes else None
             if entry is None or entry.get("request") is not None:
                 raise relock.RelockError(f"the wake after {standby * 1e6:g} us of standby released no dividers")
-            entry.update(request=wake, asleep_request=request, locked=int(read_outputs(dut)["locked"]))
+            entry.update(request=wake, asleep_request=request, lost=lost)
+
+            # lock again before the next standby where the logic dropped it
+            if lost is not None:
+                print(f"relock: the logic dropped lock {lost * 1e6:.3f} us after the wake", flush=True)
+                for _ in range(relock.LOCK_LIMIT_CYCLES):
+                    outputs = await stepper.step()
+                    if outputs["locked"]:
+                        break
+                else:
+                    raise relock.RelockError(f"no lock again within {relock.LOCK_LIMIT_CYCLES} cycles of the watch")
+                await stepper.write(STATUS, CLEAR_LOST)
     finally:
         outcome["runs"] = drive.finish()
         outcome["wakes"] = drive.wakes

@@ -121,6 +121,26 @@ def test_a_code_that_does_not_start_fails():
         relock.start_delay({0: None, 8: 58e-9, 15: 70e-9})
 
 
+# rail recovery
+
+def test_pushing_is_the_frequency_move_over_the_rail_move():
+    slope = relock.pushing((4.000e9, 1.000), (3.995e9, 1.010))
+    assert slope == pytest.approx(-500e6)
+    assert relock.pushing((3.995e9, 1.010), (4.000e9, 1.000)) == pytest.approx(-500e6)
+    with pytest.raises(spice.SimulationError):
+        relock.pushing((4.0e9, 1.0), (4.0e9, 1.0))
+
+
+def test_rail_offset_is_pushing_times_the_rail_error_after_the_wake():
+    time = np.array([0.0, 0.5e-9, 1e-9, 201e-9, 1001e-9])
+    rail = np.array([0.0, 0.0, 0.0, 1.142, 1.0])
+    times, offsets = relock.rail_offset(time, rail, 1.0, -500e6)
+    assert times == pytest.approx([0.0, 200e-9, 1000e-9])
+    assert offsets == pytest.approx([500e6, -71e6, 0.0])
+    with pytest.raises(relock.RelockError):
+        relock.rail_offset(time, np.append(rail[:-1], np.nan), 1.0, -500e6)
+
+
 # relock measure
 
 def test_relock_time_is_from_the_wake_to_the_first_edge_that_stays_inside():
@@ -205,3 +225,12 @@ def test_a_tank_that_does_not_start_gives_no_relock_figure(tmp_path, capsys):
     assert "relock_us" not in found
     assert "relock_started_codes_us" in found
     assert "did not start within 400 ns" in capsys.readouterr().err
+
+
+def test_a_rail_offset_after_the_wake_lengthens_the_relock(tmp_path):
+    print("relock in Icarus with the tank 2 MHz off for 1 us after the wake")
+    lock = tt_lock()
+    calm = relock.measure(tmp_path / "calm", plan_loop(), lock, wake_figures(0.0, {8: 50e-9}), PRESET)
+    pushed = relock.measure(tmp_path / "pushed", plan_loop(), lock, wake_figures(0.0, {8: 50e-9}, 2e6), PRESET)
+    print(f"  relock {calm['relock_us']:.3f} us without the offset, {pushed['relock_us']:.3f} us with it")
+    assert pushed["relock_us"] > calm["relock_us"] + 0.5
