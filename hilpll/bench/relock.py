@@ -48,8 +48,6 @@ WATCH_CYCLES = 1000
 # the phase error must stay inside the band over at least this many edges at the end of a watch
 QUIET_EDGES = 100
 
-INPUTS_ENV = "RELOCK_INPUTS"
-OUTCOME_ENV = "RELOCK_OUTCOME"
 CASES_MODULE = "relock_harness"
 
 
