@@ -207,10 +207,16 @@ def test_relock_droops_by_the_leakage_and_settles(tmp_path, capsys):
     assert "relock: not applied:" in shown
 
 
-def test_a_late_tank_moves_the_first_edge_and_the_relock(tmp_path):
+@pytest.fixture(scope="module")
+def prompt(tmp_path_factory):
+    print("relock in Icarus with a prompt tank, no leakage and no rail offset")
+    return relock.measure(tmp_path_factory.mktemp("prompt"), plan_loop(), tt_lock(), wake_figures(0.0, {8: 50e-9}),
+                          PRESET)
+
+
+def test_a_late_tank_moves_the_first_edge_and_the_relock(tmp_path, prompt):
     print("relock in Icarus with the tank starting 500 ns after its enable")
     lock = tt_lock()
-    prompt = relock.measure(tmp_path / "prompt", plan_loop(), lock, wake_figures(0.0, {8: 50e-9}), PRESET)
     late = relock.measure(tmp_path / "late", plan_loop(), lock, wake_figures(0.0, {8: 500e-9}), PRESET)
     wakes = json.loads((tmp_path / "late" / "outcome.json").read_text())["wakes"]
     for wake in wakes:
@@ -227,10 +233,9 @@ def test_a_tank_that_does_not_start_gives_no_relock_figure(tmp_path, capsys):
     assert "did not start within 400 ns" in capsys.readouterr().err
 
 
-def test_a_rail_offset_after_the_wake_lengthens_the_relock(tmp_path):
+def test_a_rail_offset_after_the_wake_lengthens_the_relock(tmp_path, prompt):
     print("relock in Icarus with the tank 2 MHz off for 1 us after the wake")
-    lock = tt_lock()
-    calm = relock.measure(tmp_path / "calm", plan_loop(), lock, wake_figures(0.0, {8: 50e-9}), PRESET)
-    pushed = relock.measure(tmp_path / "pushed", plan_loop(), lock, wake_figures(0.0, {8: 50e-9}, 2e6), PRESET)
+    calm = prompt
+    pushed = relock.measure(tmp_path, plan_loop(), tt_lock(), wake_figures(0.0, {8: 50e-9}, 2e6), PRESET)
     print(f"  relock {calm['relock_us']:.3f} us without the offset, {pushed['relock_us']:.3f} us with it")
     assert pushed["relock_us"] > calm["relock_us"] + 0.5
