@@ -23,9 +23,9 @@ WAKE_EDGE = 1e-9
 VCO_RUN = 400e-9
 VCO_STEP = 10e-12
 START_SWING = 0.2
-# The run stops once one side of the tank swings this high, well past the start (its DC level sits
-# near 0.47 V on a 1.0 V rail), because an oscillating tank costs most of the run.
-STOP_LEVEL = 0.75
+# The run stops once the tank's swing is twice the start's, because an oscillating tank costs most
+# of the run.
+STOP_LEVEL = 0.4
 BIAS_RUN = 4e-6
 BIAS_STEP = 1e-9
 RECOVERY_BAND = 0.01
@@ -79,9 +79,11 @@ def vco_wake_deck(ctx, band, vctrl, trim):
     return "\n".join([
         f"VCO wake at trim code {trim}",
         body,
+        "* A probe outside the circuit carries the tank's swing, because a stop condition takes one node.",
+        "btank_probe tank_probe 0 v=v(p)-v(n)",
         ".control",
         "set num_threads=1",
-        f"stop when v(p) > {STOP_LEVEL}",
+        f"stop when v(tank_probe) > {STOP_LEVEL}",
         f"tran {VCO_STEP:g} {VCO_RUN:g} 0 {VCO_STEP:g}",
         f"wrdata vco_wake_{trim}.txt v(p) v(n)",
         ".endc",
@@ -92,8 +94,7 @@ def vco_wake_deck(ctx, band, vctrl, trim):
 def read_start(path):
     """Start time after enable in seconds, or None when the tank did not reach START_SWING in the run.
 
-    A run stopped by STOP_LEVEL without that swing raises, because its tank was pulled up rather
-    than started.
+    A run that stopped short without that swing raises.
     """
     time, columns = spice.read_wrdata(path, ("p", "n"))
     tank = columns["p"] - columns["n"]
@@ -104,8 +105,7 @@ def read_start(path):
         return float(time[above[0]] - WAKE_EDGE)
     if time[-1] < VCO_RUN * (1 - 1e-6):
         raise spice.SimulationError(
-            f"{path}: the run stopped at {time[-1] * 1e9:.1f} ns with one side of the tank above {STOP_LEVEL} V "
-            f"and no {START_SWING} V swing"
+            f"{path}: the run stopped at {time[-1] * 1e9:.1f} ns without a {START_SWING} V swing"
         )
     return None
 

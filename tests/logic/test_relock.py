@@ -111,7 +111,7 @@ def test_start_is_read_where_the_swing_first_reaches_its_level():
 
 
 def test_run_stopped_without_a_swing_fails():
-    with pytest.raises(spice.SimulationError, match="no 0.2 V swing"):
+    with pytest.raises(spice.SimulationError, match="without a 0.2 V swing"):
         relock.read_start(CASES / "relock_vco_wake_stopped.txt")
 
 
