@@ -13,7 +13,7 @@ import numpy as np
 
 import model
 from hilpll import kit, spice
-from hilpll.bench import coldstart, context, jitter, pump, vco
+from hilpll.bench import coldstart, context, jitter, pump, relock, vco
 from hilpll.bench.stimulus import T_REF
 
 STEP = 1e-9
@@ -516,11 +516,14 @@ def main(argv=None):
     if not judges_window(ctx.corner, title):
         print(
             f"sweep, jitter and cold start: not run; this is the relock row's run at {ctx.corner.temp:g} C "
-            f"({title!r}), where no bandwidth, phase margin, jitter or cold-start row judges the bench, and "
-            "the relock row is not built",
+            f"({title!r}), where no bandwidth, phase margin, jitter or cold-start row judges the bench",
             flush=True,
         )
-        print_figures({**locked_figures(params, lock, fitted), "cpu_s": cpu_seconds()})
+        woken = {}
+        if relock.judges(ctx.corner):
+            preset = read_preset(spice.run(preset_deck(ctx), ctx.folder, "preset_op"))
+            woken = relock.row(ctx, params, lock, preset)
+        print_figures({**locked_figures(params, lock, fitted), **woken, "cpu_s": cpu_seconds()})
         return 0
 
     # lock points that the search can reach
