@@ -158,10 +158,13 @@ that waits for it is named.
        pump is armed 128 ns before that release, with the PFD and dividers in reset, so its enable
        puts no charge on VCTRL through the PFD's pulses (cases A1 to A10 below). In place of a
        prescaler reset, ``release_sync`` releases the first TSPC stage on a falling prescaler edge,
-       so the first period holds 32 (cases D1 to D11 below). The other repairs are not built.
+       so the first period holds 32 (cases D1 to D11 below). The other repairs are not built; the
+       LDO is still cut off in standby.
      - ``retime`` block bench prints the PFD's release lead (3.89 to 3.92 ns at three corners). The
        ``logic`` bench checks every arming (128 ns at cold start, at each band step and at wake), and
-       the ``loop`` bench's transistor run prints the VCTRL move while armed. Open: ``ldo-standby``,
+       the ``loop`` bench's transistor run prints the VCTRL move while armed. The model bench's relock
+       run at 105 C measures the leakage, the bias and rail recovery and the VCO's start at trim codes
+       0, 8 and 15 and feeds them to the relock. Open: ``ldo-standby``,
        ``vco-wake``, ``review-wake-recovery``, ``review-arm-settle``, ``review-arm-wake-vctrl``.
    * - L4
      - Nothing showed that the bandgap leaves its latched state from a real power-up, and the
@@ -556,7 +559,10 @@ the logic and model repairs, and their rows name the pending entries that wait f
        the sweep over the lock window, which no row reads at 105 C
        (``tests/test_model_bench.py::test_window_sweep_runs_at_each_corners_own_temperature``).
        ``cold_start`` runs the logic in Icarus around the edge model at every corner (37.616 us,
-       met). ``relock`` is not built (``hilpll:spec:relock``).
+       met). ``relock`` does the same at 105 C from standby of 1 us to 1 ms, with the leakage, the
+       rail's recovery and the VCO's start measured on transistors at the corner
+       (``tests/logic/test_relock.py``): 8.532 us at ss_hot against 3, because the rail overshoots
+       about 140 mV at the release (``hilpll:spec:relock``).
    * - M13
      - A large Rbias switched at wake breaks the bound on Rbias times Cc.
      - high
