@@ -200,6 +200,15 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   noise is mostly bias_gen's VREF (2.0 uV/rtHz at 10 kHz, 134 nV/rtHz at 1 MHz). The pump, divider
   and filter resistors give 0.16 to 0.21, 0.09 to 0.11 and 0.07 to 0.08 ps. The repair is the VCO
   noise work of review cases M4 and M13 to M16 (`hilpll:spec:jitter`).
+- **Relock held up by the rail's overshoot at wake.** In standby the LDO is cut off and the rail
+  collapses to 0.003 to 0.086 V. At wake it charges back and overshoots to about 1.18 V, +130 to
+  +142 mV at the dividers' release 200 ns after the wake. With -513 to -619 MHz/V of rail pushing
+  the tank runs 73 to 88 MHz slow at the release, the loop slips cycles, and the phase error stays
+  under 5 ps only after 4.6 us (ff_cold) to 8.5 us (ss_hot) against 3 us (model bench's relock at
+  105 C on 41adc9e, 2026-12-23). The droop (0.39 to 0.43 mV in 1 ms from 13 to 15 pA) and the VCO's
+  start (35 to 63 ns) cost little: with the rail's error left out the relock takes 0.236 us. Fix, not
+  built: the rail regulated through standby (review cases L3, M5 and M15), then the wake runs again
+  (`hilpll:spec:relock`).
 - **`.noise` wrote only totals.** ngspice's `noise` command writes each device's density only when
   its points-per-summary argument is given, so a sweep without it lost every source. Each sweep
   now ends in that argument.
