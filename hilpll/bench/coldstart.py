@@ -332,8 +332,6 @@ def run(folder, params, bands_or_inputs, root=kit.ROOT, corner="", module=CASES_
 
     BANDS_OR_INPUTS is a (preset, at_preset, curves) triple or the path of an inputs file.
     """
-    from cocotb_tools.runner import get_runner
-
     from hilpll.bench import logic
 
     folder = Path(folder).resolve()
@@ -353,16 +351,7 @@ def run(folder, params, bands_or_inputs, root=kit.ROOT, corner="", module=CASES_
     for entry in (str(root), str(tests)):
         if entry not in sys.path:
             sys.path.insert(0, entry)
-    runner = get_runner("icarus")
-    runner.build(
-        sources=[tests / "harness.sv", *logic.sources(root)],
-        hdl_toplevel=HARNESS,
-        build_dir=folder / "build",
-        build_args=["-g2012"],
-        timescale=("1ps", "1fs"),
-        always=True,
-        log_file=folder / "build.log",
-    )
+    runner = logic.built_harness(root, folder)
     try:
         runner.test(
             test_module=module,

@@ -84,10 +84,25 @@ def read_results(path, names):
     return failed, missing
 
 
-def run_cases(root, folder, only=None):
-    """Run the cocotb cases, or the ONLY ones named; return (failed, missing) case names."""
+def built_harness(root, folder):
+    """An Icarus runner with the logic in its harness, built under FOLDER."""
     from cocotb_tools.runner import get_runner
 
+    runner = get_runner("icarus")
+    runner.build(
+        sources=[Path(root) / "tests" / "logic" / "harness.sv", *sources(root)],
+        hdl_toplevel=HARNESS,
+        build_dir=Path(folder) / "build",
+        build_args=["-g2012"],
+        timescale=("1ps", "1fs"),
+        always=True,
+        log_file=Path(folder) / "build.log",
+    )
+    return runner
+
+
+def run_cases(root, folder, only=None):
+    """Run the cocotb cases, or the ONLY ones named; return (failed, missing) case names."""
     root, folder = Path(root), Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # cocotb's runner hands the parent's sys.path to the simulator, so the import puts the
@@ -98,17 +113,7 @@ def run_cases(root, folder, only=None):
         if unknown:
             raise BenchError(f"no case named {', '.join(unknown)}")
         names = list(only)
-    tests = root / "tests" / "logic"
-    runner = get_runner("icarus")
-    runner.build(
-        sources=[tests / "harness.sv", *sources(root)],
-        hdl_toplevel=HARNESS,
-        build_dir=folder / "build",
-        build_args=["-g2012"],
-        timescale=("1ps", "1fs"),
-        always=True,
-        log_file=folder / "build.log",
-    )
+    runner = built_harness(root, folder)
     results = folder / "results.xml"
     results.unlink(missing_ok=True)
     # The runner exits on a failed case under pytest and on a simulator crash anywhere; the

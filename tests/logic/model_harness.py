@@ -64,14 +64,14 @@ def read_outputs(dut):
     return found
 
 
-async def cold_start_run(dut, params, bands, outcome):
-    # Clock needs an even period in fs, and the model takes the reference that it gives
+def even_period(params):
+    """The reference period in fs, even because Clock needs it, and the parameters at that period."""
     period_fs = 2 * round(0.5e15 / params.f_ref)
-    params = replace(params, f_ref=1e15 / period_fs)
-    outcome["period"] = period_fs * 1e-15
-    drive = coldstart.ModelDrive(params, bands, outcome["period"])
+    return period_fs, replace(params, f_ref=1e15 / period_fs)
 
-    # hold reset with the reference running
+
+async def start(dut, period_fs):
+    """Hold reset with the reference running, then release it; the feedback edges' driver."""
     dut.rst_n.value = 0
     for name in INPUTS:
         getattr(dut, name).value = 0
@@ -81,6 +81,14 @@ async def cold_start_run(dut, params, bands, outcome):
     for _ in range(coldstart.RESET_CYCLES):
         await FallingEdge(dut.ref_clk)
     dut.rst_n.value = 1
+    return feedback
+
+
+async def cold_start_run(dut, params, bands, outcome):
+    period_fs, params = even_period(params)
+    outcome["period"] = period_fs * 1e-15
+    drive = coldstart.ModelDrive(params, bands, outcome["period"])
+    feedback = await start(dut, period_fs)
     release = outcome["release"] = seconds()
     print(f"cold start: reset released at {release * 1e6:.3f} us", flush=True)
 

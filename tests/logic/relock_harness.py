@@ -2,14 +2,12 @@
 
 import json
 import os
-from dataclasses import replace
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
 from hilpll.bench import coldstart, relock
-from model_harness import INPUTS, Feedback, read_outputs, seconds
+from model_harness import even_period, read_outputs, seconds, start
 
 CTRL, BAND, STATUS = 0, 1, 3
 CLEAR_LOST = 0b10
@@ -47,23 +45,11 @@ class Stepper:
 
 
 async def relock_run(dut, params, bands, settings, outcome):
-    # Clock needs an even period in fs, and the model takes the reference that it gives
-    period_fs = 2 * round(0.5e15 / params.f_ref)
-    params = replace(params, f_ref=1e15 / period_fs)
+    period_fs, params = even_period(params)
     period = outcome["period"] = period_fs * 1e-15
     drive = relock.RelockDrive(params, bands, period, settings["leak_levels"], settings["leak_drawn"],
                                settings["start_delay_s"], settings["rail_offset"])
-
-    # hold reset with the reference running
-    dut.rst_n.value = 0
-    for name in INPUTS:
-        getattr(dut, name).value = 0
-    Clock(dut.ref_clk, period_fs, unit="fs").start()
-    feedback = Feedback(dut.fb_count)
-    cocotb.start_soon(feedback.run())
-    for _ in range(coldstart.RESET_CYCLES):
-        await FallingEdge(dut.ref_clk)
-    dut.rst_n.value = 1
+    feedback = await start(dut, period_fs)
     stepper = Stepper(dut, drive, feedback, outcome)
     try:
         # lock on the band of the lock point, set by hand
