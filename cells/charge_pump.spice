@@ -49,38 +49,45 @@ xdn_off_n dn_d dnb dump vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=20
 xdn_off_p dn_d dn dump vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=20
 + ad=4.35 as=4.785 pd=35.8 ps=39.38 $ copies the output switch
 
-* replica branch, one unit each side
-xreplica_up_switch replica_up_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2
-+ ad=2.32 as=4.64 pd=16.58 ps=33.16 $ one tenth of the main path
-xreplica_up replica_up_d icp_ref replica_up_s vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2
-+ ad=2.32 as=4.64 pd=16.58 ps=33.16 $ one unit
-xreplica_up_on_n replica_up_d vdd replica vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2
-+ ad=0.29 as=0.58 pd=2.58 ps=5.16 $ one tenth of the main switch
-xreplica_up_on_p replica_up_d vss replica vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2
-+ ad=0.435 as=0.87 pd=3.58 ps=7.16 $ one tenth
-xreplica_dn_on_n replica_dn_d vdd replica vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2
-+ ad=0.29 as=0.58 pd=2.58 ps=5.16 $ one tenth
-xreplica_dn_on_p replica_dn_d vss replica vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=2
-+ ad=0.435 as=0.87 pd=3.58 ps=7.16 $ one tenth
-xreplica_dn replica_dn_d sense replica_dn_s vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16 $ one unit, 20 uA
-xreplica_dn_switch replica_dn_s vdd vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
-+ ad=1.74 as=3.48 pd=12.58 ps=25.16 $ one tenth of the enable switch
+* replica branch, five units each side
+xreplica_up_switch replica_up_s vss vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=10
++ ad=11.6 as=13.92 pd=82.9 ps=99.48 $ half the main enable switch
+xreplica_up replica_up_d icp_ref replica_up_s vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=10
++ ad=11.6 as=13.92 pd=82.9 ps=99.48 $ five units, half the mismatch of one against the ten main units
+xreplica_up_on_n replica_up_d vdd replica vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10
++ ad=1.45 as=1.74 pd=12.9 ps=15.48 $ half the main switch
+xreplica_up_on_p replica_up_d vss replica vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=10
++ ad=2.175 as=2.61 pd=17.9 ps=21.48 $ half
+xreplica_dn_on_n replica_dn_d vdd replica vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10
++ ad=1.45 as=1.74 pd=12.9 ps=15.48 $ half
+xreplica_dn_on_p replica_dn_d vss replica vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=10
++ ad=2.175 as=2.61 pd=17.9 ps=21.48 $ half
+xreplica_dn replica_dn_d sense replica_dn_s vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=10
++ ad=8.7 as=10.44 pd=62.9 ps=75.48 $ five units, 100 uA
+xreplica_dn_switch replica_dn_s vdd vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10
++ ad=8.7 as=10.44 pd=62.9 ps=75.48 $ half the enable switch
 
 * replica loop, replica node follows out
 xreplica_amp vdd vss icp_ref tail_bias replica out sense pump_amplifier
 xreplica_comp sense replica sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ Miller, 0.3 pF
 
 * dump node follows out
-* The dump node takes the up and down mismatch current while both sources are idle. Four amplifiers keep the
-* offset this needs near 10 mV, because the idle source drains jump by that offset when they switch to out.
-xdump_amp1 vdd vss icp_ref tail_bias out dump dump pump_amplifier
-xdump_amp2 vdd vss icp_ref tail_bias out dump dump pump_amplifier
-xdump_amp3 vdd vss icp_ref tail_bias out dump dump pump_amplifier
-xdump_amp4 vdd vss icp_ref tail_bias out dump dump pump_amplifier
-xdump_cap dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF takes the switching charge
+* The idle up and down difference and each amplifier's offset set the dump node's offset from out, which the
+* source drains carry onto out when they switch. Four constant-Gm amplifiers with large input pairs keep the
+* random part small over the whole output range.
+xdump_amp1 vdd vss icp_ref steer out dump dump pump_dump_amplifier
+xdump_amp2 vdd vss icp_ref steer out dump dump pump_dump_amplifier
+xdump_amp3 vdd vss icp_ref steer out dump dump pump_dump_amplifier
+xdump_amp4 vdd vss icp_ref steer out dump dump pump_dump_amplifier
+xdump_cap dump vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF takes the switching charge
 
-* tail bias for both amplifiers
+* steering level, the common mode at which the amplifiers hand over from the p to the n pair
+xsteer_source steer icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA
+xsteer_diode steer steer vss vss sky130_fd_pr__nfet_01v8 w=1 l=3
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode, about 0.95 V at 5 uA
+
+* tail bias for the replica amplifier
 xtail_mirror tail_bias icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA
 xtail_diode tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1
@@ -144,3 +151,53 @@ xp_turn_diode p_turn_d p_turn_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 xp_source out p_turn_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 to 1 copy
 .ends pump_amplifier
+
+* constant-Gm rail-to-rail transconductor, current out of out rises with inp - inn
+.subckt pump_dump_amplifier vdd vss pbias steer inp inn out
+
+* tail and steering
+xp_tail p_common pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1
++ ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 40 uA
+xsteer_switch steer_d steer p_common vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5
++ ad=18.56 as=18.56 pd=128.58 ps=128.58 $ twice an input, splits the tail evenly at the steering level
+xsteer_diode steer_d steer_d vss vss sky130_fd_pr__nfet_01v8 w=16 l=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58 $ takes what the p pair leaves
+xn_tail n_common steer_d vss vss sky130_fd_pr__nfet_01v8 w=16 l=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 to 1, so the two pairs share 40 uA
+
+* n input pair
+xn_in_p n_left inp n_common vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5
++ ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, so Gm follows the current
+xn_in_n n_right inn n_common vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5
++ ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches n_in_p
+xn_load_l n_left n_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1
++ ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.1 V overdrive
+xn_load_r n_right n_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1
++ ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as n_load_l
+xn_source out n_left vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1
++ ad=11.6 as=11.6 pd=80.58 ps=80.58 $ saturated with out at 1.5 V
+xn_turn n_turn_d n_right vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1
++ ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1 to 1 copy
+xn_turn_diode n_turn_d n_turn_d vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.1 V overdrive
+xn_sink out n_turn_d vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58 $ saturated with out at 0.3 V
+
+* p input pair
+xp_in_p p_left inp p_common vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5
++ ad=9.28 as=9.28 pd=64.58 ps=64.58 $ weak inversion, as the n pair
+xp_in_n p_right inn p_common vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5
++ ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches p_in_p
+xp_load_l p_left p_left vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 0.1 V overdrive
+xp_load_r p_right p_right vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as p_load_l
+xp_sink out p_left vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 to 1 copy
+xp_turn p_turn_d p_right vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 to 1 copy
+xp_turn_diode p_turn_d p_turn_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1
++ ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.1 V overdrive
+xp_source out p_turn_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1
++ ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1 to 1 copy
+.ends pump_dump_amplifier
