@@ -94,9 +94,9 @@ def test_mismatch_on_refuses_a_header_without_the_switch():
         pump.mismatch_on("* tt\n.temp 27\n")
 
 
-def test_sample_levels_are_the_dip_and_peak_among_the_corner_levels():
+def test_sample_levels_are_the_low_end_dip_and_peak_among_the_corner_levels():
     # where every one of the 20 seeds had its worst of the five levels
-    assert pump.SAMPLE_LEVELS == (0.8, 1.1)
+    assert pump.SAMPLE_LEVELS == (0.5, 0.8, 1.1)
     assert set(pump.SAMPLE_LEVELS) <= set(pump.VCTRL_LEVELS)
 
 

@@ -23,16 +23,17 @@ LEAD_CYCLES = 4
 SETTLE_CYCLES = 4
 SEGMENT_CYCLES = 3
 # The lock window runs from 0.4 to 1.4 V (VCTRL monitor). The error dips near 0.8 to 0.9 V and peaks
-# near 1.1 V, where one input pair of the dump amplifiers hands over to the other, and is flat
-# outside 0.7 to 1.2 V.
+# near 1.1 V. Both stay with the dump node held at out and the pump's bias nodes frozen (what-if
+# runs), so they come from the switching at the output and not from the amplifiers.
 VCTRL_LEVELS = (0.5, 0.8, 0.9, 1.1, 1.3)
 # Mismatch samples run at tt only, where the dip and the peak stay at 0.8 and 1.1 V, so they take
-# those two levels. Over the 20 seeds that the row runs, each at all five levels (own runs on
-# 8a1938e), the worst fell on 0.8 V (9 seeds) or 1.1 V (11 seeds) every time; 1.3 V came within
-# 1.1 ps of it once (seed 5) and 0.5 V no nearer than 4.2 ps. A change to the pump or PFD moves the
-# dip and the peak, and the five-level runs are then made again. The corners move the dip (0.9 V at
+# those two levels and 0.5 V. Over the 20 seeds that the row runs, each at all five levels (own runs
+# on 917c9ae), the worst fell on 0.5 V (11 seeds), 0.8 V (4) or 1.1 V (5); 0.9 and 1.3 V came no
+# nearer than 10.2 ps to it. The dump amplifiers' own offset from out falls from about +17 mV at 0.5 V
+# to -12 mV at 1.3 V, which lifts 0.5 V and lowers 1.3 V. A change to the pump or PFD moves the dip
+# and the peak, and the five-level runs are then made again. The corners move the dip (0.9 V at
 # ff_cold), so a corner run keeps all five.
-SAMPLE_LEVELS = (0.8, 1.1)
+SAMPLE_LEVELS = (0.5, 0.8, 1.1)
 LOCK_CYCLES = 12
 TONE_CYCLES = 6
 SAMPLE_PHASE = 0.5 * T_REF
