@@ -74,7 +74,8 @@ xreplica_comp sense replica sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ Miller, 0.3 p
 * dump node follows out
 * The idle up and down difference and each amplifier's offset set the dump node's offset from out, which the
 * source drains carry onto out when they switch. Four constant-Gm amplifiers with large input pairs keep the
-* random part small over the whole output range.
+* random part small over the whole output range. Their output mirrors' drain voltages leave dump about 15 mV
+* above out at 0.5 V and 12 mV below it at 1.3 V (tt).
 xdump_amp1 vdd vss icp_ref steer out dump dump pump_dump_amplifier
 xdump_amp2 vdd vss icp_ref steer out dump dump pump_dump_amplifier
 xdump_amp3 vdd vss icp_ref steer out dump dump pump_dump_amplifier
