@@ -190,10 +190,11 @@ that waits for it is named.
    * - L7
      - The 20 seeds ran only at VCTRL 0.82 V, where the dump amplifiers have twice the Gm.
      - medium
-     - The pump bench runs five VCTRL levels from 0.5 to 1.3 V and prints the worst. The
-       constant-Gm dump amplifier is not built.
-     - ``pump`` bench; seed 15 misses at the window's ends
-       (``hilpll:spec:static_phase_error_mismatch``).
+     - The pump bench runs five VCTRL levels from 0.5 to 1.3 V at a corner and three in a mismatch
+       sample, and prints the worst. Four constant-Gm dump amplifiers and a five-unit replica. The
+       systematic dip and peak along VCTRL come from the output switching, cause not isolated
+       (design notes, PFD and charge pump).
+     - ``pump`` bench: the 20 seeds run from -28.33 to +33.80 ps at tt (met).
    * - L8
      - MN's gate tunes the VCO about 15 times harder than VCTRL, and its bias is neither filtered
        nor supply rejected.

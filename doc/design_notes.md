@@ -434,24 +434,24 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   gates on the path upsized. The pulse is now 176 to 279 ps over corners.
 - **Dump-node offset under mismatch.** The idle current difference flows into the dump node, so its
   holding amplifier needs an input offset to sink it, and the source drains jump by that offset when
-  they switch to the output. Four amplifiers in parallel bring the offset to about 10 mV. The static
-  phase error still spreads by about 19 ps over three seeds, and a dump amplifier that holds the node
-  within 1 mV is the planned fix.
-- **Static phase error follows the dump amplifiers' input pairs.** The error depends on VCTRL. At tt it is
-  +12 to +14 ps below 0.7 V, falls to -15 ps at 0.8 to 0.85 V, rises to +23 ps at 1.1 V and
-  settles near +15 ps at 1.3 V (table above). Between 0.7 and 1.0 V both input pairs of the dump
-  amplifiers conduct. The idle up/down difference flows into the dump node, so the amplifiers hold it
-  at an offset of that current over their Gm, plus their own offset. When a source switches to the
-  output, its drain capacitance carries that offset onto VCTRL. The error is about 1 to 2 ps for each mV of
-  dump offset (ss_hot, 0.9 V: the dump node's ring of -14 to +18 mV after the start moved the charge
-  by -3.0 to +7.6 fC a cycle). Seed 15 (up/down mismatch +2.7 %) reaches +43.6, +44.9 and +46.5 ps
-  at 0.5, 1.1 and 1.3 V, past the 40 ps limit, and +1.0 to +7.2 ps at 0.8 to 0.9 V. Fix, not built: a dump amplifier whose Gm does not
-  fall outside 0.7 to 1.0 V (constant-Gm input stage, or more tail current), and no systematic
-  offset in its output mirrors. More Gm alone is not enough. A trial copy of the cell with 16 dump
-  amplifiers in place of 4 (four times the Gm, not kept) brought seed 15 from +46.5 to +32.3 ps at
-  1.3 V and from +44.9 to +36.0 ps at 1.1 V. So about two thirds of the error at the ends comes
-  from something other than the dump Gm. The up/down mismatch over the reset pulse is one candidate
-  (2.7 % of 200 uA over 224 ps is 1.2 fC, about 6 ps). Not yet separated.
+  they switch to the output. Four amplifiers in parallel brought the offset to about 10 mV, and the
+  20 seeds still ran from -51.03 to +46.10 ps over the lock window, three past 40 ps.
+- **Static phase error under mismatch, causes separated.** At seed 10 (0.8 V) and seed 15 (1.1 V),
+  holding the dump node at the output with an ideal source in a trial copy moved the error from
+  -51.0 to -33.8 ps and from +46.1 to +37.7 ps, about 0.85 ps per mV of dump offset. At seed 10 most
+  of that offset was the old amplifiers' own (-20 mV against about +3 mV from the idle current
+  difference). The up and down mismatch over the reset pulse gives about 5 ps at seed 15, and the
+  PFD's skew stays within 3 ps of nominal. Fix: a replica of five units a side, which halves its
+  mismatch to the main sources, and four constant-Gm dump amplifiers whose tail is steered between
+  large n and p input pairs (0.26 to 0.38 mS each over 0.3 to 1.5 V), on a 4 pF dump capacitor. The
+  20 seeds now run from -28.33 ps (seed 10) to +33.80 ps (seed 19) at tt (pump bench on 7aea993,
+  2026-12-23). The pump and bias draw 0.35 to 0.45 mA more at tt.
+- **Systematic dip and peak (open).** At tt the error is about -21 ps at 0.8 V and +31 ps at 1.1 V
+  even with the dump node held ideally and the bias nodes frozen, so it comes from the switching at
+  the output and not from the amplifiers, as the earlier entry here assumed. The cause is not
+  isolated further. The new amplifiers' output mirrors hold the dump node about 15 mV above the
+  output at 0.5 V and 12 mV below it at 1.3 V, so 11 seeds now have their worst error at 0.5 V, and
+  the sample run reads 0.5, 0.8 and 1.1 V.
 
 ## Logic
 
