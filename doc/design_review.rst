@@ -485,9 +485,10 @@ the logic and model repairs, and their rows name the pending entries that wait f
    * - M6
      - Static phase error with mismatch runs -51.0 to +46.1 ps.
      - high
-     - The pump's main sink servoed on the dump node by the replica amplifier. Not built yet.
-     - ``pump`` bench, 20 seeds at 0.8 and 1.1 V, where each seed's worst of five levels lies
-       (``hilpll:spec:static_phase_error_mismatch``).
+     - Constant-Gm dump amplifiers and a five-unit replica (case L7). The servoed main sink is not
+       built.
+     - ``pump`` bench, 20 seeds at 0.5, 0.8 and 1.1 V, where each seed's worst of five levels lies:
+       -28.33 to +33.80 ps at tt (met).
    * - M7
      - KVCO ripples along VCTRL and VREF spreads 13 % under mismatch, so the bandwidth cannot hold
        its window on silicon.
