@@ -160,7 +160,7 @@ Two commands do all the set-up on a fresh machine (they install the Python packa
 | Command | What it does | Time on one core |
 |---|---|---|
 | `make lock` | the closed loop at the typical corner (`signoff sim signoff/hilpll.toml loop --corner tt`) | about 13 min on two cores, 23 CPU min (`signoff sim` on 6ac31af's tree) |
-| `make test` | the tests of the measurements, readers, bench helpers, model and logic | about a minute |
+| `make test` | the tests of the measurements, readers, bench helpers, model and logic | about two minutes |
 
 `make lock` prints the loop bench's progress into
 `build/signoff/hilpll.sim.loop/spec/loop/tt/command.log` and, when the bench ends, a line of its
