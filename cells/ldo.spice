@@ -53,7 +53,7 @@ Xbleed_enable vout lp_n bleed vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 * The feedback side of the pair sinks its half of the tail from the rail, so the pass balances it
 * at no load and the rail holds VREF without a drain of its own. The tail must stay above the cut
 * pass's leakage into the rail, 0.33 uA at ff and 105 C.
-Xsb_tail sb_source vref sb_foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 uA from vref, six times the hot leakage
+Xsb_tail sb_source vref sb_foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 uA from vref, over six times the hot leakage
 Xsb_enable sb_foot lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 Xsb_ref sb_gate vref_quiet sb_source vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the wake's kick off the filter
 Xsb_fb vout vout sb_source vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the wake's kick off the filter
@@ -64,7 +64,7 @@ Xsb_off sb_gate lp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * integrator preset
 * The integrator rests at the rail through standby, near its level at full load, so the wake
 * does not start it from its floor or its ceiling.
-Xpreset integral lp vout vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 0.2 us with the integrator cap
+Xpreset integral lp vout vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 0.1 us with the integrator cap
 
 * rail decoupling
 * MIM above the MOS capacitor

@@ -34,7 +34,7 @@ RAIL_READS = (0.2e-6, 1e-6, 3e-6)
 # Rail pushing, read as the pn bench reads it: a small current into the LDO's filtered reference,
 # and the tank's frequency against the unpushed run over the same window of a short kicked run.
 PUSH_NODE = "xldo.vref_quiet"
-PUSH_A = 5e-9
+PUSH_A = 50e-9
 PUSH_TIME = 18e-9
 PUSH_START, PUSH_STOP = 8e-9, 17.5e-9
 # The core draws about 2.5 mA from the rail once started, as in the LDO block bench's load step.
