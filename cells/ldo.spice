@@ -43,7 +43,7 @@ Xintegral_cap integral vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, crossove
 * integrator drive on the gate
 Xinject gate integral inject_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off at the integrator floor
 Xinject_res inject_source inject_foot vss sky130_fd_pr__res_high_po_1p41 l=24.9 $ 6 kOhm, sets 0.15 mS
-Xinject_open inject_foot lp_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, holds the integral through standby
+Xinject_open inject_foot lp_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, no inject current in standby
 
 * minimum load
 Xbleed bleed nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45 $ four units, above the pass leakage at 105 C
@@ -62,8 +62,8 @@ Xsb_pass vout sb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.
 Xsb_off sb_gate lp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 
 * integrator preset
-* The integrator rests at the rail through standby, near its level at full load, so the wake
-* does not start it from its floor or its ceiling.
+* The idle slow amplifier lets the integrator float up to vdd, which kicks the gate at the wake.
+* The integrator rests at the rail through standby instead, 0.03 to 0.05 V above its level at 1.3 mA of load.
 Xpreset integral lp vout vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 0.1 us with the integrator cap
 
 * rail decoupling
