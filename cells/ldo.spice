@@ -63,7 +63,8 @@ Xsb_off sb_gate lp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 * integrator preset
 * The idle slow amplifier lets the integrator float up to vdd, which kicks the gate at the wake.
-* The integrator rests at the rail through standby instead, 0.03 to 0.05 V above its level at 1.3 mA of load.
+* The integrator rests at the rail through standby instead, 0.03 to 0.05 V above its level at
+* 1.3 mA of load.
 Xpreset integral lp vout vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 0.1 us with the integrator cap
 
 * rail decoupling
