@@ -34,16 +34,11 @@ Xfast_tail fast_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.
 
 * integrator for the DC error
 Xslow_ref slow_mirror vref_quiet slow_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, gain sets the DC error
-Xslow_fb slow_out vout slow_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, gain sets the DC error
+Xslow_fb integral vout slow_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, gain sets the DC error
 Xslow_load_ref slow_mirror slow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, gain sets the DC error
-Xslow_load_fb slow_out slow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, gain sets the DC error
+Xslow_load_fb integral slow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, gain sets the DC error
 Xslow_tail slow_source nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit, 5 uA
 Xintegral_cap integral vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, crossover near 1 MHz
-
-* integrator hold
-* The idle slow amplifier floats up to vdd in standby. The integrator is cut from it there and keeps
-* the level of the load that returns at the wake.
-Xhold slow_out lp_n integral vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, gate 1 V below both sides in standby
 
 * integrator drive on the gate
 Xinject gate integral inject_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off at the integrator floor
@@ -65,6 +60,12 @@ Xsb_fb vout vout sb_source vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.
 Xsb_diode sb_gate sb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ regular threshold, leaks little at 105 C
 Xsb_pass vout sb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the diode, sources the other half
 Xsb_off sb_gate lp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+
+* integrator preset
+* The idle slow amplifier lets the integrator float up to vdd, which kicks the gate at the wake.
+* The integrator rests at the rail through standby instead, 0.03 to 0.05 V above its level at
+* 1.3 mA of load.
+Xpreset integral lp vout vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 0.1 us with the integrator cap
 
 * rail decoupling
 * MIM above the MOS capacitor

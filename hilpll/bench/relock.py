@@ -26,10 +26,6 @@ START_SWING = 0.2
 # The run stops once the tank's swing is twice the start's, because an oscillating tank costs most
 # of the run.
 STOP_LEVEL = 0.4
-# The bias run settles awake under the core's load, sleeps through the shortest standby of the row
-# and wakes, so the LDO's integrator carries its awake level through standby as on the chip.
-BIAS_SLEEP = 3e-6
-BIAS_WAKE = 4e-6
 BIAS_RUN = 4e-6
 BIAS_STEP = 1e-9
 RECOVERY_BAND = 0.01
@@ -65,15 +61,6 @@ def _edge_source(name, node, before, after, edge=WAKE_EDGE):
     """A control stepped at EDGE through a 1 kOhm kit resistor."""
     return (
         f"v{name} {name}_source 0 pwl(0 {before} {edge:g} {before} {edge + 50e-12:g} {after})\n"
-        f"X{name}_drive {name}_source {node} 0 sky130_fd_pr__res_high_po_0p35 l=1.1\n"
-    )
-
-
-def _pulse_source(name, node, level, pulsed, start, stop):
-    """A control at LEVEL, at PULSED from START to STOP, through a 1 kOhm kit resistor."""
-    return (
-        f"v{name} {name}_source 0 pwl(0 {level} {start:g} {level} {start + 50e-12:g} {pulsed} "
-        f"{stop:g} {pulsed} {stop + 50e-12:g} {level})\n"
         f"X{name}_drive {name}_source {node} 0 sky130_fd_pr__res_high_po_0p35 l=1.1\n"
     )
 
@@ -123,36 +110,20 @@ def read_start(path):
     return None
 
 
-def settled_lines(name, start, stop):
-    """Control lines that set NAME_settled to the last time NAME_error leaves RECOVERY_BAND after START.
-
-    An error that never leaves the band has no crossing to measure, so START is taken.
-    """
-    return (
-        f"meas tran {name}_peak max {name}_error from={start:g} to={stop:g}\n"
-        f"if {name}_peak > {RECOVERY_BAND}\n"
-        f"meas tran {name}_settled when {name}_error={RECOVERY_BAND} cross=last from={start:g} to={stop:g}\n"
-        "else\n"
-        f"let {name}_settled = {start:g}\n"
-        "end\n"
-    )
-
-
 def bias_wake_deck(ctx):
-    """Bias, rail and pump reference awake, asleep from BIAS_SLEEP and woken at BIAS_WAKE.
+    """Bias, rail and pump reference at their standby operating point, woken at WAKE_EDGE.
 
-    A kit resistor switched off through standby stands in for the core's current on the rail.
+    A kit resistor switched on at the wake stands in for the core's current on the rail.
     """
     vdd = ctx.corner.vdd
-    end = BIAS_WAKE + BIAS_RUN
     return "".join([
         "Bias and rail wake\n",
         f'.include "{ctx.header}"\n',
         f'.include "{ctx.netlist}"\n',
         ".options method=trap\n",
         f"vsupply vdd 0 {vdd}\n",
-        _pulse_source("standby", "lp", 0, vdd, BIAS_SLEEP, BIAS_WAKE),
-        _pulse_source("enable", "en", vdd, 0, BIAS_SLEEP, BIAS_WAKE),
+        _edge_source("standby", "lp", vdd, 0),
+        _edge_source("enable", "en", 0, vdd),
         "xbias vdd 0 lp vref nbias icp_ref bias_gen\n",
         "vldo_meter vdd ldo_supply 0\n",
         "xldo ldo_supply 0 vref nbias lp rail ldo\n",
@@ -164,17 +135,18 @@ def bias_wake_deck(ctx):
         "Xrail_wire rail 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n",
         ".control\n",
         "set num_threads=1\n",
-        f"tran {BIAS_STEP:g} {end:g} 0 {BIAS_STEP:g}\n",
-        f"meas tran rail_final avg v(rail) from={end - BIAS_RUN * 0.1:g} to={end:g}\n",
-        f"meas tran icp_final avg i(vpump) from={end - BIAS_RUN * 0.1:g} to={end:g}\n",
+        f"tran {BIAS_STEP:g} {BIAS_RUN:g} 0 {BIAS_STEP:g}\n",
+        f"meas tran rail_final avg v(rail) from={BIAS_RUN * 0.9:g} to={BIAS_RUN:g}\n",
+        f"meas tran icp_final avg i(vpump) from={BIAS_RUN * 0.9:g} to={BIAS_RUN:g}\n",
         "let rail_error = abs(v(rail) / rail_final - 1)\n",
         "let icp_error = abs(i(vpump) / icp_final - 1)\n",
-        *[settled_lines(name, BIAS_WAKE, end) for name in ("rail", "icp")],
-        f"meas tran rail_asleep find v(rail) at={BIAS_WAKE:g}\n",
-        f"meas tran ldo_asleep avg i(vldo_meter) from={BIAS_WAKE - 0.2e-6:g} to={BIAS_WAKE:g}\n",
-        f"let rail_us = (rail_settled - {BIAS_WAKE:g}) * 1e6\n",
-        f"let icp_us = (icp_settled - {BIAS_WAKE:g}) * 1e6\n",
-        *[f"meas tran rail_{index} find v(rail) at={BIAS_WAKE + at:g}\n" for index, at in enumerate(RAIL_READS)],
+        f"meas tran rail_settled when rail_error={RECOVERY_BAND} cross=last from={WAKE_EDGE:g} to={BIAS_RUN:g}\n",
+        f"meas tran icp_settled when icp_error={RECOVERY_BAND} cross=last from={WAKE_EDGE:g} to={BIAS_RUN:g}\n",
+        f"meas tran rail_asleep find v(rail) at={WAKE_EDGE:g}\n",
+        f"meas tran ldo_asleep find i(vldo_meter) at={WAKE_EDGE / 2:g}\n",
+        f"let rail_us = (rail_settled - {WAKE_EDGE:g}) * 1e6\n",
+        f"let icp_us = (icp_settled - {WAKE_EDGE:g}) * 1e6\n",
+        *[f"meas tran rail_{index} find v(rail) at={WAKE_EDGE + at:g}\n" for index, at in enumerate(RAIL_READS)],
         "echo BIAS_WAKE $&rail_us $&icp_us $&rail_asleep $&rail_final $&icp_final $&ldo_asleep "
         + " ".join(f"$&rail_{index}" for index in range(len(RAIL_READS))) + "\n",
         "wrdata bias_wake.txt v(rail)\n",
@@ -305,7 +277,7 @@ def wake_figures(ctx, band, vctrl, folder):
     found = {"leak_levels": levels.tolist(), "leak_drawn": drawn.tolist()}
 
     # bias and rail recovery
-    print(f"relock: bias and rail awake, asleep for {(BIAS_WAKE - BIAS_SLEEP) * 1e6:g} us and woken", flush=True)
+    print("relock: bias and rail wake from their standby operating point", flush=True)
     found["bias"] = read_bias_wake(spice.run(bias_wake_deck(ctx), folder, "bias_wake"))
     time, columns = spice.read_wrdata(folder / "bias_wake.txt", ("rail",))
 
@@ -317,8 +289,7 @@ def wake_figures(ctx, band, vctrl, folder):
         spice.run(push_deck(ctx, point, band, vctrl, name, extra), folder, name)
         runs[name] = read_push(folder / f"{name}.txt")
     found["pushing_hz_per_v"] = pushing(runs["probe"], runs["pushed"])
-    found["rail_offset"] = rail_offset(time, columns["rail"], found["bias"]["rail_awake_v"], found["pushing_hz_per_v"],
-                                       BIAS_WAKE)
+    found["rail_offset"] = rail_offset(time, columns["rail"], found["bias"]["rail_awake_v"], found["pushing_hz_per_v"])
 
     # VCO start at each trim code
     found["vco_start"] = {}
