@@ -37,8 +37,8 @@ PUSH_NODE = "xldo.vref_quiet"
 PUSH_A = 50e-9
 PUSH_TIME = 18e-9
 PUSH_START, PUSH_STOP = 8e-9, 17.5e-9
-# The core draws about 2.5 mA from the rail once started, as in the LDO block bench's load step.
-CORE_LOAD_OHM = 400
+# high_po_1p41 strip, ohms a micron of length
+LOAD_OHM_PER_UM = 319 / 1.41
 LEAK_LOW, LEAK_HIGH, LEAK_STEP = 0.3, 1.5, 0.05
 
 # Icarus run: cycles held in lock before standby, and watched after each wake
@@ -110,10 +110,18 @@ def read_start(path):
     return None
 
 
-def bias_wake_deck(ctx):
+def load_length(rail_v, current_a):
+    """Length in um of the kit strip that draws CURRENT_A from a rail at RAIL_V."""
+    if not (math.isfinite(rail_v) and math.isfinite(current_a) and rail_v > 0 and current_a > 0):
+        raise ValueError(f"no load for {current_a!r} A at {rail_v!r} V")
+    return rail_v / current_a / LOAD_OHM_PER_UM
+
+
+def bias_wake_deck(ctx, core_current):
     """Bias, rail and pump reference at their standby operating point, woken at WAKE_EDGE.
 
-    A kit resistor switched on at the wake stands in for the core's current on the rail.
+    A kit resistor switched on at the wake draws the core current that the VCO bench measured at
+    the grown swing, and stands in for the core on the rail.
     """
     vdd = ctx.corner.vdd
     return "".join([
@@ -131,7 +139,7 @@ def bias_wake_deck(ctx):
         "Xpump_diode icp_ref icp_ref pump_top vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 "
         "ad=2.32 as=4.64 pd=16.58 ps=33.16\n",
         "Xload_switch rail en load 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6.5 as=6.5 pd=50 ps=50\n",
-        f"Xload load 0 0 sky130_fd_pr__res_high_po_1p41 l={CORE_LOAD_OHM / 319 * 1.41:.3f}\n",
+        f"Xload load 0 0 sky130_fd_pr__res_high_po_1p41 l={load_length(1.0, core_current):.3f}\n",
         "Xrail_wire rail 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n",
         ".control\n",
         "set num_threads=1\n",
@@ -265,7 +273,7 @@ def leakage_at(levels, drawn, level):
     return float(np.interp(level, levels, drawn))
 
 
-def wake_figures(ctx, band, vctrl, folder):
+def wake_figures(ctx, band, vctrl, folder, core_current):
     """Standby leakage, VCO start at each trim code and bias recovery at the context's corner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -278,7 +286,7 @@ def wake_figures(ctx, band, vctrl, folder):
 
     # bias and rail recovery
     print("relock: bias and rail wake from their standby operating point", flush=True)
-    found["bias"] = read_bias_wake(spice.run(bias_wake_deck(ctx), folder, "bias_wake"))
+    found["bias"] = read_bias_wake(spice.run(bias_wake_deck(ctx, core_current), folder, "bias_wake"))
     time, columns = spice.read_wrdata(folder / "bias_wake.txt", ("rail",))
 
     # rail pushing of the awake VCO at the lock point
@@ -591,7 +599,8 @@ def row(ctx, params, lock, preset):
     """Wake figures at the context's corner and the relock of the logic around the model, with their CPU time."""
     used = cpu_seconds()
     try:
-        wake = wake_figures(ctx, int(lock["band"]), float(lock["vctrl"]), ctx.folder / "wake")
+        wake = wake_figures(ctx, int(lock["band"]), float(lock["vctrl"]), ctx.folder / "wake",
+                            float(lock["core_current_a"]))
     except (spice.SimulationError, RelockError, ValueError, OSError) as error:
         print(f"relock: not measured: a wake run failed: {error}", file=sys.stderr, flush=True)
         return {"relock_cpu_s": cpu_seconds() - used}

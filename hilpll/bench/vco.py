@@ -503,6 +503,7 @@ def lock_point(header, netlist, folder, guess=TYPICAL_RATIO):
         centre_hz={int(b): ratio * f for b, f in sorted(centre.items()) if abs(b - band) <= NEIGHBOURS},
         vctrl_port_f=float(point["vctrl_port_ff"]) * 1e-15,
         swing_ratio=ratio,
+        core_current_a=float(grown["long"]["current"]),
         operating_point=point,
     )
 

@@ -261,3 +261,12 @@ def test_a_rail_offset_after_the_wake_lengthens_the_relock(tmp_path, prompt):
     pushed = relock.measure(tmp_path, plan_loop(), tt_lock(), wake_figures(0.0, {8: 50e-9}, 2e6), PRESET)
     print(f"  relock {calm['relock_us']:.3f} us without the offset, {pushed['relock_us']:.3f} us with it")
     assert pushed["relock_us"] > calm["relock_us"] + 0.5
+
+
+def test_core_load_draws_the_measured_current():
+    print("1 V over 2 mA is 500 ohm, 2.21 um of the 1.41 um strip; twice the current halves it")
+    assert relock.load_length(1.0, 2e-3) == pytest.approx(500 / (319 / 1.41))
+    assert relock.load_length(1.0, 4e-3) == pytest.approx(relock.load_length(1.0, 2e-3) / 2)
+    for current in (0.0, -1e-3, float("nan")):
+        with pytest.raises(ValueError, match="no load"):
+            relock.load_length(1.0, current)
