@@ -200,15 +200,30 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   noise is mostly bias_gen's VREF (2.0 uV/rtHz at 10 kHz, 134 nV/rtHz at 1 MHz). The pump, divider
   and filter resistors give 0.16 to 0.21, 0.09 to 0.11 and 0.07 to 0.08 ps. The repair is the VCO
   noise work of review cases M4 and M13 to M16 (`hilpll:spec:jitter`).
-- **Relock held up by the rail's overshoot at wake.** In standby the LDO is cut off and the rail
-  collapses to 0.003 to 0.086 V. At wake it charges back and overshoots to about 1.18 V, +130 to
-  +142 mV at the dividers' release 200 ns after the wake. With -513 to -619 MHz/V of rail pushing
-  the tank runs 73 to 88 MHz slow at the release, the loop slips cycles, and the phase error stays
-  under 5 ps only after 4.6 us (ff_cold) to 8.5 us (ss_hot) against 3 us (model bench's relock at
-  105 C on 41adc9e, 2026-12-23). The droop (0.39 to 0.43 mV in 1 ms from 13 to 15 pA) and the VCO's
-  start (35 to 63 ns) cost little: with the rail's error left out the relock takes 0.236 us. Fix, not
-  built: the rail regulated through standby (review cases L3, M5 and M15), then the wake runs again
-  (`hilpll:spec:relock`).
+- **Relock held up by the rail's overshoot at wake.** In standby the LDO was cut off and the rail
+  collapsed to 0.003 to 0.086 V. At wake it overshot by +130 to +142 mV at the dividers' release,
+  and the relock took 4.6 to 8.5 us against 3 us (model bench's relock at 105 C on 41adc9e,
+  2026-12-23). The bias run showed two more kicks. The idle slow amplifier let the LDO's integrator
+  float to the supply, so it pulled the pass gate down at wake, and the amplifiers' tails pulled
+  21 to 24 mV off the 1 pF reference filter, which the rail followed back over 1 us. Fix: a standby
+  regulator (a 2 uA pair biased from VREF whose feedback side sinks from the rail, driving a
+  regular-threshold pass), the integrator preset to the rail through standby, and the filter changed
+  to 100 kOhm and 10 pF with the same 1 us corner. The rail holds 1.000 to 1.028 V in standby for
+  1.7 to 2.6 uA (LDO block bench and relock bias run on 2ae54f0). With the bias run's load drawing
+  the core current that the VCO bench measures, in place of the earlier fixed 400 Ohm, the relock
+  takes 2.276 us at tt, 3.180 us at ss_hot and 1.452 us at ff_cold (105 C, `signoff sim` of the
+  model bench on 7099011), so ss_hot still misses by 0.18 us (`hilpll:spec:relock`). The LDO's PSRR
+  at 1 MHz rose from 33.7 to 38.2 dB to 36.4 to 45.3 dB at the corners, and the jitter at ss_hot
+  fell from 10.08 to 4.75 ps.
+- **Integrator preset suits one load (open).** The integrator's awake level rises with the load, so
+  the preset at the rail leaves the rail 7.5 mV high at 0.2 us after the wake at ss_hot with the
+  core's current. On a wake with no load the rail overshoots 104 to 205 mV (LDO block bench on
+  6ef92fe). Holding the integrator through standby instead is load-independent (relock 2.12 to
+  2.76 us in a trial) but its low-threshold switch slowed the integrator at ss_hot and 2.5 mA from
+  1.83 to 6.65 us of settling, so it was not kept. The VCO's tap divider is not switched off in
+  standby, and with the VCO on the rail the 2 uA standby regulator holds only 0.32 to 0.35 V
+  (operating point of the bias, LDO and VCO at 105 C), so the whole IP's rail still sags in standby
+  (review case M5, `ldo-standby`).
 - **`.noise` wrote only totals.** ngspice's `noise` command writes each device's density only when
   its points-per-summary argument is given, so a sweep without it lost every source. Each sweep
   now ends in that argument.
@@ -253,9 +268,11 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   current at full load. Fix: a 100 uA degenerated tail, a diode-and-resistor gate load and an
   integrator for the DC error.
 - **LDO PSRR stuck at 22 dB.** Ripple on VREF from the bandgap passed straight to the rail. Fix: a
-  1 MOhm and 1 pF filter on VREF inside the LDO.
+  filter on VREF inside the LDO, now 100 kOhm and 10 pF (first 1 MOhm and 1 pF, see the relock
+  entry under Loop model).
 - **Rail climbing in standby.** The low-threshold pass device leaks 19 uA at ff and 105 C. Fix: a
-  regular-threshold cut switch in series and a small standby drain.
+  regular-threshold cut switch in series, and a standby regulator whose feedback side sinks the
+  leakage (see the relock entry under Loop model).
 - **VCTRL monitor oscillated.** Its threshold forcing loop had no compensation, and a threshold node
   floated while the switches changed over. Fix: 1 pF of compensation and 50 fF hold capacitors.
 
@@ -362,8 +379,8 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   0.8 mrad rms against 3.3 mrad per kick. Fix: kicks are placed on a probe run's crossings, and the
   reference carries the same pulses at zero amplitude.
 - **Probe sources in the pn bench.** The impulse sensitivity is read from 4 fC current pulses into
-  the tank nodes, and the gate and rail sensitivities from 0.5 uA into MN's gate and 5 nA into the
-  LDO's filtered reference. These are ideal current sources used as measurement probes only, sized
+  the tank nodes, and the gate and rail sensitivities from 0.5 uA into MN's gate and 50 nA into the
+  LDO's filtered reference (5 nA before its resistor went from 1 MOhm to 100 kOhm). These are ideal current sources used as measurement probes only, sized
   well inside the linear range (8 fC and -4 fC kicks agree with the 4 fC run within 3.1 % rms at
   ss_hot); no ideal element stands between blocks in any run whose figures are judged as the IP's.
 
