@@ -542,6 +542,19 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 - **Measured ripple amplitude 0.3 % off with a second harmonic present.** A straight-line drift fit
   absorbed part of the harmonic. Fix: the drift slope is taken from the means of whole periods.
 
+- **Bias start-up run too short after the LDO's filter grew.** The clean-clone CI run of 7099011
+  stopped the loop bench at every corner: its bias and rail start-up run read VREF 0.747 V at 5 us
+  against 1.005 V in the whole IP. VREF now charges the LDO's 10 pF reference filter through
+  100 kOhm, and settles in 20 to 30 us (0.997 to 1.002 V at 20 us at tt, ss_hot and ff_cold). Fix:
+  the run goes to 40 us.
+- **A planted bias fault that stops the power-up bench at ss_hot.** With the bandgap's second output
+  finger left out, the power-up bench failed the VREF row at tt (21.47 %) and ff_cold (24.93 %),
+  but at ss_hot VREF still moved at 60.3 us of its 70 us run, so the bench stopped and signoff saw
+  no pass-to-fail (same CI run). The fault stays listed as a miss
+  (`hilpll:faults:bias_output_finger_missing`), and a second circuit fault, the LDO integrator's
+  inputs swapped, fails the rail row at every corner (30.7 to 87.3 %, `signoff sim` of the
+  power-up bench with the patch, 2026-12-24).
+
 ## Model and logic repairs
 
 - **Acquire stepped the band away from the target.** The sequencer was written for a rising VCO, and its plant ran on rising tables made up for it. `vctrl_high` now steps the code up, and the plant reads each corner's measured table (logic bench, run CI3 in the README).
