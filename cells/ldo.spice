@@ -17,10 +17,9 @@ Xgate_open gate_foot lp gate pass_source sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1
 Xgate_off gate lp_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 
 * filter vref
-* The bandgap passes 1 MHz supply ripple at -22 dB, and the rail follows vref. The amplifiers'
-* tails kick their sources down at the wake, so the cap is made large against their gates.
-Xvref_res vref vref_quiet vss sky130_fd_pr__res_xhigh_po_0p35 l=13.56 $ 100 kOhm
-Xvref_cap vref_quiet vss sky130_fd_pr__cap_mim_m3_1 w=69.6 l=69.6 $ 10 pF, 1 us, -16 dB at 1 MHz
+* The bandgap passes 1 MHz supply ripple at -22 dB, and the rail follows vref.
+Xvref_res vref vref_quiet vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6 $ 1 MOhm
+Xvref_cap vref_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, 1 us, -16 dB at 1 MHz
 
 * fast amplifier
 Xfast_fb fast_mirror vout fast_fb_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ 50 uA, low threshold for 1.0 V input
@@ -43,29 +42,17 @@ Xintegral_cap integral vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, crossove
 * integrator drive on the gate
 Xinject gate integral inject_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off at the integrator floor
 Xinject_res inject_source inject_foot vss sky130_fd_pr__res_high_po_1p41 l=24.9 $ 6 kOhm, sets 0.15 mS
-Xinject_open inject_foot lp_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, no inject current in standby
+Xinject_open inject_foot lp_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, holds the integral through standby
 
 * minimum load
 Xbleed bleed nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45 $ four units, above the pass leakage at 105 C
 Xbleed_enable vout lp_n bleed vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 
-* standby regulator
-* The feedback side of the pair sinks its half of the tail from the rail, so the pass balances it
-* at no load and the rail holds VREF without a drain of its own. The tail must stay above the cut
-* pass's leakage into the rail, 0.33 uA at ff and 105 C.
-Xsb_tail sb_source vref sb_foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 uA from vref, over six times the hot leakage
-Xsb_enable sb_foot lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-Xsb_ref sb_gate vref_quiet sb_source vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the wake's kick off the filter
-Xsb_fb vout vout sb_source vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the wake's kick off the filter
-Xsb_diode sb_gate sb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ regular threshold, leaks little at 105 C
-Xsb_pass vout sb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the diode, sources the other half
-Xsb_off sb_gate lp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-
-* integrator preset
-* The idle slow amplifier lets the integrator float up to vdd, which kicks the gate at the wake.
-* The integrator rests at the rail through standby instead, 0.03 to 0.05 V above its level at
-* 1.3 mA of load.
-Xpreset integral lp vout vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 0.1 us with the integrator cap
+* standby drain
+* The rail is let down in standby because the pass recharges it within 1 us at wake, while
+* leakage that lifted it would take several microseconds to bleed off.
+Xdrain drain vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA from vref
+Xdrain_enable vout lp drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 
 * rail decoupling
 * MIM above the MOS capacitor

@@ -53,13 +53,7 @@ meas tran step_settle when step_error=0.01 cross=last from=20u to=39u
 let release_error = abs(v(vout)/vout_0ma_v - 1)
 meas tran release_settle when release_error=0.01 cross=last from=40u to=59u
 let wake_error = abs(v(vout)/vout_0ma_v - 1)
-meas tran wake_peak max wake_error from=80u to=90u
-* A wake that never leaves the band has no crossing to measure.
-if wake_peak > 0.01
-  meas tran wake_settle when wake_error=0.01 cross=last from=80u to=90u
-else
-  let wake_settle = 80u
-end
+meas tran wake_settle when wake_error=0.01 cross=last from=80u to=90u
 
 * convert to bench units
 let undershoot_mv = 1e3*(vout_0ma_v - low_v)
@@ -67,7 +61,6 @@ let overshoot_mv = 1e3*(high_v - vout_2p5ma_v)
 let step_settle_us = 1e6*(step_settle - 20u)
 let release_settle_us = 1e6*(release_settle - 40u)
 let wake_us = 1e6*(wake_settle - 80u)
-let wake_peak_mv = 1e3*vout_0ma_v*wake_peak
 let supply_ua = 1e6*supply_a
 let load_ma = 1e3*load_a
 let lp_supply_ua = 1e6*lp_supply_a
@@ -84,6 +77,5 @@ echo "supply_ua = $&supply_ua"
 echo "lp_supply_ua = $&lp_supply_ua"
 echo "vout_lp_v = $&vout_lp_v"
 echo "wake_us = $&wake_us"
-echo "wake_peak_mv = $&wake_peak_mv"
 .endc
 .end

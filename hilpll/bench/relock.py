@@ -34,7 +34,7 @@ RAIL_READS = (0.2e-6, 1e-6, 3e-6)
 # Rail pushing, read as the pn bench reads it: a small current into the LDO's filtered reference,
 # and the tank's frequency against the unpushed run over the same window of a short kicked run.
 PUSH_NODE = "xldo.vref_quiet"
-PUSH_A = 50e-9
+PUSH_A = 5e-9
 PUSH_TIME = 18e-9
 PUSH_START, PUSH_STOP = 8e-9, 17.5e-9
 # high_po_1p41 strip, ohms a micron of length
@@ -133,8 +133,7 @@ def bias_wake_deck(ctx, core_current):
         _edge_source("standby", "lp", vdd, 0),
         _edge_source("enable", "en", 0, vdd),
         "xbias vdd 0 lp vref nbias icp_ref bias_gen\n",
-        "vldo_meter vdd ldo_supply 0\n",
-        "xldo ldo_supply 0 vref nbias lp rail ldo\n",
+        "xldo vdd 0 vref nbias lp rail ldo\n",
         "vpump vdd pump_top 0\n",
         "Xpump_diode icp_ref icp_ref pump_top vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 "
         "ad=2.32 as=4.64 pd=16.58 ps=33.16\n",
@@ -151,11 +150,10 @@ def bias_wake_deck(ctx, core_current):
         f"meas tran rail_settled when rail_error={RECOVERY_BAND} cross=last from={WAKE_EDGE:g} to={BIAS_RUN:g}\n",
         f"meas tran icp_settled when icp_error={RECOVERY_BAND} cross=last from={WAKE_EDGE:g} to={BIAS_RUN:g}\n",
         f"meas tran rail_asleep find v(rail) at={WAKE_EDGE:g}\n",
-        f"meas tran ldo_asleep find i(vldo_meter) at={WAKE_EDGE / 2:g}\n",
         f"let rail_us = (rail_settled - {WAKE_EDGE:g}) * 1e6\n",
         f"let icp_us = (icp_settled - {WAKE_EDGE:g}) * 1e6\n",
         *[f"meas tran rail_{index} find v(rail) at={WAKE_EDGE + at:g}\n" for index, at in enumerate(RAIL_READS)],
-        "echo BIAS_WAKE $&rail_us $&icp_us $&rail_asleep $&rail_final $&icp_final $&ldo_asleep "
+        "echo BIAS_WAKE $&rail_us $&icp_us $&rail_asleep $&rail_final $&icp_final "
         + " ".join(f"$&rail_{index}" for index in range(len(RAIL_READS))) + "\n",
         "wrdata bias_wake.txt v(rail)\n",
         ".endc\n.end\n",
@@ -163,7 +161,7 @@ def bias_wake_deck(ctx, core_current):
 
 
 def read_bias_wake(log):
-    """Rail and pump reference recovery in seconds, the rail asleep and awake, and the LDO's standby current."""
+    """Rail and pump reference recovery in seconds, and the rail asleep and awake, from the bias deck."""
     for line in log.splitlines():
         parts = line.split()
         if parts[:1] == ["BIAS_WAKE"]:
@@ -171,11 +169,11 @@ def read_bias_wake(log):
                 values = [float(value) for value in parts[1:]]
             except ValueError:
                 break
-            if len(values) != 6 + len(RAIL_READS) or not all(math.isfinite(value) for value in values):
+            if len(values) != 5 + len(RAIL_READS) or not all(math.isfinite(value) for value in values):
                 break
-            rail_us, icp_us, asleep, awake, icp, standby, *reads = values
+            rail_us, icp_us, asleep, awake, icp, *reads = values
             return {"rail_s": rail_us * 1e-6, "icp_s": icp_us * 1e-6, "rail_asleep_v": asleep,
-                    "rail_awake_v": awake, "icp_ref_a": abs(icp), "ldo_standby_a": standby,
+                    "rail_awake_v": awake, "icp_ref_a": abs(icp),
                     "rail_error_v": {at: level - awake for at, level in zip(RAIL_READS, reads)}}
     raise spice.SimulationError("the bias wake run did not print its recovery times")
 
@@ -515,8 +513,7 @@ def measure(folder, params, lock, wake, preset, corner=""):
     for trim, value in sorted(starts.items()):
         shown = "no start" if value is None else f"{value * 1e9:.1f} ns"
         print(f"relock: VCO start after enable at trim code {trim}: {shown} (run of {VCO_RUN * 1e9:g} ns)", flush=True)
-    print(f"relock: rail {bias['rail_asleep_v']:.4f} V in standby with the LDO drawing "
-          f"{bias['ldo_standby_a'] * 1e6:.2f} uA, within 1 % of {bias['rail_awake_v']:.4f} V "
+    print(f"relock: rail {bias['rail_asleep_v']:.3f} V in standby, within 1 % of {bias['rail_awake_v']:.4f} V "
           f"{bias['rail_s'] * 1e6:.3f} us after the wake; pump reference within 1 % after "
           f"{bias['icp_s'] * 1e6:.3f} us", flush=True)
     errors = ", ".join(f"{error * 1e3:+.2f} mV at {at * 1e6:g} us" for at, error in bias["rail_error_v"].items())
@@ -528,7 +525,6 @@ def measure(folder, params, lock, wake, preset, corner=""):
 
     found = {"relock_leak_pa": leak * 1e12, "relock_rail_pushing_mhz_per_v": wake["pushing_hz_per_v"] / 1e6, "relock_rail_recovery_us": bias["rail_s"] * 1e6,
              "relock_bias_recovery_us": bias["icp_s"] * 1e6,
-             "relock_rail_standby_v": bias["rail_asleep_v"], "relock_ldo_standby_ua": bias["ldo_standby_a"] * 1e6,
              "relock_rail_error_at_release_mv": bias["rail_error_v"][RAIL_READS[0]] * 1e3,
              "relock_rail_error_3us_mv": bias["rail_error_v"][RAIL_READS[-1]] * 1e3}
     for trim, value in sorted(starts.items()):

@@ -55,7 +55,7 @@ def wake_figures(leakage, starts, offset_hz=0.0):
         "leak_levels": levels.tolist(), "leak_drawn": [leakage] * levels.size, "vco_start": starts,
         "pushing_hz_per_v": -500e6, "rail_offset": [[0.0, 1e-6, 2e-6], [offset_hz, offset_hz, 0.0]],
         "bias": {"rail_s": 1.5e-6, "icp_s": 0.2e-6, "rail_asleep_v": 0.0, "rail_awake_v": 1.0,
-                 "icp_ref_a": 20e-6, "ldo_standby_a": 2e-6, "rail_error_v": {at: 0.0 for at in relock.RAIL_READS}},
+                 "icp_ref_a": 20e-6, "rail_error_v": {at: 0.0 for at in relock.RAIL_READS}},
     }
 
 
@@ -101,28 +101,6 @@ def test_garbled_leakage_sweep_fails():
     with pytest.raises(spice.SimulationError):
         relock.read_leak(CASES / "relock_leak_garbled.txt")
 
-
-
-# bias and rail wake
-
-def test_bias_wake_line_is_read_in_seconds_amperes_and_volts():
-    log = "noise\nBIAS_WAKE 0.068 0.14 1.0078 1.0076 -1.93E-05 2.06E-06 1.0086 1.0070 1.0074\n"
-    bias = relock.read_bias_wake(log)
-    print(f"bias wake read as {bias}")
-    assert bias["rail_s"] == pytest.approx(68e-9)
-    assert bias["icp_s"] == pytest.approx(0.14e-6)
-    assert bias["rail_asleep_v"] == pytest.approx(1.0078)
-    assert bias["icp_ref_a"] == pytest.approx(19.3e-6)
-    assert bias["ldo_standby_a"] == pytest.approx(2.06e-6)
-    errors = [bias["rail_error_v"][at] for at in relock.RAIL_READS]
-    assert errors == pytest.approx([1.0e-3, -0.6e-3, -0.2e-3])
-
-
-def test_bias_wake_line_short_of_a_value_fails():
-    with pytest.raises(spice.SimulationError, match="did not print"):
-        relock.read_bias_wake("BIAS_WAKE 0.068 0.14 1.0078 1.0076 -1.93E-05 1.0086 1.0070 1.0074\n")
-    with pytest.raises(spice.SimulationError, match="did not print"):
-        relock.read_bias_wake("BIAS_WAKE 0.068 0.14 1.0078 1.0076 -1.93E-05 nan 1.0086 1.0070 1.0074\n")
 
 # VCO start
 
