@@ -15,7 +15,7 @@ xpump_reference icp_ref icp_ref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad
 xcore_load vdd_vco 0 0 sky130_fd_pr__res_high_po_5p73 l=9
 
 .options method=trap
-.tran 10n 40u
+.tran 10n 5u
 
 .control
 set num_threads=1
