@@ -158,9 +158,8 @@ that waits for it is named.
        pump is armed 128 ns before that release, with the PFD and dividers in reset, so its enable
        puts no charge on VCTRL through the PFD's pulses (cases A1 to A10 below). In place of a
        prescaler reset, ``release_sync`` releases the first TSPC stage on a falling prescaler edge,
-       so the first period holds 32 (cases D1 to D11 below). The LDO's main pass is cut in standby
-       and a 2 uA standby regulator holds the rail. The pump bias hold, the enable without a kick
-       and the VCO's start within 0.2 us are not built.
+       so the first period holds 32 (cases D1 to D11 below). The other repairs are not built; the
+       LDO is still cut off in standby.
      - ``retime`` block bench prints the PFD's release lead (3.89 to 3.92 ns at three corners). The
        ``logic`` bench checks every arming (128 ns at cold start, at each band step and at wake), and
        the ``loop`` bench's transistor run prints the VCTRL move while armed. The model bench's relock
@@ -480,13 +479,9 @@ the logic and model repairs, and their rows name the pending entries that wait f
      - The rail collapses in standby and creeps for microseconds after wake, and the waking state
        does not wait for the tank and the bias.
      - high
-     - The rail regulated through standby by a 2 uA standby regulator in the LDO, with the
-       integrator preset and a 100 kOhm, 10 pF reference filter that the wake does not kick. The
-       VCO's tap divider is not switched off, Rbias is not bypassed and the waking state is not
-       sized.
-     - The model bench's relock run at 105 C: the rail within 7.5 mV at 0.2 us after the wake and
-       the relock 3.180 us at ss_hot against 3 (``hilpll:spec:relock``, ``ldo-standby``,
-       ``relock-standby-rail``).
+     - The rail regulated through standby, Rbias bypassed at wake, a waking state sized from the
+       slowest corner. Not built yet.
+     - The wake bench (``review-noise-wake-pump``, ``hilpll:spec:relock``).
    * - M6
      - Static phase error with mismatch runs -51.0 to +46.1 ps.
      - high
@@ -584,10 +579,9 @@ the logic and model repairs, and their rows name the pending entries that wait f
    * - M15
      - A rail regulated in standby through the low-threshold pass cannot hold at ff and 105 C.
      - high
-     - The low-threshold pass stays cut, and a regular-threshold standby pass driven by a 2 uA pair
-       biased from VREF holds the rail; its feedback side sinks the cut pass's leakage.
-     - ``ldo`` block bench: the rail 0.994 to 1.002 V after 20 us of standby for 1.7 to 2.6 uA at
-       the corners. The standby power bench is not built (``hilpll:spec:standby_power``).
+     - A small regular-threshold standby pass. Not built yet.
+     - The wake bench and the standby power bench (``review-noise-wake-pump``,
+       ``hilpll:spec:standby_power``).
    * - M16
      - A trim DAC fed from VREF carries VREF's noise to MN's gate.
      - high
