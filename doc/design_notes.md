@@ -200,30 +200,26 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   noise is mostly bias_gen's VREF (2.0 uV/rtHz at 10 kHz, 134 nV/rtHz at 1 MHz). The pump, divider
   and filter resistors give 0.16 to 0.21, 0.09 to 0.11 and 0.07 to 0.08 ps. The repair is the VCO
   noise work of review cases M4 and M13 to M16 (`hilpll:spec:jitter`).
-- **Relock held up by the rail's overshoot at wake.** In standby the LDO was cut off and the rail
-  collapsed to 0.003 to 0.086 V. At wake it overshot by +130 to +142 mV at the dividers' release,
-  and the relock took 4.6 to 8.5 us against 3 us (model bench's relock at 105 C on 41adc9e,
-  2026-12-23). The bias run showed two more kicks. The idle slow amplifier let the LDO's integrator
-  float to the supply, so it pulled the pass gate down at wake, and the amplifiers' tails pulled
-  21 to 24 mV off the 1 pF reference filter, which the rail followed back over 1 us. Fix: a standby
-  regulator (a 2 uA pair biased from VREF whose feedback side sinks from the rail, driving a
-  regular-threshold pass), the integrator preset to the rail through standby, and the filter changed
-  to 100 kOhm and 10 pF with the same 1 us corner. The rail holds 1.000 to 1.028 V in standby for
-  1.7 to 2.6 uA (LDO block bench and relock bias run on 2ae54f0). With the bias run's load drawing
-  the core current that the VCO bench measures, in place of the earlier fixed 400 Ohm, the relock
-  takes 2.276 us at tt, 3.180 us at ss_hot and 1.452 us at ff_cold (105 C, `signoff sim` of the
-  model bench on 7099011), so ss_hot still misses by 0.18 us (`hilpll:spec:relock`). The LDO's PSRR
-  at 1 MHz rose from 33.7 to 38.2 dB to 36.4 to 45.3 dB at the corners, and the jitter at ss_hot
-  fell from 10.08 to 4.75 ps.
-- **Integrator preset suits one load (open).** The integrator's awake level rises with the load, so
-  the preset at the rail leaves the rail 7.5 mV high at 0.2 us after the wake at ss_hot with the
-  core's current. On a wake with no load the rail overshoots 104 to 205 mV (LDO block bench on
-  6ef92fe). Holding the integrator through standby instead is load-independent (relock 2.12 to
-  2.76 us in a trial) but its low-threshold switch slowed the integrator at ss_hot and 2.5 mA from
-  1.83 to 6.65 us of settling, so it was not kept. The VCO's tap divider is not switched off in
-  standby, and with the VCO on the rail the 2 uA standby regulator holds only 0.32 to 0.35 V
-  (operating point of the bias, LDO and VCO at 105 C), so the whole IP's rail still sags in standby
-  (review case M5, `ldo-standby`).
+- **Relock held up by the rail's collapse in standby (open).** In standby the LDO is cut off and
+  the rail collapses to 0.003 to 0.086 V. At wake it charges back and overshoots +130 to +142 mV at
+  the dividers' release, so with -513 to -619 MHz/V of rail pushing the tank runs 73 to 88 MHz slow,
+  the loop slips cycles, and the relock took 4.6 to 8.5 us against 3 us (model bench's relock at
+  105 C on 41adc9e, 2026-12-23). The droop (0.39 to 0.43 mV in 1 ms from 13 to 15 pA) and the VCO's
+  start cost little: with the rail's error left out the relock takes 0.236 us. The bias run now
+  loads the rail with the core current that the VCO bench measures, in place of a fixed 400 Ohm.
+- **LDO standby regulator tried and taken out.** A 2 uA standby regulator in the LDO (a pair biased
+  from VREF whose feedback side sinks from the rail, driving a regular-threshold pass), the
+  integrator preset to the rail in standby, and the reference filter changed from 1 MOhm and 1 pF
+  to 100 kOhm and 10 pF held the rail at 1.000 to 1.028 V in standby and brought the relock to
+  2.276, 3.180 and 1.452 us at tt, ss_hot and ff_cold with the core's current as the load, the
+  jitter at ss_hot from 10.08 to 4.75 ps and the phase noise there to -91.4 dBc/Hz (branch
+  `ldostandby`, 6ef92fe; model and pn benches of the clean-clone CI run of 4f5bcb3). In that run the
+  loop bench stopped at tt on a singular-matrix warning in the settling run's operating point
+  (node `xmonitor.sense`) and at ss_hot on an overflow in the whole transistor run, and VREF took
+  20 to 30 us to settle as it charged the 10 pF filter. The merge was reverted, and the cause was not
+  separated before the session ended. Two more faults of that design are open: the VCO's tap divider
+  pulls the whole IP's standby rail to 0.32 to 0.35 V against the 2 uA regulator, and with the
+  integrator preset a wake at no load overshoots 104 to 205 mV.
 - **`.noise` wrote only totals.** ngspice's `noise` command writes each device's density only when
   its points-per-summary argument is given, so a sweep without it lost every source. Each sweep
   now ends in that argument.
@@ -542,18 +538,12 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 - **Measured ripple amplitude 0.3 % off with a second harmonic present.** A straight-line drift fit
   absorbed part of the harmonic. Fix: the drift slope is taken from the means of whole periods.
 
-- **Bias start-up run too short after the LDO's filter grew.** The clean-clone CI run of 7099011
-  stopped the loop bench at every corner: its bias and rail start-up run read VREF 0.747 V at 5 us
-  against 1.005 V in the whole IP. VREF now charges the LDO's 10 pF reference filter through
-  100 kOhm, and settles in 20 to 30 us (0.997 to 1.002 V at 20 us at tt, ss_hot and ff_cold). Fix:
-  the run goes to 40 us.
-- **A planted bias fault that stops the power-up bench at ss_hot.** With the bandgap's second output
-  finger left out, the power-up bench failed the VREF row at tt (21.47 %) and ff_cold (24.93 %),
-  but at ss_hot VREF still moved at 60.3 us of its 70 us run, so the bench stopped and signoff saw
-  no pass-to-fail (same CI run). The fault stays listed as a miss
-  (`hilpll:faults:bias_output_finger_missing`), and a second circuit fault, the LDO integrator's
-  inputs swapped, fails the rail row at every corner (30.7 to 87.3 %, `signoff sim` of the
-  power-up bench with the patch, 2026-12-24).
+- **A planted bias fault that stopped the power-up bench at ss_hot.** With the LDO's 10 pF reference
+  filter (since taken out), the bandgap with its second output finger left out still moved at
+  60.3 us of the 70 us run at ss_hot, so the bench stopped and signoff saw no pass-to-fail
+  (clean-clone CI run of 7099011). With the LDO as it is, the fault fails the VREF row at ss_hot
+  (30.36 %, `signoff sim` of the power-up bench with the patch, 2026-12-24). A second circuit fault,
+  the LDO integrator's inputs swapped, fails the rail row at every corner (30.7 to 87.3 %).
 
 ## Model and logic repairs
 
