@@ -21,12 +21,26 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `cells/`
 
 Schematic figures, with junction areas and estimated wire loads, at the corners of the
 specification: tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and ff_cold
-(1.89 V, -40 C, low). Each figure names the run that made it. Relock, cold start, jitter, power, the
-layout and the OpenROAD flow are not built yet, and every row that is not met stands in
+(1.89 V, -40 C, low). Each figure names the run that made it. Power, standby power, the layout and
+the OpenROAD flow are not built yet, and every row that is not met stands in
 `signoff/pending` with its figure.
 
 The runs are these:
 
+- CI10: `.ci/run` on a clean clone of commit ab6088b (2026-12-24, 8 cores, nothing beside it). SIGNOFF FAIL (exit 1) on one item of the faults check, the planted bias fault at ff_cold, which now stands in `signoff/pending`; every other failure stood in the pending list,
+  in 23.4 min of wall time and 134.4 min of CPU time. It is the first run with the jitter, cold
+  start and relock rows, the release synchroniser, the constant-Gm dump amplifiers and the VCO
+  table at three VCTRL points (design notes).
+- CI9: the same on commit 4f5bcb3, with the LDO's standby regulator. SIGNOFF FAIL: the loop bench
+  stopped at tt and ss_hot (design notes, Loop model), and the regulator was taken out again. Its
+  model, pn and pump figures with the regulator are quoted in the design notes only.
+- CI8: the same on commit 7099011. SIGNOFF FAIL: the loop bench's bias start-up run was too short
+  for that regulator's filter, and a planted fault stopped the power-up bench at ss_hot.
+- F4: `CORNER=tt make lock-full` on commit 3a00ffa (2026-12-23 20:38 to 22:17), the lock-then-step
+  path (design notes, Loop model).
+- S: `make bench-model CORNER=tt` on commit bedd5bf's tree (2026-12-23, beside other runs): the model
+  covers 4.35 simulated us per CPU s (20 us in 4.6 CPU s), the whole transistor loop 0.00041
+  (218.5 ns in 528.5 CPU s), about 10,500 times slower.
 - CI5: `.ci/run` on a clean clone of commit 6ac31af (2026-12-23, 8 cores, nothing beside it). SIGNOFF
   OPEN (exit 0) in 33.7 min of wall time and 203.7 min of CPU time, 410 tests passed. It is the first
   run with the CI-time cuts of the design notes (Model and logic repairs, CI time, third set of
@@ -61,42 +75,46 @@ The runs are these:
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest covered frequency (GHz) | at most 3.92 | 3.606 | 3.463 | 3.735 | CI, vco bench |
-| Highest covered frequency (GHz) | at least 4.08 | 4.408 | 4.318 | 4.487 | CI, vco bench |
-| Adjacent band overlap (steps) | at least 0.333 | 1.97 | 0.96 | 3.07 | CI, vco bench |
-| VCO phase noise at 1 MHz (dBc/Hz), estimate | at most -102 at ss_hot | -85.6 | -85.9 | -85.2 | CI (ss_hot), N (tt, ff_cold), pn bench |
-| Reference spur (dBc) | at most -42 | -88.4 | -96.9 | -85.8 | CI5, pump bench |
-| Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +26.3 | +19.9 | -21.4 | CI5, pump bench |
-| Static phase error, 20 mismatch seeds (ps) | within +-40 | -51.0 (seed 10) to +46.1 | | | CI5, pump bench |
-| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | 2.032 | 1.884 | 2.459 | CI5, model |
-| Phase margin, same lock points (degrees) | at least 50 | 58.6 | 58.9 | 56.1 | CI5, model |
-| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.181 | 0.827 | 0.558 | CI5, settling run |
-| Lock, frequency error (ppm) | at most 100 | 1.49 | 11.72 | 0.03 | CI5, settling run |
-| Model against the settling run's 100 ps step, from the locked error (% of the step) | at most 20 | 8.42 | 4.73 | 17.64 | CI5, loop bench |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI5, logic bench |
-| Jitter, relock, cold start, power, flow | | not built | | | pending |
+| Lowest covered frequency (GHz) | at most 3.92 | 3.606 | 3.463 | 3.735 | CI10, vco bench |
+| Highest covered frequency (GHz) | at least 4.08 | 4.408 | 4.317 | 4.487 | CI10, vco bench |
+| Adjacent band overlap (steps) | at least 0.333 | 1.97 | 0.96 | 3.07 | CI10, vco bench |
+| VCO phase noise at 1 MHz (dBc/Hz), estimate | at most -102 at ss_hot | | -85.9 | | CI10, pn bench |
+| Reference spur (dBc) | at most -42 | -91.6 | -100.0 | -82.8 | CI10, pump bench |
+| Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +23.9 | +28.3 | -20.8 | CI10, pump bench |
+| Static phase error, 20 mismatch seeds (ps) | within +-40 | -28.33 to +33.80 | | | CI10, pump bench |
+| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | 2.032 | 1.882 | 2.464 | CI10, model |
+| Phase margin, same lock points (degrees) | at least 50 | 58.6 | 58.9 | 56.1 | CI10, model |
+| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.305 | 0.919 | 0.135 | CI10, settling run |
+| Lock, frequency error (ppm) | at most 100 | 0.84 | 0.77 | 0.00 | CI10, settling run |
+| Model against the settling run's 100 ps step, from the locked error (% of the step) | at most 20 | 9.13 | 6.88 | 18.91 | CI10, loop bench |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI10, logic bench |
+| Jitter, 10 kHz to 62.5 MHz (ps rms), estimate from .noise and the ISF | at most 1.5 | 5.34 | 10.09 | 3.90 | CI10, model |
+| Supply jitter, 10 mV at 1 MHz (ps), stretch | at most 0.3 | 15.77 | 29.86 | 10.49 | CI10, model |
+| Relock after 1 us to 1 ms of standby at 105 C (us) | at most 3 | 8.532 | 9.132 | 4.588 | CI10, model |
+| Cold start with band search (us) | at most 60 | 37.616 | 37.616 | 37.616 | CI10, model and logic |
+| Power, standby power, flow | | not built | | | pending |
 
 Rows of the project's own configuration:
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| VREF error after power-up from 0 V (%) | at most 3 | 0.50 | 0.55 | 0.15 | CI5, powerup bench |
-| Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 | CI5, powerup bench |
-| Tank cycles in a feedback period, fewest and most | 32, 32 | 31, 32 | 32, 32 | 32, 32 | CI5, transistor run |
-| Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 | CI5, transistor run |
-| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | +0.027 | +0.040 | -0.015 | CI5, transistor run with KLU; +0.014, +0.016, +0.021 in CI4 with Sparse, which the run uses again |
+| VREF error after power-up from 0 V (%) | at most 3 | 0.50 | 0.55 | 0.15 | CI10, powerup bench |
+| Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 | CI10, powerup bench |
+| Tank cycles in a feedback period, fewest and most | 32, 32 | 32, 32 | 32, 32 | 32, 32 | CI10, transistor run |
+| Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 | CI10, transistor run |
+| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | +0.012 | +0.013 | -0.012 | CI10, transistor run |
 
 Other bench figures:
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Locked band and VCTRL at the grown swing (V) | 14, 0.760 | 10, 0.628 | 19, 0.748 | CI5, vco bench |
+| Locked band and VCTRL at the grown swing (V) | 14, 0.760 | 10, 0.628 | 19, 0.748 | CI10, vco bench |
 | KVCO magnitude at the locked point (MHz/V), frequency falls as VCTRL rises | 83.2 | 49.2 | 101.9 | CI, vco bench |
 | Varactor range (band steps) | 3.36 | 2.41 | 4.65 | CI, vco bench |
 | VCO core current (mA) | 2.04 | 1.69 | 2.33 | CI, vco bench |
-| Icp times R1 (V) | 2.958 | 2.989 | 2.922 | CI, pump bench |
-| PFD reset pulse (ps) | 222 | 296 | 174 | CI, pump bench |
-| Divider latency, tank to the 250 MHz stage (ps) | 615 | 839 | 463 | CI, transistor run |
+| Icp times R1 (V) | 2.959 | 2.984 | 2.928 | CI10, pump bench |
+| PFD reset pulse (ps) | 223 | 291 | 175 | CI10, pump bench |
+| Divider latency, tank to the 250 MHz stage (ps) | 617 | 842 | 465 | CI10, transistor run |
 | PFD released ahead of the reference edge (ns) | 3.91 | 3.89 | 3.92 | B, retime |
 | VCTRL monitor thresholds, rising and falling (V) | 1.398 to 1.413, 0.393 to 0.398 at every corner and crossing | | | B, vctrl_mon |
 | CLK_OUT at 4.0 GHz in, duty (%) | 49.2 to 52.6 at every corner and crossing | | | B, divider |
@@ -104,16 +122,18 @@ Other bench figures:
 The phase noise misses its limit by 16 dB. The pn bench names the LDO's output noise on the VCO
 rail as 92 % of it at ss_hot (bias_gen's VREF noise through a 160 kHz filter, at 500 MHz/V of rail
 pushing), then the trim diode and Rbias at MN's gate (design notes, VCO). The bandwidth leaves its
-window at ff_cold because KVCO reaches 102 MHz/V there, and three mismatch seeds pass 40 ps at the ends
-of the lock window.
+window at ff_cold because KVCO reaches 102 MHz/V there. The jitter estimate misses for the same rail
+noise, and the relock misses because the rail collapses in standby and overshoots at the wake
+(design notes, Loop model).
 
 The settling run now follows the open loop's feedback edges from the release on, locks for 0.8 us,
 and only then steps the reference 100 ps. It pulls the step to within 5 ps in 1.02 us (tt), 1.14 us
 (ss_hot) and 0.86 us (ff_cold), and the model differs from that response by 8.42, 4.73 and 17.64 %
 of the step (run CI5). The same sequence run on the model in place of the transistors reads under
 0.4 % (`model_sequence_error_pct`). The ten whole transistor cycles are a count and sign check only,
-and no agreement figure is taken from them. At tt the first feedback period after the release holds
-31 tank cycles, because the first divider stage's first edge comes 122 ps late. The bandwidth is the
+and no agreement figure is taken from them. Every feedback period holds 32 tank cycles since
+`release_sync` releases the first divider stage on a falling prescaler edge, and the first feedback
+edge trails REF by about 1 ns (review cases D1 to D11). The bandwidth is the
 worst over every lock point that the band search and acquire reach for 3.92, 4.00 and 4.08 GHz in
 both tie directions, and at ff_cold it leaves the window on band 15 at 0.776 V, where KVCO is
 108 MHz/V.
@@ -173,9 +193,8 @@ read the rows as well as the exit status.
 bench once, and holds each figure to the specification's limits and to the project's own rows. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending` and its own wall and CPU time: 33.7 min and 203.7 CPU min on
-8 cores (run CI5), and 36.5 min and 228.4 CPU min on the next, documents-only commit, against an aim
-of 180 CPU min that is not met yet (`ci-cpu-time` in the pending list).
+`signoff/` and prints `signoff/pending` and its own wall and CPU time: 23.4 min and 134.4 CPU min on
+8 cores (run CI10), inside the aim of 50 min and 180 CPU min.
 
 Other targets:
 
