@@ -585,3 +585,10 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   run at tt on a singular-matrix warning in its operating point, so those decks keep Sparse.
   Result: run CI5 (6ac31af) took 203.7 CPU min and 33.7 min of wall time, still over the aim of 180
   CPU min (`ci-cpu-time`).
+- **CI time, fourth set of cuts.** The VCO bench takes every band at 0.4, 0.9 and 1.4 V, the three
+  points that the range and overlap rows read, and the locked band at all five (98 tuning runs
+  against 160; the rows at tt equal run CI5's to the last digit, `signoff sim` of the VCO bench on
+  4c99f8c, 3.59 CPU min). The model bench's run at 105 C for the relock row is known at ss_hot by
+  its header's title, so it no longer repeats the plain ss_hot run. Run CI10 (ab6088b), with the
+  jitter, cold start, relock and three-level mismatch seeds added, took 134.4 CPU min and 23.4 min
+  of wall time on 8 cores.
