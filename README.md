@@ -27,10 +27,12 @@ the OpenROAD flow are not built yet, and every row that is not met stands in
 
 The runs are these:
 
-- CI10: `.ci/run` on a clean clone of commit ab6088b (2026-12-24, 8 cores, nothing beside it). SIGNOFF FAIL (exit 1) on one item of the faults check, the planted bias fault at ff_cold, which now stands in `signoff/pending`; every other failure stood in the pending list,
-  in 23.4 min of wall time and 134.4 min of CPU time. It is the first run with the jitter, cold
-  start and relock rows, the release synchroniser, the constant-Gm dump amplifiers and the VCO
-  table at three VCTRL points (design notes).
+- CI10: `.ci/run` on a clean clone of commit ab6088b (2026-12-24, 8 cores, nothing beside it). It
+  took 23.4 min of wall time and 134.4 min of CPU time and ended SIGNOFF FAIL (exit 1) on one item
+  of the faults check, the planted bias fault at ff_cold, which commit bde0364 lists in
+  `signoff/pending`. Every other failure stood in the pending list. It is the first run with the
+  jitter, cold start and relock rows, the release synchroniser, the constant-Gm dump amplifiers and
+  the VCO table at three VCTRL points (design notes). Main after bde0364 has not been run in CI.
 - CI9: the same on commit 4f5bcb3, with the LDO's standby regulator. SIGNOFF FAIL: the loop bench
   stopped at tt and ss_hot (design notes, Loop model), and the regulator was taken out again. Its
   model, pn and pump figures with the regulator are quoted in the design notes only.
