@@ -46,7 +46,7 @@ Xwire_buf_p buf_p vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 20 um x 0.12 fF
 Xwire_buf_n buf_n vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 20 um x 0.12 fF/um = 2.4 fF, buffer to CLK_OUT converter
 Xwire_pre_p pre_p vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 20 um x 0.12 fF/um = 2.4 fF, prescaler to feedback converter
 Xwire_pre_n pre_n vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 20 um x 0.12 fF/um = 2.4 fF, prescaler to feedback converter
-Xwire_fb_2g fb_2g vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80 $ 15 um x 0.12 fF/um = 1.8 fF, converter to first TSPC stage
+Xwire_fb_2g fb_2g vss sky130_fd_pr__cap_mim_m3_1 w=1.07 l=1.07 $ 25 um x 0.12 fF/um = 3.0 fF, converter to first TSPC stage and synchroniser
 Xwire_fb_1g fb_1g vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage
 Xwire_fb_500m fb_500m vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage
 Xwire_fb_250m fb_250m vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage

@@ -408,8 +408,10 @@ that reading's, each with what covers it now.
      - The plan's text named four stages on the old release where the netlist has three and the
        counter stage, and the ``fb_2g`` wire estimate leaves out the branch to ``release_sync``.
      - low
-     - The design notes name the stages as the netlist has them. The wire estimate is not changed.
-     - Not run (``review-release-sync``).
+     - The design notes name the stages as the netlist has them. The ``fb_2g`` wire is now 25 um
+       (3.0 fF) with the branch to ``release_sync``, in the analog top and in the jitter estimate's
+       divider deck, which now holds ``release_sync`` as the analog top does.
+     - ``loop`` and ``model`` benches in the clean-clone CI run after this change.
 
 Review of the model and logic landing
 -------------------------------------

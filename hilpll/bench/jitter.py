@@ -22,8 +22,9 @@ RELEASE = 1e-9
 CHAIN_TIME = 26e-9
 CHAIN_STEP = 5e-12
 EARLIEST_EDGE = 10e-9
-WIRE_SIDES = {"pre_p": 0.95, "pre_n": 0.95, "fb_2g": 0.80, "fb_1g": 0.80, "fb_500m": 0.80, "fb_250m": 0.80,
-              "fb_125m": 1.58, "pfd_input": 2.7, "fb_count": 2.2, "p": 1.6, "n": 1.6}
+WIRE_SIDES = {"pre_p": 0.95, "pre_n": 0.95, "fb_2g": 1.07, "div1_rst_n": 0.80, "fb_1g": 0.80,
+              "fb_500m": 0.80, "fb_250m": 0.80, "fb_125m": 1.58, "pfd_input": 2.7, "fb_count": 2.2,
+              "p": 1.6, "n": 1.6}
 
 # The feedback edge at the PFD is a rising fb_125m. Each stage's nodes on its path, latest first,
 # with the direction of their edge; the first TSPC stage's clock is the converter's output.
@@ -108,7 +109,8 @@ def chain_deck(ctx, f_hz, vdd=None):
         "xrtank_n tank_n n 0 sky130_fd_pr__res_high_po_2p85 l=1.5",
         "xprescale vdd 0 bias_nbias high p n pre_p pre_n cml_div2",
         "xfbconv vdd 0 bias_nbias high pre_p pre_n fb_2g cml2cmos",
-        "xdiv1 vdd 0 fb_2g rst_n fb_1g tspc_div2",
+        "xsync vdd 0 fb_2g rst_n div1_rst_n release_sync",
+        "xdiv1 vdd 0 fb_2g div1_rst_n fb_1g tspc_div2",
         "xdiv2 vdd 0 fb_1g rst_n fb_500m tspc_div2",
         "xdiv3 vdd 0 fb_500m rst_n fb_250m tspc_div2",
         "xdiv4 vdd 0 fb_250m rst_n fb_125m tspc_div2",
