@@ -27,12 +27,16 @@ the OpenROAD flow are not built yet, and every row that is not met stands in
 
 The runs are these:
 
-- CI10: `.ci/run` on a clean clone of commit ab6088b (2026-12-24, 8 cores, nothing beside it). It
-  took 23.4 min of wall time and 134.4 min of CPU time and ended SIGNOFF FAIL (exit 1) on one item
-  of the faults check, the planted bias fault at ff_cold, which commit bde0364 lists in
-  `signoff/pending`. Every other failure stood in the pending list. It is the first run with the
-  jitter, cold start and relock rows, the release synchroniser, the constant-Gm dump amplifiers and
-  the VCO table at three VCTRL points (design notes). Main after bde0364 has not been run in CI.
+- CI11: `.ci/run` on a clean clone of commit 9cfc8db (2026-12-24, 8 cores, nothing beside it). It
+  took 22.0 min of wall time and 126.9 min of CPU time and ended SIGNOFF FAIL (exit 1) in the faults
+  check alone: the planted LDO fault stopped the power-up bench at ff_cold (design notes, Benches),
+  and the bias fault's pending row then stood over nothing. Every row that failed stood in the
+  pending list. The next commit lists the LDO fault's miss and drops the bias fault's row.
+- CI10: the same on commit ab6088b, 23.4 min and 134.4 CPU min, SIGNOFF FAIL on the bias fault at
+  ff_cold alone. It is the first run with the jitter, cold start and relock rows, the release
+  synchroniser, the constant-Gm dump amplifiers and the VCO table at three VCTRL points (design
+  notes). CI11 differs from it only by the `fb_2g` wire estimate and the jitter deck's release
+  synchroniser, and gives the same figures except where a table names CI11.
 - CI9: the same on commit 4f5bcb3, with the LDO's standby regulator. SIGNOFF FAIL: the loop bench
   stopped at tt and ss_hot (design notes, Loop model), and the regulator was taken out again. Its
   model, pn and pump figures with the regulator are quoted in the design notes only.
@@ -77,51 +81,51 @@ The runs are these:
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest covered frequency (GHz) | at most 3.92 | 3.606 | 3.463 | 3.735 | CI10, vco bench |
-| Highest covered frequency (GHz) | at least 4.08 | 4.408 | 4.317 | 4.487 | CI10, vco bench |
-| Adjacent band overlap (steps) | at least 0.333 | 1.97 | 0.96 | 3.07 | CI10, vco bench |
-| VCO phase noise at 1 MHz (dBc/Hz), estimate | at most -102 at ss_hot | | -85.9 | | CI10, pn bench |
-| Reference spur (dBc) | at most -42 | -91.6 | -100.0 | -82.8 | CI10, pump bench |
-| Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +23.9 | +28.3 | -20.8 | CI10, pump bench |
-| Static phase error, 20 mismatch seeds (ps) | within +-40 | -28.33 to +33.80 | | | CI10, pump bench |
-| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | 2.032 | 1.882 | 2.464 | CI10, model |
-| Phase margin, same lock points (degrees) | at least 50 | 58.6 | 58.9 | 56.1 | CI10, model |
-| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.305 | 0.919 | 0.135 | CI10, settling run |
-| Lock, frequency error (ppm) | at most 100 | 0.84 | 0.77 | 0.00 | CI10, settling run |
-| Model against the settling run's 100 ps step, from the locked error (% of the step) | at most 20 | 9.13 | 6.88 | 18.91 | CI10, loop bench |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI10, logic bench |
-| Jitter, 10 kHz to 62.5 MHz (ps rms), estimate from .noise and the ISF | at most 1.5 | 5.34 | 10.09 | 3.90 | CI10, model |
-| Supply jitter, 10 mV at 1 MHz (ps), stretch | at most 0.3 | 15.77 | 29.86 | 10.49 | CI10, model |
-| Relock after 1 us to 1 ms of standby at 105 C (us) | at most 3 | 8.532 | 9.132 | 4.588 | CI10, model |
-| Cold start with band search (us) | at most 60 | 37.616 | 37.616 | 37.616 | CI10, model and logic |
+| Lowest covered frequency (GHz) | at most 3.92 | 3.606 | 3.463 | 3.735 | CI11, vco bench |
+| Highest covered frequency (GHz) | at least 4.08 | 4.408 | 4.317 | 4.487 | CI11, vco bench |
+| Adjacent band overlap (steps) | at least 0.333 | 1.97 | 0.96 | 3.07 | CI11, vco bench |
+| VCO phase noise at 1 MHz (dBc/Hz), estimate | at most -102 at ss_hot | | -85.9 | | CI11, pn bench |
+| Reference spur (dBc) | at most -42 | -91.6 | -100.0 | -82.8 | CI11, pump bench |
+| Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +23.9 | +28.3 | -20.8 | CI11, pump bench |
+| Static phase error, 20 mismatch seeds (ps) | within +-40 | -28.33 to +33.80 | | | CI11, pump bench |
+| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | 2.032 | 1.882 | 2.464 | CI11, model |
+| Phase margin, same lock points (degrees) | at least 50 | 58.6 | 58.9 | 56.1 | CI11, model |
+| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.305 | 0.919 | 0.135 | CI11, settling run |
+| Lock, frequency error (ppm) | at most 100 | 0.84 | 0.77 | 0.00 | CI11, settling run |
+| Model against the settling run's 100 ps step, from the locked error (% of the step) | at most 20 | 9.13 | 6.88 | 18.91 | CI11, loop bench |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI11, logic bench |
+| Jitter, 10 kHz to 62.5 MHz (ps rms), estimate from .noise and the ISF | at most 1.5 | 5.34 | 10.09 | 3.90 | CI11, model |
+| Supply jitter, 10 mV at 1 MHz (ps), stretch | at most 0.3 | 15.78 | 29.88 | 10.58 | CI11, model |
+| Relock after 1 us to 1 ms of standby at 105 C (us) | at most 3 | 8.532 | 9.132 | 4.588 | CI11, model |
+| Cold start with band search (us) | at most 60 | 37.616 | 37.616 | 37.616 | CI11, model and logic |
 | Power, standby power, flow | | not built | | | pending |
 
 Rows of the project's own configuration:
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| VREF error after power-up from 0 V (%) | at most 3 | 0.50 | 0.55 | 0.15 | CI10, powerup bench |
-| Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 | CI10, powerup bench |
-| Tank cycles in a feedback period, fewest and most | 32, 32 | 32, 32 | 32, 32 | 32, 32 | CI10, transistor run |
-| Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 | CI10, transistor run |
-| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | +0.012 | +0.013 | -0.012 | CI10, transistor run |
+| VREF error after power-up from 0 V (%) | at most 3 | 0.50 | 0.55 | 0.15 | CI11, powerup bench |
+| Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 | CI11, powerup bench |
+| Tank cycles in a feedback period, fewest and most | 32, 32 | 32, 32 | 32, 32 | 32, 32 | CI11, transistor run |
+| Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 | CI11, transistor run |
+| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | +0.016 | +0.026 | -0.010 | CI11, transistor run |
 
 Other bench figures:
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Locked band and VCTRL at the grown swing (V) | 14, 0.760 | 10, 0.628 | 19, 0.748 | CI10, vco bench |
-| KVCO magnitude at the locked point (MHz/V), frequency falls as VCTRL rises | 83.2 | 49.2 | 101.9 | CI, vco bench |
-| Varactor range (band steps) | 3.36 | 2.41 | 4.65 | CI, vco bench |
-| VCO core current (mA) | 2.04 | 1.69 | 2.33 | CI, vco bench |
-| Icp times R1 (V) | 2.959 | 2.984 | 2.928 | CI10, pump bench |
-| PFD reset pulse (ps) | 223 | 291 | 175 | CI10, pump bench |
-| Divider latency, tank to the 250 MHz stage (ps) | 617 | 842 | 465 | CI10, transistor run |
+| Locked band and VCTRL at the grown swing (V) | 14, 0.760 | 10, 0.628 | 19, 0.748 | CI11, vco bench |
+| KVCO magnitude at the locked point (MHz/V), frequency falls as VCTRL rises | 83.2 | 49.2 | 101.9 | CI11, vco bench |
+| Varactor range (band steps) | 3.36 | 2.41 | 4.65 | CI11, vco bench |
+| VCO core current (mA) | 2.04 | 1.70 | 2.33 | CI11, vco bench |
+| Icp times R1 (V) | 2.959 | 2.984 | 2.928 | CI11, pump bench |
+| PFD reset pulse (ps) | 223 | 291 | 175 | CI11, pump bench |
+| Divider latency, tank to the 250 MHz stage (ps) | 617 | 842 | 465 | CI11, transistor run |
 | PFD released ahead of the reference edge (ns) | 3.91 | 3.89 | 3.92 | B, retime |
 | VCTRL monitor thresholds, rising and falling (V) | 1.398 to 1.413, 0.393 to 0.398 at every corner and crossing | | | B, vctrl_mon |
 | CLK_OUT at 4.0 GHz in, duty (%) | 49.2 to 52.6 at every corner and crossing | | | B, divider |
 
-The phase noise misses its limit by 16 dB. The pn bench names the LDO's output noise on the VCO
+The phase noise misses its limit by 16 dB (run CI11). The pn bench names the LDO's output noise on the VCO
 rail as 92 % of it at ss_hot (bias_gen's VREF noise through a 160 kHz filter, at 500 MHz/V of rail
 pushing), then the trim diode and Rbias at MN's gate (design notes, VCO). The bandwidth leaves its
 window at ff_cold because KVCO reaches 102 MHz/V there. The jitter estimate misses for the same rail
@@ -129,13 +133,14 @@ noise, and the relock misses because the rail collapses in standby and overshoot
 (design notes, Loop model).
 
 The settling run now follows the open loop's feedback edges from the release on, locks for 0.8 us,
-and only then steps the reference 100 ps. It pulls the step to within 5 ps in 1.02 us (tt), 1.14 us
-(ss_hot) and 0.86 us (ff_cold), and the model differs from that response by 8.42, 4.73 and 17.64 %
-of the step (run CI5). The same sequence run on the model in place of the transistors reads under
+and only then steps the reference 100 ps. It pulls the step to within 5 ps in 0.94 us (tt), 1.15 us
+(ss_hot) and 0.83 us (ff_cold), and the model differs from that response by 9.13, 6.88 and 18.91 %
+of the step (run CI11). The same sequence run on the model in place of the transistors reads under
 0.4 % (`model_sequence_error_pct`). The ten whole transistor cycles are a count and sign check only,
 and no agreement figure is taken from them. Every feedback period holds 32 tank cycles since
 `release_sync` releases the first divider stage on a falling prescaler edge, and the first feedback
-edge trails REF by about 1 ns (review cases D1 to D11). The bandwidth is the
+edge trails REF by 0.98, 1.38 and 0.88 ns at tt, ss_hot and ff_cold (`transistor_release_error_ps`,
+run CI11; review cases D1 to D11). The bandwidth is the
 worst over every lock point that the band search and acquire reach for 3.92, 4.00 and 4.08 GHz in
 both tie directions, and at ff_cold it leaves the window on band 15 at 0.776 V, where KVCO is
 108 MHz/V.
@@ -196,7 +201,7 @@ bench once, and holds each figure to the specification's limits and to the proje
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in
 `signoff/` and prints `signoff/pending` and its own wall and CPU time: 23.4 min and 134.4 CPU min on
-8 cores (run CI10), inside the aim of 50 min and 180 CPU min.
+8 cores (run CI11; 23.4 min and 134.4 CPU min in run CI10), inside the aim of 50 min and 180 CPU min.
 
 Other targets:
 

@@ -538,12 +538,17 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 - **Measured ripple amplitude 0.3 % off with a second harmonic present.** A straight-line drift fit
   absorbed part of the harmonic. Fix: the drift slope is taken from the means of whole periods.
 
-- **A planted bias fault that stopped the power-up bench at ss_hot.** With the LDO's 10 pF reference
-  filter (since taken out), the bandgap with its second output finger left out still moved at
-  60.3 us of the 70 us run at ss_hot, so the bench stopped and signoff saw no pass-to-fail
-  (clean-clone CI run of 7099011). With the LDO as it is, the fault fails the VREF row at ss_hot
-  (30.36 %, `signoff sim` of the power-up bench with the patch, 2026-12-24). A second circuit fault,
-  the LDO integrator's inputs swapped, fails the rail row at every corner (30.7 to 87.3 %).
+- **Planted circuit faults that stop the power-up bench at ff_cold (open).** Both circuit faults, the
+  bandgap's second output finger left out and the LDO integrator's inputs swapped, break the whole IP
+  so far that at ff_cold its operating point can drive the varactor model's cosh out of range, and
+  ngspice stops. A stopped run gives the row no value, and signoff counts only a pass-to-fail. In the
+  clean-clone CI run of ab6088b the bias fault stopped at ff_cold and the LDO fault failed its row at
+  every corner; in the run of 9cfc8db, whose only circuit change was 1.2 fF more on one wire estimate,
+  the bias fault failed its row at every corner and the LDO fault stopped at ff_cold. Which fault is
+  caught there rests on the solver's path, not on the bench. With the LDO's 10 pF reference filter
+  (since taken out) the bias fault also stopped at ss_hot, where VREF still moved at 60.3 us of the
+  70 us run. Not mended: a power-up bench that reads a broken IP's levels through such a stop
+  (`hilpll:faults:ldo_integrator_inputs_swapped`).
 
 ## Model and logic repairs
 
