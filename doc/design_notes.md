@@ -597,3 +597,78 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   its header's title, so it no longer repeats the plain ss_hot run. Run CI10 (ab6088b), with the
   jitter, cold start, relock and three-level mismatch seeds added, took 134.4 CPU min and 23.4 min
   of wall time on 8 cores.
+
+## Runs
+
+The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
+
+- CI11: `.ci/run` on a clean clone of commit 9cfc8db (2026-12-24, 8 cores, nothing beside it). It
+  took 22.0 min of wall time and 126.9 min of CPU time and ended SIGNOFF FAIL (exit 1) in the faults
+  check alone: the planted LDO fault stopped the power-up bench at ff_cold (design notes, Benches),
+  and the bias fault's pending row then stood over nothing. Every row that failed stood in the
+  pending list. The next commit lists the LDO fault's miss and drops the bias fault's row.
+- CI10: the same on commit ab6088b, 23.4 min and 134.4 CPU min, SIGNOFF FAIL on the bias fault at
+  ff_cold alone. It is the first run with the jitter, cold start and relock rows, the release
+  synchroniser, the constant-Gm dump amplifiers and the VCO table at three VCTRL points (design
+  notes). CI11 differs from it only by the `fb_2g` wire estimate and the jitter deck's release
+  synchroniser, and gives the same figures except where a table names CI11.
+- CI9: the same on commit 4f5bcb3, with the LDO's standby regulator. SIGNOFF FAIL: the loop bench
+  stopped at tt and ss_hot (design notes, Loop model), and the regulator was taken out again. Its
+  model, pn and pump figures with the regulator are quoted in the design notes only.
+- CI8: the same on commit 7099011. SIGNOFF FAIL: the loop bench's bias start-up run was too short
+  for that regulator's filter, and a planted fault stopped the power-up bench at ss_hot.
+- F4: `CORNER=tt make lock-full` on commit 3a00ffa (2026-12-23 20:38 to 22:17), the lock-then-step
+  path (design notes, Loop model).
+- S: `make bench-model CORNER=tt` on commit bedd5bf's tree (2026-12-23, beside other runs): the model
+  covers 4.35 simulated us per CPU s (20 us in 4.6 CPU s), the whole transistor loop 0.00041
+  (218.5 ns in 528.5 CPU s), about 10,500 times slower.
+- CI5: `.ci/run` on a clean clone of commit 6ac31af (2026-12-23, 8 cores, nothing beside it). SIGNOFF
+  OPEN (exit 0) in 33.7 min of wall time and 203.7 min of CPU time, 410 tests passed. It is the first
+  run with the CI-time cuts of the design notes (Model and logic repairs, CI time, third set of
+  cuts). The same on commit 84cbf27, which changes only documents and the pending list, ended SIGNOFF
+  OPEN in 36.5 min and 228.4 CPU min.
+- CI4: `.ci/run` on a clean clone of commit 5dff0c4 (2026-12-23, 8 cores, nothing beside it). SIGNOFF
+  OPEN (exit 0) in 39.4 min of wall time and 249.0 min of CPU time, 407 tests passed. Its loop,
+  model and logic figures equal run CI3's to the last digit.
+- CI3: `.ci/run` on a clean clone of commit 0c761d6 (2026-12-23, 8 cores, with a `make lock-full`
+  run beside it). It took 61.0 min of wall time and 355.3 min of CPU time and ended with SIGNOFF
+  FAIL (exit 1) on one fault of `signoff/pending` alone: the mismatch row's key ran into its reason
+  with no space between them, so signoff read it as a row of its own. Commit 0cbb922 mends the
+  row. Every other failure stood in the pending list. The figures of the loop, model and logic
+  benches below are this run's.
+- CI: `.ci/run` on a clean clone of commit 01a45fa (2026-12-23, 8 cores), so `signoff run
+  signoff/hilpll.toml -j 8` with every bench at the three corners, the pump bench over 20 mismatch
+  seeds and the logic bench once. It took 62.2 min of wall time and 275.6 min of CPU time and ended
+  with SIGNOFF FAIL (exit 1) on two runs at ff_cold outside `signoff/pending`: the loop bench stopped
+  on ngspice's singular-matrix warning in its settling run's operating point, and the power-up
+  bench's 10 us ramp stopped on the varactor model's cosh (design notes, Loop).
+- CI2: the same on commit f67aeaa, which mends both (2026-12-23). SIGNOFF OPEN (exit 0) in 82.0 min
+  of wall time and 304.1 min of CPU time, the last 10 minutes beside another run. Its figures at tt
+  and ss_hot equal run CI's; the ff_cold figures of the loop and power-up benches below are its own.
+- CI-1: the same on commit d0c089d (2026-12-22), 73.7 min and 311.1 CPU min.
+- P: `python3 -m hilpll.bench.powerup --corner C` on commit 6047cfc, which gives the 1 ms ramp a
+  0.5 us step; in run CI the 1 ms ramp at ss_hot stopped on "timestep too small" at 444 us.
+- N: `python3 -m hilpll.bench.pn --corner C` (2026-12-22); run CI repeats it at ss_hot.
+- B: `python3 -m hilpll.blockbench benches/blocks/NAME.spice CORNER` (2026-12-22).
+- F3: `CORNER=tt make lock-full` on commit 8a1938e (2026-12-23 07:27 to 12:39), the path that compares
+  from the preset, before the lock-then-step path.
+- F2: `CORNER=tt make lock-full` on commit 45569ff (2026-12-22 23:02 to 2026-12-23 03:09).
+
+Run F3 of `make lock-full` at tt started 467 ps off and, 3.1 us later, held 6.93 ps of wander and
+97.3 ppm over its last ten cycles around a mean of -22.0 ps, so the whole transistor loop did not
+settle within 5 ps there. The model differed from it by 17.1 % of its first error. This run used the
+earlier path. The lock-then-step path that `make lock-full` runs now has not been run, and the
+wander is listed in `signoff/pending`.
+
+`make lock-full` at tt (run F2, commit 45569ff, before the pump was armed and before the start
+offset was mended, so it starts 0.11 % slow with 759 ps of error) ran the whole transistor loop to
+3.26 us in 4 h 7 min of wall time and 247 CPU min. The error fell to 70.6 ps at 0.66 us, 19.4 ps at
+1.06 us and 6.3 ps at 1.46 us, then held between -14.4 and -2.8 ps. Over the last ten cycles it gave
+0.63 ps of wander, 1.79 ppm and a mean of -11.9 ps, and it stayed within 5 ps of that mean from
+2.6 us on. The model, started from the same preset and error on the locked band's curve, differs
+from it by at most 16.0 % of the first error. Its cycle-by-cycle sign, read from VCTRL alone as the
+bench did then, is mixed.
+
+The bring-up loop (`make bringup`, behavioural VCO and divider) locked with every block behavioural
+(0.02 ps of wander, 0.25 ppm) and with the filter cell in place (0.13 ps, 0.14 ppm). The stages with
+the pump and PFD cells were not run to the end.
