@@ -136,7 +136,9 @@ module sequencer #(
                     locked <= 1'b0;
                 end
             end else if (freeze) begin
-                // hold everything while the standby controller has the clocks
+                // Hold the state while the standby controller has the clocks, but drop the lock
+                // flag, without a loss, because the oscillator is about to stop.
+                locked <= 1'b0;
             end else if (!enable) begin
                 state        <= OFF;
                 locked       <= 1'b0;
@@ -286,6 +288,9 @@ module sequencer #(
                             state <= ACQUIRE;
                             steps <= '0;
                         end
+                    end else if (window_done && clean && !locked) begin
+                        // first good window after a wake's blanking
+                        locked <= 1'b1;
                     end
 
                     FAILED: ;

@@ -9,7 +9,7 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from hilpll import kit
+from hilpll import kit, spice
 from hilpll.bench import standby
 
 TOP = "hilpll_logic"
@@ -170,11 +170,26 @@ def main(argv=None):
 
     # clocks that stay on in standby, from a synthesis of the RTL
     print("standby clocking", flush=True)
+    clocked = {}
     try:
-        for name, value in standby.report(sources(root), TOP, folder / "standby").items():
+        clocked = standby.report(sources(root), TOP, folder / "standby")
+        for name, value in clocked.items():
             print(f"{name} = {value}", flush=True)
     except (standby.StandbyError, OSError) as error:
         print(f"standby clocking could not run: {error}", flush=True)
+        complete = False
+
+    # REF stages of the analog top that run in standby, on transistors
+    print("standby REF stages", flush=True)
+    try:
+        stages = standby.analog_report(folder / "standby_analog")
+        for name, value in stages.items():
+            print(f"{name} = {value}", flush=True)
+        if "standby_logic_uw" in clocked:
+            total = clocked["standby_logic_uw"] + stages["standby_ref_stages_uw"]
+            print(f"standby_clocked_uw = {total:.2f}", flush=True)
+    except (standby.StandbyError, spice.SimulationError, RuntimeError, OSError) as error:
+        print(f"standby REF stages could not run: {error}", flush=True)
         complete = False
 
     return 0 if complete else 1

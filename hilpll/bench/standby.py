@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from hilpll import kit, spice
+
 LIBERTY = Path("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 CLOCK_MHZ = {"ref_clk": 125.0, "clk_logic": 62.5}
 STOPPED_CLOCKS = {"fb_count": "the feedback dividers are held in reset"}
@@ -18,6 +20,15 @@ CLOCK_SLEW_NS = 0.1
 FLOP_PREFIXES = ("sky130_fd_sc_hd__df", "sky130_fd_sc_hd__edf", "sky130_fd_sc_hd__sdf")
 LATCH_PREFIX = "sky130_fd_sc_hd__dlx"
 AND_TYPES = ("$_AND_",)
+
+# REF stages of the analog top that keep toggling in standby
+ANALOG_CORNER = "tt"
+REFERENCE_PERIOD = 8e-9
+ANALOG_CYCLE = 2 * REFERENCE_PERIOD
+ANALOG_SETTLE = 3 * ANALOG_CYCLE
+ANALOG_CYCLES = 8
+ANALOG_STEP = 5e-12
+ANALOG_CELLS = ("tspc_div2", "ref_retime", "pfd", "release_sync")
 
 
 class StandbyError(RuntimeError):
@@ -210,4 +221,144 @@ def report(sources, top, folder):
         "standby_logic_clock_mhz": CLOCK_MHZ["clk_logic"],
         "standby_logic_uw": round(power, 2),
     }
+    return figures
+
+
+# REF stages that run in standby, on transistors
+
+REFERENCE_LINES = """\
+* reference with real edges through a source resistance
+vref ref_source 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
+xrref ref_source ref 0 sky130_fd_pr__res_high_po_0p35 l=1
+"""
+
+# The logic's clock input and wire, as the loop and power-up decks load clk_logic.
+REFDIV_LINES = """\
+* REF divide by 2 with its reset tied high, as placed in the analog top
+xrefdiv vdd_cell 0 ref vdd_cell clk_logic tspc_div2
+xlogic_clk clk_logic 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+"""
+
+# The retimer drives the PFD and the feedback dividers of the analog top, which sit in reset in
+# standby with their clocks low. They are on their own supply, so the cell's current is its own.
+RETIME_LINES = """\
+* release request held low, as in standby
+vrequest request_source 0 0
+xrrequest request_source rst_req_n 0 sky130_fd_pr__res_high_po_0p35 l=1
+xretime vdd_cell 0 ref rst_req_n ref_pfd div_rst_q pfd_rst_q ref_retime
+
+* next stages and wires of the analog top
+vfb_2g fb_2g 0 0
+xpfd vdd_load 0 ref_pfd fb_125m pfd_rst_q up upb dn dnb pfd
+xsync vdd_load 0 fb_2g div_rst_q div1_rst_n release_sync
+xdiv1 vdd_load 0 fb_2g div1_rst_n fb_1g tspc_div2
+xdiv2 vdd_load 0 fb_1g div_rst_q fb_500m tspc_div2
+xdiv3 vdd_load 0 fb_500m div_rst_q fb_250m tspc_div2
+xdiv4 vdd_load 0 fb_250m div_rst_q fb_125m tspc_div2
+xdiv5 vdd_load 0 fb_125m div_rst_q fb_count tspc_div2
+xwire_ref_pfd ref_pfd 0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xwire_div_rst_q div_rst_q 0 sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30
+xwire_pfd_rst_q pfd_rst_q 0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xwire_fb_125m fb_125m 0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+"""
+
+# deck name: (cell lines, output that must toggle, outputs that must stay low, output edges a cycle)
+ANALOG_STAGES = {
+    "refdiv": (REFDIV_LINES, "clk_logic", (), 1),
+    "retime": (RETIME_LINES, "ref_pfd", ("div_rst_q", "pfd_rst_q"), 2),
+}
+
+
+def analog_deck(name, header):
+    """Deck of one REF stage in standby at the corner of HEADER."""
+    lines, toggling, held, _ = ANALOG_STAGES[name]
+    stop = ANALOG_SETTLE + (ANALOG_CYCLES + 1) * ANALOG_CYCLE
+    includes = "".join(f'.include "{kit.ROOT / "cells" / f"{cell}.spice"}"\n' for cell in ANALOG_CELLS)
+    vectors = " ".join(["i(vcell)", f"v({toggling})", *(f"v({each})" for each in held)])
+    return (
+        f"{name} in standby\n"
+        f'.include "{header}"\n'
+        f"{includes}\n"
+        "* supplies\n"
+        "vcell vdd_cell 0 {vdd}\n"
+        "vload vdd_load 0 {vdd}\n\n"
+        f"{REFERENCE_LINES}\n{lines}\n"
+        ".control\n"
+        f"tran {ANALOG_STEP:g} {stop:g} 0 {ANALOG_STEP:g}\n"
+        f"wrdata {name}.txt {vectors}\n"
+        ".endc\n"
+        ".end\n"
+    )
+
+
+def cycle_power_uw(time, current, vdd, period, start, cycles):
+    """Power drawn from a supply of VDD volts, its current averaged over CYCLES whole periods from START, in uW.
+
+    CURRENT is the supply source's current as ngspice gives it, negative while the supply delivers.
+    """
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.size != current.size or time.size < 2:
+        raise StandbyError(f"{time.size} times for {current.size} currents")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))) or np.any(np.diff(time) <= 0):
+        raise StandbyError("the supply current trace is garbled")
+    if not (vdd > 0 and period > 0 and cycles >= 1):
+        raise StandbyError(f"supply {vdd} V, period {period} s and {cycles} cycles")
+    stop = start + cycles * period
+    if start < time[0] or stop > time[-1]:
+        raise StandbyError(f"the trace covers {time[0]:.3g} to {time[-1]:.3g} s, not {start:.3g} to {stop:.3g} s")
+
+    # integrate the charge over the window, ends interpolated
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    charge = -float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+    if charge <= 0:
+        raise StandbyError(f"the supply took {-charge:.3g} C back over {cycles} cycles")
+    return charge / (stop - start) * vdd * 1e6
+
+
+def edge_count(time, values, level, start, stop):
+    """Rising crossings of LEVEL between START and STOP."""
+    above = np.asarray(values) > level
+    rising = np.flatnonzero(~above[:-1] & above[1:]) + 1
+    times = np.asarray(time)[rising]
+    return int(np.sum((times >= start) & (times < stop)))
+
+
+def analog_stage_power(name, folder, header):
+    """Standby power of one REF stage from its transistor run, in uW."""
+    _, toggling, held, edges = ANALOG_STAGES[name]
+    folder = Path(folder)
+    spice.run(analog_deck(name, header), folder, name)
+    path = folder / f"{name}.txt"
+    if not path.is_file():
+        raise StandbyError(f"the {name} run wrote no {path.name}")
+    columns = ["i(vcell)", toggling, *held]
+    time, data = spice.read_wrdata(path, columns)
+    vdd = kit.ALL[ANALOG_CORNER].vdd
+    start, stop = ANALOG_SETTLE, ANALOG_SETTLE + ANALOG_CYCLES * ANALOG_CYCLE
+
+    # check that the stage toggles and holds as in standby
+    found = edge_count(time, data[toggling], vdd / 2, start, stop)
+    if found != edges * ANALOG_CYCLES:
+        raise StandbyError(f"{toggling} rose {found} times in {ANALOG_CYCLES} cycles of the {name} run, "
+                           f"{edges * ANALOG_CYCLES} expected")
+    for each in held:
+        if np.max(data[each][time >= start]) > vdd / 4:
+            raise StandbyError(f"{each} left its standby level in the {name} run")
+    return cycle_power_uw(time, data["i(vcell)"], vdd, ANALOG_CYCLE, start, ANALOG_CYCLES)
+
+
+def analog_report(folder):
+    """Standby power of the REF divider and the release retimer at tt, and their sum."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(kit.header(ANALOG_CORNER))
+    figures = {}
+    for name in ANALOG_STAGES:
+        print(f"  {name}: transistor run at {ANALOG_CORNER}, {ANALOG_CYCLES} cycles of {ANALOG_CYCLE * 1e9:g} ns",
+              flush=True)
+        figures[f"standby_{name}_uw"] = round(analog_stage_power(name, folder, header), 2)
+    figures["standby_ref_stages_uw"] = round(sum(figures.values()), 2)
     return figures

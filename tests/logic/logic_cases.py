@@ -25,6 +25,7 @@ STATES = ("OFF", "BIAS_WAIT", "VCO_START", "SEARCH", "END_CHECK", "ARM", "ACQUIR
 COLD_START_US = 60
 WINDOW_US = 256 * 16e-3
 STANDBY_US = 5
+BLANK_US = 188 * 16e-3
 TARGET_COUNT = 256
 START_BAND = 16
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -317,7 +318,8 @@ class Bench:
         self.dut.standby.value = level
 
     def check_asleep(self, band, trim):
-        expected = {"vco_en": 0, "div_en": 0, "div_rst_n": 0, "cp_en": 0, "vctrl_preset": 0, "bias_lp": 1}
+        expected = {"vco_en": 0, "div_en": 0, "div_rst_n": 0, "cp_en": 0, "vctrl_preset": 0, "bias_lp": 1,
+                    "locked": 0}
         for name, value in expected.items():
             self.expect(self.level(name) == value, f"{name} = {self.level(name)} in standby")
         self.expect(self.level("band") == band, f"band moved to {self.level('band')} in standby")
@@ -689,6 +691,9 @@ async def standby_in(bench, state):
     if state in ("ARM", "ACQUIRE", "RESTART", "LOCKED"):
         bench.expect(bench.state() in ("ARM", "ACQUIRE", "RESTART", "LOCKED"),
                      f"calibrated loop searched again ({bench.state()})")
+    if state == "LOCKED":
+        bench.expect(after["locked"] == 0 and after["lock_lost"] == 0,
+                     f"STATUS {after} inside the wake's blanking, locked and lock_lost low expected")
     if state in ("OFF", "FAILED"):
         bench.expect(bench.state() == state, f"left {state} on wake")
         return
@@ -753,10 +758,86 @@ async def standby_by_register(bench):
         bench.expect(abs(lead - arming.ARM_NS) < arming.LOGIC_CYCLE_NS,
                      f"cp_en led div_rst_n by {lead:.2f} ns on wake, {arming.ARM_NS:.0f} expected")
     bench.expect_armings(2, "a cold start and a wake")
+    bench.expect(bench.level("locked") == 0, "locked 1 us after a wake by register, inside the blanking")
+    if await bench.lock(BLANK_US + 2 * WINDOW_US, "wake by register") is None:
+        return
     await bench.hold_lock(3, "wake by register")
     bench.expect(bench.level("band") == band, "band moved through standby")
     bench.expect(bench.level("trim") == 5, f"trim {bench.level('trim')} after standby, 5 written")
     bench.expect(await bench.read(CTRL) == ENABLE, f"CTRL reads {await bench.read(CTRL)} after wake")
+
+
+@case
+async def standby_drops_lock(bench):
+    """locked falls at standby entry with no loss or search and rises on the first good window after the blanking."""
+    await bench.start("tt")
+    if await bench.lock() is None:
+        return
+    await bench.write(CTRL, ENABLE | AUTO_RECAL)
+    dut = bench.dut
+    band = bench.level("band")
+    changes = []
+    states = set()
+
+    async def watch(name):
+        signal = getattr(dut, name)
+        while True:
+            await signal.value_change
+            changes.append((now_us(), name, bench.level(name)))
+
+    async def watch_state():
+        while True:
+            await dut.dut.sequence_control.state.value_change
+            states.add(bench.state())
+
+    def first(name, level, after):
+        return next((time for time, each, value in changes if each == name and value == level and time >= after),
+                    None)
+
+    for name in ("locked", "lock_lost", "cal_fail", "vco_en", "div_rst_n"):
+        cocotb.start_soon(watch(name))
+    cocotb.start_soon(watch_state())
+
+    # enter standby on the pin
+    await bench.standby_pin(1)
+    request = now_us()
+    await Timer(0.5, "us")
+    fall, off = first("locked", 0, request), first("vco_en", 0, request)
+    if bench.expect(fall is not None and off is not None, f"locked fell at {fall}, vco_en at {off} after the request"):
+        print(f"  locked fell {(fall - request) * 1e3:.1f} ns and vco_en {(off - request) * 1e3:.1f} ns "
+              f"after the standby request", flush=True)
+        bench.expect(fall <= off, f"locked fell {(fall - off) * 1e3:.1f} ns after the VCO was turned off")
+
+    # stay asleep
+    await Timer(STANDBY_US - 0.5, "us")
+    status = await bench.status()
+    print(f"  STATUS in standby {status}", flush=True)
+    bench.expect(status["locked"] == 0 and status["lock_lost"] == 0 and status["cal_done"] == 1,
+                 f"STATUS {status} in standby, locked 0, lock_lost 0 and cal_done 1 expected")
+
+    # wake and wait for the first good window after the blanking
+    await bench.standby_pin(0)
+    await RisingEdge(dut.div_rst_n)
+    release = now_us()
+    limit = BLANK_US + 2 * WINDOW_US
+    if await bench.lock(limit, "the wake") is None:
+        return
+    rise = first("locked", 1, request)
+    print(f"  locked rose {rise - release:.2f} us after the dividers' release, blanking {BLANK_US:.2f} us, "
+          f"window {WINDOW_US:.2f} us", flush=True)
+    bench.expect(BLANK_US <= rise - release <= BLANK_US + WINDOW_US + 1.0,
+                 f"locked rose {rise - release:.2f} us after the release, on the first window after "
+                 f"{BLANK_US:.2f} us of blanking expected")
+    await bench.hold_lock(3, "the relock after standby")
+
+    # no loss, failure or search at any point
+    for name in ("lock_lost", "cal_fail"):
+        raised = first(name, 1, request)
+        if raised is not None:
+            bench.fail(f"{name} rose {raised - request:.2f} us after the standby request")
+    bench.expect(states <= {"LOCKED"}, f"sequencer went through {sorted(states)} in standby and wake")
+    bench.expect(bench.level("band") == band, f"band {bench.level('band')} after the wake, {band} before")
+    bench.expect_armings(2, "a cold start and a wake")
 
 
 @case
@@ -810,7 +891,7 @@ async def wake_transient(bench, flag_us, loss_expected):
             bench.expect(lost > 5.0, f"lock_lost {lost:.2f} us after wake, inside blanking and hold")
     else:
         bench.expect(lost is None, f"lock_lost {lost} us after wake with the flag held {flag_us} us")
-        bench.expect(bench.level("locked") == 1, "lock not kept through the wake transient")
+        bench.expect(bench.level("locked") == 1, "no lock again after the wake transient")
 
 
 @case

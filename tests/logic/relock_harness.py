@@ -93,25 +93,32 @@ async def relock_run(dut, params, bands, settings, outcome):
             dut.standby.value = 0
             wake = seconds()
             print(f"relock: {standby * 1e6:g} us of standby, wake requested at {wake * 1e6:.3f} us", flush=True)
+            # The logic clears locked at standby entry without a loss, so only lock_lost counts as one.
             lost = None
+            relocked = None
             for _ in range(relock.WATCH_CYCLES):
                 outputs = await stepper.step()
-                if lost is None and (not outputs["locked"] or outputs["lock_lost"]):
+                if lost is None and outputs["lock_lost"]:
                     lost = seconds() - wake
+                if relocked is None and outputs["locked"]:
+                    relocked = seconds() - wake
             entry = drive.wakes[-1] if drive.wakes else None
             if entry is None or entry.get("request") is not None:
                 raise relock.RelockError(f"the wake after {standby * 1e6:g} us of standby released no dividers")
             entry.update(request=wake, asleep_request=request, lost=lost)
-
-            # lock again before the next standby where the logic dropped it
             if lost is not None:
-                print(f"relock: the logic dropped lock {lost * 1e6:.3f} us after the wake", flush=True)
-                for _ in range(relock.LOCK_LIMIT_CYCLES):
-                    outputs = await stepper.step()
-                    if outputs["locked"]:
-                        break
-                else:
-                    raise relock.RelockError(f"no lock again within {relock.LOCK_LIMIT_CYCLES} cycles of the watch")
+                print(f"relock: the logic raised lock_lost {lost * 1e6:.3f} us after the wake", flush=True)
+
+            # wait for the lock flag before the next standby
+            for _ in range(relock.LOCK_LIMIT_CYCLES):
+                if relocked is not None:
+                    break
+                if (await stepper.step())["locked"]:
+                    relocked = seconds() - wake
+            if relocked is None:
+                raise relock.RelockError(f"no lock again within {relock.LOCK_LIMIT_CYCLES} cycles of the watch")
+            print(f"relock: the logic set locked again {relocked * 1e6:.3f} us after the wake", flush=True)
+            if lost is not None:
                 await stepper.write(STATUS, CLEAR_LOST)
     finally:
         outcome["runs"] = drive.finish()

@@ -1,5 +1,6 @@
 """Tests of the standby clocking count and power estimate."""
 
+import numpy as np
 import pytest
 
 from hilpll import kit
@@ -80,3 +81,68 @@ def test_design_keeps_only_synchronisers_clocked(tmp_path):
     assert clocking.ungated["ref_clk"] == 2 and clocking.ungated["clk_logic"] == 2
     assert clocking.gates == {"ref_clk": 1, "clk_logic": 1, "fb_count": 0}
     assert clocking.gated["ref_clk"] >= 30 and clocking.gated["clk_logic"] >= 100
+
+
+# REF stages on transistors
+
+def charge_pulses(period, cycles, charge, idle, offset=0.0, points=200):
+    """A supply current that delivers IDLE and a triangle of CHARGE every PERIOD, signed as ngspice gives it."""
+    time = np.linspace(0.0, (cycles + 2) * period, (cycles + 2) * points + 1)
+    phase = np.mod(time - offset, period) / period
+    width = 0.2
+    peak = 2 * charge / (width * period)
+    pulse = np.where(phase < width, peak * (1 - np.abs(2 * phase / width - 1)), 0.0)
+    return time, -(idle + pulse)
+
+
+def test_cycle_power_known_answer():
+    print("10 fC every 16 ns and 1 uA at 1.8 V: (0.625 + 1) uA x 1.8 V = 2.925 uW")
+    time, current = charge_pulses(16e-9, 8, 10e-15, 1e-6)
+    power = standby.cycle_power_uw(time, current, 1.8, 16e-9, 16e-9, 8)
+    assert power == pytest.approx(2.925, rel=1e-3)
+    for offset in (3e-9, 7.7e-9, 12.1e-9):
+        moved = charge_pulses(16e-9, 8, 10e-15, 1e-6, offset=offset)
+        assert standby.cycle_power_uw(*moved, 1.8, 16e-9, 16e-9, 8) == pytest.approx(power, rel=1e-3)
+    doubled = charge_pulses(8e-9, 16, 10e-15, 1e-6)
+    assert standby.cycle_power_uw(*doubled, 1.8, 8e-9, 16e-9, 16) == pytest.approx(1.8 * 2.25, rel=1e-3)
+
+
+def test_cycle_power_refuses_a_returned_charge_or_a_garbled_trace():
+    time, current = charge_pulses(16e-9, 8, 10e-15, 1e-6)
+    with pytest.raises(standby.StandbyError, match="back"):
+        standby.cycle_power_uw(time, -current, 1.8, 16e-9, 16e-9, 8)
+    with pytest.raises(standby.StandbyError, match="garbled"):
+        standby.cycle_power_uw(time, np.where(time > 50e-9, np.nan, current), 1.8, 16e-9, 16e-9, 8)
+    with pytest.raises(standby.StandbyError, match="garbled"):
+        standby.cycle_power_uw(time[::-1], current, 1.8, 16e-9, 16e-9, 8)
+    with pytest.raises(standby.StandbyError, match="covers"):
+        standby.cycle_power_uw(time, current, 1.8, 16e-9, 16e-9, 12)
+    with pytest.raises(standby.StandbyError, match="times"):
+        standby.cycle_power_uw(time[:-1], current, 1.8, 16e-9, 16e-9, 8)
+
+
+def test_edge_count_known_answer():
+    print("a 62.5 MHz square wave rises 8 times in 128 ns")
+    time = np.linspace(0, 200e-9, 20001)
+    square = np.where(np.mod(time, 16e-9) < 8e-9, 0.0, 1.8)
+    assert standby.edge_count(time, square, 0.9, 48e-9, 176e-9) == 8
+    assert standby.edge_count(time, 1.8 - square, 0.9, 48e-9, 176e-9) == 8
+    assert standby.edge_count(time, np.zeros_like(time), 0.9, 48e-9, 176e-9) == 0
+
+
+def test_stage_without_output_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(standby.spice, "run", lambda *args, **keywords: "")
+    with pytest.raises(standby.StandbyError, match="wrote no"):
+        standby.analog_stage_power("refdiv", tmp_path, tmp_path / "header.spice")
+
+
+def test_stage_that_does_not_toggle_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 200e-9, 2001)
+
+    def quiet(deck, folder, name):
+        rows = np.column_stack([time, np.full_like(time, -1e-6), time, np.zeros_like(time)])
+        np.savetxt(folder / f"{name}.txt", rows)
+
+    monkeypatch.setattr(standby.spice, "run", quiet)
+    with pytest.raises(standby.StandbyError, match="rose 0 times"):
+        standby.analog_stage_power("refdiv", tmp_path, tmp_path / "header.spice")

@@ -31,9 +31,9 @@ sky130_fd_sc_hd cells.
 
 Writes are sampled on the rising edge of `ref_clk`, and writes in the first two `ref_clk` cycles
 after reset release are lost. CTRL holds enable (bit 0, reset 1), standby (bit 1), auto_recal
-(bit 2) and manual_band (bit 3). STATUS holds locked (bit 0), lock_lost (bit 1), cal_done (bit 2),
-cal_fail (bit 3) and the fail reason (bits 5:4, 1 for no band, 2 for no lock). COUNT_LOW and
-COUNT_HIGH hold count bits 7:0 and 11:8.
+(bit 2) and manual_band (bit 3). STATUS holds locked (bit 0, low in standby), lock_lost (bit 1),
+cal_done (bit 2), cal_fail (bit 3) and the fail reason (bits 5:4, 1 for no band, 2 for no lock).
+COUNT_LOW and COUNT_HIGH hold count bits 7:0 and 11:8.
 
 The register file shares its gated clock with the standby controller. The gate opens for every
 register write, also in standby, so a write of CTRL.standby = 0 wakes the PLL while the other
@@ -97,6 +97,14 @@ dividers, while `div_rst_n` still holds the PFD in reset. The analog top then re
 falling REF edge and the dividers on the next rising edge. For the first 3 us after wake the VCTRL
 window and count checks are ignored. After that, loss of lock needs the window flag to hold for 2 us.
 
+`locked` is cleared when the sequencer is frozen at standby entry, about 50 ns after the request and
+before the VCO is turned off. This is not a loss of lock, so `lock_lost` stays low and no search
+starts, even with `auto_recal` set. The sequencer stays in LOCKED, and after the wake's blanking
+`locked` is set again at the end of the first good window (within one count of the target with
+VCTRL inside the window), about 7.3 us after the dividers' release. A window off by two or more
+counts, or the window flag held for 2 us, is a loss of lock as usual. A standby taken in any other
+state leaves `locked` low, as it was.
+
 The wake budget holds the recovery of bias and LDO from their low-power modes as a separate item,
 taken from transistor runs of bias, LDO and VCO through wake at each corner.
 
@@ -127,8 +135,29 @@ The bench then synthesises the RTL with Yosys (`read_slang`), maps its flops to 
 the flops and clock gates that stay clocked in standby. It prints `standby_flops`,
 `standby_gates`, the flops and rate on each free-running clock and `standby_logic_uw`, the power
 of those cells from the clock-pin internal energy of the kit's typical Liberty at a 0.1 ns clock
-edge plus the pin capacitance charged to 1.8 V. Leakage and the analog TSPC stage that makes
-`clk_logic` are not in that figure.
+edge plus the pin capacitance charged to 1.8 V. Leakage is not in that figure.
+
+Two stages of the analog top keep toggling at 125 MHz in standby: the REF divide-by-2 stage
+(`xrefdiv`, a `tspc_div2` with its reset tied high) that makes `clk_logic`, and the release
+retimer (`xretime`). The bench runs each one on transistors at tt from a 125 MHz reference with
+50 ps edges through a kit resistor. The divider drives the same `clk_logic` load as the loop and
+power-up decks. The retimer drives the PFD, the release synchroniser and the feedback dividers of
+the analog top with their wires, held in reset as in standby and placed on a supply of their own.
+The supply current of each cell is averaged over eight whole 16 ns cycles after a 48 ns settle,
+and the run fails if the cell's output does not toggle or a reset output leaves its low level.
+The bench prints `standby_refdiv_uw`, `standby_retime_uw`, their sum `standby_ref_stages_uw` and
+`standby_clocked_uw`, which adds `standby_logic_uw`.
+
+| Figure | tt (uW) |
+|---|---|
+| `standby_logic_uw` (flops and gates on the free-running clocks) | 24.64 |
+| `standby_refdiv_uw` | 14.96 |
+| `standby_retime_uw` | 25.76 |
+| `standby_ref_stages_uw` | 40.72 |
+| `standby_clocked_uw` | 65.36 |
+
+Note that these exceed the standby budget of the architecture, which allows 20 uW for the logic and
+10 uW for the TSPC chain and the REF divider.
 
 Every case also checks each rise of `cp_en`. `div_rst_n` must have been low for at least one
 reference period before it and must rise 128 ns after it, within one `clk_logic` cycle. A wake
@@ -144,6 +173,7 @@ taken in ARM is the exception, because the pump then leads the release by more t
 | Flag hold before a band step or a loss | 125 | 2.0 us |
 | Lock: two good windows | 2 x 264 | 8.4 us |
 | Blanking after wake | 188 | 3.0 us |
+| Lock flag after wake: blanking, then one window | 188 + 264 | 7.2 us |
 | Pump on before the dividers' release at wake | 8 | 0.13 us |
 
 ## Cold start around the loop model
