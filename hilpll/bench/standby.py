@@ -18,8 +18,8 @@ GATE_CELL = "sky130_fd_sc_hd__dlclkp_1"
 CLOCK_PIN = "CLK"
 CLOCK_SLEW_NS = 0.1
 FLOP_PREFIXES = ("sky130_fd_sc_hd__df", "sky130_fd_sc_hd__edf", "sky130_fd_sc_hd__sdf")
-LATCH_PREFIX = "sky130_fd_sc_hd__dlx"
-AND_TYPES = ("$_AND_",)
+GATE_PREFIX = "sky130_fd_sc_hd__dlclkp"
+LATCH_PREFIXES = ("sky130_fd_sc_hd__dlx", "sky130_fd_sc_hd__dlr", "$_DLATCH")
 
 # REF stages of the analog top that keep toggling in standby
 ANALOG_CORNER = "tt"
@@ -59,7 +59,8 @@ def synthesise(sources, top, folder, liberty):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "standby_netlist.json"
-    script = (f"read_slang {' '.join(map(str, sources))} --top {top}; synth -flatten -top {top}; "
+    script = (f"read_liberty -lib {liberty}; read_slang {' '.join(map(str, sources))} --top {top}; "
+              f"synth -flatten -top {top}; "
               f"dfflibmap -liberty {liberty}; opt_clean; write_json {netlist}")
     ran = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
     (folder / "standby_yosys.log").write_text(ran.stdout + ran.stderr)
@@ -69,11 +70,7 @@ def synthesise(sources, top, folder, liberty):
 
 
 def classify(netlist, top, clocks=tuple(CLOCK_MHZ) + tuple(STOPPED_CLOCKS)):
-    """Count the flops on each clock port, directly and through a clock gate.
-
-    A clock gate is a latch open while its clock is low, whose output is ANDed with that clock,
-    as the integrated gate cell is built.
-    """
+    """Count the flops on each clock port, directly and through a kit clock gate cell."""
     module = netlist["modules"].get(top)
     if module is None:
         raise StandbyError(f"no module {top} in the netlist")
@@ -86,30 +83,20 @@ def classify(netlist, top, clocks=tuple(CLOCK_MHZ) + tuple(STOPPED_CLOCKS)):
             raise StandbyError(f"clock port {name} is {len(bits)} bits wide")
         ports[bits[0]] = name
 
-    latches = {}
-    drivers = {}
-    cells = {}
-    for name, cell in module["cells"].items():
-        kind = cell["type"]
-        if kind.startswith(LATCH_PREFIX):
-            if cell["connections"].get("GATE_N", [None])[0] not in ports:
-                raise StandbyError(f"latch {name} is not opened by a clock port")
-            latches[cell["connections"]["Q"][0]] = ports[cell["connections"]["GATE_N"][0]]
-        for pin in ("Y", "Q", "X"):
-            for bit in cell["connections"].get(pin, []):
-                drivers[bit] = cell
-
     ungated = dict.fromkeys(ports.values(), 0)
     gated = dict.fromkeys(ports.values(), 0)
     gates = dict.fromkeys(ports.values(), 0)
     gate_outputs = {}
-    for bit, cell in drivers.items():
-        if cell["type"] in AND_TYPES:
-            inputs = [cell["connections"]["A"][0], cell["connections"]["B"][0]]
-            clock = [ports[b] for b in inputs if b in ports]
-            enable = [latches[b] for b in inputs if b in latches]
-            if len(clock) == 1 and enable == clock:
-                gate_outputs[bit] = clock[0]
+    cells = {}
+    for name, cell in module["cells"].items():
+        kind = cell["type"]
+        if kind.startswith(GATE_PREFIX):
+            clock = cell["connections"].get("CLK", [None])[0]
+            if clock not in ports:
+                raise StandbyError(f"clock gate {name} is not on a clock port")
+            gate_outputs[cell["connections"]["GCLK"][0]] = ports[clock]
+        elif kind.startswith(LATCH_PREFIXES):
+            raise StandbyError(f"latch {name} ({kind}) is not the kit's clock gate cell")
     for clock in gate_outputs.values():
         gates[clock] += 1
 

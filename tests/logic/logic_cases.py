@@ -803,7 +803,8 @@ async def standby_drops_lock(bench):
     request = now_us()
     await Timer(0.5, "us")
     fall, off = first("locked", 0, request), first("vco_en", 0, request)
-    if bench.expect(fall is not None and off is not None, f"locked fell at {fall}, vco_en at {off} after the request"):
+    if bench.expect(fall is not None and off is not None,
+                    f"{'locked' if fall is None else 'vco_en'} did not fall within 0.5 us of the standby request"):
         print(f"  locked fell {(fall - request) * 1e3:.1f} ns and vco_en {(off - request) * 1e3:.1f} ns "
               f"after the standby request", flush=True)
         bench.expect(fall <= off, f"locked fell {(fall - off) * 1e3:.1f} ns after the VCO was turned off")
@@ -823,6 +824,8 @@ async def standby_drops_lock(bench):
     if await bench.lock(limit, "the wake") is None:
         return
     rise = first("locked", 1, request)
+    if not bench.expect(rise is not None, "locked did not rise after the wake, because it never fell"):
+        return
     print(f"  locked rose {rise - release:.2f} us after the dividers' release, blanking {BLANK_US:.2f} us, "
           f"window {WINDOW_US:.2f} us", flush=True)
     bench.expect(BLANK_US <= rise - release <= BLANK_US + WINDOW_US + 1.0,

@@ -4,7 +4,7 @@ import re
 import subprocess
 
 from hilpll import kit
-from hilpll.bench import logic
+from hilpll.bench import logic, standby
 
 
 def test_lint_is_clean():
@@ -17,16 +17,17 @@ def test_lint_is_clean():
     assert "%Warning" not in result.stderr
 
 
-def test_synthesis_has_flops_and_latches_only_in_clock_gates():
-    print("yosys read_slang and synth of hilpll_logic")
-    script = f"read_slang {' '.join(map(str, logic.sources(kit.ROOT)))} --top {logic.TOP}; synth -top {logic.TOP}; tee -o /dev/stdout stat"
+def test_synthesis_has_flops_and_the_kit_clock_gates_only():
+    print("yosys read_slang and synth of hilpll_logic, the kit's cells read as black boxes")
+    liberty = standby.liberty_path()
+    script = (f"read_liberty -lib {liberty}; read_slang {' '.join(map(str, logic.sources(kit.ROOT)))} "
+              f"--top {logic.TOP}; synth -top {logic.TOP}; flatten; tee -o /dev/stdout stat")
     result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr[-2000:]
     text = result.stdout
     flops = sum(int(n) for n in re.findall(r"^\s+(\d+)\s+\$_DFFE?_\w+_\s*$", text, re.MULTILINE))
-    latches = sum(int(n) for n in re.findall(r"^\s+(\d+)\s+\$_DLATCH_N_\s*$", text, re.MULTILINE))
-    print(f"  {flops} flip-flops, {latches} latches")
+    gates = sum(int(n) for n in re.findall(r"^\s+(\d+)\s+sky130_fd_sc_hd__dlclkp_1\s*$", text, re.MULTILINE))
+    print(f"  {flops} flip-flops, {gates} kit clock gates")
     assert 150 <= flops <= 260
-    # one latch in each clock gate, open while its clock is low
-    assert latches == 2
-    assert "DLATCH_P" not in text
+    assert gates == 2
+    assert "DLATCH" not in text

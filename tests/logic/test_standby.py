@@ -45,12 +45,12 @@ def test_garbled_liberty_fails():
         standby.clock_energy_pj(CELLS.replace('"1V"', '"1mV"'), "kit_flop")
 
 
-def netlist(flop_clocks):
-    """A made-up netlist: ports a, b and fb, a gate on a, and one flop on each of FLOP_CLOCKS."""
-    bits = {"a": 2, "b": 3, "fb": 4, "latch": 10, "gated": 11, "other": 12}
+def netlist(flop_clocks, gate_clock="a"):
+    """A made-up netlist: ports a, b and fb, a gate on GATE_CLOCK, and one flop on each of FLOP_CLOCKS."""
+    bits = {"a": 2, "b": 3, "fb": 4, "gated": 11, "other": 12, "enable": 20}
     cells = {
-        "latch": {"type": "sky130_fd_sc_hd__dlxtn_1", "connections": {"D": [20], "GATE_N": [2], "Q": [10]}},
-        "and": {"type": "$_AND_", "connections": {"A": [2], "B": [10], "Y": [11]}},
+        "gate": {"type": "sky130_fd_sc_hd__dlclkp_1",
+                 "connections": {"CLK": [bits[gate_clock]], "GATE": [20], "GCLK": [11]}},
         "other": {"type": "$_OR_", "connections": {"A": [2], "B": [3], "Y": [12]}},
     }
     for number, clock in enumerate(flop_clocks):
@@ -71,6 +71,13 @@ def test_classify_known_netlist():
         standby.classify(netlist(["other"]), "top", clocks=("a", "b", "fb"))
     with pytest.raises(standby.StandbyError, match="no clock port"):
         standby.classify(netlist(["a"]), "top", clocks=("a", "nokit_clock"))
+    with pytest.raises(standby.StandbyError, match="not on a clock port"):
+        standby.classify(netlist(["a"], gate_clock="enable"), "top", clocks=("a", "b", "fb"))
+    stray = netlist(["a"])
+    stray["modules"]["top"]["cells"]["latch"] = {
+        "type": "sky130_fd_sc_hd__dlxtn_1", "connections": {"D": [20], "GATE_N": [2], "Q": [30]}}
+    with pytest.raises(standby.StandbyError, match="not the kit's clock gate"):
+        standby.classify(stray, "top", clocks=("a", "b", "fb"))
 
 
 def test_design_keeps_only_synchronisers_clocked(tmp_path):

@@ -72,8 +72,11 @@ Standby tri-states the pump, holds the PFD and the dividers in reset, turns off 
 buffers and `vctrl_mon`, and puts bias and LDO into their low-power modes. The codes are held.
 
 Both clocks keep running into the logic in standby (`clk_logic` comes from a TSPC stage on REF_CLK
-that is never reset), so the logic gates them itself. Each clock gate is a latch open while its
-clock is low followed by an AND gate, and maps to sky130_fd_sc_hd__dlclkp.
+that is never reset), so the logic gates them itself. Each clock gate is an instance of the kit's
+`sky130_fd_sc_hd__dlclkp_1` when `SYNTHESIS` is defined, which `read_slang` does by default, so the
+flow times its enable as a clock gate check. Synthesis must therefore read the kit's Liberty as
+black boxes (`read_liberty -lib`) before the RTL, as the stock flow does. Icarus and Verilator see a
+latch open while the clock is low followed by an AND gate, which is the cell's function.
 
 | Clock | Runs in standby | Stopped in standby |
 |---|---|---|
