@@ -18,7 +18,7 @@ xclkout vdd vss nbias div_en buf_p buf_n clk_out cml2cmos
 * feedback divider, 32 to the PFD and 64 to the counter
 xprescale vdd vss nbias div_en tank_p tank_n pre_p pre_n cml_div2
 xfbconv vdd vss nbias div_en pre_p pre_n fb_2g cml2cmos
-xretime vdd vss ref_clk div_rst_n ref_pfd div_rst_q pfd_rst_q ref_retime
+xretime vdd vss div_en ref_clk div_rst_n ref_pfd div_rst_q pfd_rst_q ref_retime
 xsync vdd vss fb_2g div_rst_q div1_rst_n release_sync
 xdiv1 vdd vss fb_2g div1_rst_n fb_1g tspc_div2
 xdiv2 vdd vss fb_1g div_rst_q fb_500m tspc_div2

@@ -1,6 +1,6 @@
 * Reference release retimer
 
-.subckt ref_retime vdd vss ref rst_req_n ref_out rst_out_n pfd_rst_n
+.subckt ref_retime vdd vss en ref rst_req_n ref_out rst_out_n pfd_rst_n
 
 * The PFD is released on the falling reference edge and the dividers on the next rising edge, so the
 * PFD's reference flop is out of reset half a period before the edge it must catch.
@@ -40,9 +40,11 @@ Xout_up rst_out_n held vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.8
 Xout_down rst_out_n held vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 40 fF of reset gates
 
 * replica of the clock to output path
+* The device that matches third_down_second takes the divider enable, which sits at the supply
+* whenever the release can come. Low in standby, it holds the replica precharged and ref_out low.
 Xreplica_up replica ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as third_up
 Xreplica_down_clk replica ref replica_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as third_down_clk
-Xreplica_down_tied replica_mid vdd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as third_down_second, held on
+Xreplica_down_enable replica_mid en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as third_down_second, on when enabled
 Xreplica_out_up ref_out replica vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as out_up
 Xreplica_out_down ref_out replica vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as out_down
 

@@ -18,6 +18,9 @@ xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.19 as=3.19 pd
 * moved by one whole cycle alone gives the same divided phase.
 ven en_source 0 pwl 0 0 {1n + delay} 0 {1.05n + delay} {vdd}
 xren en_source en 0 sky130_fd_pr__res_high_po_0p35 l=1
+* The retimer's enable has a resistor of its own, so that its gate does not move the prescaler's
+* start, which follows the enable edge.
+xren_retime en_source retime_en 0 sky130_fd_pr__res_high_po_0p35 l=1
 vrequest request_source 0 pwl 0 0 28n 0 28.05n {vdd}
 xrrequest request_source rst_req_n 0 sky130_fd_pr__res_high_po_0p35 l=1
 vref ref_source 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
@@ -30,7 +33,7 @@ xrtank_p tank_p p 0 sky130_fd_pr__res_high_po_2p85 l=1.5
 xrtank_n tank_n n 0 sky130_fd_pr__res_high_po_2p85 l=1.5
 
 * retimer with its loads
-xretime vdd_retime 0 ref rst_req_n ref_out rst_out_n pfd_rst_n ref_retime
+xretime vdd_retime 0 retime_en ref rst_req_n ref_out rst_out_n pfd_rst_n ref_retime
 xpfd_early_reset pfd_rst_n 0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9
 xpfd_ref ref_out 0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 xpfd_reset rst_out_n 0 sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9

@@ -15,10 +15,11 @@ vcode_lo code_lo 0 0
 xpreset code_lo vctrl_preset vss sky130_fd_pr__res_high_po_0p35 l=2
 xbias_lp code_lo bias_lp vss sky130_fd_pr__res_high_po_0p35 l=2
 xmonitor_en code_hi monitor_en vss sky130_fd_pr__res_high_po_0p35 l=2
+xdiv_en code_hi div_en vss sky130_fd_pr__res_high_po_0p35 l=2
 
 * transistor blocks of the loop
 xbias vdd vss bias_lp vref nbias icp_ref bias_gen
-xretime vdd vss ref_clk div_rst_n ref_pfd div_rst_q pfd_rst_q ref_retime
+xretime vdd vss div_en ref_clk div_rst_n ref_pfd div_rst_q pfd_rst_q ref_retime
 xpfd vdd vss ref_pfd fb_125m pfd_rst_q up upb dn dnb pfd
 * PFD up drives pump down, as in the analog top, for the falling tuning curve
 xpump vdd vss icp_ref cp_en vctrl_preset dn dnb up upb vcp charge_pump

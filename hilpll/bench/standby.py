@@ -229,10 +229,12 @@ xlogic_clk clk_logic 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 # The retimer drives the PFD and the feedback dividers of the analog top, which sit in reset in
 # standby with their clocks low. They are on their own supply, so the cell's current is its own.
 RETIME_LINES = """\
-* release request held low, as in standby
+* release request and divider enable held low, as in standby
 vrequest request_source 0 0
 xrrequest request_source rst_req_n 0 sky130_fd_pr__res_high_po_0p35 l=1
-xretime vdd_cell 0 ref rst_req_n ref_pfd div_rst_q pfd_rst_q ref_retime
+venable enable_source 0 0
+xrenable enable_source div_en 0 sky130_fd_pr__res_high_po_0p35 l=1
+xretime vdd_cell 0 div_en ref rst_req_n ref_pfd div_rst_q pfd_rst_q ref_retime
 
 * next stages and wires of the analog top
 vfb_2g fb_2g 0 0
@@ -249,10 +251,10 @@ xwire_pfd_rst_q pfd_rst_q 0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 xwire_fb_125m fb_125m 0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 """
 
-# deck name: (cell lines, output that must toggle, outputs that must stay low, output edges a cycle)
+# deck name: (cell lines, net that must toggle, outputs that must stay low, its rising edges a cycle)
 ANALOG_STAGES = {
     "refdiv": (REFDIV_LINES, "clk_logic", (), 1),
-    "retime": (RETIME_LINES, "ref_pfd", ("div_rst_q", "pfd_rst_q"), 2),
+    "retime": (RETIME_LINES, "ref", ("ref_pfd", "div_rst_q", "pfd_rst_q"), 2),
 }
 
 

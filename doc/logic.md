@@ -142,12 +142,14 @@ edge plus the pin capacitance charged to 1.8 V. Leakage is not in that figure.
 
 Two stages of the analog top keep toggling at 125 MHz in standby: the REF divide-by-2 stage
 (`xrefdiv`, a `tspc_div2` with its reset tied high) that makes `clk_logic`, and the release
-retimer (`xretime`). The bench runs each one on transistors at tt from a 125 MHz reference with
-50 ps edges through a kit resistor. The divider drives the same `clk_logic` load as the loop and
-power-up decks. The retimer drives the PFD, the release synchroniser and the feedback dividers of
-the analog top with their wires, held in reset as in standby and placed on a supply of their own.
-The supply current of each cell is averaged over eight whole 16 ns cycles after a 48 ns settle,
-and the run fails if the cell's output does not toggle or a reset output leaves its low level.
+retimer (`xretime`). The retimer takes `div_en`, which holds its replica path and `ref_out` low in
+standby, but its release stages stay clocked. The bench runs each one on transistors at tt from a
+125 MHz reference with 50 ps edges through a kit resistor. The divider drives the same `clk_logic`
+load as the loop and power-up decks. The retimer, with `div_en` and its release request low, drives
+the PFD, the release synchroniser and the feedback dividers of the analog top with their wires,
+held in reset as in standby and placed on a supply of their own. The supply current of each cell is
+averaged over eight whole 16 ns cycles after a 48 ns settle. The run fails if the divider's output
+or the retimer's reference does not toggle, or if a retimer output leaves its low level.
 The bench prints `standby_refdiv_uw`, `standby_retime_uw`, their sum `standby_ref_stages_uw` and
 `standby_clocked_uw`, which adds `standby_logic_uw`.
 
@@ -155,9 +157,9 @@ The bench prints `standby_refdiv_uw`, `standby_retime_uw`, their sum `standby_re
 |---|---|
 | `standby_logic_uw` (flops and gates on the free-running clocks) | 24.64 |
 | `standby_refdiv_uw` | 14.96 |
-| `standby_retime_uw` | 25.76 |
-| `standby_ref_stages_uw` | 40.72 |
-| `standby_clocked_uw` | 65.36 |
+| `standby_retime_uw` | 15.47 |
+| `standby_ref_stages_uw` | 30.43 |
+| `standby_clocked_uw` | 55.07 |
 
 Note that these exceed the standby budget of the architecture, which allows 20 uW for the logic and
 10 uW for the TSPC chain and the REF divider.
