@@ -70,6 +70,9 @@ loss of lock without `auto_recal` returns to acquire with the pump still on and 
 
 Standby tri-states the pump, holds the PFD and the dividers in reset, turns off the VCO, dividers,
 buffers and `vctrl_mon`, and puts bias and LDO into their low-power modes. The codes are held.
+`div_en` also stops the release retimer's replica path, so the PFD's reference input stays low.
+`div_en` rises with `vco_en` at least 200 ns before any divider release, at a cold start and at a
+wake.
 
 Both clocks keep running into the logic in standby (`clk_logic` comes from a TSPC stage on REF_CLK
 that is never reset), so the logic gates them itself. Each clock gate is an instance of the kit's
