@@ -26,6 +26,7 @@ COLD_START_US = 60
 WINDOW_US = 256 * 16e-3
 STANDBY_US = 5
 BLANK_US = 188 * 16e-3
+RELEASE_LEAD_US = 0.2
 TARGET_COUNT = 256
 START_BAND = 16
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -70,6 +71,7 @@ class Bench:
         self.arming_most_ns = arming.ARM_NS + arming.LOGIC_CYCLE_NS
         self.feedback_anchor = None
         self.windows = []
+        self.enabled_at = None
 
     # checks
 
@@ -147,6 +149,8 @@ class Bench:
         await Timer(reset_us, "us")
         for name in arming.SIGNALS:
             cocotb.start_soon(self.record_edges(name))
+        cocotb.start_soon(self.track_enable())
+        cocotb.start_soon(self.check_releases())
         cocotb.start_soon(self.watch_search())
         await FallingEdge(dut.ref_clk)
         dut.rst_n.value = 1
@@ -179,6 +183,21 @@ class Bench:
         while True:
             self.edges.append((get_sim_time("fs") * 1e-6, name, self.level(name)))
             await signal.value_change
+
+    async def track_enable(self):
+        while True:
+            self.enabled_at = (self.enabled_at or now_us()) if self.level("div_en") == 1 else None
+            await self.dut.div_en.value_change
+
+    async def check_releases(self):
+        """The release retimer runs only while div_en is high, so every release must come well after it."""
+        while True:
+            await RisingEdge(self.dut.div_rst_n)
+            if self.enabled_at is None:
+                self.fail(f"div_rst_n rose at {now_us():.3f} us with div_en low")
+            elif now_us() - self.enabled_at < RELEASE_LEAD_US:
+                self.fail(f"div_rst_n rose at {now_us():.3f} us, {(now_us() - self.enabled_at) * 1e3:.0f} ns "
+                          f"after div_en, {RELEASE_LEAD_US * 1e3:.0f} ns or more expected")
 
     async def watch_search(self):
         """Log each search window's band, trial bit, count and the band that follows it."""

@@ -167,6 +167,10 @@ The bench prints `standby_refdiv_uw`, `standby_retime_uw`, their sum `standby_re
 Note that these exceed the standby budget of the architecture, which allows 20 uW for the logic and
 10 uW for the TSPC chain and the REF divider.
 
+Every case also checks each rise of `div_rst_n`, which must come 200 ns or more after `div_en`
+rose, because the release retimer's replica path runs only while `div_en` is high. Cold start and
+wake both give 208 ns.
+
 Every case also checks each rise of `cp_en`. `div_rst_n` must have been low for at least one
 reference period before it and must rise 128 ns after it, within one `clk_logic` cycle. A wake
 taken in ARM is the exception, because the pump then leads the release by more than 128 ns.
