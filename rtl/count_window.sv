@@ -60,7 +60,11 @@ module count_window #(
             counted      <= 1'b0;
             done         <= 1'b0;
             count        <= '0;
-        end else if (!freeze) begin
+        end else if (freeze) begin
+            // drop the result of a window cut by standby
+            delivers <= 1'b0;
+            done     <= 1'b0;
+        end else begin
             done         <= 1'b0;
             running_last <= running_sync;
             if (running_sync && !running_last) counted <= 1'b1;

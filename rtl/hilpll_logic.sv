@@ -54,7 +54,6 @@ module hilpll_logic (
     logic             standby_pin;
 
     logic             hold;
-    logic             wake_toggle;
     logic             blocks_on;
     logic             low_power;
     logic             dividers_run;
@@ -65,8 +64,7 @@ module hilpll_logic (
     logic             manual_band_sync;
     logic [4:0]       manual_code_sync;
     logic             freeze;
-    logic             wake_sync;
-    logic             wake_last;
+    logic             freeze_last;
     logic             wake;
     logic             vctrl_low_sync;
     logic             vctrl_high_sync;
@@ -126,7 +124,7 @@ module hilpll_logic (
 
     standby_ctrl standby_controller (
         .clk(ref_gated), .rst_n(ref_rst_n), .request(request),
-        .hold(hold), .wake_toggle(wake_toggle), .blocks_on(blocks_on), .low_power(low_power),
+        .hold(hold), .blocks_on(blocks_on), .low_power(low_power),
         .dividers_run(dividers_run), .pump_run(pump_run), .clocks_on(clocks_on)
     );
 
@@ -145,16 +143,17 @@ module hilpll_logic (
         .out(manual_code_sync)
     );
     bit_sync hold_stage (.clk(logic_gated), .rst_n(logic_rst_n), .in(hold), .out(freeze));
-    bit_sync wake_stage (.clk(logic_gated), .rst_n(logic_rst_n), .in(wake_toggle), .out(wake_sync));
     bit_sync low_stage  (.clk(logic_gated), .rst_n(logic_rst_n), .in(vctrl_low), .out(vctrl_low_sync));
     bit_sync high_stage (.clk(logic_gated), .rst_n(logic_rst_n), .in(vctrl_high), .out(vctrl_high_sync));
 
-    // detect a finished wake
+    // Take the wake from the fall of the synchronised hold, not from a second synchroniser, so
+    // that the sequencer and the count window can never see the wake and the freeze's end in
+    // different cycles.
     always_ff @(posedge logic_gated or negedge logic_rst_n) begin
-        if (!logic_rst_n) wake_last <= 1'b0;
-        else              wake_last <= wake_sync;
+        if (!logic_rst_n) freeze_last <= 1'b0;
+        else              freeze_last <= freeze;
     end
-    assign wake = wake_sync != wake_last;
+    assign wake = freeze_last && !freeze;
 
     // count feedback edges
     fb_counter #(.WIDTH(WIDTH)) counter (
@@ -163,7 +162,7 @@ module hilpll_logic (
     );
 
     count_window #(.WIDTH(WIDTH)) window (
-        .clk(logic_gated), .rst_n(logic_rst_n), .freeze(freeze && !wake),
+        .clk(logic_gated), .rst_n(logic_rst_n), .freeze(freeze),
         .start(window_start), .abort(window_abort),
         .counter_running(counter_running), .counter_gray(counter_gray),
         .count_enable(count_enable), .idle(window_idle), .done(window_done), .count(count)

@@ -70,6 +70,7 @@ module sequencer #(
     logic       blanking;
     logic       held;
     logic       counts_windows;
+    logic       window_result;
     logic       count_fast;
     logic       count_near;
     logic       count_slow_edge;
@@ -97,6 +98,10 @@ module sequencer #(
     assign counts_windows = state == SEARCH || state == END_CHECK || state == ACQUIRE || state == LOCKED;
     assign window_start   = counts_windows && window_idle && !window_done && timer == 0 && !blanking
                             && !freeze && enable && !wake;
+
+    // No window starts in the blanking, so one that ends there began before standby. Ignore it in
+    // acquire and lock, where the loop resumes without a search.
+    assign window_result = window_done && !blanking;
 
     assign resumes = (cal_done || manual_band)
                      && (state == ARM || state == ACQUIRE || state == RESTART || state == LOCKED);
@@ -256,7 +261,7 @@ module sequencer #(
                                 steps <= steps + 1'b1;
                                 band  <= vctrl_high ? band + 1'b1 : band - 1'b1;
                             end
-                        end else if (window_done) begin
+                        end else if (window_result) begin
                             if (clean && count_near) begin
                                 good_window <= 1'b1;
                                 if (good_window) begin
@@ -275,7 +280,7 @@ module sequencer #(
                         good_window <= 1'b0;
                     end
 
-                    LOCKED: if (held || (window_done && !count_near)) begin
+                    LOCKED: if (held || (window_result && !count_near)) begin
                         locked       <= 1'b0;
                         lost_toggle  <= !lost_toggle;
                         window_abort <= 1'b1;
@@ -288,7 +293,7 @@ module sequencer #(
                             state <= ACQUIRE;
                             steps <= '0;
                         end
-                    end else if (window_done && clean && !locked) begin
+                    end else if (window_result && clean && !locked) begin
                         // first good window after a wake's blanking
                         locked <= 1'b1;
                     end

@@ -9,7 +9,6 @@ module standby_ctrl #(
     input  logic rst_n,
     input  logic request,
     output logic hold,
-    output logic wake_toggle,
     output logic blocks_on,
     output logic low_power,
     output logic dividers_run,
@@ -29,7 +28,6 @@ module standby_ctrl #(
             state        <= ACTIVE;
             timer        <= '0;
             hold         <= 1'b0;
-            wake_toggle  <= 1'b0;
             blocks_on    <= 1'b1;
             low_power    <= 1'b0;
             dividers_run <= 1'b1;
@@ -71,7 +69,6 @@ module standby_ctrl #(
                     state        <= ACTIVE;
                     dividers_run <= 1'b1;
                     hold         <= 1'b0;
-                    wake_toggle  <= !wake_toggle;
                 end
                 default: state <= ACTIVE;
             endcase
