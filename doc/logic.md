@@ -83,8 +83,8 @@ latch open while the clock is low followed by an AND gate, which is the cell's f
 
 | Clock | Runs in standby | Stopped in standby |
 |---|---|---|
-| `ref_clk` | standby pin synchroniser (2 flops), register clock gate | register file and standby controller (36 flops) |
-| `clk_logic` | clock gate enable synchroniser (2 flops), logic clock gate | sequencer, count window and their synchronisers (130 flops) |
+| `ref_clk` | standby pin synchroniser (2 flops), register clock gate | register file and standby controller (35 flops) |
+| `clk_logic` | clock gate enable synchroniser (2 flops), logic clock gate | sequencer, count window and their synchronisers (128 flops) |
 | `fb_count` | nothing | counter (28 flops), because the dividers are held in reset |
 
 The standby controller closes the register clock gate when it enters ASLEEP. The gate opens again
@@ -110,6 +110,14 @@ starts, even with `auto_recal` set. The sequencer stays in LOCKED, and after the
 VCTRL inside the window), about 7.3 us after the dividers' release. A window off by two or more
 counts, or the window flag held for 2 us, is a loss of lock as usual. A standby taken in any other
 state leaves `locked` low, as it was.
+
+The sequencer takes both the freeze and the wake from one two-flop synchroniser on the standby
+controller's hold. The wake is the first cycle with the synchronised hold low, so the sequencer
+and the count window leave the freeze in the cycle of the wake, however the synchroniser resolves. A
+count window that is open or draining at standby entry gives no result, because its count includes
+the stopping oscillator, and the wake's abort ends it. A window that ends in the blanking is
+ignored in acquire and in lock. A standby taken in acquire therefore needs the blanking and two
+good windows before `locked` rises, as at a cold start.
 
 The wake budget holds the recovery of bias and LDO from their low-power modes as a separate item,
 taken from transistor runs of bias, LDO and VCO through wake at each corner.
@@ -213,3 +221,27 @@ stays under 5 ps. Each is the latest of the three targets. Note that the lock fl
 sequence alone as long as the first two acquire windows are good (36.864 us at 4.00 GHz).
 
 You can run the harness's own tests with `python3 -m pytest -q tests/logic/test_coldstart.py`.
+
+## Standby entry sweeps
+
+`tests/logic/wake_tb.sv` is a plain Icarus testbench of the logic with a feedback exactly on
+frequency, and `python3 -m pytest -q tests/logic/test_wake.py` runs it four times in about 45 s.
+Each run enters standby by the pin for 1 us at every `clk_logic` phase of a count window (266
+cycles from one window's end to the next in lock) and fails an entry on any of these:
+
+- `locked` still high 200 ns after the request, or rising before the dividers' release
+- `locked` rising earlier than the blanking plus one window (7.232 us) after the release in lock,
+  or plus two windows (11.456 us) in acquire, or not at all within one more window
+- a loss of lock, `lock_lost` or `cal_fail`
+- the sequencer leaving LOCKED (or ACQUIRE, in the acquire sweep)
+
+| Run | Standby entered | Hold synchroniser | `locked` after the release |
+|---|---|---|---|
+| 1 | in lock | as designed | 7.296 us |
+| 2 | in lock | output forced one cycle late | 7.312 us |
+| 3 | in lock | output forced one cycle early | 7.280 us |
+| 4 | in the first acquire window after a loss | as designed | 11.552 us |
+
+Runs 2 and 3 force the synchroniser's output for one cycle, because a metastable first flop can
+move it by a cycle against the logic around it. The testbench also checks that the force moved
+the end of the freeze by one cycle.
