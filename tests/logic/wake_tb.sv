@@ -4,8 +4,6 @@
 
 module wake_tb;
 
-    localparam int  ACQUIRE_STATE = 6;
-    localparam int  LOCKED_STATE = 8;
     localparam int  BLANK_CYCLES = 188;
     localparam int  WINDOW_CYCLES = 264;
     localparam real CYCLE_NS = 16.0;
@@ -73,9 +71,9 @@ module wake_tb;
     always @(dut.lost_toggle) if (watching) fail("the sequencer reported a loss of lock");
     always @(posedge cal_fail) if (watching) fail("cal_fail rose");
     always @(dut.sequence_control.state) begin
-        if (watching && dut.sequence_control.state != LOCKED_STATE
-            && !(start_state == "acquire" && dut.sequence_control.state == ACQUIRE_STATE))
-            fail($sformatf("sequencer went to state %0d", dut.sequence_control.state));
+        if (watching && dut.sequence_control.state != dut.sequence_control.LOCKED
+            && !(start_state == "acquire" && dut.sequence_control.state == dut.sequence_control.ACQUIRE))
+            fail($sformatf("sequencer went to %s", dut.sequence_control.state.name()));
     end
     always @(posedge locked) if (asleep) fail("locked rose before the dividers' release");
 
@@ -121,7 +119,7 @@ module wake_tb;
         repeat (4) @(posedge clk_logic);
         fb_skip = 1'b0;
         @(posedge dut.count_enable);
-        if (dut.sequence_control.state != ACQUIRE_STATE) begin
+        if (dut.sequence_control.state != dut.sequence_control.ACQUIRE) begin
             $display("no fall back to acquire after a short window");
             $display("failures = %0d", failures + 1);
             $finish;
