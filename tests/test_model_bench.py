@@ -208,15 +208,6 @@ def test_acquire_stops_at_the_last_band():
 
 # local slope, worst points and pump currents
 
-def test_local_slope_known_answer():
-    print("slope of two runs 0.1 V apart")
-    assert bench.local_slope((0.85, 4.004e9), (0.95, 3.996e9)) == pytest.approx(80e6)
-    with pytest.raises(ValueError):
-        bench.local_slope((0.95, 3.996e9), (0.85, 4.004e9))
-    with pytest.raises(ValueError):
-        bench.local_slope((0.85, 4.0e9), (0.95, float("nan")))
-
-
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_point_in_both_orders(order):
     print(f"worst of unequal rows, order {order}")

@@ -167,28 +167,6 @@ def test_scaled_point_moves_down_the_curve():
     assert kvco == pytest.approx(99.6e6)
 
 
-def test_supply_and_gate_known_answer():
-    print("1.2 MHz per 10 mV of supply, -1 MHz per mV on the gate")
-    nominal = {"frequency": 4.0e9}
-    lowered = {"frequency": 4.0e9 - 1.2e6 * vco.SUPPLY_STEP_V / 0.01}
-    below = {"frequency": 4.011e9, "vtrim": 0.830}
-    above = {"frequency": 3.989e9, "vtrim": 0.852}
-    found = vco.supply_and_gate(nominal, lowered, below, above)
-    assert found["supply_mhz_per_10mv"] == pytest.approx(1.2)
-    assert found["gate_mhz_per_mv"] == pytest.approx(-1.0)
-    assert found["trim_step_mv"] == pytest.approx(22.0)
-    swapped = vco.supply_and_gate(lowered, nominal, above, below)
-    assert swapped["supply_mhz_per_10mv"] == pytest.approx(-1.2)
-    assert swapped["gate_mhz_per_mv"] == pytest.approx(-1.0)
-
-
-def test_supply_and_gate_refuses_a_stuck_trim():
-    print("trim codes that leave vtrim where it was")
-    stuck = {"frequency": 4.0e9, "vtrim": 0.84}
-    with pytest.raises(spice.SimulationError, match="vtrim"):
-        vco.supply_and_gate(stuck, stuck, stuck, dict(stuck))
-
-
 def test_wire_loads_match_their_estimates():
     print("every wire as length times capacitance per um")
     lines = vco.wire_lines()

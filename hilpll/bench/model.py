@@ -13,7 +13,7 @@ import numpy as np
 
 import model
 from hilpll import kit, spice
-from hilpll.bench import coldstart, context, jitter, pump, relock, vco
+from hilpll.bench import coldstart, context, jitter, pump, relock, sensitivity, vco
 from hilpll.bench.stimulus import T_REF
 
 STEP = 1e-9
@@ -32,7 +32,6 @@ WINDOW_COUNT = 256
 SYNC_COUNTS = 1
 ACQUIRE_STEPS = 2
 WINDOW_LOW, WINDOW_HIGH = 0.4, 1.4
-SLOPE_HALF_SPAN = 0.05
 
 # PFD reset pulse at zero offset, read after the flops' start-up cycles
 RESET_CYCLES = 8
@@ -250,17 +249,6 @@ def acquire(curve_of, outcomes, steps=ACQUIRE_STEPS, bands=vco.BANDS):
     return locks, misses
 
 
-def local_slope(low, high):
-    """KVCO magnitude from two runs (VCTRL, Hz) either side of a lock point."""
-    (v_low, f_low), (v_high, f_high) = low, high
-    if not v_high > v_low:
-        raise ValueError(f"slope runs at {v_low!r} and {v_high!r} V are not in rising order")
-    slope = (f_high - f_low) / (v_high - v_low)
-    if not math.isfinite(slope) or slope == 0:
-        raise ValueError(f"no slope between {f_low!r} and {f_high!r} Hz")
-    return abs(slope)
-
-
 def worst_point(rows, key, low=None, high=None):
     """The row whose KEY is worst: least room to the window LOW to HIGH, or else the lowest."""
     values = [row[key] for row in rows]
@@ -341,7 +329,7 @@ def reset_pulse(ctx, vctrl):
 
 
 def survey(ctx, lock, preset, measured=None):
-    """Every lock point that the search and acquire reach for TARGETS_HZ, with KVCO from local runs.
+    """Every lock point that the search and acquire reach for TARGETS_HZ, with KVCO from grown runs.
 
     MEASURED, when given, receives the preset, each band's frequency there and each band's curve
     over the window with its slope runs.
@@ -393,19 +381,24 @@ def survey(ctx, lock, preset, measured=None):
     if not locks:
         raise spice.SimulationError("no search outcome locks inside the VCTRL window")
 
-    # local slope at each lock point, which also places it between its two runs
-    pairs = {
-        key: (vco.Run(key[0], round(vctrl - SLOPE_HALF_SPAN, 4)), vco.Run(key[0], round(vctrl + SLOPE_HALF_SPAN, 4)))
-        for key, vctrl in locks.items()
-    }
-    runs = sorted({run for pair in pairs.values() for run in pair})
-    print(f"survey: {len(locks)} lock points, {len(runs)} slope runs", flush=True)
-    found = vco.run_points(header, netlist, folder, point, runs, name="slopes")
+    # Grown slope at each lock point, whose pair of long runs also places it. The lock point's own
+    # pair serves the point of 4.00 GHz on its band where it lies within RATIO_SPAN of it.
+    pairs = {key: vco.slope_pair(key[0], vctrl) for key, vctrl in locks.items()}
+    own = (int(lock["band"]), vco.TARGET_HZ)
+    reused = own in locks and abs(locks[own] - float(np.mean([v for v, _ in lock["pair"]]))) <= vco.RATIO_SPAN
+    runs = sorted({run for key, pair in pairs.items() if not (reused and key == own) for run in pair})
+    print(f"survey: {len(locks)} lock points, {len(runs)} grown slope runs", flush=True)
+    found = vco.grown_pair(header, netlist, folder, point, runs, "slopes", sensitivity.PUSH_STEP) if runs else {}
     points, sloped = [], dict(curves)
     for (band, target), vctrl in sorted(locks.items()):
-        pair = tuple((run.vctrl, ratio * found[run]["frequency"]) for run in pairs[(band, target)])
+        if reused and (band, target) == own:
+            pair, kvco = [tuple(each) for each in lock["pair"]], float(lock["kvco_hz_per_v"])
+        else:
+            low, high = pairs[(band, target)]
+            pair = [(run.vctrl, found[run]["f_hz"]) for run in (low, high)]
+            kvco = vco.pair_slope(found[low], found[high], (low, high))
         placed, _ = window_lock(with_points(curves[band], pair), target)
-        points.append(LockPoint(band, target, placed, local_slope(*pair)))
+        points.append(LockPoint(band, target, placed, kvco))
         sloped[band] = with_points(sloped[band], pair)
     if measured is not None:
         measured.update(preset=preset, centre=dict(centre), curves=sloped)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from hilpll import kit, measure, spice
-from hilpll.bench import context, vco
+from hilpll.bench import context, sensitivity, vco
 
 OFFSET_HZ = 1e6
 LIMIT_DBC = -102.0
@@ -24,18 +24,13 @@ KICK_FLAT = 10e-12
 KICK_CYCLES = 4
 SETTLE_TIME = 15e-9
 READ_CYCLES = 1
-PUSH_TIME = 18e-9
-PUSH_START = 8e-9
-PUSH_STOP = 17.5e-9
-GATE_PUSH_A = 0.5e-6
-RAIL_PUSH_A = 5e-9
-LEAST_SHIFT_V = 1e-3
-QUIET_REFERENCE = "xldo.vref_quiet"
+PROBE_TIME = 18e-9
+PROBE_FIT_START = 8e-9
 BIAS_POINTS = 16
 GRID = 256
 FLOOR = 1e-30
 
-GATE = "xvco.xcore.gate"
+GATE = sensitivity.GATE
 COLUMNS = ("p", "n", "gate", "rail")
 WELLS = tuple(f"xvco.xcore.well_{side}{k}" for side in ("p", "n") for k in range(1, 5))
 
@@ -578,20 +573,14 @@ def estimate(header, netlist, folder, lock, sweep=None):
 
     # Probe the unkicked tank first and place the kicks on its crossings carried forward, because
     # the tank at the kicks runs up to 1 % off the locked frequency and a planned comb of phases
-    # would bunch up. The probe is also the baseline of the gate and rail pushes. The rail is
-    # pushed through the LDO's filtered reference, because a load current moves the regulated
-    # rail by a few tens of uV only.
+    # would bunch up.
     stop = SETTLE_TIME + (KICKS * KICK_CYCLES + 4) * period * 1.02
     print(f"impulse sensitivity: {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC over {stop * 1e9:.1f} ns", flush=True)
-    decks = {
-        "probe": transient_deck(body, point, PUSH_TIME, "probe", ""),
-        "gate_push": transient_deck(body, point, PUSH_TIME, "gate_push", f"ipush 0 {GATE} dc {GATE_PUSH_A:g}"),
-        "rail_push": transient_deck(body, point, PUSH_TIME, "rail_push", f"ipush 0 {QUIET_REFERENCE} dc {RAIL_PUSH_A:g}"),
-    }
-    parallel([lambda name=name: spice.run(decks[name], folder, name) for name in ("probe", "gate_push")])
+    decks = {"probe": transient_deck(body, point, PROBE_TIME, "probe", "")}
+    spice.run(decks["probe"], folder, "probe")
     probe_time, probe_columns = read_waves(folder, "probe")
     probe_rises = measure.crossings(probe_time, probe_columns["p"] - probe_columns["n"], 0.0, "rise")
-    times, nodes = kick_plan(carried_rises(probe_rises, PUSH_START, stop))
+    times, nodes = kick_plan(carried_rises(probe_rises, PROBE_FIT_START, stop))
 
     # Kicked and unkicked runs carry the same pulses, the unkicked ones at zero, because a
     # breakpoint that only one run has moves its phase by up to 1 mrad, a third of a kick.
@@ -600,12 +589,16 @@ def estimate(header, netlist, folder, lock, sweep=None):
     parallel([lambda name=name: spice.run(decks[name], folder, name) for name in ("reference", "kicked")])
     reference = read_waves(folder, "reference")
 
-    # rail push beside the noise decks
+    # Push MN's gate and the rail at the grown swing. The rail is pushed through the LDO's filtered
+    # reference, because a load current moves the regulated rail by a few tens of uV only.
+    pushes = sensitivity.grown_sensitivities(header, netlist, Path(folder) / "push", point, lock["band"], lock["vctrl"],
+                                             ("rail", "gate"))
+    gate_hz_per_v, gate_shift = pushes["gate_hz_per_v"], pushes["gate_move_v"]
+    rail_hz_per_v, rail_shift = pushes["rail_hz_per_v"], pushes["rail_move_v"]
+
+    # noise of every source at the lock point
     noise_jobs = noise_runs(header, netlist, folder, body, f_hz, reference, sweep)
-    _, logs = parallel([
-        lambda: spice.run(decks["rail_push"], folder, "rail_push"),
-        lambda: [job() for job in noise_jobs],
-    ])
+    logs = [job() for job in noise_jobs]
     waves = {name: read_waves(folder, name) for name in decks}
 
     # impulse sensitivity of each tank node
@@ -629,20 +622,6 @@ def estimate(header, netlist, folder, lock, sweep=None):
     isf = {}
     for side, values in (("p", sensitivity_p), ("n", sensitivity_n)):
         isf[side] = (float(np.mean(values)) * q_max[side], float(np.sqrt(np.mean(values**2))) * q_max[side])
-
-    # push sensitivities against the reference
-    def push(name, column):
-        t, c = waves[name]
-        shift = measure.window_mean(t, c[column], PUSH_START, PUSH_STOP) - measure.window_mean(
-            probe_time, probe_columns[column], PUSH_START, PUSH_STOP)
-        pushed = measure.frequency(*tank[name], 0.0, PUSH_START, PUSH_STOP)
-        base = measure.frequency(*tank["probe"], 0.0, PUSH_START, PUSH_STOP)
-        if abs(shift) < LEAST_SHIFT_V:
-            raise spice.SimulationError(f"{name} moved {column} by {shift * 1e3:.4f} mV, too little to read")
-        return (pushed - base) / shift, shift
-
-    gate_hz_per_v, gate_shift = push("gate_push", "gate")
-    rail_hz_per_v, rail_shift = push("rail_push", "rail")
 
     # white noise near the carrier as a differential tank current
     tank_vectors = spice.read_last_point(folder / "noise_tank.raw")

@@ -9,9 +9,8 @@ from pathlib import Path
 import numpy as np
 
 import model
-from hilpll import measure as measures
 from hilpll import spice
-from hilpll.bench import coldstart, vco
+from hilpll.bench import coldstart, sensitivity, vco
 
 # standby times of the row, in seconds
 STANDBY_TIMES = (1e-6, 10e-6, 100e-6, 1e-3)
@@ -31,12 +30,6 @@ BIAS_STEP = 1e-9
 RECOVERY_BAND = 0.01
 # rail read after the wake: at the dividers' release, and 1 and 3 us on
 RAIL_READS = (0.2e-6, 1e-6, 3e-6)
-# Rail pushing, read as the pn bench reads it: a small current into the LDO's filtered reference,
-# and the tank's frequency against the unpushed run over the same window of a short kicked run.
-PUSH_NODE = "xldo.vref_quiet"
-PUSH_A = 5e-9
-PUSH_TIME = 18e-9
-PUSH_START, PUSH_STOP = 8e-9, 17.5e-9
 # high_po_1p41 strip, ohms a micron of length
 LOAD_OHM_PER_UM = 319 / 1.41
 LEAK_LOW, LEAK_HIGH, LEAK_STEP = 0.3, 1.5, 0.05
@@ -178,46 +171,6 @@ def read_bias_wake(log):
     raise spice.SimulationError("the bias wake run did not print its recovery times")
 
 
-def push_deck(ctx, point, band, vctrl, name, extra):
-    """A short run of the awake VCO at the lock point from a kicked tank, with EXTRA added."""
-    body, _ = vco.bench_netlist(ctx.header, ctx.netlist, band, vctrl, state=point["state"])
-    return "\n".join([
-        f"VCO rail pushing {name}",
-        body,
-        extra,
-        f".ic v(p)={point['vp'] + vco.KICK_V:.5f} v(n)={point['vn'] - vco.KICK_V:.5f}",
-        ".control",
-        "set num_threads=1",
-        f"tran {vco.STEP:g} {PUSH_TIME:g} 0 {vco.STEP:g}",
-        f"wrdata {name}.txt v(p) v(n) v(vdd_vco)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
-def read_push(path):
-    """(frequency, rail) of a pushing run over PUSH_START to PUSH_STOP."""
-    time, columns = spice.read_wrdata(path, ("p", "n", "rail"))
-    try:
-        frequency = measures.frequency(time, columns["p"] - columns["n"], 0.0, PUSH_START, PUSH_STOP)
-        rail = measures.window_mean(time, columns["rail"], PUSH_START, PUSH_STOP)
-    except ValueError as error:
-        raise spice.SimulationError(f"{path}: {error}") from None
-    return frequency, rail
-
-
-def pushing(probe, pushed):
-    """Hz per volt of rail from the (frequency, rail) of an unpushed and a pushed run."""
-    (f_probe, rail_probe), (f_pushed, rail_pushed) = probe, pushed
-    moved = rail_pushed - rail_probe
-    if not (math.isfinite(moved) and abs(moved) > 1e-5):
-        raise spice.SimulationError(f"the push moved the rail by {moved!r} V")
-    slope = (f_pushed - f_probe) / moved
-    if not math.isfinite(slope):
-        raise spice.SimulationError("no rail pushing from the two runs")
-    return slope
-
-
 def rail_offset(time, rail, awake, slope, edge=WAKE_EDGE):
     """(times after the wake, Hz) of the tank's offset while the rail recovers, at SLOPE Hz/V."""
     time, rail = np.asarray(time, dtype=float), np.asarray(rail, dtype=float)
@@ -290,11 +243,8 @@ def wake_figures(ctx, band, vctrl, folder, core_current):
     # rail pushing of the awake VCO at the lock point
     print(f"relock: rail pushing of the VCO at band {band}, VCTRL {vctrl:.3f} V", flush=True)
     point = vco.operating_point(ctx.header, ctx.netlist, folder, name="push_operating_point")
-    runs = {}
-    for name, extra in (("probe", ""), ("pushed", f"ipush 0 {PUSH_NODE} dc {PUSH_A:g}")):
-        spice.run(push_deck(ctx, point, band, vctrl, name, extra), folder, name)
-        runs[name] = read_push(folder / f"{name}.txt")
-    found["pushing_hz_per_v"] = pushing(runs["probe"], runs["pushed"])
+    pushed = sensitivity.grown_sensitivities(ctx.header, ctx.netlist, folder / "push", point, band, vctrl, ("rail",))
+    found["pushing_hz_per_v"] = pushed["rail_hz_per_v"]
     found["rail_offset"] = rail_offset(time, columns["rail"], found["bias"]["rail_awake_v"], found["pushing_hz_per_v"])
 
     # VCO start at each trim code

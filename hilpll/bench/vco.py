@@ -22,8 +22,6 @@ WINDOW_START = 1.0e-9
 GROWN_STEP = 10e-12
 GROWN_TIME = 120e-9
 GROWN_START = 100e-9
-SENSITIVITY_TIME = 30e-9
-SENSITIVITY_START = 20e-9
 # The grown-to-early ratio falls with VCTRL where the swing is still growing (0.3 % a volt at ss_hot), so
 # a long run counts only within RATIO_SPAN of the VCTRL it finds. The first one is placed by the ratio
 # that the lock point found at the same process and temperature, so that one long run does: a guess
@@ -40,6 +38,7 @@ RATIO_GUESS = {
 }
 RATIO_SPAN = 0.03
 LONG_RUNS = 2
+SLOPE_HALF_SPAN = 0.05
 CONFIRM_RUNS = 3
 TOLERANCE = 5e-4
 VCTRL_POINTS = (0.4, 0.65, 0.9, 1.15, 1.4)
@@ -51,8 +50,6 @@ TARGET_HZ = 4.0e9
 BANDS = tuple(range(32))
 NEIGHBOURS = 2
 TRIM_RESET = 8
-TRIM_SWEEP = (7, 9)
-SUPPLY_STEP_V = 0.01
 KICK_V = 0.01
 PARALLEL = 2
 # VREF powered up alone and under a running tank differ by a few mV; a latched bandgap sits 0.7 V higher
@@ -504,6 +501,7 @@ def lock_point(header, netlist, folder, guess=TYPICAL_RATIO):
         vctrl_port_f=float(point["vctrl_port_ff"]) * 1e-15,
         swing_ratio=ratio,
         core_current_a=float(grown["long"]["current"]),
+        pair=grown["pair"],
         operating_point=point,
     )
 
@@ -519,42 +517,52 @@ def scaled_point(vctrl, short, ratio, target=TARGET_HZ):
 
 
 def grown_point(header, netlist, folder, point, band, vctrl, short, guess=TYPICAL_RATIO):
-    """VCTRL at which BAND runs at TARGET_HZ once the swing has grown, from its short-run curve SHORT.
+    """VCTRL at which BAND runs at TARGET_HZ once the swing has grown, from its short-run curve SHORT, and KVCO there.
 
-    A long run yields the ratio of the grown frequency to the early one of the same run, and the curve
-    is scaled by it. A second long run is made where the scaled curve lands more than RATIO_SPAN away.
-    Short runs at the scaled curve's VCTRL, scaled alike, confirm it; a miss adds that point to the
-    curve.
+    Two long runs SLOPE_HALF_SPAN either side of where the curve scaled by GUESS lands give the
+    grown slope and the ratio of the grown frequency to the early one of the same run, which scales
+    the curve between them. The pair is run again where the scaled curve lands more than RATIO_SPAN
+    from its centre. Short runs at the scaled curve's VCTRL, scaled alike, confirm it; a miss adds
+    that point to the curve.
     """
     vctrl, short = np.asarray(vctrl, dtype=float), np.asarray(short, dtype=float)
+    points = dict(zip(vctrl.tolist(), short.tolist()))
     at, _ = scaled_point(vctrl, short, guess)
     for attempt in range(LONG_RUNS):
-        start = Run(band, round(at, 5))
-        print(f"grown swing: band {band}, VCTRL {start.vctrl:.4f} V, {GROWN_TIME * 1e9:.0f} ns", flush=True)
-        long = grown_runs(header, netlist, folder, point, [start], f"grown{attempt}")[start]
-        ratio = long["ratio"]
-        print(
-            f"grown swing: {long['frequency'] / 1e9:.6f} GHz at {GROWN_START * 1e9:.0f}-{GROWN_TIME * 1e9:.0f} ns "
-            f"against {long['early']['frequency'] / 1e9:.6f} GHz early, ratio {ratio:.5f}; swing "
-            f"{long['swing']:.3f} against {long['early']['swing']:.3f} V, rail {long['rail']:.4f} against "
-            f"{long['early']['rail']:.4f} V, core {long['current'] * 1e3:.3f} against "
-            f"{long['early']['current'] * 1e3:.3f} mA",
-            flush=True,
-        )
+        centre = round(at, 5)
+        pair = slope_pair(band, centre)
+        print(f"grown swing: band {band}, VCTRL {pair[0].vctrl:.4f} and {pair[1].vctrl:.4f} V, "
+              f"{GROWN_TIME * 1e9:.0f} ns", flush=True)
+        found = grown_pair(header, netlist, folder, point, pair, f"grown{attempt}")
+        for run in pair:
+            long = found[run]
+            points[run.vctrl] = long["short"]
+            print(
+                f"grown swing: VCTRL {run.vctrl:.4f} V, {long['f_hz'] / 1e9:.6f} GHz at {GROWN_START * 1e9:.0f}-"
+                f"{GROWN_TIME * 1e9:.0f} ns, ratio {long['ratio']:.5f}; swing {long['swing']:.3f} against "
+                f"{long['early']['swing']:.3f} V, rail {long['rail']:.4f} against {long['early']['rail']:.4f} V, core "
+                f"{long['current'] * 1e3:.3f} against {long['early']['current'] * 1e3:.3f} mA",
+                flush=True,
+            )
+        kvco = pair_slope(found[pair[0]], found[pair[1]], pair)
+        ratios = [found[run]["ratio"] for run in pair]
+        levels = [run.vctrl for run in pair]
+        order = np.array(sorted(points))
         try:
-            at, _ = scaled_point(vctrl, short, ratio)
+            at, _ = interpolate(order, np.interp(order, levels, ratios) * np.array([points[v] for v in order]), TARGET_HZ)
         except OutOfReach as error:
-            error.ratio = ratio
+            error.ratio = float(np.mean(ratios))
             raise
-        if abs(at - start.vctrl) <= RATIO_SPAN:
+        if abs(at - centre) <= RATIO_SPAN:
             break
 
     # confirm at the scaled curve's VCTRL
-    points = dict(zip(vctrl, short))
     for attempt in range(CONFIRM_RUNS):
         order = np.array(sorted(points))
-        found_vctrl, kvco = interpolate(order, ratio * np.array([points[v] for v in order]), TARGET_HZ)
+        found_vctrl, _ = interpolate(order, np.interp(order, levels, ratios) * np.array([points[v] for v in order]),
+                                     TARGET_HZ)
         run = Run(band, round(found_vctrl, 5))
+        ratio = float(np.interp(run.vctrl, levels, ratios))
         confirm = run_points(header, netlist, folder, point, [run], name=f"confirm{attempt}")[run]
         f_hz = ratio * confirm["frequency"]
         print(f"grown swing: VCTRL {run.vctrl:.5f} V gives {f_hz / 1e9:.6f} GHz", flush=True)
@@ -566,40 +574,58 @@ def grown_point(header, netlist, folder, point, band, vctrl, short, guess=TYPICA
             f"band {band} does not come within {TOLERANCE:.2%} of {TARGET_HZ / 1e9:.3f} GHz at the grown swing "
             f"after {CONFIRM_RUNS} runs"
         )
+    nearest = min(pair, key=lambda each: abs(each.vctrl - run.vctrl))
     return {
         "vctrl": float(run.vctrl),
         "f_hz": float(f_hz),
         "kvco_hz_per_v": float(kvco),
-        "swing_ratio": float(ratio),
-        "long": long,
-        "long_vctrl": float(start.vctrl),
+        "swing_ratio": ratio,
+        "long": found[nearest],
+        "long_vctrl": float(centre),
+        "pair": [(each.vctrl, found[each]["f_hz"]) for each in pair],
     }
 
 
-def grown_runs(header, netlist, folder, point, runs, name, stop=GROWN_TIME, start=GROWN_START):
+def slope_pair(band, centre, half_span=SLOPE_HALF_SPAN):
+    """The two Runs of BAND either side of CENTRE that give the grown slope there."""
+    return Run(band, round(centre - half_span, 5)), Run(band, round(centre + half_span, 5))
+
+
+def grown_pair(header, netlist, folder, point, runs, name, step=GROWN_STEP):
+    """Long runs of RUNS at STEP, each with its grown frequency read against its own start and a short run.
+
+    "f_hz" is the grown frequency so corrected, "frequency" the long run's own reading.
+    """
+    long = grown_runs(header, netlist, folder, point, runs, name, step=step)
+    short = run_points(header, netlist, folder, point, runs, name=f"{name}_short")
+    for run, result in long.items():
+        result["short"] = short[run]["frequency"]
+        result["f_hz"] = result["ratio"] * result["short"]
+    return long
+
+
+def pair_slope(low, high, runs):
+    """Grown KVCO magnitude from two long runs LOW and HIGH at the VCTRL of RUNS.
+
+    The long runs' own frequencies are differenced, because the step's error is nearly the same in
+    both, and scaled by their mean step correction.
+    """
+    span = runs[1].vctrl - runs[0].vctrl
+    if not span > 0:
+        raise spice.SimulationError(f"slope runs at {runs[0].vctrl!r} and {runs[1].vctrl!r} V are not in rising order")
+    correction = 0.5 * (low["short"] / low["early"]["frequency"] + high["short"] / high["early"]["frequency"])
+    slope = abs(high["frequency"] - low["frequency"]) * correction / span
+    if not (math.isfinite(slope) and slope > 0):
+        raise spice.SimulationError(f"no grown slope between {low['frequency']!r} and {high['frequency']!r} Hz")
+    return slope
+
+
+def grown_runs(header, netlist, folder, point, runs, name, stop=GROWN_TIME, start=GROWN_START, step=GROWN_STEP):
     """Long runs of RUNS with the ratio of the frequency over [START, STOP] to the early one."""
-    found = run_points(header, netlist, folder, point, runs, stop, start, name, step=GROWN_STEP)
+    found = run_points(header, netlist, folder, point, runs, stop, start, name, step=step)
     for result in found.values():
         result["ratio"] = result["frequency"] / result["early"]["frequency"]
     return found
-
-
-def sensitivities(header, netlist, folder, point, band, vctrl):
-    """Frequency's pull by the supply and by MN's gate at BAND and VCTRL, once the swing has grown.
-
-    The supply is lowered by SUPPLY_STEP_V with its own operating point. MN's gate is moved by the
-    trim codes of TRIM_SWEEP, and the change of vtrim is measured.
-    """
-    level = supply_level(header)
-    low = operating_point(header, netlist, folder, supply=f"{level - SUPPLY_STEP_V:.4f}", name="operating_point_low")
-    nominal = [Run(band, round(vctrl, 5), code) for code in (TRIM_RESET,) + TRIM_SWEEP]
-    low_run = Run(band, round(vctrl, 5))
-    print(f"sensitivity: supply {level:.3f} and {level - SUPPLY_STEP_V:.3f} V, trim codes {TRIM_SWEEP}", flush=True)
-    found = grown_runs(header, netlist, folder, point, nominal, "trim", SENSITIVITY_TIME, SENSITIVITY_START)
-    lowered = grown_runs(header, netlist, folder, low, [low_run], "supply", SENSITIVITY_TIME, SENSITIVITY_START)[low_run]
-    reset = found[nominal[0]]
-    below, above = found[nominal[1]], found[nominal[2]]
-    return supply_and_gate(reset, lowered, below, above)
 
 
 def table_of(points, bands, levels):
@@ -609,18 +635,6 @@ def table_of(points, bands, levels):
         raise spice.SimulationError(f"no tuning run for {', '.join(f'band {r.band} at {r.vctrl:g} V' for r in missing)}")
     vctrl = np.array(levels, dtype=float)
     return {band: (vctrl, np.array([points[Run(band, v)]["frequency"] for v in levels])) for band in bands}
-
-
-def supply_and_gate(nominal, lowered, below, above):
-    """MHz per 10 mV of supply and MHz per mV of MN's gate from four runs' frequencies and vtrim."""
-    gate_step = above["vtrim"] - below["vtrim"]
-    if abs(gate_step) < 1e-4:
-        raise spice.SimulationError(f"trim codes moved vtrim by only {gate_step * 1e3:.3f} mV")
-    return {
-        "supply_mhz_per_10mv": (nominal["frequency"] - lowered["frequency"]) / 1e6 * (0.01 / SUPPLY_STEP_V),
-        "gate_mhz_per_mv": (above["frequency"] - below["frequency"]) / 1e6 / (gate_step * 1e3),
-        "trim_step_mv": gate_step * 1e3,
-    }
 
 
 def interpolate(vctrl, freq, target):
@@ -637,12 +651,10 @@ def interpolate(vctrl, freq, target):
 
 
 def main(argv=None):
+    from hilpll.bench import sensitivity
+
     started = os.times()
     parser = argparse.ArgumentParser(description="VCO bench at one corner.")
-    parser.add_argument(
-        "--sensitivities", action="store_true",
-        help="also measure the pull by the supply and MN's gate, and the trim step, which no row judges yet",
-    )
     parser.add_argument(
         "--full-table", action="store_true",
         help="take every band at all five VCTRL points, for the plots and the logic's tables",
@@ -681,13 +693,9 @@ def main(argv=None):
     measure.write_table_csv(folder / "tuning.csv", table)
     cover = measure.coverage(table, TARGET_HZ)
 
-    # Pull by the supply and MN's gate, for the supply-jitter row, which is not built: no row judges
-    # them, so a sign-off run leaves them out.
-    if known.sensitivities:
-        pulls = sensitivities(ctx.header, ctx.netlist, folder, point, band, grown["vctrl"])
-    else:
-        pulls = {}
-        print("sensitivity: not run; no row judges the supply and gate pull or the trim step (--sensitivities)", flush=True)
+    # pushes and trim codes at the lock point
+    pushes = sensitivity.grown_sensitivities(ctx.header, ctx.netlist, folder / "sensitivity", point, band,
+                                             grown["vctrl"], trims=sensitivity.TRIM_CODES)
 
     finished = os.times()
     cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
@@ -708,7 +716,12 @@ def main(argv=None):
         "varactor_range_steps": cover["varactor_range_steps"],
         "span_low_ghz": min(low for low, _ in cover["ranges_hz"].values()) / 1e9,
         "span_high_ghz": max(high for _, high in cover["ranges_hz"].values()) / 1e9,
-        "core_current_ma": long["current"] * 1e3,
+        "core_current_ma": pushes["core_current_a"] * 1e3,
+        "rail_push_mhz_per_v": pushes["rail_hz_per_v"] / 1e6,
+        "gate_push_mhz_per_v": pushes["gate_hz_per_v"] / 1e6,
+        "supply_push_mhz_per_v": pushes["supply_hz_per_v"] / 1e6,
+        "rail_push_move_mv": pushes["rail_move_v"] * 1e3,
+        "gate_push_move_mv": pushes["gate_move_v"] * 1e3,
         "headroom_v": point["headroom_v"],
         "tank_dc_v": point["tank_dc_v"],
         "vref_v": point["vref_v"],
@@ -716,10 +729,9 @@ def main(argv=None):
         "vctrl_port_ff": point["vctrl_port_ff"],
         "cpu_min": cpu / 60,
     }
-    if pulls:
-        figures["supply_pull_mhz_per_10mv"] = pulls["supply_mhz_per_10mv"]
-        figures["gate_pull_mhz_per_mv"] = pulls["gate_mhz_per_mv"]
-        figures["trim_step_mv"] = pulls["trim_step_mv"]
+    for code, found in pushes["trims"].items():
+        figures[f"trim{code}_ghz"] = found["f_hz"] / 1e9
+        figures[f"trim{code}_core_ma"] = found["current_a"] * 1e3
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
     return 0

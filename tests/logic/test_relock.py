@@ -114,14 +114,6 @@ def test_a_code_that_does_not_start_fails():
 
 # rail recovery
 
-def test_pushing_is_the_frequency_move_over_the_rail_move():
-    slope = relock.pushing((4.000e9, 1.000), (3.995e9, 1.010))
-    assert slope == pytest.approx(-500e6)
-    assert relock.pushing((3.995e9, 1.010), (4.000e9, 1.000)) == pytest.approx(-500e6)
-    with pytest.raises(spice.SimulationError):
-        relock.pushing((4.0e9, 1.0), (4.0e9, 1.0))
-
-
 def test_rail_offset_is_pushing_times_the_rail_error_after_the_wake():
     time = np.array([0.0, 0.5e-9, 1e-9, 201e-9, 1001e-9])
     rail = np.array([0.0, 0.0, 0.0, 1.142, 1.0])

@@ -1,0 +1,148 @@
+"""Oscillator sensitivities at the grown swing."""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from hilpll import measure, spice
+from hilpll.bench import vco
+
+# The pushed runs take a 20 ps step. A push is a difference of two runs at the same step, so the
+# step's frequency error scales it by under 2 %; absolute frequencies are read against the run's
+# own start and a 5 ps short run, as the lock point's long runs are.
+PUSH_STEP = 20e-12
+RAIL_PUSH_A = 5e-9
+GATE_PUSH_A = 0.5e-6
+SUPPLY_STEP_V = 0.01
+LEAST_MOVE_V = 1e-3
+RAIL_REFERENCE = "xldo.vref_quiet"
+GATE = "xvco.xcore.gate"
+TRIM_CODES = (0, 4, 8, 15)
+PUSHES = ("rail", "gate", "supply")
+COLUMNS = ("p", "n", "current", "rail", "gate", "supply", "vref")
+
+
+def push_deck(header, netlist, point, band, vctrl, trim, name, extra="", step=PUSH_STEP, stop=vco.GROWN_TIME):
+    """A kicked run of the loaded VCO at BAND, VCTRL and TRIM, long enough for its swing to grow."""
+    body, _ = vco.bench_netlist(header, netlist, band, vctrl, trim, supply=point["supply"], state=point["state"])
+    return "\n".join([
+        f"VCO sensitivity {name}",
+        body,
+        extra,
+        f".ic v(p)={point['vp'] + vco.KICK_V:.5f} v(n)={point['vn'] - vco.KICK_V:.5f}",
+        ".control",
+        "set num_threads=1",
+        f"tran {step:g} {stop:g} 0 {step:g}",
+        f"wrdata {name}.txt v(p) v(n) i(vsense) v(vdd_vco) v({GATE}) v(vdd) v(vref)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_waves(path):
+    try:
+        return spice.read_wrdata(path, list(COLUMNS))
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: {error}") from None
+
+
+def window(time, columns, start=vco.GROWN_START, stop=vco.GROWN_TIME):
+    """Frequency, swing and node means of one run over [START, STOP]."""
+    missing = [name for name in COLUMNS if name not in columns]
+    if missing:
+        raise spice.SimulationError(f"the run holds no {', '.join(missing)}")
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or time[-1] < stop:
+        raise spice.SimulationError(f"the run ends before {stop * 1e9:g} ns")
+    tank = np.asarray(columns["p"], dtype=float) - np.asarray(columns["n"], dtype=float)
+    if not np.all(np.isfinite(tank)):
+        raise spice.SimulationError("the tank holds a value that is not a number")
+    try:
+        found = {"frequency": measure.frequency(time, tank, 0.0, start, stop)}
+        for name in COLUMNS[2:]:
+            found[name] = measure.window_mean(time, columns[name], start, stop)
+    except ValueError as error:
+        raise spice.SimulationError(str(error)) from None
+    found["swing"] = float(np.ptp(tank[(time >= start) & (time <= stop)]))
+    return found
+
+
+def push(base, pushed, column):
+    """Hz per volt of COLUMN's move between two windows, and the move in volts."""
+    moved = pushed[column] - base[column]
+    if not math.isfinite(moved) or abs(moved) < LEAST_MOVE_V:
+        raise spice.SimulationError(f"the push moved {column} by {moved!r} V, too little to read")
+    slope = (pushed["frequency"] - base["frequency"]) / moved
+    if not math.isfinite(slope):
+        raise spice.SimulationError(f"no {column} push from the two runs")
+    return slope, moved
+
+
+def corrected(grown, early, short):
+    """Grown frequency of a long run read against its own start EARLY and a short run's SHORT."""
+    values = (grown, early, short)
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise spice.SimulationError(f"no corrected frequency from {values!r}")
+    return grown * short / early
+
+
+def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSHES, trims=()):
+    """Rail, gate and supply pushes and the core current at BAND and VCTRL once the swing has grown.
+
+    Every push is the pushed run's frequency against the unpushed one over the grown window,
+    divided by the pushed node's own move there. TRIMS adds the frequency and core current at
+    those trim codes, from long runs read against short ones.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    unknown = [name for name in pushes if name not in PUSHES]
+    if unknown:
+        raise ValueError(f"no push named {', '.join(unknown)}")
+    vctrl = round(float(vctrl), 5)
+    level = vco.supply_level(header)
+
+    # lowered supply with its own bias
+    points = {"base": point}
+    if "supply" in pushes:
+        points["supply"] = vco.operating_point(
+            header, netlist, folder, supply=f"{level - SUPPLY_STEP_V:.4f}", name="operating_point_lowered")
+
+    # one long run for each push and trim code
+    extras = {"rail": f"ipush 0 {RAIL_REFERENCE} dc {RAIL_PUSH_A:g}", "gate": f"ipush 0 {GATE} dc {GATE_PUSH_A:g}",
+              "supply": ""}
+    jobs = {"base": (point, vco.TRIM_RESET, "")}
+    jobs.update({name: (points.get(name, point), vco.TRIM_RESET, extras[name]) for name in pushes})
+    jobs.update({f"trim{code}": (point, code, "") for code in trims if code != vco.TRIM_RESET})
+    print(f"sensitivity: band {band}, VCTRL {vctrl:.4f} V, {len(jobs)} runs of {vco.GROWN_TIME * 1e9:.0f} ns "
+          f"({', '.join(jobs)})", flush=True)
+
+    def one(name):
+        run_point, trim, extra = jobs[name]
+        tag = f"grown_{name}"
+        spice.run(push_deck(header, netlist, run_point, band, vctrl, trim, tag, extra, PUSH_STEP), folder, tag)
+        time, columns = read_waves(folder / f"{tag}.txt")
+        try:
+            return name, window(time, columns), window(time, columns, vco.WINDOW_START, vco.RUN_TIME)
+        except spice.SimulationError as error:
+            raise spice.SimulationError(f"{tag}: {error}") from None
+
+    with ThreadPoolExecutor(vco.PARALLEL) as pool:
+        runs = {name: (grown, early) for name, grown, early in pool.map(one, jobs)}
+
+    base = runs["base"][0]
+    found = {"core_current_a": base["current"], "frequency_hz": base["frequency"], "swing_v": base["swing"]}
+    for name in pushes:
+        found[f"{name}_hz_per_v"], found[f"{name}_move_v"] = push(base, runs[name][0], name)
+
+    # trim codes against short runs at the same points
+    if trims:
+        short = vco.run_points(header, netlist, folder, point, [vco.Run(band, vctrl, code) for code in trims],
+                               name="trim_short")
+        found["trims"] = {}
+        for code in trims:
+            grown, early = runs["base" if code == vco.TRIM_RESET else f"trim{code}"]
+            f_hz = corrected(grown["frequency"], early["frequency"], short[vco.Run(band, vctrl, code)]["frequency"])
+            found["trims"][code] = {"f_hz": f_hz, "current_a": grown["current"]}
+    return found

@@ -1,0 +1,112 @@
+"""Tests of the oscillator's sensitivities at the grown swing."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hilpll import spice
+from hilpll.bench import sensitivity, vco
+
+CASES = Path(__file__).resolve().parent / "cases"
+STEP = 2e-12
+
+
+def waves(early_hz, grown_hz, early_level, grown_level, node="rail", stop=vco.GROWN_TIME + 2e-9):
+    """A tank at EARLY_HZ before GROWN_START and GROWN_HZ after it, with NODE stepping alike."""
+    time = np.arange(0.0, stop, STEP)
+    grown = time >= vco.GROWN_START
+    phase = np.where(grown, 2 * math.pi * grown_hz * (time - vco.GROWN_START), 2 * math.pi * early_hz * time)
+    columns = {name: np.full(time.size, 1.0) for name in sensitivity.COLUMNS}
+    columns["p"] = 0.5 + 0.4 * np.sin(phase)
+    columns["n"] = 0.5 - 0.4 * np.sin(phase)
+    columns[node] = np.where(grown, grown_level, early_level)
+    return time, columns
+
+
+def read(*args, **keywords):
+    return sensitivity.window(*waves(*args, **keywords))
+
+
+def test_window_reads_the_grown_swing_only():
+    print("tank at 4.1 GHz early and 4.0 GHz grown")
+    found = read(4.1e9, 4.0e9, 0.9, 1.0)
+    assert found["frequency"] == pytest.approx(4.0e9, rel=1e-5)
+    assert found["rail"] == pytest.approx(1.0)
+    assert found["swing"] == pytest.approx(1.6, rel=1e-3)
+
+
+def test_rail_push_known_answer():
+    print("2 MHz down for 4 mV of rail up: -500 MHz/V")
+    base = read(4.0e9, 4.000e9, 1.0, 1.000)
+    pushed = read(4.1e9, 3.998e9, 1.1, 1.004)
+    slope, moved = sensitivity.push(base, pushed, "rail")
+    assert slope == pytest.approx(-500e6, rel=1e-3)
+    assert moved == pytest.approx(4e-3)
+
+
+def test_push_sign_follows_the_node_and_the_order_of_the_runs():
+    print("3 MHz up for 10 mV of supply down: -300 MHz/V, either order")
+    base = read(4.0e9, 4.000e9, 1.80, 1.80, node="supply")
+    lowered = read(4.0e9, 4.003e9, 1.80, 1.79, node="supply")
+    assert sensitivity.push(base, lowered, "supply")[0] == pytest.approx(-300e6, rel=1e-3)
+    assert sensitivity.push(lowered, base, "supply")[0] == pytest.approx(-300e6, rel=1e-3)
+    print("1 MHz up for 5 mV of gate up: +200 MHz/V")
+    gate = sensitivity.push(read(4.0e9, 4.0e9, 0.6, 0.6, node="gate"), read(4.0e9, 4.001e9, 0.6, 0.605, node="gate"), "gate")
+    assert gate[0] == pytest.approx(200e6, rel=1e-3)
+
+
+def test_push_refuses_a_node_that_did_not_move():
+    print("rail moved by 0.1 mV")
+    base = read(4.0e9, 4.0e9, 1.0, 1.0)
+    with pytest.raises(spice.SimulationError, match="too little"):
+        sensitivity.push(base, read(4.0e9, 3.999e9, 1.0, 1.0001), "rail")
+
+
+def test_window_refuses_a_missing_column_or_a_short_run():
+    print("run without its gate column, and a run that ends at 110 ns")
+    time, columns = waves(4.0e9, 4.0e9, 1.0, 1.0)
+    del columns["gate"]
+    with pytest.raises(spice.SimulationError, match="gate"):
+        sensitivity.window(time, columns)
+    with pytest.raises(spice.SimulationError, match="ends before"):
+        sensitivity.window(*waves(4.0e9, 4.0e9, 1.0, 1.0, stop=110e-9))
+
+
+def test_window_refuses_a_tank_that_is_not_a_number():
+    time, columns = waves(4.0e9, 4.0e9, 1.0, 1.0)
+    columns["p"][-100] = float("nan")
+    with pytest.raises(spice.SimulationError, match="not a number"):
+        sensitivity.window(time, columns)
+
+
+def test_read_waves_refuses_a_garbled_or_missing_file(tmp_path):
+    print("garbled wrdata file")
+    with pytest.raises(spice.SimulationError):
+        sensitivity.read_waves(CASES / "sensitivity_run_garbled.txt")
+    with pytest.raises(spice.SimulationError, match="missing"):
+        sensitivity.read_waves(tmp_path / "absent.txt")
+
+
+def test_corrected_frequency_known_answer():
+    print("long run 0.5 % slow at its start against the short run")
+    assert sensitivity.corrected(3.98e9, 3.99e9, 4.01e9) == pytest.approx(3.98e9 * 4.01e9 / 3.99e9)
+    with pytest.raises(spice.SimulationError):
+        sensitivity.corrected(3.98e9, float("nan"), 4.0e9)
+    with pytest.raises(spice.SimulationError):
+        sensitivity.corrected(3.98e9, 0.0, 4.0e9)
+
+
+def test_pair_slope_known_answer():
+    print("46 MHz/V from two long runs 0.1 V apart, both 0.5 % slow")
+    pair = vco.slope_pair(10, 0.63)
+    assert [run.vctrl for run in pair] == pytest.approx([0.58, 0.68])
+    low = {"frequency": 0.995 * 4.0023e9, "early": {"frequency": 0.995 * 4.1e9}, "short": 4.1e9}
+    high = {"frequency": 0.995 * 3.9977e9, "early": {"frequency": 0.995 * 4.09e9}, "short": 4.09e9}
+    assert vco.pair_slope(low, high, pair) == pytest.approx(46e6, rel=1e-3)
+    assert vco.pair_slope(high, low, pair) == pytest.approx(46e6, rel=1e-3)
+    with pytest.raises(spice.SimulationError, match="rising"):
+        vco.pair_slope(low, high, pair[::-1])
+    with pytest.raises(spice.SimulationError, match="no grown slope"):
+        vco.pair_slope(low, dict(low), pair)
