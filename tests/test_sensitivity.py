@@ -98,14 +98,35 @@ def test_corrected_frequency_known_answer():
         sensitivity.corrected(3.98e9, 0.0, 4.0e9)
 
 
+def trapezoidal(frequency, step):
+    """Frequency that trapezoidal integration at STEP gives a tone of FREQUENCY."""
+    return math.atan(math.pi * frequency * step) / (math.pi * step)
+
+
+@pytest.mark.parametrize("step", [5e-12, 10e-12, 20e-12])
+def test_step_factor_undoes_the_trapezoidal_map(step):
+    print(f"1 MHz apart near 4 GHz at a {step * 1e12:g} ps step")
+    low, high = trapezoidal(4.0e9, step), trapezoidal(4.001e9, step)
+    factor = vco.step_factor(0.5 * (low + high), step)
+    assert (high - low) * factor == pytest.approx(1e6, rel=1e-4)
+    assert vco.step_factor(4.0e9, 20e-12) == pytest.approx(1.065924, rel=1e-5)
+    assert vco.step_factor(4.0e9, 1e-15) == pytest.approx(1.0)
+
+
+def test_step_factor_refuses_a_step_past_the_tone():
+    for frequency, step in ((4.0e9, 130e-12), (float("nan"), 20e-12), (0.0, 20e-12)):
+        with pytest.raises(spice.SimulationError):
+            vco.step_factor(frequency, step)
+
+
 def test_pair_slope_known_answer():
-    print("46 MHz/V from two long runs 0.1 V apart, both 0.5 % slow")
+    print("46 MHz/V from two long runs 0.1 V apart at a 10 ps step")
     pair = vco.slope_pair(10, 0.63)
     assert [run.vctrl for run in pair] == pytest.approx([0.58, 0.68])
-    low = {"frequency": 0.995 * 4.0023e9, "early": {"frequency": 0.995 * 4.1e9}, "short": 4.1e9}
-    high = {"frequency": 0.995 * 3.9977e9, "early": {"frequency": 0.995 * 4.09e9}, "short": 4.09e9}
-    assert vco.pair_slope(low, high, pair) == pytest.approx(46e6, rel=1e-3)
-    assert vco.pair_slope(high, low, pair) == pytest.approx(46e6, rel=1e-3)
+    low = {"frequency": trapezoidal(4.0023e9, 10e-12), "step": 10e-12}
+    high = {"frequency": trapezoidal(3.9977e9, 10e-12), "step": 10e-12}
+    assert vco.pair_slope(low, high, pair) == pytest.approx(46e6, rel=1e-4)
+    assert vco.pair_slope(high, low, pair) == pytest.approx(46e6, rel=1e-4)
     with pytest.raises(spice.SimulationError, match="rising"):
         vco.pair_slope(low, high, pair[::-1])
     with pytest.raises(spice.SimulationError, match="no grown slope"):

@@ -13,7 +13,7 @@ import numpy as np
 
 import model
 from hilpll import kit, spice
-from hilpll.bench import coldstart, context, jitter, pump, relock, sensitivity, vco
+from hilpll.bench import coldstart, context, jitter, pump, relock, vco
 from hilpll.bench.stimulus import T_REF
 
 STEP = 1e-9
@@ -388,7 +388,7 @@ def survey(ctx, lock, preset, measured=None):
     reused = own in locks and abs(locks[own] - float(np.mean([v for v, _ in lock["pair"]]))) <= vco.RATIO_SPAN
     runs = sorted({run for key, pair in pairs.items() if not (reused and key == own) for run in pair})
     print(f"survey: {len(locks)} lock points, {len(runs)} grown slope runs", flush=True)
-    found = vco.grown_pair(header, netlist, folder, point, runs, "slopes", sensitivity.PUSH_STEP) if runs else {}
+    found = vco.grown_pair(header, netlist, folder, point, runs, "slopes", vco.COARSE_STEP) if runs else {}
     points, sloped = [], dict(curves)
     for (band, target), vctrl in sorted(locks.items()):
         if reused and (band, target) == own:

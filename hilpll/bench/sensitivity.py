@@ -9,10 +9,6 @@ import numpy as np
 from hilpll import measure, spice
 from hilpll.bench import vco
 
-# The pushed runs take a 20 ps step. A push is a difference of two runs at the same step, so the
-# step's frequency error scales it by under 2 %; absolute frequencies are read against the run's
-# own start and a 5 ps short run, as the lock point's long runs are.
-PUSH_STEP = 20e-12
 RAIL_PUSH_A = 5e-9
 GATE_PUSH_A = 0.5e-6
 SUPPLY_STEP_V = 0.01
@@ -24,9 +20,10 @@ PUSHES = ("rail", "gate", "supply")
 COLUMNS = ("p", "n", "current", "rail", "gate", "supply", "vref")
 
 
-def push_deck(header, netlist, point, band, vctrl, trim, name, extra="", step=PUSH_STEP, stop=vco.GROWN_TIME):
+def push_deck(header, netlist, point, band, vctrl, trim, name, extra="", step=None, stop=vco.GROWN_TIME):
     """A kicked run of the loaded VCO at BAND, VCTRL and TRIM, long enough for its swing to grow."""
     body, _ = vco.bench_netlist(header, netlist, band, vctrl, trim, supply=point["supply"], state=point["state"])
+    step = step or vco.COARSE_STEP
     return "\n".join([
         f"VCO sensitivity {name}",
         body,
@@ -59,10 +56,16 @@ def window(time, columns, start=vco.GROWN_START, stop=vco.GROWN_TIME):
     tank = np.asarray(columns["p"], dtype=float) - np.asarray(columns["n"], dtype=float)
     if not np.all(np.isfinite(tank)):
         raise spice.SimulationError("the tank holds a value that is not a number")
+    # Average over whole tank cycles, because MN's gate swings some 0.7 V with the tank and a part
+    # cycle left in a 20 ns window moves its mean by up to a millivolt, a fifth of a push.
+    rises = measure.crossings(time, tank, 0.0, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 3:
+        raise spice.SimulationError(f"{rises.size} rising crossings of the tank in the window, at least 3 needed")
+    found = {"frequency": (rises.size - 1) / (rises[-1] - rises[0])}
     try:
-        found = {"frequency": measure.frequency(time, tank, 0.0, start, stop)}
         for name in COLUMNS[2:]:
-            found[name] = measure.window_mean(time, columns[name], start, stop)
+            found[name] = measure.window_mean(time, columns[name], rises[0], rises[-1])
     except ValueError as error:
         raise spice.SimulationError(str(error)) from None
     found["swing"] = float(np.ptp(tank[(time >= start) & (time <= stop)]))
@@ -121,7 +124,7 @@ def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSH
     def one(name):
         run_point, trim, extra = jobs[name]
         tag = f"grown_{name}"
-        spice.run(push_deck(header, netlist, run_point, band, vctrl, trim, tag, extra, PUSH_STEP), folder, tag)
+        spice.run(push_deck(header, netlist, run_point, band, vctrl, trim, tag, extra), folder, tag)
         time, columns = read_waves(folder / f"{tag}.txt")
         try:
             return name, window(time, columns), window(time, columns, vco.WINDOW_START, vco.RUN_TIME)
@@ -132,9 +135,11 @@ def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSH
         runs = {name: (grown, early) for name, grown, early in pool.map(one, jobs)}
 
     base = runs["base"][0]
-    found = {"core_current_a": base["current"], "frequency_hz": base["frequency"], "swing_v": base["swing"]}
+    factor = vco.step_factor(base["frequency"], vco.COARSE_STEP)
+    found = {"core_current_a": base["current"], "swing_v": base["swing"], "step_factor": factor}
     for name in pushes:
-        found[f"{name}_hz_per_v"], found[f"{name}_move_v"] = push(base, runs[name][0], name)
+        slope, found[f"{name}_move_v"] = push(base, runs[name][0], name)
+        found[f"{name}_hz_per_v"] = slope * factor
 
     # trim codes against short runs at the same points
     if trims:

@@ -20,6 +20,10 @@ WINDOW_START = 1.0e-9
 # The long runs take a 10 ps step and are read against their own first nanoseconds, which cancels the
 # step's frequency error to 0.005 % (240 ns runs at 5 and 10 ps at tt).
 GROWN_STEP = 10e-12
+# Pushes, slopes and trim codes take a 20 ps step. They are differences of runs at the same step,
+# scaled by the step's dispersion (step_factor); their absolute frequencies are read as the long
+# runs' are.
+COARSE_STEP = 20e-12
 GROWN_TIME = 120e-9
 GROWN_START = 100e-9
 # The grown-to-early ratio falls with VCTRL where the swing is still growing (0.3 % a volt at ss_hot), so
@@ -607,17 +611,30 @@ def grown_pair(header, netlist, folder, point, runs, name, step=GROWN_STEP):
 def pair_slope(low, high, runs):
     """Grown KVCO magnitude from two long runs LOW and HIGH at the VCTRL of RUNS.
 
-    The long runs' own frequencies are differenced, because the step's error is nearly the same in
-    both, and scaled by their mean step correction.
+    The long runs' own frequencies are differenced, and the difference is scaled by the step's
+    dispersion at their mean frequency.
     """
     span = runs[1].vctrl - runs[0].vctrl
     if not span > 0:
         raise spice.SimulationError(f"slope runs at {runs[0].vctrl!r} and {runs[1].vctrl!r} V are not in rising order")
-    correction = 0.5 * (low["short"] / low["early"]["frequency"] + high["short"] / high["early"]["frequency"])
-    slope = abs(high["frequency"] - low["frequency"]) * correction / span
+    factor = step_factor(0.5 * (low["frequency"] + high["frequency"]), low["step"])
+    slope = abs(high["frequency"] - low["frequency"]) * factor / span
     if not (math.isfinite(slope) and slope > 0):
         raise spice.SimulationError(f"no grown slope between {low['frequency']!r} and {high['frequency']!r} Hz")
     return slope
+
+
+def step_factor(frequency, step):
+    """Factor that restores a frequency difference read from runs at STEP near FREQUENCY.
+
+    Trapezoidal integration maps a tone f to atan(pi f h) / (pi h), so a difference between two
+    runs shrinks by 1 / (1 + (pi f h)^2), three times the frequency's own error: 6 % at 20 ps and
+    4 GHz, where the pushes agree with 5 ps runs to 2 % once scaled (ss_hot).
+    """
+    angle = math.pi * float(frequency) * float(step)
+    if not (math.isfinite(angle) and 0 < angle < 0.5 * math.pi):
+        raise spice.SimulationError(f"no step factor for {frequency!r} Hz at a {step!r} s step")
+    return 1 + math.tan(angle) ** 2
 
 
 def grown_runs(header, netlist, folder, point, runs, name, stop=GROWN_TIME, start=GROWN_START, step=GROWN_STEP):
@@ -625,6 +642,7 @@ def grown_runs(header, netlist, folder, point, runs, name, stop=GROWN_TIME, star
     found = run_points(header, netlist, folder, point, runs, stop, start, name, step=step)
     for result in found.values():
         result["ratio"] = result["frequency"] / result["early"]["frequency"]
+        result["step"] = step
     return found
 
 
