@@ -285,3 +285,45 @@ def test_table_of_known_answer_and_missing_run():
     assert table[3][1][2] == pytest.approx(4e9 - 3e6 - 1.4e8)
     with pytest.raises(spice.SimulationError, match="band 4 at 0.65 V"):
         vco.table_of(points, [4], vco.VCTRL_POINTS)
+
+
+class GrowingVco:
+    """Short and long runs of a band whose grown-to-early ratio falls with VCTRL, at their steps."""
+
+    def __init__(self):
+        self.long_runs = []
+
+    def short(self, vctrl):
+        return 4.07e9 - 60e6 * vctrl
+
+    def grown(self, vctrl):
+        return self.short(vctrl) * (0.993 - 0.003 * (vctrl - 0.6))
+
+    def __call__(self, header, netlist, folder, point, runs, stop=vco.RUN_TIME, start=vco.WINDOW_START,
+                 name="tuning", kick=vco.KICK_V, step=vco.STEP):
+        found = {}
+        for run in runs:
+            if start > vco.RUN_TIME:
+                self.long_runs.append(run)
+                early = {"frequency": math.atan(math.pi * self.short(run.vctrl) * step) / (math.pi * step),
+                         "swing": 1.1, "rail": 1.0, "current": 1.7e-3}
+                found[run] = {"frequency": math.atan(math.pi * self.grown(run.vctrl) * step) / (math.pi * step),
+                              "early": early, "swing": 1.3, "rail": 0.99, "current": 1.7e-3}
+            else:
+                found[run] = {"frequency": self.short(run.vctrl)}
+        return found
+
+
+def test_grown_point_places_the_lock_and_its_slope_on_the_grown_curve(monkeypatch):
+    print("band whose ratio falls 0.3 % a volt, slope from the grown pair")
+    fake = GrowingVco()
+    monkeypatch.setattr(vco, "run_points", fake)
+    levels = np.array(vco.VCTRL_POINTS)
+    found = vco.grown_point("header", "netlist", "folder", {}, 10, levels, fake.short(levels), guess=0.995)
+    assert fake.grown(found["vctrl"]) == pytest.approx(4.0e9, rel=vco.TOLERANCE)
+    exact = abs(-60e6 * (0.993 - 0.003 * (found["vctrl"] - 0.6)) - 0.003 * fake.short(found["vctrl"]))
+    assert found["kvco_hz_per_v"] == pytest.approx(exact, rel=2e-3)
+    scaled = 60e6 * found["swing_ratio"]
+    assert abs(found["kvco_hz_per_v"] - scaled) > 0.15 * scaled
+    assert all(abs(run.vctrl - found["vctrl"]) <= vco.SLOPE_HALF_SPAN + vco.RATIO_SPAN for run in fake.long_runs[-2:])
+    assert [vctrl for vctrl, _ in found["pair"]] == pytest.approx([run.vctrl for run in fake.long_runs[-2:]])
