@@ -388,7 +388,11 @@ def survey(ctx, lock, preset, measured=None):
     reused = own in locks and abs(locks[own] - float(np.mean([v for v, _ in lock["pair"]]))) <= vco.RATIO_SPAN
     runs = sorted({run for key, pair in pairs.items() if not (reused and key == own) for run in pair})
     print(f"survey: {len(locks)} lock points, {len(runs)} grown slope runs", flush=True)
+    started = os.times()
     found = vco.grown_pair(header, netlist, folder, point, runs, "slopes", vco.COARSE_STEP) if runs else {}
+    finished = os.times()
+    cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
+    print(f"survey: grown slope runs took {cpu / 60:.2f} CPU min in ngspice", flush=True)
     points, sloped = [], dict(curves)
     for (band, target), vctrl in sorted(locks.items()):
         if reused and (band, target) == own:

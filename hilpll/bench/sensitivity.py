@@ -1,6 +1,7 @@
 """Oscillator sensitivities at the grown swing."""
 
 import math
+import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -105,6 +106,7 @@ def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSH
         raise ValueError(f"no push named {', '.join(unknown)}")
     vctrl = round(float(vctrl), 5)
     level = vco.supply_level(header)
+    started = os.times()
 
     # lowered supply with its own bias
     points = {"base": point}
@@ -150,4 +152,7 @@ def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSH
             grown, early = runs["base" if code == vco.TRIM_RESET else f"trim{code}"]
             f_hz = corrected(grown["frequency"], early["frequency"], short[vco.Run(band, vctrl, code)]["frequency"])
             found["trims"][code] = {"f_hz": f_hz, "current_a": grown["current"]}
+    finished = os.times()
+    cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
+    print(f"sensitivity: {cpu / 60:.2f} CPU min in ngspice", flush=True)
     return found

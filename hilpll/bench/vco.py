@@ -529,6 +529,7 @@ def grown_point(header, netlist, folder, point, band, vctrl, short, guess=TYPICA
     from its centre. Short runs at the scaled curve's VCTRL, scaled alike, confirm it; a miss adds
     that point to the curve.
     """
+    started = os.times()
     vctrl, short = np.asarray(vctrl, dtype=float), np.asarray(short, dtype=float)
     points = dict(zip(vctrl.tolist(), short.tolist()))
     at, _ = scaled_point(vctrl, short, guess)
@@ -579,6 +580,9 @@ def grown_point(header, netlist, folder, point, band, vctrl, short, guess=TYPICA
             f"after {CONFIRM_RUNS} runs"
         )
     nearest = min(pair, key=lambda each: abs(each.vctrl - run.vctrl))
+    finished = os.times()
+    cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
+    print(f"grown swing: {cpu / 60:.2f} CPU min in ngspice", flush=True)
     return {
         "vctrl": float(run.vctrl),
         "f_hz": float(f_hz),
