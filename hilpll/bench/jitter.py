@@ -388,5 +388,9 @@ def run(ctx, params, lock):
         "jitter_divider_edge_fs": math.sqrt(variance) * 1e15,
         **{f"jitter_divider_{name}_fs": math.sqrt(value) * 1e15 for name, (value, _) in groups.items()},
         "jitter_divider_1mhz_dbc": float(divider_all[at]),
+        "rail_push_mhz_per_v": vco_figures["rail_mhz_per_v"],
+        "gate_push_mhz_per_v": vco_figures["gate_mhz_per_v"],
+        "rail_push_move_mv": vco_figures["rail_shift_mv"],
+        "gate_push_move_mv": vco_figures["gate_shift_mv"],
         **supply,
     }
