@@ -307,6 +307,21 @@ def test_slope_runs_place_the_lock_point_inside_the_window():
     assert 0.4 <= vctrl == pytest.approx(0.4 + 0.07 * 1.6 / 2.6)
 
 
+def test_pair_places_the_lock_point_on_its_line():
+    print("grown pair 0.58 and 0.68 V, 4.0023 and 3.9977 GHz")
+    pair = ((0.58, 4.0023e9), (0.68, 3.9977e9))
+    assert bench.pair_lock(pair, 4.0e9) == pytest.approx(0.63)
+    assert bench.pair_lock(pair, 4.0046e9) == pytest.approx(0.53)
+    rising = ((0.58, 3.9977e9), (0.68, 4.0023e9))
+    assert bench.pair_lock(rising, 4.0046e9) == pytest.approx(0.73)
+    print("kept inside the window")
+    assert bench.pair_lock(((0.38, 4.01e9), (0.48, 4.005e9)), 4.02e9) == bench.WINDOW_LOW
+    assert bench.pair_lock(((1.32, 4.01e9), (1.42, 4.005e9)), 3.9e9) == bench.WINDOW_HIGH
+    for broken in (((0.68, 4.0e9), (0.58, 3.99e9)), ((0.58, 4.0e9), (0.68, 4.0e9)), ((0.58, float("nan")), (0.68, 4.0e9))):
+        with pytest.raises(ValueError):
+            bench.pair_lock(broken, 4.0e9)
+
+
 def test_added_points_keep_the_tables_own_levels():
     print("a slope run on a measured level")
     table = model.TuningTable([0.4, 0.9, 1.4], [4.04e9, 4.0e9, 3.96e9])

@@ -393,6 +393,8 @@ def survey(ctx, lock, preset, measured=None):
     finished = os.times()
     cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
     print(f"survey: grown slope runs took {cpu / 60:.2f} CPU min in ngspice", flush=True)
+    # The curves for the cold start take the pair's short runs on the curves' own scale, because a
+    # grown point a few mV from a scaled one can break the curve's order.
     points, sloped = [], dict(curves)
     for (band, target), vctrl in sorted(locks.items()):
         if reused and (band, target) == own:
@@ -401,12 +403,20 @@ def survey(ctx, lock, preset, measured=None):
             low, high = pairs[(band, target)]
             pair = [(run.vctrl, found[run]["f_hz"]) for run in (low, high)]
             kvco = vco.pair_slope(found[low], found[high], (low, high))
-        placed, _ = window_lock(with_points(curves[band], pair), target)
-        points.append(LockPoint(band, target, placed, kvco))
-        sloped[band] = with_points(sloped[band], pair)
+            sloped[band] = with_points(sloped[band], [(run.vctrl, ratio * found[run]["short"]) for run in (low, high)])
+        points.append(LockPoint(band, target, pair_lock(pair, target), kvco))
     if measured is not None:
         measured.update(preset=preset, centre=dict(centre), curves=sloped)
     return points, misses
+
+
+def pair_lock(pair, target, low=WINDOW_LOW, high=WINDOW_HIGH):
+    """VCTRL at which the line through the grown PAIR ((VCTRL, Hz), (VCTRL, Hz)) reaches TARGET, kept in the window."""
+    (v_low, f_low), (v_high, f_high) = pair
+    if not (v_high > v_low and all(math.isfinite(value) for value in (f_low, f_high)) and f_high != f_low):
+        raise ValueError(f"no lock point from the pair {pair!r}")
+    vctrl = v_low + (target - f_low) * (v_high - v_low) / (f_high - f_low)
+    return float(min(max(vctrl, low), high))
 
 
 def with_points(table, points, low=WINDOW_LOW, high=WINDOW_HIGH):
