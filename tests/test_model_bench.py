@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -419,3 +420,60 @@ def test_relock_run_at_ss_hot_is_known_by_its_header_title(tmp_path):
     assert bench.header_title(header) == "* ff_cold temp=105"
     with pytest.raises(FileNotFoundError):
         bench.header_title(tmp_path / "absent.spice")
+
+
+class BandedVco:
+    """Short and long runs of 32 falling bands whose grown-to-early ratio moves with band and VCTRL."""
+
+    def __init__(self):
+        self.long_runs = []
+
+    def short(self, band, vctrl):
+        return 4.33e9 - 25e6 * band - 60e6 * vctrl
+
+    def ratio(self, band, vctrl):
+        return 0.993 - 0.0004 * (band - 10) - 0.003 * (vctrl - 0.6)
+
+    def grown(self, band, vctrl):
+        return self.short(band, vctrl) * self.ratio(band, vctrl)
+
+    def __call__(self, header, netlist, folder, point, runs, stop=vco.RUN_TIME, start=vco.WINDOW_START,
+                 name="tuning", kick=vco.KICK_V, step=vco.STEP):
+        found = {}
+        for run in runs:
+            if start > vco.RUN_TIME:
+                self.long_runs.append(run)
+                early = math.atan(math.pi * self.short(run.band, run.vctrl) * step) / (math.pi * step)
+                grown = math.atan(math.pi * self.grown(run.band, run.vctrl) * step) / (math.pi * step)
+                found[run] = {"frequency": grown, "swing": 1.3, "rail": 0.99, "current": 1.7e-3,
+                              "early": {"frequency": early, "swing": 1.1, "rail": 1.0, "current": 1.4e-3}}
+            else:
+                found[run] = {"frequency": math.atan(math.pi * self.short(run.band, run.vctrl) * step) / (math.pi * step)}
+        return found
+
+
+def test_survey_takes_grown_slopes_and_places_on_the_grown_curve(monkeypatch, tmp_path):
+    print("survey of a ladder whose swing ratio falls 0.04 % a band and 0.3 % a volt")
+    fake = BandedVco()
+    monkeypatch.setattr(vco, "run_points", fake)
+    levels = np.array(vco.VCTRL_POINTS)
+    band = 10
+    short = np.array([fake(None, None, None, None, [vco.Run(band, v)])[vco.Run(band, v)]["frequency"] for v in levels])
+    grown = vco.grown_point("header", "netlist", tmp_path, {}, band, levels, short, guess=0.995)
+    lock = {"band": band, "vctrl": grown["vctrl"], "kvco_hz_per_v": grown["kvco_hz_per_v"], "pair": grown["pair"],
+            "swing_ratio": grown["swing_ratio"], "operating_point": {}, "curve_vctrl": levels.tolist(),
+            "curve_hz": (grown["swing_ratio"] * short).tolist()}
+    ctx = SimpleNamespace(header=tmp_path / "header", netlist=tmp_path / "netlist", folder=tmp_path)
+    measured = {}
+    points, misses = bench.survey(ctx, lock, 0.9, measured)
+    assert points and not misses
+    for point in points:
+        print(f"{point.target / 1e9:.2f} GHz on band {point.band} at {point.vctrl:.4f} V, {point.kvco / 1e6:.2f} MHz/V")
+        read = math.atan(math.pi * fake.grown(point.band, point.vctrl) * vco.STEP) / (math.pi * vco.STEP)
+        if point.vctrl in (bench.WINDOW_LOW, bench.WINDOW_HIGH):
+            assert (read < point.target) == (point.vctrl == bench.WINDOW_LOW)
+        else:
+            assert read == pytest.approx(point.target, rel=2e-5)
+        exact = abs(-60e6 * fake.ratio(point.band, point.vctrl) - 0.003 * fake.short(point.band, point.vctrl))
+        assert point.kvco == pytest.approx(exact, rel=2e-3)
+    assert all(table.falling for table in measured["curves"].values())

@@ -89,15 +89,6 @@ def test_read_waves_refuses_a_garbled_or_missing_file(tmp_path):
         sensitivity.read_waves(tmp_path / "absent.txt")
 
 
-def test_corrected_frequency_known_answer():
-    print("long run 0.5 % slow at its start against the short run")
-    assert sensitivity.corrected(3.98e9, 3.99e9, 4.01e9) == pytest.approx(3.98e9 * 4.01e9 / 3.99e9)
-    with pytest.raises(spice.SimulationError):
-        sensitivity.corrected(3.98e9, float("nan"), 4.0e9)
-    with pytest.raises(spice.SimulationError):
-        sensitivity.corrected(3.98e9, 0.0, 4.0e9)
-
-
 def trapezoidal(frequency, step):
     """Frequency that trapezoidal integration at STEP gives a tone of FREQUENCY."""
     return math.atan(math.pi * frequency * step) / (math.pi * step)
@@ -111,6 +102,17 @@ def test_step_factor_undoes_the_trapezoidal_map(step):
     assert (high - low) * factor == pytest.approx(1e6, rel=1e-4)
     assert vco.step_factor(4.0e9, 20e-12) == pytest.approx(1.065924, rel=1e-5)
     assert vco.step_factor(4.0e9, 1e-15) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("step", [10e-12, 20e-12])
+def test_at_step_reads_a_tone_as_a_5_ps_run_would(step):
+    print(f"4.0 GHz read at {step * 1e12:g} ps, then as at 5 ps")
+    assert vco.at_step(trapezoidal(4.0e9, step), step) == pytest.approx(trapezoidal(4.0e9, 5e-12), rel=1e-9)
+    assert vco.at_step(trapezoidal(4.0e9, step), step, step) == pytest.approx(trapezoidal(4.0e9, step), rel=1e-9)
+    assert trapezoidal(4.0e9, step) < vco.at_step(trapezoidal(4.0e9, step), step) < 4.0e9
+    for frequency in (float("nan"), 0.0, 60e9):
+        with pytest.raises(spice.SimulationError):
+            vco.at_step(frequency, step)
 
 
 def test_step_factor_refuses_a_step_past_the_tone():

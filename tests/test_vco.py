@@ -310,7 +310,7 @@ class GrowingVco:
                 found[run] = {"frequency": math.atan(math.pi * self.grown(run.vctrl) * step) / (math.pi * step),
                               "early": early, "swing": 1.3, "rail": 0.99, "current": 1.7e-3}
             else:
-                found[run] = {"frequency": self.short(run.vctrl)}
+                found[run] = {"frequency": math.atan(math.pi * self.short(run.vctrl) * step) / (math.pi * step)}
         return found
 
 
@@ -319,8 +319,11 @@ def test_grown_point_places_the_lock_and_its_slope_on_the_grown_curve(monkeypatc
     fake = GrowingVco()
     monkeypatch.setattr(vco, "run_points", fake)
     levels = np.array(vco.VCTRL_POINTS)
-    found = vco.grown_point("header", "netlist", "folder", {}, 10, levels, fake.short(levels), guess=0.995)
-    assert fake.grown(found["vctrl"]) == pytest.approx(4.0e9, rel=vco.TOLERANCE)
+    short = np.array([fake(None, None, None, None, [vco.Run(10, v)])[vco.Run(10, v)]["frequency"] for v in levels])
+    found = vco.grown_point("header", "netlist", "folder", {}, 10, levels, short, guess=0.995)
+    read = math.atan(math.pi * fake.grown(found["vctrl"]) * vco.STEP) / (math.pi * vco.STEP)
+    assert read == pytest.approx(4.0e9, rel=vco.TOLERANCE)
+    assert found["pair"][0][1] > 4.0e9 > found["pair"][1][1]
     exact = abs(-60e6 * (0.993 - 0.003 * (found["vctrl"] - 0.6)) - 0.003 * fake.short(found["vctrl"]))
     assert found["kvco_hz_per_v"] == pytest.approx(exact, rel=2e-3)
     scaled = 60e6 * found["swing_ratio"]

@@ -84,14 +84,6 @@ def push(base, pushed, column):
     return slope, moved
 
 
-def corrected(grown, early, short):
-    """Grown frequency of a long run read against its own start EARLY and a short run's SHORT."""
-    values = (grown, early, short)
-    if not all(math.isfinite(value) and value > 0 for value in values):
-        raise spice.SimulationError(f"no corrected frequency from {values!r}")
-    return grown * short / early
-
-
 def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSHES, trims=()):
     """Rail, gate and supply pushes and the core current at BAND and VCTRL once the swing has grown.
 
@@ -129,12 +121,12 @@ def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSH
         spice.run(push_deck(header, netlist, run_point, band, vctrl, trim, tag, extra), folder, tag)
         time, columns = read_waves(folder / f"{tag}.txt")
         try:
-            return name, window(time, columns), window(time, columns, vco.WINDOW_START, vco.RUN_TIME)
+            return name, window(time, columns)
         except spice.SimulationError as error:
             raise spice.SimulationError(f"{tag}: {error}") from None
 
     with ThreadPoolExecutor(vco.PARALLEL) as pool:
-        runs = {name: (grown, early) for name, grown, early in pool.map(one, jobs)}
+        runs = {name: (grown,) for name, grown in pool.map(one, jobs)}
 
     base = runs["base"][0]
     factor = vco.step_factor(base["frequency"], vco.COARSE_STEP)
@@ -143,15 +135,12 @@ def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSH
         slope, found[f"{name}_move_v"] = push(base, runs[name][0], name)
         found[f"{name}_hz_per_v"] = slope * factor
 
-    # trim codes against short runs at the same points
+    # trim codes read as a 5 ps run would read them
     if trims:
-        short = vco.run_points(header, netlist, folder, point, [vco.Run(band, vctrl, code) for code in trims],
-                               name="trim_short")
         found["trims"] = {}
         for code in trims:
-            grown, early = runs["base" if code == vco.TRIM_RESET else f"trim{code}"]
-            f_hz = corrected(grown["frequency"], early["frequency"], short[vco.Run(band, vctrl, code)]["frequency"])
-            found["trims"][code] = {"f_hz": f_hz, "current_a": grown["current"]}
+            grown = runs["base" if code == vco.TRIM_RESET else f"trim{code}"][0]
+            found["trims"][code] = {"f_hz": vco.at_step(grown["frequency"], vco.COARSE_STEP), "current_a": grown["current"]}
     finished = os.times()
     cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
     print(f"sensitivity: {cpu / 60:.2f} CPU min in ngspice", flush=True)
