@@ -389,7 +389,7 @@ def survey(ctx, lock, preset, measured=None):
     runs = sorted({run for key, pair in pairs.items() if not (reused and key == own) for run in pair})
     print(f"survey: {len(locks)} lock points, {len(runs)} grown slope runs", flush=True)
     started = os.times()
-    found = vco.grown_pair(header, netlist, folder, point, runs, "slopes", vco.COARSE_STEP) if runs else {}
+    found = vco.grown_pair(header, netlist, folder, point, runs, "slopes", vco.GROWN_STEP) if runs else {}
     finished = os.times()
     cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
     print(f"survey: grown slope runs took {cpu / 60:.2f} CPU min in ngspice", flush=True)

@@ -24,7 +24,7 @@ COLUMNS = ("p", "n", "current", "rail", "gate", "supply", "vref")
 def push_deck(header, netlist, point, band, vctrl, trim, name, extra="", step=None, stop=vco.GROWN_TIME):
     """A kicked run of the loaded VCO at BAND, VCTRL and TRIM, long enough for its swing to grow."""
     body, _ = vco.bench_netlist(header, netlist, band, vctrl, trim, supply=point["supply"], state=point["state"])
-    step = step or vco.COARSE_STEP
+    step = step or vco.GROWN_STEP
     return "\n".join([
         f"VCO sensitivity {name}",
         body,
@@ -129,7 +129,7 @@ def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSH
         runs = {name: (grown,) for name, grown in pool.map(one, jobs)}
 
     base = runs["base"][0]
-    factor = vco.step_factor(base["frequency"], vco.COARSE_STEP)
+    factor = vco.step_factor(base["frequency"], vco.GROWN_STEP)
     found = {"core_current_a": base["current"], "swing_v": base["swing"], "step_factor": factor}
     for name in pushes:
         slope, found[f"{name}_move_v"] = push(base, runs[name][0], name)
@@ -140,7 +140,7 @@ def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSH
         found["trims"] = {}
         for code in trims:
             grown = runs["base" if code == vco.TRIM_RESET else f"trim{code}"][0]
-            found["trims"][code] = {"f_hz": vco.at_step(grown["frequency"], vco.COARSE_STEP), "current_a": grown["current"]}
+            found["trims"][code] = {"f_hz": vco.at_step(grown["frequency"], vco.GROWN_STEP), "current_a": grown["current"]}
     finished = os.times()
     cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
     print(f"sensitivity: {cpu / 60:.2f} CPU min in ngspice", flush=True)

@@ -17,13 +17,11 @@ from hilpll.bench import context
 STEP = 5e-12
 RUN_TIME = 3.0e-9
 WINDOW_START = 1.0e-9
-# The long runs take a 10 ps step and are read against their own first nanoseconds, which cancels the
-# step's frequency error to 0.005 % (240 ns runs at 5 and 10 ps at tt).
+# Long runs take a 10 ps step. A run's own grown frequency is read against its first nanoseconds,
+# which cancels the step's error to 0.005 % (240 ns runs at 5 and 10 ps at tt). Pushes and slopes
+# are differences of long runs, scaled by the step's dispersion (step_factor). A 20 ps step stops
+# on the varactor model at ff_cold.
 GROWN_STEP = 10e-12
-# Pushes, slopes and trim codes take a 20 ps step. They are differences of runs at the same step,
-# scaled by the step's dispersion (step_factor); their absolute frequencies are read as the long
-# runs' are.
-COARSE_STEP = 20e-12
 GROWN_TIME = 120e-9
 GROWN_START = 100e-9
 # The grown-to-early ratio falls with VCTRL where the swing is still growing (0.3 % a volt at ss_hot), so
@@ -632,9 +630,8 @@ def pair_slope(low, high, runs):
 def at_step(frequency, step, reference=STEP):
     """The frequency that a run at REFERENCE would read for a tone read as FREQUENCY at STEP.
 
-    Trapezoidal integration maps a tone f to atan(pi f h) / (pi h). Mapped from 10 or 20 ps to 5 ps,
-    the grown tank at ss_hot reads within 0.005 % of a 5 ps run of 120 ns, where the ratio to the
-    run's own start reads 0.025 % high at 20 ps.
+    Trapezoidal integration maps a tone f to atan(pi f h) / (pi h). Mapped from 10 ps to 5 ps, the
+    grown tank reads within 0.005 % of a 5 ps run of 120 ns at tt and ss_hot.
     """
     angle = math.pi * float(frequency) * float(step)
     if not (math.isfinite(angle) and 0 < angle < 0.5 * math.pi and reference > 0):
@@ -647,8 +644,8 @@ def step_factor(frequency, step):
     """Factor that restores a frequency difference read from runs at STEP near FREQUENCY.
 
     Trapezoidal integration maps a tone f to atan(pi f h) / (pi h), so a difference between two
-    runs shrinks by 1 / (1 + (pi f h)^2), three times the frequency's own error: 6 % at 20 ps and
-    4 GHz, where the pushes agree with 5 ps runs to 2 % once scaled (ss_hot).
+    runs shrinks by 1 / (1 + (pi f h)^2), three times the frequency's own error: 1.6 % at 10 ps and
+    4 GHz, where the pushes agree with 5 ps runs to 0.5 % once scaled (ss_hot).
     """
     angle = math.pi * float(frequency) * float(step)
     if not (math.isfinite(angle) and 0 < angle < 0.5 * math.pi):
