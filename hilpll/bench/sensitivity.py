@@ -21,10 +21,9 @@ PUSHES = ("rail", "gate", "supply")
 COLUMNS = ("p", "n", "current", "rail", "gate", "supply", "vref")
 
 
-def push_deck(header, netlist, point, band, vctrl, trim, name, extra="", step=None, stop=vco.GROWN_TIME):
+def push_deck(header, netlist, point, band, vctrl, trim, name, extra="", step=vco.GROWN_STEP, stop=vco.GROWN_TIME):
     """A kicked run of the loaded VCO at BAND, VCTRL and TRIM, long enough for its swing to grow."""
     body, _ = vco.bench_netlist(header, netlist, band, vctrl, trim, supply=point["supply"], state=point["state"])
-    step = step or vco.GROWN_STEP
     return "\n".join([
         f"VCO sensitivity {name}",
         body,
@@ -89,7 +88,7 @@ def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSH
 
     Every push is the pushed run's frequency against the unpushed one over the grown window,
     divided by the pushed node's own move there. TRIMS adds the frequency and core current at
-    those trim codes, from long runs read against short ones.
+    those trim codes.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -126,20 +125,20 @@ def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSH
             raise spice.SimulationError(f"{tag}: {error}") from None
 
     with ThreadPoolExecutor(vco.PARALLEL) as pool:
-        runs = {name: (grown,) for name, grown in pool.map(one, jobs)}
+        runs = dict(pool.map(one, jobs))
 
-    base = runs["base"][0]
+    base = runs["base"]
     factor = vco.step_factor(base["frequency"], vco.GROWN_STEP)
     found = {"core_current_a": base["current"], "swing_v": base["swing"], "step_factor": factor}
     for name in pushes:
-        slope, found[f"{name}_move_v"] = push(base, runs[name][0], name)
+        slope, found[f"{name}_move_v"] = push(base, runs[name], name)
         found[f"{name}_hz_per_v"] = slope * factor
 
     # trim codes read as a 5 ps run would read them
     if trims:
         found["trims"] = {}
         for code in trims:
-            grown = runs["base" if code == vco.TRIM_RESET else f"trim{code}"][0]
+            grown = runs["base" if code == vco.TRIM_RESET else f"trim{code}"]
             found["trims"][code] = {"f_hz": vco.at_step(grown["frequency"], vco.GROWN_STEP), "current_a": grown["current"]}
     finished = os.times()
     cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
