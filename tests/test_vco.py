@@ -329,4 +329,4 @@ def test_grown_point_places_the_lock_and_its_slope_on_the_grown_curve(monkeypatc
     scaled = 60e6 * found["swing_ratio"]
     assert abs(found["kvco_hz_per_v"] - scaled) > 0.15 * scaled
     assert all(abs(run.vctrl - found["vctrl"]) <= vco.SLOPE_HALF_SPAN + vco.RATIO_SPAN for run in fake.long_runs[-2:])
-    assert [vctrl for vctrl, _ in found["pair"]] == pytest.approx([run.vctrl for run in fake.long_runs[-2:]])
+    assert [each[0] for each in found["pair"]] == pytest.approx([run.vctrl for run in fake.long_runs[-2:]])

@@ -385,7 +385,7 @@ def survey(ctx, lock, preset, measured=None):
     # pair serves the point of 4.00 GHz on its band where it lies within RATIO_SPAN of it.
     pairs = {key: vco.slope_pair(key[0], vctrl) for key, vctrl in locks.items()}
     own = (int(lock["band"]), vco.TARGET_HZ)
-    reused = own in locks and abs(locks[own] - float(np.mean([v for v, _ in lock["pair"]]))) <= vco.RATIO_SPAN
+    reused = own in locks and abs(locks[own] - float(np.mean([each[0] for each in lock["pair"]]))) <= vco.RATIO_SPAN
     runs = sorted({run for key, pair in pairs.items() if not (reused and key == own) for run in pair})
     print(f"survey: {len(locks)} lock points, {len(runs)} grown slope runs", flush=True)
     started = os.times()
@@ -398,12 +398,15 @@ def survey(ctx, lock, preset, measured=None):
     points, sloped = [], dict(curves)
     for (band, target), vctrl in sorted(locks.items()):
         if reused and (band, target) == own:
-            pair, kvco = [tuple(each) for each in lock["pair"]], float(lock["kvco_hz_per_v"])
+            pair = [(vctrl, f_hz) for vctrl, f_hz, _ in lock["pair"]]
+            kvco = float(lock["kvco_hz_per_v"])
+            short = [(vctrl, ratio * f_short) for vctrl, _, f_short in lock["pair"]]
         else:
             low, high = pairs[(band, target)]
             pair = [(run.vctrl, found[run]["f_hz"]) for run in (low, high)]
             kvco = vco.pair_slope(found[low], found[high], (low, high))
-            sloped[band] = with_points(sloped[band], [(run.vctrl, ratio * found[run]["short"]) for run in (low, high)])
+            short = [(run.vctrl, ratio * found[run]["short"]) for run in (low, high)]
+        sloped[band] = with_points(sloped[band], short)
         points.append(LockPoint(band, target, pair_lock(pair, target), kvco))
     if measured is not None:
         measured.update(preset=preset, centre=dict(centre), curves=sloped)

@@ -588,7 +588,7 @@ def grown_point(header, netlist, folder, point, band, vctrl, short, guess=TYPICA
         "swing_ratio": ratio,
         "long": found[nearest],
         "long_vctrl": float(centre),
-        "pair": [(each.vctrl, found[each]["f_hz"]) for each in pair],
+        "pair": [(each.vctrl, found[each]["f_hz"], found[each]["short"]) for each in pair],
     }
 
 

@@ -284,13 +284,21 @@ def test_survey_records_the_bands_it_measured(tmp_path, monkeypatch):
     def frequency(band, level):
         return 4.4e9 - 25e6 * band - 80e6 * (level - 0.4)
 
-    def run_points(header, netlist, folder, point, runs, name=""):
-        return {run: {"frequency": frequency(run.band, run.vctrl)} for run in runs}
+    def run_points(header, netlist, folder, point, runs, stop=None, start=None, name="", step=None):
+        found = {run: {"frequency": frequency(run.band, run.vctrl)} for run in runs}
+        if start is not None and start > bench.vco.RUN_TIME:
+            # a long run reads at its own step the tone that a 5 ps run reads as FREQUENCY
+            for result in found.values():
+                tone = math.tan(math.pi * result["frequency"] * bench.vco.STEP) / (math.pi * bench.vco.STEP)
+                result.update(frequency=math.atan(math.pi * tone * step) / (math.pi * step), swing=1.3, rail=0.99,
+                              current=1.7e-3, early=dict(result))
+        return found
 
     monkeypatch.setattr(bench.vco, "run_points", run_points)
     levels = [0.4, 0.65, 0.9, 1.15, 1.4]
+    pair = [(level, frequency(16, level), frequency(16, level)) for level in (0.35, 0.45)]
     lock = {"operating_point": {}, "swing_ratio": 1.0, "band": 16, "curve_vctrl": levels,
-            "curve_hz": [frequency(16, level) for level in levels]}
+            "curve_hz": [frequency(16, level) for level in levels], "pair": pair, "kvco_hz_per_v": 80e6}
     context = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "netlist.spice", folder=tmp_path)
     measured = {}
     points, _ = bench.survey(context, lock, 0.8887, measured)
