@@ -167,28 +167,6 @@ def test_scaled_point_moves_down_the_curve():
     assert kvco == pytest.approx(99.6e6)
 
 
-def test_supply_and_gate_known_answer():
-    print("1.2 MHz per 10 mV of supply, -1 MHz per mV on the gate")
-    nominal = {"frequency": 4.0e9}
-    lowered = {"frequency": 4.0e9 - 1.2e6 * vco.SUPPLY_STEP_V / 0.01}
-    below = {"frequency": 4.011e9, "vtrim": 0.830}
-    above = {"frequency": 3.989e9, "vtrim": 0.852}
-    found = vco.supply_and_gate(nominal, lowered, below, above)
-    assert found["supply_mhz_per_10mv"] == pytest.approx(1.2)
-    assert found["gate_mhz_per_mv"] == pytest.approx(-1.0)
-    assert found["trim_step_mv"] == pytest.approx(22.0)
-    swapped = vco.supply_and_gate(lowered, nominal, above, below)
-    assert swapped["supply_mhz_per_10mv"] == pytest.approx(-1.2)
-    assert swapped["gate_mhz_per_mv"] == pytest.approx(-1.0)
-
-
-def test_supply_and_gate_refuses_a_stuck_trim():
-    print("trim codes that leave vtrim where it was")
-    stuck = {"frequency": 4.0e9, "vtrim": 0.84}
-    with pytest.raises(spice.SimulationError, match="vtrim"):
-        vco.supply_and_gate(stuck, stuck, stuck, dict(stuck))
-
-
 def test_wire_loads_match_their_estimates():
     print("every wire as length times capacitance per um")
     lines = vco.wire_lines()
@@ -307,3 +285,48 @@ def test_table_of_known_answer_and_missing_run():
     assert table[3][1][2] == pytest.approx(4e9 - 3e6 - 1.4e8)
     with pytest.raises(spice.SimulationError, match="band 4 at 0.65 V"):
         vco.table_of(points, [4], vco.VCTRL_POINTS)
+
+
+class GrowingVco:
+    """Short and long runs of a band whose grown-to-early ratio falls with VCTRL, at their steps."""
+
+    def __init__(self):
+        self.long_runs = []
+
+    def short(self, vctrl):
+        return 4.07e9 - 60e6 * vctrl
+
+    def grown(self, vctrl):
+        return self.short(vctrl) * (0.993 - 0.003 * (vctrl - 0.6))
+
+    def __call__(self, header, netlist, folder, point, runs, stop=vco.RUN_TIME, start=vco.WINDOW_START,
+                 name="tuning", kick=vco.KICK_V, step=vco.STEP):
+        found = {}
+        for run in runs:
+            if start > vco.RUN_TIME:
+                self.long_runs.append(run)
+                early = {"frequency": math.atan(math.pi * self.short(run.vctrl) * step) / (math.pi * step),
+                         "swing": 1.1, "rail": 1.0, "current": 1.7e-3}
+                found[run] = {"frequency": math.atan(math.pi * self.grown(run.vctrl) * step) / (math.pi * step),
+                              "early": early, "swing": 1.3, "rail": 0.99, "current": 1.7e-3}
+            else:
+                found[run] = {"frequency": math.atan(math.pi * self.short(run.vctrl) * step) / (math.pi * step)}
+        return found
+
+
+def test_grown_point_places_the_lock_and_its_slope_on_the_grown_curve(monkeypatch):
+    print("band whose ratio falls 0.3 % a volt, slope from the grown pair")
+    fake = GrowingVco()
+    monkeypatch.setattr(vco, "run_points", fake)
+    levels = np.array(vco.VCTRL_POINTS)
+    short = np.array([fake(None, None, None, None, [vco.Run(10, v)])[vco.Run(10, v)]["frequency"] for v in levels])
+    found = vco.grown_point("header", "netlist", "folder", {}, 10, levels, short, guess=0.995)
+    read = math.atan(math.pi * fake.grown(found["vctrl"]) * vco.STEP) / (math.pi * vco.STEP)
+    assert read == pytest.approx(4.0e9, rel=vco.TOLERANCE)
+    assert found["pair"][0][1] > 4.0e9 > found["pair"][1][1]
+    exact = abs(-60e6 * (0.993 - 0.003 * (found["vctrl"] - 0.6)) - 0.003 * fake.short(found["vctrl"]))
+    assert found["kvco_hz_per_v"] == pytest.approx(exact, rel=2e-3)
+    scaled = 60e6 * found["swing_ratio"]
+    assert abs(found["kvco_hz_per_v"] - scaled) > 0.15 * scaled
+    assert all(abs(run.vctrl - found["vctrl"]) <= vco.SLOPE_HALF_SPAN + vco.RATIO_SPAN for run in fake.long_runs[-2:])
+    assert [each[0] for each in found["pair"]] == pytest.approx([run.vctrl for run in fake.long_runs[-2:]])

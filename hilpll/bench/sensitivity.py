@@ -1,0 +1,146 @@
+"""Oscillator sensitivities at the grown swing."""
+
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from hilpll import measure, spice
+from hilpll.bench import vco
+
+RAIL_PUSH_A = 5e-9
+GATE_PUSH_A = 0.5e-6
+SUPPLY_STEP_V = 0.01
+LEAST_MOVE_V = 1e-3
+RAIL_REFERENCE = "xldo.vref_quiet"
+GATE = "xvco.xcore.gate"
+TRIM_CODES = (0, 4, 8, 15)
+PUSHES = ("rail", "gate", "supply")
+COLUMNS = ("p", "n", "current", "rail", "gate", "supply", "vref")
+
+
+def push_deck(header, netlist, point, band, vctrl, trim, name, extra="", step=vco.GROWN_STEP, stop=vco.GROWN_TIME):
+    """A kicked run of the loaded VCO at BAND, VCTRL and TRIM, long enough for its swing to grow."""
+    body, _ = vco.bench_netlist(header, netlist, band, vctrl, trim, supply=point["supply"], state=point["state"])
+    return "\n".join([
+        f"VCO sensitivity {name}",
+        body,
+        extra,
+        f".ic v(p)={point['vp'] + vco.KICK_V:.5f} v(n)={point['vn'] - vco.KICK_V:.5f}",
+        ".control",
+        "set num_threads=1",
+        f"tran {step:g} {stop:g} 0 {step:g}",
+        f"wrdata {name}.txt v(p) v(n) i(vsense) v(vdd_vco) v({GATE}) v(vdd) v(vref)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_waves(path):
+    try:
+        return spice.read_wrdata(path, list(COLUMNS))
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: {error}") from None
+
+
+def window(time, columns, start=vco.GROWN_START, stop=vco.GROWN_TIME):
+    """Frequency, swing and node means of one run over [START, STOP]."""
+    missing = [name for name in COLUMNS if name not in columns]
+    if missing:
+        raise spice.SimulationError(f"the run holds no {', '.join(missing)}")
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or time[-1] < stop:
+        raise spice.SimulationError(f"the run ends before {stop * 1e9:g} ns")
+    tank = np.asarray(columns["p"], dtype=float) - np.asarray(columns["n"], dtype=float)
+    if not np.all(np.isfinite(tank)):
+        raise spice.SimulationError("the tank holds a value that is not a number")
+    # Average over whole tank cycles, because MN's gate swings some 0.7 V with the tank and a part
+    # cycle left in a 20 ns window moves its mean by up to a millivolt, a fifth of a push.
+    rises = measure.crossings(time, tank, 0.0, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 3:
+        raise spice.SimulationError(f"{rises.size} rising crossings of the tank in the window, at least 3 needed")
+    found = {"frequency": (rises.size - 1) / (rises[-1] - rises[0])}
+    try:
+        for name in COLUMNS[2:]:
+            found[name] = measure.window_mean(time, columns[name], rises[0], rises[-1])
+    except ValueError as error:
+        raise spice.SimulationError(str(error)) from None
+    found["swing"] = float(np.ptp(tank[(time >= start) & (time <= stop)]))
+    return found
+
+
+def push(base, pushed, column):
+    """Hz per volt of COLUMN's move between two windows, and the move in volts."""
+    moved = pushed[column] - base[column]
+    if not math.isfinite(moved) or abs(moved) < LEAST_MOVE_V:
+        raise spice.SimulationError(f"the push moved {column} by {moved!r} V, too little to read")
+    slope = (pushed["frequency"] - base["frequency"]) / moved
+    if not math.isfinite(slope):
+        raise spice.SimulationError(f"no {column} push from the two runs")
+    return slope, moved
+
+
+def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSHES, trims=()):
+    """Rail, gate and supply pushes and the core current at BAND and VCTRL once the swing has grown.
+
+    Every push is the pushed run's frequency against the unpushed one over the grown window,
+    divided by the pushed node's own move there. TRIMS adds the frequency and core current at
+    those trim codes.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    unknown = [name for name in pushes if name not in PUSHES]
+    if unknown:
+        raise ValueError(f"no push named {', '.join(unknown)}")
+    vctrl = round(float(vctrl), 5)
+    level = vco.supply_level(header)
+    started = os.times()
+
+    # lowered supply with its own bias
+    points = {"base": point}
+    if "supply" in pushes:
+        points["supply"] = vco.operating_point(
+            header, netlist, folder, supply=f"{level - SUPPLY_STEP_V:.4f}", name="operating_point_lowered")
+
+    # one long run for each push and trim code
+    extras = {"rail": f"ipush 0 {RAIL_REFERENCE} dc {RAIL_PUSH_A:g}", "gate": f"ipush 0 {GATE} dc {GATE_PUSH_A:g}",
+              "supply": ""}
+    jobs = {"base": (point, vco.TRIM_RESET, "")}
+    jobs.update({name: (points.get(name, point), vco.TRIM_RESET, extras[name]) for name in pushes})
+    jobs.update({f"trim{code}": (point, code, "") for code in trims if code != vco.TRIM_RESET})
+    print(f"sensitivity: band {band}, VCTRL {vctrl:.4f} V, {len(jobs)} runs of {vco.GROWN_TIME * 1e9:.0f} ns "
+          f"({', '.join(jobs)})", flush=True)
+
+    def one(name):
+        run_point, trim, extra = jobs[name]
+        tag = f"grown_{name}"
+        spice.run(push_deck(header, netlist, run_point, band, vctrl, trim, tag, extra), folder, tag)
+        time, columns = read_waves(folder / f"{tag}.txt")
+        try:
+            return name, window(time, columns)
+        except spice.SimulationError as error:
+            raise spice.SimulationError(f"{tag}: {error}") from None
+
+    with ThreadPoolExecutor(vco.PARALLEL) as pool:
+        runs = dict(pool.map(one, jobs))
+
+    base = runs["base"]
+    factor = vco.step_factor(base["frequency"], vco.GROWN_STEP)
+    found = {"core_current_a": base["current"], "swing_v": base["swing"], "step_factor": factor}
+    for name in pushes:
+        slope, found[f"{name}_move_v"] = push(base, runs[name], name)
+        found[f"{name}_hz_per_v"] = slope * factor
+
+    # trim codes read as a 5 ps run would read them
+    if trims:
+        found["trims"] = {}
+        for code in trims:
+            grown = runs["base" if code == vco.TRIM_RESET else f"trim{code}"]
+            found["trims"][code] = {"f_hz": vco.at_step(grown["frequency"], vco.GROWN_STEP), "current_a": grown["current"]}
+    finished = os.times()
+    cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
+    print(f"sensitivity: {cpu / 60:.2f} CPU min in ngspice", flush=True)
+    return found
