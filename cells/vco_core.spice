@@ -3,15 +3,15 @@
 .subckt vco_core vdd_vco vss p n vctrl vtrim band4 band3 band2 band1 band0
 
 * current-reuse pair
-Xpmos p n vdd_vco vdd_vco sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8 $ |Vgs| 0.53 V, leaves 0.47 V for MN
-Xnmos n gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ mirrors the trim diode 8 to 1
+Xpmos p n vdd_vco vdd_vco sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 $ half the first cut, cuts its swing-dependent capacitance
+Xnmos n gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ short, more current at the same gate bias
 
 * couple MN gate to p, bias it from vtrim
 Xcouple p gate sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, 10x Cgs of MN
 Xbias vtrim gate vss sky130_fd_pr__res_high_po_0p35 l=8.6 $ 8 kOhm, 14x Rp, 13 ns with the coupling cap
 
 * fixed tank capacitance
-Xfixed p n sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.22 pF, centres band 15 on 4.0 GHz
+Xfixed p n sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 $ 0.32 pF, brings band 10 to 4.0 GHz at ss_hot
 
 * varactor well taps at a third and two thirds of the rail
 Xtap_top vdd_vco tap_high vss sky130_fd_pr__res_xhigh_po_0p35 l=7.33 $ 7 uA divider
