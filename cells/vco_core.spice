@@ -3,15 +3,15 @@
 .subckt vco_core vdd_vco vss p n vctrl vtrim band4 band3 band2 band1 band0
 
 * current-reuse pair
-Xpmos p n vdd_vco vdd_vco sky130_fd_pr__pfet_01v8_lvt w=180 l=0.35 nf=36 ad=26.1 as=27.55 pd=190.4 ps=201 $ narrow, cuts its swing-dependent capacitance and the rail push
-Xnmos n gate vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ short and narrow, low gm for a small gate push
+Xpmos p n vdd_vco vdd_vco sky130_fd_pr__pfet_01v8_lvt w=180 l=0.35 nf=36 ad=26.1 as=27.55 pd=190.4 ps=201 $ narrow, less swing-dependent capacitance on the tank
+Xnmos n gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ short, holds start-up at trim code 0 with a narrow MP
 
 * couple MN gate to p, bias it from vtrim
 Xcouple p gate sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, 10x Cgs of MN
 Xbias vtrim gate vss sky130_fd_pr__res_high_po_0p35 l=8.6 $ 8 kOhm, 14x Rp, 13 ns with the coupling cap
 
 * fixed tank capacitance
-Xfixed p n sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9 $ 0.34 pF, brings band 10 to 4.0 GHz at ss_hot
+Xfixed p n sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8 $ 0.33 pF, centres the locked bands
 
 * varactor well taps at a third and two thirds of the rail
 Xtap_top vdd_vco tap_high vss sky130_fd_pr__res_xhigh_po_0p35 l=7.33 $ 7 uA divider
