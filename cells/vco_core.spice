@@ -3,15 +3,17 @@
 .subckt vco_core vdd_vco vss p n vctrl vtrim band4 band3 band2 band1 band0
 
 * current-reuse pair
-Xpmos p n vdd_vco vdd_vco sky130_fd_pr__pfet_01v8_lvt w=180 l=0.35 nf=36 ad=26.1 as=27.55 pd=190.4 ps=201 $ narrow, less swing-dependent capacitance on the tank
-Xnmos n gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ short, holds start-up at trim code 0 with a narrow MP
+* MP is kept narrow because its gate capacitance follows the swing and the tank's DC level, so a
+* wide MP turns the rail and MN's gate into tuning ports. The fixed MIM takes the capacitance it gave up.
+Xpmos p n vdd_vco vdd_vco sky130_fd_pr__pfet_01v8_lvt w=180 l=0.35 nf=36 ad=26.1 as=27.55 pd=190.4 ps=201 $ narrow, small rail push
+Xnmos n gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ short, starts the tank at trim code 0 beside the narrow MP
 
 * couple MN gate to p, bias it from vtrim
-Xcouple p gate sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, 10x Cgs of MN
+Xcouple p gate sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, over 20x Cgs of MN
 Xbias vtrim gate vss sky130_fd_pr__res_high_po_0p35 l=8.6 $ 8 kOhm, 14x Rp, 13 ns with the coupling cap
 
 * fixed tank capacitance
-Xfixed p n sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8 $ 0.33 pF, centres the locked bands
+Xfixed p n sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8 $ 0.34 pF, locks near mid code at every corner
 
 * varactor well taps at a third and two thirds of the rail
 Xtap_top vdd_vco tap_high vss sky130_fd_pr__res_xhigh_po_0p35 l=7.33 $ 7 uA divider
