@@ -170,6 +170,22 @@ def test_dominant_in_both_orders(figures):
     assert pn.dominant(figures) == "rbias"
 
 
+def test_budget_groups_sum_each_budget():
+    figures = {name: -130.0 for name in pn.ORDER}
+    figures.update({"ldo": -115.0, "rbias": -115.0, "trim_dac": -115.0, "mp": -113.0, "mn": -113.0})
+    groups = pn.budget_groups(figures)
+    assert groups["rail"] == pytest.approx((-115.0, 3.0), abs=1e-9)
+    assert groups["gate"][0] == pytest.approx(-111.92, abs=0.01)
+    assert groups["gate"][1] == pytest.approx(-0.08, abs=0.01)
+    assert groups["core_coil"][0] == pytest.approx(-109.82, abs=0.01)
+
+
+def test_budget_groups_refuse_a_missing_source():
+    figures = {name: -130.0 for name in pn.ORDER if name != "varactor"}
+    with pytest.raises(ValueError, match="varactor"):
+        pn.budget_groups(figures)
+
+
 # ngspice output
 
 def test_group_densities_of_a_noise_print():

@@ -50,6 +50,14 @@ CYCLE_DEVICES = {"mp": ("xpmos", "p"), "mn": ("xnmos", "n")}
 SKIPPED = ("xvco.xcore.xpmos.", "xvco.xcore.xnmos.")
 ORDER = ("mp", "mn", "rbias", "trim_diode", "trim_dac", "bank_switches", "varactor", "coil", "ldo", "other")
 
+# Architecture's phase-noise budget at 1 MHz, ss_hot. Sources outside the rail and the gate count
+# with the core and coil, so that no share is left out.
+BUDGETS = {
+    "rail": (("ldo",), -112.0),
+    "gate": (("rbias", "trim_diode", "trim_dac"), -112.0),
+    "core_coil": (("mp", "mn", "bank_switches", "varactor", "coil", "other"), -110.0),
+}
+
 
 # measurements
 
@@ -219,6 +227,18 @@ def tank_white_dbc(sensitivity, density, offsets):
     if density < 0:
         raise ValueError("a noise density is negative")
     return power_dbc(density * weight)
+
+
+def budget_groups(figures, budgets=BUDGETS):
+    """Each budget's summed phase noise and its margin, from FIGURES (source to dBc/Hz)."""
+    grouped = {}
+    for name, (members, limit) in budgets.items():
+        missing = [member for member in members if member not in figures]
+        if missing:
+            raise ValueError(f"no figure for {', '.join(missing)} in the {name} budget")
+        total = float(add_dbc([figures[member] for member in members]))
+        grouped[name] = (total, limit - total)
+    return grouped
 
 
 def dominant(figures):
@@ -676,6 +696,9 @@ def estimate(header, netlist, folder, lock, sweep=None):
     print("The phase noise is an estimate from the impulse sensitivity and small-signal device noise, because "
           "ngspice has no periodic noise analysis and its devices are silent in transient.", flush=True)
     print(f"dominant source: {dominant({name: values[0] for name, values in contributions.items()})}", flush=True)
+    groups = budget_groups({name: values[0] for name, values in contributions.items()})
+    for name, (value, margin) in groups.items():
+        print(f"budget {name}: {value:.1f} dBc/Hz against {BUDGETS[name][1]:g}, margin {margin:.1f} dB", flush=True)
     figures = {
         "l_1mhz_dbc": total,
         "margin_db": LIMIT_DBC - total,
@@ -698,6 +721,9 @@ def estimate(header, netlist, folder, lock, sweep=None):
         "rail_noise_nv": math.sqrt(sum(value[at] for value in offset_densities["rail"].values())) * 1e9,
         "rail_noise_bias_gen_nv": math.sqrt(reference_density) * 1e9,
     }
+    for name, (value, margin) in groups.items():
+        figures[f"l_1mhz_{name}_budget_dbc"] = value
+        figures[f"{name}_budget_margin_db"] = margin
     for name in ORDER:
         figures[f"l_1mhz_{name}_dbc"] = contributions[name][0]
         figures[f"share_{name}_pct"] = shares[name]
