@@ -133,3 +133,29 @@ def test_pair_slope_known_answer():
         vco.pair_slope(low, high, pair[::-1])
     with pytest.raises(spice.SimulationError, match="no grown slope"):
         vco.pair_slope(low, dict(low), pair)
+
+
+def write_run(path, time, columns):
+    data = np.column_stack([part for name in sensitivity.COLUMNS for part in (time, columns[name])])
+    np.savetxt(path, data)
+
+
+def test_reread_gives_the_early_and_the_grown_push(tmp_path):
+    print("rail push of -500 MHz/V early and -250 MHz/V grown, from the same two runs")
+    step = vco.GROWN_STEP
+    base = waves(4.000e9, 4.000e9, 1.000, 1.000)
+    pushed = waves(3.998e9, 3.999e9, 1.004, 1.004)
+    for name, run in (("base", base), ("rail", pushed)):
+        write_run(tmp_path / f"grown_{name}.txt", *run)
+    factor = vco.step_factor(4.0e9, step)
+    early = sensitivity.reread(tmp_path, sensitivity.EARLY_START, sensitivity.EARLY_STOP, ("rail",))
+    grown = sensitivity.reread(tmp_path, vco.GROWN_START, vco.GROWN_TIME, ("rail",))
+    assert early["rail_hz_per_v"] == pytest.approx(-500e6 * factor, rel=2e-3)
+    assert grown["rail_hz_per_v"] == pytest.approx(-250e6 * factor, rel=2e-3)
+
+
+def test_reread_refuses_a_missing_push_run(tmp_path):
+    print("rail run absent")
+    write_run(tmp_path / "grown_base.txt", *waves(4.0e9, 4.0e9, 1.0, 1.0))
+    with pytest.raises(spice.SimulationError, match="missing"):
+        sensitivity.reread(tmp_path, vco.GROWN_START, vco.GROWN_TIME, ("rail",))

@@ -1,7 +1,9 @@
 """Oscillator sensitivities at the grown swing."""
 
+import argparse
 import math
 import os
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,6 +20,8 @@ RAIL_REFERENCE = "xldo.vref_quiet"
 GATE = "xvco.xcore.gate"
 TRIM_CODES = (0, 4, 8, 15)
 PUSHES = ("rail", "gate", "supply")
+EARLY_START = 8e-9
+EARLY_STOP = 17.5e-9
 COLUMNS = ("p", "n", "current", "rail", "gate", "supply", "vref")
 
 
@@ -144,3 +148,38 @@ def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSH
     cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
     print(f"sensitivity: {cpu / 60:.2f} CPU min in ngspice", flush=True)
     return found
+
+
+def reread(folder, start, stop, pushes=PUSHES):
+    """Pushes of the runs that grown_sensitivities left in FOLDER, read again over [START, STOP]."""
+    runs = {name: window(*read_waves(Path(folder) / f"grown_{name}.txt"), start, stop) for name in ("base", *pushes)}
+    factor = vco.step_factor(runs["base"]["frequency"], vco.GROWN_STEP)
+    found = {"f_hz": vco.at_step(runs["base"]["frequency"], vco.GROWN_STEP), "swing_v": runs["base"]["swing"]}
+    for name in pushes:
+        found[f"{name}_hz_per_v"] = push(runs["base"], runs[name], name)[0] * factor
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Read a VCO bench's push runs over the early and the grown window.")
+    parser.add_argument("folder", type=Path, help="the sensitivity folder of a vco bench run")
+    args = parser.parse_args(argv)
+    windows = {"early": (EARLY_START, EARLY_STOP), "grown": (vco.GROWN_START, vco.GROWN_TIME)}
+    for label, (start, stop) in windows.items():
+        print(f"reading {args.folder} over {start * 1e9:g} to {stop * 1e9:g} ns", flush=True)
+        found = reread(args.folder, start, stop)
+        for name, value in found.items():
+            if name.endswith("_hz_per_v"):
+                name, value = name.replace("_hz_per_v", "_mhz_per_v"), value / 1e6
+            elif name == "f_hz":
+                name, value = "f_ghz", value / 1e9
+            print(f"{label}_{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"sensitivity reread failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
