@@ -28,15 +28,14 @@ GROWN_START = 100e-9
 # a long run counts only within RATIO_SPAN of the VCTRL it finds. The first one is placed by the ratio
 # that the lock point found at the same process and temperature, so that one long run does: a guess
 # 0.2 % off moves the VCTRL of the first run by 0.08 V at ff_cold and 0.14 V at ss_hot, and a second
-# long run follows. Ratios from the lock points of the clean-clone CI run of 5dff0c4 (105 C on tt and
-# ff from the relock row's runs); other conditions start from TYPICAL_RATIO.
-TYPICAL_RATIO = 0.995
+# long run follows. Ratios from the lock points of the VCO bench runs of 532f4c7 at tt, ss_hot and
+# ff_cold (signoff sim, 2026-12-24). Other conditions, 105 C on tt and ff among them, start from
+# TYPICAL_RATIO, the ss_hot figure.
+TYPICAL_RATIO = 0.9999
 RATIO_GUESS = {
-    ("tt", 27): 0.9949,
-    ("ss", 105): 0.9930,
-    ("ff", -40): 0.9970,
-    ("tt", 105): 0.9867,
-    ("ff", 105): 0.9826,
+    ("tt", 27): 0.9996,
+    ("ss", 105): 0.9999,
+    ("ff", -40): 1.0010,
 }
 RATIO_SPAN = 0.03
 LONG_RUNS = 2
