@@ -477,3 +477,55 @@ def test_survey_takes_grown_slopes_and_places_on_the_grown_curve(monkeypatch, tm
         exact = abs(-60e6 * fake.ratio(point.band, point.vctrl) - 0.003 * fake.short(point.band, point.vctrl))
         assert point.kvco == pytest.approx(exact, rel=2e-3)
     assert all(table.falling for table in measured["curves"].values())
+
+
+def test_screened_survey_grows_only_the_points_that_set_a_worst(monkeypatch, tmp_path):
+    print("screened survey: long runs only where the lowest KVCO lies, confirmed until it is grown")
+    fake = BandedVco()
+    monkeypatch.setattr(vco, "run_points", fake)
+    levels = np.array(vco.VCTRL_POINTS)
+    band = 10
+    short = np.array([fake(None, None, None, None, [vco.Run(band, v)])[vco.Run(band, v)]["frequency"] for v in levels])
+    grown = vco.grown_point("header", "netlist", tmp_path, {}, band, levels, short, guess=0.995)
+    lock = {"band": band, "vctrl": grown["vctrl"], "kvco_hz_per_v": grown["kvco_hz_per_v"], "pair": grown["pair"],
+            "swing_ratio": grown["swing_ratio"], "operating_point": {}, "curve_vctrl": levels.tolist(),
+            "curve_hz": (grown["swing_ratio"] * short).tolist()}
+    ctx = SimpleNamespace(header=tmp_path / "header", netlist=tmp_path / "netlist", folder=tmp_path)
+    fake.long_runs.clear()
+    asked = []
+
+    def lowest(points):
+        asked.append([point.grown for point in points])
+        return [min(points, key=lambda point: point.kvco)[:2]]
+
+    points, misses = bench.survey(ctx, lock, 0.9, {}, lowest)
+    assert points and not misses
+    assert len(asked) >= 2
+    weakest = min(points, key=lambda point: point.kvco)
+    assert weakest.grown
+    exact = abs(-60e6 * fake.ratio(weakest.band, weakest.vctrl) - 0.003 * fake.short(weakest.band, weakest.vctrl))
+    assert weakest.kvco == pytest.approx(exact, rel=2e-3)
+    assert sum(point.grown for point in points) < len(points)
+    assert len(fake.long_runs) < 2 * len(points)
+    for point in points:
+        exact = abs(-60e6 * fake.ratio(point.band, point.vctrl) - 0.003 * fake.short(point.band, point.vctrl))
+        assert point.kvco == pytest.approx(exact, rel=0.02)
+
+
+def test_screen_factor_and_slope_known_answer():
+    print("grown slope 72 MHz/V over a short slope of 80 MHz/V: factor 0.9")
+    lock = {"pair": [(0.85, 4.004e9, 4.01e9), (0.95, 3.9968e9, 4.002e9)], "kvco_hz_per_v": 72e6}
+    factor = bench.screen_factor(lock)
+    assert factor == pytest.approx(0.9)
+    runs = (vco.Run(12, 0.6), vco.Run(12, 0.7))
+    assert bench.screen_slope(4.05e9, 4.04e9, runs, factor) == pytest.approx(90e6)
+    assert bench.screen_slope(4.04e9, 4.05e9, runs, factor) == pytest.approx(90e6)
+
+
+def test_screen_refuses_garbled_runs():
+    with pytest.raises(ValueError, match="order"):
+        bench.screen_slope(4.05e9, 4.04e9, (vco.Run(12, 0.7), vco.Run(12, 0.6)), 0.9)
+    with pytest.raises(ValueError, match="slope"):
+        bench.screen_slope(float("nan"), 4.04e9, (vco.Run(12, 0.6), vco.Run(12, 0.7)), 0.9)
+    with pytest.raises(ValueError, match="factor"):
+        bench.screen_factor({"pair": [(0.85, 4.0e9, 4.01e9), (0.95, 4.0e9, 4.01e9)], "kvco_hz_per_v": 72e6})

@@ -159,6 +159,7 @@ class LockPoint(NamedTuple):
     target: float
     vctrl: float
     kvco: float
+    grown: bool = True
 
 
 def possible_counts(frequency, target):
@@ -328,11 +329,13 @@ def reset_pulse(ctx, vctrl):
     return float(min(up.mean(), down.mean()))
 
 
-def survey(ctx, lock, preset, measured=None):
+def survey(ctx, lock, preset, measured=None, confirm=None):
     """Every lock point that the search and acquire reach for TARGETS_HZ, with KVCO from grown runs.
 
     MEASURED, when given, receives the preset, each band's frequency there and each band's curve
-    over the window with its slope runs.
+    over the window with its slope runs. With CONFIRM, a function from the lock points to the keys
+    (band, target) of those that set a worst figure, only those points take long runs and the rest
+    keep a screened slope (screen_slope); the points it names are confirmed until all are grown.
     """
     header, netlist = ctx.header.resolve(), ctx.netlist.resolve()
     folder = (ctx.folder / "vco").resolve()
@@ -386,31 +389,80 @@ def survey(ctx, lock, preset, measured=None):
     pairs = {key: vco.slope_pair(key[0], vctrl) for key, vctrl in locks.items()}
     own = (int(lock["band"]), vco.TARGET_HZ)
     reused = own in locks and abs(locks[own] - float(np.mean([each[0] for each in lock["pair"]]))) <= vco.RATIO_SPAN
-    runs = sorted({run for key, pair in pairs.items() if not (reused and key == own) for run in pair})
-    print(f"survey: {len(locks)} lock points, {len(runs)} grown slope runs", flush=True)
-    started = os.times()
-    found = vco.grown_pair(header, netlist, folder, point, runs, "slopes", vco.GROWN_STEP) if runs else {}
-    finished = os.times()
-    cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
-    print(f"survey: grown slope runs took {cpu / 60:.2f} CPU min in ngspice", flush=True)
-    # The curves for the cold start take the pair's short runs on the curves' own scale, because a
-    # grown point a few mV from a scaled one can break the curve's order.
-    points, sloped = [], dict(curves)
-    for (band, target), vctrl in sorted(locks.items()):
-        if reused and (band, target) == own:
-            pair = [(vctrl, f_hz) for vctrl, f_hz, _ in lock["pair"]]
-            kvco = float(lock["kvco_hz_per_v"])
-            short = [(vctrl, ratio * f_short) for vctrl, _, f_short in lock["pair"]]
-        else:
-            low, high = pairs[(band, target)]
-            pair = [(run.vctrl, found[run]["f_hz"]) for run in (low, high)]
-            kvco = vco.pair_slope(found[low], found[high], (low, high))
-            short = [(run.vctrl, ratio * found[run]["short"]) for run in (low, high)]
-        sloped[band] = with_points(sloped[band], short)
-        points.append(LockPoint(band, target, pair_lock(pair, target), kvco))
+    placed = {}
+    if reused:
+        placed[own] = ([(vctrl, f_hz) for vctrl, f_hz, _ in lock["pair"]], float(lock["kvco_hz_per_v"]),
+                       [(vctrl, ratio * f_short) for vctrl, _, f_short in lock["pair"]], True)
+
+    # screened slopes from short runs at every pair
+    if confirm is not None:
+        factor = screen_factor(lock)
+        keys = [key for key in pairs if key not in placed]
+        runs = sorted({run for key in keys for run in pairs[key]})
+        print(f"survey: {len(runs)} short runs screen {len(keys)} lock points", flush=True)
+        shorts = vco.run_points(header, netlist, folder, point, runs, name=f"screen{next(batches)}") if runs else {}
+        for key in keys:
+            low, high = pairs[key]
+            short = [(run.vctrl, ratio * shorts[run]["frequency"]) for run in (low, high)]
+            kvco = screen_slope(shorts[low]["frequency"], shorts[high]["frequency"], (low, high), factor)
+            placed[key] = (short, kvco, short, False)
+
+    def lock_points_of(table):
+        found, curves_now = [], dict(curves)
+        for (band, target), (pair, kvco, short, grown) in sorted(table.items()):
+            curves_now[band] = with_points(curves_now[band], short)
+            found.append(LockPoint(band, target, pair_lock(pair, target), kvco, grown))
+        return found, curves_now
+
+    # long runs where a worst figure needs them
+    waiting = [key for key in pairs if key not in placed]
+    total_cpu = 0.0
+    while True:
+        runs = sorted({run for key in waiting for run in pairs[key]})
+        if runs:
+            print(f"survey: {len(locks)} lock points, {len(runs)} grown slope runs", flush=True)
+            started = os.times()
+            found = vco.grown_pair(header, netlist, folder, point, runs, f"slopes{next(batches)}", vco.GROWN_STEP)
+            finished = os.times()
+            total_cpu += finished.children_user + finished.children_system - started.children_user - started.children_system
+            for key in waiting:
+                low, high = pairs[key]
+                pair = [(run.vctrl, found[run]["f_hz"]) for run in (low, high)]
+                kvco = vco.pair_slope(found[low], found[high], (low, high))
+                short = [(run.vctrl, ratio * found[run]["short"]) for run in (low, high)]
+                placed[key] = (pair, kvco, short, True)
+        points, sloped = lock_points_of(placed)
+        if confirm is None:
+            break
+        waiting = sorted({key for key in confirm(points) if not placed[key][3]})
+        if not waiting:
+            break
+    print(f"survey: {sum(point.grown for point in points)} of {len(points)} lock points grown, "
+          f"grown slope runs took {total_cpu / 60:.2f} CPU min in ngspice", flush=True)
     if measured is not None:
         measured.update(preset=preset, centre=dict(centre), curves=sloped)
     return points, misses
+
+
+def screen_factor(lock):
+    """Grown slope over the short runs' slope at the lock point's own pair."""
+    (v_low, _, short_low), (v_high, _, short_high) = lock["pair"]
+    slope = abs(short_high - short_low) / (v_high - v_low)
+    factor = float(lock["kvco_hz_per_v"]) / slope if slope > 0 else float("nan")
+    if not (math.isfinite(factor) and factor > 0):
+        raise ValueError(f"no screen factor from the lock point's pair {lock['pair']!r}")
+    return factor
+
+
+def screen_slope(short_low, short_high, runs, factor):
+    """Screened KVCO magnitude: the slope of two short runs at the VCTRL of RUNS, times FACTOR."""
+    span = runs[1].vctrl - runs[0].vctrl
+    if not span > 0:
+        raise ValueError(f"screen runs at {runs[0].vctrl!r} and {runs[1].vctrl!r} V are not in rising order")
+    slope = abs(short_high - short_low) * factor / span
+    if not (math.isfinite(slope) and slope > 0):
+        raise ValueError(f"no screened slope between {short_low!r} and {short_high!r} Hz")
+    return slope
 
 
 def pair_lock(pair, target, low=WINDOW_LOW, high=WINDOW_HIGH):
@@ -456,6 +508,19 @@ def sweep(params, points):
                 "reset_offset": model.reset_offset_s(here),
             }
         )
+    return rows
+
+
+def point_rows(ctx, params, points):
+    """Sweep rows of POINTS, each with the pump's currents at its VCTRL and its own reference."""
+    currents = swept_currents(ctx.folder, [point.vctrl for point in points])
+    overrides = [
+        {"icp_up": up, "icp_down": down, "f_ref": point.target / params.divide}
+        for point, (up, down) in zip(points, currents)
+    ]
+    rows = sweep(params, [(point.vctrl, point.kvco, extra) for point, extra in zip(points, overrides)])
+    for point, row in zip(points, rows):
+        row.update(band=point.band, target=point.target, grown=point.grown)
     return rows
 
 
@@ -540,22 +605,25 @@ def main(argv=None):
     print("preset: VCTRL held by the pump for the band search", flush=True)
     preset = read_preset(spice.run(preset_deck(ctx), ctx.folder, "preset_op"))
     measured = {}
-    points, misses = survey(ctx, lock, preset, measured)
+    low, high = bandwidth_window()
+
+    def setting_worst(points):
+        rows = point_rows(ctx, params, points)
+        picks = (worst_point(rows, "bandwidth", low, high), min(rows, key=lambda row: row["bandwidth"]),
+                 max(rows, key=lambda row: row["bandwidth"]), worst_point(rows, "margin"))
+        return [(row["band"], row["target"]) for row in picks]
+
+    points, misses = survey(ctx, lock, preset, measured, setting_worst)
     added_cpu = cpu_seconds() - used
 
     # sweep them with the pump's currents there
-    currents = swept_currents(ctx.folder, [point.vctrl for point in points])
-    overrides = [
-        {"icp_up": up, "icp_down": down, "f_ref": point.target / params.divide}
-        for point, (up, down) in zip(points, currents)
-    ]
-    rows = sweep(params, [(point.vctrl, point.kvco, extra) for point, extra in zip(points, overrides)])
+    rows = point_rows(ctx, params, points)
     for point, row in zip(points, rows):
-        row.update(band=point.band, target=point.target)
         print(
             f"lock point: {point.target / 1e9:.2f} GHz on band {point.band} at {row['vctrl']:.3f} V, "
-            f"KVCO {row['kvco'] / 1e6:.1f} MHz/V, Icp {row['params'].icp * 1e6:.1f} uA, "
-            f"bandwidth {row['bandwidth'] / 1e6:.3f} MHz, margin {row['margin']:.1f} deg",
+            f"KVCO {row['kvco'] / 1e6:.1f} MHz/V ({'grown' if point.grown else 'screened'}), "
+            f"Icp {row['params'].icp * 1e6:.1f} uA, bandwidth {row['bandwidth'] / 1e6:.3f} MHz, "
+            f"margin {row['margin']:.1f} deg",
             flush=True,
         )
     settling = settle_from_step(rows, lock)
@@ -571,7 +639,6 @@ def main(argv=None):
     noise_figures["jitter_cpu_s"] = cpu_seconds() - before
 
     # pick the worst and print
-    low, high = bandwidth_window()
     narrowest = worst_point(rows, "bandwidth", low, high)
     least = worst_point(rows, "margin")
     chords = lock_points(lock)
@@ -593,6 +660,7 @@ def main(argv=None):
         "bandwidth_high_mhz": max(bandwidths) / 1e6,
         "crossover_mhz_at_worst_margin": least["crossover"] / 1e6,
         "lock_points": len(rows),
+        "lock_points_grown": sum(point.grown for point in points),
         "search_misses": len(misses),
         "kvco_low_mhz_per_v": min(row["kvco"] for row in rows) / 1e6,
         "kvco_high_mhz_per_v": max(row["kvco"] for row in rows) / 1e6,
