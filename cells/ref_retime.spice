@@ -5,14 +5,26 @@
 * The PFD is released on the falling reference edge and the dividers on the next rising edge, so the
 * PFD's reference flop is out of reset half a period before the edge it must catch.
 
+* invert the divider enable
+Xstandby_up standby en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static, as invert_up
+Xstandby_down standby en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static, as invert_down
+
 * inverted reference for the falling-edge stage
+* With en low refb can only rise, so it rests high and the falling-edge stage stops. The enable
+* device is placed at the ground end to leave the load and rising edge of refb, which releases the
+* PFD, as they were.
 Xinvert_up refb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives three clock gates
-Xinvert_down refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ drives three clock gates
+Xinvert_down refb ref invert_foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ drives three clock gates
+Xinvert_enable invert_foot en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ three times invert_down, so refb falls a third slower at most
 
 * sample the request on the falling reference edge
+* With en low early_first is held high whatever the request, so early_second is discharged and
+* pfd_rst_n stays low.
 Xearly_first_up_d early_first_mid rst_req_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as first
 Xearly_first_up_clk early_first refb early_first_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as first
-Xearly_first_down early_first rst_req_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as first
+Xearly_first_down early_first rst_req_n early_first_foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as first
+Xearly_first_down_enable early_first_foot en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off in standby, twice the request device
+Xearly_first_standby early_first en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, because load on early_first speeds the PFD's reset edge
 Xearly_second_up early_second refb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as second
 Xearly_second_down_first early_second early_first early_second_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as second
 Xearly_second_down_clk early_second_mid refb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as second
@@ -28,7 +40,10 @@ Xfirst_up_clk first ref first_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29
 Xfirst_down first pfd_rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum
 
 * evaluate on rising reference
-Xsecond_up second ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ precharge in half a cycle
+* With en low first is high and the precharge is off, so second stays low, held high and
+* rst_out_n low.
+Xsecond_up second ref second_head vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ precharge in half a cycle
+Xsecond_up_enable second_head standby vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ at the supply end, which leaves second's load
 Xsecond_down_first second first second_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
 Xsecond_down_clk second_mid ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two in series
 
