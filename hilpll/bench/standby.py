@@ -21,7 +21,7 @@ FLOP_PREFIXES = ("sky130_fd_sc_hd__df", "sky130_fd_sc_hd__edf", "sky130_fd_sc_hd
 GATE_PREFIX = "sky130_fd_sc_hd__dlclkp"
 LATCH_PREFIXES = ("sky130_fd_sc_hd__dlx", "sky130_fd_sc_hd__dlr", "$_DLATCH")
 
-# REF stages of the analog top that keep toggling in standby
+# REF stages of the analog top in standby
 ANALOG_CORNER = "tt"
 REFERENCE_PERIOD = 8e-9
 ANALOG_CYCLE = 2 * REFERENCE_PERIOD

@@ -425,6 +425,43 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   drives the PFD saw a different load on alternate edges. The same deck with the counter stage
   replaced by a capacitor alternated by under 0.7 ps. Fix: each TSPC stage takes its clock through
   two small inverters, whose input load is the same on every edge.
+- **Release retimer clocked in standby.** With `div_en` low, `ref_retime` held only its replica path
+  and `ref_out` quiet. The reference inverter and both sampling flops went on toggling at 125 MHz,
+  and the logic bench counted 15.47 uW for the retimer at tt (review case N6). Fix: the reference
+  inverter's pull-down takes `en` in series, so `refb` rests high. With `en` low, `early_first` is
+  held high, which discharges `early_second` and holds `pfd_rst_n` low, and the rising-edge flop's
+  precharge is cut, so `second` stays low and `rst_out_n` low whatever the request. Each added device
+  is placed at a supply end or on a node that no release edge passes through, so the release edges
+  keep their loads. In standby every stage output now rests within 0.29 V of its rail, the stack
+  nodes beside REF's clocked devices follow REF through their gate capacitance as the replica's did
+  before, and the retimer draws 0.01 uW. `standby_ref_stages_uw` falls from 30.43 to 14.97 uW and
+  `standby_clocked_uw` from 55.07 to 39.61 uW, with `failures` and `unknown_outputs` at 0
+  (`signoff sim signoff/hilpll.toml logic` on a1b5480, and the same transistor runs on f995de8).
+  The retime block bench (`python3 -m hilpll.blockbench benches/blocks/retime.spice tt ss_hot
+  ff_cold`) gives, on f995de8 and a1b5480:
+
+  | Figure | Corner | f995de8 | a1b5480 |
+  |---|---|---|---|
+  | `ref_out_delay` | tt | 84.57 ps | 84.53 ps |
+  | | ss_hot | 114.60 ps | 114.54 ps |
+  | | ff_cold | 62.78 ps | 62.76 ps |
+  | `release_skew`, eight phases | tt | 56.22 to 56.69 ps | 55.90 to 56.37 ps |
+  | | ss_hot | 68.40 to 68.97 ps | 67.88 to 68.45 ps |
+  | | ff_cold | 47.67 to 48.18 ps | 47.49 to 48.00 ps |
+  | `pfd_release_lead` | tt | 3908.01 ps | 3908.28 ps |
+  | | ss_hot | 3888.66 ps | 3888.97 to 3888.98 ps |
+  | | ff_cold | 3920.84 ps | 3920.99 to 3921.00 ps |
+  | `supply_ref_retime` | tt | 23.230 uA | 23.304 uA |
+  | | ss_hot | 24.362 uA | 24.439 uA |
+  | | ff_cold | 22.226 uA | 22.302 uA |
+
+  The first feedback edge, the first stage's margin and its first period moved by 0.12, 0.65 and
+  0.02 ps at most. The PFD reset's assertion edge, which no bench judges, comes 0.5 to 1.1 ps
+  earlier (a deck of the retimer alone with the bench's output capacitors, same commits), because
+  the minimum device that holds `early_first` high also steadies it while `early_second`
+  discharges. Note that `pfd_rst_n` now falls at once if `en` falls while REF is low. The logic
+  drops `div_en` and `div_rst_n` together on a rising edge of REF or `clk_logic`, while REF is
+  high, so the PFD still enters reset on the next falling edge.
 
 ## PFD and charge pump
 

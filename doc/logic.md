@@ -151,12 +151,13 @@ the flops and clock gates that stay clocked in standby. It prints `standby_flops
 of those cells from the clock-pin internal energy of the kit's typical Liberty at a 0.1 ns clock
 edge plus the pin capacitance charged to 1.8 V. Leakage is not in that figure.
 
-Two stages of the analog top keep toggling at 125 MHz in standby: the REF divide-by-2 stage
-(`xrefdiv`, a `tspc_div2` with its reset tied high) that makes `clk_logic`, and the release
-retimer (`xretime`). The retimer takes `div_en`, which holds its replica path and `ref_out` low in
-standby, but its release stages stay clocked. The bench runs each one on transistors at tt from a
-125 MHz reference with 50 ps edges through a kit resistor. The divider drives the same `clk_logic`
-load as the loop and power-up decks. The retimer, with `div_en` and its release request low, drives
+Two stages of the analog top take REF in standby. The REF divide-by-2 stage (`xrefdiv`, a
+`tspc_div2` with its reset tied high) keeps toggling at 125 MHz to make `clk_logic`. The release
+retimer (`xretime`) takes `div_en`, and with it low every stage of the retimer rests at a fixed
+level and its outputs stay at their reset levels, so its figure is leakage and the charge that REF
+couples into it. The bench runs each one on transistors at tt from a 125 MHz reference with 50 ps
+edges through a kit resistor. The divider drives the same `clk_logic` load as the loop and power-up
+decks. The retimer has `div_en` and its release request low from the start of the run, and drives
 the PFD, the release synchroniser and the feedback dividers of the analog top with their wires,
 held in reset as in standby and placed on a supply of their own. The supply current of each cell is
 averaged over eight whole 16 ns cycles after a 48 ns settle. The run fails if the divider's output
@@ -168,15 +169,15 @@ The bench prints `standby_refdiv_uw`, `standby_retime_uw`, their sum `standby_re
 |---|---|
 | `standby_logic_uw` (flops and gates on the free-running clocks) | 24.64 |
 | `standby_refdiv_uw` | 14.96 |
-| `standby_retime_uw` | 15.47 |
-| `standby_ref_stages_uw` | 30.43 |
-| `standby_clocked_uw` | 55.07 |
+| `standby_retime_uw` | 0.01 |
+| `standby_ref_stages_uw` | 14.97 |
+| `standby_clocked_uw` | 39.61 |
 
 Note that these exceed the standby budget of the architecture, which allows 20 uW for the logic and
 10 uW for the TSPC chain and the REF divider.
 
 Every case also checks each rise of `div_rst_n`, which must come 200 ns or more after `div_en`
-rose, because the release retimer's replica path runs only while `div_en` is high. Cold start and
+rose, because the release retimer runs only while `div_en` is high. Cold start and
 wake both give 208 ns.
 
 Every case also checks each rise of `cp_en`. `div_rst_n` must have been low for at least one
