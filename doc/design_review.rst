@@ -530,8 +530,9 @@ the logic and model repairs, and their rows name the pending entries that wait f
      - medium
      - The model bench follows the band search for 3.92, 4.00 and 4.08 GHz in both tie directions,
        with the window's count error at the pump's preset, and steps railed bands as acquire does.
-       Each lock point takes its KVCO from two local runs at the grown swing, its Icp from the
-       pump's DC sweep at its VCTRL and its own reference frequency.
+       Each lock point takes its KVCO from a grown pair of runs where it sets a worst figure, and
+       from short runs screened by the lock point's own grown-to-short ratio elsewhere (case N2).
+       Its Icp comes from the pump's DC sweep at its VCTRL, with its own reference frequency.
      - ``model`` bench at every corner prints ``bandwidth_mhz`` and ``phase_margin_deg`` with the
        band, target, VCTRL and KVCO of each worst point. ``tests/test_model_bench.py`` checks the
        search's outcomes on known ladders in both tie directions, acquire's steps, the local slope
@@ -597,3 +598,109 @@ the logic and model repairs, and their rows name the pending entries that wait f
      - ``logic`` bench case ``standby_by_register``: standby entered and left by CTRL writes
        alone, the gated clocks stopped between, band and trim held, then the wake order and the
        relock.
+
+Review of the relock, jitter and release landing
+------------------------------------------------
+
+The landing that brought the relock, jitter and cold-start rows, ``release_sync`` and the logic's
+falling tables was read by one reader with no part in it, with short runs through the project's own
+VCO helpers, probes of the VCO block bench at ss_hot and a clean CI run. The cases N1 to N6 are that
+reading's, each with what covers it now. Moving the lock flag and the wake through standby changed
+the logic's sequence, so that change was read once more by a reader with no part in it (cases E1 to
+E3 below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 6 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - The rail and gate pushes were read 8 to 17.5 ns after the kick, while the swing still grows,
+       and the relock path copied that window. At ss_hot the rail push read -508.5 MHz/V early and
+       -308.5 MHz/V over 100 to 120 ns.
+     - high
+     - One reader (``hilpll/bench/sensitivity.py``) takes the rail, MN's gate and the 1.8 V supply
+       pushes from 20 ps steps over whole tank cycles 100 to 120 ns after the kick. The VCO, pn,
+       relock and jitter paths all call it, and nothing reads 8 to 17.5 ns any more.
+     - ``tests/test_sensitivity.py`` (known answers for the push and its sign in both orders, the
+       window, garbled and short runs). ``vco`` and ``pn`` benches print the grown pushes at every
+       corner, and ``python3 -m hilpll.bench.sensitivity`` reads a bench's runs again over both
+       windows for the table in the design notes.
+   * - N2
+     - KVCO at each lock point came from two 3 ns runs scaled by one grown-to-early ratio. At
+       ss_hot the scaled slope was -60.6 MHz/V against -46.2 MHz/V grown.
+     - high
+     - Each lock point's slope comes from a pair of runs read at the grown swing. To keep CI in its
+       CPU budget the survey first screens every point with short runs scaled by the grown-to-short
+       ratio of the lock point's own pair, then takes grown pairs for every point that sets the
+       worst-in-window, narrowest or widest bandwidth or the least margin, and repeats until all
+       of those are grown. The M10 row above is corrected to this.
+     - ``model`` bench prints each lock point as grown or screened and ``lock_points_grown``.
+       ``tests/test_model_bench.py`` checks that only the picked points grow, the screen's known
+       answer and its refusal of garbled runs.
+   * - N3
+     - ``locked`` stayed high through standby and the wake, so STATUS reported lock while the
+       oscillator was off.
+     - high
+     - ``locked`` falls at standby entry without ``lock_lost`` or a recalibration, and rises on the
+       first good window after the wake's blanking.
+     - ``logic`` bench standby cases in every sequencer state, and the fault
+       ``logic_lock_kept_in_standby``, which must fail the logic bench (4 failures on the patched
+       copy, ``signoff sim signoff/hilpll.toml logic`` on 3449ef8).
+   * - N4
+     - The core's rail and gate pushes (-300 and -580 MHz/V at ss_hot) were set by the devices'
+       sizes, so no reference filter alone could meet the rail's phase-noise line.
+     - high
+     - MP 180 um at L 0.35 um and MN 80 um at L 0.15 um, with the fixed MIM at 12.8 um a side
+       re-centring the bands (three sizings in the design notes).
+     - ``vco`` bench at ss_hot on 532f4c7: rail -34.7 MHz/V and gate -170.0 MHz/V at the grown
+       swing, against 75 and 175. Core current 1.47 to 1.73 mA over trim codes 0 to 15, and every
+       range row met at every corner. The pn bench prints each source against its budget.
+   * - N5
+     - KVCO spread 2.3 times across the corners, while the bandwidth window's ends are 2.2 apart and
+       Icp times R1 is fixed.
+     - high
+     - Not repaired. The new core gives 83.8 to 108.3 MHz/V at the locked points, against 75 MHz/V
+       within 15 %. Two varactor reweightings are recorded in the design notes as attempts.
+       Setting Icp from a KVCO measured by the band search is not built.
+     - ``model`` bench over every lock point at every corner from grown slopes
+       (``hilpll:spec:bandwidth``, ``vco-targets``).
+   * - N6
+     - The REF divide-by-2 stage and ``ref_retime`` kept toggling at 125 MHz in standby,
+       uncounted, beside 24.6 uW of logic cells already over the logic's 20 uW.
+     - medium
+     - Every stage of ``ref_retime`` rests static while ``div_en`` is low. The REF divide-by-2
+       stage clocks the register write path and keeps running, and the logic bench counts it.
+     - ``logic`` bench prints ``standby_refdiv_uw``, ``standby_retime_uw`` and
+       ``standby_clocked_uw`` (14.96, 0.01 and 39.61 uW at tt, on a1b5480), still over the
+       standby budget (``hilpll:spec:standby_power``). Retime block bench before and after in the
+       design notes.
+   * - E1
+     - A count window frozen by standby kept its result and could deliver the count from before
+       standby on the wake edge, which set ``locked`` inside the blanking.
+     - high
+     - The window drops its result while frozen, and the sequencer ignores a window that ends in
+       the blanking.
+     - ``tests/logic/test_wake.py`` sweeps standby entry over every phase of a count window in
+       LOCKED and ACQUIRE (4 sweeps, 0 failures; all 4 fail on the earlier logic).
+   * - E2
+     - The wake came from a second synchroniser, so the sequencer could see the wake and the end of
+       the freeze in different cycles.
+     - high
+     - The wake is the fall of the one synchronised hold.
+     - ``tests/logic/test_wake.py`` with the hold synchroniser on time, a cycle late and a cycle
+       early.
+   * - E3
+     - Gating the retimer with ``div_en`` could move the release edges that the divider's
+       first period depends on.
+     - medium
+     - The added devices sit at the supply ends or on nodes that no release edge passes through.
+     - Retime block bench at tt, ss_hot and ff_cold before and after: ``ref_out_delay`` within
+       0.06 ps and ``release_skew`` within 0.52 ps (design notes, Dividers and buffers).
+
+The review also found that ``clock_gate.sv`` synthesises to a latch and an AND gate rather than the
+kit's ``dlclkp`` cell. It waits for the logic's flow (``review-clock-gate-cell``).

@@ -370,6 +370,47 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   is not filtered below 1 MHz. The ISF alone predicts -338 MHz/V, so more than half of the gate's
   sensitivity is parametric. Planned fix: the repair of review case L8 (vtrim filtered by a
   low-noise RC that is shorted during wake, lower gate sensitivity). Open.
+- **Rail and gate pushes set by the core's sizes.** With MP 400 um at L 0.35 um and MN 80 um at
+  L 0.3 um the rail pushed the tank by about -300 MHz/V and MN's gate by about -580 MHz/V at ss_hot,
+  read 100 ns or more after the kick (review case N4), so neither a reference filter nor a quieter trim DAC could bring their noise
+  under the lines of -112 dBc/Hz. The wide MP's gate capacitance follows the rail and the core
+  current, and the long MN's gate sets the current and the swing. Fix: a narrow MP and a short MN,
+  with the fixed MIM re-centring the bands. Each sizing was read at trim code 8, 100 to 120 ns after
+  the kick:
+
+  | Attempt | MP | MN | Fixed MIM | Corner, band, VCTRL | Rail push | Gate push | Core | Swing |
+  |---|---|---|---|---|---|---|---|---|
+  | 1 (b26c873) | 200 um | 80 um, L 0.15 um | 12.4 um | ss_hot, 10, 0.75 V | -84.9 MHz/V | -166.7 MHz/V | 1.70 mA | 1.33 V |
+  | 2 (53c795c) | 180 um | 60 um, L 0.15 um | 12.9 um | ss_hot, 10, 0.75 V | -40.5 | -138.9 | 1.41 mA | 1.10 V |
+  | | | | | tt, 14, 0.76 V | -73.2 | -163.1 | 1.65 mA | 1.44 V |
+  | | | | | ff_cold, 19, 0.748 V | -134.3 | -256.2 | 1.91 mA | 1.73 V |
+  | 3 (614a53c) | 180 um | 80 um, L 0.15 um | 12.6 um | ss_hot, 10, 0.75 V | -50.1 | -163.9 | 1.63 mA | 1.27 V |
+  | | | | | tt, 16, 0.76 V | -82.7 | -255.2 | 1.84 mA | 1.52 V |
+  | | | | | ff_cold, 20, 0.748 V | -130.7 | -235.6 | 2.09 mA | 1.80 V |
+
+  Attempt 1 missed the rail's 75 MHz/V. Attempt 2 met both lines at ss_hot, but a kicked tank at
+  ss_hot on band 16 at trim code 4 decayed, so start-up was lost at the low trim codes. Attempt 3
+  starts at trim codes 0, 4, 8 and 15 on every corner, and its fixed MIM went to 12.8 um to move the
+  locked bands one code down. The VCO bench on attempt 3 (`signoff sim signoff/hilpll.toml vco` at
+  each corner on 532f4c7, 2026-12-24) reads at the locked point:
+
+  | Figure | ss_hot | tt | ff_cold |
+  |---|---|---|---|
+  | Locked band, VCTRL | 9, 0.866 V | 15, 0.895 V | 22, 0.935 V |
+  | KVCO | 83.8 MHz/V | 101.7 MHz/V | 108.3 MHz/V |
+  | Rail push | -34.7 MHz/V | -57.9 MHz/V | -101.6 MHz/V |
+  | MN's gate push | -170.0 MHz/V | -229.2 MHz/V | -297.8 MHz/V |
+  | 1.8 V supply push | -27.6 MHz/V | -30.4 MHz/V | -37.6 MHz/V |
+  | Core current | 1.636 mA | 1.850 mA | 2.122 mA |
+  | Cover | 3.458 to 4.325 GHz | 3.625 to 4.469 GHz | 3.798 to 4.599 GHz |
+  | Band overlap | 1.53 steps | 2.48 steps | 3.62 steps |
+  | Varactor range | 2.80 steps | 3.72 steps | 5.19 steps |
+
+  At ss_hot trim codes 0, 4, 8 and 15 give 4.00761, 4.00347, 4.00003 and 3.99489 GHz at 1.473,
+  1.566, 1.636 and 1.733 mA. Both pushes meet their lines at ss_hot, the gate with 5 MHz/V to
+  spare. The pushes grow toward ff_cold, where the rail and gate lines are not set. KVCO rose with
+  the narrower MP, since the varactor now takes a larger share of the tank, and spans 83.8 to
+  108.3 MHz/V against 75 MHz/V within 15 % (review case N5, open).
 - **Kick placement and breakpoints in the pn bench.** A comb of kicks planned from the locked
   frequency bunched near one phase, and a reference run without the kicks' breakpoints moved by
   0.8 mrad rms against 3.3 mrad per kick. Fix: kicks are placed on a probe run's crossings, and the
