@@ -411,6 +411,23 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   spare. The pushes grow toward ff_cold, where the rail and gate lines are not set. KVCO rose with
   the narrower MP, since the varactor now takes a larger share of the tank, and spans 83.8 to
   108.3 MHz/V against 75 MHz/V within 15 % (review case N5, open).
+- **Pushes read before the swing had grown.** The VCO, pn and relock paths read the rail and gate
+  pushes 8 to 17.5 ns after the kick, while the swing still grows (review case N1). Fix: one reader
+  (`hilpll/bench/sensitivity.py`) takes every push over whole tank cycles 100 to 120 ns after the
+  kick. The same push runs of the VCO bench, read again over both windows
+  (`python3 -m hilpll.bench.sensitivity FOLDER` on the bench's `sensitivity` folder; VCO bench by
+  `signoff sim` at each corner on e611722 and 08e3512, which differ only in documents, 2026-12-24):
+
+  | Figure | ss_hot early | ss_hot grown | tt early | tt grown | ff_cold early | ff_cold grown |
+  |---|---|---|---|---|---|---|
+  | Frequency | 4.00298 GHz | 4.00002 GHz | 4.00188 GHz | 4.00007 GHz | 3.99742 GHz | 4.00036 GHz |
+  | Swing | 1.223 V | 1.243 V | 1.500 V | 1.500 V | 1.769 V | 1.763 V |
+  | Rail push | -64.8 MHz/V | -34.8 MHz/V | -99.5 MHz/V | -57.2 MHz/V | -147.6 MHz/V | -101.6 MHz/V |
+  | MN's gate push | -188.1 MHz/V | -170.0 MHz/V | -245.5 MHz/V | -228.3 MHz/V | -314.2 MHz/V | -297.9 MHz/V |
+  | 1.8 V supply push | -33.8 MHz/V | -27.5 MHz/V | -39.5 MHz/V | -30.5 MHz/V | -46.1 MHz/V | -37.6 MHz/V |
+
+  The early window overstates the rail push by 40 to 90 % on this core, and the gate push by 5 to
+  10 %.
 - **Kick placement and breakpoints in the pn bench.** A comb of kicks planned from the locked
   frequency bunched near one phase, and a reference run without the kicks' breakpoints moved by
   0.8 mrad rms against 3.3 mrad per kick. Fix: kicks are placed on a probe run's crossings, and the
