@@ -37,7 +37,7 @@ FLOOR = 1e-30
 
 GATE = "xvco.xcore.gate"
 COLUMNS = ("p", "n", "gate", "rail")
-WELLS = tuple(f"xvco.xcore.well_{side}{k}" for side in ("p", "n") for k in range(1, 5))
+WELLS = tuple(f"xvco.xcore.well_{side}{k}" for side in ("p", "n") for k in range(1, len(vco.WELL_LEVELS) + 1))
 
 # Noise generators of the whole bench, by instance prefix. The first matching source takes a
 # generator, so the trim diode stands before the rest of the DAC. MP and MN are taken at the
