@@ -13,7 +13,7 @@ Xcouple p gate sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, over 20x Cgs of MN
 Xbias vtrim gate vss sky130_fd_pr__res_high_po_0p35 l=8.6 $ 8 kOhm, 14x Rp, 13 ns with the coupling cap
 
 * fixed tank capacitance
-Xfixed p n sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8 $ 0.34 pF, locks near mid code at every corner
+Xfixed p n sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.32 pF, locks near mid code at every corner
 
 * varactor well tap at 3/8 of the rail, 7 uA
 Xtap_top vdd_vco tap_low vss sky130_fd_pr__res_xhigh_po_0p35 l=13.75
