@@ -13,77 +13,66 @@ Xcouple p gate sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, over 20x Cgs of MN
 Xbias vtrim gate vss sky130_fd_pr__res_high_po_0p35 l=8.6 $ 8 kOhm, 14x Rp, 13 ns with the coupling cap
 
 * fixed tank capacitance
-Xfixed p n sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.32 pF, locks near mid code at every corner
+Xfixed p n sky130_fd_pr__cap_mim_m3_1 w=12.85 l=12.85 $ 0.34 pF, locks near mid code at every corner
 
 * varactor well tap at 3/8 of the rail, 7 uA
 Xtap_top vdd_vco tap_low vss sky130_fd_pr__res_xhigh_po_0p35 l=13.75
 Xtap_bottom tap_low vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8.25
 
 * Each varactor slice sees VCTRL against its own well, which is ac-coupled to the tank and biased
-* from vss, the tap or the rail. No well can sit outside the rail, yet the C-V step moves 0.36 V (lvt)
-* or 0.14 V (hvt) between ss_hot and ff_cold, so most of the width sits on wells at vss and at the
-* rail to hold KVCO up at both edges of the VCTRL window at every corner. Slices of about 5 um keep
-* the well resistance, and with it the hot step's loss, low.
-* The lvt slices sit only on wells at vss. An lvt slice whose well is near VCTRL works in the model's
-* lossy transition region, where the transient at ff_cold stopped on the model's cosh out of range.
+* from vss, the tap or the rail. Under the tank's swing one hvt slice's capacitance slope is a bell
+* about 0.4 V wide that moves only about 0.15 V between ss_hot and ff_cold. The hvt width is therefore
+* split between the tap and the rail, whose bells overlap, and one small lvt slice on vss props up the
+* window's low end, so the slope stays near flat over the lock points' VCTRL at every corner.
+* Slices of about 5 um keep the well resistance, and with it the hot step's loss, low.
+* The lvt slice sits only on a well at vss. An lvt slice whose well is near VCTRL works in the
+* model's lossy transition region, where the transient at ff_cold stopped on the model's cosh out of range.
 
 * varactor slices on p
-Xvaractor_p1 vctrl well_p1 vss sky130_fd_pr__cap_var_lvt w=4.73 l=0.5
-Xwell_couple_p1 p well_p1 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66 $ 93 fF
+Xvaractor_p1 vctrl well_p1 vss sky130_fd_pr__cap_var_lvt w=3.59 l=0.5
+Xwell_couple_p1 p well_p1 sky130_fd_pr__cap_mim_m3_1 w=5.78 l=5.78 $ 70 fF
 Xwell_bias_p1 well_p1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=7 $ 40 kOhm, 70x Rp
-Xvaractor_p2 vctrl well_p2 vss sky130_fd_pr__cap_var_lvt w=4.73 l=0.5
-Xwell_couple_p2 p well_p2 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66
-Xwell_bias_p2 well_p2 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-Xvaractor_p3 vctrl well_p3 vss sky130_fd_pr__cap_var_lvt w=4.73 l=0.5
-Xwell_couple_p3 p well_p3 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66
-Xwell_bias_p3 well_p3 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-Xvaractor_p4 vctrl well_p4 vss sky130_fd_pr__cap_var_hvt w=2.94 l=0.5
-Xwell_couple_p4 p well_p4 sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22 $ 58 fF
-Xwell_bias_p4 well_p4 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-Xvaractor_p5 vctrl well_p5 vss sky130_fd_pr__cap_var_hvt w=4.57 l=0.5
-Xwell_couple_p5 p well_p5 sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55 $ 90 fF
-Xwell_bias_p5 well_p5 tap_low vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-Xvaractor_p6 vctrl well_p6 vss sky130_fd_pr__cap_var_hvt w=5.37 l=0.5
-Xwell_couple_p6 p well_p6 sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11 $ 105 fF
+Xvaractor_p2 vctrl well_p2 vss sky130_fd_pr__cap_var_hvt w=4.82 l=0.5
+Xwell_couple_p2 p well_p2 sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72 $ 94 fF
+Xwell_bias_p2 well_p2 tap_low vss sky130_fd_pr__res_xhigh_po_0p35 l=7
+Xvaractor_p3 vctrl well_p3 vss sky130_fd_pr__cap_var_hvt w=4.82 l=0.5
+Xwell_couple_p3 p well_p3 sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72
+Xwell_bias_p3 well_p3 tap_low vss sky130_fd_pr__res_xhigh_po_0p35 l=7
+Xvaractor_p4 vctrl well_p4 vss sky130_fd_pr__cap_var_hvt w=4.82 l=0.5
+Xwell_couple_p4 p well_p4 sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72
+Xwell_bias_p4 well_p4 tap_low vss sky130_fd_pr__res_xhigh_po_0p35 l=7
+Xvaractor_p5 vctrl well_p5 vss sky130_fd_pr__cap_var_hvt w=5.44 l=0.5
+Xwell_couple_p5 p well_p5 sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15 $ 107 fF
+Xwell_bias_p5 well_p5 vdd_vco vss sky130_fd_pr__res_xhigh_po_0p35 l=7
+Xvaractor_p6 vctrl well_p6 vss sky130_fd_pr__cap_var_hvt w=5.44 l=0.5
+Xwell_couple_p6 p well_p6 sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
 Xwell_bias_p6 well_p6 vdd_vco vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-Xvaractor_p7 vctrl well_p7 vss sky130_fd_pr__cap_var_hvt w=5.37 l=0.5
-Xwell_couple_p7 p well_p7 sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+Xvaractor_p7 vctrl well_p7 vss sky130_fd_pr__cap_var_hvt w=5.44 l=0.5
+Xwell_couple_p7 p well_p7 sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
 Xwell_bias_p7 well_p7 vdd_vco vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-Xvaractor_p8 vctrl well_p8 vss sky130_fd_pr__cap_var_hvt w=5.37 l=0.5
-Xwell_couple_p8 p well_p8 sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
-Xwell_bias_p8 well_p8 vdd_vco vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-Xvaractor_p9 vctrl well_p9 vss sky130_fd_pr__cap_var_hvt w=5.37 l=0.5
-Xwell_couple_p9 p well_p9 sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
-Xwell_bias_p9 well_p9 vdd_vco vss sky130_fd_pr__res_xhigh_po_0p35 l=7
 
 * varactor slices on n
-Xvaractor_n1 vctrl well_n1 vss sky130_fd_pr__cap_var_lvt w=4.73 l=0.5
-Xwell_couple_n1 n well_n1 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66
+Xvaractor_n1 vctrl well_n1 vss sky130_fd_pr__cap_var_lvt w=3.59 l=0.5
+Xwell_couple_n1 n well_n1 sky130_fd_pr__cap_mim_m3_1 w=5.78 l=5.78
 Xwell_bias_n1 well_n1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-Xvaractor_n2 vctrl well_n2 vss sky130_fd_pr__cap_var_lvt w=4.73 l=0.5
-Xwell_couple_n2 n well_n2 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66
-Xwell_bias_n2 well_n2 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-Xvaractor_n3 vctrl well_n3 vss sky130_fd_pr__cap_var_lvt w=4.73 l=0.5
-Xwell_couple_n3 n well_n3 sky130_fd_pr__cap_mim_m3_1 w=6.66 l=6.66
-Xwell_bias_n3 well_n3 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-Xvaractor_n4 vctrl well_n4 vss sky130_fd_pr__cap_var_hvt w=2.94 l=0.5
-Xwell_couple_n4 n well_n4 sky130_fd_pr__cap_mim_m3_1 w=5.22 l=5.22
-Xwell_bias_n4 well_n4 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-Xvaractor_n5 vctrl well_n5 vss sky130_fd_pr__cap_var_hvt w=4.57 l=0.5
-Xwell_couple_n5 n well_n5 sky130_fd_pr__cap_mim_m3_1 w=6.55 l=6.55
-Xwell_bias_n5 well_n5 tap_low vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-Xvaractor_n6 vctrl well_n6 vss sky130_fd_pr__cap_var_hvt w=5.37 l=0.5
-Xwell_couple_n6 n well_n6 sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+Xvaractor_n2 vctrl well_n2 vss sky130_fd_pr__cap_var_hvt w=4.82 l=0.5
+Xwell_couple_n2 n well_n2 sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72
+Xwell_bias_n2 well_n2 tap_low vss sky130_fd_pr__res_xhigh_po_0p35 l=7
+Xvaractor_n3 vctrl well_n3 vss sky130_fd_pr__cap_var_hvt w=4.82 l=0.5
+Xwell_couple_n3 n well_n3 sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72
+Xwell_bias_n3 well_n3 tap_low vss sky130_fd_pr__res_xhigh_po_0p35 l=7
+Xvaractor_n4 vctrl well_n4 vss sky130_fd_pr__cap_var_hvt w=4.82 l=0.5
+Xwell_couple_n4 n well_n4 sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72
+Xwell_bias_n4 well_n4 tap_low vss sky130_fd_pr__res_xhigh_po_0p35 l=7
+Xvaractor_n5 vctrl well_n5 vss sky130_fd_pr__cap_var_hvt w=5.44 l=0.5
+Xwell_couple_n5 n well_n5 sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
+Xwell_bias_n5 well_n5 vdd_vco vss sky130_fd_pr__res_xhigh_po_0p35 l=7
+Xvaractor_n6 vctrl well_n6 vss sky130_fd_pr__cap_var_hvt w=5.44 l=0.5
+Xwell_couple_n6 n well_n6 sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
 Xwell_bias_n6 well_n6 vdd_vco vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-Xvaractor_n7 vctrl well_n7 vss sky130_fd_pr__cap_var_hvt w=5.37 l=0.5
-Xwell_couple_n7 n well_n7 sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
+Xvaractor_n7 vctrl well_n7 vss sky130_fd_pr__cap_var_hvt w=5.44 l=0.5
+Xwell_couple_n7 n well_n7 sky130_fd_pr__cap_mim_m3_1 w=7.15 l=7.15
 Xwell_bias_n7 well_n7 vdd_vco vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-Xvaractor_n8 vctrl well_n8 vss sky130_fd_pr__cap_var_hvt w=5.37 l=0.5
-Xwell_couple_n8 n well_n8 sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
-Xwell_bias_n8 well_n8 vdd_vco vss sky130_fd_pr__res_xhigh_po_0p35 l=7
-Xvaractor_n9 vctrl well_n9 vss sky130_fd_pr__cap_var_hvt w=5.37 l=0.5
-Xwell_couple_n9 n well_n9 sky130_fd_pr__cap_mim_m3_1 w=7.11 l=7.11
-Xwell_bias_n9 well_n9 vdd_vco vss sky130_fd_pr__res_xhigh_po_0p35 l=7
 
 * Band bank. Every bit is built of the same 22 fF unit, repeated, and its switch and pull devices
 * scale with it, so the bank stays binary and monotonic across the MSB. A bit that is off has its

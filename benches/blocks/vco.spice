@@ -8,23 +8,19 @@ VCO start-up bench
 * inner node start at their tap levels.
 .nodeset v(p)=0.47 v(n)=0.47 v(vdd_vco)=1 v(vtrim)=0.85
 + v(xvco.xcore.well_p1)=0 v(xvco.xcore.xvaractor_p1.p2)=0
-+ v(xvco.xcore.well_p2)=0 v(xvco.xcore.xvaractor_p2.p2)=0
-+ v(xvco.xcore.well_p3)=0 v(xvco.xcore.xvaractor_p3.p2)=0
-+ v(xvco.xcore.well_p4)=0 v(xvco.xcore.xvaractor_p4.p2)=0
-+ v(xvco.xcore.well_p5)=0.375 v(xvco.xcore.xvaractor_p5.p2)=0.375
++ v(xvco.xcore.well_p2)=0.375 v(xvco.xcore.xvaractor_p2.p2)=0.375
++ v(xvco.xcore.well_p3)=0.375 v(xvco.xcore.xvaractor_p3.p2)=0.375
++ v(xvco.xcore.well_p4)=0.375 v(xvco.xcore.xvaractor_p4.p2)=0.375
++ v(xvco.xcore.well_p5)=1 v(xvco.xcore.xvaractor_p5.p2)=1
 + v(xvco.xcore.well_p6)=1 v(xvco.xcore.xvaractor_p6.p2)=1
 + v(xvco.xcore.well_p7)=1 v(xvco.xcore.xvaractor_p7.p2)=1
-+ v(xvco.xcore.well_p8)=1 v(xvco.xcore.xvaractor_p8.p2)=1
-+ v(xvco.xcore.well_p9)=1 v(xvco.xcore.xvaractor_p9.p2)=1
 + v(xvco.xcore.well_n1)=0 v(xvco.xcore.xvaractor_n1.p2)=0
-+ v(xvco.xcore.well_n2)=0 v(xvco.xcore.xvaractor_n2.p2)=0
-+ v(xvco.xcore.well_n3)=0 v(xvco.xcore.xvaractor_n3.p2)=0
-+ v(xvco.xcore.well_n4)=0 v(xvco.xcore.xvaractor_n4.p2)=0
-+ v(xvco.xcore.well_n5)=0.375 v(xvco.xcore.xvaractor_n5.p2)=0.375
++ v(xvco.xcore.well_n2)=0.375 v(xvco.xcore.xvaractor_n2.p2)=0.375
++ v(xvco.xcore.well_n3)=0.375 v(xvco.xcore.xvaractor_n3.p2)=0.375
++ v(xvco.xcore.well_n4)=0.375 v(xvco.xcore.xvaractor_n4.p2)=0.375
++ v(xvco.xcore.well_n5)=1 v(xvco.xcore.xvaractor_n5.p2)=1
 + v(xvco.xcore.well_n6)=1 v(xvco.xcore.xvaractor_n6.p2)=1
 + v(xvco.xcore.well_n7)=1 v(xvco.xcore.xvaractor_n7.p2)=1
-+ v(xvco.xcore.well_n8)=1 v(xvco.xcore.xvaractor_n8.p2)=1
-+ v(xvco.xcore.well_n9)=1 v(xvco.xcore.xvaractor_n9.p2)=1
 
 * supply, bias and rail
 vsupply vdd 0 {vdd}

@@ -86,7 +86,7 @@ WIRES = {
 }
 
 NMOS = "m.xvco.xcore.xnmos.msky130_fd_pr__nfet_01v8"
-WELL_LEVELS = (0.0, 0.0, 0.0, 0.0, 0.375, 1.0, 1.0, 1.0, 1.0)
+WELL_LEVELS = (0.0, 0.375, 0.375, 0.375, 1.0, 1.0, 1.0)
 COLUMNS = ("p", "n", "current", "rail", "vref", "vtrim")
 
 
