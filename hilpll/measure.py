@@ -429,3 +429,28 @@ def trace_latency(stages, start_index=0):
             raise ValueError(f"stage {number} has no edge within {window:.3g} s before {moment:.6g} s")
         moment = after[0]
     return float(output[start_index] - moment)
+
+
+def tank_cycles(feedback_edges, tank_edges, tolerance=0.25):
+    """Tank cycles in each period between successive FEEDBACK_EDGES, from the local tank period.
+
+    Counting tank edges between two feedback edges gives one cycle too many or too few when a
+    feedback edge falls within a few ps of a tank edge and the divider's delay moves by those ps,
+    so each period is divided by the mean tank period inside it and rounded instead. A period
+    whose ratio lies more than TOLERANCE from a whole number is refused.
+    """
+    feedback = _increasing(feedback_edges, "feedback edges")
+    tank = _increasing(tank_edges, "tank edges")
+    if feedback.size < 2:
+        raise ValueError("a feedback period needs two feedback edges")
+    counts = []
+    for start, stop in zip(feedback[:-1], feedback[1:]):
+        inside = tank[(tank > start) & (tank <= stop)]
+        if inside.size < 2:
+            raise ValueError(f"fewer than two tank edges between {start:.6g} and {stop:.6g} s")
+        ratio = (stop - start) / float(np.mean(np.diff(inside)))
+        whole = round(ratio)
+        if abs(ratio - whole) > tolerance:
+            raise ValueError(f"the period from {start:.6g} s holds {ratio:.3f} tank cycles, not a whole number")
+        counts.append(int(whole))
+    return counts

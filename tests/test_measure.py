@@ -476,3 +476,39 @@ def test_filter_charge_refuses_bad_input():
         measure.filter_charge([np.ones(3), np.ones(3)], [1e-12, -2e-12])
     with pytest.raises(ValueError):
         measure.filter_charge([], [])
+
+
+def tank_edges_at(frequency, start, stop):
+    period = 1 / frequency
+    return start + period * np.arange(int((stop - start) / period) + 1)
+
+
+def test_tank_cycles_with_feedback_edges_on_tank_edges():
+    print("feedback edges 2.5 ps and 1.6 ps after a tank edge: 32 cycles, where counting edges gives 33")
+    tank = tank_edges_at(4.0025e9, 0.0, 40e-9)
+    period = 1 / 4.0025e9
+    feedback = np.array([tank[10] - 2.5e-12, tank[42] + 1.6e-12])
+    assert np.count_nonzero((tank > feedback[0]) & (tank <= feedback[1])) == 33
+    assert measure.tank_cycles(feedback, tank) == [32]
+    assert measure.tank_cycles(feedback + period / 2, tank) == [32]
+
+
+def test_tank_cycles_in_both_orders():
+    tank = tank_edges_at(4e9, 0.0, 40e-9)
+    period = 0.25e-9
+    short_first = np.array([1e-9, 1e-9 + 31 * period, 1e-9 + 64 * period])
+    long_first = np.array([1e-9, 1e-9 + 33 * period, 1e-9 + 64 * period])
+    assert measure.tank_cycles(short_first + 0.1e-9, tank) == [31, 33]
+    assert measure.tank_cycles(long_first + 0.1e-9, tank) == [33, 31]
+
+
+@pytest.mark.parametrize("feedback, tank", [
+    ([1e-9], np.arange(100) * 0.25e-9),
+    ([2e-9, 1e-9], np.arange(100) * 0.25e-9),
+    ([1e-9, 1.2e-9], np.arange(100) * 0.25e-9),
+    ([1e-9, 1e-9 + 32.5 * 0.25e-9], np.arange(100) * 0.25e-9),
+    ([1e-9, 9e-9], [np.nan, 1e-9, 2e-9]),
+])
+def test_tank_cycles_refuses_garbled_edges(feedback, tank):
+    with pytest.raises(ValueError):
+        measure.tank_cycles(feedback, tank)

@@ -478,11 +478,10 @@ def transistor_check(ctx, band, vctrl, state, slope_sign, capacitors, cycles=CHE
     ref_delay = float(ref[ref > release_edge - T_REF / 2][0] - release_edge)
     first_edge = release_error(ref, fb, release_edge)
     tank_edges = measure.crossings(time, data["tank"], 0.0)
-    counts = [
-        np.count_nonzero((tank_edges > a) & (tank_edges <= b)) for a, b in zip(fb[:-1], fb[1:]) if a > release_edge
-    ]
-    if not counts:
+    released = fb[fb > release_edge]
+    if released.size < 2:
         raise SystemExit("no whole feedback period in the transistor run")
+    counts = measure.tank_cycles(released, tank_edges)
     swing = float(np.ptp(data["tank"][(time > vco.GROWN_START) & (time < vco.GROWN_TIME)]))
     step = correction_step(time, data["vctrl"], judged, errors)
     rail = measure.window_mean(time, data["rail"], vco.GROWN_START, vco.GROWN_TIME)

@@ -521,6 +521,16 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   drops `div_en` and `div_rst_n` together on a rising edge of REF or `clk_logic`, while REF is
   high, so the PFD still enters reset on the next falling edge.
 
+- **Tank cycles counted across a feedback edge.** The loop bench counted the tank's rising edges
+  between successive feedback edges. At ff_cold with the reweighted varactor (`signoff sim
+  signoff/hilpll.toml loop --corner ff_cold` on f079a32, 2026-12-24) the first period after the
+  release ran from 2.5 ps before one tank edge to 1.6 ps after the 32nd one, because the first
+  feedback edge's delay differs by a few ps from the next ones, so 33 edges fell inside a period
+  of 7.9961 ns, which is 32.01 tank periods. Fix: each period is divided by the mean tank period
+  inside it and rounded, and a period more than a quarter cycle from a whole number is refused
+  (`measure.tank_cycles`). The same run's waveform reads 32 in all eleven periods at tt, ss_hot and
+  ff_cold.
+
 ## PFD and charge pump
 
 - **Pump bench with the mirrored wiring.** After the loop polarity fix the analog top drives the pump's
