@@ -411,23 +411,63 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   spare. The pushes grow toward ff_cold, where the rail and gate lines are not set. KVCO rose with
   the narrower MP, since the varactor now takes a larger share of the tank, and spans 83.8 to
   108.3 MHz/V against 75 MHz/V within 15 % (review case N5, open).
+- **KVCO spread across corners.** With the narrow MP, KVCO over every lock point that the band
+  search reaches ran from 50.1 to 93.9 MHz/V at ss_hot, 69.9 to 103.3 at tt and 53.5 to
+  116.7 MHz/V at ff_cold, and the bandwidth came to 2.359 MHz at tt and 2.669 MHz at ff_cold against
+  2.2 (model bench by `signoff sim` at each corner on e611722 and 08e3512, 2026-12-24). Icp times R1
+  is fixed by VREF, so KVCO must hold near 75 MHz/V everywhere (review case N5). The four lvt slices
+  on wells at 0, 1/3, 2/3 and 1 of the rail give a slope that rises with the swing, and the swing
+  grows from ss_hot to ff_cold. Two varactors were tried on the same core:
+
+  - Nine slices (29d636e): three lvt slices of 4.73 um and one hvt slice of 2.94 um on wells at vss,
+    one hvt slice of 4.57 um on a tap at 3/8 of the rail and four hvt slices of 5.37 um on the rail,
+    with the fixed MIM at 12.5 um. Its figures were not recorded before the next attempt replaced it.
+  - Seven slices (6cf3a44, kept): one lvt slice of 3.59 um on a well at vss, three hvt slices of
+    4.82 um on the 3/8 tap and three hvt slices of 5.44 um on the rail, each coupled through about
+    19.6 fF of MIM per um, with the fixed MIM at 12.85 um. The hvt slices' slope under the swing is
+    a bell whose width follows the swing, and two overlapping bells on the tap and the rail flatten
+    it, with the small lvt slice propping up the low end.
+
+  The kept varactor gives, at the locked point (VCO bench) and over every lock point (model bench):
+
+  | Figure | ss_hot | tt | ff_cold |
+  |---|---|---|---|
+  | Locked band, VCTRL | 8, 1.007 V | 15, 0.858 V | 23, 0.868 V |
+  | KVCO at the locked point | 68.4 MHz/V | 75.5 MHz/V | 79.0 MHz/V |
+  | KVCO over every lock point | 62.6 to 82.1 MHz/V | 70.5 to 81.7 MHz/V | 61.1 to 83.9 MHz/V |
+  | Bandwidth over every lock point | 1.404 to 1.847 MHz | 1.583 to 1.853 MHz | 1.394 to 1.900 MHz |
+  | Phase margin, worst | 59.2 deg | 58.9 deg | 54.9 deg |
+  | Rail push | -46.0 MHz/V | -91.4 MHz/V | -138.5 MHz/V |
+  | MN's gate push | -178.4 MHz/V | -234.7 MHz/V | -296.7 MHz/V |
+  | Varactor range | 2.54 steps | 3.07 steps | 3.93 steps |
+  | Band overlap | 1.37 steps | 1.87 steps | 2.60 steps |
+  | Core current at trim code 8 | 1.603 mA | 1.787 mA | 2.045 mA |
+
+  (VCO bench by `signoff sim` on 6cf3a44 at ss_hot and ff_cold and `--full-table` on f079a32 at tt;
+  model bench by `signoff sim` on dd42c4a at ss_hot and ff_cold and on f079a32 at tt, 2026-12-24.)
+  The bandwidth now holds its window at every corner. KVCO's lowest lock points at ss_hot and
+  ff_cold stay 2 and 4 % below 75 MHz/V less 15 %. The gate push at ss_hot rose from -170.0 to
+  -178.4 MHz/V with the lock at a higher VCTRL, 3.4 MHz/V over its line, and the pn bench at ss_hot
+  gives -105.0 dBc/Hz against -106.1 with the four-slice varactor (`signoff sim` on dd42c4a and
+  08e3512). The bandwidth row of the specification was put ahead of the gate's line, which is a
+  budget of the architecture (`vco-pushes`).
 - **Pushes read before the swing had grown.** The VCO, pn and relock paths read the rail and gate
   pushes 8 to 17.5 ns after the kick, while the swing still grows (review case N1). Fix: one reader
   (`hilpll/bench/sensitivity.py`) takes every push over whole tank cycles 100 to 120 ns after the
-  kick. The same push runs of the VCO bench, read again over both windows
+  kick. The same push runs of the VCO bench on the final core, read again over both windows
   (`python3 -m hilpll.bench.sensitivity FOLDER` on the bench's `sensitivity` folder; VCO bench by
-  `signoff sim` at each corner on e611722 and 08e3512, which differ only in documents, 2026-12-24):
+  `signoff sim` on 6cf3a44 at ss_hot and ff_cold, and `python3 -m hilpll.bench.vco --full-table` on
+  f079a32 at tt, which holds the same cells, 2026-12-24):
 
   | Figure | ss_hot early | ss_hot grown | tt early | tt grown | ff_cold early | ff_cold grown |
   |---|---|---|---|---|---|---|
-  | Frequency | 4.00298 GHz | 4.00002 GHz | 4.00188 GHz | 4.00007 GHz | 3.99742 GHz | 4.00036 GHz |
-  | Swing | 1.223 V | 1.243 V | 1.500 V | 1.500 V | 1.769 V | 1.763 V |
-  | Rail push | -64.8 MHz/V | -34.8 MHz/V | -99.5 MHz/V | -57.2 MHz/V | -147.6 MHz/V | -101.6 MHz/V |
-  | MN's gate push | -188.1 MHz/V | -170.0 MHz/V | -245.5 MHz/V | -228.3 MHz/V | -314.2 MHz/V | -297.9 MHz/V |
-  | 1.8 V supply push | -33.8 MHz/V | -27.5 MHz/V | -39.5 MHz/V | -30.5 MHz/V | -46.1 MHz/V | -37.6 MHz/V |
+  | Frequency | 4.00386 GHz | 4.00003 GHz | 4.00150 GHz | 4.00009 GHz | 3.99559 GHz | 4.00035 GHz |
+  | Swing | 1.353 V | 1.362 V | 1.604 V | 1.604 V | 1.838 V | 1.833 V |
+  | Rail push | -93.4 MHz/V | -46.0 MHz/V | -140.0 MHz/V | -91.4 MHz/V | -195.0 MHz/V | -138.5 MHz/V |
+  | MN's gate push | -182.3 MHz/V | -178.4 MHz/V | -239.0 MHz/V | -234.7 MHz/V | -311.3 MHz/V | -296.7 MHz/V |
+  | 1.8 V supply push | -41.1 MHz/V | -31.0 MHz/V | -46.0 MHz/V | -34.8 MHz/V | -48.3 MHz/V | -40.5 MHz/V |
 
-  The early window overstates the rail push by 40 to 90 % on this core, and the gate push by 5 to
-  10 %.
+  The early window overstates the rail push by 40 to 100 %, and the gate push by 2 to 5 %.
 - **Kick placement and breakpoints in the pn bench.** A comb of kicks planned from the locked
   frequency bunched near one phase, and a reference run without the kicks' breakpoints moved by
   0.8 mrad rms against 3.3 mrad per kick. Fix: kicks are placed on a probe run's crossings, and the
