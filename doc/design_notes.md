@@ -416,8 +416,9 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   116.7 MHz/V at ff_cold, and the bandwidth came to 2.359 MHz at tt and 2.669 MHz at ff_cold against
   2.2 (model bench by `signoff sim` at each corner on e611722 and 08e3512, 2026-12-24). Icp times R1
   is fixed by VREF, so KVCO must hold near 75 MHz/V everywhere (review case N5). The four lvt slices
-  on wells at 0, 1/3, 2/3 and 1 of the rail give a slope that rises with the swing, and the swing
-  grows from ss_hot to ff_cold. Two varactors were tried on the same core:
+  on wells at 0, 1/3, 2/3 and 1 of the rail gave 84.5, 101.7 and 108.2 MHz/V at the locked point,
+  rising from ss_hot to ff_cold with the swing (1.23, 1.51 and 1.77 V). Two varactors were tried on
+  the same core:
 
   - Nine slices (29d636e): three lvt slices of 4.73 um and one hvt slice of 2.94 um on wells at vss,
     one hvt slice of 4.57 um on a tap at 3/8 of the rail and four hvt slices of 5.37 um on the rail,
