@@ -655,20 +655,23 @@ E3 below).
      - The core's rail and gate pushes (-300 and -580 MHz/V at ss_hot) were set by the devices'
        sizes, so no reference filter alone could meet the rail's phase-noise line.
      - high
-     - MP 180 um at L 0.35 um and MN 80 um at L 0.15 um, with the fixed MIM at 12.8 um a side
-       re-centring the bands (three sizings in the design notes).
-     - ``vco`` bench at ss_hot on 532f4c7: rail -34.7 MHz/V and gate -170.0 MHz/V at the grown
-       swing, against 75 and 175. Core current 1.47 to 1.73 mA over trim codes 0 to 15, and every
-       range row met at every corner. The pn bench prints each source against its budget.
+     - MP 180 um at L 0.35 um and MN 80 um at L 0.15 um, with the fixed MIM re-centring the bands
+       (four sizings in the design notes, VCO).
+     - ``vco`` bench at ss_hot: rail -46.0 MHz/V against 75, met, and MN's gate -178.4 MHz/V
+       against 175 with the seven-slice varactor (``vco-pushes``); the same core with the
+       four-slice varactor gave -34.7 and -170.0. Start-up at trim codes 0 to 15 and the range
+       rows hold at every corner. The ``pn`` bench prints each source against its budget
+       (``pn-budgets``), and the phase-noise row is met at -105.0 dBc/Hz.
    * - N5
      - KVCO spread 2.3 times across the corners, while the bandwidth window's ends are 2.2 apart and
        Icp times R1 is fixed.
      - high
-     - Not repaired. The new core gives 83.8 to 108.3 MHz/V at the locked points, against 75 MHz/V
-       within 15 %. Two varactor reweightings are recorded in the design notes as attempts.
-       Setting Icp from a KVCO measured by the band search is not built.
-     - ``model`` bench over every lock point at every corner from grown slopes
-       (``hilpll:spec:bandwidth``, ``vco-targets``).
+     - A seven-slice varactor, one lvt slice on a well at vss and hvt slices on wells at 3/8 of
+       the rail and at the rail, holds KVCO at 61.1 to 83.9 MHz/V over every lock point at every
+       corner (design notes, VCO). Setting Icp from a measured KVCO was not needed.
+     - ``model`` bench at every corner from grown slopes: bandwidth 1.39 to 1.90 MHz, met. The
+       lowest lock points at ss_hot and ff_cold lie 2 and 4 % under 75 MHz/V less 15 %
+       (``vco-targets``).
    * - N6
      - The REF divide-by-2 stage and ``ref_retime`` kept toggling at 125 MHz in standby,
        uncounted, beside 24.6 uW of logic cells already over the logic's 20 uW.
