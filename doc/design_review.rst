@@ -35,8 +35,8 @@ that waits for it is named.
        spread pushes the bandwidth past 2.2 MHz at ss.
      - high
      - Icp = k VREF/Rx with Rx of R1's resistor type.
-     - ``pump`` bench prints ``icp_r1_v``; the bandwidth and phase margin rows wait for the model
-       (``hilpll:spec:bandwidth``, ``hilpll:spec:phase_margin``).
+     - ``pump`` bench prints ``icp_r1_v``; the ``model`` bench's bandwidth and phase margin rows
+       are met at every corner (run CI13).
    * - R4
      - A 1.8 pF C3 against a 2.1 pF C2 caps the phase margin near 51 degrees and gives 47 degrees at
        +15 % gain.
@@ -148,8 +148,8 @@ that waits for it is named.
      - Not built yet: flatter varactor gain over 0.4 to 1.4 V.
      - ``model`` bench prints the worst bandwidth and phase margin over every lock point that the
        band search and acquire reach from 3.92 to 4.08 GHz in both tie directions, with its band,
-       VCTRL and local KVCO (case M10). The bandwidth row is unmet at ff_cold
-       (``hilpll:spec:bandwidth``), and ``relock`` over those points is not built.
+       VCTRL and local KVCO (case M10). The bandwidth row is met at every corner with the
+       seven-slice varactor (case N5), and ``relock`` over those points is not built.
    * - L3
      - The wake path misses 3 us (LDO cut off, pump bias lost, enable kick, slow VCO start, 31-cycle
        first period, PFD released on the edge it must catch).
@@ -201,7 +201,8 @@ that waits for it is named.
      - high
      - Not built yet.
      - ``pn`` bench names every source at ss_hot; the rail noise from ``bias_gen`` and the trim
-       diode lead (``hilpll:spec:phase_noise``).
+       diode lead. The phase-noise row is met since the core's resizing (case N4), and the gate's
+       filter is not built (``pn-budgets``).
    * - L9
      - The CMOS divider's delay from the raw supply sits inside the loop.
      - medium
@@ -475,8 +476,10 @@ the logic and model repairs, and their rows name the pending entries that wait f
        only about -96.
      - high
      - A budget for each source at ss_hot (rail and MN's gate at most -112, core and coil at most
-       -110). Not built yet.
-     - ``pn`` bench at ss_hot (``hilpll:spec:phase_noise``, ``review-noise-wake-pump``).
+       -110), and the core's pushes cut at their cause (case N4). The VREF filter and the filtered
+       vtrim are not built.
+     - ``pn`` bench at ss_hot prints each budget with its margin. The row is met at -105.0 dBc/Hz,
+       and the rail and gate exceed their budgets (``pn-budgets``, ``review-noise-wake-pump``).
    * - M5
      - The rail collapses in standby and creeps for microseconds after wake, and the waking state
        does not wait for the tank and the bias.
@@ -496,8 +499,8 @@ the logic and model repairs, and their rows name the pending entries that wait f
        its window on silicon.
      - high
      - More varactor slices at a finer pitch, VREF's spread under 1.5 % sigma. Not built yet.
-     - ``model`` bench over every lock point (M10), VREF over the seeds (``vref-mismatch``,
-       ``hilpll:spec:bandwidth``).
+     - ``model`` bench over every lock point (M10), met at every corner, and VREF over the seeds
+       (``vref-mismatch``).
    * - M8
      - ``model_agreement`` (68 to 73 %) was made by the settling run's start. Two pulses of about
        640 ps acted before the step, and the model restarted from lock at the first judged error.
@@ -536,8 +539,7 @@ the logic and model repairs, and their rows name the pending entries that wait f
      - ``model`` bench at every corner prints ``bandwidth_mhz`` and ``phase_margin_deg`` with the
        band, target, VCTRL and KVCO of each worst point. ``tests/test_model_bench.py`` checks the
        search's outcomes on known ladders in both tie directions, acquire's steps, the local slope
-       and the worst picks in both orders. The bandwidth is unmet at ff_cold
-       (``hilpll:spec:bandwidth``).
+       and the worst picks in both orders. The bandwidth is met at every corner (run CI13).
    * - M11
      - Jitter cannot be met as built, and the model has no noise inputs.
      - high
@@ -545,9 +547,9 @@ the logic and model repairs, and their rows name the pending entries that wait f
        ``.noise`` averaged over its reset pulse, the divider chain's edge noise traced node by node,
        and the filter resistors, each shaped by the linear loop at the 4.00 GHz lock point.
      - ``model`` bench prints ``jitter_ps`` with each source's share and ``supply_jitter_ps`` at every
-       corner (``tests/test_jitter.py``). Unmet: 10.08 ps at ss_hot, the LDO's rail noise through
-       the rail pushing nearly all of it (``hilpll:spec:jitter``, ``stretch-rows``). The edge
-       model's seeded noise run is not built.
+       corner (``tests/test_jitter.py``). Met since the core's resizing (case N4): 0.746, 1.086 and
+       1.330 ps at ss_hot, tt and ff_cold (run CI13). The supply jitter and the jitter stretch at
+       ff_cold are unmet (``stretch-rows``). The edge model's seeded noise run is not built.
    * - M12
      - The edge model had no frequency offset against time, no leakage, no enable or first-edge
        timing and no stepwise advance, and its rerun at 105 C stopped at tt and ff_cold because the
@@ -566,8 +568,8 @@ the logic and model repairs, and their rows name the pending entries that wait f
        ``cold_start`` runs the logic in Icarus around the edge model at every corner (37.616 us,
        met). ``relock`` does the same at 105 C from standby of 1 us to 1 ms, with the leakage, the
        rail's recovery and the VCO's start measured on transistors at the corner
-       (``tests/logic/test_relock.py``): 8.532 us at ss_hot against 3, because the rail overshoots
-       about 140 mV at the release (``hilpll:spec:relock``).
+       (``tests/logic/test_relock.py``): 3.284 us at ss_hot against 3, because the rail comes back
+       150 to 155 mV off at the release (``hilpll:spec:relock``); tt and ff_cold are met.
    * - M13
      - A large Rbias switched at wake breaks the bound on Rbias times Cc.
      - high

@@ -183,8 +183,8 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   2.99 V, so the pump and filter are not the cause, and the phase margin stays at 55.8 degrees or
   more. Narrowing the lock window alone mends only ss_hot. With each corner's pump and filter, a
   KVCO of 45 to 95 MHz/V gives 1.02 to 2.17 MHz and at least 51 degrees, so the varactor's gain is
-  to be flattened over 0.4 to 1.4 V and across the corners (review case L2). Open
-  (`hilpll:spec:bandwidth`).
+  to be flattened over 0.4 to 1.4 V and across the corners (review case L2). Fixed by the
+  seven-slice varactor (VCO, KVCO spread across corners).
 - **Cold start timed on a first-order plant.** The logic bench's lock times came from a plant with a
   1 us time constant, so no figure said how long the loop takes from reset. The model bench now
   runs the unchanged logic in Icarus around the edge model on the bands that its survey measured at
@@ -198,8 +198,9 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   10.08 ps at ss_hot, 5.34 at tt and 3.91 at ff_cold against 1.5 (model bench on d61ca55,
   2026-12-23). The LDO's rail noise through the rail pushing gives 9.96 ps of the 10.08, and that
   noise is mostly bias_gen's VREF (2.0 uV/rtHz at 10 kHz, 134 nV/rtHz at 1 MHz). The pump, divider
-  and filter resistors give 0.16 to 0.21, 0.09 to 0.11 and 0.07 to 0.08 ps. The repair is the VCO
-  noise work of review cases M4 and M13 to M16 (`hilpll:spec:jitter`).
+  and filter resistors give 0.16 to 0.21, 0.09 to 0.11 and 0.07 to 0.08 ps. Fixed by cutting the
+  core's rail push at its cause (VCO, rail and gate pushes set by the core's sizes), which brings
+  the jitter under 1.5 ps at every corner.
 - **Relock held up by the rail's collapse in standby (open).** In standby the LDO is cut off and
   the rail collapses to 0.003 to 0.086 V. At wake it charges back and overshoots +130 to +142 mV at
   the dividers' release, so with -513 to -619 MHz/V of rail pushing the tank runs 73 to 88 MHz slow,
@@ -364,7 +365,8 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   filter's corner far below 1 MHz (the LDO is to stay on through standby, so its start-up is out of
   the wake budget), make the bias_gen mirrors larger and longer, and cut the rail pushing at its
   cause, the core current's effect on the bias- and swing-dependent capacitance of MP and the bank
-  switches. Open (`hilpll:spec:phase_noise`).
+  switches. The last of these was done first (VCO, rail and gate pushes set by the core's sizes),
+  and the row is met. The VREF filter and the larger mirrors are not built (`pn-budgets`).
 - **Trim diode and Rbias at MN's gate.** The trim diode's noise gives -98.9 dBc/Hz and Rbias
   -102.3 dBc/Hz at ss_hot (pn bench). MN's gate tunes the oscillator at -751 MHz/V there, and vtrim
   is not filtered below 1 MHz. The ISF alone predicts -338 MHz/V, so more than half of the gate's
