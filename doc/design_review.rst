@@ -659,9 +659,9 @@ E3 below).
      - high
      - MP 180 um at L 0.35 um and MN 80 um at L 0.15 um, with the fixed MIM re-centring the bands
        (four sizings in the design notes, VCO).
-     - ``vco`` bench at ss_hot: rail -46.0 MHz/V against 75, met, and MN's gate -178.4 MHz/V
-       against 175 with the seven-slice varactor (``vco-pushes``); the same core with the
-       four-slice varactor gave -34.7 and -170.0. Start-up at trim codes 0 to 15 and the range
+     - ``vco`` bench at ss_hot: rail -45.7 MHz/V against 75, met, and MN's gate -178.2 MHz/V
+       against 175 with the seven-slice varactor (run CI13, ``vco-pushes``); the same core with
+       the four-slice varactor gave -34.7 and -170.0 (design notes, VCO). Start-up at trim codes 0 to 15 and the range
        rows hold at every corner. The ``pn`` bench prints each source against its budget
        (``pn-budgets``), and the phase-noise row is met at -105.0 dBc/Hz.
    * - N5

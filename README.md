@@ -19,88 +19,65 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `cells/`
 
 ## Results
 
-Schematic figures, with junction areas and estimated wire loads, at the corners of the
-specification: tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and ff_cold
-(1.89 V, -40 C, low). Each figure names the run that made it. Power, standby power, the layout and
-the OpenROAD flow are not built yet, and every row that is not met stands in
-`signoff/pending` with its figure.
+The figures below are schematic figures, with junction areas and estimated wire loads, from one
+clean-clone run of `.ci/run` on commit 69e9a04 (run CI13, 2026-12-24, 8 cores), at the corners
+of the specification: tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and
+ff_cold (1.89 V, -40 C, low). The relock is taken at 105 C at each corner's process and supply.
+Every row that is not met stands in `signoff/pending` with its figure.
 
-The runs named in the tables are these. Earlier runs and their history are in the design notes (Runs).
-
-- CI11: `.ci/run` on a clean clone of commit 9cfc8db (2026-12-24, 8 cores, nothing beside it), 22.0 min of wall time and 126.9 CPU min.
-- B: `python3 -m hilpll.blockbench benches/blocks/NAME.spice CORNER` (2026-12-22).
-
-| Row of the specification | Limit | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|---|
-| Lowest covered frequency (GHz) | at most 3.92 | 3.606 | 3.463 | 3.735 | CI11, vco bench |
-| Highest covered frequency (GHz) | at least 4.08 | 4.408 | 4.317 | 4.487 | CI11, vco bench |
-| Adjacent band overlap (steps) | at least 0.333 | 1.97 | 0.96 | 3.07 | CI11, vco bench |
-| VCO phase noise at 1 MHz (dBc/Hz), estimate | at most -102 at ss_hot | | -85.9 | | CI11, pn bench |
-| Reference spur (dBc) | at most -42 | -91.6 | -100.0 | -82.8 | CI11, pump bench |
-| Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +23.9 | +28.3 | -20.8 | CI11, pump bench |
-| Static phase error, 20 mismatch seeds (ps) | within +-40 | -28.33 to +33.80 | | | CI11, pump bench |
-| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | 2.032 | 1.882 | 2.464 | CI11, model |
-| Phase margin, same lock points (degrees) | at least 50 | 58.6 | 58.9 | 56.1 | CI11, model |
-| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.305 | 0.919 | 0.135 | CI11, settling run |
-| Lock, frequency error (ppm) | at most 100 | 0.84 | 0.77 | 0.00 | CI11, settling run |
-| Model against the settling run's 100 ps step, from the locked error (% of the step) | at most 20 | 9.13 | 6.88 | 18.91 | CI11, loop bench |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | CI11, logic bench |
-| Jitter, 10 kHz to 62.5 MHz (ps rms), estimate from .noise and the ISF | at most 1.5 | 5.34 | 10.09 | 3.90 | CI11, model |
-| Supply jitter, 10 mV at 1 MHz (ps), stretch | at most 0.3 | 15.78 | 29.88 | 10.58 | CI11, model |
-| Relock after 1 us to 1 ms of standby at 105 C (us) | at most 3 | 8.532 | 9.132 | 4.588 | CI11, model |
-| Cold start with band search (us) | at most 60 | 37.616 | 37.616 | 37.616 | CI11, model and logic |
-| Power, standby power, flow | | not built | | | pending |
+| Row of the specification | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Lowest covered frequency (GHz) | at most 3.92 | 3.634 | 3.449 | 3.817 |
+| Highest covered frequency (GHz) | at least 4.08 | 4.451 | 4.301 | 4.593 |
+| Adjacent band overlap (band steps) | at least 0.333 | 1.87 | 1.37 | 2.60 |
+| VCO phase noise at 1 MHz (dBc/Hz), estimate | at most -102 at ss_hot | | -105.0 | |
+| Reference spur (dBc) | at most -42 | -91.6 | -90.9 | -88.9 |
+| Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +23.9 | +28.3 | -20.8 |
+| Static phase error, 20 mismatch seeds (ps) | within +-40 at tt | -28.33 to +33.80 | | |
+| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | 1.853 | 1.847 | 1.900 |
+| Phase margin, same lock points (degrees) | at least 50 | 58.9 | 59.2 | 54.9 |
+| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.219 | 0.898 | 0.683 |
+| Lock, frequency error (ppm) | at most 100 | 2.88 | 11.88 | 2.10 |
+| Model against the settling run's 100 ps step (% of the step) | at most 20 | 16.62 | 11.71 | 10.32 |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
+| Jitter, 10 kHz to 62.5 MHz (ps rms), estimate | at most 1.5 | 1.086 | 0.746 | 1.330 |
+| Jitter, stretch (ps rms) | at most 1.1 | 1.086 | 0.746 | 1.330 (unmet) |
+| Supply jitter, 10 mV at 1 MHz (ps), stretch | at most 0.3 | 11.85 (unmet) | 13.79 (unmet) | 11.16 (unmet) |
+| Relock after 1 us to 1 ms of standby at 105 C (us) | at most 3 | 2.684 | 3.284 (unmet) | 1.940 |
+| Cold start with band search (us) | at most 60 | 37.616 | 37.616 | 37.616 |
+| Power, standby power, logic flow | | not built | | |
 
 Rows of the project's own configuration:
 
-| Row | Limit | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|---|
-| VREF error after power-up from 0 V (%) | at most 3 | 0.50 | 0.55 | 0.15 | CI11, powerup bench |
-| Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 | CI11, powerup bench |
-| Tank cycles in a feedback period, fewest and most | 32, 32 | 32, 32 | 32, 32 | 32, 32 | CI11, transistor run |
-| Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 | CI11, transistor run |
-| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | +0.016 | +0.026 | -0.010 | CI11, transistor run |
-
-Other bench figures:
-
-| Figure | tt | ss_hot | ff_cold | Run |
+| Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Locked band and VCTRL at the grown swing (V) | 14, 0.760 | 10, 0.628 | 19, 0.748 | CI11, vco bench |
-| KVCO magnitude at the locked point (MHz/V), frequency falls as VCTRL rises | 83.2 | 49.2 | 101.9 | CI11, vco bench |
-| Varactor range (band steps) | 3.36 | 2.41 | 4.65 | CI11, vco bench |
-| VCO core current (mA) | 2.04 | 1.70 | 2.33 | CI11, vco bench |
-| Icp times R1 (V) | 2.959 | 2.984 | 2.928 | CI11, pump bench |
-| PFD reset pulse (ps) | 223 | 291 | 175 | CI11, pump bench |
-| Divider latency, tank to the 250 MHz stage (ps) | 617 | 842 | 465 | CI11, transistor run |
-| PFD released ahead of the reference edge (ns) | 3.91 | 3.89 | 3.92 | B, retime |
-| VCTRL monitor thresholds, rising and falling (V) | 1.398 to 1.413, 0.393 to 0.398 at every corner and crossing | | | B, vctrl_mon |
-| CLK_OUT at 4.0 GHz in, duty (%) | 49.2 to 52.6 at every corner and crossing | | | B, divider |
+| VREF error after power-up from 0 V (%) | at most 3 | 0.50 | 0.55 | 0.15 |
+| Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 |
+| Tank cycles in a feedback period, fewest and most | 32, 32 | 32, 32 | 32, 32 | 32, 32 |
+| Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 |
+| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | -0.008 | -0.015 | -0.006 |
 
-The phase noise misses its limit by 16 dB (run CI11). The pn bench names the LDO's output noise on the VCO
-rail as 92 % of it at ss_hot (bias_gen's VREF noise through a 160 kHz filter, at 500 MHz/V of rail
-pushing), then the trim diode and Rbias at MN's gate (design notes, VCO). The bandwidth leaves its
-window at ff_cold because KVCO reaches 102 MHz/V there. The jitter estimate misses for the same rail
-noise, and the relock misses because the rail collapses in standby and overshoots at the wake
-(design notes, Loop model).
+Other figures of the same run:
 
-The settling run now follows the open loop's feedback edges from the release on, locks for 0.8 us,
-and only then steps the reference 100 ps. It pulls the step to within 5 ps in 0.94 us (tt), 1.15 us
-(ss_hot) and 0.83 us (ff_cold), and the model differs from that response by 9.13, 6.88 and 18.91 %
-of the step (run CI11). The same sequence run on the model in place of the transistors reads under
-0.4 % (`model_sequence_error_pct`). The ten whole transistor cycles are a count and sign check only,
-and no agreement figure is taken from them. Every feedback period holds 32 tank cycles since
-`release_sync` releases the first divider stage on a falling prescaler edge, and the first feedback
-edge trails REF by 0.98, 1.38 and 0.88 ns at tt, ss_hot and ff_cold (`transistor_release_error_ps`,
-run CI11; review cases D1 to D11). The bandwidth is the
-worst over every lock point that the band search and acquire reach for 3.92, 4.00 and 4.08 GHz in
-both tie directions, and at ff_cold it leaves the window on band 15 at 0.776 V, where KVCO is
-108 MHz/V.
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Locked band and VCTRL at the grown swing (V) | 15, 0.858 | 8, 1.007 | 23, 0.868 |
+| KVCO at the locked point (MHz/V), frequency falls as VCTRL rises | 75.5 | 69.0 | 79.2 |
+| KVCO over every lock point (MHz/V) | 70.5 to 81.7 | 62.6 to 82.1 | 61.1 to 83.9 |
+| Bandwidth over every lock point (MHz) | 1.583 to 1.853 | 1.404 to 1.847 | 1.394 to 1.900 |
+| Rail push at the grown swing (MHz/V) | -91.4 | -45.7 | -137.9 |
+| MN's gate push at the grown swing (MHz/V) | -234.7 | -178.2 | -296.5 |
+| Varactor range (band steps) | 3.07 | 2.54 | 3.93 |
+| VCO core current at trim code 8 (mA) | 1.79 | 1.60 | 2.04 |
+| Icp times R1 (V) | 2.959 | 2.984 | 2.928 |
+| PFD reset pulse (ps) | 221 | 275 | 169 |
+| Divider latency, tank to the 250 MHz stage (ps) | 617 | 840 | 466 |
+| First feedback edge after the release, behind REF (ns) | 1.11 | 1.59 | 1.00 |
 
-The logic steps the band toward the target on this falling VCO, its bench runs on each corner's
-tuning table as the VCO bench writes it (`tests/cases/logic_tuning_*.csv`, generated by
-`tests/logic/make_tables.py` from runs of the VCO bench on commit 8a1938e), and its clocks are gated
-in standby. Four flops and two clock gates stay clocked there, estimated at 24.6 uW from the kit
-Liberty (logic bench, run CI3).
+The relock misses at ss_hot because the LDO is cut off in standby and the rail comes back about
+150 mV off at the release. MN's gate push at ss_hot is 3.2 MHz/V over the architecture's line, and
+the rail and gate sources of phase noise exceed their budgets, while the phase-noise row itself is
+met. Power, standby power, the layout and the OpenROAD flow are not built yet.
 
 ![Phase noise by source at ss_hot](doc/plots/phase_noise_sources.png)
 
@@ -108,8 +85,9 @@ Liberty (logic bench, run CI3).
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
-The tuning and settling plots come from the clean-clone CI run of commit 8c7c8d0, before the
-grown-swing lock point and the wire loads, and were not drawn again.
+The plots come from `signoff sim` runs of the pn bench at ss_hot on dd42c4a and the loop bench at
+tt on f079a32, and from `python3 -m hilpll.bench.vco --full-table --corner tt` on f079a32, which
+hold the same cells as run CI13.
 
 ## Quick start
 
@@ -118,7 +96,7 @@ Two commands do all the set-up on a fresh machine (they install the Python packa
 
 | Command | What it does | Time on one core |
 |---|---|---|
-| `make lock` | the closed loop at the typical corner (`signoff sim signoff/hilpll.toml loop --corner tt`) | about 13 min on two cores, 23 CPU min (`signoff sim` on 6ac31af's tree) |
+| `make lock` | the closed loop at the typical corner (`signoff sim signoff/hilpll.toml loop --corner tt`) | about 25 min on two cores, 24 CPU min (`signoff sim` on f079a32, beside other runs) |
 | `make test` | the tests of the measurements, readers, bench helpers, model and logic | about two minutes |
 
 `make lock` prints the loop bench's progress into
@@ -132,8 +110,9 @@ read the rows as well as the exit status.
 bench once, and holds each figure to the specification's limits and to the project's own rows. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending` and its own wall and CPU time: 23.4 min and 134.4 CPU min on
-8 cores (run CI11; 23.4 min and 134.4 CPU min in run CI10), inside the aim of 50 min and 180 CPU min.
+`signoff/` and prints `signoff/pending` and its own wall and CPU time. Run CI13 took 36.3 min of
+wall time on 8 cores, inside the aim of 50 min, and 208.8 CPU min, over the aim of 180
+(`ci-cpu-time` in `signoff/pending`).
 
 Other targets:
 
@@ -143,7 +122,7 @@ Other targets:
 | `make bringup` | the loop closed on behavioural blocks, then the filter, pump and PFD cells swapped in one at a time |
 | `make blocks` | every block bench in `benches/blocks/` at tt, ss_hot and ff_cold |
 | `make crossings` | the block benches at the crossings (ss at -40 C, ff at 105 C and 1.71 V, passives against transistors) |
-| `make lock-full` | the ten transistor cycles, then the whole transistor loop locked for 0.8 us, stepped 100 ps and compared with the model (about 1.5 hours) |
+| `make lock-full` | the ten transistor cycles, then the whole transistor loop locked for 0.8 us, stepped 100 ps and compared with the model (1.5 to 4 hours) |
 | `make bench-model` | simulated microseconds per CPU second of the loop model and of the whole transistor loop at one corner |
 | `make plots` | the datasheet plots from a full-table VCO run and a loop run |
 
@@ -152,8 +131,8 @@ Other targets:
 The `loop` bench first asks the VCO bench for the band and VCTRL that give 4.0 GHz at the loop's
 5 ps step, with VCTRL driven through the loop filter cell as in the analog top. The whole
 transistor loop costs 17 to 20 ms of CPU a 5 ps step with ngspice's Sparse solver (about 400 kit MOS
-devices at about 9 us a Newton iteration), so 3 us would take 2.5 to 3 hours a corner. Run CI5 and
-the run of 84cbf27 used KLU in this run; it is back on Sparse (design notes, CI time). Two runs therefore stand in its place,
+devices at about 9 us a Newton iteration), so 3 us would take 2.5 to 3 hours a corner. Two runs
+therefore stand in its place,
 as the specification allows:
 
 - The settling run keeps the PFD, release retimer, charge pump, loop filter, bias and VCTRL monitor as
@@ -165,9 +144,10 @@ as the specification allows:
   on for 1.5 us. `phase_wander_ps` and `freq_error_ppm` over its last 10 reference cycles are the
   figures of the lock rows.
 - Ten reference cycles of the whole transistor loop, started at the VCO bench's lock point for the
-  grown swing, show the divide ratio (tank cycles in each feedback period, `transistor_count_min` and
-  `_max`) and the sign of the correction. The tank is timed 100 to 120 ns after its kick, the window
-  in which the VCO bench reads its grown swing, and the PFD and dividers are released just after it.
+  grown swing, show the divide ratio (tank cycles in each feedback period, the period over the
+  mean tank period inside it, `transistor_count_min` and `_max`) and the sign of the correction.
+  The tank is timed 100 to 120 ns after its kick, the window in which the VCO bench reads its grown
+  swing, and the PFD and dividers are released just after it.
   The pump is enabled 120 ns before that release with the PFD in reset, as the sequencer arms it.
   Each cycle's correction is read from the filter's charge (C1, C2 and C3 with the varactor port,
   times their voltages) just before each reference edge, and each cycle whose error is 3 ps or more
