@@ -746,10 +746,29 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   jitter, cold start, relock and three-level mismatch seeds added, took 134.4 CPU min and 23.4 min
   of wall time on 8 cores.
 
+- **CI time with the grown-swing runs.** Reading every push and slope at the grown swing (review
+  cases N1 and N2) puts about 95 runs of 120 ns at a 10 ps step into CI, at about 0.8 CPU min each.
+  Screening the survey's lock points with short runs and growing only those that set a worst figure
+  cut the survey from 16 long runs at ss_hot to 4 to 10, and each process and temperature now has
+  its own ratio guess for the first long run. Run CI13 still took 208.8 CPU min against the aim of
+  180 (`ci-cpu-time`).
+
 ## Runs
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- CI13: `.ci/run` on a clean clone of commit 69e9a04 (2026-12-24 07:57 to 08:34, 8 cores, with
+  the `make lock-full` run F5 beside it on one core, HOME empty). SIGNOFF OPEN (exit 0), 555 tests
+  passed, 24 of 32 spec items and all 5 planted faults caught, 36.3 min of wall time and 208.8 CPU
+  min, over the aim of 180 (`ci-cpu-time`). It is the first run with the core's new sizes, the
+  seven-slice varactor, the grown-swing pushes and slopes and the resting release retimer.
+- S13: `signoff sim signoff/hilpll.toml BENCH --corner C`, one bench at one corner in a folder of its
+  own, on e611722, 08e3512, dd42c4a, f079a32 and 4dc855d (2026-12-24, up to 30 processes on the 8
+  cores, so their CPU times run high). The notes name the commit of each figure they take from these.
+- F5: `CORNER=tt make lock-full` on f079a32, started 2026-12-24 07:02 beside the runs S13 and CI13.
+  A run on e611722 started at 06:36 was stopped at the start of its whole transistor run to move
+  to the final varactor, and the run on 0f1be70 (2026-12-24) stopped at 2442 ns when its machine
+  was shut down. Neither gave a figure.
 - CI11: `.ci/run` on a clean clone of commit 9cfc8db (2026-12-24, 8 cores, nothing beside it). It
   took 22.0 min of wall time and 126.9 min of CPU time and ended SIGNOFF FAIL (exit 1) in the faults
   check alone: the planted LDO fault stopped the power-up bench at ff_cold (design notes, Benches),
