@@ -749,8 +749,9 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 - **CI time with the grown-swing runs.** Reading every push and slope at the grown swing (review
   cases N1 and N2) puts about 95 runs of 120 ns at a 10 ps step into CI, at about 0.8 CPU min each.
   Screening the survey's lock points with short runs and growing only those that set a worst figure
-  cut the survey from 16 long runs at ss_hot to 4 to 10, and each process and temperature now has
-  its own ratio guess for the first long run. Run CI13 still took 208.8 CPU min against the aim of
+  cut the survey at ss_hot from 16 long runs to between 4 and 10, and the three corners take the
+  new core's grown-to-early ratios as the guess for their first long run (105 C at tt and ff_cold
+  has none yet). Run CI13 still took 208.8 CPU min against the aim of
   180 (`ci-cpu-time`).
 
 ## Runs
