@@ -766,7 +766,8 @@ The runs that the README, these notes and the pending list name are listed here,
 - S13: `signoff sim signoff/hilpll.toml BENCH --corner C`, one bench at one corner in a folder of its
   own, on e611722, 08e3512, dd42c4a, f079a32 and 4dc855d (2026-12-24, up to 30 processes on the 8
   cores, so their CPU times run high). The notes name the commit of each figure they take from these.
-- F5: `CORNER=tt make lock-full` on f079a32, started 2026-12-24 07:02 beside the runs S13 and CI13.
+- F5: `CORNER=tt make lock-full` on f079a32, 2026-12-24 07:02 to 09:48, beside the runs S13 and
+  CI13 (figures below).
   A run on e611722 started at 06:36 was stopped at the start of its whole transistor run to move
   to the final varactor, and the run on 0f1be70 (2026-12-24) stopped at 2442 ns when its machine
   was shut down. Neither gave a figure.
@@ -836,6 +837,13 @@ offset was mended, so it starts 0.11 % slow with 759 ps of error) ran the whole 
 2.6 us on. The model, started from the same preset and error on the locked band's curve, differs
 from it by at most 16.0 % of the first error. Its cycle-by-cycle sign, read from VCTRL alone as the
 bench did then, is mixed.
+
+Run F5 of `make lock-full` at tt, on the final core and varactor, released 1115 ps off and was
+locked at -9.37 ps when the reference stepped 0.8 us later. It came within 5 ps of the step's end in
+0.712 us and ended with 0.243 ps of wander, 3.71 ppm and a mean of -19.8 ps over its last ten
+cycles. The model differs from its response by 15.47 % of the step. Of its 284 judged cycles 118
+read as wrong-way corrections, each with an error between -32 and -5 ps, around the loop's resting
+error rather than zero (`lock-full-signs`).
 
 The bring-up loop (`make bringup`, behavioural VCO and divider) locked with every block behavioural
 (0.02 ps of wander, 0.25 ppm) and with the filter cell in place (0.13 ps, 0.14 ppm). The stages with
