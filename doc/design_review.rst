@@ -524,8 +524,8 @@ the logic and model repairs, and their rows name the pending entries that wait f
        error.
      - ``loop`` bench printout, which names the response each figure compares.
        ``tests/test_loop.py`` runs the ``--full`` path with the edge model in place of both
-       transistor runs (under 2 %). The ``--full`` path has not been run since the change
-       (``lock-full-new-path``).
+       transistor runs (under 2 %). ``make lock-full`` at tt on the final core (run F5 in the
+       design notes): 0.243 ps of wander and 15.47 % against the model (``lock-full-signs``).
    * - M10
      - Bandwidth and phase margin were the worst over four chords of one band bisected at 4.000 GHz,
        with the lower code on a tie. The 3.92 and 4.08 GHz targets, the neighbouring bands, the

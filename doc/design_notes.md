@@ -77,7 +77,8 @@ transistor loop remains a make target (`make lock-full`).
   100 to 120 ns, when the rail is still 16 mV low, so the settled oscillator runs about 6 MHz slow
   there. Not mended: a stronger DC correction in the LDO or a constant LDO load across the VCO
   enable, less rail pushing, and a bench that starts the whole loop with the LDO's integrator at its
-  oscillating level (`lock-full-new-path`, `vco-bench-swing`).
+  oscillating level (`vco-bench-swing`). With the core's rail push cut to -91 MHz/V at tt, run F5
+  locked before its step (Runs).
 - **VCTRL kicks up when the pump turns on.** On the pump's block bench at tt the pump was enabled
   with both PFD outputs idle into the loop filter and varactor port (new enable step in
   `benches/blocks/charge_pump.spice`, 100 ps edge through a kit resistor). VCTRL moved +3.7 mV at its
@@ -710,7 +711,7 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 - **Hot lock point out of reach.** At 105 C the band nearest 4.0 GHz at mid VCTRL can fall short over its whole curve, and the model bench stopped. The lock point now steps to the neighbouring band toward the target, twice at most. At the three corners it finds the same point as before.
 - **VCO bench stand-ins.** The VCO bench fell back to an ideal VREF, bias and rail when a cell was missing. It now fails and names the cells.
 - **Settling run after the whole transistor run.** The settling run waited for the whole transistor run's tank frequency and divider latency, neither of which reaches a row once the loop locks before the step. It now runs beside that run on the VCO bench's curve, and the bench took 28 to 32 min of wall time a corner in run CI3, against 41 min at tt before.
-- **Whole transistor loop at tt does not settle within 5 ps.** `make lock-full` on 8a1938e (the path that compares from the preset, 07:27 to 12:39 on 2026-12-23) started 467 ps off and ended with 6.93 ps of wander and 97.3 ppm over its last ten cycles and a mean of -22.0 ps, and never stayed within 5 ps of its final mean. The model differed from it by 17.1 % of its first error. The run F2 on 45569ff had ended at 0.63 ps. Cause not found (`lock-full-wander`).
+- **Whole transistor loop at tt does not settle within 5 ps.** `make lock-full` on 8a1938e (the path that compares from the preset, 07:27 to 12:39 on 2026-12-23) started 467 ps off and ended with 6.93 ps of wander and 97.3 ppm over its last ten cycles and a mean of -22.0 ps, and never stayed within 5 ps of its final mean. The model differed from it by 17.1 % of its first error. The run F2 on 45569ff had ended at 0.63 ps. Cause not found. Run F5 on the final core ended with 0.243 ps (Runs).
 - **CI time, third set of cuts.** Run CI4 took 249.0 CPU min against the aim of 180. Under eight
   jobs a VCO tuning run cost 5.8 CPU s against 2.7 s alone (three runs at ff_cold: 8.1 s alone,
   12.4 s each beside five more copies and a loop bench), so on eight busy cores a run costs about
@@ -826,8 +827,7 @@ The runs that the README, these notes and the pending list name are listed here,
 Run F3 of `make lock-full` at tt started 467 ps off and, 3.1 us later, held 6.93 ps of wander and
 97.3 ppm over its last ten cycles around a mean of -22.0 ps, so the whole transistor loop did not
 settle within 5 ps there. The model differed from it by 17.1 % of its first error. This run used the
-earlier path. The lock-then-step path that `make lock-full` runs now has not been run, and the
-wander is listed in `signoff/pending`.
+earlier path. The lock-then-step path that `make lock-full` runs now was run as F4 and F5.
 
 `make lock-full` at tt (run F2, commit 45569ff, before the pump was armed and before the start
 offset was mended, so it starts 0.11 % slow with 759 ps of error) ran the whole transistor loop to
