@@ -160,6 +160,10 @@ as the specification allows:
   model's (`model_error_pct`, the model agreement row). The ten whole transistor cycles give no
   agreement figure.
 
+`make lock-full` runs the whole transistor loop through the same sequence. At tt on the final core
+(run F5 in the design notes, f079a32) it locked before the step, ended with 0.243 ps of wander and
+3.71 ppm, and the model differs from its response by 15.47 % of the step.
+
 Where a deck's operating point fails at a corner off 27 C (the whole IP at ff_cold), the bench solves
 it at 27 C first and starts the corner's own operating point from those node levels.
 
