@@ -29,13 +29,15 @@ GROWN_START = 100e-9
 # that the lock point found at the same process and temperature, so that one long run does: a guess
 # 0.2 % off moves the VCTRL of the first run by 0.08 V at ff_cold and 0.14 V at ss_hot, and a second
 # long run follows. Ratios from the lock points of the VCO bench runs of 532f4c7 at tt, ss_hot and
-# ff_cold (signoff sim, 2026-12-24). Other conditions, 105 C on tt and ff among them, start from
-# TYPICAL_RATIO, the ss_hot figure.
+# ff_cold (signoff sim, 2026-12-24), and at 105 C on tt and ff from the relock row's runs of CI13
+# (69e9a04). Other conditions start from TYPICAL_RATIO, the ss_hot figure.
 TYPICAL_RATIO = 0.9999
 RATIO_GUESS = {
     ("tt", 27): 0.9996,
     ("ss", 105): 0.9999,
     ("ff", -40): 1.0010,
+    ("tt", 105): 0.9986,
+    ("ff", 105): 0.9984,
 }
 RATIO_SPAN = 0.03
 LONG_RUNS = 2
