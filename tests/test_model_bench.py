@@ -452,18 +452,23 @@ class BandedVco:
         return found
 
 
-def test_survey_takes_grown_slopes_and_places_on_the_grown_curve(monkeypatch, tmp_path):
-    print("survey of a ladder whose swing ratio falls 0.04 % a band and 0.3 % a volt")
+def banded_survey(monkeypatch, tmp_path, band=10):
+    """A BandedVco in place of the runs, and the lock point and context a survey starts from."""
     fake = BandedVco()
     monkeypatch.setattr(vco, "run_points", fake)
     levels = np.array(vco.VCTRL_POINTS)
-    band = 10
     short = np.array([fake(None, None, None, None, [vco.Run(band, v)])[vco.Run(band, v)]["frequency"] for v in levels])
     grown = vco.grown_point("header", "netlist", tmp_path, {}, band, levels, short, guess=0.995)
     lock = {"band": band, "vctrl": grown["vctrl"], "kvco_hz_per_v": grown["kvco_hz_per_v"], "pair": grown["pair"],
             "swing_ratio": grown["swing_ratio"], "operating_point": {}, "curve_vctrl": levels.tolist(),
             "curve_hz": (grown["swing_ratio"] * short).tolist()}
     ctx = SimpleNamespace(header=tmp_path / "header", netlist=tmp_path / "netlist", folder=tmp_path)
+    return fake, lock, ctx
+
+
+def test_survey_takes_grown_slopes_and_places_on_the_grown_curve(monkeypatch, tmp_path):
+    print("survey of a ladder whose swing ratio falls 0.04 % a band and 0.3 % a volt")
+    fake, lock, ctx = banded_survey(monkeypatch, tmp_path)
     measured = {}
     points, misses = bench.survey(ctx, lock, 0.9, measured)
     assert points and not misses
@@ -481,16 +486,7 @@ def test_survey_takes_grown_slopes_and_places_on_the_grown_curve(monkeypatch, tm
 
 def test_screened_survey_grows_only_the_points_that_set_a_worst(monkeypatch, tmp_path):
     print("screened survey: long runs only where the lowest KVCO lies, confirmed until it is grown")
-    fake = BandedVco()
-    monkeypatch.setattr(vco, "run_points", fake)
-    levels = np.array(vco.VCTRL_POINTS)
-    band = 10
-    short = np.array([fake(None, None, None, None, [vco.Run(band, v)])[vco.Run(band, v)]["frequency"] for v in levels])
-    grown = vco.grown_point("header", "netlist", tmp_path, {}, band, levels, short, guess=0.995)
-    lock = {"band": band, "vctrl": grown["vctrl"], "kvco_hz_per_v": grown["kvco_hz_per_v"], "pair": grown["pair"],
-            "swing_ratio": grown["swing_ratio"], "operating_point": {}, "curve_vctrl": levels.tolist(),
-            "curve_hz": (grown["swing_ratio"] * short).tolist()}
-    ctx = SimpleNamespace(header=tmp_path / "header", netlist=tmp_path / "netlist", folder=tmp_path)
+    fake, lock, ctx = banded_survey(monkeypatch, tmp_path)
     fake.long_runs.clear()
     asked = []
 
