@@ -146,6 +146,28 @@ def test_read_run_refuses_a_missing_or_garbled_file(tmp_path):
         vco.read_run(CASES, "vco_run", "garbled", vco.WINDOW_START, vco.RUN_TIME)
 
 
+def test_run_points_maps_a_short_run_and_keeps_a_long_one(tmp_path, monkeypatch):
+    print("4.1 GHz read at 10 ps: a short run reads as at 5 ps, a long run stays as read, early alike")
+    point = {"vref_v": 1.0, "supply": "{vdd}", "state": {}, "vp": 0.45, "vn": 0.45}
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+
+    def fake_run(deck, folder, tag):
+        run_file(Path(folder) / f"{tag}_0.txt", 4.1e9, stop=12e-9, points=24000)
+        return ""
+
+    monkeypatch.setattr(vco, "tuning_deck", lambda *args, **kwargs: "tran\n")
+    monkeypatch.setattr(vco.spice, "run", fake_run)
+    runs = [vco.Run(8, 0.9)]
+    short = vco.run_points(header, "cells.spice", tmp_path, point, runs, step=10e-12)[runs[0]]
+    assert short["frequency"] == pytest.approx(vco.at_step(4.1e9, 10e-12), rel=1e-6)
+    assert short["frequency"] > 4.1e9 * 1.002
+    long = vco.run_points(header, "cells.spice", tmp_path, point, runs, stop=10e-9, start=8e-9, name="long",
+                          step=10e-12)[runs[0]]
+    assert long["frequency"] == pytest.approx(4.1e9, rel=1e-5)
+    assert long["early"]["frequency"] == pytest.approx(4.1e9, rel=1e-5)
+
+
 def test_interpolate_on_a_falling_curve():
     print("80 MHz/V falling through 4.0 GHz at 0.75 V")
     vctrl = np.array(vco.VCTRL_POINTS)

@@ -38,7 +38,9 @@ MID_VCTRL = 0.9
 # (clean-clone CI run of 5dff0c4). The sequence run on the model needs 0.8 us to come under 2 % at
 # 49 MHz/V with 640 ps at the first edge (2.27 % at 0.7 us).
 LOCK_TIME = 0.8e-6
-RESPONSE_TIME = 1.5e-6
+# The step's error came within 5 ps in 0.88, 1.02 and 1.15 us at ff_cold, tt and ss_hot (clean-clone
+# CI run CI13), so 1.3 us leaves the last ten cycles after it at every corner.
+RESPONSE_TIME = 1.3e-6
 LOCKED_CYCLES = 10
 CHECK_CYCLES = 10
 LAST_CYCLES = 10

@@ -422,7 +422,7 @@ def survey(ctx, lock, preset, measured=None, confirm=None):
         if runs:
             print(f"survey: {len(locks)} lock points, {len(runs)} grown slope runs", flush=True)
             started = os.times()
-            found = vco.grown_pair(header, netlist, folder, point, runs, f"slopes{next(batches)}", vco.GROWN_STEP)
+            found = vco.grown_pair(header, netlist, folder, point, runs, f"slopes{next(batches)}", vco.SLOPE_STEP)
             finished = os.times()
             total_cpu += finished.children_user + finished.children_system - started.children_user - started.children_system
             for key in waiting:
@@ -607,10 +607,11 @@ def main(argv=None):
     measured = {}
     low, high = bandwidth_window()
 
+    # The rows' picks are grown; the lowest and highest bandwidth and KVCO printed beside them may
+    # come from screened points, as each lock point's line says.
     def setting_worst(points):
         rows = point_rows(ctx, params, points)
-        picks = (worst_point(rows, "bandwidth", low, high), min(rows, key=lambda row: row["bandwidth"]),
-                 max(rows, key=lambda row: row["bandwidth"]), worst_point(rows, "margin"))
+        picks = (worst_point(rows, "bandwidth", low, high), worst_point(rows, "margin"))
         return [(row["band"], row["target"]) for row in picks]
 
     points, misses = survey(ctx, lock, preset, measured, setting_worst)

@@ -14,16 +14,27 @@ import numpy as np
 from hilpll import kit, measure, spice
 from hilpll.bench import context
 
+# STEP is the reference: every frequency is given as a run at 5 ps, 50 steps a cycle, would read it.
 STEP = 5e-12
+# Short runs take a 10 ps step, and their frequency is mapped to STEP (at_step). Over 1 to 3 ns the
+# mapped reading stays within 18 ppm of a 5 ps run at ss_hot and reads 65 to 177 ppm high at
+# ff_cold, over bands 0 to 31 at 0.4, 0.9 and 1.4 V (runs S14), against the 500 ppm to which a lock
+# point is confirmed; at half the cost of a 5 ps run.
+SHORT_STEP = 10e-12
 RUN_TIME = 3.0e-9
 WINDOW_START = 1.0e-9
 # Long runs take a 10 ps step. A run's own grown frequency is read against its first nanoseconds,
 # which cancels the step's error to 0.005 % (240 ns runs at 5 and 10 ps at tt). Pushes and slopes
 # are differences of long runs, scaled by the step's dispersion (step_factor). A 20 ps step stops
-# on the varactor model at ff_cold.
+# on the varactor model at ff_cold. Read over 100 to 110 ns, the rail and gate pushes of 10 ps runs
+# stay within 1 % of 5 ps runs read over 100 to 120 ns at ss_hot and ff_cold (runs S14).
 GROWN_STEP = 10e-12
-GROWN_TIME = 120e-9
+GROWN_TIME = 110e-9
 GROWN_START = 100e-9
+# The slope pairs, which set KVCO and place the lock point, take a 12.5 ps step: their KVCO stays
+# within 0.12 % of 5 ps runs read over 100 to 120 ns and their grown-to-early ratio within 70 ppm, at
+# ss_hot and ff_cold, and the runs at 105 C on every corner complete (runs S14).
+SLOPE_STEP = 12.5e-12
 # The grown-to-early ratio falls with VCTRL where the swing is still growing (0.3 % a volt at ss_hot), so
 # a long run counts only within RATIO_SPAN of the VCTRL it finds. The first one is placed by the ratio
 # that the lock point found at the same process and temperature, so that one long run does: a guess
@@ -346,11 +357,12 @@ def read_run(folder, name, index, start, stop, vref=None):
 
 
 def run_points(header, netlist, folder, point, runs, stop=RUN_TIME, start=WINDOW_START, name="tuning", kick=KICK_V,
-               step=STEP):
+               step=SHORT_STEP):
     """Measured Runs of RUNS, split over PARALLEL ngspice processes.
 
     Every run takes its bias from bias_gen, held at the operating point of POINT until the transient
-    starts. A long run is also read over its first nanoseconds, as "early".
+    starts. A long run is also read over its first nanoseconds, as "early", and both its readings
+    stay as read at STEP; a short run's frequency is mapped to what a run at the reference step reads.
     """
     runs = [run if isinstance(run, Run) else Run(*run) for run in runs]
     groups = [runs[k::PARALLEL] for k in range(PARALLEL)]
@@ -365,6 +377,8 @@ def run_points(header, netlist, folder, point, runs, stop=RUN_TIME, start=WINDOW
             result = read_run(folder, tag, i, start, stop, point["vref_v"])
             if start > RUN_TIME:
                 result["early"] = read_run(folder, tag, i, WINDOW_START, RUN_TIME)
+            else:
+                result["frequency"] = at_step(result["frequency"], step)
             results.append((run, result))
         return results
 
@@ -598,7 +612,7 @@ def slope_pair(band, centre, half_span=SLOPE_HALF_SPAN):
     return Run(band, round(centre - half_span, 5)), Run(band, round(centre + half_span, 5))
 
 
-def grown_pair(header, netlist, folder, point, runs, name, step=GROWN_STEP):
+def grown_pair(header, netlist, folder, point, runs, name, step=SLOPE_STEP):
     """Long runs of RUNS at STEP, each with a short run at the same point.
 
     "frequency" is the long run's own reading, "f_hz" the grown frequency that a run at STEP

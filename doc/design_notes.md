@@ -751,14 +751,27 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   cases N1 and N2) puts about 95 runs of 120 ns at a 10 ps step into CI, at about 0.8 CPU min each.
   Screening the survey's lock points with short runs and growing only those that set a worst figure
   cut the survey at ss_hot from 16 long runs to between 4 and 10, and the three corners take the
-  new core's grown-to-early ratios as the guess for their first long run (105 C at tt and ff_cold
-  has none yet). Run CI13 still took 208.8 CPU min against the aim of
-  180 (`ci-cpu-time`).
+  new core's grown-to-early ratios as the guess for their first long run. Run CI13 still took
+  208.8 CPU min against the aim of 180 (`ci-cpu-time`).
+- **Lost ratio guesses at 105 C.** Cause: the new core's guesses replaced the table, and the
+  entries for tt and ff at 105 C went with the old core's, so the relock row's lock points there
+  fell back on the ss_hot ratio and took a second pair of long runs (3.8 and 3.7 grown CPU min in
+  CI13, against 1.8 at ss_hot). Fix: guesses at 105 C on tt and ff from CI13's own relock runs
+  (commit df14a3a); CI14 took 2.4 and 2.5 there on a machine that ran about 30 % slow.
 
 ## Runs
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- CI14: `.ci/run` on a clean clone of commit 5f51cfb (2026-12-24 10:43 to 11:26, 8 cores, HOME
+  empty). SIGNOFF OPEN (exit 0), 24 of 32 spec items and all 5 planted faults caught, every row's
+  figure equal to CI13's, 42.7 min of wall time and 260.2 CPU min. Its commits after CI13 restore
+  the grown-to-early ratio guesses at 105 C on tt and ff and give the survey tests one helper. Every
+  bench's own CPU count ran about 30 % above CI13's for the same decks (the VCO bench's grown-swing
+  runs 2.5 to 2.7 CPU min against 1.65 to 1.76), and a lone `signoff sim` of the pn bench at ss_hot
+  on the same tree took 6.72 CPU min on 2026-12-24 at 14:40 against CI13's 6.72, so the machine ran
+  slower during CI14; the lock points at 105 C on tt and ff_cold took 2.4 and 2.5 grown CPU min
+  against CI13's 3.8 and 3.7 with the restored guesses.
 - CI13: `.ci/run` on a clean clone of commit 69e9a04 (2026-12-24 07:57 to 08:34, 8 cores, with
   the `make lock-full` run F5 beside it on one core, HOME empty). SIGNOFF OPEN (exit 0), 555 tests
   passed, 24 of 32 spec items and all 5 planted faults caught, 36.3 min of wall time and 208.8 CPU
