@@ -206,9 +206,11 @@ def test_fitted_curve_refuses_a_band_at_the_edge_of_the_measured_set():
 
 
 def test_start_lines_skip_the_nodes_the_run_sets():
-    state = {"xtop.xbias.vref": 1.0, "xtop.vctrl_low": 0.0, "xtop.tank_p": 0.5, "xtop.x1#dbody": 0.2}
+    state = {"xtop.xbias.vref": 1.0, "xtop.vctrl_low": 0.0, "xtop.tank_p": 0.5, "xtop.x1#dbody": 0.2,
+             "xtop.fb_250m": 0.0}
     text = loop.start_lines(state, "a test", loop.SET_BY_RUN)
     assert ".ic v(xtop.xbias.vref)=1.000000" in text
+    assert ".ic v(xtop.fb_250m)=0.000000" in text
     assert ".nodeset v(xtop.vctrl_low)=0.000000" in text
     assert "tank_p" not in text and "#" not in text
     with pytest.raises(SystemExit):

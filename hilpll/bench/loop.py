@@ -55,6 +55,15 @@ QUIET_START, QUIET_STOP = 1.5e-9, 0.5e-9
 SET_BY_RUN = ("xtop.tank_p", "xtop.tank_n", "xtop.vcp", "xtop.vctrl")
 # nodes held at the whole IP's operating point when a transistor run starts
 HELD = ("xtop.xbias.", "xtop.xldo.", "xtop.vref", "xtop.nbias", "xtop.icp_ref", "xtop.vdd_vco")
+# The dividers, PFD, retimers and the reference drivers are held too: seeded only, the transient's
+# operating point at ss_hot (lock point 1.0103 V, commit ea763ae) failed dynamic gmin stepping and
+# true gmin stepping left REF, FB and the dividers near mid-rail, drawing 166 mA, and the tank died
+# within 20 ns. Held, the same deck starts from the whole IP's own levels.
+LOGIC_HELD = (
+    "xtop.ref_pfd", "xtop.fb_", "xtop.div", "xtop.up", "xtop.dn", "xtop.pfd_rst_q", "xtop.xdiv", "xtop.xpfd.",
+    "xtop.xrefdiv.", "xtop.xretime.", "xtop.xsync.", "ref_clk", "div_rst_n", "xref_drv.", "xrst_drv.",
+    "clk_logic", "fb_count",
+)
 # The release request rises 2 ns before the falling reference edge that releases the PFD, and the
 # dividers follow on the next rising edge. The pump is enabled with the PFD still in reset, 120 ns
 # before the request, which is less than the sequencer's 128 ns.
@@ -394,17 +403,18 @@ def tank_levels(ctx, folder, band, vctrl, state, ref_edges, release, stop):
 
 
 def start_lines(state, source, skipped):
-    """Start lines for a transient from STATE: bias and rail held by .ic, every other node but SKIPPED seeded.
+    """Start lines for a transient from STATE: bias, rail and logic held by .ic, every other node but SKIPPED seeded.
 
     Under HSPICE compatibility the transient's own operating point fell back on gmin stepping and
     found the latched bandgap at tt and ss_hot when the bias was held at its levels powered up alone,
     every node held by .ic gave no first time point at ss_hot, and the bias alone held left the rail
     at 0.30 V there after gmin stepping. Bias, LDO and their output nets are held at the whole IP's
-    own operating point, and the rest is seeded from it.
+    own operating point with the logic's nets (LOGIC_HELD), and the rest is seeded from it.
     """
     nodes = {node: level for node, level in state.items() if "#" not in node and node not in skipped}
-    held = [f".ic v({node})={level:.6f}" for node, level in nodes.items() if node.startswith(HELD)]
-    seeded = [f".nodeset v({node})={level:.6f}" for node, level in nodes.items() if not node.startswith(HELD)]
+    hold = HELD + LOGIC_HELD
+    held = [f".ic v({node})={level:.6f}" for node, level in nodes.items() if node.startswith(hold)]
+    seeded = [f".nodeset v({node})={level:.6f}" for node, level in nodes.items() if not node.startswith(hold)]
     if not held or not seeded:
         raise SystemExit(f"{source} wrote no bias or no other node levels")
     return "\n".join([f"* start from {source}"] + held + seeded) + "\n"

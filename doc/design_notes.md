@@ -753,6 +753,31 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   cut the survey at ss_hot from 16 long runs to between 4 and 10, and the three corners take the
   new core's grown-to-early ratios as the guess for their first long run. Run CI13 still took
   208.8 CPU min against the aim of 180 (`ci-cpu-time`).
+- **CI time, fifth set of cuts.** Each 120 ns run at a 10 ps step costs about 0.8 CPU min, one
+  step of the loaded VCO about 3.5 ms (3.5 Newton iterations of 0.8 ms, mostly device loads), and
+  neither ngspice's bypass nor a reltol of 2e-3 moved that by more than 6 %; with about 95 long
+  runs and 700 short ones, the step count is what can move. The CI13 decks were run again with
+  signoff's start-up file at other steps and windows (runs S14), against a 5 ps run read over 100
+  to 120 ns:
+
+  | reading (S14) | ss_hot | ff_cold |
+  |---|---|---|
+  | KVCO, 5 ps, 100-120 ns | 69.050 MHz/V | 79.156 MHz/V |
+  | KVCO, 12.5 ps, 100-110 ns | 69.030 | 79.253 |
+  | rail / gate push, 5 ps, 100-120 ns | -46.20 / -178.67 MHz/V | -137.42 / -297.05 |
+  | rail / gate push, 10 ps, 100-120 ns | -45.73 / -178.22 | -137.86 / -296.50 |
+  | rail / gate push, 10 ps, 100-110 ns | -46.09 / -178.98 | -136.59 / -294.75 |
+  | rail / gate push, 12.5 ps, 100-120 ns | -45.42 / -176.25 | -136.96 / -297.33 |
+  | grown-to-early ratio, 12.5 ps against 5 ps, 100-110 ns | +69 ppm | -28 ppm |
+  | short run at 10 ps mapped to 5 ps, 1-3 ns, bands 0 to 31 | -18 to +12 ppm | +65 to +177 ppm |
+  | short run at 5 ps, 1-2 ns against 1-3 ns | -735 to +148 ppm | -47 to +231 ppm |
+
+  Kept: short runs at 10 ps mapped to 5 ps; the slope pairs at 12.5 ps; every long run read over
+  100 to 110 ns; the survey grows only the points that set the bandwidth and phase-margin rows;
+  the settling run's response 1.3 us (it settled within 5 ps in 0.88 to 1.15 us in CI13). Not
+  kept: pushes at 12.5 ps, which read the gate 1.4 % lower at ss_hot, toward its line; short runs
+  over 1 to 2 ns, whose reading moves by up to 735 ppm with the band; a shorter lock time in the
+  settling run, which the model's lock-full sequence also takes.
 - **Lost ratio guesses at 105 C.** Cause: the new core's guesses replaced the table, and the
   entries for tt and ff at 105 C went with the old core's, so the relock row's lock points there
   fell back on the ss_hot ratio and took a second pair of long runs (3.8 and 3.7 grown CPU min in
@@ -763,6 +788,11 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- S14: the CI13 decks of the VCO and model benches at tt, ss_hot, ff_cold and 105 C run again by
+  hand with signoff's ngspice start-up file at steps of 5, 10, 12.5 and 15 ps and read over 100 to
+  110 and 100 to 120 ns, and short runs at 5 and 10 ps over bands 0 to 31 (2026-12-24, on the tree of
+  5f51cfb). The first set of those runs went without the start-up file, whose ngspice wrote six
+  digits and read the tank 0.1 % off; its figures were dropped.
 - CI14: `.ci/run` on a clean clone of commit 5f51cfb (2026-12-24 10:43 to 11:26, 8 cores, HOME
   empty). SIGNOFF OPEN (exit 0), 24 of 32 spec items and all 5 planted faults caught, every row's
   figure equal to CI13's, 42.7 min of wall time and 260.2 CPU min. Its commits after CI13 restore
