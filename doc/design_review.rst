@@ -626,7 +626,8 @@ E3 below).
        -308.5 MHz/V over 100 to 120 ns.
      - high
      - One reader (``hilpll/bench/sensitivity.py``) takes the rail, MN's gate and the 1.8 V supply
-       pushes from 20 ps steps over whole tank cycles 100 to 120 ns after the kick. The VCO, pn,
+       pushes from 10 ps steps over whole tank cycles 100 to 110 ns after the kick (100 to 120 ns
+       until commit ea763ae, design notes, CI time, fifth set of cuts). The VCO, pn,
        relock and jitter paths all call it, and nothing reads 8 to 17.5 ns any more.
      - ``tests/test_sensitivity.py`` (known answers for the push and its sign in both orders, the
        window, garbled and short runs). ``vco`` and ``pn`` benches print the grown pushes at every
@@ -639,8 +640,10 @@ E3 below).
      - Each lock point's slope comes from a pair of runs read at the grown swing. To keep CI in its
        CPU budget the survey first screens every point with short runs scaled by the grown-to-short
        ratio of the lock point's own pair, then takes grown pairs for every point that sets the
-       worst-in-window, narrowest or widest bandwidth or the least margin, and repeats until all
-       of those are grown. The M10 row above is corrected to this.
+       worst-in-window bandwidth or the least margin, and repeats until both are grown (until
+       commit ea763ae also the narrowest and widest). A screened point within the screen's error
+       of the worst stays screened (``survey-screen-margin``). The M10 row above is corrected to
+       this.
      - ``model`` bench prints each lock point as grown or screened and ``lock_points_grown``.
        ``tests/test_model_bench.py`` checks that only the picked points grow, the screen's known
        answer and its refusal of garbled runs.

@@ -20,7 +20,7 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `cells/`
 ## Results
 
 The figures below are schematic figures, with junction areas and estimated wire loads, from one
-clean-clone run of `.ci/run` on commit 69e9a04 (run CI13, 2026-12-24, 8 cores), at the corners
+clean-clone run of `.ci/run` on commit c001ae7 (run CI15, 2026-12-24, 8 cores), at the corners
 of the specification: tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and
 ff_cold (1.89 V, -40 C, low). The relock is taken at 105 C at each corner's process and supply.
 Every row that is not met stands in `signoff/pending` with its figure.
@@ -28,22 +28,22 @@ Every row that is not met stands in `signoff/pending` with its figure.
 | Row of the specification | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | Lowest covered frequency (GHz) | at most 3.92 | 3.634 | 3.449 | 3.817 |
-| Highest covered frequency (GHz) | at least 4.08 | 4.451 | 4.301 | 4.593 |
+| Highest covered frequency (GHz) | at least 4.08 | 4.452 | 4.301 | 4.594 |
 | Adjacent band overlap (band steps) | at least 0.333 | 1.87 | 1.37 | 2.60 |
 | VCO phase noise at 1 MHz (dBc/Hz), estimate | at most -102 at ss_hot | | -105.0 | |
-| Reference spur (dBc) | at most -42 | -91.6 | -90.9 | -88.9 |
+| Reference spur (dBc) | at most -42 | -91.7 | -91.0 | -90.1 |
 | Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +23.9 | +28.3 | -20.8 |
 | Static phase error, 20 mismatch seeds (ps) | within +-40 at tt | -28.33 to +33.80 | | |
-| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | 1.853 | 1.847 | 1.900 |
-| Phase margin, same lock points (degrees) | at least 50 | 58.9 | 59.2 | 54.9 |
-| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.219 | 0.898 | 0.683 |
-| Lock, frequency error (ppm) | at most 100 | 2.88 | 11.88 | 2.10 |
-| Model against the settling run's 100 ps step (% of the step) | at most 20 | 16.62 | 11.71 | 10.32 |
+| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | 1.850 | 1.843 | 1.895 |
+| Phase margin, same lock points (degrees) | at least 50 | 58.9 | 59.2 | 54.8 |
+| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.284 | 1.380 | 0.257 |
+| Lock, frequency error (ppm) | at most 100 | 4.00 | 8.68 | 3.57 |
+| Model against the settling run's 100 ps step (% of the step) | at most 20 | 16.80 | 11.41 | 9.99 |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
-| Jitter, 10 kHz to 62.5 MHz (ps rms), estimate | at most 1.5 | 1.086 | 0.746 | 1.330 |
-| Jitter, stretch (ps rms) | at most 1.1 | 1.086 | 0.746 | 1.330 (unmet) |
-| Supply jitter, 10 mV at 1 MHz (ps), stretch | at most 0.3 | 11.85 (unmet) | 13.79 (unmet) | 11.16 (unmet) |
-| Relock after 1 us to 1 ms of standby at 105 C (us) | at most 3 | 2.684 | 3.284 (unmet) | 1.940 |
+| Jitter, 10 kHz to 62.5 MHz (ps rms), estimate | at most 1.5 | 1.105 | 0.746 | 1.335 |
+| Jitter, stretch (ps rms) | at most 1.1 | 1.105 (unmet) | 0.746 | 1.335 (unmet) |
+| Supply jitter, 10 mV at 1 MHz (ps), stretch | at most 0.3 | 11.92 (unmet) | 13.79 (unmet) | 11.24 (unmet) |
+| Relock after 1 us to 1 ms of standby at 105 C (us) | at most 3 | 2.684 | 3.292 (unmet) | 1.940 |
 | Cold start with band search (us) | at most 60 | 37.616 | 37.616 | 37.616 |
 | Power, standby power, logic flow | | not built | | |
 
@@ -55,29 +55,30 @@ Rows of the project's own configuration:
 | Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 |
 | Tank cycles in a feedback period, fewest and most | 32, 32 | 32, 32 | 32, 32 | 32, 32 |
 | Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 |
-| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | -0.008 | -0.015 | -0.006 |
+| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | -0.015 | -0.019 | -0.015 |
 
 Other figures of the same run:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Locked band and VCTRL at the grown swing (V) | 15, 0.858 | 8, 1.007 | 23, 0.868 |
-| KVCO at the locked point (MHz/V), frequency falls as VCTRL rises | 75.5 | 69.0 | 79.2 |
-| KVCO over every lock point (MHz/V) | 70.5 to 81.7 | 62.6 to 82.1 | 61.1 to 83.9 |
-| Bandwidth over every lock point (MHz) | 1.583 to 1.853 | 1.404 to 1.847 | 1.394 to 1.900 |
-| Rail push at the grown swing (MHz/V) | -91.4 | -45.7 | -137.9 |
-| MN's gate push at the grown swing (MHz/V) | -234.7 | -178.2 | -296.5 |
-| Varactor range (band steps) | 3.07 | 2.54 | 3.93 |
-| VCO core current at trim code 8 (mA) | 1.79 | 1.60 | 2.04 |
+| Locked band and VCTRL at the grown swing (V) | 15, 0.860 | 8, 1.010 | 23, 0.871 |
+| KVCO at the locked point (MHz/V), frequency falls as VCTRL rises | 75.3 | 69.0 | 79.3 |
+| KVCO over every lock point, grown or screened (MHz/V) | 70.5 to 81.6 | 60.5 to 80.8 | 60.6 to 83.7 |
+| Bandwidth over every lock point, grown or screened (MHz) | 1.581 to 1.850 | 1.357 to 1.843 | 1.384 to 1.895 |
+| Rail push at the grown swing (MHz/V) | -92.9 | -45.7 | -138.5 |
+| MN's gate push at the grown swing (MHz/V) | -237.6 | -178.1 | -299.5 |
+| Varactor range (band steps) | 3.07 | 2.53 | 3.94 |
+| VCO core current at trim code 8 (mA) | 1.79 | 1.60 | 2.05 |
 | Icp times R1 (V) | 2.959 | 2.984 | 2.928 |
 | PFD reset pulse (ps) | 221 | 275 | 169 |
-| Divider latency, tank to the 250 MHz stage (ps) | 617 | 840 | 466 |
-| First feedback edge after the release, behind REF (ns) | 1.11 | 1.59 | 1.00 |
+| Divider latency, tank to the 250 MHz stage (ps) | 617 | 839 | 466 |
+| First feedback edge after the release, behind REF (ns) | 1.12 | 1.60 | 1.01 |
 
 The relock misses at ss_hot because the LDO is cut off in standby and the rail comes back about
-150 mV off at the release. MN's gate push at ss_hot is 3.2 MHz/V over the architecture's line, and
+150 mV off at the release. MN's gate push at ss_hot is 3.1 MHz/V over the architecture's line, and
 the rail and gate sources of phase noise exceed their budgets, while the phase-noise row itself is
-met. Power, standby power, the layout and the OpenROAD flow are not built yet.
+met. The jitter stretch row misses at tt (1.105 ps, 1.086 in CI13) and ff_cold; it gates nothing.
+Power, standby power, the layout and the OpenROAD flow are not built yet.
 
 ![Phase noise by source at ss_hot](doc/plots/phase_noise_sources.png)
 
@@ -87,7 +88,8 @@ met. Power, standby power, the layout and the OpenROAD flow are not built yet.
 
 The plots come from `signoff sim` runs of the pn bench at ss_hot on dd42c4a and the loop bench at
 tt on f079a32, and from `python3 -m hilpll.bench.vco --full-table --corner tt` on f079a32, which
-hold the same cells as run CI13.
+hold the same cells as run CI15; their benches then took 5 ps short runs and long runs read over
+100 to 120 ns.
 
 ## Quick start
 
@@ -110,9 +112,10 @@ read the rows as well as the exit status.
 bench once, and holds each figure to the specification's limits and to the project's own rows. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending` and its own wall and CPU time. Run CI13 took 36.3 min of
-wall time on 8 cores, inside the aim of 50 min, and 208.8 CPU min, over the aim of 180
-(`ci-cpu-time` in `signoff/pending`).
+`signoff/` and prints `signoff/pending` and its own wall and CPU time. Run CI15 took 37.5 min of
+wall time on 8 cores, inside the aim of 50 min, and 217.0 CPU min, over the aim of 180, on a
+machine that ran its unchanged decks about a quarter slower than in run CI13 (208.8 CPU min;
+`ci-cpu-time` in `signoff/pending`).
 
 Other targets:
 
@@ -146,7 +149,7 @@ as the specification allows:
 - Ten reference cycles of the whole transistor loop, started at the VCO bench's lock point for the
   grown swing, show the divide ratio (tank cycles in each feedback period, the period over the
   mean tank period inside it, `transistor_count_min` and `_max`) and the sign of the correction.
-  The tank is timed 100 to 120 ns after its kick, the window in which the VCO bench reads its grown
+  The tank is timed 100 to 110 ns after its kick, the window in which the VCO bench reads its grown
   swing, and the PFD and dividers are released just after it.
   The pump is enabled 120 ns before that release with the PFD in reset, as the sequencer arms it.
   Each cycle's correction is read from the filter's charge (C1, C2 and C3 with the varactor port,

@@ -458,7 +458,7 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 - **Pushes read before the swing had grown.** The VCO, pn and relock paths read the rail and gate
   pushes 8 to 17.5 ns after the kick, while the swing still grows (review case N1). Fix: one reader
   (`hilpll/bench/sensitivity.py`) takes every push over whole tank cycles 100 to 120 ns after the
-  kick. The same push runs of the VCO bench on the final core, read again over both windows
+  kick (100 to 110 ns since the fifth set of CI-time cuts). The same push runs of the VCO bench on the final core, read again over both windows
   (`python3 -m hilpll.bench.sensitivity FOLDER` on the bench's `sensitivity` folder; VCO bench by
   `signoff sim` on 6cf3a44 at ss_hot and ff_cold, and `python3 -m hilpll.bench.vco --full-table` on
   f079a32 at tt, which holds the same cells, 2026-12-24):
@@ -698,6 +698,15 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   (since taken out) the bias fault also stopped at ss_hot, where VREF still moved at 60.3 us of the
   70 us run. Not mended: a power-up bench that reads a broken IP's levels through such a stop
   (`hilpll:faults:ldo_integrator_inputs_swapped`).
+- **Whole transistor run started in a mid-rail state at ss_hot.** With the lock point moved from
+  1.0071 to 1.0103 V by the fifth set of CI-time cuts, the transient's own operating point failed
+  dynamic gmin stepping, and true gmin stepping left REF, FB and the dividers near mid-rail, drawing
+  166 mA; the tank died within 20 ns and the bench stopped on no tank crossing in its window
+  (`signoff sim` of the loop bench at ss_hot on ea763ae). Cause: only the bias, the LDO and their
+  nets were held at the whole IP's operating point, and the logic was only seeded. Fix: the
+  logic's nets (dividers, PFD, retimers, reference drivers) are held too; the same deck's first
+  point then matches the whole IP's operating point, and the loop bench runs at tt, ss_hot and
+  ff_cold (`signoff sim` on c001ae7).
 
 ## Model and logic repairs
 
@@ -777,7 +786,11 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   the settling run's response 1.3 us (it settled within 5 ps in 0.88 to 1.15 us in CI13). Not
   kept: pushes at 12.5 ps, which read the gate 1.4 % lower at ss_hot, toward its line; short runs
   over 1 to 2 ns, whose reading moves by up to 735 ppm with the band; a shorter lock time in the
-  settling run, which the model's lock-full sequence also takes.
+  settling run, which the model's lock-full sequence also takes. Result: run CI15 (c001ae7) took
+  217.0 CPU min, with every row's figure within 0.6 % of CI13's or inside the same limit (the
+  start offset moved from -0.006 to -0.015 % at ff_cold, as the 10 ps short runs predicted), but
+  its unchanged decks ran about a quarter slower than in CI13 (`ci-cpu-time`), so the cut is not
+  measured on equal terms.
 - **Lost ratio guesses at 105 C.** Cause: the new core's guesses replaced the table, and the
   entries for tt and ff at 105 C went with the old core's, so the relock row's lock points there
   fell back on the ss_hot ratio and took a second pair of long runs (3.8 and 3.7 grown CPU min in
@@ -788,6 +801,17 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- CI15: `.ci/run` on a clean clone of commit c001ae7 (2026-12-24 15:53 to 16:31, 8 cores, HOME
+  empty, nothing else running). SIGNOFF OPEN (exit 0), 556 tests passed, 24 of 32 spec items and all
+  5 planted faults caught, 37.5 min of wall time and 217.0 CPU min. It is the first run with the
+  fifth set of CI-time cuts and the logic's nets held at the whole transistor run's start. Against
+  CI13 the figures moved by under 0.6 %, except the lock wander and frequency error of the settling
+  run (1.380 ps and 8.68 ppm at ss_hot against 0.898 and 11.88), the start offset (-0.015 to
+  -0.019 %) and the jitter at tt (1.105 ps, which misses the stretch row's 1.1). The pump's 20
+  mismatch seeds, whose decks did not change, took 0.86 CPU min each against 0.71 in CI13.
+- S15: `signoff sim signoff/hilpll.toml BENCH --corner C` of the vco bench at ss_hot and ff_cold,
+  the model and loop benches at ss_hot and the pump bench at tt on ea763ae, and of the loop bench at
+  tt, ss_hot and ff_cold on c001ae7 (2026-12-24, up to five at once).
 - S14: the CI13 decks of the VCO and model benches at tt, ss_hot, ff_cold and 105 C run again by
   hand with signoff's ngspice start-up file at steps of 5, 10, 12.5 and 15 ps and read over 100 to
   110 and 100 to 120 ns, and short runs at 5 and 10 ps over bands 0 to 31 (2026-12-24, on the tree of
