@@ -787,8 +787,9 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   kept: pushes at 12.5 ps, which read the gate 1.4 % lower at ss_hot, toward its line; short runs
   over 1 to 2 ns, whose reading moves by up to 735 ppm with the band; a shorter lock time in the
   settling run, which the model's lock-full sequence also takes. Result: run CI15 (c001ae7) took
-  217.0 CPU min, with every row's figure within 0.6 % of CI13's or inside the same limit (the
-  start offset moved from -0.006 to -0.015 % at ff_cold, as the 10 ps short runs predicted), but
+  217.0 CPU min; every row stayed on the same side of its limit as in CI13 except the jitter
+  stretch row at tt, 1.105 against 1.1 ps (1.086 in CI13), and the start offset moved from -0.006
+  to -0.015 % at ff_cold, as the 10 ps short runs predicted; but
   its unchanged decks ran about a quarter slower than in CI13 (`ci-cpu-time`), so the cut is not
   measured on equal terms.
 - **Lost ratio guesses at 105 C.** Cause: the new core's guesses replaced the table, and the
