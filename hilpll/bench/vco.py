@@ -65,7 +65,10 @@ BANDS = tuple(range(32))
 NEIGHBOURS = 2
 TRIM_RESET = 8
 KICK_V = 0.01
-PARALLEL = 2
+# ngspice processes a bench runs at once. signoff runs eight benches at once on eight cores, and
+# with two each the 30 ns deck of the VCO bench took 24 CPU s a copy at 16 copies against 16 CPU s at
+# 8 (runs S15), and 49 s of wall time for 16 copies against 19 s for 8, so each bench runs one.
+PARALLEL = 1
 # VREF powered up alone and under a running tank differ by a few mV; a latched bandgap sits 0.7 V higher
 VREF_V = 1.0
 VREF_TOLERANCE = 0.1
