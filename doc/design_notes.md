@@ -792,6 +792,14 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   to -0.015 % at ff_cold, as the 10 ps short runs predicted; but
   its unchanged decks ran about a quarter slower than in CI13 (`ci-cpu-time`), so the cut is not
   measured on equal terms.
+- **CI time, oversubscribed cores.** signoff runs eight benches at once on eight cores, and each
+  bench ran two ngspice processes, so for the first half of CI about sixteen ran on eight cores,
+  while the three loop benches ran nearly alone at the end (bench start and end times of CI15). A
+  copy of the same deck took 48 % more CPU time with sixteen at once than with eight, and sixteen
+  copies took 2.6 times the wall time of eight (runs S15). Fix: each bench runs one ngspice process
+  at a time (`PARALLEL` in the VCO bench, which the pn, jitter and push runs share); the loop bench
+  still runs its settling and whole transistor runs side by side, as it starts when most of the
+  other benches have ended. A deck's figures do not depend on how many run beside it.
 - **Lost ratio guesses at 105 C.** Cause: the new core's guesses replaced the table, and the
   entries for tt and ff at 105 C went with the old core's, so the relock row's lock points there
   fell back on the ss_hot ratio and took a second pair of long runs (3.8 and 3.7 grown CPU min in
@@ -812,7 +820,10 @@ The runs that the README, these notes and the pending list name are listed here,
   mismatch seeds, whose decks did not change, took 0.86 CPU min each against 0.71 in CI13.
 - S15: `signoff sim signoff/hilpll.toml BENCH --corner C` of the vco bench at ss_hot and ff_cold,
   the model and loop benches at ss_hot and the pump bench at tt on ea763ae, and of the loop bench at
-  tt, ss_hot and ff_cold on c001ae7 (2026-12-24, up to five at once).
+  tt, ss_hot and ff_cold on c001ae7 (2026-12-24, up to five at once); and copies of one 30 ns
+  deck of the VCO bench at tt run 4, 8 and 16 at once on the 8 cores, nothing else running
+  (2026-12-24 16:40): 13.9 CPU s a copy at 4, 16.1 and 16.6 at 8, 23.5 and 24.9 at 16, with 18 to
+  21 s of wall time for 8 copies and 49 to 51 s for 16.
 - S14: the CI13 decks of the VCO and model benches at tt, ss_hot, ff_cold and 105 C run again by
   hand with signoff's ngspice start-up file at steps of 5, 10, 12.5 and 15 ps and read over 100 to
   110 and 100 to 120 ns, and short runs at 5 and 10 ps over bands 0 to 31 (2026-12-24, on the tree of
