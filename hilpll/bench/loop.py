@@ -2,13 +2,11 @@
 
 import argparse
 import math
-import multiprocessing
 import os
 import re
 import shutil
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -667,13 +665,6 @@ def timed(ledger, part, function, *args, **options):
     return result
 
 
-def checked_in_worker(*args):
-    """The whole transistor run in a worker process, with the CPU minutes that it cost."""
-    ledger = {}
-    check = timed(ledger, "transistor run", transistor_check, *args)
-    return check, ledger
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closed-loop bench at one corner.")
     parser.add_argument("--full", action="store_true", help="run the whole transistor loop to lock, then step its phase")
@@ -699,21 +690,20 @@ def main(argv=None):
         return full_loop(ctx, lock, vctrl, state, slope, fitted, capacitors)
 
     # The settling run takes the VCO bench's curve at the grown swing, which the whole IP's tank
-    # meets within the start-offset row, so it runs beside the whole transistor run.
+    # meets within the start-offset row. It runs after the whole transistor run, not beside it:
+    # signoff starts the loop benches beside the relock runs and the power-up and logic benches, and
+    # two ngspice processes a loop bench put more processes than cores on the machine (vco.PARALLEL).
     settle_band, _, curve = fitted_curve(lock, vctrl, float(lock["f_hz"]))
     if not curve[1].min() <= F_TARGET <= curve[1].max():
         raise SystemExit(f"no fitted band reaches {F_TARGET / 1e9} GHz")
     preset = preset_for(curve, F_TARGET)
     print(f"settling band {settle_band}, VCTRL {preset:.4f} V", flush=True)
-    with ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork")) as pool:
-        job = pool.submit(checked_in_worker, ctx, band, vctrl, state, slope, capacitors)
-        params = timed(ledger, "pump sweep", model_parameters, ctx, lock, fitted)
-        run = settle_runner(ctx, preset, curve, float(lock["vctrl_port_f"]), state)
-        times, errors, step_edge, fb, first_error, (time_axis, data) = timed(
-            ledger, "settling run", settling_sequence, run, settle_timing()
-        )
-        check, worker = job.result()
-    ledger.update(worker)
+    check = timed(ledger, "transistor run", transistor_check, ctx, band, vctrl, state, slope, capacitors)
+    params = timed(ledger, "pump sweep", model_parameters, ctx, lock, fitted)
+    run = settle_runner(ctx, preset, curve, float(lock["vctrl_port_f"]), state)
+    times, errors, step_edge, fb, first_error, (time_axis, data) = timed(
+        ledger, "settling run", settling_sequence, run, settle_timing()
+    )
     save_settling(ctx.folder, times, errors, time_axis, data["vctrl"])
     ratio = check["f_tank"] / float(lock["f_hz"])
 

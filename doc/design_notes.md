@@ -797,9 +797,13 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   while the three loop benches ran nearly alone at the end (bench start and end times of CI15). A
   copy of the same deck took 48 % more CPU time with sixteen at once than with eight, and sixteen
   copies took 2.6 times the wall time of eight (runs S15). Fix: each bench runs one ngspice process
-  at a time (`PARALLEL` in the VCO bench, which the pn, jitter and push runs share); the loop bench
-  still runs its settling and whole transistor runs side by side, as it starts when most of the
-  other benches have ended. A deck's figures do not depend on how many run beside it.
+  at a time (`PARALLEL` in the VCO bench, which the pn, jitter and push runs share). Run CI16
+  (5dc6760) took 184.7 CPU min and 32.8 min of wall time, every figure equal to CI15's; the pump's
+  unchanged mismatch seeds took 0.67 CPU min each (0.71 in CI13), so the machine ran at about
+  CI13's speed. The loop benches still ran their settling and whole transistor runs side by side
+  and started beside the three relock runs and the power-up and logic benches, eleven processes on
+  eight cores, and their whole transistor runs took 11.5 to 12.7 CPU min against 8.9 to 10.8 in
+  CI13. Fix: the loop bench runs the two one after the other (commit after 5dc6760).
 - **Lost ratio guesses at 105 C.** Cause: the new core's guesses replaced the table, and the
   entries for tt and ff at 105 C went with the old core's, so the relock row's lock points there
   fell back on the ss_hot ratio and took a second pair of long runs (3.8 and 3.7 grown CPU min in
@@ -818,6 +822,10 @@ The runs that the README, these notes and the pending list name are listed here,
   run (1.380 ps and 8.68 ppm at ss_hot against 0.898 and 11.88), the start offset (-0.015 to
   -0.019 %) and the jitter at tt (1.105 ps, which misses the stretch row's 1.1). The pump's 20
   mismatch seeds, whose decks did not change, took 0.86 CPU min each against 0.71 in CI13.
+- CI16: `.ci/run` on a clean clone of commit 5dc6760 (2026-12-24 16:58 to 17:32, 8 cores, HOME
+  empty, nothing else running). SIGNOFF OPEN (exit 0), 556 tests passed, 24 of 32 spec items and all
+  5 planted faults caught, 32.8 min of wall time and 184.7 CPU min, every figure equal to CI15's.
+  It is the first run with one ngspice process a bench.
 - S15: `signoff sim signoff/hilpll.toml BENCH --corner C` of the vco bench at ss_hot and ff_cold,
   the model and loop benches at ss_hot and the pump bench at tt on ea763ae, and of the loop bench at
   tt, ss_hot and ff_cold on c001ae7 (2026-12-24, up to five at once); and copies of one 30 ns
