@@ -803,7 +803,9 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   CI13's speed. The loop benches still ran their settling and whole transistor runs side by side
   and started beside the three relock runs and the power-up and logic benches, eleven processes on
   eight cores, and their whole transistor runs took 11.5 to 12.7 CPU min against 8.9 to 10.8 in
-  CI13. Fix: the loop bench runs the two one after the other (commit after 5dc6760).
+  CI13. Fix: the loop bench runs the two one after the other (commit 68488d1). Run CI17 on it took
+  205.3 CPU min and 40.8 min of wall time with every figure equal, on a machine that ran the pump's
+  unchanged seeds at 0.78 CPU min each against CI16's 0.67 (`ci-cpu-time`).
 - **Lost ratio guesses at 105 C.** Cause: the new core's guesses replaced the table, and the
   entries for tt and ff at 105 C went with the old core's, so the relock row's lock points there
   fell back on the ss_hot ratio and took a second pair of long runs (3.8 and 3.7 grown CPU min in
@@ -822,6 +824,11 @@ The runs that the README, these notes and the pending list name are listed here,
   run (1.380 ps and 8.68 ppm at ss_hot against 0.898 and 11.88), the start offset (-0.015 to
   -0.019 %) and the jitter at tt (1.105 ps, which misses the stretch row's 1.1). The pump's 20
   mismatch seeds, whose decks did not change, took 0.86 CPU min each against 0.71 in CI13.
+- CI17: `.ci/run` on a clean clone of commit 68488d1 (2026-12-24 17:58 to 18:39, 8 cores, HOME
+  empty, nothing else running after its first seconds). SIGNOFF OPEN (exit 0), 556 tests passed,
+  24 of 32 spec items and all 5 planted faults caught, 40.8 min of wall time and 205.3 CPU min,
+  every figure equal to CI15's. It is the first run with the loop bench's two runs one after the
+  other. A lone loop bench at tt on the same code (`signoff sim`, 17:35 to 17:57) took 22.8 CPU min.
 - CI16: `.ci/run` on a clean clone of commit 5dc6760 (2026-12-24 16:58 to 17:32, 8 cores, HOME
   empty, nothing else running). SIGNOFF OPEN (exit 0), 556 tests passed, 24 of 32 spec items and all
   5 planted faults caught, 32.8 min of wall time and 184.7 CPU min, every figure equal to CI15's.
