@@ -816,6 +816,10 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- CI18: `.ci/run` on a clean clone of commit 1c1a8c5 (2026-12-24 18:52 to 19:32, 8 cores, HOME
+  empty, nothing else running). SIGNOFF OPEN (exit 0), 556 tests passed, 24 of 32 spec items and all
+  5 planted faults caught, 40.0 min of wall time and 194.3 CPU min, every figure equal to CI15's.
+  Its code is CI17's; the later commit changed documents and the pending list only.
 - CI15: `.ci/run` on a clean clone of commit c001ae7 (2026-12-24 15:53 to 16:31, 8 cores, HOME
   empty, nothing else running). SIGNOFF OPEN (exit 0), 556 tests passed, 24 of 32 spec items and all
   5 planted faults caught, 37.5 min of wall time and 217.0 CPU min. It is the first run with the
