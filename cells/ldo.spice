@@ -17,9 +17,26 @@ Xgate_open gate_foot lp gate pass_source sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1
 Xgate_off gate lp_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 
 * filter vref
-* The bandgap passes 1 MHz supply ripple at -22 dB, and the rail follows vref.
+* The bandgap's white noise (about 1.1 uV/rtHz at 1 MHz) follows vref onto the rail, so the corner
+* sits near 16 kHz. Every gate on vref_quiet is small against the cap, so the wake's kick stays
+* under a millivolt.
 Xvref_res vref vref_quiet vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6 $ 1 MOhm
-Xvref_cap vref_quiet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, 1 us, -16 dB at 1 MHz
+Xvref_cap vref_quiet vss sky130_fd_pr__cap_mim_m3_1 w=69.6 l=69.6 $ 10 pF, 10 us
+
+* filter precharge
+* A buffered copy of vref only sources into the filter, and its mirror is skewed 1.1 to 1 so that
+* it lets go about 4 mV below vref. The resistor then closes the last 0.4 % and the buffer adds no
+* noise. Its tail runs from vref through standby, because a tail restarted at the wake pulled its
+* output low for 50 ns and lifted the filter by 6 mV. Its input is filtered for 1 us, because vref
+* jumps 25 mV for about 50 ns at the wake and would start it.
+Xpre_res vref pre_in vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6 $ 1 MOhm
+Xpre_cap pre_in vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+Xpre_ref pre_gate pre_in pre_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1.0 V input
+Xpre_fb pre_mirror vref_quiet pre_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1.0 V input
+Xpre_load_fb pre_mirror pre_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the unit
+Xpre_load_ref pre_gate pre_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 1.1 units, sets the let-go point
+Xpre_tail pre_source vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA from vref
+Xprecharge vref_quiet pre_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular threshold, leaks little at 105 C
 
 * fast amplifier
 Xfast_fb fast_mirror vout fast_fb_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ 50 uA, low threshold for 1.0 V input
@@ -42,17 +59,30 @@ Xintegral_cap integral vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF, crossove
 * integrator drive on the gate
 Xinject gate integral inject_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off at the integrator floor
 Xinject_res inject_source inject_foot vss sky130_fd_pr__res_high_po_1p41 l=24.9 $ 6 kOhm, sets 0.15 mS
-Xinject_open inject_foot lp_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, holds the integral through standby
+Xinject_open inject_foot lp_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
+
+* integrator preset
+* The integrator rests at the rail in standby, 0.05 to 0.1 V under its level at the core's current,
+* because the wake always brings the core on. Left idle it sat at its no-load level and took 2 us
+* to climb at the wake.
+Xpreset integral lp vout vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 
 * minimum load
 Xbleed bleed nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.9 as=2.9 pd=21.45 ps=21.45 $ four units, above the pass leakage at 105 C
 Xbleed_enable vout lp_n bleed vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 
-* standby drain
-* The rail is let down in standby because the pass recharges it within 1 us at wake, while
-* leakage that lifted it would take several microseconds to bleed off.
-Xdrain drain vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA from vref
-Xdrain_enable vout lp drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+* standby regulator
+* The main pass is cut and the tails are off in standby, so a small pair biased from vref holds
+* the rail. Its feedback side sinks its share of the tail from the rail and is the rail's only
+* drain, which must stay above the cut pass's hot leakage (about 0.3 uA at ff and 105 C). It
+* reads the unfiltered vref, so its start and stop leave the filter alone.
+Xsb_tail sb_source vref sb_foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 uA from vref
+Xsb_enable sb_foot lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+Xsb_ref sb_gate vref sb_source vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold for 1.0 V input
+Xsb_fb vout vout sb_source vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold for 1.0 V input
+Xsb_diode sb_gate sb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ regular threshold, leaks little at 105 C
+Xsb_pass vout sb_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standby pass, same as the diode
+Xsb_off sb_gate lp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 
 * rail decoupling
 * MIM above the MOS capacitor

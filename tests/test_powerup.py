@@ -128,7 +128,7 @@ KICK_RUN = next(ramp for ramp in powerup.RAMPS if ramp.kick)
 
 def kick_trace(kicked):
     """VREF at 1.005 V, lifted to KICKED during the kick and back within 0.5 us after it."""
-    time = np.linspace(0, KICK_RUN.stop, 50001)
+    time = np.linspace(0, KICK_RUN.stop, round(KICK_RUN.stop / 1e-9) + 1)
     start, end = KICK_RUN.kick
     vref = np.where((time >= start) & (time <= end), kicked, 1.005)
     after = time > end
@@ -165,3 +165,42 @@ def test_kick_run_refuses_a_ramp_still_moving_at_the_kick():
     columns["rail"] = np.where(time < KICK_RUN.kick[0] - 5e-6, 0.5, 1.007)
     with pytest.raises(spice.SimulationError):
         powerup.settled_levels(time, columns, KICK_RUN, KICK_RUN.kick[0])
+
+
+def test_bias_wait_known_answer():
+    text = "module sequencer #(\n    parameter int BIAS_CYCLES    = 375,\n    parameter int VCO_CYCLES = 13\n)"
+    assert powerup.bias_wait(text) == pytest.approx(6.0e-6, rel=1e-9)
+
+
+def test_bias_wait_reads_the_project_sequencer():
+    assert powerup.bias_wait(powerup.SEQUENCER.read_text()) == pytest.approx(375 / 62.5e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", ["parameter int BIAS_CYCLE = 375,", "parameter int BIAS_CYCLES = 0,", ""])
+def test_bias_wait_refuses_a_garbled_sequencer(text):
+    with pytest.raises(spice.SimulationError):
+        powerup.bias_wait(text)
+
+
+def test_error_at_known_answer():
+    # 0.5 V above 1.0 V decaying with 2 us, read 2 us after the start: 0.5 / e of 1.0 V
+    time, values = exponential(1.0, 10e-6, 0.5, 2e-6)
+    error = powerup.error_at_pct(time, values, 12e-6, 1.0)
+    assert error == pytest.approx(50 * np.exp(-1), rel=1e-4)
+
+
+def test_error_at_a_low_level_is_positive():
+    time, values = exponential(1.0, 10e-6, -0.2, 1e-6)
+    assert powerup.error_at_pct(time, values, 10e-6, 1.0) == pytest.approx(20, rel=1e-6)
+
+
+def test_error_at_refuses_a_time_outside_the_run():
+    time, values = exponential(1.0, 10e-6, 0.5, 1e-6)
+    with pytest.raises(spice.SimulationError):
+        powerup.error_at_pct(time, values, 50e-6, 1.0)
+
+
+def test_error_at_refuses_a_dead_level():
+    time, values = exponential(1.0, 10e-6, 0.5, 1e-6)
+    with pytest.raises(spice.SimulationError):
+        powerup.error_at_pct(time, values, 20e-6, 0.0)

@@ -29,6 +29,14 @@ Xstep_source step_drive step vss sky130_fd_pr__res_high_po_1p41 l=7.5
 Xswitch vout step load_drain vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6.5 as=6.5 pd=50 ps=50
 Xrail_wire vout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
+* core current at the wake, 1.9 mA through a kit resistor
+* The core draws nothing in standby, so the rail's only load there is leakage.
+vwake wake_drive 0 pwl(0 0 80u 0 80.00005u {vdd})
+Xwake_source wake_drive wake vss sky130_fd_pr__res_high_po_1p41 l=7.5
+Xcore_switch vout wake core vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6.5 as=6.5 pd=50 ps=50
+Xcore1 core vss vss sky130_fd_pr__res_high_po_1p41 l=2.327 $ two 526 Ohm strips, whose contacts double each one
+Xcore2 core vss vss sky130_fd_pr__res_high_po_1p41 l=2.327
+
 .control
 set num_threads=1
 option method=trap
@@ -38,8 +46,8 @@ meas ac rail_gain_db find vdb(vout) at=1meg
 let psrr_1mhz_db = -rail_gain_db
 echo "psrr_1mhz_db = $&psrr_1mhz_db"
 
-echo "ldo: load step, standby and wake"
-tran 5n 90u 0 5n
+echo "ldo: load step, standby and wake into the core current"
+tran 5n 100u 0 5n
 meas tran vout_0ma_v find v(vout) at=19.5u
 meas tran vout_2p5ma_v find v(vout) at=39.5u
 meas tran load_a find i(vload_meter) at=39.5u
@@ -47,13 +55,25 @@ meas tran low_v min v(vout) from=20u to=25u
 meas tran high_v max v(vout) from=40u to=45u
 meas tran supply_a avg i(vmeter) from=18u to=19.5u
 meas tran lp_supply_a avg i(vmeter) from=75u to=80u
+meas tran lp_bias_a avg i(vsupply) from=75u to=80u
 meas tran vout_lp_v find v(vout) at=79.9u
 let step_error = abs(v(vout)/vout_2p5ma_v - 1)
 meas tran step_settle when step_error=0.01 cross=last from=20u to=39u
 let release_error = abs(v(vout)/vout_0ma_v - 1)
 meas tran release_settle when release_error=0.01 cross=last from=40u to=59u
-let wake_error = abs(v(vout)/vout_0ma_v - 1)
-meas tran wake_settle when wake_error=0.01 cross=last from=80u to=90u
+meas tran vout_awake_v avg v(vout) from=98u to=100u
+meas tran awake_supply_a avg i(vmeter) from=98u to=100u
+meas tran vout_wake_0p2_v find v(vout) at=80.2u
+meas tran vout_wake_1_v find v(vout) at=81u
+meas tran vout_wake_3_v find v(vout) at=83u
+meas tran wake_high_v max v(vout) from=80.2u to=100u
+meas tran wake_low_v min v(vout) from=80u to=83u
+meas tran quiet_before_v find v(xldo.vref_quiet) at=59.9u
+meas tran quiet_asleep_v find v(xldo.vref_quiet) at=79.9u
+meas tran quiet_high_v max v(xldo.vref_quiet) from=60u to=100u
+meas tran quiet_low_v min v(xldo.vref_quiet) from=60u to=100u
+let wake_error = abs(v(vout)/vout_awake_v - 1)
+meas tran wake_settle when wake_error=0.01 cross=last from=80u to=100u
 
 * convert to bench units
 let undershoot_mv = 1e3*(vout_0ma_v - low_v)
@@ -61,9 +81,19 @@ let overshoot_mv = 1e3*(high_v - vout_2p5ma_v)
 let step_settle_us = 1e6*(step_settle - 20u)
 let release_settle_us = 1e6*(release_settle - 40u)
 let wake_us = 1e6*(wake_settle - 80u)
+let wake_0p2_mv = 1e3*(vout_wake_0p2_v - vout_awake_v)
+let wake_1_mv = 1e3*(vout_wake_1_v - vout_awake_v)
+let wake_3_mv = 1e3*(vout_wake_3_v - vout_awake_v)
+let wake_overshoot_mv = 1e3*(wake_high_v - vout_awake_v)
+let wake_dip_mv = 1e3*(vout_awake_v - wake_low_v)
+let awake_supply_ma = 1e3*awake_supply_a
+let filter_rise_mv = 1e3*(quiet_high_v - quiet_before_v)
+let filter_fall_mv = 1e3*(quiet_before_v - quiet_low_v)
+let filter_asleep_mv = 1e3*(quiet_asleep_v - quiet_before_v)
 let supply_ua = 1e6*supply_a
 let load_ma = 1e3*load_a
 let lp_supply_ua = 1e6*lp_supply_a
+let lp_total_ua = -1e6*lp_bias_a - lp_supply_ua
 
 * print figures
 echo "vout_0ma_v = $&vout_0ma_v"
@@ -75,7 +105,18 @@ echo "step_settle_us = $&step_settle_us"
 echo "release_settle_us = $&release_settle_us"
 echo "supply_ua = $&supply_ua"
 echo "lp_supply_ua = $&lp_supply_ua"
+echo "lp_bias_ua = $&lp_total_ua"
 echo "vout_lp_v = $&vout_lp_v"
+echo "vout_awake_v = $&vout_awake_v"
+echo "awake_supply_ma = $&awake_supply_ma"
 echo "wake_us = $&wake_us"
+echo "wake_0p2_mv = $&wake_0p2_mv"
+echo "wake_1_mv = $&wake_1_mv"
+echo "wake_3_mv = $&wake_3_mv"
+echo "wake_overshoot_mv = $&wake_overshoot_mv"
+echo "wake_dip_mv = $&wake_dip_mv"
+echo "filter_asleep_mv = $&filter_asleep_mv"
+echo "filter_rise_mv = $&filter_rise_mv"
+echo "filter_fall_mv = $&filter_fall_mv"
 .endc
 .end

@@ -1,5 +1,6 @@
 """Power-up bench of the whole IP."""
 
+import re
 import resource
 import shutil
 import sys
@@ -30,9 +31,10 @@ class Ramp:
 # At ff_cold a 50 ns step let a Newton step drive the varactor model's cosh out of range 6.9 us into
 # the 10 us ramp, after the analog top's wire loads were resized; 20 ns runs through.
 # The kick comes once the 10 us ramp has settled, and the run is read up to the kick and again at
-# its end. At tt its levels at 40 us lie 1.5 uV from those of a run without the kick switch.
+# its end. The kick drags the rail's 10 us reference filter up with VREF, and the filter then
+# holds VREF up through its resistor, so the run goes on 80 us after the kick.
 RAMPS = (
-    Ramp("10us", 10e-6, 70e-6, 20e-9, (40e-6, 42e-6)),
+    Ramp("10us", 10e-6, 110e-6, 20e-9, (28e-6, 30e-6)),
     # At ss_hot a 2 us step gave no next time point 444 us into the ramp, with the cells of the
     # buffered dividers and the early PFD release.
     Ramp("1ms", 1e-3, 1.04e-3, 0.5e-6),
@@ -41,6 +43,13 @@ QUIET_TIME = 10e-6
 
 # The kick must lift VREF this far, or it has not reached the latched state.
 KICKED_VREF = 1.4
+
+# sequencer's bias wait
+# The wait is taken to start when the supply reaches its level, the earliest that the logic can be
+# enabled, so the rail is judged 375 logic cycles after the ramp's end.
+SEQUENCER = kit.ROOT / "rtl" / "sequencer.sv"
+LOGIC_CLOCK_HZ = 62.5e6
+BIAS_CYCLES = re.compile(r"\bparameter\s+int\s+BIAS_CYCLES\s*=\s*(\d+)\s*[,;)]")
 
 
 def settling(time, values, band=SETTLE_BAND):
@@ -107,6 +116,25 @@ def settled_levels(time, columns, ramp, stop=None):
     return found
 
 
+def bias_wait(text):
+    """Length in seconds of the sequencer's bias wait, from the BIAS_CYCLES parameter in TEXT."""
+    found = BIAS_CYCLES.findall(text)
+    if len(found) != 1 or int(found[0]) <= 0:
+        raise spice.SimulationError("the sequencer holds no single positive BIAS_CYCLES parameter")
+    return int(found[0]) / LOGIC_CLOCK_HZ
+
+
+def error_at_pct(time, values, at, final):
+    """Error of VALUES at time AT from FINAL, in percent of FINAL."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size < 2 or not (time[0] <= at <= time[-1]):
+        raise spice.SimulationError(f"the trace does not cover {at * 1e6:.3g} us")
+    if not (np.all(np.isfinite(values)) and np.isfinite(final) and final > 0):
+        raise spice.SimulationError("a level to judge is not a positive number")
+    return float(abs(np.interp(at, time, values) - final) / final * 100)
+
+
 def kick_lines(ramp):
     """A kit switch that pulls the bandgap's mirror gates to ground through the kick, then lets go."""
     start, end = ramp.kick
@@ -135,7 +163,7 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
-def run_ramp(ctx, ramp):
+def run_ramp(ctx, ramp, wait):
     folder = ctx.folder / f"ramp_{ramp.name}"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(ctx.header, folder / "header.spice")
@@ -151,15 +179,23 @@ def run_ramp(ctx, ramp):
     spice.run(deck, folder, "powerup")
     time, columns = read_run(folder / "powerup.txt", ramp)
     if not ramp.kick:
-        return {ramp.name: settled_levels(time, columns, ramp)}
+        levels = settled_levels(time, columns, ramp)
+        levels["wait_pct"] = error_at_pct(time, columns["rail"], ramp.rise + wait, levels["rail"][0])
+        return {ramp.name: levels}
     kick = settled_levels(time, columns, ramp)
     kick["kicked"] = kicked_level(time, columns, ramp)
-    return {ramp.name: settled_levels(time, columns, ramp, ramp.kick[0]), "kick": kick}
+    levels = settled_levels(time, columns, ramp, ramp.kick[0])
+    levels["wait_pct"] = error_at_pct(time, columns["rail"], ramp.rise + wait, levels["rail"][0])
+    return {ramp.name: levels, "kick": kick}
 
 
 def main(argv=None):
     ctx = context.make("powerup", argv)
     print(f"powerup bench at {ctx.corner.name}", flush=True)
+
+    # bias wait from the sequencer
+    wait = bias_wait(SEQUENCER.read_text())
+    print(f"bias wait {wait * 1e6:.2f} us after the supply reaches its level", flush=True)
 
     # one run for each ramp
     results = {}
@@ -168,7 +204,7 @@ def main(argv=None):
         print(f"ramping the supply to {ctx.corner.vdd} V in {ramp.name}", flush=True)
         if ramp.kick:
             print(f"pulling the bandgap to full current at {ramp.kick[0] * 1e6:.0f} us", flush=True)
-        found = run_ramp(ctx, ramp)
+        found = run_ramp(ctx, ramp, wait)
         for name, levels in found.items():
             vref, rail = levels["vref"], levels["rail"]
             print(
@@ -193,10 +229,13 @@ def main(argv=None):
             print(f"rail_{name}_v = {levels['rail'][0]:.5g}")
             print(f"vref_{name}_settle_us = {levels['vref'][1] * 1e6:.4g}")
             print(f"rail_{name}_settle_us = {levels['rail'][1] * 1e6:.4g}")
+            print(f"rail_{name}_bias_wait_error_pct = {levels['wait_pct']:.4g}")
     vref_error = worst_error_pct((levels["vref"][0] for levels in results.values()), VREF_NOMINAL)
     rail_error = worst_error_pct((levels["rail"][0] for levels in results.values()), RAIL_NOMINAL)
     print(f"powerup_vref_error_pct = {vref_error:.4g}")
     print(f"powerup_rail_error_pct = {rail_error:.4g}")
+    wait_error = max(levels["wait_pct"] for name, levels in results.items() if name != "kick")
+    print(f"powerup_rail_bias_wait_error_pct = {wait_error:.4g}")
     print(f"cpu_minutes = {cpu_minutes():.3g}", flush=True)
     return 0
 
