@@ -130,7 +130,7 @@ def kick_trace(kicked):
     """VREF at 1.005 V, lifted to KICKED during the kick and back within 0.5 us after it."""
     time = np.linspace(0, KICK_RUN.stop, round(KICK_RUN.stop / 1e-9) + 1)
     start, end = KICK_RUN.kick
-    vref = np.where((time > start) & (time <= end), kicked, 1.005)
+    vref = np.where((time > start + 0.5e-9) & (time <= end), kicked, 1.005)
     after = time > end
     vref[after] = 1.005 + (kicked - 1.005) * np.exp(-(time[after] - end) / 0.1e-6)
     return time, {"vref": vref, "rail": np.full(time.size, 1.007)}
