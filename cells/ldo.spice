@@ -11,7 +11,10 @@ Xlp_n lp_n lp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 * switch cuts its source in standby.
 Xcut pass_source lp vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.3 nf=60 ad=89.4 as=89.4 pd=637 ps=637 $ 40 mV at 3 mA, ss
 Xpass vout gate pass_source pass_source sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=18.12 as=18.12 pd=132.2 ps=132.2 $ 3 mA at 1.1 V gate drive, ss cold
-Xgate_diode gate gate pass_source pass_source sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1/150 of the pass, holds the gate pole at full load
+* The gate diode is opened in standby, because with the gate at vdd it leaked 0.3 uA at ff and
+* 105 C through the cut source and the pass into the rail.
+Xgate_diode gate gate diode_foot pass_source sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1/150 of the pass, holds the gate pole at full load
+Xdiode_open diode_foot lp pass_source pass_source sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
 Xgate_res pass_source gate_foot vss sky130_fd_pr__res_high_po_1p41 l=172.5 $ 40 kOhm, gate impedance at light load
 Xgate_open gate_foot lp gate pass_source sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
 Xgate_off gate lp_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
@@ -23,20 +26,29 @@ Xgate_off gate lp_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 Xvref_res vref vref_quiet vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6 $ 1 MOhm
 Xvref_cap vref_quiet vss sky130_fd_pr__cap_mim_m3_1 w=69.6 l=69.6 $ 10 pF, 10 us
 
-* filter precharge
-* A buffered copy of vref only sources into the filter, and its mirror is skewed 1.1 to 1 so that
-* it lets go about 4 mV below vref. The resistor then closes the last 0.4 % and the buffer adds no
-* noise. Its tail runs from vref through standby, because a tail restarted at the wake pulled its
-* output low for 50 ns and lifted the filter by 6 mV. Its input is filtered for 1 us, because vref
-* jumps 25 mV for about 50 ns at the wake and would start it.
+* filter precharge and release
+* A buffered copy of vref sources into the filter when the filter lies more than about 4 mV below
+* it, and a second one sinks when it lies more than 4 mV above. Each mirror is skewed 1.1 to 1 for
+* that window, so inside it both are off, the resistor closes the last 0.4 % and the buffers add no
+* noise. The tails run from vref through standby, because a tail restarted at the wake pulled the
+* output low for 50 ns and lifted the filter by 6 mV. The buffers read vref through 1 us, because
+* vref jumps 25 mV for about 50 ns at the wake.
 Xpre_res vref pre_in vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6 $ 1 MOhm
 Xpre_cap pre_in vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 Xpre_ref pre_gate pre_in pre_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1.0 V input
 Xpre_fb pre_mirror vref_quiet pre_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1.0 V input
 Xpre_load_fb pre_mirror pre_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the unit
-Xpre_load_ref pre_gate pre_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 1.1 units, sets the let-go point
+Xpre_load_ref pre_gate pre_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 1.1 units, sets the window
 Xpre_tail pre_source vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA from vref
 Xprecharge vref_quiet pre_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular threshold, leaks little at 105 C
+Xrel_feed rel_bias vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA from vref
+Xrel_diode rel_bias rel_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the unit
+Xrel_tail rel_source rel_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA
+Xrel_ref rel_gate pre_in rel_source vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1.0 V input
+Xrel_fb rel_mirror vref_quiet rel_source vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1.0 V input
+Xrel_load_fb rel_mirror rel_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the unit
+Xrel_load_ref rel_gate rel_mirror vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 1.1 units, sets the window
+Xrelease vref_quiet rel_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ regular threshold, leaks little at 105 C
 
 * fast amplifier
 Xfast_fb fast_mirror vout fast_fb_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ 50 uA, low threshold for 1.0 V input

@@ -31,10 +31,9 @@ class Ramp:
 # At ff_cold a 50 ns step let a Newton step drive the varactor model's cosh out of range 6.9 us into
 # the 10 us ramp, after the analog top's wire loads were resized; 20 ns runs through.
 # The kick comes once the 10 us ramp has settled, and the run is read up to the kick and again at
-# its end. The kick drags the rail's 10 us reference filter up with VREF, and the filter then
-# holds VREF up through its resistor, so the run goes on 80 us after the kick.
+# its end. At tt its levels at 40 us lie 1.5 uV from those of a run without the kick switch.
 RAMPS = (
-    Ramp("10us", 10e-6, 110e-6, 20e-9, (28e-6, 30e-6)),
+    Ramp("10us", 10e-6, 70e-6, 20e-9, (40e-6, 42e-6)),
     # At ss_hot a 2 us step gave no next time point 444 us into the ramp, with the cells of the
     # buffered dividers and the early PFD release.
     Ramp("1ms", 1e-3, 1.04e-3, 0.5e-6),
