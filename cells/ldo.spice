@@ -21,33 +21,34 @@ Xgate_off gate lp_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * filter vref
 * The bandgap's white noise (about 1.1 uV/rtHz at 1 MHz) follows vref onto the rail, so the corner
-* sits near 16 kHz. Every gate on vref_quiet is small against the cap, so the wake's kick stays
+* sits near 32 kHz. Every gate on vref_quiet is small against the cap, so the wake's kick stays
 * under a millivolt.
-Xvref_res vref vref_quiet vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6 $ 1 MOhm
-Xvref_cap vref_quiet vss sky130_fd_pr__cap_mim_m3_1 w=69.6 l=69.6 $ 10 pF, 10 us
+Xvref_res vref vref_quiet vss sky130_fd_pr__res_xhigh_po_0p35 l=67.8 $ 500 kOhm
+Xvref_cap vref_quiet vss sky130_fd_pr__cap_mim_m3_1 w=69.6 l=69.6 $ 10 pF, 5 us
 
 * filter precharge and release
 * A buffered copy of vref sources into the filter when the filter lies more than about 4 mV below
 * it, and a second one sinks when it lies more than 4 mV above. Each mirror is skewed 1.1 to 1 for
 * that window, so inside it both are off, the resistor closes the last 0.4 % and the buffers add no
-* noise. The tails run from vref through standby, because a tail restarted at the wake pulled the
-* output low for 50 ns and lifted the filter by 6 mV. The buffers read vref through 1 us, because
-* vref jumps 25 mV for about 50 ns at the wake.
-Xpre_res vref pre_in vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6 $ 1 MOhm
+* noise. The pairs are large so that their offset stays well inside the window. The tails run from
+* vref through standby, because a tail restarted at the wake pulled the output low for 50 ns and
+* lifted the filter by 6 mV. The buffers read vref through 0.5 us, because vref jumps 25 mV for
+* about 50 ns at the wake.
+Xpre_res vref pre_in vss sky130_fd_pr__res_xhigh_po_0p35 l=67.8 $ 500 kOhm
 Xpre_cap pre_in vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
-Xpre_ref pre_gate pre_in pre_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1.0 V input
-Xpre_fb pre_mirror vref_quiet pre_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1.0 V input
-Xpre_load_fb pre_mirror pre_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the unit
-Xpre_load_ref pre_gate pre_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 1.1 units, sets the window
+Xpre_ref pre_gate pre_in pre_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion at 1.0 V input
+Xpre_fb pre_mirror vref_quiet pre_source vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion at 1.0 V input
+Xpre_load_fb pre_mirror pre_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the unit
+Xpre_load_ref pre_gate pre_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=4 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 1.1 units, sets the window
 Xpre_tail pre_source vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA from vref
 Xprecharge vref_quiet pre_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular threshold, leaks little at 105 C
-Xrel_feed rel_bias vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 uA from vref
+Xrel_feed rel_bias vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.5 uA from vref
 Xrel_diode rel_bias rel_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the unit
-Xrel_tail rel_source rel_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA
-Xrel_ref rel_gate pre_in rel_source vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1.0 V input
-Xrel_fb rel_mirror vref_quiet rel_source vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 1.0 V input
-Xrel_load_fb rel_mirror rel_mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the unit
-Xrel_load_ref rel_gate rel_mirror vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=2 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 1.1 units, sets the window
+Xrel_tail rel_source rel_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA
+Xrel_ref rel_gate pre_in rel_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion at 1.0 V input
+Xrel_fb rel_mirror vref_quiet rel_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion at 1.0 V input
+Xrel_load_fb rel_mirror rel_mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the unit
+Xrel_load_ref rel_gate rel_mirror vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=4 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 1.1 units, sets the window
 Xrelease vref_quiet rel_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ regular threshold, leaks little at 105 C
 
 * fast amplifier
