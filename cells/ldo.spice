@@ -21,8 +21,8 @@ Xgate_off gate lp_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * filter vref
 * The bandgap's white noise (about 1.1 uV/rtHz at 1 MHz) follows vref onto the rail, so the corner
-* sits near 32 kHz. Every gate on vref_quiet is small against the cap, so the wake's kick stays
-* under a millivolt.
+* sits near 32 kHz. The amplifiers' inputs still move it 2 to 3 mV at standby entry and at the
+* wake, which the resistor takes back in about 5 us.
 Xvref_res vref vref_quiet vss sky130_fd_pr__res_xhigh_po_0p35 l=67.8 $ 500 kOhm
 Xvref_cap vref_quiet vss sky130_fd_pr__cap_mim_m3_1 w=69.6 l=69.6 $ 10 pF, 5 us
 

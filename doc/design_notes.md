@@ -266,11 +266,11 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   current at full load. Fix: a 100 uA degenerated tail, a diode-and-resistor gate load and an
   integrator for the DC error.
 - **LDO PSRR stuck at 22 dB.** Ripple on VREF from the bandgap passed straight to the rail. Fix: a
-  filter on VREF inside the LDO, now 100 kOhm and 10 pF (first 1 MOhm and 1 pF, see the relock
-  entry under Loop model).
+  filter on VREF inside the LDO, first 1 MOhm and 1 pF, now 500 kOhm and 10 pF (see the reference
+  filter entry below).
 - **Rail climbing in standby.** The low-threshold pass device leaks 19 uA at ff and 105 C. Fix: a
-  regular-threshold cut switch in series, and a standby regulator whose feedback side sinks the
-  leakage (see the relock entry under Loop model).
+  regular-threshold cut switch in series. The rail is now held in standby by a standby regulator
+  (see the entry below).
 - **VCTRL monitor oscillated.** Its threshold forcing loop had no compensation, and a threshold node
   floated while the switches changed over. Fix: 1 pF of compensation and 50 fF hold capacitors.
 
