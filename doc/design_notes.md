@@ -297,6 +297,100 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   residual gate current. This was read from one operating point and is listed
   (`crossing-ldo-idle-rail`).
 
+- **Rail held through standby.** The LDO was cut off in standby and the rail collapsed to 0.003 to
+  0.086 V (review case M5). The low-threshold pass stays cut, and a standby regulator now holds the
+  rail: a pair biased from VREF (about 2 uA at tt) whose reference side feeds a regular-threshold
+  PMOS diode and its copy, the standby pass, while its feedback side is a diode on the rail and
+  sinks the other half. The pair reads the unfiltered VREF, so its start and stop leave the
+  reference filter alone. The earlier 1 uA drain from VREF is gone. With the tails off the rail's
+  only load is leakage, and at ff and 105 C the gate diode leaked 0.3 uA from the gate (pulled to
+  vdd) through the cut source and the pass into the rail, more than the pair's margin, so the rail
+  sat 16 mV high. Fix: a regular-threshold switch opens the gate diode's source in standby. A
+  forced 1.0 V rail then takes 13 nA from the LDO at the ff_hot_low crossing (scratch operating
+  point on 7ea2a3b's LDO, 2026-12-24). The ldo block bench now loads the rail with 1.9 mA through
+  two kit strips (the core) before standby and from the wake, and holds standby for 80 us. Figures
+  on 0b71e90 (`python3 -m hilpll.blockbench benches/blocks/ldo.spice C`, 2026-12-24):
+
+  | Corner | Rail in standby (V) | Drift at its end (mV/us) | LDO supply in standby (uA) | Error at 0.2 / 1 / 3 us (mV) | Overshoot from 0.2 us (mV) |
+  |---|---|---|---|---|---|
+  | tt | 0.9989 | -0.018 | 4.29 | -21.8 / -5.2 / -1.3 | 0.020 |
+  | ss_hot | 0.9999 | -0.041 | 3.37 | -17.3 / -6.2 / -1.4 | 0.027 |
+  | ff_cold | 0.9927 | -0.004 | 5.49 | -23.0 / -3.2 / -1.2 | 0.012 |
+  | ff_hot_low | 1.0007 | -0.016 | 4.68 | -17.9 / -4.1 / -1.6 | 0.015 |
+
+  The errors are read against the rail's level 18 to 20 us after the wake. The rail dips 58 to
+  129 mV in the first 50 ns, while bias_gen restarts `nbias` and the fast amplifier's tail with it.
+  The 4.29 uA at tt (7.7 uW) goes in the standby table's LDO line. The VCO's tap divider is still on
+  in standby in this tree, and it draws about 7 uA, more than the standby regulator can source, so
+  the whole IP's standby rail waits for that divider to be switched off.
+- **Integrator preset.** Left idle in standby, the integrator sat at its no-load level and took 2 us
+  to climb to its level at the core's current after the wake, so the rail was 9 to 24 mV low at
+  1 us. The integrator now rests at the rail through a switch in standby, 0.05 to 0.1 V under its
+  level at 1.9 mA, because every wake brings the core on. A wake at no load will overshoot (the
+  earlier attempt measured 104 to 205 mV), and no such wake happens in the sequence.
+- **Reference filter and its precharge.** The rail's noise was bias_gen's VREF through a 1 MOhm and
+  1 pF filter (128 of 132 nV/rtHz at 1 MHz at ss_hot, review cases M4 and M14). The filter is now
+  500 kOhm and 10 pF (32 kHz). A filter shorted onto the bandgap's 2 uA output would take 20 us or
+  more to charge, so two buffered copies of VREF work on it instead: one sources only when the filter
+  lies about 4 mV below VREF, the other sinks only when it lies 4 mV above. A mirror skewed 1.1 to 1
+  in each sets that window, so in lock both are off and add no noise, and no signal opens them. The
+  first version with a 1 MOhm resistor, the sourcing side only and a tail on `nbias` failed three
+  ways. The tail restarted at the wake and pulled the buffer's output low for 50 ns, which lifted the
+  filter 6 mV. VREF itself jumps 25 mV for about 50 ns at the wake, which also started it. And the
+  powerup bench's kick dragged the filter up with VREF to about 1.5 V, and it came back through the
+  resistor into VREF in 47 us (ldo block bench and powerup bench at tt, run by hand on the working
+  tree of 3b83474, 2026-12-24). Fixes: tails from VREF that run through standby, the buffers reading
+  VREF through 500 kOhm and 1 pF, the sinking side, and 500 kOhm in place of 1 MOhm so that the rail
+  meets the bias-wait row below at ss_hot (1.47 % with 1 MOhm, powerup bench run by hand on the
+  working tree of 7ea2a3b). The amplifiers' inputs still move
+  the filter 1.7 to 2.4 mV at standby entry and 2.3 to 3.2 mV at the wake (ldo block bench), and that
+  is the rail's remaining error at 3 us. Under mismatch the window is narrow: over 20 seeds at tt
+  (operating point of bias_gen and the LDO with a 526 Ohm load, on 0b71e90 with scratch decks) the
+  filter sits within 0.13 mV of VREF in 19, and in seed 17 it sits 1.1 mV above with the sourcing
+  side's output at 1.14 V, partly on. Its effect on the rail's noise was not run.
+- **Rail noise with the filter.** The pn bench at ss_hot gives 34.9 nV/rtHz on the rail at 1 MHz,
+  19.1 of it bias_gen's VREF, at -42.9 MHz/V of rail pushing, so the rail's sources sum to
+  -120.1 dBc/Hz against the budget of -112 (8.1 dB of margin). The whole phase noise is -108.3 dBc/Hz
+  against the specification's -102 (run r_pn_ss, `signoff sim signoff/hilpll.toml pn --corner
+  ss_hot` on 0b71e90, 2026-12-24, 6.96 CPU min against 5.74 in CI18, with every part of the bench
+  about 20 % slower while eight other ngspice processes ran on the machine). The rail pushing read
+  -45.7 MHz/V in CI18 with the 1 MOhm and 1 pF filter. The LDO's own devices now give about
+  29 nV/rtHz, the largest part of what is left.
+- **Relock with the rail held.** The model bench's relock at ss_hot and 105 C takes 0.724 us against
+  3 us (3.292 us in CI18). Its bias run holds the rail at 0.999 V in standby, and after the wake
+  the rail is within 1 % of 1.0038 V in 0.149 us and off by +9.12 mV at 0.2 us, +2.42 mV at 1 us
+  and -0.02 mV at 3 us, so the tank is 0.39 MHz off at the release (run r_model_ss, `signoff sim
+  signoff/hilpll.toml model --corner ss_hot` on 0b71e90, 2026-12-24). The bench took 23.6 CPU min
+  for its two parts against 20.0 in CI18; its grown-swing and lock-point runs were 13 to 20 % slower
+  on the loaded machine, and its wake runs took 225.7 CPU s against 146.3, so part of that rise
+  comes from the LDO's new devices (not separated). The relock's bias run loads the rail with one
+  kit strip of the length for the VCO bench's core current, and in the ldo block bench one such
+  strip of 2.327 um draws about 1.0 mA at 1.0 V rather than 1.9 mA, because its contacts count
+  too, so that bench uses two. At the lighter load the preset integrator lifts the rail after the
+  wake (+5.1 mV at 0.2 us in the ldo block bench with one strip at ss_hot, by hand on 804991f),
+  which is the sign that the relock run shows.
+- **VREF's mismatch spread (open).** Operating points of bias_gen over 20 mismatch seeds at tt give
+  VREF a spread of 7.0 % sigma (0.874 to 1.093 V). The bandgap mirror dominates: its four devices at
+  9 times the area (W 6 um, L 12 um) give 3.3 %, at 16 times (W 8 um, L 16 um) 3.0 %, and with the
+  amplifier's pair and loads also at 9 times the area 2.75 % (0.948 to 1.045 V). The amplifier alone
+  at 9 times changes nothing (7.0 %). With the mirror at 9 times and the amplifier at 9 times, one
+  seed's operating point fell into the latched state (1.747 V). The rest of the spread is in the
+  resistors and the PNP devices, which were not tried. These were scratch copies of the cell
+  (2026-12-24), bias_gen is unchanged, and the start-up time with the larger mirror was not run.
+- **Rail at the end of the bias wait.** The powerup bench reads the sequencer's bias wait from
+  `rtl/sequencer.sv` (375 cycles of the 62.5 MHz logic clock, 6.0 us), starts it when the supply
+  reaches its level, and prints the rail's error from its settled level at its end in the 10 us and
+  1 ms ramps (row `powerup_rail_bias_wait`, at most 1 %). Figures on 0b71e90 (runs r_pu_tt,
+  r_pu_ss_hot and r_pu_ff_cold, `signoff sim signoff/hilpll.toml powerup --corner C`, 2026-12-24):
+
+  | Corner | Error at the wait's end (%) | Rail settles (us) | VREF settles (us) | Rail back after the kick (us) | CPU min (CI18) |
+  |---|---|---|---|---|---|
+  | tt | 0.521 | 13.22 | 11.49 | 6.64 | 1.25 (1.18) |
+  | ss_hot | 0.699 | 14.64 | 12.52 | 8.48 | 1.33 (1.27) |
+  | ff_cold | 0.444 | 12.56 | 11.20 | 4.88 | 1.12 (1.01) |
+
+  The 1 ms ramp's error at the wait's end is 0.03 to 0.04 %.
+
 ## VCO
 
 - **MP too weak.** A `pfet_01v8_lvt` at L 0.35 um carries about 6 uA/um at |Vgs| 0.6 V, so a 60 um MP
