@@ -377,6 +377,28 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   seed's operating point fell into the latched state (1.747 V). The rest of the spread is in the
   resistors and the PNP devices, which were not tried. These were scratch copies of the cell
   (2026-12-24), bias_gen is unchanged, and the start-up time with the larger mirror was not run.
+- **Loop bench's settling run stopped at tt (open).** On 804991f the loop bench at tt ran its
+  whole transistor run (correction sign +1 in every cycle) and then stopped in the settling run's
+  first, open-loop deck with "Timestep too small; time = 2e-09" at node `vrst_src#branch` (run
+  r_loop_tt, `signoff sim signoff/hilpll.toml loop --corner tt`, 18.1 CPU min, 2026-12-24).
+  That deck holds no LDO. The same deck stops in the same way with main's cells in place of this
+  branch's, and it runs through when VCTRL's start level is moved by 79 uV or when the behavioural
+  oscillator's frequency table is CI18's, so the stop comes from the oscillator's first half period
+  landing on the reference's first edge at exactly 2 ns. Only the bias levels held from the bias
+  start-up run and the VCO bench's fit, which follow the new LDO by a few hundred microvolts, differ
+  from CI18's deck. Shorter runs, a 0.1 ns step, and other output delays of the oscillator did not
+  clear it (scratch decks copied from the run, 2026-12-24). The bench itself was not changed. A
+  start phase for the oscillator, or a first reference edge off the half period, would keep the two
+  apart.
+- **Loop bench at ss_hot with the new LDO.** Every row is met: 1.314 ps of wander and 9.33 ppm
+  (1.380 ps and 8.68 ppm in CI18), 11.56 % of model agreement, 32 tank cycles in every feedback
+  period, the correction sign +1 in every cycle and a start offset of -0.019 % (run r_loop_ss on
+  804991f, 2026-12-24). The whole transistor run reached its end with no overflow and the settling
+  run's operating point solved, the two stops of the earlier standby regulator. The bench took
+  24.9 CPU min against 18.5 in CI18: its whole transistor run 15.8 against 10.5 and its settling run
+  7.1 against 5.9, while its lock-point runs took the same time as in CI18 (1.91 against 1.93), so
+  the new LDO costs about 5 CPU min a corner in the whole transistor run. Its cause (the filter's
+  slow nodes or the buffers' high-impedance outputs) is not found, and no equal cut was made.
 - **Rail at the end of the bias wait.** The powerup bench reads the sequencer's bias wait from
   `rtl/sequencer.sv` (375 cycles of the 62.5 MHz logic clock, 6.0 us), starts it when the supply
   reaches its level, and prints the rail's error from its settled level at its end in the 10 us and
@@ -910,6 +932,12 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- Rail runs: `signoff sim signoff/hilpll.toml BENCH --corner C` on an archive of the named commit
+  (2026-12-24, 21:00 to 22:10, beside three other sessions' runs on the 8 cores): r_pu_tt,
+  r_pu_ss_hot and r_pu_ff_cold (powerup, 0b71e90), r_pn_ss (pn at ss_hot, 0b71e90), r_model_ss
+  (model at ss_hot, 0b71e90), r_loop_tt and r_loop_ss (loop at tt and ss_hot, 804991f, which
+  differs from 0b71e90 in a comment and these notes only); and `python3 -m hilpll.blockbench
+  benches/blocks/ldo.spice C` at tt, ss_hot, ff_cold and ff_hot_low on 0b71e90.
 - CI15: `.ci/run` on a clean clone of commit c001ae7 (2026-12-24 15:53 to 16:31, 8 cores, HOME
   empty, nothing else running). SIGNOFF OPEN (exit 0), 556 tests passed, 24 of 32 spec items and all
   5 planted faults caught, 37.5 min of wall time and 217.0 CPU min. It is the first run with the
