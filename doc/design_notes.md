@@ -320,7 +320,9 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
   The errors are read against the rail's level 18 to 20 us after the wake. The rail dips 58 to
   129 mV in the first 50 ns, while bias_gen restarts `nbias` and the fast amplifier's tail with it.
-  The 4.29 uA at tt (7.7 uW) goes in the standby table's LDO line. The VCO's tap divider is still on
+  The 4.29 uA at tt (7.7 uW) goes in the standby table's LDO line. The same runs give 46.1, 38.0
+  and 41.7 dB of PSRR at 1 MHz at tt, ss_hot and ff_cold, and 27.3 dB at the ff_hot_low crossing,
+  where the first cut gave 27.8 dB (ldo block bench on 1c1a8c5's LDO, run by hand at ff_hot_low). The VCO's tap divider is still on
   in standby in this tree, and it draws about 7 uA, more than the standby regulator can source, so
   the whole IP's standby rail waits for that divider to be switched off.
 - **Integrator preset.** Left idle in standby, the integrator sat at its no-load level and took 2 us
@@ -339,12 +341,12 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   filter 6 mV. VREF itself jumps 25 mV for about 50 ns at the wake, which also started it. And the
   powerup bench's kick dragged the filter up with VREF to about 1.5 V, and it came back through the
   resistor into VREF in 47 us (ldo block bench and powerup bench at tt, run by hand on the working
-  tree of 3b83474, 2026-12-24). Fixes: tails from VREF that run through standby, the buffers reading
+  trees of bdc7274 to 3b83474, 2026-12-24). Fixes: tails from VREF that run through standby, the buffers reading
   VREF through 500 kOhm and 1 pF, the sinking side, and 500 kOhm in place of 1 MOhm so that the rail
   meets the bias-wait row below at ss_hot (1.47 % with 1 MOhm, powerup bench run by hand on the
-  working tree of 7ea2a3b). The amplifiers' inputs still move
-  the filter 1.7 to 2.4 mV at standby entry and 2.3 to 3.2 mV at the wake (ldo block bench), and that
-  is the rail's remaining error at 3 us. Under mismatch the window is narrow: over 20 seeds at tt
+  working tree of 7ea2a3b). The amplifiers' inputs still move the filter 1.7 to 2.4 mV at standby
+  entry and 2.3 to 3.2 mV at the wake (ldo block bench), and that is the rail's remaining error at
+  3 us. Under mismatch the window is narrow: over 20 seeds at tt
   (operating point of bias_gen and the LDO with a 526 Ohm load, on 0b71e90 with scratch decks) the
   filter sits within 0.13 mV of VREF in 19, and in seed 17 it sits 1.1 mV above with the sourcing
   side's output at 1.14 V, partly on. Its effect on the rail's noise was not run.
@@ -353,7 +355,7 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   -120.1 dBc/Hz against the budget of -112 (8.1 dB of margin). The whole phase noise is -108.3 dBc/Hz
   against the specification's -102 (run r_pn_ss, `signoff sim signoff/hilpll.toml pn --corner
   ss_hot` on 0b71e90, 2026-12-24, 6.96 CPU min against 5.74 in CI18, with every part of the bench
-  about 20 % slower while eight other ngspice processes ran on the machine). The rail pushing read
+  about 20 % slower while other sessions' runs shared the machine). The rail pushing read
   -45.7 MHz/V in CI18 with the 1 MOhm and 1 pF filter. The LDO's own devices now give about
   29 nV/rtHz, the largest part of what is left.
 - **Relock with the rail held.** The model bench's relock at ss_hot and 105 C takes 0.724 us against
