@@ -322,7 +322,8 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   129 mV in the first 50 ns, while bias_gen restarts `nbias` and the fast amplifier's tail with it.
   The 4.29 uA at tt (7.7 uW) goes in the standby table's LDO line. The same runs give 46.1, 38.0
   and 41.7 dB of PSRR at 1 MHz at tt, ss_hot and ff_cold, and 27.3 dB at the ff_hot_low crossing,
-  where the first cut gave 27.8 dB (ldo block bench on 1c1a8c5's LDO, run by hand at ff_hot_low). The VCO's tap divider is still on
+  where the LDO of 1c1a8c5 gives 25.5 dB (and 38.2 dB at tt) on the same bench's supply rejection
+  (run by hand on an archive of 1c1a8c5). The VCO's tap divider is still on
   in standby in this tree, and it draws about 7 uA, more than the standby regulator can source, so
   the whole IP's standby rail waits for that divider to be switched off.
 - **Integrator preset.** Left idle in standby, the integrator sat at its no-load level and took 2 us
