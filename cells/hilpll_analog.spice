@@ -9,7 +9,7 @@ xldo vdd vss vref nbias bias_lp vdd_vco ldo
 
 * oscillator
 xtrim vdd vss vref vco_en trim3 trim2 trim1 trim0 vtrim vco_trim
-xvco vdd_vco vss tank_p tank_n vctrl vtrim band4 band3 band2 band1 band0 vco
+xvco vdd_vco vss tank_p tank_n vctrl vtrim vco_en band4 band3 band2 band1 band0 vco
 
 * sampler clock path
 xbuf vdd vss nbias div_en tank_p tank_n buf_p buf_n cml_buf

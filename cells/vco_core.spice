@@ -1,6 +1,6 @@
 * VCO core
 
-.subckt vco_core vdd_vco vss p n vctrl vtrim band4 band3 band2 band1 band0
+.subckt vco_core vdd_vco vss p n vctrl vtrim en band4 band3 band2 band1 band0
 
 * current-reuse pair
 * MP is kept narrow because its gate capacitance follows the swing and the tank's DC level, so a
@@ -15,9 +15,10 @@ Xbias vtrim gate vss sky130_fd_pr__res_high_po_0p35 l=8.6 $ 8 kOhm, 14x Rp, 13 n
 * fixed tank capacitance
 Xfixed p n sky130_fd_pr__cap_mim_m3_1 w=12.85 l=12.85 $ 0.34 pF, locks near mid code at every corner
 
-* varactor well tap at 3/8 of the rail, 7 uA
+* varactor well tap at 3/8 of the rail, 7 uA, off in standby
 Xtap_top vdd_vco tap_low vss sky130_fd_pr__res_xhigh_po_0p35 l=13.75
-Xtap_bottom tap_low vss vss sky130_fd_pr__res_xhigh_po_0p35 l=8.25
+Xtap_bottom tap_low tap_foot vss sky130_fd_pr__res_xhigh_po_0p35 l=8.25
+Xtap_switch tap_foot en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.2 kOhm against 54 kOhm
 
 * Each varactor slice sees VCTRL against its own well, which is ac-coupled to the tank and biased
 * from vss, the tap or the rail. Under the tank's swing one hvt slice's capacitance slope is a bell
