@@ -2,7 +2,9 @@
 
 module standby_ctrl #(
     parameter int ENTER_CYCLES = 8,
-    parameter int WAKE_CYCLES  = 25,
+    // Wake for 53 reference cycles, so that the pump comes on 304 ns after the VCO, once the slowest
+    // tank has started and runs within 0.1 % of its locked frequency (260 ns at ss_hot, 105 C).
+    parameter int WAKE_CYCLES  = 53,
     parameter int PUMP_CYCLES  = 16
 ) (
     input  logic clk,
@@ -16,10 +18,12 @@ module standby_ctrl #(
     output logic clocks_on
 );
 
+    localparam int TIMER_BITS = $clog2(WAKE_CYCLES > ENTER_CYCLES ? WAKE_CYCLES : ENTER_CYCLES);
+
     typedef enum logic [2:0] {ACTIVE, ENTERING, ASLEEP, WAKING, RELEASING} state_t;
 
-    state_t     state;
-    logic [4:0] timer;
+    state_t                state;
+    logic [TIMER_BITS-1:0] timer;
 
     // The sequencer is frozen for a few cycles before the blocks turn off, so that a window
     // that ends in that time never reads a stopped counter.
@@ -38,7 +42,7 @@ module standby_ctrl #(
                 ACTIVE: if (request) begin
                     state <= ENTERING;
                     hold  <= 1'b1;
-                    timer <= 5'(ENTER_CYCLES - 1);
+                    timer <= TIMER_BITS'(ENTER_CYCLES - 1);
                 end
                 ENTERING: if (timer == 0) begin
                     state        <= ASLEEP;
@@ -55,7 +59,7 @@ module standby_ctrl #(
                     blocks_on <= 1'b1;
                     low_power <= 1'b0;
                     clocks_on <= 1'b1;
-                    timer     <= 5'(WAKE_CYCLES - 1);
+                    timer     <= TIMER_BITS'(WAKE_CYCLES - 1);
                 end
                 WAKING: begin
                     if (timer == 0) state <= RELEASING;
@@ -63,7 +67,7 @@ module standby_ctrl #(
 
                     // Turn the pump on PUMP_CYCLES reference cycles (128 ns) before the dividers
                     // and the PFD leave reset, so that its dump node settles first.
-                    if (timer < 5'(PUMP_CYCLES)) pump_run <= 1'b1;
+                    if (timer < TIMER_BITS'(PUMP_CYCLES)) pump_run <= 1'b1;
                 end
                 RELEASING: begin
                     state        <= ACTIVE;

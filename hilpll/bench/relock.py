@@ -3,13 +3,15 @@
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 import model
-from hilpll import spice
+from hilpll import kit, spice
+from hilpll.measure import crossings, window_mean
 from hilpll.bench import coldstart, sensitivity, vco
 
 # standby times of the row, in seconds
@@ -25,14 +27,24 @@ START_SWING = 0.2
 # The run stops once the tank's swing is twice the start's, because an oscillating tank costs most
 # of the run.
 STOP_LEVEL = 0.4
-BIAS_RUN = 4e-6
 BIAS_STEP = 1e-9
-RECOVERY_BAND = 0.01
-# rail read after the wake: at the dividers' release, and 1 and 3 us on
-RAIL_READS = (0.2e-6, 1e-6, 3e-6)
 # high_po_1p41 strip, ohms a micron of length
 LOAD_OHM_PER_UM = 319 / 1.41
 LEAK_LOW, LEAK_HIGH, LEAK_STEP = 0.3, 1.5, 0.05
+
+# wake bench: standby times run on transistors, and the reads after the wake
+WAKE_STANDBY = (1e-6, 1e-3)
+READS = (0.2e-6, 1e-6, 3e-6)
+ENTRY_EDGE = 1e-9
+STANDBY_STEP = 1e-9
+RAIL_RUN = READS[-1] + 20e-9
+FREQUENCY_WINDOW = 4e-9
+OFFSET_STEP = 2e-9
+REFERENCE_PERIOD = 8e-9
+CONTROLLER = kit.ROOT / "rtl" / "standby_ctrl.sv"
+FILTER_NODES = ("xfilter.zero", "filter_in", "vctrl")
+TANK_COLUMNS = ("p", "n", "vdd_vco", "vctrl", "vtrim")
+RAIL_COLUMNS = ("vdd_vco", "vtrim", "vctrl", "filter_in", "xfilter.zero")
 
 # Icarus run: cycles held in lock before standby, and watched after each wake
 LOCK_LIMIT_CYCLES = 6000
@@ -50,12 +62,20 @@ class RelockError(RuntimeError):
 
 # transistor decks
 
-def _edge_source(name, node, before, after, edge=WAKE_EDGE):
-    """A control stepped at EDGE through a 1 kOhm kit resistor."""
+def _steps_source(name, node, steps, edge=50e-12):
+    """A control through a 1 kOhm kit resistor, at the levels of STEPS, (time, level) pairs from time 0."""
+    points = [f"0 {steps[0][1]}"]
+    for (time, level), (_, before) in zip(steps[1:], steps):
+        points += [f"{time:g} {before}", f"{time + edge:g} {level}"]
     return (
-        f"v{name} {name}_source 0 pwl(0 {before} {edge:g} {before} {edge + 50e-12:g} {after})\n"
+        f"v{name} {name}_source 0 pwl({' '.join(points)})\n"
         f"X{name}_drive {name}_source {node} 0 sky130_fd_pr__res_high_po_0p35 l=1.1\n"
     )
+
+
+def _edge_source(name, node, before, after, edge=WAKE_EDGE):
+    """A control stepped at EDGE through a 1 kOhm kit resistor."""
+    return _steps_source(name, node, [(0, before), (edge, after)])
 
 
 def vco_wake_deck(ctx, band, vctrl, trim):
@@ -110,74 +130,318 @@ def load_length(rail_v, current_a):
     return rail_v / current_a / LOAD_OHM_PER_UM
 
 
-def bias_wake_deck(ctx, core_current):
-    """Bias, rail and pump reference at their standby operating point, woken at WAKE_EDGE.
+# the wake bench
 
-    A kit resistor switched on at the wake draws the core current that the VCO bench measured at
-    the grown swing, and stands in for the core on the rail.
-    """
-    vdd = ctx.corner.vdd
+def wake_timing(text=None):
+    """Pump enable and dividers' release after vco_en rises, in seconds, from the standby controller."""
+    text = CONTROLLER.read_text() if text is None else text
+    cycles = {}
+    for name in ("WAKE_CYCLES", "PUMP_CYCLES"):
+        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)\n]", text)
+        if match is None:
+            raise RelockError(f"the standby controller sets no {name}")
+        cycles[name] = int(match.group(1))
+    wake, pump = cycles["WAKE_CYCLES"], cycles["PUMP_CYCLES"]
+    if not 0 < pump < wake:
+        raise RelockError(f"a wake of {wake} cycles with the pump enabled {pump} cycles before its end")
+    # The controller counts WAKE_CYCLES - 1 down to zero and releases on the cycle after, and the pump
+    # comes on at the edge that sees the count under PUMP_CYCLES.
+    return (wake - pump + 1) * REFERENCE_PERIOD, (wake + 1) * REFERENCE_PERIOD
+
+
+def _replace(body, pattern, lines, what):
+    """BODY with the one line matching PATTERN replaced by LINES."""
+    found = re.findall(pattern, body, re.MULTILINE)
+    if len(found) != 1:
+        raise RelockError(f"the VCO bench netlist has {len(found)} lines of {what}, one expected")
+    return re.sub(pattern, lambda _: lines.rstrip("\n"), body, count=1, flags=re.MULTILINE)
+
+
+def pump_lines(pump_steps):
+    """The charge pump into the filter, its enable stepped by PUMP_STEPS, and the PFD held in reset."""
     return "".join([
-        "Bias and rail wake\n",
-        f'.include "{ctx.header}"\n',
-        f'.include "{ctx.netlist}"\n',
-        ".options method=trap\n",
-        f"vsupply vdd 0 {vdd}\n",
-        _edge_source("standby", "lp", vdd, 0),
-        _edge_source("enable", "en", 0, vdd),
-        "xbias vdd 0 lp vref nbias icp_ref bias_gen\n",
-        "xldo vdd 0 vref nbias lp rail ldo\n",
-        "vpump vdd pump_top 0\n",
-        "Xpump_diode icp_ref icp_ref pump_top vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 "
-        "ad=2.32 as=4.64 pd=16.58 ps=33.16\n",
-        "Xload_switch rail en load 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6.5 as=6.5 pd=50 ps=50\n",
-        f"Xload load 0 0 sky130_fd_pr__res_high_po_1p41 l={load_length(1.0, core_current):.3f}\n",
-        "Xrail_wire rail 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n",
-        ".control\n",
-        "set num_threads=1\n",
-        f"tran {BIAS_STEP:g} {BIAS_RUN:g} 0 {BIAS_STEP:g}\n",
-        f"meas tran rail_final avg v(rail) from={BIAS_RUN * 0.9:g} to={BIAS_RUN:g}\n",
-        f"meas tran icp_final avg i(vpump) from={BIAS_RUN * 0.9:g} to={BIAS_RUN:g}\n",
-        "let rail_error = abs(v(rail) / rail_final - 1)\n",
-        "let icp_error = abs(i(vpump) / icp_final - 1)\n",
-        f"meas tran rail_settled when rail_error={RECOVERY_BAND} cross=last from={WAKE_EDGE:g} to={BIAS_RUN:g}\n",
-        f"meas tran icp_settled when icp_error={RECOVERY_BAND} cross=last from={WAKE_EDGE:g} to={BIAS_RUN:g}\n",
-        f"meas tran rail_asleep find v(rail) at={WAKE_EDGE:g}\n",
-        f"let rail_us = (rail_settled - {WAKE_EDGE:g}) * 1e6\n",
-        f"let icp_us = (icp_settled - {WAKE_EDGE:g}) * 1e6\n",
-        *[f"meas tran rail_{index} find v(rail) at={WAKE_EDGE + at:g}\n" for index, at in enumerate(RAIL_READS)],
-        "echo BIAS_WAKE $&rail_us $&icp_us $&rail_asleep $&rail_final $&icp_final "
-        + " ".join(f"$&rail_{index}" for index in range(len(RAIL_READS))) + "\n",
-        "wrdata bias_wake.txt v(rail)\n",
-        ".endc\n.end\n",
+        _steps_source("pump_enable", "pump_en", pump_steps),
+        vco.driven("preset", "preset", 0),
+        vco.driven("pfd_reset", "pfd_rst_n", 0),
+        vco.driven("pfd_reference", "pfd_ref", 0),
+        vco.driven("pfd_feedback", "pfd_fb", 0),
+        "xpfd vdd 0 pfd_ref pfd_fb pfd_rst_n up upb dn dnb pfd\n",
+        "xpump vdd 0 icp_ref pump_en preset up upb dn dnb filter_in charge_pump\n",
     ])
 
 
-def read_bias_wake(log):
-    """Rail and pump reference recovery in seconds, and the rail asleep and awake, from the bias deck."""
+def core_lines(core_current, port_f):
+    """The core's grown current drawn from the rail while enabled, and the varactors' control port."""
+    side = vco.mim_side(port_f)
+    return "".join([
+        "Xcore_switch vdd_vco en core_load 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6.5 as=6.5 pd=50 ps=50\n",
+        f"Xcore_load core_load 0 0 sky130_fd_pr__res_high_po_1p41 l={load_length(1.0, core_current):.3f}\n",
+        f"Xvaractor_port vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}\n",
+        # The buffer and prescaler take the tank through capacitors, so a resistor gives their inputs a
+        # DC level once the coil is gone.
+        "Xtank_p p 0 0 sky130_fd_pr__res_high_po_1p41 l=100\n",
+        "Xtank_n n 0 0 sky130_fd_pr__res_high_po_1p41 l=100\n",
+    ])
+
+
+def wake_netlist(ctx, band, vctrl, controls, state=None, core=None):
+    """The VCO bench's blocks with the charge pump and PFD on the filter, the controls stepped by CONTROLS.
+
+    CONTROLS gives (time, level) steps for lp, en and the pump's enable. CORE, (current, port
+    capacitance), stands a resistor and a capacitor in for the VCO.
+    """
+    body, _ = vco.bench_netlist(ctx.header, ctx.netlist, band, vctrl, vco.TRIM_RESET,
+                                supply=f"{ctx.corner.vdd}", state=state)
+    body = _replace(body, r"^vstandby standby_source 0 .*\n^Xstandby_drive .*$",
+                    _steps_source("standby", "lp", controls["lp"]), "the standby control")
+    body = _replace(body, r"^venable enable_source 0 .*\n^Xenable_drive .*$",
+                    _steps_source("enable", "en", controls["en"]), "the enable control")
+    body = _replace(body, r"^vcontrol control_source 0 .*\n^Xcontrol_drive .*$",
+                    pump_lines(controls["pump"]), "the VCTRL control")
+    body = _replace(body, r"^Xpump_diode .*$", "", "the pump reference's diode")
+    if core is not None:
+        body = _replace(body, r"^xvco .* vco$", core_lines(*core), "the VCO")
+    return body
+
+
+def held_state(state, core=True):
+    """Lines that start a run from a standby run's final levels STATE.
+
+    The nodes that store charge over standby (the filter, the rail and tank, vtrim and the LDO's
+    and trim's inner nodes) are held by .ic, and the rest only guide the operating point, because a
+    held bandgap node stalls the first time step at ss_hot. The varactor model's inner nodes are
+    left out, because held they drive its cosh out of range.
+    """
+    skipped = ("#", "_source", "xvaractor")
+    kept = {node: level for node, level in state.items()
+            if node != "vdd" and not any(word in node for word in skipped) and (core or not node.startswith("xvco."))}
+    stored = set(FILTER_NODES) | {"rail", "vdd_vco", "p", "n", "vtrim"}
+    held = {node: level for node, level in kept.items() if node in stored or node.startswith(("xldo.", "xtrim."))}
+    guided = {node: level for node, level in kept.items() if node not in held}
+    return "\n".join([
+        ".nodeset " + " ".join(f"v({node})={level:.6g}" for node, level in sorted(guided.items())),
+        ic_line(held),
+    ])
+
+
+def ic_line(levels):
+    return ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in sorted(levels.items()))
+
+
+def standby_deck(ctx, lock, standby, name):
+    """The blocks awake at the lock point's VCTRL, put to standby at ENTRY_EDGE and left asleep for STANDBY.
+
+    The transient starts from the awake operating point, where the tank does not oscillate. Only
+    the run's last microsecond is kept, for its final levels.
+    """
+    vdd, vctrl = ctx.corner.vdd, float(lock["vctrl"])
+    controls = {"lp": [(0, 0), (ENTRY_EDGE, vdd)], "en": [(0, vdd), (ENTRY_EDGE, 0)],
+                "pump": [(0, vdd), (ENTRY_EDGE, 0)]}
+    body = wake_netlist(ctx, int(lock["band"]), vctrl, controls, state=lock["operating_point"]["state"])
+    stop = ENTRY_EDGE + standby
+    longest = max(STANDBY_STEP, standby / 1000)
+    return "\n".join([
+        f"Standby of {standby * 1e6:g} us",
+        body,
+        ic_line({node: vctrl for node in FILTER_NODES}),
+        ".control",
+        "set num_threads=1",
+        f"tran {STANDBY_STEP:g} {stop:g} {stop - min(standby / 2, 1e-6):g} {longest:g}",
+        "set filetype=ascii",
+        f"write {name}.raw",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def woken_controls(vdd, pump_after):
+    return {"lp": [(0, vdd), (WAKE_EDGE, 0)], "en": [(0, 0), (WAKE_EDGE, vdd)],
+            "pump": [(0, 0), (WAKE_EDGE + pump_after, vdd)]}
+
+
+def tank_deck(ctx, lock, asleep, pump_after, stop, name):
+    """Every transistor woken at WAKE_EDGE from the standby run's final levels ASLEEP, at the VCO bench's step."""
+    vdd = ctx.corner.vdd
+    body = wake_netlist(ctx, int(lock["band"]), float(lock["vctrl"]), woken_controls(vdd, pump_after))
+    return "\n".join([
+        "Wake of every transistor",
+        body,
+        held_state(asleep),
+        ".control",
+        "set num_threads=1",
+        f"tran {VCO_STEP:g} {stop:g} 0 {VCO_STEP:g}",
+        f"wrdata {name}.txt " + " ".join(f"v({node})" for node in TANK_COLUMNS),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def rail_deck(ctx, lock, asleep, pump_after, name):
+    """The wake to 3 us with a resistor drawing the core's grown current, and the awake levels of the same deck."""
+    vdd = ctx.corner.vdd
+    core = (float(lock["core_current_a"]), float(lock["vctrl_port_f"]))
+    body = wake_netlist(ctx, int(lock["band"]), float(lock["vctrl"]), woken_controls(vdd, pump_after), core=core)
+    stop = WAKE_EDGE + RAIL_RUN
+    return "\n".join([
+        "Wake of the rail, bias and VCTRL",
+        body,
+        held_state(asleep, core=False),
+        ".control",
+        "set num_threads=1",
+        f"tran {BIAS_STEP:g} {stop:g} 0 {BIAS_STEP:g}",
+        f"wrdata {name}.txt " + " ".join(f"v({node})" for node in RAIL_COLUMNS),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def awake_deck(ctx, lock, name):
+    """The rail deck's operating point awake, with the pump enabled and the filter at the lock point."""
+    vdd, vctrl = ctx.corner.vdd, float(lock["vctrl"])
+    controls = {"lp": [(0, 0)], "en": [(0, vdd)], "pump": [(0, vdd)]}
+    core = (float(lock["core_current_a"]), float(lock["vctrl_port_f"]))
+    body = wake_netlist(ctx, int(lock["band"]), vctrl, controls, state=lock["operating_point"]["state"], core=core)
+    return "\n".join([
+        "Rail and bias awake",
+        body,
+        ".nodeset " + " ".join(f"v({node})={vctrl:.6g}" for node in FILTER_NODES),
+        ".control",
+        "set num_threads=1",
+        "op",
+        "echo AWAKE " + " ".join(f"$&v({node})" for node in RAIL_COLUMNS[:2]),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def read_awake(log):
+    """(rail, vtrim) of the awake deck."""
     for line in log.splitlines():
         parts = line.split()
-        if parts[:1] == ["BIAS_WAKE"]:
+        if parts[:1] == ["AWAKE"]:
             try:
                 values = [float(value) for value in parts[1:]]
             except ValueError:
                 break
-            if len(values) != 5 + len(RAIL_READS) or not all(math.isfinite(value) for value in values):
-                break
-            rail_us, icp_us, asleep, awake, icp, *reads = values
-            return {"rail_s": rail_us * 1e-6, "icp_s": icp_us * 1e-6, "rail_asleep_v": asleep,
-                    "rail_awake_v": awake, "icp_ref_a": abs(icp),
-                    "rail_error_v": {at: level - awake for at, level in zip(RAIL_READS, reads)}}
-    raise spice.SimulationError("the bias wake run did not print its recovery times")
+            if len(values) == 2 and all(math.isfinite(value) for value in values):
+                return values
+            break
+    raise spice.SimulationError("the awake deck did not print its rail and vtrim")
 
 
-def rail_offset(time, rail, awake, slope, edge=WAKE_EDGE):
-    """(times after the wake, Hz) of the tank's offset while the rail recovers, at SLOPE Hz/V."""
+# wake measurements
+
+def frequency_at(time, tank, at, window=FREQUENCY_WINDOW):
+    """The tank's frequency over whole cycles in the WINDOW before AT, or None before it oscillates."""
+    time, tank = np.asarray(time, dtype=float), np.asarray(tank, dtype=float)
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(tank))):
+        raise spice.SimulationError("the tank holds a value that is not a number")
+    if at > time[-1] * (1 + 1e-9) or at - window < time[0]:
+        raise spice.SimulationError(f"no tank frequency at {at * 1e9:.1f} ns in a run of {time[-1] * 1e9:.1f} ns")
+    rises = crossings(time, tank, 0.0, "rise")
+    rises = rises[(rises >= at - window) & (rises <= at)]
+    if rises.size < 3 or np.ptp(tank[(time >= at - window) & (time <= at)]) < START_SWING:
+        return None
+    return float((rises.size - 1) / (rises[-1] - rises[0]))
+
+
+def rail_error(time, rail, level, start):
+    """Largest |RAIL - LEVEL| in volts from START to the run's end."""
     time, rail = np.asarray(time, dtype=float), np.asarray(rail, dtype=float)
-    after = time >= edge
-    if after.sum() < 2 or not (np.all(np.isfinite(rail)) and math.isfinite(awake) and math.isfinite(slope)):
-        raise RelockError("the rail's recovery holds no run after the wake, or a value that is not a number")
-    return (time[after] - edge).tolist(), (slope * (rail[after] - awake)).tolist()
+    after = time >= start
+    if after.sum() < 2 or not (np.all(np.isfinite(rail[after])) and math.isfinite(level)):
+        raise spice.SimulationError("the rail holds no run after the pump's enable, or a value that is not a number")
+    return float(np.max(np.abs(rail[after] - level)))
+
+
+def worst_magnitude(values):
+    """The value of VALUES with the largest magnitude, sign kept; a missing or garbled one raises."""
+    values = list(values)
+    if not values or any(value is None or not math.isfinite(value) for value in values):
+        raise RelockError(f"no worst of {values!r}")
+    return max(values, key=abs)
+
+
+def pushed_offset(pushes, rail, vtrim, vctrl=None):
+    """Hz from the rail, gate and VCTRL moves (V) times their pushes; the gate follows vtrim through Rbias."""
+    offset = pushes["rail_hz_per_v"] * np.asarray(rail) + pushes["gate_hz_per_v"] * np.asarray(vtrim)
+    if vctrl is not None:
+        offset = offset + pushes["kvco_hz_per_v"] * np.asarray(vctrl)
+    return offset
+
+
+def wake_run(ctx, lock, standby, pushes, reference_hz, folder):
+    """Standby of STANDBY, then the wake of every transistor and of the rail; the figures of that wake."""
+    tag = f"{standby * 1e6:g}us"
+    pump_after, release_after = wake_timing()
+    vctrl_lock = float(lock["vctrl"])
+
+    # standby from the awake operating point
+    print(f"wake: {standby * 1e6:g} us of standby from the lock point", flush=True)
+    spice.run(standby_deck(ctx, lock, standby, f"standby_{tag}"), folder, f"standby_{tag}")
+    asleep = spice.read_final_state(folder / f"standby_{tag}.raw")
+    missing = [node for node in ("vctrl", "vdd_vco", *FILTER_NODES) if node not in asleep]
+    if missing:
+        raise spice.SimulationError(f"the standby run kept no level of {', '.join(missing)}")
+
+    # every transistor through the pump's enable
+    stop = WAKE_EDGE + max(pump_after, READS[0]) + 2 * VCO_STEP
+    print(f"wake: every transistor for {stop * 1e9:.0f} ns after {standby * 1e6:g} us of standby", flush=True)
+    spice.run(tank_deck(ctx, lock, asleep, pump_after, stop, f"tank_{tag}"), folder, f"tank_{tag}")
+    time, columns = spice.read_wrdata(folder / f"tank_{tag}.txt", TANK_COLUMNS)
+    tank = columns["p"] - columns["n"]
+    above = np.flatnonzero((tank >= START_SWING) & (time > WAKE_EDGE))
+    start = None if above.size == 0 else float(time[above[0]] - WAKE_EDGE)
+
+    def error_at(at):
+        found = frequency_at(time, tank, WAKE_EDGE + at)
+        return None if found is None else vco.at_step(found, VCO_STEP) / reference_hz - 1
+
+    # VCTRL carries the tank's second harmonic, so it is read as its mean over the frequency's window.
+    def mean_at(node, at):
+        return window_mean(time, columns[node], WAKE_EDGE + at - FREQUENCY_WINDOW, WAKE_EDGE + at)
+
+    # rail, bias and VCTRL to 3 us
+    print(f"wake: rail, bias and VCTRL for {RAIL_RUN * 1e6:g} us, a resistor drawing the core's current", flush=True)
+    spice.run(rail_deck(ctx, lock, asleep, pump_after, f"rail_{tag}"), folder, f"rail_{tag}")
+    slow_time, slow = spice.read_wrdata(folder / f"rail_{tag}.txt", RAIL_COLUMNS)
+
+    def level(node, at):
+        return float(np.interp(WAKE_EDGE + at, slow_time, slow[node]))
+
+    awake_rail, awake_trim = pushes["awake"]
+    moves = {at: {"rail": level("vdd_vco", at) - awake_rail, "vtrim": level("vtrim", at) - awake_trim,
+                  "vctrl": level("vctrl", at) - vctrl_lock} for at in READS}
+    found = {
+        "standby_s": standby, "start_s": start, "pump_after_s": pump_after, "release_after_s": release_after,
+        "rail_asleep_v": float(asleep["vdd_vco"]), "vctrl_asleep_v": float(asleep["vctrl"]),
+        "error_at_pump": error_at(pump_after), "error_transistor": {READS[0]: error_at(READS[0])},
+        "rail_error_v": rail_error(slow_time, slow["vdd_vco"], awake_rail, WAKE_EDGE + pump_after),
+        "moves": moves,
+        "error_pushed": {at: float(pushed_offset(pushes, move["rail"], move["vtrim"], move["vctrl"])) / reference_hz
+                         for at, move in moves.items()},
+    }
+
+    # The model's offset leaves VCTRL out, because the model moves VCTRL itself: from the tank run while
+    # it lasts, then from the slow run through the pushes.
+    times = []
+    offsets = []
+    for at in np.arange(FREQUENCY_WINDOW, time[-1] - WAKE_EDGE + 1e-12, OFFSET_STEP):
+        frequency = frequency_at(time, tank, WAKE_EDGE + at)
+        if frequency is None:
+            continue
+        vctrl = mean_at("vctrl", at)
+        times.append(float(at))
+        offsets.append(vco.at_step(frequency, VCO_STEP) - reference_hz - pushes["kvco_hz_per_v"] * (vctrl - vctrl_lock))
+    later = slow_time[slow_time > WAKE_EDGE + (times[-1] if times else 0) + 1e-12] - WAKE_EDGE
+    later = later[:: max(1, later.size // 200)]
+    times += later.tolist()
+    offsets += pushed_offset(pushes, np.interp(WAKE_EDGE + later, slow_time, slow["vdd_vco"]) - awake_rail,
+                             np.interp(WAKE_EDGE + later, slow_time, slow["vtrim"]) - awake_trim).tolist()
+    found["offset"] = [times, offsets]
+    found["move_v"] = [float(np.interp(WAKE_EDGE + release_after, slow_time, slow[node])) - vctrl_lock
+                       for node in FILTER_NODES]
+    return found
 
 
 def leak_deck(ctx):
@@ -224,10 +488,11 @@ def leakage_at(levels, drawn, level):
     return float(np.interp(level, levels, drawn))
 
 
-def wake_figures(ctx, band, vctrl, folder, core_current):
-    """Standby leakage, VCO start at each trim code and bias recovery at the context's corner."""
+def wake_figures(ctx, lock, folder):
+    """Standby leakage, the wake bench after each standby time and the VCO start at each trim code."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    band, vctrl = int(lock["band"]), float(lock["vctrl"])
 
     # leakage into VCTRL in standby
     print("relock: standby leakage into VCTRL, pump and filter", flush=True)
@@ -235,25 +500,48 @@ def wake_figures(ctx, band, vctrl, folder, core_current):
     levels, drawn = read_leak(folder / "leak.txt")
     found = {"leak_levels": levels.tolist(), "leak_drawn": drawn.tolist()}
 
-    # bias and rail recovery
-    print("relock: bias and rail wake from their standby operating point", flush=True)
-    found["bias"] = read_bias_wake(spice.run(bias_wake_deck(ctx, core_current), folder, "bias_wake"))
-    time, columns = spice.read_wrdata(folder / "bias_wake.txt", ("rail",))
+    # pushes and the locked frequency at the grown swing
+    print(f"relock: rail and gate pushes and the locked frequency at band {band}, VCTRL {vctrl:.3f} V", flush=True)
+    grown = sensitivity.grown_sensitivities(ctx.header, ctx.netlist, folder / "push", lock["operating_point"], band,
+                                            vctrl, ("rail", "gate"), trims=(vco.TRIM_RESET,))
+    awake = read_awake(spice.run(awake_deck(ctx, lock, "awake"), folder, "awake"))
+    pushes = {"rail_hz_per_v": grown["rail_hz_per_v"], "gate_hz_per_v": grown["gate_hz_per_v"],
+              "kvco_hz_per_v": -abs(float(lock["kvco_hz_per_v"])), "awake": awake}
+    found.update(pushes=pushes, locked_hz=grown["trims"][vco.TRIM_RESET]["f_hz"])
 
-    # rail pushing of the awake VCO at the lock point
-    print(f"relock: rail pushing of the VCO at band {band}, VCTRL {vctrl:.3f} V", flush=True)
-    point = vco.operating_point(ctx.header, ctx.netlist, folder, name="push_operating_point")
-    pushed = sensitivity.grown_sensitivities(ctx.header, ctx.netlist, folder / "push", point, band, vctrl, ("rail",))
-    found["pushing_hz_per_v"] = pushed["rail_hz_per_v"]
-    found["rail_offset"] = rail_offset(time, columns["rail"], found["bias"]["rail_awake_v"], found["pushing_hz_per_v"])
+    # the wake bench
+    found["wakes"] = [wake_run(ctx, lock, standby, pushes, found["locked_hz"], folder) for standby in WAKE_STANDBY]
 
-    # VCO start at each trim code
-    found["vco_start"] = {}
+    # VCO start: the reset code's from the wake bench, the others from the standby operating point
+    starts = [wake["start_s"] for wake in found["wakes"]]
+    found["vco_start"] = {vco.TRIM_RESET: None if None in starts else max(starts)}
     for trim in TRIM_CODES:
+        if trim == vco.TRIM_RESET:
+            continue
         print(f"relock: VCO wake at trim code {trim}, band {band}, VCTRL {vctrl:.3f} V", flush=True)
         spice.run(vco_wake_deck(ctx, band, vctrl, trim), folder, f"vco_wake_{trim}", stops=True)
         found["vco_start"][trim] = read_start(folder / f"vco_wake_{trim}.txt")
     return found
+
+
+def wake_rows(wakes):
+    """The two wake rows: the worst frequency error at the pump's enable (%) and rail error after it (mV)."""
+    if not wakes:
+        raise RelockError("no wake ran")
+    for wake in wakes:
+        if wake.get("error_at_pump") is None:
+            raise RelockError(f"the tank did not oscillate at the pump's enable after {wake['standby_s'] * 1e6:g} us "
+                              "of standby")
+    error = worst_magnitude(wake["error_at_pump"] for wake in wakes)
+    rail = worst_magnitude(wake["rail_error_v"] for wake in wakes)
+    return {"wake_freq_error_pct": abs(error) * 100, "wake_rail_error_mv": abs(rail) * 1e3}
+
+
+def nearest_wake(wakes, standby):
+    """The entry of WAKES whose standby time is nearest STANDBY on a log scale."""
+    if not wakes or not (math.isfinite(standby) and standby > 0):
+        raise RelockError(f"no wake figures for a standby of {standby!r} s")
+    return min(wakes, key=lambda wake: abs(math.log(wake["standby_s"] / standby)))
 
 
 # droop and the model's wake
@@ -278,13 +566,16 @@ class RelockDrive(coldstart.ModelDrive):
     Standby stops the loop as a divider reset does. While asleep the filter droops by the leakage
     at the VCTRL it was left at, and at the next release the dividers start from the drooped
     filter. The tank starts START_DELAY after the VCO's enable, so a release before that moves the
-    divider's first edge to the tank's start. RAIL_OFFSET, (times after the enable, Hz), is the
-    tank's offset while the rail recovers from standby.
+    divider's first edge to the tank's start. WAKES holds the wake bench's figures for each of its
+    standby times: the tank's offset, (times after the enable, Hz), while the rail and bias recover,
+    and the filter's move (V) from its lock level to the release. The standby time nearest the one
+    asleep picks them, and the leakage's droop over that time is taken out of the move, so that a
+    standby time of its own keeps the difference of the droops.
     """
 
-    def __init__(self, params, bands, period, leak_levels, leak_drawn, start_delay, rail_offset=None):
+    def __init__(self, params, bands, period, leak_levels, leak_drawn, start_delay, wakes=()):
         super().__init__(params, bands, period)
-        self.rail_offset = None if rail_offset is None else [np.asarray(column, dtype=float) for column in rail_offset]
+        self.wake_figures = list(wakes)
         self.leak_levels = np.asarray(leak_levels, dtype=float)
         self.leak_drawn = np.asarray(leak_drawn, dtype=float)
         self.start_delay = float(start_delay)
@@ -309,7 +600,8 @@ class RelockDrive(coldstart.ModelDrive):
             edges, low = super().falling_edge(time, {**outputs, "vco_en": 1, "div_en": 1, "bias_lp": 0})
             vctrl = float(self.voltages[2])
             leakage = leakage_at(self.leak_levels, self.leak_drawn, vctrl)
-            self.asleep = {"from": low, "vctrl_before": vctrl, "leakage": leakage, "run": len(self.runs)}
+            self.asleep = {"from": low, "vctrl_before": vctrl, "leakage": leakage, "run": len(self.runs),
+                           "entry": self.voltages.copy()}
             return edges, low
 
         # wake: droop over the time asleep, then start the dividers
@@ -319,6 +611,14 @@ class RelockDrive(coldstart.ModelDrive):
             asleep = self.asleep
             self.voltages = droop(self.params, self.voltages, asleep["leakage"], time - asleep["from"])
             asleep.update(until=time, vctrl_after=float(self.voltages[2]))
+            if self.wake_figures:
+                figures = nearest_wake(self.wake_figures, time - asleep["from"])
+                entry = np.asarray(asleep.pop("entry"), dtype=float)
+                modelled = droop(self.params, entry, asleep["leakage"], figures["standby_s"]) - entry
+                self.voltages = self.voltages + np.asarray(figures["move_v"], dtype=float) - modelled
+                asleep.update(figures_standby=figures["standby_s"], vctrl_released=float(self.voltages[2]))
+            else:
+                asleep.pop("entry")
             self.wakes.append(asleep)
             self.asleep = None
         return super().falling_edge(time, outputs)
@@ -333,9 +633,9 @@ class RelockDrive(coldstart.ModelDrive):
             self.loop.start_divider(self.origin + self.tank_late)
         if self.wakes and self.wakes[-1].get("tank_late") is None and self.wakes[-1]["until"] == time:
             self.wakes[-1].update(tank_late=self.tank_late, enabled=self.enabled_at, run=len(self.runs))
-            if self.rail_offset is not None:
-                times, offsets = self.rail_offset
-                self.loop.offset = model.edges.offset_function((self.enabled_at + times, offsets))
+            if self.wake_figures:
+                times, offsets = nearest_wake(self.wake_figures, self.wakes[-1]["until"] - self.wakes[-1]["from"])["offset"]
+                self.loop.offset = model.edges.offset_function((self.enabled_at + np.asarray(times), offsets))
 
 
 # the relock figure
@@ -401,8 +701,11 @@ def read_settings(data):
         drawn = [float(value) for value in section["leak_drawn"]]
         delay = float(section["start_delay_s"])
         standby = [float(value) for value in section["standby_s"]]
-        offset = [[float(value) for value in column] for column in section["rail_offset"]]
-        model.edges.offset_function(offset)
+        wakes = [{"standby_s": float(wake["standby_s"]),
+                  "offset": [[float(value) for value in column] for column in wake["offset"]],
+                  "move_v": [float(value) for value in wake["move_v"]]} for wake in section["wakes"]]
+        for wake in wakes:
+            model.edges.offset_function(wake["offset"])
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"the relock inputs are garbled: {type(error).__name__} {error}") from None
     if band not in coldstart.BANDS:
@@ -415,11 +718,14 @@ def read_settings(data):
         raise ValueError(f"a VCO start delay of {delay!r} s")
     if not standby or not all(math.isfinite(value) and value > 0 for value in standby):
         raise ValueError(f"standby times {standby!r}")
+    for wake in wakes:
+        if len(wake["move_v"]) != 3 or not all(math.isfinite(value) for value in wake["move_v"] + [wake["standby_s"]]):
+            raise ValueError(f"the wake figures after {wake['standby_s']!r} s hold no three filter moves")
     return {"band": band, "leak_levels": levels, "leak_drawn": drawn, "start_delay_s": delay, "standby_s": standby,
-            "rail_offset": offset}
+            "wakes": wakes}
 
 
-def write_inputs(path, params, preset, lock, leak, start_delay, rail_offset, standby=STANDBY_TIMES, source=""):
+def write_inputs(path, params, preset, lock, leak, start_delay, wakes, standby=STANDBY_TIMES, source=""):
     """The cold start's inputs for the lock point's band alone, with the relock's settings added.
 
     The logic is set to the band by hand, so the band's value at the preset, taken from its curve,
@@ -431,7 +737,8 @@ def write_inputs(path, params, preset, lock, leak, start_delay, rail_offset, sta
     data = json.loads(Path(path).read_text())
     data["relock"] = {"band": band, "leak_levels": list(leak[0]), "leak_drawn": list(leak[1]),
                       "start_delay_s": float(start_delay), "standby_s": list(standby),
-                      "rail_offset": [list(column) for column in rail_offset]}
+                      "wakes": [{"standby_s": wake["standby_s"], "offset": [list(column) for column in wake["offset"]],
+                                 "move_v": list(wake["move_v"])} for wake in wakes]}
     read_settings(data)
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
     return path
@@ -448,12 +755,53 @@ def start_delay(starts):
     return max(starts.values())
 
 
+def show_wakes(wake):
+    """Print the wake bench's figures; return them by name, with the two rows' when they can be read."""
+    pushes = wake["pushes"]
+    print(f"wake: locked frequency {wake['locked_hz'] / 1e9:.5f} GHz at the grown swing; pushes at the lock point: "
+          f"rail {pushes['rail_hz_per_v'] / 1e6:.1f} MHz/V, gate {pushes['gate_hz_per_v'] / 1e6:.1f} MHz/V, "
+          f"VCTRL {pushes['kvco_hz_per_v'] / 1e6:.1f} MHz/V", flush=True)
+    found = {"wake_rail_push_mhz_per_v": pushes["rail_hz_per_v"] / 1e6,
+             "wake_gate_push_mhz_per_v": pushes["gate_hz_per_v"] / 1e6}
+    for item in wake["wakes"]:
+        tag = f"{item['standby_s'] * 1e6:g}us"
+        start = "no start" if item["start_s"] is None else f"tank started {item['start_s'] * 1e9:.1f} ns"
+        at_pump = item["error_at_pump"]
+        shown = "no oscillation" if at_pump is None else f"{at_pump * 100:+.4f} %"
+        print(f"wake: {item['standby_s'] * 1e6:g} us of standby, rail {item['rail_asleep_v']:.3f} V and VCTRL "
+              f"{item['vctrl_asleep_v']:.4f} V at its end; {start} after the wake; frequency error {shown} at the "
+              f"pump's enable {item['pump_after_s'] * 1e9:.0f} ns after the wake (transistor frequency); rail "
+              f"within {item['rail_error_v'] * 1e3:.2f} mV of its awake level from then on", flush=True)
+        for at in READS:
+            move = item["moves"][at]
+            transistor = item["error_transistor"].get(at)
+            read = "" if transistor is None else f"{transistor * 100:+.4f} % transistor frequency, "
+            print(f"wake: {item['standby_s'] * 1e6:g} us of standby, {at * 1e6:g} us after the wake: rail "
+                  f"{move['rail'] * 1e3:+.2f} mV, vtrim {move['vtrim'] * 1e3:+.2f} mV, VCTRL {move['vctrl'] * 1e3:+.3f} mV, "
+                  f"frequency error {read}{item['error_pushed'][at] * 100:+.4f} % through the pushes", flush=True)
+            read = f"{at * 1e9:.0f}ns"
+            found[f"wake_{tag}_rail_{read}_mv"] = move["rail"] * 1e3
+            found[f"wake_{tag}_vctrl_{read}_mv"] = move["vctrl"] * 1e3
+            found[f"wake_{tag}_pushed_freq_{read}_pct"] = item["error_pushed"][at] * 100
+            if transistor is not None:
+                found[f"wake_{tag}_freq_{read}_pct"] = transistor * 100
+        if at_pump is not None:
+            found[f"wake_{tag}_freq_at_pump_pct"] = at_pump * 100
+    try:
+        found.update(wake_rows(wake["wakes"]))
+    except RelockError as error:
+        print(f"wake: not measured: {error}", file=sys.stderr, flush=True)
+    print("wake: transistor frequency is the tank's own, over whole cycles in the 4 ns before each read, with every "
+          "transistor on; the figures through the pushes are the rail, vtrim and VCTRL moves of a run where a "
+          "resistor draws the core's current, times the grown-swing rail, gate and VCTRL pushes", flush=True)
+    return found
+
+
 def measure(folder, params, lock, wake, preset, corner=""):
     """Relock after each standby time of the row, from the wake figures WAKE; prints them and returns the figures."""
     folder = Path(folder)
     band, vctrl = int(lock["band"]), float(lock["vctrl"])
     starts = wake["vco_start"]
-    bias = wake["bias"]
     levels, drawn = np.asarray(wake["leak_levels"]), np.asarray(wake["leak_drawn"])
     leak = leakage_at(levels, drawn, vctrl)
     capacitance = params.c1 + params.c2 + params.c3_total
@@ -462,21 +810,13 @@ def measure(folder, params, lock, wake, preset, corner=""):
           f"{leak / capacitance:.4f} mV/ms on {capacitance * 1e12:.2f} pF", flush=True)
     for trim, value in sorted(starts.items()):
         shown = "no start" if value is None else f"{value * 1e9:.1f} ns"
-        print(f"relock: VCO start after enable at trim code {trim}: {shown} (run of {VCO_RUN * 1e9:g} ns)", flush=True)
-    print(f"relock: rail {bias['rail_asleep_v']:.3f} V in standby, within 1 % of {bias['rail_awake_v']:.4f} V "
-          f"{bias['rail_s'] * 1e6:.3f} us after the wake; pump reference within 1 % after "
-          f"{bias['icp_s'] * 1e6:.3f} us", flush=True)
-    errors = ", ".join(f"{error * 1e3:+.2f} mV at {at * 1e6:g} us" for at, error in bias["rail_error_v"].items())
-    print(f"relock: rail against its awake level after the wake: {errors}", flush=True)
-    times, offsets = (np.asarray(column) for column in wake["rail_offset"])
-    shown = ", ".join(f"{np.interp(at, times, offsets) / 1e6:+.2f} MHz at {at * 1e6:g} us" for at in RAIL_READS)
-    print(f"relock: rail pushing {wake['pushing_hz_per_v'] / 1e6:.1f} MHz/V at the lock point, so the tank runs "
-          f"{shown} after the wake", flush=True)
-
-    found = {"relock_leak_pa": leak * 1e12, "relock_rail_pushing_mhz_per_v": wake["pushing_hz_per_v"] / 1e6, "relock_rail_recovery_us": bias["rail_s"] * 1e6,
-             "relock_bias_recovery_us": bias["icp_s"] * 1e6,
-             "relock_rail_error_at_release_mv": bias["rail_error_v"][RAIL_READS[0]] * 1e3,
-             "relock_rail_error_3us_mv": bias["rail_error_v"][RAIL_READS[-1]] * 1e3}
+        print(f"relock: VCO start after enable at trim code {trim}: {shown}", flush=True)
+    found = {"relock_leak_pa": leak * 1e12}
+    for item in wake["wakes"]:
+        print(f"relock: VCTRL {item['move_v'][2] * 1e3:+.3f} mV from its lock level at the release after "
+              f"{item['standby_s'] * 1e6:g} us of standby (wake bench), against "
+              f"{-leak * item['standby_s'] / capacitance * 1e3:+.4f} mV from the leakage alone", flush=True)
+        found[f"relock_vctrl_move_{item['standby_s'] * 1e6:g}us_mv"] = item["move_v"][2] * 1e3
     for trim, value in sorted(starts.items()):
         if value is not None:
             found[f"relock_vco_start_trim{trim}_ns"] = value * 1e9
@@ -492,7 +832,7 @@ def measure(folder, params, lock, wake, preset, corner=""):
         print(f"relock: run with the trim codes that started only, so relock_us is not printed", flush=True)
 
     # the logic around the model
-    inputs = write_inputs(folder / "inputs.json", params, preset, lock, (levels, drawn), delay, wake["rail_offset"],
+    inputs = write_inputs(folder / "inputs.json", params, preset, lock, (levels, drawn), delay, wake["wakes"],
                           source=corner)
     outcome = coldstart.run(folder, params, inputs, corner=corner, module=CASES_MODULE)
     try:
@@ -511,13 +851,13 @@ def measure(folder, params, lock, wake, preset, corner=""):
         )
     latest = worst(results)
     print("relock: applied: standby droop from the pump's and filter's leakage at the lock point's VCTRL; the "
-          "VCO's latest start over trim codes 0, 8 and 15 as a later first divider edge; the rail's recovery "
-          "from its standby level as a frequency offset, its error in the bias run times the rail pushing, for "
-          "every standby time alike", flush=True)
+          "VCO's latest start over trim codes 0, 8 and 15 as a later first divider edge; from the wake bench of "
+          "the nearest standby time (1 us for 1 and 10 us, 1 ms for 100 us and 1 ms), the filter's move from "
+          "the end of standby to the release, and the tank's offset against time (transistor frequency while "
+          "the all-transistor run lasts, then the rail and vtrim moves times their pushes)", flush=True)
     print("relock: not applied: the pump reference's recovery (the model's pump current is constant), the first "
-          "edge's phase error from the release retimer, the tank's frequency while its swing grows, VCTRL's kick "
-          "at the pump's enable and at standby entry, the leakage of the varactors and the VCTRL monitor, the "
-          "core's own current on the rail (a resistor stands for it), and every lock point but the 4.00 GHz one",
+          "edge's phase error from the release retimer, VCTRL's move at standby entry beyond the leakage, the "
+          "leakage of the varactors and the VCTRL monitor, and every lock point but the 4.00 GHz one",
           flush=True)
     name = "relock_started_codes_us" if partial else "relock_us"
     found.update({
@@ -545,13 +885,13 @@ def row(ctx, params, lock, preset):
     """Wake figures at the context's corner and the relock of the logic around the model, with their CPU time."""
     used = cpu_seconds()
     try:
-        wake = wake_figures(ctx, int(lock["band"]), float(lock["vctrl"]), ctx.folder / "wake",
-                            float(lock["core_current_a"]))
+        wake = wake_figures(ctx, lock, ctx.folder / "wake")
     except (spice.SimulationError, RelockError, ValueError, OSError) as error:
         print(f"relock: not measured: a wake run failed: {error}", file=sys.stderr, flush=True)
         return {"relock_cpu_s": cpu_seconds() - used}
     spent = cpu_seconds() - used
     print(f"relock: wake runs took {spent:.1f} CPU s", flush=True)
-    found = measure(ctx.folder / "relock", params, lock, wake, preset, ctx.corner.name)
+    found = show_wakes(wake)
+    found.update(measure(ctx.folder / "relock", params, lock, wake, preset, ctx.corner.name))
     found.update(relock_wake_cpu_s=spent, relock_cpu_s=cpu_seconds() - used)
     return found

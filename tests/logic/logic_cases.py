@@ -27,6 +27,9 @@ WINDOW_US = 256 * 16e-3
 STANDBY_US = 5
 BLANK_US = 188 * 16e-3
 RELEASE_LEAD_US = 0.2
+# wake: the pump's enable and the dividers' release after vco_en rises
+WAKE_PUMP_NS = 304
+WAKE_RELEASE_NS = 432
 TARGET_COUNT = 256
 START_BAND = 16
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -764,6 +767,7 @@ async def standby_by_register(bench):
         await RisingEdge(signal)
         edges.append((name, get_sim_time("fs")))
 
+    cocotb.start_soon(mark(dut.vco_en, "vco_en"))
     cocotb.start_soon(mark(dut.cp_en, "cp_en"))
     cocotb.start_soon(mark(dut.div_rst_n, "div_rst_n"))
     await Timer(STANDBY_US - 1, "us")
@@ -771,11 +775,17 @@ async def standby_by_register(bench):
     await bench.write(CTRL, ENABLE)
     await Timer(1, "us")
     times = dict(edges)
-    if bench.expect(len(times) == 2, f"wake released only {sorted(times)}"):
+    if bench.expect(len(times) == 3, f"wake raised only {sorted(times)}"):
         lead = (times["div_rst_n"] - times["cp_en"]) * 1e-6
-        print(f"  cp_en rose {lead:.2f} ns before div_rst_n", flush=True)
+        pump, release = ((times[name] - times["vco_en"]) * 1e-6 for name in ("cp_en", "div_rst_n"))
+        print(f"  cp_en rose {pump:.2f} ns and div_rst_n {release:.2f} ns after vco_en, {lead:.2f} ns apart",
+              flush=True)
         bench.expect(abs(lead - arming.ARM_NS) < arming.LOGIC_CYCLE_NS,
                      f"cp_en led div_rst_n by {lead:.2f} ns on wake, {arming.ARM_NS:.0f} expected")
+        bench.expect(abs(pump - WAKE_PUMP_NS) < arming.REFERENCE_NS / 2,
+                     f"cp_en rose {pump:.2f} ns after vco_en on wake, {WAKE_PUMP_NS} expected")
+        bench.expect(abs(release - WAKE_RELEASE_NS) < arming.REFERENCE_NS,
+                     f"div_rst_n rose {release:.2f} ns after vco_en on wake, {WAKE_RELEASE_NS} expected")
     bench.expect_armings(2, "a cold start and a wake")
     bench.expect(bench.level("locked") == 0, "locked 1 us after a wake by register, inside the blanking")
     if await bench.lock(BLANK_US + 2 * WINDOW_US, "wake by register") is None:

@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 import model  # noqa: E402
 from hilpll import kit, spice  # noqa: E402
-from hilpll.bench import relock  # noqa: E402
+from hilpll.bench import relock, vco  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import plant  # noqa: E402
@@ -40,14 +40,12 @@ def tt_lock():
     return best
 
 
-def wake_figures(leakage, starts, offset_hz=0.0):
+def wake_figures(leakage, starts, offset_hz=0.0, move_v=0.0):
     levels = np.arange(0.3, 1.501, 0.05)
-    return {
-        "leak_levels": levels.tolist(), "leak_drawn": [leakage] * levels.size, "vco_start": starts,
-        "pushing_hz_per_v": -500e6, "rail_offset": [[0.0, 1e-6, 2e-6], [offset_hz, offset_hz, 0.0]],
-        "bias": {"rail_s": 1.5e-6, "icp_s": 0.2e-6, "rail_asleep_v": 0.0, "rail_awake_v": 1.0,
-                 "icp_ref_a": 20e-6, "rail_error_v": {at: 0.0 for at in relock.RAIL_READS}},
-    }
+    wakes = [{"standby_s": standby, "offset": [[0.0, 1e-6, 2e-6], [offset_hz, offset_hz, 0.0]],
+              "move_v": [move_v] * 3} for standby in relock.WAKE_STANDBY]
+    return {"leak_levels": levels.tolist(), "leak_drawn": [leakage] * levels.size, "vco_start": starts,
+            "wakes": wakes}
 
 
 def grid_edges(origin, errors):
@@ -112,16 +110,129 @@ def test_a_code_that_does_not_start_fails():
         relock.start_delay({0: None, 8: 58e-9, 15: 70e-9})
 
 
-# rail recovery
+# wake bench
 
-def test_rail_offset_is_pushing_times_the_rail_error_after_the_wake():
-    time = np.array([0.0, 0.5e-9, 1e-9, 201e-9, 1001e-9])
-    rail = np.array([0.0, 0.0, 0.0, 1.142, 1.0])
-    times, offsets = relock.rail_offset(time, rail, 1.0, -500e6)
-    assert times == pytest.approx([0.0, 200e-9, 1000e-9])
-    assert offsets == pytest.approx([500e6, -71e6, 0.0])
+CONTROLLER_TEXT = """
+module standby_ctrl #(
+    parameter int ENTER_CYCLES = 8,
+    parameter int WAKE_CYCLES  = 25,
+    parameter int PUMP_CYCLES  = 16
+) (
+"""
+
+
+def test_wake_timing_follows_the_controller_counts():
+    print("25 cycles of wake with the pump 16 before the end: pump at 80 ns, release at 208 ns")
+    assert relock.wake_timing(CONTROLLER_TEXT) == pytest.approx((80e-9, 208e-9))
+    longer = CONTROLLER_TEXT.replace("= 25", "= 40")
+    assert relock.wake_timing(longer) == pytest.approx((200e-9, 328e-9))
+
+
+def test_wake_timing_refuses_a_missing_or_inverted_count():
+    with pytest.raises(relock.RelockError, match="PUMP_CYCLES"):
+        relock.wake_timing(CONTROLLER_TEXT.replace("PUMP_CYCLES", "PUMP_CYCLE"))
+    with pytest.raises(relock.RelockError, match="before its end"):
+        relock.wake_timing(CONTROLLER_TEXT.replace("= 16", "= 30"))
+
+
+def tone(frequency, amplitude=0.6, stop=20e-9, step=1e-12):
+    time = np.arange(0.0, stop, step)
+    return time, amplitude * np.sin(2 * np.pi * frequency * time)
+
+
+def test_frequency_is_read_over_whole_cycles_before_the_read():
+    time, tank = tone(4.0e9)
+    found = relock.frequency_at(time, tank, 18e-9)
+    print(f"4 GHz tone read as {found / 1e9:.6f} GHz")
+    assert found == pytest.approx(4.0e9, rel=1e-6)
+    assert relock.frequency_at(*tone(2.0e9), 18e-9) == pytest.approx(2.0e9, rel=1e-6)
+
+
+def test_a_quiet_tank_has_no_frequency_and_a_garbled_one_fails():
+    time, tank = tone(4.0e9, amplitude=0.05)
+    assert relock.frequency_at(time, tank, 18e-9) is None
+    with pytest.raises(spice.SimulationError):
+        relock.frequency_at(time, np.append(tank[:-1], np.nan), 18e-9)
+    with pytest.raises(spice.SimulationError, match="no tank frequency"):
+        relock.frequency_at(time, tank, 30e-9)
+
+
+def test_rail_error_is_the_largest_departure_after_the_start():
+    time = np.array([0.0, 1e-7, 2e-7, 3e-7, 4e-7])
+    rail = np.array([0.5, 1.010, 0.997, 1.0015, 1.0])
+    assert relock.rail_error(time, rail, 1.0, 1.5e-7) == pytest.approx(3e-3)
+    assert relock.rail_error(time, 2.0 - rail, 1.0, 1.5e-7) == pytest.approx(3e-3)
+    assert relock.rail_error(time, rail, 1.0, 0.5e-7) == pytest.approx(10e-3)
+    with pytest.raises(spice.SimulationError):
+        relock.rail_error(time, np.append(rail[:-1], np.nan), 1.0, 1.5e-7)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wake_rows_take_the_worst_magnitude_in_either_order(order):
+    wakes = [{"standby_s": 1e-6, "error_at_pump": 2e-4, "rail_error_v": 1.5e-3},
+             {"standby_s": 1e-3, "error_at_pump": -7e-4, "rail_error_v": 4e-3}][::order]
+    rows = relock.wake_rows(wakes)
+    assert rows["wake_freq_error_pct"] == pytest.approx(0.07)
+    assert rows["wake_rail_error_mv"] == pytest.approx(4.0)
+    assert relock.worst_magnitude([0.1, -0.3, 0.2][::order]) == -0.3
+
+
+def test_wake_rows_fail_without_an_oscillating_tank():
+    with pytest.raises(relock.RelockError, match="did not oscillate"):
+        relock.wake_rows([{"standby_s": 1e-6, "error_at_pump": None, "rail_error_v": 1e-3}])
     with pytest.raises(relock.RelockError):
-        relock.rail_offset(time, np.append(rail[:-1], np.nan), 1.0, -500e6)
+        relock.worst_magnitude([1.0, float("nan")])
+    with pytest.raises(relock.RelockError):
+        relock.wake_rows([])
+
+
+def test_pushed_offset_adds_the_three_moves():
+    pushes = {"rail_hz_per_v": -50e6, "gate_hz_per_v": 150e6, "kvco_hz_per_v": -80e6}
+    print("-2 mV of rail, +1 mV of gate and +0.5 mV of VCTRL: +100 kHz, +150 kHz and -40 kHz")
+    assert relock.pushed_offset(pushes, -2e-3, 1e-3, 0.5e-3) == pytest.approx(210e3)
+    assert relock.pushed_offset(pushes, -2e-3, 1e-3) == pytest.approx(250e3)
+
+
+def test_the_nearest_standby_time_picks_the_wake_figures():
+    wakes = [{"standby_s": 1e-6}, {"standby_s": 1e-3}]
+    assert relock.nearest_wake(wakes, 10e-6)["standby_s"] == 1e-6
+    assert relock.nearest_wake(wakes, 100e-6)["standby_s"] == 1e-3
+    with pytest.raises(relock.RelockError):
+        relock.nearest_wake(wakes, float("nan"))
+
+
+def test_steps_source_holds_each_level_until_its_step():
+    text = relock._steps_source("enable", "en", [(0, 0), (1e-9, 1.8), (5e-9, 0)])
+    assert "pwl(0 0 1e-09 0 1.05e-09 1.8 5e-09 1.8 5.05e-09 0)" in text
+    assert "Xenable_drive enable_source en 0 sky130_fd_pr__res_high_po_0p35" in text
+
+
+class Corner:
+    vdd = 1.8
+
+
+class Context:
+    corner = Corner()
+    header = CASES / "relock_vco_wake.txt"
+
+    def __init__(self, netlist):
+        self.netlist = netlist
+
+
+def test_wake_netlist_puts_the_pump_and_pfd_on_the_filter(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    names = (*vco.NEEDED_CELLS, "loop_filter", "pfd", "charge_pump")
+    netlist.write_text("".join(f'.include "{kit.ROOT / "cells" / name}.spice"\n' for name in names))
+    controls = {"lp": [(0, 0)], "en": [(0, 1.8)], "pump": [(0, 0), (81e-9, 1.8)]}
+    body = relock.wake_netlist(Context(netlist), 12, 0.9, controls)
+    lines = body.splitlines()
+    assert sum(line.startswith("xpump ") for line in lines) == 1
+    assert sum(line.startswith("xpfd ") for line in lines) == 1
+    assert not any(line.startswith(("Xpump_diode", "vcontrol")) for line in lines)
+    assert sum(line.startswith("xvco ") for line in lines) == 1
+    stood_in = relock.wake_netlist(Context(netlist), 12, 0.9, controls, core=(3e-3, 0.25e-12))
+    assert not any(line.startswith("xvco ") for line in stood_in.splitlines())
+    assert "Xcore_load core_load 0 0" in stood_in
 
 
 # relock measure
@@ -216,7 +327,7 @@ def test_a_tank_that_does_not_start_gives_no_relock_figure(tmp_path, capsys):
     assert "did not start within 400 ns" in capsys.readouterr().err
 
 
-def test_a_rail_offset_after_the_wake_lengthens_the_relock(tmp_path, prompt):
+def test_a_wake_offset_lengthens_the_relock(tmp_path, prompt):
     print("relock in Icarus with the tank 2 MHz off for 1 us after the wake")
     calm = prompt
     pushed = relock.measure(tmp_path, plan_loop(), tt_lock(), wake_figures(0.0, {8: 50e-9}, 2e6), PRESET)
@@ -231,3 +342,13 @@ def test_core_load_draws_the_measured_current():
     for current in (0.0, -1e-3, float("nan")):
         with pytest.raises(ValueError, match="no load"):
             relock.load_length(1.0, current)
+
+
+def test_the_wake_benchs_vctrl_move_is_applied_at_the_release(tmp_path):
+    print("relock in Icarus with no leakage and VCTRL 5 mV low at the release in the wake bench")
+    relock.measure(tmp_path, plan_loop(), tt_lock(), wake_figures(0.0, {8: 50e-9}, move_v=-5e-3), PRESET)
+    wakes = json.loads((tmp_path / "outcome.json").read_text())["wakes"]
+    for wake in wakes:
+        print(f"  {wake['vctrl_before']:.4f} V before, {wake['vctrl_released']:.4f} V at the release")
+        assert wake["vctrl_released"] == pytest.approx(wake["vctrl_before"] - 5e-3, abs=2e-5)
+        assert wake["figures_standby"] in relock.WAKE_STANDBY
