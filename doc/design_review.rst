@@ -260,8 +260,10 @@ are that reading's, each with what covers it now.
      - At wake nothing holds VCTRL while the armed pump's drains swing, through the off switches'
        capacitance and, at 105 C, their leakage.
      - high
-     - None beyond the arming.
-     - Not built: the transistor wake bench (``review-arm-wake-vctrl``).
+     - None beyond the arming. The wake bench measures the move, and the model's relock takes it.
+     - ``model`` bench at 105 C (wake bench): VCTRL's move from its lock level at 0.2, 1 and 3 us
+       and at the release, after 1 us and 1 ms of standby. Standby entry's order is not run
+       (``review-arm-wake-vctrl``).
    * - A3
      - The wrong-sign first cycles must be shown gone on transistors.
      - high

@@ -853,11 +853,12 @@ def measure(folder, params, lock, wake, preset, corner=""):
     print("relock: applied: standby droop from the pump's and filter's leakage at the lock point's VCTRL; the "
           "VCO's latest start over trim codes 0, 8 and 15 as a later first divider edge; from the wake bench of "
           "the nearest standby time (1 us for 1 and 10 us, 1 ms for 100 us and 1 ms), the filter's move from "
-          "the end of standby to the release, and the tank's offset against time (transistor frequency while "
-          "the all-transistor run lasts, then the rail and vtrim moves times their pushes)", flush=True)
+          "its lock level to the release less the leakage's droop over that time, and the tank's offset "
+          "against time (transistor frequency while the all-transistor run lasts, then the rail and vtrim moves "
+          "times their pushes)", flush=True)
     print("relock: not applied: the pump reference's recovery (the model's pump current is constant), the first "
-          "edge's phase error from the release retimer, VCTRL's move at standby entry beyond the leakage, the "
-          "leakage of the varactors and the VCTRL monitor, and every lock point but the 4.00 GHz one",
+          "edge's phase error from the release retimer, the VCTRL monitor's leakage, and every lock point but "
+          "the 4.00 GHz one",
           flush=True)
     name = "relock_started_codes_us" if partial else "relock_us"
     found.update({

@@ -83,25 +83,40 @@ latch open while the clock is low followed by an AND gate, which is the cell's f
 
 | Clock | Runs in standby | Stopped in standby |
 |---|---|---|
-| `ref_clk` | standby pin synchroniser (2 flops), register clock gate | register file and standby controller (35 flops) |
+| `ref_clk` | standby pin synchroniser (2 flops), register clock gate | register file and standby controller (36 flops) |
 | `clk_logic` | clock gate enable synchroniser (2 flops), logic clock gate | sequencer, count window and their synchronisers (128 flops) |
 | `fb_count` | nothing | counter (28 flops), because the dividers are held in reset |
 
 The standby controller closes the register clock gate when it enters ASLEEP. The gate opens again
 for a register write and as soon as the standby request falls, so that the controller sees the wake.
 The logic clock gate follows the controller through a two-flop synchroniser on the free-running
-`clk_logic`, so it closes two or three `clk_logic` cycles after the register gate and opens within
-the wake's 200 ns, well before the sequencer is released. That synchroniser is reset to open by
+`clk_logic`, so it closes two or three `clk_logic` cycles after the register gate and opens two or three
+`clk_logic` cycles into the wake, well before the sequencer is released. That synchroniser is reset to open by
 `rst_n` directly, so a reset in standby restarts both clocks and the reset synchronisers release as
 usual.
 
 On wake the VCO is turned on and the bias and LDO return to full power. The loop resumes only when
 `cal_done` or `manual_band` is set; otherwise the band search starts again, so that a standby taken
 during a search never leaves the loop on a trial code. A standby taken in ARM resumes like one taken
-in acquire. The standby controller turns the pump on 16 REF cycles (128 ns) before it releases the
-dividers, while `div_rst_n` still holds the PFD in reset. The analog top then releases the PFD on a
-falling REF edge and the dividers on the next rising edge. For the first 3 us after wake the VCTRL
-window and count checks are ignored. After that, loss of lock needs the window flag to hold for 2 us.
+in acquire. The standby controller holds the waking state for 53 REF cycles. It turns the pump on
+16 REF cycles (128 ns) before it releases the dividers, while `div_rst_n` still holds the PFD in
+reset. The analog top then releases the PFD on a falling REF edge and the dividers on the next rising
+edge. For the first 3 us after the release the VCTRL window and count checks are ignored. After that,
+loss of lock needs the window flag to hold for 2 us.
+
+| Wake step, from the REF edge that raises `vco_en` | Time | Set by |
+|---|---|---|
+| `vco_en`, `div_en` high, `bias_lp` low | 0 | ASLEEP to WAKING |
+| `cp_en` high, PFD and dividers still in reset | 304 ns (38 cycles) | `WAKE_CYCLES` − `PUMP_CYCLES` + 1 |
+| `div_rst_n` high | 432 ns (54 cycles) | `WAKE_CYCLES` + 1 |
+
+The pump must not be enabled before the tank has started and runs within 0.1 % of its locked
+frequency, because the pump's enable is where the wake rows of the model bench read the tank. The
+slowest wake measured on main's circuits is at ss_hot and 105 C after 1 us of standby. There the tank
+starts 197 ns after `vco_en` and comes within 0.1 % at about 260 ns, so 304 ns leaves 44 ns, and the
+error there is about 0.035 %. The model bench prints the frequency error at the pump's enable at every
+corner, so a change of the VCO, LDO or bias that slows the wake shows there. The logic bench case
+`standby_by_register` checks both times in the table.
 
 `locked` is cleared when the sequencer is frozen at standby entry, about 50 ns after the request and
 before the VCO is turned off. This is not a loss of lock, so `lock_lost` stays low and no search
@@ -119,8 +134,9 @@ the stopping oscillator, and the wake's abort ends it. A window that ends in the
 ignored in acquire and in lock. A standby taken in acquire therefore needs the blanking and two
 good windows before `locked` rises, as at a cold start.
 
-The wake budget holds the recovery of bias and LDO from their low-power modes as a separate item,
-taken from transistor runs of bias, LDO and VCO through wake at each corner.
+The wake's analog side is measured by the wake bench in the model bench's relock run at 105 C.
+It puts bias_gen, the LDO, vco_trim, the loaded VCO, the charge pump, the PFD (held in reset) and
+the loop filter to standby for 1 us and 1 ms and wakes them with these times.
 
 ## Verification
 
