@@ -229,6 +229,52 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   1.8 V supply (model bench, supply part, same runs), against the architecture's 0.03 ps/mV, so the
   divider alone puts the supply-jitter stretch row out of reach (review case L9). No fix has been
   tried (`stretch-rows`).
+- **Wake bench.** The relock run at 105 C now wakes the blocks on transistors. bias_gen, the LDO,
+  vco_trim, the loaded VCO, the charge pump, the PFD held in reset and the loop filter start awake at
+  the lock point's VCTRL, go to standby for 1 us and for 1 ms, and wake with `bias_lp`, `vco_en` and
+  the pump's enable at the standby controller's times. Each standby time takes three runs. The
+  standby run has no oscillating tank, and its final levels start the other two. The first wake run
+  holds every transistor at the VCO bench's 10 ps step up to the pump's enable. The second runs to
+  3 us at a 1 ns step with a kit resistor drawing the core's grown current in place of the VCO,
+  and the frequency at 1 and 3 us is its rail, vtrim and VCTRL moves times the grown-swing pushes.
+  Bandgap nodes held by `.ic` stalled the first time step at ss_hot, and the varactor model's inner
+  nodes held there drove its cosh out of range. So only the nodes that store charge are held, and
+  the rest only guide the operating point.
+- **Tank started after the pump's enable.** With the wake at 25 cycles the pump came on 80 ns after
+  `vco_en`. After 1 us of standby at ss_hot and 105 C the tank starts 197 ns after `vco_en` and
+  comes within 0.1 % of its locked frequency at about 260 ns, and at tt it starts at 91 ns and comes
+  within 0.1 % at about 160 ns (run `w_dev`, the wake bench with the pump's enable at 400 ns, at
+  ss_hot and tt, 105 C, on the tree that became cbf17cd, 2026-12-24). From the standby operating point, as the old decks started, it took
+  59 to 63 ns at ss_hot. The waking state now lasts 53 cycles, so the pump comes on at 304 ns and
+  the dividers are released at 432 ns, 224 ns later than before at every wake.
+- **Wake figures on main's circuits.** Run `w_m_ss_hot` (`runbench3.sh`, model bench at ss_hot on
+  cbf17cd) and runs `w_m105_tt` and `w_m105_ff_cold` (the same steps with `--at temp=105`, on
+  368155f, which changes only a time-out and printed text), all at 105 C on 2026-12-24. The
+  frequency error is the tank's own at the pump's enable, and the rail error is the largest from the
+  pump's enable to 3 us.
+
+  | Corner | Tank start after 1 us, 1 ms | Frequency error at the pump's enable after 1 us, 1 ms | Rail error | VCTRL at the release after 1 us, 1 ms | Relock |
+  |---|---|---|---|---|---|
+  | ss_hot | 197, 90 ns | +0.032, +0.011 % | 6.45 mV | −0.43, −3.98 mV | 1.684 us |
+  | tt | 91, 58 ns | +0.058, +0.024 % | 11.45 mV | −0.54, −3.75 mV | 1.740 us |
+  | ff_cold | 48, 39 ns | +0.060, −0.049 % | 48.79 mV | −0.74, −5.61 mV | 1.772 us |
+
+  The rail row fails on main's LDO, which is cut off in standby. The rail falls to 1 to 32 mV in
+  1 ms, overshoots to 1.23 to 1.25 V some 60 to 80 ns after the wake, is still 74 mV high at
+  0.2 us at ff_cold after 1 ms, and is 1 to 4 mV low at 3 us. The LDO's standby regulator is the fix. VCTRL
+  ends 3.8 to 5.6 mV low after 1 ms against 0.43 to 0.48 mV from the leakage sweep, whose deck holds
+  VCTRL from a source and has no varactor. Its cause is not separated. The model's relock now takes
+  the bench's move at the release in place of the leakage alone for the standby times run.
+- **Relock after the wake bench.** The relock is now 1.684, 1.740 and 1.772 us at ss_hot, tt and
+  ff_cold against 3.292, 2.684 and 1.940 us in CI18, although every wake is 224 ns longer. The old
+  bias deck woke from the standby operating point without the VCO, trim and CML loads and read the
+  rail 133 to 155 mV high at 0.2 us. The wake bench reads it 6 to 74 mV high there and under 6 mV
+  off from 1 us on. Why the two decks differ so much is not separated.
+- **Wake bench's CPU time.** The wake runs took 874, 743 and 743 CPU s at ss_hot, tt and ff_cold
+  (the runs above, ss_hot's beside a loaded machine) against 146, 145 and 123 CPU s for the old
+  decks in CI18, about 10 to 12 CPU min more a corner against an aim of 3. The two all-transistor
+  runs to 305 ns cost most of it. They grew with the wake's length, and no equal cut has been
+  found. The model bench's run at 105 C now takes 15 to 17 CPU min, so its time-out is 45 min.
 
 ## Bias and LDO
 

@@ -110,13 +110,13 @@ loss of lock needs the window flag to hold for 2 us.
 | `cp_en` high, PFD and dividers still in reset | 304 ns (38 cycles) | `WAKE_CYCLES` − `PUMP_CYCLES` + 1 |
 | `div_rst_n` high | 432 ns (54 cycles) | `WAKE_CYCLES` + 1 |
 
-The pump must not be enabled before the tank has started and runs within 0.1 % of its locked
-frequency, because the pump's enable is where the wake rows of the model bench read the tank. The
-slowest wake measured on main's circuits is at ss_hot and 105 C after 1 us of standby. There the tank
-starts 197 ns after `vco_en` and comes within 0.1 % at about 260 ns, so 304 ns leaves 44 ns, and the
-error there is about 0.035 %. The model bench prints the frequency error at the pump's enable at every
-corner, so a change of the VCO, LDO or bias that slows the wake shows there. The logic bench case
-`standby_by_register` checks both times in the table.
+The pump must not come on before the tank has started and runs within 0.1 % of its locked
+frequency, so that the loop starts 128 ns later on a settled tank. The slowest wake measured is at
+ss_hot and 105 C after 1 us of standby, on main's LDO and VCO. There the tank starts 197 ns after
+`vco_en` and comes within 0.1 % at about 260 ns (a 400 ns wake bench run), and at 304 ns it runs
+0.032 % fast (model bench run `w_m_ss_hot` on cbf17cd). The model bench prints the frequency error
+at the pump's enable at every corner, so a change of the VCO, LDO or bias that slows the wake shows
+there. The logic bench case `standby_by_register` checks both times in the table.
 
 `locked` is cleared when the sequencer is frozen at standby entry, about 50 ns after the request and
 before the VCO is turned off. This is not a loss of lock, so `lock_lost` stays low and no search
