@@ -158,8 +158,11 @@ def settle_settings(corner, vctrl, curve, port_f, state, ref_edges, release, pum
     lines.append(f".param varactor_side={side:.3f}")
     controls = " ".join(f"{v:.4f}" for v in control)
     divided = " ".join(f"{2 * f / DIVIDE:.6e}" for f in frequency)
+    # Start a quarter cycle in, so that at lock the oscillator's edges fall between the reference's
+    # rather than on them. A first half period of exactly 2 ns met the reference's first edge and
+    # stopped the open run on "Timestep too small".
     lines.append(f".model vco_divided d_osc(cntl_array=[{controls}] freq_array=[{divided}]")
-    lines.append("+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)")
+    lines.append("+ duty_cycle=0.5 init_phase=90 rise_delay=1p fall_delay=1p)")
     lines.append(
         f".model fb_edge dac_bridge(out_low=0 out_high={corner.vdd} "
         f"t_rise={FB_EDGE_TIME:.3e} t_fall={FB_EDGE_TIME:.3e})"
