@@ -28,8 +28,12 @@ START_SWING = 0.2
 # of the run.
 STOP_LEVEL = 0.4
 BIAS_STEP = 1e-9
-# high_po_1p41 strip, ohms a micron of length
-LOAD_OHM_PER_UM = 319 / 1.41
+# The core's load: strips of high_po_1p41 in parallel behind a switch, sized from two trial lengths
+# at the corner, because each strip's contacts add several hundred ohms to its length's share.
+LOAD_STRIPS = 4
+LOAD_TRIALS_UM = (5.0, 50.0)
+LOAD_RAIL_V = 1.0
+LOAD_SWITCH = "sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6.5 as=6.5 pd=50 ps=50"
 LEAK_LOW, LEAK_HIGH, LEAK_STEP = 0.3, 1.5, 0.05
 
 # wake bench: standby times run on transistors, and the reads after the wake
@@ -123,11 +127,52 @@ def read_start(path):
     return None
 
 
-def load_length(rail_v, current_a):
-    """Length in um of the kit strip that draws CURRENT_A from a rail at RAIL_V."""
-    if not (math.isfinite(rail_v) and math.isfinite(current_a) and rail_v > 0 and current_a > 0):
-        raise ValueError(f"no load for {current_a!r} A at {rail_v!r} V")
-    return rail_v / current_a / LOAD_OHM_PER_UM
+def load_deck(ctx, lengths=LOAD_TRIALS_UM):
+    """The switch and LOAD_STRIPS strips of each trial length across LOAD_RAIL_V, at the corner."""
+    lines = [
+        "Core load trial",
+        f'.include "{ctx.header}"',
+        f'.include "{ctx.netlist}"',
+        f"vgate gate 0 {ctx.corner.vdd}",
+    ]
+    for index, length in enumerate(lengths):
+        lines.append(f"vrail{index} rail{index} 0 {LOAD_RAIL_V}")
+        lines.append(f"Xswitch{index} rail{index} gate foot{index} 0 {LOAD_SWITCH}")
+        lines += [f"Xstrip{index}_{strip} foot{index} 0 0 sky130_fd_pr__res_high_po_1p41 l={length:g}"
+                  for strip in range(LOAD_STRIPS)]
+    lines += [".control", "set num_threads=1", "op",
+              "echo LOAD " + " ".join(f"$&i(vrail{index})" for index in range(len(lengths))),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_load(log):
+    """Currents in A drawn by each trial of the load deck."""
+    for line in log.splitlines():
+        parts = line.split()
+        if parts[:1] == ["LOAD"]:
+            try:
+                currents = [-float(value) for value in parts[1:]]
+            except ValueError:
+                break
+            if len(currents) == len(LOAD_TRIALS_UM) and all(math.isfinite(c) and c > 0 for c in currents):
+                return currents
+            break
+    raise spice.SimulationError("the load trial printed no currents")
+
+
+def load_length(current_a, trial_currents, lengths=LOAD_TRIALS_UM, rail_v=LOAD_RAIL_V):
+    """Strip length in um at which the load draws CURRENT_A, from the trials' resistance against length."""
+    if not (math.isfinite(current_a) and current_a > 0):
+        raise ValueError(f"no load for {current_a!r} A")
+    (short, long), (high, low) = lengths, trial_currents
+    if not (long > short and high > low > 0):
+        raise ValueError(f"trial currents {trial_currents!r} do not fall with length {lengths!r}")
+    slope = (rail_v / low - rail_v / high) / (long - short)
+    length = short + (rail_v / current_a - rail_v / high) / slope
+    if length <= 0:
+        raise ValueError(f"{current_a!r} A is more than the load's contacts and switch let through")
+    return length
 
 
 # the wake bench
@@ -170,12 +215,13 @@ def pump_lines(pump_steps):
     ])
 
 
-def core_lines(core_current, port_f):
+def core_lines(length_um, port_f):
     """The core's grown current drawn from the rail while enabled, and the varactors' control port."""
     side = vco.mim_side(port_f)
     return "".join([
-        "Xcore_switch vdd_vco en core_load 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=6.5 as=6.5 pd=50 ps=50\n",
-        f"Xcore_load core_load 0 0 sky130_fd_pr__res_high_po_1p41 l={load_length(1.0, core_current):.3f}\n",
+        f"Xcore_switch vdd_vco en core_load 0 {LOAD_SWITCH}\n",
+        *[f"Xcore_load{strip} core_load 0 0 sky130_fd_pr__res_high_po_1p41 l={length_um:.3f}\n"
+          for strip in range(LOAD_STRIPS)],
         f"Xvaractor_port vctrl 0 sky130_fd_pr__cap_mim_m3_1 w={side:.2f} l={side:.2f}\n",
         # The buffer and prescaler take the tank through capacitors, so a resistor gives their inputs a
         # DC level once the coil is gone.
@@ -279,7 +325,7 @@ def tank_deck(ctx, lock, asleep, pump_after, stop, name):
 def rail_deck(ctx, lock, asleep, pump_after, name):
     """The wake to 3 us with a resistor drawing the core's grown current, and the awake levels of the same deck."""
     vdd = ctx.corner.vdd
-    core = (float(lock["core_current_a"]), float(lock["vctrl_port_f"]))
+    core = (float(lock["load_um"]), float(lock["vctrl_port_f"]))
     body = wake_netlist(ctx, int(lock["band"]), float(lock["vctrl"]), woken_controls(vdd, pump_after), core=core)
     stop = WAKE_EDGE + RAIL_RUN
     return "\n".join([
@@ -299,7 +345,7 @@ def awake_deck(ctx, lock, name):
     """The rail deck's operating point awake, with the pump enabled and the filter at the lock point."""
     vdd, vctrl = ctx.corner.vdd, float(lock["vctrl"])
     controls = {"lp": [(0, 0)], "en": [(0, vdd)], "pump": [(0, vdd)]}
-    core = (float(lock["core_current_a"]), float(lock["vctrl_port_f"]))
+    core = (float(lock["load_um"]), float(lock["vctrl_port_f"]))
     body = wake_netlist(ctx, int(lock["band"]), vctrl, controls, state=lock["operating_point"]["state"], core=core)
     return "\n".join([
         "Rail and bias awake",
@@ -499,6 +545,12 @@ def wake_figures(ctx, lock, folder):
     spice.run(leak_deck(ctx), folder, "leak")
     levels, drawn = read_leak(folder / "leak.txt")
     found = {"leak_levels": levels.tolist(), "leak_drawn": drawn.tolist()}
+
+    # the core's load, sized at the corner
+    load = read_load(spice.run(load_deck(ctx), folder, "load"))
+    lock = {**lock, "load_um": load_length(float(lock["core_current_a"]), load)}
+    print(f"relock: core load of {LOAD_STRIPS} strips of {lock['load_um']:.3f} um for "
+          f"{float(lock['core_current_a']) * 1e3:.3f} mA", flush=True)
 
     # pushes and the locked frequency at the grown swing
     print(f"relock: rail and gate pushes and the locked frequency at band {band}, VCTRL {vctrl:.3f} V", flush=True)

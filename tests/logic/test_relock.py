@@ -230,9 +230,9 @@ def test_wake_netlist_puts_the_pump_and_pfd_on_the_filter(tmp_path):
     assert sum(line.startswith("xpfd ") for line in lines) == 1
     assert not any(line.startswith(("Xpump_diode", "vcontrol")) for line in lines)
     assert sum(line.startswith("xvco ") for line in lines) == 1
-    stood_in = relock.wake_netlist(Context(netlist), 12, 0.9, controls, core=(3e-3, 0.25e-12))
+    stood_in = relock.wake_netlist(Context(netlist), 12, 0.9, controls, core=(12.0, 0.25e-12))
     assert not any(line.startswith("xvco ") for line in stood_in.splitlines())
-    assert "Xcore_load core_load 0 0" in stood_in
+    assert sum(line.startswith("Xcore_load") for line in stood_in.splitlines()) == relock.LOAD_STRIPS
 
 
 # relock measure
@@ -336,12 +336,26 @@ def test_a_wake_offset_lengthens_the_relock(tmp_path, prompt):
 
 
 def test_core_load_draws_the_measured_current():
-    print("1 V over 2 mA is 500 ohm, 2.21 um of the 1.41 um strip; twice the current halves it")
-    assert relock.load_length(1.0, 2e-3) == pytest.approx(500 / (319 / 1.41))
-    assert relock.load_length(1.0, 4e-3) == pytest.approx(relock.load_length(1.0, 2e-3) / 2)
+    print("trials of 2.0 and 0.5 mA at 5 and 50 um: 500 ohm at 5 um and 45 ohm/um, so 1 mA needs 16.1 um")
+    trials = (1.0 / 500, 1.0 / (500 + 45 * 45))
+    assert relock.load_length(1e-3, trials) == pytest.approx(5 + 500 / 45)
+    assert relock.load_length(2e-3, trials) == pytest.approx(5.0)
+    assert relock.load_length(1e-3, trials) > relock.load_length(1.5e-3, trials)
     for current in (0.0, -1e-3, float("nan")):
         with pytest.raises(ValueError, match="no load"):
-            relock.load_length(1.0, current)
+            relock.load_length(current, trials)
+    with pytest.raises(ValueError, match="do not fall"):
+        relock.load_length(1e-3, trials[::-1])
+    with pytest.raises(ValueError, match="contacts"):
+        relock.load_length(5e-3, trials)
+
+
+def test_load_trial_reads_its_currents():
+    print("the load trial's line gives the two currents, positive; a short or garbled line fails")
+    assert relock.read_load("x\nLOAD -2.0e-03 -5.0e-04\n") == pytest.approx([2e-3, 5e-4])
+    for log in ("LOAD -2.0e-03\n", "LOAD -2e-3 nan\n", "LOAD -2e-3 abc\n", "nothing\n"):
+        with pytest.raises(spice.SimulationError):
+            relock.read_load(log)
 
 
 def test_the_wake_benchs_vctrl_move_is_applied_at_the_release(tmp_path):
