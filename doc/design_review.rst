@@ -712,3 +712,189 @@ E3 below).
 
 The review also found that ``clock_gate.sv`` synthesises to a latch and an AND gate rather than the
 kit's ``dlclkp`` cell. It waits for the logic's flow (``review-clock-gate-cell``).
+
+Review of the standby rail, the filtered trim, the servoed pump and the wake bench
+----------------------------------------------------------------------------------
+
+This review, made apart from the design work, covers four changes made from main at 1c1a8c5. They
+are the LDO's rail held through standby with its reference filter and power-up row (branch ``rail`` at bcd9d95),
+vtrim through a held filter with the RC wake pulses (``gate`` at 28662b9), the main sink servoed on
+the dump node (``pump`` at 7aa2ebd) and the wake bench with its two rows and the 53-cycle wake
+(``wake`` at cbf17cd). Short ngspice runs with the project's model headers and start-up settings
+stand behind the figures below. The ``vco_trim`` cell of ``gate`` was run alone at tt, ss_hot,
+ff_cold and the four crossings, woken after 3 us, 1 us and 0.3 us of standby, and held for 1 ms at
+ff_hot_low, ss_hot and tt. The bias generator and the LDO of ``rail`` were taken to standby operating
+points at five corners and crossings, with loads of 1 and 2 uA on the rail and twelve mismatch seeds at tt,
+and the LDO block bench of ``rail`` ran at tt, ss_hot and ff_hot_low. The pump cells of ``pump``
+and of main were driven at tt by ideal up and down pulses at 125 MHz with 150 ps of overlap and
+1 ns or 100 ps of single-sided width into a fixed 0.9 V output. The wake bench, the model bench,
+the signoff benches, the logic bench and the merged tree were not run, and mismatch was run only in
+the LDO's operating points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 6 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - Merged, the LDO of ``rail`` fails the rail row of ``wake``. Woken after 80 us of standby
+       into 1.9 mA, its block bench leaves the rail 21.8, 17.3 and 17.9 mV low at 0.2 us and 5.2,
+       6.2 and 4.1 mV low at 1 us (tt, ss_hot, ff_hot_low), while the row allows 2 mV from the
+       pump's enable at 304 ns to 3 us. The model bench's relock on ``rail`` at ss_hot reads
+       +9.12 mV at 0.2 us and +2.42 mV at 1 us (``ldo-standby``).
+     - high
+     - The LDO brings the rail within the row's limit by the pump's enable, or the limit is set from
+       the rail push and the relock budget. At -45.7 MHz/V, 20 mV is 0.9 MHz, 0.023 % of 4 GHz.
+     - The rail row on the merged tree at every corner and at ff_hot_low, and the LDO block bench
+       read at 0.304 us after the wake.
+   * - W2
+     - The amplifiers' inputs move the LDO's reference filter 1.7 to 2.8 mV at tt and 2.35 to
+       3.25 mV at ff_hot_low at standby entry and at the wake. That lies inside the buffers' 4 mV
+       window, so only the 500 kOhm resistor returns it, over 5 us. The rail still carries 1.3 to
+       1.6 mV of it at 3 us, within 0.4 mV of the rail row's 2 mV with nominal devices, and one
+       seed in twenty already leaves the window partly open (design notes, Bias and LDO).
+     - medium
+     - Keep the amplifiers' input charge off the filter at entry and at the wake, for example by
+       opening the filter from its resistor through the transition.
+     - The filter's move at entry and wake as a row of the LDO block bench, with mismatch seeds,
+       against a limit taken from the rail row.
+   * - W3
+     - The standby regulator holds the rail through about 60 kOhm. In standby the rail sits 6.2 mV
+       under VREF at tt and 10.1 mV at ss_cold, moves 62 mV for 1 uA drawn and 60 mV for 1 uA fed
+       in at tt, and is lost when 2 uA is drawn at ss_cold. Twelve mismatch seeds at tt put it 1.6
+       to 22.0 mV under VREF. On main the VCO's well-tap divider draws about 7 uA from the rail in
+       standby and only ``gate`` switches it off, so ``rail`` merged alone has no standby rail.
+       The LDO block bench gives the rail no standby load but leakage of its own.
+     - high
+     - Merge the tap divider's switch with ``rail`` or before it, and take the VCO's and trim's
+       standby current on the rail into the standby regulator's sizing.
+     - A standby run of bias_gen, the LDO, the trim and the VCO at ff_hot_low and ss_cold with
+       mismatch seeds, judging the standby rail against its awake level.
+   * - W4
+     - The trim's precharge pulse follows the passives' corner and not the tank's start. After a
+       long standby it lasts 356 ns at tt, 422 at ss_hot, 284 at ff_cold, 249 at ss_passives_low,
+       253 at ff_hot_low, 481 at ss_cold and 485 at ff_passives_high, and the bypass 43 to 85 ns.
+       At ss_passives_low it ends before an ss tank has grown (within 0.1 % only at 260 ns at ss_hot
+       in the standby controller's comment, started in up to 306 ns at trim code 0 in ``vco-wake``), so the growth draws on
+       the filter, which the pulse exists to prevent. At ss_cold and ff_passives_high it lasts past
+       the dividers' release at 432 ns.
+     - high
+     - End the precharge from the wake count of the logic, or from the tank's amplitude, rather
+       than from an RC.
+     - Wake bench at ss_passives_low and ss_cold, at trim codes 0 and 15, with vtrim read through
+       3 us.
+   * - W5
+     - The RC one-shots must recharge through standby, and the logic leaves ASLEEP on the first
+       cycle that sees the request low. After 1 us of standby the precharge lasts 224 to 373 ns
+       (310 ns at ss_hot). After 0.3 us it is gone at ss_hot and lasts 15 to 81 ns elsewhere. Without
+       it, MN's gate, pulled to 0 V in standby, shares the 20 pF filter at about 0.82 V with 1.6 pF
+       of Cc, so vtrim falls about 60 mV and returns through 160 kOhm in about 3.5 us. At
+       -178 MHz/V of gate push (ss_hot) that is about 11 MHz, 0.27 % at the pump's enable against
+       the row's 0.1 %. The wake bench runs only 1 us and 1 ms of standby.
+     - high
+     - Reset the one-shots' capacitors at standby entry with a switch, or hold ASLEEP in the
+       standby controller until the one-shots have recovered.
+     - Wake bench after standby of a few reference cycles, 0.3 us and 1 us at ss_hot and tt, and a
+       logic case for the shortest standby.
+   * - W6
+     - The LDO's integrator preset assumes the core's whole current at the wake, and both the LDO
+       block bench and the wake bench's rail deck give it exactly that, a resistor switched on with
+       the enable. The core draws its current only as MN's gate charges (the bypass lasts 43 to
+       85 ns) and changes it as the swing grows, and a wake at no load overshot 104 to 205 mV (design
+       notes, Bias and LDO). The rail row is therefore judged on a load that the core
+       does not present.
+     - medium
+     - Judge the rail row on the deck that wakes the real VCO, which already records vdd_vco up to
+       the pump's enable, and extend that deck to 3 us or to the release.
+     - Wake bench tank deck with vdd_vco read from the enable to the pump's enable, at every corner,
+       against the resistor deck.
+   * - W7
+     - The wake rows run at 105 C only, which in CI is ss_hot alone, where held nodes leak least of
+       the hot corners. Held for 1 ms, the trim's 20 pF filter falls 32.3 mV at ff_hot_low, 6.8 mV at
+       ss_hot and 0.65 mV at tt, and the pump leaks 1.25 nA into VCTRL at ff_hot_low against
+       0.073 nA at ss_hot (``crossing-pump-leak``).
+     - medium
+     - Run the wake rows at ff_hot_low as well, or take the droop figures from that crossing.
+     - Wake bench at ff_hot_low after 1 ms, with the frequency error at the pump's enable and
+       VCTRL's move to the release.
+   * - W8
+     - The pump's holder takes its tails from icp_ref, and bias_gen stops icp_ref in standby, so it
+       holds the dump node at VCTRL only while the pump is disabled and awake. In standby the dump
+       node floats as before, and VCTRL's leakage at ff and 105 C is unchanged.
+     - medium
+     - Bias the holder from a source that runs through standby, or leave standby leakage to the
+       droop budget and say so.
+     - Pump bench standby leakage at ff_hot_low on ``pump``, over VCTRL 0.3 to 1.5 V.
+   * - W9
+     - During a single-sided down interval the dump node takes the up current alone, and the 4.5 pF
+       Miller capacitor carries its rise onto the sink's gate. At tt a 1 ns down-only interval
+       delivers 237.6 to 245.5 fC a cycle against 196.9 to 197.4 fC on main's pump, and a 1 ns
+       up-only interval 197.3 to 199.3 fC. At 100 ps the down side gives 19.0 to 19.4 fC and the up side
+       20.0 to 20.1 fC, against 19.7 to 19.9 and 19.9 to 20.1 fC on main's pump. With both pulses only in the overlap the pump leaves 0.59 fC a cycle
+       (about 3 ps) against 0.01 fC on main. The pump's gain thus depends on the sign and width of
+       the error, which the model's linear pump does not carry into the relock and cold start.
+     - medium
+     - Sink the up current on the dump side through a down-only interval, or take the Miller
+       capacitor to a node that the dump node's slew does not reach.
+     - Pump transient with single-sided widths of 0.05 to 2 ns at every corner, charge a cycle
+       against Icp times the width, and those currents in the model's pump.
+   * - W10
+     - The pump bench's down current is now the idle sink's drain current, which the servo makes
+       equal to the same pump's up current, so ``mismatch_pct`` is near zero by construction and
+       cannot show a sink's mismatch. The servo's phase margin and step are printed only by the
+       block bench, at tt and three VCTRL levels without mismatch, and no row judges them. The
+       servo's input pairs are not constant-Gm, so its crossing moves from 1.8 to 4.0 MHz over the
+       range at tt alone.
+     - medium
+     - Take the pump's mismatch from charge a cycle, as in W9, and put the servo's margin and step
+       in the pump bench with rows.
+     - Pump bench rows for the servo's phase margin and settling at every corner and crossing and
+       over the mismatch seeds.
+   * - W11
+     - The frequency row is judged at the reset trim code alone. On the VCO block bench trim code 0
+       starts in up to 306 ns at the crossings and does not start within 400 ns at ss_hot
+       (``vco-wake``), later than the pump's enable at 304 ns.
+     - medium
+     - Take the wake count from the slowest trim code, or judge the row over codes 0, 8 and 15.
+     - Wake bench at trim codes 0 and 15 at ss_hot and ss_passives_low.
+   * - W12
+     - The 53-cycle wake releases the dividers 432 ns after the VCO's enable, 224 ns later than the
+       25-cycle wake, while the architecture's wake budget keeps 0.2 us for the VCO start. The relock
+       has room with the LDO of ``rail`` (0.724 us at ss_hot in ``ldo-standby``), but the budget
+       table and the relock row, unmet at 3.292 us on main, do not carry the longer wake.
+     - low
+     - The architecture's time budget and the relock row take the longer wake, or the wake count
+       shrinks once W4 and W11 set the start.
+     - Model bench relock row on the merged tree at every corner, counted from the wake request.
+   * - W13
+     - The wake bench's standby run starts from an awake operating point where the tank does not
+       oscillate, with the PFD held in reset. The kicks of standby entry, from the tank's swing
+       collapsing on the varactors and Cc and from a pump pulse cut by the pump's enable, are not
+       in the filter's move that the model takes (``review-arm-wake-vctrl``).
+     - medium
+     - Enter standby from the oscillating, locked state with the PFD running.
+     - Wake bench standby entry from the lock point, VCTRL and vtrim read 1 us after entry.
+   * - W14
+     - The power-up row takes the bias wait to start when the supply reaches its level. The logic's
+       reset release is not tied to the ramp's end in the specification, so on the 1 ms ramp the
+       wait can end before the instant the row judges.
+     - low
+     - Start the wait at the earliest release that the specification allows, or state the release
+       in the architecture.
+     - Powerup bench with the wait taken from the reset release on the 1 ms ramp.
+   * - W15
+     - The LDO draws 4.29 uA in standby at tt (7.7 uW), within the standby table's 10 uW for the LDO
+       and the VCO core, but its standby tails take their gates from VREF. Over twelve seeds at tt
+       it drew 2.1 to 5.9 uA, up to 10.6 uW, following VREF's spread.
+     - low
+     - Bias the standby tails from a current rather than from VREF's voltage.
+     - Standby power bench with mismatch seeds, the LDO's line against the table.
+
+Two points were read and found sound. The standby regulator's loop has one high-impedance node, the
+rail with its decoupling, and its mirror's pole lies far above its crossing, so it was read as stable without a
+run. The standby controller's wider timer holds both counts, and the wake bench reads the pump's
+enable and the release from the same parameters that the logic uses.
