@@ -722,7 +722,8 @@ vtrim through a held filter with the RC wake pulses (``gate`` at 28662b9), the m
 the dump node (``pump`` at 7aa2ebd) and the wake bench with its two rows and the 53-cycle wake
 (``wake`` at cbf17cd). Short ngspice runs with the project's model headers and start-up settings
 stand behind the figures below. The ``vco_trim`` cell of ``gate`` was run alone at tt, ss_hot,
-ff_cold and the four crossings, woken after 3 us, 1 us and 0.3 us of standby, and held for 1 ms at
+ff_cold and the four crossings, woken after 3 us, 1 us and 0.3 us of standby, woken after 50 ns to
+3 us of standby at ss_hot and tt with a resistor and capacitor for MN's gate, and held for 1 ms at
 ff_hot_low, ss_hot and tt. The bias generator and the LDO of ``rail`` were taken to standby operating
 points at five corners and crossings, with loads of 1 and 2 uA on the rail and twelve mismatch seeds at tt,
 and the LDO block bench of ``rail`` ran at tt, ss_hot and ff_hot_low. The pump cells of ``pump``
@@ -792,9 +793,11 @@ the LDO's operating points.
        cycle that sees the request low. After 1 us of standby the precharge lasts 224 to 373 ns
        (310 ns at ss_hot). After 0.3 us it is gone at ss_hot and lasts 15 to 81 ns elsewhere. Without
        it, MN's gate, pulled to 0 V in standby, shares the 20 pF filter at about 0.82 V with 1.6 pF
-       of Cc, so vtrim falls about 60 mV and returns through 160 kOhm in about 3.5 us. At
-       -178 MHz/V of gate push (ss_hot) that is about 11 MHz, 0.27 % at the pump's enable against
-       the row's 0.1 %. The wake bench runs only 1 us and 1 ms of standby.
+       of Cc. With 8 kOhm and 1.6 pF standing for the gate, 50 ns or 0.3 us of standby leaves it
+       52.8 to 54.3 mV low at the pump's enable and 32.0 to 32.9 mV low at 3 us at ss_hot (59.4
+       to 60.9 and 30.6 to 31.4 mV at tt), against 0.4 mV after 1 us of standby. At -178 MHz/V of
+       gate push (ss_hot) that is about 9.6 MHz, 0.24 % at the pump's enable against the row's
+       0.1 %. The wake bench runs only 1 us and 1 ms of standby.
      - high
      - Reset the one-shots' capacitors at standby entry with a switch, or hold ASLEEP in the
        standby controller until the one-shots have recovered.
