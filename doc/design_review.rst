@@ -717,20 +717,21 @@ Review of the standby rail, the filtered trim, the servoed pump and the wake ben
 ----------------------------------------------------------------------------------
 
 This review, made apart from the design work, covers four changes made from main at 1c1a8c5. They
-are the LDO's rail held through standby with its reference filter and power-up row (branch ``rail`` at bcd9d95),
-vtrim through a held filter with the RC wake pulses (``gate`` at 28662b9), the main sink servoed on
-the dump node (``pump`` at 7aa2ebd) and the wake bench with its two rows and the 53-cycle wake
-(``wake`` at cbf17cd). Short ngspice runs with the project's model headers and start-up settings
-stand behind the figures below. The ``vco_trim`` cell of ``gate`` was run alone at tt, ss_hot,
-ff_cold and the four crossings, woken after 3 us, 1 us and 0.3 us of standby, woken after 50 ns to
-3 us of standby at ss_hot and tt with a resistor and capacitor for MN's gate, and held for 1 ms at
-ff_hot_low, ss_hot and tt. The bias generator and the LDO of ``rail`` were taken to standby operating
-points at five corners and crossings, with loads of 1 and 2 uA on the rail and twelve mismatch seeds at tt,
-and the LDO block bench of ``rail`` ran at tt, ss_hot and ff_hot_low. The pump cells of ``pump``
-and of main were driven at tt by ideal up and down pulses at 125 MHz with 150 ps of overlap and
-1 ns or 100 ps of single-sided width into a fixed 0.9 V output. The wake bench, the model bench,
-the signoff benches, the logic bench and the merged tree were not run, and mismatch was run only in
-the LDO's operating points.
+are the LDO's rail held through standby with its reference filter and power-up row (branch ``rail``
+at bcd9d95), vtrim through a held filter with the RC wake pulses (``gate`` at 28662b9), the main
+sink servoed on the dump node (``pump`` at 7aa2ebd) and the wake bench with its two rows and the
+53-cycle wake (``wake`` at cbf17cd). Short ngspice runs with the project's model headers and
+start-up settings stand behind the figures below. The ``vco_trim`` cell of ``gate`` was run alone at
+tt, ss_hot, ff_cold and the four crossings, woken after 3 us, 1 us and 0.3 us of standby, woken
+after 50 ns to 3 us of standby at ss_hot and tt with a resistor and capacitor for MN's gate, and
+held for 1 ms at ff_hot_low, ss_hot and tt. The bias generator and the LDO of ``rail`` were taken to
+standby operating points at five corners and crossings, with loads of 1 and 2 uA on the rail and
+twelve mismatch seeds at tt, and the LDO block bench of ``rail`` ran at tt, ss_hot and ff_hot_low.
+The pump cells of ``pump`` and of main were driven at tt by ideal up and down pulses at 125 MHz with
+150 ps of overlap and 1 ns or 100 ps of single-sided width into a fixed 0.9 V output, and swept in
+standby over VCTRL from 0.3 to 1.5 V at ff_hot_low and ss_hot. The wake bench, the model bench, the
+signoff benches, the logic bench and the merged tree were not run, and mismatch was run only in the
+LDO's operating points.
 
 .. list-table::
    :header-rows: 1
@@ -818,21 +819,13 @@ the LDO's operating points.
    * - W7
      - The wake rows run at 105 C only, which in CI is ss_hot alone, where held nodes leak least of
        the hot corners. Held for 1 ms, the trim's 20 pF filter falls 32.3 mV at ff_hot_low, 6.8 mV at
-       ss_hot and 0.65 mV at tt, and the pump leaks 1.25 nA into VCTRL at ff_hot_low against
-       0.073 nA at ss_hot (``crossing-pump-leak``).
+       ss_hot and 0.65 mV at tt. The servoed pump leaks up to 0.087 nA into VCTRL over 0.3 to
+       1.4 V at ff_hot_low against 0.028 nA at ss_hot, and 1.12 nA against 0.144 nA at 1.5 V.
      - medium
      - Run the wake rows at ff_hot_low as well, or take the droop figures from that crossing.
      - Wake bench at ff_hot_low after 1 ms, with the frequency error at the pump's enable and
        VCTRL's move to the release.
    * - W8
-     - The pump's holder takes its tails from icp_ref, and bias_gen stops icp_ref in standby, so it
-       holds the dump node at VCTRL only while the pump is disabled and awake. In standby the dump
-       node floats as before, and VCTRL's leakage at ff and 105 C is unchanged.
-     - medium
-     - Bias the holder from a source that runs through standby, or leave standby leakage to the
-       droop budget and say so.
-     - Pump bench standby leakage at ff_hot_low on ``pump``, over VCTRL 0.3 to 1.5 V.
-   * - W9
      - During a single-sided down interval the dump node takes the up current alone, and the 4.5 pF
        Miller capacitor carries its rise onto the sink's gate. At tt a 1 ns down-only interval
        delivers 237.6 to 245.5 fC a cycle against 196.9 to 197.4 fC on main's pump, and a 1 ns
@@ -845,7 +838,7 @@ the LDO's operating points.
        capacitor to a node that the dump node's slew does not reach.
      - Pump transient with single-sided widths of 0.05 to 2 ns at every corner, charge a cycle
        against Icp times the width, and those currents in the model's pump.
-   * - W10
+   * - W9
      - The pump bench's down current is now the idle sink's drain current, which the servo makes
        equal to the same pump's up current, so ``mismatch_pct`` is near zero by construction and
        cannot show a sink's mismatch. The servo's phase margin and step are printed only by the
@@ -853,27 +846,27 @@ the LDO's operating points.
        servo's input pairs are not constant-Gm, so its crossing moves from 1.8 to 4.0 MHz over the
        range at tt alone.
      - medium
-     - Take the pump's mismatch from charge a cycle, as in W9, and put the servo's margin and step
+     - Take the pump's mismatch from charge a cycle, as in W8, and put the servo's margin and step
        in the pump bench with rows.
      - Pump bench rows for the servo's phase margin and settling at every corner and crossing and
        over the mismatch seeds.
-   * - W11
+   * - W10
      - The frequency row is judged at the reset trim code alone. On the VCO block bench trim code 0
        starts in up to 306 ns at the crossings and does not start within 400 ns at ss_hot
        (``vco-wake``), later than the pump's enable at 304 ns.
      - medium
      - Take the wake count from the slowest trim code, or judge the row over codes 0, 8 and 15.
      - Wake bench at trim codes 0 and 15 at ss_hot and ss_passives_low.
-   * - W12
+   * - W11
      - The 53-cycle wake releases the dividers 432 ns after the VCO's enable, 224 ns later than the
        25-cycle wake, while the architecture's wake budget keeps 0.2 us for the VCO start. The relock
        has room with the LDO of ``rail`` (0.724 us at ss_hot in ``ldo-standby``), but the budget
        table and the relock row, unmet at 3.292 us on main, do not carry the longer wake.
      - low
      - The architecture's time budget and the relock row take the longer wake, or the wake count
-       shrinks once W4 and W11 set the start.
+       shrinks once W4 and W10 set the start.
      - Model bench relock row on the merged tree at every corner, counted from the wake request.
-   * - W13
+   * - W12
      - The wake bench's standby run starts from an awake operating point where the tank does not
        oscillate, with the PFD held in reset. The kicks of standby entry, from the tank's swing
        collapsing on the varactors and Cc and from a pump pulse cut by the pump's enable, are not
@@ -881,7 +874,7 @@ the LDO's operating points.
      - medium
      - Enter standby from the oscillating, locked state with the PFD running.
      - Wake bench standby entry from the lock point, VCTRL and vtrim read 1 us after entry.
-   * - W14
+   * - W13
      - The power-up row takes the bias wait to start when the supply reaches its level. The logic's
        reset release is not tied to the ramp's end in the specification, so on the 1 ms ramp the
        wait can end before the instant the row judges.
@@ -889,7 +882,7 @@ the LDO's operating points.
      - Start the wait at the earliest release that the specification allows, or state the release
        in the architecture.
      - Powerup bench with the wait taken from the reset release on the 1 ms ramp.
-   * - W15
+   * - W14
      - The LDO draws 4.29 uA in standby at tt (7.7 uW), within the standby table's 10 uW for the LDO
        and the VCO core, but its standby tails take their gates from VREF. Over twelve seeds at tt
        it drew 2.1 to 5.9 uA, up to 10.6 uW, following VREF's spread.
@@ -897,7 +890,11 @@ the LDO's operating points.
      - Bias the standby tails from a current rather than from VREF's voltage.
      - Standby power bench with mismatch seeds, the LDO's line against the table.
 
-Two points were read and found sound. The standby regulator's loop has one high-impedance node, the
-rail with its decoupling, and its mirror's pole lies far above its crossing, so it was read as stable without a
-run. The standby controller's wider timer holds both counts, and the wake bench reads the pump's
-enable and the release from the same parameters that the logic uses.
+Three points were read and found sound. The pump's holder takes its tails from icp_ref, which
+bias_gen stops in standby, so it does not hold the dump node in standby. In standby operating points
+the dump node sat up to 0.98 V from VCTRL, yet the servoed pump leaked no more than 0.087 nA over
+0.3 to 1.4 V at ff_hot_low, under the droop budget of 0.18 nA, and less than main's pump. The
+standby regulator's loop has one high-impedance node, the rail with its decoupling, and its mirror's
+pole lies far above its crossing, so it was read as stable without a run. The standby controller's
+wider timer holds both counts, and the wake bench reads the pump's enable and the release from the
+same parameters that the logic uses.
