@@ -743,11 +743,11 @@ LDO's operating points.
      - Fix
      - Test or run
    * - W1
-     - Merged, the LDO of ``rail`` fails the rail row of ``wake``. Woken after 80 us of standby
-       into 1.9 mA, its block bench leaves the rail 21.8, 17.3 and 17.9 mV low at 0.2 us and 5.2,
-       6.2 and 4.1 mV low at 1 us (tt, ss_hot, ff_hot_low), while the row allows 2 mV from the
-       pump's enable at 304 ns to 3 us. The model bench's relock on ``rail`` at ss_hot reads
-       +9.12 mV at 0.2 us and +2.42 mV at 1 us (``ldo-standby``).
+     - Merged, the LDO of ``rail`` fails the rail row of ``wake``. Woken after 80 us of standby into
+       1.9 mA, its block bench leaves the rail 21.8, 17.3 and 17.9 mV low at 0.2 us and 5.2, 6.2 and
+       4.1 mV low at 1 us (tt, ss_hot, ff_hot_low), while the row allows 2 mV from the pump's enable
+       at 304 ns to 3 us. The model bench's relock on ``rail`` at ss_hot reads +9.12 mV at 0.2 us
+       and +2.42 mV at 1 us (``ldo-standby``).
      - high
      - The LDO brings the rail within the row's limit by the pump's enable, or the limit is set from
        the rail push and the relock budget. At -45.7 MHz/V, 20 mV is 0.9 MHz, 0.023 % of 4 GHz.
@@ -757,8 +757,8 @@ LDO's operating points.
      - The amplifiers' inputs move the LDO's reference filter 1.7 to 2.8 mV at tt and 2.35 to
        3.25 mV at ff_hot_low at standby entry and at the wake. That lies inside the buffers' 4 mV
        window, so only the 500 kOhm resistor returns it, over 5 us. The rail still carries 1.3 to
-       1.6 mV of it at 3 us, within 0.4 mV of the rail row's 2 mV with nominal devices, and one
-       seed in twenty already leaves the window partly open (design notes, Bias and LDO).
+       1.6 mV of it at 3 us, within 0.4 mV of the rail row's 2 mV with nominal devices, and one seed
+       in twenty already leaves the window partly open (design notes, Bias and LDO).
      - medium
      - Keep the amplifiers' input charge off the filter at entry and at the wake, for example by
        opening the filter from its resistor through the transition.
@@ -766,11 +766,11 @@ LDO's operating points.
        against a limit taken from the rail row.
    * - W3
      - The standby regulator holds the rail through about 60 kOhm. In standby the rail sits 6.2 mV
-       under VREF at tt and 10.1 mV at ss_cold, moves 62 mV for 1 uA drawn and 60 mV for 1 uA fed
-       in at tt, and is lost when 2 uA is drawn at ss_cold. Twelve mismatch seeds at tt put it 1.6
-       to 22.0 mV under VREF. On main the VCO's well-tap divider draws about 7 uA from the rail in
-       standby and only ``gate`` switches it off, so ``rail`` merged alone has no standby rail.
-       The LDO block bench gives the rail no standby load but leakage of its own.
+       under VREF at tt and 10.1 mV at ss_cold, moves 62 mV for 1 uA drawn and 60 mV for 1 uA fed in
+       at tt, and is lost when 2 uA is drawn at ss_cold. Twelve mismatch seeds at tt put it 1.6 to
+       22.0 mV under VREF. On main the VCO's well-tap divider draws about 7 uA from the rail in
+       standby and only ``gate`` switches it off, so ``rail`` merged alone has no standby rail. The
+       LDO block bench gives the rail no standby load but leakage of its own.
      - high
      - Merge the tap divider's switch with ``rail`` or before it, and take the VCO's and trim's
        standby current on the rail into the standby regulator's sizing.
@@ -779,28 +779,28 @@ LDO's operating points.
    * - W4
      - The trim's precharge pulse follows the passives' corner and not the tank's start. After a
        long standby it lasts 356 ns at tt, 422 at ss_hot, 284 at ff_cold, 249 at ss_passives_low,
-       253 at ff_hot_low, 481 at ss_cold and 485 at ff_passives_high, and the bypass 43 to 85 ns.
-       At ss_passives_low it ends before an ss tank has grown (within 0.1 % only at 260 ns at ss_hot
-       in the standby controller's comment, started in up to 306 ns at trim code 0 in ``vco-wake``), so the growth draws on
-       the filter, which the pulse exists to prevent. At ss_cold and ff_passives_high it lasts past
-       the dividers' release at 432 ns.
+       253 at ff_hot_low, 481 at ss_cold and 485 at ff_passives_high, and the bypass 43 to 85 ns. At
+       ss_passives_low it ends before an ss tank has grown (within 0.1 % only at 260 ns at ss_hot in
+       the standby controller's comment, started in up to 306 ns at trim code 0 in ``vco-wake``), so
+       the growth draws on the filter, which the pulse exists to prevent. At ss_cold and
+       ff_passives_high it lasts past the dividers' release at 432 ns.
      - high
-     - End the precharge from the wake count of the logic, or from the tank's amplitude, rather
-       than from an RC.
+     - End the precharge from the wake count of the logic, or from the tank's amplitude, rather than
+       from an RC.
      - Wake bench at ss_passives_low and ss_cold, at trim codes 0 and 15, with vtrim read through
        3 us.
    * - W5
      - The RC one-shots must recharge through standby, and the logic leaves ASLEEP on the first
        cycle that sees the request low. After 1 us of standby the precharge lasts 224 to 373 ns
-       (310 ns at ss_hot). After 0.3 us it is gone at ss_hot and lasts 15 to 81 ns elsewhere. Without
-       it, MN's gate, pulled to 0 V in standby, shares the 20 pF filter at about 0.82 V with 1.6 pF
-       of Cc. With 8 kOhm and 1.6 pF standing for the gate, 50 ns or 0.3 us of standby leaves it
-       52.8 to 54.3 mV low at the pump's enable and 32.0 to 32.9 mV low at 3 us at ss_hot (59.4
+       (310 ns at ss_hot). After 0.3 us it is gone at ss_hot and lasts 15 to 81 ns elsewhere.
+       Without it, MN's gate, pulled to 0 V in standby, shares the 20 pF filter at about 0.82 V with
+       1.6 pF of Cc. With 8 kOhm and 1.6 pF standing for the gate, 50 ns or 0.3 us of standby leaves
+       it 52.8 to 54.3 mV low at the pump's enable and 32.0 to 32.9 mV low at 3 us at ss_hot (59.4
        to 60.9 and 30.6 to 31.4 mV at tt), against 0.4 mV after 1 us of standby. At -178 MHz/V of
        gate push (ss_hot) that is about 9.6 MHz, 0.24 % at the pump's enable against the row's
        0.1 %. The wake bench runs only 1 us and 1 ms of standby.
      - high
-     - Reset the one-shots' capacitors at standby entry with a switch, or hold ASLEEP in the
+     - Recharge the one-shots' capacitors through a switch at standby entry, or hold ASLEEP in the
        standby controller until the one-shots have recovered.
      - Wake bench after standby of a few reference cycles, 0.3 us and 1 us at ss_hot and tt, and a
        logic case for the shortest standby.
@@ -808,9 +808,9 @@ LDO's operating points.
      - The LDO's integrator preset assumes the core's whole current at the wake, and both the LDO
        block bench and the wake bench's rail deck give it exactly that, a resistor switched on with
        the enable. The core draws its current only as MN's gate charges (the bypass lasts 43 to
-       85 ns) and changes it as the swing grows, and a wake at no load overshot 104 to 205 mV (design
-       notes, Bias and LDO). The rail row is therefore judged on a load that the core
-       does not present.
+       85 ns) and changes it as the swing grows, and a wake at no load overshot 104 to 205 mV
+       (design notes, Bias and LDO). The rail row is therefore judged on a load that the core does
+       not present.
      - medium
      - Judge the rail row on the deck that wakes the real VCO, which already records vdd_vco up to
        the pump's enable, and extend that deck to 3 us or to the release.
@@ -818,9 +818,10 @@ LDO's operating points.
        against the resistor deck.
    * - W7
      - The wake rows run at 105 C only, which in CI is ss_hot alone, where held nodes leak least of
-       the hot corners. Held for 1 ms, the trim's 20 pF filter falls 32.3 mV at ff_hot_low, 6.8 mV at
-       ss_hot and 0.65 mV at tt. The servoed pump leaks up to 0.087 nA into VCTRL over 0.3 to
-       1.4 V at ff_hot_low against 0.028 nA at ss_hot, and 1.12 nA against 0.144 nA at 1.5 V.
+       the hot corners. Held for 1 ms, the trim's 20 pF filter falls 32.3 mV at ff_hot_low, 6.8 mV
+       at ss_hot and 0.65 mV at tt, and the precharge restores it only where it lasts (W4, W5). The
+       servoed pump leaks up to 0.087 nA into VCTRL over 0.3 to 1.4 V at ff_hot_low against 0.028 nA
+       at ss_hot, and 1.12 nA against 0.144 nA at 1.5 V.
      - medium
      - Run the wake rows at ff_hot_low as well, or take the droop figures from that crossing.
      - Wake bench at ff_hot_low after 1 ms, with the frequency error at the pump's enable and
@@ -829,10 +830,11 @@ LDO's operating points.
      - During a single-sided down interval the dump node takes the up current alone, and the 4.5 pF
        Miller capacitor carries its rise onto the sink's gate. At tt a 1 ns down-only interval
        delivers 237.6 to 245.5 fC a cycle against 196.9 to 197.4 fC on main's pump, and a 1 ns
-       up-only interval 197.3 to 199.3 fC. At 100 ps the down side gives 19.0 to 19.4 fC and the up side
-       20.0 to 20.1 fC, against 19.7 to 19.9 and 19.9 to 20.1 fC on main's pump. With both pulses only in the overlap the pump leaves 0.59 fC a cycle
-       (about 3 ps) against 0.01 fC on main. The pump's gain thus depends on the sign and width of
-       the error, which the model's linear pump does not carry into the relock and cold start.
+       up-only interval 197.3 to 199.3 fC. At 100 ps the down side gives 19.0 to 19.4 fC and the up
+       side 20.0 to 20.1 fC, against 19.7 to 19.9 and 19.9 to 20.1 fC on main's pump. With both
+       pulses only in the overlap the pump leaves 0.59 fC a cycle (about 3 ps) against 0.01 fC on
+       main. The pump's gain thus depends on the sign and width of the error, which the model's
+       linear pump does not carry into the relock and cold start.
      - medium
      - Sink the up current on the dump side through a down-only interval, or take the Miller
        capacitor to a node that the dump node's slew does not reach.
@@ -859,9 +861,9 @@ LDO's operating points.
      - Wake bench at trim codes 0 and 15 at ss_hot and ss_passives_low.
    * - W11
      - The 53-cycle wake releases the dividers 432 ns after the VCO's enable, 224 ns later than the
-       25-cycle wake, while the architecture's wake budget keeps 0.2 us for the VCO start. The relock
-       has room with the LDO of ``rail`` (0.724 us at ss_hot in ``ldo-standby``), but the budget
-       table and the relock row, unmet at 3.292 us on main, do not carry the longer wake.
+       25-cycle wake, while the architecture's wake budget keeps 0.2 us for the VCO start. The
+       relock has room with the LDO of ``rail`` (0.724 us at ss_hot in ``ldo-standby``), but the
+       budget table and the relock row, unmet at 3.292 us on main, do not carry the longer wake.
      - low
      - The architecture's time budget and the relock row take the longer wake, or the wake count
        shrinks once W4 and W10 set the start.
@@ -869,8 +871,8 @@ LDO's operating points.
    * - W12
      - The wake bench's standby run starts from an awake operating point where the tank does not
        oscillate, with the PFD held in reset. The kicks of standby entry, from the tank's swing
-       collapsing on the varactors and Cc and from a pump pulse cut by the pump's enable, are not
-       in the filter's move that the model takes (``review-arm-wake-vctrl``).
+       collapsing on the varactors and Cc and from a pump pulse cut by the pump's enable, are not in
+       the filter's move that the model takes (``review-arm-wake-vctrl``).
      - medium
      - Enter standby from the oscillating, locked state with the PFD running.
      - Wake bench standby entry from the lock point, VCTRL and vtrim read 1 us after entry.
@@ -879,8 +881,8 @@ LDO's operating points.
        reset release is not tied to the ramp's end in the specification, so on the 1 ms ramp the
        wait can end before the instant the row judges.
      - low
-     - Start the wait at the earliest release that the specification allows, or state the release
-       in the architecture.
+     - Start the wait at the earliest release that the specification allows, or state the release in
+       the architecture.
      - Powerup bench with the wait taken from the reset release on the 1 ms ramp.
    * - W14
      - The LDO draws 4.29 uA in standby at tt (7.7 uW), within the standby table's 10 uW for the LDO
