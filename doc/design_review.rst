@@ -720,7 +720,7 @@ This review, made apart from the design work, covers four changes made from main
 are the LDO's rail held through standby with its reference filter and power-up row (branch ``rail``
 at bcd9d95), vtrim through a held filter with the RC wake pulses (``gate`` at 28662b9), the main
 sink servoed on the dump node (``pump`` at 7aa2ebd) and the wake bench with its two rows and the
-53-cycle wake (``wake`` at cbf17cd). Short ngspice runs with the project's model headers and
+53-cycle wake (``wake`` at 368155f). Short ngspice runs with the project's model headers and
 start-up settings stand behind the figures below. The ``vco_trim`` cell of ``gate`` was run alone at
 tt, ss_hot, ff_cold and the four crossings, woken after 3 us, 1 us and 0.3 us of standby, woken
 after 50 ns to 3 us of standby at ss_hot and tt with a resistor and capacitor for MN's gate, and
