@@ -718,20 +718,21 @@ Review of the standby rail, the filtered trim, the servoed pump and the wake ben
 
 This review, made apart from the design work, covers four changes made from main at 1c1a8c5. They
 are the LDO's rail held through standby with its reference filter and power-up row (branch ``rail``
-at bcd9d95), vtrim through a held filter with the RC wake pulses (``gate`` at 28662b9), the main
-sink servoed on the dump node (``pump`` at 7aa2ebd) and the wake bench with its two rows and the
+at 655d8e3), vtrim through a held filter with the RC wake pulses (``gate`` at 700e91c), the main
+sink servoed on the dump node (``pump`` at fb92027) and the wake bench with its two rows and the
 53-cycle wake (``wake`` at 368155f). Short ngspice runs with the project's model headers and
-start-up settings stand behind the figures below. The ``vco_trim`` cell of ``gate`` was run alone at
-tt, ss_hot, ff_cold and the four crossings, woken after 3 us, 1 us and 0.3 us of standby, woken
-after 50 ns to 3 us of standby at ss_hot and tt with a resistor and capacitor for MN's gate, and
-held for 1 ms at ff_hot_low, ss_hot and tt. The bias generator and the LDO of ``rail`` were taken to
-standby operating points at five corners and crossings, with loads of 1 and 2 uA on the rail and
-twelve mismatch seeds at tt, and the LDO block bench of ``rail`` ran at tt, ss_hot and ff_hot_low.
-The pump cells of ``pump`` and of main were driven at tt by ideal up and down pulses at 125 MHz with
-150 ps of overlap and 1 ns or 100 ps of single-sided width into a fixed 0.9 V output, and swept in
-standby over VCTRL from 0.3 to 1.5 V at ff_hot_low and ss_hot. The wake bench, the model bench, the
-signoff benches, the logic bench and the merged tree were not run, and mismatch was run only in the
-LDO's operating points.
+start-up settings stand behind the figures below. The trim's runs were made on 28662b9 and those of
+W4 and W5 again on 700e91c, with the same pulse widths. The ``vco_trim`` cell of ``gate`` was run
+alone at tt, ss_hot, ff_cold and the four crossings, woken after 3 us, 1 us and 0.3 us of standby,
+woken after 50 ns to 3 us of standby at ss_hot and tt with a resistor and capacitor for MN's gate,
+and held for 1 ms at ff_hot_low, ss_hot and tt. The bias generator and the LDO of ``rail`` were
+taken to standby operating points at five corners and crossings, with loads of 1 and 2 uA on the
+rail and twelve mismatch seeds at tt, and the LDO block bench of ``rail`` ran at tt, ss_hot and
+ff_hot_low. The pump cells of ``pump`` and of main were driven at tt by ideal up and down pulses at
+125 MHz with 150 ps of overlap and 1 ns or 100 ps of single-sided width into a fixed 0.9 V output,
+and swept in standby over VCTRL from 0.3 to 1.5 V at ff_hot_low and ss_hot. The wake bench, the
+model bench, the signoff benches, the logic bench and the merged tree were not run, and mismatch was
+run only in the LDO's operating points.
 
 .. list-table::
    :header-rows: 1
@@ -795,8 +796,8 @@ LDO's operating points.
        (310 ns at ss_hot). After 0.3 us it is gone at ss_hot and lasts 15 to 81 ns elsewhere.
        Without it, MN's gate, pulled to 0 V in standby, shares the 20 pF filter at about 0.82 V with
        1.6 pF of Cc. With 8 kOhm and 1.6 pF standing for the gate, 50 ns or 0.3 us of standby leaves
-       it 52.8 to 54.3 mV low at the pump's enable and 32.0 to 32.9 mV low at 3 us at ss_hot (59.4
-       to 60.9 and 30.6 to 31.4 mV at tt), against 0.4 mV after 1 us of standby. At -178 MHz/V of
+       it 52.8 to 53.4 mV low at the pump's enable and 32.0 to 32.4 mV low at 3 us at ss_hot (59.4
+       to 59.8 and 30.6 to 30.9 mV at tt), against 0.5 mV after 1 us of standby. At -178 MHz/V of
        gate push (ss_hot) that is about 9.6 MHz, 0.24 % at the pump's enable against the row's
        0.1 %. The wake bench runs only 1 us and 1 ms of standby.
      - high
