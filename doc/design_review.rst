@@ -798,7 +798,7 @@ run only in the LDO's operating points.
        1.6 pF of Cc. With 8 kOhm and 1.6 pF standing for the gate, 50 ns or 0.3 us of standby leaves
        it 52.8 to 53.4 mV low at the pump's enable and 32.0 to 32.4 mV low at 3 us at ss_hot (59.4
        to 59.8 and 30.6 to 30.9 mV at tt), against 0.5 mV after 1 us of standby. At -178 MHz/V of
-       gate push (ss_hot) that is about 9.6 MHz, 0.24 % at the pump's enable against the row's
+       gate push (ss_hot) that is about 9.5 MHz, 0.24 % at the pump's enable against the row's
        0.1 %. The wake bench runs only 1 us and 1 ms of standby.
      - high
      - Recharge the one-shots' capacitors through a switch at standby entry, or hold ASLEEP in the
