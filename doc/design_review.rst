@@ -719,8 +719,8 @@ Review of the standby rail, the filtered trim, the servoed pump and the wake ben
 This review, made apart from the design work, covers four changes made from main at 1c1a8c5. They
 are the LDO's rail held through standby with its reference filter and power-up row (branch ``rail``
 at 655d8e3), vtrim through a held filter with the RC wake pulses (``gate`` at 700e91c), the main
-sink servoed on the dump node (``pump`` at fb92027) and the wake bench with its two rows and the
-53-cycle wake (``wake`` at 368155f). Short ngspice runs with the project's model headers and
+sink servoed on the dump node (``pump`` at 525d4cb) and the wake bench with its two rows and the
+53-cycle wake (``wake`` at 8ce6997). Short ngspice runs with the project's model headers and
 start-up settings stand behind the figures below. The trim's runs were made on 28662b9 and those of
 W4 and W5 again on 700e91c, with the same pulse widths. The ``vco_trim`` cell of ``gate`` was run
 alone at tt, ss_hot, ff_cold and the four crossings, woken after 3 us, 1 us and 0.3 us of standby,
@@ -811,7 +811,9 @@ run only in the LDO's operating points.
        the enable. The core draws its current only as MN's gate charges (the bypass lasts 43 to
        85 ns) and changes it as the swing grows, and a wake at no load overshot 104 to 205 mV
        (design notes, Bias and LDO). The rail row is therefore judged on a load that the core does
-       not present.
+       not present. The LDO of ``rail`` reads its rail 17 to 22 mV low at 0.2 us in its block bench
+       and 9.12 mV high in the relock run at ss_hot, so the load's model sets even the sign of the
+       error.
      - medium
      - Judge the rail row on the deck that wakes the real VCO, which already records vdd_vco up to
        the pump's enable, and extend that deck to 3 us or to the release.
@@ -822,7 +824,9 @@ run only in the LDO's operating points.
        the hot corners. Held for 1 ms, the trim's 20 pF filter falls 32.3 mV at ff_hot_low, 6.8 mV
        at ss_hot and 0.65 mV at tt, and the precharge restores it only where it lasts (W4, W5). The
        servoed pump leaks up to 0.087 nA into VCTRL over 0.3 to 1.4 V at ff_hot_low against 0.028 nA
-       at ss_hot, and 1.12 nA against 0.144 nA at 1.5 V.
+       at ss_hot, and 1.12 nA against 0.144 nA at 1.5 V. At ss_hot the wake bench already reads
+       VCTRL 3.98 mV low after 1 ms against 0.43 to 0.48 mV from the leakage sweep, a cause not yet
+       separated (design notes, Wake figures on main's circuits).
      - medium
      - Run the wake rows at ff_hot_low as well, or take the droop figures from that crossing.
      - Wake bench at ff_hot_low after 1 ms, with the frequency error at the pump's enable and
@@ -862,12 +866,13 @@ run only in the LDO's operating points.
      - Wake bench at trim codes 0 and 15 at ss_hot and ss_passives_low.
    * - W11
      - The 53-cycle wake releases the dividers 432 ns after the VCO's enable, 224 ns later than the
-       25-cycle wake, while the architecture's wake budget keeps 0.2 us for the VCO start. The
-       relock has room with the LDO of ``rail`` (0.724 us at ss_hot in ``ldo-standby``), but the
-       budget table and the relock row, unmet at 3.292 us on main, do not carry the longer wake.
+       25-cycle wake, while the architecture's wake budget still keeps 0.2 us for the VCO start. The
+       relock has room (1.684 to 1.772 us at 105 C on ``wake``), but the budget table does not carry
+       the longer wake, and the wake bench adds 10 to 12 CPU min a corner while ``ci-cpu-time`` is
+       already over its aim.
      - low
-     - The architecture's time budget and the relock row take the longer wake, or the wake count
-       shrinks once W4 and W10 set the start.
+     - The architecture's time budget takes the longer wake, or the wake count shrinks once W4 and
+       W10 set the start.
      - Model bench relock row on the merged tree at every corner, counted from the wake request.
    * - W12
      - The wake bench's standby run starts from an awake operating point where the tank does not
