@@ -718,7 +718,7 @@ Review of the standby rail, the filtered trim, the servoed pump and the wake ben
 
 This review, made apart from the design work, covers four changes made from main at 1c1a8c5. They
 are the LDO's rail held through standby with its reference filter and power-up row (branch ``rail``
-at 655d8e3), vtrim through a held filter with the RC wake pulses (``gate`` at 700e91c), the main
+at 655d8e3), vtrim through a held filter with the RC wake pulses (``gate`` at a903a9e), the main
 sink servoed on the dump node (``pump`` at 525d4cb) and the wake bench with its two rows and the
 53-cycle wake (``wake`` at 8ce6997). Short ngspice runs with the project's model headers and
 start-up settings stand behind the figures below. The trim's runs were made on 28662b9 and those of
@@ -859,8 +859,9 @@ run only in the LDO's operating points.
        over the mismatch seeds.
    * - W10
      - The frequency row is judged at the reset trim code alone. On the VCO block bench trim code 0
-       starts in up to 306 ns at the crossings and does not start within 400 ns at ss_hot
-       (``vco-wake``), later than the pump's enable at 304 ns.
+       started in up to 306 ns at the crossings and not within 400 ns at ss_hot on main, and with
+       the wake pulses of ``gate`` it starts in 298.9 ns at ss_hot (``vco-wake``), about the pump's
+       enable at 304 ns.
      - medium
      - Take the wake count from the slowest trim code, or judge the row over codes 0, 8 and 15.
      - Wake bench at trim codes 0 and 15 at ss_hot and ss_passives_low.
