@@ -718,8 +718,8 @@ Review of the standby rail, the filtered trim, the servoed pump and the wake ben
 
 This review, made apart from the design work, covers four changes made from main at 1c1a8c5. They
 are the LDO's rail held through standby with its reference filter and power-up row (branch ``rail``
-at 655d8e3), vtrim through a held filter with the RC wake pulses (``gate`` at a903a9e), the main
-sink servoed on the dump node (``pump`` at 525d4cb) and the wake bench with its two rows and the
+at 395cf51), vtrim through a held filter with the RC wake pulses (``gate`` at a903a9e), the main
+sink servoed on the dump node (``pump`` at 8826113) and the wake bench with its two rows and the
 53-cycle wake (``wake`` at 8ce6997). Short ngspice runs with the project's model headers and
 start-up settings stand behind the figures below. The trim's runs were made on 28662b9 and those of
 W4 and W5 again on 700e91c, with the same pulse widths. The ``vco_trim`` cell of ``gate`` was run
