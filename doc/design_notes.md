@@ -647,6 +647,38 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   well inside the linear range (8 fC and -4 fC kicks agree with the 4 fC run within 3.1 % rms at
   ss_hot); no ideal element stands between blocks in any run whose figures are judged as the IP's.
 
+- **Filtered vtrim held through standby, tried and not merged.** MN's gate sources summed to
+  -110.0 dBc/Hz at ss_hot against the budget of -112 (trim diode -111.6, Rbias -115.0). Branch
+  `gate` put the trim DAC's replica behind an RC far below 1 MHz, opened both ends of the filter
+  capacitor in standby, and added two RC one-shots from the enable's rise: one shorts Rbias for
+  43 to 85 ns, and a longer one ties the filter to the replica while the swing grows. Attempts and
+  their figures (pn bench at ss_hot, `runbench3.sh g_pn_ss` and `g_pn_ss2`, 2026-12-24):
+
+  | Attempt | Filter | Gate sources | Rail sources | Whole |
+  |---|---|---|---|---|
+  | Before (CI18) | none | -110.0 dBc/Hz | -107.5 | -105.0 |
+  | 1 (ed2b415) | 320 kOhm, 10 pF, precharge about 150 ns | -116.6 | -105.4 | -104.5 |
+  | 2 (28662b9) | 160 kOhm, 20 pF, precharge about 300 ns | -115.7 | -106.0 | -105.0 |
+  | 3 (700e91c) | as 2, DAC boosted during the bypass | not run | not run | not run |
+
+  The gate budget was met, but the change was not merged for three reasons. The benches read every
+  figure 100 to 120 ns after a kick from the enabled operating point, where no wake pulse runs, so
+  the filter gave up the charge that Cc moves as the swing grows and held MN's gate 3 to 4 mV low:
+  the locked VCTRL at ss_hot fell 28 mV, the rail push read -55.4 MHz/V against -45.7, and at
+  ff_cold the lock moved from band 23 to band 22 (VCO bench, `g_vco_*` on 28662b9), which moves
+  the logic's tables. The bench's 0.5 uA gate probe moved the gate 80 to 118 mV through the
+  filter's DC path, so the gate push read as a secant (-193.9 MHz/V at ss_hot, against -178.41 with
+  a 20 nA probe). And the independent review of the branch (cases W4, W5 and W10) found the
+  one-shots timed by the passives' corner (a precharge of 249 to 485 ns), gone after 0.3 us of
+  standby at ss_hot, which leaves the gate about 53 mV low at the pump's enable, and trim code 0
+  starting at 298.9 ns at ss_hot. The well-tap divider's switch of the same branch was merged on
+  its own (below). The filtered trim waits for a bench that starts the tank as a wake does and a
+  precharge ended by the logic's wake count (`pn-budgets`, `review-noise-wake-pump`).
+- **Well-tap divider off in standby.** The tap divider drew about 7 uA from the rail in standby,
+  more than the LDO's standby regulator sources. An NMOS of 5/0.15 um at its foot, driven by the
+  enable, leaves the VCO 1.6 nA in standby at ss_hot (DC points of branch `gate`,
+  `g_wake/*_standby_op`) and adds 0.2 kOhm to the divider's 54 kOhm in lock.
+
 ## Dividers and buffers
 
 - **cml2cmos toggled at 1 GHz.** Cross-coupled keepers between the two self-biased inverters formed a
@@ -779,6 +811,27 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   isolated further. The new amplifiers' output mirrors hold the dump node about 15 mV above the
   output at 0.5 V and 12 mV below it at 1.3 V, so 11 seeds now have their worst error at 0.5 V, and
   the sample run reads 0.5, 0.8 and 1.1 V.
+
+- **Servoed main sink, tried and not merged (review case M6).** Branch `pump` (7aa2ebd) dropped
+  the replica branch and the four dump amplifiers and servoed the main sink's gate on the dump node
+  with one rail-to-rail amplifier (5 uA tails, inputs 20/1 and 40/1 um, mirrors 8/2 and 4/4 um,
+  4.5 pF from the sink's gate to the dump node), with the old pump amplifier holding the dump node
+  at out only while the pump is off. Two earlier compensations, 20 pF to ground with and without
+  10 kOhm, oscillated at 2.5 MHz. The kept one gave 70 to 82 degrees of servo margin at tt, ss_hot,
+  ff_cold and ff_hot_low, and the pump bench gave (runs `p_pump_*` on 7aa2ebd, 2026-12-24):
+
+  | Corner | 20 seeds | Nominal, five levels | Spur |
+  |---|---|---|---|
+  | tt | -35.11 to +35.41 ps (-28.33 to +33.80 in CI18) | -23.09 to +28.05 ps | -89.35 dBc |
+  | ss_hot | -32.40 to +38.11 ps (seed 19 +41.1 before) | -16.92 to +26.66 ps | -93.76 dBc |
+  | ff_cold | -14.66 to +22.72 ps | -23.88 to +15.15 ps | -88.04 dBc |
+
+  The loop bench at tt met every row, with the model agreement at 19.82 % against the limit of 20
+  (16.80 % in CI18) and the wander at 0.861 ps (0.284). It was not merged: the spread with mismatch
+  grew at tt, the servo's offset was 3.81, 1.87 and 2.35 mV sigma at 0.3, 0.9 and 1.5 V against the
+  aim of 2 mV, and the independent review (cases W8 and W9) found the 4.5 pF capacitor lifting the
+  charge of a 1 ns down-only pulse 22 % above the up side's, and the bench's down current read from
+  an idle sink that the servo forces equal to the up current (`pump-mismatch-corners`).
 
 ## Logic
 
