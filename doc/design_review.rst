@@ -909,3 +909,40 @@ standby regulator's loop has one high-impedance node, the rail with its decoupli
 pole lies far above its crossing, so it was read as stable without a run. The standby controller's
 wider timer holds both counts, and the wake bench reads the pump's enable and the release from the
 same parameters that the logic uses.
+
+Of the four changes, the LDO's standby rail and reference filter, the wake bench with its two rows
+and the 53-cycle wake were merged, with the well-tap divider's switch taken alone from ``gate``. The
+filtered trim and the servoed pump were not merged (design notes, VCO and PFD and charge pump), so
+the cases on them stand as findings on those branches. The table below gives each case's state on
+the merged tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - No.
+     - State on the merged tree
+   * - W1
+     - Open. The wake bench judges the rail row at every corner and it fails
+       (``hilpll:spec:wake_rail_error``).
+   * - W2
+     - Open, in ``ldo-standby``. The filter's kick at entry and wake is printed by the LDO block bench
+       and is not a row.
+   * - W3
+     - The tap divider is switched off in standby. The regulator's 60 kOhm output and its mismatch
+       seeds are open in ``ldo-standby``.
+   * - W4, W5, W10
+     - Not merged (filtered trim). Trim code 0 still starts late at ss_hot on the merged tree
+       (``vco-wake``).
+   * - W6
+     - Open. The rail row is still judged on the resistor deck, whose load is now sized at each
+       corner from two trial lengths (``review-wake-landing``).
+   * - W7, W12
+     - Open (``review-wake-landing``).
+   * - W8, W9
+     - Not merged (servoed pump).
+   * - W11
+     - Open. The 53-cycle wake stands in ``doc/logic.md``, and the wake bench's CPU time is in
+       ``ci-cpu-time``.
+   * - W13, W14
+     - Open (``review-wake-landing``).
