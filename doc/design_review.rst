@@ -424,8 +424,7 @@ was read by three readers with no part in it (circuits and noise, model and loop
 by an independent linear loop over every lock point of that landing's tuning tables and by a clean
 CI run. The readers' short runs are theirs and are not repeated here. The cases M13 to M16 come
 from one more reading of the repairs against the rest of the design. The rows below say what
-covers each case now. The noise, wake, pump and varactor repairs (M4 to M7, M13 to M16) come after
-the logic and model repairs, and their rows name the pending entries that wait for them.
+covers each case now.
 
 .. list-table::
    :header-rows: 1
@@ -478,29 +477,33 @@ the logic and model repairs, and their rows name the pending entries that wait f
        only about -96.
      - high
      - A budget for each source at ss_hot (rail and MN's gate at most -112, core and coil at most
-       -110), and the core's pushes cut at their cause (case N4). The VREF filter and the filtered
-       vtrim are not built.
-     - ``pn`` bench at ss_hot prints each budget with its margin. The row is met at -105.0 dBc/Hz,
-       and the rail and gate exceed their budgets (``pn-budgets``, ``review-noise-wake-pump``).
+       -110), and the core's pushes cut at their cause (case N4). The LDO filters VREF through
+       500 kOhm and 10 pF, precharged by buffered copies of VREF. A filtered vtrim was tried and not
+       merged (design notes, VCO).
+     - ``pn`` bench at ss_hot prints each budget with its margin. The rail's sources give
+       -120.2 dBc/Hz and the gate's -110.0, which still exceeds its budget (``pn-budgets``).
    * - M5
      - The rail collapses in standby and creeps for microseconds after wake, and the waking state
        does not wait for the tank and the bias.
      - high
-     - The rail regulated through standby, Rbias bypassed at wake, a waking state sized from the
-       slowest corner. Not built yet.
-     - The wake bench (``review-noise-wake-pump``, ``hilpll:spec:relock``).
+     - The rail regulated through standby by the LDO's standby regulator, the well-tap divider
+       off, and a waking state of 53 reference cycles that enables the pump 304 ns after the wake,
+       sized from the wake bench at ss_hot. Rbias is not bypassed, because vtrim is not filtered.
+     - The wake bench in the model bench's run at 105 C at every corner, with its two rows
+       (``wake_freq_error``, met, and ``wake_rail_error``, unmet), and ``relock`` from its figures.
    * - M6
      - Static phase error with mismatch runs -51.0 to +46.1 ps.
      - high
-     - Constant-Gm dump amplifiers and a five-unit replica (case L7). The servoed main sink is not
-       built.
+     - Constant-Gm dump amplifiers and a five-unit replica (case L7). A servoed main sink was tried
+       and not merged, because the spread with mismatch grew (design notes, PFD and charge pump).
      - ``pump`` bench, 20 seeds at 0.5, 0.8 and 1.1 V, where each seed's worst of five levels lies:
        -28.33 to +33.80 ps at tt (met).
    * - M7
      - KVCO ripples along VCTRL and VREF spreads 13 % under mismatch, so the bandwidth cannot hold
        its window on silicon.
      - high
-     - More varactor slices at a finer pitch, VREF's spread under 1.5 % sigma. Not built yet.
+     - More varactor slices at a finer pitch, VREF's spread under 1.5 % sigma. Not built. Larger
+       bandgap devices in scratch copies gave 2.75 % sigma (design notes, Bias and LDO).
      - ``model`` bench over every lock point (M10), met at every corner, and VREF over the seeds
        (``vref-mismatch``).
    * - M8
@@ -575,25 +578,29 @@ the logic and model repairs, and their rows name the pending entries that wait f
    * - M13
      - A large Rbias switched at wake breaks the bound on Rbias times Cc.
      - high
-     - No large Rbias. MN's gate sensitivity is cut and vtrim filtered. Not built yet.
-     - ``pn`` bench gate sources and the wake bench (``review-noise-wake-pump``).
+     - No large Rbias. The filtered vtrim with an Rbias bypass at wake was tried and not merged
+       (design notes, VCO).
+     - ``pn`` bench gate sources at ss_hot (``pn-budgets``) and the wake bench's frequency row.
    * - M14
      - Shorting a 1 MOhm VREF filter at power-up leaves VREF unsettled at the end of the bias wait.
      - high
-     - Precharge the filter from a buffered VREF. Not built yet.
-     - A power-up row of the rail within 1 % at the end of the bias wait
-       (``review-noise-wake-pump``).
+     - Two buffered copies of VREF, one that sources and one that sinks, drive the filter while it
+       lies more than about 4 mV from VREF, and the resistor closes the rest.
+     - Power-up row ``powerup_rail_bias_wait``: the rail within 1 % at the end of the bias wait at
+       every corner.
    * - M15
      - A rail regulated in standby through the low-threshold pass cannot hold at ff and 105 C.
      - high
-     - A small regular-threshold standby pass. Not built yet.
-     - The wake bench and the standby power bench (``review-noise-wake-pump``,
-       ``hilpll:spec:standby_power``).
+     - A small regular-threshold standby pass biased from VREF, the low-threshold pass cut and its
+       gate diode opened, and the well-tap divider off.
+     - The wake bench at every corner at 105 C, and the LDO block bench at ff_hot_low. The standby
+       power bench is not built (``hilpll:spec:standby_power``).
    * - M16
      - A trim DAC fed from VREF carries VREF's noise to MN's gate.
      - high
-     - The DAC takes the filtered reference. Not built yet.
-     - ``pn`` bench at ss_hot (``review-noise-wake-pump``).
+     - The DAC's replica reaches vtrim through an RC far below 1 MHz. Tried and not merged (design
+       notes, VCO).
+     - ``pn`` bench at ss_hot (``pn-budgets``).
    * - M17
      - With the register clock stopped, a write of CTRL.standby = 0 was lost, so standby entered
        by register could be left only by reset.
