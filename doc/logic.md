@@ -112,9 +112,11 @@ loss of lock needs the window flag to hold for 2 us.
 
 The pump must not come on before the tank has started and runs within 0.1 % of its locked
 frequency, so that the loop starts 128 ns later on a settled tank. The slowest wake measured is at
-ss_hot and 105 C after 1 us of standby, on main's LDO and VCO. There the tank starts 197 ns after
-`vco_en` and comes within 0.1 % at about 260 ns (a 400 ns wake bench run), and at 304 ns it runs
-0.032 % fast (model bench run `w_m_ss_hot` on cbf17cd). The model bench prints the frequency error
+ss_hot and 105 C after 1 us of standby. With the LDO cut off in standby the tank started 197 ns
+after `vco_en` and came within 0.1 % at about 260 ns (a 400 ns wake bench run), and at 304 ns it ran
+0.032 % fast (model bench run `w_m_ss_hot` on cbf17cd). With the rail held through standby it
+starts at 210 ns and runs 0.031 % fast at 304 ns (`signoff sim` of the model bench at ss_hot on
+2821234, 2026-12-24), and trim code 0 starts at 357 ns, after the pump's enable. The model bench prints the frequency error
 at the pump's enable at every corner, so a change of the VCO, LDO or bias that slows the wake shows
 there. The logic bench case `standby_by_register` checks both times in the table.
 
@@ -193,8 +195,8 @@ Note that these exceed the standby budget of the architecture, which allows 20 u
 10 uW for the TSPC chain and the REF divider.
 
 Every case also checks each rise of `div_rst_n`, which must come 200 ns or more after `div_en`
-rose, because the release retimer runs only while `div_en` is high. Cold start and
-wake both give 208 ns.
+rose, because the release retimer runs only while `div_en` is high. Cold start gives
+208 ns and a wake 432 ns.
 
 Every case also checks each rise of `cp_en`. `div_rst_n` must have been low for at least one
 reference period before it and must rise 128 ns after it, within one `clk_logic` cycle. A wake
