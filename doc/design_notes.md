@@ -1035,8 +1035,8 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
 - S16: `signoff sim signoff/hilpll.toml BENCH --corner C` on archives of the merged tree
-  (2026-12-24, 22:33 to 23:40, up to six at once): model at ss_hot and ff_cold on e8218c6 (the
-  wake bench's core load still one strip, about 1 mA), loop at tt on a723dc0, and model at tt, loop
+  (2026-12-24, 22:33 to 23:40, up to six at once): model at ss_hot and ff_cold and loop at tt on a723dc0 (the
+  wake bench's core load still one strip, about 1 mA), and model at tt, loop
   at ss_hot and ff_cold and powerup at ff_cold on 2821234 (the load sized from its trials). The
   loop bench met every row at tt and ss_hot with the oscillator's start phase, where 804991f had
   stopped at tt.

@@ -115,9 +115,9 @@ frequency, so that the loop starts 128 ns later on a settled tank. The slowest w
 ss_hot and 105 C after 1 us of standby. With the LDO cut off in standby the tank started 197 ns
 after `vco_en` and came within 0.1 % at about 260 ns (a 400 ns wake bench run), and at 304 ns it ran
 0.032 % fast (model bench run `w_m_ss_hot` on cbf17cd). With the rail held through standby it
-starts at 210 ns and runs 0.031 % fast at 304 ns (`signoff sim` of the model bench at ss_hot on
-2821234, 2026-12-24), and trim code 0 starts at 357 ns, after the pump's enable. The model bench prints the frequency error
-at the pump's enable at every corner, so a change of the VCO, LDO or bias that slows the wake shows
+starts at 210 ns and runs 0.031 % fast at 304 ns (run S16 of the design notes, model bench at
+ss_hot on a723dc0), and trim code 0 starts at 357 ns, after the pump's enable. The model bench
+prints the frequency error at the pump's enable at every corner, so a change of the VCO, LDO or bias that slows the wake shows
 there. The logic bench case `standby_by_register` checks both times in the table.
 
 `locked` is cleared when the sequencer is frozen at standby entry, about 50 ns after the request and
