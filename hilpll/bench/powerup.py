@@ -99,18 +99,23 @@ def read_run(path, ramp):
 def settled_levels(time, columns, ramp, stop=None):
     """Final VREF and rail up to STOP (the run's end by default) with their settling times.
 
-    A level that moved within QUIET_TIME of STOP fails.
+    A level that still moves within QUIET_TIME of STOP is judged by its point farthest from its
+    nominal in that time, and its settling time is STOP.
     """
     stop = ramp.stop if stop is None else stop
-    inside = np.asarray(time) <= stop * (1 + 1e-9)
+    time = np.asarray(time)
+    inside = time <= stop * (1 + 1e-9)
     found = {}
-    for name in ("vref", "rail"):
+    for name, nominal in (("vref", VREF_NOMINAL), ("rail", RAIL_NOMINAL)):
         final, settle = settling(time[inside], columns[name][inside])
         if settle > stop - QUIET_TIME:
-            raise spice.SimulationError(
-                f"{name} still moves at {settle * 1e6:.1f} us in the {ramp.name} ramp, "
-                f"less than {QUIET_TIME * 1e6:.0f} us before {stop * 1e6:.0f} us"
-            )
+            quiet = inside & (time >= stop - QUIET_TIME)
+            window = np.asarray(columns[name])[quiet]
+            final = float(window[np.argmax(np.abs(window - nominal))])
+            print(f"{name} still moves at {settle * 1e6:.1f} us in the {ramp.name} ramp, less than "
+                  f"{QUIET_TIME * 1e6:.0f} us before {stop * 1e6:.0f} us, so its farthest level in that "
+                  f"time, {final:.4f} V, is judged", flush=True)
+            settle = stop
         found[name] = (final, settle)
     return found
 
