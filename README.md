@@ -20,8 +20,7 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `cells/`
 ## Results
 
 The figures below are schematic figures, with junction areas and estimated wire loads, from one
-clean-clone run of `.ci/run` on commit c001ae7 (run CI15, 2026-12-24, 8 cores; runs CI16 and CI17 on
-later commits gave every row the same figure), at the corners
+clean-clone run of `.ci/run` on commit ac35ed1 (run CI19, 2026-12-24, 8 cores), at the corners
 of the specification: tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and
 ff_cold (1.89 V, -40 C, low). The relock is taken at 105 C at each corner's process and supply.
 Every row that is not met stands in `signoff/pending` with its figure.
@@ -30,21 +29,21 @@ Every row that is not met stands in `signoff/pending` with its figure.
 |---|---|---|---|---|
 | Lowest covered frequency (GHz) | at most 3.92 | 3.634 | 3.449 | 3.817 |
 | Highest covered frequency (GHz) | at least 4.08 | 4.452 | 4.301 | 4.594 |
-| Adjacent band overlap (band steps) | at least 0.333 | 1.87 | 1.37 | 2.60 |
-| VCO phase noise at 1 MHz (dBc/Hz), estimate | at most -102 at ss_hot | | -105.0 | |
-| Reference spur (dBc) | at most -42 | -91.7 | -91.0 | -90.1 |
+| Adjacent band overlap (band steps) | at least 0.333 | 1.88 | 1.37 | 2.60 |
+| VCO phase noise at 1 MHz (dBc/Hz), estimate | at most -102 at ss_hot | | -108.3 | |
+| Reference spur (dBc) | at most -42 | -91.7 | -90.9 | -89.2 |
 | Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +23.9 | +28.3 | -20.8 |
 | Static phase error, 20 mismatch seeds (ps) | within +-40 at tt | -28.33 to +33.80 | | |
-| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | 1.850 | 1.843 | 1.895 |
-| Phase margin, same lock points (degrees) | at least 50 | 58.9 | 59.2 | 54.8 |
-| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.284 | 1.380 | 0.257 |
-| Lock, frequency error (ppm) | at most 100 | 4.00 | 8.68 | 3.57 |
-| Model against the settling run's 100 ps step (% of the step) | at most 20 | 16.80 | 11.41 | 9.99 |
+| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | 1.851 | 1.842 | 1.901 |
+| Phase margin, same lock points (degrees) | at least 50 | 58.9 | 59.2 | 54.7 |
+| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.295 | 1.302 | 0.109 |
+| Lock, frequency error (ppm) | at most 100 | 4.38 | 14.21 | 1.03 |
+| Model against the settling run's 100 ps step (% of the step) | at most 20 | 16.96 | 11.62 | 10.23 |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
-| Jitter, 10 kHz to 62.5 MHz (ps rms), estimate | at most 1.5 | 1.105 | 0.746 | 1.335 |
-| Jitter, stretch (ps rms) | at most 1.1 | 1.105 (unmet) | 0.746 | 1.335 (unmet) |
-| Supply jitter, 10 mV at 1 MHz (ps), stretch | at most 0.3 | 11.92 (unmet) | 13.79 (unmet) | 11.24 (unmet) |
-| Relock after 1 us to 1 ms of standby at 105 C (us) | at most 3 | 2.684 | 3.292 (unmet) | 1.940 |
+| Jitter, 10 kHz to 62.5 MHz (ps rms), estimate | at most 1.5 | 0.453 | 0.412 | 0.494 |
+| Jitter, stretch (ps rms) | at most 1.1 | 0.453 | 0.412 | 0.494 |
+| Supply jitter, 10 mV at 1 MHz (ps), stretch | at most 0.3 | 11.89 (unmet) | 13.80 (unmet) | 11.22 (unmet) |
+| Relock after 1 us to 1 ms of standby at 105 C (us) | at most 3 | 2.292 | 2.068 | 1.772 |
 | Cold start with band search (us) | at most 60 | 37.616 | 37.616 | 37.616 |
 | Power, standby power, logic flow | | not built | | |
 
@@ -52,34 +51,42 @@ Rows of the project's own configuration:
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| VREF error after power-up from 0 V (%) | at most 3 | 0.50 | 0.55 | 0.15 |
-| Rail error after power-up from 0 V (%) | at most 3 | 0.70 | 0.87 | 0.06 |
+| VREF error after power-up from 0 V (%) | at most 3 | 0.51 | 0.60 | 0.15 |
+| Rail error after power-up from 0 V (%) | at most 3 | 0.77 | 1.04 | 0.08 |
+| Rail error at the end of the bias wait (%) | at most 1 | 0.52 | 0.70 | 0.44 |
+| Tank frequency error at the pump's enable after a wake, 105 C (%) | at most 0.1 | 0.063 | 0.032 | 0.063 |
+| Rail error from the pump's enable to 3 us after a wake, 105 C (mV) | at most 2 | 21.1 (unmet) | 20.3 (unmet) | 19.1 (unmet) |
 | Tank cycles in a feedback period, fewest and most | 32, 32 | 32, 32 | 32, 32 | 32, 32 |
 | Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 |
-| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | -0.015 | -0.019 | -0.015 |
+| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | -0.012 | -0.020 | -0.018 |
 
 Other figures of the same run:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Locked band and VCTRL at the grown swing (V) | 15, 0.860 | 8, 1.010 | 23, 0.871 |
-| KVCO at the locked point (MHz/V), frequency falls as VCTRL rises | 75.3 | 69.0 | 79.3 |
-| KVCO over every lock point, grown or screened (MHz/V) | 70.5 to 81.6 | 60.5 to 80.8 | 60.6 to 83.7 |
-| Bandwidth over every lock point, grown or screened (MHz) | 1.581 to 1.850 | 1.357 to 1.843 | 1.384 to 1.895 |
-| Rail push at the grown swing (MHz/V) | -92.9 | -45.7 | -138.5 |
-| MN's gate push at the grown swing (MHz/V) | -237.6 | -178.1 | -299.5 |
-| Varactor range (band steps) | 3.07 | 2.53 | 3.94 |
-| VCO core current at trim code 8 (mA) | 1.79 | 1.60 | 2.05 |
+| Locked band and VCTRL at the grown swing (V) | 15, 0.860 | 8, 1.010 | 23, 0.873 |
+| KVCO at the locked point (MHz/V), frequency falls as VCTRL rises | 75.4 | 69.0 | 79.3 |
+| KVCO over every lock point, grown or screened (MHz/V) | 70.6 to 81.6 | 60.5 to 80.7 | 60.3 to 84.0 |
+| Bandwidth over every lock point, grown or screened (MHz) | 1.582 to 1.851 | 1.357 to 1.842 | 1.379 to 1.901 |
+| Rail push at the grown swing (MHz/V) | -93.4 | -42.6 | -137.7 |
+| MN's gate push at the grown swing (MHz/V) | -237.9 | -178.2 | -301.1 |
+| Varactor range (band steps) | 3.07 | 2.54 | 3.94 |
+| VCO core current at trim code 8 (mA) | 1.79 | 1.60 | 2.04 |
 | Icp times R1 (V) | 2.959 | 2.984 | 2.928 |
-| PFD reset pulse (ps) | 221 | 275 | 169 |
+| PFD reset pulse (ps) | 224 | 282 | 173 |
 | Divider latency, tank to the 250 MHz stage (ps) | 617 | 839 | 466 |
-| First feedback edge after the release, behind REF (ns) | 1.12 | 1.60 | 1.01 |
+| First feedback edge after the release, behind REF (ns) | 1.12 | 1.60 | 1.02 |
 
-The relock misses at ss_hot because the LDO is cut off in standby and the rail comes back about
-150 mV off at the release. MN's gate push at ss_hot is 3.1 MHz/V over the architecture's line, and
-the rail and gate sources of phase noise exceed their budgets, while the phase-noise row itself is
-met. The jitter stretch row misses at tt (1.105 ps, 1.086 in CI13) and ff_cold; it gates nothing.
-Power, standby power, the layout and the OpenROAD flow are not built yet.
+The LDO now filters VREF through 500 kOhm and 10 pF and holds the rail through standby with a small
+regular-threshold pass, and the VCO's well-tap divider is off in standby. That brought the rail's
+phase-noise sources to -120.2 dBc/Hz at ss_hot, the jitter under the stretch row at every corner and
+the relock under 3 us at every corner. The wake bench in the model bench's run at 105 C wakes bias_gen,
+the LDO, the VCO, the pump and the PFD after 1 us and 1 ms of standby. The tank runs within 0.063 %
+of its locked frequency when the pump comes on, but the rail is still 19 to 21 mV off after the pump's
+enable as the core's current returns, against the row's 2 mV. MN's gate sources (-110.0 dBc/Hz
+against -112) and the gate push at ss_hot (3.2 MHz/V over the architecture's line) stay open. The
+supply-jitter stretch row misses at every corner; it gates nothing. Power, standby power, the
+layout and the OpenROAD flow are not built yet.
 
 ![Phase noise by source at ss_hot](doc/plots/phase_noise_sources.png)
 

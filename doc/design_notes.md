@@ -926,6 +926,13 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   point then matches the whole IP's operating point, and the loop bench runs at tt, ss_hot and
   ff_cold (`signoff sim` on c001ae7).
 
+- **Power-up bench stopped under the planted bias fault.** With the new LDO and the bias fault's
+  missing output finger, VREF sat near 0.75 V and wandered by about 3 % to the end of the run, so
+  the bench raised on a level still moving and printed no figure, and signoff counted the fault as
+  missed (run CI19). A level still moving in the last 10 us is now judged by its point farthest
+  from its nominal in that time, which reads 26.4 % for VREF at tt under the fault (`signoff sim`
+  of the power-up bench on a patched copy of 22eaad5) and leaves every settled level as before.
+
 ## Model and logic repairs
 
 - **Acquire stepped the band away from the target.** The sequencer was written for a rising VCO, and its plant ran on rising tables made up for it. `vctrl_high` now steps the code up, and the plant reads each corner's measured table (logic bench, run CI3 in the README).
@@ -1034,6 +1041,12 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- CI19: `.ci/run` on a clean clone of commit ac35ed1 (2026-12-24 23:15 to 23:55, 8 cores, HOME
+  empty, nothing else running after its first minutes). SIGNOFF FAIL (exit 1) in the faults check
+  alone: under the planted bias fault the power-up bench stopped on a level still moving rather than
+  printing its figure (Benches). 578 tests passed, 40.2 min of wall time and 222.4 CPU min. Every
+  spec row's figure is the README's. It is the first run with the LDO's standby regulator and
+  reference filter, the tap divider's switch and the wake bench.
 - S16: `signoff sim signoff/hilpll.toml BENCH --corner C` on archives of the merged tree
   (2026-12-24, 22:33 to 23:40, up to six at once): model at ss_hot and ff_cold and loop at tt on a723dc0 (the
   wake bench's core load still one strip, about 1 mA), and model at tt, loop
