@@ -20,7 +20,8 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `cells/`
 ## Results
 
 The figures below are schematic figures, with junction areas and estimated wire loads, from one
-clean-clone run of `.ci/run` on commit ac35ed1 (run CI19, 2026-12-24, 8 cores), at the corners
+clean-clone run of `.ci/run` on commit ac35ed1 (run CI19, 2026-12-24, 8 cores; run CI20 on the final
+code gave every row the same figure), at the corners
 of the specification: tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and
 ff_cold (1.89 V, -40 C, low). The relock is taken at 105 C at each corner's process and supply.
 Every row that is not met stands in `signoff/pending` with its figure.
@@ -120,10 +121,9 @@ read the rows as well as the exit status.
 bench once, and holds each figure to the specification's limits and to the project's own rows. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending` and its own wall and CPU time. Run CI17 on the final code
-(68488d1) took 40.8 min of wall time on 8 cores, inside the aim of 50 min, and 205.3 CPU min, over
-the aim of 180; run CI16 (5dc6760) took 32.8 min and 184.7 CPU min, and the machine's speed moved
-between the runs (`ci-cpu-time` in `signoff/pending`).
+`signoff/` and prints `signoff/pending` and its own wall and CPU time. Run CI20 on the final code
+(22eaad5) took 42.6 min of wall time on 8 cores, inside the aim of 50 min, and 230.3 CPU min, over
+the aim of 180, most of the excess in the wake bench (`ci-cpu-time` in `signoff/pending`).
 
 Other targets:
 

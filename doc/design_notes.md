@@ -1041,6 +1041,10 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- CI20: `.ci/run` on a clean clone of commit 22eaad5 (2026-12-25 00:02 to 00:44, 8
+  cores, HOME empty, nothing else running). SIGNOFF OPEN (exit 0), 578 tests passed, 27 of 35 spec
+  items and all 5 planted faults caught, 42.6 min of wall time and 230.3 CPU min, every figure equal
+  to CI19's. It is the first run with the power-up bench's judgement of a level still moving.
 - CI19: `.ci/run` on a clean clone of commit ac35ed1 (2026-12-24 23:15 to 23:55, 8 cores, HOME
   empty, nothing else running after its first minutes). SIGNOFF FAIL (exit 1) in the faults check
   alone: under the planted bias fault the power-up bench stopped on a level still moving rather than
