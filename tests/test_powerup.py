@@ -99,16 +99,24 @@ def test_run_levels_known_answer(tmp_path):
     assert found["rail"][1] == pytest.approx(9e-6 + 1e-6 * np.log(100), abs=5e-9)
 
 
-def test_run_levels_judge_a_level_still_moving_by_its_farthest_point(tmp_path):
-    print("VREF falling from 1.1 to 0.9 V over the run and rising back at its end: judged at its lowest, 0.9 V")
+def test_run_levels_refuse_a_level_still_moving_near_its_nominal(tmp_path):
+    print("VREF creeping from 1.0 to 1.05 V over the run: still moving and within 10 %, so the bench stops")
     time = np.linspace(0, SHORT_RAMP.stop, 4001)
-    vref = 1.1 - 0.2 * time / SHORT_RAMP.stop
-    vref[-5:] = 1.0
+    vref = 1.0 + 0.05 * time / SHORT_RAMP.stop
+    path = run_file(tmp_path / "powerup.txt", time, np.full(time.size, 1.8), vref, np.full(time.size, 1.0))
+    time, columns = powerup.read_run(path, SHORT_RAMP)
+    with pytest.raises(spice.SimulationError):
+        powerup.settled_levels(time, columns, SHORT_RAMP)
+
+
+def test_run_levels_judge_a_wrong_level_still_moving_by_its_farthest_point(tmp_path):
+    print("VREF wandering between 0.74 and 0.78 V to the run's end: judged at 0.74 V, its farthest point")
+    time = np.linspace(0, SHORT_RAMP.stop, 4001)
+    vref = 0.76 + 0.02 * np.sin(2 * np.pi * time / (SHORT_RAMP.stop / 7))
     path = run_file(tmp_path / "powerup.txt", time, np.full(time.size, 1.8), vref, np.full(time.size, 1.0))
     time, columns = powerup.read_run(path, SHORT_RAMP)
     found = powerup.settled_levels(time, columns, SHORT_RAMP)
-    assert found["vref"][0] == pytest.approx(vref[-6], abs=1e-9)
-    assert found["vref"][0] < 0.91
+    assert found["vref"][0] == pytest.approx(0.74, abs=2e-4)
     assert found["vref"][1] == pytest.approx(SHORT_RAMP.stop)
     assert found["rail"][0] == pytest.approx(1.0)
 
@@ -165,7 +173,14 @@ def test_kick_run_reads_the_ramp_before_the_kick():
     assert found["rail"][1] == pytest.approx(settle, abs=2 * (time[1] - time[0]))
 
 
-def test_kick_run_judges_a_ramp_still_moving_at_the_kick_by_its_farthest_point():
+def test_kick_run_refuses_a_ramp_still_moving_at_the_kick():
+    time, columns = kick_trace(1.74)
+    columns["rail"] = np.where(time < KICK_RUN.kick[0] - 5e-6, 0.96, 1.007)
+    with pytest.raises(spice.SimulationError):
+        powerup.settled_levels(time, columns, KICK_RUN, KICK_RUN.kick[0])
+
+
+def test_kick_run_judges_a_wrong_ramp_still_moving_at_the_kick_by_its_farthest_point():
     time, columns = kick_trace(1.74)
     columns["rail"] = np.where(time < KICK_RUN.kick[0] - 5e-6, 0.5, 1.007)
     found = powerup.settled_levels(time, columns, KICK_RUN, KICK_RUN.kick[0])

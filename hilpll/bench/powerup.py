@@ -39,6 +39,8 @@ RAMPS = (
     Ramp("1ms", 1e-3, 1.04e-3, 0.5e-6),
 )
 QUIET_TIME = 10e-6
+# a level this far from its nominal is wrong, settled or not
+WRONG_LEVEL = 0.1
 
 # The kick must lift VREF this far, or it has not reached the latched state.
 KICKED_VREF = 1.4
@@ -99,8 +101,9 @@ def read_run(path, ramp):
 def settled_levels(time, columns, ramp, stop=None):
     """Final VREF and rail up to STOP (the run's end by default) with their settling times.
 
-    A level that still moves within QUIET_TIME of STOP is judged by its point farthest from its
-    nominal in that time, and its settling time is STOP.
+    A level that still moves within QUIET_TIME of STOP fails, unless its point farthest from its
+    nominal in that time lies more than WRONG_LEVEL from it: that level is wrong whether or not it
+    would settle, so it is judged at that point and its settling time is STOP.
     """
     stop = ramp.stop if stop is None else stop
     time = np.asarray(time)
@@ -111,7 +114,13 @@ def settled_levels(time, columns, ramp, stop=None):
         if settle > stop - QUIET_TIME:
             quiet = inside & (time >= stop - QUIET_TIME)
             window = np.asarray(columns[name])[quiet]
-            final = float(window[np.argmax(np.abs(window - nominal))])
+            farthest = float(window[np.argmax(np.abs(window - nominal))])
+            if abs(farthest / nominal - 1) <= WRONG_LEVEL:
+                raise spice.SimulationError(
+                    f"{name} still moves at {settle * 1e6:.1f} us in the {ramp.name} ramp, "
+                    f"less than {QUIET_TIME * 1e6:.0f} us before {stop * 1e6:.0f} us"
+                )
+            final = farthest
             print(f"{name} still moves at {settle * 1e6:.1f} us in the {ramp.name} ramp, less than "
                   f"{QUIET_TIME * 1e6:.0f} us before {stop * 1e6:.0f} us, so its farthest level in that "
                   f"time, {final:.4f} V, is judged", flush=True)

@@ -233,8 +233,8 @@ def core_lines(length_um, port_f):
 def wake_netlist(ctx, band, vctrl, controls, state=None, core=None):
     """The VCO bench's blocks with the charge pump and PFD on the filter, the controls stepped by CONTROLS.
 
-    CONTROLS gives (time, level) steps for lp, en and the pump's enable. CORE, (current, port
-    capacitance), stands a resistor and a capacitor in for the VCO.
+    CONTROLS gives (time, level) steps for lp, en and the pump's enable. CORE, (strip length in um,
+    port capacitance), stands the core's load and a capacitor in for the VCO.
     """
     body, _ = vco.bench_netlist(ctx.header, ctx.netlist, band, vctrl, vco.TRIM_RESET,
                                 supply=f"{ctx.corner.vdd}", state=state)
