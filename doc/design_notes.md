@@ -929,9 +929,11 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 - **Power-up bench stopped under the planted bias fault.** With the new LDO and the bias fault's
   missing output finger, VREF sat near 0.75 V and wandered by about 3 % to the end of the run, so
   the bench raised on a level still moving and printed no figure, and signoff counted the fault as
-  missed (run CI19). A level still moving in the last 10 us is now judged by its point farthest
-  from its nominal in that time, which reads 26.4 % for VREF at tt under the fault (`signoff sim`
-  of the power-up bench on a patched copy of 22eaad5) and leaves every settled level as before.
+  missed (run CI19). A level still moving in the last 10 us still stops the bench, unless its point
+  farthest from its nominal in that time lies more than 10 % from it, a level that is wrong whether
+  or not it would settle; that point is then its figure. Under the fault VREF reads 26.4 % at tt and
+  31.6 % at ss_hot, and the healthy bench's figures are unchanged (`signoff sim` of the power-up
+  bench on patched and plain copies of 22eaad5 and of this commit's successor, 2026-12-25).
 
 ## Model and logic repairs
 
