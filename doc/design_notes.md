@@ -426,7 +426,7 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   seed's operating point fell into the latched state (1.747 V). The rest of the spread is in the
   resistors and the PNP devices, which were not tried. These were scratch copies of the cell
   (2026-12-24), bias_gen is unchanged, and the start-up time with the larger mirror was not run.
-- **Loop bench's settling run stopped at tt (open).** On 804991f the loop bench at tt ran its
+- **Loop bench's settling run stopped at tt.** On 804991f the loop bench at tt ran its
   whole transistor run (correction sign +1 in every cycle) and then stopped in the settling run's
   first, open-loop deck with "Timestep too small; time = 2e-09" at node `vrst_src#branch` (run
   r_loop_tt, `signoff sim signoff/hilpll.toml loop --corner tt`, 18.1 CPU min, 2026-12-24).
@@ -436,9 +436,9 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   landing on the reference's first edge at exactly 2 ns. Only the bias levels held from the bias
   start-up run and the VCO bench's fit, which follow the new LDO by a few hundred microvolts, differ
   from CI18's deck. Shorter runs, a 0.1 ns step, and other output delays of the oscillator did not
-  clear it (scratch decks copied from the run, 2026-12-24). The bench itself was not changed. A
-  start phase for the oscillator, or a first reference edge off the half period, would keep the two
-  apart.
+  clear it (scratch decks copied from the run, 2026-12-24). Fix: the behavioural oscillator now
+  starts a quarter cycle in (`init_phase=90`), so at lock its edges fall between the reference's.
+  The loop bench then met every row at tt, ss_hot and ff_cold (runs S16, CI19 and CI20).
 - **Loop bench at ss_hot with the new LDO.** Every row is met: 1.314 ps of wander and 9.33 ppm
   (1.380 ps and 8.68 ppm in CI18), 11.56 % of model agreement, 32 tank cycles in every feedback
   period, the correction sign +1 in every cycle and a start offset of -0.019 % (run r_loop_ss on
@@ -926,6 +926,12 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   point then matches the whole IP's operating point, and the loop bench runs at tt, ss_hot and
   ff_cold (`signoff sim` on c001ae7).
 
+- **Wake bench's core load drew half the core's current.** The rail run's load was one kit strip
+  sized from the sheet resistance alone, and its contacts add several hundred ohms, so it drew about
+  1.0 mA where the core draws 1.6 to 2.1 mA. At that light load the LDO's integrator preset lifted
+  the rail after the wake, and the rail row read 2.13 to 6.49 mV high instead of about 20 mV low
+  (runs S16 against CI19). Fix: four strips behind the switch, their length found at each corner
+  from two trial lengths in a DC run, draw the core's grown current.
 - **Power-up bench stopped under the planted bias fault.** With the new LDO and the bias fault's
   missing output finger, VREF sat near 0.75 V and wandered by about 3 % to the end of the run, so
   the bench raised on a level still moving and printed no figure, and signoff counted the fault as
