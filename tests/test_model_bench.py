@@ -427,6 +427,7 @@ class BandedVco:
 
     def __init__(self):
         self.long_runs = []
+        self.short_runs = []
 
     def short(self, band, vctrl):
         return 4.33e9 - 25e6 * band - 60e6 * vctrl
@@ -448,6 +449,7 @@ class BandedVco:
                 found[run] = {"frequency": grown, "swing": 1.3, "rail": 0.99, "current": 1.7e-3,
                               "early": {"frequency": early, "swing": 1.1, "rail": 1.0, "current": 1.4e-3}}
             else:
+                self.short_runs.append(run)
                 found[run] = {"frequency": math.atan(math.pi * self.short(run.band, run.vctrl) * step) / (math.pi * step)}
         return found
 
@@ -488,6 +490,7 @@ def test_screened_survey_grows_only_the_points_that_set_a_worst(monkeypatch, tmp
     print("screened survey: long runs only where the lowest KVCO lies, confirmed until it is grown")
     fake, lock, ctx = banded_survey(monkeypatch, tmp_path)
     fake.long_runs.clear()
+    fake.short_runs.clear()
     asked = []
 
     def lowest(points):
@@ -503,6 +506,9 @@ def test_screened_survey_grows_only_the_points_that_set_a_worst(monkeypatch, tmp
     assert weakest.kvco == pytest.approx(exact, rel=2e-3)
     assert sum(point.grown for point in points) < len(points)
     assert len(fake.long_runs) < 2 * len(points)
+    repeated = sorted({run for run in fake.short_runs if fake.short_runs.count(run) > 1})
+    print(f"{len(fake.short_runs)} short runs, {len(fake.long_runs)} long runs, {len(repeated)} short runs repeated")
+    assert not repeated, f"short runs made twice: {repeated}"
     for point in points:
         exact = abs(-60e6 * fake.ratio(point.band, point.vctrl) - 0.003 * fake.short(point.band, point.vctrl))
         assert point.kvco == pytest.approx(exact, rel=0.02)

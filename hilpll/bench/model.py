@@ -390,6 +390,7 @@ def survey(ctx, lock, preset, measured=None, confirm=None):
     own = (int(lock["band"]), vco.TARGET_HZ)
     reused = own in locks and abs(locks[own] - float(np.mean([each[0] for each in lock["pair"]]))) <= vco.RATIO_SPAN
     placed = {}
+    screened = {}
     if reused:
         placed[own] = ([(vctrl, f_hz) for vctrl, f_hz, _ in lock["pair"]], float(lock["kvco_hz_per_v"]),
                        [(vctrl, ratio * f_short) for vctrl, _, f_short in lock["pair"]], True)
@@ -401,11 +402,24 @@ def survey(ctx, lock, preset, measured=None, confirm=None):
         runs = sorted({run for key in keys for run in pairs[key]})
         print(f"survey: {len(runs)} short runs screen {len(keys)} lock points", flush=True)
         shorts = vco.run_points(header, netlist, folder, point, runs, name=f"screen{next(batches)}") if runs else {}
+        screened.update(shorts)
         for key in keys:
             low, high = pairs[key]
             short = [(run.vctrl, ratio * shorts[run]["frequency"]) for run in (low, high)]
             kvco = screen_slope(shorts[low]["frequency"], shorts[high]["frequency"], (low, high), factor)
             placed[key] = (short, kvco, short, False)
+
+    # A short run gives the same waveform in any batch, so a pair that the screen ran takes its
+    # short runs from there rather than running them again.
+    def grown_pair(runs, name):
+        long = vco.grown_runs(header, netlist, folder, point, runs, name, step=vco.SLOPE_STEP)
+        missing = [run for run in runs if run not in screened]
+        if missing:
+            screened.update(vco.run_points(header, netlist, folder, point, missing, name=f"{name}_short"))
+        for run, result in long.items():
+            result["short"] = screened[run]["frequency"]
+            result["f_hz"] = vco.at_step(result["frequency"], vco.SLOPE_STEP)
+        return long
 
     def lock_points_of(table):
         found, curves_now = [], dict(curves)
@@ -422,7 +436,7 @@ def survey(ctx, lock, preset, measured=None, confirm=None):
         if runs:
             print(f"survey: {len(locks)} lock points, {len(runs)} grown slope runs", flush=True)
             started = os.times()
-            found = vco.grown_pair(header, netlist, folder, point, runs, f"slopes{next(batches)}", vco.SLOPE_STEP)
+            found = grown_pair(runs, f"slopes{next(batches)}")
             finished = os.times()
             total_cpu += finished.children_user + finished.children_system - started.children_user - started.children_system
             for key in waiting:
