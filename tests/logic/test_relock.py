@@ -302,10 +302,14 @@ def test_relock_droops_by_the_leakage_and_settles(tmp_path, capsys):
 
 
 @pytest.fixture(scope="module")
-def prompt(tmp_path_factory):
+def prompt_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("prompt")
+
+
+@pytest.fixture(scope="module")
+def prompt(prompt_folder):
     print("relock in Icarus with a prompt tank, no leakage and no rail offset")
-    return relock.measure(tmp_path_factory.mktemp("prompt"), plan_loop(), tt_lock(), wake_figures(0.0, {8: 50e-9}),
-                          PRESET)
+    return relock.measure(prompt_folder, plan_loop(), tt_lock(), wake_figures(0.0, {8: 50e-9}), PRESET)
 
 
 def test_a_late_tank_moves_the_first_edge_and_the_relock(tmp_path, prompt):
@@ -320,7 +324,14 @@ def test_a_late_tank_moves_the_first_edge_and_the_relock(tmp_path, prompt):
     assert not math.isclose(late["relock_us"], prompt["relock_us"])
 
 
-def test_a_tank_that_does_not_start_gives_no_relock_figure(tmp_path, capsys):
+def test_a_tank_that_does_not_start_gives_no_relock_figure(tmp_path, capsys, monkeypatch, prompt, prompt_folder):
+    # The codes that started give the prompt tank's inputs, so the harness's outcome is the prompt
+    # run's; it is taken from there once the inputs are seen to be the same.
+    def same_run(folder, params, inputs, **options):
+        assert Path(inputs).read_text() == (prompt_folder / "inputs.json").read_text()
+        return json.loads((prompt_folder / "outcome.json").read_text())
+
+    monkeypatch.setattr(relock.coldstart, "run", same_run)
     found = relock.measure(tmp_path, plan_loop(), tt_lock(), wake_figures(0.0, {0: None, 8: 50e-9}), PRESET)
     assert "relock_us" not in found
     assert "relock_started_codes_us" in found
