@@ -941,6 +941,80 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   31.6 % at ss_hot, and the healthy bench's figures are unchanged (`signoff sim` of the power-up
   bench on patched and plain copies of 22eaad5 and of this commit's successor, 2026-12-25).
 
+- **CI time, the model bench by deck.** Runs U1 to U8 measured where the model bench's CPU goes and
+  checked each cut against the figures it had before. CPU seconds below are each ngspice run's
+  time from its deck's writing to its log's last line, one thread a run, which sum to within 10 %
+  of the bench's own count. The machine ran other work beside them (load 3 to 9 on 8 cores), so
+  the same decks took up to 37 % more CPU in one run than in another (the wake runs took 484 CPU s
+  in U1 and 663 in U2), and the cuts are given in runs and time points as well.
+
+  | Part (U1 at tt; the survey also from U3 at ss_hot) | Decks and time points | CPU s |
+  |---|---|---|
+  | Plain run, whole bench | | 434.8 |
+  | Lock point: 16 short runs of 3 ns at 10 ps and a grown pair of 110 ns at 12.5 ps | 22546 points | 69.0 |
+  | Survey at tt: 51 short runs and 4 slope runs of 110 ns at 12.5 ps | 50940 points | 140.9 |
+  | Survey at ss_hot: 4 rounds grow 6 of 7 lock points in 10 slope runs, with 50 short runs | 103480 points | 359.8 |
+  | Jitter's pushes: base, rail and gate runs of 110 ns at 10 ps | 3 x 11008 points | 92.9 |
+  | Jitter's ISF: a probe of 18 ns, the reference and kicked runs of 48.7 ns at 5 ps | 23870 points | 62.0 |
+  | Jitter's divider chain and its supply push, 26 ns at 5 ps | 10430 points | 15.3 |
+  | Cold start in Icarus | | 16.0 |
+  | Run at 105 C, whole bench | | 570.8 |
+  | Lock point at 105 C | 22546 points | 68.3 |
+  | Two tank runs of 305 ns at 10 ps, every transistor woken | 2 x 30519 points, 5.0 ms a point | 304.6 |
+  | Pushes at 105 C: three runs of 110 ns at 10 ps | 3 x 11008 points | 90.9 |
+  | Starts at trim codes 0 and 15, stopped at a 0.4 V swing | 18832 and 8447 points | 54.3 |
+  | Standby runs of 1 us and 1 ms and rail runs of 3 us at 1 ns | 6666 points | 31.2 |
+
+  Kept:
+  - The survey's grown pairs take their short runs from the screen, which has already run every
+    pair. A short run gives the same waveform whichever batch it runs in (the screen's and the
+    pair's files at tt compared byte for byte in U1), so the pairs' own short runs only repeated
+    them: 4 short runs fewer at tt and 10 at ss_hot, each 308 points of the loaded VCO, about 1 CPU s.
+    Every one of the 78 figures that the plain run prints is equal before and after at tt (U1
+    against U2) and at ss_hot (U3 against U4), and the 56 of the run at 105 C at tt (U1 against U2).
+  - `make test`: the relock case whose trim code 0 never starts takes the prompt-tank case's outcome,
+    once its inputs file is seen to equal that case's byte for byte, in place of a second Icarus
+    relock with the same inputs: 12.2 s of the 160.7 s in U5 (the slowest tests are the six Icarus
+    relocks, 12 to 14 s each, and the four standby entry sweeps, 7 to 10 s each).
+
+  Tried and not kept:
+  - Device bypass in the settling run's deck (the whole transistor deck has it): 221.2 against 265.2
+    CPU s with the same 56955 time points within 8, beside each other at tt (U7 against U6), but the
+    model agreement went from 16.96 to 20.03 % of the step, over the row's 20 %, the frequency error
+    from 4.38 to 3.76 ppm and the wander from 0.295 to 0.293 ps. U6 gave every settling figure of
+    CI19 at tt.
+  - Device bypass in the wake bench's tank run: 159.9 against 190.8 CPU s beside each other (U8),
+    but the tank started at 98.2 ns in place of 110.3 ns and ran 140 kHz lower at the pump's enable
+    (0.0035 % of the wake frequency row's 0.0618 % after 1 us of standby at tt), and the rail there
+    moved by 0.9 mV.
+  - A coarser step in the tank run before the tank starts. ngspice takes one maximum step for a
+    whole transient, so this needs a second run started by .ic, which drops the coil's current. The
+    swing also grows through that whole time, from 1 mV 39 ns after the wake to 10 mV at 104 ns and
+    0.2 V at 110 ns (U1), and trapezoidal integration slows a growing tone's growth by 1 / (1 + (pi f h)^2),
+    1.6 % at 10 ps and 5.9 % at 20 ps, so the start would come later. At ss_hot the pump's enable
+    comes 94 ns after a start at 210 ns, while the swing still grows, so the frequency row would read
+    a different tank.
+  - Fewer warm-up cycles in the whole transistor run. The release must follow the VCO bench's
+    grown-swing window (110 ns), and the pump is armed 15 reference cycles (120 ns) before the
+    release request, so the pump's enable must come at 0 ns or later. 16 cycles put it at 4 ns;
+    15 would put it at -4 ns. A shorter arming would take the run further from the sequencer's
+    128 ns, whose VCTRL move the arming review reads (`review-arm-settle`).
+  - A shorter settling run. The lock rows read the last 10 cycles, and the step's error came within
+    5 ps 0.93 us after the step at tt (U6) and 1.15 us at ss_hot (CI13), so less than 1.3 us puts
+    those cycles into the step's tail at ss_hot. The 0.8 us of lock before the step is what the
+    model's own sequence needs (the fifth set of cuts above).
+  - The starts at trim codes 0 and 15 already stop 2.5 to 3.2 ns after the start (U1), and the rail
+    runs, about 3 % of the run at 105 C, set the rail row from their first point after the pump's
+    enable, so neither was changed.
+  - The plain run solves the VCO bench's operating point three times in identical decks (the lock
+    point, the pn estimate and the supply transfer), 3.2 CPU s of 434.8; the last two belong to
+    the pn bench's estimate and the supply figures and were left.
+
+  The kept cuts save about 4 CPU s at tt and 10 at ss_hot in the model bench and 12 s in `make test`,
+  well under 1 CPU min of CI's 230 (not measured in CI). No other cut was found in these benches
+  that keeps every figure: their time is in the two tank runs, the pushes and the lock points,
+  each read where the architecture asks for the swing grown at the VCO bench's step.
+
 ## Model and logic repairs
 
 - **Acquire stepped the band away from the target.** The sequencer was written for a rising VCO, and its plant ran on rising tables made up for it. `vctrl_high` now steps the code up, and the plant reads each corner's measured table (logic bench, run CI3 in the README).
@@ -1048,6 +1122,21 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 ## Runs
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
+
+- U8: the tank run after 1 us of standby from U1's folder (tt at 105 C), run again as written and
+  with `bypass=1` in its options, side by side (2026-12-25 07:08 to 07:12).
+- U6 and U7: the loop bench's settling run alone at tt, with its lock point, bias, filter fit and
+  pump sweep, from a script that calls the loop bench's own functions in signoff's environment (as
+  U3), on 3c97fbc, with the settling deck as committed (U6) and with `bypass=1` (U7), side by side
+  (2026-12-25 07:00 to 07:08).
+- U5: `python3 -m pytest -q tests --durations=30` on b6a2e98 (2026-12-25 06:24 to 06:27): 580
+  passed in 160.7 s.
+- U3 and U4: the model bench's plain run at ss_hot, `python3 -m hilpll.bench.model` in signoff's
+  environment (its header, cell list and ngspice start-up file, and the SIGNOFF_ variables of the
+  corner) on b6a2e98 (U3) and 3c97fbc (U4), side by side (2026-12-25 06:47 to 07:00).
+- U1 and U2: `signoff sim signoff/hilpll.toml model --corner tt -j 2`, the plain run and the run at
+  105 C, on b6a2e98 (U1, 2026-12-25 06:12 to 06:22) and 3c97fbc (U2, 06:33 to 06:47), beside other
+  runs on the machine.
 
 - CI20: `.ci/run` on a clean clone of commit 22eaad5 (2026-12-25 00:02 to 00:44, 8
   cores, HOME empty, nothing else running). SIGNOFF OPEN (exit 0), 578 tests passed, 27 of 35 spec
