@@ -942,7 +942,7 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   bench on patched and plain copies of 22eaad5 and of this commit's successor, 2026-12-25).
 
 - **CI time, the model bench by deck.** Runs U1 to U8 measured where the model bench's CPU goes and
-  checked each cut against the figures it had before. CPU seconds below are each ngspice run's
+  checked each cut against the figures it had before (U1 to U11). CPU seconds below are each ngspice run's
   time from its deck's writing to its log's last line, one thread a run, which sum to within 10 %
   of the bench's own count. The machine ran other work beside them (load 3 to 9 on 8 cores), so
   the same decks took up to 37 % more CPU in one run than in another (the wake runs took 484 CPU s
@@ -969,13 +969,15 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   - The survey's grown pairs take their short runs from the screen, which has already run every
     pair. A short run gives the same waveform whichever batch it runs in (the screen's and the
     pair's files at tt compared byte for byte in U1), so the pairs' own short runs only repeated
-    them: 4 short runs fewer at tt and 10 at ss_hot, each 308 points of the loaded VCO, about 1 CPU s.
-    Every one of the 78 figures that the plain run prints is equal before and after at tt (U1
-    against U2) and at ss_hot (U3 against U4), and the 56 of the run at 105 C at tt (U1 against U2).
+    them: 4 short runs fewer at tt, 10 at ss_hot and 6 at ff_cold, each 308 points of the loaded VCO,
+    about 1 CPU s. Every one of the 78 figures that the plain run prints is equal before and after at
+    tt (U1 against U2), ss_hot (U3 against U4) and ff_cold (U10 against U11), and the 56 of the run at
+    105 C at tt (U1 against U2).
   - `make test`: the relock case whose trim code 0 never starts takes the prompt-tank case's outcome,
     once its inputs file is seen to equal that case's byte for byte, in place of a second Icarus
     relock with the same inputs: 12.2 s of the 160.7 s in U5 (the slowest tests are the six Icarus
-    relocks, 12 to 14 s each, and the four standby entry sweeps, 7 to 10 s each).
+    relocks, 12 to 14 s each, and the four standby entry sweeps, 7 to 10 s each). `make test` then ran
+    580 tests in 138.2 s (U9).
 
   Tried and not kept:
   - Device bypass in the settling run's deck (the whole transistor deck has it): 221.2 against 265.2
@@ -985,7 +987,7 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
     CI19 at tt.
   - Device bypass in the wake bench's tank run: 159.9 against 190.8 CPU s beside each other (U8),
     but the tank started at 98.2 ns in place of 110.3 ns and ran 140 kHz lower at the pump's enable
-    (0.0035 % of the wake frequency row's 0.0618 % after 1 us of standby at tt), and the rail there
+    (0.0035 %, against that wake's error of 0.0618 % after 1 us of standby at tt), and the rail there
     moved by 0.9 mV.
   - A coarser step in the tank run before the tank starts. ngspice takes one maximum step for a
     whole transient, so this needs a second run started by .ic, which drops the coil's current. The
@@ -1002,7 +1004,7 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   - A shorter settling run. The lock rows read the last 10 cycles, and the step's error came within
     5 ps 0.93 us after the step at tt (U6) and 1.15 us at ss_hot (CI13), so less than 1.3 us puts
     those cycles into the step's tail at ss_hot. The 0.8 us of lock before the step is what the
-    model's own sequence needs (the fifth set of cuts above).
+    model's own sequence needs (CI time, third and fifth sets of cuts, under Model and logic repairs).
   - The starts at trim codes 0 and 15 already stop 2.5 to 3.2 ns after the start (U1), and the rail
     runs, about 3 % of the run at 105 C, set the rail row from their first point after the pump's
     enable, so neither was changed.
@@ -1010,7 +1012,7 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
     point, the pn estimate and the supply transfer), 3.2 CPU s of 434.8; the last two belong to
     the pn bench's estimate and the supply figures and were left.
 
-  The kept cuts save about 4 CPU s at tt and 10 at ss_hot in the model bench and 12 s in `make test`,
+  The kept cuts save about 4 to 10 CPU s a corner in the model bench and 12 s in `make test`,
   well under 1 CPU min of CI's 230 (not measured in CI). No other cut was found in these benches
   that keeps every figure: their time is in the two tank runs, the pushes and the lock points,
   each read where the architecture asks for the swing grown at the VCO bench's step.
@@ -1123,6 +1125,9 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- U10 and U11: as U3 and U4 at ff_cold, on b6a2e98 (U10) and 3c97fbc (U11), side by side
+  (2026-12-25 07:16 to 07:29).
+- U9: `make test` on e1b2ff9 (2026-12-25 07:14 to 07:16): 580 passed in 138.2 s.
 - U8: the tank run after 1 us of standby from U1's folder (tt at 105 C), run again as written and
   with `bypass=1` in its options, side by side (2026-12-25 07:08 to 07:12).
 - U6 and U7: the loop bench's settling run alone at tt, with its lock point, bias, filter fit and
