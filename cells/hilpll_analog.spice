@@ -23,7 +23,7 @@ xsync vdd vss fb_2g div_rst_q div1_rst_n release_sync
 xdiv1 vdd vss fb_2g div1_rst_n fb_1g tspc_div2
 xdiv2 vdd vss fb_1g div_rst_q fb_500m tspc_div2
 xdiv3 vdd vss fb_500m div_rst_q fb_250m tspc_div2
-xdiv4 vdd vss fb_250m div_rst_q fb_125m tspc_div2
+xdiv4 vdd vss fb_250m div_rst_q fb_125m tspc_div2_pfd
 xdiv5 vdd vss fb_125m div_rst_q fb_count tspc_div2
 
 * logic clock

@@ -55,7 +55,7 @@ xwire_first_rst first_rst_n 0 sky130_fd_pr__cap_mim_m3_1 w=0.8 l=0.8
 xstage1 vdd_tspc 0 half first_rst_n q1 tspc_div2
 xstage2 vdd_tspc 0 q1 rst_n q2 tspc_div2
 xstage3 vdd_tspc 0 q2 rst_n q3 tspc_div2
-xstage4 vdd_tspc 0 q3 rst_n fb tspc_div2
+xstage4 vdd_tspc 0 q3 rst_n fb tspc_div2_pfd
 xstage5 vdd_tspc 0 fb rst_n fb_count tspc_div2
 xwire_half half 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xwire_q1 q1 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6

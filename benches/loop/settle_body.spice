@@ -35,7 +35,7 @@ xvaractor_port vctrl vss sky130_fd_pr__cap_mim_m3_1 w={varactor_side} l={varacto
 * and the counter stage.
 avco vctrl fb_event vco_divided
 afb [fb_event] [fb_250m] fb_edge
-xdiv4 vdd vss fb_250m div_rst_q fb_125m tspc_div2
+xdiv4 vdd vss fb_250m div_rst_q fb_125m tspc_div2_pfd
 xdiv5 vdd vss fb_125m div_rst_q fb_count tspc_div2
 xlogic_count fb_count vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 

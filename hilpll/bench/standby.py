@@ -243,7 +243,7 @@ xsync vdd_load 0 fb_2g div_rst_q div1_rst_n release_sync
 xdiv1 vdd_load 0 fb_2g div1_rst_n fb_1g tspc_div2
 xdiv2 vdd_load 0 fb_1g div_rst_q fb_500m tspc_div2
 xdiv3 vdd_load 0 fb_500m div_rst_q fb_250m tspc_div2
-xdiv4 vdd_load 0 fb_250m div_rst_q fb_125m tspc_div2
+xdiv4 vdd_load 0 fb_250m div_rst_q fb_125m tspc_div2_pfd
 xdiv5 vdd_load 0 fb_125m div_rst_q fb_count tspc_div2
 xwire_ref_pfd ref_pfd 0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 xwire_div_rst_q div_rst_q 0 sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30
