@@ -109,3 +109,35 @@ def test_print_cpu_splits_the_running_totals(capsys, monkeypatch):
         "lock_point: 1.50 CPU min",
         "cpu_minutes = 3.5",
     ]
+
+
+def pfd_inputs(fb_lag, cycles=12, skip=()):
+    """REF and FB ramps at the PFD, FB later by FB_LAG, its rising edges at cycles SKIP left out."""
+    time = np.arange(0, pump.FIRST_EDGE + cycles * pump.T_REF, 5e-12)
+    ref = np.zeros(time.size)
+    fb = np.zeros(time.size)
+    for k in range(cycles):
+        rise = pump.FIRST_EDGE + k * pump.T_REF
+        ref = np.maximum(ref, np.clip((time - rise) / 100e-12, 0, 1) * ((time - rise) < pump.T_REF / 2))
+        if k not in skip:
+            fb = np.maximum(fb, np.clip((time - rise - fb_lag) / 100e-12, 0, 1) * ((time - rise - fb_lag) < pump.T_REF / 2))
+    return time, 1.8 * ref, 1.8 * fb
+
+
+def test_input_offset_known_answer_in_both_orders():
+    time, ref, fb = pfd_inputs(12e-12)
+    assert pump.input_offset(time, ref, fb, 1.8, 4, 3) == pytest.approx(12e-12, abs=0.05e-12)
+    time, ref, fb = pfd_inputs(-31e-12)
+    assert pump.input_offset(time, ref, fb, 1.8, 4, 3) == pytest.approx(-31e-12, abs=0.05e-12)
+
+
+def test_input_offset_reads_each_edge_at_half_the_supply():
+    # FB swinging to 1.35 V crosses 0.9 V two thirds up its 100 ps ramp, REF halfway up its own
+    time, ref, fb = pfd_inputs(20e-12)
+    assert pump.input_offset(time, ref, 0.75 * fb, 1.8, 4, 3) == pytest.approx(36.67e-12, abs=0.1e-12)
+
+
+def test_input_offset_refuses_a_missing_feedback_edge():
+    time, ref, fb = pfd_inputs(12e-12, skip=(5,))
+    with pytest.raises(spice.SimulationError):
+        pump.input_offset(time, ref, fb, 1.8, 4, 3)

@@ -160,7 +160,7 @@ def transient_deck(ctx, vdd, fb_offsets, vctrl, name, max_step=MAX_STEP):
         + "set num_threads=1\n"
         + "option method=trap reltol=1e-4\n"
         + f"tran 10p {stop:.6e} 0 {max_step:.3e}\n"
-        + f"wrdata {name}.txt v(vcp) v(xfilter.zero) v(vctrl) v(up) v(dn)\n"
+        + f"wrdata {name}.txt v(vcp) v(xfilter.zero) v(vctrl) v(up) v(dn) v(ref) v(fb)\n"
         + ".endc\n"
         + ".end\n"
     )
@@ -203,7 +203,7 @@ def run_dc(ctx):
 def run_transient(ctx, fb_offsets, vctrl, name, max_step=MAX_STEP):
     deck = transient_deck(ctx, ctx.corner.vdd, fb_offsets, vctrl, name, max_step)
     spice.run(deck, ctx.folder, name)
-    time, columns = spice.read_wrdata(ctx.folder / f"{name}.txt", ["vcp", "zero", "vctrl", "up", "dn"])
+    time, columns = spice.read_wrdata(ctx.folder / f"{name}.txt", ["vcp", "zero", "vctrl", "up", "dn", "ref", "fb"])
     keep = np.concatenate([[True], np.diff(time) > 0])
     time = time[keep]
     columns = {key: values[keep] for key, values in columns.items()}
@@ -239,6 +239,26 @@ def pulse_widths(time, values, vdd, start):
     return np.array(widths)
 
 
+def input_offset(time, ref, fb, vdd, first_cycle, cycles):
+    """Mean FB less REF edge time at the PFD's inputs over CYCLES reference cycles from FIRST_CYCLE.
+
+    Each edge is taken where it crosses half the supply, as the loop bench takes its phase error.
+    """
+    start = FIRST_EDGE + (first_cycle - 0.5) * T_REF
+    stop = start + cycles * T_REF
+    ref_edges = measure.crossings(time, ref, vdd / 2)
+    fb_edges = measure.crossings(time, fb, vdd / 2)
+    ref_edges = ref_edges[(ref_edges > start) & (ref_edges < stop)]
+    fb_edges = fb_edges[(fb_edges > start - T_REF / 2) & (fb_edges < stop + T_REF / 2)]
+    if ref_edges.size != cycles or fb_edges.size < cycles:
+        raise spice.SimulationError(
+            f"{ref_edges.size} reference and {fb_edges.size} feedback edges at the PFD in {cycles} cycles")
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    if errors.size != cycles:
+        raise spice.SimulationError(f"{errors.size} of {cycles} reference edges have a feedback edge at the PFD")
+    return float(np.mean(errors))
+
+
 def zero_drift_offset(offsets, drifts):
     """FB offset at which the filter charge stops drifting, from the drift at each offset."""
     offsets = np.asarray(offsets, dtype=float)
@@ -264,7 +284,7 @@ def level_name(vctrl):
 
 
 def static_phase_error(ctx, vctrl):
-    """Static phase error in ps with the filter held near VCTRL."""
+    """Static phase error in ps with the filter held near VCTRL, as FB less REF at the PFD's inputs."""
     # The first cycles after the start carry the flops' arbitrary initial state, so they are left out.
     offsets = [0.0] * LEAD_CYCLES
     for offset in OFFSETS_PS:
@@ -272,14 +292,16 @@ def static_phase_error(ctx, vctrl):
     time, columns = run_transient(ctx, offsets, vctrl, f"pump_offsets_{level_name(vctrl)}", OFFSET_STEP)
     level = filter_level(columns)
 
-    # drift of each offset
-    drifts = []
+    # drift of each offset, against the offset measured at the PFD's inputs
+    drifts, measured = [], []
     for k, offset in enumerate(OFFSETS_PS):
         first = LEAD_CYCLES + k * (SETTLE_CYCLES + SEGMENT_CYCLES) + SETTLE_CYCLES
         drift = drift_per_cycle(time, level, first, SEGMENT_CYCLES - 1)
+        at_inputs = input_offset(time, columns["ref"], columns["fb"], ctx.corner.vdd, first, SEGMENT_CYCLES) * 1e12
         drifts.append(drift)
-        print(f"offset {offset:+.0f} ps: drift {drift * 1e6:+.2f} uV a cycle", flush=True)
-    return zero_drift_offset(OFFSETS_PS, drifts)
+        measured.append(at_inputs)
+        print(f"offset {offset:+.0f} ps ({at_inputs:+.2f} ps at the PFD): drift {drift * 1e6:+.2f} uV a cycle", flush=True)
+    return zero_drift_offset(measured, drifts)
 
 
 def worst_error(errors):
