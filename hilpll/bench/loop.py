@@ -717,6 +717,12 @@ def main(argv=None):
 
     step_times, response, _ = locked_response(times, errors, step_edge)
     last = time_axis >= fb[-LAST_CYCLES - 1]
+
+    # pump bench's offset at the VCTRL where the run rests before its step, both read at the PFD's inputs
+    resting = (time_axis > step_edge - (LOCKED_CYCLES + 0.5) * T_REF) & (time_axis < step_edge - 0.5 * T_REF)
+    resting_vctrl = float(np.mean(data["vctrl"][resting]))
+    print(f"pump bench's offset at the resting VCTRL {resting_vctrl:.4f} V", flush=True)
+    pump_error = timed(ledger, "pump offset", pump.static_phase_error, ctx, resting_vctrl)
     supply_ma = -np.trapezoid(data["supply"][last], time_axis[last]) / (time_axis[last][-1] - time_axis[last][0]) * 1e3
     figures = {
         "phase_wander_ps": measure.phase_wander_pp(errors, LAST_CYCLES) * 1e12,
@@ -726,6 +732,9 @@ def main(argv=None):
         "model_sequence_error_pct": floor,
         "release_error_ps": first_error * 1e12,
         "locked_error_ps": locked * 1e12,
+        "settle_resting_error_ps": locked * 1e12,
+        "settle_resting_vctrl_v": resting_vctrl,
+        "settle_pump_error_ps": pump_error,
         "step_first_error_ps": response[0] * 1e12,
         "final_phase_error_ps": float(np.mean(errors[-LAST_CYCLES:])) * 1e12,
         "settle_5ps_us": settle_time(step_times, response + locked, step_times[0]) * 1e6,
@@ -756,6 +765,12 @@ def main(argv=None):
         "lock figures (phase_wander_ps, freq_error_ppm) come from the last 10 cycles of the settling run; "
         "model_error_pct compares the settling run's response to its 100 ps step, from its locked error, with "
         "the model's; transistor_* figures come from the ten whole transistor cycles, a count and sign check",
+        flush=True,
+    )
+    print(
+        "settle_resting_error_ps is the settling run's mean phase error at the PFD's inputs over the 10 cycles "
+        "before its step, settle_pump_error_ps the pump bench's zero-drift offset at the same VCTRL and the same "
+        "points (one run of its offsets)",
         flush=True,
     )
     ledger["bench"] = cpu_minutes() - sum(ledger.values())
