@@ -340,8 +340,20 @@ def test_supply_jitter_refuses_a_garbled_sensitivity():
 
 def test_supply_gain_adds_the_paths_with_their_phase():
     transfer = {"rail": 0.03 + 0.01j, "gate": -0.1j, "wells": 0.02}
-    gain = jitter.supply_gain(transfer, -500e6, -750e6, -50e6)
-    assert gain == pytest.approx(-500e6 * (0.03 + 0.01j) + 75e6j + 50e6 * 0.02)
+    gain = jitter.supply_gain(transfer, -500e6, -750e6)
+    assert gain == pytest.approx(-500e6 * (0.03 + 0.01j) + 75e6j)
+
+
+def test_supply_gain_counts_the_wells_once_in_the_rail_push():
+    # wells at 3/8 of a rail that follows the supply at 0.1: the rail push holds their move already
+    quiet = jitter.supply_gain({"rail": 0.1, "gate": 0.0, "wells": 0.0}, -90e6, -240e6)
+    following = jitter.supply_gain({"rail": 0.1, "gate": 0.0, "wells": 0.0375}, -90e6, -240e6)
+    assert following == pytest.approx(quiet) == pytest.approx(-9e6)
+
+
+def test_supply_gain_refuses_a_transfer_without_the_rail():
+    with pytest.raises(KeyError):
+        jitter.supply_gain({"gate": -0.1j, "wells": 0.02}, -500e6, -750e6)
 
 
 def test_supply_transfer_reads_its_echo_and_refuses_a_short_one():

@@ -290,13 +290,14 @@ def supply_transfer(log):
     return {"rail": parts[0], "gate": parts[1], "wells": complex(np.mean(parts[2:]))}
 
 
-def supply_gain(transfer, rail_hz_per_v, gate_hz_per_v, kvco_hz_per_v):
+def supply_gain(transfer, rail_hz_per_v, gate_hz_per_v):
     """VCO frequency per volt of supply at the ripple frequency, complex.
 
-    The wells move together, so their slices add up to the whole KVCO, and a well that rises acts
-    as VCTRL falling.
+    The wells' transfer is not added. Every well is biased from vss, the rail's tap or the rail, and
+    the rail push is read on the whole VCO with its wells following the pushed rail, so their move is
+    in that push already.
     """
-    return rail_hz_per_v * transfer["rail"] + gate_hz_per_v * transfer["gate"] + abs(kvco_hz_per_v) * transfer["wells"]
+    return rail_hz_per_v * transfer["rail"] + gate_hz_per_v * transfer["gate"]
 
 
 def supply_figures(ctx, folder, params, lock, vco_figures, last_edge):
@@ -306,8 +307,7 @@ def supply_figures(ctx, folder, params, lock, vco_figures, last_edge):
     body, _ = vco.bench_netlist(header, netlist, lock["band"], lock["vctrl"], supply="{vdd} ac 1", state=point["state"],
                                 through_filter=False)
     transfer = supply_transfer(spice.run(supply_deck(body), folder, "supply_ac"))
-    gain = supply_gain(transfer, vco_figures["rail_mhz_per_v"] * 1e6, vco_figures["gate_mhz_per_v"] * 1e6,
-                       lock["kvco_hz_per_v"])
+    gain = supply_gain(transfer, vco_figures["rail_mhz_per_v"] * 1e6, vco_figures["gate_mhz_per_v"] * 1e6)
 
     # feedback edge against the supply, at the same edge of the chain
     _, _, pushed = feedback_edge(ctx, folder, lock["f_hz"], ctx.corner.vdd + EDGE_PUSH_V, "divider_supply")
