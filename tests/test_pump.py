@@ -94,9 +94,11 @@ def test_mismatch_on_refuses_a_header_without_the_switch():
         pump.mismatch_on("* tt\n.temp 27\n")
 
 
-def test_sample_levels_are_the_low_end_dip_and_peak_among_the_corner_levels():
-    # where every one of the 20 seeds had its worst of the five levels
-    assert pump.SAMPLE_LEVELS == (0.5, 0.8, 1.1)
+def test_levels_span_the_monitor_window_with_the_dip_and_peak_between():
+    # the VCTRL monitor lets the loop lock from 0.4 to 1.4 V
+    for levels in (pump.VCTRL_LEVELS, pump.SAMPLE_LEVELS):
+        assert (min(levels), max(levels)) == (0.4, 1.4)
+        assert {0.8, 1.1} <= set(levels)
     assert set(pump.SAMPLE_LEVELS) <= set(pump.VCTRL_LEVELS)
 
 

@@ -25,7 +25,7 @@ SEGMENT_CYCLES = 3
 # The lock window runs from 0.4 to 1.4 V (VCTRL monitor). The error dips near 0.8 to 0.9 V and peaks
 # near 1.1 V. Both stay with the dump node held at out and the pump's bias nodes frozen (what-if
 # runs), so they come from the switching at the output and not from the amplifiers.
-VCTRL_LEVELS = (0.5, 0.8, 0.9, 1.1, 1.3)
+VCTRL_LEVELS = (0.4, 0.8, 0.9, 1.1, 1.4)
 # Mismatch samples run at tt only, where the dip and the peak stay at 0.8 and 1.1 V, so they take
 # those two levels and 0.5 V. Over the 20 seeds that the row runs, each at all five levels (own runs
 # on 917c9ae), the worst fell on 0.5 V (11 seeds), 0.8 V (4) or 1.1 V (5); 0.9 and 1.3 V came no
@@ -33,7 +33,7 @@ VCTRL_LEVELS = (0.5, 0.8, 0.9, 1.1, 1.3)
 # to -12 mV at 1.3 V, which lifts 0.5 V and lowers 1.3 V. A change to the pump or PFD moves the dip
 # and the peak, and the five-level runs are then made again. The corners move the dip (0.9 V at
 # ff_cold), so a corner run keeps all five.
-SAMPLE_LEVELS = (0.5, 0.8, 1.1)
+SAMPLE_LEVELS = (0.4, 0.8, 1.1, 1.4)
 LOCK_CYCLES = 12
 TONE_CYCLES = 6
 SAMPLE_PHASE = 0.5 * T_REF
@@ -402,9 +402,13 @@ def main(argv=None):
     print(f"VCTRL {vctrl:.4f} V, KVCO {kvco / 1e6:.1f} MHz/V", flush=True)
     spent["lock_point"] = cpu_minutes()
 
-    # ripple in lock, FB at the error interpolated between the levels
-    levels = np.array(VCTRL_LEVELS)
-    lock_error = float(np.interp(vctrl, levels, [errors[level] for level in VCTRL_LEVELS]))
+    # Run the offsets at the lock point itself: the error moves by up to 25 ps in 0.05 V between the
+    # levels, and at ss_hot the lock point at 1.01 V sits on a peak that no level meets.
+    print(f"driving REF and FB at {len(OFFSETS_PS)} offsets, filter at the lock point", flush=True)
+    lock_error = static_phase_error(ctx, vctrl)
+    spent["lock_offsets"] = cpu_minutes()
+
+    # ripple in lock, FB at the lock point's error
     print(f"running in lock at {lock_error:+.2f} ps", flush=True)
     amplitude, reset_pulse = lock_ripple(ctx, vctrl, lock_error, ctx.corner.vdd)
     spent["ripple"] = cpu_minutes()
