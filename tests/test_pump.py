@@ -99,7 +99,8 @@ def test_levels_span_the_monitor_window_with_the_dip_and_peak_between():
     for levels in (pump.VCTRL_LEVELS, pump.SAMPLE_LEVELS):
         assert (min(levels), max(levels)) == (0.4, 1.4)
         assert {0.8, 1.1} <= set(levels)
-    assert set(pump.SAMPLE_LEVELS) <= set(pump.VCTRL_LEVELS)
+    # under mismatch 0.5 V reads further out than 0.4 V in most seeds
+    assert 0.5 in pump.SAMPLE_LEVELS
 
 
 def test_print_cpu_splits_the_running_totals(capsys, monkeypatch):

@@ -23,17 +23,20 @@ LEAD_CYCLES = 4
 SETTLE_CYCLES = 4
 SEGMENT_CYCLES = 3
 # The lock window runs from 0.4 to 1.4 V (VCTRL monitor). The error dips near 0.8 to 0.9 V and peaks
-# near 1.1 V. Both stay with the dump node held at out and the pump's bias nodes frozen (what-if
-# runs), so they come from the switching at the output and not from the amplifiers.
+# near 1.0 to 1.15 V. Both stay with the dump node held at out and the pump's bias nodes frozen
+# (what-if runs), so they come from the switching at the output and not from the amplifiers. Over
+# sweeps of 0.4 to 1.4 V in 0.05 V steps (own runs on fd36024) the worst fell on 1.1 V at tt
+# (+23.90 ps), 0.4 V at ss_hot (+29.63 ps, 0.14 ps above its peak at 1.01 V) and 0.9 V at ff_cold
+# (-20.83 ps), and these five levels meet each of them.
 VCTRL_LEVELS = (0.4, 0.8, 0.9, 1.1, 1.4)
 # Mismatch samples run at tt only, where the dip and the peak stay at 0.8 and 1.1 V, so they take
-# those two levels and 0.5 V. Over the 20 seeds that the row runs, each at all five levels (own runs
-# on 917c9ae), the worst fell on 0.5 V (11 seeds), 0.8 V (4) or 1.1 V (5); 0.9 and 1.3 V came no
-# nearer than 10.2 ps to it. The dump amplifiers' own offset from out falls from about +17 mV at 0.5 V
-# to -12 mV at 1.3 V, which lifts 0.5 V and lowers 1.3 V. A change to the pump or PFD moves the dip
-# and the peak, and the five-level runs are then made again. The corners move the dip (0.9 V at
-# ff_cold), so a corner run keeps all five.
-SAMPLE_LEVELS = (0.4, 0.8, 1.1, 1.4)
+# those two levels, the window's ends and 0.5 V. Over the 20 seeds that the row runs (own runs on
+# 7b13093), 0.5 V read up to 1.03 ps further out than 0.4 V in 14 seeds, seed 19's worst among them
+# (+34.40 against +33.84 ps); the worst fell on 0.8 V in 4 seeds and 1.1 V in 5, and 1.4 V came no
+# nearer than 9.5 ps to any seed's worst. The dump amplifiers' own offset from out falls from about
+# +17 mV at 0.5 V to -12 mV at 1.3 V, which lifts the low end and lowers the high end. A change to the
+# pump or PFD moves the dip and the peak, and the sweeps are then made again.
+SAMPLE_LEVELS = (0.4, 0.5, 0.8, 1.1, 1.4)
 LOCK_CYCLES = 12
 TONE_CYCLES = 6
 SAMPLE_PHASE = 0.5 * T_REF
