@@ -263,3 +263,18 @@ def test_full_path_on_the_model_agrees_with_the_model(monkeypatch, tmp_path, cap
     assert float(printed["full_release_error_ps"]) == pytest.approx(467, abs=0.01)
     assert float(printed["full_step_first_error_ps"]) == pytest.approx(100, abs=1)
     assert float(printed["full_model_error_pct"]) < 2
+
+
+def test_resting_level_takes_the_cycles_before_the_step():
+    # VCTRL at 0.86 V for the ten cycles before the step and 0.90 V from half a cycle before it
+    step_edge = 2e-6
+    time = np.linspace(0.0, 2.2e-6, 22001)
+    vctrl = np.where(time < step_edge - loop.T_REF / 2, 0.86, 0.90)
+    vctrl = np.where(time < step_edge - 10.5 * loop.T_REF, 0.70, vctrl)
+    assert loop.resting_level(time, vctrl, step_edge) == pytest.approx(0.86, abs=2e-4)
+
+
+def test_resting_level_refuses_a_run_that_ends_before_the_step():
+    time = np.linspace(0.0, 1e-6, 1001)
+    with pytest.raises(ValueError):
+        loop.resting_level(time, np.full(time.size, 0.86), 2e-6)

@@ -335,6 +335,12 @@ def locked_response(times, errors, step_edge, count=LOCKED_CYCLES):
     return times[after], errors[after] - locked, locked
 
 
+def resting_level(time, values, step_edge, count=LOCKED_CYCLES):
+    """Time mean of VALUES over the COUNT reference cycles that end half a cycle before STEP_EDGE."""
+    stop = step_edge - T_REF / 2
+    return measure.window_mean(time, values, stop - count * T_REF, stop)
+
+
 def model_locked_response(params, table, step, cycles, lead):
     """The model's response to STEP from its own locked error, after LEAD cycles in lock."""
     response = model.simulate(params, table, lead + cycles, phase_step=step, step_cycle=lead)
@@ -719,8 +725,7 @@ def main(argv=None):
     last = time_axis >= fb[-LAST_CYCLES - 1]
 
     # pump bench's offset at the VCTRL where the run rests before its step, both read at the PFD's inputs
-    resting = (time_axis > step_edge - (LOCKED_CYCLES + 0.5) * T_REF) & (time_axis < step_edge - 0.5 * T_REF)
-    resting_vctrl = float(np.mean(data["vctrl"][resting]))
+    resting_vctrl = resting_level(time_axis, data["vctrl"], step_edge)
     print(f"pump bench's offset at the resting VCTRL {resting_vctrl:.4f} V", flush=True)
     pump_error = timed(ledger, "pump offset", pump.static_phase_error, ctx, resting_vctrl)
     supply_ma = -np.trapezoid(data["supply"][last], time_axis[last]) / (time_axis[last][-1] - time_axis[last][0]) * 1e3
