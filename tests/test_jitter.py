@@ -340,20 +340,43 @@ def test_supply_jitter_refuses_a_garbled_sensitivity():
 
 def test_supply_gain_adds_the_paths_with_their_phase():
     transfer = {"rail": 0.03 + 0.01j, "gate": -0.1j, "wells": 0.02}
-    gain = jitter.supply_gain(transfer, -500e6, -750e6)
-    assert gain == pytest.approx(-500e6 * (0.03 + 0.01j) + 75e6j)
+    gain = jitter.supply_gain(transfer, -500e6, -750e6, -50e6, 0.5)
+    assert gain == pytest.approx(-500e6 * (0.03 + 0.01j) + 75e6j + 50e6 * (0.02 - 0.5 * (0.03 + 0.01j)))
 
 
 def test_supply_gain_counts_the_wells_once_in_the_rail_push():
-    # wells at 3/8 of a rail that follows the supply at 0.1: the rail push holds their move already
-    quiet = jitter.supply_gain({"rail": 0.1, "gate": 0.0, "wells": 0.0}, -90e6, -240e6)
-    following = jitter.supply_gain({"rail": 0.1, "gate": 0.0, "wells": 0.0375}, -90e6, -240e6)
+    # wells at 0.59 of a rail that follows the supply at 0.1 add nothing beyond the rail push
+    quiet = jitter.supply_gain({"rail": 0.1, "gate": 0.0, "wells": 0.0}, -90e6, -240e6, 75e6, 0.0)
+    following = jitter.supply_gain({"rail": 0.1, "gate": 0.0, "wells": 0.059}, -90e6, -240e6, 75e6, 0.59)
     assert following == pytest.approx(quiet) == pytest.approx(-9e6)
+    # a well move beyond its share is added once, at the whole KVCO
+    beyond = jitter.supply_gain({"rail": 0.1, "gate": 0.0, "wells": 0.079}, -90e6, -240e6, 75e6, 0.59)
+    assert beyond == pytest.approx(-9e6 + 75e6 * 0.02)
 
 
 def test_supply_gain_refuses_a_transfer_without_the_rail():
     with pytest.raises(KeyError):
-        jitter.supply_gain({"gate": -0.1j, "wells": 0.02}, -500e6, -750e6)
+        jitter.supply_gain({"gate": -0.1j, "wells": 0.02}, -500e6, -750e6, -50e6, 0.5)
+
+
+def well_state(levels, rail=1.0):
+    return {"vdd_vco": rail, **dict(zip(pn.WELLS, levels))}
+
+
+def test_well_share_known_answer():
+    # two wells on vss, six on a 3/8 tap and six on the rail
+    levels = [0.0, 0.375, 0.375, 0.375, 1.0, 1.0, 1.0] * 2
+    assert len(pn.WELLS) == len(levels)
+    assert jitter.well_share(well_state([level * 1.004 for level in levels], 1.004)) == pytest.approx(8.25 / 14)
+
+
+def test_well_share_refuses_a_garbled_state():
+    with pytest.raises(KeyError):
+        jitter.well_share({"vdd_vco": 1.0})
+    with pytest.raises(ValueError):
+        jitter.well_share(well_state([1.8] * len(pn.WELLS)))
+    with pytest.raises(ValueError):
+        jitter.well_share(well_state([0.5] * len(pn.WELLS), rail=0.0))
 
 
 def test_supply_transfer_reads_its_echo_and_refuses_a_short_one():

@@ -290,14 +290,28 @@ def supply_transfer(log):
     return {"rail": parts[0], "gate": parts[1], "wells": complex(np.mean(parts[2:]))}
 
 
-def supply_gain(transfer, rail_hz_per_v, gate_hz_per_v):
+def well_share(state):
+    """Mean DC level of the varactor wells over the rail's, from operating-point node levels STATE."""
+    rail = float(state["vdd_vco"])
+    levels = np.array([float(state[node]) for node in pn.WELLS])
+    if not rail > 0 or not np.all(np.isfinite(levels)):
+        raise ValueError(f"rail {rail} V and wells {levels} V give no share")
+    share = float(np.mean(levels)) / rail
+    if not -0.01 <= share <= 1.01:
+        raise ValueError(f"the wells sit at {share:.3f} of the rail, outside it")
+    return share
+
+
+def supply_gain(transfer, rail_hz_per_v, gate_hz_per_v, kvco_hz_per_v, share):
     """VCO frequency per volt of supply at the ripple frequency, complex.
 
-    The wells' transfer is not added. Every well is biased from vss, the rail's tap or the rail, and
-    the rail push is read on the whole VCO with its wells following the pushed rail, so their move is
-    in that push already.
+    The wells move together, so their slices add up to the whole KVCO, and a well that rises acts
+    as VCTRL falling. The rail push is read on the whole VCO with its wells biased from the pushed
+    rail, so it holds the wells' move at their DC SHARE of the rail already; only the wells' move
+    beyond that share is added.
     """
-    return rail_hz_per_v * transfer["rail"] + gate_hz_per_v * transfer["gate"]
+    wells = transfer["wells"] - share * transfer["rail"]
+    return rail_hz_per_v * transfer["rail"] + gate_hz_per_v * transfer["gate"] + abs(kvco_hz_per_v) * wells
 
 
 def supply_figures(ctx, folder, params, lock, vco_figures, last_edge):
@@ -307,7 +321,8 @@ def supply_figures(ctx, folder, params, lock, vco_figures, last_edge):
     body, _ = vco.bench_netlist(header, netlist, lock["band"], lock["vctrl"], supply="{vdd} ac 1", state=point["state"],
                                 through_filter=False)
     transfer = supply_transfer(spice.run(supply_deck(body), folder, "supply_ac"))
-    gain = supply_gain(transfer, vco_figures["rail_mhz_per_v"] * 1e6, vco_figures["gate_mhz_per_v"] * 1e6)
+    gain = supply_gain(transfer, vco_figures["rail_mhz_per_v"] * 1e6, vco_figures["gate_mhz_per_v"] * 1e6,
+                       lock["kvco_hz_per_v"], well_share(point["state"]))
 
     # feedback edge against the supply, at the same edge of the chain
     _, _, pushed = feedback_edge(ctx, folder, lock["f_hz"], ctx.corner.vdd + EDGE_PUSH_V, "divider_supply")
