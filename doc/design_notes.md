@@ -229,6 +229,16 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   1.8 V supply (model bench, supply part, same runs), against the architecture's 0.03 ps/mV, so the
   divider alone puts the supply-jitter stretch row out of reach (review case L9). No fix has been
   tried (`stretch-rows`).
+- **Varactor wells counted twice in the supply gain (review case P4).** The VCO's part of the
+  supply jitter added the wells' transfer from the supply, times KVCO, to a rail push that is read
+  on the whole VCO with its wells biased from the pushed rail, so the wells' move at their DC share
+  of the rail (0.589: two wells on vss, six on the 3/8 tap, six on the rail) was in both. The same
+  AC run shows the wells moving beyond that share at 1 MHz (the tap at 0.032 V/V, 40 degrees off
+  the phase of the rail's 0.036 V/V at tt), and that part has no other path into the figure. Fix:
+  the wells add only their move beyond the DC share, which the bench reads from the operating
+  point. With the rail and gate pushes of run CI19 and the supply's AC run (PH12), the VCO's supply
+  gain falls from 23.12 to 21.60 MHz/V at tt, 19.99 to 18.50 at ss_hot and 26.66 to 25.56 at
+  ff_cold. The model bench was not run again, so `stretch-rows` keeps CI19's figures.
 - **Wake bench.** The relock run at 105 C now wakes the blocks on transistors. bias_gen, the LDO,
   vco_trim, the loaded VCO, the charge pump, the PFD held in reset and the loop filter start awake at
   the lock point's VCTRL, go to standby for 1 us and for 1 ms, and wake with `bias_lp`, `vco_en` and
@@ -833,6 +843,74 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   charge of a 1 ns down-only pulse 22 % above the up side's, and the bench's down current read from
   an idle sink that the servo forces equal to the up current (`pump-mismatch-corners`).
 
+- **Loop rested 15 ps past the pump's offset (mended, review case P6).** Before its step the
+  settling run at tt rested at -30.4 ps in CI and at -31.55 ps in run PH1, where the pump bench's
+  zero-drift offset at the same VCTRL is -13.08 ps (PH5). Both read FB less REF at the PFD's inputs
+  where each crosses half the supply. Probed inside the PFD, the loop rested at -16.2 ps at the
+  flops' outputs: the feedback flop's output followed its input by 109.9 ps and the reference
+  flop's by 94.6 ps. The feedback input rose in 120 ps (20 to 80 %) and the reference input in 53 ps,
+  because the last TSPC stage drives the PFD, the counter stage and 6 fF of wire with its 1.4/0.7 um
+  output inverter, while ref_retime drives the PFD's other input with 3/1.5 um. The pump bench
+  drives both inputs alike (69 ps), so it has no such term. The other candidates do not reach 15 ps.
+  The settling run rests at 0.8595 V, within 1 mV of the VCO bench's lock point, so the pump's
+  mismatch there is the one the pump bench measures; its oscillator draws nothing, a MIM stands for
+  the varactor port, and the monitor loads VCTRL with gates only. A balanced inverter pair on each
+  PFD input (trial PH2) left the loop at -31.12 ps, because the inverters' own delay followed the
+  input edge. Fix: the stage that drives the PFD, `tspc_div2_pfd`, has ref_retime's 3/1.5 um output.
+  The divider, retime and standby benches take the same stage; the jitter bench's copy of the chain
+  does not yet. The settling run's error at the PFD's inputs before its step, against the pump
+  bench's offset at the VCTRL where it rests:
+
+  | Corner | Stage | Edges, REF and FB (20 to 80 %) | Loop at the inputs | At the flops' outputs | Pump bench | Run |
+  |---|---|---|---|---|---|---|
+  | tt | plain | 53, 120 ps | -31.55 ps at 0.8595 V | -16.2 ps | -13.08 ps | PH1, PH5 |
+  | tt | to the PFD | 52, 61 ps | -17.30 ps at 0.8592 V | -15.0 ps | -13.08 ps | PH3 |
+  | tt | to the PFD | | -17.71 ps at 0.8594 V | | -13.18 ps | PH8 |
+  | ss_hot | plain | 67, 147 ps | +11.59 ps at 1.0112 V | +33.0 ps | +29.49 ps | PH13 |
+  | ss_hot | to the PFD | 67, 78 ps | +33.27 ps at 1.0109 V | +35.7 ps | +29.49 ps | PH14 |
+  | ff_cold | to the PFD | 42, 49 ps | -23.09 ps at 0.8719 V | -21.55 ps | -19.30 ps | PH15 |
+
+  The plain stage's slow edge set the loop 15 to 21 ps early against the pump's offset, at every
+  corner, so it hid most of ss_hot's positive offset and doubled tt's negative one. With the new
+  stage the loop rests 3.8 to 4.6 ps beyond the pump bench's figure at each corner. The 7 to 11 ps
+  of edge time still between the inputs give 1.5 to 2.4 ps of it in the flops; the rest, 1.9 to
+  6.2 ps, grows with the offset and was not separated. The loop bench now prints `settle_resting_error_ps` beside
+  `settle_pump_error_ps`, one run of the pump bench's offsets at the VCTRL where the settling run
+  rests (0.20 CPU min at tt). The whole transistor loop (`make lock-full`, run F5) had a mean of
+  -19.8 ps over its last ten cycles, from a lock that was still moving; it was not run again with
+  the new stage.
+- **Lock-point figure interpolated over a steep curve.** The pump bench took its lock point's error
+  by a straight line between its levels, but the error moves by up to 25 ps in 0.05 V (tt, 0.7 to
+  0.8 V). At tt that line gave -10.1 ps at 0.860 V against -13.08 ps run there (PH4 and PH5), and at
+  ss_hot the lock point at 1.01 V sits on a peak of +29.49 ps that the line between 0.9 and 1.1 V
+  would put at +15.1 ps (PH6). Fix: the bench runs its offsets at the lock point itself (0.19 CPU
+  min at ss_hot), and the spur's ripple run takes that figure. With the ripple run at the lock
+  point's own offset the spur reads -93.1 dBc at tt and -109.2 dBc at ss_hot (PH11 and PH16),
+  against -91.7 and -90.9 in CI19.
+- **Static phase error over the monitor's whole window (review case P5).** The sweep ran from 0.5 to
+  1.3 V, while the VCTRL monitor lets the loop lock from 0.4 to 1.4 V. Over the whole window in
+  0.05 V steps (PH4, PH6, PH7), the error is:
+
+  | Corner | 0.4 V | Dip | Peak | 1.4 V | Worst |
+  |---|---|---|---|---|---|
+  | tt | +22.83 ps | -16.71 ps at 0.80 V | +23.90 ps at 1.10 V | +8.88 ps | +23.90 ps at 1.10 V |
+  | ss_hot | +29.63 ps | -9.29 ps at 0.75 V | +29.49 ps at 1.01 V | +9.75 ps | +29.63 ps at 0.40 V |
+  | ff_cold | +17.65 ps | -20.83 ps at 0.90 V | +19.82 ps at 1.15 V | +7.88 ps | -20.83 ps at 0.90 V |
+
+  At ss_hot the worst moves from +28.39 ps at 0.5 V to +29.63 ps at 0.4 V. Fix: the plain run takes
+  0.4, 0.8, 0.9, 1.1 and 1.4 V, which meet each corner's worst (PH11 and PH16 print +23.91 ps at tt
+  and +29.63 ps at ss_hot). The mismatch samples were first cut to 0.4, 0.8, 1.1 and 1.4 V (PH9),
+  but 0.5 V, run on its own for the same 20 seeds (PH10), read up to 1.03 ps further out than 0.4 V
+  in 14 of them, seed 19's +34.40 ps among them against +33.84, so the samples take 0.4, 0.5, 0.8,
+  1.1 and 1.4 V. The worst fell on 0.8 V in 4 seeds and on 1.1 V in 5, and 1.4 V came no nearer than
+  9.5 ps to any seed's worst. The 20 seeds give -27.09 to +34.40 ps (PH11) against -28.33 to
+  +33.80 ps at 0.5 to 1.1 V in CI19. The ends moved because the offset is now read at the PFD's inputs:
+  under mismatch the bench's two kit drive resistors differ, and a seed's inputs then sit up to
+  3.6 ps from the programmed offset. Seed 10 at 0.8 V reads -28.33 ps against the programmed offsets
+  and -27.09 ps at the inputs. A level costs about 0.15 CPU min a seed
+  (PH9's four levels took 14.8 CPU min over the 20 seeds, PH11's five 17.7), so the two added levels
+  cost about 6 CPU min.
+
 ## Logic
 
 - **Band search ended on the fast side.** The search kept a trial bit only on a count above 256, so
@@ -1049,6 +1127,18 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- PH1 to PH16: own runs of 2026-12-25 (06:13 to 07:45, beside other sessions' runs, at most two at
+  once). PH1, PH2 and PH3: the settling run's deck at tt on b6a2e98 with the PFD's inputs, the
+  flops' outputs and the feedback edge probed, locked for 0.6 us, PH2 with a balanced inverter pair
+  on each PFD input and PH3 with the last TSPC stage's output at 3/1.5 um. PH4, PH6 and PH7: the pump
+  bench's offsets at 0.4 to 1.4 V in 0.05 V steps at tt (b6a2e98), ss_hot (with 0.97 to 1.04 V in
+  0.01 V steps) and ff_cold (b8ae778). PH5: the same at 0.86 V at tt, read at the PFD's inputs
+  (b8ae778). PH8: `signoff sim signoff/hilpll.toml loop --corner tt` on fd36024 (every row met,
+  19.9 CPU min). PH9 and PH11: `signoff sim signoff/hilpll.toml pump --corner tt` on 7b13093 and
+  01abeb5. PH10: the pump bench's offsets at 0.5 V for PH9's 20 sample headers. PH12: the VCO
+  bench's supply AC run at 1 MHz at each corner's CI19 lock point on f169dcd. PH13: as PH1 at
+  ss_hot on 01abeb5 with the plain stage put back. PH14 and PH15: as PH1 at ss_hot and ff_cold on
+  7b13093. PH16: `signoff sim signoff/hilpll.toml pump --corner ss_hot --samples 0` on f169dcd.
 - CI20: `.ci/run` on a clean clone of commit 22eaad5 (2026-12-25 00:02 to 00:44, 8
   cores, HOME empty, nothing else running). SIGNOFF OPEN (exit 0), 578 tests passed, 27 of 35 spec
   items and all 5 planted faults caught, 42.6 min of wall time and 230.3 CPU min, every figure equal
