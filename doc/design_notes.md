@@ -868,13 +868,18 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   | tt | to the PFD | | -17.71 ps at 0.8594 V | | -13.18 ps | PH8 |
   | ss_hot | plain | 67, 147 ps | +11.59 ps at 1.0112 V | +33.0 ps | +29.49 ps | PH13 |
   | ss_hot | to the PFD | 67, 78 ps | +33.27 ps at 1.0109 V | +35.7 ps | +29.49 ps | PH14 |
+  | ss_hot | to the PFD | | +31.27 ps at 1.0110 V | | +29.49 ps | PH17 |
   | ff_cold | to the PFD | 42, 49 ps | -23.09 ps at 0.8719 V | -21.55 ps | -19.30 ps | PH15 |
+  | ff_cold | to the PFD | | -22.44 ps at 0.8719 V | | -19.30 ps | PH18 |
 
   The plain stage's slow edge set the loop 15 to 21 ps early against the pump's offset, at every
   corner, so it hid most of ss_hot's positive offset and doubled tt's negative one. With the new
-  stage the loop rests 3.8 to 4.6 ps beyond the pump bench's figure at each corner. The 7 to 11 ps
-  of edge time still between the inputs give 1.5 to 2.4 ps of it in the flops; the rest, 1.9 to
-  6.2 ps, grows with the offset and was not separated. The loop bench now prints `settle_resting_error_ps` beside
+  stage the loop bench's settling run (PH8, PH17, PH18, locked for 0.8 us) rests 1.8 to 4.5 ps
+  beyond the pump bench's figure at each corner, and the probes locked for 0.6 us 3.8 to 4.6 ps. The
+  7 to 11 ps of edge time still between the inputs give 1.5 to 2.4 ps of it in the flops. The rest
+  was not separated; at ss_hot it is partly a lock still moving, since the error there fell from
+  +33.27 ps at 0.6 us to +31.27 ps at 0.8 us and ended the run at +25.01 ps, while tt and ff_cold
+  ended within 0.4 ps of their resting figures. The loop bench now prints `settle_resting_error_ps` beside
   `settle_pump_error_ps`, one run of the pump bench's offsets at the VCTRL where the settling run
   rests (0.20 CPU min at tt). The whole transistor loop (`make lock-full`, run F5) had a mean of
   -19.8 ps over its last ten cycles, from a lock that was still moving; it was not run again with
@@ -1127,7 +1132,7 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
-- PH1 to PH16: own runs of 2026-12-25 (06:13 to 07:45, beside other sessions' runs, at most two at
+- PH1 to PH18: own runs of 2026-12-25 (06:13 to 08:04, beside other sessions' runs, at most two at
   once). PH1, PH2 and PH3: the settling run's deck at tt on b6a2e98 with the PFD's inputs, the
   flops' outputs and the feedback edge probed, locked for 0.6 us, PH2 with a balanced inverter pair
   on each PFD input and PH3 with the last TSPC stage's output at 3/1.5 um. PH4, PH6 and PH7: the pump
@@ -1139,6 +1144,8 @@ The runs that the README, these notes and the pending list name are listed here,
   bench's supply AC run at 1 MHz at each corner's CI19 lock point on f169dcd. PH13: as PH1 at
   ss_hot on 01abeb5 with the plain stage put back. PH14 and PH15: as PH1 at ss_hot and ff_cold on
   7b13093. PH16: `signoff sim signoff/hilpll.toml pump --corner ss_hot --samples 0` on f169dcd.
+  PH17 and PH18: `signoff sim signoff/hilpll.toml loop --corner C` at ss_hot and ff_cold on
+  3e42540 (07:31 to 08:04, every row met, 22.2 and 26.2 CPU min).
 - CI20: `.ci/run` on a clean clone of commit 22eaad5 (2026-12-25 00:02 to 00:44, 8
   cores, HOME empty, nothing else running). SIGNOFF OPEN (exit 0), 578 tests passed, 27 of 35 spec
   items and all 5 planted faults caught, 42.6 min of wall time and 230.3 CPU min, every figure equal
