@@ -335,6 +335,12 @@ def locked_response(times, errors, step_edge, count=LOCKED_CYCLES):
     return times[after], errors[after] - locked, locked
 
 
+def resting_level(time, values, step_edge, count=LOCKED_CYCLES):
+    """Time mean of VALUES over the COUNT reference cycles that end half a cycle before STEP_EDGE."""
+    stop = step_edge - T_REF / 2
+    return measure.window_mean(time, values, stop - count * T_REF, stop)
+
+
 def model_locked_response(params, table, step, cycles, lead):
     """The model's response to STEP from its own locked error, after LEAD cycles in lock."""
     response = model.simulate(params, table, lead + cycles, phase_step=step, step_cycle=lead)
@@ -717,6 +723,11 @@ def main(argv=None):
 
     step_times, response, _ = locked_response(times, errors, step_edge)
     last = time_axis >= fb[-LAST_CYCLES - 1]
+
+    # pump bench's offset at the VCTRL where the run rests before its step, both read at the PFD's inputs
+    resting_vctrl = resting_level(time_axis, data["vctrl"], step_edge)
+    print(f"pump bench's offset at the resting VCTRL {resting_vctrl:.4f} V", flush=True)
+    pump_error = timed(ledger, "pump offset", pump.static_phase_error, ctx, resting_vctrl)
     supply_ma = -np.trapezoid(data["supply"][last], time_axis[last]) / (time_axis[last][-1] - time_axis[last][0]) * 1e3
     figures = {
         "phase_wander_ps": measure.phase_wander_pp(errors, LAST_CYCLES) * 1e12,
@@ -726,6 +737,9 @@ def main(argv=None):
         "model_sequence_error_pct": floor,
         "release_error_ps": first_error * 1e12,
         "locked_error_ps": locked * 1e12,
+        "settle_resting_error_ps": locked * 1e12,
+        "settle_resting_vctrl_v": resting_vctrl,
+        "settle_pump_error_ps": pump_error,
         "step_first_error_ps": response[0] * 1e12,
         "final_phase_error_ps": float(np.mean(errors[-LAST_CYCLES:])) * 1e12,
         "settle_5ps_us": settle_time(step_times, response + locked, step_times[0]) * 1e6,
@@ -756,6 +770,12 @@ def main(argv=None):
         "lock figures (phase_wander_ps, freq_error_ppm) come from the last 10 cycles of the settling run; "
         "model_error_pct compares the settling run's response to its 100 ps step, from its locked error, with "
         "the model's; transistor_* figures come from the ten whole transistor cycles, a count and sign check",
+        flush=True,
+    )
+    print(
+        "settle_resting_error_ps is the settling run's mean phase error at the PFD's inputs over the 10 cycles "
+        "before its step, settle_pump_error_ps the pump bench's zero-drift offset at the same VCTRL and the same "
+        "points (one run of its offsets)",
         flush=True,
     )
     ledger["bench"] = cpu_minutes() - sum(ledger.values())

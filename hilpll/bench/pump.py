@@ -23,17 +23,20 @@ LEAD_CYCLES = 4
 SETTLE_CYCLES = 4
 SEGMENT_CYCLES = 3
 # The lock window runs from 0.4 to 1.4 V (VCTRL monitor). The error dips near 0.8 to 0.9 V and peaks
-# near 1.1 V. Both stay with the dump node held at out and the pump's bias nodes frozen (what-if
-# runs), so they come from the switching at the output and not from the amplifiers.
-VCTRL_LEVELS = (0.5, 0.8, 0.9, 1.1, 1.3)
+# near 1.0 to 1.15 V. Both stay with the dump node held at out and the pump's bias nodes frozen
+# (what-if runs), so they come from the switching at the output and not from the amplifiers. Over
+# sweeps of 0.4 to 1.4 V in 0.05 V steps (own runs on fd36024) the worst fell on 1.1 V at tt
+# (+23.90 ps), 0.4 V at ss_hot (+29.63 ps, 0.14 ps above its peak at 1.01 V) and 0.9 V at ff_cold
+# (-20.83 ps), and these five levels meet each of them.
+VCTRL_LEVELS = (0.4, 0.8, 0.9, 1.1, 1.4)
 # Mismatch samples run at tt only, where the dip and the peak stay at 0.8 and 1.1 V, so they take
-# those two levels and 0.5 V. Over the 20 seeds that the row runs, each at all five levels (own runs
-# on 917c9ae), the worst fell on 0.5 V (11 seeds), 0.8 V (4) or 1.1 V (5); 0.9 and 1.3 V came no
-# nearer than 10.2 ps to it. The dump amplifiers' own offset from out falls from about +17 mV at 0.5 V
-# to -12 mV at 1.3 V, which lifts 0.5 V and lowers 1.3 V. A change to the pump or PFD moves the dip
-# and the peak, and the five-level runs are then made again. The corners move the dip (0.9 V at
-# ff_cold), so a corner run keeps all five.
-SAMPLE_LEVELS = (0.5, 0.8, 1.1)
+# those two levels, the window's ends and 0.5 V. Over the 20 seeds that the row runs (own runs on
+# 7b13093), 0.5 V read up to 1.03 ps further out than 0.4 V in 14 seeds, seed 19's worst among them
+# (+34.40 against +33.84 ps); the worst fell on 0.8 V in 4 seeds and 1.1 V in 5, and 1.4 V came no
+# nearer than 9.5 ps to any seed's worst. The dump amplifiers' own offset from out falls from about
+# +17 mV at 0.5 V to -12 mV at 1.3 V, which lifts the low end and lowers the high end. A change to the
+# pump or PFD moves the dip and the peak, and the sweeps are then made again.
+SAMPLE_LEVELS = (0.4, 0.5, 0.8, 1.1, 1.4)
 LOCK_CYCLES = 12
 TONE_CYCLES = 6
 SAMPLE_PHASE = 0.5 * T_REF
@@ -160,7 +163,7 @@ def transient_deck(ctx, vdd, fb_offsets, vctrl, name, max_step=MAX_STEP):
         + "set num_threads=1\n"
         + "option method=trap reltol=1e-4\n"
         + f"tran 10p {stop:.6e} 0 {max_step:.3e}\n"
-        + f"wrdata {name}.txt v(vcp) v(xfilter.zero) v(vctrl) v(up) v(dn)\n"
+        + f"wrdata {name}.txt v(vcp) v(xfilter.zero) v(vctrl) v(up) v(dn) v(ref) v(fb)\n"
         + ".endc\n"
         + ".end\n"
     )
@@ -203,7 +206,7 @@ def run_dc(ctx):
 def run_transient(ctx, fb_offsets, vctrl, name, max_step=MAX_STEP):
     deck = transient_deck(ctx, ctx.corner.vdd, fb_offsets, vctrl, name, max_step)
     spice.run(deck, ctx.folder, name)
-    time, columns = spice.read_wrdata(ctx.folder / f"{name}.txt", ["vcp", "zero", "vctrl", "up", "dn"])
+    time, columns = spice.read_wrdata(ctx.folder / f"{name}.txt", ["vcp", "zero", "vctrl", "up", "dn", "ref", "fb"])
     keep = np.concatenate([[True], np.diff(time) > 0])
     time = time[keep]
     columns = {key: values[keep] for key, values in columns.items()}
@@ -239,6 +242,26 @@ def pulse_widths(time, values, vdd, start):
     return np.array(widths)
 
 
+def input_offset(time, ref, fb, vdd, first_cycle, cycles):
+    """Mean FB less REF edge time at the PFD's inputs over CYCLES reference cycles from FIRST_CYCLE.
+
+    Each edge is taken where it crosses half the supply, as the loop bench takes its phase error.
+    """
+    start = FIRST_EDGE + (first_cycle - 0.5) * T_REF
+    stop = start + cycles * T_REF
+    ref_edges = measure.crossings(time, ref, vdd / 2)
+    fb_edges = measure.crossings(time, fb, vdd / 2)
+    ref_edges = ref_edges[(ref_edges > start) & (ref_edges < stop)]
+    fb_edges = fb_edges[(fb_edges > start - T_REF / 2) & (fb_edges < stop + T_REF / 2)]
+    if ref_edges.size != cycles or fb_edges.size < cycles:
+        raise spice.SimulationError(
+            f"{ref_edges.size} reference and {fb_edges.size} feedback edges at the PFD in {cycles} cycles")
+    errors = measure.phase_errors(ref_edges, fb_edges)
+    if errors.size != cycles:
+        raise spice.SimulationError(f"{errors.size} of {cycles} reference edges have a feedback edge at the PFD")
+    return float(np.mean(errors))
+
+
 def zero_drift_offset(offsets, drifts):
     """FB offset at which the filter charge stops drifting, from the drift at each offset."""
     offsets = np.asarray(offsets, dtype=float)
@@ -264,7 +287,7 @@ def level_name(vctrl):
 
 
 def static_phase_error(ctx, vctrl):
-    """Static phase error in ps with the filter held near VCTRL."""
+    """Static phase error in ps with the filter held near VCTRL, as FB less REF at the PFD's inputs."""
     # The first cycles after the start carry the flops' arbitrary initial state, so they are left out.
     offsets = [0.0] * LEAD_CYCLES
     for offset in OFFSETS_PS:
@@ -272,14 +295,16 @@ def static_phase_error(ctx, vctrl):
     time, columns = run_transient(ctx, offsets, vctrl, f"pump_offsets_{level_name(vctrl)}", OFFSET_STEP)
     level = filter_level(columns)
 
-    # drift of each offset
-    drifts = []
+    # drift of each offset, against the offset measured at the PFD's inputs
+    drifts, measured = [], []
     for k, offset in enumerate(OFFSETS_PS):
         first = LEAD_CYCLES + k * (SETTLE_CYCLES + SEGMENT_CYCLES) + SETTLE_CYCLES
         drift = drift_per_cycle(time, level, first, SEGMENT_CYCLES - 1)
+        at_inputs = input_offset(time, columns["ref"], columns["fb"], ctx.corner.vdd, first, SEGMENT_CYCLES) * 1e12
         drifts.append(drift)
-        print(f"offset {offset:+.0f} ps: drift {drift * 1e6:+.2f} uV a cycle", flush=True)
-    return zero_drift_offset(OFFSETS_PS, drifts)
+        measured.append(at_inputs)
+        print(f"offset {offset:+.0f} ps ({at_inputs:+.2f} ps at the PFD): drift {drift * 1e6:+.2f} uV a cycle", flush=True)
+    return zero_drift_offset(measured, drifts)
 
 
 def worst_error(errors):
@@ -380,9 +405,13 @@ def main(argv=None):
     print(f"VCTRL {vctrl:.4f} V, KVCO {kvco / 1e6:.1f} MHz/V", flush=True)
     spent["lock_point"] = cpu_minutes()
 
-    # ripple in lock, FB at the error interpolated between the levels
-    levels = np.array(VCTRL_LEVELS)
-    lock_error = float(np.interp(vctrl, levels, [errors[level] for level in VCTRL_LEVELS]))
+    # Run the offsets at the lock point itself: the error moves by up to 25 ps in 0.05 V between the
+    # levels, and at ss_hot the lock point at 1.01 V sits on a peak that no level meets.
+    print(f"driving REF and FB at {len(OFFSETS_PS)} offsets, filter at the lock point", flush=True)
+    lock_error = static_phase_error(ctx, vctrl)
+    spent["lock_offsets"] = cpu_minutes()
+
+    # ripple in lock, FB at the lock point's error
     print(f"running in lock at {lock_error:+.2f} ps", flush=True)
     amplitude, reset_pulse = lock_ripple(ctx, vctrl, lock_error, ctx.corner.vdd)
     spent["ripple"] = cpu_minutes()
