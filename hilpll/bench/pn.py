@@ -39,7 +39,7 @@ WELLS = tuple(f"xvco.xcore.well_{side}{k}" for side in ("p", "n") for k in range
 # cycle's bias points instead, so their DC-point generators are left out of every sum.
 SOURCES = {
     "rbias": ("xvco.xcore.xbias.",),
-    "trim_diode": ("xtrim.xdiode.",),
+    "trim_diode": ("xtrim.xdiode",),
     "trim_dac": ("xtrim.",),
     "bank_switches": ("xvco.xcore.xswitch", "xvco.xcore.xpull_"),
     "varactor": ("xvco.xcore.xvaractor", "xvco.xcore.xwell_bias", "xvco.xcore.xtap_"),
