@@ -66,15 +66,16 @@ NEIGHBOURS = 2
 TRIM_RESET = 8
 KICK_V = 0.01
 # Start-up from the off state: the tank has started when its differential swing first reaches
-# START_SWING after the enable's edge. The run stops at STOP_SWING or at START_RUN. A 10 ps step
-# reads the start within 1 % of a 5 ps run (runs T4).
+# START_SWING after the enable's edge. The run stops at STOP_SWING or at START_RUN. A 20 ps step
+# reads the start 2.5 to 2.8 % later than 5 and 10 ps runs, which agree within 0.2 %, at half the
+# cost of 10 ps (code 0 at ss_hot and ff_cold, runs T0).
 START_CODES = (0, 8, 15)
 START_BAND = 16
 START_SWING = 0.2
 STOP_SWING = 0.25
 START_EDGE = 1e-9
 START_RUN = 300e-9
-START_STEP = 10e-12
+START_STEP = 20e-12
 # ngspice processes a bench runs at once. signoff runs eight benches at once on eight cores, and
 # with two each the 30 ns deck of the VCO bench took 24 CPU s a copy at 16 copies against 16 CPU s at
 # 8 (runs S15), and 49 s of wall time for 16 copies against 19 s for 8, so each bench runs one.
