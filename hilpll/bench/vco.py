@@ -374,6 +374,9 @@ def start_up(header, netlist, folder, point, band=START_BAND, vctrl=VCTRL_MID, c
         spice.run(start_deck(header, netlist, point, band, vctrl, code, name, step), folder, name, stops=True)
         time, columns = spice.read_wrdata(folder / f"{name}.txt", ["p", "n"])
         found[code] = start_time(time, columns["p"] - columns["n"])
+        if found[code] is not None:
+            print(f"start-up: trim code {code} reaches {START_SWING} V {found[code] * 1e9:.2f} ns after the enable",
+                  flush=True)
     return found
 
 
