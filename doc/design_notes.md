@@ -523,6 +523,84 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 - **Slow start from enable (open).** In standby p and n float up to the rail while MN's gate is held low,
   so on wake Cc must swing about 1.4 V through Rbias. Start takes 137 ns at tt and fails within 400 ns
   at ss_hot with trim code 0. A bleed from p to ground or a smaller Rbias are the candidate fixes.
+  On the rail-fed DAC (below) a start run at ss_hot, code 0, band 16 and VCTRL 0.9 V, read node by
+  node (run T0), shows the cause in full. MN's gate reaches 0.30 V 10 ns after the enable, 0.58 V
+  at 40 ns, 0.71 V at 100 ns and 0.79 V at 245 ns, because each step up turns MN on, pulls the tank
+  down and, through Cc, pulls the gate back, so Rbias·Cc (13 ns) is stretched by MN's gain. The
+  tank's level falls from 1.10 V at 20 ns to 0.40 V at 220 ns, its swing stays under 5 mV until
+  240 ns and reaches 0.2 V at 276 ns. The rail sags to 0.943 V by 245 ns as the core's current
+  climbs. The DAC's range cannot mend this: code 8, with 1.37 times code 0's DAC current, still
+  takes 213 ns at ss_hot, which leaves no margin to the row's 250 ns. A bleed on p draws MP's current from the rail in standby, so the candidate
+  left is the architecture's Rbias bypass at the wake, timed by the logic's count rather than by
+  an RC.
+- **Trim DAC replica and supply (review cases P2, P3, P4, M16).** The DAC's replica diode was
+  W 10 um at L 0.3 um beside an MN of L 0.15 um, so MN's current ran 7.7 to 14.0 times the
+  replica's over the corners, and the DAC ran from the raw 1.8 V, so vtrim followed the supply at
+  0.118 V/V at 1 MHz at ss_hot. Fix: the replica is two of MN's sixteen 5 um fingers at L 0.15 um,
+  and the branches hang from the 1.0 V rail through low-threshold PMOS switches (a regular PMOS has
+  about 0.9 V of threshold at ss and -40 C), each gated by a NAND of its bit and the enable, so no
+  header sits in series with the 0.15 V that the resistors get. The branch lengths were set for
+  1.79 mA of core current at code 8 at tt. Each attempt, at tt, band 15 and VCTRL 0.858 V, read
+  over 40 to 50 ns of a 50 ns kicked run at a 10 ps step (runs T0):
+
+  | Attempt | Base, MSB resistor (high_po_1p41) | DAC at code 8 (DC point) | Core at code 8 | Frequency |
+  |---|---|---|---|---|
+  | Old cell | xhigh_po_1p41 5.64 um, 8.4 um from 1.8 V | 181 uA | 1.783 mA | 4.00047 GHz |
+  | 1 | 9.7 um, 16.8 um | 134 uA | not run | not run |
+  | 2 | 3.9 um, 6.72 um | 222 uA | 1.683 mA | 4.00708 GHz |
+  | 3 | 3.1 um, 5.38 um | not run | 1.724 mA | 4.00434 GHz |
+  | 4 | 2.5 um, 4.37 um | 268 uA | 1.761 mA | 4.00192 GHz |
+  | 5 (kept) | 2.1 um, 3.7 um | 285 uA | 1.789 mA | 4.00010 GHz |
+
+  The first netlist put the rail switches on `pfet_01v8_lvt` at L 0.15 um, which the kit's model
+  does not bin (no valid model name); they are at L 0.35 um. DC points of the kept cell with the
+  VCO enabled and not oscillating (band 16, VCTRL 0.9 V, runs T0), DAC current at codes 0, 8 and 15
+  and MN's current over the replica's:
+
+  | Corner | DAC current, codes 0, 8, 15 | vtrim at code 8 | MN over replica |
+  |---|---|---|---|
+  | tt | 207, 285, 345 uA | 0.846 V | 5.98 to 5.73 |
+  | ss_hot | 175, 239, 287 uA | 0.848 V | 6.89 to 6.57 |
+  | ff_cold | 275, 389, 479 uA | 0.816 V | 4.58 to 4.16 |
+  | ss_cold | 142, 195, 236 uA | 0.872 V | 5.66 to 5.51 |
+  | ff_hot_low | 268, 365, 436 uA | 0.816 V | 5.99 to 5.40 |
+
+  The ratio still moves with the corner, 4.2 to 6.9 against a geometric 8, because MN's drain sits
+  at the tank's level (0.21 to 0.52 V) while the replica's sits at vtrim, and at L 0.15 um the
+  drain voltage moves the current. The rail carries the core and the DAC, at most about 2.65 mA
+  (ff_hot_low, code 15, runs T0 and T6), inside the LDO's 3 mA.
+
+  Rail or filtered reference: the LDO's filtered reference sits behind 500 kOhm and cannot source
+  the DAC's 0.15 to 0.5 mA without a buffer of its own on the 1.8 V supply, whose rejection would
+  then set vtrim's. From the rail, only about 0.15 V lies across the resistors, so vtrim follows
+  the rail at about 0.4 V/V and the rail's push on the tank, read through the LDO's reference, now
+  holds the path through MN's gate. The pn bench weighs it (run T4, ss_hot): the rail's sources
+  give -112.58 dBc/Hz against the budget of -112 (-120.2 before), while MN's gate gives -112.84
+  against -112 (-110.0 before), because the replica at 239 uA and the resistors' conductance beside
+  it load vtrim more than the old diode did (trim diode -115.46, Rbias -116.31, DAC resistors
+  -136.95). The whole is -108.41 dBc/Hz (-108.3 before). The rail was kept.
+
+  VCO bench by `signoff sim` (runs T1 to T3), before (CI19 and the notes above) and after:
+
+  | Figure | ss_hot before | ss_hot | tt before | tt | ff_cold before | ff_cold |
+  |---|---|---|---|---|---|---|
+  | vtrim from the 1.8 V supply at 1 MHz | 0.1175 V/V (T0) | 0.00505 V/V (-45.9 dB) | 0.095 to 0.118 V/V over the corners (design review) | 0.00333 V/V (-49.5 dB) | as tt | 0.00378 V/V (-48.4 dB) |
+  | Supply push, all paths | -31.0 MHz/V | -12.98 MHz/V | -34.8 | -11.90 | -40.5 | -12.92 |
+  | Rail push | -45.7 MHz/V | -123.49 MHz/V | -91.4 | -187.44 | -138.5 | -247.56 |
+  | MN's gate push | -178.1 MHz/V | -179.69 MHz/V | -234.7 | -237.40 | -296.7 | -283.72 |
+  | Locked band, VCTRL | 8, 1.007 V | 8, 0.928 V | 15, 0.858 V | 15, 0.856 V | 23, 0.868 V | 24, 0.831 V |
+  | KVCO at the lock | 69.0 MHz/V | 69.17 MHz/V | 75.3 | 75.85 | 79.3 | 79.67 |
+  | Range (gap-free span) | | 3.444 to 4.291 GHz | | 3.634 to 4.451 | | 3.833 to 4.620 |
+  | Varactor range, overlap | 2.53, 1.37 steps | 2.51, 1.35 steps | 3.07, 1.87 | 3.08, 1.88 | 3.94, 2.60 | 3.86, 2.52 |
+  | Core at codes 0, 8, 15 | 1.47, 1.63, 1.73 mA (review probe) | 1.636, 1.719, 1.775 mA | | 1.713, 1.792, 1.847 | | 1.749, 1.830, 1.887 |
+  | Start at codes 0, 8, 15 | no start, 231.9 ns (T0, 10 ps) | 283.6, 213.1, 190.9 ns | | 165.2, 138.3, 127.4 | | 100.9, 87.0, 80.3 |
+
+  The start is read from the off state with no kick, at band 16 and VCTRL 0.9 V on the LDO's rail,
+  as the time from the enable's edge until the tank's differential swing first rises through
+  0.2 V. The supply push is 8 times the architecture's 1.5 MHz/V. Code 0 at ss_hot misses the
+  project's row of 250 ns (`hilpll:spec:vco_start_slowest`), and the gate push stays 4.7 MHz/V
+  over its line (`vco-pushes`). The core current at ff_cold fell from 2.045 to 1.830 mA at code 8,
+  so the lock there moved to band 24 and the logic's tuning tables were made again (runs F1 to F3).
 - **VCO rail noise from the reference.** The pn bench at ss_hot gives -86.5 dBc/Hz at 1 MHz from
   the LDO alone (`python3 -m hilpll.bench.pn --corner ss_hot`, 2026-12-22), against the -102 of the
   specification. Of the 134 nV/rtHz on the rail at 1 MHz, 131 comes from bias_gen's VREF (its mirror
