@@ -567,7 +567,9 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
   The ratio still moves with the corner, 4.2 to 6.9 against a geometric 8, because MN's drain sits
   at the tank's level (0.21 to 0.52 V) while the replica's sits at vtrim, and at L 0.15 um the
-  drain voltage moves the current. The rail carries the core and the DAC, at most about 2.65 mA
+  drain voltage moves the current. The low-threshold switches take 16 to 26 % of the 0.11 to
+  0.19 V across each branch (DC points at tt, ss_cold and ff_cold, runs T0), so their own spread
+  adds to the DAC current's; wider switches would need the lengths set again. The rail carries the core and the DAC, at most about 2.65 mA
   (ff_hot_low, code 15, runs T0 and T6), inside the LDO's 3 mA.
 
   Rail or filtered reference: the LDO's filtered reference sits behind 500 kOhm and cannot source
@@ -580,20 +582,39 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   it load vtrim more than the old diode did (trim diode -115.46, Rbias -116.31, DAC resistors
   -136.95). The whole is -108.41 dBc/Hz (-108.3 before). The rail was kept.
 
-  VCO bench by `signoff sim` (runs T1 to T3), before (CI19 and the notes above) and after:
+  VCO bench by `signoff sim` on the commit before the change (runs B1 to B3) and after it (runs T1
+  to T3):
 
   | Figure | ss_hot before | ss_hot | tt before | tt | ff_cold before | ff_cold |
   |---|---|---|---|---|---|---|
-  | vtrim from the 1.8 V supply at 1 MHz | 0.1175 V/V (T0) | 0.00505 V/V (-45.9 dB) | 0.095 to 0.118 V/V over the corners (design review) | 0.00333 V/V (-49.5 dB) | as tt | 0.00378 V/V (-48.4 dB) |
-  | Supply push, all paths | -31.0 MHz/V | -12.98 MHz/V | -34.8 | -11.90 | -40.5 | -12.92 |
-  | Rail push | -45.7 MHz/V | -123.49 MHz/V | -91.4 | -187.44 | -138.5 | -247.56 |
-  | MN's gate push | -178.1 MHz/V | -179.69 MHz/V | -234.7 | -237.40 | -296.7 | -283.72 |
-  | Locked band, VCTRL | 8, 1.007 V | 8, 0.928 V | 15, 0.858 V | 15, 0.856 V | 23, 0.868 V | 24, 0.831 V |
-  | KVCO at the lock | 69.0 MHz/V | 69.17 MHz/V | 75.3 | 75.85 | 79.3 | 79.67 |
-  | Range (gap-free span) | | 3.444 to 4.291 GHz | | 3.634 to 4.451 | | 3.833 to 4.620 |
-  | Varactor range, overlap | 2.53, 1.37 steps | 2.51, 1.35 steps | 3.07, 1.87 | 3.08, 1.88 | 3.94, 2.60 | 3.86, 2.52 |
-  | Core at codes 0, 8, 15 | 1.47, 1.63, 1.73 mA (review probe) | 1.636, 1.719, 1.775 mA | | 1.713, 1.792, 1.847 | | 1.749, 1.830, 1.887 |
-  | Start at codes 0, 8, 15 | no start, 231.9 ns (T0, 10 ps) | 283.6, 213.1, 190.9 ns | | 165.2, 138.3, 127.4 | | 100.9, 87.0, 80.3 |
+  | vtrim from the 1.8 V supply at 1 MHz | 0.1175 V/V (T0) | 0.00505 V/V (-45.9 dB) | not printed | 0.00333 V/V (-49.5 dB) | not printed | 0.00378 V/V (-48.4 dB) |
+  | Supply push, all paths | -31.05 MHz/V | -12.98 MHz/V | -35.16 | -11.90 | -39.25 | -12.92 |
+  | Rail push | -42.57 MHz/V | -123.49 MHz/V | -93.36 | -187.44 | -137.70 | -247.56 |
+  | MN's gate push | -178.23 MHz/V | -179.69 MHz/V | -237.89 | -237.40 | -301.09 | -283.72 |
+  | Locked band, VCTRL | 8, 1.010 V | 8, 0.928 V | 15, 0.860 V | 15, 0.856 V | 23, 0.873 V | 24, 0.831 V |
+  | KVCO at the lock | 69.02 MHz/V | 69.17 MHz/V | 75.37 | 75.85 | 79.33 | 79.67 |
+  | Range (gap-free span) | 3.449 to 4.301 GHz | 3.444 to 4.291 GHz | 3.634 to 4.452 | 3.634 to 4.451 | 3.818 to 4.594 | 3.833 to 4.620 |
+  | Varactor range, overlap | 2.54, 1.37 steps | 2.51, 1.35 steps | 3.07, 1.88 | 3.08, 1.88 | 3.94, 2.60 | 3.86, 2.52 |
+  | Core at codes 0, 8, 15 | 1.471, 1.605, 1.691 mA | 1.636, 1.719, 1.775 mA | 1.668, 1.788, 1.872 | 1.713, 1.792, 1.847 | 1.916, 2.042, 2.133 | 1.749, 1.830, 1.887 |
+  | Start at codes 0, 8, 15 | no start, 231.9 ns (T0, 10 ps) | 283.6, 213.1, 190.9 ns | not run | 165.2, 138.3, 127.4 | not run | 100.9, 87.0, 80.3 |
+  | Bench CPU | 6.80 min | 7.47 min | 6.81 | 7.32 | 8.45 | 9.48 |
+
+  At the crossings, with `--start-only` (band 16, VCTRL 0.9 V; core current from a kicked 110 ns
+  run read over 100 to 110 ns):
+
+  | Crossing | Start at codes 0, 8, 15 | Core at codes 8, 15 | vtrim from the supply at 1 MHz |
+  |---|---|---|---|
+  | ss_cold (T5) | 247.4, 205.9, 186.9 ns | 1.250, 1.286 mA | 0.00871 V/V (-41.2 dB) |
+  | ff_hot_low (T6) | 132.7, 102.7, 100.4 ns | 2.131, 2.214 mA | 0.01462 V/V (-36.7 dB) |
+
+  The start-up step was checked on code 0 (T0): at ss_hot 5, 10, 15 and 20 ps read 276.67,
+  276.16, 282.27 and 283.57 ns, and at ff_cold 10 and 20 ps read 98.09 and 100.86 ns. The bench
+  takes 20 ps, which reads 2.5 to 2.8 % late, on the safe side of the row, at half the cost of
+  10 ps; each run stops at a swing of 0.25 V. To pay for the three start runs the bench no longer
+  runs trim code 4 (printed only, judged by no row; its sensitivity stage fell from 3.99 to 3.63
+  CPU min at ss_hot), and ff_cold's first long pair is placed by the ratio its new lock shows
+  (0.9995 against 1.0010), which had cost a second pair in T3 (1.98 against 1.09 CPU min in the
+  grown-swing stage).
 
   The start is read from the off state with no kick, at band 16 and VCTRL 0.9 V on the LDO's rail,
   as the time from the enable's edge until the tank's differential swing first rises through
@@ -1127,6 +1148,16 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- Trim runs (2026-12-25, 06:20 to 07:40, two at a time beside other sessions' runs on the 8 cores).
+  T0: scratch decks of the VCO bench's own netlist (`hilpll.bench.vco.bench_netlist`) on the cells
+  of 14245e4, DC points at codes 0, 8 and 15, 50 ns kicked runs at tt and ff_cold, and start-up
+  runs at ss_hot and ff_cold at 5, 10, 15 and 20 ps, the old cell's beside them.
+  T1 and T2: `signoff sim signoff/hilpll.toml vco --corner tt` and `--corner ss_hot` on 31beb1c.
+  T3 and T4: `signoff sim` of vco at ff_cold and of pn at ss_hot on 478da5c. T5 and T6:
+  `python3 -m hilpll.bench.vco --start-only --corner ss_cold` and `--corner ff_hot_low` on 478da5c.
+  B1 to B3: `signoff sim` of vco at tt, ss_hot and ff_cold on an archive of b6a2e98, the commit
+  before the DAC changed. F1 to F3: `python3 -m hilpll.bench.vco --full-table` at tt and ss_hot on
+  478da5c and at ff_cold on e1c0477, for the logic's tuning tables.
 - CI20: `.ci/run` on a clean clone of commit 22eaad5 (2026-12-25 00:02 to 00:44, 8
   cores, HOME empty, nothing else running). SIGNOFF OPEN (exit 0), 578 tests passed, 27 of 35 spec
   items and all 5 planted faults caught, 42.6 min of wall time and 230.3 CPU min, every figure equal
