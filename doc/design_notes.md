@@ -614,7 +614,17 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   runs trim code 4 (printed only, judged by no row; its sensitivity stage fell from 3.99 to 3.63
   CPU min at ss_hot), and ff_cold's first long pair is placed by the ratio its new lock shows
   (0.9995 against 1.0010), which had cost a second pair in T3 (1.98 against 1.09 CPU min in the
-  grown-swing stage).
+  grown-swing stage). Checked by F3 against T3 at ff_cold: one pair (1.23 CPU min in that stage),
+  the lock at VCTRL 0.83144 against 0.83117 V, KVCO 79.24 against 79.67 MHz/V (the pair sits 4 mV
+  higher), the rail and gate pushes within 0.3 %, and the supply push -12.37 against -12.92 MHz/V,
+  1.4 ppm apart at its 10 mV step. The bench's CPU count, as printed, rose 0.51, 0.67 and 1.03 min
+  at tt, ss_hot and ff_cold (B1 to B3 against T1 to T3, each beside other sessions' runs), before
+  the ff_cold cut, which saves about 0.75 min there.
+- **Logic's tuning tables after the DAC change.** The lock moved from band 23 to 24 at ff_cold and
+  from VCTRL 1.010 to 0.928 V at ss_hot, so `tests/cases/logic_tuning_*.csv` were written again by
+  `tests/logic/make_tables.py` from runs F1 to F3 (F1 and F2 on 478da5c, F3 on e1c0477; the
+  tables' header names 0d6fc41, the commit checked out when they were converted, whose cells are
+  the same).
 
   The start is read from the off state with no kick, at band 16 and VCTRL 0.9 V on the LDO's rail,
   as the time from the enable's edge until the tank's differential swing first rises through
