@@ -87,6 +87,18 @@ def push(base, pushed, column):
     return slope, moved
 
 
+def gate_follow(base, pushed):
+    """MN's gate move per volt of the rail's move between the unpushed and the rail-pushed window.
+
+    The trim DAC hangs from the rail, so its vtrim, and MN's gate with it, follow the rail.
+    """
+    _, rail = push(base, pushed, "rail")
+    moved = pushed["gate"] - base["gate"]
+    if not math.isfinite(moved):
+        raise spice.SimulationError(f"MN's gate moved by {moved!r} V under the rail push")
+    return moved / rail
+
+
 def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSHES, trims=()):
     """Rail, gate and supply pushes and the core current at BAND and VCTRL once the swing has grown.
 
@@ -137,6 +149,8 @@ def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSH
     for name in pushes:
         slope, found[f"{name}_move_v"] = push(base, runs[name], name)
         found[f"{name}_hz_per_v"] = slope * factor
+    if "rail" in pushes:
+        found["rail_gate_follow"] = gate_follow(base, runs["rail"])
 
     # trim codes read as a 5 ps run would read them
     if trims:
