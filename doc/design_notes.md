@@ -620,6 +620,27 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   1.4 ppm apart at its 10 mV step. The bench's CPU count, as printed, rose 0.51, 0.67 and 1.03 min
   at tt, ss_hot and ff_cold (B1 to B3 against T1 to T3, each beside other sessions' runs), before
   the ff_cold cut, which saves about 0.75 min there.
+- **Rail sag in the start from the off state.** The VCO block bench, whose rail is a 1.0 V source
+  through 1 Ohm, starts codes 8 and 0 at 175.3 and 217.1 ns at ss_hot (band 16, VCTRL 0.9 V, 5 ps,
+  run T9), against 213.1 and 283.6 ns on the LDO's rail in the VCO bench (T2), where the rail falls
+  to 0.943 V by 245 ns as the core's current and the DAC's come on. So part of the slow start is
+  the LDO's answer to the enable's load step, which the DAC now adds to (`hilpll:spec:wake_rail_error`).
+- **Pushes counted twice in the wake bench.** The wake bench's frequency after the all-transistor
+  run is the rail push times the rail's move plus the gate push times vtrim's move. With the DAC on
+  the rail the rail push, read through the LDO's reference, already holds vtrim following the rail,
+  so the model bench at ss_hot (run T7, 0d6fc41) added that share twice: 0.173 % at 200 ns after a
+  wake of 1 us with the rail 35.0 mV low, and a relock of 3.524 us against 2.068 (CI19). Fix: the
+  rail push run also gives MN's gate's move per volt of the rail (`sensitivity.gate_follow`), and
+  the gate push takes only vtrim's move beyond that share. On 924653f (run T10) MN's gate follows
+  the rail at 0.427 V/V, the pushed frequency 200 ns after a 1 us standby reads 0.106 % against the
+  all-transistor run's 0.118 % at the same moment (0.173 % in T7), 0.033 % at 1 us (0.054 %), and
+  the relock takes 3.292 us (3.524 in T7), still over its 3 us: the rail now falls 35.0 mV 200 ns
+  after the wake (wake rail error 30.21 mV against 20.34 in CI19), since the DAC's current joins
+  the core's on the LDO. The same run gives the tank's start after the wake from the standby state
+  at 172.2, 135.5 and 111.3 ns at codes 0, 8 and 15 (357, 210 and 157 on the old DAC, CI19), the
+  wake frequency error 0.0879 % (met), jitter 0.475 ps, and the model's VCO supply figure
+  1.905 MHz/V with a supply jitter of 8.61 ps (13.80 in CI19), of which the divider's 8.06. The
+  model's supply gain still adds MN's gate's transfer on top of the rail's (`trim-rail-paths`).
 - **Logic's tuning tables after the DAC change.** The lock moved from band 23 to 24 at ff_cold and
   from VCTRL 1.010 to 0.928 V at ss_hot, so `tests/cases/logic_tuning_*.csv` were written again by
   `tests/logic/make_tables.py` from runs F1 to F3 (F1 and F2 on 478da5c, F3 on e1c0477; the
@@ -1158,7 +1179,7 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
-- Trim runs (2026-12-25, 06:20 to 07:40, two at a time beside other sessions' runs on the 8 cores).
+- Trim runs (2026-12-25, 06:15 to 08:00, two at a time beside other sessions' runs on the 8 cores).
   T0: scratch decks of the VCO bench's own netlist (`hilpll.bench.vco.bench_netlist`) on the cells
   of 14245e4, DC points at codes 0, 8 and 15, 50 ns kicked runs at tt and ff_cold, and start-up
   runs at ss_hot and ff_cold at 5, 10, 15 and 20 ps, the old cell's beside them.
@@ -1166,7 +1187,9 @@ The runs that the README, these notes and the pending list name are listed here,
   T3 and T4: `signoff sim` of vco at ff_cold and of pn at ss_hot on 478da5c. T5 and T6:
   `python3 -m hilpll.bench.vco --start-only --corner ss_cold` and `--corner ff_hot_low` on 478da5c.
   B1 to B3: `signoff sim` of vco at tt, ss_hot and ff_cold on an archive of b6a2e98, the commit
-  before the DAC changed. F1 to F3: `python3 -m hilpll.bench.vco --full-table` at tt and ss_hot on
+  before the DAC changed. T7: `signoff sim signoff/hilpll.toml model --corner ss_hot` on 0d6fc41;
+  T10 the same on 924653f. T8: `signoff sim` of the logic bench on b373ad2, with the new tables.
+  T9: `python3 -m hilpll.blockbench benches/blocks/vco.spice ss_hot` on b373ad2. F1 to F3: `python3 -m hilpll.bench.vco --full-table` at tt and ss_hot on
   478da5c and at ff_cold on e1c0477, for the logic's tuning tables.
 - CI20: `.ci/run` on a clean clone of commit 22eaad5 (2026-12-25 00:02 to 00:44, 8
   cores, HOME empty, nothing else running). SIGNOFF OPEN (exit 0), 578 tests passed, 27 of 35 spec
