@@ -533,6 +533,136 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 - **Slow start from enable (open).** In standby p and n float up to the rail while MN's gate is held low,
   so on wake Cc must swing about 1.4 V through Rbias. Start takes 137 ns at tt and fails within 400 ns
   at ss_hot with trim code 0. A bleed from p to ground or a smaller Rbias are the candidate fixes.
+  On the rail-fed DAC (below) a start run at ss_hot, code 0, band 16 and VCTRL 0.9 V, read node by
+  node (run T0), shows the cause in full. MN's gate reaches 0.30 V 10 ns after the enable, 0.58 V
+  at 40 ns, 0.71 V at 100 ns and 0.79 V at 245 ns, because each step up turns MN on, pulls the tank
+  down and, through Cc, pulls the gate back, so Rbias·Cc (13 ns) is stretched by MN's gain. The
+  tank's level falls from 1.10 V at 20 ns to 0.40 V at 220 ns, its swing stays under 5 mV until
+  240 ns and reaches 0.2 V at 276 ns. The rail sags to 0.943 V by 245 ns as the core's current
+  climbs. The DAC's range cannot mend this: code 8, with 1.37 times code 0's DAC current, still
+  takes 213 ns at ss_hot, which leaves no margin to the row's 250 ns. A bleed on p draws MP's current from the rail in standby, so the candidate
+  left is the architecture's Rbias bypass at the wake, timed by the logic's count rather than by
+  an RC.
+- **Trim DAC replica and supply (review cases P2, P3, P4, M16).** The DAC's replica diode was
+  W 10 um at L 0.3 um beside an MN of L 0.15 um, so MN's current ran 7.7 to 14.0 times the
+  replica's over the corners, and the DAC ran from the raw 1.8 V, so vtrim followed the supply at
+  0.118 V/V at 1 MHz at ss_hot. Fix: the replica is two of MN's sixteen 5 um fingers at L 0.15 um,
+  and the branches hang from the 1.0 V rail through low-threshold PMOS switches (a regular PMOS has
+  about 0.9 V of threshold at ss and -40 C), each gated by a NAND of its bit and the enable, so no
+  header sits in series with the 0.15 V that the resistors get. The branch lengths were set for
+  1.79 mA of core current at code 8 at tt. Each attempt, at tt, band 15 and VCTRL 0.858 V, read
+  over 40 to 50 ns of a 50 ns kicked run at a 10 ps step (runs T0):
+
+  | Attempt | Base, MSB resistor (high_po_1p41) | DAC at code 8 (DC point) | Core at code 8 | Frequency |
+  |---|---|---|---|---|
+  | Old cell | xhigh_po_1p41 5.64 um, 8.4 um from 1.8 V | 181 uA | 1.783 mA | 4.00047 GHz |
+  | 1 | 9.7 um, 16.8 um | 134 uA | not run | not run |
+  | 2 | 3.9 um, 6.72 um | 222 uA | 1.683 mA | 4.00708 GHz |
+  | 3 | 3.1 um, 5.38 um | not run | 1.724 mA | 4.00434 GHz |
+  | 4 | 2.5 um, 4.37 um | 268 uA | 1.761 mA | 4.00192 GHz |
+  | 5 (kept) | 2.1 um, 3.7 um | 285 uA | 1.789 mA | 4.00010 GHz |
+
+  The first netlist put the rail switches on `pfet_01v8_lvt` at L 0.15 um, which the kit's model
+  does not bin (no valid model name); they are at L 0.35 um. DC points of the kept cell with the
+  VCO enabled and not oscillating (band 16, VCTRL 0.9 V, runs T0), DAC current at codes 0, 8 and 15
+  and MN's current over the replica's:
+
+  | Corner | DAC current, codes 0, 8, 15 | vtrim at code 8 | MN over replica |
+  |---|---|---|---|
+  | tt | 207, 285, 345 uA | 0.846 V | 5.98 to 5.73 |
+  | ss_hot | 175, 239, 287 uA | 0.848 V | 6.89 to 6.57 |
+  | ff_cold | 275, 389, 479 uA | 0.816 V | 4.58 to 4.16 |
+  | ss_cold | 142, 195, 236 uA | 0.872 V | 5.66 to 5.51 |
+  | ff_hot_low | 268, 365, 436 uA | 0.816 V | 5.99 to 5.40 |
+
+  The ratio still moves with the corner, 4.2 to 6.9 against a geometric 8, because MN's drain sits
+  at the tank's level (0.21 to 0.52 V) while the replica's sits at vtrim, and at L 0.15 um the
+  drain voltage moves the current. The low-threshold switches take 16 to 26 % of the 0.11 to
+  0.19 V across each branch (DC points at tt, ss_cold and ff_cold, runs T0), so their own spread
+  adds to the DAC current's; wider switches would need the lengths set again. The rail carries the core and the DAC, at most about 2.65 mA
+  (ff_hot_low, code 15, runs T0 and T6), inside the LDO's 3 mA.
+
+  Rail or filtered reference: the LDO's filtered reference sits behind 500 kOhm and cannot source
+  the DAC's 0.15 to 0.5 mA without a buffer of its own on the 1.8 V supply, whose rejection would
+  then set vtrim's. From the rail, only about 0.15 V lies across the resistors, so vtrim follows
+  the rail at about 0.4 V/V and the rail's push on the tank, read through the LDO's reference, now
+  holds the path through MN's gate. The pn bench weighs it (run T4, ss_hot): the rail's sources
+  give -112.58 dBc/Hz against the budget of -112 (-120.2 before), while MN's gate gives -112.84
+  against -112 (-110.0 before), because the replica at 239 uA and the resistors' conductance beside
+  it load vtrim more than the old diode did (trim diode -115.46, Rbias -116.31, DAC resistors
+  -136.95). The whole is -108.41 dBc/Hz (-108.3 before). The rail was kept.
+
+  VCO bench by `signoff sim` on the commit before the change (runs B1 to B3) and after it (runs T1
+  to T3):
+
+  | Figure | ss_hot before | ss_hot | tt before | tt | ff_cold before | ff_cold |
+  |---|---|---|---|---|---|---|
+  | vtrim from the 1.8 V supply at 1 MHz | 0.1175 V/V (T0) | 0.00505 V/V (-45.9 dB) | not printed | 0.00333 V/V (-49.5 dB) | not printed | 0.00378 V/V (-48.4 dB) |
+  | Supply push, all paths | -31.05 MHz/V | -12.98 MHz/V | -35.16 | -11.90 | -39.25 | -12.92 |
+  | Rail push | -42.57 MHz/V | -123.49 MHz/V | -93.36 | -187.44 | -137.70 | -247.56 |
+  | MN's gate push | -178.23 MHz/V | -179.69 MHz/V | -237.89 | -237.40 | -301.09 | -283.72 |
+  | Locked band, VCTRL | 8, 1.010 V | 8, 0.928 V | 15, 0.860 V | 15, 0.856 V | 23, 0.873 V | 24, 0.831 V |
+  | KVCO at the lock | 69.02 MHz/V | 69.17 MHz/V | 75.37 | 75.85 | 79.33 | 79.67 |
+  | Range (gap-free span) | 3.449 to 4.301 GHz | 3.444 to 4.291 GHz | 3.634 to 4.452 | 3.634 to 4.451 | 3.818 to 4.594 | 3.833 to 4.620 |
+  | Varactor range, overlap | 2.54, 1.37 steps | 2.51, 1.35 steps | 3.07, 1.88 | 3.08, 1.88 | 3.94, 2.60 | 3.86, 2.52 |
+  | Core at codes 0, 8, 15 | 1.471, 1.605, 1.691 mA | 1.636, 1.719, 1.775 mA | 1.668, 1.788, 1.872 | 1.713, 1.792, 1.847 | 1.916, 2.042, 2.133 | 1.749, 1.830, 1.887 |
+  | Start at codes 0, 8, 15 | no start, 231.9 ns (T0, 10 ps) | 283.6, 213.1, 190.9 ns | not run | 165.2, 138.3, 127.4 | not run | 100.9, 87.0, 80.3 |
+  | Bench CPU | 6.80 min | 7.47 min | 6.81 | 7.32 | 8.45 | 9.48 |
+
+  At the crossings, with `--start-only` (band 16, VCTRL 0.9 V; core current from a kicked 110 ns
+  run read over 100 to 110 ns):
+
+  | Crossing | Start at codes 0, 8, 15 | Core at codes 8, 15 | vtrim from the supply at 1 MHz |
+  |---|---|---|---|
+  | ss_cold (T5) | 247.4, 205.9, 186.9 ns | 1.250, 1.286 mA | 0.00871 V/V (-41.2 dB) |
+  | ff_hot_low (T6) | 132.7, 102.7, 100.4 ns | 2.131, 2.214 mA | 0.01462 V/V (-36.7 dB) |
+
+  The start-up step was checked on code 0 (T0): at ss_hot 5, 10, 15 and 20 ps read 276.67,
+  276.16, 282.27 and 283.57 ns, and at ff_cold 10 and 20 ps read 98.09 and 100.86 ns. The bench
+  takes 20 ps, which reads 2.5 to 2.8 % late, on the safe side of the row, at half the cost of
+  10 ps; each run stops at a swing of 0.25 V. To pay for the three start runs the bench no longer
+  runs trim code 4 (printed only, judged by no row; its sensitivity stage fell from 3.99 to 3.63
+  CPU min at ss_hot), and ff_cold's first long pair is placed by the ratio its new lock shows
+  (0.9995 against 1.0010), which had cost a second pair in T3 (1.98 against 1.09 CPU min in the
+  grown-swing stage). Checked by F3 against T3 at ff_cold: one pair (1.23 CPU min in that stage),
+  the lock at VCTRL 0.83144 against 0.83117 V, KVCO 79.24 against 79.67 MHz/V (the pair sits 4 mV
+  higher), the rail and gate pushes within 0.3 %, and the supply push -12.37 against -12.92 MHz/V,
+  1.4 ppm apart at its 10 mV step. The bench's CPU count, as printed, rose 0.51, 0.67 and 1.03 min
+  at tt, ss_hot and ff_cold (B1 to B3 against T1 to T3, each beside other sessions' runs), before
+  the ff_cold cut, which saves about 0.75 min there.
+- **Rail sag in the start from the off state.** The VCO block bench, whose rail is a 1.0 V source
+  through 1 Ohm, starts codes 8 and 0 at 175.3 and 217.1 ns at ss_hot (band 16, VCTRL 0.9 V, 5 ps,
+  run T9), against 213.1 and 283.6 ns on the LDO's rail in the VCO bench (T2), where the rail falls
+  to 0.943 V by 245 ns as the core's current and the DAC's come on. So part of the slow start is
+  the LDO's answer to the enable's load step, which the DAC now adds to (`hilpll:spec:wake_rail_error`).
+- **Pushes counted twice in the wake bench.** The wake bench's frequency after the all-transistor
+  run is the rail push times the rail's move plus the gate push times vtrim's move. With the DAC on
+  the rail the rail push, read through the LDO's reference, already holds vtrim following the rail,
+  so the model bench at ss_hot (run T7, 0d6fc41) added that share twice: 0.173 % at 200 ns after a
+  wake of 1 us with the rail 35.0 mV low, and a relock of 3.524 us against 2.068 (CI19). Fix: the
+  rail push run also gives MN's gate's move per volt of the rail (`sensitivity.gate_follow`), and
+  the gate push takes only vtrim's move beyond that share. On 924653f (run T10) MN's gate follows
+  the rail at 0.427 V/V, the pushed frequency 200 ns after a 1 us standby reads 0.106 % against the
+  all-transistor run's 0.118 % at the same moment (0.173 % in T7), 0.033 % at 1 us (0.054 %), and
+  the relock takes 3.292 us (3.524 in T7), still over its 3 us: the rail now falls 35.0 mV 200 ns
+  after the wake (wake rail error 30.21 mV against 20.34 in CI19), since the DAC's current joins
+  the core's on the LDO. The same run gives the tank's start after the wake from the standby state
+  at 172.2, 135.5 and 111.3 ns at codes 0, 8 and 15 (357, 210 and 157 on the old DAC, CI19), the
+  wake frequency error 0.0879 % (met), jitter 0.475 ps, and the model's VCO supply figure
+  1.905 MHz/V with a supply jitter of 8.61 ps (13.80 in CI19), of which the divider's 8.06. The
+  model's supply gain still adds MN's gate's transfer on top of the rail's (`trim-rail-paths`).
+- **Logic's tuning tables after the DAC change.** The lock moved from band 23 to 24 at ff_cold and
+  from VCTRL 1.010 to 0.928 V at ss_hot, so `tests/cases/logic_tuning_*.csv` were written again by
+  `tests/logic/make_tables.py` from runs F1 to F3 (F1 and F2 on 478da5c, F3 on e1c0477; the
+  tables' header names 0d6fc41, the commit checked out when they were converted, whose cells are
+  the same).
+
+  The start is read from the off state with no kick, at band 16 and VCTRL 0.9 V on the LDO's rail,
+  as the time from the enable's edge until the tank's differential swing first rises through
+  0.2 V. The supply push is 8 times the architecture's 1.5 MHz/V. Code 0 at ss_hot misses the
+  project's row of 250 ns (`hilpll:spec:vco_start_slowest`), and the gate push stays 4.7 MHz/V
+  over its line (`vco-pushes`). The core current at ff_cold fell from 2.045 to 1.830 mA at code 8,
+  so the lock there moved to band 24 and the logic's tuning tables were made again (runs F1 to F3).
 - **VCO rail noise from the reference.** The pn bench at ss_hot gives -86.5 dBc/Hz at 1 MHz from
   the LDO alone (`python3 -m hilpll.bench.pn --corner ss_hot`, 2026-12-22), against the -102 of the
   specification. Of the 134 nV/rtHz on the rail at 1 MHz, 131 comes from bias_gen's VREF (its mirror
@@ -1240,6 +1370,18 @@ The runs that the README, these notes and the pending list name are listed here,
   7b13093. PH16: `signoff sim signoff/hilpll.toml pump --corner ss_hot --samples 0` on f169dcd.
   PH17 and PH18: `signoff sim signoff/hilpll.toml loop --corner C` at ss_hot and ff_cold on
   3e42540 (07:31 to 08:04, every row met, 22.2 and 26.2 CPU min).
+- Trim runs (2026-12-25, 06:15 to 08:00, two at a time beside other sessions' runs on the 8 cores).
+  T0: scratch decks of the VCO bench's own netlist (`hilpll.bench.vco.bench_netlist`) on the cells
+  of 14245e4, DC points at codes 0, 8 and 15, 50 ns kicked runs at tt and ff_cold, and start-up
+  runs at ss_hot and ff_cold at 5, 10, 15 and 20 ps, the old cell's beside them.
+  T1 and T2: `signoff sim signoff/hilpll.toml vco --corner tt` and `--corner ss_hot` on 31beb1c.
+  T3 and T4: `signoff sim` of vco at ff_cold and of pn at ss_hot on 478da5c. T5 and T6:
+  `python3 -m hilpll.bench.vco --start-only --corner ss_cold` and `--corner ff_hot_low` on 478da5c.
+  B1 to B3: `signoff sim` of vco at tt, ss_hot and ff_cold on an archive of b6a2e98, the commit
+  before the DAC changed. T7: `signoff sim signoff/hilpll.toml model --corner ss_hot` on 0d6fc41;
+  T10 the same on 924653f. T8: `signoff sim` of the logic bench on b373ad2, with the new tables.
+  T9: `python3 -m hilpll.blockbench benches/blocks/vco.spice ss_hot` on b373ad2. F1 to F3: `python3 -m hilpll.bench.vco --full-table` at tt and ss_hot on
+  478da5c and at ff_cold on e1c0477, for the logic's tuning tables.
 - CI20: `.ci/run` on a clean clone of commit 22eaad5 (2026-12-25 00:02 to 00:44, 8
   cores, HOME empty, nothing else running). SIGNOFF OPEN (exit 0), 578 tests passed, 27 of 35 spec
   items and all 5 planted faults caught, 42.6 min of wall time and 230.3 CPU min, every figure equal
