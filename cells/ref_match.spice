@@ -1,0 +1,70 @@
+* Reference path matched to the feedback chain
+
+.subckt ref_match_stage vdd vss clk q
+
+* The TSPC stage with its reset held off and its state precharged from the input, so that every
+* rising clock passes as the chain's first edge after the release does. The state then falls
+* through the same three devices in series, and the sampling and evaluating stages keep their
+* loads, with second held high because first is low at every rising clock. The precharge is on the
+* input, ahead of the buffered clock, so it is off before the clock rises.
+
+* buffer the clock, as the TSPC stage
+Xclock_in_up clock_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the stage
+Xclock_in_down clock_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as the stage
+Xclock_out_up clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the stage
+Xclock_out_down clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the stage
+
+* sample the state
+Xfirst_up_d first_mid state vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as the stage
+Xfirst_up_clk first clock first_mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as the stage
+Xfirst_down first state vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as the stage
+
+* evaluate on rising clock, second stays high
+Xsecond_up second clock vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the stage
+Xsecond_down_first second first second_mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as the stage
+Xsecond_down_clk second_mid clock vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as the stage
+
+* fall on the rising clock, rise on the falling input
+Xthird_up state second vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as the stage, off
+Xthird_down_clk state clock third_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the stage
+Xthird_down_second third_mid second third_bottom vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the stage
+Xthird_down_reset third_bottom vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the stage, held on
+Xreset_up state vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as the stage, held off
+Xprecharge state clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, it has the 4 ns low half
+
+* buffer the output
+Xout_up q state vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ as the stage
+Xout_down q state vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ as the stage
+
+.ends ref_match_stage
+
+.subckt ref_match vdd vss ref ref_pfd
+
+* The first feedback edge after the release comes two tank cycles (half a prescaler cycle and the
+* mean wait for the falling prescaler edge) and four TSPC stages after the releasing reference edge.
+* The tank cycles are a fixed time, so a kit RC makes them, whose delay follows neither the corner
+* nor, with the receiving gate's threshold near half the supply, the supply. The stages are replicas
+* of the TSPC stage on the same supply, so they follow the chain over corners and take out its
+* supply push at the PFD.
+
+* fixed delay of two tank cycles
+Xfixed_in_up fixed_drive ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ on resistance small beside the RC's resistor
+Xfixed_in_down fixed_drive ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ on resistance small beside the RC's resistor
+Xfixed_res fixed_drive fixed vss sky130_fd_pr__res_high_po_0p35 l=8  $ RC of two tank cycles, centred over the corners
+Xfixed_cap fixed vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ RC of two tank cycles
+Xfixed_out_up stage0 fixed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, for little crowbar current on the slow edge
+Xfixed_out_down stage0 fixed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small, for little crowbar current on the slow edge
+
+* four stages, as the chain from the first TSPC stage to the PFD
+Xstage1 vdd vss stage0 stage1 ref_match_stage
+Xstage2 vdd vss stage1 stage2 ref_match_stage
+Xstage3 vdd vss stage2 stage3 ref_match_stage
+Xstage4 vdd vss stage3 ref_pfd ref_match_stage
+
+* wires between the stages, as between TSPC stages
+Xwire_stage0 stage0 vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80  $ 15 um x 0.12 fF/um = 1.8 fF
+Xwire_stage1 stage1 vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80  $ 15 um x 0.12 fF/um = 1.8 fF
+Xwire_stage2 stage2 vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80  $ 15 um x 0.12 fF/um = 1.8 fF
+Xwire_stage3 stage3 vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80  $ 15 um x 0.12 fF/um = 1.8 fF
+
+.ends ref_match
