@@ -50,10 +50,10 @@ Xout_down q state vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203
 * fixed delay of two tank cycles
 Xfixed_in_up fixed_drive ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ on resistance small beside the RC's resistor
 Xfixed_in_down fixed_drive ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ on resistance small beside the RC's resistor
-Xfixed_res fixed_drive fixed vss sky130_fd_pr__res_high_po_0p35 l=8  $ RC of two tank cycles, centred over the corners
+Xfixed_res fixed_drive fixed vss sky130_fd_pr__res_high_po_0p35 l=9  $ RC of two tank cycles, centred over the corners
 Xfixed_cap fixed vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ RC of two tank cycles
-Xfixed_out_up stage0 fixed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small, for little crowbar current on the slow edge
-Xfixed_out_down stage0 fixed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small, for little crowbar current on the slow edge
+Xfixed_out_up stage0 fixed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a fast output edge, so stage1's input takes no supply push
+Xfixed_out_down stage0 fixed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a fast output edge, so stage1's input takes no supply push
 
 * four stages, as the chain from the first TSPC stage to the PFD
 Xstage1 vdd vss stage0 stage1 ref_match_stage

@@ -40,6 +40,9 @@ STAGES = (
 # chain's delay moves by about a picosecond and the crossings are read to well under that
 RIPPLE_V, RIPPLE_HZ = 10e-3, 1e6
 EDGE_PUSH_V = 20e-3
+# reference path: its edges from 1 ns, and the second one read
+REFERENCE_START = 1e-9
+REFERENCE_TIME = 12e-9
 GROUPS = {"xdiv4": "tspc", "xdiv3": "tspc", "xdiv2": "tspc", "xdiv1": "tspc", "xfbconv": "converter",
           "xprescale": "prescaler"}
 
@@ -203,6 +206,41 @@ def feedback_edge(ctx, folder, f_hz, vdd, name, saved=("fb_125m",)):
     return time_axis, waves, float(rises[-1])
 
 
+def reference_deck(ctx, vdd):
+    """The reference from a kit resistor through the retimer's replica and the matched path to the PFD's load."""
+    mim = "sky130_fd_pr__cap_mim_m3_1"
+    return "\n".join([
+        "* reference path to the PFD",
+        pump.includes(ctx).rstrip(),
+        ".options method=trap",
+        f"vdd vdd 0 {vdd}",
+        pump.static_drive(vdd).rstrip(),
+        f"vref ref_source 0 pulse(0 {vdd} {REFERENCE_START:.3e} 50p 50p 3.95n 8n)",
+        "xrref ref_source ref_clk 0 sky130_fd_pr__res_high_po_0p35 l=1",
+        "xretime vdd 0 high ref_clk high ref_retimed div_rst_q pfd_rst_q ref_retime",
+        "xmatch vdd 0 ref_retimed ref_pfd ref_match",
+        "* wires and the PFD's input, as in the analog top",
+        f"xwire_ref_retimed ref_retimed 0 {mim} w=0.95 l=0.95",
+        f"xwire_ref_pfd ref_pfd 0 {mim} w=1.58 l=1.58",
+        f"xpfd_input ref_pfd 0 {mim} w=2.7 l=2.7",
+        f"xwire_div_rst_q div_rst_q 0 {mim} w=2.30 l=2.30",
+        f"xwire_pfd_rst_q pfd_rst_q 0 {mim} w=1.58 l=1.58",
+    ]) + "\n"
+
+
+def reference_edge(ctx, folder, vdd, name):
+    """Time of the reference path's last rising edge at the PFD in a short run at supply VDD."""
+    control = [".control", "set num_threads=1", f"tran 2p {REFERENCE_TIME:.3e} 0 {CHAIN_STEP:.3e}",
+               f"wrdata {name}.txt v(ref_pfd)", ".endc", ".end"]
+    spice.run(reference_deck(ctx, vdd) + "\n".join(control) + "\n", folder, name)
+    time_axis, waves = spice.read_wrdata(folder / f"{name}.txt", ["ref_pfd"])
+    rises = measure.crossings(time_axis, waves["ref_pfd"], 0.5 * vdd, "rise")
+    rises = rises[rises > REFERENCE_START + 8e-9]
+    if rises.size == 0:
+        raise spice.SimulationError(f"{name} gave no reference edge at the PFD after its first cycle")
+    return float(rises[-1])
+
+
 def divider_noise(ctx, folder, f_hz, offsets):
     """Edge jitter of the feedback chain, by group: {group: (s^2 a edge, s^2/Hz at OFFSETS)}, and its last edge."""
     netlist = ctx.netlist.resolve()
@@ -315,7 +353,15 @@ def supply_figures(ctx, folder, params, lock, vco_figures, last_edge):
     if abs(pushed - last_edge) > 0.25 / lock["f_hz"]:
         raise spice.SimulationError(
             f"the pushed chain's edge lies {(pushed - last_edge) * 1e12:.1f} ps off, over a quarter tank cycle")
-    edge_s_per_v = (pushed - last_edge) / EDGE_PUSH_V
+    feedback_s_per_v = (pushed - last_edge) / EDGE_PUSH_V
+
+    # reference path's edge for the same push, taken from the feedback edge's at the PFD
+    nominal = reference_edge(ctx, folder, ctx.corner.vdd, "reference_path")
+    reference_s_per_v = (reference_edge(ctx, folder, ctx.corner.vdd + EDGE_PUSH_V, "reference_supply") - nominal) / EDGE_PUSH_V
+    edge_s_per_v = feedback_s_per_v - reference_s_per_v
+    print(f"supply: feedback edge {feedback_s_per_v * 1e9:+.4f} ps/mV, reference path {reference_s_per_v * 1e9:+.4f} "
+          f"ps/mV, at the PFD {edge_s_per_v * 1e9:+.4f} ps/mV (transistor runs, {EDGE_PUSH_V * 1e3:g} mV push)",
+          flush=True)
 
     oscillator, edge, total = noise.supply_jitter_s(params, gain, edge_s_per_v, RIPPLE_V, RIPPLE_HZ)
     return {
@@ -326,6 +372,8 @@ def supply_figures(ctx, folder, params, lock, vco_figures, last_edge):
         "supply_rail_db": 20 * math.log10(max(abs(transfer["rail"]), 1e-12)),
         "supply_gate_db": 20 * math.log10(max(abs(transfer["gate"]), 1e-12)),
         "supply_divider_ps_per_mv": edge_s_per_v * 1e12 / 1e3,
+        "supply_feedback_ps_per_mv": feedback_s_per_v * 1e12 / 1e3,
+        "supply_reference_ps_per_mv": reference_s_per_v * 1e12 / 1e3,
     }
 
 
