@@ -11,7 +11,7 @@ PHASES = ("0", "188p")
 
 def test_errors_are_read_by_phase_with_their_sign():
     print("the tt log: +122.34 ps at phase 0 and -189.4 ps at 188p, not the latest or earliest lines")
-    errors = release.read_first_edges((CASES / "release_first_edge.log").read_text(), PHASES)
+    errors = release.read_first_edges((CASES / "release_first_edge.txt").read_text(), PHASES)
     assert errors == {"0": pytest.approx(122.34e-12), "188p": pytest.approx(-189.4e-12)}
 
 
@@ -19,11 +19,11 @@ def test_a_garbled_or_missing_phase_fails():
     for name, message in (("garbled", "reads"), ("short", "no first-edge error at phase 188p")):
         print(f"the {name} log must fail")
         with pytest.raises(spice.SimulationError, match=message):
-            release.read_first_edges((CASES / f"release_first_edge_{name}.log").read_text(), PHASES)
+            release.read_first_edges((CASES / f"release_first_edge_{name}.txt").read_text(), PHASES)
 
 
 def test_a_phase_printed_twice_fails():
-    text = (CASES / "release_first_edge.log").read_text() + "first_edge_error_0 = 1E-10\n"
+    text = (CASES / "release_first_edge.txt").read_text() + "first_edge_error_0 = 1E-10\n"
     with pytest.raises(spice.SimulationError, match="twice"):
         release.read_first_edges(text, PHASES)
 
