@@ -18,7 +18,8 @@ xclkout vdd vss nbias div_en buf_p buf_n clk_out cml2cmos
 * feedback divider, 32 to the PFD and 64 to the counter
 xprescale vdd vss nbias div_en tank_p tank_n pre_p pre_n cml_div2
 xfbconv vdd vss nbias div_en pre_p pre_n fb_2g cml2cmos
-xretime vdd vss div_en ref_clk div_rst_n ref_pfd div_rst_q pfd_rst_q ref_retime
+xretime vdd vss div_en ref_clk div_rst_n ref_retimed div_rst_q pfd_rst_q ref_retime
+xmatch vdd vss ref_retimed ref_pfd ref_match
 xsync vdd vss fb_2g div_rst_q div1_rst_n release_sync
 xdiv1 vdd vss fb_2g div1_rst_n fb_1g tspc_div2
 xdiv2 vdd vss fb_1g div_rst_q fb_500m tspc_div2
@@ -51,7 +52,8 @@ Xwire_fb_1g fb_1g vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80 $ 15 um x 0.12 fF
 Xwire_fb_500m fb_500m vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage
 Xwire_fb_250m fb_250m vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage
 Xwire_fb_125m fb_125m vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 50 um x 0.12 fF/um = 6.0 fF, divider to PFD and counter stage
-Xwire_ref_pfd ref_pfd vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 50 um x 0.12 fF/um = 6.0 fF, retimer to PFD
+Xwire_ref_retimed ref_retimed vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 20 um x 0.12 fF/um = 2.4 fF, retimer to matched path
+Xwire_ref_pfd ref_pfd vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 50 um x 0.12 fF/um = 6.0 fF, matched path to PFD
 Xwire_div_rst_q div_rst_q vss sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30 $ 100 um x 0.12 fF/um = 12.0 fF, retimer to four TSPC stages and the synchroniser
 Xwire_div1_rst_n div1_rst_n vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80 $ 15 um x 0.12 fF/um = 1.8 fF, synchroniser to first TSPC stage
 Xwire_pfd_rst_q pfd_rst_q vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58 $ 50 um x 0.12 fF/um = 6.0 fF, retimer to PFD

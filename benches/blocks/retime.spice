@@ -22,7 +22,7 @@ xren en_source en 0 sky130_fd_pr__res_high_po_0p35 l=1
 * The retimer's enable has a resistor of its own, so that its gate does not move the prescaler's
 * start, which follows the enable edge.
 xren_retime en_source retime_en 0 sky130_fd_pr__res_high_po_0p35 l=1
-vrequest request_source 0 pwl 0 0 28n 0 28.05n {vdd}
+vrequest request_source 0 pwl 0 0 12n 0 12.05n {vdd}
 xrrequest request_source rst_req_n 0 sky130_fd_pr__res_high_po_0p35 l=1
 vref ref_source 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
 xrref ref_source ref 0 sky130_fd_pr__res_high_po_0p35 l=1
@@ -67,15 +67,15 @@ let worst_early = 1
 foreach shift 0 62p 125p 188p 250p 312p 375p 438p
   alterparam delay=$shift
   reset
-  tran 2p 38n 0 5p
-  meas tran supply avg v(vdd) from=20n to=28n
+  tran 2p 22n 0 5p
+  meas tran supply avg v(vdd) from=4n to=12n
   let half_supply = supply/2
-  meas tran ref_edge when v(ref)=$&half_supply rise=1 td=28n
-  meas tran ref_out_edge when v(ref_out)=$&half_supply rise=1 td=28n
-  meas tran release_edge when v(rst_out_n)=$&half_supply rise=1 td=28n
-  meas tran ref_pfd_edge when v(ref_pfd)=$&half_supply rise=1 td=28n
-  meas tran fb_edge when v(fb)=$&half_supply rise=1 td=28n
-  meas tran pfd_release when v(pfd_rst_n)=$&half_supply rise=1 td=28n
+  meas tran ref_edge when v(ref)=$&half_supply rise=1 td=12n
+  meas tran ref_out_edge when v(ref_out)=$&half_supply rise=1 td=12n
+  meas tran release_edge when v(rst_out_n)=$&half_supply rise=1 td=12n
+  meas tran ref_pfd_edge when v(ref_pfd)=$&half_supply rise=1 td=12n
+  meas tran fb_edge when v(fb)=$&half_supply rise=1 td=12n
+  meas tran pfd_release when v(pfd_rst_n)=$&half_supply rise=1 td=12n
   let skew = release_edge - ref_out_edge
   let pfd_lead = ref_pfd_edge - pfd_release
   echo "pfd_release_lead_$shift = $&pfd_lead"
@@ -94,14 +94,14 @@ foreach shift 0 62p 125p 188p 250p 312p 375p 438p
   end
 
   * time from the first stage's release to its next rising clock
-  meas tran first_release when v(first_rst_n)=$&half_supply rise=1 td=28n
+  meas tran first_release when v(first_rst_n)=$&half_supply rise=1 td=12n
   meas tran first_clock when v(half)=$&half_supply rise=1 td=$&first_release
   let first_margin = first_clock - first_release
   echo "first_stage_margin_$shift = $&first_margin"
 
   * first period of the first stage, which a release inside its clock's high half would cut
-  meas tran q1_first when v(q1)=$&half_supply rise=1 td=28n
-  meas tran q1_second when v(q1)=$&half_supply rise=2 td=28n
+  meas tran q1_first when v(q1)=$&half_supply rise=1 td=12n
+  meas tran q1_second when v(q1)=$&half_supply rise=2 td=12n
   let q1_period = q1_second - q1_first
   echo "first_stage_first_period_$shift = $&q1_period"
 end
@@ -126,9 +126,9 @@ let ref_delay = ref_out_edge - ref_edge
 echo "ref_out_delay = $&ref_delay"
 let match_delay = ref_pfd_edge - ref_out_edge
 echo "ref_match_delay = $&match_delay"
-meas tran i_ref_retime avg i(vretime) from=20n to=36n
+meas tran i_ref_retime avg i(vretime) from=4n to=20n
 echo "supply_ref_retime = $&i_ref_retime"
-meas tran i_ref_match avg i(vmatch) from=20n to=36n
+meas tran i_ref_match avg i(vmatch) from=4n to=20n
 echo "supply_ref_match = $&i_ref_match"
 .endc
 .end

@@ -19,7 +19,8 @@ xdiv_en code_hi div_en vss sky130_fd_pr__res_high_po_0p35 l=2
 
 * transistor blocks of the loop
 xbias vdd vss bias_lp vref nbias icp_ref bias_gen
-xretime vdd vss div_en ref_clk div_rst_n ref_pfd div_rst_q pfd_rst_q ref_retime
+xretime vdd vss div_en ref_clk div_rst_n ref_retimed div_rst_q pfd_rst_q ref_retime
+xmatch vdd vss ref_retimed ref_pfd ref_match
 xpfd vdd vss ref_pfd fb_125m pfd_rst_q up upb dn dnb pfd
 * PFD up drives pump down, as in the analog top, for the falling tuning curve
 xpump vdd vss icp_ref cp_en vctrl_preset dn dnb up upb vcp charge_pump
@@ -42,7 +43,8 @@ xlogic_count fb_count vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * wire loads estimated as in the analog top
 Xwire_fb_250m fb_250m vss sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95 $ 15 um x 0.12 fF/um = 1.8 fF, TSPC stage to stage
 Xwire_fb_125m fb_125m vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 50 um x 0.12 fF/um = 6.0 fF, divider to PFD and counter stage
-Xwire_ref_pfd ref_pfd vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 50 um x 0.12 fF/um = 6.0 fF, retimer to PFD
+Xwire_ref_retimed ref_retimed vss sky130_fd_pr__cap_mim_m3_1 w=1.10 l=1.10 $ 20 um x 0.12 fF/um = 2.4 fF, retimer to matched path
+Xwire_ref_pfd ref_pfd vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 50 um x 0.12 fF/um = 6.0 fF, matched path to PFD
 Xwire_div_rst_q div_rst_q vss sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 100 um x 0.12 fF/um = 12.0 fF, retimer to five TSPC stages
 Xwire_pfd_rst_q pfd_rst_q vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 50 um x 0.12 fF/um = 6.0 fF, retimer to PFD
 Xwire_up up vss sky130_fd_pr__cap_mim_m3_1 w=1.34 l=1.34 $ 30 um x 0.12 fF/um = 3.6 fF, PFD to pump

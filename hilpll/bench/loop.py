@@ -59,7 +59,7 @@ HELD = ("xtop.xbias.", "xtop.xldo.", "xtop.vref", "xtop.nbias", "xtop.icp_ref", 
 # within 20 ns. Held, the same deck starts from the whole IP's own levels.
 LOGIC_HELD = (
     "xtop.ref_pfd", "xtop.fb_", "xtop.div", "xtop.up", "xtop.dn", "xtop.pfd_rst_q", "xtop.xdiv", "xtop.xpfd.",
-    "xtop.xrefdiv.", "xtop.xretime.", "xtop.xsync.", "ref_clk", "div_rst_n", "xref_drv.", "xrst_drv.",
+    "xtop.xrefdiv.", "xtop.xretime.", "xtop.ref_retimed", "xtop.xmatch.", "xtop.xsync.", "ref_clk", "div_rst_n", "xref_drv.", "xrst_drv.",
     "clk_logic", "fb_count",
 )
 # The release request rises 2 ns before the falling reference edge that releases the PFD, and the

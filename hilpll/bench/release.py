@@ -7,9 +7,11 @@ from hilpll import kit, spice
 
 RETIME_DECK = kit.ROOT / "benches" / "blocks" / "retime.spice"
 # The block bench sweeps eight phases of the tank against the reference over one prescaler cycle.
-# Four of them bound every phase's error within 0.125 ns of the eight's bound (retimer runs E1).
+# Four of them bound every phase's error within 63 ps of the eight's bounds at five corners (retimer runs
+# E1 and E2), where four evenly spaced gave 187 ps, because at ff_cold a tank one cycle later
+# can start the prescaler on the same phase.
 FULL_PHASES = ("0", "62p", "125p", "188p", "250p", "312p", "375p", "438p")
-SIGNOFF_PHASES = ("0", "125p", "250p", "375p")
+SIGNOFF_PHASES = ("0", "62p", "188p", "375p")
 PRESCALER_CYCLE = 0.5e-9
 ERROR = re.compile(r"^\s*first_edge_error_([0-9.]+p?)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 SWEEP = re.compile(r"^foreach shift (.+)$", re.MULTILINE)

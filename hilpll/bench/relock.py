@@ -12,7 +12,7 @@ import numpy as np
 import model
 from hilpll import kit, spice
 from hilpll.measure import crossings, window_mean
-from hilpll.bench import coldstart, sensitivity, vco
+from hilpll.bench import coldstart, release, sensitivity, vco
 
 # standby times of the row, in seconds
 STANDBY_TIMES = (1e-6, 10e-6, 100e-6, 1e-3)
@@ -622,11 +622,16 @@ class RelockDrive(coldstart.ModelDrive):
     standby times: the tank's offset, (times after the enable, Hz), while the rail and bias recover,
     and the filter's move (V) from its lock level to the release. The standby time nearest the one
     asleep picks them, and the leakage's droop over that time is taken out of the move, so that a
-    standby time of its own keeps the difference of the droops.
+    standby time of its own keeps the difference of the droops. FIRST_EDGE (s) moves the dividers'
+    first edge after every release against the reference edge that released them, later when
+    positive, as the release retimer and the feedback chain's latency do on transistors.
     """
 
-    def __init__(self, params, bands, period, leak_levels, leak_drawn, start_delay, wakes=()):
+    def __init__(self, params, bands, period, leak_levels, leak_drawn, start_delay, wakes=(), first_edge=0.0):
         super().__init__(params, bands, period)
+        self.first_edge = float(first_edge)
+        if not (math.isfinite(self.first_edge) and abs(self.first_edge) < self.period / 2):
+            raise RelockError(f"a first feedback edge {first_edge!r} s off the reference, half a period or more")
         self.wake_figures = list(wakes)
         self.leak_levels = np.asarray(leak_levels, dtype=float)
         self.leak_drawn = np.asarray(leak_drawn, dtype=float)
@@ -681,8 +686,8 @@ class RelockDrive(coldstart.ModelDrive):
             raise RelockError(f"the dividers were released at {time * 1e6:.3f} us with the VCO off")
         tank = self.enabled_at + self.start_delay
         self.tank_late = max(0.0, tank - self.origin)
-        if self.tank_late > 0:
-            self.loop.start_divider(self.origin + self.tank_late)
+        if self.tank_late > 0 or self.first_edge != 0:
+            self.loop.start_divider(self.origin + self.tank_late + self.first_edge)
         if self.wakes and self.wakes[-1].get("tank_late") is None and self.wakes[-1]["until"] == time:
             self.wakes[-1].update(tank_late=self.tank_late, enabled=self.enabled_at, run=len(self.runs))
             if self.wake_figures:
@@ -752,6 +757,7 @@ def read_settings(data):
         levels = [float(value) for value in section["leak_levels"]]
         drawn = [float(value) for value in section["leak_drawn"]]
         delay = float(section["start_delay_s"])
+        first_edge = float(section["first_edge_s"])
         standby = [float(value) for value in section["standby_s"]]
         wakes = [{"standby_s": float(wake["standby_s"]),
                   "offset": [[float(value) for value in column] for column in wake["offset"]],
@@ -768,16 +774,18 @@ def read_settings(data):
         raise ValueError("the leakage sweep holds a value that is not a number, or levels out of order")
     if not (math.isfinite(delay) and delay >= 0):
         raise ValueError(f"a VCO start delay of {delay!r} s")
+    if not (math.isfinite(first_edge) and abs(first_edge) < 4e-9):
+        raise ValueError(f"a first-edge error of {first_edge!r} s")
     if not standby or not all(math.isfinite(value) and value > 0 for value in standby):
         raise ValueError(f"standby times {standby!r}")
     for wake in wakes:
         if len(wake["move_v"]) != 3 or not all(math.isfinite(value) for value in wake["move_v"] + [wake["standby_s"]]):
             raise ValueError(f"the wake figures after {wake['standby_s']!r} s hold no three filter moves")
-    return {"band": band, "leak_levels": levels, "leak_drawn": drawn, "start_delay_s": delay, "standby_s": standby,
-            "wakes": wakes}
+    return {"band": band, "leak_levels": levels, "leak_drawn": drawn, "start_delay_s": delay, "first_edge_s": first_edge,
+            "standby_s": standby, "wakes": wakes}
 
 
-def write_inputs(path, params, preset, lock, leak, start_delay, wakes, standby=STANDBY_TIMES, source=""):
+def write_inputs(path, params, preset, lock, leak, start_delay, wakes, standby=STANDBY_TIMES, source="", first_edge=0.0):
     """The cold start's inputs for the lock point's band alone, with the relock's settings added.
 
     The logic is set to the band by hand, so the band's value at the preset, taken from its curve,
@@ -788,7 +796,7 @@ def write_inputs(path, params, preset, lock, leak, start_delay, wakes, standby=S
     path = coldstart.write_inputs(path, params, preset, {band: float(curve(preset))}, {band: curve}, source)
     data = json.loads(Path(path).read_text())
     data["relock"] = {"band": band, "leak_levels": list(leak[0]), "leak_drawn": list(leak[1]),
-                      "start_delay_s": float(start_delay), "standby_s": list(standby),
+                      "start_delay_s": float(start_delay), "first_edge_s": float(first_edge), "standby_s": list(standby),
                       "wakes": [{"standby_s": wake["standby_s"], "offset": [list(column) for column in wake["offset"]],
                                  "move_v": list(wake["move_v"])} for wake in wakes]}
     read_settings(data)
@@ -849,8 +857,13 @@ def show_wakes(wake):
     return found
 
 
-def measure(folder, params, lock, wake, preset, corner=""):
-    """Relock after each standby time of the row, from the wake figures WAKE; prints them and returns the figures."""
+def measure(folder, params, lock, wake, preset, corner="", first_edges=None):
+    """Relock after each standby time of the row, from the wake figures WAKE; prints them and returns the figures.
+
+    FIRST_EDGES names the first feedback edge's errors against the reference after the release
+    (s, later positive) to start the relock from, one run of the logic each, and the latest relock
+    of them is the figure; without them the first edge lands on the reference.
+    """
     folder = Path(folder)
     band, vctrl = int(lock["band"]), float(lock["vctrl"])
     starts = wake["vco_start"]
@@ -883,34 +896,47 @@ def measure(folder, params, lock, wake, preset, corner=""):
         delay, partial = max(started), True
         print(f"relock: run with the trim codes that started only, so relock_us is not printed", flush=True)
 
-    # the logic around the model
-    inputs = write_inputs(folder / "inputs.json", params, preset, lock, (levels, drawn), delay, wake["wakes"],
-                          source=corner)
-    outcome = coldstart.run(folder, params, inputs, corner=corner, module=CASES_MODULE)
-    try:
-        results = figures(outcome)
-    except RelockError as error:
-        print(f"relock: not measured: {error}", file=sys.stderr, flush=True)
-        return found
+    # the logic around the model, once for each first edge
+    starts = {"on the reference": 0.0} if first_edges is None else dict(first_edges)
+    if not starts:
+        raise RelockError("no first feedback edge to start the relock from")
+    results = []
+    for name, first_edge in starts.items():
+        print(f"relock: first feedback edge {first_edge * 1e12:+.1f} ps from the reference at the release ({name})",
+              flush=True)
+        run_folder = folder if len(starts) == 1 else folder / re.sub(r"\W+", "_", name).strip("_")
+        inputs = write_inputs(run_folder / "inputs.json", params, preset, lock, (levels, drawn), delay, wake["wakes"],
+                              source=corner, first_edge=first_edge)
+        outcome = coldstart.run(run_folder, params, inputs, corner=corner, module=CASES_MODULE)
+        try:
+            taken = figures(outcome)
+        except RelockError as error:
+            print(f"relock: not measured: {error}", file=sys.stderr, flush=True)
+            return found
+        results += [{**item, "first_edge_s": first_edge, "first_edge_name": name} for item in taken]
     for item in results:
         dropped = "" if item.get("lost") is None else f", lock dropped by the logic {item['lost'] * 1e6:.3f} us in"
         print(
             f"relock: {item['standby_s'] * 1e6:g} us of standby{dropped}, VCTRL {item['vctrl_before']:.4f} to "
             f"{item['vctrl_after']:.4f} V ({(item['vctrl_before'] - item['vctrl_after']) * 1e3:.4f} mV of droop), "
-            f"tank {item['tank_late'] * 1e9:.1f} ns late at the release, peak error {item['peak_s'] * 1e12:.1f} ps, "
+            f"tank {item['tank_late'] * 1e9:.1f} ns late at the release, first edge {item['first_edge_s'] * 1e12:+.1f} ps, "
+            f"peak error {item['peak_s'] * 1e12:.1f} ps, "
             f"under 5 ps {item['relock_s'] * 1e6:.3f} us after the wake request",
             flush=True,
         )
     latest = worst(results)
+    first = ("" if first_edges is None else
+             "; the first feedback edge's error against the reference after the release, from the retimer "
+             "bench at the corner, at its late and early bounds over the prescaler's phases")
     print("relock: applied: standby droop from the pump's and filter's leakage at the lock point's VCTRL; the "
           "VCO's latest start over trim codes 0, 8 and 15 as a later first divider edge; from the wake bench of "
           "the nearest standby time (1 us for 1 and 10 us, 1 ms for 100 us and 1 ms), the filter's move from "
           "its lock level to the release less the leakage's droop over that time, and the tank's offset "
           "against time (transistor frequency while the all-transistor run lasts, then the rail and vtrim moves "
-          "times their pushes)", flush=True)
-    print("relock: not applied: the pump reference's recovery (the model's pump current is constant), the first "
-          "edge's phase error from the release retimer, the VCTRL monitor's leakage, and every lock point but "
-          "the 4.00 GHz one",
+          f"times their pushes){first}", flush=True)
+    missing = "" if first_edges is not None else "the first edge's phase error from the release retimer, "
+    print("relock: not applied: the pump reference's recovery (the model's pump current is constant), "
+          f"{missing}the VCTRL monitor's leakage, and every lock point but the 4.00 GHz one",
           flush=True)
     name = "relock_started_codes_us" if partial else "relock_us"
     found.update({
@@ -918,6 +944,7 @@ def measure(folder, params, lock, wake, preset, corner=""):
         "relock_worst_standby_us": latest["standby_s"] * 1e6,
         "relock_droop_1ms_mv": (results[-1]["vctrl_before"] - results[-1]["vctrl_after"]) * 1e3,
         "relock_start_delay_ns": delay * 1e9,
+        "relock_worst_first_edge_ps": latest["first_edge_s"] * 1e12,
         "relock_band": band,
         "relock_lock_dropped": sum(item.get("lost") is not None for item in results),
     })
@@ -945,6 +972,33 @@ def row(ctx, params, lock, preset):
     spent = cpu_seconds() - used
     print(f"relock: wake runs took {spent:.1f} CPU s", flush=True)
     found = show_wakes(wake)
-    found.update(measure(ctx.folder / "relock", params, lock, wake, preset, ctx.corner.name))
+
+    # first feedback edge after the release, on transistors
+    before = cpu_seconds()
+    try:
+        errors, bounds = release.first_edge_run(ctx, ctx.folder / "first_edge")
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"relock: not measured: the first-edge run failed: {error}", file=sys.stderr, flush=True)
+        return {**found, "relock_cpu_s": cpu_seconds() - used}
+    found.update(first_edge_figures(errors, bounds, cpu_seconds() - before))
+    starts = {"late bound": bounds["late_bound"], "early bound": bounds["early_bound"]}
+    found.update(measure(ctx.folder / "relock", params, lock, wake, preset, ctx.corner.name, starts))
     found.update(relock_wake_cpu_s=spent, relock_cpu_s=cpu_seconds() - used)
     return found
+
+
+def first_edge_figures(errors, bounds, cpu_s):
+    """Print the first-edge errors by phase and their bounds; return them as figures in ps."""
+    shown = ", ".join(f"{phase} {value * 1e12:+.1f}" for phase, value in errors.items())
+    print(f"relock: first feedback edge against the reference at the PFD by the tank's phase, ps: {shown}; latest "
+          f"{bounds['latest'] * 1e12:+.1f}, earliest {bounds['earliest'] * 1e12:+.1f}, bounds over every phase "
+          f"{bounds['late_bound'] * 1e12:+.1f} and {bounds['early_bound'] * 1e12:+.1f} (retimer bench, "
+          f"{cpu_s:.1f} CPU s)", flush=True)
+    return {
+        "relock_first_edge_error_ps": max(abs(bounds["late_bound"]), abs(bounds["early_bound"])) * 1e12,
+        "relock_first_edge_late_ps": bounds["late_bound"] * 1e12,
+        "relock_first_edge_early_ps": bounds["early_bound"] * 1e12,
+        "relock_first_edge_latest_ps": bounds["latest"] * 1e12,
+        "relock_first_edge_earliest_ps": bounds["earliest"] * 1e12,
+        "relock_first_edge_cpu_s": cpu_s,
+    }

@@ -28,7 +28,7 @@ ANALOG_CYCLE = 2 * REFERENCE_PERIOD
 ANALOG_SETTLE = 3 * ANALOG_CYCLE
 ANALOG_CYCLES = 8
 ANALOG_STEP = 5e-12
-ANALOG_CELLS = ("tspc_div2", "ref_retime", "pfd", "release_sync")
+ANALOG_CELLS = ("tspc_div2", "ref_retime", "ref_match", "pfd", "release_sync")
 
 
 class StandbyError(RuntimeError):
@@ -226,15 +226,17 @@ xrefdiv vdd_cell 0 ref vdd_cell clk_logic tspc_div2
 xlogic_clk clk_logic 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 """
 
-# The retimer drives the PFD and the feedback dividers of the analog top, which sit in reset in
-# standby with their clocks low. They are on their own supply, so the cell's current is its own.
+# The retimer drives the PFD, through the matched reference path, and the feedback dividers of the
+# analog top, which sit in reset in standby with their clocks low. They are on their own supply, so
+# the current of the retimer and the matched path is their own.
 RETIME_LINES = """\
 * release request and divider enable held low, as in standby
 vrequest request_source 0 0
 xrrequest request_source rst_req_n 0 sky130_fd_pr__res_high_po_0p35 l=1
 venable enable_source 0 0
 xrenable enable_source div_en 0 sky130_fd_pr__res_high_po_0p35 l=1
-xretime vdd_cell 0 div_en ref rst_req_n ref_pfd div_rst_q pfd_rst_q ref_retime
+xretime vdd_cell 0 div_en ref rst_req_n ref_retimed div_rst_q pfd_rst_q ref_retime
+xmatch vdd_cell 0 ref_retimed ref_pfd ref_match
 
 * next stages and wires of the analog top
 vfb_2g fb_2g 0 0
@@ -245,6 +247,7 @@ xdiv2 vdd_load 0 fb_1g div_rst_q fb_500m tspc_div2
 xdiv3 vdd_load 0 fb_500m div_rst_q fb_250m tspc_div2
 xdiv4 vdd_load 0 fb_250m div_rst_q fb_125m tspc_div2
 xdiv5 vdd_load 0 fb_125m div_rst_q fb_count tspc_div2
+xwire_ref_retimed ref_retimed 0 sky130_fd_pr__cap_mim_m3_1 w=0.95 l=0.95
 xwire_ref_pfd ref_pfd 0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 xwire_div_rst_q div_rst_q 0 sky130_fd_pr__cap_mim_m3_1 w=2.30 l=2.30
 xwire_pfd_rst_q pfd_rst_q 0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58

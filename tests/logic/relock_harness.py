@@ -48,7 +48,7 @@ async def relock_run(dut, params, bands, settings, outcome):
     period_fs, params = even_period(params)
     period = outcome["period"] = period_fs * 1e-15
     drive = relock.RelockDrive(params, bands, period, settings["leak_levels"], settings["leak_drawn"],
-                               settings["start_delay_s"], settings["wakes"])
+                               settings["start_delay_s"], settings["wakes"], settings["first_edge_s"])
     feedback = await start(dut, period_fs)
     stepper = Stepper(dut, drive, feedback, outcome)
     try:

@@ -320,6 +320,32 @@ def test_a_late_tank_moves_the_first_edge_and_the_relock(tmp_path, prompt):
     assert not math.isclose(late["relock_us"], prompt["relock_us"])
 
 
+def test_a_first_edge_off_the_reference_lengthens_the_relock_of_either_sign(tmp_path, prompt, capsys):
+    print("relock in Icarus from a first feedback edge 1.2 ns late and 1.2 ns early")
+    starts = {"late": 1.2e-9, "early": -1.2e-9}
+    found = relock.measure(tmp_path, plan_loop(), tt_lock(), wake_figures(0.0, {8: 50e-9}), PRESET, first_edges=starts)
+    shown = capsys.readouterr().out
+    print(shown)
+    for name, first_edge in starts.items():
+        outcome = json.loads((tmp_path / name / "outcome.json").read_text())
+        for wake in outcome["wakes"]:
+            run = outcome["runs"][wake["run"]]
+            assert run["feedback"][0] - run["origin"] == pytest.approx(first_edge, abs=1e-13)
+    relocks = [item["relock_s"] for name in starts
+               for item in relock.figures(json.loads((tmp_path / name / "outcome.json").read_text()))]
+    print(f"  relock {prompt['relock_us']:.3f} us from the reference, {found['relock_us']:.3f} us at worst")
+    assert found["relock_us"] == pytest.approx(max(relocks) * 1e6)
+    assert found["relock_us"] > prompt["relock_us"] + 0.3
+    assert found["relock_worst_first_edge_ps"] in (pytest.approx(1200), pytest.approx(-1200))
+    assert "the first feedback edge's error" in shown.split("relock: applied:")[1].split("\n")[0]
+    assert "first edge's phase error" not in shown.split("relock: not applied:")[1].split("\n")[0]
+
+
+def test_a_first_edge_half_a_period_off_fails():
+    with pytest.raises(relock.RelockError, match="half a period"):
+        relock.RelockDrive(plan_loop(), None, PERIOD, [0.3, 1.5], [0.0, 0.0], 50e-9, first_edge=4.5e-9)
+
+
 def test_a_tank_that_does_not_start_gives_no_relock_figure(tmp_path, capsys):
     found = relock.measure(tmp_path, plan_loop(), tt_lock(), wake_figures(0.0, {0: None, 8: 50e-9}), PRESET)
     assert "relock_us" not in found
