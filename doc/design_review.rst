@@ -338,11 +338,15 @@ that reading's, each with what covers it now.
        trails REF by 0.80 to 1.62 ns (0.46 to 1.05 ns before), about 1.7 ns at worst with the
        phases between those swept.
      - high
-     - Not built: cut the error (preset one TSPC stage so the first period is short by whole
-       prescaler cycles), or restate the budget from the measured error, and start the model's
-       relock from it.
-     - Not run: relock from the worst first-edge error at every corner (``review-release-sync``,
-       ``hilpll:spec:relock``).
+     - Built: ``ref_match`` delays REF to the PFD by the chain's release-to-edge latency (four
+       replicas of the TSPC stage and a kit RC for the two tank cycles of the wait), so the first
+       edge lands within 0.42 ns of REF over every phase at tt, ss_hot and ff_cold, and the
+       model's relock starts from the retime bench's late and early bounds at its corner. The
+       crossing ss_cold reaches -548 ps.
+     - Retime block bench at five corners (runs E2 and E3 in the design notes) and the model
+       bench's relock run at 105 C at every corner (runs M1 to M3), which prints
+       ``relock_first_edge_error_ps`` beside ``relock_us`` (``hilpll:spec:relock`` stays pending
+       for the terms the relock still leaves out).
    * - D2
      - Every wake now starts with the feedback edge late, so VCTRL is first pulled down (235 mV in
        ten cycles at ss_hot). From a low locked VCTRL that can leave the monitor's window, set

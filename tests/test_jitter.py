@@ -2,6 +2,7 @@
 
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -279,6 +280,17 @@ def test_chain_deck_names_every_stage_of_the_path():
         "xprescale vdd 0 nb high p n pre_p pre_n cml_div2\nxdiv1 vdd 0 fb_2g rst_n fb_1g tspc_div2\nxother a b c\n")
     assert connections == {"xprescale": ["vdd", "0", "nb", "high", "p", "n", "pre_p", "pre_n"],
                            "xdiv1": ["vdd", "0", "fb_2g", "rst_n", "fb_1g"]}
+
+
+def test_reference_deck_runs_the_retimer_enabled_into_the_matched_path():
+    print("the reference path at 1.71 V: retimer enabled and released, then ref_match into the PFD's load")
+    ctx = SimpleNamespace(header=Path("/h/header.spice"), netlist=Path("/h/netlist.spice"))
+    deck = jitter.reference_deck(ctx, 1.71)
+    assert '.include "/h/header.spice"' in deck and '.include "/h/netlist.spice"' in deck
+    assert "vdd vdd 0 1.71\n" in deck and "pulse(0 1.71 " in deck
+    assert "xretime vdd 0 high ref_clk high ref_retimed div_rst_q pfd_rst_q ref_retime\n" in deck
+    assert "xmatch vdd 0 ref_retimed ref_pfd ref_match\n" in deck
+    assert "xpfd_input ref_pfd 0 " in deck
 
 
 # filter and loop

@@ -7,12 +7,12 @@ through a MIM capacitor, so the core starts from a 1.0 V rail below the sum of t
 Every analog block is a hand-written SPICE subcircuit of kit devices in `cells/`.
 
 ```
- REF_CLK ──┬──► ref_retime ──ref_pfd──► pfd ─up/dn─► charge_pump ─► loop_filter ─VCTRL─┐
-           │        │ div_rst_q          ▲          (replica amp)    (3rd order)         │
-           └─► tspc_div2 ─► clk_logic     │ fb 125 MHz                                    ▼
-                                          │                    ldo 1.0 V ─► vco (vco_core + coil, vco_trim)
-   fb_count ◄─ tspc_div2 ◄────────────────┴─ tspc_div2 x4 ◄─ cml2cmos ◄─ cml_div2 ◄──┤ 4.0 GHz tank
-                                                                                     └─► cml_buf ─► cml2cmos ─► CLK_OUT
+ REF_CLK ──┬──► ref_retime ─► ref_match ─► pfd ─up/dn─► charge_pump ─► loop_filter ─VCTRL─┐
+           │        │ div_rst_q             ▲          (replica amp)    (3rd order)         │
+           └─► tspc_div2 ─► clk_logic        │ fb 125 MHz                                    ▼
+                                             │                    ldo 1.0 V ─► vco (vco_core + coil, vco_trim)
+   fb_count ◄─ tspc_div2 ◄───────────────────┴─ tspc_div2 x4 ◄─ cml2cmos ◄─ cml_div2 ◄──┤ 4.0 GHz tank
+                                                                                        └─► cml_buf ─► cml2cmos ─► CLK_OUT
    vctrl_low/high ◄─ vctrl_mon ◄─ VCTRL          bias_gen (beta multiplier, bandgap VREF, Icp = VREF/Rx) ─► every block
    div_rst_q ─► release_sync (clocked by the prescaler) ─► first tspc_div2 of the x4
 ```

@@ -772,6 +772,90 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   (`measure.tank_cycles`). The same run's waveform reads 32 in all eleven periods at tt, ss_hot and
   ff_cold.
 
+- **First feedback edge 1.0 to 1.6 ns behind the reference after the release.** The dividers'
+  first edge reached the PFD after the retimer's release delay, the wait of `release_sync` for the
+  next falling prescaler edge (0 to 0.5 ns by the prescaler's phase), half a prescaler cycle to the
+  first stage's rising clock and the four TSPC stages, while the reference went straight to the
+  PFD. The retime block bench on b6a2e98 (run B0, 2026-12-25) put it 0.961 to 1.397 ns behind at tt,
+  1.186 to 1.622 ns at ss_hot and 0.802 to 1.176 ns at ff_cold over its eight phases, and the
+  relock did not apply it (review case P1, design review case D1). Fix: a new cell, `ref_match`,
+  between the retimer and the PFD, whose delay matches the chain's release-to-edge latency.
+  A divider preset that shortens the first period by whole prescaler cycles was the other way. It
+  was not taken, because it cuts only the first edge, and the matched path also takes out most of
+  the chain's supply push at the PFD (review case P4).
+
+  The cell has two parts. Four replicas of the TSPC stage follow the chain over corners and supply.
+  Each is the stage itself with its reset held off and its state precharged from the stage's input,
+  so every rising clock passes as the chain's first edge after the release does. On the same driver
+  and loads the replica's stage delay is within 5 ps of the real stage's first edge at tt and
+  ss_cold (a deck of the two chains side by side). The two tank cycles of the wait are a fixed time
+  that no gate follows, so a kit RC (high_po 0.35 um by 9 um into a 5 by 5 um MIM) makes them, with
+  a receiver large enough that its output edge takes no supply push. The RC is centred so that the
+  corners' errors sit on either side of zero. The retime block bench now drives the PFD's load from
+  `ref_match`, gives the chain the analog top's 1.8 fF stage wires, measures each phase's error
+  against the delayed reference at the PFD and prints the latest, the earliest and the worst. Every
+  phase's error lies within one prescaler cycle above the least, so the bench also prints the
+  bounds over every phase, the least plus 0.5 ns and the largest less 0.5 ns.
+
+  | Attempt | Corner | Latest (ps) | Earliest (ps) | Bounds over every phase (ps) |
+  |---|---|---|---|---|
+  | E0: RC of 9 um, receiver 1 um and 0.5 um | tt | +201.9 | -234.8 | |
+  | | ss_hot | +48.7 | -387.5 | |
+  | | ff_cold | +271.8 | -102.2 | |
+  | E1: RC of 8 um, receiver 1 um and 0.5 um (3f87283) | tt | +247.4 | -189.4 | +310.6, -252.7 |
+  | | ss_hot | +104.5 | -331.8 | +168.2, -395.5 |
+  | | ff_cold | +306.3 | -67.7 | +432.3, -193.7 |
+  | | ss_cold | -52.8 | -488.8 | +11.2, -552.8 |
+  | | ff_hot_low | +339.6 | -96.1 | +403.9, -160.4 |
+  | E2: RC of 9 um, receiver 4 um and 2 um (68c0e2b) | tt | +228.7 | -208.0 | +292.0, -271.3 |
+  | | ss_hot | +98.3 | -338.0 | +162.1, -401.7 |
+  | | ff_cold | +285.9 | -88.1 | +411.9, -214.1 |
+  | | ss_cold | -47.9 | -483.9 | +16.1, -547.9 |
+  | | ff_hot_low | +322.6 | -113.2 | +386.8, -177.4 |
+
+  E0 was not committed. E2 is the cell as built, and it lands every phase within 0.42 ns of the
+  reference at tt, ss_hot and ff_cold (0.5 ns in the architecture). The crossing ss_cold misses by
+  48 ps at its early bound, -548 ps. There the path is 136 ps longer than at ss_hot although its
+  resistor is 7 % lower and the replicas are as fast, so the cause is most likely the RC's
+  receiver, whose two thresholds add up to almost the whole 1.71 V supply at ss and -40 C and
+  which then switches late on a slow falling edge; that was not run apart. An attempt that split
+  the RC into a falling and a rising half, so that a threshold off half the supply would lengthen
+  one half and shorten the other, made the fixed part 33 % longer at ss_hot and 46 % at ss_cold
+  than at tt, against 29 % at ss_hot for one RC, and was dropped (a deck of the path alone, not
+  committed). The process corners move the RC with
+  the devices (res_high and cap_high at ss), so the fixed part still follows the corner by +24 and
+  -25 % where the wait does not, and that sets the spread of the centres over the corners, -0.12 ns
+  at ss_hot and +0.10 ns at ff_cold. The PFD is now released 4.84 to 5.59 ns before the reference
+  edge that it must catch (3.89 to 3.92 ns before), and the release order of the PFD, the pump and
+  the dividers is as before. The path draws 54 to 56 uA from the supply at 125 MHz over the
+  corners, about 0.1 mW, against 21 to 23 uA for the retimer. In standby its input rests low, so it
+  is static, and the retimer's standby figure with it is still 0.01 uW at tt (the logic bench's
+  transistor run of the REF stages, `standby.analog_report`, on 5e1ad88).
+
+  The supply push of the feedback edge at the PFD is now the chain's edge's move less the
+  reference path's for the same 20 mV push, both on transistors (`jitter.supply_figures`). Runs S1
+  on 68c0e2b (the jitter bench's chain deck and a deck of the retimer and `ref_match` into the
+  PFD's load, 2026-12-25):
+
+  | Corner | Feedback edge (ps/mV) | Reference path (ps/mV) | At the PFD (ps/mV) |
+  |---|---|---|---|
+  | tt | -0.7437 | -0.7961 | +0.0524 |
+  | ss_hot | -1.1558 | -1.1409 | -0.0149 |
+  | ff_cold | -0.4918 | -0.5205 | +0.0288 |
+
+  With the receiver at 1 um and 0.5 um (E1) the reference path moved -0.9017 ps/mV at tt, so the
+  PFD saw +0.158 ps/mV. The slow edge then reached stage 1 through a weak gate, which alone took
+  -0.17 ps/mV; at 4 um and 2 um it takes -0.07. The architecture's budget is 0.03 ps/mV, so tt is
+  0.022 over and the other two meet it.
+
+  The retime bench's run was cut from 38 to 22 ns by asking for the release 16 ns earlier. Run E3
+  (the cut deck on E2's cell, tt and ff_cold) moved every phase's error by -1.4 to -1.5 ps at tt and
+  -0.4 to -0.5 ps at ff_cold, and every other figure by under 0.6 ps, and took 62 CPU s a corner
+  for eight phases. The model bench's relock run takes four of the eight phases (0, 62, 188 and
+  375 ps), whose bounds lie within 63 ps outside the eight's at all five corners of E1 and E2;
+  four evenly spaced ones were 187 ps off at ff_cold, where a tank one cycle later can start the
+  prescaler on the same phase.
+
 ## PFD and charge pump
 
 - **Pump bench with the mirrored wiring.** After the loop polarity fix the analog top drives the pump's

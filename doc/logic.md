@@ -101,7 +101,10 @@ during a search never leaves the loop on a trial code. A standby taken in ARM re
 in acquire. The standby controller holds the waking state for 53 REF cycles. It turns the pump on
 16 REF cycles (128 ns) before it releases the dividers, while `div_rst_n` still holds the PFD in
 reset. The analog top then releases the PFD on a falling REF edge and the dividers on the next rising
-edge. For the first 3 us after the release the VCTRL window and count checks are ignored. After that,
+edge. REF reaches the PFD through `ref_match`, a path whose delay matches the feedback chain's from
+the release to its first edge, so that first edge lands within 0.42 ns of REF at tt, ss_hot and
+ff_cold over every prescaler phase (retime block bench, run E2 in the design notes), where it
+trailed REF by 0.80 to 1.62 ns before. For the first 3 us after the release the VCTRL window and count checks are ignored. After that,
 loss of lock needs the window flag to hold for 2 us.
 
 | Wake step, from the REF edge that raises `vco_en` | Time | Set by |
@@ -138,7 +141,10 @@ good windows before `locked` rises, as at a cold start.
 
 The wake's analog side is measured by the wake bench in the model bench's relock run at 105 C.
 It puts bias_gen, the LDO, vco_trim, the loaded VCO, the charge pump, the PFD (held in reset) and
-the loop filter to standby for 1 us and 1 ms and wakes them with these times.
+the loop filter to standby for 1 us and 1 ms and wakes them with these times. The same run also
+runs the retime block bench at its corner over four prescaler phases, and the relock starts the
+dividers' first edge off the reference by the bench's late bound and, in a second run of the
+logic, by its early bound, and takes the later relock.
 
 ## Verification
 
@@ -176,7 +182,8 @@ level and its outputs stay at their reset levels, so its figure is leakage and t
 couples into it. The bench runs each one on transistors at tt from a 125 MHz reference with 50 ps
 edges through a kit resistor. The divider drives the same `clk_logic` load as the loop and power-up
 decks. The retimer has `div_en` and its release request low from the start of the run, and drives
-the PFD, the release synchroniser and the feedback dividers of the analog top with their wires,
+`ref_match` (counted with it), the PFD, the release synchroniser and the feedback dividers of the
+analog top with their wires,
 held in reset as in standby and placed on a supply of their own. The supply current of each cell is
 averaged over eight whole 16 ns cycles after a 48 ns settle. The run fails if the divider's output
 or the retimer's reference does not toggle, or if a retimer output leaves its low level.
@@ -225,7 +232,7 @@ the logic's outputs at every falling REF edge and drives the model from them.
 
 | Logic output | In the model |
 |---|---|
-| `div_rst_n` | PFD reset or release at that falling edge, dividers at the next rising edge, where the divider's first edge comes with the reference edge |
+| `div_rst_n` | PFD reset or release at that falling edge, dividers at the next rising edge, where the divider's first edge comes with the reference edge (in the relock, off it by the first-edge error) |
 | `cp_en` | pump enable |
 | `vctrl_preset` | the filter's three nodes held at the preset VCTRL that the model bench measures |
 | `band` | the band's measured frequency at the preset while the preset holds VCTRL, else its measured curve over the window |
