@@ -897,14 +897,14 @@ def measure(folder, params, lock, wake, preset, corner="", first_edges=None):
         print(f"relock: run with the trim codes that started only, so relock_us is not printed", flush=True)
 
     # the logic around the model, once for each first edge
-    starts = {"on the reference": 0.0} if first_edges is None else dict(first_edges)
-    if not starts:
+    edges = {"on the reference": 0.0} if first_edges is None else dict(first_edges)
+    if not edges:
         raise RelockError("no first feedback edge to start the relock from")
     results = []
-    for name, first_edge in starts.items():
+    for name, first_edge in edges.items():
         print(f"relock: first feedback edge {first_edge * 1e12:+.1f} ps from the reference at the release ({name})",
               flush=True)
-        run_folder = folder if len(starts) == 1 else folder / re.sub(r"\W+", "_", name).strip("_")
+        run_folder = folder if len(edges) == 1 else folder / re.sub(r"\W+", "_", name).strip("_")
         inputs = write_inputs(run_folder / "inputs.json", params, preset, lock, (levels, drawn), delay, wake["wakes"],
                               source=corner, first_edge=first_edge)
         outcome = coldstart.run(run_folder, params, inputs, corner=corner, module=CASES_MODULE)
