@@ -132,6 +132,20 @@ def test_settling_sequence_on_the_model_agrees_with_the_model(kvco, first):
     assert measure.phase_wander_pp(errors, loop.LAST_CYCLES) < 5e-12
 
 
+def test_settling_sequence_on_the_model_takes_a_delayed_reference_and_an_early_first_edge():
+    print("the reference 1.3 ns late at the PFD, as through the matched path, and the first edge 1.06 ns before it")
+    params, table = model_loop()
+    run = loop.model_runner(params, table, -1.06e-9, 1.3e-9)
+    times, errors, step_edge, fb, first_error, _ = loop.settling_sequence(run, loop.settle_timing())
+    assert first_error == pytest.approx(-1.06e-9, abs=1e-15)
+    assert times[0] - loop.settle_timing().release_edge == pytest.approx(1.3e-9, abs=1e-15)
+    agreement, _ = loop.model_agreement(params, table, times, errors, step_edge)
+    print(f"agreement {agreement:.3f} % (2.38 % when written: the first edge's kick still moves the run at the step)")
+    assert agreement < 5
+    with pytest.raises(SystemExit, match="after the releasing edge"):
+        loop.settling_sequence(loop.model_runner(params, table, -1.06e-9), loop.settle_timing())
+
+
 def test_settling_sequence_sees_a_wrong_pump_current():
     print("the model in place of the transistors with 30 % more pump current than the model compared")
     params, table = model_loop()

@@ -360,11 +360,12 @@ def model_agreement(params, table, times, errors, step_edge, step=PHASE_STEP):
     return agreement, locked
 
 
-def model_runner(params, table, first_delay):
+def model_runner(params, table, first_delay, ref_delay=0.0):
     """The edge-by-edge model in place of the settling run's transistors.
 
-    The PFD is released on the falling reference edge before the releasing edge, and the divider
-    gives its first edge FIRST_DELAY after the releasing edge; the reference reaches the PFD at once.
+    The PFD is released on the falling reference edge before the releasing edge, the reference
+    reaches the PFD REF_DELAY after its source edge, and the divider gives its first edge
+    FIRST_DELAY after the releasing edge reaches the PFD.
     """
 
     def run(reference, release, pump_on, stop):
@@ -373,9 +374,9 @@ def model_runner(params, table, first_delay):
         loop = model.EdgeLoop(
             params,
             table,
-            reference,
+            reference + ref_delay,
             start=0.0,
-            first_feedback=releasing + first_delay,
+            first_feedback=releasing + ref_delay + first_delay,
             pfd_release=releasing - T_REF / 2,
             pump_on=math.inf if pump_on is None else pump_on,
         )
@@ -713,7 +714,9 @@ def main(argv=None):
     # model against the settling run, and against the same sequence run on the model itself
     table = model.TuningTable(*curve)
     agreement, locked = timed(ledger, "model", model_agreement, params, table, times, errors, step_edge)
-    floor = timed(ledger, "model", sequence_floor, params, table, first_error)
+    # The matched reference path delays the releasing edge at the PFD past the fitted divider's first
+    # edge, so the model takes the same delay, or its first edge would come before the release.
+    floor = timed(ledger, "model", sequence_floor, params, table, first_error, times[0] - settle_timing().release_edge)
 
     step_times, response, _ = locked_response(times, errors, step_edge)
     last = time_axis >= fb[-LAST_CYCLES - 1]
@@ -767,13 +770,14 @@ def main(argv=None):
     return 0
 
 
-def sequence_floor(params, table, first_error):
+def sequence_floor(params, table, first_error, ref_delay=0.0):
     """The model's agreement with itself when it runs the settling run's own sequence.
 
-    The divider's first edge follows the releasing edge by FIRST_ERROR, as in the run, so this
-    is the part of model_error_pct that the sequence and the metric make without any model error.
+    The reference reaches the PFD REF_DELAY after its source edge and the divider's first edge
+    follows it by FIRST_ERROR, as in the run, so this is the part of model_error_pct that the
+    sequence and the metric make without any model error.
     """
-    run = model_runner(params, table, first_error)
+    run = model_runner(params, table, first_error, ref_delay)
     times, errors, step_edge, *_ = settling_sequence(run, settle_timing())
     return model_agreement(params, table, times, errors, step_edge)[0]
 
