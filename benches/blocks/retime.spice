@@ -15,21 +15,22 @@ ibias vdd nbias 100u
 xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=3.19 as=3.19 pd=25.74 ps=25.74
 
 * controls with real edges and source impedance
-* The enable moves with the tank, because the prescaler takes its phase at the enable: a tank
-* moved by one whole cycle alone gives the same divided phase.
-ven en_source 0 pwl 0 0 {1n + delay} 0 {1.05n + delay} {vdd}
+* The reference and the request move earlier by the swept delay, and the tank and the enable stay,
+* because the prescaler takes its phase from the tank at the enable: a tank moved with its enable
+* can start the prescaler a whole tank cycle off, so that two delays a cycle apart give one phase.
+ven en_source 0 pwl 0 0 1n 0 1.05n {vdd}
 xren en_source en 0 sky130_fd_pr__res_high_po_0p35 l=1
 * The retimer's enable has a resistor of its own, so that its gate does not move the prescaler's
 * start, which follows the enable edge.
 xren_retime en_source retime_en 0 sky130_fd_pr__res_high_po_0p35 l=1
-vrequest request_source 0 pwl 0 0 12n 0 12.05n {vdd}
+vrequest request_source 0 pwl 0 0 {12n - delay} 0 {12.05n - delay} {vdd}
 xrrequest request_source rst_req_n 0 sky130_fd_pr__res_high_po_0p35 l=1
-vref ref_source 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
+vref ref_source 0 pulse(0 {vdd} {2n - delay} 50p 50p 3.95n 8n)
 xrref ref_source ref 0 sky130_fd_pr__res_high_po_0p35 l=1
 
-* tank stand in, started late by the swept delay
-vtank_p tank_p 0 sin(0.5 0.35 4e9 {delay})
-vtank_n tank_n 0 sin(0.5 -0.35 4e9 {delay})
+* tank stand in
+vtank_p tank_p 0 sin(0.5 0.35 4e9)
+vtank_n tank_n 0 sin(0.5 -0.35 4e9)
 xrtank_p tank_p p 0 sky130_fd_pr__res_high_po_2p85 l=1.5
 xrtank_n tank_n n 0 sky130_fd_pr__res_high_po_2p85 l=1.5
 
@@ -63,7 +64,7 @@ set num_threads=1
 let worst_late = -1
 let worst_early = 1
 
-* sweep the tank and prescaler phase against the reference over one divided cycle
+* sweep the reference against the tank and prescaler over one prescaler cycle
 foreach shift 0 62p 125p 188p 250p 312p 375p 438p
   alterparam delay=$shift
   reset

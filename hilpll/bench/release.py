@@ -6,12 +6,11 @@ import re
 from hilpll import kit, spice
 
 RETIME_DECK = kit.ROOT / "benches" / "blocks" / "retime.spice"
-# The block bench sweeps eight phases of the tank against the reference over one prescaler cycle.
-# Four of them bound every phase's error within 63 ps of the eight's bounds at five corners (retimer runs
-# E1 and E2), where four evenly spaced gave 187 ps, because at ff_cold a tank one cycle later
-# can start the prescaler on the same phase.
+# The block bench sweeps the reference over eight phases of one prescaler cycle. The signoff run takes
+# all eight, because at ff_cold a reference 250 ps later can give the same first edge, so that four
+# of them left the early bound 187 ps outside the eight's (retimer runs E4).
 FULL_PHASES = ("0", "62p", "125p", "188p", "250p", "312p", "375p", "438p")
-SIGNOFF_PHASES = ("0", "62p", "188p", "375p")
+SIGNOFF_PHASES = FULL_PHASES
 PRESCALER_CYCLE = 0.5e-9
 ERROR = re.compile(r"^\s*first_edge_error_([0-9.]+p?)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 SWEEP = re.compile(r"^foreach shift (.+)$", re.MULTILINE)
