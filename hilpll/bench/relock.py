@@ -990,7 +990,7 @@ def row(ctx, params, lock, preset):
 def first_edge_figures(errors, bounds, cpu_s):
     """Print the first-edge errors by phase and their bounds; return them as figures in ps."""
     shown = ", ".join(f"{phase} {value * 1e12:+.1f}" for phase, value in errors.items())
-    print(f"relock: first feedback edge against the reference at the PFD by the tank's phase, ps: {shown}; latest "
+    print(f"relock: first feedback edge against the reference at the PFD by the reference's phase, ps: {shown}; latest "
           f"{bounds['latest'] * 1e12:+.1f}, earliest {bounds['earliest'] * 1e12:+.1f}, bounds over every phase "
           f"{bounds['late_bound'] * 1e12:+.1f} and {bounds['early_bound'] * 1e12:+.1f} (retimer bench, "
           f"{cpu_s:.1f} CPU s)", flush=True)

@@ -812,6 +812,9 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   | | ff_cold | +285.9 | -88.1 | +411.9, -214.1 |
   | | ss_cold | -47.9 | -483.9 | +16.1, -547.9 |
   | | ff_hot_low | +322.6 | -113.2 | +386.8, -177.4 |
+  | E4: E2's cell, the cut deck, the reference swept (222fe7a) | tt | +227.3 | -209.5 | +290.5, -272.8 |
+  | | ss_hot | +92.8 | -343.5 | +156.5, -407.2 |
+  | | ff_cold | +285.4 | -88.5 | +411.5, -214.6 |
 
   E0 was not committed. E2 is the cell as built, and it lands every phase within 0.42 ns of the
   reference at tt, ss_hot and ff_cold (0.5 ns in the architecture). The crossing ss_cold misses by
@@ -851,10 +854,19 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   The retime bench's run was cut from 38 to 22 ns by asking for the release 16 ns earlier. Run E3
   (the cut deck on E2's cell, tt and ff_cold) moved every phase's error by -1.4 to -1.5 ps at tt and
   -0.4 to -0.5 ps at ff_cold, and every other figure by under 0.6 ps, and took 62 CPU s a corner
-  for eight phases. The model bench's relock run takes four of the eight phases (0, 62, 188 and
-  375 ps), whose bounds lie within 63 ps outside the eight's at all five corners of E1 and E2;
-  four evenly spaced ones were 187 ps off at ff_cold, where a tank one cycle later can start the
-  prescaler on the same phase.
+  for eight phases. At ss_hot the cut deck reads 5.5 ps earlier at every phase than the long one
+  (M1 and E4 against E2); the cause was not traced. The model bench's relock run first took four of the eight phases (0, 62, 188
+  and 375 ps), whose bounds lay within 63 ps outside the eight's at all five corners of E1 and E2.
+  At tt and 105 C (run M2) those four gave -125.6, -63.7, +62.4 and -0.8 ps, a span of 188 ps, so
+  the bounds came out at +374.4 and -437.6 ps. The bench had moved the tank with its enable, and a
+  tank one cycle later can start the prescaler on the other of its two phases. The bench now moves
+  the reference and the request instead and leaves the tank and the enable where they are (run E4,
+  222fe7a, which gives tt's figures to 0.01 ps). At ff_cold the first edge still gives one error at
+  references 250 ps apart (-26.6 ps at 0 and 250 ps, +98.4 ps at 125 and 375 ps), so four evenly
+  spaced phases left the early bound 187 ps outside the eight's there. The relock run therefore
+  takes all eight, about 57 CPU s a corner. That the first edge can move by half a prescaler cycle
+  at ff_cold points at `release_sync` or the first stage and was not followed up (review cases D7
+  and D8 of `release_sync`).
 
 ## PFD and charge pump
 
