@@ -342,9 +342,9 @@ that reading's, each with what covers it now.
        replicas of the TSPC stage and a kit RC for the two tank cycles of the wait), so the first
        edge lands within 0.42 ns of REF over every phase at tt, ss_hot and ff_cold, and the
        model's relock starts from the retime bench's late and early bounds at its corner. The
-       crossing ss_cold reaches -548 ps.
-     - Retime block bench at five corners (runs E2 and E3 in the design notes) and the model
-       bench's relock run at 105 C at every corner (runs M1 to M3), which prints
+       crossing ss_cold reaches -552 ps.
+     - Retime block bench at five corners (runs E2 and E4 in the design notes) and the model
+       bench's relock run at 105 C at every corner (runs M4 to M6), which prints
        ``relock_first_edge_error_ps`` beside ``relock_us`` (``hilpll:spec:relock`` stays pending
        for the terms the relock still leaves out).
    * - D2

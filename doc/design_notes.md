@@ -815,10 +815,12 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   | E4: E2's cell, the cut deck, the reference swept (222fe7a) | tt | +227.3 | -209.5 | +290.5, -272.8 |
   | | ss_hot | +92.8 | -343.5 | +156.5, -407.2 |
   | | ff_cold | +285.4 | -88.5 | +411.5, -214.6 |
+  | | ss_cold | -51.9 | -487.9 | +12.1, -551.9 |
+  | | ff_hot_low | +319.0 | -116.8 | +383.3, -181.0 |
 
   E0 was not committed. E2 is the cell as built, and it lands every phase within 0.42 ns of the
   reference at tt, ss_hot and ff_cold (0.5 ns in the architecture). The crossing ss_cold misses by
-  48 ps at its early bound, -548 ps. There the path is 136 ps longer than at ss_hot although its
+  48 ps at its early bound, -548 ps (52 ps, -552 ps, in E4). There the path is 136 ps longer than at ss_hot although its
   resistor is 7 % lower and the replicas are as fast, so the cause is most likely the RC's
   receiver, whose two thresholds add up to almost the whole 1.71 V supply at ss and -40 C and
   which then switches late on a slow falling edge; that was not run apart. An attempt that split
@@ -867,6 +869,31 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   takes all eight, about 57 CPU s a corner. That the first edge can move by half a prescaler cycle
   at ff_cold points at `release_sync` or the first stage and was not followed up (review cases D7
   and D8 of `release_sync`).
+
+  The relock run at 105 C (`signoff sim signoff/hilpll.toml model --corner C --at temp=105`, runs
+  M4 on 222fe7a and M5 on 60d4252, 2026-12-25, eight phases) starts the model from each bound in
+  turn:
+
+  | Corner at 105 C | Latest, earliest (ps) | Bounds (ps) | Relock from the late bound (us) | From the early bound (us) | `relock_us` |
+  |---|---|---|---|---|---|
+  | tt | +124.3, -187.5 | +312.6, -375.7 | 1.540 to 1.580 | 2.396 to 2.412 | 2.412 |
+  | ss_hot | +92.8, -343.5 | +156.5, -407.2 | 1.628 to 1.660 | 2.644 to 2.668 | 2.668 |
+
+  The early edge sets the figure at both, and it was 2.292 and 2.068 us with the first edge on the
+  reference (CI19). At tt and 105 C the first edge also gives one error at references 250 ps apart,
+  so its eight phases span 312 ps and the bounds lie well outside what any phase gave. Runs M1 and
+  M2 (5e1ad88, four phases, the tank swept) gave 2.668 and 2.428 us. The first-edge run took 60 CPU
+  s and the second run of the logic about 16 CPU s a corner.
+
+  The loop bench at tt with the matched path (run L2, `signoff sim signoff/hilpll.toml loop --corner
+  tt` on 8b88085, 2026-12-25) met every row: 1.327 ps of wander, 6.90 ppm, 16.72 % of model
+  agreement, 32 tank cycles in every period and the correction sign +1 in all 9 judged cycles. The
+  whole transistor run's first feedback edge after the release is -84.8 ps at the PFD, where CI19 had
+  +1120 ps. The settling run's fitted divider has no chain latency, so there the first edge comes
+  1061.9 ps before the delayed reference. Its first try (run L1 on 5e1ad88) stopped in the model's
+  own run of the settling sequence, which put the first edge 1.06 ns before the releasing edge and
+  then read the next one. Fix: the model's runner takes the run's reference delay too. The bench
+  took 29.6 CPU min (whole transistor run 16.9, settling run 11.3), against 18.1 in r_loop_tt.
 
 ## PFD and charge pump
 
@@ -1145,6 +1172,13 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- Matched reference path runs (2026-12-25, 06:10 to 08:20, beside other sessions' runs, at most two of
+  these at once): B0 (retime block bench at tt, ss_hot and ff_cold on b6a2e98), E0 to E4 (retime block bench on
+  the cell's attempts, E1 on 3f87283, E2 on 68c0e2b, E3 and E4 on the cut deck, E4 on 222fe7a), S1 (the jitter
+  bench's chain deck and the reference path's deck, 20 mV push, 68c0e2b), M1 and M2 (`signoff sim
+  signoff/hilpll.toml model --corner C --at temp=105` at ss_hot and tt on 5e1ad88 and 2afd7d2), M4 to M6 (the
+  same at ss_hot, tt and ff_cold on 222fe7a and 60d4252), L1 and L2 (`signoff sim signoff/hilpll.toml loop
+  --corner tt` on 5e1ad88 and 8b88085). Their figures are in Dividers and buffers.
 - CI20: `.ci/run` on a clean clone of commit 22eaad5 (2026-12-25 00:02 to 00:44, 8
   cores, HOME empty, nothing else running). SIGNOFF OPEN (exit 0), 578 tests passed, 27 of 35 spec
   items and all 5 planted faults caught, 42.6 min of wall time and 230.3 CPU min, every figure equal

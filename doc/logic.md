@@ -142,7 +142,7 @@ good windows before `locked` rises, as at a cold start.
 The wake's analog side is measured by the wake bench in the model bench's relock run at 105 C.
 It puts bias_gen, the LDO, vco_trim, the loaded VCO, the charge pump, the PFD (held in reset) and
 the loop filter to standby for 1 us and 1 ms and wakes them with these times. The same run also
-runs the retime block bench at its corner over four prescaler phases, and the relock starts the
+runs the retime block bench at its corner over its eight phases of the reference, and the relock starts the
 dividers' first edge off the reference by the bench's late bound and, in a second run of the
 logic, by its early bound, and takes the later relock.
 
