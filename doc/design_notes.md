@@ -878,12 +878,13 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   |---|---|---|---|---|---|
   | tt | +124.3, -187.5 | +312.6, -375.7 | 1.540 to 1.580 | 2.396 to 2.412 | 2.412 |
   | ss_hot | +92.8, -343.5 | +156.5, -407.2 | 1.628 to 1.660 | 2.644 to 2.668 | 2.668 |
+  | ff_cold (M6, 60d4252) | +310.6, -125.4 | +374.6, -189.4 | 1.524 to 1.548 | 1.804 to 1.828 | 1.828 |
 
-  The early edge sets the figure at both, and it was 2.292 and 2.068 us with the first edge on the
-  reference (CI19). At tt and 105 C the first edge also gives one error at references 250 ps apart,
+  The early edge sets the figure at every corner, and it was 2.292, 2.068 and 1.772 us with the
+  first edge on the reference (CI19). At tt and 105 C the first edge also gives one error at references 250 ps apart,
   so its eight phases span 312 ps and the bounds lie well outside what any phase gave. Runs M1 and
   M2 (5e1ad88, four phases, the tank swept) gave 2.668 and 2.428 us. The first-edge run took 60 CPU
-  s and the second run of the logic about 16 CPU s a corner.
+  s (53 at ff_cold) and the second run of the logic about 16 CPU s a corner.
 
   The loop bench at tt with the matched path (run L2, `signoff sim signoff/hilpll.toml loop --corner
   tt` on 8b88085, 2026-12-25) met every row: 1.327 ps of wander, 6.90 ppm, 16.72 % of model
