@@ -628,7 +628,7 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   the lock at VCTRL 0.83144 against 0.83117 V, KVCO 79.24 against 79.67 MHz/V (the pair sits 4 mV
   higher), the rail and gate pushes within 0.3 %, and the supply push -12.37 against -12.92 MHz/V,
   1.4 ppm apart at its 10 mV step. The bench's CPU count, as printed, rose 0.51, 0.67 and 1.03 min
-  at tt, ss_hot and ff_cold (B1 to B3 against T1 to T3, each beside other sessions' runs), before
+  at tt, ss_hot and ff_cold (B1 to B3 against T1 to T3, each beside other runs), before
   the ff_cold cut, which saves about 0.75 min there.
 - **Rail sag in the start from the off state.** The VCO block bench, whose rail is a 1.0 V source
   through 1 Ohm, starts codes 8 and 0 at 175.3 and 217.1 ns at ss_hot (band 16, VCTRL 0.9 V, 5 ps,
@@ -911,6 +911,130 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   inside it and rounded, and a period more than a quarter cycle from a whole number is refused
   (`measure.tank_cycles`). The same run's waveform reads 32 in all eleven periods at tt, ss_hot and
   ff_cold.
+
+- **First feedback edge 1.0 to 1.6 ns behind the reference after the release.** The dividers'
+  first edge reached the PFD after the retimer's release delay, the wait of `release_sync` for the
+  next falling prescaler edge (0 to 0.5 ns by the prescaler's phase), half a prescaler cycle to the
+  first stage's rising clock and the four TSPC stages, while the reference went straight to the
+  PFD. The retime block bench on b6a2e98 (run B0, 2026-12-25) put it 0.961 to 1.397 ns behind at tt,
+  1.186 to 1.622 ns at ss_hot and 0.802 to 1.176 ns at ff_cold over its eight phases, and the
+  relock did not apply it (review case P1, design review case D1). Fix: a new cell, `ref_match`,
+  between the retimer and the PFD, whose delay matches the chain's release-to-edge latency.
+  A divider preset that shortens the first period by whole prescaler cycles was the other way. It
+  was not taken, because it cuts only the first edge, and the matched path also takes out most of
+  the chain's supply push at the PFD (review case P4).
+
+  The cell has two parts. Four replicas of the TSPC stage follow the chain over corners and supply.
+  Each is the stage itself with its reset held off and its state precharged from the stage's input,
+  so every rising clock passes as the chain's first edge after the release does. On the same driver
+  and loads the replica's stage delay is within 5 ps of the real stage's first edge at tt and
+  ss_cold (a deck of the two chains side by side). The two tank cycles of the wait are a fixed time
+  that no gate follows, so a kit RC (high_po 0.35 um by 9 um into a 5 by 5 um MIM) makes them, with
+  a receiver large enough that its output edge takes no supply push. The RC is centred so that the
+  corners' errors sit on either side of zero. The retime block bench now drives the PFD's load from
+  `ref_match`, gives the chain the analog top's 1.8 fF stage wires, measures each phase's error
+  against the delayed reference at the PFD and prints the latest, the earliest and the worst. Every
+  phase's error lies within one prescaler cycle above the least, so the bench also prints the
+  bounds over every phase, the least plus 0.5 ns and the largest less 0.5 ns.
+
+  | Attempt | Corner | Latest (ps) | Earliest (ps) | Bounds over every phase (ps) |
+  |---|---|---|---|---|
+  | E0: RC of 9 um, receiver 1 um and 0.5 um | tt | +201.9 | -234.8 | |
+  | | ss_hot | +48.7 | -387.5 | |
+  | | ff_cold | +271.8 | -102.2 | |
+  | E1: RC of 8 um, receiver 1 um and 0.5 um (3f87283) | tt | +247.4 | -189.4 | +310.6, -252.7 |
+  | | ss_hot | +104.5 | -331.8 | +168.2, -395.5 |
+  | | ff_cold | +306.3 | -67.7 | +432.3, -193.7 |
+  | | ss_cold | -52.8 | -488.8 | +11.2, -552.8 |
+  | | ff_hot_low | +339.6 | -96.1 | +403.9, -160.4 |
+  | E2: RC of 9 um, receiver 4 um and 2 um (68c0e2b) | tt | +228.7 | -208.0 | +292.0, -271.3 |
+  | | ss_hot | +98.3 | -338.0 | +162.1, -401.7 |
+  | | ff_cold | +285.9 | -88.1 | +411.9, -214.1 |
+  | | ss_cold | -47.9 | -483.9 | +16.1, -547.9 |
+  | | ff_hot_low | +322.6 | -113.2 | +386.8, -177.4 |
+  | E4: E2's cell, the cut deck, the reference swept (222fe7a) | tt | +227.3 | -209.5 | +290.5, -272.8 |
+  | | ss_hot | +92.8 | -343.5 | +156.5, -407.2 |
+  | | ff_cold | +285.4 | -88.5 | +411.5, -214.6 |
+  | | ss_cold | -51.9 | -487.9 | +12.1, -551.9 |
+  | | ff_hot_low | +319.0 | -116.8 | +383.3, -181.0 |
+
+  E0 was not committed. E2 is the cell as built, and it lands every phase within 0.42 ns of the
+  reference at tt, ss_hot and ff_cold (0.5 ns in the architecture). The crossing ss_cold misses by
+  48 ps at its early bound, -548 ps (52 ps, -552 ps, in E4). There the path is 136 ps longer than at ss_hot although its
+  resistor is 7 % lower and the replicas are as fast, so the cause is most likely the RC's
+  receiver, whose two thresholds add up to almost the whole 1.71 V supply at ss and -40 C and
+  which then switches late on a slow falling edge; that was not run apart. An attempt that split
+  the RC into a falling and a rising half, so that a threshold off half the supply would lengthen
+  one half and shorten the other, made the fixed part 33 % longer at ss_hot and 46 % at ss_cold
+  than at tt, against 29 % at ss_hot for one RC, and was dropped (a deck of the path alone, not
+  committed). The process corners move the RC with
+  the devices (res_high and cap_high at ss), so the fixed part still follows the corner by +24 and
+  -25 % where the wait does not, and that sets the spread of the centres over the corners, -0.12 ns
+  at ss_hot and +0.10 ns at ff_cold. The PFD is now released 4.84 to 5.59 ns before the reference
+  edge that it must catch (3.89 to 3.92 ns before), and the release order of the PFD, the pump and
+  the dividers is as before. The path draws 54 to 56 uA from the supply at 125 MHz over the
+  corners, about 0.1 mW, against 21 to 23 uA for the retimer. In standby its input rests low, so it
+  is static, and the retimer's standby figure with it is still 0.01 uW at tt (the logic bench's
+  transistor run of the REF stages, `standby.analog_report`, on 5e1ad88).
+
+  The supply push of the feedback edge at the PFD is now the chain's edge's move less the
+  reference path's for the same 20 mV push, both on transistors (`jitter.supply_figures`). Runs S1
+  on 68c0e2b (the jitter bench's chain deck and a deck of the retimer and `ref_match` into the
+  PFD's load, 2026-12-25):
+
+  | Corner | Feedback edge (ps/mV) | Reference path (ps/mV) | At the PFD (ps/mV) |
+  |---|---|---|---|
+  | tt | -0.7437 | -0.7961 | +0.0524 |
+  | ss_hot | -1.1558 | -1.1409 | -0.0149 |
+  | ff_cold | -0.4918 | -0.5205 | +0.0288 |
+
+  With the receiver at 1 um and 0.5 um (E1) the reference path moved -0.9017 ps/mV at tt, so the
+  PFD saw +0.158 ps/mV. The slow edge then reached stage 1 through a weak gate, which alone took
+  -0.17 ps/mV; at 4 um and 2 um it takes -0.07. The architecture's budget is 0.03 ps/mV, so tt is
+  0.022 over and the other two meet it.
+
+  The retime bench's run was cut from 38 to 22 ns by asking for the release 16 ns earlier. Run E3
+  (the cut deck on E2's cell, tt and ff_cold) moved every phase's error by -1.4 to -1.5 ps at tt and
+  -0.4 to -0.5 ps at ff_cold, and every other figure by under 0.6 ps, and took 62 CPU s a corner
+  for eight phases. At ss_hot the cut deck reads 5.5 ps earlier at every phase than the long one
+  (M1 and E4 against E2); the cause was not traced. The model bench's relock run first took four of the eight phases (0, 62, 188
+  and 375 ps), whose bounds lay within 63 ps outside the eight's at all five corners of E1 and E2.
+  At tt and 105 C (run M2) those four gave -125.6, -63.7, +62.4 and -0.8 ps, a span of 188 ps, so
+  the bounds came out at +374.4 and -437.6 ps. The bench had moved the tank with its enable, and a
+  tank one cycle later can start the prescaler on the other of its two phases. The bench now moves
+  the reference and the request instead and leaves the tank and the enable where they are (run E4,
+  222fe7a, which gives tt's figures to 0.01 ps). At ff_cold the first edge still gives one error at
+  references 250 ps apart (-26.6 ps at 0 and 250 ps, +98.4 ps at 125 and 375 ps), so four evenly
+  spaced phases left the early bound 187 ps outside the eight's there. The relock run therefore
+  takes all eight, about 57 CPU s a corner. That the first edge can move by half a prescaler cycle
+  at ff_cold points at `release_sync` or the first stage and was not followed up (review cases D7
+  and D8 of `release_sync`).
+
+  The relock run at 105 C (`signoff sim signoff/hilpll.toml model --corner C --at temp=105`, runs
+  M4 on 222fe7a and M5 on 60d4252, 2026-12-25, eight phases) starts the model from each bound in
+  turn:
+
+  | Corner at 105 C | Latest, earliest (ps) | Bounds (ps) | Relock from the late bound (us) | From the early bound (us) | `relock_us` |
+  |---|---|---|---|---|---|
+  | tt | +124.3, -187.5 | +312.6, -375.7 | 1.540 to 1.580 | 2.396 to 2.412 | 2.412 |
+  | ss_hot | +92.8, -343.5 | +156.5, -407.2 | 1.628 to 1.660 | 2.644 to 2.668 | 2.668 |
+  | ff_cold (M6, 60d4252) | +310.6, -125.4 | +374.6, -189.4 | 1.524 to 1.548 | 1.804 to 1.828 | 1.828 |
+
+  The early edge sets the figure at every corner, and it was 2.292, 2.068 and 1.772 us with the
+  first edge on the reference (CI19). At tt and 105 C the first edge also gives one error at references 250 ps apart,
+  so its eight phases span 312 ps and the bounds lie well outside what any phase gave. Runs M1 and
+  M2 (5e1ad88, four phases, the tank swept) gave 2.668 and 2.428 us. The first-edge run took 60 CPU
+  s (53 at ff_cold) and the second run of the logic about 16 CPU s a corner.
+
+  The loop bench at tt with the matched path (run L2, `signoff sim signoff/hilpll.toml loop --corner
+  tt` on 8b88085, 2026-12-25) met every row: 1.327 ps of wander, 6.90 ppm, 16.72 % of model
+  agreement, 32 tank cycles in every period and the correction sign +1 in all 9 judged cycles. The
+  whole transistor run's first feedback edge after the release is -84.8 ps at the PFD, where CI19 had
+  +1120 ps. The settling run's fitted divider has no chain latency, so there the first edge comes
+  1061.9 ps before the delayed reference. Its first try (run L1 on 5e1ad88) stopped in the model's
+  own run of the settling sequence, which put the first edge 1.06 ns before the releasing edge and
+  then read the next one. Fix: the model's runner takes the run's reference delay too. The bench
+  took 29.6 CPU min (whole transistor run 16.9, settling run 11.3), against 18.1 in r_loop_tt.
 
 ## PFD and charge pump
 
@@ -1356,7 +1480,7 @@ The runs that the README, these notes and the pending list name are listed here,
   105 C, on b6a2e98 (U1, 2026-12-25 06:12 to 06:22) and 3c97fbc (U2, 06:33 to 06:47), beside other
   runs on the machine.
 
-- PH1 to PH18: own runs of 2026-12-25 (06:13 to 08:04, beside other sessions' runs, at most two at
+- PH1 to PH18: own runs of 2026-12-25 (06:13 to 08:04, beside other runs, at most two at
   once). PH1, PH2 and PH3: the settling run's deck at tt on b6a2e98 with the PFD's inputs, the
   flops' outputs and the feedback edge probed, locked for 0.6 us, PH2 with a balanced inverter pair
   on each PFD input and PH3 with the last TSPC stage's output at 3/1.5 um. PH4, PH6 and PH7: the pump
@@ -1370,7 +1494,7 @@ The runs that the README, these notes and the pending list name are listed here,
   7b13093. PH16: `signoff sim signoff/hilpll.toml pump --corner ss_hot --samples 0` on f169dcd.
   PH17 and PH18: `signoff sim signoff/hilpll.toml loop --corner C` at ss_hot and ff_cold on
   3e42540 (07:31 to 08:04, every row met, 22.2 and 26.2 CPU min).
-- Trim runs (2026-12-25, 06:15 to 08:00, two at a time beside other sessions' runs on the 8 cores).
+- Trim runs (2026-12-25, 06:15 to 08:00, two at a time beside other runs on the 8 cores).
   T0: scratch decks of the VCO bench's own netlist (`hilpll.bench.vco.bench_netlist`) on the cells
   of 14245e4, DC points at codes 0, 8 and 15, 50 ns kicked runs at tt and ff_cold, and start-up
   runs at ss_hot and ff_cold at 5, 10, 15 and 20 ps, the old cell's beside them.
@@ -1382,6 +1506,13 @@ The runs that the README, these notes and the pending list name are listed here,
   T10 the same on 924653f. T8: `signoff sim` of the logic bench on b373ad2, with the new tables.
   T9: `python3 -m hilpll.blockbench benches/blocks/vco.spice ss_hot` on b373ad2. F1 to F3: `python3 -m hilpll.bench.vco --full-table` at tt and ss_hot on
   478da5c and at ff_cold on e1c0477, for the logic's tuning tables.
+- Matched reference path runs (2026-12-25, 06:10 to 08:20, beside other runs, at most two of
+  these at once): B0 (retime block bench at tt, ss_hot and ff_cold on b6a2e98), E0 to E4 (retime block bench on
+  the cell's attempts, E1 on 3f87283, E2 on 68c0e2b, E3 and E4 on the cut deck, E4 on 222fe7a), S1 (the jitter
+  bench's chain deck and the reference path's deck, 20 mV push, 68c0e2b), M1 and M2 (`signoff sim
+  signoff/hilpll.toml model --corner C --at temp=105` at ss_hot and tt on 5e1ad88 and 2afd7d2), M4 to M6 (the
+  same at ss_hot, tt and ff_cold on 222fe7a and 60d4252), L1 and L2 (`signoff sim signoff/hilpll.toml loop
+  --corner tt` on 5e1ad88 and 8b88085). Their figures are in Dividers and buffers.
 - CI20: `.ci/run` on a clean clone of commit 22eaad5 (2026-12-25 00:02 to 00:44, 8
   cores, HOME empty, nothing else running). SIGNOFF OPEN (exit 0), 578 tests passed, 27 of 35 spec
   items and all 5 planted faults caught, 42.6 min of wall time and 230.3 CPU min, every figure equal
