@@ -1,6 +1,6 @@
 * Reference path matched to the feedback chain
 
-.subckt ref_match_stage vdd vss clk q
+.subckt ref_match_stage vdd vss clk q out_up=1.4 out_down=0.7
 
 * The TSPC stage with its reset held off and its state precharged from the input, so that every
 * rising clock passes as the chain's first edge after the release does. The state then falls
@@ -33,8 +33,8 @@ Xreset_up state vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 Xprecharge state clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, it has the 4 ns low half
 
 * buffer the output
-Xout_up q state vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ as the stage
-Xout_down q state vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ as the stage
+Xout_up q state vdd vdd sky130_fd_pr__pfet_01v8 w={out_up} l=0.15 ad={0.29*out_up} as={0.29*out_up} pd={2*out_up+0.58} ps={2*out_up+0.58}  $ as the stage it copies
+Xout_down q state vss vss sky130_fd_pr__nfet_01v8 w={out_down} l=0.15 ad={0.29*out_down} as={0.29*out_down} pd={2*out_down+0.58} ps={2*out_down+0.58}  $ as the stage it copies
 
 .ends ref_match_stage
 
@@ -59,7 +59,12 @@ Xfixed_out_down stage0 fixed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 
 Xstage1 vdd vss stage0 stage1 ref_match_stage
 Xstage2 vdd vss stage1 stage2 ref_match_stage
 Xstage3 vdd vss stage2 stage3 ref_match_stage
-Xstage4 vdd vss stage3 ref_pfd ref_match_stage
+* The last stage copies tspc_div2_pfd, which drives the feedback input, and carries a copy of the
+* counter stage's clock input, so both PFD inputs rise alike. A slower reference edge would set the
+* loop about 15 ps late, as the slow feedback edge once set it early.
+Xstage4 vdd vss stage3 ref_pfd ref_match_stage out_up=3 out_down=1.5
+Xcounter_load_up counter_load ref_pfd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the counter stage's clock input
+Xcounter_load_down counter_load ref_pfd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as the counter stage's clock input
 
 * wires between the stages, as between TSPC stages
 Xwire_stage0 stage0 vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80  $ 15 um x 0.12 fF/um = 1.8 fF

@@ -29,7 +29,7 @@ WIRE_SIDES = {"pre_p": 0.95, "pre_n": 0.95, "fb_2g": 1.07, "div1_rst_n": 0.80, "
 # The feedback edge at the PFD is a rising fb_125m. Each stage's nodes on its path, latest first,
 # with the direction of their edge; the first TSPC stage's clock is the converter's output.
 STAGES = (
-    ("xdiv4", "tspc_div2", (("q", "rise"), ("state", "fall"), ("clock", "rise"), ("clock_b", "fall"))),
+    ("xdiv4", "tspc_div2_pfd", (("q", "rise"), ("state", "fall"), ("clock", "rise"), ("clock_b", "fall"))),
     ("xdiv3", "tspc_div2", (("q", "rise"), ("state", "fall"), ("clock", "rise"), ("clock_b", "fall"))),
     ("xdiv2", "tspc_div2", (("q", "rise"), ("state", "fall"), ("clock", "rise"), ("clock_b", "fall"))),
     ("xdiv1", "tspc_div2", (("q", "rise"), ("state", "fall"), ("clock", "rise"), ("clock_b", "fall"))),
@@ -116,7 +116,7 @@ def chain_deck(ctx, f_hz, vdd=None):
         "xdiv1 vdd 0 fb_2g div1_rst_n fb_1g tspc_div2",
         "xdiv2 vdd 0 fb_1g rst_n fb_500m tspc_div2",
         "xdiv3 vdd 0 fb_500m rst_n fb_250m tspc_div2",
-        "xdiv4 vdd 0 fb_250m rst_n fb_125m tspc_div2",
+        "xdiv4 vdd 0 fb_250m rst_n fb_125m tspc_div2_pfd",
         "xdiv5 vdd 0 fb_125m rst_n fb_count tspc_div2",
         "* wires, the PFD's input and the counter's load",
     ]
@@ -340,16 +340,18 @@ def well_share(state):
     return share
 
 
-def supply_gain(transfer, rail_hz_per_v, gate_hz_per_v, kvco_hz_per_v, share):
+def supply_gain(transfer, rail_hz_per_v, gate_hz_per_v, kvco_hz_per_v, share, gate_follow=0.0):
     """VCO frequency per volt of supply at the ripple frequency, complex.
 
     The wells move together, so their slices add up to the whole KVCO, and a well that rises acts
     as VCTRL falling. The rail push is read on the whole VCO with its wells biased from the pushed
     rail, so it holds the wells' move at their DC SHARE of the rail already; only the wells' move
-    beyond that share is added.
+    beyond that share is added. The trim DAC hangs from the rail, so the same push holds MN's gate
+    following the rail at GATE_FOLLOW (V/V), and only the gate's move beyond that is added.
     """
     wells = transfer["wells"] - share * transfer["rail"]
-    return rail_hz_per_v * transfer["rail"] + gate_hz_per_v * transfer["gate"] + abs(kvco_hz_per_v) * wells
+    gate = transfer["gate"] - gate_follow * transfer["rail"]
+    return rail_hz_per_v * transfer["rail"] + gate_hz_per_v * gate + abs(kvco_hz_per_v) * wells
 
 
 def supply_figures(ctx, folder, params, lock, vco_figures, last_edge):
@@ -360,7 +362,7 @@ def supply_figures(ctx, folder, params, lock, vco_figures, last_edge):
                                 through_filter=False)
     transfer = supply_transfer(spice.run(supply_deck(body), folder, "supply_ac"))
     gain = supply_gain(transfer, vco_figures["rail_mhz_per_v"] * 1e6, vco_figures["gate_mhz_per_v"] * 1e6,
-                       lock["kvco_hz_per_v"], well_share(point["state"]))
+                       lock["kvco_hz_per_v"], well_share(point["state"]), vco_figures["rail_gate_follow"])
 
     # feedback edge against the supply, at the same edge of the chain
     _, _, pushed = feedback_edge(ctx, folder, lock["f_hz"], ctx.corner.vdd + EDGE_PUSH_V, "divider_supply")

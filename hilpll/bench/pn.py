@@ -716,6 +716,7 @@ def estimate(header, netlist, folder, lock, sweep=None):
         "gate_shift_mv": gate_shift * 1e3,
         "rail_mhz_per_v": rail_hz_per_v / 1e6,
         "rail_shift_mv": rail_shift * 1e3,
+        "rail_gate_follow": pushes["rail_gate_follow"],
         "kvco_mhz_per_v": lock["kvco_hz_per_v"] / 1e6,
         "gate_noise_nv": math.sqrt(sum(value[at] for value in offset_densities["gate"].values())) * 1e9,
         "rail_noise_nv": math.sqrt(sum(value[at] for value in offset_densities["rail"].values())) * 1e9,
