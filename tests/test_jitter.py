@@ -368,7 +368,7 @@ def test_supply_gain_counts_the_wells_once_in_the_rail_push():
 
 def test_supply_gain_counts_the_rail_fed_gate_once():
     # vtrim at 0.43 of a rail that follows the supply at 0.1 adds nothing beyond the rail push
-    quiet = jitter.supply_gain({"rail": 0.1, "gate": 0.0, "wells": 0.0}, -120e6, -180e6, 70e6, 0.0, 0.43)
+    quiet = jitter.supply_gain({"rail": 0.1, "gate": 0.0, "wells": 0.0}, -120e6, -180e6, 70e6, 0.0, 0.0)
     following = jitter.supply_gain({"rail": 0.1, "gate": 0.043, "wells": 0.0}, -120e6, -180e6, 70e6, 0.0, 0.43)
     assert following == pytest.approx(quiet) == pytest.approx(-12e6)
     # the gate's own move from the supply is added once, at the gate push
