@@ -1462,6 +1462,8 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- F6: `CORNER=tt make lock-full` on 4ab5bc1 in a clone of its own (2026-12-25 06:07 to 08:31, beside
+  other runs, 141 CPU min, exit status 0).
 - U10 and U11: as U3 and U4 at ff_cold, on b6a2e98 (U10) and 3c97fbc (U11), side by side
   (2026-12-25 07:16 to 07:29).
 - U9: `make test` on e1b2ff9 (2026-12-25 07:14 to 07:16): 580 passed in 138.2 s.
@@ -1661,6 +1663,18 @@ locked at -9.37 ps when the reference stepped 0.8 us later. It came within 5 ps 
 cycles. The model differs from its response by 15.47 % of the step. Of its 284 judged cycles 118
 read as wrong-way corrections, each with an error between -32 and -5 ps, around the loop's resting
 error rather than zero (`lock-full-signs`).
+
+Run F6 of `make lock-full` at tt, on 4ab5bc1 (the held standby rail, the LDO's filtered reference and
+the 53-cycle wake, before the matched reference path and the rail-fed trim DAC), did not settle. It
+released 1122.6 ps off, and its error then rose from about -8 ps at 147 ns to about 221 ps near
+950 ns and rested at 117.4 ps when the reference stepped. It ended with 6.78 ps of wander, 90.9 ppm
+and a mean of 153.8 ps, still falling by 0.4 to 1.3 ps a cycle, so `full_settle_5ps_us` is inf and
+the model differs from it by 84.05 % of the step. Of its 260 judged cycles 6 read as wrong-way. A
+steady error of that size with a drifting frequency is what a type-2 loop shows while it tracks a
+frequency ramp, and the only slow state added since F5 is the LDO's 500 kOhm and 10 pF reference
+filter, whose 5 us time constant the run starts from a held operating point. That cause is
+suspected and not separated, because the run's waveform was not read for the rail and the
+filtered reference (`lock-full-signs`).
 
 The bring-up loop (`make bringup`, behavioural VCO and divider) locked with every block behavioural
 (0.02 ps of wander, 0.25 ppm) and with the filter cell in place (0.13 ps, 0.14 ppm). The stages with
