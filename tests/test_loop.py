@@ -292,3 +292,11 @@ def test_resting_level_refuses_a_run_that_ends_before_the_step():
     time = np.linspace(0.0, 1e-6, 1001)
     with pytest.raises(ValueError):
         loop.resting_level(time, np.full(time.size, 0.86), 2e-6)
+
+
+def test_a_resistor_overflow_in_the_search_restarts_from_the_27_c_levels():
+    # the message as ngspice 45 printed it in the settling run's operating point at ss_hot
+    log = "Error: 3.01978e+195, 2 out of range for ^\n    in line b.xmonitor.xreference.x0.brbody\n"
+    assert loop.OVERFLOW_IN_SEARCH.search(log)
+    assert not loop.OVERFLOW_IN_SEARCH.search("Error: 1e+300 out of range for cosh\n")
+    assert not loop.NO_OPERATING_POINT.search(log)

@@ -82,6 +82,10 @@ DECKS = (
 # converges, or when its first Newton iteration met a singular matrix (the settling run at ff_cold,
 # node xmonitor.sense, before gmin stepping recovered)
 NO_OPERATING_POINT = re.compile(r"DC solution failed|Transient op failed|simulation\(s\) aborted|singular matrix")
+# The kit poly resistor's body overflows ("out of range for ^") when gmin stepping wanders far
+# from the answer; ngspice clips it and goes on, but the runner stops on it, so the run starts again
+# from the 27 C levels as for a failed operating point.
+OVERFLOW_IN_SEARCH = re.compile(r"out of range for \^")
 
 
 def stimulus(vdd, ref_edges, release, pump_on, stop):
@@ -223,9 +227,9 @@ def run_converging(folder, deck, settings_text, body, temp, timeout=3 * 3600):
         return spice.run((folder / deck).read_text(), folder, f"{stem}_run", timeout=timeout), settings_text
     except spice.SimulationError:
         log = (folder / f"{stem}_run.log").read_text(errors="replace")
-        if temp == 27 or not NO_OPERATING_POINT.search(log):
+        if temp == 27 or not (NO_OPERATING_POINT.search(log) or OVERFLOW_IN_SEARCH.search(log)):
             raise
-    print(f"{deck}: no operating point at {temp:g} C; starting again from the 27 C one", flush=True)
+    print(f"{deck}: no clean operating point at {temp:g} C; starting again from the 27 C one", flush=True)
     settings_text += warm_guess(folder, body, settings_text)
     (folder / "settings.spice").write_text(settings_text)
     return spice.run((folder / deck).read_text(), folder, f"{stem}_run", timeout=timeout), settings_text

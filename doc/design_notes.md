@@ -1041,6 +1041,13 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 - **Pump bench with the mirrored wiring.** After the loop polarity fix the analog top drives the pump's
   down input from the PFD's up output, but the pump bench still wired up to up, so its static phase
   error and spur belonged to a pump the top does not build. Fix: the bench wires the pump as the top.
+- **Settling run stopped at ss_hot on the merged tree.** With the matched reference path, the PFD
+  stage and the rail-fed trim DAC merged, the open settling run's operating point at ss_hot went
+  through dynamic gmin stepping, and the kit poly resistor's body in the VCTRL monitor printed "out
+  of range for ^", so the runner stopped the loop bench with no figure (run I2 on 8b540b1). Fix: the
+  loop bench treats that message like a failed operating point at a corner off 27 C and starts the
+  run again from the 27 C levels; the runner still stops on it in every other case and on a second
+  appearance.
 - **Pump bench stopped at tt under signoff.** The DC sweep of the pump currents printed "out of range
   for ^" from the kit's poly resistor body in bias_gen while gmin stepping searched one sweep point,
   and the runner, which stops on every ngspice error, stopped, so the spur and static phase error
