@@ -957,3 +957,147 @@ the merged tree.
        ``ci-cpu-time``.
    * - W13, W14
      - Open (``review-wake-landing``).
+
+Review of the core, standby rail and wake landing
+-------------------------------------------------
+
+The landing that resized the core, held the rail through standby and added the wake bench was read
+by one reader with no part in it, with short runs of the project's decks and model, a probe of the
+VCO block bench at ss_hot and a clean CI run. The cases P1 to P6 are that reading's, each with what
+covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 6 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The relock row left the pending list without its largest term. The first feedback edge
+       trailed REF by 1.12, 1.60 and 1.02 ns at tt, ss_hot and ff_cold, while the relock started
+       from an error of 18 to 22 ps.
+     - high
+     - ``ref_match`` delays REF to the PFD by the chain's release-to-edge latency (case D1), and
+       the model's relock starts from the retime bench's late and early bounds at its corner and
+       takes the later relock. ``hilpll:spec:relock`` went back to the pending list and stays there
+       for the terms the bench still prints as not applied.
+     - Retime block bench at tt, ss_hot and ff_cold (run I1 on 8b540b1: latest +220, +85 and
+       +278 ps, earliest -217, -351 and -96 ps over eight reference phases). The ``model`` bench's
+       run at 105 C prints ``relock_first_edge_error_ps`` beside ``relock_us`` at every corner
+       (RELOCK_FIGURES).
+   * - P2
+     - The trim DAC's replica (W 10 um, L 0.3 um) no longer matched MN (L 0.15 um), so MN's
+       current at a code followed the corner, from 7.7 to 14 times the replica's.
+     - medium
+     - The replica is two of MN's own 5 um fingers at L 0.15 um, and the DAC's branches are set so
+       that code 8 keeps the core's current at tt (1.792 mA against 1.788). MN's drain sits at the
+       tank's level and the replica's at vtrim, so the ratio still runs 4.2 to 6.9 over the corners
+       and crossings (design notes, VCO).
+     - ``vco`` bench prints the core current at codes 0, 8 and 15 at every corner, and the row
+       ``vco_core_current_code15`` holds it within 2.5 mA (RUN_VCO).
+   * - P3
+     - Trim code 0 started late (294 ns to 0.2 V of swing at ss_hot, no start within 400 ns in one
+       run), and the wake rows were judged at code 8 alone.
+     - medium
+     - The rail-fed DAC starts every code sooner (code 0 at ss_hot 283.6 ns against no start in
+       300 ns on the old cell, run T2). The row ``vco_start_slowest`` judges the slowest of codes 0,
+       8 and 15 from unkicked runs at 250 ns at most. It misses at ss_hot, so it stands in the
+       pending list. The wake bench's relock takes the latest start over the three codes.
+     - ``vco`` bench at every corner (RUN_VCO), and the start-up at the crossings ss_cold
+       (247.4 ns at code 0) and ff_hot_low (132.7 ns), runs T5 and T6.
+   * - P4
+     - The supply-jitter row missed by 40 times. The DAC ran from the raw supply, the feedback chain
+       moved 0.48 to 1.15 ps/mV at the PFD, and ``supply_gain`` counted the wells twice.
+     - medium
+     - The DAC hangs from the rail, so vtrim follows the supply at -46 to -50 dB at 1 MHz. The
+       matched path on the same supply takes the chain's push out at the PFD. ``supply_gain`` adds
+       the wells' and MN's gate's moves only beyond the share of the rail that the rail push
+       already holds.
+     - ``model`` bench prints the VCO's part and the feedback edge's part, with the feedback edge's
+       push, the reference path's push and their difference (RUN_SUPPLY).
+       ``tests/test_jitter.py`` holds known answers for each path counted once.
+   * - P5
+     - The README called every figure a schematic one, and the static phase error was swept over
+       0.5 to 1.3 V while the monitor lets the loop lock from 0.4 to 1.4 V.
+     - low
+     - The README's table names each figure's source and run, and its plots are made again from the
+       landed design. The pump bench runs 0.4, 0.8, 0.9, 1.1 and 1.4 V and the lock point, and its
+       20 seeds 0.4, 0.5, 0.8, 1.1 and 1.4 V.
+     - ``pump`` bench prints ``static_phase_error`` at 0.4 and 1.4 V (RUN_PUMP).
+   * - P6
+     - The settling run rested at -30.4 ps at tt while the pump bench put the offset at its lock
+       point at -15.7 ps.
+     - medium
+     - Cause: the last divider stage drove the PFD's feedback input with a 120 ps edge against the
+       reference's 53 ps, so the loop rested about 15 ps early. ``tspc_div2_pfd`` drives it as
+       ``ref_retime`` did, and the matched path's last stage drives the reference input alike.
+       The pump bench measures its offsets at the PFD's inputs and at the lock point itself.
+     - ``loop`` bench prints ``settle_resting_error_ps`` beside ``settle_pump_error_ps`` at every
+       corner (RUN_LOOP).
+
+Review of the matched reference path, the PFD stage and the rail-fed trim DAC
+-----------------------------------------------------------------------------
+
+``ref_match``, ``tspc_div2_pfd`` and the trim DAC on the rail change blocks' functions and ports, so
+the merged tree (f651091) was read by one reader with no part in them, with short runs of the
+project's decks: the retime block bench at five corners and crossings and over eight mismatch
+seeds at ss_hot, the model bench's run at 105 C at every corner, the edges at the PFD's inputs, the
+VCO bench's start-up at other bands and the reference path's supply push with REF_CLK held. The
+relock and wake rows at the crossings, the loop bench, the pump bench's seeds at ss_hot and the pn
+bench at tt and ff_cold were not run by the reader.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 6 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - ``wake_freq_error`` misses at tt and 105 C: +0.1130 % at the pump's enable against 0.1 %
+       (0.0618 % on the old DAC). The rail is 34.7 mV low at 0.2 us, vtrim follows it at
+       0.427 V/V, and the rail push at tt is -187 MHz/V against -93.
+     - high
+     - Not repaired. Hold vtrim on a filtered node through standby, feed the DAC from a buffered
+       filtered reference, or cut the LDO's wake undershoot at its cause.
+     - ``model`` bench at 105 C at every corner (``hilpll:spec:wake_freq_error``).
+   * - Q2
+     - The relock misses at ss_hot on the merged tree, 3.340 us from the early bound of -415.1 ps
+       and 3.236 to 3.276 us from the late one, so the first edge adds about 50 ns and the rail-fed
+       DAC the rest.
+     - high
+     - As Q1. The pending list takes its figures from merged-tree runs.
+     - ``model`` bench relock row at 105 C at every corner (``hilpll:spec:relock``).
+   * - Q3
+     - The first edge's early bound at the crossing ss_cold is -561.0 ps, because the RC's fall
+       follows the R times C corner by 28 % and its receiver switches late at ss and -40 C.
+     - medium
+     - Not repaired. Cut the fixed delay's spread (passives whose corners cancel, a receiver whose
+       threshold is a ratio of the supply, or a shorter RC with the rest made by gates), then
+       centre again, since ff_cold's late bound is +404.5 ps.
+     - Retime block bench at ss_cold and ff_hot_low (``review-ref-match``).
+   * - Q4
+     - ``vco_start_slowest`` is judged at band 16 only. At ss_hot and code 0, band 8 starts in
+       231.3 ns and band 12 in 250.85 ns, and ff_cold's band 30 in 106.2 ns. The wake bench's deck
+       starts ss_hot's band 8 59 ns sooner than the start deck.
+     - low
+     - Not repaired. Judge the start at the lowest and highest band the search reaches at each
+       corner, from one start deck that begins in the true standby state.
+     - ``vco`` bench start rows (``review-ref-match``, ``hilpll:spec:vco_start_slowest``).
+   * - Q5
+     - The reference path's supply push moves by 0.034 ps/mV at tt with REF_CLK's swing held
+       rather than following the supply, more than the 0.03 ps/mV budget.
+     - low
+     - Not repaired. State what drives REF_CLK and take the worse case.
+     - ``model`` bench supply figures (``review-ref-match``, ``stretch-rows``).
+
+The reader found the two PFD inputs' edges alike (61 and 60 ps at tt, 82 and 82 ps at ss_hot), the
+PFD released 4.82 to 5.54 ns before the edge it must catch, the phase sweep's bounds valid, the
+matched path's early bound at ss_hot within -389.6 to -439.7 ps over eight seeds, ``ref_match``
+static in standby at 53 to 56 uA when running, the trim DAC static in standby, the code-15 core
+current under 2.5 mA and MN's gate counted once in the supply gain and the wake's pushes.
