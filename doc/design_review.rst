@@ -992,30 +992,30 @@ covers it now.
      - The trim DAC's replica (W 10 um, L 0.3 um) no longer matched MN (L 0.15 um), so MN's
        current at a code followed the corner, from 7.7 to 14 times the replica's.
      - medium
-     - The replica is two of MN's own 5 um fingers at L 0.15 um, and the DAC's branches are set so
-       that code 8 keeps the core's current at tt (1.792 mA against 1.788). MN's drain sits at the
-       tank's level and the replica's at vtrim, so the ratio still runs 4.2 to 6.9 over the corners
-       and crossings (design notes, VCO).
-     - ``vco`` bench prints the core current at codes 0, 8 and 15 at every corner, and the row
-       ``vco_core_current_code15`` holds it within 2.5 mA (RUN_VCO).
+     - Not built on main. An attempt on branch ``trim`` built the replica from two of MN's own 5 um
+       fingers at L 0.15 um and set code 8 to today's core current at tt (1.792 mA against 1.788).
+       The ratio still ran 4.2 to 6.9 over the corners and crossings, because MN's drain sits at the
+       tank's level and the replica's at vtrim. It was taken out with the rail-fed DAC (Q1).
+     - The DAC's next attempt, with the ``vco`` bench's core current at codes 0, 8 and 15 at every
+       corner (``trim-dac``).
    * - P3
      - Trim code 0 started late (294 ns to 0.2 V of swing at ss_hot, no start within 400 ns in one
        run), and the wake rows were judged at code 8 alone.
      - medium
-     - The rail-fed DAC starts every code sooner (code 0 at ss_hot 283.6 ns against no start in
-       300 ns on the old cell, run T2). The row ``vco_start_slowest`` judges the slowest of codes 0,
-       8 and 15 from unkicked runs at 250 ns at most. It misses at ss_hot, so it stands in the
-       pending list. The wake bench's relock takes the latest start over the three codes.
-     - ``vco`` bench at every corner (RUN_VCO), and the start-up at the crossings ss_cold
-       (247.4 ns at code 0) and ff_hot_low (132.7 ns), runs T5 and T6.
+     - Not built on main. On branch ``trim`` the rail-fed DAC started code 0 at ss_hot in 283.6 ns
+       from the off state without a kick (run T2), against the row of 250 ns that came with it, and
+       the wake bench's relock takes the latest start over codes 0, 8 and 15. The cause is MN's
+       gate reaching its bias only as Cc swings about 1.4 V through Rbias against MN's own gain, so
+       the repair left is the architecture's Rbias bypass at the wake.
+     - The DAC's next attempt (``trim-dac``, ``vco-wake``).
    * - P4
      - The supply-jitter row missed by 40 times. The DAC ran from the raw supply, the feedback chain
        moved 0.48 to 1.15 ps/mV at the PFD, and ``supply_gain`` counted the wells twice.
      - medium
-     - The DAC hangs from the rail, so vtrim follows the supply at -46 to -50 dB at 1 MHz. The
-       matched path on the same supply takes the chain's push out at the PFD. ``supply_gain`` adds
-       the wells' and MN's gate's moves only beyond the share of the rail that the rail push
-       already holds.
+     - The matched path on the same supply takes the chain's push out at the PFD, and
+       ``supply_gain`` adds the wells' move only beyond the share of the rail that the rail push
+       already holds. The DAC still runs from the raw supply; on branch ``trim`` the rail-fed DAC
+       cut the VCO's supply push from -31.05 to -12.98 MHz/V at ss_hot and was taken out (Q1).
      - ``model`` bench prints the VCO's part and the feedback edge's part, with the feedback edge's
        push, the reference path's push and their difference (RUN_SUPPLY).
        ``tests/test_jitter.py`` holds known answers for each path counted once.
@@ -1042,7 +1042,7 @@ Review of the matched reference path, the PFD stage and the rail-fed trim DAC
 -----------------------------------------------------------------------------
 
 ``ref_match``, ``tspc_div2_pfd`` and the trim DAC on the rail change blocks' functions and ports, so
-the merged tree (f651091) was read by one reader with no part in them, with short runs of the
+a tree that merged all three (f651091) was read by one reader with no part in them, with short runs of the
 project's decks: the retime block bench at five corners and crossings and over eight mismatch
 seeds at ss_hot, the model bench's run at 105 C at every corner, the edges at the PFD's inputs, the
 VCO bench's start-up at other bands and the reference path's supply push with REF_CLK held. The
@@ -1063,15 +1063,17 @@ bench at tt and ff_cold were not run by the reader.
        (0.0618 % on the old DAC). The rail is 34.7 mV low at 0.2 us, vtrim follows it at
        0.427 V/V, and the rail push at tt is -187 MHz/V against -93.
      - high
-     - Not repaired. Hold vtrim on a filtered node through standby, feed the DAC from a buffered
-       filtered reference, or cut the LDO's wake undershoot at its cause.
-     - ``model`` bench at 105 C at every corner (``hilpll:spec:wake_freq_error``).
+     - The rail-fed DAC was taken out again, so the DAC on main is the one before this change. The
+       repairs left for it are vtrim held on a filtered node through standby, a DAC fed from a
+       buffered filtered reference, or the LDO's wake undershoot cut at its cause.
+     - ``model`` bench at 105 C at every corner (``wake_freq_error``) and the DAC's next attempt
+       (``trim-dac``).
    * - Q2
      - The relock misses at ss_hot on the merged tree, 3.340 us from the early bound of -415.1 ps
        and 3.236 to 3.276 us from the late one, so the first edge adds about 50 ns and the rail-fed
        DAC the rest.
      - high
-     - As Q1. The pending list takes its figures from merged-tree runs.
+     - As Q1. With the DAC taken out, the relock takes its figures from the runs on the old DAC.
      - ``model`` bench relock row at 105 C at every corner (``hilpll:spec:relock``).
    * - Q3
      - The first edge's early bound at the crossing ss_cold is -561.0 ps, because the RC's fall
@@ -1086,15 +1088,20 @@ bench at tt and ff_cold were not run by the reader.
        231.3 ns and band 12 in 250.85 ns, and ff_cold's band 30 in 106.2 ns. The wake bench's deck
        starts ss_hot's band 8 59 ns sooner than the start deck.
      - low
-     - Not repaired. Judge the start at the lowest and highest band the search reaches at each
-       corner, from one start deck that begins in the true standby state.
-     - ``vco`` bench start rows (``review-ref-match``, ``hilpll:spec:vco_start_slowest``).
+     - Taken out with the DAC. The next start row judges the lowest and highest band the search
+       reaches at each corner, from one start deck that begins in the true standby state.
+     - ``vco`` bench start rows with the DAC's next attempt (``trim-dac``).
    * - Q5
      - The reference path's supply push moves by 0.034 ps/mV at tt with REF_CLK's swing held
        rather than following the supply, more than the 0.03 ps/mV budget.
      - low
      - Not repaired. State what drives REF_CLK and take the worse case.
      - ``model`` bench supply figures (``review-ref-match``, ``stretch-rows``).
+
+The loop bench on the same tree with the PFD stage's drive matched in ``ref_match`` (run I3 on
+7a278e0) met every lock row at ss_hot but read the whole IP's start offset at 0.0789 % against its
+0.05 %, a third fault of the rail-fed DAC. The DAC was therefore taken out before the landing, and
+the cases Q1, Q2 and Q4 stand as findings on it (``trim-dac``).
 
 The reader found the two PFD inputs' edges alike (61 and 60 ps at tt, 82 and 82 ps at ss_hot), the
 PFD released 4.82 to 5.54 ns before the edge it must catch, the phase sweep's bounds valid, the

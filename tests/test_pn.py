@@ -316,17 +316,3 @@ def test_device_deck_holds_the_device_at_each_point():
     assert deck.count("noise v(meter) vdrain") == 2
     assert "alter vsource dc=0.980000" in deck
     assert "@m.xdut.msky130_fd_pr__pfet_01v8_lvt[gm]" in deck
-
-
-def test_group_densities_take_every_finger_of_the_trim_replica():
-    print("two replica fingers, a DAC resistor and a rail switch")
-    densities = {
-        "m.xtrim.xdiode1.msky130_fd_pr__nfet_01v8": 1e-16,
-        "m.xtrim.xdiode2.msky130_fd_pr__nfet_01v8": 2e-16,
-        "r.xtrim.xbase.x0.r1": 1e-17,
-        "m.xtrim.xswitch3.msky130_fd_pr__pfet_01v8_lvt": 3e-18,
-    }
-    groups = pn.group_densities(densities)
-    assert groups["trim_diode"] == pytest.approx(3e-16)
-    assert groups["trim_dac"] == pytest.approx(1.3e-17)
-    assert groups["other"] == 0.0

@@ -257,7 +257,7 @@ def test_bench_holds_no_stand_in_for_a_cell(tmp_path):
     cells = cell_file(tmp_path, vco.NEEDED_CELLS + ("loop_filter",))
     body, _ = vco.bench_netlist("header.spice", cells, 14, 0.8)
     for line in ("xbias vdd 0 lp vref nbias icp_ref bias_gen", "xldo vdd 0 vref nbias lp rail ldo",
-                 "xtrim vdd 0 rail en", "cml_buf", "cml_div2"):
+                 "xtrim vdd 0 vref en", "cml_buf", "cml_div2"):
         assert line in body
     sources = [line.split()[0].lower() for line in body.splitlines() if line[:1].lower() in ("v", "i")]
     assert all(name.startswith("v") for name in sources)
@@ -279,7 +279,7 @@ def test_out_of_reach_steps_toward_the_target(fast, expected):
 def test_ratio_guess_by_process_and_temperature():
     assert vco.ratio_guess(kit.CORNERS["tt"]) == pytest.approx(0.9996)
     assert vco.ratio_guess(kit.CORNERS["ss_hot"]) == pytest.approx(0.9999)
-    assert vco.ratio_guess(kit.CORNERS["ff_cold"]) == pytest.approx(0.9995)
+    assert vco.ratio_guess(kit.CORNERS["ff_cold"]) == pytest.approx(1.0010)
     # the relock row's 105 C runs, and a condition never measured
     assert vco.ratio_guess(dataclasses.replace(kit.CORNERS["tt"], temp=105)) == pytest.approx(0.9986)
     assert vco.ratio_guess(dataclasses.replace(kit.CORNERS["ff_cold"], temp=105)) == pytest.approx(0.9984)
@@ -353,82 +353,3 @@ def test_grown_point_places_the_lock_and_its_slope_on_the_grown_curve(monkeypatc
     assert abs(found["kvco_hz_per_v"] - scaled) > 0.15 * scaled
     assert all(abs(run.vctrl - found["vctrl"]) <= vco.SLOPE_HALF_SPAN + vco.RATIO_SPAN for run in fake.long_runs[-2:])
     assert [each[0] for each in found["pair"]] == pytest.approx([run.vctrl for run in fake.long_runs[-2:]])
-
-
-def growing_tank(start_ns, stop_ns=300, step=20e-12, rate=0.1e9):
-    """A 4 GHz tank whose envelope grows from 1 uV and crosses 0.2 V near START_NS after the edge."""
-    time = np.arange(0, stop_ns * 1e-9, step)
-    crossing = vco.START_EDGE + start_ns * 1e-9
-    envelope = 0.2 * np.exp(rate * (time - crossing))
-    return time, np.minimum(envelope, 0.5) * np.sin(2 * math.pi * 4e9 * time)
-
-
-@pytest.mark.parametrize("start_ns", [60.0, 120.0])
-def test_start_time_known_answer(start_ns):
-    print(f"tank crossing 0.2 V about {start_ns} ns after the edge")
-    time, tank = growing_tank(start_ns)
-    found = vco.start_time(time, tank)
-    assert found * 1e9 == pytest.approx(start_ns, abs=0.3)
-
-
-def test_start_time_ignores_the_negative_half_and_the_time_before_the_edge():
-    print("a kick before the edge and a falling half wave do not count")
-    time, tank = growing_tank(120.0)
-    tank = -tank
-    tank[time < 0.5e-9] = 0.3
-    found = vco.start_time(time, tank)
-    assert 119.8 < found * 1e9 < 120.3
-
-
-def test_start_time_of_a_tank_that_never_starts():
-    print("a quiet tank over the whole run")
-    time = np.arange(0, vco.START_RUN + 1e-12, 20e-12)
-    assert vco.start_time(time, 1e-6 * np.sin(2 * math.pi * 4e9 * time)) is None
-
-
-@pytest.mark.parametrize("garble", ["short", "nan", "shape"])
-def test_start_time_refuses_a_short_or_garbled_run(garble):
-    print(f"start-up run: {garble}")
-    time, tank = growing_tank(120.0)
-    if garble == "short":
-        time, tank = time[time < 100e-9], tank[time < 100e-9]
-    elif garble == "nan":
-        tank[len(tank) // 2] = float("nan")
-    else:
-        tank = tank[:-1]
-    with pytest.raises(spice.SimulationError):
-        vco.start_time(time, tank)
-
-
-@pytest.mark.parametrize("order", [(0, 8, 15), (15, 8, 0)])
-def test_start_figures_take_the_slowest_in_either_order(order):
-    print(f"start times in the order {order}")
-    times = {0: 240e-9, 8: 180e-9, 15: 150e-9}
-    figures = vco.start_figures({code: times[code] for code in order})
-    assert figures["start_slowest_ns"] == pytest.approx(240.0)
-    assert figures["start_trim15_ns"] == pytest.approx(150.0)
-
-
-def test_start_figures_leave_out_the_slowest_when_a_code_does_not_start():
-    print("code 0 never starts")
-    figures = vco.start_figures({0: None, 8: 180e-9, 15: 150e-9})
-    assert "start_slowest_ns" not in figures
-    assert "start_trim0_ns" not in figures
-    assert figures["start_trim8_ns"] == pytest.approx(180.0)
-
-
-def test_start_deck_enables_the_vco_from_its_off_state_without_a_kick(tmp_path):
-    print("start-up deck: enable edge, stop condition, no kick")
-    cells = cell_file(tmp_path, vco.NEEDED_CELLS + ("loop_filter", "vco"))
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.8\n")
-    point = {"supply": "{vdd}", "state": {"p": 0.4, "n": 0.4, "xbias.x": 0.5}, "vp": 0.4, "vn": 0.4}
-    deck = vco.start_deck(header, cells, point, 16, 0.9, 0, "start0")
-    assert "venable enable_source 0 pwl(0 0 1e-09 0 1.05e-09 1.8)" in deck
-    assert vco.driven("enable", "en", "{vdd}") not in deck
-    assert f"stop when v(tank_probe) > {vco.STOP_SWING}" in deck
-    assert ".ic v(p)" not in deck
-    assert "alter" not in deck
-    assert f"tran {vco.START_STEP:g} {vco.START_RUN:g}" in deck
-    for k in range(4):
-        assert f"vtrim{k} trim{k}_source 0 0\n" in deck

@@ -39,7 +39,7 @@ WELLS = tuple(f"xvco.xcore.well_{side}{k}" for side in ("p", "n") for k in range
 # cycle's bias points instead, so their DC-point generators are left out of every sum.
 SOURCES = {
     "rbias": ("xvco.xcore.xbias.",),
-    "trim_diode": ("xtrim.xdiode",),
+    "trim_diode": ("xtrim.xdiode.",),
     "trim_dac": ("xtrim.",),
     "bank_switches": ("xvco.xcore.xswitch", "xvco.xcore.xpull_"),
     "varactor": ("xvco.xcore.xvaractor", "xvco.xcore.xwell_bias", "xvco.xcore.xtap_"),
@@ -716,7 +716,6 @@ def estimate(header, netlist, folder, lock, sweep=None):
         "gate_shift_mv": gate_shift * 1e3,
         "rail_mhz_per_v": rail_hz_per_v / 1e6,
         "rail_shift_mv": rail_shift * 1e3,
-        "rail_gate_follow": pushes["rail_gate_follow"],
         "kvco_mhz_per_v": lock["kvco_hz_per_v"] / 1e6,
         "gate_noise_nv": math.sqrt(sum(value[at] for value in offset_densities["gate"].values())) * 1e9,
         "rail_noise_nv": math.sqrt(sum(value[at] for value in offset_densities["rail"].values())) * 1e9,

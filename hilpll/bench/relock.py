@@ -409,14 +409,8 @@ def worst_magnitude(values):
 
 
 def pushed_offset(pushes, rail, vtrim, vctrl=None):
-    """Hz from the rail, gate and VCTRL moves (V) times their pushes; the gate follows vtrim through Rbias.
-
-    The rail push already holds MN's gate following the rail through the trim DAC, so the gate push
-    takes only vtrim's move beyond that share of the rail's.
-    """
-    rail = np.asarray(rail)
-    own = np.asarray(vtrim) - pushes["gate_follow"] * rail
-    offset = pushes["rail_hz_per_v"] * rail + pushes["gate_hz_per_v"] * own
+    """Hz from the rail, gate and VCTRL moves (V) times their pushes; the gate follows vtrim through Rbias."""
+    offset = pushes["rail_hz_per_v"] * np.asarray(rail) + pushes["gate_hz_per_v"] * np.asarray(vtrim)
     if vctrl is not None:
         offset = offset + pushes["kvco_hz_per_v"] * np.asarray(vctrl)
     return offset
@@ -564,7 +558,6 @@ def wake_figures(ctx, lock, folder):
                                             vctrl, ("rail", "gate"), trims=(vco.TRIM_RESET,))
     awake = read_awake(spice.run(awake_deck(ctx, lock, "awake"), folder, "awake"))
     pushes = {"rail_hz_per_v": grown["rail_hz_per_v"], "gate_hz_per_v": grown["gate_hz_per_v"],
-              "gate_follow": grown["rail_gate_follow"],
               "kvco_hz_per_v": -abs(float(lock["kvco_hz_per_v"])), "awake": awake}
     found.update(pushes=pushes, locked_hz=grown["trims"][vco.TRIM_RESET]["f_hz"])
 
@@ -827,11 +820,9 @@ def show_wakes(wake):
     pushes = wake["pushes"]
     print(f"wake: locked frequency {wake['locked_hz'] / 1e9:.5f} GHz at the grown swing; pushes at the lock point: "
           f"rail {pushes['rail_hz_per_v'] / 1e6:.1f} MHz/V, gate {pushes['gate_hz_per_v'] / 1e6:.1f} MHz/V, "
-          f"VCTRL {pushes['kvco_hz_per_v'] / 1e6:.1f} MHz/V; MN's gate follows the rail at "
-          f"{pushes['gate_follow']:.3f} V/V", flush=True)
+          f"VCTRL {pushes['kvco_hz_per_v'] / 1e6:.1f} MHz/V", flush=True)
     found = {"wake_rail_push_mhz_per_v": pushes["rail_hz_per_v"] / 1e6,
-             "wake_gate_push_mhz_per_v": pushes["gate_hz_per_v"] / 1e6,
-             "wake_gate_follow_v_per_v": pushes["gate_follow"]}
+             "wake_gate_push_mhz_per_v": pushes["gate_hz_per_v"] / 1e6}
     for item in wake["wakes"]:
         tag = f"{item['standby_s'] * 1e6:g}us"
         start = "no start" if item["start_s"] is None else f"tank started {item['start_s'] * 1e9:.1f} ns"

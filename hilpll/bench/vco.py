@@ -41,13 +41,12 @@ SLOPE_STEP = 12.5e-12
 # 0.2 % off moves the VCTRL of the first run by 0.08 V at ff_cold and 0.14 V at ss_hot, and a second
 # long run follows. Ratios from the lock points of the VCO bench runs of 532f4c7 at tt, ss_hot and
 # ff_cold (signoff sim, 2026-12-24), and at 105 C on tt and ff from the relock row's runs of CI13
-# (69e9a04). ff_cold's is from run T3 (2026-12-25), after the trim DAC moved to the rail, where
-# 1.0010 cost a second long pair. Other conditions start from TYPICAL_RATIO, the ss_hot figure.
+# (69e9a04). Other conditions start from TYPICAL_RATIO, the ss_hot figure.
 TYPICAL_RATIO = 0.9999
 RATIO_GUESS = {
     ("tt", 27): 0.9996,
     ("ss", 105): 0.9999,
-    ("ff", -40): 0.9995,
+    ("ff", -40): 1.0010,
     ("tt", 105): 0.9986,
     ("ff", 105): 0.9984,
 }
@@ -66,17 +65,6 @@ BANDS = tuple(range(32))
 NEIGHBOURS = 2
 TRIM_RESET = 8
 KICK_V = 0.01
-# Start-up from the off state: the tank has started when its differential swing first reaches
-# START_SWING after the enable's edge. The run stops at STOP_SWING or at START_RUN. A 20 ps step
-# reads the start 2.5 to 2.8 % later than 5 and 10 ps runs, which agree within 0.2 %, at half the
-# cost of 10 ps (code 0 at ss_hot and ff_cold, runs T0).
-START_CODES = (0, 8, 15)
-START_BAND = 16
-START_SWING = 0.2
-STOP_SWING = 0.25
-START_EDGE = 1e-9
-START_RUN = 300e-9
-START_STEP = 20e-12
 # ngspice processes a bench runs at once. signoff runs eight benches at once on eight cores, and
 # with two each the 30 ns deck of the VCO bench took 24 CPU s a copy at 16 copies against 16 CPU s at
 # 8 (runs S15), and 49 s of wall time for 16 copies against 19 s for 8, so each bench runs one.
@@ -252,7 +240,7 @@ def bench_netlist(header, netlist, band, vctrl, trim=TRIM_RESET, ac_control=Fals
         lines.append(driven("control", "vctrl", vctrl, ac_control))
 
     # oscillator
-    lines.append("xtrim vdd 0 rail en trim3 trim2 trim1 trim0 vtrim vco_trim")
+    lines.append("xtrim vdd 0 vref en trim3 trim2 trim1 trim0 vtrim vco_trim")
     lines.append("xvco vdd_vco 0 p n vctrl vtrim en band4 band3 band2 band1 band0 vco")
 
     # Tank loads. The CML outputs see a MIM of the converter's input and wire, because the converters'
@@ -282,20 +270,15 @@ def operating_point(header, netlist, folder, supply="{vdd}", name="operating_poi
         "ac lin 1 1e6 1e6\n"
         "let port = imag(i(vcontrol)) / (2 * pi * 1e6)\n"
         "echo PORT $&port\n"
-        "alter vcontrol acmag=0\n"
-        "alter vsupply acmag=1\n"
-        "ac lin 1 1e6 1e6\n"
-        "let transfer = mag(v(vtrim))\n"
-        "echo SUPPLY $&transfer\n"
         ".endc\n.end\n"
     )
     log = spice.run(deck, folder, name)
     found = {}
     for line in log.splitlines():
         parts = line.split()
-        if parts and parts[0] in ("OP", "PORT", "SUPPLY"):
+        if parts and parts[0] in ("OP", "PORT"):
             found[parts[0]] = [float(x) for x in parts[1:]]
-    if any(tag not in found for tag in ("OP", "PORT", "SUPPLY")) or len(found["OP"]) != 7:
+    if "OP" not in found or "PORT" not in found or len(found["OP"]) != 7:
         raise spice.SimulationError(f"operating point did not print its values, see {folder}")
     vp, vn, vgs_p, vdsat_n, vref, rail, current = found["OP"]
     check_reference(vref)
@@ -307,7 +290,6 @@ def operating_point(header, netlist, folder, supply="{vdd}", name="operating_poi
         "vref_v": vref,
         "rail_dc_v": rail,
         "vctrl_port_ff": abs(found["PORT"][0]) * 1e15,
-        "vtrim_supply_v_per_v": abs(found["SUPPLY"][0]),
         "state": spice.read_final_state(folder / f"{name}.raw"),
         "supply": supply,
     }
@@ -319,74 +301,6 @@ def check_reference(vref):
         raise spice.SimulationError(
             f"VREF {vref:.4f} V at the operating point against {VREF_V:.2f} V: the bandgap has not powered up"
         )
-
-
-def start_deck(header, netlist, point, band, vctrl, trim, name, step=START_STEP, stop=START_RUN):
-    """The loaded VCO enabled at START_EDGE from its off state, its bias held awake, with no kick."""
-    supply = point["supply"]
-    level = supply_level(header) if supply == "{vdd}" else float(supply)
-    body, _ = bench_netlist(header, netlist, band, vctrl, trim, supply=supply, state=point["state"])
-    static = driven("enable", "en", supply)
-    if static not in body:
-        raise spice.SimulationError(f"the VCO bench netlist has no line {static.splitlines()[0]!r} to replace")
-    edge = (
-        f"venable enable_source 0 pwl(0 0 {START_EDGE:g} 0 {START_EDGE + 50e-12:g} {level})\n"
-        "Xenable_drive enable_source en 0 sky130_fd_pr__res_high_po_0p35 l=1.1\n"
-    )
-    return "\n".join([
-        f"VCO start {name}",
-        body.replace(static, edge),
-        "* A probe outside the circuit carries the tank's swing, because a stop condition takes one node.",
-        "btank_probe tank_probe 0 v=v(p)-v(n)",
-        ".control",
-        "set num_threads=1",
-        f"stop when v(tank_probe) > {STOP_SWING}",
-        f"tran {step:g} {stop:g} 0 {step:g}",
-        f"wrdata {name}.txt v(p) v(n)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
-def start_time(time, tank, edge=START_EDGE, swing=START_SWING, stop=START_RUN):
-    """Seconds from EDGE until TANK first rises through SWING, or None when a run to STOP never does.
-
-    A run that ends before STOP without reaching SWING raises, as does a value that is not a number.
-    """
-    time, tank = np.asarray(time, dtype=float), np.asarray(tank, dtype=float)
-    if time.size < 2 or time.shape != tank.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(tank))):
-        raise spice.SimulationError("the start-up run holds no usable waveform")
-    rises = measure.crossings(time, tank, swing, "rise")
-    rises = rises[rises > edge]
-    if rises.size:
-        return float(rises[0] - edge)
-    if time[-1] < stop * (1 - 1e-6):
-        raise spice.SimulationError(f"the start-up run stopped at {time[-1] * 1e9:.1f} ns without a {swing} V swing")
-    return None
-
-
-def start_up(header, netlist, folder, point, band=START_BAND, vctrl=VCTRL_MID, codes=START_CODES, step=START_STEP):
-    """Start time in seconds after the enable at each trim code of CODES, None where the tank does not start."""
-    folder = Path(folder)
-    found = {}
-    for code in codes:
-        name = f"start{code}"
-        print(f"start-up: trim code {code}, band {band}, VCTRL {vctrl:g} V, from the off state", flush=True)
-        spice.run(start_deck(header, netlist, point, band, vctrl, code, name, step), folder, name, stops=True)
-        time, columns = spice.read_wrdata(folder / f"{name}.txt", ["p", "n"])
-        found[code] = start_time(time, columns["p"] - columns["n"])
-        if found[code] is not None:
-            print(f"start-up: trim code {code} reaches {START_SWING} V {found[code] * 1e9:.2f} ns after the enable",
-                  flush=True)
-    return found
-
-
-def start_figures(starts):
-    """Printed start-up figures in ns from {code: seconds or None}; the slowest only when every code started."""
-    figures = {f"start_trim{code}_ns": value * 1e9 for code, value in starts.items() if value is not None}
-    if starts and all(value is not None for value in starts.values()):
-        figures["start_slowest_ns"] = max(starts.values()) * 1e9
-    return figures
 
 
 def tuning_deck(header, netlist, runs, point, stop, name, kick=KICK_V, step=STEP):
@@ -788,23 +702,6 @@ def interpolate(vctrl, freq, target):
     )
 
 
-def start_only(ctx, folder, point, starts, supply_figures, started):
-    """Print the start-up figures and the grown core current at codes 8 and 15 at START_BAND, mid VCTRL."""
-    from hilpll.bench import sensitivity
-
-    grown = sensitivity.grown_sensitivities(ctx.header, ctx.netlist, folder / "sensitivity", point, START_BAND,
-                                            VCTRL_MID, pushes=(), trims=(TRIM_RESET, 15))
-    finished = os.times()
-    cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
-    figures = {**supply_figures, **start_figures(starts)}
-    for code, found in grown["trims"].items():
-        figures[f"trim{code}_core_ma"] = found["current_a"] * 1e3
-    figures["cpu_min"] = cpu / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
-    return 0
-
-
 def main(argv=None):
     from hilpll.bench import sensitivity
 
@@ -814,30 +711,15 @@ def main(argv=None):
         "--full-table", action="store_true",
         help="take every band at all five VCTRL points, for the plots and the logic's tables",
     )
-    parser.add_argument(
-        "--start-only", action="store_true",
-        help="take only the start-up at each trim code and the core current at code 15, as at a crossing",
-    )
     known, rest = parser.parse_known_args(argv)
     ctx = context.make("vco", rest)
     folder = Path(ctx.folder)
     folder.mkdir(parents=True, exist_ok=True)
     print(f"vco bench at {ctx.corner.name} in {folder}", flush=True)
 
-    # operating point and vtrim's supply transfer
+    # operating point
     point = operating_point(ctx.header, ctx.netlist, folder)
     print(f"operating point: tank {point['tank_dc_v']:.3f} V, headroom {point['headroom_v']:.3f} V", flush=True)
-    transfer = point["vtrim_supply_v_per_v"]
-    supply_figures = {"vtrim_supply_v_per_v": transfer,
-                      "vtrim_supply_db": 20 * math.log10(transfer) if transfer > 0 else -math.inf}
-
-    # start-up from the off state
-    starts = start_up(ctx.header, ctx.netlist, folder / "start", point)
-    for code, value in starts.items():
-        if value is None:
-            print(f"start-up: trim code {code} did not start within {START_RUN * 1e9:.0f} ns", flush=True)
-    if known.start_only:
-        return start_only(ctx, folder, point, starts, supply_figures, started)
 
     # short-run tuning table
     levels = VCTRL_POINTS if known.full_table else ROW_POINTS
@@ -897,8 +779,6 @@ def main(argv=None):
         "vref_v": point["vref_v"],
         "rail_v": long["rail"],
         "vctrl_port_ff": point["vctrl_port_ff"],
-        **supply_figures,
-        **start_figures(starts),
         "cpu_min": cpu / 60,
     }
     for code, found in pushes["trims"].items():

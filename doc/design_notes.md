@@ -543,7 +543,13 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   takes 213 ns at ss_hot, which leaves no margin to the row's 250 ns. A bleed on p draws MP's current from the rail in standby, so the candidate
   left is the architecture's Rbias bypass at the wake, timed by the logic's count rather than by
   an RC.
-- **Trim DAC replica and supply (review cases P2, P3, P4, M16).** The DAC's replica diode was
+- **Trim DAC replica and supply (review cases P2, P3, P4, M16), tried on branch trim and not
+  merged.** The rail-fed DAC below was merged once and taken out before the landing, because vtrim
+  follows the rail at 0.427 V/V: the wake's frequency error at tt and 105 C read 0.1130 % against
+  0.1 %, the relock at ss_hot 3.340 us and the whole IP's start offset at ss_hot 0.0789 % against
+  0.05 % (review case Q1, review runs R2 and R5, loop bench run I3 on 7a278e0). The cell, the VCO
+  bench's start rows and the tuning tables on main are those from before it (`trim-dac`). The
+  DAC's replica diode was
   W 10 um at L 0.3 um beside an MN of L 0.15 um, so MN's current ran 7.7 to 14.0 times the
   replica's over the corners, and the DAC ran from the raw 1.8 V, so vtrim followed the supply at
   0.118 V/V at 1 MHz at ss_hot. Fix: the replica is two of MN's sixteen 5 um fingers at L 0.15 um,
@@ -630,12 +636,12 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   1.4 ppm apart at its 10 mV step. The bench's CPU count, as printed, rose 0.51, 0.67 and 1.03 min
   at tt, ss_hot and ff_cold (B1 to B3 against T1 to T3, each beside other runs), before
   the ff_cold cut, which saves about 0.75 min there.
-- **Rail sag in the start from the off state.** The VCO block bench, whose rail is a 1.0 V source
+- **Rail sag in the start from the off state (branch trim).** The VCO block bench, whose rail is a 1.0 V source
   through 1 Ohm, starts codes 8 and 0 at 175.3 and 217.1 ns at ss_hot (band 16, VCTRL 0.9 V, 5 ps,
   run T9), against 213.1 and 283.6 ns on the LDO's rail in the VCO bench (T2), where the rail falls
   to 0.943 V by 245 ns as the core's current and the DAC's come on. So part of the slow start is
   the LDO's answer to the enable's load step, which the DAC now adds to (`hilpll:spec:wake_rail_error`).
-- **Pushes counted twice in the wake bench.** The wake bench's frequency after the all-transistor
+- **Pushes counted twice in the wake bench (branch trim).** The wake bench's frequency after the all-transistor
   run is the rail push times the rail's move plus the gate push times vtrim's move. With the DAC on
   the rail the rail push, read through the LDO's reference, already holds vtrim following the rail,
   so the model bench at ss_hot (run T7, 0d6fc41) added that share twice: 0.173 % at 200 ns after a
@@ -651,7 +657,7 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   wake frequency error 0.0879 % (met), jitter 0.475 ps, and the model's VCO supply figure
   1.905 MHz/V with a supply jitter of 8.61 ps (13.80 in CI19), of which the divider's 8.06. The
   model's supply gain still adds MN's gate's transfer on top of the rail's (`trim-rail-paths`).
-- **Logic's tuning tables after the DAC change.** The lock moved from band 23 to 24 at ff_cold and
+- **Logic's tuning tables after the DAC change (branch trim).** The lock moved from band 23 to 24 at ff_cold and
   from VCTRL 1.010 to 0.928 V at ss_hot, so `tests/cases/logic_tuning_*.csv` were written again by
   `tests/logic/make_tables.py` from runs F1 to F3 (F1 and F2 on 478da5c, F3 on e1c0477; the
   tables' header names 0d6fc41, the commit checked out when they were converted, whose cells are
@@ -1469,6 +1475,12 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- I1 to I3: runs on the merged tree in its own worktree (2026-12-25). I1: `python3 -m hilpll.blockbench
+  benches/blocks/retime.spice tt ss_hot ff_cold` on 8b540b1 (08:40). I2 and I3: `signoff sim
+  signoff/hilpll.toml loop --corner ss_hot` on 8b540b1 (stopped at the settling run's operating
+  point) and on 7a278e0 (08:55 to 09:29, every lock row met, the start offset missed at 0.0789 %),
+  both with the rail-fed trim DAC merged.
+- R1 to R8: the review's runs on f651091 (2026-12-25 08:33 to 09:06), listed in the design review.
 - F6: `CORNER=tt make lock-full` on 4ab5bc1 in a clone of its own (2026-12-25 06:07 to 08:31, beside
   other runs, 141 CPU min, exit status 0).
 - U10 and U11: as U3 and U4 at ff_cold, on b6a2e98 (U10) and 3c97fbc (U11), side by side
