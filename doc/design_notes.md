@@ -983,6 +983,16 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   is static, and the retimer's standby figure with it is still 0.01 uW at tt (the logic bench's
   transistor run of the REF stages, `standby.analog_report`, on 5e1ad88).
 
+  When the branches met, the divider's last stage had become `tspc_div2_pfd` (PFD and charge
+  pump, below) while the path's last replica kept the plain stage's 1.4 and 0.7 um output, so the
+  reference input would have risen slowly and set the loop late by about as much as the slow
+  feedback edge had set it early. The last replica now takes `tspc_div2_pfd`'s 3 and 1.5 um output
+  and a copy of the counter stage's clock input as load. The retime block bench on 8b540b1 (run I1)
+  reads the latest and earliest phases at +220.2 and -216.6 ps at tt, +84.9 and -351.4 ps at ss_hot
+  and +278.4 and -95.5 ps at ff_cold, with bounds over every phase of +283.4 and -279.8, +148.6 and
+  -415.1, and +404.5 and -221.6 ps, and the review measured both PFD inputs' 20 to 80 % edges at
+  61 and 60 ps at tt and 82 and 82 ps at ss_hot (review run R4).
+
   The supply push of the feedback edge at the PFD is now the chain's edge's move less the
   reference path's for the same 20 mV push, both on transistors (`jitter.supply_figures`). Runs S1
   on 68c0e2b (the jitter bench's chain deck and a deck of the retimer and `ref_match` into the
