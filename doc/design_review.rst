@@ -987,7 +987,8 @@ covers it now.
      - Retime block bench at tt, ss_hot and ff_cold (run I1 on 8b540b1: latest +220, +85 and
        +278 ps, earliest -217, -351 and -96 ps over eight reference phases). The ``model`` bench's
        run at 105 C prints ``relock_first_edge_error_ps`` beside ``relock_us`` at every corner
-       (RELOCK_FIGURES).
+       (run CI21 on 13ca423: 2.420, 2.668 and 1.828 us from early bounds of -382.5, -415.1 and
+       -196.0 ps).
    * - P2
      - The trim DAC's replica (W 10 um, L 0.3 um) no longer matched MN (L 0.15 um), so MN's
        current at a code followed the corner, from 7.7 to 14 times the replica's.
@@ -1017,7 +1018,8 @@ covers it now.
        already holds. The DAC still runs from the raw supply; on branch ``trim`` the rail-fed DAC
        cut the VCO's supply push from -31.05 to -12.98 MHz/V at ss_hot and was taken out (Q1).
      - ``model`` bench prints the VCO's part and the feedback edge's part, with the feedback edge's
-       push, the reference path's push and their difference (RUN_SUPPLY).
+       push, the reference path's push and their difference (run CI21: +0.057, -0.009 and
+       +0.030 ps/mV at the PFD, supply jitter 6.35, 5.40 and 7.20 ps, ``stretch-rows``).
        ``tests/test_jitter.py`` holds known answers for each path counted once.
    * - P5
      - The README called every figure a schematic one, and the static phase error was swept over
@@ -1026,7 +1028,8 @@ covers it now.
      - The README's table names each figure's source and run, and its plots are made again from the
        landed design. The pump bench runs 0.4, 0.8, 0.9, 1.1 and 1.4 V and the lock point, and its
        20 seeds 0.4, 0.5, 0.8, 1.1 and 1.4 V.
-     - ``pump`` bench prints ``static_phase_error`` at 0.4 and 1.4 V (RUN_PUMP).
+     - ``pump`` bench prints ``static_phase_error`` at 0.4 and 1.4 V (run CI21: +22.8 and +8.9 ps at tt,
+       +29.6 and +9.8 ps at ss_hot, +17.7 and +7.9 ps at ff_cold; seeds -27.09 to +34.40 ps).
    * - P6
      - The settling run rested at -30.4 ps at tt while the pump bench put the offset at its lock
        point at -15.7 ps.
@@ -1036,7 +1039,7 @@ covers it now.
        ``ref_retime`` did, and the matched path's last stage drives the reference input alike.
        The pump bench measures its offsets at the PFD's inputs and at the lock point itself.
      - ``loop`` bench prints ``settle_resting_error_ps`` beside ``settle_pump_error_ps`` at every
-       corner (RUN_LOOP).
+       corner (run CI21: -15.8 against -13.2 ps at tt, +32.9 against +29.5 ps at ss_hot, -22.0 against -19.3 ps at ff_cold).
 
 Review of the matched reference path, the PFD stage and the rail-fed trim DAC
 -----------------------------------------------------------------------------

@@ -19,75 +19,93 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `cells/`
 
 ## Results
 
-The figures below are schematic figures, with junction areas and estimated wire loads, from one
-clean-clone run of `.ci/run` on commit ac35ed1 (run CI19, 2026-12-24, 8 cores; run CI20 on the final
-code gave every row the same figure), at the corners
-of the specification: tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C, resistors and capacitors high) and
-ff_cold (1.89 V, -40 C, low). The relock is taken at 105 C at each corner's process and supply.
-Every row that is not met stands in `signoff/pending` with its figure.
+The figures below come from one clean-clone run of `.ci/run` on commit 13ca423 (run CI21,
+2026-12-25, 8 cores) at the corners of the specification: tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C,
+resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). The relock and wake rows are taken
+at 105 C at each corner's process and supply. The source column says where each figure comes from:
+transistors (schematic netlists with junction areas and estimated wire loads), the settling run
+(PFD, pump, filter, bias and retimer as transistors, oscillator and dividers behavioural), the model
+(fitted to that corner's block benches) or an estimate (ngspice's devices are silent in a transient,
+so noise figures are built from `.noise` and simulated sensitivities). Every row that is not met
+stands in `signoff/pending` with its figure.
 
-| Row of the specification | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Lowest covered frequency (GHz) | at most 3.92 | 3.634 | 3.449 | 3.817 |
-| Highest covered frequency (GHz) | at least 4.08 | 4.452 | 4.301 | 4.594 |
-| Adjacent band overlap (band steps) | at least 0.333 | 1.88 | 1.37 | 2.60 |
-| VCO phase noise at 1 MHz (dBc/Hz), estimate | at most -102 at ss_hot | | -108.3 | |
-| Reference spur (dBc) | at most -42 | -91.7 | -90.9 | -89.2 |
-| Static phase error, worst over VCTRL 0.5 to 1.3 V (ps) | within +-40 | +23.9 | +28.3 | -20.8 |
-| Static phase error, 20 mismatch seeds (ps) | within +-40 at tt | -28.33 to +33.80 | | |
-| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | 1.851 | 1.842 | 1.901 |
-| Phase margin, same lock points (degrees) | at least 50 | 58.9 | 59.2 | 54.7 |
-| Lock, phase wander over the last 10 cycles (ps) | at most 5 | 0.295 | 1.302 | 0.109 |
-| Lock, frequency error (ppm) | at most 100 | 4.38 | 14.21 | 1.03 |
-| Model against the settling run's 100 ps step (% of the step) | at most 20 | 16.96 | 11.62 | 10.23 |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
-| Jitter, 10 kHz to 62.5 MHz (ps rms), estimate | at most 1.5 | 0.453 | 0.412 | 0.494 |
-| Jitter, stretch (ps rms) | at most 1.1 | 0.453 | 0.412 | 0.494 |
-| Supply jitter, 10 mV at 1 MHz (ps), stretch | at most 0.3 | 11.89 (unmet) | 13.80 (unmet) | 11.22 (unmet) |
-| Relock after 1 us to 1 ms of standby at 105 C (us) | at most 3 | 2.292 | 2.068 | 1.772 |
-| Cold start with band search (us) | at most 60 | 37.616 | 37.616 | 37.616 |
-| Power, standby power, logic flow | | not built | | |
+| Row of the specification | Limit | Source | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Lowest covered frequency (GHz) | at most 3.92 | transistors, VCO bench | 3.634 | 3.449 | 3.818 |
+| Highest covered frequency (GHz) | at least 4.08 | transistors, VCO bench | 4.452 | 4.301 | 4.594 |
+| Adjacent band overlap (band steps) | at least 0.333 | transistors, VCO bench | 1.88 | 1.37 | 2.60 |
+| VCO phase noise at 1 MHz (dBc/Hz) | at most -102 at ss_hot | estimate, pn bench | | -108.3 | |
+| Reference spur (dBc) | at most -42 | transistors, pump bench with the measured KVCO | -93.1 | -109.2 | -91.1 |
+| Static phase error, worst over VCTRL 0.4 to 1.4 V (ps) | within +-40 | transistors, pump bench | +23.9 | +29.6 | -20.8 |
+| Static phase error, 20 mismatch seeds (ps) | within +-40 at tt | transistors, pump bench | -27.09 to +34.40 | | |
+| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | model | 1.851 | 1.842 | 1.901 |
+| Phase margin, same lock points (degrees) | at least 50 | model | 58.9 | 59.2 | 54.7 |
+| Lock, phase wander over the last 10 cycles (ps) | at most 5 | settling run | 2.170 | 2.244 | 3.322 |
+| Lock, frequency error (ppm) | at most 100 | settling run | 6.92 | 9.85 | 10.70 |
+| Model against the settling run's 100 ps step (% of the step) | at most 20 | model and settling run | 16.32 | 12.44 | 13.31 |
+| Logic bench failures, unknown outputs after reset | 0, 0 | Icarus and cocotb around a plant | 0, 0 | | |
+| Jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 | model, estimate | 0.452 | 0.410 | 0.491 |
+| Jitter, stretch (ps rms) | at most 1.1 | model, estimate | 0.452 | 0.410 | 0.491 |
+| Supply jitter, 10 mV at 1 MHz (ps), stretch | at most 0.3 | model | 6.35 (unmet) | 5.40 (unmet) | 7.20 (unmet) |
+| Relock after 1 us to 1 ms of standby at 105 C (us), pending | at most 3 | model, wake on transistors | 2.420 | 2.668 | 1.828 |
+| Cold start with band search (us) | at most 60 | model, logic in Icarus | 37.616 | 37.616 | 37.616 |
+| Power, standby power, logic flow | | | not built | | |
+
+The relock is under 3 us at every corner, started from the worst first-edge error that the retimer
+bench measures over the reference's phase at that corner, but it stays in the pending list because
+the bench still leaves out the pump reference's recovery, the VCTRL monitor's leakage and every lock
+point but 4.00 GHz.
 
 Rows of the project's own configuration:
 
-| Row | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| VREF error after power-up from 0 V (%) | at most 3 | 0.51 | 0.60 | 0.15 |
-| Rail error after power-up from 0 V (%) | at most 3 | 0.77 | 1.04 | 0.08 |
-| Rail error at the end of the bias wait (%) | at most 1 | 0.52 | 0.70 | 0.44 |
-| Tank frequency error at the pump's enable after a wake, 105 C (%) | at most 0.1 | 0.063 | 0.032 | 0.063 |
-| Rail error from the pump's enable to 3 us after a wake, 105 C (mV) | at most 2 | 21.1 (unmet) | 20.3 (unmet) | 19.1 (unmet) |
-| Tank cycles in a feedback period, fewest and most | 32, 32 | 32, 32 | 32, 32 | 32, 32 |
-| Correction sign, every cycle (+1 is right) | at least 1 | 1 | 1 | 1 |
-| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | -0.012 | -0.020 | -0.018 |
+| Row | Limit | Source | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| VREF error after power-up from 0 V (%) | at most 3 | transistors, power-up bench | 0.51 | 0.60 | 0.15 |
+| Rail error after power-up from 0 V (%) | at most 3 | transistors, power-up bench | 0.77 | 1.04 | 0.08 |
+| Rail error at the end of the bias wait (%) | at most 1 | transistors, power-up bench | 0.52 | 0.70 | 0.44 |
+| Tank frequency error at the pump's enable after a wake, 105 C (%) | at most 0.1 | transistors, wake bench | 0.063 | 0.032 | 0.063 |
+| Rail error from the pump's enable to 3 us after a wake, 105 C (mV) | at most 2 | transistors, wake bench | 21.1 (unmet) | 20.3 (unmet) | 19.1 (unmet) |
+| Tank cycles in a feedback period, fewest and most | 32, 32 | transistors, whole loop | 32, 32 | 32, 32 | 32, 32 |
+| Correction sign, every cycle (+1 is right) | at least 1 | transistors, whole loop | 1 | -1 (unmet) | 1 |
+| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | transistors, whole loop | -0.013 | -0.019 | -0.021 |
+
+The correction sign is judged against zero phase error. With the matched reference path the whole
+transistor run now starts within 6 ps of the reference at ss_hot, inside the pump's own zero-drift
+offset there (+29.5 ps), so every cycle moves toward that offset and reads as wrong-way
+(`hilpll:spec:transistor_correction_sign` in the pending list).
 
 Other figures of the same run:
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Locked band and VCTRL at the grown swing (V) | 15, 0.860 | 8, 1.010 | 23, 0.873 |
-| KVCO at the locked point (MHz/V), frequency falls as VCTRL rises | 75.4 | 69.0 | 79.3 |
-| KVCO over every lock point, grown or screened (MHz/V) | 70.6 to 81.6 | 60.5 to 80.7 | 60.3 to 84.0 |
-| Bandwidth over every lock point, grown or screened (MHz) | 1.582 to 1.851 | 1.357 to 1.842 | 1.379 to 1.901 |
-| Rail push at the grown swing (MHz/V) | -93.4 | -42.6 | -137.7 |
-| MN's gate push at the grown swing (MHz/V) | -237.9 | -178.2 | -301.1 |
-| Varactor range (band steps) | 3.07 | 2.54 | 3.94 |
-| VCO core current at trim code 8 (mA) | 1.79 | 1.60 | 2.04 |
-| Icp times R1 (V) | 2.959 | 2.984 | 2.928 |
-| PFD reset pulse (ps) | 224 | 282 | 173 |
-| Divider latency, tank to the 250 MHz stage (ps) | 617 | 839 | 466 |
-| First feedback edge after the release, behind REF (ns) | 1.12 | 1.60 | 1.02 |
+| Figure | Source | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Locked band and VCTRL at the grown swing (V) | transistors, VCO bench | 15, 0.860 | 8, 1.010 | 23, 0.873 |
+| KVCO at the locked point (MHz/V), frequency falls as VCTRL rises | transistors, VCO bench | 75.4 | 69.0 | 79.3 |
+| KVCO over every lock point, grown or screened (MHz/V) | transistors, model bench | 70.6 to 81.6 | 60.5 to 80.7 | 60.3 to 84.0 |
+| Bandwidth over every lock point, grown or screened (MHz) | model | 1.582 to 1.851 | 1.357 to 1.842 | 1.379 to 1.901 |
+| Rail push at the grown swing (MHz/V) | transistors, VCO bench | -93.4 | -42.6 | -137.7 |
+| MN's gate push at the grown swing (MHz/V) | transistors, VCO bench | -237.9 | -178.2 | -301.1 |
+| VCO push from the 1.8 V supply, all paths (MHz/V) | transistors, VCO bench | -35.2 | -31.0 | -39.3 |
+| Feedback edge against the supply at the PFD (ps/mV) | transistors, model bench | +0.057 | -0.009 | +0.030 |
+| Varactor range (band steps) | transistors, VCO bench | 3.07 | 2.54 | 3.94 |
+| VCO core current at trim code 8 (mA) | transistors, VCO bench | 1.79 | 1.60 | 2.04 |
+| Icp times R1 (V) | transistors, pump bench | 2.959 | 2.984 | 2.928 |
+| PFD reset pulse (ps) | transistors, pump bench | 220 | 273 | 168 |
+| Settling run's resting error, and the pump bench's offset at that VCTRL (ps) | settling run, transistors | -15.8, -13.2 | +32.9, +29.5 | -22.0, -19.3 |
+| Divider latency, tank to the 250 MHz stage (ps) | transistors, whole loop | 617 | 839 | 466 |
+| First feedback edge after the release, against the delayed reference (ps) | transistors, whole loop | -93 | +6 | +93 |
+| First edge's early and late bounds over the reference's phase, 105 C (ps) | transistors, retimer bench in the model bench | -382, +306 | -415, +149 | -196, +368 |
 
-The LDO now filters VREF through 500 kOhm and 10 pF and holds the rail through standby with a small
-regular-threshold pass, and the VCO's well-tap divider is off in standby. That brought the rail's
-phase-noise sources to -120.2 dBc/Hz at ss_hot, the jitter under the stretch row at every corner and
-the relock under 3 us at every corner. The wake bench in the model bench's run at 105 C wakes bias_gen,
-the LDO, the VCO, the pump and the PFD after 1 us and 1 ms of standby. The tank runs within 0.063 %
-of its locked frequency when the pump comes on, but the rail is still 19 to 21 mV off after the pump's
-enable as the core's current returns, against the row's 2 mV. MN's gate sources (-110.0 dBc/Hz
-against -112) and the gate push at ss_hot (3.2 MHz/V over the architecture's line) stay open. The
-supply-jitter stretch row misses at every corner; it gates nothing. Power, standby power, the
-layout and the OpenROAD flow are not built yet.
+The matched reference path (`ref_match`) delays REF to the PFD by the feedback chain's
+release-to-edge latency on the same supply, so the first feedback edge after a wake lands within
+0.42 ns of the reference at every corner, where it trailed by 1.0 to 1.6 ns, and the chain's supply
+push is cancelled at the PFD to within 0.06 ps/mV, where the chain alone moved 0.48 to 1.15 ps/mV.
+The divider's last stage now drives the PFD as strongly as the reference path does, which moved the
+loop's resting error at tt from -30.4 ps to -15.8 ps, within 3.4 ps of the pump bench's own offset
+at every corner. The VCO's supply push through the trim DAC, which still runs from the raw supply,
+now sets the supply-jitter stretch row. A trim DAC on the rail with a replica of MN's own finger was
+tried and taken out, because its vtrim followed the rail's wake sag (`trim-dac`). MN's gate sources
+(-110.0 dBc/Hz against -112) and the gate push at ss_hot (3.2 MHz/V over the architecture's line)
+stay open. Power, standby power, the layout and the OpenROAD flow are not built yet.
 
 ![Phase noise by source at ss_hot](doc/plots/phase_noise_sources.png)
 
@@ -95,10 +113,11 @@ layout and the OpenROAD flow are not built yet.
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
-The plots come from `signoff sim` runs of the pn bench at ss_hot on dd42c4a and the loop bench at
-tt on f079a32, and from `python3 -m hilpll.bench.vco --full-table --corner tt` on f079a32, which
-hold the same cells as run CI15; their benches then took 5 ps short runs and long runs read over
-100 to 120 ns.
+The plots are drawn by `python3 -m hilpll.plots` from run CI21 on 13ca423: the pn bench's sources
+at ss_hot, the loop bench's settling run at tt and the VCO bench's tuning table at tt, which holds
+three VCTRL points a band (0.4, 0.9 and 1.4 V). The settling run's first error of -1.07 ns is the
+bench's own: its behavioural divider has no chain latency, while the reference now passes the
+matched path (`loop-settle-start`).
 
 ## Quick start
 
@@ -121,9 +140,13 @@ read the rows as well as the exit status.
 bench once, and holds each figure to the specification's limits and to the project's own rows. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason.
 `.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending` and its own wall and CPU time. Run CI20 on the final code
-(22eaad5) took 42.6 min of wall time on 8 cores, inside the aim of 50 min, and 230.3 CPU min, over
-the aim of 180, most of the excess in the wake bench (`ci-cpu-time` in `signoff/pending`).
+`signoff/` and prints `signoff/pending` and its own wall and CPU time. Run CI21 on 13ca423 took
+46.2 min of wall time on 8 cores, inside the aim of 50 min, and 216.8 CPU min, over the aim of 180,
+most of it in the loop bench and the wake runs (`ci-cpu-time` in `signoff/pending`). It ended
+`SIGNOFF FAIL` on three items that the pending list did not yet hold: the correction sign at ss_hot,
+the LDO fault's stopped run at tt and a pending row for the relock under which nothing failed any
+more. The list now holds the first two and states the relock's open terms under a key of its own
+(`relock-terms`), and `.ci/run` was not run again on it.
 
 Other targets:
 
@@ -173,7 +196,10 @@ as the specification allows:
 
 `make lock-full` runs the whole transistor loop through the same sequence. At tt on the final core
 (run F5 in the design notes, f079a32) it locked before the step, ended with 0.243 ps of wander and
-3.71 ppm, and the model differs from its response by 15.47 % of the step.
+3.71 ppm, and the model differs from its response by 15.47 % of the step. On 4ab5bc1, with the held
+standby rail and the LDO's filtered reference, it did not settle (run F6: 117.4 ps before the step,
+6.78 ps of wander, 90.9 ppm and 84.05 % against the model at the end, still drifting). It was not
+run on the current design (`lock-full-signs`).
 
 Where a deck's operating point fails at a corner off 27 C (the whole IP at ff_cold), the bench solves
 it at 27 C first and starts the corner's own operating point from those node levels.
