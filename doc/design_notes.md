@@ -1057,6 +1057,17 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 - **Pump bench with the mirrored wiring.** After the loop polarity fix the analog top drives the pump's
   down input from the PFD's up output, but the pump bench still wired up to up, so its static phase
   error and spur belonged to a pump the top does not build. Fix: the bench wires the pump as the top.
+- **Run CI21 failed on three items.** The whole transistor run at ss_hot now releases 5.7 ps from
+  the reference, inside the pump's +29.5 ps zero-drift offset, so its nine cycles all moved toward
+  that offset and the correction-sign row, judged against zero, read -1. The planted LDO fault's
+  power-up run at tt stopped 502 us into the 1 ms ramp on the varactor model's cosh, so that row had
+  no value at tt and signoff saw no pass-to-fail, although ss_hot and ff_cold failed it. The relock
+  row met its limit from the measured first edge, and signoff refuses a pending row under which
+  nothing fails. Fix: the first two stand in the pending list as misses with their figures
+  (`hilpll:spec:transistor_correction_sign`, `hilpll:faults:ldo_integrator_inputs_swapped`), and
+  the relock's terms that the bench still leaves out stand under `relock-terms`. Judging the sign
+  against the pump's offset, and a power-up bench that reads a broken IP through such a stop, are
+  not built.
 - **Settling run stopped at ss_hot on the merged tree.** With the matched reference path, the PFD
   stage and the rail-fed trim DAC merged, the open settling run's operating point at ss_hot went
   through dynamic gmin stepping, and the kit poly resistor's body in the VCTRL monitor printed "out
@@ -1491,6 +1502,12 @@ The runs that the README, these notes and the pending list name are listed here,
   point) and on 7a278e0 (08:55 to 09:29, every lock row met, the start offset missed at 0.0789 %),
   both with the rail-fed trim DAC merged.
 - R1 to R8: the review's runs on f651091 (2026-12-25 08:33 to 09:06), listed in the design review.
+- CI21: `.ci/run` on a clean clone of 13ca423 (2026-12-25 09:34 to 10:21, 8 cores, HOME empty,
+  nothing else running). SIGNOFF FAIL (exit 1), 602 tests passed, 26 of 36 spec items, 4 of 5
+  planted faults caught, 46.2 min of wall time and 216.8 CPU min. The three failed items are in the
+  Benches section below.
+- CI21b: `signoff run signoff/hilpll.toml --only faults` on a clean clone of 21677d1, with the
+  pending list that holds CI21's failed items (2026-12-25, after CI21).
 - F6: `CORNER=tt make lock-full` on 4ab5bc1 in a clone of its own (2026-12-25 06:07 to 08:31, beside
   other runs, 141 CPU min, exit status 0).
 - U10 and U11: as U3 and U4 at ff_cold, on b6a2e98 (U10) and 3c97fbc (U11), side by side
