@@ -1507,7 +1507,8 @@ The runs that the README, these notes and the pending list name are listed here,
   planted faults caught, 46.2 min of wall time and 216.8 CPU min. The three failed items are in the
   Benches section below.
 - CI21b: `signoff run signoff/hilpll.toml --only faults` on a clean clone of 21677d1, with the
-  pending list that holds CI21's failed items (2026-12-25, after CI21).
+  pending list that holds CI21's failed items (2026-12-25 10:23 to 10:48). It was stopped by its own
+  25 min limit while the faulted power-up runs were still going, so it gave no verdict.
 - F6: `CORNER=tt make lock-full` on 4ab5bc1 in a clone of its own (2026-12-25 06:07 to 08:31, beside
   other runs, 141 CPU min, exit status 0).
 - U10 and U11: as U3 and U4 at ff_cold, on b6a2e98 (U10) and 3c97fbc (U11), side by side
