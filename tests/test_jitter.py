@@ -293,6 +293,38 @@ def test_reference_deck_runs_the_retimer_enabled_into_the_matched_path():
     assert "xpfd_input ref_pfd 0 " in deck
 
 
+
+def test_reference_deck_holds_the_swing_when_given():
+    print("REF_CLK held at 1.8 V while the supply is pushed to 1.82 V")
+    ctx = SimpleNamespace(header=Path("/h/header.spice"), netlist=Path("/h/netlist.spice"))
+    deck = jitter.reference_deck(ctx, 1.82, swing=1.8)
+    assert "vdd vdd 0 1.82\n" in deck and "pulse(0 1.8 " in deck and "pulse(0 1.82 " not in deck
+
+
+def test_pfd_pushes_known_answer():
+    print("feedback -0.713 ps/mV against the reference path's -0.770 and -0.736 ps/mV")
+    pushes, worse = jitter.pfd_pushes(-0.713e-9, {"follows": -0.770e-9, "held": -0.736e-9})
+    assert pushes["follows"] == pytest.approx(0.057e-9) and pushes["held"] == pytest.approx(0.023e-9)
+    assert worse == "follows"
+
+
+@pytest.mark.parametrize("follows, held, expected", [
+    (-0.70e-9, -0.75e-9, "held"), (-0.75e-9, -0.70e-9, "follows"),
+    (-0.68e-9, -0.76e-9, "held"), (-0.76e-9, -0.68e-9, "follows"),
+])
+def test_pfd_pushes_take_the_larger_size_in_both_orders(follows, held, expected):
+    print(f"reference path {follows * 1e9:+.2f} and {held * 1e9:+.2f} ps/mV against -0.71 ps/mV")
+    _, worse = jitter.pfd_pushes(-0.71e-9, {"follows": follows, "held": held})
+    assert worse == expected
+
+
+@pytest.mark.parametrize("references", [{}, {"follows": float("nan"), "held": -0.7e-9}, {"held": float("inf")}])
+def test_pfd_pushes_refuse_a_missing_or_garbled_push(references):
+    print(f"reference path pushes {references}")
+    with pytest.raises(ValueError):
+        jitter.pfd_pushes(-0.71e-9, references)
+
+
 # filter and loop
 
 def test_filter_noise_at_low_frequency_is_the_capacitive_divide():

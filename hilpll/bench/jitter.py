@@ -43,6 +43,7 @@ EDGE_PUSH_V = 20e-3
 # reference path: its edges from 1 ns, and the second one read
 REFERENCE_START = 1e-9
 REFERENCE_TIME = 12e-9
+REFERENCE_CASES = {"follows": "following the supply", "held": "held at the corner's supply"}
 GROUPS = {"xdiv4": "tspc", "xdiv3": "tspc", "xdiv2": "tspc", "xdiv1": "tspc", "xfbconv": "converter",
           "xprescale": "prescaler"}
 
@@ -206,16 +207,20 @@ def feedback_edge(ctx, folder, f_hz, vdd, name, saved=("fb_125m",)):
     return time_axis, waves, float(rises[-1])
 
 
-def reference_deck(ctx, vdd):
-    """The reference from a kit resistor through the retimer's replica and the matched path to the PFD's load."""
+def reference_deck(ctx, vdd, swing=None):
+    """The reference from a kit resistor through the retimer's replica and the matched path to the PFD's load.
+
+    REF_CLK swings from 0 to SWING, or to the supply VDD when SWING is None.
+    """
     mim = "sky130_fd_pr__cap_mim_m3_1"
+    swing = vdd if swing is None else swing
     return "\n".join([
         "* reference path to the PFD",
         pump.includes(ctx).rstrip(),
         ".options method=trap",
         f"vdd vdd 0 {vdd}",
         pump.static_drive(vdd).rstrip(),
-        f"vref ref_source 0 pulse(0 {vdd} {REFERENCE_START:.3e} 50p 50p 3.95n 8n)",
+        f"vref ref_source 0 pulse(0 {swing} {REFERENCE_START:.3e} 50p 50p 3.95n 8n)",
         "xrref ref_source ref_clk 0 sky130_fd_pr__res_high_po_0p35 l=1",
         "xretime vdd 0 high ref_clk high ref_retimed div_rst_q pfd_rst_q ref_retime",
         "xmatch vdd 0 ref_retimed ref_pfd ref_match",
@@ -228,11 +233,11 @@ def reference_deck(ctx, vdd):
     ]) + "\n"
 
 
-def reference_edge(ctx, folder, vdd, name):
-    """Time of the reference path's last rising edge at the PFD in a short run at supply VDD."""
+def reference_edge(ctx, folder, vdd, name, swing=None):
+    """Time of the reference path's last rising edge at the PFD in a short run at supply VDD, REF_CLK to SWING."""
     control = [".control", "set num_threads=1", f"tran 2p {REFERENCE_TIME:.3e} 0 {CHAIN_STEP:.3e}",
                f"wrdata {name}.txt v(ref_pfd)", ".endc", ".end"]
-    spice.run(reference_deck(ctx, vdd) + "\n".join(control) + "\n", folder, name)
+    spice.run(reference_deck(ctx, vdd, swing) + "\n".join(control) + "\n", folder, name)
     time_axis, waves = spice.read_wrdata(folder / f"{name}.txt", ["ref_pfd"])
     rises = measure.crossings(time_axis, waves["ref_pfd"], 0.5 * vdd, "rise")
     rises = rises[rises > REFERENCE_START + 8e-9]
@@ -352,6 +357,19 @@ def supply_gain(transfer, rail_hz_per_v, gate_hz_per_v, kvco_hz_per_v, share):
     return rail_hz_per_v * transfer["rail"] + gate_hz_per_v * transfer["gate"] + abs(kvco_hz_per_v) * wells
 
 
+def pfd_pushes(feedback_s_per_v, references):
+    """The feedback edge's push less the reference path's for each REF_CLK case, and the case of the largest."""
+    if not references:
+        raise ValueError("no reference path's push")
+    pushes = {}
+    for case, reference in references.items():
+        push = feedback_s_per_v - reference
+        if not math.isfinite(push):
+            raise ValueError(f"the push at the PFD with REF_CLK {case} is {push!r} s/V")
+        pushes[case] = push
+    return pushes, max(pushes, key=lambda case: abs(pushes[case]))
+
+
 def supply_figures(ctx, folder, params, lock, vco_figures, last_edge):
     header, netlist = ctx.header.resolve(), ctx.netlist.resolve()
     print(f"supply: VCO transfer at {RIPPLE_HZ / 1e6:g} MHz and a {EDGE_PUSH_V * 1e3:g} mV push of the chain", flush=True)
@@ -370,13 +388,22 @@ def supply_figures(ctx, folder, params, lock, vco_figures, last_edge):
             f"the pushed chain's edge lies {(pushed - last_edge) * 1e12:.1f} ps off, over a quarter tank cycle")
     feedback_s_per_v = (pushed - last_edge) / EDGE_PUSH_V
 
-    # reference path's edge for the same push, taken from the feedback edge's at the PFD
+    # reference path's edge for the same push, with REF_CLK's swing following the supply and held
+    # The specification leaves REF_CLK's source open, so both cases are run and the worse one is taken.
     nominal = reference_edge(ctx, folder, ctx.corner.vdd, "reference_path")
-    reference_s_per_v = (reference_edge(ctx, folder, ctx.corner.vdd + EDGE_PUSH_V, "reference_supply") - nominal) / EDGE_PUSH_V
-    edge_s_per_v = feedback_s_per_v - reference_s_per_v
-    print(f"supply: feedback edge {feedback_s_per_v * 1e9:+.4f} ps/mV, reference path {reference_s_per_v * 1e9:+.4f} "
-          f"ps/mV, at the PFD {edge_s_per_v * 1e9:+.4f} ps/mV (transistor runs, {EDGE_PUSH_V * 1e3:g} mV push)",
-          flush=True)
+    pushed_supply = ctx.corner.vdd + EDGE_PUSH_V
+    references = {
+        "follows": (reference_edge(ctx, folder, pushed_supply, "reference_supply") - nominal) / EDGE_PUSH_V,
+        "held": (reference_edge(ctx, folder, pushed_supply, "reference_held", swing=ctx.corner.vdd) - nominal)
+        / EDGE_PUSH_V,
+    }
+    pushes, worse = pfd_pushes(feedback_s_per_v, references)
+    reference_s_per_v, edge_s_per_v = references[worse], pushes[worse]
+    for case in REFERENCE_CASES:
+        print(f"supply: REF_CLK's swing {REFERENCE_CASES[case]}: feedback edge {feedback_s_per_v * 1e9:+.4f} ps/mV, "
+              f"reference path {references[case] * 1e9:+.4f} ps/mV, at the PFD {pushes[case] * 1e9:+.4f} ps/mV "
+              f"(transistor runs, {EDGE_PUSH_V * 1e3:g} mV push)", flush=True)
+    print(f"supply: the supply jitter takes the case with REF_CLK's swing {REFERENCE_CASES[worse]}", flush=True)
 
     oscillator, edge, total = noise.supply_jitter_s(params, gain, edge_s_per_v, RIPPLE_V, RIPPLE_HZ)
     return {
@@ -389,6 +416,10 @@ def supply_figures(ctx, folder, params, lock, vco_figures, last_edge):
         "supply_divider_ps_per_mv": edge_s_per_v * 1e12 / 1e3,
         "supply_feedback_ps_per_mv": feedback_s_per_v * 1e12 / 1e3,
         "supply_reference_ps_per_mv": reference_s_per_v * 1e12 / 1e3,
+        "supply_reference_follows_ps_per_mv": references["follows"] * 1e12 / 1e3,
+        "supply_reference_held_ps_per_mv": references["held"] * 1e12 / 1e3,
+        "supply_divider_follows_ps_per_mv": pushes["follows"] * 1e12 / 1e3,
+        "supply_divider_held_ps_per_mv": pushes["held"] * 1e12 / 1e3,
     }
 
 
