@@ -42,18 +42,26 @@ Xout_down q state vss vss sky130_fd_pr__nfet_01v8 w={out_down} l=0.15 ad={0.29*o
 
 * The first feedback edge after the release comes two tank cycles (half a prescaler cycle and the
 * mean wait for the falling prescaler edge) and four TSPC stages after the releasing reference edge.
-* The tank cycles are a fixed time, so a kit RC makes them, whose delay follows neither the corner
-* nor, with the receiving gate's threshold near half the supply, the supply. The stages are replicas
-* of the TSPC stage on the same supply, so they follow the chain over corners and take out its
-* supply push at the PFD.
+* The stages are replicas of the TSPC stage on the same supply, so they follow the chain over corners
+* and take out most of its supply push at the PFD. The tank cycles are a fixed time that nothing on
+* the path can copy. A kit RC follows the passives' corner and a gate the transistors', so the
+* fixed time is made by a shorter RC and one more replica stage, whose spreads add to less over the
+* corners and crossings than either alone. The replica also carries the supply push of the
+* prescaler and converter, which the four stages leave out.
 
-* fixed delay of two tank cycles
+* RC, read at half the supply
+* A plain inverter on the slow RC edge switched when the RC had fallen to 34 % of the supply at ss
+* and -40 C, where its two thresholds fill the supply, against 42 % at tt. The low-threshold receiver
+* switches at 44 to 48 % at every corner and crossing.
 Xfixed_in_up fixed_drive ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ on resistance small beside the RC's resistor
 Xfixed_in_down fixed_drive ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ on resistance small beside the RC's resistor
-Xfixed_res fixed_drive fixed vss sky130_fd_pr__res_high_po_0p35 l=9  $ RC of two tank cycles, centred over the corners
-Xfixed_cap fixed vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ RC of two tank cycles
-Xfixed_out_up stage0 fixed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a fast output edge, so stage1's input takes no supply push
-Xfixed_out_down stage0 fixed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a fast output edge, so stage1's input takes no supply push
+Xfixed_res fixed_drive fixed vss sky130_fd_pr__res_high_po_0p35 l=6.75  $ with the extra stage, centres the first edge over the corners
+Xfixed_cap fixed vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ RC of about a tank cycle and a half
+Xfixed_out_up fixed_out fixed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low threshold, four times the NMOS, so it switches near half the supply
+Xfixed_out_down fixed_out fixed vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low threshold, small, so the slow edge's crowbar current stays low
+
+* the rest of the fixed time, a stage that follows the transistors
+Xstage0 vdd vss fixed_out stage0 ref_match_stage
 
 * four stages, as the chain from the first TSPC stage to the PFD
 Xstage1 vdd vss stage0 stage1 ref_match_stage
@@ -67,6 +75,7 @@ Xcounter_load_up counter_load ref_pfd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 Xcounter_load_down counter_load ref_pfd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as the counter stage's clock input
 
 * wires between the stages, as between TSPC stages
+Xwire_fixed_out fixed_out vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80  $ 15 um x 0.12 fF/um = 1.8 fF
 Xwire_stage0 stage0 vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80  $ 15 um x 0.12 fF/um = 1.8 fF
 Xwire_stage1 stage1 vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80  $ 15 um x 0.12 fF/um = 1.8 fF
 Xwire_stage2 stage2 vss sky130_fd_pr__cap_mim_m3_1 w=0.80 l=0.80  $ 15 um x 0.12 fF/um = 1.8 fF
