@@ -342,7 +342,7 @@ that reading's, each with what covers it now.
        replicas of the TSPC stage and a kit RC for the two tank cycles of the wait), so the first
        edge lands within 0.42 ns of REF over every phase at tt, ss_hot and ff_cold, and the
        model's relock starts from the retime bench's late and early bounds at its corner. The
-       crossing ss_cold reaches -552 ps.
+       crossing ss_cold reached -552 ps, and -400.7 ps since case Q3's repair (run RM6).
      - Retime block bench at five corners (runs E2 and E4 in the design notes) and the model
        bench's relock run at 105 C at every corner (runs M4 to M6), which prints
        ``relock_first_edge_error_ps`` beside ``relock_us`` (``hilpll:spec:relock`` stays pending
@@ -1082,10 +1082,14 @@ bench at tt and ff_cold were not run by the reader.
      - The first edge's early bound at the crossing ss_cold is -561.0 ps, because the RC's fall
        follows the R times C corner by 28 % and its receiver switches late at ss and -40 C.
      - medium
-     - Not repaired. Cut the fixed delay's spread (passives whose corners cancel, a receiver whose
-       threshold is a ratio of the supply, or a shorter RC with the rest made by gates), then
-       centre again, since ff_cold's late bound is +404.5 ps.
-     - Retime block bench at ss_cold and ff_hot_low (``review-ref-match``).
+     - Repaired. The RC is read by a low-threshold inverter, which switches at 44 to 48 % of the
+       supply at every corner and crossing, where the plain one switched at 34 % at ss_cold and
+       42 % at tt. A fifth replica stage makes about 150 ps of the fixed time and a shorter RC
+       (6.75 um) the rest, so the passives' spread and the transistors' part at the crossings. No
+       passives cancel, because a kit corner moves every resistor and capacitor the same way.
+     - Retime block bench at the three corners and four crossings (runs RM1 and RM6 in the design
+       notes): every bound within 0.42 ns, ff_cold's late bound +416.6 ps and ss_hot's early bound
+       -411.1 ps setting it, ss_cold's early bound -400.7 ps where it was -561.0 ps.
    * - Q4
      - ``vco_start_slowest`` is judged at band 16 only. At ss_hot and code 0, band 8 starts in
        231.3 ns and band 12 in 250.85 ns, and ff_cold's band 30 in 106.2 ns. The wake bench's deck
@@ -1098,8 +1102,15 @@ bench at tt and ff_cold were not run by the reader.
      - The reference path's supply push moves by 0.034 ps/mV at tt with REF_CLK's swing held
        rather than following the supply, more than the 0.03 ps/mV budget.
      - low
-     - Not repaired. State what drives REF_CLK and take the worse case.
-     - ``model`` bench supply figures (``review-ref-match``, ``stretch-rows``).
+     - The specification gives REF_CLK's frequency alone. Both usual sources are taken, a CMOS
+       clock buffer on the IP's 1.8 V supply (swing follows it) and a crystal oscillator's buffer
+       on its own supply (swing held), and the ``model`` bench's supply figures run the reference
+       path both ways and take the worse push at the PFD (Logic, section REF_CLK).
+     - ``model`` bench prints ``supply_divider_follows_ps_per_mv`` and
+       ``supply_divider_held_ps_per_mv`` (run RM7 on 4e592c6: the following swing is the worse
+       case at every corner, +0.0665, +0.0303 and +0.0539 ps/mV at tt, ss_hot and ff_cold, over
+       the 0.03 ps/mV budget at tt and ff_cold, in ``stretch-rows``). ``tests/test_jitter.py``
+       holds the pick of the worse case in both orders.
 
 The loop bench on the same tree with the PFD stage's drive matched in ``ref_match`` (run I3 on
 7a278e0) met every lock row at ss_hot but read the whole IP's start offset at 0.0789 % against its

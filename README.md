@@ -99,6 +99,12 @@ The matched reference path (`ref_match`) delays REF to the PFD by the feedback c
 release-to-edge latency on the same supply, so the first feedback edge after a wake lands within
 0.42 ns of the reference at every corner, where it trailed by 1.0 to 1.6 ns, and the chain's supply
 push is cancelled at the PFD to within 0.06 ps/mV, where the chain alone moved 0.48 to 1.15 ps/mV.
+Since CI21 the path's fixed time is read by a low-threshold receiver and partly made by a fifth
+replica stage, which keeps the first edge within 0.42 ns also at the four crossings, where ss_cold
+reached 0.56 ns (retime block bench, run RM6 in the design notes). The supply push at the PFD now
+takes the worse of REF_CLK's two likely sources, a swing that follows the supply or one that is
+held, and reads +0.067, +0.030 and +0.054 ps/mV at tt, ss_hot and ff_cold on that path (run RM7).
+The table's figures above are still CI21's.
 The divider's last stage now drives the PFD as strongly as the reference path does, which moved the
 loop's resting error at tt from -30.4 ps to -15.8 ps, within 3.4 ps of the pump bench's own offset
 at every corner. The VCO's supply push through the trim DAC, which still runs from the raw supply,

@@ -1052,6 +1052,69 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   then read the next one. Fix: the model's runner takes the run's reference delay too. The bench
   took 29.6 CPU min (whole transistor run 16.9, settling run 11.3), against 18.1 in r_loop_tt.
 
+- **First edge up to 0.56 ns early at the crossing ss_cold.** The retime block bench on 06fb287
+  (run RM1) put the matched path's early bound at ss_cold at -561.0 ps, with every phase early
+  (latest -61.0 ps), and ff_cold's late bound at +404.5 ps (review case Q3). A deck of the retimer
+  and the matched path alone, with the chain's stages probed in the block bench, split the path
+  (runs RM2). The part of the chain that the fixed time stands for, the mean 0.5 ns of wait, the
+  retimer's release skew and the chain's stages less the replicas, came to 519 to 527 ps over the
+  three corners and four crossings, so the whole spread was the path's. The plain receiver took
+  304 ps at ss_cold against 115 ps at tt, because there the RC had fallen to 34 % of the supply
+  before it switched (42 % at tt), and the RC itself ran 19 % longer than at tt at ss_cold and 31 %
+  at ss_hot.
+
+  Fix: the receiver is a low-threshold inverter (lvt PMOS 4 um by 0.35 um, lvt NMOS 1 um), which
+  switches at 44 to 48 % of the supply at every corner and crossing. Passives whose corners cancel
+  were not available, because a kit corner moves every resistor and every capacitor the same way
+  (res_high raises high_po's sheet resistance by 14 % and cap_high the MIM's by 11.5 %). So a fifth
+  replica stage now makes about 150 ps of the fixed time and a shorter RC the rest (6.75 um against
+  9 um). The RC follows the passives and the stage the transistors, which move together at the
+  three corners but apart at the passive crossings, where the RC alone had spread the most. The
+  stage also carries a supply push that the receiver no longer has. With the low-threshold receiver
+  alone, the path pushed about -0.61 ps/mV at tt against the chain's -0.713, which would have left
+  -0.10 ps/mV at the PFD.
+
+  | Corner | RM1, 06fb287: latest, earliest (ps) | Bounds (ps) | RM6, 4e592c6: latest, earliest (ps) | Bounds (ps) |
+  |---|---|---|---|---|
+  | tt | +220.2, -216.6 | +283.4, -279.8 | +239.0, -197.8 | +302.2, -261.0 |
+  | ss_hot | +84.9, -351.4 | +148.6, -415.1 | +88.9, -347.4 | +152.6, -411.1 |
+  | ff_cold | +278.4, -95.5 | +404.5, -221.6 | +290.6, -83.4 | +416.6, -209.4 |
+  | ss_cold | -61.0, -497.0 | +3.0, -561.0 | +99.3, -336.7 | +163.3, -400.7 |
+  | ff_hot_low | +311.9, -123.9 | +376.2, -188.1 | +259.3, -176.5 | +323.6, -240.7 |
+  | ff_passives_high | +61.1, -375.8 | +124.2, -438.9 | +148.7, -288.2 | +211.8, -351.3 |
+  | ss_passives_low | +358.6, -79.6 | +420.4, -141.4 | +290.9, -147.3 | +352.7, -209.2 |
+
+  Every bound is now within 0.42 ns of the reference at the three corners and the four crossings.
+  ff_cold's late bound and ss_hot's early bound set the figure, 83 and 89 ps inside 0.5 ns,
+  because the RC and the stage both follow the corner between them. The eight phases at ff_cold
+  span only 374 ps, since a reference 250 ps later can give the same first edge there (review
+  cases D7 and D8 of `release_sync`), so its bounds lie 31 ps further out than the other corners'.
+  Two earlier sizes were run at all seven (RM4, lvt receiver 8 and 2 um with 5.7 um of RC: +424.0
+  ps at ff_cold, -381.1 ps at ss_hot; RM5, 4 and 1 um with 6.4 um: +428.4 and -392.8 ps). The
+  smaller receiver draws about 11 uA less at tt from its crowbar on the slow edge. A receiver with
+  a weaker PMOS (3 or 2 um with the 1 um NMOS) switches lower and spread more (RM2). The path now
+  draws 61.6 to 80.5 uA at 125 MHz over the corners and crossings, against 51.8 to 64.5 uA (RM6
+  against RM1), about 22 uW more at tt. In standby the retimer with the path takes 0.03 uW at tt (run RM8,
+  `standby.analog_report` on 4e592c6), against 0.01 uW, from the low-threshold PMOS's leakage.
+
+  The supply push at the PFD now takes the worse of two REF_CLK sources (Logic, section REF_CLK),
+  its swing following the supply and held at the corner's supply. Both cases, 20 mV push on
+  transistors (runs RM3 on 06fb287's cell and RM7 on 4e592c6, the model bench's functions at 4.0
+  GHz):
+
+  | Corner | Feedback edge (ps/mV) | RM3: reference path, following and held (ps/mV) | At the PFD (ps/mV) | RM7: reference path, following and held (ps/mV) | At the PFD (ps/mV) |
+  |---|---|---|---|---|---|
+  | tt | -0.7129 | -0.7703, -0.7359 | +0.0574, +0.0230 | -0.7794, -0.7450 | +0.0665, +0.0321 |
+  | ss_hot | -1.1119 | -1.1027, -1.0524 | -0.0092, -0.0595 | -1.1422, -1.0917 | +0.0303, -0.0201 |
+  | ff_cold | -0.4706 | -0.5023, -0.4769 | +0.0317, +0.0063 | -0.5245, -0.5014 | +0.0539, +0.0307 |
+
+  The worse case was 0.0574, 0.0595 and 0.0317 ps/mV and is now 0.0665, 0.0303 and 0.0539 ps/mV,
+  so the largest over the corners went from 0.060 to 0.067 against the architecture's budget of
+  0.03. The held swing reads later at a higher supply, because the retimer's input switches at a
+  fraction of the supply, which then rises on the same edge. The two cases lie 0.023 to 0.050
+  ps/mV apart, and the push at the PFD moves by 0.036 to 0.052 ps/mV between tt and ss_hot, so no
+  one push of the path keeps both cases within 0.03 ps/mV at tt and ss_hot together.
+
 ## PFD and charge pump
 
 - **Pump bench with the mirrored wiring.** After the loop polarity fix the analog top drives the pump's
@@ -1496,6 +1559,18 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- RM1 to RM9: runs of the matched path's fixed time and REF_CLK's supply cases (2026-12-25, 11:41
+  to 12:40, beside other sessions' runs, at most two of these at once). RM1: `python3 -m
+  hilpll.blockbench benches/blocks/retime.spice` at tt, ss_hot, ff_cold, ss_cold, ff_hot_low,
+  ff_passives_high and ss_passives_low on 06fb287. RM2: decks of the retimer and the matched path
+  alone, one phase, at the same seven, on the cell's attempts, and a copy of the retime block bench
+  with the chain's and the path's nodes probed at four phases on 06fb287 (not committed). RM3:
+  `jitter.reference_edge` and `jitter.feedback_edge` at the corner's supply and 20 mV above, REF_CLK
+  following and held, at tt, ss_hot and ff_cold, on 06fb287's cell with 1579e63's bench code and on
+  the attempts. RM4 and RM5: RM1's bench on two uncommitted sizes of the cell (in Dividers and
+  buffers). RM6: RM1's bench on 4e592c6. RM7: RM3's runs on 4e592c6. RM8: `standby.analog_report`
+  at tt on 4e592c6. RM9: `signoff sim signoff/hilpll.toml model --corner ss_hot --at temp=105 -j 2`
+  on 4e592c6.
 - I1 to I3: runs on the merged tree in its own worktree (2026-12-25). I1: `python3 -m hilpll.blockbench
   benches/blocks/retime.spice tt ss_hot ff_cold` on 8b540b1 (08:40). I2 and I3: `signoff sim
   signoff/hilpll.toml loop --corner ss_hot` on 8b540b1 (stopped at the settling run's operating

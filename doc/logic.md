@@ -39,6 +39,28 @@ The register file shares its gated clock with the standby controller. The gate o
 register write, also in standby, so a write of CTRL.standby = 0 wakes the PLL while the other
 clocks are stopped. A register written in standby takes the new value at once.
 
+## REF_CLK
+
+The specification gives REF_CLK's frequency, 125 MHz, and nothing of its source, level or edges.
+The design takes it as a rail-to-rail CMOS clock with edges of about 50 ps, which is how every
+bench drives it, through a kit resistor. Its source can be a CMOS clock buffer on the IP's own
+1.8 V supply, whose swing follows that supply, or a crystal oscillator's buffer on a supply of its
+own, whose swing stays put when the IP's supply moves. The release retimer's input switches at a
+fraction of the IP's supply, so with a held swing it reads the edge later as the supply rises, and
+the reference path's supply push differs between the two sources. The model bench therefore runs
+the reference path both ways and takes the case with the larger push at the PFD into the supply
+jitter.
+
+| Corner | Push at the PFD, swing follows the supply (ps/mV) | Push at the PFD, swing held (ps/mV) |
+|---|---|---|
+| tt | +0.0665 | +0.0321 |
+| ss_hot | +0.0303 | -0.0201 |
+| ff_cold | +0.0539 | +0.0307 |
+
+The push at the PFD is the feedback edge's move less the reference path's, on transistors for a
+20 mV step (run RM7 in the design notes). A swing that follows the supply is the worse case at
+every corner, and it is over the architecture's budget of 0.03 ps/mV at tt and ff_cold.
+
 ## Sequencer
 
 After reset the sequencer waits for bias and LDO, turns the VCO on at band 16 with VCTRL preset to
@@ -102,10 +124,11 @@ in acquire. The standby controller holds the waking state for 53 REF cycles. It 
 16 REF cycles (128 ns) before it releases the dividers, while `div_rst_n` still holds the PFD in
 reset. The analog top then releases the PFD on a falling REF edge and the dividers on the next rising
 edge. REF reaches the PFD through `ref_match`, a path whose delay matches the feedback chain's from
-the release to its first edge, so that first edge lands within 0.42 ns of REF at tt, ss_hot and
-ff_cold over every prescaler phase (retime block bench, run E2 in the design notes), where it
-trailed REF by 0.80 to 1.62 ns before. For the first 3 us after the release the VCTRL window and count checks are ignored. After that,
-loss of lock needs the window flag to hold for 2 us.
+the release to its first edge, so that first edge lands within 0.42 ns of REF at the three corners
+and the four crossings over every prescaler phase (retime block bench, run RM6 in the design
+notes), where it trailed REF by 0.80 to 1.62 ns before. For the first 3 us after the release the
+VCTRL window and count checks are ignored. After that, loss of lock needs the window flag to hold
+for 2 us.
 
 | Wake step, from the REF edge that raises `vco_en` | Time | Set by |
 |---|---|---|
@@ -194,9 +217,12 @@ The bench prints `standby_refdiv_uw`, `standby_retime_uw`, their sum `standby_re
 |---|---|
 | `standby_logic_uw` (flops and gates on the free-running clocks) | 24.64 |
 | `standby_refdiv_uw` | 14.96 |
-| `standby_retime_uw` | 0.01 |
-| `standby_ref_stages_uw` | 14.97 |
-| `standby_clocked_uw` | 39.61 |
+| `standby_retime_uw` | 0.03 |
+| `standby_ref_stages_uw` | 14.99 |
+| `standby_clocked_uw` | 39.63 |
+
+The REF stages' figures are run RM8 of the design notes, on the matched path with its
+low-threshold receiver, whose leakage raised `standby_retime_uw` from 0.01 uW.
 
 Note that these exceed the standby budget of the architecture, which allows 20 uW for the logic and
 10 uW for the TSPC chain and the REF divider.
