@@ -46,8 +46,8 @@ Xout_down q state vss vss sky130_fd_pr__nfet_01v8 w={out_down} l=0.15 ad={0.29*o
 * and take out most of its supply push at the PFD. The tank cycles are a fixed time that nothing on
 * the path can copy. A kit RC follows the passives' corner and a gate the transistors', so the
 * fixed time is made by a shorter RC and one more replica stage, whose spreads add to less over the
-* corners and crossings than either alone. The replica also carries the supply push of the
-* prescaler and converter, which the four stages leave out.
+* corners and crossings than either alone. The replica also carries the supply push that the
+* low-threshold receiver gave up, which the chain's push at the PFD needs.
 
 * RC, read at half the supply
 * A plain inverter on the slow RC edge switched when the RC had fallen to 34 % of the supply at ss
