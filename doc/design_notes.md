@@ -1094,8 +1094,14 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   smaller receiver draws about 11 uA less at tt from its crowbar on the slow edge. A receiver with
   a weaker PMOS (3 or 2 um with the 1 um NMOS) switches lower and spread more (RM2). The path now
   draws 61.6 to 80.5 uA at 125 MHz over the corners and crossings, against 51.8 to 64.5 uA (RM6
-  against RM1), about 22 uW more at tt. In standby the retimer with the path takes 0.03 uW at tt (run RM8,
-  `standby.analog_report` on 4e592c6), against 0.01 uW, from the low-threshold PMOS's leakage.
+  against RM1), about 22 uW more at tt. In standby the retimer with the path takes 0.03 uW at tt
+  (run RM8, `standby.analog_report` on 4e592c6), against 0.01 uW, from the low-threshold PMOS's
+  leakage.
+
+  The model bench's run at 105 C was taken again at ss_hot alone (run RM9). Its retimer bench gives
+  the bounds +152.6 and -411.1 ps, and the relock takes 2.668 us from the early bound, as in CI21
+  from -415.1 ps. The retimer bench took 59.8 CPU s there, as before. tt and ff_cold at 105 C were
+  not run again.
 
   The supply push at the PFD now takes the worse of two REF_CLK sources (Logic, section REF_CLK),
   its swing following the supply and held at the corner's supply. Both cases, 20 mV push on
@@ -1113,7 +1119,8 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   0.03. The held swing reads later at a higher supply, because the retimer's input switches at a
   fraction of the supply, which then rises on the same edge. The two cases lie 0.023 to 0.050
   ps/mV apart, and the push at the PFD moves by 0.036 to 0.052 ps/mV between tt and ss_hot, so no
-  one push of the path keeps both cases within 0.03 ps/mV at tt and ss_hot together.
+  one push of the path keeps both cases within 0.03 ps/mV at tt and ss_hot together. The held
+  case adds one 12 ns run of the reference path to the model bench's jitter part, 2.0 CPU s at tt.
 
 ## PFD and charge pump
 
@@ -1560,7 +1567,7 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
 - RM1 to RM9: runs of the matched path's fixed time and REF_CLK's supply cases (2026-12-25, 11:41
-  to 12:40, beside other sessions' runs, at most two of these at once). RM1: `python3 -m
+  to 12:30, beside other sessions' runs, at most two of these at once). RM1: `python3 -m
   hilpll.blockbench benches/blocks/retime.spice` at tt, ss_hot, ff_cold, ss_cold, ff_hot_low,
   ff_passives_high and ss_passives_low on 06fb287. RM2: decks of the retimer and the matched path
   alone, one phase, at the same seven, on the cell's attempts, and a copy of the retime block bench
@@ -1570,7 +1577,8 @@ The runs that the README, these notes and the pending list name are listed here,
   the attempts. RM4 and RM5: RM1's bench on two uncommitted sizes of the cell (in Dividers and
   buffers). RM6: RM1's bench on 4e592c6. RM7: RM3's runs on 4e592c6. RM8: `standby.analog_report`
   at tt on 4e592c6. RM9: `signoff sim signoff/hilpll.toml model --corner ss_hot --at temp=105 -j 2`
-  on 4e592c6.
+  on 4e592c6 (12:13 to 12:30), which met the relock row at 2.668 us, missed `wake_rail_error` at
+  20.34 mV as in CI21 (pending) and printed no cold start, which the run at 105 C does not make.
 - I1 to I3: runs on the merged tree in its own worktree (2026-12-25). I1: `python3 -m hilpll.blockbench
   benches/blocks/retime.spice tt ss_hot ff_cold` on 8b540b1 (08:40). I2 and I3: `signoff sim
   signoff/hilpll.toml loop --corner ss_hot` on 8b540b1 (stopped at the settling run's operating
