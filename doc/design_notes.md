@@ -1098,6 +1098,11 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   (run RM8, `standby.analog_report` on 4e592c6), against 0.01 uW, from the low-threshold PMOS's
   leakage.
 
+  With mismatch seeds 1 to 4 at ss_hot (run RM10) the early bound is -409.5 to -452.3 ps, against
+  -411.1 ps without mismatch (the review's eight seeds on the old cell gave -389.6 to -439.7 ps).
+  The path alone moved by -25 to +35 ps over seeds 1 to 6 at ss_hot with either receiver size (RM2),
+  so the receiver is not what the seeds move.
+
   The model bench's run at 105 C was taken again at ss_hot alone (run RM9). Its retimer bench gives
   the bounds +152.6 and -411.1 ps, and the relock takes 2.668 us from the early bound, as in CI21
   from -415.1 ps. The retimer bench took 59.8 CPU s there, as before. tt and ff_cold at 105 C were
@@ -1566,8 +1571,8 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
-- RM1 to RM9: runs of the matched path's fixed time and REF_CLK's supply cases (2026-12-25, 11:41
-  to 12:30, beside other sessions' runs, at most two of these at once). RM1: `python3 -m
+- RM1 to RM10: runs of the matched path's fixed time and REF_CLK's supply cases (2026-12-25, 11:41
+  to 12:45, beside other sessions' runs, at most two of these at once). RM1: `python3 -m
   hilpll.blockbench benches/blocks/retime.spice` at tt, ss_hot, ff_cold, ss_cold, ff_hot_low,
   ff_passives_high and ss_passives_low on 06fb287. RM2: decks of the retimer and the matched path
   alone, one phase, at the same seven, on the cell's attempts, and a copy of the retime block bench
@@ -1579,6 +1584,7 @@ The runs that the README, these notes and the pending list name are listed here,
   at tt on 4e592c6. RM9: `signoff sim signoff/hilpll.toml model --corner ss_hot --at temp=105 -j 2`
   on 4e592c6 (12:13 to 12:30), which met the relock row at 2.668 us, missed `wake_rail_error` at
   20.34 mV as in CI21 (pending) and printed no cold start, which the run at 105 C does not make.
+  RM10: RM1's bench at ss_hot with mismatch seeds 1 to 4 (`--seed N`) on 4e592c6.
 - I1 to I3: runs on the merged tree in its own worktree (2026-12-25). I1: `python3 -m hilpll.blockbench
   benches/blocks/retime.spice tt ss_hot ff_cold` on 8b540b1 (08:40). I2 and I3: `signoff sim
   signoff/hilpll.toml loop --corner ss_hot` on 8b540b1 (stopped at the settling run's operating
