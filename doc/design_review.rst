@@ -1091,7 +1091,8 @@ bench at tt and ff_cold were not run by the reader.
        notes): every bound within 0.42 ns, ff_cold's late bound +416.6 ps and ss_hot's early bound
        -411.1 ps setting it, ss_cold's early bound -400.7 ps where it was -561.0 ps. The
        ``model`` bench's run at 105 C at ss_hot relocks in 2.668 us from -411.1 ps (run RM9, tt
-       and ff_cold not run again). Mismatch seeds 1 to 4 at ss_hot give -409.5 to -452.3 ps (RM10).
+       and ff_cold not run again). Mismatch seeds 1 to 4 at ss_hot give -409.5 to -452.3 ps
+       (RM10).
    * - Q4
      - ``vco_start_slowest`` is judged at band 16 only. At ss_hot and code 0, band 8 starts in
        231.3 ns and band 12 in 250.85 ns, and ff_cold's band 30 in 106.2 ns. The wake bench's deck

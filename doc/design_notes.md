@@ -1100,8 +1100,8 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
   With mismatch seeds 1 to 4 at ss_hot (run RM10) the early bound is -409.5 to -452.3 ps, against
   -411.1 ps without mismatch (the review's eight seeds on the old cell gave -389.6 to -439.7 ps).
-  The path alone moved by -25 to +35 ps over seeds 1 to 6 at ss_hot with either receiver size (RM2),
-  so the receiver is not what the seeds move.
+  The path alone moved by -25 to +35 ps over seeds 1 to 6 at ss_hot with either receiver size
+  (RM2), so the receiver is not what the seeds move.
 
   The model bench's run at 105 C was taken again at ss_hot alone (run RM9). Its retimer bench gives
   the bounds +152.6 and -411.1 ps, and the relock takes 2.668 us from the early bound, as in CI21
