@@ -17,14 +17,14 @@ MAX_STEP = 50e-12
 # 50 ps steps (seed 15 at 1.3 V) at 60 % of the cost.
 OFFSET_STEP = 200e-12
 OFFSETS_PS = (-45.0, -15.0, 15.0, 45.0)
-LEAD_CYCLES = 1
+LEAD_CYCLES = 4
 # The dump node takes several cycles to settle after each change of offset, most at the ends of
 # the window where one input pair is off. One cycle of settling read 4 ps low there (seed 15).
-# Three cycles of settling and a drift over one cycle read within 0.05 ps of four cycles and a
-# drift over two, and the lead of four cycles moved no error by more than 0.01 ps, so each level
-# runs 21 cycles in place of 32 (design notes, runs C1 to C3).
+# Three cycles read within 0.1 ps of four at every seed and corner (design notes, runs C1 and C2).
+# The lead stays at four cycles, because with two the first offset read 0.6 ps off (seed 2 at
+# 0.8 V), and the drift stays over two cycles, because over one it moved by up to 0.19 ps.
 SETTLE_CYCLES = 3
-SEGMENT_CYCLES = 2
+SEGMENT_CYCLES = 3
 # The lock window runs from 0.4 to 1.4 V (VCTRL monitor). The error dips near 0.8 to 0.9 V and peaks
 # near 1.0 to 1.15 V. Both stay with the dump node held at out and the pump's bias nodes frozen
 # (what-if runs), so they come from the switching at the output and not from the amplifiers. Over
