@@ -20,9 +20,10 @@ OFFSETS_PS = (-45.0, -15.0, 15.0, 45.0)
 LEAD_CYCLES = 4
 # The dump node takes several cycles to settle after each change of offset, most at the ends of
 # the window where one input pair is off. One cycle of settling read 4 ps low there (seed 15).
-# Three cycles read within 0.1 ps of four at every seed and corner (design notes, runs C1 and C2).
+# Three cycles read within 0.1 ps of four at every seed and corner (design notes, runs C1 to C3).
 # The lead stays at four cycles, because with two the first offset read 0.6 ps off (seed 2 at
-# 0.8 V), and the drift stays over two cycles, because over one it moved by up to 0.19 ps.
+# 0.8 V), and the drift is still read over two cycles, because one cycle with one lead cycle moved
+# other levels by up to 0.19 ps.
 SETTLE_CYCLES = 3
 SEGMENT_CYCLES = 3
 # The lock window runs from 0.4 to 1.4 V (VCTRL monitor). The error dips near 0.8 to 0.9 V and peaks

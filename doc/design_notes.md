@@ -1388,6 +1388,49 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   that keeps every figure: their time is in the two tank runs, the pushes and the lock points,
   each read where the architecture asks for the swing grown at the VCO bench's step.
 
+- **CI time, the pump bench's settling and the 2-core packing.** Each offset run of the pump bench
+  held a level for 4 lead cycles and then each of its 4 offsets for 4 settling cycles and 3 read
+  cycles, 32 cycles in all, and these runs take 20 of the bench's 24.5 CPU min in CI21 (0.83 CPU min
+  of each seed's 0.86). Runs C1 to C3 looked for cycles that no figure needs. The first offset
+  needs the whole lead: with 2 lead cycles seed 2 read 0.6 ps off at 0.8 V (C1), and with 1 lead
+  cycle and a drift read over one cycle in place of two it read 0.76 ps off, while other levels
+  moved by up to 0.19 ps (ss_hot at 0.9 V, C2). Three settling cycles in place of four hold every
+  figure within 0.1 ps (C3), and they are kept: 28 cycles a level, 12.6 % fewer time points (4127
+  against 4725 at tt and 0.4 V), and 13 % less CPU time side by side (seed 3, five levels, 40.8
+  against 47.1 CPU s, C1). That is about 2.5 CPU min of a CI run.
+
+  | Figure (CI21 against C3) | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | Static phase error, worst level (ps) | 23.91, 23.90 | 29.63, 29.69 | -20.83, -20.82 |
+  | Static phase error at the lock point (ps) | -13.05, -13.06 | 29.49, 29.55 | -19.39, -19.37 |
+  | Spur (dBc) | -93.10, -93.08 | -109.2, -109.2 | -91.05, -91.06 |
+  | VCTRL ripple (uV) | 73.39, 73.59 | 12.58, 12.63 | 88.35, 88.25 |
+  | 20 seeds at tt, worst errors (ps) | -27.09 to +34.40, -27.06 to +34.43 | | |
+  | 20 seeds, largest change of any level (ps) | -0.09 (seed 2 at 0.8 V) | | |
+
+  Seed 3 read 25.66 ps at both 0.4 and 0.5 V in CI21 and 25.69 ps at both in C3, so its worst level
+  is printed as 0.5 V in place of 0.4 V. The ripple follows the error at the lock point, which drives
+  the ripple run. Tried and not kept: a 400 ps step between pulses moved errors by under 0.06 ps but
+  took no less CPU time (C1), and a save line that keeps only the written vectors took the tank run's
+  memory from 621 to 262 MB and the push run's from 201 to 132 MB with the same waveforms, but no
+  less CPU time in side-by-side pairs (two of the tank run, three of the push run, C4). No cut that
+  keeps every figure was found in the model and power-up benches. The model bench's time is in the
+  tank, push, slope and ISF runs, whose steps and windows set their figures (CI time, the model
+  bench by deck), and in the lock point of the VCO bench's code, which was left as it is. At ss_hot
+  the plain run and the run at 105 C solve the same blocks and the same lock point, and their pushes
+  are the same decks with the same waveforms (CI21), but signoff gives each run its own folder and no
+  bench reads another's results. The power-up
+  bench's 10 us run must see its levels still over its last 10 us, and at ss_hot the rail settles
+  8.5 us after the kick's release, 9.5 us before that window, so its end was not moved. signoff runs
+  that bench nine times in CI, three for its rows and six for its two planted faults.
+
+  On 2 cores signoff starts the runs in the order of the rows (VCO, pn, model, pump, the model at
+  105 C, loop, logic, power-up), so the three loop benches, 26 to 29 min each, start late. Replaying
+  CI21's run times in that order on two workers gives 106.5 min for the spec stage (101.5 min of CPU
+  time over two) and 9.2 min for the faults; with the tests (184 s on 2 cores in the core and wake
+  review's run) and the set-up, CI would take about 120 min. With the pump's cut the spec stage
+  replays at 105.3 min, so CI would take about 119 min, still without margin (`ci-cpu-time`).
+
 ## Model and logic repairs
 
 - **Acquire stepped the band away from the target.** The sequencer was written for a rising VCO, and its plant ran on rising tables made up for it. `vctrl_high` now steps the code up, and the plant reads each corner's measured table (logic bench, run CI3 in the README).
@@ -1496,6 +1539,15 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- C1 to C4: runs for CI's CPU time (2026-12-25, beside other runs, load 7 to 10 on 8 cores).
+  C1 (11:40 to 12:35): the pump's offset run at single levels on CI21's headers and cells, by
+  `pump.static_phase_error` on 06fb287 with its lead, settling and read cycles or its step changed
+  (seeds 2, 3, 10, 15 and 19, tt at 0.9 V, ss_hot at 0.9 V, ff_cold at 1.1 V). C2 (11:53 to 12:05):
+  `signoff sim signoff/hilpll.toml pump -j 2 --samples 20` on d8b340b (1 lead cycle, 3 settling
+  cycles, a drift over one cycle). C3 (12:09 to 12:24): the same on 0577865 (4 lead cycles, 3
+  settling cycles, a drift over two cycles). C4 (11:40 to 12:33): CI21's tank run after 1 us of
+  standby at tt and 105 C and its gate push run at tt, with and without a save line, in pairs side by
+  side.
 - I1 to I3: runs on the merged tree in its own worktree (2026-12-25). I1: `python3 -m hilpll.blockbench
   benches/blocks/retime.spice tt ss_hot ff_cold` on 8b540b1 (08:40). I2 and I3: `signoff sim
   signoff/hilpll.toml loop --corner ss_hot` on 8b540b1 (stopped at the settling run's operating
