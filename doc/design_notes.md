@@ -1429,7 +1429,14 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   CI21's run times in that order on two workers gives 106.5 min for the spec stage (101.5 min of CPU
   time over two) and 9.2 min for the faults; with the tests (184 s on 2 cores in the core and wake
   review's run) and the set-up, CI would take about 120 min. With the pump's cut the spec stage
-  replays at 105.3 min, so CI would take about 119 min, still without margin (`ci-cpu-time`).
+  replays at 105.3 min, so CI would take about 119 min, still without margin (`ci-cpu-time`). The
+  same runs replay at 102.7 min with the loop benches started first and at 100.4 min longest first,
+  but the order is signoff's, and it was not changed here.
+
+  Also tried and not kept: the power-up bench's 1 ms ramp at a 1 us step in place of 0.5 us (C5).
+  It halved that run's CPU time and gave the same figures at tt and ss_hot (the bias wait's error at
+  ss_hot 0.02827 against 0.02826 %), but at ff_cold the varactor model's cosh went out of range 551 us
+  into the ramp and the bench gave no figure.
 
 ## Model and logic repairs
 
@@ -1539,6 +1546,8 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- C5: `signoff sim signoff/hilpll.toml powerup -j 2` on f4b4401 with the 1 ms ramp's step at 1 us
+  (2026-12-25 12:41 to 12:44, beside other runs); stopped at ff_cold, not kept.
 - C1 to C4: runs for CI's CPU time (2026-12-25, beside other runs, load 7 to 10 on 8 cores).
   C1 (11:40 to 12:35): the pump's offset run at single levels on CI21's headers and cells, by
   `pump.static_phase_error` on 06fb287 with its lead, settling and read cycles or its step changed
