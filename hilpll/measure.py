@@ -353,14 +353,16 @@ def read_table_csv(path):
     }
 
 
-def correction_signs(ref_edges, vctrl_levels, errors, slope_sign, threshold):
-    """Sign of each reference cycle's correction against that cycle's phase error.
+def correction_signs(ref_edges, vctrl_levels, errors, slope_sign, threshold, offset=0.0):
+    """Sign of each reference cycle's correction against that cycle's phase error less OFFSET.
 
     VCTRL_LEVELS[k] is VCTRL, or the filter's charge, just before reference edge k, so its change up
     to edge k + 1 holds the pump's charge from cycle k. ERRORS[k] is feedback minus reference at edge k (positive when
     feedback lags). A lagging feedback must raise the frequency, so a cycle is right (+1) when the
-    change times SLOPE_SIGN (the sign of the tuning curve's slope) has the error's sign. Cycles whose
-    error is under THRESHOLD are left out. Returns the signs of the cycles kept.
+    change times SLOPE_SIGN (the sign of the tuning curve's slope) has the sign of its error less
+    OFFSET. OFFSET is the error at which the pump puts no net charge on the filter, since a pump with
+    an offset corrects toward it rather than toward zero. Cycles whose error lies within THRESHOLD of
+    OFFSET are left out. Returns the signs of the cycles kept.
     """
     ref_edges = _increasing(ref_edges, "reference edges")
     levels = _vector(vctrl_levels, "VCTRL levels")
@@ -372,9 +374,12 @@ def correction_signs(ref_edges, vctrl_levels, errors, slope_sign, threshold):
     if slope_sign not in (-1, 1):
         raise ValueError(f"tuning slope sign must be -1 or +1, got {slope_sign}")
     _positive(threshold, "error threshold")
+    if not np.isfinite(offset):
+        raise ValueError(f"pump offset is {offset}")
     change = np.diff(levels)
-    kept = np.abs(errors[:-1]) >= threshold
-    return np.sign(change[kept] * slope_sign) * np.sign(errors[:-1][kept])
+    beyond = errors[:-1] - offset
+    kept = np.abs(beyond) >= threshold
+    return np.sign(change[kept] * slope_sign) * np.sign(beyond[kept])
 
 
 def filter_charge(voltages, capacitances):

@@ -371,10 +371,11 @@ def test_window_mean_refuses_bad_windows():
         measure.window_mean(time, time[:5], 0.1e-6, 0.2e-6)
 
 
-def correction_case(errors, tuning_sign, pump_sign, step=5e-3):
-    """VCTRL before each edge of a pump that moves VCTRL by STEP per second of error, times the signs."""
+def correction_case(errors, tuning_sign, pump_sign, step=5e-3, offset=0.0):
+    """VCTRL before each edge of a pump that moves VCTRL by STEP per second of error beyond OFFSET, times the signs."""
     ref = 1e-6 + 8e-9 * np.arange(len(errors))
-    levels = 0.9 + np.concatenate([[0.0], np.cumsum(np.asarray(errors[:-1]) * 1e9 * step)]) * tuning_sign * pump_sign
+    beyond = np.asarray(errors[:-1]) - offset
+    levels = 0.9 + np.concatenate([[0.0], np.cumsum(beyond * 1e9 * step)]) * tuning_sign * pump_sign
     return ref, levels
 
 
@@ -395,6 +396,34 @@ def test_correction_sign_reversed_pump():
         signs = measure.correction_signs(ref, levels, errors, tuning, 5e-12)
         assert measure.correction_sign(signs) == -1
         assert measure.correction_sign(measure.correction_signs(ref, levels, errors, -tuning, 5e-12)) == 1
+
+
+@pytest.mark.parametrize("offset, errors", [
+    (30e-12, [10e-12, 15e-12, 20e-12, 25e-12, 45e-12, 50e-12]),
+    (-20e-12, [-5e-12, -10e-12, -12e-12, -15e-12, -35e-12, -40e-12]),
+])
+def test_correction_sign_against_the_pump_offset(offset, errors):
+    print(f"correction sign of a pump that rests at {offset * 1e12:+.0f} ps, errors on both sides of it")
+    for tuning in (-1, 1):
+        ref, levels = correction_case(errors, tuning, 1, offset=offset)
+        signs = measure.correction_signs(ref, levels, errors, tuning, 3e-12, offset)
+        assert signs.tolist() == [1.0] * 5
+        # against zero the cycles between zero and the offset read as wrong-way
+        assert measure.correction_sign(measure.correction_signs(ref, levels, errors, tuning, 3e-12)) == 0
+        reversed_levels = 2 * levels[0] - levels
+        assert measure.correction_sign(measure.correction_signs(ref, reversed_levels, errors, tuning, 3e-12, offset)) == -1
+
+
+def test_correction_sign_leaves_out_cycles_near_the_offset():
+    print("cycles within the threshold of the offset are not judged")
+    offset = 30e-12
+    errors = [10e-12, 28e-12, 32e-12, 60e-12]
+    ref, levels = correction_case(errors, -1, 1, offset=offset)
+    signs = measure.correction_signs(ref, levels, errors, -1, 3e-12, offset)
+    assert signs.tolist() == [1.0]
+    # an offset of the other sign keeps every cycle and reads the two below the true one as wrong-way
+    flipped = measure.correction_signs(ref, levels, errors, -1, 3e-12, -offset)
+    assert flipped.tolist() == [-1.0, -1.0, 1.0]
 
 
 def test_correction_sign_threshold_and_mixed():
@@ -420,6 +449,8 @@ def test_correction_sign_refuses_bad_input():
         measure.correction_signs(ref, [0.9, float("nan"), 0.9], errors, 1, 5e-12)
     with pytest.raises(ValueError):
         measure.correction_sign([1, 1])
+    with pytest.raises(ValueError):
+        measure.correction_signs(ref, levels, errors, 1, 5e-12, float("nan"))
 
 
 def test_trace_latency_known_chain():
