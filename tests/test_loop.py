@@ -146,6 +146,90 @@ def test_settling_sequence_on_the_model_takes_a_delayed_reference_and_an_early_f
         loop.settling_sequence(loop.model_runner(params, table, -1.06e-9), loop.settle_timing())
 
 
+class FreeDivider:
+    """The settling deck's divider in outline, with no loop: a free-running 250 MHz clock into a TSPC stage.
+
+    The release comes RETIME after the releasing source edge. Released while its clock is high the
+    stage rises at once, else on the next rising clock edge, and then on every second one, LATENCY
+    later. The reference reaches the PFD REF_DELAY after its source edge. delay_divider moves the clock
+    by MOVES times what it is asked.
+    """
+
+    def __init__(self, clock_edge, moves=1.0, ref_delay=1.2e-9, latency=0.15e-9, retime=0.05e-9):
+        self.clock_edge, self.moves = clock_edge, moves
+        self.ref_delay, self.latency, self.retime = ref_delay, latency, retime
+
+    def delay_divider(self, seconds):
+        self.clock_edge += self.moves * seconds
+
+    def __call__(self, reference, release, pump_on, stop):
+        reference = np.asarray(reference, dtype=float)
+        released = reference[reference > release][0] + self.retime
+        clock = self.clock_edge + loop.DIVIDED_PERIOD * np.arange(-200, 1000)
+        clock = clock[(clock > 0) & (clock < stop)]
+        later = clock[clock > released]
+        if released - clock[clock <= released][-1] < loop.DIVIDED_PERIOD / 2:
+            rises = np.concatenate([[released], later[1::2]])
+        else:
+            rises = later[0::2]
+        return reference + self.ref_delay, rises + self.latency
+
+
+@pytest.mark.parametrize("clock_edge, target", [(1.0e-9, -93e-12), (3.5e-9, -93e-12), (0.2e-9, 93e-12), (2.9e-9, 6e-12)])
+def test_settling_sequence_moves_its_divider_to_the_circuits_release(clock_edge, target):
+    print(f"free-running clock edge at {clock_edge * 1e9:.1f} ns, the first feedback edge moved to {target * 1e12:+.0f} ps")
+    runner = FreeDivider(clock_edge)
+    times, errors, step_edge, fb, first_error, _ = loop.settling_sequence(runner, loop.settle_timing(), release_target=target)
+    assert first_error == pytest.approx(target, abs=1e-15)
+    # the later reference edges follow the feedback edges, and the step moves them by 100 ps
+    assert np.allclose(errors[1:10], 0.0, atol=1e-15)
+    assert errors[times >= step_edge - 1e-12][0] == pytest.approx(loop.PHASE_STEP, abs=1e-15)
+
+
+def test_settling_sequence_stops_when_its_divider_misses_the_release():
+    print("a divider that moves half as far as asked, and a target before the divider's release, stop the bench")
+    with pytest.raises(SystemExit, match="against the target"):
+        loop.settling_sequence(FreeDivider(1.0e-9, moves=0.5), loop.settle_timing(), release_target=-93e-12)
+    with pytest.raises(SystemExit):
+        loop.settling_sequence(FreeDivider(1.0e-9), loop.settle_timing(), release_target=-1.3e-9)
+
+
+def test_delayed_phase_moves_the_edges_later():
+    print("starting phase for edges 1 ns later, 1 ns earlier and a whole period later, from 90 degrees")
+    period = loop.DIVIDED_PERIOD
+    assert period == pytest.approx(4e-9, rel=1e-12)
+    # ngspice's d_osc at 250 MHz rose first at 1.0 ns from 90 degrees and at 2.0 ns from 0
+    assert loop.delayed_phase(90.0, 1e-9) == pytest.approx(0.0, abs=1e-9)
+    assert loop.delayed_phase(90.0, -1e-9) == pytest.approx(180.0, abs=1e-9)
+    assert loop.delayed_phase(90.0, 3e-9) == pytest.approx(180.0, abs=1e-9)
+    assert loop.delayed_phase(90.0, period) == pytest.approx(90.0, abs=1e-9)
+
+
+def test_known_error_edges_lag_then_lead():
+    print("reference edges 250 ps early for six edges after the release, then 250 ps late")
+    grid = 2e-9 + loop.T_REF * np.arange(30)
+    moved = loop.known_error_edges(grid, 16)
+    shift = moved - grid
+    assert np.all(shift[:17] == 0.0)
+    assert np.allclose(shift[17:23], -250e-12, atol=1e-18)
+    assert np.allclose(shift[23:], 250e-12, atol=1e-18)
+    assert np.all(np.diff(moved) > 0)
+
+
+def test_judged_signs_against_the_offset_and_a_reversed_pump():
+    print("whole transistor cycles lagging then leading, judged from a pump offset of +30 ps")
+    offset = 30e-12
+    errors = np.array([280e-12, 270e-12, 255e-12, -240e-12, -230e-12, -220e-12])
+    times = 150e-9 + loop.T_REF * np.arange(errors.size)
+    # a falling tuning curve: the right correction lowers the charge when feedback lags beyond the offset
+    levels = np.concatenate([[1e-12], 1e-12 - np.cumsum(errors[:-1] - offset) * 1e-4])
+    check = {"times": times, "errors": errors, "levels": levels}
+    assert loop.judged_signs(check, -1, offset).tolist() == [1.0] * 5
+    assert measure.correction_sign(loop.judged_signs({**check, "levels": 2e-12 - levels}, -1, offset)) == -1
+    with pytest.raises(SystemExit, match="quiet window"):
+        loop.judged_signs({**check, "errors": errors - 300e-12}, -1, offset)
+
+
 def test_settling_sequence_sees_a_wrong_pump_current():
     print("the model in place of the transistors with 30 % more pump current than the model compared")
     params, table = model_loop()
@@ -256,7 +340,7 @@ def test_full_path_on_the_model_agrees_with_the_model(monkeypatch, tmp_path, cap
     print("the full path's sequence with the model in place of the whole transistor runs")
     params, table = model_loop()
 
-    def check(ctx, band, vctrl, state, slope, capacitors, cycles=loop.CHECK_CYCLES, name="transistor", reference=None):
+    def check(ctx, band, vctrl, state, capacitors, cycles=loop.CHECK_CYCLES, name="transistor", reference=None):
         grid = loop.FIRST_EDGE + loop.T_REF * np.arange(loop.WARM_EDGE + cycles + 4)
         release_edge = grid[loop.WARM_EDGE]
         if reference is not None:
@@ -272,7 +356,7 @@ def test_full_path_on_the_model_agrees_with_the_model(monkeypatch, tmp_path, cap
     monkeypatch.setattr(loop, "model_parameters", lambda ctx, lock, fitted: params)
     monkeypatch.setattr(loop, "locked_curve", lambda lock, vctrl, f_tank: (table.vctrl, table.frequency))
     context = type("Context", (), {"folder": tmp_path})()
-    loop.full_loop(context, {"band": 14}, 0.9, {}, -1, {}, {})
+    loop.full_loop(context, {"band": 14}, 0.9, {}, {}, {})
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["full_release_error_ps"]) == pytest.approx(467, abs=0.01)
     assert float(printed["full_step_first_error_ps"]) == pytest.approx(100, abs=1)

@@ -47,8 +47,27 @@ MIM_F_PER_UM2 = 2e-15
 # higher
 VREF_TOLERANCE = 0.1
 # VCTRL is read in the nanosecond that ends half a nanosecond before each reference edge, clear of the
-# pump's pulses; cycles with less error than SIGN_THRESHOLD carry too little charge to judge
+# pump's pulses; cycles within SIGN_THRESHOLD of the pump's offset carry too little charge to judge
 QUIET_START, QUIET_STOP = 1.5e-9, 0.5e-9
+# The whole transistor run's reference edges after the releasing one come SIGN_STEP early for
+# SIGN_LAG_CYCLES edges and SIGN_STEP late after them, so the feedback first lags and then leads and
+# both halves of the pump are judged. Started near lock, the cycles at ss_hot sat 1 to 10 ps past
+# the pump's offset and still pushed the lagging way (run CI21), so a cycle near the offset shows the
+# arming's own charge rather than the pump's direction. 250 ps keeps every judged cycle of the
+# bench's reference phase over 100 ps from the offset and a leading edge's pulse out of the quiet
+# window.
+SIGN_STEP = 250e-12
+SIGN_LAG_CYCLES = 6
+# The settling run and the transistor run lock at the same preset; the pump's offset moves by up to
+# about 1 ps a mV along VCTRL (pump bench, CI21), so the settling run's own offset run stands for the
+# transistor run's within 5 mV.
+OFFSET_VCTRL_TOLERANCE = 5e-3
+# The settling run's first feedback edge after the release must land within this of the whole
+# transistor run's.
+RELEASE_MATCH = 20e-12
+# period of the settling run's oscillator, which runs at the 250 MHz stage
+DIVIDED_PERIOD = DIVIDE / (2 * F_TARGET)
+START_PHASE = 90.0
 # nodes whose start the run sets itself
 SET_BY_RUN = ("xtop.tank_p", "xtop.tank_n", "xtop.vcp", "xtop.vctrl")
 # nodes held at the whole IP's operating point when a transistor run starts
@@ -151,9 +170,15 @@ def transistor_settings(corner, band, vctrl, tank, state, ref_edges, release, pu
     return "\n".join(lines) + "\n"
 
 
-def settle_settings(corner, vctrl, curve, port_f, state, ref_edges, release, pump_on, stop):
-    """Settings of the behavioural-oscillator run: the tuning curve divided down to the PFD."""
+def settle_settings(corner, vctrl, curve, port_f, state, ref_edges, release, pump_on, stop, ref_path_delay,
+                    phase=START_PHASE):
+    """Settings of the behavioural-oscillator run: the tuning curve divided down to the PFD.
+
+    The PFD's reference edges are the source's REF_PATH_DELAY later, the whole transistor run's
+    delay through the matched path, and PHASE is the oscillator's starting phase in degrees.
+    """
     lines = ["* run settings"] + stimulus(corner.vdd, ref_edges, release, pump_on, stop)
+    lines.append(f"vref_pfd_src ref_pfd_src 0 pwl({pwl(clock_points(np.asarray(ref_edges) + ref_path_delay, corner.vdd, stop))})")
     bias_only = {node: level for node, level in state.items() if node.startswith("xbias.")}
     lines += state_lines(bias_only, "")
     lines[2] = f".param tstep={SETTLE_STEP:.3e} tstop={stop:.6e}"
@@ -166,7 +191,7 @@ def settle_settings(corner, vctrl, curve, port_f, state, ref_edges, release, pum
     # rather than on them. A first half period of exactly 2 ns met the reference's first edge and
     # stopped the open run on "Timestep too small".
     lines.append(f".model vco_divided d_osc(cntl_array=[{controls}] freq_array=[{divided}]")
-    lines.append("+ duty_cycle=0.5 init_phase=90 rise_delay=1p fall_delay=1p)")
+    lines.append(f"+ duty_cycle=0.5 init_phase={phase:.6f} rise_delay=1p fall_delay=1p)")
     lines.append(
         f".model fb_edge dac_bridge(out_low=0 out_high={corner.vdd} "
         f"t_rise={FB_EDGE_TIME:.3e} t_fall={FB_EDGE_TIME:.3e})"
@@ -308,14 +333,16 @@ def locked_reference(timing, fb_edges, ref_delay, step, anchor=-1):
     return edges, float(shifted[stepped][0])
 
 
-def settling_sequence(run, timing, step=PHASE_STEP):
+def settling_sequence(run, timing, step=PHASE_STEP, release_target=None):
     """The settling run's sequence on RUN, the transistor deck or the model in its place.
 
     RUN(reference, release, pump_on, stop) gives the reference edges at the PFD and the feedback
     edges; a pump_on of None keeps the pump off. An open run to just past the release finds the
-    feedback edges, and the closed run follows them from the release on, then steps. Returns the
-    paired times and errors, the first stepped edge at the PFD, the feedback edges, the first-edge
-    error at the release and what RUN gave besides.
+    feedback edges, and the closed run follows them from the release on, then steps. With a
+    RELEASE_TARGET, RUN.delay_divider(seconds) moves the divider's edges between the two runs so that
+    the first feedback edge after the release follows the releasing edge at the PFD by that target.
+    Returns the paired times and errors, the first stepped edge at the PFD, the feedback edges, the
+    first-edge error at the release and what RUN gave besides.
     """
     open_stop = timing.release_edge + 4 * T_REF
     ref, fb, *_ = run(timing.grid[timing.grid < open_stop - T_REF / 2], timing.release, None, open_stop)
@@ -323,9 +350,28 @@ def settling_sequence(run, timing, step=PHASE_STEP):
     if releasing.size == 0:
         raise SystemExit("no reference edge at the PFD after the release")
     ref_delay = releasing[0] - timing.release_edge
+
+    # Move the divider onto the target release. A TSPC stage released in its clock's high half
+    # toggles at once, so the open run's first edge can sit off the oscillator's grid, and the later
+    # edges give its phase. The move puts a rising clock edge under the target, which leaves the
+    # clock low at the release.
+    if release_target is not None:
+        following = fb[fb > timing.release_edge]
+        if following.size < 3:
+            raise SystemExit(f"{following.size} feedback edges after the release in the open run, at least 3 needed")
+        first = releasing[0] + release_target
+        period = (following[-1] - following[1]) / (following.size - 2)
+        moved = (first - following[1] + DIVIDED_PERIOD / 2) % DIVIDED_PERIOD - DIVIDED_PERIOD / 2
+        run.delay_divider(moved)
+        fb = first + period * np.arange(following.size)
     reference, stepped = locked_reference(timing, fb, ref_delay, step)
     ref, fb, *rest = run(reference, timing.release, timing.pump_on, timing.stop)
     times, errors = paired(ref[ref > timing.release_edge - T_REF / 2], fb)
+    if release_target is not None and abs(errors[0] - release_target) > RELEASE_MATCH:
+        raise SystemExit(
+            f"the settling run's first feedback edge came {errors[0] * 1e12:+.1f} ps from the releasing edge, "
+            f"against the target of {release_target * 1e12:+.1f} ps"
+        )
     return times, errors, stepped + ref_delay, fb, float(errors[0]), rest
 
 
@@ -458,15 +504,23 @@ def correction_step(time, vctrl, start, errors):
     return last_mean - first_mean
 
 
-def transistor_check(ctx, band, vctrl, state, slope_sign, capacitors, cycles=CHECK_CYCLES, name="transistor",
-                     reference=None):
+def known_error_edges(grid, release_index, step=SIGN_STEP, lag_cycles=SIGN_LAG_CYCLES):
+    """GRID with the LAG_CYCLES edges after the releasing one STEP early and the later ones STEP late."""
+    after = np.arange(grid.size) - release_index
+    shift = np.where(after < 1, 0.0, np.where(after <= lag_cycles, -step, step))
+    return np.asarray(grid, dtype=float) + shift
+
+
+def transistor_check(ctx, band, vctrl, state, capacitors, cycles=CHECK_CYCLES, name="transistor", reference=None):
     """Ten reference cycles of the whole transistor loop, released in lock after the tank has grown.
 
     The tank is timed in the window where the VCO bench reads its grown swing, from the same kick,
     so the two see the same LDO and swing. The pump is enabled with the PFD still in reset, and PFD
     and dividers are released on a REF edge after that window. CAPACITORS holds C1, C2 and C3 with
     the VCTRL port, in farads. REFERENCE, when given, replaces the grid of reference edges after the
-    releasing edge.
+    releasing edge; without it the later edges carry the known error of known_error_edges. Returns
+    the judged reference edges with their errors and the filter's charge before each, for
+    measure.correction_signs.
     """
     vdd = ctx.corner.vdd
     folder = ctx.folder / name
@@ -474,6 +528,8 @@ def transistor_check(ctx, band, vctrl, state, slope_sign, capacitors, cycles=CHE
     ref_edges = FIRST_EDGE + T_REF * np.arange(WARM_EDGE + cycles + 4)
     if reference is not None:
         ref_edges = np.concatenate([ref_edges[: WARM_EDGE + 1], reference[reference > ref_edges[WARM_EDGE]]])
+    else:
+        ref_edges = known_error_edges(ref_edges, WARM_EDGE)
     release_edge = ref_edges[WARM_EDGE]
     release = release_edge - REQUEST_LEAD
     pump_on = release - PUMP_LEAD
@@ -507,18 +563,17 @@ def transistor_check(ctx, band, vctrl, state, slope_sign, capacitors, cycles=CHE
         raise SystemExit("no whole feedback period in the transistor run")
     counts = measure.tank_cycles(released, tank_edges)
     swing = float(np.ptp(data["tank"][(time > vco.GROWN_START) & (time < vco.GROWN_TIME)]))
-    step = correction_step(time, data["vctrl"], judged, errors)
+    lag_end = math.inf if reference is not None else ref_edges[WARM_EDGE + SIGN_LAG_CYCLES] + T_REF / 2
+    step = correction_step(time, data["vctrl"], judged, errors[times < lag_end])
     rail = measure.window_mean(time, data["rail"], vco.GROWN_START, vco.GROWN_TIME)
     print(f"in-situ tank {f_tank / 1e9:.6f} GHz with {swing:.2f} V peak to peak, rail {rail:.4f} V", flush=True)
 
-    # correction of each cycle, from the filter's charge in the quiet nanosecond before each reference edge
+    # filter's charge in the quiet nanosecond before each reference edge
     charge = measure.filter_charge(
         [data["zero"], data["vcp"], data["vctrl"]], [capacitors["c1"], capacitors["c2"], capacitors["c3"]]
     )
-    levels = [measure.window_mean(time, charge, r - QUIET_START, r - QUIET_STOP) for r in times]
-    signs = measure.correction_signs(times, levels, errors, slope_sign, SIGN_THRESHOLD)
+    levels = np.array([measure.window_mean(time, charge, r - QUIET_START, r - QUIET_STOP) for r in times])
     kick = measure.window_mean(time, data["vctrl"], release - 2 * T_REF, release) - vctrl
-    print(f"correction signs by cycle: {' '.join(f'{int(x):+d}' for x in signs)}", flush=True)
     latency = divider_latency(time, data, vdd, release_edge)
     print(f"divider latency, tank to the 250 MHz stage: {latency * 1e12:.0f} ps", flush=True)
     return {
@@ -533,11 +588,19 @@ def transistor_check(ctx, band, vctrl, state, slope_sign, capacitors, cycles=CHE
         "fb": fb,
         "ref_delay": ref_delay,
         "release_error": first_edge,
-        "signs": signs,
+        "levels": levels,
         "latency": latency,
         "rail": rail,
         "enable_kick": kick,
     }
+
+
+def judged_signs(check, slope_sign, offset):
+    """Correction signs of the whole transistor run's cycles against the pump's OFFSET, in seconds."""
+    errors = check["errors"]
+    if np.any(errors[:-1] <= -QUIET_STOP):
+        raise SystemExit("a leading feedback edge starts its pump pulse inside the quiet window before its reference edge")
+    return measure.correction_signs(check["times"], check["levels"], errors, slope_sign, SIGN_THRESHOLD, offset)
 
 
 def divider_latency(time, data, vdd, release_edge):
@@ -554,28 +617,43 @@ def divider_latency(time, data, vdd, release_edge):
     return measure.trace_latency(stages, int(later[0]))
 
 
-def settle_runner(ctx, vctrl, curve, port_f, state):
+def delayed_phase(phase, seconds):
+    """Starting phase in degrees that puts the settling run's oscillator edges SECONDS later than PHASE.
+
+    ngspice's d_osc gives its edges a phase of P degrees earlier by P / 360 of a period.
+    """
+    return (phase - seconds / DIVIDED_PERIOD * 360.0) % 360.0
+
+
+class SettleRunner:
     """The settling deck as a RUN for settling_sequence, with the oscillator and divider behavioural.
 
     Where the first run needs the 27 C starting guess, the later runs take the same guess.
     """
-    vdd = ctx.corner.vdd
-    folder = ctx.folder / "settle"
-    prepare(folder, ctx)
-    guess = []
 
-    def run(reference, release, pump_on, stop):
-        settings = settle_settings(ctx.corner, vctrl, curve, port_f, state, reference, release, pump_on, stop)
-        settings += "".join(guess)
+    def __init__(self, ctx, vctrl, curve, port_f, state, ref_path_delay):
+        self.ctx, self.vctrl, self.curve, self.port_f, self.state = ctx, vctrl, curve, port_f, state
+        self.ref_path_delay = ref_path_delay
+        self.phase = START_PHASE
+        self.guess = []
+        self.folder = ctx.folder / "settle"
+        prepare(self.folder, ctx)
+
+    def delay_divider(self, seconds):
+        self.phase = delayed_phase(self.phase, seconds)
+
+    def __call__(self, reference, release, pump_on, stop):
+        ctx, vdd = self.ctx, self.ctx.corner.vdd
+        settings = settle_settings(ctx.corner, self.vctrl, self.curve, self.port_f, self.state, reference, release,
+                                   pump_on, stop, self.ref_path_delay, self.phase)
+        settings += "".join(self.guess)
         what = "open loop" if pump_on is None else "closed loop"
-        print(f"settling run, {what}, to {stop * 1e6:.3f} us", flush=True)
-        _, used = run_converging(folder, "settle.spice", settings, "settle_body.spice", ctx.corner.temp)
+        print(f"settling run, {what}, to {stop * 1e6:.3f} us, oscillator from {self.phase:.2f} degrees", flush=True)
+        _, used = run_converging(self.folder, "settle.spice", settings, "settle_body.spice", ctx.corner.temp)
         if len(used) > len(settings):
-            guess.append(used[len(settings) :])
-        time, data = spice.read_wrdata(folder / "settle.txt", ["ref", "fb", "vctrl", "supply"])
+            self.guess.append(used[len(settings) :])
+        time, data = spice.read_wrdata(self.folder / "settle.txt", ["ref", "fb", "vctrl", "supply"])
         return edges(time, data["ref"], vdd), edges(time, data["fb"], vdd), time, data
-
-    return run
 
 
 def save_settling(folder, times, errors, time, vctrl):
@@ -701,7 +779,7 @@ def main(argv=None):
     fitted = timed(ledger, "bias and filter", filter_fit, ctx)
     capacitors = charge_capacitors(fitted, lock)
     if known.full:
-        return full_loop(ctx, lock, vctrl, state, slope, fitted, capacitors)
+        return full_loop(ctx, lock, vctrl, state, fitted, capacitors)
 
     # The settling run takes the VCO bench's curve at the grown swing, which the whole IP's tank
     # meets within the start-offset row. It runs after the whole transistor run, not beside it:
@@ -712,11 +790,22 @@ def main(argv=None):
         raise SystemExit(f"no fitted band reaches {F_TARGET / 1e9} GHz")
     preset = preset_for(curve, F_TARGET)
     print(f"settling band {settle_band}, VCTRL {preset:.4f} V", flush=True)
-    check = timed(ledger, "transistor run", transistor_check, ctx, band, vctrl, state, slope, capacitors)
+    check = timed(ledger, "transistor run", transistor_check, ctx, band, vctrl, state, capacitors)
     params = timed(ledger, "pump sweep", model_parameters, ctx, lock, fitted)
-    run = settle_runner(ctx, preset, curve, float(lock["vctrl_port_f"]), state)
+
+    # The settling run's reference reaches the PFD through the matched path's last stage, its source
+    # timed by the whole transistor run's delay through the whole path, and its divider is moved to
+    # the whole transistor run's release. Its oscillator cannot be reset, so without the move its
+    # first edge fell wherever its free-running phase put it.
+    run = SettleRunner(ctx, preset, curve, float(lock["vctrl_port_f"]), state, check["ref_delay"])
     times, errors, step_edge, fb, first_error, (time_axis, data) = timed(
-        ledger, "settling run", settling_sequence, run, settle_timing()
+        ledger, "settling run", settling_sequence, run, settle_timing(), release_target=check["release_error"]
+    )
+    print(
+        f"first feedback edge after the release: {first_error * 1e12:+.1f} ps in the settling run, "
+        f"{check['release_error'] * 1e12:+.1f} ps in the whole transistor run; reference at the PFD "
+        f"{(times[0] - settle_timing().release_edge) * 1e9:.3f} and {check['ref_delay'] * 1e9:.3f} ns after its source edge",
+        flush=True,
     )
     save_settling(ctx.folder, times, errors, time_axis, data["vctrl"])
     ratio = check["f_tank"] / float(lock["f_hz"])
@@ -735,6 +824,20 @@ def main(argv=None):
     resting_vctrl = resting_level(time_axis, data["vctrl"], step_edge)
     print(f"pump bench's offset at the resting VCTRL {resting_vctrl:.4f} V", flush=True)
     pump_error = timed(ledger, "pump offset", pump.static_phase_error, ctx, resting_vctrl)
+
+    # correction of each whole transistor cycle against the pump's offset at the run's preset
+    offset, offset_vctrl = pump_error, resting_vctrl
+    if abs(resting_vctrl - vctrl) > OFFSET_VCTRL_TOLERANCE:
+        print(f"pump bench's offset at the whole transistor run's VCTRL {vctrl:.4f} V", flush=True)
+        offset = timed(ledger, "pump offset", pump.static_phase_error, ctx, vctrl)
+        offset_vctrl = vctrl
+    signs = judged_signs(check, slope, offset * 1e-12)
+    print(
+        f"correction signs by cycle against the pump's offset of {offset:+.1f} ps at {offset_vctrl:.4f} V: "
+        + " ".join(f"{int(x):+d}" for x in signs),
+        flush=True,
+    )
+    print("errors of the judged cycles (ps): " + " ".join(f"{e * 1e12:+.1f}" for e in check["errors"][:-1]), flush=True)
     supply_ma = -np.trapezoid(data["supply"][last], time_axis[last]) / (time_axis[last][-1] - time_axis[last][0]) * 1e3
     figures = {
         "phase_wander_ps": measure.phase_wander_pp(errors, LAST_CYCLES) * 1e12,
@@ -769,8 +872,10 @@ def main(argv=None):
         "transistor_release_kick_mv": check["enable_kick"] * 1e3,
         "transistor_rail_v": check["rail"],
         "transistor_start_offset_pct": (check["f_tank"] / F_TARGET - 1) * 100,
-        "transistor_correction_sign": measure.correction_sign(check["signs"]),
-        "transistor_cycles_judged": check["signs"].size,
+        "transistor_correction_sign": measure.correction_sign(signs),
+        "transistor_cycles_judged": signs.size,
+        "transistor_sign_offset_ps": offset,
+        "transistor_sign_margin_ps": float(np.min(np.abs(check["errors"][:-1] * 1e12 - offset))),
         "divider_latency_ps": check["latency"] * 1e12,
     }
     print(
@@ -806,14 +911,14 @@ def sequence_floor(params, table, first_error, ref_delay=0.0):
     return model_agreement(params, table, times, errors, step_edge)[0]
 
 
-def full_loop(ctx, lock, vctrl, state, slope, fitted, capacitors):
+def full_loop(ctx, lock, vctrl, state, fitted, capacitors):
     """The whole transistor loop through the settling run's sequence, against the model.
 
     The ten-cycle run gives the first feedback edge after the release, the long run's reference
     follows it from the releasing edge on, locks for LOCK_TIME and then steps.
     """
     band = int(lock["band"])
-    check = transistor_check(ctx, band, vctrl, state, slope, capacitors)
+    check = transistor_check(ctx, band, vctrl, state, capacitors)
     release_edge = FIRST_EDGE + WARM_EDGE * T_REF
     cycles = int((LOCK_TIME + RESPONSE_TIME) / T_REF)
     grid = FIRST_EDGE + T_REF * np.arange(WARM_EDGE + cycles + 4)
@@ -821,7 +926,7 @@ def full_loop(ctx, lock, vctrl, state, slope, fitted, capacitors):
                           release_edge + LOCK_TIME, grid[-1])
     # the ten-cycle run's pump moves its later edges, so its second edge sets the grid
     reference, stepped = locked_reference(timing, check["fb"], check["ref_delay"], PHASE_STEP, anchor=1)
-    full = transistor_check(ctx, band, vctrl, state, slope, capacitors, cycles, "full", reference)
+    full = transistor_check(ctx, band, vctrl, state, capacitors, cycles, "full", reference)
     times, errors, fb = full["times"], full["errors"], full["fb"]
     np.savetxt(
         ctx.folder / "full_transient.csv",

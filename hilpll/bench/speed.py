@@ -46,7 +46,6 @@ def main(argv=None):
     lock = vco.lock_point(ctx.header, ctx.netlist, ctx.folder / "vco", vco.ratio_guess(ctx.corner))
     band, vctrl = int(lock["band"]), float(lock["vctrl"])
     state = loop.bias_state(ctx)
-    slope = int(np.sign(lock["curve_hz"][-1] - lock["curve_hz"][0]))
     fitted = loop.filter_fit(ctx)
     capacitors = loop.charge_capacitors(fitted, lock)
     params = loop.model_parameters(ctx, lock, fitted)
@@ -59,7 +58,7 @@ def main(argv=None):
 
     # whole transistor run of the loop bench, with its operating point and tank runs
     before = children_cpu()
-    check = loop.transistor_check(ctx, band, vctrl, state, slope, capacitors)
+    check = loop.transistor_check(ctx, band, vctrl, state, capacitors)
     transistor_cpu = children_cpu() - before
     span = float(check["fb"][-1])
 
