@@ -52,15 +52,15 @@ QUIET_START, QUIET_STOP = 1.5e-9, 0.5e-9
 # The whole transistor run's reference edges after the releasing one come SIGN_STEP early for
 # SIGN_LAG_CYCLES edges and SIGN_STEP late after them, so the feedback first lags and then leads and
 # both halves of the pump are judged. Started near lock, the cycles at ss_hot sat 1 to 10 ps past
-# the pump's offset and still pushed the lagging way (run CI21), so a cycle near the offset shows the
-# arming's own charge rather than the pump's direction. 250 ps keeps every judged cycle of the
-# bench's reference phase over 100 ps from the offset and a leading edge's pulse out of the quiet
-# window.
+# the pump's offset and still pushed the lagging way (run CI21): near the offset a cycle's charge is
+# as small as what the pump carries besides its error after the release. 250 ps keeps every judged
+# cycle of the bench's reference phase over 100 ps from the offset and a leading edge's pulse out of
+# the quiet window.
 SIGN_STEP = 250e-12
 SIGN_LAG_CYCLES = 6
-# The settling run and the transistor run lock at the same preset; the pump's offset moves by up to
-# about 1 ps a mV along VCTRL (pump bench, CI21), so the settling run's own offset run stands for the
-# transistor run's within 5 mV.
+# The settling run rests within 1.5 mV of the whole transistor run's preset (CI21), and the pump's
+# offset moves by up to about 0.2 ps a mV along VCTRL near the lock points (pump bench, CI21), so the
+# settling run's offset run stands for the whole transistor run's within 5 mV.
 OFFSET_VCTRL_TOLERANCE = 5e-3
 # The settling run's first feedback edge after the release must land within this of the whole
 # transistor run's.
