@@ -23,14 +23,14 @@ xretime vdd vss div_en ref_clk div_rst_n ref_retimed div_rst_q pfd_rst_q ref_ret
 
 * The PFD's reference comes from a source of its own, timed by the whole transistor run's delay
 * through the matched path, through that path's last stage and its counter-stage load, so the PFD
-* sees the circuit's edge. The whole path cost 42 % of this run's CPU time (design notes, Loop).
+* sees the circuit's edge. The whole path took about 40 % of this run's CPU time (design notes, Benches).
 xref_pfd_drv vdd vss ref_pfd_src ref_match_in bench_driver
 xmatch_last vdd vss ref_match_in ref_pfd ref_match_stage out_up=3 out_down=1.5
 xmatch_counter_up match_counter ref_pfd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the counter stage's clock input
 xmatch_counter_down match_counter ref_pfd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as the counter stage's clock input
-* load the retimer with the matched path's input
-xmatch_in_up match_drive ref_retimed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the matched path's input
-xmatch_in_down match_drive ref_retimed vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the matched path's input
+* The retimer drives the matched path's input as a kit capacitor. A copy of the input inverter with
+* its output open made the 27 C operating point at ff_cold singular (run LB7).
+xmatch_in_load ref_retimed vss sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94  $ 7.5 fF, the input inverter's gate charge over a full swing at tt
 xpfd vdd vss ref_pfd fb_125m pfd_rst_q up upb dn dnb pfd
 * PFD up drives pump down, as in the analog top, for the falling tuning curve
 xpump vdd vss icp_ref cp_en vctrl_preset dn dnb up upb vcp charge_pump
