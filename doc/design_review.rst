@@ -131,9 +131,12 @@ that waits for it is named.
        wrong way when the error changed sign early.
      - high
      - The VCO bench's lock point is taken at the grown swing. The sign is read cycle by cycle
-       against that cycle's error (``measure.correction_signs``, with known-answer tests for lagging
-       and leading feedback, both tuning slopes and a reversed pump). Rows of the project's own
-       configuration: ``transistor_count_min``, ``transistor_count_max``,
+       against that cycle's error less the pump bench's zero-charge offset, since a pump with an
+       offset corrects toward it (``measure.correction_signs``, with known-answer tests for lagging
+       and leading feedback, both tuning slopes, a reversed pump and offsets of either sign). The
+       run's reference edges after the release come 250 ps early, then 250 ps late, so every judged
+       cycle lies far from the offset and both halves of the pump are judged. Rows of the project's
+       own configuration: ``transistor_count_min``, ``transistor_count_max``,
        ``transistor_correction_sign`` and ``transistor_start_offset``.
      - ``loop`` bench at every corner; the first run of the new sign measure found the PFD missing
        its release edge (S2 below), now mended in ``ref_retime``. The sign read 0 at every corner
@@ -141,7 +144,11 @@ that waits for it is named.
        and the start offset missed until the analog top's tank wires matched the VCO bench's, the
        tank was timed in the same window and the VCO bench drove VCTRL through the filter (design
        notes). The first feedback period at tt held 31 tank cycles until ``release_sync`` (case L3);
-       every period now holds 32 at every corner. Figures in the README.
+       every period now holds 32 at every corner. Run CI21 read -1 at ss_hot, where the run started
+       within 6 ps of the reference, inside the pump's offset of +29.5 ps, and every cycle moved
+       toward that offset. With the offset and the known error the sign reads +1 in all nine cycles
+       at tt, ss_hot and ff_cold, every cycle 169, 229 and 162 ps or more from the offset (runs LB6
+       on ea9775d, LB9 and LB8 on 4f731b5; design notes, Loop). Figures in the README.
    * - L2
      - KVCO along VCTRL spreads by a ratio of 3 over the corners, against the bandwidth window's 2.2.
      - high
@@ -222,8 +229,16 @@ that waits for it is named.
        now buffered in ``tspc_div2``. The latency traced in the whole transistor run is printed
        (``divider_latency_ps``) but no longer delays the behavioural divider, because the
        oscillator's phase at the release is its own and a 615 ps transport delay moves the step
-       response by 0.3 % of the step (design notes, Loop).
-     - ``loop`` bench settling run deck.
+       response by 0.3 % of the step (design notes, Loop). Instead the oscillator's starting phase
+       is moved so that its first edge after the release lands where the whole transistor run's
+       lands at the same corner, which holds the chain's latency against the matched path; the bench
+       stops when the two differ by more than 20 ps. The PFD's reference comes through the matched
+       path's last stage from a source timed by the whole transistor run's delay through the whole
+       path, which took about 40 % of the settling run's CPU time (design notes, Benches).
+     - ``loop`` bench settling run deck. The first edge after the release against the whole
+       transistor run's: -94.6 against -93.4 ps at tt (run LB6), +4.9 against +5.7 ps at ss_hot
+       (LB9) and +92.9 against +92.7 ps at ff_cold (LB8); -1071.8, -1395.6 and -812.4 ps before the
+       move (run CI21).
    * - L12
      - CLK_OUT toggled on some cycles at ss and -40 C; the VCTRL monitor's high threshold was
        1.348 V at ss_hot; the tuning table was taken before the swing had grown.
@@ -275,7 +290,8 @@ are that reading's, each with what covers it now.
        give.
      - medium
      - None.
-     - ``loop`` bench prints ``transistor_first_error_ps`` and ``divider_latency_ps``; the relock
+     - ``loop`` bench prints ``transistor_release_error_ps`` and ``divider_latency_ps`` (the first
+       judged error, ``transistor_first_error_ps``, now carries the sign check's 250 ps); the relock
        row that takes them is not built (``hilpll:spec:relock``).
    * - A5
      - The preset's drop and the PFD's release are not ordered.
@@ -1040,6 +1056,12 @@ covers it now.
        The pump bench measures its offsets at the PFD's inputs and at the lock point itself.
      - ``loop`` bench prints ``settle_resting_error_ps`` beside ``settle_pump_error_ps`` at every
        corner (run CI21: -15.8 against -13.2 ps at tt, +32.9 against +29.5 ps at ss_hot, -22.0 against -19.3 ps at ff_cold).
+       With the settling run's divider moved to the circuit's release and its reference through the
+       matched path's last stage: -15.0 against -13.2 ps at tt (run LB6), +34.3 against +29.5 ps at
+       ss_hot (LB9) and -21.0 against -19.3 ps at ff_cold (LB8). A line through the whole transistor
+       run's charge a cycle over its errors of about 250 ps each way crosses zero at -14.5 ps at tt
+       and +28.5 ps at ss_hot, within 1.3 ps of the pump bench's offsets, and at +8.3 ps at
+       ff_cold, where that run's VCTRL moved from 0.78 to 0.89 V (design notes, Loop).
 
 Review of the matched reference path, the PFD stage and the rail-fed trim DAC
 -----------------------------------------------------------------------------

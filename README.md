@@ -69,10 +69,14 @@ Rows of the project's own configuration:
 | Correction sign, every cycle (+1 is right) | at least 1 | transistors, whole loop | 1 | -1 (unmet) | 1 |
 | Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | transistors, whole loop | -0.013 | -0.019 | -0.021 |
 
-The correction sign is judged against zero phase error. With the matched reference path the whole
-transistor run now starts within 6 ps of the reference at ss_hot, inside the pump's own zero-drift
-offset there (+29.5 ps), so every cycle moves toward that offset and reads as wrong-way
-(`hilpll:spec:transistor_correction_sign` in the pending list).
+In CI21 the correction sign was judged against zero phase error. With the matched reference path
+the whole transistor run started within 6 ps of the reference at ss_hot, inside the pump's own
+zero-drift offset there (+29.5 ps), so every cycle moved toward that offset and read as wrong-way.
+The sign is now judged against each cycle's error less the pump bench's offset, and the run's
+reference edges after the release come 250 ps early and then 250 ps late, so every judged cycle
+lies far from the offset and both halves of the pump are judged. It reads +1 in all nine cycles at
+tt, ss_hot and ff_cold, every cycle 169, 229 and 162 ps or more from the offset (runs LB6, LB9 and
+LB8 in the design notes, `signoff sim` of the loop bench, 2026-12-25).
 
 Other figures of the same run:
 
@@ -115,9 +119,10 @@ stay open. Power, standby power, the layout and the OpenROAD flow are not built 
 
 The plots are drawn by `python3 -m hilpll.plots` from run CI21 on 13ca423: the pn bench's sources
 at ss_hot, the loop bench's settling run at tt and the VCO bench's tuning table at tt, which holds
-three VCTRL points a band (0.4, 0.9 and 1.4 V). The settling run's first error of -1.07 ns is the
-bench's own: its behavioural divider has no chain latency, while the reference now passes the
-matched path (`loop-settle-start`).
+three VCTRL points a band (0.4, 0.9 and 1.4 V). The settling run's first error of -1.07 ns there is
+the bench's own, from its free-running divider; the bench now moves that divider to the whole
+transistor run's release (-94.6, +4.9 and +92.9 ps at tt, ss_hot and ff_cold against -93.4, +5.7 and
++92.7 ps, runs LB6, LB9 and LB8), and the plot was not drawn again.
 
 ## Quick start
 
@@ -171,25 +176,29 @@ as the specification allows:
 
 - The settling run keeps the PFD, release retimer, charge pump, loop filter, bias and VCTRL monitor as
   transistors. The oscillator and the dividers up to the 250 MHz stage are behavioural, fitted to the
-  VCO bench's curve of the locked band at that corner, moved to the frequency the whole IP gives at
-  the preset and delayed by the divider's traced latency; the last divide-by-2 is a transistor stage
-  that drives the PFD and the counter stage. Its reference follows the open loop's feedback edges
-  from the release on; the loop locks for 0.8 us, then the reference steps 100 ps and the run goes
-  on for 1.5 us. `phase_wander_ps` and `freq_error_ppm` over its last 10 reference cycles are the
-  figures of the lock rows.
+  VCO bench's curve at that corner; the last divide-by-2 is a transistor stage that drives the PFD
+  and the counter stage. The PFD's reference comes through the matched path's last stage from a
+  source of its own, timed by the whole transistor run's delay through the whole path (the whole
+  path took about 40 % of this run's CPU time). The oscillator cannot be reset, so after an open run
+  its phase is moved until its first edge after the release lands where the whole transistor run's
+  does. The reference then follows the open loop's feedback edges; the loop locks for 0.8 us, then
+  the reference steps 100 ps and the run goes on for 1.3 us. `phase_wander_ps` and
+  `freq_error_ppm` over its last 10 reference cycles are the figures of the lock rows.
 - Ten reference cycles of the whole transistor loop, started at the VCO bench's lock point for the
   grown swing, show the divide ratio (tank cycles in each feedback period, the period over the
   mean tank period inside it, `transistor_count_min` and `_max`) and the sign of the correction.
+  The reference edges after the releasing one come 250 ps early for six edges and 250 ps late
+  after them, so the feedback lags and then leads well beyond the pump's offset.
   The tank is timed 100 to 110 ns after its kick, the window in which the VCO bench reads its grown
   swing, and the PFD and dividers are released just after it.
   The pump is enabled 120 ns before that release with the PFD in reset, as the sequencer arms it.
   Each cycle's correction is read from the filter's charge (C1, C2 and C3 with the varactor port,
-  times their voltages) just before each reference edge, and each cycle whose error is 3 ps or more
-  must move it the way that cuts that error on the measured tuning curve
-  (`transistor_correction_sign`, +1 when every cycle does). The same run gives the whole IP's tank
-  frequency against 4.0 GHz (`transistor_start_offset_pct`) and traces the divider's latency from a
-  tank edge to the 250 MHz stage, and the settling run's curve and divider take both. Count, sign and
-  start offset are rows of the project's own configuration.
+  times their voltages) just before each reference edge, and each cycle whose error lies 3 ps or
+  more from the pump bench's zero-drift offset must move it toward that offset on the measured
+  tuning curve (`transistor_correction_sign`, +1 when every cycle does). The same run gives the
+  whole IP's tank frequency against 4.0 GHz (`transistor_start_offset_pct`), its first feedback
+  edge after the release, which the settling run takes, and the divider's latency from a tank edge
+  to the 250 MHz stage. Count, sign and start offset are rows of the project's own configuration.
 - The settling run's response to its step, from its locked error, is compared with the loop
   model's (`model_error_pct`, the model agreement row). The ten whole transistor cycles give no
   agreement figure.

@@ -166,6 +166,51 @@ transistor loop remains a make target (`make lock-full`).
   same with 10 ns). The clean-clone CI run of f67aeaa then ran both at ff_cold through (SIGNOFF
   OPEN), the settling run's operating point starting again from 27 C in both of its runs.
 
+- **Correction sign read against zero at ss_hot (mended).** In run CI21 the whole transistor run at
+  ss_hot released +5.7 ps from the reference, its nine judged cycles ran from +17.3 to +39.0 ps,
+  and the filter's charge rose by 5.5 to 1.1 fC a cycle, the way a leading feedback needs. The pump
+  bench puts its zero-drift offset at the lock point at +29.5 ps, so the first five cycles
+  corrected toward that offset, and the row, judged against zero, read -1. Judged against the
+  offset it would still have read 0, because the four cycles 1.2 to 9.6 ps past it went on pushing
+  the same way (CI21's waveforms read again). A line through each cycle's charge against its error
+  crossed zero at +43.6 ps at ss_hot and, extrapolated over 50 to 120 ps, at +34.3 ps at tt and
+  -28.4 ps at ff_cold, against the pump bench's -13.2 and -19.3 ps. Near lock a cycle moves only a
+  few fC, as much as the pump puts on the filter besides its error right after the release, so such
+  a cycle cannot show which way the pump is wired. Fix: `measure.correction_signs` judges each
+  cycle against its error less the pump bench's offset, taken from the settling run's offset run
+  when its VCTRL lies within 5 mV of the whole transistor run's preset and from a run of its own
+  otherwise. The whole transistor run's reference edges after the releasing one come 250 ps early
+  for six edges and 250 ps late after them, so the feedback first lags and then leads, well beyond
+  the offset, and both halves of the pump are judged. At ss_hot the nine cycles read +266.6 to
+  +258.7 ps and then -249.3 to -251.0 ps, each moved the charge 34.6 to 44.1 fC the right way, and
+  the row reads +1 with every cycle 229 ps or more from the offset (run LB5). A line through those
+  cycles' charge crosses zero at +28.5 ps, within 1 ps of the pump bench's offset, while CI21's
+  cycles near the offset carried 2.7 to 3.8 fC a cycle more than that line gives. The cause of that
+  excess near lock is not separated (`review-arm-settle`). LB9 at ss_hot repeated LB5's transistor
+  figures exactly. At tt the cycles
+  read +164.7 to +155.7 ps and then -350.4 to -348.1 ps, the row reads +1 with every cycle 169 ps
+  or more from the offset of -13.2 ps, and the line crosses zero at -14.5 ps (run LB6). At ff_cold
+  they read +344.7 to +315.5 ps and then -192.4 to -181.3 ps, and the row reads +1 with every cycle
+  162 ps or more from the offset of -19.3 ps (run LB8). There the line crosses zero at +8.3 ps, but
+  the run's VCTRL moved from 0.78 to 0.89 V, over which the pump bench's offsets run from -2.0 ps at
+  0.8 V to -20.8 ps at 0.9 V (CI21). The sign's known answers cover lagging and leading feedback,
+  both tuning slopes, a reversed pump and offsets of either sign.
+- **The settling run's first edge fell where its oscillator's phase put it (mended).** The
+  settling run's behavioural oscillator runs through the release, so its first feedback edge came
+  1.07 ns (tt) and 1.40 ns (ss_hot) before the reference, which now reaches the PFD through the
+  matched path, while the whole transistor run's comes -93 and +6 ps from it (CI21). Fix: after the
+  open run the bench moves the oscillator's starting phase so that the first feedback edge after
+  the release follows the releasing edge at the PFD by the whole transistor run's release error,
+  measured at the same corner, and it stops when the closed run lands more than 20 ps from it.
+  The move is read from the open run's later edges. Released in its clock's high half, the last
+  TSPC stage rises at once, so the open run's first edge can sit off the oscillator's grid. A
+  first attempt that moved by that first edge left it at -1127.1 ps against a target of -93 ps
+  (run LB2), and moved by the later edges it landed at -95.7 ps (run LB3). At ss_hot the settling
+  run now releases +3.6 ps from the reference against the whole transistor run's +5.7 ps (run
+  LB5; +4.9 ps in LB9), at tt -94.6 ps against -93.4 ps (run LB6) and at ff_cold +92.9 ps against
+  +92.7 ps (run LB8). The model's own run of the sequence differs from the model by 0.22, 0.01 and
+  0.30 % of the step at tt, ss_hot and ff_cold, against 2.43, 2.25 and 2.42 % with the old release.
+
 ## Loop model
 
 The model is in `model/` and uses NumPy only. Its linear part takes the pump current into the whole
@@ -1388,6 +1433,75 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   that keeps every figure: their time is in the two tank runs, the pushes and the lock points,
   each read where the architecture asks for the swing grown at the VCO bench's step.
 
+- **CI time, the matched path in the settling run.** The matched reference path (76 transistors with
+  its RC) brought most of the loop bench's growth from 61.6 CPU min in CI19 to 81.4 in CI21, in
+  both the whole transistor run and the settling run. CI21's closed settling deck at ss_hot, cut to
+  0.6 us, took 2.63 CPU min and 21403 time points as written and 1.52 CPU min and 17442 points with
+  the path replaced by its last stage (run LB1, the two beside each other). The settling run needs
+  only the reference's edges at the PFD, so the PFD's reference now comes from a source of its own,
+  timed by the whole transistor run's measured delay through the whole path, through a bench
+  driver and the path's last stage with its counter-stage load, and the retimer drives a load in
+  place of the path's input (below). The whole transistor run keeps the path, since there it is the
+  circuit. The
+  check at ss_hot ran the bench with the whole path (LB4) and with the cut (LB5) beside each other,
+  both with the divider moved to the release:
+
+  | Figure at ss_hot | CI21 | LB4, whole path | LB5, cut |
+  |---|---|---|---|
+  | Settling run, CPU min | 9.46 | 12.66 | 7.73 |
+  | Loop bench, CPU min | 26.58 | 30.60 | 24.87 |
+  | First edge after the release, settling run (ps) | -1395.6 | +4.5 | +3.6 |
+  | Reference at the PFD after its source edge, settling run (ns) | | 1.799 | 2.129 |
+  | Phase wander, last 10 cycles (ps) | 2.244 | 6.639 | 0.976 |
+  | Frequency error (ppm) | 9.85 | 7.75 | 8.76 |
+  | Model agreement (% of the step) | 12.44 | 12.73 | 12.12 |
+  | Resting error before the step (ps) | +32.9 | +34.4 | +34.2 |
+  | Pump bench's offset at that VCTRL (ps) | +29.5 | +29.5 | +29.5 |
+  | Mean error over the last 10 cycles (ps) | +27.1 | +28.4 | +27.9 |
+  | First error after the step (ps) | 99.7 | 100.2 | 98.4 |
+  | Within 5 ps after the step (us) | 1.096 | 1.296 | 1.024 |
+  | VCTRL over the last 10 cycles (V) | 1.01199 | 1.01186 | 1.01175 |
+  | Supply current over the last 10 cycles (mA) | 0.968 | 0.969 | 0.931 |
+
+  The machine ran other work beside LB4 and LB5 (load about 8 on 8 cores), so their CPU minutes
+  are higher than CI21's for the same decks, and the cut is read between LB4 and LB5. Every figure
+  but the wander, the time to settle and the supply current moved by 1.8 ps, 1.0 ppm or 0.6 % of
+  the step or less. The supply current drops by the removed stages' draw. The wander and the time
+  to settle are set by single cycles: with the whole path the error jumps by up to 5.0 ps from one
+  cycle to the next (LB4, 7 of the last 120 cycles more than 2 ps from the running median of
+  seven, 0.93 ps rms; CI21 at ss_hot 4.4 ps and 0.85 ps rms), and with the cut by 1.0 ps at most
+  (LB5, none over 2 ps, 0.34 ps rms). LB4's wander of 6.64 ps comes from one such cycle, 33.0 ps
+  between 27.9 and 26.3 ps, and would have missed the 5 ps row. The lock time of 0.8 us was left:
+  with the release matched, the model's own sequence at 0.5 us stays within 1 % of the model at the
+  bench's first edges of -93 to +93 ps and 49 to 83 MHz/V, but reaches 4.3 % at the retime bench's
+  earliest first edge of -415 ps and 49 MHz/V, and the 0.7 CPU min it would save a corner was not
+  checked in a run.
+
+  The first run of the cut at ff_cold (LB7) stopped in the settling run. Its operating point at
+  -40 C failed as in CI21, and the 27 C one that then seeds it met a singular matrix at its first
+  iteration and failed gmin and source stepping. The cause was the copy of the path's input
+  inverter that loaded the retimer, whose output was left open: without it, or with a kit
+  capacitor of its gate charge over a full swing at tt (7.5 fF, a charge run of the inverter), the
+  same operating point converged by true gmin stepping. Fix: the capacitor. With it (4f731b5, runs
+  LB6 on ea9775d with the inverter copy, LB9 and LB8):
+
+  | Figure | CI21 tt | LB6 tt | CI21 ss_hot | LB9 ss_hot | CI21 ff_cold | LB8 ff_cold |
+  |---|---|---|---|---|---|---|
+  | Settling run, CPU min | 9.35 | 6.48 | 9.46 | 6.39 | 10.29 | 7.83 |
+  | Whole transistor run, CPU min | 14.73 | 16.75 | 15.29 | 15.64 | 16.59 | 17.75 |
+  | Loop bench, CPU min | 25.74 | 24.89 | 26.58 | 23.46 | 29.10 | 27.37 |
+  | Phase wander (ps) | 2.170 | 0.302 | 2.244 | 1.067 | 3.322 | 0.721 |
+  | Frequency error (ppm) | 6.92 | 1.39 | 9.85 | 1.36 | 10.70 | 1.71 |
+  | Model agreement (% of the step) | 16.32 | 16.59 | 12.44 | 12.00 | 13.31 | 10.66 |
+  | Resting error, pump bench's offset (ps) | -15.8, -13.2 | -15.0, -13.2 | +32.9, +29.5 | +34.3, +29.5 | -22.0, -19.3 | -21.0, -19.3 |
+  | Largest glitch over the last 120 cycles (ps) | 2.5 | 0.8 | 4.4 | 0.9 | 2.4 | 0.8 |
+
+  The whole transistor run is unchanged but for its reference edges after the release, so its CPU
+  time shows the machine's load, 50.1 against 46.6 CPU min over the three corners. The loop bench
+  took 75.7 CPU min against CI21's 81.4, and the settling runs 20.7 against 29.1. The lock rows
+  now read the loop without the glitches, and the model agreement moved by -2.65 to +0.27 % of the
+  step, which the matched release and the cut together make (LB4 against LB5 holds the cut alone).
+
 ## Model and logic repairs
 
 - **Acquire stepped the band away from the target.** The sequencer was written for a rising VCO, and its plant ran on rising tables made up for it. `vctrl_high` now steps the code up, and the plant reads each corner's measured table (logic bench, run CI3 in the README).
@@ -1496,6 +1610,19 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- LB1 to LB9: runs of the loop bench's sign, release and CPU time (2026-12-25, beside other runs on
+  the machine, load about 8 on 8 cores). LB1: CI21's closed settling deck at ss_hot (13ca423) cut to
+  0.6 us, as written and with the matched path replaced by its last stage driven by the retimer,
+  side by side (about 11:39 to 11:42). LB2 and LB3: a short settling run at ss_hot (0.25 us of lock, 0.15 us of response, a
+  straight tuning line, reference delay 1.2 ns, release target -93 ps) from a script that calls the
+  loop bench's own functions, on the working tree before the commits d2be4ff and ea9775d, with
+  ea9775d's deck, the divider moved by its open run's first edge (LB2, 11:45 to 11:47, stopped on
+  the target) and by its later edges as committed (LB3, 11:49 to 11:52). LB4 and LB5:
+  `signoff sim signoff/hilpll.toml loop --corner ss_hot` on d2be4ff (LB4, the whole matched path in the settling run, 11:52 to 12:26) and
+  ea9775d (LB5, the path's last stage, 11:52 to 12:20), side by side. LB6 and LB7: the same at tt
+  (LB6, 12:23 to 12:50) and ff_cold (LB7, 12:27 to 12:50, stopped at the settling run's operating
+  point at 27 C) on ea9775d. LB8 and LB9: the same at ff_cold (12:58 to 13:26) and ss_hot (12:58 to
+  13:22) on 4f731b5, side by side.
 - I1 to I3: runs on the merged tree in its own worktree (2026-12-25). I1: `python3 -m hilpll.blockbench
   benches/blocks/retime.spice tt ss_hot ff_cold` on 8b540b1 (08:40). I2 and I3: `signoff sim
   signoff/hilpll.toml loop --corner ss_hot` on 8b540b1 (stopped at the settling run's operating
