@@ -2,41 +2,85 @@
 
 .subckt vco_trim vdd vss vref en trim3 trim2 trim1 trim0 vtrim
 
-* The DAC is rail based and leaves vref unconnected. Its current feeds a replica of MN, so the core
-* current follows the code and not the corner's threshold.
+* A loop forces the filtered vref across a kit resistor, and cascoded copies of its current feed a
+* replica built of MN's own finger. vtrim follows neither the rail nor the 1.8 V supply, and the
+* core current follows the code rather than the corner's threshold.
 
-* invert enable and code
-Xenable_inverter_p enable_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* invert enable, gate code with enable
+Xenable_inverter_p enable_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum size
 Xenable_inverter_n enable_n en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xinverter3_p trim3_n trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xinverter3_n trim3_n trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xinverter2_p trim2_n trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xinverter2_n trim2_n trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xinverter1_p trim1_n trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xinverter1_n trim1_n trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xinverter0_p trim0_n trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xinverter0_n trim0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xnand3_pa select3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, one size for every gate
+Xnand3_pb select3 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand3_na select3 trim3 stack3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand3_nb stack3 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand2_pa select2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand2_pb select2 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand2_na select2 trim2 stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand2_nb stack2 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand1_pa select1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand1_pb select1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand1_na select1 trim1 stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand1_nb stack1 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand0_pa select0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand0_pb select0 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand0_na select0 trim0 stack0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnand0_nb stack0 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* switch the rail to the branches
-Xheader rail enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 10 mV drop at 240 uA
+* filter vref
+* The bandgap's 1.1 uV/rtHz would reach vtrim at a tenth, so the corner sits near 4 kHz. The
+* resistor is shorted while the VCO is off, so the filter stands at vref through standby and
+* after power-up, and the wake starts from it without the filter's 40 us.
+Xfilter_res1 vref filter_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=136 $ 1 MOhm
+Xfilter_res2 filter_mid reference vss sky130_fd_pr__res_xhigh_po_0p35 l=136 $ 1 MOhm
+Xfilter_cap reference vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, 4 kHz with 2 MOhm
+Xshort_p vref en reference vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, 1.0 V level
+Xshort_n vref enable_n reference vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, 1.0 V level
 
-* Switches sit on the rail side because at ss and -40 C an NMOS switch beside the 0.86 V diode node
-* has too little gate drive to turn on.
-Xswitch3 branch3 trim3_n rail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the MSB current
-Xswitch2 branch2 trim2_n rail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xswitch1 branch1 trim1_n rail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xswitch0 branch0 trim0_n rail vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* amplifier
+* The loads are diodes, so the loop's second pole at the mirror's gate lies far above its first at
+* the forced node, and the force device is a plain copy of the loop's load.
+Xamp_ref mirror reference amp_source vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ low threshold for 1.0 V input, large for flicker
+Xamp_fb load_fb forced amp_source vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ same as the reference side
+Xamp_tail amp_source amp_foot vss sky130_fd_pr__res_high_po_1p41 l=24 $ 5.7 kOhm, about 63 uA, the force device at its set current
+Xamp_enable amp_foot en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ switch
+Xload_ref mirror mirror load_top_ref vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ four units, the force device's gain of 1.75 sets the loop's
+Xload_fb load_fb load_fb load_top_fb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ four units
+Xload_ref_switch load_top_ref enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ switch, same drop as the copies
+Xload_fb_switch load_top_fb enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ switch
+Xmirror_off mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 
-* Branch currents, code 0 at 0.64 and code 15 at 1.29 of code 8. The DAC runs at an eighth of
-* the core current so that on wake it can recharge the 1.6 pF coupling cap through Rbias.
-Xbase rail vtrim vss sky130_fd_pr__res_xhigh_po_1p41 l=5.64 $ 115 uA
-Xbranch3 branch3 vtrim vss sky130_fd_pr__res_xhigh_po_1p41 l=8.4 $ 66 uA
-Xbranch2 branch2 vtrim vss sky130_fd_pr__res_xhigh_po_1p41 l=16.8 $ 33 uA
-Xbranch1 branch1 vtrim vss sky130_fd_pr__res_xhigh_po_1p41 l=33.6 $ 16 uA
-Xbranch0 branch0 vtrim vss sky130_fd_pr__res_xhigh_po_1p41 l=67.2 $ 8 uA
+* cascode bias, a diode from vdd so that the copies' drains follow the supply
+Xcascode_diode cascode cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, about 0.5 V of overdrive
+Xcascode_res cascode cascode_foot vss sky130_fd_pr__res_high_po_1p41 l=86 $ 20 kOhm, about 30 uA
+Xcascode_enable cascode_foot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 
-* replica of MN and its output
-Xdiode vtrim vtrim vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 1/8 of MN
+* forced branch
+Xforce_switch force_top enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=7 ad=2.03 as=2.32 pd=16.06 ps=18.96 $ switch, same drop as the copies
+Xforce force_drain mirror force_top vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=7 ad=2.03 as=2.32 pd=16.06 ps=18.96 $ seven units
+Xforce_cascode forced cascode force_drain vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=7 ad=2.03 as=2.32 pd=15.04 ps=17.6 $ holds the copy's drain
+Xset forced vss vss sky130_fd_pr__res_high_po_1p41 l=77 $ 18 kOhm, 55 uA with vref
+Xforced_cap forced vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, the loop's dominant pole
+
+* copies into the replica, base 28 units and one unit for the code's LSB
+Xbase_switch base_top enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=28 ad=8.12 as=8.41 pd=64.24 ps=66.54 $ switch, 2 um a unit
+Xbase base_drain mirror base_top vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.5 nf=28 ad=8.12 as=8.41 pd=64.24 ps=66.54 $ 28 units, code 0 at 0.78 of code 8
+Xbase_cascode vtrim cascode base_drain vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=28 ad=8.12 as=8.41 pd=60.16 ps=62.3
+Xswitch3 top3 select3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.61 pd=18.38 ps=20.68 $ switch
+Xcopy3 drain3 mirror top3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.61 pd=18.38 ps=20.68 $ eight units
+Xcascode3 vtrim cascode drain3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=8 ad=2.32 as=2.61 pd=17.2 ps=19.35
+Xswitch2 top2 select2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ switch
+Xcopy2 drain2 mirror top2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ four units
+Xcascode2 vtrim cascode drain2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.45 pd=8.58 ps=10.73
+Xswitch1 top1 select1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87 $ switch
+Xcopy1 drain1 mirror top1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87 $ two units
+Xcascode1 vtrim cascode drain1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
+Xswitch0 top0 select0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
+Xcopy0 drain0 mirror top0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
+Xcascode0 vtrim cascode drain0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* replica of MN, two of its sixteen fingers
+Xdiode1 vtrim vtrim vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ MN's finger
+Xdiode2 vtrim vtrim vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ MN's finger
 Xoff vtrim enable_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds MN off in standby
 Xfilter vtrim vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, under 1 ns with the diode
 
