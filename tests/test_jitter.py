@@ -366,6 +366,16 @@ def test_supply_gain_counts_the_wells_once_in_the_rail_push():
     assert beyond == pytest.approx(-9e6 + 75e6 * 0.02)
 
 
+def test_supply_gain_counts_the_rail_fed_gate_once():
+    # vtrim at 0.43 of a rail that follows the supply at 0.1 adds nothing beyond the rail push
+    quiet = jitter.supply_gain({"rail": 0.1, "gate": 0.0, "wells": 0.0}, -120e6, -180e6, 70e6, 0.0, 0.0)
+    following = jitter.supply_gain({"rail": 0.1, "gate": 0.043, "wells": 0.0}, -120e6, -180e6, 70e6, 0.0, 0.43)
+    assert following == pytest.approx(quiet) == pytest.approx(-12e6)
+    # the gate's own move from the supply is added once, at the gate push
+    beyond = jitter.supply_gain({"rail": 0.1, "gate": 0.053, "wells": 0.0}, -120e6, -180e6, 70e6, 0.0, 0.43)
+    assert beyond == pytest.approx(-12e6 - 180e6 * 0.01)
+
+
 def test_supply_gain_refuses_a_transfer_without_the_rail():
     with pytest.raises(KeyError):
         jitter.supply_gain({"gate": -0.1j, "wells": 0.02}, -500e6, -750e6, -50e6, 0.5)

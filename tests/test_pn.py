@@ -175,8 +175,9 @@ def test_budget_groups_sum_each_budget():
     figures.update({"ldo": -115.0, "rbias": -115.0, "trim_dac": -115.0, "mp": -113.0, "mn": -113.0})
     groups = pn.budget_groups(figures)
     assert groups["rail"] == pytest.approx((-115.0, 3.0), abs=1e-9)
-    assert groups["gate"][0] == pytest.approx(-111.92, abs=0.01)
-    assert groups["gate"][1] == pytest.approx(-0.08, abs=0.01)
+    # Rbias and the DAC at -115, the replica and the trim reference at -130
+    assert groups["gate"][0] == pytest.approx(-111.85, abs=0.01)
+    assert groups["gate"][1] == pytest.approx(-0.15, abs=0.01)
     assert groups["core_coil"][0] == pytest.approx(-109.82, abs=0.01)
 
 
@@ -316,3 +317,35 @@ def test_device_deck_holds_the_device_at_each_point():
     assert deck.count("noise v(meter) vdrain") == 2
     assert "alter vsource dc=0.980000" in deck
     assert "@m.xdut.msky130_fd_pr__pfet_01v8_lvt[gm]" in deck
+
+
+def test_group_densities_take_every_finger_of_the_trim_replica():
+    print("two replica fingers, a DAC resistor and a rail switch")
+    densities = {
+        "m.xtrim.xdiode1.msky130_fd_pr__nfet_01v8": 1e-16,
+        "m.xtrim.xdiode2.msky130_fd_pr__nfet_01v8": 2e-16,
+        "r.xtrim.xbase.x0.r1": 1e-17,
+        "m.xtrim.xswitch3.msky130_fd_pr__pfet_01v8_lvt": 3e-18,
+    }
+    groups = pn.group_densities(densities)
+    assert groups["trim_diode"] == pytest.approx(3e-16)
+    assert groups["trim_dac"] == pytest.approx(1.3e-17)
+    assert groups["other"] == 0.0
+
+
+def test_trim_reference_takes_the_filter_and_the_bias_generator_at_the_gate():
+    print("the trim reference's filter resistor and short, the DAC's amplifier, and the bias generator")
+    densities = {
+        "r.xtrim.xfilter_res1.r1": 2e-17,
+        "m.xtrim.xshort_p.msky130_fd_pr__pfet_01v8_lvt": 1e-18,
+        "m.xtrim.xamp_ref.msky130_fd_pr__nfet_01v8_lvt": 4e-17,
+        "m.xbias.xmirror_out1.msky130_fd_pr__pfet_01v8_lvt": 3e-16,
+        "r.xbias.xscale.r1": 1e-16,
+    }
+    groups = pn.group_densities(densities)
+    assert groups["trim_reference"] == pytest.approx(2.1e-17)
+    assert groups["trim_dac"] == pytest.approx(4e-17)
+    assert pn.prefix_density(densities, pn.REFERENCE_PREFIX) == pytest.approx(4e-16)
+    assert pn.prefix_density(densities, "xldo.") == 0.0
+    print("the reference is a gate source in the budget")
+    assert "trim_reference" in pn.BUDGETS["gate"][0]

@@ -159,3 +159,16 @@ def test_reread_refuses_a_missing_push_run(tmp_path):
     write_run(tmp_path / "grown_base.txt", *waves(4.0e9, 4.0e9, 1.0, 1.0))
     with pytest.raises(spice.SimulationError, match="missing"):
         sensitivity.reread(tmp_path, vco.GROWN_START, vco.GROWN_TIME, ("rail",))
+
+
+def test_gate_follow_known_answer_and_a_rail_that_did_not_move():
+    print("rail up 4 mV with MN's gate up 1.6 mV: 0.4 V/V")
+    base = {"frequency": 4.0e9, "rail": 1.000, "gate": 0.850}
+    pushed = {"frequency": 3.9995e9, "rail": 1.004, "gate": 0.8516}
+    assert sensitivity.gate_follow(base, pushed) == pytest.approx(0.4)
+    falling = {"frequency": 4.0005e9, "rail": 0.996, "gate": 0.8484}
+    assert sensitivity.gate_follow(base, falling) == pytest.approx(0.4)
+    with pytest.raises(spice.SimulationError, match="too little"):
+        sensitivity.gate_follow(base, {**pushed, "rail": 1.0001})
+    with pytest.raises(spice.SimulationError):
+        sensitivity.gate_follow(base, {**pushed, "gate": float("nan")})

@@ -353,3 +353,131 @@ def test_grown_point_places_the_lock_and_its_slope_on_the_grown_curve(monkeypatc
     assert abs(found["kvco_hz_per_v"] - scaled) > 0.15 * scaled
     assert all(abs(run.vctrl - found["vctrl"]) <= vco.SLOPE_HALF_SPAN + vco.RATIO_SPAN for run in fake.long_runs[-2:])
     assert [each[0] for each in found["pair"]] == pytest.approx([run.vctrl for run in fake.long_runs[-2:]])
+
+
+def growing_tank(start_ns, stop_ns=300, step=20e-12, rate=0.1e9):
+    """A 4 GHz tank whose envelope grows from 1 uV and crosses 0.2 V near START_NS after the edge."""
+    time = np.arange(0, stop_ns * 1e-9, step)
+    crossing = vco.START_EDGE + start_ns * 1e-9
+    envelope = 0.2 * np.exp(rate * (time - crossing))
+    return time, np.minimum(envelope, 0.5) * np.sin(2 * math.pi * 4e9 * time)
+
+
+@pytest.mark.parametrize("start_ns", [60.0, 120.0])
+def test_start_time_known_answer(start_ns):
+    print(f"tank crossing 0.2 V about {start_ns} ns after the edge")
+    time, tank = growing_tank(start_ns)
+    found = vco.start_time(time, tank)
+    assert found * 1e9 == pytest.approx(start_ns, abs=0.3)
+
+
+def test_start_time_ignores_the_negative_half_and_the_time_before_the_edge():
+    print("a kick before the edge and a falling half wave do not count")
+    time, tank = growing_tank(120.0)
+    tank = -tank
+    tank[time < 0.5e-9] = 0.3
+    found = vco.start_time(time, tank)
+    assert 119.8 < found * 1e9 < 120.3
+
+
+def test_start_time_of_a_tank_that_never_starts():
+    print("a quiet tank over the whole run")
+    time = np.arange(0, vco.START_RUN + 1e-12, 20e-12)
+    assert vco.start_time(time, 1e-6 * np.sin(2 * math.pi * 4e9 * time)) is None
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "shape"])
+def test_start_time_refuses_a_short_or_garbled_run(garble):
+    print(f"start-up run: {garble}")
+    time, tank = growing_tank(120.0)
+    if garble == "short":
+        time, tank = time[time < 100e-9], tank[time < 100e-9]
+    elif garble == "nan":
+        tank[len(tank) // 2] = float("nan")
+    else:
+        tank = tank[:-1]
+    with pytest.raises(spice.SimulationError):
+        vco.start_time(time, tank)
+
+
+@pytest.mark.parametrize("order", [(0, 8, 15), (15, 8, 0)])
+def test_start_figures_take_the_slowest_in_either_order(order):
+    print(f"start times in the order {order}")
+    times = {0: 240e-9, 8: 180e-9, 15: 150e-9}
+    figures = vco.start_figures({(12, code): times[code] for code in order} | {(5, 0): 200e-9})
+    assert figures["start_slowest_ns"] == pytest.approx(240.0)
+    assert figures["start_band12_trim15_ns"] == pytest.approx(150.0)
+    assert figures["start_band5_trim0_ns"] == pytest.approx(200.0)
+
+
+def test_start_figures_leave_out_the_slowest_when_a_code_does_not_start():
+    print("code 0 never starts at band 12")
+    figures = vco.start_figures({(12, 0): None, (12, 8): 180e-9, (12, 15): 150e-9})
+    assert "start_slowest_ns" not in figures
+    assert "start_band12_trim0_ns" not in figures
+    assert figures["start_band12_trim8_ns"] == pytest.approx(180.0)
+
+
+@pytest.mark.parametrize("order", [(5, 12), (12, 5)])
+def test_slowest_band_in_either_order(order):
+    print(f"bands in the order {order}, band 12 slower")
+    times = {5: 150e-9, 12: 210e-9}
+    assert vco.slowest_band({(band, 0): times[band] for band in order}) == 12
+    print("a band where the tank did not start counts slowest")
+    assert vco.slowest_band({(band, 0): None if band == 5 else times[band] for band in order}) == 5
+    with pytest.raises(spice.SimulationError):
+        vco.slowest_band({})
+
+
+def test_start_up_runs_the_weakest_code_at_both_bands_and_the_rest_at_the_slower(tmp_path, monkeypatch):
+    print("code 0 at bands 6 and 11, band 11 slower, then codes 8 and 15 there")
+    ran = []
+    times = {(6, 0): 150.0, (11, 0): 200.0, (11, 8): 160.0, (11, 15): 140.0}
+    monkeypatch.setattr(vco, "start_deck", lambda header, netlist, band, vctrl, code, name, step: name)
+
+    def fake_run(deck, folder, name, stops=False):
+        ran.append(name)
+        band, code = (int(part) for part in name.removeprefix("start_band").split("_trim"))
+        time = np.arange(0, vco.START_RUN, 20e-12)
+        crossing = vco.START_EDGE + times[(band, code)] * 1e-9
+        tank = 0.2 * np.exp(0.1e9 * (time - crossing))
+        np.savetxt(Path(folder) / f"{name}.txt", np.column_stack([time, np.minimum(tank, 0.5), time, 0 * time]))
+        return ""
+
+    monkeypatch.setattr(vco.spice, "run", fake_run)
+    found = vco.start_up("header", "netlist", tmp_path, (6, 11))
+    assert ran == ["start_band6_trim0", "start_band11_trim0", "start_band11_trim8", "start_band11_trim15"]
+    assert found[(11, 0)] * 1e9 == pytest.approx(200.0, abs=0.1)
+    assert found[(6, 0)] * 1e9 == pytest.approx(150.0, abs=0.1)
+
+
+def test_start_bands_are_the_ends_of_the_search():
+    print("a curve falling 25 MHz a band through 4.0 GHz at band 15")
+    table = {band: ((0.4, 0.9, 1.4), tuple(4.375e9 - 25e6 * band + d for d in (40e6, 0.0, -40e6))) for band in vco.BANDS}
+    low, high = vco.start_bands(table)
+    assert low < 15 < high
+    # 3.92 to 4.08 GHz at 25 MHz a band spans about 6.4 bands, and the counts add one either side
+    assert 5 <= high - low <= 10
+    print("a band with no frequency at the preset must fail")
+    garbled = dict(table)
+    garbled[16] = ((0.4, 0.9, 1.4), (float("nan"),) * 3)
+    with pytest.raises(ValueError):
+        vco.start_bands(garbled)
+
+
+def test_start_deck_wakes_the_vco_from_standby_without_a_kick(tmp_path):
+    print("start-up deck: standby and enable edges, stop condition, no kick")
+    cells = cell_file(tmp_path, vco.NEEDED_CELLS + ("loop_filter", "vco"))
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    deck = vco.start_deck(header, cells, 16, 0.9, 0, "start0")
+    assert "venable enable_source 0 pwl(0 0 1e-09 0 1.05e-09 1.8)" in deck
+    assert "vstandby standby_source 0 pwl(0 1.8 1e-09 1.8 1.05e-09 0)" in deck
+    assert vco.driven("enable", "en", "1.8") not in deck
+    assert vco.driven("standby", "lp", 0) not in deck
+    assert f"stop when v(tank_probe) > {vco.STOP_SWING}" in deck
+    assert ".ic" not in deck
+    assert "alter" not in deck
+    assert f"tran {vco.START_STEP:g} {vco.START_RUN:g}" in deck
+    for k in range(4):
+        assert f"vtrim{k} trim{k}_source 0 0\n" in deck

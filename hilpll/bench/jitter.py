@@ -340,16 +340,18 @@ def well_share(state):
     return share
 
 
-def supply_gain(transfer, rail_hz_per_v, gate_hz_per_v, kvco_hz_per_v, share):
+def supply_gain(transfer, rail_hz_per_v, gate_hz_per_v, kvco_hz_per_v, share, gate_follow=0.0):
     """VCO frequency per volt of supply at the ripple frequency, complex.
 
     The wells move together, so their slices add up to the whole KVCO, and a well that rises acts
     as VCTRL falling. The rail push is read on the whole VCO with its wells biased from the pushed
     rail, so it holds the wells' move at their DC SHARE of the rail already; only the wells' move
-    beyond that share is added.
+    beyond that share is added. The same push holds MN's gate following the rail at GATE_FOLLOW
+    (V/V), and only the gate's move beyond that is added.
     """
     wells = transfer["wells"] - share * transfer["rail"]
-    return rail_hz_per_v * transfer["rail"] + gate_hz_per_v * transfer["gate"] + abs(kvco_hz_per_v) * wells
+    gate = transfer["gate"] - gate_follow * transfer["rail"]
+    return rail_hz_per_v * transfer["rail"] + gate_hz_per_v * gate + abs(kvco_hz_per_v) * wells
 
 
 def supply_figures(ctx, folder, params, lock, vco_figures, last_edge):
@@ -360,7 +362,7 @@ def supply_figures(ctx, folder, params, lock, vco_figures, last_edge):
                                 through_filter=False)
     transfer = supply_transfer(spice.run(supply_deck(body), folder, "supply_ac"))
     gain = supply_gain(transfer, vco_figures["rail_mhz_per_v"] * 1e6, vco_figures["gate_mhz_per_v"] * 1e6,
-                       lock["kvco_hz_per_v"], well_share(point["state"]))
+                       lock["kvco_hz_per_v"], well_share(point["state"]), vco_figures["rail_gate_follow"])
 
     # feedback edge against the supply, at the same edge of the chain
     _, _, pushed = feedback_edge(ctx, folder, lock["f_hz"], ctx.corner.vdd + EDGE_PUSH_V, "divider_supply")

@@ -35,11 +35,14 @@ COLUMNS = ("p", "n", "gate", "rail")
 WELLS = tuple(f"xvco.xcore.well_{side}{k}" for side in ("p", "n") for k in range(1, len(vco.WELL_LEVELS) + 1))
 
 # Noise generators of the whole bench, by instance prefix. The first matching source takes a
-# generator, so the trim diode stands before the rest of the DAC. MP and MN are taken at the
-# cycle's bias points instead, so their DC-point generators are left out of every sum.
+# generator, so the trim diode and the trim reference's filter stand before the rest of the DAC.
+# MP and MN are taken at the cycle's bias points instead, so their DC-point generators are left
+# out of every sum. The trim DAC's reference is vref through its filter, so the bias generator's
+# share at MN's gate counts with the trim reference, and its share on the rail with the LDO.
 SOURCES = {
     "rbias": ("xvco.xcore.xbias.",),
-    "trim_diode": ("xtrim.xdiode.",),
+    "trim_diode": ("xtrim.xdiode",),
+    "trim_reference": ("xtrim.xfilter_res", "xtrim.xshort_"),
     "trim_dac": ("xtrim.",),
     "bank_switches": ("xvco.xcore.xswitch", "xvco.xcore.xpull_"),
     "varactor": ("xvco.xcore.xvaractor", "xvco.xcore.xwell_bias", "xvco.xcore.xtap_"),
@@ -48,13 +51,15 @@ SOURCES = {
 }
 CYCLE_DEVICES = {"mp": ("xpmos", "p"), "mn": ("xnmos", "n")}
 SKIPPED = ("xvco.xcore.xpmos.", "xvco.xcore.xnmos.")
-ORDER = ("mp", "mn", "rbias", "trim_diode", "trim_dac", "bank_switches", "varactor", "coil", "ldo", "other")
+ORDER = ("mp", "mn", "rbias", "trim_diode", "trim_reference", "trim_dac", "bank_switches", "varactor", "coil", "ldo",
+         "other")
+REFERENCE_PREFIX = "xbias."
 
 # Architecture's phase-noise budget at 1 MHz, ss_hot. Sources outside the rail and the gate count
 # with the core and coil, so that no share is left out.
 BUDGETS = {
     "rail": (("ldo",), -112.0),
-    "gate": (("rbias", "trim_diode", "trim_dac"), -112.0),
+    "gate": (("rbias", "trim_diode", "trim_reference", "trim_dac"), -112.0),
     "core_coil": (("mp", "mn", "bank_switches", "varactor", "coil", "other"), -110.0),
 }
 
@@ -286,6 +291,15 @@ def group_densities(densities):
         else:
             groups["other"] += density
     return groups
+
+
+def prefix_density(densities, prefix):
+    """Summed density of the generators in DENSITIES whose instance begins with PREFIX."""
+    total = 0.0
+    for generator, density in densities.items():
+        if re.sub(r"^[a-z]\.", "", generator.lower()).startswith(prefix):
+            total = total + density
+    return total
 
 
 def printed_values(log, tag, count):
@@ -657,12 +671,16 @@ def estimate(header, netlist, folder, lock, sweep=None):
         points = spice.read_points(folder / f"noise_{label}.raw")
         if points["frequency"].shape != offsets.shape or not np.allclose(points["frequency"], offsets):
             raise spice.SimulationError(f"the noise of {label} was read at other offsets than the rail's")
-        offset_densities[label] = group_densities(generator_densities(points))
+        generators = generator_densities(points)
+        offset_densities[label] = group_densities(generators)
+        if label == "gate":
+            offset_densities[label]["trim_reference"] = (offset_densities[label]["trim_reference"]
+                                                         + prefix_density(generators, REFERENCE_PREFIX))
 
     spectra = {}
     for name in list(SOURCES) + ["other"]:
         white = tank_white_dbc(sensitivity_pn, harmonic[name], offsets)
-        if name in ("rbias", "trim_diode", "trim_dac"):
+        if name in ("rbias", "trim_diode", "trim_reference", "trim_dac"):
             baseband = modulation_dbc(gate_hz_per_v, offset_densities["gate"][name], offsets)
         elif name == "ldo":
             baseband = modulation_dbc(rail_hz_per_v, offset_densities["rail"]["ldo"], offsets)
@@ -716,6 +734,7 @@ def estimate(header, netlist, folder, lock, sweep=None):
         "gate_shift_mv": gate_shift * 1e3,
         "rail_mhz_per_v": rail_hz_per_v / 1e6,
         "rail_shift_mv": rail_shift * 1e3,
+        "rail_gate_follow": pushes["rail_gate_follow"],
         "kvco_mhz_per_v": lock["kvco_hz_per_v"] / 1e6,
         "gate_noise_nv": math.sqrt(sum(value[at] for value in offset_densities["gate"].values())) * 1e9,
         "rail_noise_nv": math.sqrt(sum(value[at] for value in offset_densities["rail"].values())) * 1e9,

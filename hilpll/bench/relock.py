@@ -77,35 +77,12 @@ def _steps_source(name, node, steps, edge=50e-12):
     )
 
 
-def _edge_source(name, node, before, after, edge=WAKE_EDGE):
-    """A control stepped at EDGE through a 1 kOhm kit resistor."""
-    return _steps_source(name, node, [(0, before), (edge, after)])
-
-
 def vco_wake_deck(ctx, band, vctrl, trim):
-    """The loaded VCO, its bias and rail at their standby operating point, woken at WAKE_EDGE."""
-    vdd = ctx.corner.vdd
-    body, _ = vco.bench_netlist(ctx.header, ctx.netlist, band, vctrl, trim, supply=f"{vdd}")
-    for static, woken in (
-        (vco.driven("standby", "lp", 0), _edge_source("standby", "lp", vdd, 0)),
-        (vco.driven("enable", "en", f"{vdd}"), _edge_source("enable", "en", 0, vdd)),
-    ):
-        if static not in body:
-            raise RelockError(f"the VCO bench netlist has no line {static.splitlines()[0]!r} to replace")
-        body = body.replace(static, woken)
-    return "\n".join([
-        f"VCO wake at trim code {trim}",
-        body,
-        "* A probe outside the circuit carries the tank's swing, because a stop condition takes one node.",
-        "btank_probe tank_probe 0 v=v(p)-v(n)",
-        ".control",
-        "set num_threads=1",
-        f"stop when v(tank_probe) > {STOP_LEVEL}",
-        f"tran {VCO_STEP:g} {VCO_RUN:g} 0 {VCO_STEP:g}",
-        f"wrdata vco_wake_{trim}.txt v(p) v(n)",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    """The VCO bench's start deck, woken from standby at WAKE_EDGE, at this bench's step and stop."""
+    if WAKE_EDGE != vco.START_EDGE:
+        raise RelockError(f"the wake edge at {WAKE_EDGE!r} s is not the start deck's {vco.START_EDGE!r} s")
+    return vco.start_deck(ctx.header, ctx.netlist, band, vctrl, trim, f"vco_wake_{trim}", step=VCO_STEP, stop=VCO_RUN,
+                          stop_swing=STOP_LEVEL)
 
 
 def read_start(path):
@@ -409,8 +386,14 @@ def worst_magnitude(values):
 
 
 def pushed_offset(pushes, rail, vtrim, vctrl=None):
-    """Hz from the rail, gate and VCTRL moves (V) times their pushes; the gate follows vtrim through Rbias."""
-    offset = pushes["rail_hz_per_v"] * np.asarray(rail) + pushes["gate_hz_per_v"] * np.asarray(vtrim)
+    """Hz from the rail, gate and VCTRL moves (V) times their pushes; the gate follows vtrim through Rbias.
+
+    The rail push already holds MN's gate's share of the rail's move, so the gate push takes only
+    vtrim's move beyond that share.
+    """
+    rail = np.asarray(rail)
+    own = np.asarray(vtrim) - pushes["gate_follow"] * rail
+    offset = pushes["rail_hz_per_v"] * rail + pushes["gate_hz_per_v"] * own
     if vctrl is not None:
         offset = offset + pushes["kvco_hz_per_v"] * np.asarray(vctrl)
     return offset
@@ -558,6 +541,7 @@ def wake_figures(ctx, lock, folder):
                                             vctrl, ("rail", "gate"), trims=(vco.TRIM_RESET,))
     awake = read_awake(spice.run(awake_deck(ctx, lock, "awake"), folder, "awake"))
     pushes = {"rail_hz_per_v": grown["rail_hz_per_v"], "gate_hz_per_v": grown["gate_hz_per_v"],
+              "gate_follow": grown["rail_gate_follow"],
               "kvco_hz_per_v": -abs(float(lock["kvco_hz_per_v"])), "awake": awake}
     found.update(pushes=pushes, locked_hz=grown["trims"][vco.TRIM_RESET]["f_hz"])
 
@@ -820,9 +804,11 @@ def show_wakes(wake):
     pushes = wake["pushes"]
     print(f"wake: locked frequency {wake['locked_hz'] / 1e9:.5f} GHz at the grown swing; pushes at the lock point: "
           f"rail {pushes['rail_hz_per_v'] / 1e6:.1f} MHz/V, gate {pushes['gate_hz_per_v'] / 1e6:.1f} MHz/V, "
-          f"VCTRL {pushes['kvco_hz_per_v'] / 1e6:.1f} MHz/V", flush=True)
+          f"VCTRL {pushes['kvco_hz_per_v'] / 1e6:.1f} MHz/V; MN's gate follows the rail at "
+          f"{pushes['gate_follow']:.3f} V/V", flush=True)
     found = {"wake_rail_push_mhz_per_v": pushes["rail_hz_per_v"] / 1e6,
-             "wake_gate_push_mhz_per_v": pushes["gate_hz_per_v"] / 1e6}
+             "wake_gate_push_mhz_per_v": pushes["gate_hz_per_v"] / 1e6,
+             "wake_gate_follow_v_per_v": pushes["gate_follow"]}
     for item in wake["wakes"]:
         tag = f"{item['standby_s'] * 1e6:g}us"
         start = "no start" if item["start_s"] is None else f"tank started {item['start_s'] * 1e9:.1f} ns"

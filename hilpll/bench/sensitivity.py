@@ -18,7 +18,7 @@ SUPPLY_STEP_V = 0.01
 LEAST_MOVE_V = 1e-3
 RAIL_REFERENCE = "xldo.vref_quiet"
 GATE = "xvco.xcore.gate"
-TRIM_CODES = (0, 4, 8, 15)
+TRIM_CODES = (0, 8, 15)
 PUSHES = ("rail", "gate", "supply")
 EARLY_START = 8e-9
 EARLY_STOP = 17.5e-9
@@ -87,6 +87,19 @@ def push(base, pushed, column):
     return slope, moved
 
 
+def gate_follow(base, pushed):
+    """MN's gate move per volt of the rail's move between the unpushed and the rail-pushed window.
+
+    The rail push holds whatever share of the rail's move reaches MN's gate through the trim DAC
+    and the core; the VCO bench prints it as vtrim's transfer from the rail.
+    """
+    _, rail = push(base, pushed, "rail")
+    moved = pushed["gate"] - base["gate"]
+    if not math.isfinite(moved):
+        raise spice.SimulationError(f"MN's gate moved by {moved!r} V under the rail push")
+    return moved / rail
+
+
 def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSHES, trims=()):
     """Rail, gate and supply pushes and the core current at BAND and VCTRL once the swing has grown.
 
@@ -137,6 +150,8 @@ def grown_sensitivities(header, netlist, folder, point, band, vctrl, pushes=PUSH
     for name in pushes:
         slope, found[f"{name}_move_v"] = push(base, runs[name], name)
         found[f"{name}_hz_per_v"] = slope * factor
+    if "rail" in pushes:
+        found["rail_gate_follow"] = gate_follow(base, runs["rail"])
 
     # trim codes read as a 5 ps run would read them
     if trims:

@@ -65,6 +65,18 @@ BANDS = tuple(range(32))
 NEIGHBOURS = 2
 TRIM_RESET = 8
 KICK_V = 0.01
+# Start-up from standby: the tank has started when its differential swing first reaches
+# START_SWING after the enable's edge. The run stops at STOP_SWING or at START_RUN. A 20 ps step
+# reads the start 2.5 to 2.8 % later than 5 and 10 ps runs, which agree within 0.2 %, at half the
+# cost of 10 ps (code 0 at ss_hot and ff_cold, runs T0). The wake lands on the locked band, so the
+# runs take the lowest and highest band that the search can end on; code 0, the weakest bias,
+# runs at both and the other codes at the slower of the two.
+START_CODES = (0, 8, 15)
+START_SWING = 0.2
+STOP_SWING = 0.25
+START_EDGE = 1e-9
+START_RUN = 300e-9
+START_STEP = 20e-12
 # ngspice processes a bench runs at once. signoff runs eight benches at once on eight cores, and
 # with two each the 30 ns deck of the VCO bench took 24 CPU s a copy at 16 copies against 16 CPU s at
 # 8 (runs S15), and 49 s of wall time for 16 copies against 19 s for 8, so each bench runs one.
@@ -270,15 +282,20 @@ def operating_point(header, netlist, folder, supply="{vdd}", name="operating_poi
         "ac lin 1 1e6 1e6\n"
         "let port = imag(i(vcontrol)) / (2 * pi * 1e6)\n"
         "echo PORT $&port\n"
+        "alter vcontrol acmag=0\n"
+        "alter vsupply acmag=1\n"
+        "ac lin 1 1e6 1e6\n"
+        "let transfer = mag(v(vtrim))\n"
+        "echo SUPPLY $&transfer\n"
         ".endc\n.end\n"
     )
     log = spice.run(deck, folder, name)
     found = {}
     for line in log.splitlines():
         parts = line.split()
-        if parts and parts[0] in ("OP", "PORT"):
+        if parts and parts[0] in ("OP", "PORT", "SUPPLY"):
             found[parts[0]] = [float(x) for x in parts[1:]]
-    if "OP" not in found or "PORT" not in found or len(found["OP"]) != 7:
+    if any(tag not in found for tag in ("OP", "PORT", "SUPPLY")) or len(found["OP"]) != 7:
         raise spice.SimulationError(f"operating point did not print its values, see {folder}")
     vp, vn, vgs_p, vdsat_n, vref, rail, current = found["OP"]
     check_reference(vref)
@@ -290,6 +307,7 @@ def operating_point(header, netlist, folder, supply="{vdd}", name="operating_poi
         "vref_v": vref,
         "rail_dc_v": rail,
         "vctrl_port_ff": abs(found["PORT"][0]) * 1e15,
+        "vtrim_supply_v_per_v": abs(found["SUPPLY"][0]),
         "state": spice.read_final_state(folder / f"{name}.raw"),
         "supply": supply,
     }
@@ -301,6 +319,126 @@ def check_reference(vref):
         raise spice.SimulationError(
             f"VREF {vref:.4f} V at the operating point against {VREF_V:.2f} V: the bandgap has not powered up"
         )
+
+
+def start_deck(header, netlist, band, vctrl, trim, name, step=START_STEP, stop=START_RUN, stop_swing=STOP_SWING):
+    """The loaded VCO, its bias and rail at their standby operating point, woken at START_EDGE, no kick.
+
+    The standby control falls and the VCO's enable rises on the same edge, as the wake sequence
+    drives them, so the run starts from the state the whole standby leaves and not from awake bias.
+    """
+    level = supply_level(header)
+    body, _ = bench_netlist(header, netlist, band, vctrl, trim, supply=f"{level:g}")
+    for static, woken in (
+        (driven("standby", "lp", 0), stepped("standby", "lp", level, 0)),
+        (driven("enable", "en", f"{level:g}"), stepped("enable", "en", 0, level)),
+    ):
+        if static not in body:
+            raise spice.SimulationError(f"the VCO bench netlist has no line {static.splitlines()[0]!r} to replace")
+        body = body.replace(static, woken)
+    return "\n".join([
+        f"VCO start {name}",
+        body,
+        "* A probe outside the circuit carries the tank's swing, because a stop condition takes one node.",
+        "btank_probe tank_probe 0 v=v(p)-v(n)",
+        ".control",
+        "set num_threads=1",
+        f"stop when v(tank_probe) > {stop_swing}",
+        f"tran {step:g} {stop:g} 0 {step:g}",
+        f"wrdata {name}.txt v(p) v(n)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def stepped(name, node, before, after, edge=START_EDGE):
+    """A control stepped in 50 ps at EDGE, through a 1 kOhm kit resistor."""
+    return (
+        f"v{name} {name}_source 0 pwl(0 {before:g} {edge:g} {before:g} {edge + 50e-12:g} {after:g})\n"
+        f"X{name}_drive {name}_source {node} 0 sky130_fd_pr__res_high_po_0p35 l=1.1\n"
+    )
+
+
+def start_time(time, tank, edge=START_EDGE, swing=START_SWING, stop=START_RUN):
+    """Seconds from EDGE until TANK first rises through SWING, or None when a run to STOP never does.
+
+    A run that ends before STOP without reaching SWING raises, as does a value that is not a number.
+    """
+    time, tank = np.asarray(time, dtype=float), np.asarray(tank, dtype=float)
+    if time.size < 2 or time.shape != tank.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(tank))):
+        raise spice.SimulationError("the start-up run holds no usable waveform")
+    rises = measure.crossings(time, tank, swing, "rise")
+    rises = rises[rises > edge]
+    if rises.size:
+        return float(rises[0] - edge)
+    if time[-1] < stop * (1 - 1e-6):
+        raise spice.SimulationError(f"the start-up run stopped at {time[-1] * 1e9:.1f} ns without a {swing} V swing")
+    return None
+
+
+def start_bands(table, preset=VCTRL_MID):
+    """Lowest and highest band that the search can end on, from TABLE {band: (VCTRL, Hz)} at PRESET."""
+    from hilpll.bench import model
+
+    def at_preset(bands):
+        found = {}
+        for band in bands:
+            vctrl, freq = (np.asarray(values, dtype=float) for values in table[band])
+            found[band] = float(np.interp(preset, vctrl, freq))
+        return found
+
+    reached = {band for bands in model.search_outcomes(at_preset).values() for band in bands}
+    if not reached:
+        raise spice.SimulationError("the band search ends on no band")
+    return min(reached), max(reached)
+
+
+def start_up(header, netlist, folder, bands, vctrl=VCTRL_MID, codes=START_CODES, step=START_STEP):
+    """Start times {(band, code): seconds, or None where the tank does not start} after the enable.
+
+    The lowest code runs at every band of BANDS, and the other codes at the band where it started
+    latest, or first failed to start.
+    """
+    folder = Path(folder)
+    found = {}
+
+    def run(band, code):
+        name = f"start_band{band}_trim{code}"
+        print(f"start-up: trim code {code}, band {band}, VCTRL {vctrl:g} V, from standby", flush=True)
+        spice.run(start_deck(header, netlist, band, vctrl, code, name, step), folder, name, stops=True)
+        time, columns = spice.read_wrdata(folder / f"{name}.txt", ["p", "n"])
+        found[(band, code)] = start_time(time, columns["p"] - columns["n"])
+        if found[(band, code)] is None:
+            print(f"start-up: trim code {code} at band {band} did not start within {START_RUN * 1e9:.0f} ns",
+                  flush=True)
+        else:
+            print(f"start-up: trim code {code} at band {band} reaches {START_SWING} V "
+                  f"{found[(band, code)] * 1e9:.2f} ns after the enable", flush=True)
+
+    weakest = min(codes)
+    for band in dict.fromkeys(bands):
+        run(band, weakest)
+    slow = slowest_band({key: value for key, value in found.items() if key[1] == weakest})
+    for code in codes:
+        if code != weakest:
+            run(slow, code)
+    return found
+
+
+def slowest_band(starts):
+    """The band of STARTS {(band, code): seconds or None} that started latest; a tank that did not start counts latest."""
+    if not starts:
+        raise spice.SimulationError("no start-up run to compare")
+    return max(starts, key=lambda key: math.inf if starts[key] is None else starts[key])[0]
+
+
+def start_figures(starts):
+    """Printed start-up figures in ns from {(band, code): seconds or None}; the slowest only when every run started."""
+    figures = {f"start_band{band}_trim{code}_ns": value * 1e9
+               for (band, code), value in sorted(starts.items()) if value is not None}
+    if starts and all(value is not None for value in starts.values()):
+        figures["start_slowest_ns"] = max(starts.values()) * 1e9
+    return figures
 
 
 def tuning_deck(header, netlist, runs, point, stop, name, kick=KICK_V, step=STEP):
@@ -702,6 +840,25 @@ def interpolate(vctrl, freq, target):
     )
 
 
+def start_only(ctx, folder, point, short, supply_figures, started):
+    """Print the start-up figures and the grown core current at codes 8 and 15 on the short table's locked band."""
+    from hilpll.bench import sensitivity
+
+    band = measure.coverage(short, TARGET_HZ)["locked_band"]
+    starts = start_up(ctx.header, ctx.netlist, folder / "start", start_bands(short))
+    grown = sensitivity.grown_sensitivities(ctx.header, ctx.netlist, folder / "sensitivity", point, band,
+                                            VCTRL_MID, pushes=(), trims=(TRIM_RESET, 15))
+    finished = os.times()
+    cpu = finished.children_user + finished.children_system - started.children_user - started.children_system
+    figures = {**supply_figures, **start_figures(starts), "locked_band": band}
+    for code, found in grown["trims"].items():
+        figures[f"trim{code}_core_ma"] = found["current_a"] * 1e3
+    figures["cpu_min"] = cpu / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
 def main(argv=None):
     from hilpll.bench import sensitivity
 
@@ -711,15 +868,22 @@ def main(argv=None):
         "--full-table", action="store_true",
         help="take every band at all five VCTRL points, for the plots and the logic's tables",
     )
+    parser.add_argument(
+        "--start-only", action="store_true",
+        help="take only the start-up at each trim code and the core current at code 15, as at a crossing",
+    )
     known, rest = parser.parse_known_args(argv)
     ctx = context.make("vco", rest)
     folder = Path(ctx.folder)
     folder.mkdir(parents=True, exist_ok=True)
     print(f"vco bench at {ctx.corner.name} in {folder}", flush=True)
 
-    # operating point
+    # operating point and vtrim's supply transfer
     point = operating_point(ctx.header, ctx.netlist, folder)
     print(f"operating point: tank {point['tank_dc_v']:.3f} V, headroom {point['headroom_v']:.3f} V", flush=True)
+    transfer = point["vtrim_supply_v_per_v"]
+    supply_figures = {"vtrim_supply_v_per_v": transfer,
+                      "vtrim_supply_db": 20 * math.log10(transfer) if transfer > 0 else -math.inf}
 
     # short-run tuning table
     levels = VCTRL_POINTS if known.full_table else ROW_POINTS
@@ -727,6 +891,8 @@ def main(argv=None):
     print(f"tuning table: {len(runs)} runs at VCTRL {', '.join(f'{v:g}' for v in levels)} V", flush=True)
     points = run_points(ctx.header, ctx.netlist, folder, point, runs)
     short = table_of(points, BANDS, levels)
+    if known.start_only:
+        return start_only(ctx, folder, point, short, supply_figures, started)
     band = measure.coverage(short, TARGET_HZ)["locked_band"]
 
     # locked band at every point
@@ -744,6 +910,11 @@ def main(argv=None):
     table = {b: (v, ratio * f) for b, (v, f) in short.items()}
     measure.write_table_csv(folder / "tuning.csv", table)
     cover = measure.coverage(table, TARGET_HZ)
+
+    # start-up from standby at the ends of the search
+    low, high = start_bands(table)
+    print(f"start-up: the search ends on bands {low} to {high}", flush=True)
+    starts = start_up(ctx.header, ctx.netlist, folder / "start", (low, high))
 
     # pushes and trim codes at the lock point
     pushes = sensitivity.grown_sensitivities(ctx.header, ctx.netlist, folder / "sensitivity", point, band,
@@ -774,11 +945,16 @@ def main(argv=None):
         "supply_push_mhz_per_v": pushes["supply_hz_per_v"] / 1e6,
         "rail_push_move_mv": pushes["rail_move_v"] * 1e3,
         "gate_push_move_mv": pushes["gate_move_v"] * 1e3,
+        "gate_rail_follow_v_per_v": pushes["rail_gate_follow"],
         "headroom_v": point["headroom_v"],
         "tank_dc_v": point["tank_dc_v"],
         "vref_v": point["vref_v"],
         "rail_v": long["rail"],
         "vctrl_port_ff": point["vctrl_port_ff"],
+        **supply_figures,
+        "start_band_low": low,
+        "start_band_high": high,
+        **start_figures(starts),
         "cpu_min": cpu / 60,
     }
     for code, found in pushes["trims"].items():

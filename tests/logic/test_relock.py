@@ -187,10 +187,19 @@ def test_wake_rows_fail_without_an_oscillating_tank():
 
 
 def test_pushed_offset_adds_the_three_moves():
-    pushes = {"rail_hz_per_v": -50e6, "gate_hz_per_v": 150e6, "kvco_hz_per_v": -80e6}
+    pushes = {"rail_hz_per_v": -50e6, "gate_hz_per_v": 150e6, "kvco_hz_per_v": -80e6, "gate_follow": 0.0}
     print("-2 mV of rail, +1 mV of gate and +0.5 mV of VCTRL: +100 kHz, +150 kHz and -40 kHz")
     assert relock.pushed_offset(pushes, -2e-3, 1e-3, 0.5e-3) == pytest.approx(210e3)
     assert relock.pushed_offset(pushes, -2e-3, 1e-3) == pytest.approx(250e3)
+
+
+def test_pushed_offset_counts_the_gate_s_share_of_the_rail_once():
+    pushes = {"rail_hz_per_v": -50e6, "gate_hz_per_v": 150e6, "kvco_hz_per_v": -80e6, "gate_follow": 0.4}
+    print("-2 mV of rail with vtrim 0.4 V/V behind it, and 1 mV more of vtrim: +100 kHz and +150 kHz")
+    assert relock.pushed_offset(pushes, -2e-3, 0.2e-3) == pytest.approx(250e3)
+    print("vtrim that only follows the rail adds nothing to the rail's push")
+    assert relock.pushed_offset(pushes, -2e-3, -0.8e-3) == pytest.approx(100e3)
+    assert relock.pushed_offset(pushes, 2e-3, 0.8e-3) == pytest.approx(-100e3)
 
 
 def test_the_nearest_standby_time_picks_the_wake_figures():
