@@ -43,10 +43,10 @@ Xamp_ref mirror reference amp_source vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf
 Xamp_fb load_fb forced amp_source vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32 $ same as the reference side
 Xamp_tail amp_source amp_foot vss sky130_fd_pr__res_high_po_1p41 l=24 $ 5.7 kOhm, about 63 uA, the force device at its set current
 Xamp_enable amp_foot en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ switch
-Xload_ref mirror mirror load_top_ref vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ four units, the force device's gain of 1.75 sets the loop's
-Xload_fb load_fb load_fb load_top_fb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ four units
-Xload_ref_switch load_top_ref enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ switch, same drop as the copies
-Xload_fb_switch load_top_fb enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ switch
+Xload_ref mirror mirror load_top_ref vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 nf=4 ad=0.812 as=1.218 pd=6.76 ps=10.14 $ four units, the force device's gain of 1.75 sets the loop's
+Xload_fb load_fb load_fb load_top_fb vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 nf=4 ad=0.812 as=1.218 pd=6.76 ps=10.14 $ four units
+Xload_ref_switch load_top_ref enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ switch, 2 um a unit as on every copy
+Xload_fb_switch load_top_fb enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ switch
 Xmirror_off mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 
 * cascode bias, a diode from vdd so that the copies' drains follow the supply
@@ -55,32 +55,35 @@ Xcascode_res cascode cascode_foot vss sky130_fd_pr__res_high_po_1p41 l=86 $ 20 k
 Xcascode_enable cascode_foot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 
 * forced branch
-Xforce_switch force_top enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=7 ad=2.03 as=2.32 pd=16.06 ps=18.96 $ switch, same drop as the copies
-Xforce force_drain mirror force_top vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=7 ad=2.03 as=2.32 pd=16.06 ps=18.96 $ seven units
-Xforce_cascode forced cascode force_drain vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=7 ad=2.03 as=2.32 pd=15.04 ps=17.6 $ holds the copy's drain
+Xforce_switch force_top enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ switch
+Xforce force_drain mirror force_top vdd sky130_fd_pr__pfet_01v8_lvt w=9.8 l=0.35 nf=7 ad=1.624 as=1.624 pd=13.52 ps=13.52 $ seven units
+Xforce_cascode forced cascode force_drain vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=7 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ holds the copy's drain
 Xset forced vss vss sky130_fd_pr__res_high_po_1p41 l=77 $ 18 kOhm, 55 uA with vref
 Xforced_cap forced vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, the loop's dominant pole
 
-* copies into the replica, base 28 units and one unit for the code's LSB
-Xbase_switch base_top enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=28 ad=8.12 as=8.41 pd=64.24 ps=66.54 $ switch, 2 um a unit
-Xbase base_drain mirror base_top vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.5 nf=28 ad=8.12 as=8.41 pd=64.24 ps=66.54 $ 28 units, code 0 at 0.78 of code 8
-Xbase_cascode vtrim cascode base_drain vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=28 ad=8.12 as=8.41 pd=60.16 ps=62.3
-Xswitch3 top3 select3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.61 pd=18.38 ps=20.68 $ switch
-Xcopy3 drain3 mirror top3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=8 ad=2.32 as=2.61 pd=18.38 ps=20.68 $ eight units
-Xcascode3 vtrim cascode drain3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=8 ad=2.32 as=2.61 pd=17.2 ps=19.35
-Xswitch2 top2 select2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ switch
-Xcopy2 drain2 mirror top2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45 $ four units
-Xcascode2 vtrim cascode drain2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.45 pd=8.58 ps=10.73
-Xswitch1 top1 select1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87 $ switch
-Xcopy1 drain1 mirror top1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87 $ two units
-Xcascode1 vtrim cascode drain1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
-Xswitch0 top0 select0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-Xcopy0 drain0 mirror top0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
-Xcascode0 vtrim cascode drain0 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* copies into the replica, base 56 units and two units for the code's LSB
+Xbase_switch base_top enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=56 ad=16.24 as=16.82 pd=128.24 ps=132.82 $ switch
+Xbase base_drain mirror base_top vdd sky130_fd_pr__pfet_01v8_lvt w=78.4 l=0.35 nf=56 ad=11.368 as=11.774 pd=94.64 ps=98.02 $ 56 units, code 0 at 0.78 of code 8
+Xbase_cascode vtrim cascode base_drain vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=56 ad=16.24 as=16.82 pd=128.24 ps=132.82
+Xswitch3 top3 select3 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ switch
+Xcopy3 drain3 mirror top3 vdd sky130_fd_pr__pfet_01v8_lvt w=22.4 l=0.35 nf=16 ad=3.248 as=3.654 pd=27.04 ps=30.42 $ 16 units
+Xcascode3 vtrim cascode drain3 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+Xswitch2 top2 select2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ switch
+Xcopy2 drain2 mirror top2 vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 nf=8 ad=1.624 as=2.03 pd=13.52 ps=16.9 $ 8 units
+Xcascode2 vtrim cascode drain2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+Xswitch1 top1 select1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ switch
+Xcopy1 drain1 mirror top1 vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.35 nf=4 ad=0.812 as=1.218 pd=6.76 ps=10.14 $ 4 units
+Xcascode1 vtrim cascode drain1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+Xswitch0 top0 select0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ switch
+Xcopy0 drain0 mirror top0 vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.35 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 $ 2 units
+Xcascode0 vtrim cascode drain0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* replica of MN, two of its sixteen fingers
+* Replica of MN, four of its sixteen fingers. Two fingers alone set the gate's noise at ss_hot,
+* because the cascoded copies leave vtrim no load but the replica.
 Xdiode1 vtrim vtrim vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ MN's finger
 Xdiode2 vtrim vtrim vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ MN's finger
+Xdiode3 vtrim vtrim vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ MN's finger
+Xdiode4 vtrim vtrim vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ MN's finger
 Xoff vtrim enable_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds MN off in standby
 Xfilter vtrim vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, under 1 ns with the diode
 
