@@ -279,7 +279,7 @@ def test_out_of_reach_steps_toward_the_target(fast, expected):
 def test_ratio_guess_by_process_and_temperature():
     assert vco.ratio_guess(kit.CORNERS["tt"]) == pytest.approx(0.9996)
     assert vco.ratio_guess(kit.CORNERS["ss_hot"]) == pytest.approx(0.9999)
-    assert vco.ratio_guess(kit.CORNERS["ff_cold"]) == pytest.approx(1.0010)
+    assert vco.ratio_guess(kit.CORNERS["ff_cold"]) == pytest.approx(0.9990)
     # the relock row's 105 C runs, and a condition never measured
     assert vco.ratio_guess(dataclasses.replace(kit.CORNERS["tt"], temp=105)) == pytest.approx(0.9986)
     assert vco.ratio_guess(dataclasses.replace(kit.CORNERS["ff_cold"], temp=105)) == pytest.approx(0.9984)

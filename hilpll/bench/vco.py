@@ -41,12 +41,13 @@ SLOPE_STEP = 12.5e-12
 # 0.2 % off moves the VCTRL of the first run by 0.08 V at ff_cold and 0.14 V at ss_hot, and a second
 # long run follows. Ratios from the lock points of the VCO bench runs of 532f4c7 at tt, ss_hot and
 # ff_cold (signoff sim, 2026-12-24), and at 105 C on tt and ff from the relock row's runs of CI13
-# (69e9a04). Other conditions start from TYPICAL_RATIO, the ss_hot figure.
+# (69e9a04). ff_cold's is from run T11 (2026-12-25) on the DAC fed from the filtered vref, where
+# 1.0010 cost a second long pair. Other conditions start from TYPICAL_RATIO, the ss_hot figure.
 TYPICAL_RATIO = 0.9999
 RATIO_GUESS = {
     ("tt", 27): 0.9996,
     ("ss", 105): 0.9999,
-    ("ff", -40): 1.0010,
+    ("ff", -40): 0.9990,
     ("tt", 105): 0.9986,
     ("ff", 105): 0.9984,
 }
