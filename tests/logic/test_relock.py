@@ -412,3 +412,17 @@ def test_the_wake_benchs_vctrl_move_is_applied_at_the_release(tmp_path):
         print(f"  {wake['vctrl_before']:.4f} V before, {wake['vctrl_released']:.4f} V at the release")
         assert wake["vctrl_released"] == pytest.approx(wake["vctrl_before"] - 5e-3, abs=2e-5)
         assert wake["figures_standby"] in relock.WAKE_STANDBY
+
+
+def test_the_wake_bench_starts_the_tank_from_the_vco_bench_s_start_deck(tmp_path):
+    print("the wake bench's start run is the VCO bench's deck at its own step, run length and stop")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in vco.NEEDED_CELLS + ("loop_filter", "vco")))
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.71\n")
+    ctx = type("Context", (), {"header": header, "netlist": cells, "corner": kit.CORNERS["ss_hot"]})()
+    deck = relock.vco_wake_deck(ctx, 8, 0.91, 0)
+    assert deck == vco.start_deck(header, cells, 8, 0.91, 0, "vco_wake_0", step=relock.VCO_STEP,
+                                  stop=relock.VCO_RUN, stop_swing=relock.STOP_LEVEL)
+    assert "vstandby standby_source 0 pwl(0 1.71 1e-09 1.71 1.05e-09 0)" in deck
+    assert f"stop when v(tank_probe) > {relock.STOP_LEVEL}" in deck
