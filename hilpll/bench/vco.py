@@ -871,7 +871,7 @@ def main(argv=None):
     )
     parser.add_argument(
         "--start-only", action="store_true",
-        help="take only the start-up at each trim code and the core current at code 15, as at a crossing",
+        help="take only the short table, the start-up from standby and the core current at codes 8 and 15, as at a crossing",
     )
     known, rest = parser.parse_known_args(argv)
     ctx = context.make("vco", rest)
