@@ -42,6 +42,20 @@ def search_band(centre):
     return band
 
 
+def search_ends(centre):
+    """Bands the search can end on when each window reads its exact count rounded down or up."""
+    states = {0}
+    for bit in range(4, -1, -1):
+        following = set()
+        for band in states:
+            trial = band | 1 << bit
+            exact = 256 * centre[trial] / TARGET
+            for count in {math.floor(exact), math.ceil(exact)}:
+                following.add(trial if count >= 256 else band)
+        states = following
+    return states
+
+
 def outputs(**changes):
     found = dict(vco_en=1, div_en=1, div_rst_n=0, cp_en=0, vctrl_preset=1, bias_lp=0, band=16)
     found.update(changes)
@@ -63,9 +77,14 @@ def test_cold_start_locks_on_the_search_band(tmp_path):
     outcome = coldstart.run(tmp_path, plan_loop(), (preset, centre, curves), corner="tt")
     found = coldstart.figures(outcome)
     print(f"  bands {outcome['bands']}, figures {found}")
-    band = search_band(centre)
+    # Band 15 counts 255.74 at the preset on the tt table, so a window that reads 256 keeps the
+    # last bit; every earlier call is more than a count from 256.
+    ends = search_ends(centre)
+    print(f"  the exact counts end on band {search_band(centre)}, the window's resolution allows {sorted(ends)}")
+    assert search_band(centre) in ends and len(ends) <= 2
+    band = found["cold_start_band"]
     assert outcome["bands"][0] == 16
-    assert found["cold_start_band"] == band
+    assert band in ends
     assert found["cold_start_vctrl_v"] == pytest.approx(curves[band].control_for(TARGET), abs=0.005)
     assert found["cold_start_armings"] == 1
     assert found["cold_start_phase_us"] < found["cold_start_us"] < 60
@@ -313,3 +332,12 @@ def test_survey_records_the_bands_it_measured(tmp_path, monkeypatch):
         for level in (point.vctrl - 0.05, point.vctrl + 0.05):
             if 0.4 <= level <= 1.4:
                 assert any(math.isclose(level, known, abs_tol=1e-4) for known in sloped)
+
+
+def test_search_ends_known_answers():
+    print("exact counts far from 256 end on one band; a last call within a count of 256 allows two")
+    centre = {band: TARGET * (1 + 0.01 * (15.5 - band)) for band in range(32)}
+    assert search_ends(centre) == {search_band(centre)} == {15}
+    centre[15] = TARGET * 255.74 / 256
+    assert search_ends(centre) == {14, 15}
+    assert search_band(centre) == 14
