@@ -993,33 +993,42 @@ covers it now.
      - The trim DAC's replica (W 10 um, L 0.3 um) no longer matched MN (L 0.15 um), so MN's
        current at a code followed the corner, from 7.7 to 14 times the replica's.
      - medium
-     - Not built on main. An attempt on branch ``trim`` built the replica from two of MN's own 5 um
-       fingers at L 0.15 um and set code 8 to today's core current at tt (1.792 mA against 1.788).
-       The ratio still ran 4.2 to 6.9 over the corners and crossings, because MN's drain sits at the
-       tank's level and the replica's at vtrim. It was taken out with the rail-fed DAC (Q1).
-     - The DAC's next attempt, with the ``vco`` bench's core current at codes 0, 8 and 15 at every
-       corner (``trim-dac``).
+     - The replica is four of MN's own 5 um fingers at L 0.15 um, fed by cascoded copies of the
+       filtered vref's current through a kit resistor (design notes, VCO), and code 8 gives
+       1.804 mA in the core at tt against 1.788 mA on the old DAC. MN's current at the DC point
+       runs 2.14 to 3.41 times the replica's over codes 0 to 15 at the corners and crossings
+       against a geometric 4 (run T15), because MN's drain sits at the tank's level and the
+       replica's at vtrim.
+     - ``vco`` bench core current at codes 0, 8 and 15 (runs T16: 1.739, 1.804 and 1.855 mA at tt,
+       1.674, 1.745 and 1.800 at ss_hot, 1.732, 1.788 and 1.834 at ff_cold) and the row
+       ``vco_core_current_code15`` of 2.5 mA; codes 8 and 15 give 1.314 and 1.349 mA at ss_cold
+       and 2.115 and 2.198 mA at ff_hot_low (runs T20).
    * - P3
      - Trim code 0 started late (294 ns to 0.2 V of swing at ss_hot, no start within 400 ns in one
        run), and the wake rows were judged at code 8 alone.
      - medium
-     - Not built on main. On branch ``trim`` the rail-fed DAC started code 0 at ss_hot in 283.6 ns
-       from the off state without a kick (run T2), against the row of 250 ns that came with it, and
-       the wake bench's relock takes the latest start over codes 0, 8 and 15. The cause is MN's
-       gate reaching its bias only as Cc swings about 1.4 V through Rbias against MN's own gain, so
-       the repair left is the architecture's Rbias bypass at the wake.
-     - The DAC's next attempt (``trim-dac``, ``vco-wake``).
+     - The DAC fed from the filtered vref starts every code within the row from standby without an
+       Rbias bypass. Code 0 now carries 0.78 of code 8's current rather than 0.64, and while the
+       DAC's own loop settles (within 1 % 33 to 72 ns after the enable at the corners and
+       crossings, run T21) vtrim stands 23 to 61 mV above its level, which lifts MN's gate sooner.
+       The wake bench's relock takes the latest start over codes 0, 8 and 15.
+     - ``vco_start_slowest`` (runs T16: 129.0, 186.2 and 92.7 ns at tt, ss_hot and ff_cold against
+       250 ns; runs T20: 183.6 ns at ss_cold and 72.2 ns at ff_hot_low) and the wake bench at
+       105 C (runs T18: code 0 starts 106.1, 169.3 and 65.9 ns after the wake, before the pump's
+       enable at 304 ns). The wake's frequency row is still judged at code 8 (``vco-wake``).
    * - P4
      - The supply-jitter row missed by 40 times. The DAC ran from the raw supply, the feedback chain
        moved 0.48 to 1.15 ps/mV at the PFD, and ``supply_gain`` counted the wells twice.
      - medium
      - The matched path on the same supply takes the chain's push out at the PFD, and
        ``supply_gain`` adds the wells' move only beyond the share of the rail that the rail push
-       already holds. The DAC still runs from the raw supply; on branch ``trim`` the rail-fed DAC
-       cut the VCO's supply push from -31.05 to -12.98 MHz/V at ss_hot and was taken out (Q1).
+       already holds. The trim DAC now takes its current from the filtered vref, so vtrim follows
+       the supply at -51.5 to -64.4 dB at 1 MHz at the corners and -45.6 dB at ff_hot_low (design
+       notes, VCO).
      - ``model`` bench prints the VCO's part and the feedback edge's part, with the feedback edge's
        push, the reference path's push and their difference (run CI21: +0.057, -0.009 and
-       +0.030 ps/mV at the PFD, supply jitter 6.35, 5.40 and 7.20 ps, ``stretch-rows``).
+       +0.030 ps/mV at the PFD, supply jitter 6.35, 5.40 and 7.20 ps; runs T18 on the new DAC:
+       0.735, 0.286 and 0.958 ps, of which the VCO's 0.313, 0.221 and 0.705, ``stretch-rows``).
        ``tests/test_jitter.py`` holds known answers for each path counted once.
    * - P5
      - The README called every figure a schematic one, and the static phase error was swept over
@@ -1066,18 +1075,21 @@ bench at tt and ff_cold were not run by the reader.
        (0.0618 % on the old DAC). The rail is 34.7 mV low at 0.2 us, vtrim follows it at
        0.427 V/V, and the rail push at tt is -187 MHz/V against -93.
      - high
-     - The rail-fed DAC was taken out again, so the DAC on main is the one before this change. The
-       repairs left for it are vtrim held on a filtered node through standby, a DAC fed from a
-       buffered filtered reference, or the LDO's wake undershoot cut at its cause.
-     - ``model`` bench at 105 C at every corner (``wake_freq_error``) and the DAC's next attempt
-       (``trim-dac``).
+     - The rail-fed DAC was taken out again. Its successor takes its current from vref through a
+       4 kHz filter that stands at vref through standby, so MN's gate follows the rail at -0.001 to
+       0.013 V/V (runs T16) and the LDO's wake undershoot no longer reaches vtrim.
+     - ``model`` bench at 105 C (runs T18: ``wake_freq_error`` 0.051, 0.028 and 0.048 % at tt,
+       ss_hot and ff_cold, vtrim 0.13 mV off its lock level 0.2 us after a wake at tt) and the
+       ``loop`` bench at ss_hot (run T22: the whole IP 0.0208 % below 4.0 GHz at the preset). The
+       loop bench was not run at tt and ff_cold on this DAC.
    * - Q2
      - The relock misses at ss_hot on the merged tree, 3.340 us from the early bound of -415.1 ps
        and 3.236 to 3.276 us from the late one, so the first edge adds about 50 ns and the rail-fed
        DAC the rest.
      - high
-     - As Q1. With the DAC taken out, the relock takes its figures from the runs on the old DAC.
-     - ``model`` bench relock row at 105 C at every corner (``hilpll:spec:relock``).
+     - As Q1.
+     - ``model`` bench relock row at 105 C (runs T18: 2.388, 2.764 and 1.836 us at tt, ss_hot and
+       ff_cold).
    * - Q3
      - The first edge's early bound at the crossing ss_cold is -561.0 ps, because the RC's fall
        follows the R times C corner by 28 % and its receiver switches late at ss and -40 C.
@@ -1091,9 +1103,12 @@ bench at tt and ff_cold were not run by the reader.
        231.3 ns and band 12 in 250.85 ns, and ff_cold's band 30 in 106.2 ns. The wake bench's deck
        starts ss_hot's band 8 59 ns sooner than the start deck.
      - low
-     - Taken out with the DAC. The next start row judges the lowest and highest band the search
-       reaches at each corner, from one start deck that begins in the true standby state.
-     - ``vco`` bench start rows with the DAC's next attempt (``trim-dac``).
+     - The start row runs code 0 at the lowest and highest band that the band search can end on at
+       the corner, read from the short tuning table at VCTRL 0.9 V, and codes 8 and 15 at the
+       slower of the two. One start deck takes its operating point with the standby control high
+       and the enable low and steps both on one edge, and the wake bench's start runs take it too.
+     - ``vco`` bench start rows (runs T16: bands 10 to 19 at tt, 4 to 12 at ss_hot and 18 to 29 at
+       ff_cold, the higher band the slower at each).
    * - Q5
      - The reference path's supply push moves by 0.034 ps/mV at tt with REF_CLK's swing held
        rather than following the supply, more than the 0.03 ps/mV budget.
@@ -1104,7 +1119,8 @@ bench at tt and ff_cold were not run by the reader.
 The loop bench on the same tree with the PFD stage's drive matched in ``ref_match`` (run I3 on
 7a278e0) met every lock row at ss_hot but read the whole IP's start offset at 0.0789 % against its
 0.05 %, a third fault of the rail-fed DAC. The DAC was therefore taken out before the landing, and
-the cases Q1, Q2 and Q4 stand as findings on it (``trim-dac``).
+the cases Q1, Q2 and Q4 stand as findings on it. The DAC that followed it takes its current from
+the filtered vref and answers Q1, Q2 and Q4 (design notes, VCO, runs T16 to T18).
 
 The reader found the two PFD inputs' edges alike (61 and 60 ps at tt, 82 and 82 ps at ss_hot), the
 PFD released 4.82 to 5.54 ns before the edge it must catch, the phase sweep's bounds valid, the

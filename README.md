@@ -71,8 +71,10 @@ Rows of the project's own configuration:
 
 The correction sign is judged against zero phase error. With the matched reference path the whole
 transistor run now starts within 6 ps of the reference at ss_hot, inside the pump's own zero-drift
-offset there (+29.5 ps), so every cycle moves toward that offset and reads as wrong-way
-(`hilpll:spec:transistor_correction_sign` in the pending list).
+offset there (+29.5 ps), so every cycle moved toward that offset and read as wrong-way. On the trim
+DAC fed from the filtered vref the lock at ss_hot sits at VCTRL 0.910 V, where the run released
+-211.6 ps from the reference and corrected the right way in every cycle (loop bench run T22 in the
+design notes, whose lock rows all held, with 4.60 ps of wander against 5).
 
 Other figures of the same run:
 
@@ -101,11 +103,15 @@ release-to-edge latency on the same supply, so the first feedback edge after a w
 push is cancelled at the PFD to within 0.06 ps/mV, where the chain alone moved 0.48 to 1.15 ps/mV.
 The divider's last stage now drives the PFD as strongly as the reference path does, which moved the
 loop's resting error at tt from -30.4 ps to -15.8 ps, within 3.4 ps of the pump bench's own offset
-at every corner. The VCO's supply push through the trim DAC, which still runs from the raw supply,
-now sets the supply-jitter stretch row. A trim DAC on the rail with a replica of MN's own finger was
-tried and taken out, because its vtrim followed the rail's wake sag (`trim-dac`). MN's gate sources
-(-110.0 dBc/Hz against -112) and the gate push at ss_hot (3.2 MHz/V over the architecture's line)
-stay open. Power, standby power, the layout and the OpenROAD flow are not built yet.
+at every corner. The trim DAC now takes its current from VREF through a 4 kHz filter into a replica
+of four of MN's fingers, so vtrim follows neither the rail nor the 1.8 V supply. After this table
+was made, that DAC took the VCO's supply push at 1 MHz to 1.15, 0.77 and 2.57 MHz/V and the supply
+jitter to 0.735, 0.286 and 0.958 ps, and met the two rows of the project's own that came with it,
+the slowest start from standby (129.0, 186.2 and 92.7 ns against 250) and the core current at trim
+code 15 (1.855, 1.800 and 1.834 mA against 2.5), by `signoff sim` (runs T16 to T18 in the design
+notes; CI was not run on it). MN's gate sources
+(-110.5 dBc/Hz against -112, run T17) and the gate push at ss_hot (5.1 MHz/V over the
+architecture's line, run T16) stay open. Power, standby power, the layout and the OpenROAD flow are not built yet.
 
 ![Phase noise by source at ss_hot](doc/plots/phase_noise_sources.png)
 

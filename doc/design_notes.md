@@ -530,7 +530,7 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   because bias_gen's start-up made the transient's operating point fall back on gmin stepping. Fix:
   every run is seeded with the bench's own operating point and holds the bias nodes there until the
   transient starts. No run needs gmin stepping, and bias_gen adds about 25 % to a run.
-- **Slow start from enable (open).** In standby p and n float up to the rail while MN's gate is held low,
+- **Slow start from enable (mended by the trim DAC fed from the filtered vref).** In standby p and n float up to the rail while MN's gate is held low,
   so on wake Cc must swing about 1.4 V through Rbias. Start takes 137 ns at tt and fails within 400 ns
   at ss_hot with trim code 0. A bleed from p to ground or a smaller Rbias are the candidate fixes.
   On the rail-fed DAC (below) a start run at ss_hot, code 0, band 16 and VCTRL 0.9 V, read node by
@@ -542,7 +542,9 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   climbs. The DAC's range cannot mend this: code 8, with 1.37 times code 0's DAC current, still
   takes 213 ns at ss_hot, which leaves no margin to the row's 250 ns. A bleed on p draws MP's current from the rail in standby, so the candidate
   left is the architecture's Rbias bypass at the wake, timed by the logic's count rather than by
-  an RC.
+  an RC. On the DAC fed from the filtered vref (below) every code starts from standby within
+  186.2 ns at the corners, 183.6 ns at ss_cold and 72.2 ns at ff_hot_low without a bypass (runs T16
+  and T20).
 - **Trim DAC replica and supply (review cases P2, P3, P4, M16), tried on branch trim and not
   merged.** The rail-fed DAC below was merged once and taken out before the landing, because vtrim
   follows the rail at 0.427 V/V: the wake's frequency error at tt and 105 C read 0.1130 % against
@@ -669,6 +671,149 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   project's row of 250 ns (`hilpll:spec:vco_start_slowest`), and the gate push stays 4.7 MHz/V
   over its line (`vco-pushes`). The core current at ff_cold fell from 2.045 to 1.830 mA at code 8,
   so the lock there moved to band 24 and the logic's tuning tables were made again (runs F1 to F3).
+- **Trim DAC fed from the filtered vref (review cases P2, P3, Q1, Q4, M16).** The DAC on main ran
+  from the raw 1.8 V into a replica of W 10 um at L 0.3 um, and the rail-fed DAC of branch trim
+  put vtrim on the rail at 0.427 V/V (both above). The new cell filters vref through 2 MOhm and
+  20 pF (4 kHz) and forces it across an 18 kOhm kit resistor with a small loop. An NMOS pair on
+  1.8 V drives the force device and every copy from its diode loads, so the loop's second pole at
+  the copies' gate lies far above its first at the forced node. Cascoded low-threshold copies of the
+  forced current, switched on their source side by regular PMOS switches with the full 1.8 V of
+  gate drive, feed a replica built of MN's own 5 um fingers at L 0.15 um. The cascodes' gate is a
+  diode from vdd, so the copies' drains follow the supply and their current does not. The
+  filter's resistor is shorted while the enable is low, so the filter stands at vref through
+  standby and after power-up, and the wake starts from it rather than from its 40 us time
+  constant. Code 0 gives 0.78 and code 15 gives 1.19 of code 8. The port list is unchanged, and
+  the vref port, which the DAC on main left unconnected, now carries the reference. Attempts
+  (scratch decks built from the VCO bench's netlist and its start deck, at band 16 and VCTRL
+  0.9 V, 2026-12-25, runs T11, T14 and T15 on the cells of 2e5669c and edccfaf and the copies
+  before them):
+
+  | Attempt | Loop | Forced node against the filter, tt, ss_cold, ff_hot_low | Replica at code 8, tt | Start at ss_hot, code 0, band 16 |
+  |---|---|---|---|---|
+  | 1 | loads of 7 units, tail 5 kOhm, 2 pF | -8.9, -14.3, -6.8 % | 262 uA | not run |
+  | 2 | loads of 4 units, tail 3 kOhm, 4 pF | +6.1 % at tt, +2.8 % at ss_cold | 310 uA | not run |
+  | 3 | tail 5.7 kOhm, 4 pF | -0.6, -3.3, +1.4 % | 288 uA | 181.0 ns, the forced node settled after about 150 ns |
+  | 4 | as 3 with 2 pF, two fingers | as 3 | 288 uA | 211.3 ns, settled after about 70 ns |
+  | 5 (kept) | as 4, four fingers, copies at L 0.35 um | -0.1 % at tt | 583 uA | 186.2 ns at band 12 (T14) |
+
+  Attempt 1's loop gain of about 10 left the forced node 7 to 14 % low. Attempt 2's tail ran the
+  force device above its set current, so the loop held it high. Attempt 3 sets the tail for the
+  set current. While the forced node charges, the copies run above their set current and vtrim
+  stands about 45 mV above its level, so attempt 3's slow loop started the tank 30 ns sooner than
+  attempt 4's at ss_hot. Attempt 4 keeps the faster loop, so that the overshoot, whose length
+  follows the passives' corner, lasts about 70 ns rather than 150. Its pn bench at ss_hot (run
+  T13 on 24c6999) gave MN's gate sources at -108.5 dBc/Hz against -112, the trim diode alone at
+  -109.9, because the cascoded copies leave vtrim no load but the replica, where the rail-fed
+  DAC's resistors loaded it (-115.46 in run T4). Attempt 5 doubles the replica to four fingers,
+  with the copies at L 0.35 um so that the copies' gate carries no more capacitance and the loop's
+  poles stay put. DC points of the kept cell at band 16 and VCTRL 0.9 V with the VCO enabled and
+  not oscillating, and in standby (run T15 on cecf38b):
+
+  | Corner | DAC's supply current at codes 0, 8, 15 | Replica at codes 0, 8, 15 | MN over replica | Standby |
+  |---|---|---|---|---|
+  | tt | 0.595, 0.724, 0.837 mA | 454, 583, 695 uA | 2.97 to 2.87 | 0.36 nA |
+  | ss_hot | 0.513, 0.624, 0.720 mA | 393, 504, 600 uA | 3.41 to 3.27 | 19.4 nA |
+  | ff_cold | not run | 532, 683, 817 uA | 2.31 to 2.14 | not run |
+  | ss_cold | not run | 393, 504, 601 uA | 2.79 to 2.68 | not run |
+  | ff_hot_low | 0.701, 0.851, 0.982 mA | 536, 686, 817 uA | 3.00 to 2.74 | 367 nA |
+
+  The ratio moves with the corner, 2.1 to 3.4 against a geometric 4, for the reason the rail-fed
+  DAC's did: MN's drain sits at the tank's level and the replica's at vtrim. From standby the
+  forced node settles within 1 % of its level 45.0, 58.8, 33.9, 71.9 and 32.9 ns after the enable
+  at tt, ss_hot, ff_cold, ss_cold and ff_hot_low, and within 0.1 % after 56.0, 74.8, 41.0, 88.6
+  and 41.2 ns; meanwhile vtrim peaks 42.5, 48.5, 36.9, 22.5 and 60.5 mV over its level 200 ns
+  after the enable, and the amplifier's turn-on pulls the filter 0.86 to 1.06 mV low, which its
+  40 us then takes back (run T21 on cecf38b, start deck at the slower band, code 0, no stop). The
+  loop holds the forced node within -3.7 % (ss_cold) to +2.4 % (ff_hot_low) of the filter.
+
+  VCO bench by `signoff sim` on attempt 4 (runs T12 on 24c6999) and attempt 5 (runs T16, on edccfaf
+  at tt and ss_hot and ca02c92 at ff_cold), against main's DAC (CI21 on 13ca423, the core currents
+  from runs B1 to B3 and vtrim's supply transfer at ss_hot from T0):
+
+  | Figure | tt main | tt T16 | ss_hot main | ss_hot T12 | ss_hot T16 | ff_cold main | ff_cold T16 |
+  |---|---|---|---|---|---|---|---|
+  | vtrim from the 1.8 V supply at 1 MHz (V/V) | not printed | 0.00130 | 0.1175 (T0) | 0.00265 | 0.00265 | not printed | 0.00060 |
+  | MN's gate from the rail (V/V) | not printed | 0.0020 | not printed | 0.0140 | 0.0134 | not printed | -0.0011 |
+  | Supply push, all paths (MHz/V) | -35.2 | -7.13 | -31.0 | -9.52 | -8.78 | -39.3 | -8.28 |
+  | Rail push (MHz/V) | -93.4 | -89.2 | -42.6 | -46.9 | -46.2 | -137.7 | -144.5 |
+  | MN's gate push (MHz/V) | -237.9 | -235.1 | -178.2 | -179.7 | -180.1 | -301.1 | -281.3 |
+  | Locked band, VCTRL (V) | 15, 0.860 | 15, 0.846 | 8, 1.010 | 8, 0.915 | 8, 0.910 | 23, 0.873 | 24, 0.876 |
+  | KVCO at the lock (MHz/V) | 75.4 | 76.0 | 69.0 | 69.6 | 70.0 | 79.3 | 78.6 |
+  | Covered range (GHz) | 3.634 to 4.452 | 3.633 to 4.450 | 3.449 to 4.301 | 3.444 to 4.290 | 3.444 to 4.289 | 3.818 to 4.594 | 3.836 to 4.626 |
+  | Varactor range, overlap (steps) | 3.07, 1.88 | 3.08, 1.88 | 2.54, 1.37 | 2.51, 1.34 | 2.50, 1.34 | 3.94, 2.60 | 3.85, 2.50 |
+  | Core at codes 0, 8, 15 (mA) | 1.668, 1.788, 1.872 | 1.739, 1.804, 1.855 | 1.471, 1.605, 1.691 | 1.667, 1.738, 1.792 | 1.674, 1.745, 1.800 | 1.916, 2.042, 2.133 | 1.732, 1.788, 1.834 |
+  | Bands the search ends on | | 10 to 19 | | 4 to 12 | 4 to 12 | | 18 to 29 |
+  | Start, code 0 at the low and high band (ns) | | 113.8, 129.0 | | 160.7, 194.1 | 148.0, 186.2 | | 86.4, 92.7 |
+  | Start, codes 8 and 15 at the slower band (ns) | | 99.7, 85.1 | | 147.3, 119.3 | 138.0, 112.1 | | 77.7, 70.2 |
+  | Bench CPU, as printed (min) | 6.81 (B1) | 8.84 | 6.80 (B2) | 8.38 | 9.19 | 8.45 (B3) | 10.54 |
+
+  The start runs begin in the true standby state: the operating point is taken with the standby
+  control high and the enable low, and both step on one edge, as the wake drives them, with no
+  kick. The wake bench's start runs now take the same deck. Code 0 runs at the lowest and highest
+  band that the band search can end on at the corner, read from the short tuning table at
+  VCTRL 0.9 V, and codes 8 and 15 only at the slower of the two, because the start falls with the
+  code at every band run (T12, T16). In these runs the LDO's rail rises to 1.19 to 1.20 V between
+  40 and 100 ns after the wake at ss_hot before it settles (T11), which shortens the start against
+  a rail held at 1.0 V. The cause was not looked for. The core current at code 8 now falls from
+  tt to ff_cold, where it rose on main, because the DAC's current is vref over a kit resistor,
+  where on main it grew with the 1.89 V supply and the low resistors at ff_cold. So the lock at
+  ff_cold moved from band 23 to band 24. The gate push stays 5.1 MHz/V over its line at ss_hot
+  (`vco-pushes`). The bench's CPU count rose 2.0 to 2.4 min a corner, of which the four start
+  runs take most and the DAC's devices add 2 to 9 % to each long run (grown swing 1.16 against
+  1.06 CPU min and sensitivity 3.78 against 3.71 at tt, T16 against the rail-fed DAC's T1). Every
+  count was taken beside other runs.
+
+  The pn bench at ss_hot and the model bench at each corner, by `signoff sim` on ca02c92 (runs T17
+  and T18; cecf38b, on which some of them ran, adds a test only), against CI21 on main (the pn
+  bench's sources from CI19 and the start times from CI19):
+
+  | Figure | tt main | tt T18 | ss_hot main | ss_hot T17, T18 | ff_cold main | ff_cold T18 |
+  |---|---|---|---|---|---|---|
+  | Phase noise at 1 MHz (dBc/Hz) | | | -108.3 | -108.6 | | |
+  | MN's gate sources, the rail's (dBc/Hz) | | | -110.0, -120.2 | -110.5, -119.6 | | |
+  | Trim diode, Rbias, trim reference, rest of the DAC (dBc/Hz) | | | -111.6, -115.0, not named, not read | -112.9, -114.8, -131.6, -122.9 | | |
+  | VCO supply push at 1 MHz in the model (MHz/V) | 21.6 | 1.15 | 18.5 | 0.77 | 25.6 | 2.57 |
+  | Supply jitter, VCO and feedback edge parts (ps) | 6.35: 5.93, 0.42 | 0.735: 0.313, 0.422 | 5.40: 5.33, 0.06 | 0.286: 0.221, 0.065 | 7.20: 6.96, 0.24 | 0.958: 0.705, 0.253 |
+  | Wake frequency error at the pump's enable, 105 C (%) | 0.063 | 0.051 | 0.032 | 0.028 | 0.063 | 0.048 |
+  | Rail error after the pump's enable, 105 C (mV) | 21.1 | 22.9 | 20.3 | 26.4 | 19.1 | 16.2 |
+  | Relock, 105 C (us) | 2.420 | 2.388 | 2.668 | 2.764 | 1.828 | 1.836 |
+  | Tank start from standby at the lock, codes 0, 8, 15, 105 C (ns) | 185, 110, 82 | 106.1, 85.9, 71.1 | 357, 210, 157 | 169.3, 123.5, 102.7 | 79, 59, 50 | 65.9, 58.0, 50.4 |
+  | MN's gate from the rail in the wake bench (V/V) | | 0.0042 | | 0.0134 | | 0.0005 |
+  | Bandwidth, phase margin, worst (MHz, deg) | 1.851, 58.9 | 1.851, 58.9 | 1.842, 59.2 | 1.780, 59.4 | 1.901, 54.7 | 1.919, 56.7 |
+  | Model bench CPU, plain and 105 C runs (min) | 7.5, 12.0 | 9.3, 12.9 | 10.4, 12.2 | 7.0, 12.4 | 10.7, 12.2 | 10.7, 13.3 |
+
+  Every wake figure meets its row but the rail error after the pump's enable, whose undershoot
+  grew at ss_hot with the core's current at code 8 (1.745 mA against 1.605 on main). The relock at
+  ss_hot lengthened by 0.10 us with the lock at VCTRL 0.910 V rather than 1.010 V, and keeps
+  0.236 us to its row. The supply-jitter row is met at ss_hot and misses at tt and ff_cold, where
+  the VCO's push through the rail is what remains (supply_rail_db -37.5 and -35.7 against the gate's
+  -53.6 and -56.4). MN's gate sources miss their budget by 1.5 dB, led by the four-finger replica's
+  own noise; the trim reference, VREF's 1.1 uV/rtHz through the 4 kHz filter, adds -131.6 dBc/Hz.
+  Eight fingers would bring the gate to about -111.9 dBc/Hz by the same scaling, still over the
+  budget, for about 1.3 mA from the 1.8 V supply, and were not built (`pn-budgets`).
+
+  At the crossings, with `--start-only` (short table, the start runs from standby, and the core
+  current from a 110 ns kicked run at the short table's locked band and VCTRL 0.9 V; runs T20 on
+  cecf38b):
+
+  | Crossing | Bands the search ends on | Start, code 0 at both, codes 8 and 15 at the slower | Core at codes 8, 15 | vtrim from the supply at 1 MHz | CPU |
+  |---|---|---|---|---|---|
+  | ss_cold | 6 to 13 | 169.3, 183.6 ns; 157.2, 141.2 ns | 1.314, 1.349 mA | 0.00360 V/V (-48.9 dB) | 6.07 min |
+  | ff_hot_low | 15 to 26 | 63.8, 72.2 ns; 62.3, 57.6 ns | 2.115, 2.198 mA | 0.00524 V/V (-45.6 dB) | 2.86 min |
+
+  The lock at ff_cold moved to band 24, so `tests/cases/logic_tuning_*.csv` were written again by
+  `tests/logic/make_tables.py` from full-table VCO runs at tt, ss_hot and ff_cold (runs T19 on
+  cecf38b; the tables' header names 4435302, the commit checked out when they were converted,
+  whose cells differ from cecf38b's in comments only). The locked band and VCTRL of those runs are
+  15 and 0.846 V, 8 and 0.910 V, and 24 and 0.876 V, as in runs T16.
+
+  The loop bench at ss_hot on cecf38b (run T22) met every row: 4.60 ps of wander against 5
+  (2.244 in CI21), 5.27 ppm, the model 15.55 % from the settling run's step (12.44 in CI21), the
+  count 32 and 32, the whole IP 0.0208 % below 4.0 GHz at the preset (0.0789 % above on the
+  rail-fed DAC, run I3) and the correction sign +1 in every cycle (-1 in CI21). The whole
+  transistor run released 211.6 ps early, and the settling run rested at +12.53 ps against the
+  pump bench's +12.15 ps at the same VCTRL (0.909 V). The loop bench was not run at tt and
+  ff_cold on this DAC.
 - **VCO rail noise from the reference.** The pn bench at ss_hot gives -86.5 dBc/Hz at 1 MHz from
   the LDO alone (`python3 -m hilpll.bench.pn --corner ss_hot`, 2026-12-22), against the -102 of the
   specification. Of the 134 nV/rtHz on the rail at 1 MHz, 131 comes from bias_gen's VREF (its mirror
@@ -1496,6 +1641,25 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- T11 to T22: the trim DAC fed from the filtered vref, in a worktree of its own (2026-12-25).
+  T11: DC points and start runs of attempts 1 to 4 (scratch scripts that build the VCO bench's
+  netlist and start deck from the kit header, 11:40 to 11:50, the cell before 2e5669c). T12:
+  `signoff sim signoff/hilpll.toml vco --corner C` at tt, ss_hot and ff_cold on 24c6999 (11:50 to
+  12:17). T13: the pn bench by `signoff sim` at ss_hot on 24c6999 (12:01 to 12:07). T14: DC points
+  at tt and the start at ss_hot, band 12, code 0, of attempt 5 (12:10, the cell of edccfaf). T15:
+  DC points of attempt 5 at the corners and crossings, awake and in standby (13:17 to 13:18, on
+  cecf38b). T16: the VCO bench by `signoff sim` at tt and ss_hot on edccfaf (12:13 to 12:24) and at
+  ff_cold on ca02c92 (12:24 to 12:36). T17: the pn bench at ss_hot on cecf38b (12:36 to 12:41).
+  T18: `signoff sim signoff/hilpll.toml model --corner C` at tt on ca02c92 (12:24 to 12:48), at
+  ss_hot (12:41 to 13:01) and ff_cold (12:48 to 13:12) on cecf38b. T19: `python3 -m
+  hilpll.bench.vco --full-table --corner C` at tt, ss_hot and ff_cold on cecf38b (13:00 to 13:30,
+  8.73, 7.94 and 12.38 CPU min). T20: `python3 -m hilpll.bench.vco --start-only --corner C` at
+  ss_cold and ff_hot_low on cecf38b (13:09 to 13:36). T21: the start
+  deck at code 0 without its stop at the slower band of each corner and crossing, reading the
+  DAC's forced node (scratch script, 13:15 to 13:18, on cecf38b). T22: `signoff sim
+  signoff/hilpll.toml loop --corner ss_hot` on cecf38b (13:18 to 13:44, 25.6 CPU min). Two of these ran at once,
+  three for about four minutes from 12:13, beside other work on the machine. ca02c92 and cecf38b
+  differ from edccfaf in a bench constant for ff_cold and a test only.
 - I1 to I3: runs on the merged tree in its own worktree (2026-12-25). I1: `python3 -m hilpll.blockbench
   benches/blocks/retime.spice tt ss_hot ff_cold` on 8b540b1 (08:40). I2 and I3: `signoff sim
   signoff/hilpll.toml loop --corner ss_hot` on 8b540b1 (stopped at the settling run's operating
