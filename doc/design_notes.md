@@ -814,6 +814,10 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   transistor run released 211.6 ps early, and the settling run rested at +12.53 ps against the
   pump bench's +12.15 ps at the same VCTRL (0.909 V). The loop bench was not run at tt and
   ff_cold on this DAC.
+
+  The VCO block bench (its rail a 1.0 V source through 1 Ohm, band 16, VCTRL 0.9 V) starts codes
+  8 and 0 in 115.3 and 132.0 ns at tt and 160.9 and 189.6 ns at ss_hot (runs T23 on 5bb76de),
+  where code 0 at ss_hot did not start within 400 ns on the DAC from the raw supply (48ee822).
 - **VCO rail noise from the reference.** The pn bench at ss_hot gives -86.5 dBc/Hz at 1 MHz from
   the LDO alone (`python3 -m hilpll.bench.pn --corner ss_hot`, 2026-12-22), against the -102 of the
   specification. Of the 134 nV/rtHz on the rail at 1 MHz, 131 comes from bias_gen's VREF (its mirror
@@ -1657,7 +1661,9 @@ The runs that the README, these notes and the pending list name are listed here,
   ss_cold and ff_hot_low on cecf38b (13:09 to 13:36). T21: the start
   deck at code 0 without its stop at the slower band of each corner and crossing, reading the
   DAC's forced node (scratch script, 13:15 to 13:18, on cecf38b). T22: `signoff sim
-  signoff/hilpll.toml loop --corner ss_hot` on cecf38b (13:18 to 13:44, 25.6 CPU min). Two of these ran at once,
+  signoff/hilpll.toml loop --corner ss_hot` on cecf38b (13:18 to 13:44, 25.6 CPU min). T23:
+  `python3 -m hilpll.blockbench benches/blocks/vco.spice C` at tt and ss_hot on 5bb76de (13:49 to
+  13:58). Two of these ran at once,
   three for about four minutes from 12:13, beside other work on the machine. ca02c92 and cecf38b
   differ from edccfaf in a bench constant for ff_cold and a test only.
 - I1 to I3: runs on the merged tree in its own worktree (2026-12-25). I1: `python3 -m hilpll.blockbench
