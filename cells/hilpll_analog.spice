@@ -8,7 +8,7 @@ xbias vdd vss bias_lp vref nbias icp_ref bias_gen
 xldo vdd vss vref nbias bias_lp vdd_vco ldo
 
 * oscillator
-xtrim vdd vss vref vco_en trim3 trim2 trim1 trim0 vtrim vco_trim
+xtrim vdd vss vref vdd_vco vco_en trim3 trim2 trim1 trim0 vtrim vco_trim
 xvco vdd_vco vss tank_p tank_n vctrl vtrim vco_en band4 band3 band2 band1 band0 vco
 
 * sampler clock path

@@ -1,6 +1,6 @@
 * VCO gate bias trim
 
-.subckt vco_trim vdd vss vref en trim3 trim2 trim1 trim0 vtrim
+.subckt vco_trim vdd vss vref rail en trim3 trim2 trim1 trim0 vtrim
 
 * A loop forces the filtered vref across a kit resistor, and cascoded copies of its current feed a
 * replica built of MN's own finger. vtrim follows neither the rail nor the 1.8 V supply, and the
@@ -27,14 +27,15 @@ Xnand0_na select0 trim0 stack0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 Xnand0_nb stack0 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, as above
 
 * filter vref
-* The bandgap's 1.1 uV/rtHz would reach vtrim at a tenth, so the corner sits near 4 kHz. The
-* resistor is shorted while the VCO is off, so the filter stands at vref through standby and
-* after power-up, and the wake starts from it without the filter's 40 us.
+* The bandgap's 1.1 uV/rtHz would reach vtrim at a tenth, so the corner sits near 4 kHz. While the
+* VCO is off the filter is tied to the rail, the LDO's buffered copy of vref, so the wake starts
+* within the rail's error of vref and not from the filter's 40 us. Tying it to vref itself put
+* 20 pF on the bandgap's output and slowed its power-up threefold.
 Xfilter_res1 vref filter_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=136 $ 1 MOhm
 Xfilter_res2 filter_mid reference vss sky130_fd_pr__res_xhigh_po_0p35 l=136 $ 1 MOhm
 Xfilter_cap reference vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, 4 kHz with 2 MOhm
-Xshort_p vref en reference vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, 1.0 V level
-Xshort_n vref enable_n reference vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, 1.0 V level
+Xshort_p rail en reference vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, 1.0 V level
+Xshort_n rail enable_n reference vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, 1.0 V level
 
 * amplifier
 * The loads are diodes, so the loop's second pole at the mirror's gate lies far above its first at

@@ -60,7 +60,7 @@ vcontrol control_source 0 0.9
 Xcontrol_drive control_source vctrl 0 sky130_fd_pr__res_high_po_0p35 l=1.1
 
 * oscillator
-xtrim vdd 0 vref en trim3 trim2 trim1 trim0 vtrim vco_trim
+xtrim vdd 0 vref vdd_vco en trim3 trim2 trim1 trim0 vtrim vco_trim
 xvco vdd_vco 0 p n vctrl vtrim en band4 band3 band2 band1 band0 vco
 
 * tank loads, converter inputs as MIM

@@ -253,7 +253,7 @@ def bench_netlist(header, netlist, band, vctrl, trim=TRIM_RESET, ac_control=Fals
         lines.append(driven("control", "vctrl", vctrl, ac_control))
 
     # oscillator
-    lines.append("xtrim vdd 0 vref en trim3 trim2 trim1 trim0 vtrim vco_trim")
+    lines.append("xtrim vdd 0 vref vdd_vco en trim3 trim2 trim1 trim0 vtrim vco_trim")
     lines.append("xvco vdd_vco 0 p n vctrl vtrim en band4 band3 band2 band1 band0 vco")
 
     # Tank loads. The CML outputs see a MIM of the converter's input and wire, because the converters'
