@@ -225,3 +225,41 @@ def test_error_at_refuses_a_dead_level():
     time, values = exponential(1.0, 10e-6, 0.5, 1e-6)
     with pytest.raises(spice.SimulationError):
         powerup.error_at_pct(time, values, 20e-6, 0.0)
+
+
+def fake_runs(outcomes, steps):
+    """A stand-in for spice.run that records each deck's largest step and then fails or passes."""
+    def run(deck, folder, name):
+        settings = (Path(folder) / "settings.spice").read_text()
+        steps.append(float(settings.split("tmax=")[1].split()[0]))
+        outcome = outcomes.pop(0)
+        if outcome:
+            raise spice.SimulationError(outcome)
+    return run
+
+
+def test_overflow_halves_the_step(tmp_path):
+    print("a cosh overflow takes the run again at half the step")
+    steps = []
+    run = fake_runs(["Error: -4632.92 out of range for cosh", None], steps)
+    ramp = powerup.simulate(tmp_path, powerup.Ramp("1ms", 1e-3, 1.04e-3, 0.5e-6), 1.8, run)
+    assert steps == pytest.approx([0.5e-6, 0.25e-6])
+    assert ramp.max_step == pytest.approx(0.25e-6)
+
+
+def test_overflow_gives_up_after_two_retries(tmp_path):
+    print("a third overflow stops the bench")
+    steps = []
+    run = fake_runs(["out of range for cosh"] * 3, steps)
+    with pytest.raises(spice.SimulationError):
+        powerup.simulate(tmp_path, SHORT_RAMP, 1.8, run)
+    assert steps == pytest.approx([20e-9, 10e-9, 5e-9])
+
+
+def test_other_failures_are_not_retried(tmp_path):
+    print("a failure other than the overflow stops the bench at once")
+    steps = []
+    run = fake_runs(["Timestep too small; singular matrix", None], steps)
+    with pytest.raises(spice.SimulationError):
+        powerup.simulate(tmp_path, SHORT_RAMP, 1.8, run)
+    assert steps == pytest.approx([20e-9])

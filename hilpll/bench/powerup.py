@@ -4,7 +4,7 @@ import re
 import resource
 import shutil
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -38,6 +38,11 @@ RAMPS = (
     # buffered dividers and the early PFD release.
     Ramp("1ms", 1e-3, 1.04e-3, 0.5e-6),
 )
+# Where a Newton step drives the varactor model's cosh out of range moves with every change of the
+# cells (ff_cold 6.9 us into the 10 us ramp, ss_hot 444 us and tt 516 us into the 1 ms ramp), so a
+# run that meets it is taken again at half its largest step, at most twice.
+STEP_OVERFLOW = re.compile(r"out of range for cosh")
+STEP_RETRIES = 2
 QUIET_TIME = 10e-6
 # a level this far from its nominal is wrong, settled or not
 WRONG_LEVEL = 0.1
@@ -176,20 +181,34 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
+def simulate(folder, ramp, vdd, run=None):
+    """Run the power-up deck on RAMP in FOLDER, halving the step after a cosh overflow; return the ramp run."""
+    run = run or spice.run
+    deck = (kit.ROOT / "benches" / "powerup" / "powerup.spice").read_text()
+    for attempt in range(STEP_RETRIES + 1):
+        settings = (
+            f".param vdd={vdd} ramp={ramp.rise:.6e}\n"
+            f".param tstep={ramp.max_step / 10:.3e} tstop={ramp.stop:.6e} tmax={ramp.max_step:.3e}\n"
+        )
+        if ramp.kick:
+            settings += kick_lines(ramp)
+        (folder / "settings.spice").write_text(settings)
+        try:
+            run(deck, folder, "powerup")
+            return ramp
+        except spice.SimulationError as error:
+            if attempt == STEP_RETRIES or not STEP_OVERFLOW.search(str(error)):
+                raise
+            print(f"{ramp.name}: varactor model out of range at a {ramp.max_step * 1e9:g} ns step; again at half", flush=True)
+            ramp = replace(ramp, max_step=ramp.max_step / 2)
+
+
 def run_ramp(ctx, ramp, wait):
     folder = ctx.folder / f"ramp_{ramp.name}"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(ctx.header, folder / "header.spice")
     (folder / "cells.spice").write_text(ctx.cell_lines())
-    settings = (
-        f".param vdd={ctx.corner.vdd} ramp={ramp.rise:.6e}\n"
-        f".param tstep={ramp.max_step / 10:.3e} tstop={ramp.stop:.6e} tmax={ramp.max_step:.3e}\n"
-    )
-    if ramp.kick:
-        settings += kick_lines(ramp)
-    (folder / "settings.spice").write_text(settings)
-    deck = (kit.ROOT / "benches" / "powerup" / "powerup.spice").read_text()
-    spice.run(deck, folder, "powerup")
+    ramp = simulate(folder, ramp, ctx.corner.vdd)
     time, columns = read_run(folder / "powerup.txt", ramp)
     if not ramp.kick:
         levels = settled_levels(time, columns, ramp)
