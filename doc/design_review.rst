@@ -1163,3 +1163,130 @@ PFD released 4.82 to 5.54 ns before the edge it must catch, the phase sweep's bo
 matched path's early bound at ss_hot within -389.6 to -439.7 ps over eight seeds, ``ref_match``
 static in standby at 53 to 56 uA when running, the trim DAC static in standby, the code-15 core
 current under 2.5 mA and MN's gate counted once in the supply gain and the wake's pushes.
+
+Review of the trim DAC, the matched path's fixed time and the loop bench's sign and release
+-------------------------------------------------------------------------------------------
+
+Two trees were read by one reader with no part in them. The first, 69bbc52, merged the matched
+path's new fixed time, REF_CLK's two sources, the loop bench's sign and release with the settling
+run's cut, and the pump bench's three settling cycles. The second is the trim DAC fed from the
+filtered vref on its own branch at 4435302, whose cell did not change before the merge (705f264).
+The reader read the changes and the design notes' runs LB1 to LB9, RM1 to RM10, C1 to C5 and T11
+to T23, and made six short runs on 2026-12-25 with the project's ngspice start-up settings. V1 to
+V3 are the power-up bench by ``signoff sim`` at ss_hot, tt and ff_cold on the DAC's branch, and V4
+is the same bench at ss_hot on 69bbc52. V5 is a set of DC operating points of ``vco_trim`` alone
+at the three corners and at ss_cold and ff_hot_low, at codes 0, 8 and 15, with vref at 1.0 V
+through 1 kOhm, and at tt with vref at 0.73 to 0.94 V. V6 is a set of 1 us transients at ss_hot on
+69bbc52: one deck holds the release retimer, ``ref_match`` and the PFD, and the other the settling
+run's cut (bench driver, the path's last stage and counter load, PFD), each at a largest step of
+200 ps and of 5 ps, with the PFD's feedback input on the reference's period or sliding 4 ps a
+cycle. The loop, model, pn and VCO benches and the tests were not run by the reader, and V5 was
+the only run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 6 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The DAC's filter short put its 20 pF on the bandgap's unbuffered VREF whenever the VCO's
+       enable is low, in reset and power-up as well as in standby (case M14 again). VREF came
+       within 1 % of its level only 32.5, 35.3 and 30.6 us into the 10 us ramp at tt, ss_hot and
+       ff_cold (V1 to V3), against 12.52 us on 69bbc52 (V4), and the power-up bench gave no value
+       for its three rows at any corner.
+     - high
+     - Repaired (f9d1e93): ``vco_trim`` takes the rail, the LDO's buffered copy of vref, as a new
+       port, and the gate ties the filter to the rail while the enable is low. A wake starts the
+       filter within the rail's error of vref.
+     - ``powerup`` bench at every corner (run P3 on the repair: VREF within 1 % at 12.48, 13.44
+       and 12.96 us, the rows met at 0.66 %, 1.13 % and 0.90 % at worst). The planted LDO fault
+       on the repaired tree (run P4).
+   * - S2
+     - The settling run's largest step of 200 ps was checked against 100 ps before the matched
+       path entered it, and the path cannot be resolved at that step: at 5 ps its delay at ss_hot
+       is 1.7282 ns with 0.03 ps peak to peak, at 200 ps 1.606 ns with 172.5 ps peak to peak and
+       144 ps from one cycle to the next while the PFD's other input slides through it (V6). The
+       single-cycle jumps behind LB4's wander of 6.64 ps and CI21's 2.2 to 3.3 ps were numerical.
+       The cut is better but not exact at 200 ps, 3.56 ps peak to peak in isolation.
+     - medium
+     - Open. Check the settling run's step again on the new deck, 200 ps against 100 and 50 ps
+       over the whole closed run at each corner, and give the result beside ``SETTLE_STEP``.
+     - ``loop`` bench's closed settling deck at ss_hot at 200, 100 and 50 ps with the wander and
+       the largest single-cycle jump printed (``review-trim-landing``).
+   * - S3
+     - The DAC adds 2.0 to 2.4 CPU min a corner to the VCO bench (T16, mostly its four start runs
+       from standby), and the 2-core replay already put CI at about 119 min against 120.
+     - medium
+     - The clean-clone CI run of the merged tree gives the figure (``ci-cpu-time``).
+     - CI run on the merged tree.
+   * - S4
+     - The DAC's supply jitter of 0.735, 0.286 and 0.958 ps (T18) came from the old matched path.
+       With the new path's pushes at the PFD (RM7) the merged tree gives about 0.80, 0.44 and
+       1.14 ps by scaling, so ss_hot misses 0.3 ps too. The fifth replica stage over-corrects at
+       tt and ff_cold.
+     - low
+     - State the merged figures in ``stretch-rows``; size the fifth stage so that the worse of
+       REF_CLK's two cases sits near zero at the PFD at every corner.
+     - ``model`` bench supply figures on the merged tree (CI run).
+   * - S5
+     - The DAC alone cannot bring MN's gate within its budget (-110.5 against -112 dBc/Hz at
+       ss_hot, T17). Rbias (-114.8) and the four-finger replica (-112.9) already sum to -110.7;
+       with Rbias at 8 kOhm the replica must reach about -116.2, about nine fingers.
+     - low
+     - Open. Nine fingers (about 0.7 mA more from the 1.8 V supply at tt), or eight with Rbias
+       nearer its floor, then the pushes and start-up again (``pn-budgets``).
+     - ``pn`` bench at ss_hot with each gate source named.
+   * - S6
+     - The cascodes are short of headroom at the hot corners: at code 15 the force device's
+       cascode has 0.173, 0.130 and 0.101 V against a saturation voltage of 0.262, 0.324 and
+       0.459 V at tt, ss_hot and ff_hot_low, and the copies' cascodes 0.211 and 0.185 V against
+       0.278 and 0.362 V at ss_hot and ff_hot_low (V5). The force loop's amplifier runs
+       unbalanced at ss_cold, so the forced node lies 3.6 % under the filter there and 2.4 % over
+       it at ff_hot_low. vtrim's supply transfer at 1 MHz still reads 0.0013 to 0.0052 V/V (T16,
+       T20).
+     - low
+     - Open. Raise the cascodes' gate by about 0.2 V or widen them, and print the cascodes'
+       margin with the DAC's DC point (``review-trim-landing``).
+     - DC points of the DAC at the three corners and two crossings.
+   * - S7
+     - The cut's source is timed by the whole transistor run's delay through the whole path, and
+       the edge then passes a bench driver and the path's last stage again, so the settling run's
+       PFD sees the reference 0.27 ns later than the circuit does at ss_hot (V6). A constant delay
+       leaves the loop unchanged, but the PFD's release leads the edge it must catch by that much
+       less.
+     - low
+     - Open. Move the source by the difference that the open run measures, as the divider is
+       moved (``review-trim-landing``).
+     - ``loop`` bench prints both delays and stops when they differ by more than a stated bound.
+   * - S8
+     - The description of ``transistor_correction_sign`` still spoke of every cycle with 3 ps or
+       more of phase error.
+     - low
+     - Repaired: the row's description names the pump's offset and the 250 ps steps.
+     - Reading of the configuration.
+   * - S9
+     - The DAC draws 0.51 to 0.99 mA from the 1.8 V supply over the codes and corners (V5), about
+       1.3 mW at tt and code 8, against 0.12 to 0.24 mA for the DAC it replaces, and the power
+       table has no line for it.
+     - low
+     - Open. Add the DAC to the power table beside the core when the power bench is built.
+     - Power bench of the whole IP (``hilpll:spec:power``, not built).
+
+The reader found the rest sound. Every judged cycle of the sign row lies 162 ps or more from the
+pump's offset at the three corners (LB5, LB6, LB8), so a reversed pump or swapped PFD inputs turn
+every cycle to -1, and a pump with one dead half reads 0. The moved divider releases within 2.1 ps
+of the whole transistor run (LB5, LB6, LB8, LB9), and the pump bench's three settling cycles hold
+every figure within 0.1 ps (C3). The DAC starts the tank from standby within 186.2 ns at the
+corners and 183.6 ns at ss_cold against 250 ns (T16, T20) and draws 0.36 to 367 nA in standby
+(T15). Through the rail, vtrim moves 0.0134 V/V, about 0.35 mV for ss_hot's 26.4 mV rail error
+at a wake. The settling run's stand-in for the matched path was judged acceptable: the
+specification lets the settling run use a behavioural oscillator and dividers fitted at the corner,
+the path's first stages only copy the chain's latency, its delay comes from the design's own whole
+transistor run at the same corner, and the whole transistor run, which judges the count and the
+sign, keeps the whole path. With mismatch seeds the matched path's early bound at ss_hot reaches
+-452.3 ps (RM10), inside the architecture's 0.5 ns; the logic document's 0.42 ns is without
+mismatch.
