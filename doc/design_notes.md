@@ -431,7 +431,65 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   to climb to its level at the core's current after the wake, so the rail was 9 to 24 mV low at
   1 us. The integrator now rests at the rail through a switch in standby, 0.05 to 0.1 V under its
   level at 1.9 mA, because every wake brings the core on. A wake at no load will overshoot (the
-  earlier attempt measured 104 to 205 mV), and no such wake happens in the sequence.
+  earlier attempt measured 104 to 205 mV), and the first 60 ns of every wake are such a wake
+  (next entry).
+- **Rail rise at the wake (open, `wake-rail-rise`).** From the true standby state the rail climbs to
+  1.12 to 1.21 V some 35 to 65 ns after the wake, and the cause is the LDO's hand-over, not the
+  start deck. At the wake the standby switch closes the integrator's inject path at once, and the
+  integrator, preset to the rail, pulls the pass gate from vdd to 1.0 to 1.2 V within 20 ns. The
+  fast amplifier that should hold the gate back has its tail on `nbias`, which bias_gen's beta
+  multiplier brings to 0.5 V only 27 ns (ff_cold), 39 ns (tt) and 56 ns (ss_hot) after the wake.
+  Until then nothing pulls the gate up but the gate diode and the 40 kOhm gate resistor, so the pass
+  sources 0.85 to 1.33 mA into the rail's 280 pF. The core draws 0.07 to 0.11 mA over that time,
+  because its tank has not started, so at ss_hot the rail rises about 4.2 mV a nanosecond. Once
+  `nbias` is up the fast amplifier shuts the pass within 10 ns, and the core's current brings the
+  rail down as the tank grows. VREF moves 21 to 23 mV at the wake, but the amplifiers read the
+  filtered copy, which moves under 0.1 mV. The trim DAC draws its 0.9 mA from the 1.8 V supply, not
+  the rail. The standby controller turns `bias_lp` and `vco_en` on the same edge, as the deck does,
+  so the deck matches the real wake. The integrator preset assumed that every wake brings the core's
+  current at once, but the core draws little until its tank grows, so each wake is a wake at no load
+  for its first 60 ns. The LDO's block bench draws its 1.9 mA through kit strips from the wake on,
+  which is why it reads the same 50 ns as a dip.
+
+  Start deck of the VCO bench without its stop, band 8 at ss_hot, 15 at tt and 24 at ff_cold,
+  code 8, VCTRL 0.9 V (runs W1), and the wake bench's all-transistor wake after 1 us of standby at
+  ss_hot, band 8 at 0.910 V (run W2). Times are after the wake.
+
+  | Run | Rail in standby (V) | Peak (V) at (ns) | LDO current, core current, 15 to 50 ns (mA) | Tank at 0.2 V (ns) | Rail at 299 ns (V) |
+  |---|---|---|---|---|---|
+  | W1, ss_hot | 0.9993 | 1.2125 at 64.9 | 1.33, 0.066 | 123.2 | 0.9736 |
+  | W1, tt | 0.9988 | 1.1696 at 48.1 | 1.27, 0.094 | 95.5 | 0.9775 |
+  | W1, ff_cold | 0.9926 | 1.1199 at 35.0 | 0.85, 0.110 | 75.2 | 0.9787 |
+  | W2, ss_hot | 0.9669 | 1.1455 at 65.1 | not written, 0.066 | 123.5 | 0.9731 |
+
+  The wake bench's tank run shows the same rise, 179 mV over its standby level. Its rail row is
+  read from 304 ns on, in the run where a resistor draws the core's current from the enable, so
+  neither run's rise is judged by a row. The peak stays under the 1.8 V devices' rating, but the
+  start runs count on it: the core starts 15 to 21 ns sooner than with the rise removed at ss_hot
+  and tt (W1 against W3), so the start rows and the wake's 304 ns budget are read on a rail that
+  the design does not intend. The rail is back within 10 mV of its standby level 83 to 138 ns
+  after the wake.
+
+  Proposed fix, not built: the inject path's switch takes `nbias` on its gate in place of the
+  standby inverse, so the integrator drives the gate only as far as the fast amplifier's tail is
+  up. At the switch's present 4/0.15 um its resistance added to the 6 kOhm and the rail sat 13 to
+  16 mV lower at 299 ns (W3). At 16/0.15 um, four fingers, the rise falls to 21.5, 28.0 and
+  32.5 mV at ss_hot, tt and ff_cold, the rail at 299 ns rises by 1.5 to 3 mV and the start comes
+  4.7 to 15.9 ns later (W4). But a load drawn from the wake on, as in the LDO's block bench, then
+  meets a pass held off until `nbias` is up: at ss_hot the rail dips 280.9 mV against 58.1, reads
+  19.1 mV low at 0.2 us against 17.3, and the PSRR at 1 MHz falls to 37.2 dB from 38.0 (W6
+  against W5). So the switch alone trades the rise at a wake without load for a deep dip at one
+  with load. A fix that keeps both needs the fast amplifier alive when the inject path closes, by a
+  faster restart of `nbias` or a tail that runs from VREF through standby as the filter's buffers
+  do, and neither was tried. The start rows, the wake and power-up benches were not run on any
+  variant.
+
+  | Run | Switch | Peak over standby at ss_hot, tt, ff_cold (mV) | Tank at 0.2 V (ns) | Rail at 299 ns (V) |
+  |---|---|---|---|---|
+  | W1 | 4/0.15 um on the standby inverse | 213.2, 170.8, 127.3 | 123.2, 95.5, 75.2 | 0.9736, 0.9775, 0.9787 |
+  | W3 | 4/0.15 um on `nbias` | 0.6, 14.0, not run | 144.0, 110.0, not run | 0.9610, 0.9620, not run |
+  | W4 | 16/0.15 um on `nbias` | 21.5, 28.0, 32.5 | 139.1, 107.0, 79.9 | 0.9758, 0.9803, 0.9802 |
+
 - **Reference filter and its precharge.** The rail's noise was bias_gen's VREF through a 1 MOhm and
   1 pF filter (128 of 132 nV/rtHz at 1 MHz at ss_hot, review cases M4 and M14). The filter is now
   500 kOhm and 10 pF (32 kHz). A filter shorted onto the bandgap's 2 uA output would take 20 us or
@@ -1947,6 +2005,16 @@ The runs that the README, these notes and the pending list name are listed here,
   signoff/hilpll.toml loop --corner ss_hot` on 8b540b1 (stopped at the settling run's operating
   point) and on 7a278e0 (08:55 to 09:29, every lock row met, the start offset missed at 0.0789 %),
   both with the rail-fed trim DAC merged.
+- W1 to W4: the rail at the wake, on 705f264 (2026-12-25). W1: the VCO bench's start deck without
+  its stop, writing the rail, the LDO's and the DAC's nodes and the LDO's, core's and DAC's
+  currents, at ss_hot (band 8), tt (band 15) and ff_cold (band 24), code 8, VCTRL 0.9 V (scratch
+  script, 13:59 to 14:01, ff_cold 14:07 to 14:08). W2: the wake bench's standby run of 1 us and its all-transistor wake to the pump's enable
+  at ss_hot, band 8, VCTRL 0.910 V, from the VCO bench's operating point (scratch script around the
+  relock module's decks, 14:02 to 14:06). W3 and W4: as W1 with the LDO's inject switch on `nbias`
+  at 4/0.15 um (W3, 14:02 to 14:04) and at 16/0.15 um (W4, 14:04 to 14:08, ff_cold last), in a copy of the cell.
+  W5 and W6: the LDO's block bench at ss_hot on the cell (W5) and on the copy of W4 (W6), by a
+  scratch script that gives the bench its cells (14:08 to 14:10).
+  Two ran at once, beside other sessions' runs.
 - R1 to R8: the review's runs on f651091 (2026-12-25 08:33 to 09:06), listed in the design review.
 - CI21: `.ci/run` on a clean clone of 13ca423 (2026-12-25 09:34 to 10:21, 8 cores, HOME empty,
   nothing else running). SIGNOFF FAIL (exit 1), 602 tests passed, 26 of 36 spec items, 4 of 5
