@@ -453,7 +453,8 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
   Start deck of the VCO bench without its stop, band 8 at ss_hot, 15 at tt and 24 at ff_cold,
   code 8, VCTRL 0.9 V (runs W1), and the wake bench's all-transistor wake after 1 us of standby at
-  ss_hot, band 8 at 0.910 V (run W2). Times are after the wake.
+  105 C on each corner's process and supply, at the corner's own lock point (runs W2). Times are
+  after the wake.
 
   | Run | Rail in standby (V) | Peak (V) at (ns) | LDO current, core current, 15 to 50 ns (mA) | Tank at 0.2 V (ns) | Rail at 299 ns (V) |
   |---|---|---|---|---|---|
@@ -461,8 +462,10 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   | W1, tt | 0.9988 | 1.1696 at 48.1 | 1.27, 0.094 | 95.5 | 0.9775 |
   | W1, ff_cold | 0.9926 | 1.1199 at 35.0 | 0.85, 0.110 | 75.2 | 0.9787 |
   | W2, ss_hot | 0.9669 | 1.1455 at 65.1 | not written, 0.066 | 123.5 | 0.9731 |
+  | W2, tt at 105 C | 0.9731 | 1.1492 at 49.1 | not written, 0.231 | 88.3 | 0.9788 |
+  | W2, ff_cold at 105 C | 0.9789 | 1.1432 at 37.8 | not written, 0.637 | 60.0 | 0.9878 |
 
-  The wake bench's tank run shows the same rise, 179 mV over its standby level. Its rail row is
+  The wake bench's tank run shows the same rise, 164 to 179 mV over its standby level. Its rail row is
   read from 304 ns on, in the run where a resistor draws the core's current from the enable, so
   neither run's rise is judged by a row. The peak stays under the 1.8 V devices' rating, but the
   start runs count on it: the core starts 15 to 21 ns sooner than with the rise removed at ss_hot
@@ -857,14 +860,14 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   VCTRL 0.9 V, and codes 8 and 15 only at the slower of the two, because the start falls with the
   code at every band run (T12, T16). In these runs the LDO's rail rises to 1.19 to 1.20 V between
   40 and 100 ns after the wake at ss_hot before it settles (T11), which shortens the start against
-  a rail held at 1.0 V. The cause was not looked for. The core current at code 8 now falls from
-  tt to ff_cold, where it rose on main, because the DAC's current is vref over a kit resistor,
-  where on main it grew with the 1.89 V supply and the low resistors at ff_cold. So the lock at
-  ff_cold moved from band 23 to band 24. The gate push stays 5.1 MHz/V over its line at ss_hot
-  (`vco-pushes`). The bench's CPU count rose 2.0 to 2.4 min a corner, of which the four start
-  runs take most and the DAC's devices add 2 to 9 % to each long run (grown swing 1.16 against
-  1.06 CPU min and sensitivity 3.78 against 3.71 at tt, T16 against the rail-fed DAC's T1). Every
-  count was taken beside other runs.
+  a rail held at 1.0 V. The LDO's hand-over at the wake causes it (rail rise at the wake, under Bias
+  and LDO, runs W1). The core current at code 8 now falls from tt to ff_cold, where it rose on main,
+  because the DAC's current is vref over a kit resistor, where on main it grew with the 1.89 V
+  supply and the low resistors at ff_cold. So the lock at ff_cold moved from band 23 to band 24. The
+  gate push stays 5.1 MHz/V over its line at ss_hot (`vco-pushes`). The bench's CPU count rose 2.0
+  to 2.4 min a corner, of which the four start runs take most and the DAC's devices add 2 to 9 % to
+  each long run (grown swing 1.16 against 1.06 CPU min and sensitivity 3.78 against 3.71 at tt, T16
+  against the rail-fed DAC's T1). Every count was taken beside other runs.
 
   The pn bench at ss_hot and the model bench at each corner, by `signoff sim` on ca02c92 (runs T17
   and T18; cecf38b, on which some of them ran, adds a test only), against CI21 on main (the pn
@@ -2010,7 +2013,8 @@ The runs that the README, these notes and the pending list name are listed here,
   currents, at ss_hot (band 8), tt (band 15) and ff_cold (band 24), code 8, VCTRL 0.9 V (scratch
   script, 13:59 to 14:01, ff_cold 14:07 to 14:08). W2: the wake bench's standby run of 1 us and its all-transistor wake to the pump's enable
   at ss_hot, band 8, VCTRL 0.910 V, from the VCO bench's operating point (scratch script around the
-  relock module's decks, 14:02 to 14:06). W3 and W4: as W1 with the LDO's inject switch on `nbias`
+  relock module's decks, 14:02 to 14:06), and at 105 C at tt (band 15, 0.846 V) and ff_cold
+  (band 24, 0.876 V) with each corner's process and supply (14:10 to 14:15). W3 and W4: as W1 with the LDO's inject switch on `nbias`
   at 4/0.15 um (W3, 14:02 to 14:04) and at 16/0.15 um (W4, 14:04 to 14:08, ff_cold last), in a copy of the cell.
   W5 and W6: the LDO's block bench at ss_hot on the cell (W5) and on the copy of W4 (W6), by a
   scratch script that gives the bench its cells (14:08 to 14:10).
