@@ -34,8 +34,8 @@ Xnand0_nb stack0 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 Xfilter_res1 vref filter_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=136 $ 1 MOhm
 Xfilter_res2 filter_mid reference vss sky130_fd_pr__res_xhigh_po_0p35 l=136 $ 1 MOhm
 Xfilter_cap reference vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, 4 kHz with 2 MOhm
-Xshort_p rail en reference vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, 1.0 V level
-Xshort_n rail enable_n reference vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, 1.0 V level
+Xtie_p rail en reference vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold, 1.0 V level
+Xtie_n rail enable_n reference vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, 1.0 V level
 
 * amplifier
 * The loads are diodes, so the loop's second pole at the mirror's gate lies far above its first at

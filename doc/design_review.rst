@@ -1098,7 +1098,7 @@ bench at tt and ff_cold were not run by the reader.
        0.427 V/V, and the rail push at tt is -187 MHz/V against -93.
      - high
      - The rail-fed DAC was taken out again. Its successor takes its current from vref through a
-       4 kHz filter that stands at vref through standby, so MN's gate follows the rail at -0.001 to
+       4 kHz filter tied to the rail while the VCO is off (case S1), so MN's gate follows the rail at -0.001 to
        0.013 V/V (runs T16) and the LDO's wake undershoot no longer reaches vtrim.
      - ``model`` bench at 105 C (runs T18: ``wake_freq_error`` 0.051, 0.028 and 0.048 % at tt,
        ss_hot and ff_cold, vtrim 0.13 mV off its lock level 0.2 us after a wake at tt) and the
@@ -1202,9 +1202,9 @@ the only run at the crossings.
      - Repaired (f9d1e93): ``vco_trim`` takes the rail, the LDO's buffered copy of vref, as a new
        port, and the gate ties the filter to the rail while the enable is low. A wake starts the
        filter within the rail's error of vref.
-     - ``powerup`` bench at every corner (run P3 on the repair: VREF within 1 % at 12.48, 13.44
+     - ``powerup`` bench at every corner (run TR3 on the repair: VREF within 1 % at 12.48, 13.44
        and 12.96 us, the rows met at 0.66 %, 1.13 % and 0.90 % at worst). The planted LDO fault
-       on the repaired tree (run P4).
+       on the repaired tree (run TR4).
    * - S2
      - The settling run's largest step of 200 ps was checked against 100 ps before the matched
        path entered it, and the path cannot be resolved at that step: at 5 ps its delay at ss_hot
@@ -1276,6 +1276,52 @@ the only run at the crossings.
      - Open. Add the DAC to the power table beside the core when the power bench is built.
      - Power bench of the whole IP (``hilpll:spec:power``, not built).
 
+   * - S10
+     - ``make test`` failed on the repair: the VCO bench's test looked for the trim's old instance
+       line.
+     - high
+     - Repaired: the test takes the new line and checks that the trim's rail port is the net that
+       the LDO's output feeds through the sense source.
+     - ``make test``.
+   * - S11
+     - While the tie is closed, the filter's 2 MOhm runs from VREF to a node held at the rail,
+       which trails VREF through the ramp, and against the bandgap's output of about 0.22 MOhm it
+       carries about a tenth of the rail's offset onto VREF. The rail's error at the end of the
+       bias wait rose to 0.66, 0.90 and 0.68 % from 0.52, 0.70 and 0.44 % in CI21, so the row
+       keeps 0.10 points at ss_hot. With the LDO's integrator inputs swapped VREF stood at
+       1.0655 V after the kick (run TR4). No run separated this load from the rail's 20 pF.
+     - medium
+     - Open. A switch in series with the filter's first 1 MOhm, open while the tie is closed, so
+       that VREF carries nothing of the DAC while the VCO is off (``review-trim-landing``).
+     - ``powerup`` bench at the three corners and at ss_cold and ff_hot_low.
+   * - S12
+     - In standby the filter stands at the standby rail's level instead of VREF's, 21 to 33 mV
+       under 1.0 V after 1 us at 105 C (runs W2), so a wake starts vtrim 2.6 to 4.1 mV low and the
+       tank 0.74 to 0.79 MHz fast, about 0.02 % at the pump's enable, beside T18's 0.028 to
+       0.051 % against the row's 0.1 %. The filter then returns with its 40 us time constant,
+       about 20 kHz/us, which the loop follows with about 0.4 ps of static error. The model
+       bench's run at 105 C was not run on the repair before the clean-clone CI run.
+     - medium
+     - Open. Close the tie only while the bias is awake too (``bias_lp`` as a port of the cell),
+       so that in standby the filter rests at VREF on its own resistor (``review-trim-landing``).
+     - ``model`` bench's run at 105 C at every corner, with vtrim's move at the pump's enable.
+   * - S13
+     - With the VCO off and the bias awake the filter follows the idle rail, which stands 7.3 %
+       high at the ff_hot_low crossing (``crossing-ldo-idle-rail``), so a cold start there begins
+       with vtrim about 9 mV high, roughly 2.5 MHz slow. At the signed-off corners the rail lies
+       within 13 mV of VREF at the wait's end (TR3), under 0.4 MHz.
+     - low
+     - Open. Mend the idle rail and name this path in that row.
+     - ``powerup`` bench at ff_hot_low.
+   * - S14
+     - The documents still described the tie to VREF, no design note gave S1's failure and
+       repair, the runs of the repair took names of the earlier review's cases, and the switches
+       kept the names of a short.
+     - low
+     - Repaired: the design notes give S1's cause and fix, the stale sentences are corrected, the
+       runs are TR1 to TR4, and the switches are named for the tie.
+     - Reading.
+
 The reader found the rest sound. Every judged cycle of the sign row lies 162 ps or more from the
 pump's offset at the three corners (LB5, LB6, LB8), so a reversed pump or swapped PFD inputs turn
 every cycle to -1, and a pump with one dead half reads 0. The moved divider releases within 2.1 ps
@@ -1287,6 +1333,7 @@ at a wake. The settling run's stand-in for the matched path was judged acceptabl
 specification lets the settling run use a behavioural oscillator and dividers fitted at the corner,
 the path's first stages only copy the chain's latency, its delay comes from the design's own whole
 transistor run at the same corner, and the whole transistor run, which judges the count and the
-sign, keeps the whole path. With mismatch seeds the matched path's early bound at ss_hot reaches
+sign, keeps the whole path. A second reader with no part in the repair of S1 read its commit
+and the runs TR1 to TR4 and ran the tests of the VCO and power-up benches (cases S10 to S14). With mismatch seeds the matched path's early bound at ss_hot reaches
 -452.3 ps (RM10), inside the architecture's 0.5 ns; the logic document's 0.42 ns is without
 mismatch.

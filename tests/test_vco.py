@@ -257,7 +257,7 @@ def test_bench_holds_no_stand_in_for_a_cell(tmp_path):
     cells = cell_file(tmp_path, vco.NEEDED_CELLS + ("loop_filter",))
     body, _ = vco.bench_netlist("header.spice", cells, 14, 0.8)
     for line in ("xbias vdd 0 lp vref nbias icp_ref bias_gen", "xldo vdd 0 vref nbias lp rail ldo",
-                 "xtrim vdd 0 vref en", "cml_buf", "cml_div2"):
+                 "xtrim vdd 0 vref vdd_vco en", "vsense rail vdd_vco 0", "cml_buf", "cml_div2"):
         assert line in body
     sources = [line.split()[0].lower() for line in body.splitlines() if line[:1].lower() in ("v", "i")]
     assert all(name.startswith("v") for name in sources)

@@ -42,7 +42,7 @@ WELLS = tuple(f"xvco.xcore.well_{side}{k}" for side in ("p", "n") for k in range
 SOURCES = {
     "rbias": ("xvco.xcore.xbias.",),
     "trim_diode": ("xtrim.xdiode",),
-    "trim_reference": ("xtrim.xfilter_res", "xtrim.xshort_"),
+    "trim_reference": ("xtrim.xfilter_res", "xtrim.xtie_"),
     "trim_dac": ("xtrim.",),
     "bank_switches": ("xvco.xcore.xswitch", "xvco.xcore.xpull_"),
     "varactor": ("xvco.xcore.xvaractor", "xvco.xcore.xwell_bias", "xvco.xcore.xtap_"),

@@ -786,10 +786,11 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   forced current, switched on their source side by regular PMOS switches with the full 1.8 V of
   gate drive, feed a replica built of MN's own 5 um fingers at L 0.15 um. The cascodes' gate is a
   diode from vdd, so the copies' drains follow the supply and their current does not. The
-  filter's resistor is shorted while the enable is low, so the filter stands at vref through
-  standby and after power-up, and the wake starts from it rather than from its 40 us time
-  constant. Code 0 gives 0.78 and code 15 gives 1.19 of code 8. The port list is unchanged, and
-  the vref port, which the DAC on main left unconnected, now carries the reference. Attempts
+  filter's resistor was first shorted while the enable is low, so that the filter stood at vref
+  through standby and after power-up and the wake started from it rather than from its 40 us time
+  constant; that short loaded the bandgap (below), and the filter is now tied to the rail instead.
+  Code 0 gives 0.78 and code 15 gives 1.19 of code 8. The vref port, which the DAC on main left
+  unconnected, now carries the reference, and a new port takes the rail. Attempts
   (scratch decks built from the VCO bench's netlist and its start deck, at band 16 and VCTRL
   0.9 V, 2026-12-25, runs T11, T14 and T15 on the cells of 2e5669c and edccfaf and the copies
   before them):
@@ -924,6 +925,26 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   The VCO block bench (its rail a 1.0 V source through 1 Ohm, band 16, VCTRL 0.9 V) starts codes
   8 and 0 in 115.3 and 132.0 ns at tt and 160.9 and 189.6 ns at ss_hot (runs T23 on 5bb76de),
   where code 0 at ss_hot did not start within 400 ns on the DAC from the raw supply (48ee822).
+- **The trim filter's short loaded the bandgap (review case S1).** The DAC fed from the filtered
+  vref shorted its filter's 2 MOhm while the VCO's enable was low, so its 20 pF hung on the
+  bandgap's unbuffered output through reset and power-up as well as standby. VREF came within 1 %
+  of its level 32.5, 35.3 and 30.6 us into the 10 us ramp at tt, ss_hot and ff_cold instead of
+  about 12.5 us, and the power-up bench gave no figure (review runs V1 to V3). Fix: the gate ties
+  the filter to the rail, the LDO's buffered copy of vref, through a new port of `vco_trim`
+  (f9d1e93). The power-up bench then met its rows at every corner (run TR3: VREF within 1 % at
+  12.48, 13.44 and 12.96 us, worst errors 0.66 % for VREF, 1.13 % for the rail and 0.90 % at the
+  bias wait, at ss_hot) and the VCO bench at ss_hot every row, the slowest start 188.0 ns and
+  code 15 at 1.800 mA (run TR2). The tie leaves the filter at the standby rail's level through
+  standby, 21 to 33 mV under 1.0 V after 1 us at 105 C, which starts vtrim 2.6 to 4.1 mV low and
+  the tank about 0.02 % fast at a wake, and while the tie is closed the 2 MOhm carries about a
+  tenth of the rail's offset onto VREF (review cases S11 to S13, open in `review-trim-landing`).
+- **Power-up bench stopped by the varactor model at tt.** On the repaired DAC the 1 ms ramp at tt
+  stopped 516 us in, with the varactor model's cosh out of range and the time step too small (run
+  TR1), as the faulted LDO's run had stopped at 502 us in CI21 and the 1 us step at ff_cold at
+  551 us (run C5). Where a Newton step overflows the model moves with every change of the cells.
+  Fix: the bench takes such a run again at half its largest step, at most twice (f094d52, tests
+  with a stand-in simulator). At tt the 1 ms ramp ran through at 0.25 us (TR3), and the planted LDO fault
+  now fails the rail row at tt too, at 57.97 % (run TR4), so its pending row was removed.
 - **VCO rail noise from the reference.** The pn bench at ss_hot gives -86.5 dBc/Hz at 1 MHz from
   the LDO alone (`python3 -m hilpll.bench.pn --corner ss_hot`, 2026-12-22), against the -102 of the
   specification. Of the 134 nV/rtHz on the rail at 1 MHz, 131 comes from bias_gen's VREF (its mirror
@@ -1944,6 +1965,12 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- TR1 to TR4: runs of the trim filter's tie to the rail (2026-12-25, beside other runs). TR1:
+  `signoff sim signoff/hilpll.toml powerup -j 3` on f9d1e93 (14:09 to 14:13, tt stopped at 516 us
+  of the 1 ms ramp). TR2: `signoff sim signoff/hilpll.toml vco --corner ss_hot` on f9d1e93 (14:09
+  to 14:19). TR3: TR1's run on f094d52, with the bench's retry (14:14 to 14:17, tt's 1 ms ramp taken again at
+  0.25 us). TR4: TR1's run at tt on a copy of the same tree with the LDO fault's patch applied
+  (14:16 to 14:20).
 - RM1 to RM10: runs of the matched path's fixed time and REF_CLK's supply cases (2026-12-25, 11:41
   to 12:45, beside other sessions' runs, at most two of these at once). RM1: `python3 -m
   hilpll.blockbench benches/blocks/retime.spice` at tt, ss_hot, ff_cold, ss_cold, ff_hot_low,
