@@ -1213,8 +1213,11 @@ the only run at the crossings.
        single-cycle jumps behind LB4's wander of 6.64 ps and CI21's 2.2 to 3.3 ps were numerical.
        The cut is better but not exact at 200 ps, 3.56 ps peak to peak in isolation.
      - medium
-     - Open. Check the settling run's step again on the new deck, 200 ps against 100 and 50 ps
-       over the whole closed run at each corner, and give the result beside ``SETTLE_STEP``.
+     - Open in part. Runs GL1 to GL5 on LB4's deck confirm the jumps as the solver's: at 5 ps and
+       at 50 ps with reltol 1e-4 none passes 0.15 ps, and neither the supply nor VREF moves on the
+       jump cycles. Left: check the settling run's step again on the new deck, 200 ps against 100
+       and 50 ps over the whole closed run at each corner, and give the result beside
+       ``SETTLE_STEP``.
      - ``loop`` bench's closed settling deck at ss_hot at 200, 100 and 50 ps with the wander and
        the largest single-cycle jump printed (``review-trim-landing``).
    * - S3

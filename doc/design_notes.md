@@ -1826,7 +1826,8 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   cycle to the next (LB4, 7 of the last 120 cycles more than 2 ps from the running median of
   seven, 0.93 ps rms; CI21 at ss_hot 4.4 ps and 0.85 ps rms), and with the cut by 1.0 ps at most
   (LB5, none over 2 ps, 0.34 ps rms). LB4's wander of 6.64 ps comes from one such cycle, 33.0 ps
-  between 27.9 and 26.3 ps, and would have missed the 5 ps row. The lock time of 0.8 us was left:
+  between 27.9 and 26.3 ps, and would have missed the 5 ps row; that miss came from the solver, not
+  the circuit (below, runs GL1 to GL5). The lock time of 0.8 us was left:
   with the release matched, the model's own sequence at 0.5 us stays within 1 % of the model at the
   bench's first edges of -93 to +93 ps and 49 to 83 MHz/V, but reaches 4.3 % at the retime bench's
   earliest first edge of -415 ps and 49 MHz/V, and the 0.7 CPU min it would save a corner was not
@@ -1859,6 +1860,26 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 ## Model and logic repairs
 
+- **The settling run's single-cycle jumps with the whole matched path.** LB4's jumps of the phase
+  error came from the solver, not the circuit. LB4's closed settling deck was run again with only
+  its largest step or one tolerance changed:
+
+  | Run | Largest step | Cycles over 2 ps from the running median of seven | Largest (ps) | rms (ps) | Phase wander, last 10 cycles (ps) | CPU min |
+  |---|---|---|---|---|---|---|
+  | GL2 | 200 ps | 7 | 5.05 | 0.93 | 6.64 | 8.71 |
+  | GL1 | 50 ps | 13 | 3.17 | 1.02 | 3.31 | 8.63 |
+  | GL4 | 50 ps, reltol 1e-4 | 0 | 0.15 | 0.02 | 0.32 | 20.35 |
+  | GL5 | 5 ps | 0 | 0.07 | 0.01 | 0.51 | 25.82 |
+
+  GL2 repeats LB4 at every edge. Each jump sits in the reference path's delay, in the RC's receiver
+  and the first replica stage. The receiver's output rises over about 300 ps, and ngspice crossed
+  it in steps of 50 to 80 ps; its truncation error control does not shorten them, since trtol is
+  already 1 in this deck for the XSPICE devices (GL3 repeats GL1 point for point). The first
+  stage's clock buffer then switched within one or two steps, and its delay followed where they
+  fell, from 229.9 to 234.3 ps at 50 ps. On the jump cycles VREF and NBIAS did not move, and the
+  supply moved by 2.4 uV or less. The cut removes both stages from the settling run. Keeping the
+  whole path would need 2.3 to 3 times the closed run's CPU. The cut's own last stage still
+  scatters 0.34 ps rms at 200 ps (LB5), not looked into (review case S2).
 - **Acquire stepped the band away from the target.** The sequencer was written for a rising VCO, and its plant ran on rising tables made up for it. `vctrl_high` now steps the code up, and the plant reads each corner's measured table (logic bench, run CI3 in the README).
 - **Model agreement made by the settling run's start.** The reference stayed on its grid while the divider's edges did not, so two 640 ps pulses acted before the step. The reference now follows the open loop's feedback edges, the loop locks for 1 us, then steps (run CI3: 7.87, 4.07 and 17.26 %).
 - **Settling run's CPU time.** The pump and PFD edges set its time step, about 6 CPU min a simulated microsecond, so the loop bench took 43 to 50 CPU min a corner in run CI3 and the CI run 355 CPU min (`ci-cpu-time`).
@@ -1965,6 +1986,10 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- GL1 to GL5: LB4's closed settling deck at ss_hot (d2be4ff) run again with its largest step at
+  50 ps (GL1, 13:37 to 13:46), as written at 200 ps (GL2, 13:37 to 13:47), at 50 ps with trtol 1
+  (GL3, 13:49 to 13:58), at 50 ps with reltol 1e-4 (GL4, 14:02 to 14:23) and at 5 ps (GL5, 13:50 to
+  14:16), with the path's nodes saved (2026-12-25, load about 5 on 8 cores).
 - TR1 to TR4: runs of the trim filter's tie to the rail (2026-12-25, beside other runs). TR1:
   `signoff sim signoff/hilpll.toml powerup -j 3` on f9d1e93 (14:09 to 14:13, tt stopped at 516 us
   of the 1 ms ramp). TR2: `signoff sim signoff/hilpll.toml vco --corner ss_hot` on f9d1e93 (14:09
