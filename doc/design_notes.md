@@ -1570,6 +1570,28 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 ## Benches
 
+- **VREF and the LDO's reference filter creep in the whole transistor deck (open).** Run F7
+  repeated F6 and did not settle. Over its 2.2 us VREF rose from 1004.9 to 1084.9 mV and the rail
+  from 1000.8 to 1150.9 mV, and VCTRL fell from 858 to 602 mV to hold the frequency, so the loop
+  tracked a frequency ramp and rested 144 ps off. F6's waveform, read again, shows the same rise
+  (VREF 1082 mV and rail 1152 mV at its end). The deck run again with more nodes saved (BP1) gives
+  the order. All three inputs start at 1004.87 mV. By 96 ns VREF is 7.6 mV up, the buffers' input
+  9.1 mV up and the filter 1.4 mV up, so the sourcing buffer's output falls from 1.56 to 0.70 V by
+  256 ns and charges the filter at about 2.4 uA. The filter then lies above VREF (15 mV at 300 ns)
+  and pulls VREF up through its 500 kOhm, and the rail follows the filter. With ngspice's device
+  bypass off (BP2, BP3), VREF, the buffers' input and the filter stay within 0.02 mV of 1004.85 mV
+  for 1 us and the bandgap's gate node within 0.3 mV. The rail climbs 3.4 mV as the integrator
+  recovers, and the loop rests between -10.7 and -8.7 ps from 0.24 us on and is locked at -10.6 ps
+  when the reference steps. Cause: `bypass=1` in the whole transistor deck
+  (`benches/loop/loop.spice`), not the filter's held start. Bypass reuses a device's last currents
+  while its voltages move little, which on nodes fed by about 1 uA or behind 500 kOhm is the likely
+  way the error builds up. Not mended in this landing: bypass off in that deck and in the open
+  settling deck (`benches/loop/open.spice`, not checked) changes the loop bench's figures and its
+  CPU time, and waits for a clean-clone CI run of its own (`loop-deck-bypass`). The sign-off loop
+  bench's ten-cycle run shares the deck, and its figures move with bypass too (in-situ tank
+  3.999486 against 4.000042 GHz, first judged error +2.6 against -13.2 ps, BP1 against BP2). The
+  cost of bypass off was not measured on a quiet machine. Device bypass saved about 17 % of the
+  settling run (runs U6 and U7).
 - **The VCO bench ran past its time-out on a loaded machine.** In the clean-clone CI run of commit
   39a352c the vco bench at ff_cold, which takes about 24 CPU min, was stopped at its 30-minute limit
   while other runs shared the eight cores. Fix: the bench's limit is 60 minutes, so a slower or
@@ -1986,6 +2008,13 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- BP1 to BP3: the whole transistor deck of run F7 (its `full` folder) copied with the LDO's filter,
+  buffer, gate and integrator nodes, the bandgap's nodes and vdd saved as well, on 06fb287
+  (2026-12-25, beside other runs). BP1: as written, device bypass on, to 0.8 us (11:54 to 12:55);
+  its VREF equals F7's within 1 uV. BP2: `bypass=0`, to 0.32 us (12:59 to 13:24). BP3: `bypass=0`,
+  to 1.0 us, through the reference step (13:28 to 14:37).
+- F7: `CORNER=tt make lock-full` on 06fb287 in a clone of its own (2026-12-25 11:37 to 14:30, beside
+  other runs, 167.8 CPU min, exit status 0).
 - GL1 to GL5: LB4's closed settling deck at ss_hot (d2be4ff) run again with its largest step at
   50 ps (GL1, 13:37 to 13:46), as written at 200 ps (GL2, 13:37 to 13:47), at 50 ps with trtol 1
   (GL3, 13:49 to 13:58), at 50 ps with reltol 1e-4 (GL4, 14:02 to 14:23) and at 5 ps (GL5, 13:50 to
@@ -2292,6 +2321,25 @@ frequency ramp, and the only slow state added since F5 is the LDO's 500 kOhm and
 filter, whose 5 us time constant the run starts from a held operating point. That cause is
 suspected and not separated, because the run's waveform was not read for the rail and the
 filtered reference (`lock-full-signs`).
+
+Run F7 of `make lock-full` at tt, on 06fb287 (the matched reference path and the PFD stage), did
+not settle either. The matched path now brings REF to the PFD 1383 ps after its releasing edge,
+against 194 ps in F6, so the release error reads -93.4 ps. The error rose to 259 ps just after
+0.95 us and rested at 144.1 ps when the reference stepped. Its cause, and F6's, is device bypass in
+the whole transistor deck (Benches), not the filter's held start. Run BP3, the same deck without
+bypass, was locked at -10.6 ps at the step.
+
+| Figure | F5 (f079a32) | F6 (4ab5bc1) | F7 (06fb287) |
+|---|---|---|---|
+| Release error (ps) | 1115 | 1122.6 | -93.4 |
+| Locked error before the step (ps) | -9.37 | 117.4 | 144.1 |
+| Wander over the last ten cycles (ps) | 0.243 | 6.78 | 8.20 |
+| Frequency error (ppm) | 3.71 | 90.9 | 117.6 |
+| Mean over the last ten cycles (ps) | -19.8 | 153.8 | 145.3 |
+| Settling to within 5 ps (us) | 0.712 | inf | inf |
+| Model error (% of the step) | 15.47 | 84.05 | 92.46 |
+| Wrong-way cycles, judged against zero | 118 of 284 | 6 of 260 | 1 of 260 |
+| CPU time (min) | not recorded | 141 | 167.8 |
 
 The bring-up loop (`make bringup`, behavioural VCO and divider) locked with every block behavioural
 (0.02 ps of wander, 0.25 ppm) and with the filter cell in place (0.13 ps, 0.14 ppm). The stages with
