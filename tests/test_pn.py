@@ -16,6 +16,11 @@ STEP = 1e-12
 BOLTZMANN = 1.380649e-23
 
 
+def density(value):
+    """Noise densities lie far under pytest's default absolute tolerance, so compare them relatively."""
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
 def sinusoid(phase_of_time, stop=20e-9):
     """Time axis and sin(2 pi f0 t + PHASE_OF_TIME(t))."""
     time_axis = np.arange(0, stop, STEP)
@@ -193,12 +198,12 @@ def test_group_densities_of_a_noise_print():
     print("noise print of the tank with one generator of each source")
     vectors = spice.read_last_point(CASES / "pn_noise_tank.txt")
     groups = pn.group_densities(pn.generator_densities(vectors))
-    assert groups["rbias"] == pytest.approx(2e-16)
-    assert groups["trim_diode"] == pytest.approx(3e-16)
-    assert groups["trim_dac"] == pytest.approx(1e-17)
-    assert groups["coil"] == pytest.approx(5e-17)
-    assert groups["ldo"] == pytest.approx(4e-18)
-    assert groups["other"] == pytest.approx(7e-18)
+    assert groups["rbias"] == density(2e-16)
+    assert groups["trim_diode"] == density(3e-16)
+    assert groups["trim_dac"] == density(1e-17)
+    assert groups["coil"] == density(5e-17)
+    assert groups["ldo"] == density(4e-18)
+    assert groups["other"] == density(7e-18)
     assert vectors["onoise_spectrum"] / vectors["inoise_spectrum"] == pytest.approx(200.0)
 
 
@@ -328,24 +333,24 @@ def test_group_densities_take_every_finger_of_the_trim_replica():
         "m.xtrim.xswitch3.msky130_fd_pr__pfet_01v8_lvt": 3e-18,
     }
     groups = pn.group_densities(densities)
-    assert groups["trim_diode"] == pytest.approx(3e-16)
-    assert groups["trim_dac"] == pytest.approx(1.3e-17)
+    assert groups["trim_diode"] == density(3e-16)
+    assert groups["trim_dac"] == density(1.3e-17)
     assert groups["other"] == 0.0
 
 
 def test_trim_reference_takes_the_filter_and_the_bias_generator_at_the_gate():
-    print("the trim reference's filter resistor and short, the DAC's amplifier, and the bias generator")
+    print("the trim reference's filter resistor and tie, the DAC's amplifier, and the bias generator")
     densities = {
         "r.xtrim.xfilter_res1.r1": 2e-17,
-        "m.xtrim.xshort_p.msky130_fd_pr__pfet_01v8_lvt": 1e-18,
+        "m.xtrim.xtie_p.msky130_fd_pr__pfet_01v8_lvt": 1e-18,
         "m.xtrim.xamp_ref.msky130_fd_pr__nfet_01v8_lvt": 4e-17,
         "m.xbias.xmirror_out1.msky130_fd_pr__pfet_01v8_lvt": 3e-16,
         "r.xbias.xscale.r1": 1e-16,
     }
     groups = pn.group_densities(densities)
-    assert groups["trim_reference"] == pytest.approx(2.1e-17)
-    assert groups["trim_dac"] == pytest.approx(4e-17)
-    assert pn.prefix_density(densities, pn.REFERENCE_PREFIX) == pytest.approx(4e-16)
+    assert groups["trim_reference"] == density(2.1e-17)
+    assert groups["trim_dac"] == density(4e-17)
+    assert pn.prefix_density(densities, pn.REFERENCE_PREFIX) == density(4e-16)
     assert pn.prefix_density(densities, "xldo.") == 0.0
     print("the reference is a gate source in the budget")
     assert "trim_reference" in pn.BUDGETS["gate"][0]
