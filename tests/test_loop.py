@@ -384,3 +384,61 @@ def test_a_resistor_overflow_in_the_search_restarts_from_the_27_c_levels():
     assert loop.OVERFLOW_IN_SEARCH.search(log)
     assert not loop.OVERFLOW_IN_SEARCH.search("Error: 1e+300 out of range for cosh\n")
     assert not loop.NO_OPERATING_POINT.search(log)
+
+
+def stepped_folder(tmp_path):
+    (tmp_path / "header.spice").write_text("* corner\n.temp -40\n")
+    return tmp_path
+
+
+def fake_op(temps, failing=()):
+    """A stand-in for spice.run that records each deck's temperature and writes one node's level."""
+    def run(deck, folder, name, **options):
+        header = (folder / f"header_{name}.spice").read_text()
+        temp = float(header.split(".temp")[1].split()[0])
+        temps.append(temp)
+        if temp in failing:
+            raise loop.spice.SimulationError("Warning: source stepping failed")
+        (folder / f"{name}.raw").write_text(str(temp))
+    return run
+
+
+def test_stepped_guess_goes_through_the_middle(tmp_path, monkeypatch):
+    print("the -40 C guess comes from 27 C, then from -6.5 C")
+    temps = []
+    monkeypatch.setattr(loop.spice, "run", fake_op(temps))
+    monkeypatch.setattr(loop.spice, "read_final_state", lambda path: {"xtop.vref": float(path.read_text())})
+    guess = loop.stepped_guess(stepped_folder(tmp_path), "body.spice", "* settings\n", -40)
+    assert temps == [27, -6.5]
+    assert ".nodeset v(xtop.vref)=-6.500000" in guess
+    assert "the -6.5 C operating point" in guess
+    assert "v(xtop.vref)=27" not in guess
+
+
+def test_stepped_guess_seeds_the_middle_with_the_warm_levels(tmp_path, monkeypatch):
+    print("the middle run reads the 27 C levels as its own guess")
+    temps = []
+    monkeypatch.setattr(loop.spice, "run", fake_op(temps))
+    monkeypatch.setattr(loop.spice, "read_final_state", lambda path: {"xtop.vref": float(path.read_text())})
+    folder = stepped_folder(tmp_path)
+    loop.stepped_guess(folder, "body.spice", "* settings\n", 105)
+    assert temps == [27, 66]
+    assert ".nodeset v(xtop.vref)=27.000000" in (folder / "settings.spice").read_text()
+
+
+def test_stepped_guess_keeps_the_warm_levels_when_the_middle_fails(tmp_path, monkeypatch):
+    print("no operating point halfway leaves the 27 C guess")
+    temps = []
+    monkeypatch.setattr(loop.spice, "run", fake_op(temps, failing=(-6.5,)))
+    monkeypatch.setattr(loop.spice, "read_final_state", lambda path: {"xtop.vref": float(path.read_text())})
+    guess = loop.stepped_guess(stepped_folder(tmp_path), "body.spice", "* settings\n", -40)
+    assert temps == [27, -6.5]
+    assert ".nodeset v(xtop.vref)=27.000000" in guess
+
+
+def test_stepped_guess_refuses_a_header_without_one_temperature(tmp_path, monkeypatch):
+    print("a header with no .temp line stops the bench")
+    (tmp_path / "header.spice").write_text("* corner\n")
+    monkeypatch.setattr(loop.spice, "run", fake_op([]))
+    with pytest.raises(SystemExit):
+        loop.stepped_guess(tmp_path, "body.spice", "* settings\n", -40)

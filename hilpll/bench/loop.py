@@ -209,8 +209,8 @@ def prepare(folder, ctx):
     (folder / "cells.spice").write_text(ctx.cell_lines())
 
 
-def warm_guess(folder, body, settings_text):
-    """Node levels of BODY at 27 C, as .nodeset lines for a corner whose own operating point fails.
+def warm_guess(folder, body, settings_text, temp=27, name="warm_guess"):
+    """Node levels of BODY at TEMP, as .nodeset lines for a corner whose own operating point fails.
 
     At ff_cold the whole IP's Newton iteration finds no operating point from zero (gmin and source
     stepping and the transient operating point all fail), while from the 27 C levels of the same
@@ -218,19 +218,36 @@ def warm_guess(folder, body, settings_text):
     .ic rules over .nodeset.
     """
     header = (folder / "header.spice").read_text()
-    warm, count = re.subn(r"(?mi)^\.temp\s+\S+[ \t]*$", ".temp 27", header)
+    warm, count = re.subn(r"(?mi)^\.temp\s+\S+[ \t]*$", f".temp {temp:g}", header)
     if count != 1:
         raise SystemExit(f"the corner header holds {count} .temp lines, expected one")
-    (folder / "header_warm.spice").write_text(warm)
+    (folder / f"header_{name}.spice").write_text(warm)
     (folder / "settings.spice").write_text(settings_text)
     deck = (
-        "hilpll operating point at 27 C, a starting guess for the corner's own\n"
-        ".include header_warm.spice\n.include cells.spice\n.include settings.spice\n"
+        f"hilpll operating point at {temp:g} C, a starting guess for the corner's own\n"
+        f".include header_{name}.spice\n.include cells.spice\n.include settings.spice\n"
         f".include {body}\n.options method=trap\n"
-        ".control\nset num_threads=1\nop\nset filetype=ascii\nwrite warm_guess.raw\n.endc\n.end\n"
+        f".control\nset num_threads=1\nop\nset filetype=ascii\nwrite {name}.raw\n.endc\n.end\n"
     )
-    spice.run(deck, folder, "warm_guess")
-    return nodeset_lines(spice.read_final_state(folder / "warm_guess.raw"), "the 27 C operating point")
+    spice.run(deck, folder, name)
+    return nodeset_lines(spice.read_final_state(folder / f"{name}.raw"), f"the {temp:g} C operating point")
+
+
+def stepped_guess(folder, body, settings_text, temp):
+    """.nodeset lines for TEMP from 27 C through the temperature halfway to it.
+
+    With the trim DAC fed from the filtered vref, the -40 C operating point failed from the 27 C
+    levels too (true gmin and source stepping failed, and the transient operating point ran past
+    25 CPU min), while from the levels at -6.5 C, themselves found from 27 C, it converged at once.
+    """
+    guess = warm_guess(folder, body, settings_text)
+    middle = (27 + temp) / 2
+    print(f"operating point: stepping from 27 C through {middle:g} C", flush=True)
+    try:
+        return warm_guess(folder, body, settings_text + guess, middle, "middle_guess")
+    except spice.SimulationError:
+        print(f"operating point: none at {middle:g} C; the 27 C levels stand", flush=True)
+        return guess
 
 
 def nodeset_lines(state, source):
@@ -242,7 +259,7 @@ def nodeset_lines(state, source):
 
 
 def run_converging(folder, deck, settings_text, body, temp, timeout=3 * 3600):
-    """Run DECK; where its operating point fails at a corner off 27 C, rerun once from the 27 C guess.
+    """Run DECK; where its operating point fails at a corner off 27 C, rerun once from a stepped guess.
 
     Returns the log and the settings the run used.
     """
@@ -255,7 +272,7 @@ def run_converging(folder, deck, settings_text, body, temp, timeout=3 * 3600):
         if temp == 27 or not (NO_OPERATING_POINT.search(log) or OVERFLOW_IN_SEARCH.search(log)):
             raise
     print(f"{deck}: no clean operating point at {temp:g} C; starting again from the 27 C one", flush=True)
-    settings_text += warm_guess(folder, body, settings_text)
+    settings_text += stepped_guess(folder, body, settings_text, temp)
     (folder / "settings.spice").write_text(settings_text)
     return spice.run((folder / deck).read_text(), folder, f"{stem}_run", timeout=timeout), settings_text
 

@@ -1570,6 +1570,16 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 ## Benches
 
+- **The whole IP's operating point at ff_cold after the trim DAC change.** In the clean-clone CI run
+  CI22 (70762e9) the loop bench at ff_cold found no operating point at -40 C for the whole transistor
+  run, and from the 27 C levels true gmin and source stepping failed too, with the varactor model's
+  cosh out of range, and ngspice's transient operating point ran past 25 CPU min without an end.
+  The DAC fed from the filtered vref adds a force loop and high-impedance nodes that the 27 C levels
+  place far from their -40 C ones. The same deck's operating point at -6.5 C converged from the 27 C
+  levels, and the -40 C one from the -6.5 C levels at once (run OP1). Fix: a failed operating point
+  off 27 C is taken again from levels found at 27 C and then at the temperature halfway to the
+  corner's, and from the 27 C levels alone where the halfway one fails (tests with a stand-in
+  simulator). CI22 was stopped and run again on the fix (CI23).
 - **VREF and the LDO's reference filter creep in the whole transistor deck (open).** Run F7
   repeated F6 and did not settle. Over its 2.2 us VREF rose from 1004.9 to 1084.9 mV and the rail
   from 1000.8 to 1150.9 mV, and VCTRL fell from 858 to 602 mV to hold the frequency, so the loop
@@ -2008,6 +2018,11 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- OP1: the whole IP's operating point of CI22's loop bench at ff_cold (its `transistor` folder,
+  70762e9), as written with ngspice's gmin and source steps raised (failed), at -6.5 C from the
+  27 C levels and then at -40 C from the -6.5 C levels (both converged), 2026-12-25 15:05 to 15:12.
+- CI22: `.ci/run` on a clean clone of 70762e9 (2026-12-25 14:27, 8 cores), stopped at 15:13 while
+  the loop bench at ff_cold sought its operating point; every other bench had ended.
 - BP1 to BP3: the whole transistor deck of run F7 (its `full` folder) copied with the LDO's filter,
   buffer, gate and integrator nodes, the bandgap's nodes and vdd saved as well, on 06fb287
   (2026-12-25, beside other runs). BP1: as written, device bypass on, to 0.8 us (11:54 to 12:55);
