@@ -1580,6 +1580,22 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   off 27 C is taken again from levels found at 27 C and then at the temperature halfway to the
   corner's, and from the 27 C levels alone where the halfway one fails (tests with a stand-in
   simulator). CI22 was stopped and run again on the fix (CI23).
+- **The clean-clone run CI23 on the merged landing.** Three items missed that the helpers' runs
+  had not shown, each recorded in the pending list.
+  - The whole IP ran +0.158 % from 4.0 GHz at the preset at ss_hot (CI22 and CI23). With the trim
+    filter tied to the rail, the whole transistor run's own operating point failed dynamic gmin
+    stepping, and true gmin stepping started the run with VREF disturbed, 58 mV low 50 ns in, and
+    the tank 0.18 % fast (run VX-A, the deck cut to 100 ns). With the tie's two switches taken out
+    the deck ran -0.018 % (VX-B). With the trim DAC's nodes held by .ic at the whole IP's operating
+    point, as the bias and LDO already are, dynamic gmin stepping converged and the deck ran
+    -0.019 % with VREF steady (VX-D). Fix, not yet in the bench: add the trim DAC's nodes to the
+    held ones, and read the tie's effect on the start from the run.
+  - The loop bench at tt stopped in its closed settling run on ngspice's "singular matrix: check
+    node xmonitor.sense", which the bench reads as an error, so every loop row at tt gave no value.
+    The cause was not looked into.
+  - The logic bench's case lock_3g92_ss_hot ended its cold start on band 10 at VCTRL 1.274 V, not
+    on the nearest band 11, on ss_hot's tuning table taken again for the new trim DAC (run T19),
+    so its three planted faults could not be judged. The cause was not looked into.
 - **VREF and the LDO's reference filter creep in the whole transistor deck (open).** Run F7
   repeated F6 and did not settle. Over its 2.2 us VREF rose from 1004.9 to 1084.9 mV and the rail
   from 1000.8 to 1150.9 mV, and VCTRL fell from 858 to 602 mV to hold the frequency, so the loop
@@ -2018,11 +2034,20 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- CI23: `.ci/run` on a clean clone of 2f56a3f (2026-12-25 15:11 to 15:56, 8 cores, empty HOME),
+  SIGNOFF FAIL: 651 tests passed; the loop bench at tt stopped, the start offset missed at ss_hot,
+  the logic bench failed one case and so its three faults could not be judged; the LDO and bias
+  faults were caught; 44.7 min of wall time and 215.2 CPU min.
+- VX-A, VX-B, VX-D: the loop bench's whole transistor deck at ss_hot from a `signoff sim` of the
+  loop bench on 2f56a3f (2026-12-25 15:13 to 15:33, stopped after its whole transistor run, which
+  read 4.006319 GHz), cut to 100 ns: as written (A), with the trim's tie switches taken out (B),
+  and with the trim DAC's nodes held by .ic (D), 15:33 to 15:58 beside CI23.
 - OP1: the whole IP's operating point of CI22's loop bench at ff_cold (its `transistor` folder,
   70762e9), as written with ngspice's gmin and source steps raised (failed), at -6.5 C from the
   27 C levels and then at -40 C from the -6.5 C levels (both converged), 2026-12-25 15:05 to 15:12.
-- CI22: `.ci/run` on a clean clone of 70762e9 (2026-12-25 14:27, 8 cores), stopped at 15:13 while
-  the loop bench at ff_cold sought its operating point; every other bench had ended.
+- CI22: `.ci/run` on a clean clone of 70762e9 (2026-12-25 14:27, 8 cores), stopped at 15:11 while
+  the loop bench at ff_cold sought its operating point; the loop bench at ss_hot had read the start
+  offset at +0.158 %, and the loop bench at tt had not ended.
 - BP1 to BP3: the whole transistor deck of run F7 (its `full` folder) copied with the LDO's filter,
   buffer, gate and integrator nodes, the bandgap's nodes and vdd saved as well, on 06fb287
   (2026-12-25, beside other runs). BP1: as written, device bypass on, to 0.8 us (11:54 to 12:55);
