@@ -1307,7 +1307,9 @@ the only run at the crossings.
      - medium
      - Open. Close the tie only while the bias is awake too (``bias_lp`` as a port of the cell),
        so that in standby the filter rests at VREF on its own resistor (``review-trim-landing``).
-     - ``model`` bench's run at 105 C at every corner, with vtrim's move at the pump's enable.
+     - ``model`` bench's run at 105 C at every corner (run CI23: ``wake_freq_error`` 0.072, 0.051
+       and 0.065 % at tt, ss_hot and ff_cold, against 0.051, 0.028 and 0.048 % in T18, within the
+       0.1 % row and near the estimate).
    * - S13
      - With the VCO off and the bias awake the filter follows the idle rail, which stands 7.3 %
        high at the ff_hot_low crossing (``crossing-ldo-idle-rail``), so a cold start there begins
@@ -1324,6 +1326,14 @@ the only run at the crossings.
      - Repaired: the design notes give S1's cause and fix, the stale sentences are corrected, the
        runs are TR1 to TR4, and the switches are named for the tie.
      - Reading.
+
+The clean-clone run CI23 on the repaired tree (2f56a3f) found a further case of the tie: the whole
+transistor run's own operating point fails dynamic gmin stepping and starts with VREF disturbed,
+so the whole IP read +0.158 % from 4.0 GHz at the preset at ss_hot. The deck with the trim DAC's
+nodes held at the whole IP's operating point read -0.019 % (run VX-D); the hold is not in the bench
+yet (``hilpll:spec:transistor_start_offset``). The same run stopped the loop bench at tt on a
+singular matrix and failed one logic bench case on ss_hot's new tuning table; both are in the
+pending list, with their causes not found.
 
 The reader found the rest sound. Every judged cycle of the sign row lies 162 ps or more from the
 pump's offset at the three corners (LB5, LB6, LB8), so a reversed pump or swapped PFD inputs turn

@@ -19,107 +19,94 @@ Every analog block is a hand-written SPICE subcircuit of kit devices in `cells/`
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit 13ca423 (run CI21,
+The figures below come from one clean-clone run of `.ci/run` on commit 2f56a3f (run CI23,
 2026-12-25, 8 cores) at the corners of the specification: tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C,
-resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). The relock and wake rows are taken
-at 105 C at each corner's process and supply. The source column says where each figure comes from:
-transistors (schematic netlists with junction areas and estimated wire loads), the settling run
-(PFD, pump, filter, bias and retimer as transistors, oscillator and dividers behavioural), the model
-(fitted to that corner's block benches) or an estimate (ngspice's devices are silent in a transient,
-so noise figures are built from `.noise` and simulated sensitivities). Every row that is not met
+resistors and capacitors high) and ff_cold (1.89 V, -40 C, low). That run ended in SIGNOFF FAIL:
+the loop bench at tt stopped in its settling run, the whole IP's start offset missed at ss_hot, and
+the logic bench failed one case, so its three planted faults could not be judged (pending list and
+design notes, run CI23). The relock and wake rows are taken at 105 C at each corner's process and
+supply. The source column says where each figure comes from: transistors (schematic netlists with
+junction areas and estimated wire loads), the settling run (PFD, pump, filter, bias and the
+reference path's last stage as transistors, oscillator and dividers behavioural), the model (fitted
+to that corner's block benches) or an estimate (ngspice's devices are silent in a transient, so
+noise figures are built from `.noise` and simulated sensitivities). Every row that is not met
 stands in `signoff/pending` with its figure.
 
 | Row of the specification | Limit | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Lowest covered frequency (GHz) | at most 3.92 | transistors, VCO bench | 3.634 | 3.449 | 3.818 |
-| Highest covered frequency (GHz) | at least 4.08 | transistors, VCO bench | 4.452 | 4.301 | 4.594 |
-| Adjacent band overlap (band steps) | at least 0.333 | transistors, VCO bench | 1.88 | 1.37 | 2.60 |
-| VCO phase noise at 1 MHz (dBc/Hz) | at most -102 at ss_hot | estimate, pn bench | | -108.3 | |
-| Reference spur (dBc) | at most -42 | transistors, pump bench with the measured KVCO | -93.1 | -109.2 | -91.1 |
-| Static phase error, worst over VCTRL 0.4 to 1.4 V (ps) | within +-40 | transistors, pump bench | +23.9 | +29.6 | -20.8 |
-| Static phase error, 20 mismatch seeds (ps) | within +-40 at tt | transistors, pump bench | -27.09 to +34.40 | | |
-| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | model | 1.851 | 1.842 | 1.901 |
-| Phase margin, same lock points (degrees) | at least 50 | model | 58.9 | 59.2 | 54.7 |
-| Lock, phase wander over the last 10 cycles (ps) | at most 5 | settling run | 2.170 | 2.244 | 3.322 |
-| Lock, frequency error (ppm) | at most 100 | settling run | 6.92 | 9.85 | 10.70 |
-| Model against the settling run's 100 ps step (% of the step) | at most 20 | model and settling run | 16.32 | 12.44 | 13.31 |
-| Logic bench failures, unknown outputs after reset | 0, 0 | Icarus and cocotb around a plant | 0, 0 | | |
-| Jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 | model, estimate | 0.452 | 0.410 | 0.491 |
-| Jitter, stretch (ps rms) | at most 1.1 | model, estimate | 0.452 | 0.410 | 0.491 |
-| Supply jitter, 10 mV at 1 MHz (ps), stretch | at most 0.3 | model | 6.35 (unmet) | 5.40 (unmet) | 7.20 (unmet) |
-| Relock after 1 us to 1 ms of standby at 105 C (us), pending | at most 3 | model, wake on transistors | 2.420 | 2.668 | 1.828 |
+| Lowest covered frequency (GHz) | at most 3.92 | transistors, VCO bench | 3.633 | 3.444 | 3.836 |
+| Highest covered frequency (GHz) | at least 4.08 | transistors, VCO bench | 4.450 | 4.289 | 4.626 |
+| Adjacent band overlap (band steps) | at least 0.333 | transistors, VCO bench | 1.88 | 1.34 | 2.50 |
+| VCO phase noise at 1 MHz (dBc/Hz) | at most -102 at ss_hot | estimate, pn bench | | -108.6 | |
+| Reference spur (dBc) | at most -42 | transistors, pump bench with the measured KVCO | -89.3 | -97.7 | -91.1 |
+| Static phase error, worst over VCTRL 0.4 to 1.4 V (ps) | within +-40 | transistors, pump bench | +23.9 | +29.7 | -20.8 |
+| Static phase error, 20 mismatch seeds (ps) | within +-40 at tt | transistors, pump bench | -27.06 to +34.43 | | |
+| Bandwidth, worst over every lock point the band search reaches (MHz) | 1.0 to 2.2 | model | 1.851 | 1.780 | 1.918 |
+| Phase margin, same lock points (degrees) | at least 50 | model | 58.9 | 59.4 | 56.7 |
+| Lock, phase wander over the last 10 cycles (ps) | at most 5 | settling run | no value (pending) | 0.481 | 0.271 |
+| Lock, frequency error (ppm) | at most 100 | settling run | no value (pending) | 1.92 | 2.74 |
+| Model against the settling run's 100 ps step (% of the step) | at most 20 | model and settling run | no value (pending) | 15.41 | 10.84 |
+| Logic bench failures, unknown outputs after reset | 0, 0 | Icarus and cocotb around a plant | 1 (unmet), 0 | | |
+| Jitter, 10 kHz to 62.5 MHz (ps rms) | at most 1.5 | model, estimate | 0.428 | 0.399 | 0.506 |
+| Jitter, stretch (ps rms) | at most 1.1 | model, estimate | 0.428 | 0.399 | 0.506 |
+| Supply jitter, 10 mV at 1 MHz (ps), stretch | at most 0.3 | model | 0.80 (unmet) | 0.43 (unmet) | 1.13 (unmet) |
+| Relock after 1 us to 1 ms of standby at 105 C (us) | at most 3 | model, wake on transistors | 2.372 | 2.772 | 1.836 |
 | Cold start with band search (us) | at most 60 | model, logic in Icarus | 37.616 | 37.616 | 37.616 |
 | Power, standby power, logic flow | | | not built | | |
 
 The relock is under 3 us at every corner, started from the worst first-edge error that the retimer
-bench measures over the reference's phase at that corner, but it stays in the pending list because
-the bench still leaves out the pump reference's recovery, the VCTRL monitor's leakage and every lock
-point but 4.00 GHz.
+bench measures over the reference's phase at that corner, and the bench's terms not yet applied
+stand in the pending list (`relock-terms`).
 
 Rows of the project's own configuration:
 
 | Row | Limit | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| VREF error after power-up from 0 V (%) | at most 3 | transistors, power-up bench | 0.51 | 0.60 | 0.15 |
-| Rail error after power-up from 0 V (%) | at most 3 | transistors, power-up bench | 0.77 | 1.04 | 0.08 |
-| Rail error at the end of the bias wait (%) | at most 1 | transistors, power-up bench | 0.52 | 0.70 | 0.44 |
-| Tank frequency error at the pump's enable after a wake, 105 C (%) | at most 0.1 | transistors, wake bench | 0.063 | 0.032 | 0.063 |
-| Rail error from the pump's enable to 3 us after a wake, 105 C (mV) | at most 2 | transistors, wake bench | 21.1 (unmet) | 20.3 (unmet) | 19.1 (unmet) |
-| Tank cycles in a feedback period, fewest and most | 32, 32 | transistors, whole loop | 32, 32 | 32, 32 | 32, 32 |
-| Correction sign, every cycle (+1 is right) | at least 1 | transistors, whole loop | 1 | -1 (unmet) | 1 |
-| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | transistors, whole loop | -0.013 | -0.019 | -0.021 |
+| VREF error after power-up from 0 V (%) | at most 3 | transistors, power-up bench | 0.55 | 0.66 | 0.13 |
+| Rail error after power-up from 0 V (%) | at most 3 | transistors, power-up bench | 0.82 | 1.13 | 0.12 |
+| Rail error at the end of the bias wait (%) | at most 1 | transistors, power-up bench | 0.66 | 0.90 | 0.68 |
+| Tank frequency error at the pump's enable after a wake, 105 C (%) | at most 0.1 | transistors, wake bench | 0.072 | 0.051 | 0.065 |
+| Rail error from the pump's enable to 3 us after a wake, 105 C (mV) | at most 2 | transistors, wake bench | 23.4 (unmet) | 26.6 (unmet) | 16.9 (unmet) |
+| Slowest tank start from standby, trim codes 0, 8 and 15 (ns) | at most 250 | transistors, VCO bench | 130.3 | 188.0 | 92.7 |
+| VCO core current at trim code 15 (mA) | at most 2.5 | transistors, VCO bench | 1.855 | 1.800 | 1.834 |
+| Tank cycles in a feedback period, fewest and most | 32, 32 | transistors, whole loop | no value (pending) | 32, 32 | 32, 32 |
+| Correction sign against the pump's offset, every cycle (+1 is right) | at least 1 | transistors, whole loop | no value (pending) | 1 | 1 |
+| Whole IP against 4.0 GHz at the preset (%) | within +-0.05 | transistors, whole loop | no value (pending) | +0.158 (unmet) | -0.028 |
 
-In CI21 the correction sign was judged against zero phase error. With the matched reference path
-the whole transistor run started within 6 ps of the reference at ss_hot, inside the pump's own
-zero-drift offset there (+29.5 ps), so every cycle moved toward that offset and read as wrong-way.
-The sign is now judged against each cycle's error less the pump bench's offset, and the run's
-reference edges after the release come 250 ps early and then 250 ps late, so every judged cycle
-lies far from the offset and both halves of the pump are judged. It reads +1 in all nine cycles at
-tt, ss_hot and ff_cold, every cycle 169, 229 and 162 ps or more from the offset (runs LB6, LB9 and
-LB8 in the design notes, `signoff sim` of the loop bench, 2026-12-25).
+The whole IP's start offset at ss_hot comes from the whole transistor run's own operating point:
+with the trim filter tied to the rail it starts with VREF disturbed, and the same deck with the
+trim DAC's nodes held at the whole IP's operating point runs -0.019 % (run VX-D in the design
+notes), a hold the bench does not take yet.
 
 Other figures of the same run:
 
 | Figure | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Locked band and VCTRL at the grown swing (V) | transistors, VCO bench | 15, 0.860 | 8, 1.010 | 23, 0.873 |
-| KVCO at the locked point (MHz/V), frequency falls as VCTRL rises | transistors, VCO bench | 75.4 | 69.0 | 79.3 |
-| KVCO over every lock point, grown or screened (MHz/V) | transistors, model bench | 70.6 to 81.6 | 60.5 to 80.7 | 60.3 to 84.0 |
-| Bandwidth over every lock point, grown or screened (MHz) | model | 1.582 to 1.851 | 1.357 to 1.842 | 1.379 to 1.901 |
-| Rail push at the grown swing (MHz/V) | transistors, VCO bench | -93.4 | -42.6 | -137.7 |
-| MN's gate push at the grown swing (MHz/V) | transistors, VCO bench | -237.9 | -178.2 | -301.1 |
-| VCO push from the 1.8 V supply, all paths (MHz/V) | transistors, VCO bench | -35.2 | -31.0 | -39.3 |
-| Feedback edge against the supply at the PFD (ps/mV) | transistors, model bench | +0.057 | -0.009 | +0.030 |
-| Varactor range (band steps) | transistors, VCO bench | 3.07 | 2.54 | 3.94 |
-| VCO core current at trim code 8 (mA) | transistors, VCO bench | 1.79 | 1.60 | 2.04 |
+| Locked band and VCTRL at the grown swing (V) | transistors, VCO bench | 15, 0.846 | 8, 0.910 | 24, 0.876 |
+| KVCO at the locked point (MHz/V), frequency falls as VCTRL rises | transistors, VCO bench | 76.0 | 70.0 | 78.6 |
+| KVCO over every lock point, grown or screened (MHz/V) | transistors, model bench | 70.4 to 81.6 | 61.4 to 79.4 | 73.7 to 84.2 |
+| Bandwidth over every lock point, grown or screened (MHz) | model | 1.581 to 1.851 | 1.401 to 1.780 | 1.675 to 1.918 |
+| Rail push at the grown swing (MHz/V) | transistors, VCO bench | -89.4 | -46.3 | -144.2 |
+| MN's gate push at the grown swing (MHz/V) | transistors, VCO bench | -235.2 | -180.1 | -281.4 |
+| VCO push from the 1.8 V supply, all paths (MHz/V) | transistors, VCO bench | -7.04 | -8.78 | -8.37 |
+| vtrim from the 1.8 V supply at 1 MHz (V/V) | transistors, VCO bench | 0.0013 | 0.0026 | 0.0006 |
+| VCO push from the supply at 1 MHz, and the feedback edge's part of the supply jitter (MHz/V, ps) | model | 1.15, 0.490 | 0.77, 0.212 | 2.56, 0.428 |
+| Varactor range (band steps) | transistors, VCO bench | 3.08 | 2.50 | 3.84 |
+| VCO core current at trim code 8 (mA) | transistors, VCO bench | 1.804 | 1.745 | 1.788 |
 | Icp times R1 (V) | transistors, pump bench | 2.959 | 2.984 | 2.928 |
-| PFD reset pulse (ps) | transistors, pump bench | 220 | 273 | 168 |
-| Settling run's resting error, and the pump bench's offset at that VCTRL (ps) | settling run, transistors | -15.8, -13.2 | +32.9, +29.5 | -22.0, -19.3 |
-| Divider latency, tank to the 250 MHz stage (ps) | transistors, whole loop | 617 | 839 | 466 |
-| First feedback edge after the release, against the delayed reference (ps) | transistors, whole loop | -93 | +6 | +93 |
-| First edge's early and late bounds over the reference's phase, 105 C (ps) | transistors, retimer bench in the model bench | -382, +306 | -415, +149 | -196, +368 |
+| PFD reset pulse (ps) | transistors, pump bench | 219 | 280 | 168 |
+| Settling run's resting error, and the pump bench's offset at that VCTRL (ps) | settling run, transistors | no value | +13.1, +12.1 | -21.5, -19.8 |
+| Divider latency, tank to the 250 MHz stage (ps) | transistors, whole loop | no value | 839 | 465 |
+| First feedback edge after the release, whole loop and settling run (ps) | transistors, settling run | no value | -143, -145 | +55, +55 |
+| First edge's early and late bounds over the reference's phase, 105 C (ps) | transistors, retimer bench in the model bench | -210, +102 | -347, +89 | -167, +269 |
 
-The matched reference path (`ref_match`) delays REF to the PFD by the feedback chain's
-release-to-edge latency on the same supply, so the first feedback edge after a wake lands within
-0.42 ns of the reference at every corner, where it trailed by 1.0 to 1.6 ns, and the chain's supply
-push is cancelled at the PFD to within 0.06 ps/mV, where the chain alone moved 0.48 to 1.15 ps/mV.
-Since CI21 the path's fixed time is read by a low-threshold receiver and partly made by a fifth
-replica stage, which keeps the first edge within 0.42 ns also at the four crossings, where ss_cold
-reached 0.56 ns (retime block bench, run RM6 in the design notes). The supply push at the PFD now
-takes the worse of REF_CLK's two likely sources, a swing that follows the supply or one that is
-held, and reads +0.067, +0.030 and +0.054 ps/mV at tt, ss_hot and ff_cold on that path (run RM7).
-The table's figures above are still CI21's.
-The divider's last stage now drives the PFD as strongly as the reference path does, which moved the
-loop's resting error at tt from -30.4 ps to -15.8 ps, within 3.4 ps of the pump bench's own offset
-at every corner. The trim DAC now takes its current from VREF through a 4 kHz filter into a replica
-of four of MN's fingers, so vtrim follows neither the rail nor the 1.8 V supply. After this table
-was made, that DAC took the VCO's supply push at 1 MHz to 1.15, 0.77 and 2.57 MHz/V and the supply
-jitter to 0.735, 0.286 and 0.958 ps, and met the two rows of the project's own that came with it,
-the slowest start from standby (129.0, 186.2 and 92.7 ns against 250) and the core current at trim
-code 15 (1.855, 1.800 and 1.834 mA against 2.5), by `signoff sim` (runs T16 to T18 in the design
-notes; CI was not run on it). MN's gate sources
-(-110.5 dBc/Hz against -112, run T17) and the gate push at ss_hot (5.1 MHz/V over the
-architecture's line, run T16) stay open. Power, standby power, the layout and the OpenROAD flow are not built yet.
+The trim DAC takes its current from VREF through a 4 kHz filter into a replica of four of MN's
+fingers, so vtrim follows neither the rail nor the 1.8 V supply; the filter is tied to the rail
+while the VCO is off. The matched reference path's fixed time is read by a low-threshold receiver
+and partly made by a fifth replica stage. The supply push at the PFD takes the worse of REF_CLK's
+two likely sources. MN's gate sources (-110.5 dBc/Hz against the architecture's -112) and the gate
+push at ss_hot (5.1 MHz/V over its line) stay open. Power, standby power, the layout and the
+OpenROAD flow are not built yet.
 
 ![Phase noise by source at ss_hot](doc/plots/phase_noise_sources.png)
 
@@ -127,9 +114,10 @@ architecture's line, run T16) stay open. Power, standby power, the layout and th
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
-The plots are drawn by `python3 -m hilpll.plots` from run CI21 on 13ca423: the pn bench's sources
-at ss_hot, the loop bench's settling run at tt and the VCO bench's tuning table at tt, which holds
-three VCTRL points a band (0.4, 0.9 and 1.4 V). The settling run's first error of -1.07 ns there is
+The plots are drawn by `python3 -m hilpll.plots` from run CI21 on 13ca423, before the trim DAC fed
+from the filtered vref, and were not drawn again, since run CI23 gave no settling run at tt: the pn
+bench's sources at ss_hot, the loop bench's settling run at tt and the VCO bench's tuning table at
+tt, which holds three VCTRL points a band (0.4, 0.9 and 1.4 V). The settling run's first error of -1.07 ns there is
 the bench's own, from its free-running divider; the bench now moves that divider to the whole
 transistor run's release (-94.6, +4.9 and +92.9 ps at tt, ss_hot and ff_cold against -93.4, +5.7 and
 +92.7 ps, runs LB6, LB9 and LB8), and the plot was not drawn again.
