@@ -1330,8 +1330,8 @@ the only run at the crossings.
 The clean-clone run CI23 on the repaired tree (2f56a3f) found a further case of the tie: the whole
 transistor run's own operating point fails dynamic gmin stepping and starts with VREF disturbed,
 so the whole IP read +0.158 % from 4.0 GHz at the preset at ss_hot. The deck with the trim DAC's
-nodes held at the whole IP's operating point read -0.019 % (run VX-D); the hold is not in the bench
-yet (``hilpll:spec:transistor_start_offset``). The same run stopped the loop bench at tt on a
+nodes held at the whole IP's operating point read -0.019 % (run VX-D); the bench took the hold after
+CI23, and no loop bench or CI run has read it yet (``hilpll:spec:transistor_start_offset``). The same run stopped the loop bench at tt on a
 singular matrix and failed one logic bench case on ss_hot's new tuning table; both are in the
 pending list, with their causes not found.
 

@@ -310,6 +310,9 @@ def test_start_lines_skip_the_nodes_the_run_sets():
     assert ".ic v(xtop.xbias.vref)=1.000000" in text
     assert ".ic v(xtop.fb_250m)=0.000000" in text
     assert ".nodeset v(xtop.vctrl_low)=0.000000" in text
+    held = loop.start_lines({**state, "xtop.xtrim.reference": 1.0, "xtop.vtrim": 0.85},
+                            "a test", loop.SET_BY_RUN)
+    assert ".ic v(xtop.xtrim.reference)=1.000000" in held and ".ic v(xtop.vtrim)=0.850000" in held
     assert "tank_p" not in text and "#" not in text
     with pytest.raises(SystemExit):
         loop.start_lines({"xtop.tank_p": 0.5, "xtop.vref": 1.0}, "a test", loop.SET_BY_RUN)

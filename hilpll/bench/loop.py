@@ -71,7 +71,11 @@ START_PHASE = 90.0
 # nodes whose start the run sets itself
 SET_BY_RUN = ("xtop.tank_p", "xtop.tank_n", "xtop.vcp", "xtop.vctrl")
 # nodes held at the whole IP's operating point when a transistor run starts
-HELD = ("xtop.xbias.", "xtop.xldo.", "xtop.vref", "xtop.nbias", "xtop.icp_ref", "xtop.vdd_vco")
+# The trim DAC is held too: seeded only, with its filter tied to the rail, the transient's operating
+# point at ss_hot failed dynamic gmin stepping and started with VREF 58 mV low 50 ns in and the tank
+# 0.18 % fast; held, the same deck ran -0.019 % with VREF steady (runs VX-A and VX-D).
+HELD = ("xtop.xbias.", "xtop.xldo.", "xtop.vref", "xtop.nbias", "xtop.icp_ref", "xtop.vdd_vco", "xtop.xtrim.",
+        "xtop.vtrim")
 # The dividers, PFD, retimers and the reference drivers are held too: seeded only, the transient's
 # operating point at ss_hot (lock point 1.0103 V, commit ea763ae) failed dynamic gmin stepping and
 # true gmin stepping left REF, FB and the dividers near mid-rail, drawing 166 mA, and the tank died

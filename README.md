@@ -76,7 +76,7 @@ Rows of the project's own configuration:
 The whole IP's start offset at ss_hot comes from the whole transistor run's own operating point:
 with the trim filter tied to the rail it starts with VREF disturbed, and the same deck with the
 trim DAC's nodes held at the whole IP's operating point runs -0.019 % (run VX-D in the design
-notes), a hold the bench does not take yet.
+notes), a hold the bench took after run CI23, not yet run by the loop bench or CI.
 
 Other figures of the same run:
 

@@ -1588,8 +1588,8 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
     the tank 0.18 % fast (run VX-A, the deck cut to 100 ns). With the tie's two switches taken out
     the deck ran -0.018 % (VX-B). With the trim DAC's nodes held by .ic at the whole IP's operating
     point, as the bias and LDO already are, dynamic gmin stepping converged and the deck ran
-    -0.019 % with VREF steady (VX-D). Fix, not yet in the bench: add the trim DAC's nodes to the
-    held ones, and read the tie's effect on the start from the run.
+    -0.019 % with VREF steady (VX-D). Fix: the trim DAC's nodes are held with the bias and LDO's
+    (after CI23, checked by VX-D's deck and the loop tests only, not by a loop bench or CI run).
   - The loop bench at tt stopped in its closed settling run on ngspice's "singular matrix: check
     node xmonitor.sense", which the bench reads as an error, so every loop row at tt gave no value.
     The cause was not looked into.
