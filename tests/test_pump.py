@@ -1,5 +1,7 @@
 """Tests of the pump bench's own measurements."""
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -144,3 +146,177 @@ def test_input_offset_refuses_a_missing_feedback_edge():
     time, ref, fb = pfd_inputs(12e-12, skip=(5,))
     with pytest.raises(spice.SimulationError):
         pump.input_offset(time, ref, fb, 1.8, 4, 3)
+
+
+# gain at rest
+
+REST_OFFSETS = np.array(pump.REST_OFFSETS_PS) * 1e-12
+
+
+def test_gain_at_zero_known_answer():
+    print("charge falling 300 uA a second of offset through zero at -14 ps")
+    zero, gain = pump.gain_at_zero(REST_OFFSETS, -300e-6 * (REST_OFFSETS + 14e-12))
+    assert zero == pytest.approx(-14e-12, abs=1e-16)
+    assert gain == pytest.approx(300e-6, rel=1e-9)
+
+
+def test_gain_at_zero_takes_the_pair_around_the_zero():
+    print("400 uA between -20 and -10 ps, 200 uA elsewhere, zero at -15 ps, then 1 fC higher")
+    charges = np.where(REST_OFFSETS <= -20e-12, 2.0e-15 - 200e-6 * (REST_OFFSETS + 20e-12),
+                       np.where(REST_OFFSETS >= -10e-12, -2.0e-15 - 200e-6 * (REST_OFFSETS + 10e-12), 0.0))
+    zero, gain = pump.gain_at_zero(REST_OFFSETS, charges)
+    assert gain == pytest.approx(400e-6, rel=1e-9)
+    assert zero == pytest.approx(-15e-12, abs=1e-16)
+    shifted = charges + 1.0e-15
+    zero, gain = pump.gain_at_zero(REST_OFFSETS, shifted)
+    assert gain == pytest.approx(400e-6, rel=1e-9)
+    assert zero == pytest.approx(-12.5e-12, abs=1e-16)
+
+
+def test_gain_at_zero_through_a_zero_sample():
+    print("a charge of exactly zero at 0 ps")
+    offsets = np.array([-10e-12, 0.0, 10e-12])
+    zero, gain = pump.gain_at_zero(offsets, [2e-15, 0.0, -2e-15])
+    assert zero == pytest.approx(0.0, abs=1e-18)
+    assert gain == pytest.approx(200e-6, rel=1e-9)
+
+
+def test_gain_at_zero_takes_the_offsets_read_at_the_pfd():
+    print("offsets read 10.07 ps apart at the PFD pass; 20 ps apart do not")
+    zero, gain = pump.gain_at_zero([-20.06e-12, -9.99e-12], [2.5e-15, -0.4e-15])
+    assert gain == pytest.approx(2.9e-15 / 10.07e-12, rel=1e-9)
+    assert -10e-12 > zero > -20.06e-12
+    with pytest.raises(ValueError, match="apart"):
+        pump.gain_at_zero([-20e-12, 0.0, 20e-12], [4e-15, 1e-15, -4e-15])
+
+
+@pytest.mark.parametrize(
+    "offsets, charges, reason",
+    [
+        (REST_OFFSETS, -300e-6 * REST_OFFSETS[:-1], "offsets against"),
+        (REST_OFFSETS[:1], [1e-15], "offsets against"),
+        (np.where(REST_OFFSETS == 0, np.nan, REST_OFFSETS), -300e-6 * REST_OFFSETS, "finite"),
+        (REST_OFFSETS, np.where(REST_OFFSETS == 0, np.inf, -300e-6 * REST_OFFSETS), "finite"),
+        (REST_OFFSETS[::-1], 300e-6 * REST_OFFSETS, "rise strictly"),
+        (np.array([-10e-12, 0.0, 0.0, 10e-12]), [2e-15, 1e-15, -1e-15, -2e-15], "rise strictly"),
+        (REST_OFFSETS, 1e-15 + 0 * REST_OFFSETS, "keeps its sign"),
+        (REST_OFFSETS, -1e-15 + 0 * REST_OFFSETS, "keeps its sign"),
+        (REST_OFFSETS, 0 * REST_OFFSETS, "keeps its sign"),
+        (REST_OFFSETS, 300e-6 * (REST_OFFSETS + 14e-12), "reversed"),
+        (REST_OFFSETS, 1e-15 * np.cos(REST_OFFSETS / 20e-12), "changes sign"),
+    ],
+    ids=["unequal", "single", "nan-offset", "inf-charge", "falling", "repeated", "positive", "negative", "zero",
+         "reversed", "two-crossings"],
+)
+def test_gain_at_zero_refuses_garbled_input(offsets, charges, reason):
+    print(f"gain at rest refused: {reason}")
+    with pytest.raises(ValueError, match=reason):
+        pump.gain_at_zero(offsets, charges)
+
+
+def test_rest_stimulus_groups_follow_the_lead():
+    offsets, last = pump.rest_stimulus()
+    assert len(offsets) == pump.LEAD_CYCLES + pump.REST_CYCLES * len(pump.REST_OFFSETS_PS)
+    assert offsets[: pump.LEAD_CYCLES] == [0.0] * pump.LEAD_CYCLES
+    assert last[0] == pump.LEAD_CYCLES + pump.REST_CYCLES - 1
+    assert last[-1] == len(offsets) - 1
+    for cycle, offset in zip(last, pump.REST_OFFSETS_PS):
+        assert offsets[cycle - pump.REST_CYCLES + 1 : cycle + 1] == [offset * 1e-12] * pump.REST_CYCLES
+
+
+def rest_run(gain, zero, vdd=1.8):
+    """A stand-in for the rest gain's transient: edges at the PFD and filter levels cycle by cycle.
+
+    Each group's last cycle puts -GAIN (offset - ZERO) on the filter at its REF edge, and the cycles
+    before it in the group put 3 fC more, as an unsettled dump node would.
+    """
+    offsets, last = pump.rest_stimulus()
+
+    def run(ctx, fb_offsets, vctrl, name, max_step=pump.MAX_STEP, release=None):
+        assert fb_offsets == offsets and release == pump.REST_RELEASE
+        time, ref, fb = pfd_inputs(0.0, cycles=len(offsets))
+        fb = np.zeros(time.size)
+        for k, offset in enumerate(offsets):
+            rise = pump.FIRST_EDGE + k * pump.T_REF + offset
+            fb = np.maximum(fb, np.clip((time - rise) / 100e-12, 0, 1) * ((time - rise) < pump.T_REF / 2))
+        charge = np.zeros(time.size)
+        for k, offset in enumerate(offsets):
+            step = -gain * (offset - zero) + (0.0 if k in last or k < pump.LEAD_CYCLES else 3e-15)
+            charge += step * (time >= pump.FIRST_EDGE + k * pump.T_REF + 0.2e-9)
+        level = vctrl + charge / sum(pump.FILTER_CAPACITANCES)
+        columns = {"vcp": level, "zero": level, "vctrl": level, "up": 0 * time, "dn": 0 * time, "ref": ref,
+                   "fb": vdd * fb}
+        return time, columns
+
+    return run
+
+
+@pytest.mark.parametrize("gain, zero", [(390e-6, -20.6e-12), (210e-6, 14.6e-12)])
+def test_rest_gain_reads_each_groups_last_cycle(monkeypatch, gain, zero):
+    print(f"rest gain of a stand-in run: {gain * 1e6:.0f} uA through {zero * 1e12:+.1f} ps")
+    monkeypatch.setattr(pump, "run_transient", rest_run(gain, zero))
+    ctx = SimpleNamespace(corner=SimpleNamespace(vdd=1.8))
+    found_zero, found_gain = pump.rest_gain(ctx, 0.9)
+    assert found_gain == pytest.approx(gain, rel=0.01)
+    assert found_zero == pytest.approx(zero, abs=0.1e-12)
+
+
+def test_rest_gain_refuses_a_reversed_pump(monkeypatch):
+    print("rest gain of a stand-in run whose charge rises with the offset")
+    monkeypatch.setattr(pump, "run_transient", rest_run(-300e-6, 0.0))
+    with pytest.raises(ValueError, match="reversed"):
+        pump.rest_gain(SimpleNamespace(corner=SimpleNamespace(vdd=1.8)), 0.9)
+
+
+def test_cycle_charge_refuses_a_short_run():
+    time = np.linspace(0, pump.FIRST_EDGE + 3 * pump.T_REF, 100)
+    with pytest.raises(spice.SimulationError):
+        pump.cycle_charge(time, np.zeros(time.size), 5)
+
+
+def test_transient_deck_holds_the_pfd_in_reset_through_a_resistor():
+    print("the PFD's reset input driven low through a kit resistor until 1 ns, and tied high without it")
+    ctx = SimpleNamespace(header="header.spice", netlist="cells.spice")
+    held = pump.transient_deck(ctx, 1.8, [0.0] * 6, 0.9, "held", pump.REST_STEP, 1e-9)
+    assert "xpfd vdd 0 ref fb rst_n up upb dn dnb pfd" in held
+    assert "xrst_drive rst_src rst_n 0 sky130_fd_pr__res_high_po_0p35 l=1" in held
+    assert "vrst_src rst_src 0 pwl(0.000000e+00 0 1.000000e-09 0 1.100000e-09 1.8 " in held
+    free = pump.transient_deck(ctx, 1.8, [0.0] * 6, 0.9, "free")
+    assert "xpfd vdd 0 ref fb high up upb dn dnb pfd" in free and "rst_n" not in free
+    with pytest.raises(ValueError):
+        pump.transient_deck(ctx, 1.8, [0.0] * 6, 0.9, "late", pump.REST_STEP, pump.FIRST_EDGE)
+
+
+def sweep_files(folder, up, down):
+    out = np.linspace(pump.SWEEP_LOW, pump.SWEEP_HIGH, 25)
+    time = pump.SWEEP_HOLD + np.arange(out.size) * 1e-6
+    np.savetxt(folder / "pump_up.txt", np.column_stack([time, out, time, up(out)]))
+    np.savetxt(folder / "pump_dn.txt", np.column_stack([time, out, time, down(out)]))
+
+
+def test_dc_current_is_the_mean_of_up_and_down(tmp_path):
+    print("up 195 uA and down 185 uA at 0.5 V")
+    sweep_files(tmp_path, lambda out: 200e-6 - 10e-6 * out, lambda out: -(180e-6 + 10e-6 * out))
+    assert pump.dc_current(tmp_path, 0.5) == pytest.approx(190e-6, rel=1e-9)
+    assert pump.dc_current(tmp_path, 1.2) == pytest.approx(190e-6, rel=1e-9)
+
+
+def test_dc_current_refuses_a_wrong_sign_and_a_missing_sweep(tmp_path):
+    sweep_files(tmp_path, lambda out: 200e-6 - 10e-6 * out, lambda out: 180e-6 + 10e-6 * out)
+    with pytest.raises(spice.SimulationError, match="wrong sign"):
+        pump.dc_current(tmp_path, 0.5)
+    with pytest.raises(spice.SimulationError):
+        pump.dc_current(tmp_path / "absent", 0.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ratio_extremes_in_both_orders(order):
+    print(f"highest and lowest gain ratio, order {order}")
+    ratios = dict(list({0.4: 1.04, 0.891: 1.68, 1.1: 1.31, 1.4: 0.97}.items())[::order])
+    assert pump.ratio_extremes(ratios) == ((0.891, 1.68), (1.4, 0.97))
+
+
+@pytest.mark.parametrize("ratios", [{}, {0.4: 1.0, 0.9: float("nan")}, {0.4: 1.0, 0.9: 0.0}, {0.4: -1.2}])
+def test_ratio_extremes_refuse_a_missing_or_garbled_ratio(ratios):
+    with pytest.raises(ValueError):
+        pump.ratio_extremes(ratios)

@@ -9,7 +9,7 @@ import numpy as np
 
 from hilpll import measure, spice
 from hilpll.bench import context, vco
-from hilpll.bench.stimulus import F_REF, T_REF, clock_points, pwl
+from hilpll.bench.stimulus import EDGE_TIME, F_REF, T_REF, clock_points, pwl, step_points
 
 FIRST_EDGE = 2e-9
 MAX_STEP = 50e-12
@@ -50,6 +50,22 @@ SWEEP_LOW, SWEEP_HIGH, SWEEP_STEP = 0.3, 1.5, 0.05
 # node's capacitance (under 1 pF) carries under 12 nA, 0.006 % of the pump current.
 SWEEP_HOLD, SWEEP_RAMP = 1e-6, 100e-6
 ICP_LEVEL = 0.9
+# Gain at rest: FB offsets 10 ps apart across the zero, each held for three cycles after the lead,
+# with the net charge of each group's last cycle read against its offset at the PFD's inputs
+REST_OFFSETS_PS = (-50.0, -40.0, -30.0, -20.0, -10.0, 0.0, 10.0, 20.0, 30.0, 40.0, 50.0)
+REST_CYCLES = 3
+# The source offsets are 10 ps apart, and their edges read at the PFD's inputs lie 9.9 to 10.1 ps
+# apart, since each crossing is interpolated between time points; a pair under 10.5 ps passes.
+REST_SPAN = 10.5e-12
+# Against 50 ps steps the gain moved by at most 0.6 % with steps of 100 ps to 3.2 ns (ff_cold at 0.891
+# and 1.4 V, tt at 0.4, 0.854 and 1.4 V, ss_hot at 0.917 V; runs RG2). The edges' breakpoints bound
+# the steps beyond 1.6 ns: the runs took about 9000 time points at 50 ps, 5500 at 200 ps and 4700 at
+# 1.6 and 3.2 ns alike.
+REST_STEP = 1.6e-9
+# Without a reset the flops leave the operating point either way: two of six runs at tt, 0.854 V,
+# started with a 1.3 ns down pulse, whose 240 fC moved the charge of every later cycle and the gain
+# by 2.8 % (runs RG1). The PFD is held in reset until halfway to the first edge.
+REST_RELEASE = FIRST_EDGE / 2
 
 # filter capacitors with the varactor load, weights of the charge sum
 C1, C2, C3 = 33e-12, 1.6e-12, 0.5e-12
@@ -138,13 +154,28 @@ def dc_deck(ctx, vdd):
     )
 
 
-def transient_deck(ctx, vdd, fb_offsets, vctrl, name, max_step=MAX_STEP):
-    """PFD, pump and filter with REF and FB edges, FB later by FB_OFFSETS seconds cycle by cycle."""
+def transient_deck(ctx, vdd, fb_offsets, vctrl, name, max_step=MAX_STEP, release=None):
+    """PFD, pump and filter with REF and FB edges, FB later by FB_OFFSETS seconds cycle by cycle.
+
+    With RELEASE, the PFD's reset input is held low from the start and rises at RELEASE, through a
+    kit resistor; without it the reset input is tied high and the flops start as the operating
+    point leaves them.
+    """
     cycles = len(fb_offsets)
     stop = FIRST_EDGE + cycles * T_REF
     ref_edges = FIRST_EDGE + T_REF * np.arange(cycles)
     fb_edges = ref_edges + np.asarray(fb_offsets)
     c3_side = mim_side(VARACTOR_PORT + WIRE)
+    if release is None:
+        reset = "xpfd vdd 0 ref fb high up upb dn dnb pfd\n"
+    else:
+        if not 0 < release < FIRST_EDGE - EDGE_TIME:
+            raise ValueError(f"the PFD's release at {release!r} s must come before the first edge")
+        reset = (
+            f"vrst_src rst_src 0 pwl({pwl(step_points(release, vdd, stop))})\n"
+            "xrst_drive rst_src rst_n 0 sky130_fd_pr__res_high_po_0p35 l=1\n"
+            "xpfd vdd 0 ref fb rst_n up upb dn dnb pfd\n"
+        )
     return (
         f"* pump {name}\n"
         + includes(ctx)
@@ -155,7 +186,7 @@ def transient_deck(ctx, vdd, fb_offsets, vctrl, name, max_step=MAX_STEP):
         + f"vfb_src fb_src 0 pwl({pwl(clock_points(fb_edges, vdd, stop))})\n"
         + "xref_drive ref_src ref 0 sky130_fd_pr__res_high_po_0p35 l=1\n"
         + "xfb_drive fb_src fb 0 sky130_fd_pr__res_high_po_0p35 l=1\n"
-        + "xpfd vdd 0 ref fb high up upb dn dnb pfd\n"
+        + reset
         + "* PFD up drives pump down, as in the analog top: the frequency falls as VCTRL rises\n"
         + "xpump vdd 0 icp_ref high low dn dnb up upb vcp charge_pump\n"
         + "xfilter 0 vcp vctrl loop_filter\n"
@@ -207,8 +238,8 @@ def run_dc(ctx):
     }
 
 
-def run_transient(ctx, fb_offsets, vctrl, name, max_step=MAX_STEP):
-    deck = transient_deck(ctx, ctx.corner.vdd, fb_offsets, vctrl, name, max_step)
+def run_transient(ctx, fb_offsets, vctrl, name, max_step=MAX_STEP, release=None):
+    deck = transient_deck(ctx, ctx.corner.vdd, fb_offsets, vctrl, name, max_step, release)
     spice.run(deck, ctx.folder, name)
     time, columns = spice.read_wrdata(ctx.folder / f"{name}.txt", ["vcp", "zero", "vctrl", "up", "dn", "ref", "fb"])
     keep = np.concatenate([[True], np.diff(time) > 0])
@@ -219,11 +250,17 @@ def run_transient(ctx, fb_offsets, vctrl, name, max_step=MAX_STEP):
     return time, columns
 
 
+FILTER_CAPACITANCES = (C1, C2, C3 + VARACTOR_PORT + WIRE)
+
+
+def filter_charge(columns):
+    """Charge on C1, C2 and C3 with the varactor port and wire, in coulombs."""
+    return measure.filter_charge([columns["zero"], columns["vcp"], columns["vctrl"]], list(FILTER_CAPACITANCES))
+
+
 def filter_level(columns):
     """Charge on the filter over its capacitance, which drifts like VCTRL without the ripple of C1 charging."""
-    capacitances = [C1, C2, C3 + VARACTOR_PORT + WIRE]
-    charge = measure.filter_charge([columns["zero"], columns["vcp"], columns["vctrl"]], capacitances)
-    return charge / sum(capacitances)
+    return filter_charge(columns) / sum(FILTER_CAPACITANCES)
 
 
 def drift_per_cycle(time, level, first_cycle, cycles):
@@ -280,6 +317,102 @@ def zero_drift_offset(offsets, drifts):
         print("zero drift lies outside the swept offsets, extrapolated", file=sys.stderr, flush=True)
         return float(-intercept / slope)
     return measure.zero_crossing(offsets, drifts)
+
+
+def gain_at_zero(offsets, charges, span=REST_SPAN):
+    """Zero-charge offset (s) and gain (A) from each cycle's net filter charge (C) against its FB offset (s).
+
+    The zero lies on the line through the pair of offsets that brackets it, and the gain is minus
+    that pair's slope: positive for this pump, whose charge falls as FB lags. The pair must lie
+    within SPAN. A charge that rises through zero (a reversed pump), no crossing or more than one
+    is refused. A charge of exactly zero counts with the falling side.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
+        raise ValueError(f"{offsets.size} offsets against {charges.size} charges")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise ValueError("an offset or a charge is not a finite number")
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("the offsets do not rise strictly")
+
+    # the one crossing, falling
+    positive = charges > 0
+    changes = np.flatnonzero(positive[1:] != positive[:-1])
+    if changes.size == 0:
+        raise ValueError(f"the charge keeps its sign from {offsets[0] * 1e12:+.1f} to {offsets[-1] * 1e12:+.1f} ps")
+    if changes.size > 1:
+        places = ", ".join(f"{offsets[k] * 1e12:+.1f} ps" for k in changes)
+        raise ValueError(f"the charge changes sign {changes.size} times, after {places}")
+    k = int(changes[0])
+    if not positive[k]:
+        raise ValueError(f"the charge rises through zero after {offsets[k] * 1e12:+.1f} ps: the pump is reversed")
+    width = offsets[k + 1] - offsets[k]
+    if width > span:
+        raise ValueError(f"the offsets around the zero lie {width * 1e12:.2f} ps apart, more than {span * 1e12:.1f} ps")
+
+    drop = charges[k] - charges[k + 1]
+    return float(offsets[k] + charges[k] * width / drop), float(drop / width)
+
+
+def rest_stimulus():
+    """FB offsets cycle by cycle for the gain at rest, and the last cycle of each offset's group."""
+    offsets = [0.0] * LEAD_CYCLES
+    for offset in REST_OFFSETS_PS:
+        offsets += [offset * 1e-12] * REST_CYCLES
+    last = LEAD_CYCLES + REST_CYCLES * np.arange(1, len(REST_OFFSETS_PS) + 1) - 1
+    return offsets, [int(cycle) for cycle in last]
+
+
+def cycle_charge(time, charge, cycle):
+    """Net charge over the reference cycle CYCLE, from mid-cycle before its REF edge to mid-cycle after."""
+    start = FIRST_EDGE + (cycle - 1) * T_REF + SAMPLE_PHASE
+    if time[0] > start or time[-1] < start + T_REF:
+        raise spice.SimulationError(f"the run covers {time[0]:.3e} to {time[-1]:.3e} s, short of cycle {cycle}")
+    return float(np.interp(start + T_REF, time, charge) - np.interp(start, time, charge))
+
+
+def rest_gain(ctx, vctrl, name=None, max_step=REST_STEP):
+    """Zero-charge offset (s) and gain (A) of the PFD and pump near zero offset, with the filter held near VCTRL.
+
+    REF and FB drive the PFD through their source resistors, as in the static phase error runs.
+    """
+    name = name or f"pump_rest_{level_name(vctrl)}"
+    offsets, last = rest_stimulus()
+    time, columns = run_transient(ctx, offsets, vctrl, name, max_step, REST_RELEASE)
+    charge = filter_charge(columns)
+
+    # each group's last cycle, against its offset at the PFD's inputs
+    charges, measured = [], []
+    for cycle in last:
+        charges.append(cycle_charge(time, charge, cycle))
+        measured.append(input_offset(time, columns["ref"], columns["fb"], ctx.corner.vdd, cycle - 1, 2))
+    for offset, charge_c in zip(measured, charges):
+        print(f"rest gain at {vctrl:.3f} V: {offset * 1e12:+.2f} ps at the PFD, {charge_c * 1e15:+.3f} fC a cycle", flush=True)
+    return gain_at_zero(measured, charges)
+
+
+def dc_current(folder, vctrl):
+    """Mean of the up and down current magnitudes at VCTRL from the DC sweep's files in FOLDER."""
+    level = np.array([float(vctrl)])
+    up = float(swept_current(folder / "pump_up.txt", level)[0])
+    down = -float(swept_current(folder / "pump_dn.txt", level)[0])
+    if not (up > 0 and down > 0):
+        raise spice.SimulationError(f"a pump current at {vctrl:.3f} V has the wrong sign or is no number")
+    return 0.5 * (up + down)
+
+
+def ratio_extremes(ratios):
+    """(VCTRL, ratio) of the highest and of the lowest of RATIOS ({VCTRL: ratio}); the first listed wins a tie."""
+    if not ratios:
+        raise ValueError("no gain ratio to judge")
+    for vctrl, ratio in ratios.items():
+        if not (math.isfinite(float(ratio)) and float(ratio) > 0):
+            raise ValueError(f"the gain ratio at {vctrl!r} V is {ratio!r}")
+    items = [(float(vctrl), float(ratio)) for vctrl, ratio in ratios.items()]
+    high = max(items, key=lambda item: item[1])
+    low = min(items, key=lambda item: item[1])
+    return high, low
 
 
 def level_name(vctrl):
@@ -420,10 +553,35 @@ def main(argv=None):
     amplitude, reset_pulse = lock_ripple(ctx, vctrl, lock_error, ctx.corner.vdd)
     spent["ripple"] = cpu_minutes()
 
+    # gain at rest over the levels and at the lock point, against the DC current there
+    rest = {}
+    for level in VCTRL_LEVELS:
+        print(f"driving FB through {len(REST_OFFSETS_PS)} offsets near rest, filter at {level:.2f} V", flush=True)
+        rest[level_name(level)] = (level, *rest_gain(ctx, level))
+    print("driving FB through the same offsets, filter at the lock point", flush=True)
+    rest["lock"] = (vctrl, *rest_gain(ctx, vctrl, "pump_rest_lock"))
+    ratios = {}
+    for key, (level, zero, gain) in rest.items():
+        ratio = gain / dc_current(ctx.folder, level)
+        ratios[key] = ratio
+        print(f"gain at rest {gain * 1e6:.1f} uA at {level:.3f} V, zero at {zero * 1e12:+.2f} ps, {ratio:.3f} times "
+              "the DC current", flush=True)
+    (high_at, high), (low_at, low) = ratio_extremes({rest[key][0]: ratio for key, ratio in ratios.items()})
+    spent["rest_gain"] = cpu_minutes()
+
     print(f"static_phase_error_lock_ps = {lock_error:.4g}")
     print(f"reset_pulse_ps = {reset_pulse * 1e12:.4g}")
     print(f"vctrl_ripple_uv = {amplitude * 1e6:.4g}")
     print(f"spur_dbc = {measure.spur_dbc(amplitude, kvco, F_REF):.4g}")
+    for key, (_, _, gain) in rest.items():
+        print(f"rest_gain_{key}_ua = {gain * 1e6:.5g}")
+    print(f"rest_zero_lock_ps = {rest['lock'][1] * 1e12:.4g}")
+    for key, ratio in ratios.items():
+        print(f"rest_gain_ratio_{key} = {ratio:.4g}")
+    print(f"rest_gain_ratio_high = {high:.4g}")
+    print(f"rest_gain_ratio_high_vctrl_v = {high_at:.4g}")
+    print(f"rest_gain_ratio_low = {low:.4g}")
+    print(f"rest_gain_ratio_low_vctrl_v = {low_at:.4g}", flush=True)
     print_cpu(spent)
     return 0
 
