@@ -40,12 +40,13 @@ def delay(params: LoopParameters, frequency):
 
 
 def open_loop(params: LoopParameters, frequency):
-    """G(s) = Icp Z(s) KVCO / (N s), with the sampling delay.
+    """G(s) = K Z(s) KVCO / (N s), with the sampling delay.
 
-    KVCO is in Hz/V, so the 2 pi of the PFD gain Icp / (2 pi) and that of the oscillator cancel.
+    K is the pump's gain at rest where measured, else its DC current (LoopParameters.pump_gain).
+    KVCO is in Hz/V, so the 2 pi of the PFD gain K / (2 pi) and that of the oscillator cancel.
     """
     s = _s(frequency)
-    return params.icp * transimpedance(params, frequency) * params.kvco_hz_per_v / (params.divide * s) * delay(params, frequency)
+    return params.pump_gain * transimpedance(params, frequency) * params.kvco_hz_per_v / (params.divide * s) * delay(params, frequency)
 
 
 def open_loop_phase_deg(params: LoopParameters, frequency):
@@ -181,8 +182,8 @@ def expm(matrix):
 def step_error(params: LoopParameters, step, cycles):
     """Phase error (feedback minus reference, seconds) at each reference edge after a phase step.
 
-    The sampled linear loop: each reference edge dumps the charge Icp e onto C2 at once, and the
-    filter and oscillator then run freely for a period. A leading reference (e above zero) pulls
+    The sampled linear loop: each reference edge dumps the charge K e onto C2 at once, K the pump's
+    gain (LoopParameters.pump_gain), and the filter and oscillator then run freely for a period. A leading reference (e above zero) pulls
     VCTRL down, for a tuning curve that falls.
     """
     if params.c2 <= 0:
@@ -204,6 +205,6 @@ def step_error(params: LoopParameters, step, cycles):
     errors = np.empty(cycles)
     for k in range(cycles):
         errors[k] = state[3]
-        state[1] -= params.icp * state[3] / params.c2
+        state[1] -= params.pump_gain * state[3] / params.c2
         state = period @ state
     return errors

@@ -24,6 +24,12 @@ class LoopParameters:
     The pump currents are magnitudes. c3 is the filter cell's own capacitor and varactor_port the
     capacitance that the VCO and its wire add on VCTRL. kvco_hz_per_v is a magnitude for the linear
     part; the edge-by-edge part takes its sign from the tuning table.
+
+    rest_gain is the charge that the PFD and pump put on the filter per second of phase offset near
+    zero offset, in amperes, as the pump bench measures it. Near rest the pulses last about the
+    PFD's reset pulse and end while the pump's current is still switching, so it can differ from the
+    DC currents. The linear part takes it as the pump's gain (pump_gain); where it is None the mean
+    of the DC currents stands. The edge-by-edge part keeps the DC up and down currents.
     """
 
     icp_up: float
@@ -39,11 +45,14 @@ class LoopParameters:
     f_ref: float = F_REF
     reset_pulse: float = 0.0
     sampling_delay: bool = True
+    rest_gain: float | None = None
 
     def __post_init__(self):
         for field in fields(self):
-            if field.name != "sampling_delay":
+            if field.name != "sampling_delay" and not (field.name == "rest_gain" and self.rest_gain is None):
                 _finite(getattr(self, field.name), field.name)
+        if self.rest_gain is not None and self.rest_gain <= 0:
+            raise ValueError(f"rest_gain is {self.rest_gain!r} A; it must be above zero")
         for name in ("icp_up", "icp_down"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"pump current {name} is {getattr(self, name)!r} A; it must be above zero")
@@ -59,6 +68,11 @@ class LoopParameters:
     @property
     def icp(self):
         return 0.5 * (self.icp_up + self.icp_down)
+
+    @property
+    def pump_gain(self):
+        """The pump's gain in the linear loop, in amperes: rest_gain where measured, else the DC mean."""
+        return self.icp if self.rest_gain is None else self.rest_gain
 
     @property
     def c3_total(self):

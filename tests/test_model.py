@@ -119,6 +119,40 @@ def test_jitter_refuses_a_bad_spectrum(spectrum):
         model.integrated_jitter_s(plan_loop(), spectrum)
 
 
+# the pump's gain at rest in the linear part
+
+def test_gain_at_rest_sets_the_linear_loop_in_place_of_the_dc_current():
+    print("gain at rest of 400 uA against DC currents of 200 uA")
+    rested = plan_loop(rest_gain=400e-6)
+    doubled = plan_loop(icp_up=400e-6, icp_down=400e-6)
+    assert rested.pump_gain == 400e-6 and rested.icp == pytest.approx(200e-6)
+    assert plan_loop().pump_gain == pytest.approx(200e-6)
+    assert model.bandwidth_hz(rested) == pytest.approx(model.bandwidth_hz(doubled), rel=1e-9)
+    assert model.phase_margin_deg(rested) == pytest.approx(model.phase_margin_deg(doubled), rel=1e-9)
+    assert model.crossover_hz(rested) == pytest.approx(model.crossover_hz(doubled), rel=1e-9)
+    assert model.bandwidth_hz(rested) > 1.3 * model.bandwidth_hz(plan_loop())
+    assert model.step_error(rested, 10e-12, 50) == pytest.approx(model.step_error(doubled, 10e-12, 50), abs=1e-18)
+    frequency = np.logspace(4, 7, 20)
+    assert np.abs(model.closed_loop(rested, frequency)) == pytest.approx(np.abs(model.closed_loop(doubled, frequency)))
+
+
+def test_gain_at_rest_leaves_the_edge_by_edge_part_and_the_overlap_offset():
+    print("edge-by-edge response and overlap offset with and without a gain at rest")
+    plain = plan_loop(icp_up=205e-6, icp_down=195e-6, reset_pulse=250e-12)
+    rested = plan_loop(icp_up=205e-6, icp_down=195e-6, reset_pulse=250e-12, rest_gain=400e-6)
+    one = model.phase_step_response(plain, linear_table(), 10e-12, 100)
+    other = model.phase_step_response(rested, linear_table(), 10e-12, 100)
+    assert np.array_equal(one.phase_error, other.phase_error)
+    assert model.reset_offset_s(rested) == model.reset_offset_s(plain)
+
+
+@pytest.mark.parametrize("value", [0.0, -300e-6, float("nan"), float("inf")])
+def test_gain_at_rest_must_be_above_zero(value):
+    print(f"rest_gain = {value}")
+    with pytest.raises(ValueError, match="rest_gain"):
+        plan_loop(rest_gain=value)
+
+
 # edge-by-edge part
 
 def test_small_phase_step_settles_as_the_linear_model():

@@ -447,7 +447,9 @@ def run(ctx, params, lock):
     print(f"jitter: pump noise at VCTRL {lock['vctrl']:.3f} V", flush=True)
     spice.run(pump_noise_deck(ctx, lock["vctrl"]), folder, "pump_noise")
     frequency, density, bias_share = pump_density(spice.read_points(folder / "pump_noise.raw"))
-    pump_dbc = noise.pump_input_dbc(frequency, density, params.reset_pulse, params.icp, f_ref, offsets)
+    # Referred to the input through the loop's own pump gain, the gain at rest, so that the closed loop
+    # carries the pump's current noise to the output unchanged.
+    pump_dbc = noise.pump_input_dbc(frequency, density, params.reset_pulse, params.pump_gain, f_ref, offsets)
 
     # divider edges
     groups, last_edge = divider_noise(ctx, folder, lock["f_hz"], offsets)
