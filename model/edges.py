@@ -359,14 +359,40 @@ class EdgeLoop:
         return Response(edges, np.array(self.feedback[:count]) - edges, vctrl, frequency)
 
 
-def reference_edges(params: LoopParameters, cycles, phase_step=0.0, frequency_step_hz=0.0, step_cycle=0):
-    """Reference edge times. From STEP_CYCLE on the edges come PHASE_STEP earlier and at the stepped frequency."""
+def reference_edges(params: LoopParameters, cycles, phase_step=0.0, frequency_step_hz=0.0, step_cycle=0,
+                    later_steps=()):
+    """Reference edge times. From STEP_CYCLE on the edges come PHASE_STEP earlier and at the stepped frequency.
+
+    LATER_STEPS holds (cycle, step) pairs: from each cycle on the edges come that step earlier still.
+    """
     period = params.t_ref
     stepped = 1.0 / (params.f_ref + frequency_step_hz / params.divide)
     index = np.arange(cycles)
     before = index * period
     after = step_cycle * period + (index - step_cycle) * stepped - phase_step
-    return np.where(index < step_cycle, before, after)
+    edges = np.where(index < step_cycle, before, after)
+    for cycle, step in later_steps:
+        edges = edges - np.where(index >= cycle, step, 0.0)
+    return edges
+
+
+def _later_steps(steps, step_cycle):
+    """(cycle, step) pairs as whole cycles at or after STEP_CYCLE with finite steps, in rising order."""
+    checked = []
+    for pair in steps:
+        try:
+            cycle, step = pair
+            step = float(step)
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"a later step {pair!r} is not a (cycle, step) pair") from error
+        if not math.isfinite(step):
+            raise ValueError(f"the later step at cycle {cycle!r} is {step!r}, not a finite number")
+        if isinstance(cycle, bool) or int(cycle) != cycle or cycle < step_cycle:
+            raise ValueError(f"a later step's cycle {cycle!r} is not a whole cycle at or after cycle {step_cycle}")
+        if checked and cycle <= checked[-1][0]:
+            raise ValueError("the later steps' cycles must rise strictly")
+        checked.append((int(cycle), step))
+    return checked
 
 
 def simulate(
@@ -381,11 +407,13 @@ def simulate(
     substeps=SUBSTEPS,
     frequency_offset=None,
     leakage=0.0,
+    later_steps=(),
 ):
     """Run the loop for CYCLES reference edges from lock.
 
     A phase step makes the reference lead (feedback minus reference error of +PHASE_STEP); a
-    frequency step moves the target output frequency by FREQUENCY_STEP_HZ. The divider gives its
+    frequency step moves the target output frequency by FREQUENCY_STEP_HZ. LATER_STEPS adds phase
+    steps of the same sense, each a (cycle, step) pair from STEP_CYCLE on. The divider gives its
     first edge at time zero, where the first reference edge is due without a step.
     """
     if not isinstance(table, TuningTable):
@@ -396,7 +424,8 @@ def simulate(
     for name, value in (("phase_step", phase_step), ("frequency_step_hz", frequency_step_hz)):
         if not math.isfinite(float(value)):
             raise ValueError(f"{name} is {value!r}, not a finite number")
-    references = reference_edges(params, cycles, phase_step, frequency_step_hz, step_cycle)
+    later = _later_steps(later_steps, step_cycle)
+    references = reference_edges(params, cycles, phase_step, frequency_step_hz, step_cycle, later)
     loop = EdgeLoop(
         params,
         table,

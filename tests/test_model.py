@@ -208,6 +208,39 @@ def test_step_response_starts_at_the_step():
     assert response.time[1] - response.time[0] == pytest.approx(T_REF, rel=1e-9)
 
 
+def test_second_step_moves_the_reference_from_its_cycle():
+    print("100 ps at cycle 3, then 10 ps more at cycle 40")
+    params = plan_loop()
+    edges = model.edges.reference_edges(params, 60, 100e-12, step_cycle=3, later_steps=[(40, 10e-12)])
+    plain = T_REF * np.arange(60)
+    assert np.array_equal(edges[:3], plain[:3])
+    assert edges[3:40] == pytest.approx(plain[3:40] - 100e-12, abs=1e-18)
+    assert edges[40:] == pytest.approx(plain[40:] - 110e-12, abs=1e-18)
+
+
+def test_second_step_adds_its_size_to_the_error_at_its_cycle():
+    print("the same run with and without 10 ps more at cycle 150, in both senses")
+    params, table = plan_loop(), linear_table()
+    one = model.simulate(params, table, 300, phase_step=100e-12, step_cycle=20)
+    for size in (10e-12, -10e-12):
+        two = model.simulate(params, table, 300, phase_step=100e-12, step_cycle=20, later_steps=[(150, size)])
+        assert np.array_equal(two.phase_error[:150], one.phase_error[:150])
+        assert two.phase_error[150] - one.phase_error[150] == pytest.approx(size, abs=1e-15)
+        assert abs(two.phase_error[-1]) < 0.1 * abs(size)
+
+
+@pytest.mark.parametrize(
+    "steps",
+    [[(10, float("nan"))], [(10, math.inf)], [(2, 10e-12)], [(10.5, 10e-12)], [(30, 1e-12), (20, 1e-12)],
+     [(20, 1e-12), (20, 1e-12)], [(10,)], [10], [("x", 1e-12)]],
+    ids=["nan", "inf", "before-the-step", "half-cycle", "falling", "repeated", "short-pair", "bare", "text"],
+)
+def test_second_steps_that_must_fail(steps):
+    print(f"later steps {steps!r}")
+    with pytest.raises(ValueError):
+        model.simulate(plan_loop(), linear_table(), 50, phase_step=100e-12, step_cycle=5, later_steps=steps)
+
+
 # edge-by-edge part: stepwise loop with offsets, leakage and enable timing
 
 def grid(cycles, first=0.0):
