@@ -531,3 +531,98 @@ def test_screen_refuses_garbled_runs():
         bench.screen_slope(float("nan"), 4.04e9, (vco.Run(12, 0.6), vco.Run(12, 0.7)), 0.9)
     with pytest.raises(ValueError, match="factor"):
         bench.screen_factor({"pair": [(0.85, 4.0e9, 4.01e9), (0.95, 4.0e9, 4.01e9)], "kvco_hz_per_v": 72e6})
+
+
+# gain at rest at the lock points
+
+class FakeRest:
+    """Gain at rest of 1.6 times 200 uA at 0.9 V, falling by 100 uA a volt above it, zero at -20 ps; records each run."""
+
+    def __init__(self):
+        self.runs = []
+
+    def __call__(self, ctx, vctrl, name):
+        self.runs.append((vctrl, name))
+        return -20e-12, 320e-6 - 100e-6 * (vctrl - 0.9)
+
+
+def test_rest_gains_run_once_a_millivolt():
+    print("gain at rest asked at 0.8912, 0.8914, 0.895 and 0.8912 V")
+    fake = FakeRest()
+    gains = bench.RestGains(SimpleNamespace(), fake)
+    assert gains(0.8912) == (-20e-12, pytest.approx(320e-6 - 100e-6 * (0.891 - 0.9)))
+    gains(0.8914)
+    gains(0.895)
+    gains(0.8912)
+    assert fake.runs == [(0.891, "rest_gain_0"), (0.895, "rest_gain_1")]
+    assert sorted(gains.found) == [0.891, 0.895]
+
+
+@pytest.mark.parametrize("answer", [(-20e-12, float("nan")), (-20e-12, 0.0), (-20e-12, -300e-6), (float("nan"), 300e-6)])
+def test_rest_gains_refuse_a_garbled_run(answer):
+    print(f"gain at rest run giving {answer!r}")
+    gains = bench.RestGains(SimpleNamespace(), lambda ctx, vctrl, name: answer)
+    with pytest.raises(ValueError):
+        gains(0.9)
+
+
+def sweep_files(folder):
+    out = np.linspace(0.3, 1.5, 25)
+    time = 1e-6 + np.arange(out.size) * 1e-6
+    np.savetxt(folder / "pump_up.txt", np.column_stack([time, out, time, np.full(out.size, 205e-6)]))
+    np.savetxt(folder / "pump_dn.txt", np.column_stack([time, out, time, np.full(out.size, -195e-6)]))
+
+
+def test_point_rows_take_the_gain_at_rest_at_each_point(tmp_path):
+    print("two lock points, gain at rest 320 and 270 uA against 200 uA DC")
+    sweep_files(tmp_path)
+    fake = FakeRest()
+    gains = bench.RestGains(SimpleNamespace(), fake)
+    points = [bench.LockPoint(14, 4.0e9, 0.9, 80e6), bench.LockPoint(10, 3.92e9, 1.4, 60e6, False)]
+    rows = bench.point_rows(SimpleNamespace(folder=tmp_path), plan_loop(), points, gains)
+    assert [row["params"].pump_gain for row in rows] == [pytest.approx(320e-6), pytest.approx(270e-6)]
+    assert [row["params"].icp for row in rows] == [pytest.approx(200e-6)] * 2
+    for row, gain in zip(rows, (320e-6, 270e-6)):
+        doubled = plan_loop(icp_up=gain, icp_down=gain, kvco_hz_per_v=row["kvco"], f_ref=row["params"].f_ref)
+        dc = plan_loop(icp_up=205e-6, icp_down=195e-6, kvco_hz_per_v=row["kvco"], f_ref=row["params"].f_ref)
+        assert row["bandwidth"] == pytest.approx(model.bandwidth_hz(doubled), rel=1e-9)
+        assert row["margin"] == pytest.approx(model.phase_margin_deg(doubled), rel=1e-9)
+        assert row["bandwidth_dc"] == pytest.approx(model.bandwidth_hz(dc), rel=1e-9)
+        assert row["bandwidth"] > row["bandwidth_dc"]
+    print("asked again, as the survey's confirm step does: no further run")
+    bench.point_rows(SimpleNamespace(folder=tmp_path), plan_loop(), points, gains)
+    assert len(fake.runs) == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gain_figures_in_both_orders(order):
+    print(f"gain at rest over unequal rows, order {order}")
+    rows = [
+        {"params": plan_loop(icp_up=234e-6, icp_down=234e-6, rest_gain=393e-6)},
+        {"params": plan_loop(icp_up=197e-6, icp_down=197e-6, rest_gain=283e-6)},
+        {"params": plan_loop(icp_up=253e-6, icp_down=253e-6, rest_gain=267e-6)},
+    ][::order]
+    figures = bench.gain_figures(rows)
+    assert figures["pump_gain_low_ua"] == pytest.approx(267)
+    assert figures["pump_gain_high_ua"] == pytest.approx(393)
+    assert figures["pump_gain_ratio_high"] == pytest.approx(393 / 234)
+
+
+def test_gain_figures_refuse_no_rows():
+    with pytest.raises(ValueError):
+        bench.gain_figures([])
+
+
+def test_locked_figures_take_the_gain_at_rest_or_leave_the_loop_out():
+    print("locked figures with a gain at rest of 390 uA, and with none as at 105 C")
+    lock = {"band": 14, "vctrl": 0.891, "kvco_hz_per_v": 80e6}
+    fitted = {"r1": 15e3}
+    rested = bench.locked_figures(plan_loop(kvco_hz_per_v=80e6, rest_gain=390e-6), lock, fitted)
+    doubled = plan_loop(kvco_hz_per_v=80e6, icp_up=390e-6, icp_down=390e-6)
+    assert rested["locked_bandwidth_mhz"] == pytest.approx(model.bandwidth_hz(doubled) / 1e6, rel=1e-9)
+    assert rested["locked_phase_margin_deg"] == pytest.approx(model.phase_margin_deg(doubled), rel=1e-9)
+    assert rested["locked_pump_gain_ua"] == pytest.approx(390)
+    assert rested["icp_up_ua"] == pytest.approx(200)
+    bare = bench.locked_figures(plan_loop(kvco_hz_per_v=80e6), lock, fitted)
+    assert not {"locked_bandwidth_mhz", "locked_phase_margin_deg", "locked_pump_gain_ua"} & set(bare)
+    assert bare["locked_vctrl_v"] == 0.891

@@ -525,17 +525,63 @@ def sweep(params, points):
     return rows
 
 
-def point_rows(ctx, params, points):
-    """Sweep rows of POINTS, each with the pump's currents at its VCTRL and its own reference."""
+class RestGains:
+    """The pump's gain at rest by VCTRL, one pump run for each level, kept for the rest of the bench run.
+
+    Levels are taken to the millivolt, which the lock points' placement does not beat, so that the
+    survey's later calls reuse the runs. MEASURE(ctx, vctrl, name) gives the zero (s) and gain (A).
+    """
+
+    def __init__(self, ctx, measure=pump.rest_gain):
+        self.ctx = ctx
+        self.measure = measure
+        self.found = {}
+        self.cpu_s = 0.0
+
+    def __call__(self, vctrl):
+        level = round(float(vctrl), 3)
+        if not math.isfinite(level):
+            raise ValueError(f"no gain at rest for VCTRL {vctrl!r}")
+        if level not in self.found:
+            print(f"pump: gain at rest at {level:.3f} V", flush=True)
+            started = cpu_seconds()
+            zero, gain = self.measure(self.ctx, level, f"rest_gain_{len(self.found)}")
+            self.cpu_s += cpu_seconds() - started
+            if not (math.isfinite(gain) and gain > 0 and math.isfinite(zero)):
+                raise ValueError(f"the pump's gain at rest at {level:.3f} V is {gain!r} A at {zero!r} s")
+            print(f"pump: gain at rest {gain * 1e6:.1f} uA, zero at {zero * 1e12:+.2f} ps, at {level:.3f} V", flush=True)
+            self.found[level] = (zero, gain)
+        return self.found[level]
+
+
+def point_rows(ctx, params, points, gains):
+    """Sweep rows of POINTS, each with the pump's currents and gain at rest at its VCTRL and its own reference.
+
+    GAINS gives (zero, gain at rest) by VCTRL. Each row keeps the bandwidth from the DC currents too.
+    """
     currents = swept_currents(ctx.folder, [point.vctrl for point in points])
     overrides = [
-        {"icp_up": up, "icp_down": down, "f_ref": point.target / params.divide}
+        {"icp_up": up, "icp_down": down, "f_ref": point.target / params.divide, "rest_gain": gains(point.vctrl)[1]}
         for point, (up, down) in zip(points, currents)
     ]
     rows = sweep(params, [(point.vctrl, point.kvco, extra) for point, extra in zip(points, overrides)])
     for point, row in zip(points, rows):
-        row.update(band=point.band, target=point.target, grown=point.grown)
+        dc = replace(row["params"], rest_gain=None)
+        row.update(band=point.band, target=point.target, grown=point.grown, bandwidth_dc=model.bandwidth_hz(dc))
     return rows
+
+
+def gain_figures(rows):
+    """Lowest and highest gain at rest over ROWS, and the highest ratio of it to the DC current."""
+    gains = [row["params"].pump_gain for row in rows]
+    ratios = [row["params"].pump_gain / row["params"].icp for row in rows]
+    if not rows or not all(math.isfinite(value) and value > 0 for value in gains + ratios):
+        raise ValueError(f"no gain at rest to judge in {len(rows)} rows")
+    return {
+        "pump_gain_low_ua": min(gains) * 1e6,
+        "pump_gain_high_ua": max(gains) * 1e6,
+        "pump_gain_ratio_high": max(ratios),
+    }
 
 
 def settle_from_step(rows, lock):
@@ -601,11 +647,14 @@ def main(argv=None):
     print("pfd: reset pulse with the pump as its load", flush=True)
     params = replace(params, reset_pulse=reset_pulse(ctx, lock["vctrl"]))
 
+    # The relock row's run at 105 C takes no gain at rest: none of its rows reads the linear loop,
+    # and leaving the locked bandwidth and margin out costs nothing where a pump run costs CPU.
     title = header_title(ctx.header)
     if not judges_window(ctx.corner, title):
         print(
             f"sweep, jitter and cold start: not run; this is the relock row's run at {ctx.corner.temp:g} C "
-            f"({title!r}), where no bandwidth, phase margin, jitter or cold-start row judges the bench",
+            f"({title!r}), where no bandwidth, phase margin, jitter or cold-start row judges the bench; "
+            "the pump's gain at rest is not measured, so the locked bandwidth and phase margin are not printed",
             flush=True,
         )
         woken = {}
@@ -614,6 +663,10 @@ def main(argv=None):
             woken = relock.row(ctx, params, lock, preset)
         print_figures({**locked_figures(params, lock, fitted), **woken, "cpu_s": cpu_seconds()})
         return 0
+
+    # gain at rest at the lock point of 4.00 GHz
+    gains = RestGains(ctx)
+    params = replace(params, rest_gain=gains(lock["vctrl"])[1])
 
     # lock points that the search can reach
     print("preset: VCTRL held by the pump for the band search", flush=True)
@@ -624,23 +677,25 @@ def main(argv=None):
     # The rows' picks are grown; the lowest and highest bandwidth and KVCO printed beside them may
     # come from screened points, as each lock point's line says.
     def setting_worst(points):
-        rows = point_rows(ctx, params, points)
+        rows = point_rows(ctx, params, points, gains)
         picks = (worst_point(rows, "bandwidth", low, high), worst_point(rows, "margin"))
         return [(row["band"], row["target"]) for row in picks]
 
     points, misses = survey(ctx, lock, preset, measured, setting_worst)
     added_cpu = cpu_seconds() - used
 
-    # sweep them with the pump's currents there
-    rows = point_rows(ctx, params, points)
+    # sweep them with the pump's currents and gain at rest there
+    rows = point_rows(ctx, params, points, gains)
     for point, row in zip(points, rows):
         print(
             f"lock point: {point.target / 1e9:.2f} GHz on band {point.band} at {row['vctrl']:.3f} V, "
             f"KVCO {row['kvco'] / 1e6:.1f} MHz/V ({'grown' if point.grown else 'screened'}), "
-            f"Icp {row['params'].icp * 1e6:.1f} uA, bandwidth {row['bandwidth'] / 1e6:.3f} MHz, "
+            f"Icp {row['params'].icp * 1e6:.1f} uA, gain at rest {row['params'].pump_gain * 1e6:.1f} uA, "
+            f"bandwidth {row['bandwidth'] / 1e6:.3f} MHz ({row['bandwidth_dc'] / 1e6:.3f} MHz from the DC current), "
             f"margin {row['margin']:.1f} deg",
             flush=True,
         )
+    print(f"pump: {len(gains.found)} gain at rest runs took {gains.cpu_s / 60:.2f} CPU min", flush=True)
     settling = settle_from_step(rows, lock)
 
     # run the logic's cold start in Icarus around the edge-by-edge model
@@ -684,11 +739,14 @@ def main(argv=None):
         "preset_v": preset,
         "icp_low_ua": min(row["params"].icp for row in rows) * 1e6,
         "icp_high_ua": max(row["params"].icp for row in rows) * 1e6,
+        **gain_figures(rows),
         "reset_offset_worst_ps": largest(offsets) * 1e12,
         "settle_1ns_worst_us": max(settling) * 1e6,
         **locked_figures(params, lock, fitted),
         **cold,
         **noise_figures,
+        "rest_gain_runs": len(gains.found),
+        "rest_gain_cpu_s": gains.cpu_s,
         "added_cpu_s": added_cpu,
         "cpu_s": cpu_seconds(),
     }
@@ -717,13 +775,23 @@ def header_title(path):
 
 
 def locked_figures(params, lock, fitted):
-    """Figures of the loop at the lock point of 4.00 GHz, with the block values the model takes."""
+    """Figures of the loop at the lock point of 4.00 GHz, with the block values the model takes.
+
+    The locked bandwidth and phase margin come from the pump's gain at rest, and are left out where
+    PARAMS holds none rather than taken from the DC current.
+    """
+    loop = {}
+    if params.rest_gain is not None:
+        loop = {
+            "locked_bandwidth_mhz": model.bandwidth_hz(params) / 1e6,
+            "locked_phase_margin_deg": model.phase_margin_deg(params),
+            "locked_pump_gain_ua": params.rest_gain * 1e6,
+        }
     return {
         "locked_band": lock["band"],
         "locked_vctrl_v": lock["vctrl"],
         "locked_kvco_mhz_per_v": lock["kvco_hz_per_v"] / 1e6,
-        "locked_bandwidth_mhz": model.bandwidth_hz(params) / 1e6,
-        "locked_phase_margin_deg": model.phase_margin_deg(params),
+        **loop,
         "icp_up_ua": params.icp_up * 1e6,
         "icp_dn_ua": params.icp_down * 1e6,
         "reset_pulse_ps": params.reset_pulse * 1e12,
