@@ -65,7 +65,8 @@ def test_locked_reference_follows_feedback_after_the_release():
     print("reference on its grid to the releasing edge, then on the feedback edges, then stepped")
     timing = loop.settle_timing(0.2e-6, 0.1e-6)
     fb = timing.release_edge + 0.64e-9 + loop.T_REF * np.arange(50)
-    edges, stepped = loop.locked_reference(timing, fb, 0.2e-9, loop.PHASE_STEP)
+    edges, stepped, second = loop.locked_reference(timing, fb, 0.2e-9, loop.PHASE_STEP)
+    assert math.isinf(second)
     assert np.array_equal(edges[edges <= timing.release_edge], timing.grid[timing.grid <= timing.release_edge])
     after = edges[edges > timing.release_edge]
     assert after[0] == pytest.approx(fb[1] - 0.2e-9, abs=1e-18)
@@ -84,10 +85,10 @@ def test_locked_reference_skips_a_late_first_feedback_edge():
     fb = timing.release_edge + 0.5e-9 + loop.T_REF * np.arange(4)
     fb[0] += 165e-12
     for anchor in (-1, 1):
-        edges, _ = loop.locked_reference(timing, fb, 0.0, loop.PHASE_STEP, anchor)
+        edges, *_ = loop.locked_reference(timing, fb, 0.0, loop.PHASE_STEP, anchor)
         after = edges[edges > timing.release_edge]
         assert after[:2] == pytest.approx(fb[1:3], abs=1e-18)
-    edges, _ = loop.locked_reference(timing, fb, 0.0, loop.PHASE_STEP, anchor=0)
+    edges, *_ = loop.locked_reference(timing, fb, 0.0, loop.PHASE_STEP, anchor=0)
     assert edges[edges > timing.release_edge][0] == pytest.approx(fb[1] + 165e-12, abs=1e-18)
     with pytest.raises(SystemExit):
         loop.locked_reference(timing, fb[:1], 0.0, loop.PHASE_STEP)
@@ -123,7 +124,7 @@ def test_settling_sequence_on_the_model_agrees_with_the_model(kvco, first):
     print(f"the settling run's sequence with the model in place of the transistors, {kvco / 1e6:.0f} MHz/V")
     params, table = model_loop(kvco)
     run = loop.model_runner(params, table, first)
-    times, errors, step_edge, fb, first_error, _ = loop.settling_sequence(run, loop.settle_timing())
+    times, errors, step_edge, fb, first_error, *_ = loop.settling_sequence(run, loop.settle_timing())
     assert first_error == pytest.approx(first, abs=1e-15)
     agreement, locked = loop.model_agreement(params, table, times, errors, step_edge)
     print(f"agreement {agreement:.3f} %, locked error {locked * 1e12:.3f} ps")
@@ -136,7 +137,7 @@ def test_settling_sequence_on_the_model_takes_a_delayed_reference_and_an_early_f
     print("the reference 1.3 ns late at the PFD, as through the matched path, and the first edge 1.06 ns before it")
     params, table = model_loop()
     run = loop.model_runner(params, table, -1.06e-9, 1.3e-9)
-    times, errors, step_edge, fb, first_error, _ = loop.settling_sequence(run, loop.settle_timing())
+    times, errors, step_edge, fb, first_error, *_ = loop.settling_sequence(run, loop.settle_timing())
     assert first_error == pytest.approx(-1.06e-9, abs=1e-15)
     assert times[0] - loop.settle_timing().release_edge == pytest.approx(1.3e-9, abs=1e-15)
     agreement, _ = loop.model_agreement(params, table, times, errors, step_edge)
@@ -179,7 +180,7 @@ class FreeDivider:
 def test_settling_sequence_moves_its_divider_to_the_circuits_release(clock_edge, target):
     print(f"free-running clock edge at {clock_edge * 1e9:.1f} ns, the first feedback edge moved to {target * 1e12:+.0f} ps")
     runner = FreeDivider(clock_edge)
-    times, errors, step_edge, fb, first_error, _ = loop.settling_sequence(runner, loop.settle_timing(), release_target=target)
+    times, errors, step_edge, fb, first_error, *_ = loop.settling_sequence(runner, loop.settle_timing(), release_target=target)
     assert first_error == pytest.approx(target, abs=1e-15)
     # the later reference edges follow the feedback edges, and the step moves them by 100 ps
     assert np.allclose(errors[1:10], 0.0, atol=1e-15)
@@ -445,3 +446,87 @@ def test_stepped_guess_refuses_a_header_without_one_temperature(tmp_path, monkey
     monkeypatch.setattr(loop.spice, "run", fake_op([]))
     with pytest.raises(SystemExit):
         loop.stepped_guess(tmp_path, "body.spice", "* settings\n", -40)
+
+
+# second step of the settling run
+
+def test_settle_timing_adds_the_second_step_after_the_window():
+    print("settling timing with and without 1 us after a second step")
+    plain = loop.settle_timing()
+    stepped = loop.settle_timing(small_time=1e-6)
+    assert math.isinf(plain.second_at) and plain.second_step == 0.0
+    assert stepped.second_at == pytest.approx(plain.stop, abs=1e-18)
+    assert stepped.stop == pytest.approx(plain.stop + 1e-6, abs=1e-18)
+    assert stepped.second_step == loop.SMALL_STEP == 10e-12
+    assert stepped.step_at == plain.step_at
+
+
+def test_locked_reference_takes_the_second_step():
+    print("reference stepped 100 ps, then 10 ps more from the end of the window")
+    timing = loop.settle_timing(0.2e-6, 0.1e-6, 0.1e-6)
+    fb = timing.release_edge + 0.64e-9 + loop.T_REF * np.arange(80)
+    edges, stepped, second = loop.locked_reference(timing, fb, 0.2e-9, loop.PHASE_STEP)
+    after = edges[edges > timing.release_edge]
+    lead = fb[1 : after.size + 1] - 0.2e-9 - after
+    assert np.allclose(lead[after < stepped], 0.0, atol=1e-18)
+    assert np.allclose(lead[(after >= stepped) & (after < second)], loop.PHASE_STEP, atol=1e-18)
+    assert np.allclose(lead[after >= second], loop.PHASE_STEP + loop.SMALL_STEP, atol=1e-18)
+    assert second + loop.PHASE_STEP + loop.SMALL_STEP >= timing.second_at > second + loop.PHASE_STEP + loop.SMALL_STEP - loop.T_REF
+    assert np.all(np.diff(edges) > 0)
+    short = dataclasses.replace(timing, second_at=timing.stop + loop.T_REF)
+    with pytest.raises(SystemExit, match="second phase step"):
+        loop.locked_reference(short, fb, 0.2e-9, loop.PHASE_STEP)
+
+
+def test_second_step_keeps_the_first_steps_window_and_figure():
+    print("the model's own sequence with and without the second step")
+    params, table = model_loop()
+    run = loop.model_runner(params, table, 640e-12)
+    times, errors, step_edge, *_ = loop.settling_sequence(run, loop.settle_timing())
+    alone, locked = loop.model_agreement(params, table, times, errors, step_edge)
+    timing = loop.settle_timing(small_time=loop.SMALL_RESPONSE_TIME)
+    times, errors, step_edge, fb, first_error, _, second_edge = loop.settling_sequence(run, timing)
+    assert math.isfinite(second_edge)
+    assert errors[times >= second_edge - 1e-12][0] - errors[times < second_edge - 1e-12][-1] == pytest.approx(
+        loop.SMALL_STEP, abs=0.5e-12)
+    kept, kept_locked = loop.model_agreement(params, table, times, errors, step_edge, stop=second_edge)
+    assert kept == pytest.approx(alone, rel=1e-9)
+    assert kept_locked == pytest.approx(locked, abs=1e-18)
+    print(f"100 ps agreement {kept:.3f} % either way")
+    small, small_times, small_response = loop.small_step_agreement(params, table, times, errors, step_edge, second_edge)
+    print(f"small step agreement {small:.3f} % (0.255 % when written)")
+    assert small < 2
+    assert small_times[0] == pytest.approx(second_edge, abs=1e-15)
+    assert small_response[0] == pytest.approx(loop.SMALL_STEP, abs=0.5e-12)
+    floor, small_floor = loop.sequence_floor(params, table, first_error, 0.0, timing)
+    assert floor == pytest.approx(kept, rel=1e-9)
+    assert small_floor == pytest.approx(small, rel=1e-9)
+    assert loop.sequence_floor(params, table, first_error)[1] is None
+
+
+def test_small_step_agreement_sees_a_stronger_pump():
+    print("the model in place of the transistors with 40 % more pump gain than the model compared")
+    params, table = model_loop()
+    stronger = dataclasses.replace(params, icp_up=1.4 * params.icp_up, icp_down=1.4 * params.icp_down)
+    timing = loop.settle_timing(small_time=loop.SMALL_RESPONSE_TIME)
+    run = loop.model_runner(stronger, table, 640e-12)
+    times, errors, step_edge, *_, second_edge = loop.settling_sequence(run, timing)
+    honest, *_ = loop.small_step_agreement(stronger, table, times, errors, step_edge, second_edge)
+    weaker, *_ = loop.small_step_agreement(params, table, times, errors, step_edge, second_edge)
+    print(f"agreement {honest:.2f} % with the run's own gain, {weaker:.2f} % with the weaker one")
+    assert weaker > 2 * honest
+    assert weaker > 10
+
+
+def test_small_step_agreement_refuses_a_misplaced_second_edge():
+    print("second step's edge half a period off, and no cycles between the two steps")
+    params, table = model_loop()
+    timing = loop.settle_timing(small_time=loop.SMALL_RESPONSE_TIME)
+    run = loop.model_runner(params, table, 640e-12)
+    times, errors, step_edge, *_, second_edge = loop.settling_sequence(run, timing)
+    with pytest.raises(SystemExit, match="no paired edge"):
+        loop.small_step_agreement(params, table, times, errors, step_edge, second_edge + loop.T_REF / 2)
+    with pytest.raises(SystemExit, match="between the two steps"):
+        loop.small_step_agreement(params, table, times, errors, step_edge, step_edge + 3 * loop.T_REF)
+    with pytest.raises(SystemExit):
+        loop.small_step_agreement(params, table, times, errors, step_edge, math.inf)

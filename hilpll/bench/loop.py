@@ -39,6 +39,12 @@ LOCK_TIME = 0.8e-6
 # The step's error came within 5 ps in 0.88, 1.02 and 1.15 us at ff_cold, tt and ss_hot (clean-clone
 # CI run CI13), so 1.3 us leaves the last ten cycles after it at every corner.
 RESPONSE_TIME = 1.3e-6
+# At the end of that window the reference steps SMALL_STEP further and the run goes on for
+# SMALL_RESPONSE_TIME. Pulses of a few picoseconds past the reset pulse carry the pump's gain at rest,
+# where the 100 ps step's first cycles carry its DC current.
+SMALL_STEP = 10e-12
+SMALL_RESPONSE_TIME = 1.0e-6
+SMALL_BAND = 2e-12
 LOCKED_CYCLES = 10
 CHECK_CYCLES = 10
 LAST_CYCLES = 10
@@ -309,7 +315,10 @@ def paired(ref, fb):
 
 @dataclass(frozen=True)
 class SettleTiming:
-    """Reference grid, release request, releasing edge, pump enable, phase step and stop of a settling run."""
+    """Reference grid, release request, releasing edge, pump enable, phase step and stop of a settling run.
+
+    From SECOND_AT on the reference takes a second step of SECOND_STEP, in the sense of the first.
+    """
 
     grid: np.ndarray
     release: float
@@ -317,15 +326,22 @@ class SettleTiming:
     pump_on: float
     step_at: float
     stop: float
+    second_at: float = math.inf
+    second_step: float = 0.0
 
 
-def settle_timing(lock_time=LOCK_TIME, response_time=RESPONSE_TIME):
+def settle_timing(lock_time=LOCK_TIME, response_time=RESPONSE_TIME, small_time=0.0, small_step=SMALL_STEP):
+    """Timing of the settling sequence; a SMALL_TIME above zero adds the second step after the response window."""
     release_edge = FIRST_EDGE + RELEASE_EDGE * T_REF
     release = release_edge - REQUEST_LEAD
     step_at = release_edge + lock_time
     stop = step_at + response_time
+    second_at, second_step = math.inf, 0.0
+    if small_time > 0:
+        second_at, second_step = stop, small_step
+        stop = second_at + small_time
     grid = FIRST_EDGE + T_REF * np.arange(int((stop - FIRST_EDGE) / T_REF) + 1)
-    return SettleTiming(grid, release, release_edge, release - PUMP_LEAD, step_at, stop)
+    return SettleTiming(grid, release, release_edge, release - PUMP_LEAD, step_at, stop, second_at, second_step)
 
 
 def locked_reference(timing, fb_edges, ref_delay, step, anchor=-1):
@@ -335,7 +351,9 @@ def locked_reference(timing, fb_edges, ref_delay, step, anchor=-1):
     of the later reference edges: the divider's first edge after its release can come late (165 ps
     at ss_hot in the settling run), so the open loop's last edge is taken. Each later reference edge
     then reaches the PFD with its feedback edge, the releasing edge keeps its own first-edge error,
-    and the edges from STEP_AT on come STEP earlier. Returns the edges and the first stepped one.
+    the edges from STEP_AT on come STEP earlier and those from SECOND_AT on SECOND_STEP earlier
+    still. Returns the edges, the first stepped one and the first of the second step (infinite
+    without it).
     """
     following = fb_edges[fb_edges > timing.release_edge]
     if following.size < 2:
@@ -349,9 +367,12 @@ def locked_reference(timing, fb_edges, ref_delay, step, anchor=-1):
     stepped = shifted >= timing.step_at
     if not stepped.any() or stepped.all():
         raise SystemExit("the phase step falls outside the run")
-    shifted = shifted - np.where(stepped, step, 0.0)
+    second = shifted >= timing.second_at
+    if math.isfinite(timing.second_at) and not second.any():
+        raise SystemExit("the second phase step falls outside the run")
+    shifted = shifted - np.where(stepped, step, 0.0) - np.where(second, timing.second_step, 0.0)
     edges = np.concatenate([timing.grid[timing.grid <= timing.release_edge], shifted])
-    return edges, float(shifted[stepped][0])
+    return edges, float(shifted[stepped][0]), float(shifted[second][0]) if second.any() else math.inf
 
 
 def settling_sequence(run, timing, step=PHASE_STEP, release_target=None):
@@ -363,7 +384,8 @@ def settling_sequence(run, timing, step=PHASE_STEP, release_target=None):
     RELEASE_TARGET, RUN.delay_divider(seconds) moves the divider's edges between the two runs so that
     the first feedback edge after the release follows the releasing edge at the PFD by that target.
     Returns the paired times and errors, the first stepped edge at the PFD, the feedback edges, the
-    first-edge error at the release and what RUN gave besides.
+    first-edge error at the release, what RUN gave besides and the first edge of the second step at
+    the PFD (infinite without one).
     """
     open_stop = timing.release_edge + 4 * T_REF
     ref, fb, *_ = run(timing.grid[timing.grid < open_stop - T_REF / 2], timing.release, None, open_stop)
@@ -385,7 +407,7 @@ def settling_sequence(run, timing, step=PHASE_STEP, release_target=None):
         moved = (first - following[1] + DIVIDED_PERIOD / 2) % DIVIDED_PERIOD - DIVIDED_PERIOD / 2
         run.delay_divider(moved)
         fb = first + period * np.arange(following.size)
-    reference, stepped = locked_reference(timing, fb, ref_delay, step)
+    reference, stepped, second = locked_reference(timing, fb, ref_delay, step)
     ref, fb, *rest = run(reference, timing.release, timing.pump_on, timing.stop)
     times, errors = paired(ref[ref > timing.release_edge - T_REF / 2], fb)
     if release_target is not None and abs(errors[0] - release_target) > RELEASE_MATCH:
@@ -393,7 +415,7 @@ def settling_sequence(run, timing, step=PHASE_STEP, release_target=None):
             f"the settling run's first feedback edge came {errors[0] * 1e12:+.1f} ps from the releasing edge, "
             f"against the target of {release_target * 1e12:+.1f} ps"
         )
-    return times, errors, stepped + ref_delay, fb, float(errors[0]), rest
+    return times, errors, stepped + ref_delay, fb, float(errors[0]), rest, second + ref_delay
 
 
 def locked_response(times, errors, step_edge, count=LOCKED_CYCLES):
@@ -412,16 +434,29 @@ def resting_level(time, values, step_edge, count=LOCKED_CYCLES):
     return measure.window_mean(time, values, stop - count * T_REF, stop)
 
 
-def model_locked_response(params, table, step, cycles, lead):
-    """The model's response to STEP from its own locked error, after LEAD cycles in lock."""
-    response = model.simulate(params, table, lead + cycles, phase_step=step, step_cycle=lead)
+def model_locked_response(params, table, step, cycles, lead, later_steps=()):
+    """The model's response to STEP from its own locked error, after LEAD cycles in lock.
+
+    LATER_STEPS holds further (cycle, step) pairs, their cycles counted from the first stepped one.
+    """
+    later = [(lead + cycle, size) for cycle, size in later_steps]
+    response = model.simulate(params, table, lead + cycles, phase_step=step, step_cycle=lead, later_steps=later)
     errors = response.phase_error
     return errors[lead:] - float(np.mean(errors[lead - LOCKED_CYCLES : lead]))
 
 
-def model_agreement(params, table, times, errors, step_edge, step=PHASE_STEP):
-    """Largest difference of the model's response from the run's, both from their locked errors, in % of STEP."""
-    times, response, locked = locked_response(times, errors, step_edge)
+def before_edge(times, errors, edge):
+    """TIMES and ERRORS of the edges that come before EDGE, a quarter period's allowance kept."""
+    keep = times < edge - T_REF / 4
+    return times[keep], errors[keep]
+
+
+def model_agreement(params, table, times, errors, step_edge, step=PHASE_STEP, stop=math.inf):
+    """Largest difference of the model's response from the run's, both from their locked errors, in % of STEP.
+
+    Only the edges before STOP, the second step's first edge, are compared.
+    """
+    times, response, locked = locked_response(*before_edge(times, errors, stop), step_edge)
     cycles = int(round((times[-1] - times[0]) * F_REF)) + 2
     modelled = model_locked_response(params, table, step, cycles, int(LOCK_TIME * F_REF))
     agreement = model.model_error_pct(times, response, modelled, step)
@@ -435,6 +470,46 @@ def model_agreement(params, table, times, errors, step_edge, step=PHASE_STEP):
         flush=True,
     )
     return agreement, locked
+
+
+def small_step_agreement(params, table, times, errors, step_edge, second_edge, step=PHASE_STEP, small=SMALL_STEP):
+    """Largest difference of the two responses to the second step, from its edge on, in % of SMALL.
+
+    The run and the model from lock both take STEP and then, at SECOND_EDGE, SMALL more. Each
+    response to the second step is its error less its mean over the cycles before that step, where
+    the first step has left a tail: from the locked errors before the first step, the model's own
+    sequence read 14.7 % against itself with a 640 ps first edge (83 MHz/V), the release's tail, and
+    0.26 % this way. Returns the figure, and the run's times and response from the second step on.
+    """
+    times, response, _ = locked_response(times, errors, step_edge)
+    if not math.isfinite(second_edge):
+        raise SystemExit("the settling run took no second step")
+    second = int(round((second_edge - times[0]) * F_REF))
+    after = times >= second_edge - T_REF / 4
+    if not after.any() or int(round((times[after][0] - times[0]) * F_REF)) != second:
+        raise SystemExit(f"no paired edge at the second step, {second} cycles after the first")
+    before = response[~after]
+    if before.size < LOCKED_CYCLES or second < LOCKED_CYCLES:
+        raise SystemExit(f"{before.size} paired cycles between the two steps, at least {LOCKED_CYCLES} needed")
+    cycles = int(round((times[-1] - times[0]) * F_REF)) + 2
+    modelled = model_locked_response(params, table, step, cycles, int(LOCK_TIME * F_REF), [(second, small)])
+    resting = float(np.mean(before[-LOCKED_CYCLES:]))
+    model_resting = float(np.mean(modelled[second - LOCKED_CYCLES : second]))
+    run_response = response[after] - resting
+    agreement = model.model_error_pct(times[after], run_response, modelled[second:] - model_resting, small)
+
+    # report where the two differ most, and what the first step leaves at the second
+    cycle = np.rint((times[after] - times[0]) * F_REF).astype(int)
+    model_response = modelled[cycle] - model_resting
+    worst = int(np.argmax(np.abs(run_response - model_response)))
+    print(
+        f"small step agreement {agreement:.2f} %: largest difference {(times[after][worst] - second_edge) * 1e6:.3f} us "
+        f"after the second step, run {run_response[worst] * 1e12:.2f} ps against model "
+        f"{model_response[worst] * 1e12:.2f} ps; before it the run rests {resting * 1e12:+.2f} ps and the model "
+        f"{model_resting * 1e12:+.2f} ps from their locked errors",
+        flush=True,
+    )
+    return agreement, times[after], run_response
 
 
 def model_runner(params, table, first_delay, ref_delay=0.0):
@@ -819,27 +894,39 @@ def main(argv=None):
     # the whole transistor run's release. Its oscillator cannot be reset, so without the move its
     # first edge fell wherever its free-running phase put it.
     run = SettleRunner(ctx, preset, curve, float(lock["vctrl_port_f"]), state, check["ref_delay"])
-    times, errors, step_edge, fb, first_error, (time_axis, data) = timed(
-        ledger, "settling run", settling_sequence, run, settle_timing(), release_target=check["release_error"]
+    timing = settle_timing(small_time=SMALL_RESPONSE_TIME)
+    times, errors, step_edge, fb, first_error, (time_axis, data), second_edge = timed(
+        ledger, "settling run", settling_sequence, run, timing, release_target=check["release_error"]
     )
     print(
         f"first feedback edge after the release: {first_error * 1e12:+.1f} ps in the settling run, "
         f"{check['release_error'] * 1e12:+.1f} ps in the whole transistor run; reference at the PFD "
-        f"{(times[0] - settle_timing().release_edge) * 1e9:.3f} and {check['ref_delay'] * 1e9:.3f} ns after its source edge",
+        f"{(times[0] - timing.release_edge) * 1e9:.3f} and {check['ref_delay'] * 1e9:.3f} ns after its source edge",
         flush=True,
     )
+    longer = np.count_nonzero(time_axis >= timing.second_at)
+    print(f"settling run: {longer} of {time_axis.size} time points after the second step's window opens", flush=True)
     save_settling(ctx.folder, times, errors, time_axis, data["vctrl"])
     ratio = check["f_tank"] / float(lock["f_hz"])
 
     # model against the settling run, and against the same sequence run on the model itself
     table = model.TuningTable(*curve)
-    agreement, locked = timed(ledger, "model", model_agreement, params, table, times, errors, step_edge)
+    agreement, locked = timed(ledger, "model", model_agreement, params, table, times, errors, step_edge, stop=second_edge)
+    small, small_times, small_response = timed(
+        ledger, "model", small_step_agreement, params, table, times, errors, step_edge, second_edge,
+        small=timing.second_step,
+    )
     # The matched reference path delays the releasing edge at the PFD past the fitted divider's first
     # edge, so the model takes the same delay, or its first edge would come before the release.
-    floor = timed(ledger, "model", sequence_floor, params, table, first_error, times[0] - settle_timing().release_edge)
+    floor, small_floor = timed(
+        ledger, "model", sequence_floor, params, table, first_error, times[0] - timing.release_edge, timing
+    )
 
-    step_times, response, _ = locked_response(times, errors, step_edge)
-    last = time_axis >= fb[-LAST_CYCLES - 1]
+    # the 100 ps step's figures keep its window, which ends where the second step starts
+    window_times, window_errors = before_edge(times, errors, second_edge)
+    window_fb = fb[fb < timing.second_at]
+    step_times, response, _ = locked_response(window_times, window_errors, step_edge)
+    last = (time_axis >= window_fb[-LAST_CYCLES - 1]) & (time_axis < timing.second_at)
 
     # pump bench's offset at the VCTRL where the run rests before its step, both read at the PFD's inputs
     resting_vctrl = resting_level(time_axis, data["vctrl"], step_edge)
@@ -861,18 +948,24 @@ def main(argv=None):
     print("errors of the judged cycles (ps): " + " ".join(f"{e * 1e12:+.1f}" for e in check["errors"][:-1]), flush=True)
     supply_ma = -np.trapezoid(data["supply"][last], time_axis[last]) / (time_axis[last][-1] - time_axis[last][0]) * 1e3
     figures = {
-        "phase_wander_ps": measure.phase_wander_pp(errors, LAST_CYCLES) * 1e12,
-        "freq_error_ppm": measure.frequency_error_ppm(fb, F_REF, LAST_CYCLES),
-        "freq_error_signed_ppm": measure.frequency_error_signed_ppm(fb, F_REF, LAST_CYCLES),
+        "phase_wander_ps": measure.phase_wander_pp(window_errors, LAST_CYCLES) * 1e12,
+        "freq_error_ppm": measure.frequency_error_ppm(window_fb, F_REF, LAST_CYCLES),
+        "freq_error_signed_ppm": measure.frequency_error_signed_ppm(window_fb, F_REF, LAST_CYCLES),
         "model_error_pct": agreement,
         "model_sequence_error_pct": floor,
+        "model_error_small_step_pct": small,
+        "model_sequence_error_small_step_pct": small_floor,
+        "small_step_first_error_ps": small_response[0] * 1e12,
+        "settle_small_step_2ps_us": settle_time(small_times, small_response, small_times[0], SMALL_BAND) * 1e6,
+        "small_step_final_error_ps": float(np.mean(errors[-LAST_CYCLES:])) * 1e12,
+        "small_step_wander_ps": measure.phase_wander_pp(errors, LAST_CYCLES) * 1e12,
         "release_error_ps": first_error * 1e12,
         "locked_error_ps": locked * 1e12,
         "settle_resting_error_ps": locked * 1e12,
         "settle_resting_vctrl_v": resting_vctrl,
         "settle_pump_error_ps": pump_error,
         "step_first_error_ps": response[0] * 1e12,
-        "final_phase_error_ps": float(np.mean(errors[-LAST_CYCLES:])) * 1e12,
+        "final_phase_error_ps": float(np.mean(window_errors[-LAST_CYCLES:])) * 1e12,
         "settle_5ps_us": settle_time(step_times, response + locked, step_times[0]) * 1e6,
         "vctrl_final_v": float(np.mean(data["vctrl"][last])),
         "settle_supply_ma": supply_ma,
@@ -900,9 +993,12 @@ def main(argv=None):
         "divider_latency_ps": check["latency"] * 1e12,
     }
     print(
-        "lock figures (phase_wander_ps, freq_error_ppm) come from the last 10 cycles of the settling run; "
-        "model_error_pct compares the settling run's response to its 100 ps step, from its locked error, with "
-        "the model's; transistor_* figures come from the ten whole transistor cycles, a count and sign check",
+        "lock figures (phase_wander_ps, freq_error_ppm) come from the last 10 cycles of the 100 ps step's window, "
+        "before the second step; model_error_pct compares the settling run's response to its 100 ps step, from its "
+        "locked error, with the model's over that window; model_error_small_step_pct compares the two responses "
+        f"to the second step of {SMALL_STEP * 1e12:g} ps, each from its level over the 10 cycles before that step, "
+        "as a share of it; small_step_* figures come from the last 10 cycles of the whole settling run; "
+        "transistor_* figures come from the ten whole transistor cycles, a count and sign check",
         flush=True,
     )
     print(
@@ -920,16 +1016,21 @@ def main(argv=None):
     return 0
 
 
-def sequence_floor(params, table, first_error, ref_delay=0.0):
+def sequence_floor(params, table, first_error, ref_delay=0.0, timing=None):
     """The model's agreement with itself when it runs the settling run's own sequence.
 
     The reference reaches the PFD REF_DELAY after its source edge and the divider's first edge
     follows it by FIRST_ERROR, as in the run, so this is the part of model_error_pct that the
-    sequence and the metric make without any model error.
+    sequence and the metric make without any model error. Returns that and the same for the second
+    step of TIMING (None without one).
     """
+    timing = settle_timing() if timing is None else timing
     run = model_runner(params, table, first_error, ref_delay)
-    times, errors, step_edge, *_ = settling_sequence(run, settle_timing())
-    return model_agreement(params, table, times, errors, step_edge)[0]
+    times, errors, step_edge, *_, second_edge = settling_sequence(run, timing)
+    floor = model_agreement(params, table, times, errors, step_edge, stop=second_edge)[0]
+    if not math.isfinite(second_edge):
+        return floor, None
+    return floor, small_step_agreement(params, table, times, errors, step_edge, second_edge, small=timing.second_step)[0]
 
 
 def full_loop(ctx, lock, vctrl, state, fitted, capacitors):
@@ -946,7 +1047,7 @@ def full_loop(ctx, lock, vctrl, state, fitted, capacitors):
     timing = SettleTiming(grid, release_edge - REQUEST_LEAD, release_edge, release_edge - REQUEST_LEAD - PUMP_LEAD,
                           release_edge + LOCK_TIME, grid[-1])
     # the ten-cycle run's pump moves its later edges, so its second edge sets the grid
-    reference, stepped = locked_reference(timing, check["fb"], check["ref_delay"], PHASE_STEP, anchor=1)
+    reference, stepped, _ = locked_reference(timing, check["fb"], check["ref_delay"], PHASE_STEP, anchor=1)
     full = transistor_check(ctx, band, vctrl, state, capacitors, cycles, "full", reference)
     times, errors, fb = full["times"], full["errors"], full["fb"]
     np.savetxt(
