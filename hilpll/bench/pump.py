@@ -54,8 +54,9 @@ ICP_LEVEL = 0.9
 # with the net charge of each group's last cycle read against its offset at the PFD's inputs
 REST_OFFSETS_PS = (-50.0, -40.0, -30.0, -20.0, -10.0, 0.0, 10.0, 20.0, 30.0, 40.0, 50.0)
 REST_CYCLES = 3
-# The source offsets are 10 ps apart, and their edges read at the PFD's inputs lie 9.9 to 10.1 ps
-# apart, since each crossing is interpolated between time points; a pair under 10.5 ps passes.
+# The source offsets are 10 ps apart, and read at the PFD's inputs they lay 9.88 to 10.17 ps apart
+# (runs RG1 and RG2), since each crossing is interpolated between time points; a pair under 10.5 ps
+# passes.
 REST_SPAN = 10.5e-12
 # Against 50 ps steps the gain moved by at most 0.6 % with steps of 100 ps to 3.2 ns (ff_cold at 0.891
 # and 1.4 V, tt at 0.4, 0.854 and 1.4 V, ss_hot at 0.917 V; runs RG2). The edges' breakpoints bound
