@@ -609,6 +609,7 @@ def test_gain_figures_in_both_orders(order):
 
 
 def test_gain_figures_refuse_no_rows():
+    print("gain figures of no rows")
     with pytest.raises(ValueError):
         bench.gain_figures([])
 

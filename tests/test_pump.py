@@ -215,6 +215,7 @@ def test_gain_at_zero_refuses_garbled_input(offsets, charges, reason):
 
 
 def test_rest_stimulus_groups_follow_the_lead():
+    print("offsets of the gain at rest: four lead cycles, then three cycles an offset")
     offsets, last = pump.rest_stimulus()
     assert len(offsets) == pump.LEAD_CYCLES + pump.REST_CYCLES * len(pump.REST_OFFSETS_PS)
     assert offsets[: pump.LEAD_CYCLES] == [0.0] * pump.LEAD_CYCLES
@@ -269,6 +270,7 @@ def test_rest_gain_refuses_a_reversed_pump(monkeypatch):
 
 
 def test_cycle_charge_refuses_a_short_run():
+    print("charge of cycle 5 from a run of three cycles")
     time = np.linspace(0, pump.FIRST_EDGE + 3 * pump.T_REF, 100)
     with pytest.raises(spice.SimulationError):
         pump.cycle_charge(time, np.zeros(time.size), 5)
@@ -302,6 +304,7 @@ def test_dc_current_is_the_mean_of_up_and_down(tmp_path):
 
 
 def test_dc_current_refuses_a_wrong_sign_and_a_missing_sweep(tmp_path):
+    print("down current of the wrong sign, and no sweep files")
     sweep_files(tmp_path, lambda out: 200e-6 - 10e-6 * out, lambda out: 180e-6 + 10e-6 * out)
     with pytest.raises(spice.SimulationError, match="wrong sign"):
         pump.dc_current(tmp_path, 0.5)
@@ -318,5 +321,6 @@ def test_ratio_extremes_in_both_orders(order):
 
 @pytest.mark.parametrize("ratios", [{}, {0.4: 1.0, 0.9: float("nan")}, {0.4: 1.0, 0.9: 0.0}, {0.4: -1.2}])
 def test_ratio_extremes_refuse_a_missing_or_garbled_ratio(ratios):
+    print(f"gain ratios {ratios!r}")
     with pytest.raises(ValueError):
         pump.ratio_extremes(ratios)
