@@ -225,13 +225,26 @@ def test_rest_stimulus_groups_follow_the_lead():
         assert offsets[cycle - pump.REST_CYCLES + 1 : cycle + 1] == [offset * 1e-12] * pump.REST_CYCLES
 
 
-def rest_run(gain, zero, vdd=1.8):
+@pytest.mark.parametrize("centre, expected", [(-22.6e-12, (-40, -30, -20, -10, 0)), (14.6e-12, (-10, 0, 10, 20, 30))])
+def test_rest_offsets_centre_on_the_grid(centre, expected):
+    print(f"five rest offsets around {centre * 1e12:+.1f} ps")
+    assert pump.rest_offsets_ps(centre) == pytest.approx(expected)
+    assert pump.rest_offsets_ps() == pump.REST_OFFSETS_PS
+
+
+def test_rest_offsets_refuse_a_garbled_centre():
+    print("rest offsets around a centre that is no number")
+    with pytest.raises(ValueError, match="centre"):
+        pump.rest_offsets_ps(float("nan"))
+
+
+def rest_run(gain, zero, vdd=1.8, centre=None):
     """A stand-in for the rest gain's transient: edges at the PFD and filter levels cycle by cycle.
 
     Each group's last cycle puts -GAIN (offset - ZERO) on the filter at its REF edge, and the cycles
     before it in the group put 3 fC more, as an unsettled dump node would.
     """
-    offsets, last = pump.rest_stimulus()
+    offsets, last = pump.rest_stimulus(centre)
 
     def run(ctx, fb_offsets, vctrl, name, max_step=pump.MAX_STEP, release=None):
         assert fb_offsets == offsets and release == pump.REST_RELEASE
@@ -260,6 +273,15 @@ def test_rest_gain_reads_each_groups_last_cycle(monkeypatch, gain, zero):
     found_zero, found_gain = pump.rest_gain(ctx, 0.9)
     assert found_gain == pytest.approx(gain, rel=0.01)
     assert found_zero == pytest.approx(zero, abs=0.1e-12)
+
+
+def test_rest_gain_near_a_known_centre(monkeypatch):
+    print("rest gain of a stand-in run over five offsets around its zero")
+    monkeypatch.setattr(pump, "run_transient", rest_run(300e-6, -21.0e-12, centre=-19.0e-12))
+    ctx = SimpleNamespace(corner=SimpleNamespace(vdd=1.8))
+    found_zero, found_gain = pump.rest_gain(ctx, 0.9, centre=-19.0e-12)
+    assert found_gain == pytest.approx(300e-6, rel=0.01)
+    assert found_zero == pytest.approx(-21.0e-12, abs=0.1e-12)
 
 
 def test_rest_gain_refuses_a_reversed_pump(monkeypatch):

@@ -41,9 +41,10 @@ LOCK_TIME = 0.8e-6
 RESPONSE_TIME = 1.3e-6
 # At the end of that window the reference steps SMALL_STEP further and the run goes on for
 # SMALL_RESPONSE_TIME. Pulses of a few picoseconds past the reset pulse carry the pump's gain at rest,
-# where the 100 ps step's first cycles carry its DC current.
+# where the 100 ps step's first cycles carry its DC current. The response peaks about 0.3 us after the
+# step and settles within 2 ps in about 0.55 us, so 0.8 us holds both.
 SMALL_STEP = 10e-12
-SMALL_RESPONSE_TIME = 1.0e-6
+SMALL_RESPONSE_TIME = 0.8e-6
 SMALL_BAND = 2e-12
 LOCKED_CYCLES = 10
 CHECK_CYCLES = 10

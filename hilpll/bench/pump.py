@@ -13,9 +13,10 @@ from hilpll.bench.stimulus import EDGE_TIME, F_REF, T_REF, clock_points, pwl, st
 
 FIRST_EDGE = 2e-9
 MAX_STEP = 50e-12
-# Between pulses the offset runs take 200 ps steps, which moved the error by under 0.1 ps against
-# 50 ps steps (seed 15 at 1.3 V) at 60 % of the cost.
-OFFSET_STEP = 200e-12
+# Between pulses the offset runs take 1.6 ns steps, the rest gain's, which moved the error by under
+# 0.05 ps against 200 ps steps (tt at 0.4 and 0.9 V, nominal and seed 7) with 11 % fewer time points;
+# 200 ps steps had moved it by under 0.1 ps against 50 ps steps.
+OFFSET_STEP = 1.6e-9
 OFFSETS_PS = (-45.0, -15.0, 15.0, 45.0)
 LEAD_CYCLES = 4
 # The dump node takes several cycles to settle after each change of offset, most at the ends of
@@ -53,6 +54,10 @@ ICP_LEVEL = 0.9
 # Gain at rest: FB offsets 10 ps apart across the zero, each held for three cycles after the lead,
 # with the net charge of each group's last cycle read against its offset at the PFD's inputs
 REST_OFFSETS_PS = (-50.0, -40.0, -30.0, -20.0, -10.0, 0.0, 10.0, 20.0, 30.0, 40.0, 50.0)
+# Where the level's zero is known from its offset run, five offsets of the same 10 ps grid around it
+# serve, which halves the run.
+REST_NEAR_PS = (-20.0, -10.0, 0.0, 10.0, 20.0)
+REST_GRID_PS = 10.0
 REST_CYCLES = 3
 # The source offsets are 10 ps apart, and read at the PFD's inputs they lay 9.88 to 10.17 ps apart
 # (runs RG1 and RG2), since each crossing is interpolated between time points; a pair under 10.5 ps
@@ -356,12 +361,23 @@ def gain_at_zero(offsets, charges, span=REST_SPAN):
     return float(offsets[k] + charges[k] * width / drop), float(drop / width)
 
 
-def rest_stimulus():
+def rest_offsets_ps(centre=None):
+    """FB offsets in ps of the gain at rest: the whole sweep, or five on its grid around CENTRE (s)."""
+    if centre is None:
+        return REST_OFFSETS_PS
+    if not math.isfinite(centre):
+        raise ValueError(f"the centre of the rest offsets is {centre!r}")
+    base = REST_GRID_PS * round(centre * 1e12 / REST_GRID_PS)
+    return tuple(base + offset for offset in REST_NEAR_PS)
+
+
+def rest_stimulus(centre=None):
     """FB offsets cycle by cycle for the gain at rest, and the last cycle of each offset's group."""
+    chosen = rest_offsets_ps(centre)
     offsets = [0.0] * LEAD_CYCLES
-    for offset in REST_OFFSETS_PS:
+    for offset in chosen:
         offsets += [offset * 1e-12] * REST_CYCLES
-    last = LEAD_CYCLES + REST_CYCLES * np.arange(1, len(REST_OFFSETS_PS) + 1) - 1
+    last = LEAD_CYCLES + REST_CYCLES * np.arange(1, len(chosen) + 1) - 1
     return offsets, [int(cycle) for cycle in last]
 
 
@@ -373,13 +389,14 @@ def cycle_charge(time, charge, cycle):
     return float(np.interp(start + T_REF, time, charge) - np.interp(start, time, charge))
 
 
-def rest_gain(ctx, vctrl, name=None, max_step=REST_STEP):
+def rest_gain(ctx, vctrl, name=None, max_step=REST_STEP, centre=None):
     """Zero-charge offset (s) and gain (A) of the PFD and pump near zero offset, with the filter held near VCTRL.
 
-    REF and FB drive the PFD through their source resistors, as in the static phase error runs.
+    REF and FB drive the PFD through their source resistors, as in the static phase error runs. With
+    CENTRE, the level's zero from its offset run, only the five offsets around it are driven.
     """
     name = name or f"pump_rest_{level_name(vctrl)}"
-    offsets, last = rest_stimulus()
+    offsets, last = rest_stimulus(centre)
     time, columns = run_transient(ctx, offsets, vctrl, name, max_step, REST_RELEASE)
     charge = filter_charge(columns)
 
@@ -557,10 +574,10 @@ def main(argv=None):
     # gain at rest over the levels and at the lock point, against the DC current there
     rest = {}
     for level in VCTRL_LEVELS:
-        print(f"driving FB through {len(REST_OFFSETS_PS)} offsets near rest, filter at {level:.2f} V", flush=True)
-        rest[level_name(level)] = (level, *rest_gain(ctx, level))
+        print(f"driving FB through {len(REST_NEAR_PS)} offsets near rest, filter at {level:.2f} V", flush=True)
+        rest[level_name(level)] = (level, *rest_gain(ctx, level, centre=errors[level] * 1e-12))
     print("driving FB through the same offsets, filter at the lock point", flush=True)
-    rest["lock"] = (vctrl, *rest_gain(ctx, vctrl, "pump_rest_lock"))
+    rest["lock"] = (vctrl, *rest_gain(ctx, vctrl, "pump_rest_lock", centre=lock_error * 1e-12))
     ratios = {}
     for key, (level, zero, gain) in rest.items():
         ratio = gain / dc_current(ctx.folder, level)
