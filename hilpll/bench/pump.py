@@ -13,8 +13,8 @@ from hilpll.bench.stimulus import EDGE_TIME, F_REF, T_REF, clock_points, pwl, st
 
 FIRST_EDGE = 2e-9
 MAX_STEP = 50e-12
-# Between pulses the offset runs take 1.6 ns steps, the rest gain's, which moved the error by under
-# 0.05 ps against 200 ps steps (tt at 0.4 and 0.9 V, nominal and seed 7) with 11 % fewer time points;
+# Between pulses the offset runs take 1.6 ns steps, the rest gain's, which moved the error by at most
+# 0.051 ps against 200 ps steps (tt at 0.4 and 0.9 V, nominal and seed 7) with 11 % fewer time points;
 # 200 ps steps had moved it by under 0.1 ps against 50 ps steps.
 OFFSET_STEP = 1.6e-9
 OFFSETS_PS = (-45.0, -15.0, 15.0, 45.0)
