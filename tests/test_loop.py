@@ -530,3 +530,37 @@ def test_small_step_agreement_refuses_a_misplaced_second_edge():
         loop.small_step_agreement(params, table, times, errors, step_edge, step_edge + 3 * loop.T_REF)
     with pytest.raises(SystemExit):
         loop.small_step_agreement(params, table, times, errors, step_edge, math.inf)
+
+
+def stand_in_runs(monkeypatch, first_log):
+    """spice.run that fails once with FIRST_LOG in the run's log, and a warm guess that names its temperature."""
+    calls = []
+
+    def run(text, folder, name, timeout=None, stops=False):
+        calls.append((folder / "settings.spice").read_text())
+        if len(calls) == 1:
+            (folder / f"{name}.log").write_text(first_log)
+            raise loop.spice.SimulationError("first run failed")
+        return "log"
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop, "warm_guess", lambda folder, body, settings, temp=27, name="": f"* guess at {temp:g} C\n")
+    return calls
+
+
+def test_run_converging_retries_at_27_c_from_the_body_op(tmp_path, monkeypatch):
+    print("settling deck at 27 C whose first iteration met a singular matrix")
+    (tmp_path / "settle.spice").write_text("deck")
+    calls = stand_in_runs(monkeypatch, "Warning: singular matrix:  check node xmonitor.sense\n")
+    _, used = loop.run_converging(tmp_path, "settle.spice", "* settings\n", "settle_body.spice", 27)
+    assert len(calls) == 2
+    assert used == "* settings\n* guess at 27 C\n"
+    assert calls[1] == used
+
+
+def test_run_converging_raises_on_another_error(tmp_path, monkeypatch):
+    print("settling deck at 27 C that stops for a reason other than its operating point")
+    (tmp_path / "settle.spice").write_text("deck")
+    stand_in_runs(monkeypatch, "Error: unknown subckt\n")
+    with pytest.raises(loop.spice.SimulationError):
+        loop.run_converging(tmp_path, "settle.spice", "* settings\n", "settle_body.spice", 27)

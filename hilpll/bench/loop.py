@@ -109,8 +109,8 @@ DECKS = (
     "bias_op.spice",
 )
 # What ngspice prints when neither gmin nor source stepping nor the transient operating point
-# converges, or when its first Newton iteration met a singular matrix (the settling run at ff_cold,
-# node xmonitor.sense, before gmin stepping recovered)
+# converges, or when its first Newton iteration met a singular matrix (the settling run at ff_cold
+# and at tt, node xmonitor.sense, before gmin stepping recovered)
 NO_OPERATING_POINT = re.compile(r"DC solution failed|Transient op failed|simulation\(s\) aborted|singular matrix")
 # The kit poly resistor's body overflows ("out of range for ^") when gmin stepping wanders far
 # from the answer; ngspice clips it and goes on, but the runner stops on it, so the run starts again
@@ -270,9 +270,10 @@ def nodeset_lines(state, source):
 
 
 def run_converging(folder, deck, settings_text, body, temp, timeout=3 * 3600):
-    """Run DECK; where its operating point fails at a corner off 27 C, rerun once from a stepped guess.
+    """Run DECK; where its operating point fails, rerun once from a guess.
 
-    Returns the log and the settings the run used.
+    At 27 C the guess is the body's own operating point, found by a plain op; off 27 C it is stepped
+    from the 27 C one. Returns the log and the settings the run used.
     """
     (folder / "settings.spice").write_text(settings_text)
     stem = deck.split(".")[0]
@@ -280,10 +281,17 @@ def run_converging(folder, deck, settings_text, body, temp, timeout=3 * 3600):
         return spice.run((folder / deck).read_text(), folder, f"{stem}_run", timeout=timeout), settings_text
     except spice.SimulationError:
         log = (folder / f"{stem}_run.log").read_text(errors="replace")
-        if temp == 27 or not (NO_OPERATING_POINT.search(log) or OVERFLOW_IN_SEARCH.search(log)):
+        if not (NO_OPERATING_POINT.search(log) or OVERFLOW_IN_SEARCH.search(log)):
             raise
-    print(f"{deck}: no clean operating point at {temp:g} C; starting again from the 27 C one", flush=True)
-    settings_text += stepped_guess(folder, body, settings_text, temp)
+    if temp == 27:
+        # The open settling run at tt met a singular matrix at xmonitor.sense in its transient's first
+        # iteration (runs CI23 and H1). A plain op of the same body converges without it, and from
+        # its levels the transient starts on the same solution (supply current within 1e-11 A).
+        print(f"{deck}: no clean operating point at 27 C; starting again from the body's own op", flush=True)
+        settings_text += warm_guess(folder, body, settings_text)
+    else:
+        print(f"{deck}: no clean operating point at {temp:g} C; starting again from the 27 C one", flush=True)
+        settings_text += stepped_guess(folder, body, settings_text, temp)
     (folder / "settings.spice").write_text(settings_text)
     return spice.run((folder / deck).read_text(), folder, f"{stem}_run", timeout=timeout), settings_text
 
