@@ -1350,3 +1350,94 @@ sign, keeps the whole path. A second reader with no part in the repair of S1 rea
 and the runs TR1 to TR4 and ran the tests of the VCO and power-up benches (cases S10 to S14). With mismatch seeds the matched path's early bound at ss_hot reaches
 -452.3 ps (RM10), inside the architecture's 0.5 ns; the logic document's 0.42 ns is without
 mismatch.
+
+The pump's gain at rest
+-----------------------
+
+The loop model took the pump's gain as its DC current. The case below came after the landing of
+the trim DAC, and its benches are built; the circuit's repair is not merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 6 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y1
+     - Near rest the PFD and pump gave 1.27 to 1.80 times the DC current per picosecond of
+       offset, so the bandwidth read 3.2 MHz at ff_cold.
+     - high
+     - Open; attempts in the design notes.
+     - ``pump_rest_gain_ratio`` rows, ``bandwidth``, ``model_agreement_small_step``.
+
+Review of the make-before-break pump
+------------------------------------
+
+One attempt at Y1 (605657d, not merged) steered each current with a pair of one type driven
+make-before-break, raised the dump amplifiers' output stage to L 2 um and put a two-inverter delay
+in the PFD's reset path. One reader with no part in it ran the block benches, the pump bench's
+offset function at the corners and crossings, the dump and replica loops' gain, the standby
+leakage and the model bench's run at 105 C at ff_cold, against the parent. The cases stand for the
+next attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 6 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - With the pump tri-stated and its bias off, the PMOS-only dump switch let the up source's
+       drain float to 1.57 to 1.71 V at ff, 1.89 V and 105 C, and the 60 um output switch leaked 7 to
+       26 nA into VCTRL (parent 0.02 nA). The model bench's run at 105 C read a droop of 656 mV in
+       1 ms and missed ``wake_freq_error`` at ff_cold with 0.840 %.
+     - high
+     - Not merged. Output switches at L 0.3 um leak under 0.01 nA there (probe G24) but need the
+       charge balance found again.
+     - The model bench's run at 105 C at every corner and at ff_hot_low; the pump block bench's
+       ``standby_unbiased_leak_worst_na``.
+   * - X2
+     - At ss_cold the nominal static phase error reached -44.69 ps at 1.0 V (parent +4.57 ps): each
+       single-type switch conducts only past its own threshold, and the two thresholds move apart
+       at ss and -40 C.
+     - high
+     - Not merged. Switches that conduct for equal time at every corner and crossing.
+     - The pump bench's offsets over 0.4 to 1.4 V at ss_cold and ff_hot_low.
+   * - X3
+     - The pairs did not overlap. The delayed copy came from the PFD's complement output, which
+       drove less gate and led by 43 to 59 ps, so each hand-over held a gap of 11 to 25 ps, and
+       the stated figures rested on it. With a true overlap the error at 0.9 V read -48.4, -61.8
+       and -79.0 ps at tt, ss_hot and ss_cold.
+     - medium
+     - Not merged. A true overlap bridged out to dump and moved the error with the dump's offset
+       (runs G22, G23).
+     - A pump transient that prints each pair's overlap and gap from the switch currents.
+   * - X4
+     - The dump loop's phase margin fell to 21 to 55 degrees with the L 2 um stage, and a 10 uA step
+       drawn from dump rang at about 50 MHz with 81 to 99 % overshoot.
+     - medium
+     - Not merged. 20 pF on dump gives 60 degrees or more at tt and ff_cold (G22).
+     - Dump loop gain over 0.4 to 1.4 V at every corner and crossing.
+   * - X5
+     - At tt the nominal dip moved to 0.95 V (-15.28 ps), which the mismatch samples did not run;
+       it was the worst level in 9 of 20 seeds.
+     - low
+     - Not merged. The samples' levels follow the sweep of the design they run.
+     - The pump bench's 20 samples at tt.
+   * - X6
+     - Within 4 ps of rest the pump gave 0.80 times its DC current at ss_hot and 0.9 V.
+     - low
+     - The model bench takes the gain at rest at each lock point (merged).
+     - ``bandwidth`` and ``phase_margin`` at ss_hot.
+
+The reader found the rest sound: the stated nominal worst figures reproduced, the currents matched
+within 0.12 % with headroom at ss_cold, the enable's charge was -0.66 to -3.0 fC, the replica
+loop's margins were unchanged and the PFD held its outputs low in reset. Not run by the reader: the
+pump bench's spur, the noise and jitter benches, the loop bench, the model bench at 27 C and mismatch
+away from tt.

@@ -210,6 +210,14 @@ transistor loop remains a make target (`make lock-full`).
   LB5; +4.9 ps in LB9), at tt -94.6 ps against -93.4 ps (run LB6) and at ff_cold +92.9 ps against
   +92.7 ps (run LB8). The model's own run of the sequence differs from the model by 0.22, 0.01 and
   0.30 % of the step at tt, ss_hot and ff_cold, against 2.43, 2.25 and 2.42 % with the old release.
+- **Open settling run at tt stopped on a singular matrix.** In CI23 and again in H1 the open
+  settling run at tt met a singular matrix at xmonitor.sense in its transient's first iteration;
+  dynamic gmin stepping then converged, but the runner stops on the message, so every loop row had
+  no value at tt. At corners off 27 C the bench already starts such a run again from the 27 C
+  levels, and at 27 C it gave up. Fix: at 27 C the run starts again once from the body's own
+  operating point, found by a plain op, which converges without the message; from its levels the
+  transient starts on the same solution, with the supply current within 1e-11 A of the first run
+  (H1's deck cut to 2 ns). With it the loop bench at tt ran through and met every row but the second step's (J1).
 
 ## Loop model
 
@@ -330,6 +338,24 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   decks in CI18, about 10 to 12 CPU min more a corner against an aim of 3. The two all-transistor
   runs to 305 ns cost most of it. They grew with the wake's length, and no equal cut has been
   found. The model bench's run at 105 C now takes 15 to 17 CPU min, so its time-out is 45 min.
+- **Bandwidth from the pump's DC current.** The linear loop took the pump's DC current at each lock
+  point, while near rest the PFD and pump put up to 1.8 times that charge on the filter per
+  picosecond of offset (PFD and charge pump, gain at rest). Over a 100 ps step the extra gain
+  averages out, so the settling run's 100 ps comparison did not show it. Fix: the pump bench prints
+  the gain at rest, the charge per second of offset through the zero from offsets 10 ps apart, at
+  its levels and its lock point against the DC current there (rows `pump_rest_gain_ratio_high` and
+  `_low` of the project's own, 0.75 to 1.15, the bounds that keep the bandwidth window at ff_cold's
+  highest and ss_hot's lowest point); the model bench runs the same measurement at each lock
+  point's VCTRL, and its linear part takes that gain for the bandwidth, crossover, phase margin and
+  the jitter's loop shaping, while the edge-by-edge part keeps the DC currents; and the settling
+  run takes a second reference step of 10 ps after its 100 ps step's window, compared with the
+  model over the same two steps (`model_agreement_small_step`, within 20 %). On the pump as it
+  stands the bandwidth reads 2.621 MHz at tt and 3.211 MHz at ff_cold, and the small step 28.9 % at
+  ff_cold (runs RG6, RG5, RG7). The gain run holds the PFD in reset until 1 ns through a kit
+  resistor, because a flop that left the operating point set gave a 1.3 ns pulse before the first
+  edge and moved the gain by 2.8 % from run to run (RG1). Each response to the second step is read
+  from its own level over the ten cycles before it, where the first step's slow tail still lies:
+  read from the locked level, the model against itself gave 14.7 %, and this way 0.26 % (RG7).
 
 ## Bias and LDO
 
@@ -1554,6 +1580,52 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   and -27.09 ps at the inputs. A level costs about 0.15 CPU min a seed
   (PH9's four levels took 14.8 CPU min over the 20 seeds, PH11's five 17.7), so the two added levels
   cost about 6 CPU min.
+- **Gain at rest 1.3 to 1.8 times the DC current (open).** Near rest each pump pulse lasts about
+  the PFD's reset pulse, and there the filter takes 1.27 to 1.80 times the DC current's charge per
+  picosecond of phase offset at worst (pump bench, runs RG3: 1.446, 1.272 and 1.796 at tt, ss_hot
+  and ff_cold), while the model took the DC current. With the gain at rest the model's bandwidth
+  reads 2.621 MHz at tt and 3.211 MHz at ff_cold against 2.2 (RG6, RG5). Two causes add. The
+  steering transmission gates are weak near mid-rail, since the regular PMOS has a threshold near
+  0.9 V, and both gates of a pair are off together while their drives cross at mid-swing. The
+  source's drain (about 0.2 pF) then charges up by 200 mV during each hand-over and gives that
+  charge to the filter over the next 100 ps or more (run G4 at ff_cold and 0.891 V: the up source's
+  drain idled at 0.928 V, rose to 1.13 V and stayed near 1.1 V through the pulse). Per path at tt
+  and 0.854 V, the up current gave 259 uA per picosecond of pulse width, 1.3 times its DC current,
+  and the down current 199 uA (G4). Second, the PFD's difference of pulse widths grows 1.13 to 1.25
+  times as fast as the offset near zero at ff_cold (G14): the both-high NAND sits on the flops'
+  outputs, and as the later output rises the NAND's falling output feeds back into it, so the later
+  pulse starts late. The attempts, each by a scratch offset sweep at the three corners:
+
+  | Attempt | Gain at rest against DC | Static phase error (ps) | Runs |
+  |---|---|---|---|
+  | PFD drivers four times stronger | 0.90 to 1.05 | +10 to past +50 | G2, G3 |
+  | Low-threshold devices in the transmission gates | 0.95 to 1.1 | +25 to past +50 | G5, G7 |
+  | Transmission gates driven make-before-break | 0.89, flat | past +50 | G6 |
+  | Single-type pairs, a delayed copy of the PFD's output through NOR and NAND gates | 0.83 to 1.25 | -33 to +18 | G9 |
+  | The same, dump amplifiers' output stage at L 2 um, switches sized | 0.86 to 1.26 | -24 to +16 | G11, G12, G15 |
+  | The same with a two-inverter delay in the PFD's reset path | 0.84 to 1.19 | -23 to +17 | G15, G16, H5, H11 |
+  | The same with the PFD's detect behind its own inverters, no delay | 0.79 to 1.12 | -25 to +18 | G18 to G20 |
+  | Single-type pairs with a true overlap and buffered gates | 0.72 to 1.07 | -18 to +25, past +50 with more overlap | G22, G23 |
+
+  The fifth and sixth rows were run further. With the reset delay (605657d) the loop bench met every
+  row at ss_hot and ff_cold (runs H2, H3: model agreement 5.27 and 3.28 %, the small step 15.71 and
+  7.31 %), the model bench gave 2.019 MHz at tt and 2.190 MHz at ff_cold (H4), the pump bench's
+  gain at rest 0.84 to 1.19 times the DC current (H5, H11), the 20 seeds at tt -20.98 to
+  +38.17 ps (G17) and the power-up bench met its rows (H7). A review by a reader with no part in it
+  (cases X1 to X6 in the design review) then found that the pairs did not overlap: the delayed copy
+  came from the PFD's complement output, which led by 43 to 59 ps because it drove less gate, so
+  each hand-over held a gap of 11 to 25 ps, and the figures above rest on it. With the pump
+  tri-stated and its bias off, the PMOS-only dump switch let the up source's drain float to 1.71 V
+  at ff, 1.89 V and 105 C, where the 60 um output switch with L 0.15 um leaks 7 to 26 nA over 0.4 to 1.4 V into
+  VCTRL (0.02 nA before), and the model bench's run at 105 C then missed `wake_freq_error` at
+  ff_cold with 0.840 %. The dump loop's phase margin fell to 21 degrees with the L 2 um stage (20 pF
+  on dump brings it back to 60 degrees or more at tt and ff_cold, G22), and at ss_cold the nominal error reached -44.69 ps
+  (the parent reads +4.57 ps). With a true overlap (the delayed copy taken from the output itself,
+  buffered gates, runs G22 and G23) the pairs bridge out and dump for the overlap, the dump's
+  systematic offset then sets the error, and more overlap moved it past +50 ps. Output switches at
+  L 0.3 um leak under 0.01 nA at ff and 105 C but move the error by about -100 ps at the same sizes
+  (probe G24). None of these was merged: the cells stay as they were, and the bandwidth, the gain
+  at rest and the small step stand in the pending list with these attempts.
 
 ## Logic
 
@@ -1905,6 +1977,15 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
   took 75.7 CPU min against CI21's 81.4, and the settling runs 20.7 against 29.1. The lock rows
   now read the loop without the glitches, and the model agreement moved by -2.65 to +0.27 % of the
   step, which the matched release and the cut together make (LB4 against LB5 holds the cut alone).
+- **CI time, the gain at rest and the second step.** The new measurements cost CPU time: the pump
+  bench's six gain-at-rest runs 1.3 CPU min a corner (J2, each run over the five offsets of its
+  10 ps grid around the level's zero, which halves the eleven-offset sweep that the model bench
+  keeps, since it knows no zero), the model bench's runs at each lock point's VCTRL 3.2 CPU min at
+  ss_hot (J3, nine runs), and the settling run's second step 0.8 us more of the settling run (the loop bench took 50.4 and 44.5 CPU min in all at tt and ss_hot on a loaded machine, J1 and J4, with its whole transistor run at 28.8 CPU min at tt against 16.75 in LB6). Against that, the
+  pump bench's offset runs take the gain run's 1.6 ns step between pulses, which moved the error by
+  at most 0.051 ps against 200 ps steps with 11 % fewer time points (tt at 0.4 and 0.9 V, nominal
+  and seed 7, run G25), and the second step's window is 0.8 us, against 1 us in RG7. No other cut
+  was found; the estimate is in the pending list (`ci-cpu-time`).
 
 ## Model and logic repairs
 
@@ -2034,6 +2115,36 @@ For a 10 ps step it agrees with the sampled linear loop within 0.1 ps on every c
 
 The runs that the README, these notes and the pending list name are listed here, newest first. Each clean-clone CI run is `.ci/run` in a fresh clone of the named commit.
 
+- J1 to J4: `signoff sim` of one bench on the bench branch of the gain at rest (0da9135, the cells
+  as landed), 2026-12-26, beside other runs (load 2 to 8 on 8 cores). J1: the loop bench at tt
+  (05:16 to about 06:20). J2: the pump bench at ss_hot with its 20 samples (`--samples 20 -j 2`, 05:16 to
+  05:38). J3: the model bench at ss_hot by hand (`python3 -m hilpll.bench.model --corner ss_hot`,
+  its own run only, 05:16 to 05:37). J4: the loop bench at ss_hot (05:24 to about 06:25).
+- H1 to H14: runs of the single-type pump attempt on branch pump, 2026-12-26, on a machine loaded
+  with 10 to 16 processes on 8 cores, so that several stopped at their benches' time limits. H1 to
+  H3: the loop bench at tt, ss_hot and ff_cold on 5bbebe6 (the cells of 605657d, 03:17 to about
+  04:40); tt stopped on the singular matrix of CI23. H4: the model bench at the three corners with
+  its runs at 105 C on 5bbebe6 (03:17 to 04:40); the runs at 105 C at tt and ff_cold and ss_hot's
+  own run passed their 45 min limit. H5: the pump bench at the three corners on 5bbebe6; ff_cold
+  passed its 20 min limit. H6: the pump bench's offset function over 0.4 to 1.4 V in 0.05 V steps
+  at tt, ss_hot and ff_cold on 293b8be's cells, by a script. H7: the power-up bench on 293b8be. H11:
+  the pump bench at ff_cold on 5069f38. H8 to H10 and H12 to H14 (the loop and model benches on
+  5069f38 and 6199897, and a second sweep) were stopped before their ends when the attempt was set
+  aside.
+- G1 to G25: scratch runs of the PFD and pump's gain at rest and of attempts at its repair,
+  2026-12-26 01:50 to 05:40, in /tmp, by scripts that call the pump bench's own deck
+  (`pump.transient_deck`) on copies of the cells, one ngspice thread a run, with the kit header
+  that the bench writes outside signoff. An offset sweep drives FB in groups of three (G1 to G9) or
+  five (G10 on) reference cycles, 10 ps apart from -50 to +50 ps, and reads the filter's net charge
+  over each group's last cycle (last two from G10) against the offset at the PFD's inputs. G4 and
+  G14 read the switch currents, drains and PFD edges of single cycles; G17 is the pump bench's 20
+  samples at tt on 605657d's cells (`signoff sim`, 02:52 to 03:10); G24 runs the standby deck of
+  the review's reader at ff, 1.89 V and 105 C.
+- RG1 to RG8: runs of the bench branch before its circuit attempts, 2026-12-26 01:52 to 02:56 (RG1
+  and RG2: the gain at rest against the time step at six points; RG3 and RG4: the pump bench at the
+  three corners on c28e3d8 and at ff_cold on e2da207; RG5: the model bench at ff_cold with its run
+  at 105 C on d6b8458 and e2da207; RG6: the model bench at tt by hand on e2da207; RG7: the loop
+  bench at ff_cold on e2da207 with a 1 us second window; RG8: the same on 330e195 for its CPU time).
 - CI23: `.ci/run` on a clean clone of 2f56a3f (2026-12-25 15:11 to 15:56, 8 cores, empty HOME),
   SIGNOFF FAIL: 651 tests passed; the loop bench at tt stopped, the start offset missed at ss_hot,
   the logic bench failed one case and so its three faults could not be judged; the LDO and bias

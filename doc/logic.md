@@ -269,7 +269,11 @@ the model's VCTRL with 0.4 and 1.4 V. The run stops with an error on `cal_fail`,
 on a band that the survey did not measure and when no lock comes within 12500 REF cycles. The
 bench prints `cold_start_us`, from the reset release to `locked`, which the row takes, and
 `cold_start_phase_us`, from the reset release to the feedback edge after which the phase error
-stays under 5 ps. Each is the latest of the three targets. Note that the lock flag follows the
+stays within 5 ps of the loop's locked phase error, that is of its static phase error. The model's
+locked error comes from its pump currents' DC mismatch alone, a fraction of a picosecond
+(`reset_offset_worst_ps` of the model bench), so the bench reads the 5 ps against the reference
+edge; the transistor loop rests at its own static phase error instead, within +-40 ps by the
+specification. Each figure is the latest of the three targets. Note that the lock flag follows the
 sequence alone as long as the first two acquire windows are good (36.864 us at 4.00 GHz).
 
 You can run the harness's own tests with `python3 -m pytest -q tests/logic/test_coldstart.py`.
